@@ -1,0 +1,88 @@
+# Batch cell builder (Magic Tcl).  One Magic session paints, saves, writes
+# GDS and extracts every cell it is given.
+#
+#   magic -dnull -noconsole -rcfile $PDK_ROOT/.../sky130A.magicrc gen/build.tcl
+# environment:
+#   TS_ROOT    project root (default: cwd)
+#   TS_BUILD   build directory (default: $TS_ROOT/build)
+#   TS_CELLS   cells to build (default: all in gen/cells.tcl)
+#   TS_SIZING  sizing directory (default: $TS_ROOT/sizing); a file
+#              TS_SIZING/<cell>.tcl per cell
+#   TS_EXTRACT 0 to skip extraction (default 1)
+#
+# Per cell it writes  <build>/mag/<cell>.mag, <build>/gds/<cell>.gds,
+# <build>/geom/<cell>.tcl (pins/obstructions for the LEF writer),
+# <build>/lvs/<cell>.spice (extracted, for LVS) and
+# <build>/pex/<cell>.spice (extracted with parasitic capacitance).
+# A bad parameter stops with the file, cell and value named, before anything
+# is written for that cell.
+
+set root [expr {[info exists env(TS_ROOT)] ? $env(TS_ROOT) : [pwd]}]
+set build [expr {[info exists env(TS_BUILD)] ? $env(TS_BUILD) : "$root/build"}]
+set sizing_dir [expr {[info exists env(TS_SIZING)] ? $env(TS_SIZING) : "$root/sizing"}]
+set do_extract [expr {[info exists env(TS_EXTRACT)] ? $env(TS_EXTRACT) : 1}]
+
+source $root/tech/template.tcl
+foreach f [lsort [glob $root/gen/*.tcl]] {
+    if {[file tail $f] ne "build.tcl"} { source $f }
+}
+
+set cell_list [expr {[info exists env(TS_CELLS)] && $env(TS_CELLS) ne "" ? $env(TS_CELLS) : [cells::names]}]
+
+foreach d {mag gds geom lvs pex} { file mkdir $build/$d }
+
+proc ts_fail {msg} {
+    puts stderr "ERROR: $msg"
+    flush stderr
+    exit 1
+}
+
+# Draw one cell into the current (new, empty) Magic cell.
+proc ts_draw {cell params} {
+    return [[cells::get $cell topology]::_draw $cell $params]
+}
+proc ts_check {cell src params} {
+    [cells::get $cell topology]::_check $cell $src $params
+}
+
+# Check every cell before painting any: a bad file changes nothing.
+set todo {}
+foreach cell $cell_list {
+    set src $sizing_dir/$cell.tcl
+    if {[catch {
+        set params [cells::read_sizing $cell $src]
+        ts_check $cell $src $params
+    } err]} { ts_fail $err }
+    lappend todo $cell $params
+}
+
+drc off
+crashbackups stop
+cd $build/mag
+foreach {cell params} $todo {
+    set t0 [tpl::ms]
+    file delete -force $build/mag/$cell.mag
+    load $cell -silent
+    paint::rec_reset $cell
+    if {[catch {ts_draw $cell $params} W]} { ts_fail "$sizing_dir/$cell.tcl: cell $cell: $W\n$::errorInfo" }
+    paint::rec_set width $W
+    paint::rec_set height [tpl::get platform row_h]
+    paint::rec_set params $params
+    select top cell
+    save $cell
+    gds write $build/gds/$cell.gds
+    set fh [open $build/geom/$cell.tcl w]
+    puts $fh "set geom {$paint::rec}"
+    close $fh
+    if {$do_extract} {
+        extract do local
+        extract all
+        ext2spice lvs
+        ext2spice -o $build/lvs/$cell.spice
+        ext2spice lvs
+        ext2spice cthresh 0
+        ext2spice -o $build/pex/$cell.spice
+    }
+    puts "built $cell  W=[format %.2f $W] um  [expr {[tpl::ms] - $t0}] ms"
+}
+quit -noprompt

@@ -1,0 +1,77 @@
+# The cell list: every cell of the library, its topology and what the views
+# need to know of it.  Read by the generator, the benches, the loop and the
+# view writers (plain Tcl, no Magic).
+#
+#   topology  generator in gen/<topology>.tcl
+#   stages    inverter stages (chain)
+#   func      logic of the output: inv | buf
+#   in, out   signal pin names
+#   kind      row (1.8 V row cell) | ls (VDDL -> VDDH up-converter)
+#   peer      the sky130hs cell of the same function and drive
+
+namespace eval cells {
+    variable db [dict create]
+    variable order {}
+}
+
+proc cells::add {name args} {
+    variable db; variable order
+    dict set db $name [dict merge {kind row in A} $args]
+    lappend order $name
+}
+
+foreach d {1 2 4 8 16} {
+    cells::add trimsizer__inv_$d topology chain stages 1 func inv out Y drive $d peer sky130_fd_sc_hs__inv_$d
+}
+foreach d {1 2 4 8 16} {
+    cells::add trimsizer__buf_$d topology chain stages 2 func buf out X drive $d peer sky130_fd_sc_hs__buf_$d
+}
+foreach d {2 4 8 16} {
+    cells::add trimsizer__clkbuf_$d topology chain stages 2 func buf out X drive $d peer sky130_fd_sc_hs__clkbuf_$d
+}
+foreach d {4 8} {
+    cells::add trimsizer__clkinv_$d topology chain stages 1 func inv out Y drive $d peer sky130_fd_sc_hs__clkinv_$d
+}
+
+proc cells::names {{kind ""}} {
+    variable db; variable order
+    if {$kind eq ""} { return $order }
+    set out {}
+    foreach c $order { if {[dict get $db $c kind] eq $kind} { lappend out $c } }
+    return $out
+}
+
+proc cells::get {name {key ""}} {
+    variable db
+    if {![dict exists $db $name]} {
+        error "no cell '$name' in gen/cells.tcl (known: [join [cells::names] {, }])"
+    }
+    if {$key eq ""} { return [dict get $db $name] }
+    return [dict get $db $name $key]
+}
+
+# Read a sizing file (sizing/<cell>.tcl): it sets the dict 'sizing' whose
+# key 'params' holds the generator parameters.  Returns the params.
+proc cells::read_sizing {name file} {
+    if {![file exists $file]} {
+        error "$file: cell $name: no sizing file"
+    }
+    set i [interp create -safe]
+    if {[catch {$i invokehidden source $file} err]} {
+        interp delete $i
+        error "$file: cell $name: cannot read sizing: $err"
+    }
+    if {![$i eval {info exists sizing}]} {
+        interp delete $i
+        error "$file: cell $name: the file does not set 'sizing'"
+    }
+    set s [$i eval {set sizing}]
+    interp delete $i
+    if {[catch {dict size $s}] || ![dict exists $s params]} {
+        error "$file: cell $name: 'sizing' has no 'params' entry"
+    }
+    if {[dict exists $s cell] && [dict get $s cell] ne $name} {
+        error "$file: cell $name: the file is for cell '[dict get $s cell]'"
+    }
+    return [dict get $s params]
+}

@@ -1,0 +1,214 @@
+# Paint primitives shared by every topology generator (Magic Tcl).
+# Every coordinate is in um and is checked against the manufacturing grid;
+# every spacing comes from tech/template.tcl.  A generator calls these and
+# nothing paints behind their back, so the geometry record (pins, obstructions)
+# that the LEF writer reads is complete.
+
+namespace eval paint {
+    variable rec {}        ;# geometry record of the cell being drawn
+    variable cell ""
+}
+
+proc paint::R {sec key} { return [tpl::get $sec $key] }
+
+# um -> Magic "box values" argument, refusing off-grid coordinates
+proc paint::_um {v} {
+    if {![tpl::on_grid $v]} {
+        error "paint: coordinate $v um is off the [tpl::grid] um grid (cell $paint::cell)"
+    }
+    return [format %.3fum [tpl::snap $v]]
+}
+
+proc paint::box {x1 y1 x2 y2} {
+    if {$x2 < $x1} { lassign [list $x2 $x1] x1 x2 }
+    if {$y2 < $y1} { lassign [list $y2 $y1] y1 y2 }
+    ::magic::box values [_um $x1] [_um $y1] [_um $x2] [_um $y2]
+}
+
+# paint a rectangle of a Magic layer
+proc paint::rect {layer x1 y1 x2 y2} {
+    paint::box $x1 $y1 $x2 $y2
+    ::magic::paint $layer
+}
+
+# a single square contact (licon/mcon/via) centred at (cx, cy)
+proc paint::cut {layer cx cy} {
+    switch -- $layer {
+        ndc - pdc - pc - nsc - psc { set s [R rule licon] }
+        mcon   { set s [R rule mcon] }
+        via    { set s [R rule via] }
+        default { error "paint::cut: unknown contact layer $layer" }
+    }
+    set h [expr {$s / 2.0}]
+    rect $layer [expr {$cx - $h}] [expr {$cy - $h}] [expr {$cx + $h}] [expr {$cy + $h}]
+}
+
+# Centres of a stack of cuts of size s, pitch s+sp, inside [y1, y2]
+# (cut edges inside), centred in the span, snapped to the grid.
+proc paint::stack {y1 y2 s sp} {
+    set span [expr {$y2 - $y1}]
+    set n [expr {int(floor(($span + $sp) / ($s + $sp) + 1e-9))}]
+    if {$n < 1} { return {} }
+    set used [expr {$n * $s + ($n - 1) * $sp}]
+    set y0 [tpl::snap [expr {$y1 + ($span - $used) / 2.0 + $s / 2.0}]]
+    # keep the snapped stack inside the span
+    if {$y0 - $s / 2.0 < $y1 - 1e-9} { set y0 [expr {$y0 + [tpl::grid]}] }
+    set out {}
+    for {set i 0} {$i < $n} {incr i} { lappend out [expr {$y0 + $i * ($s + $sp)}] }
+    return $out
+}
+
+# ---- geometry record (read by the LEF writer) -------------------------------
+proc paint::rec_reset {name} {
+    variable rec; variable cell
+    set rec [dict create name $name pins {} obs {}]
+    set cell $name
+}
+proc paint::rec_pin {name dir use layer x1 y1 x2 y2} {
+    variable rec
+    dict lappend rec pins [list $name $dir $use $layer $x1 $y1 $x2 $y2]
+}
+proc paint::rec_obs {layer x1 y1 x2 y2} {
+    variable rec
+    dict lappend rec obs [list $layer $x1 $y1 $x2 $y2]
+}
+proc paint::rec_set {key val} { variable rec; dict set rec $key $val }
+
+# li1 shape that is part of a pin: painted, and recorded for the LEF
+proc paint::pinrect {name dir layer x1 y1 x2 y2} {
+    rect $layer $x1 $y1 $x2 $y2
+    rec_pin $name $dir signal $layer $x1 $y1 $x2 $y2
+}
+# li1/met1 shape that is not a pin: painted, recorded as an obstruction
+proc paint::wire {layer x1 y1 x2 y2} {
+    rect $layer $x1 $y1 $x2 $y2
+    rec_obs $layer $x1 $y1 $x2 $y2
+}
+
+# Label a port.  idx orders the ports in the extracted subcircuit.
+proc paint::port {name idx layer x1 y1 x2 y2 class use} {
+    paint::box $x1 $y1 $x2 $y2
+    ::magic::label $name c $layer
+    ::magic::port $name make $idx
+    ::magic::port $name class $class
+    ::magic::port $name use $use
+}
+
+# ---- the row: rails, wells, implants, area id ---------------------------------
+# Rails on met1 and li1 with an mcon per site, as the hs tap cell has them.
+proc paint::rails {w} {
+    set h   [R platform row_h]
+    set hm  [R platform rail_m1_hw]
+    set hl  [R platform rail_li_hw]
+    set s   [R platform site_w]
+    set x0  [R platform rail_mcon_x]
+    set mc  [R rule mcon]
+    foreach {y net} [list 0 VGND $h VPWR] {
+        rect metal1 0 [expr {$y - $hm}] $w [expr {$y + $hm}]
+        rect locali 0 [expr {$y - $hl}] $w [expr {$y + $hl}]
+        for {set x $x0} {$x + $mc <= $w + 1e-9} {set x [expr {$x + $s}]} {
+            cut mcon [expr {$x + $mc / 2.0}] $y
+        }
+        rec_pin $net inout [expr {$net eq "VGND" ? "ground" : "power"}] met1 \
+            0 [expr {$y - $hm}] $w [expr {$y + $hm}]
+        rec_obs li1 0 [expr {$y - $hl}] $w [expr {$y + $hl}]
+    }
+}
+
+# nwell over the pfet half (past the cell's sides as hs does), pwell under the
+# nfet half for the substrate label, and the row's bodies as ports.
+proc paint::wells {w {npidx 0}} {
+    set e [R platform nwell_xext]
+    set y1 [R platform nwell_y1]
+    set y2 [R platform nwell_y2]
+    rect nwell [expr {-$e}] $y1 [expr {$w + $e}] $y2
+    rect pwell 0 [R platform nsdm_y1] $w $y1
+}
+
+# Implants, lvtn, npc and areaid.sc as mask hints, so that an abutted row
+# has the continuous bands of the hs rows (Magic alone would draw each
+# device's implant with gaps).  MASKHINTS_* take the rectangle as separate
+# arguments; given with a "um" suffix they do not depend on Magic's units.
+proc paint::hint {name x1 y1 x2 y2} {
+    ::magic::property $name [_um $x1] [_um $y1] [_um $x2] [_um $y2]
+}
+proc paint::hints {w {lvtn 1}} {
+    set h [R platform row_h]
+    hint MASKHINTS_NSDM 0 [R platform nsdm_y1] $w [R platform nsdm_y2]
+    hint MASKHINTS_PSDM 0 [R platform psdm_y1] $w [R platform psdm_y2]
+    if {$lvtn} {
+        set ins [R platform lvtn_inset]
+        hint MASKHINTS_LVTN $ins [R platform lvtn_y1] [expr {$w - $ins}] [R plan lvtn_y2]
+    }
+    hint MASKHINTS_NPC 0 [R platform npc_y1] $w [R plan npc_y2]
+    hint MASKHINTS_STDCELL 0 0 $w $h
+    hint FIXED_BBOX 0 0 $w $h
+}
+
+# ---- devices -------------------------------------------------------------------
+# Column pitch for a gate length l: licon + 2*licon_gate + l
+proc paint::pitch {l} {
+    return [expr {[R rule licon] + 2 * [R rule licon_gate] + $l}]
+}
+
+# A diffusion strip of one device kind (n|p) spanning columns xa..xb (contact
+# column centres), from y1 to y2.
+proc paint::diff {kind xa xb y1 y2} {
+    set e [expr {[R rule licon] / 2.0 + [R rule licon_enc]}]
+    rect [expr {$kind eq "n" ? "ndiff" : "pdiff"}] [expr {$xa - $e}] $y1 [expr {$xb + $e}] $y2
+}
+
+# One gate finger of length l centred at xc over diffusion y1..y2 of kind n|p:
+# the device layer over the channel, poly end caps beyond it.
+proc paint::gate {kind xc l y1 y2 {cap_lo 1} {cap_hi 1}} {
+    set h [expr {$l / 2.0}]
+    set ext [R rule poly_ext]
+    set dev [tpl::get dev $kind]
+    rect poly [expr {$xc - $h}] [expr {$y1 - ($cap_lo ? $ext : 0)}] [expr {$xc + $h}] [expr {$y2 + ($cap_hi ? $ext : 0)}]
+    rect [dict get $dev magic] [expr {$xc - $h}] $y1 [expr {$xc + $h}] $y2
+}
+
+# A contact column at xc on diffusion y1..y2 of kind n|p: licon cuts with
+# li1 over them, li1 past the end cuts by li_enc2 (li.5).  The li1 stays
+# inside [lilo, lihi] when given (room left for other li1), so the cuts do.
+# Returns {lo hi}, the li1 extent.
+proc paint::dcol {kind xc y1 y2 {lilo ""} {lihi ""}} {
+    set s  [R rule licon]
+    set e2 [R rule licon_enc2]
+    set le [R rule li_enc2]
+    set a [expr {$y1 + $e2}]
+    set b [expr {$y2 - $e2}]
+    if {$lilo ne ""} { set a [expr {max($a, $lilo + $le)}] }
+    if {$lihi ne ""} { set b [expr {min($b, $lihi - $le)}] }
+    set ys [stack $a $b $s [R rule licon_sp]]
+    if {![llength $ys]} { error "paint: no room for a contact on diffusion $y1..$y2 at x=$xc (cell $paint::cell)" }
+    set t [expr {$kind eq "n" ? "ndc" : "pdc"}]
+    foreach y $ys { cut $t $xc $y }
+    set lo [expr {[lindex $ys 0] - $s / 2.0 - $le}]
+    set hi [expr {[lindex $ys end] + $s / 2.0 + $le}]
+    rect locali [expr {$xc - $s / 2.0}] $lo [expr {$xc + $s / 2.0}] $hi
+    return [list $lo $hi]
+}
+
+# A poly contact at (xc, yc): licon cut, poly around it (pc_enc2 in y,
+# pc_enc in x) and li1 over it.  Returns the poly pad {x1 y1 x2 y2}.
+proc paint::pcpad {xc yc} {
+    set h [expr {[R rule licon] / 2.0}]
+    set px [expr {$h + [R rule pc_enc]}]
+    set py [expr {$h + [R rule pc_enc2]}]
+    rect poly [expr {$xc - $px}] [expr {$yc - $py}] [expr {$xc + $px}] [expr {$yc + $py}]
+    cut pc $xc $yc
+    return [list [expr {$xc - $px}] [expr {$yc - $py}] [expr {$xc + $px}] [expr {$yc + $py}]]
+}
+
+# Nearest li1 track x at or right of x
+proc paint::track_x_at_or_after {x} {
+    set p [R platform li_pitch]; set o [R platform li_offset]
+    set k [expr {int(ceil(($x - $o) / $p - 1e-9))}]
+    return [tpl::snap [expr {$o + $k * $p}]]
+}
+proc paint::is_track_x {x} {
+    set p [R platform li_pitch]; set o [R platform li_offset]
+    set n [expr {($x - $o) / $p}]
+    return [expr {abs($n - round($n)) < 1e-6}]
+}
