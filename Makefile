@@ -1,0 +1,103 @@
+# trimsizer: the flow, target by target.
+#   make          build every cell with all its checks and views
+#   make test     run the tests (CI: .ci/run)
+# Everything generated lands in build/ (git-ignored); committed views in
+# lib/, reports in reports/, datasheets in docs/cells/.
+
+PDK_ROOT  ?= /opt/pdk
+FLOW_HOME ?= /opt/orfs/flow
+export PDK_ROOT FLOW_HOME
+
+B        := build
+TS_ROOT  := $(CURDIR)
+export TS_ROOT
+
+MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+MAGIC    := magic -dnull -noconsole -rcfile $(MAGICRC)
+NETGEN   := netgen -batch
+KLAYOUT  := klayout
+TCLSH    := tclsh
+KLDRC    := $(PDK_ROOT)/sky130A/libs.tech/klayout/drc/sky130A_mr.drc
+# every rule group of the kit deck that applies to cells: front end, back
+# end, grid, and floating metal (the hs cells pass it too)
+KLFLAGS  := -rd feol=1 -rd beol=1 -rd offgrid=1 -rd floating_met=1 -rd thr=2
+
+HS_LEF   := $(FLOW_HOME)/platforms/sky130hs/lef/sky130_fd_sc_hs_merged.lef
+HS_TLEF  := $(FLOW_HOME)/platforms/sky130hs/lef/sky130_fd_sc_hs.tlef
+HS_GDS   := $(FLOW_HOME)/platforms/sky130hs/gds/sky130_fd_sc_hs.gds
+
+TECH_SRC := tech/template.tcl
+GEN_SRC  := $(wildcard gen/*.tcl) $(TECH_SRC)
+SIZING   := $(wildcard sizing/*.tcl)
+CDL      := $(wildcard cdl/*.cdl)
+
+.PHONY: all setup list-cells platform cells drc lvs sim views reports test clean
+.DELETE_ON_ERROR:
+
+all: platform cells drc lvs sim views reports
+
+# Tools come with the machine; nothing is installed.  setup says what is missing.
+setup:
+	@$(TCLSH) tech/setup.tcl
+
+list-cells:
+	@$(TCLSH) gen/list.tcl
+
+# 1. the template agrees with the sky130hs platform (LEF, tech LEF, GDS)
+platform: $(B)/tech/platform.ok
+$(B)/tech/platform.ok: $(TECH_SRC) tech/platform.tcl tech/platform_gds.drc
+	@mkdir -p $(B)/tech
+	$(TCLSH) tech/platform.tcl $(B)/tech
+	@touch $@
+
+# 2. paint, save, GDS and extract every cell (one Magic session)
+cells: $(B)/cells.ok
+$(B)/cells.ok: $(B)/tech/platform.ok $(GEN_SRC) $(SIZING)
+	$(MAGIC) gen/build.tcl < /dev/null > $(B)/cells.log 2>&1 || { grep -A8 ERROR $(B)/cells.log; exit 1; }
+	@grep '^built' $(B)/cells.log
+	@touch $@
+
+# 3. DRC: Magic drc(full) and the kit's KLayout deck on every cell between
+#    hs taps and on the two-row abutment array
+drc: $(B)/drc/magic.ok $(B)/drc/klayout.ok
+$(B)/drc/magic.ok: $(B)/cells.ok checks/arrange.tcl
+	$(MAGIC) checks/arrange.tcl < /dev/null > $(B)/drc/arrange.log 2>&1 || { tail $(B)/drc/arrange.log; exit 1; }
+	@grep 'magic drc(full) total' $(B)/drc/arrange.log
+	@awk '$$1=="total" && $$2!=0 {exit 1}' $(B)/drc/magic.txt || { cat $(B)/drc/magic.txt; exit 1; }
+	@touch $@
+$(B)/drc/klayout.ok: $(B)/drc/magic.ok checks/lyrdb.tcl
+	cd $(B)/drc && $(KLAYOUT) -b -r $(KLDRC) -rd input=arrangements.gds -rd top_cell=arrangements \
+	    -rd report=klayout.lyrdb $(KLFLAGS) > klayout.log 2>&1
+	$(TCLSH) checks/lyrdb.tcl $(B)/drc/klayout.lyrdb $(B)/drc/klayout.txt
+	@touch $@
+
+# 4. LVS against the hand-written schematics
+lvs: $(B)/lvs_out/lvs.ok
+$(B)/lvs_out/lvs.ok: $(B)/cells.ok checks/lvs.tcl $(CDL)
+	$(NETGEN) source checks/lvs.tcl > $(B)/lvs.log 2>&1 || { tail $(B)/lvs.log; exit 1; }
+	@grep '^lvs:' $(B)/lvs.log
+	@! grep -q FAIL $(B)/lvs_out/summary.txt || { grep FAIL $(B)/lvs_out/summary.txt; exit 1; }
+	@touch $@
+
+# 5. post-layout simulation at tt and ss against the Verilog model
+sim: $(B)/sim/rowcells.ok
+$(B)/sim/rowcells.ok: $(B)/cells.ok sim/bench.tcl sim/rowcells.tcl sim/function.tcl lib/trimsizer.v
+	$(TCLSH) sim/rowcells.tcl tt ss
+	@touch $@
+
+# 6. library views
+views: lib/trimsizer.v
+
+lib/trimsizer.v: char/verilog.tcl gen/cells.tcl
+	$(TCLSH) char/verilog.tcl $@
+
+# 7. reports
+reports: reports/rowcells.md
+reports/rowcells.md: $(B)/sim/rowcells.ok reports/rowcells.tcl
+	$(TCLSH) reports/rowcells.tcl > $@
+
+test: all
+	$(TCLSH) tests/run.tcl
+
+clean:
+	rm -rf $(B)

@@ -1,0 +1,212 @@
+# The bench: one ngspice deck per corner for a list of cells, every vector
+# and measure of ../shared/CONVENTIONS.md in one transient, one model load.
+# Plain Tcl (tclsh, netgen, magic all can source it).
+#
+#   sim::run <corner> <list of instances> <workdir> <tag>  -> dict of results
+# an instance is a dict:
+#   cell     subcircuit name
+#   netlist  SPICE file defining it (Magic extraction, or the kit's netlist)
+#   pins     the subcircuit's pin order, using the role names
+#            A (input), Y (output), VPWR VGND VPB VNB, VDDL (converters)
+#   inv      1 when the output inverts the input
+#   vin      input swing (VDDH for row cells, VDDL for converters)
+#   vddl     VDDL supply in V ("" when the cell has none)
+#   kit      1 when the netlist is the kit's (needs the kit's model names)
+# Results, per instance index i and load L (5, 10 fF):
+#   tpd_rise tpd_fall tr_rise tr_fall (s), e_vpwr e_vddl e_total (J per
+#   cycle, leakage subtracted), leak_vpwr leak_vddl (W, mean of input low and
+#   high), vmin vmax (V, output over a settled cycle), lo hi (V, the output
+#   settled with the input low / high).
+
+namespace eval sim {
+    variable corners {
+        tt     {fet tt temp 25}
+        ss     {fet ss temp 100}
+        ss_m40 {fet ss temp -40}
+        ff     {fet ff temp -40}
+    }
+    # conventions (../shared/CONVENTIONS.md)
+    variable vddh  1.80
+    variable vddl  1.26
+    variable slew  50e-12     ;# input 20-80 %
+    variable loads {5 10}     ;# fF
+}
+
+proc sim::corner_names {} { variable corners; return [dict keys $corners] }
+
+proc sim::corner {name} {
+    variable corners
+    if {![dict exists $corners $name]} {
+        error "sim: no corner '$name' (known: [join [dict keys $corners] {, }]; sim/bench.tcl)"
+    }
+    return [dict get $corners $name]
+}
+
+# Model includes for a corner: only the FET parameters and models, read in
+# place from $PDK_ROOT (the whole sky130.lib.spice costs seconds).
+proc sim::models {name} {
+    global env
+    set c [corner $name]
+    set d $env(PDK_ROOT)/sky130A/libs.tech/combined/continuous
+    set out ".param MC_MM_SWITCH=0 MC_PR_SWITCH=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1\n"
+    foreach f [list parameters_fet_[dict get $c fet].spice parameters_res_nom.spice parameters_cap_nom.spice \
+                   models_global.spice models_fet.spice] {
+        append out ".include $d/$f\n"
+    }
+    append out ".temp [dict get $c temp]\n"
+    return $out
+}
+
+# Timeline of the stimulus for a period T (s).
+proc sim::timeline {T} {
+    variable slew
+    set ramp [expr {$slew / 0.6}]
+    set tr [expr {0.4e-9}]
+    set tf [expr {$tr + $T / 2.0}]
+    set end [expr {$tr + $T + 0.2e-9}]
+    # energy window: one full cycle starting before the rising input
+    set w0 [expr {$tr - 0.2e-9}]
+    set w1 [expr {$w0 + $T}]
+    return [dict create ramp $ramp tr $tr tf $tf end $end w0 $w0 w1 $w1 T $T]
+}
+
+proc sim::_num {x} { return [format %.6g $x] }
+
+# Write the deck; returns its path.
+proc sim::deck {corner insts dir tag T} {
+    variable vddh; variable loads
+    set tl [timeline $T]
+    dict with tl {}
+    file mkdir $dir
+    set p "$dir/$tag.$corner.sp"
+    set f [open $p w]
+    puts $f "* trimsizer bench: $tag, corner $corner (sim/bench.tcl)"
+    puts -nonewline $f [models $corner]
+    puts $f ".option scale=1e-6"
+    set seen {}
+    foreach in $insts {
+        set nl [dict get $in netlist]
+        if {$nl ni $seen} { puts $f ".include $nl"; lappend seen $nl }
+    }
+    set i 0
+    foreach in $insts {
+        set vin [dict get $in vin]
+        set a a$i
+        # input: low, rises at tr, falls at tf
+        puts $f "Va$i $a 0 pwl(0 0 [_num $tr] 0 [_num [expr {$tr + $ramp}]] $vin [_num $tf] $vin [_num [expr {$tf + $ramp}]] 0)"
+        set vddl [expr {[dict exists $in vddl] ? [dict get $in vddl] : ""}]
+        foreach L $loads {
+            set y y${i}_$L
+            set pinmap [dict create A $a Y $y VPWR vp${i}_$L VGND 0 VPB vp${i}_$L VNB 0 VDDL vl${i}_$L]
+            set conns {}
+            foreach pin [dict get $in pins] {
+                if {![dict exists $pinmap $pin]} { error "sim: instance [dict get $in cell]: unknown pin role '$pin'" }
+                lappend conns [dict get $pinmap $pin]
+            }
+            puts $f "X${i}_$L $conns [dict get $in cell]"
+            puts $f "Vp${i}_$L vp${i}_$L 0 $vddh"
+            if {$vddl ne ""} { puts $f "Vl${i}_$L vl${i}_$L 0 $vddl" }
+            puts $f "C${i}_$L $y 0 ${L}f"
+        }
+        incr i
+    }
+    puts $f ".tran 1p [_num $end]"
+    # measures
+    set i 0
+    foreach in $insts {
+        set vin [dict get $in vin]
+        set inv [dict get $in inv]
+        set vddl [expr {[dict exists $in vddl] ? [dict get $in vddl] : ""}]
+        set h [expr {$vin / 2.0}]
+        set o [expr {$vddh / 2.0}]
+        set lo20 [expr {0.2 * $vddh}]; set hi80 [expr {0.8 * $vddh}]
+        foreach L $loads {
+            set y y${i}_$L
+            set m m${i}_$L
+            # output rises on the input's rise (buffer) or fall (inverter)
+            set rin [expr {$inv ? "fall=1" : "rise=1"}]
+            set fin [expr {$inv ? "rise=1" : "fall=1"}]
+            puts $f ".meas tran ${m}_tpd_rise trig v(a$i) val=$h $rin targ v($y) val=$o rise=1"
+            puts $f ".meas tran ${m}_tpd_fall trig v(a$i) val=$h $fin targ v($y) val=$o fall=1"
+            puts $f ".meas tran ${m}_tr_rise trig v($y) val=$lo20 rise=1 targ v($y) val=$hi80 rise=1"
+            puts $f ".meas tran ${m}_tr_fall trig v($y) val=$hi80 fall=1 targ v($y) val=$lo20 fall=1"
+            puts $f ".meas tran ${m}_q_vpwr integ i(Vp${i}_$L) from=[_num $w0] to=[_num $w1]"
+            puts $f ".meas tran ${m}_il_vpwr avg i(Vp${i}_$L) from=[_num [expr {$tr - 0.15e-9}]] to=[_num [expr {$tr - 0.02e-9}]]"
+            puts $f ".meas tran ${m}_ih_vpwr avg i(Vp${i}_$L) from=[_num [expr {$tf - 0.15e-9}]] to=[_num [expr {$tf - 0.02e-9}]]"
+            if {$vddl ne ""} {
+                puts $f ".meas tran ${m}_q_vddl integ i(Vl${i}_$L) from=[_num $w0] to=[_num $w1]"
+                puts $f ".meas tran ${m}_il_vddl avg i(Vl${i}_$L) from=[_num [expr {$tr - 0.15e-9}]] to=[_num [expr {$tr - 0.02e-9}]]"
+                puts $f ".meas tran ${m}_ih_vddl avg i(Vl${i}_$L) from=[_num [expr {$tf - 0.15e-9}]] to=[_num [expr {$tf - 0.02e-9}]]"
+            }
+            puts $f ".meas tran ${m}_vmin min v($y) from=[_num $w0] to=[_num $w1]"
+            puts $f ".meas tran ${m}_vmax max v($y) from=[_num $w0] to=[_num $w1]"
+            puts $f ".meas tran ${m}_lo find v($y) at=[_num [expr {$tr - 0.02e-9}]]"
+            puts $f ".meas tran ${m}_hi find v($y) at=[_num [expr {$tf - 0.02e-9}]]"
+        }
+        incr i
+    }
+    puts $f ".end"
+    close $f
+    return $p
+}
+
+# Run ngspice on a deck; returns a dict of measure name -> value ("" when a
+# measure failed).
+proc sim::ngspice {deck} {
+    set log [file rootname $deck].log
+    if {[catch {exec ngspice -b $deck > $log 2>@1} err]} {
+        # ngspice exits non-zero on fatal errors only
+        set f [open $log]; set text [read $f]; close $f
+        if {![regexp -nocase {\mm[0-9]+_[0-9]+_\w+\s*=} $text]} {
+            error "sim: ngspice failed on $deck (see $log): [string range $err 0 300]"
+        }
+    }
+    set f [open $log]; set text [read $f]; close $f
+    set r [dict create]
+    foreach line [split $text "\n"] {
+        if {[regexp {^\s*(m[0-9]+_[0-9]+_\w+)\s*=\s*([-+0-9.eE]+)} $line -> k v]} {
+            dict set r [string tolower $k] $v
+        } elseif {[regexp {^\s*(m[0-9]+_[0-9]+_\w+)\s*=?\s*failed} $line -> k]} {
+            dict set r [string tolower $k] ""
+        }
+    }
+    return $r
+}
+
+# Run the bench and return {i {L {measure value ...}}} with derived figures.
+proc sim::run {corner insts dir tag {T 2e-9}} {
+    variable vddh; variable loads
+    set deck [deck $corner $insts $dir $tag $T]
+    set raw [ngspice $deck]
+    set out [dict create]
+    set i 0
+    foreach in $insts {
+        set vddl [expr {[dict exists $in vddl] ? [dict get $in vddl] : ""}]
+        foreach L $loads {
+            set m m${i}_$L
+            set g [dict create]
+            foreach k {tpd_rise tpd_fall tr_rise tr_fall vmin vmax lo hi} {
+                dict set g $k [expr {[dict exists $raw ${m}_$k] ? [dict get $raw ${m}_$k] : ""}]
+            }
+            # energy per cycle from each supply, leakage subtracted
+            set etot 0.0
+            foreach s {vpwr vddl} v [list $vddh $vddl] {
+                if {$v eq ""} { dict set g e_$s 0.0; dict set g leak_$s 0.0; continue }
+                set q  [dict get $raw ${m}_q_$s]
+                set il [dict get $raw ${m}_il_$s]
+                set ih [dict get $raw ${m}_ih_$s]
+                if {$q eq "" || $il eq "" || $ih eq ""} { dict set g e_$s ""; dict set g leak_$s ""; set etot ""; continue }
+                # source current flows out of + into the circuit as negative
+                set ileak [expr {-($il + $ih) / 2.0}]
+                set e [expr {-$q * $v - $ileak * $v * $T}]
+                dict set g e_$s $e
+                dict set g leak_$s [expr {$ileak * $v}]
+                if {$etot ne ""} { set etot [expr {$etot + $e}] }
+            }
+            dict set g e_total $etot
+            dict set out $i $L $g
+        }
+        incr i
+    }
+    return $out
+}

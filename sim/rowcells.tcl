@@ -1,0 +1,65 @@
+# Post-layout bench of the row cells: the Magic extraction with parasitic
+# capacitance of every cell, at each corner, in one ngspice session per
+# corner.  Checks the logic function and the output swing, and keeps every
+# figure for the reports.
+#
+#   tclsh sim/rowcells.tcl [corner ...]        (default: tt ss)
+# environment: TS_ROOT, TS_BUILD, TS_CELLS, TS_PEX (netlist directory,
+#   default <build>/pex), TS_OUT (default <build>/sim)
+# Writes <out>/rowcells.<corner>.tcl (set res {cell {L {measure value}}})
+# and <out>/rowcells.check.txt, one line per cell and corner:
+#   <cell> <corner> PASS|FAIL <reason>
+# Exit status 1 when any check fails.
+
+set root  [expr {[info exists env(TS_ROOT)] ? $env(TS_ROOT) : [pwd]}]
+set build [expr {[info exists env(TS_BUILD)] ? $env(TS_BUILD) : "$root/build"}]
+set pex   [expr {[info exists env(TS_PEX)] ? $env(TS_PEX) : "$build/pex"}]
+set out   [expr {[info exists env(TS_OUT)] ? $env(TS_OUT) : "$build/sim"}]
+source $root/tech/template.tcl
+source $root/gen/cells.tcl
+source $root/sim/bench.tcl
+source $root/sim/function.tcl
+
+set corners [expr {[llength $argv] ? $argv : {tt ss}}]
+foreach c $corners { sim::corner $c }
+set cell_list [expr {[info exists env(TS_CELLS)] && $env(TS_CELLS) ne "" ? $env(TS_CELLS) : [cells::names row]}]
+
+file mkdir $out
+set chk [open $out/rowcells.check.txt w]
+set fails 0
+foreach corner $corners {
+    set t0 [tpl::ms]
+    set insts {}
+    foreach c $cell_list {
+        set nl $pex/$c.spice
+        if {![file exists $nl]} {
+            puts stderr "ERROR: cell $c: no extracted netlist $nl (run make cells)"
+            exit 1
+        }
+        lappend insts [dict create cell $c netlist $nl pins {A Y VPWR VGND VPB VNB} \
+                           inv [fn::inverts $root $c] vin $sim::vddh]
+    }
+    set r [sim::run $corner $insts $out rowcells]
+    set res [dict create]
+    set i 0
+    foreach c $cell_list {
+        foreach L $sim::loads {
+            dict set res $c $L [dict get $r $i $L]
+        }
+        set why [fn::check $root $c [dict get $res $c] $sim::vddh]
+        if {$why eq ""} {
+            puts $chk "$c $corner PASS"
+        } else {
+            puts $chk "$c $corner FAIL $why"
+            incr fails
+        }
+        incr i
+    }
+    set f [open $out/rowcells.$corner.tcl w]
+    puts $f "set res {$res}"
+    close $f
+    puts "sim rowcells $corner: [llength $cell_list] cells, [expr {[tpl::ms] - $t0}] ms"
+}
+close $chk
+puts "sim rowcells: $fails failed"
+exit [expr {$fails > 0}]
