@@ -1,0 +1,58 @@
+# Run checks/xor.drc (one KLayout process) and fail if any cell of ours is
+# equal to a same-function sky130hs kit cell.
+#   tclsh checks/xor.tcl ?-ours DIR? ?-out FILE? ?-kit GDS? ?-from-kit K1,K2:MY?
+# Default: every cell of `gen/list.tcl` from build/gds, result in build/xor/xor.txt.
+# With -ours DIR: every *.gds in DIR (a test input).  -from-kit feeds kit cells
+# in as ours (positive control, see xor.drc).
+# Exit 0: all DIFFERENT; 1: some EQUAL; 2: a cell missing or its function
+# not mapped in xor.drc, or KLayout failed.
+
+set root [file normalize [file dirname [info script]]/..]
+set opt(-ours) ""
+set opt(-out) $root/build/xor/xor.txt
+set opt(-kit) [file join [expr {[info exists env(FLOW_HOME)] ? $env(FLOW_HOME) : "/opt/orfs/flow"}] \
+                   platforms sky130hs gds sky130_fd_sc_hs.gds]
+set opt(-from-kit) ""
+foreach {k v} $argv {
+    if {![info exists opt($k)]} {
+        puts stderr "usage: tclsh checks/xor.tcl ?-ours DIR? ?-out FILE? ?-kit GDS? ?-from-kit CELLS?"
+        exit 2
+    }
+    set opt($k) $v
+}
+
+set cmd [list klayout -b -r $root/checks/xor.drc -rd kit=$opt(-kit) -rd out=[file normalize $opt(-out)]]
+if {$opt(-ours) eq ""} {
+    set cells [split [string trim [exec tclsh $root/gen/list.tcl]] \n]
+    lappend cmd -rd ours=$root/build/gds -rd cells=[join $cells " "]
+} else {
+    lappend cmd -rd ours=[file normalize $opt(-ours)]
+}
+if {$opt(-from-kit) ne ""} { lappend cmd -rd ours_from_kit=$opt(-from-kit) }
+
+file mkdir [file dirname $opt(-out)]
+file delete $opt(-out)
+set t0 [clock milliseconds]
+if {[catch {exec {*}$cmd 2>@1} log]} {
+    puts $log
+    puts "xor: KLayout failed"
+    exit 2
+}
+if {![file exists $opt(-out)]} { puts $log; puts "xor: no output $opt(-out)"; exit 2 }
+
+set f [open $opt(-out)]; set lines [split [string trim [read $f]] \n]; close $f
+set equal 0; set bad 0; set n 0
+foreach l $lines {
+    if {[string match "#*" $l] || [string match "equal *" $l]} continue
+    incr n
+    switch -- [lindex $l 3] {
+        EQUAL     { incr equal; puts "xor: EQUAL: $l" }
+        DIFFERENT {}
+        default   { incr bad;   puts "xor: $l" }
+    }
+}
+foreach l $lines { if {[string match "#*" $l]} { puts "xor: $l" } }
+puts "xor: $n cells, equal $equal, unchecked $bad ([expr {([clock milliseconds] - $t0) / 1000.0}] s) -> $opt(-out)"
+if {$equal} { exit 1 }
+if {$bad}   { exit 2 }
+exit 0
