@@ -1,0 +1,45 @@
+# Magic extraction of the kit level shifter (peer measurement, see
+# ../shared/CONVENTIONS.md "peers"): reads the kit's GDS in place from
+# $PDK_ROOT, extracts the three lpflow_lsbuf_lh_hl_isowell_tap cells with
+# parasitic capacitance and writes <out>/<cell>.spice.
+#
+#   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc sim/kitls_extract.tcl
+# environment: TS_ROOT (default cwd), TS_KITLS_OUT (default <root>/build/kitls),
+#   TS_KITLS_CELLS (default the _1, _2 and _4 cells)
+# Everything (.ext, .spice) is written under the output directory only.
+
+set root [expr {[info exists env(TS_ROOT)] ? $env(TS_ROOT) : [pwd]}]
+set out  [expr {[info exists env(TS_KITLS_OUT)] ? $env(TS_KITLS_OUT) : "$root/build/kitls"}]
+set cells [expr {[info exists env(TS_KITLS_CELLS)] && $env(TS_KITLS_CELLS) ne "" ? $env(TS_KITLS_CELLS) : {
+    sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_1
+    sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_2
+    sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_4}}]
+set gds $env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds
+
+file mkdir $out/ext
+cd $out/ext
+drc off
+crashbackups stop
+set t0 [::tcl::clock::milliseconds]
+# read only the cells' hierarchy; keep the GDS cells read-only in memory
+gds readonly true
+gds flatten false
+gds read $gds
+puts "kitls_extract: read GDS [expr {[::tcl::clock::milliseconds] - $t0}] ms"
+foreach cell $cells {
+    set t1 [::tcl::clock::milliseconds]
+    if {[catch {load $cell -silent} err]} { puts stderr "ERROR: load $cell: $err"; exit 1 }
+    select top cell
+    extract path $out/ext
+    # default extractor options (capacitance, coupling, adjust all on).
+    # NB: "extract no all" followed by "extract do capacitance/coupling/..."
+    # gives node capacitances 40-70x too large in Magic 8.3.629: leave the
+    # options at their defaults.
+    extract all
+    ext2spice lvs
+    ext2spice cthresh 0
+    ext2spice -o $out/$cell.spice
+    if {![file exists $out/$cell.spice]} { puts stderr "ERROR: no netlist for $cell"; exit 1 }
+    puts "kitls_extract: $cell [expr {[::tcl::clock::milliseconds] - $t1}] ms"
+}
+quit -noprompt
