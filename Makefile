@@ -31,10 +31,10 @@ GEN_SRC  := $(wildcard gen/*.tcl) $(TECH_SRC)
 SIZING   := $(wildcard sizing/*.tcl)
 CDL      := $(wildcard cdl/*.cdl)
 
-.PHONY: all setup list-cells platform cells drc lvs sim views reports test clean
+.PHONY: all setup list-cells platform cells drc lvs sim xor views reports test clean
 .DELETE_ON_ERROR:
 
-all: platform cells drc lvs sim views reports
+all: platform cells drc lvs sim xor views reports
 
 # Tools come with the machine; nothing is installed.  setup says what is missing.
 setup:
@@ -61,6 +61,7 @@ $(B)/cells.ok: $(B)/tech/platform.ok $(GEN_SRC) $(SIZING)
 #    hs taps and on the two-row abutment array
 drc: $(B)/drc/magic.ok $(B)/drc/klayout.ok
 $(B)/drc/magic.ok: $(B)/cells.ok checks/arrange.tcl
+	@mkdir -p $(B)/drc
 	$(MAGIC) checks/arrange.tcl < /dev/null > $(B)/drc/arrange.log 2>&1 || { tail $(B)/drc/arrange.log; exit 1; }
 	@grep 'magic drc(full) total' $(B)/drc/arrange.log
 	@awk '$$1=="total" && $$2!=0 {exit 1}' $(B)/drc/magic.txt || { cat $(B)/drc/magic.txt; exit 1; }
@@ -74,6 +75,7 @@ $(B)/drc/klayout.ok: $(B)/drc/magic.ok checks/lyrdb.tcl
 # 4. LVS against the hand-written schematics
 lvs: $(B)/lvs_out/lvs.ok
 $(B)/lvs_out/lvs.ok: $(B)/cells.ok checks/lvs.tcl $(CDL)
+	@mkdir -p $(B)/lvs_out
 	$(NETGEN) source checks/lvs.tcl > $(B)/lvs.log 2>&1 || { tail $(B)/lvs.log; exit 1; }
 	@grep '^lvs:' $(B)/lvs.log
 	@! grep -q FAIL $(B)/lvs_out/summary.txt || { grep FAIL $(B)/lvs_out/summary.txt; exit 1; }
@@ -85,13 +87,19 @@ $(B)/sim/rowcells.ok: $(B)/cells.ok sim/bench.tcl sim/rowcells.tcl sim/function.
 	$(TCLSH) sim/rowcells.tcl tt ss
 	@touch $@
 
-# 6. library views
+# 6. no cell equals a kit cell (KLayout XOR of diff, poly, li1, met1)
+xor: $(B)/xor/xor.ok
+$(B)/xor/xor.ok: $(B)/cells.ok checks/xor.drc checks/xor.tcl
+	$(TCLSH) checks/xor.tcl
+	@touch $@
+
+# 7. library views
 views: lib/trimsizer.v
 
 lib/trimsizer.v: char/verilog.tcl gen/cells.tcl
 	$(TCLSH) char/verilog.tcl $@
 
-# 7. reports
+# 8. reports
 reports: reports/rowcells.md
 reports/rowcells.md: $(B)/sim/rowcells.ok reports/rowcells.tcl
 	$(TCLSH) reports/rowcells.tcl > $@

@@ -154,7 +154,8 @@ proc sim::deck {corner insts dir tag T} {
 # measure failed).
 proc sim::ngspice {deck} {
     set log [file rootname $deck].log
-    if {[catch {exec ngspice -b $deck > $log 2>@1} err]} {
+    # run from the deck's directory: ngspice leaves bsim4v5.out where it runs
+    if {[catch {exec sh -c "cd [file dirname $deck] && exec ngspice -b [file tail $deck]" > $log 2>@1} err]} {
         # ngspice exits non-zero on fatal errors only
         set f [open $log]; set text [read $f]; close $f
         if {![regexp -nocase {\mm[0-9]+_[0-9]+_\w+\s*=} $text]} {
