@@ -8,6 +8,8 @@
 #   in, out   signal pin names
 #   kind      row (1.8 V row cell) | ls (VDDL -> VDDH up-converter)
 #   peer      the sky130hs cell of the same function and drive
+#   roles     the extracted subcircuit's pins in order, by bench role
+#             (A input, Y output, VPWR VGND VPB VNB, VDDL)
 
 namespace eval cells {
     variable db [dict create]
@@ -16,7 +18,7 @@ namespace eval cells {
 
 proc cells::add {name args} {
     variable db; variable order
-    dict set db $name [dict merge {kind row in A} $args]
+    dict set db $name [dict merge {kind row in A roles {A Y VPWR VGND VPB VNB}} $args]
     lappend order $name
 }
 

@@ -61,3 +61,18 @@ proc fn::check {root cell res vdd} {
     }
     return [join $why "; "]
 }
+
+# The bench instance of a cell (sim/bench.tcl) for a netlist: pins by role,
+# polarity from the Verilog model, input swing VDDL for converters.
+proc fn::inst {root cell netlist} {
+    set d [dict create cell $cell netlist $netlist roles [cells::get $cell roles] \
+               inv [fn::inverts $root $cell]]
+    dict set d pins [cells::get $cell roles]
+    if {[cells::get $cell kind] eq "ls"} {
+        dict set d vin $sim::vddl
+        dict set d vddl $sim::vddl
+    } else {
+        dict set d vin $sim::vddh
+    }
+    return $d
+}

@@ -36,8 +36,7 @@ foreach corner $corners {
             puts stderr "ERROR: cell $c: no extracted netlist $nl (run make cells)"
             exit 1
         }
-        lappend insts [dict create cell $c netlist $nl pins {A Y VPWR VGND VPB VNB} \
-                           inv [fn::inverts $root $c] vin $sim::vddh]
+        lappend insts [fn::inst $root $c $nl]
     }
     set r [sim::run $corner $insts $out rowcells]
     set res [dict create]
