@@ -83,7 +83,7 @@ switch -- $case {
         set o  [cells::get $cell out]
         foreach pin [dict get $geom pins] {
             lassign $pin name dir use layer x1 y1 x2 y2
-            if {$layer ne "locali"} continue
+            if {$layer ne "li1"} continue
             set r($name) [list $x1 $y1 $x2 $y2]
         }
         foreach n [list $in $o] {

@@ -109,106 +109,51 @@ proc chain::_place {stages p} {
 
 proc chain::_draw {cell p} {
     set stages  [cells::get $cell stages]
+    set in_pin  [cells::get $cell in]
     set out_pin [cells::get $cell out]
     set l     [dict get [tpl::get dev n] l]
-    set lic   [tpl::get rule licon]
-    set hl    [expr {$lic / 2.0}]
+    set hl    [expr {[tpl::get rule licon] / 2.0}]
     set liw2  [expr {[tpl::get rule li_w] / 2.0}]
-    set ynb   [tpl::get plan ynb]
-    set ypt   [tpl::get plan ypt]
     set bary  [tpl::get plan bar_y]
     set pady  [tpl::get plan pad_y]
-    set h     [tpl::get platform row_h]
     set padhw [expr {$hl + [tpl::get rule li_enc2]}]
+    set mc2   [expr {[tpl::get rule mcon] / 2.0}]
 
     lassign [_place $stages $p] W info
-    set lisp [tpl::get rule li_sp]
-    set rl   [tpl::get platform rail_li_hw]
-    set n_src_top [expr {$bary - $liw2 - $lisp}]
-    set p_src_bot [expr {$pady + $hl + $lisp}]
-    set n_drn_bot [expr {$rl + $lisp}]
-    set p_drn_top [expr {$h - $rl - $lisp}]
     paint::rails $W
     paint::wells $W
     paint::hints $W
 
-    set prev_bar_x1 ""
     for {set i 1} {$i <= $stages} {incr i} {
         lassign [lindex $info [expr {$i - 1}]] x0 nf pitch
-        set wnf [expr {[dict get $p wn$i] / double($nf)}]
-        set wpf [expr {[dict get $p wp$i] / double($nf)}]
-        set ynt [tpl::snap [expr {$ynb + $wnf}]]
-        set ypb [tpl::snap [expr {$ypt - $wpf}]]
-        set xl  [expr {$x0 + $nf * $pitch}]
-
-        paint::diff n $x0 $xl $ynb $ynt
-        paint::diff p $x0 $xl $ypb $ypt
-        for {set k 0} {$k < $nf} {incr k} {
-            set g [expr {$x0 + $k * $pitch + $pitch / 2.0}]
-            paint::gate n $g $l $ynb $ynt 1 0
-            paint::gate p $g $l $ypb $ypt 0 1
-            # poly between the two gates (crosses the middle of the row)
-            paint::rect poly [expr {$g - $l / 2.0}] $ynt [expr {$g + $l / 2.0}] $ypb
-        }
-        # gate strap and poly contact over column 0
-        lassign [paint::pcpad $x0 $pady] px1 py1 px2 py2
-        set g0 [expr {$x0 + $pitch / 2.0}]
-        set glast [expr {$x0 + ($nf - 1) * $pitch + $pitch / 2.0}]
-        # pad joined to the first gate over its full height (no notch), then a
-        # poly_w strap to the other gates
-        paint::rect poly $px1 $py1 [expr {$g0 + $l / 2.0}] $py2
-        paint::rect poly $px1 [expr {$pady - $l / 2.0}] [expr {$glast + $l / 2.0}] [expr {$pady + $l / 2.0}]
-
-        # contact columns
-        for {set k 0} {$k <= $nf} {incr k} {
-            set c [expr {$x0 + $k * $pitch}]
-            if {$k % 2 == 0} {
-                # sources: li1 must stay li_sp clear of the bar / the pad
-                lassign [paint::dcol n $c $ynb $ynt "" $n_src_top] nlo nhi
-                lassign [paint::dcol p $c $ypb $ypt $p_src_bot ""] plo phi
-            } else {
-                # drains: li1 must stay li_sp clear of the rails
-                lassign [paint::dcol n $c $ynb $ynt $n_drn_bot ""] nlo nhi
-                lassign [paint::dcol p $c $ypb $ypt "" $p_drn_top] plo phi
-            }
-            if {$k % 2 == 0} {
-                # source: straps to the rails
-                paint::wire locali [expr {$c - $hl}] 0 [expr {$c + $hl}] $nhi
-                paint::wire locali [expr {$c - $hl}] $plo [expr {$c + $hl}] $h
-            } else {
-                set net [expr {$i == $stages ? $out_pin : ""}]
-                if {$net ne ""} {
-                    paint::pinrect $net output locali [expr {$c - $hl}] $nlo [expr {$c + $hl}] $phi
-                } else {
-                    paint::wire locali [expr {$c - $hl}] $nlo [expr {$c + $hl}] $phi
-                }
-            }
-        }
-
+        set in  [expr {$i == 1 ? $in_pin : "n[expr {$i - 1}]"}]
+        set out [expr {$i == $stages ? $out_pin : "n$i"}]
+        set st [stage::draw [dict create x0 $x0 nf $nf ln $l lp $l \
+                    wn [expr {[dict get $p wn$i] / double($nf)}] \
+                    wp [expr {[dict get $p wp$i] / double($nf)}] \
+                    gn $in gp $in sn VGND sp VPWR dn $out dp $out]]
         # the stage input: li1 pad over the poly contact, down to the bar row
-        set in_rect [list [expr {$x0 - $padhw}] [expr {$bary - $liw2}] [expr {$x0 + $padhw}] [expr {$pady + $hl}]]
-        if {$i == 1} {
-            paint::pinrect A input locali {*}$in_rect
-            paint::port A 1 locali {*}$in_rect input signal
-        } else {
-            paint::wire locali {*}$in_rect
-        }
-
-        # the stage output bar
-        set bx1 [expr {$x0 + $pitch - $liw2}]
+        paint::net $in locali [expr {$x0 - $padhw}] [expr {$bary - $liw2}] [expr {$x0 + $padhw}] [expr {$pady + $hl}]
+        # the stage output bar, from the first drain to the next stage's pad
+        # (or, for the last stage, over every drain and on to an li1 track)
+        set d [stage::drains $st]
+        set bx1 [expr {[lindex $d 0] - $liw2}]
+        set bx2 [expr {[lindex $d end] + $liw2}]
         if {$i < $stages} {
-            set nx0 [lindex $info $i 0]
-            set bx2 [expr {$nx0 + $liw2}]
-            paint::wire locali $bx1 [expr {$bary - $liw2}] $bx2 [expr {$bary + $liw2}]
+            set bx2 [expr {max($bx2, [lindex $info $i 0] + $liw2)}]
         } else {
-            set t [paint::track_x_at_or_after [expr {$bx1 + [tpl::get rule mcon] / 2.0}]]
-            set bx2 [expr {max($t + [tpl::get rule mcon] / 2.0, $xl - $pitch + $liw2)}]
-            if {$nf > 1} { set bx2 [expr {max($bx2, $x0 + ($nf % 2 ? $nf : $nf - 1) * $pitch + $liw2)}] }
-            set r [list $bx1 [expr {$bary - $liw2}] $bx2 [expr {$bary + $liw2}]]
-            paint::pinrect $out_pin output locali {*}$r
-            paint::port $out_pin 2 locali {*}$r output signal
+            set t [paint::track_x_at_or_after [expr {$bx1 + $mc2}]]
+            set bx2 [expr {max($bx2, $t + $mc2)}]
+        }
+        paint::net $out locali $bx1 [expr {$bary - $liw2}] $bx2 [expr {$bary + $liw2}]
+        if {$i == 1} {
+            paint::port $in_pin 1 locali [expr {$x0 - $padhw}] [expr {$bary - $liw2}] [expr {$x0 + $padhw}] [expr {$pady + $hl}] input signal
+        }
+        if {$i == $stages} {
+            paint::port $out_pin 2 locali $bx1 [expr {$bary - $liw2}] $bx2 [expr {$bary + $liw2}] output signal
         }
     }
+    paint::rec_finish [dict create $in_pin {input signal} $out_pin {output signal}]
     chain::_ports $W
     return $W
 }

@@ -64,25 +64,47 @@ proc paint::rec_reset {name} {
     set rec [dict create name $name pins {} obs {}]
     set cell $name
 }
+# The record names layers as the LEF does and holds coordinates on the grid.
+proc paint::_lef_layer {layer} {
+    return [string map {locali li1 metal1 met1 metal2 met2 metal3 met3} $layer]
+}
+proc paint::_g {args} {
+    set out {}
+    foreach v $args { lappend out [format %.3f [tpl::snap $v]] }
+    return $out
+}
 proc paint::rec_pin {name dir use layer x1 y1 x2 y2} {
     variable rec
-    dict lappend rec pins [list $name $dir $use $layer $x1 $y1 $x2 $y2]
+    dict lappend rec pins [list $name $dir $use [_lef_layer $layer] {*}[_g $x1 $y1 $x2 $y2]]
 }
 proc paint::rec_obs {layer x1 y1 x2 y2} {
     variable rec
-    dict lappend rec obs [list $layer $x1 $y1 $x2 $y2]
+    dict lappend rec obs [list [_lef_layer $layer] {*}[_g $x1 $y1 $x2 $y2]]
 }
 proc paint::rec_set {key val} { variable rec; dict set rec $key $val }
 
-# li1 shape that is part of a pin: painted, and recorded for the LEF
-proc paint::pinrect {name dir layer x1 y1 x2 y2} {
+# A shape of a net: painted and recorded with its net; rec_finish turns the
+# shapes of the cell's signal pins into pin shapes and the rest into
+# obstructions.
+proc paint::net {net layer x1 y1 x2 y2} {
+    variable rec
     rect $layer $x1 $y1 $x2 $y2
-    rec_pin $name $dir signal $layer $x1 $y1 $x2 $y2
+    dict lappend rec nets [list $net $layer $x1 $y1 $x2 $y2]
 }
-# li1/met1 shape that is not a pin: painted, recorded as an obstruction
-proc paint::wire {layer x1 y1 x2 y2} {
-    rect $layer $x1 $y1 $x2 $y2
-    rec_obs $layer $x1 $y1 $x2 $y2
+# pins: dict pin -> {dir use}
+proc paint::rec_finish {pins} {
+    variable rec
+    if {![dict exists $rec nets]} return
+    foreach s [dict get $rec nets] {
+        lassign $s net layer x1 y1 x2 y2
+        if {[dict exists $pins $net]} {
+            lassign [dict get $pins $net] dir use
+            rec_pin $net $dir $use $layer $x1 $y1 $x2 $y2
+        } else {
+            rec_obs $layer $x1 $y1 $x2 $y2
+        }
+    }
+    dict unset rec nets
 }
 
 # Label a port.  idx orders the ports in the extracted subcircuit.
