@@ -26,52 +26,17 @@ proc chain::_defaults {stages} {
     return $d
 }
 
-# Maximum width per finger for each device kind, from the row plan.
-proc chain::wmax {kind} {
-    if {$kind eq "n"} {
-        return [expr {[tpl::get plan ynt_max] - [tpl::get plan ynb]}]
-    }
-    return [expr {[tpl::get plan ypt] - [tpl::get plan ypb_min]}]
-}
-
-# Check a parameter dict.  Returns "" or raises an error naming the source
-# file, the cell, the parameter, its value and the limit.
+# Check a parameter dict.  Raises an error naming the source file, the cell,
+# the parameter, its value and the limit.
 proc chain::_check {cell src p} {
     set stages [cells::get $cell stages]
     set who "$src: cell $cell"
+    lassign [stage::wmax 0] wnx wpx
     for {set i 1} {$i <= $stages} {incr i} {
-        foreach k [list wn$i wp$i nf$i] {
-            if {![dict exists $p $k]} {
-                error "$who: missing parameter '$k'"
-            }
-            if {![string is double -strict [dict get $p $k]]} {
-                error "$who: parameter '$k' = '[dict get $p $k]' is not a number"
-            }
-        }
-        set nf [dict get $p nf$i]
-        if {![string is integer -strict $nf] || $nf < 1} {
-            error "$who: parameter 'nf$i' = $nf must be a whole number >= 1"
-        }
-        foreach kind {n p} {
-            set k w$kind$i
-            set w [dict get $p $k]
-            set dev [tpl::get dev $kind]
-            set wmin [dict get $dev wmin]
-            if {![tpl::on_grid $w]} {
-                error "$who: parameter '$k' = $w is off the [tpl::grid] um manufacturing grid"
-            }
-            set wf [expr {$w / double($nf)}]
-            if {![tpl::on_grid $wf]} {
-                error "$who: parameter '$k' = $w over nf$i = $nf fingers gives $wf um per finger, off the [tpl::grid] um grid"
-            }
-            if {$wf < $wmin - 1e-9} {
-                error "$who: parameter '$k' = $w over nf$i = $nf fingers gives $wf um per finger, below the [dict get $dev model] minimum $wmin um ([dict get $dev why])"
-            }
-            set wx [wmax $kind]
-            if {$wf > $wx + 1e-9} {
-                error "$who: parameter '$k' = $w over nf$i = $nf fingers gives $wf um per finger, more than the row holds ([format %.3f $wx] um): raise nf$i"
-            }
-        }
+        stage::need $who $p [list wn$i wp$i nf$i]
+        stage::check_nf $who $p nf$i
+        stage::check_w $who $p wn$i n nf$i $wnx
+        stage::check_w $who $p wp$i p nf$i $wpx
     }
     return ""
 }
@@ -94,31 +59,15 @@ proc chain::_place {stages p} {
         set xlast [expr {$x + $nf * $pitch}]
         set x [expr {$xlast + [tpl::get plan stage_gap]}]
     }
-    set right [expr {$xlast + [tpl::get rule licon] / 2.0 + [tpl::get rule licon_enc] + [tpl::get plan edge_diff]}]
-    set s [tpl::get platform site_w]
-    set W [expr {ceil($right / $s - 1e-9) * $s}]
-    # the last stage's output bar must reach an li1 track (see _draw)
-    set c1 [expr {[lindex $info end 0] + $pitch}]
-    set bx1 [expr {$c1 - [tpl::get rule li_w] / 2.0}]
-    set t [paint::track_x_at_or_after [expr {$bx1 + [tpl::get rule mcon] / 2.0}]]
-    while {$t + [tpl::get rule mcon] / 2.0 > $W - [tpl::get plan edge_li] + 1e-9} {
-        set W [expr {$W + $s}]
-    }
-    return [list [tpl::snap $W] $info]
+    set W [stage::cell_width $xlast [expr {[lindex $info end 0] + $pitch}]]
+    return [list $W $info]
 }
 
 proc chain::_draw {cell p} {
     set stages  [cells::get $cell stages]
     set in_pin  [cells::get $cell in]
     set out_pin [cells::get $cell out]
-    set l     [dict get [tpl::get dev n] l]
-    set hl    [expr {[tpl::get rule licon] / 2.0}]
-    set liw2  [expr {[tpl::get rule li_w] / 2.0}]
-    set bary  [tpl::get plan bar_y]
-    set pady  [tpl::get plan pad_y]
-    set padhw [expr {$hl + [tpl::get rule li_enc2]}]
-    set mc2   [expr {[tpl::get rule mcon] / 2.0}]
-
+    set l [dict get [tpl::get dev n] l]
     lassign [_place $stages $p] W info
     paint::rails $W
     paint::wells $W
@@ -132,26 +81,14 @@ proc chain::_draw {cell p} {
                     wn [expr {[dict get $p wn$i] / double($nf)}] \
                     wp [expr {[dict get $p wp$i] / double($nf)}] \
                     gn $in gp $in sn VGND sp VPWR dn $out dp $out]]
-        # the stage input: li1 pad over the poly contact, down to the bar row
-        paint::net $in locali [expr {$x0 - $padhw}] [expr {$bary - $liw2}] [expr {$x0 + $padhw}] [expr {$pady + $hl}]
-        # the stage output bar, from the first drain to the next stage's pad
-        # (or, for the last stage, over every drain and on to an li1 track)
-        set d [stage::drains $st]
-        set bx1 [expr {[lindex $d 0] - $liw2}]
-        set bx2 [expr {[lindex $d end] + $liw2}]
+        set pad [stage::in_pad $in $x0]
         if {$i < $stages} {
-            set bx2 [expr {max($bx2, [lindex $info $i 0] + $liw2)}]
+            set bar [stage::out_bar $out $st [lindex $info $i 0]]
         } else {
-            set t [paint::track_x_at_or_after [expr {$bx1 + $mc2}]]
-            set bx2 [expr {max($bx2, $t + $mc2)}]
+            set bar [stage::out_bar $out $st]
         }
-        paint::net $out locali $bx1 [expr {$bary - $liw2}] $bx2 [expr {$bary + $liw2}]
-        if {$i == 1} {
-            paint::port $in_pin 1 locali [expr {$x0 - $padhw}] [expr {$bary - $liw2}] [expr {$x0 + $padhw}] [expr {$pady + $hl}] input signal
-        }
-        if {$i == $stages} {
-            paint::port $out_pin 2 locali $bx1 [expr {$bary - $liw2}] $bx2 [expr {$bary + $liw2}] output signal
-        }
+        if {$i == 1} { paint::port $in_pin 1 locali {*}$pad input signal }
+        if {$i == $stages} { paint::port $out_pin 2 locali {*}$bar output signal }
     }
     paint::rec_finish [dict create $in_pin {input signal} $out_pin {output signal}]
     chain::_ports $W

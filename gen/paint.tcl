@@ -234,3 +234,39 @@ proc paint::is_track_x {x} {
     set n [expr {($x - $o) / $p}]
     return [expr {abs($n - round($n)) < 1e-6}]
 }
+
+# ---- met1 routing, met2 straps ---------------------------------------------------
+# A met1 bar of a net at height y joining mcons at each x (every (x, y) must
+# lie on an li1 shape of the same net: LVS checks that it does).  met1 past
+# the end cuts by m1_enc2, above and below by m1_enc; a lone cut gets a pad
+# large enough for m1.6.
+proc paint::m1bar {net y xs} {
+    set h  [expr {[R rule mcon] / 2.0}]
+    set e  [R rule m1_enc]
+    set e2 [R rule m1_enc2]
+    set xs [lsort -real $xs]
+    foreach x $xs { cut mcon $x $y }
+    set x1 [expr {[lindex $xs 0] - $h - $e2}]
+    set x2 [expr {[lindex $xs end] + $h + $e2}]
+    set hy [expr {$h + $e}]
+    if {($x2 - $x1) * 2 * $hy < [R rule m1_area]} {
+        set hy [expr {$h + $e2}]
+    }
+    net $net metal1 $x1 [expr {$y - $hy}] $x2 [expr {$y + $hy}]
+}
+
+# A via from met1 to a met2 strap at (x, y), with its met1 pad (which also
+# holds an mcon at the same point when mcon is 1).
+proc paint::via_m2 {net x y {mcon 1}} {
+    set hv [expr {[R rule via] / 2.0}]
+    set hx [expr {max($hv + [R rule via_m1_enc], [R rule mcon] / 2.0 + [R rule m1_enc2])}]
+    set hy [expr {max($hv + [R rule via_m1_enc2], [R rule mcon] / 2.0 + [R rule m1_enc])}]
+    if {$mcon} { cut mcon $x $y }
+    cut via $x $y
+    net $net metal1 [expr {$x - $hx}] [expr {$y - $hy}] [expr {$x + $hx}] [expr {$y + $hy}]
+}
+
+# A met2 strap across the whole row at x (a power pin of its own)
+proc paint::strap_m2 {net x w} {
+    net $net metal2 [expr {$x - $w / 2.0}] 0 [expr {$x + $w / 2.0}] [R platform row_h]
+}

@@ -21,19 +21,22 @@ namespace eval stage {}
 
 proc stage::R {sec key} { return [tpl::get $sec $key] }
 
-# Row limits for a stage kind: {ynt_max ypb_min}
-proc stage::limits {split} {
+# Row limits for a stage kind: {ynt_max ypb_min}.  A split stage's contact
+# rows yn, yp default to row_n, row_p; a stage may raise yp (narrower pfets)
+# so that two split stages get their pfet contacts on different met1 rows.
+proc stage::limits {split {yn ""} {yp ""}} {
     if {!$split} {
         return [list [R plan ynt_max] [R plan ypb_min]]
     }
+    if {$yn eq ""} { set yn [R plan row_n] }
+    if {$yp eq ""} { set yp [R plan row_p] }
     set hl [expr {[R rule licon] / 2.0}]
-    return [list [expr {[R plan row_n] - $hl - [R rule pc_diff]}] \
-                 [expr {[R plan row_p] + $hl + [R rule pc_diff]}]]
+    return [list [expr {$yn - $hl - [R rule pc_diff]}] [expr {$yp + $hl + [R rule pc_diff]}]]
 }
 
 # Widest finger each side holds: {wn_max wp_max}
-proc stage::wmax {split} {
-    lassign [limits $split] ynt ypb
+proc stage::wmax {split {yn ""} {yp ""}} {
+    lassign [limits $split $yn $yp] ynt ypb
     return [list [expr {$ynt - [R plan ynb]}] [expr {[R plan ypt] - $ypb}]]
 }
 
@@ -48,7 +51,8 @@ proc stage::xlast {spec} {
 }
 
 proc stage::draw {spec} {
-    set spec [dict merge {ln 0.15 lp 0.15 wn 0 wp 0 sn VGND sp VPWR dn "" dp "" pc 1} $spec]
+    set spec [dict merge {ln 0.15 lp 0.15 wn 0 wp 0 sn VGND sp VPWR dn "" dp "" pc 1 yn "" yp ""} $spec]
+    if {![dict exists $spec nfp]} { dict set spec nfp [dict get $spec nf] }
     dict with spec {}
     set lic  [R rule licon]
     set hl   [expr {$lic / 2.0}]
@@ -65,28 +69,32 @@ proc stage::draw {spec} {
     set ynt [tpl::snap [expr {$ynb + $wn}]]
     set ypb [tpl::snap [expr {$ypt - $wp}]]
     set xl  [expr {$x0 + $nf * $pitch}]
+    set xlp [expr {$x0 + $nfp * $pitch}]
 
     # contact rows of the middle: shared stages use pad_y (gate) and bar_y
-    # (drains); split stages row_n and row_p
+    # (drains); split stages row_n and row_p (or the stage's own yn, yp)
     if {$split} {
-        set yn [R plan row_n]; set yp [R plan row_p]
+        if {$yn eq ""} { set yn [R plan row_n] }
+        if {$yp eq ""} { set yp [R plan row_p] }
     } else {
         set yn [R plan pad_y]; set yp [R plan pad_y]
     }
     # li1 limits of the contact columns
     set n_src_top [expr {[R plan bar_y] - $liw2 - $lisp}]
-    set p_src_bot [expr {($split ? $yp : [R plan pad_y]) + $hl + $lisp}]
+    set p_src_bot [expr {$yp + $hl + $lisp}]
     set n_drn_bot [expr {$rl + $lisp}]
     set p_drn_top [expr {$h - $rl - $lisp}]
 
     if {$hasn} { paint::diff n $x0 $xl $ynb $ynt }
-    if {$hasp} { paint::diff p $x0 $xl $ypb $ypt }
+    if {$hasp} { paint::diff p $x0 $xlp $ypb $ypt }
 
     # gate fingers
     set gates {}
+    set hasp_all $hasp
     for {set k 0} {$k < $nf} {incr k} {
         set g [expr {$x0 + $k * $pitch + $pitch / 2.0}]
         lappend gates $g
+        set hasp [expr {$hasp_all && $k < $nfp}]
         if {$split || !$hasn || !$hasp} {
             # each half reaches its own contact row
             if {$hasn} {
@@ -104,6 +112,7 @@ proc stage::draw {spec} {
         }
     }
 
+    set hasp $hasp_all
     # poly contacts over column 0, joined to the first finger over the pad's
     # height and to the others by a poly strap
     set pads {}
@@ -119,6 +128,7 @@ proc stage::draw {spec} {
             lappend rows p $yp $lp $gp
         }
         foreach {side y l net} $rows {
+            set glast [lindex $gates [expr {($side eq "p" ? $nfp : $nf) - 1}]]
             lassign [paint::pcpad $x0 $y] px1 py1 px2 py2
             set padhw [expr {$hl + [R rule li_enc2]}]
             paint::net $net locali [expr {$x0 - $padhw}] [expr {$y - $hl}] [expr {$x0 + $padhw}] [expr {$y + $hl}]
@@ -132,6 +142,7 @@ proc stage::draw {spec} {
     set cols {}
     for {set k 0} {$k <= $nf} {incr k} {
         set c [expr {$x0 + $k * $pitch}]
+        set hasp [expr {$hasp_all && $k <= $nfp}]
         set src [expr {$k % 2 == 0}]
         set nnet [expr {$src ? $sn : $dn}]
         set pnet [expr {$src ? $sp : $dp}]
@@ -168,6 +179,7 @@ proc stage::draw {spec} {
         }
         lappend cols $col
     }
+    set hasp $hasp_all
     return [dict create x0 $x0 xl $xl nf $nf pitch $pitch cols $cols gates $gates \
                 ynt $ynt ypb $ypb split $split pads $pads]
 }
@@ -179,4 +191,100 @@ proc stage::drains {info} {
         if {![dict get $c src]} { lappend out [dict get $c x] }
     }
     return $out
+}
+
+# ---- parameter checks shared by the generators ---------------------------------
+# who: "<file>: cell <cell>"; p: the parameter dict
+proc stage::need {who p keys} {
+    foreach k $keys {
+        if {![dict exists $p $k]} { error "$who: missing parameter '$k'" }
+        if {![string is double -strict [dict get $p $k]]} {
+            error "$who: parameter '$k' = '[dict get $p $k]' is not a number"
+        }
+    }
+}
+proc stage::check_nf {who p k} {
+    set nf [dict get $p $k]
+    if {![string is integer -strict $nf] || $nf < 1} {
+        error "$who: parameter '$k' = $nf must be a whole number >= 1"
+    }
+    return $nf
+}
+# total width w (parameter k) of a device kind n|p over the fingers given by
+# parameter nfk ("" = one finger), with the row's limit per finger wx
+# (from stage::wmax).  Returns the width per finger.
+proc stage::check_w {who p k kind nfk wx} {
+    set w [dict get $p $k]
+    set nf [expr {$nfk eq "" ? 1 : [dict get $p $nfk]}]
+    set over [expr {$nfk eq "" ? "in one finger" : "over $nfk = $nf fingers"}]
+    set dev [tpl::get dev $kind]
+    set wmin [dict get $dev wmin]
+    if {![tpl::on_grid $w]} {
+        error "$who: parameter '$k' = $w is off the [tpl::grid] um manufacturing grid"
+    }
+    set wf [expr {$w / double($nf)}]
+    if {![tpl::on_grid $wf]} {
+        error "$who: parameter '$k' = $w $over gives $wf um per finger, off the [tpl::grid] um grid"
+    }
+    if {$wf < $wmin - 1e-9} {
+        error "$who: parameter '$k' = $w $over gives $wf um per finger, below the [dict get $dev model] minimum $wmin um ([dict get $dev why])"
+    }
+    if {$wf > $wx + 1e-9} {
+        error "$who: parameter '$k' = $w $over gives $wf um per finger, more than the row holds ([format %.3f $wx] um): raise the finger count"
+    }
+    return $wf
+}
+proc stage::check_l {who p k} {
+    set l [dict get $p $k]
+    set ok 0
+    foreach a [tpl::get plan l_alt] { if {abs($a - $l) < 1e-9} { set ok 1 } }
+    if {!$ok} {
+        error "$who: parameter '$k' = $l is not one of the gate lengths [tpl::get plan l_alt] um"
+    }
+    return $l
+}
+
+# ---- the li1 of a shared stage's input and output -------------------------------
+# The input pad: li1 over the poly contact at pad_y, down to the bar row
+# (two met1 tracks, so a pin here is reachable).  Returns its rect.
+proc stage::in_pad {net x0} {
+    set hl [expr {[R rule licon] / 2.0}]
+    set padhw [expr {$hl + [R rule li_enc2]}]
+    set r [list [expr {$x0 - $padhw}] [expr {[R plan bar_y] - [R rule li_w] / 2.0}] \
+               [expr {$x0 + $padhw}] [expr {[R plan pad_y] + $hl}]]
+    paint::net $net locali {*}$r
+    return $r
+}
+# The output bar on bar_y over every drain of a stage, on to x_to (the next
+# stage's pad) when given, else on to the first li1 track it can reach (a
+# pin).  Returns its rect.
+proc stage::out_bar {net info {x_to ""}} {
+    set liw2 [expr {[R rule li_w] / 2.0}]
+    set mc2 [expr {[R rule mcon] / 2.0}]
+    set d [drains $info]
+    set bx1 [expr {[lindex $d 0] - $liw2}]
+    set bx2 [expr {[lindex $d end] + $liw2}]
+    if {$x_to ne ""} {
+        set bx2 [expr {max($bx2, $x_to + $liw2)}]
+    } else {
+        set t [paint::track_x_at_or_after [expr {$bx1 + $mc2}]]
+        set bx2 [expr {max($bx2, $t + $mc2)}]
+    }
+    set y [R plan bar_y]
+    set r [list $bx1 [expr {$y - $liw2}] $bx2 [expr {$y + $liw2}]]
+    paint::net $net locali {*}$r
+    return $r
+}
+# Right edge a stage ending at column xl needs, in whole sites; and when the
+# stage drives a pin, room for its bar to reach a track.
+proc stage::cell_width {xl {last_drain ""}} {
+    set s [R platform site_w]
+    set right [expr {$xl + [R rule licon] / 2.0 + [R rule licon_enc] + [R plan edge_diff]}]
+    set W [expr {ceil($right / $s - 1e-9) * $s}]
+    if {$last_drain ne ""} {
+        set mc2 [expr {[R rule mcon] / 2.0}]
+        set t [paint::track_x_at_or_after [expr {$last_drain - [R rule li_w] / 2.0 + $mc2}]]
+        while {$t + $mc2 > $W - [R plan edge_li] + 1e-9} { set W [expr {$W + $s}] }
+    }
+    return [tpl::snap $W]
 }

@@ -116,6 +116,10 @@ namespace eval tpl {
         pad_y       1.665   ;# poly-contact pad centre, on met1 track 4
         row_n       1.295   ;# split stages: nfet gate contact row (= bar_y: on met1 track 3)
         row_p       1.835   ;# split stages: pfet gate contact row = row_n + 2*(licon/2 + pc_enc2) + poly_sp
+        row_p2      2.205   ;# a second pfet contact row (row_p + m1_pitch) for a split stage whose
+                            ;#   pfet gate is routed on its own met1 row
+        vddl_x      0.24    ;# converters: VDDL met2 strap centre = met2 track 0, so stacked converters line up
+        vddl_w      0.26    ;# strap width = via + 2*m2_enc
         npc_y2      1.85    ;# npc band top = pad_y + licon/2 + npc enclosure 0.1 (band from npc_y1, full cell width)
         lvtn_y2     1.28    ;# lvtn top = ynt_max + lvtn_enc
         l_alt       {0.15 0.18 0.25 0.35 0.5 1.0} ;# gate lengths the loop may use for weak devices
