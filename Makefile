@@ -81,10 +81,14 @@ $(B)/lvs_out/lvs.ok: $(B)/cells.ok checks/lvs.tcl $(CDL)
 	@! grep -q FAIL $(B)/lvs_out/summary.txt || { grep FAIL $(B)/lvs_out/summary.txt; exit 1; }
 	@touch $@
 
-# 5. post-layout simulation at tt and ss against the Verilog model
-sim: $(B)/sim/rowcells.ok
-$(B)/sim/rowcells.ok: $(B)/cells.ok sim/bench.tcl sim/rowcells.tcl sim/function.tcl lib/trimsizer.v
-	$(TCLSH) sim/rowcells.tcl tt ss
+# 5. post-layout simulation against the Verilog model: row cells at tt and
+#    ss, converters at tt, ss and ss -40 C (function, full swing)
+sim: $(B)/sim/rowcells.ok $(B)/sim/lscells.ok
+$(B)/sim/rowcells.ok: $(B)/cells.ok sim/bench.tcl sim/postlayout.tcl sim/function.tcl lib/trimsizer.v
+	$(TCLSH) sim/postlayout.tcl row tt ss
+	@touch $@
+$(B)/sim/lscells.ok: $(B)/cells.ok sim/bench.tcl sim/postlayout.tcl sim/function.tcl lib/trimsizer.v
+	$(TCLSH) sim/postlayout.tcl ls tt ss ss_m40
 	@touch $@
 
 # 6. no cell equals a kit cell (KLayout XOR of diff, poly, li1, met1)

@@ -35,6 +35,15 @@ foreach d {4 8} {
     cells::add trimsizer__clkinv_$d topology chain stages 1 func inv out Y drive $d peer sky130_fd_sc_hs__clkinv_$d
 }
 
+# Up-converters VDDL -> VDDH, non-inverting; peer: the kit's level shifter
+foreach topo {lsdcvs lspass lskeep} {
+    foreach d {1 2 4} {
+        cells::add trimsizer__${topo}_$d topology $topo func buf out X drive $d kind ls \
+            roles {A Y VDDL VPWR VGND VPB VNB} \
+            peer sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_$d
+    }
+}
+
 proc cells::names {{kind ""}} {
     variable db; variable order
     if {$kind eq ""} { return $order }

@@ -91,6 +91,7 @@ proc chain::_draw {cell p} {
         if {$i == $stages} { paint::port $out_pin 2 locali {*}$bar output signal }
     }
     paint::rec_finish [dict create $in_pin {input signal} $out_pin {output signal}]
+    paint::npc_hints $W
     chain::_ports $W
     return $W
 }

@@ -31,12 +31,13 @@ proc paint::rect {layer x1 y1 x2 y2} {
     ::magic::paint $layer
 }
 
-# a single square contact (licon/mcon/via) centred at (cx, cy)
+# a single square contact (licon/mcon/via) centred at (cx, cy).  Magic's
+# via1 type is drawn with its via.4a border (the cut is made inside it).
 proc paint::cut {layer cx cy} {
     switch -- $layer {
         ndc - pdc - pc - nsc - psc { set s [R rule licon] }
         mcon   { set s [R rule mcon] }
-        via    { set s [R rule via] }
+        via    { set s [expr {[R rule via] + 2 * [R rule via_m1_enc]}] }
         default { error "paint::cut: unknown contact layer $layer" }
     }
     set h [expr {$s / 2.0}]
@@ -151,8 +152,30 @@ proc paint::wells {w {npidx 0}} {
 # has the continuous bands of the hs rows (Magic alone would draw each
 # device's implant with gaps).  MASKHINTS_* take the rectangle as separate
 # arguments; given with a "um" suffix they do not depend on Magic's units.
-proc paint::hint {name x1 y1 x2 y2} {
-    ::magic::property $name [_um $x1] [_um $y1] [_um $x2] [_um $y2]
+proc paint::hint {name x1 y1 x2 y2 args} {
+    set v {}
+    foreach c [concat [list $x1 $y1 $x2 $y2] $args] { lappend v [_um $c] }
+    ::magic::property $name {*}$v
+}
+
+# npc: a full-width band like the hs cells' (so abutted bands overlap), and
+# for a poly contact outside the band a patch from its npc enclosure down or
+# up to the band (a gap under npc.2 would remain otherwise).  Called once the
+# cell's poly contacts are drawn.
+proc paint::npc_hints {w} {
+    variable rec
+    set b1 [R platform npc_y1]
+    set b2 [R plan npc_y2]
+    set e [expr {[R rule licon] / 2.0 + 0.1}]
+    set rects [list 0 $b1 $w $b2]
+    if {[dict exists $rec pcs]} {
+        foreach pc [dict get $rec pcs] {
+            lassign $pc x y
+            if {$y - $e >= $b1 - 1e-9 && $y + $e <= $b2 + 1e-9} continue
+            lappend rects [expr {$x - $e}] [expr {min($y - $e, $b2)}] [expr {$x + $e}] [expr {max($y + $e, $b1)}]
+        }
+    }
+    hint MASKHINTS_NPC {*}$rects
 }
 proc paint::hints {w {lvtn 1}} {
     set h [R platform row_h]
@@ -162,7 +185,6 @@ proc paint::hints {w {lvtn 1}} {
         set ins [R platform lvtn_inset]
         hint MASKHINTS_LVTN $ins [R platform lvtn_y1] [expr {$w - $ins}] [R plan lvtn_y2]
     }
-    hint MASKHINTS_NPC 0 [R platform npc_y1] $w [R plan npc_y2]
     hint MASKHINTS_STDCELL 0 0 $w $h
     hint FIXED_BBOX 0 0 $w $h
 }
@@ -220,6 +242,8 @@ proc paint::pcpad {xc yc} {
     set py [expr {$h + [R rule pc_enc2]}]
     rect poly [expr {$xc - $px}] [expr {$yc - $py}] [expr {$xc + $px}] [expr {$yc + $py}]
     cut pc $xc $yc
+    variable rec
+    dict lappend rec pcs [list $xc $yc]
     return [list [expr {$xc - $px}] [expr {$yc - $py}] [expr {$xc + $px}] [expr {$yc + $py}]]
 }
 

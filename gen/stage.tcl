@@ -106,9 +106,12 @@ proc stage::draw {spec} {
                 paint::rect poly [expr {$g - $lp / 2.0}] [expr {$yp - $lp / 2.0}] [expr {$g + $lp / 2.0}] $ypb
             }
         } else {
-            paint::gate n $g $ln $ynb $ynt 1 0
-            paint::gate p $g $lp $ypb $ypt 0 1
-            paint::rect poly [expr {$g - $ln / 2.0}] $ynt [expr {$g + $ln / 2.0}] $ypb
+            # end caps on the middle side too: a longer gate keeps poly.8
+            # at its own width where the poly narrows to the other's
+            paint::gate n $g $ln $ynb $ynt 1 1
+            paint::gate p $g $lp $ypb $ypt 1 1
+            set lm [expr {min($ln, $lp)}]
+            paint::rect poly [expr {$g - $lm / 2.0}] $ynt [expr {$g + $lm / 2.0}] $ypb
         }
     }
 
@@ -149,7 +152,9 @@ proc stage::draw {spec} {
         set col [dict create x $c src $src]
         if {$hasn} {
             if {$src} {
-                lassign [paint::dcol n $c $ynb $ynt "" $n_src_top] nlo nhi
+                # a source off the rail keeps li_sp from the rail's li1 too
+                set lo [expr {$nnet eq "VGND" ? "" : $n_drn_bot}]
+                lassign [paint::dcol n $c $ynb $ynt $lo $n_src_top] nlo nhi
             } else {
                 lassign [paint::dcol n $c $ynb $ynt $n_drn_bot ""] nlo nhi
             }
@@ -157,7 +162,8 @@ proc stage::draw {spec} {
         }
         if {$hasp} {
             if {$src} {
-                lassign [paint::dcol p $c $ypb $ypt $p_src_bot ""] plo phi
+                set hi [expr {$pnet eq "VPWR" ? "" : $p_drn_top}]
+                lassign [paint::dcol p $c $ypb $ypt $p_src_bot $hi] plo phi
             } else {
                 lassign [paint::dcol p $c $ypb $ypt "" $p_drn_top] plo phi
             }
@@ -176,6 +182,10 @@ proc stage::draw {spec} {
         }
         if {$hasn && $hasp && !$src && $nnet eq $pnet} {
             paint::net $nnet locali [expr {$c - $hl}] $nlo [expr {$c + $hl}] $phi
+        } elseif {!$src && $hasn && !$hasp && $hasp_all} {
+            # an nfet-only drain of a stage whose pfets stop short: up to the
+            # bar row, where the stage's drains join
+            paint::net $nnet locali [expr {$c - $hl}] $nlo [expr {$c + $hl}] [expr {[R plan bar_y] + $liw2}]
         }
         lappend cols $col
     }

@@ -290,3 +290,165 @@ module trimsizer__clkinv_8 (A, Y
 endmodule
 `endcelldefine
 
+`celldefine
+module trimsizer__lsdcvs_1 (A, X
+`ifdef USE_POWER_PINS
+    , VDDL, VPWR, VGND, VPB, VNB
+`endif
+);
+    input  A;
+    output X;
+`ifdef USE_POWER_PINS
+    inout  VDDL, VPWR, VGND, VPB, VNB;
+`endif
+    assign X = A;
+    specify
+        (A +=> X) = (0:0:0, 0:0:0);
+    endspecify
+endmodule
+`endcelldefine
+
+`celldefine
+module trimsizer__lsdcvs_2 (A, X
+`ifdef USE_POWER_PINS
+    , VDDL, VPWR, VGND, VPB, VNB
+`endif
+);
+    input  A;
+    output X;
+`ifdef USE_POWER_PINS
+    inout  VDDL, VPWR, VGND, VPB, VNB;
+`endif
+    assign X = A;
+    specify
+        (A +=> X) = (0:0:0, 0:0:0);
+    endspecify
+endmodule
+`endcelldefine
+
+`celldefine
+module trimsizer__lsdcvs_4 (A, X
+`ifdef USE_POWER_PINS
+    , VDDL, VPWR, VGND, VPB, VNB
+`endif
+);
+    input  A;
+    output X;
+`ifdef USE_POWER_PINS
+    inout  VDDL, VPWR, VGND, VPB, VNB;
+`endif
+    assign X = A;
+    specify
+        (A +=> X) = (0:0:0, 0:0:0);
+    endspecify
+endmodule
+`endcelldefine
+
+`celldefine
+module trimsizer__lspass_1 (A, X
+`ifdef USE_POWER_PINS
+    , VDDL, VPWR, VGND, VPB, VNB
+`endif
+);
+    input  A;
+    output X;
+`ifdef USE_POWER_PINS
+    inout  VDDL, VPWR, VGND, VPB, VNB;
+`endif
+    assign X = A;
+    specify
+        (A +=> X) = (0:0:0, 0:0:0);
+    endspecify
+endmodule
+`endcelldefine
+
+`celldefine
+module trimsizer__lspass_2 (A, X
+`ifdef USE_POWER_PINS
+    , VDDL, VPWR, VGND, VPB, VNB
+`endif
+);
+    input  A;
+    output X;
+`ifdef USE_POWER_PINS
+    inout  VDDL, VPWR, VGND, VPB, VNB;
+`endif
+    assign X = A;
+    specify
+        (A +=> X) = (0:0:0, 0:0:0);
+    endspecify
+endmodule
+`endcelldefine
+
+`celldefine
+module trimsizer__lspass_4 (A, X
+`ifdef USE_POWER_PINS
+    , VDDL, VPWR, VGND, VPB, VNB
+`endif
+);
+    input  A;
+    output X;
+`ifdef USE_POWER_PINS
+    inout  VDDL, VPWR, VGND, VPB, VNB;
+`endif
+    assign X = A;
+    specify
+        (A +=> X) = (0:0:0, 0:0:0);
+    endspecify
+endmodule
+`endcelldefine
+
+`celldefine
+module trimsizer__lskeep_1 (A, X
+`ifdef USE_POWER_PINS
+    , VDDL, VPWR, VGND, VPB, VNB
+`endif
+);
+    input  A;
+    output X;
+`ifdef USE_POWER_PINS
+    inout  VDDL, VPWR, VGND, VPB, VNB;
+`endif
+    assign X = A;
+    specify
+        (A +=> X) = (0:0:0, 0:0:0);
+    endspecify
+endmodule
+`endcelldefine
+
+`celldefine
+module trimsizer__lskeep_2 (A, X
+`ifdef USE_POWER_PINS
+    , VDDL, VPWR, VGND, VPB, VNB
+`endif
+);
+    input  A;
+    output X;
+`ifdef USE_POWER_PINS
+    inout  VDDL, VPWR, VGND, VPB, VNB;
+`endif
+    assign X = A;
+    specify
+        (A +=> X) = (0:0:0, 0:0:0);
+    endspecify
+endmodule
+`endcelldefine
+
+`celldefine
+module trimsizer__lskeep_4 (A, X
+`ifdef USE_POWER_PINS
+    , VDDL, VPWR, VGND, VPB, VNB
+`endif
+);
+    input  A;
+    output X;
+`ifdef USE_POWER_PINS
+    inout  VDDL, VPWR, VGND, VPB, VNB;
+`endif
+    assign X = A;
+    specify
+        (A +=> X) = (0:0:0, 0:0:0);
+    endspecify
+endmodule
+`endcelldefine
+

@@ -94,7 +94,7 @@ test refuse_missing_parameter {
     rc::refuse missing trimsizer__buf_1 {missing parameter 'wp2'}
 }
 test refuse_unknown_corner {
-    set out [t::sh -status st tclsh sim/rowcells.tcl zz]
+    set out [t::sh -status st tclsh sim/postlayout.tcl row zz]
     t::assert {$st != 0} "corner zz was accepted"
     t::assert {[regexp {no corner 'zz'} $out]} "message: $out"
 }

@@ -1,0 +1,140 @@
+# Topology "lsdcvs": the standard DCVS up-converter, 8 transistors.
+#
+#   I  inverter at VDDL:  A -> inb          (MPI source VDDL, MNI)
+#   L  half latch:        MN3 gate inb, MP3 gate q, drains nq
+#   R  half latch:        MN4 gate A,   MP4 gate nq, drains q
+#   O  inverter at VDDH:  q -> X
+#
+# Parameters (um; totals over fingers):
+#   wni wpi            I, one finger
+#   wn3 nf3 wp3 lp3    L: MN3 in nf3 fingers, MP3 one finger of length lp3
+#   wn4 nf4 wp4 lp4    R: likewise
+#   wno wpo nfo        O
+# Floorplan, left to right: I | L | R | O, each a stage of gen/stage.tcl.
+# L and R are split stages (their pfet and nfet gates differ); R's pfet
+# contact sits one met1 row above L's so the cross-coupling crosses on met1:
+#   inb  li1 bar from I's drain to L's nfet contact
+#   A    met1 on row_n from the input pad to R's nfet contact
+#   q    met1 on row_p from R's drain to L's pfet contact; li1 bar to O
+#   nq   met1 on row_p2 from L's drain to R's pfet contact
+#   VDDL met2 strap, via and mcon onto I's pfet source
+
+namespace eval lsdcvs {}
+
+proc lsdcvs::_defaults {} {
+    return {wni 0.42 wpi 0.42 wn3 0.84 nf3 2 wp3 0.42 lp3 0.15 wn4 0.84 nf4 2 wp4 0.42 lp4 0.15 wno 0.64 wpo 1.0 nfo 1}
+}
+
+proc lsdcvs::_check {cell src p} {
+    set who "$src: cell $cell"
+    stage::need $who $p {wni wpi wn3 nf3 wp3 lp3 wn4 nf4 wp4 lp4 wno wpo nfo}
+    lassign [stage::wmax 0] wnx wpx
+    stage::check_w $who $p wni n "" $wnx
+    stage::check_w $who $p wpi p "" $wpx
+    lassign [stage::wmax 1 [tpl::get plan row_n] [tpl::get plan row_p]] wnl wpl
+    lassign [stage::wmax 1 [tpl::get plan row_n] [tpl::get plan row_p2]] wnr wpr
+    stage::check_nf $who $p nf3
+    stage::check_w $who $p wn3 n nf3 $wnl
+    stage::check_w $who $p wp3 p "" $wpl
+    stage::check_l $who $p lp3
+    stage::check_nf $who $p nf4
+    stage::check_w $who $p wn4 n nf4 $wnr
+    stage::check_w $who $p wp4 p "" $wpr
+    stage::check_l $who $p lp4
+    stage::check_nf $who $p nfo
+    stage::check_w $who $p wno n nfo $wnx
+    stage::check_w $who $p wpo p nfo $wpx
+    return ""
+}
+
+# stage specs, placed left to right; returns {W {I L R O}}
+proc lsdcvs::_place {p} {
+    set l [dict get [tpl::get dev n] l]
+    set gap [tpl::get plan stage_gap]
+    set x [tpl::get plan col0]
+    set specs {}
+    foreach {name spec} [list \
+        I [dict create nf 1 ln $l lp $l wn [dict get $p wni] wp [dict get $p wpi] \
+               gn A gp A sn VGND sp VDDL dn inb dp inb] \
+        L [dict create nf [dict get $p nf3] nfp 1 ln $l lp [dict get $p lp3] \
+               wn [expr {[dict get $p wn3] / double([dict get $p nf3])}] wp [dict get $p wp3] \
+               gn inb gp q sn VGND sp VPWR dn nq dp nq \
+               yn [tpl::get plan row_n] yp [tpl::get plan row_p]] \
+        R [dict create nf [dict get $p nf4] nfp 1 ln $l lp [dict get $p lp4] \
+               wn [expr {[dict get $p wn4] / double([dict get $p nf4])}] wp [dict get $p wp4] \
+               gn A gp nq sn VGND sp VPWR dn q dp q \
+               yn [tpl::get plan row_n] yp [tpl::get plan row_p2]] \
+        O [dict create nf [dict get $p nfo] ln $l lp $l \
+               wn [expr {[dict get $p wno] / double([dict get $p nfo])}] \
+               wp [expr {[dict get $p wpo] / double([dict get $p nfo])}] \
+               gn q gp q sn VGND sp VPWR dn X dp X]] {
+        dict set spec x0 $x
+        dict set specs $name $spec
+        set x [expr {[stage::xlast $spec] + $gap}]
+    }
+    set o [dict get $specs O]
+    set W [stage::cell_width [stage::xlast $o] [expr {[dict get $o x0] + [stage::pitch $o]}]]
+    return [list $W $specs]
+}
+
+proc lsdcvs::width {cell p} { return [lindex [_place $p] 0] }
+
+proc lsdcvs::_draw {cell p} {
+    lassign [_place $p] W specs
+    ls::frame $W
+    foreach s {I L R O} { set st($s) [stage::draw [dict get $specs $s]] }
+    set x(I) [dict get $st(I) x0]; set x(L) [dict get $st(L) x0]
+    set x(R) [dict get $st(R) x0]; set x(O) [dict get $st(O) x0]
+    set dL [lindex [stage::drains $st(L)] 0]
+    set dR [lindex [stage::drains $st(R)] 0]
+
+    set in  [stage::in_pad A $x(I)]
+    # VDDL onto I's pfet source
+    lassign [dict get [lindex [dict get $st(I) cols] 0] p] - plo phi
+    ls::vddl_tap $x(I) [tpl::snap [expr {($plo + $phi) / 2.0}]]
+    # inb: I's drain to L's nfet contact; nq and q drains joined on bar_y
+    stage::out_bar inb $st(I) $x(L)
+    stage::out_bar nq $st(L) [lindex [stage::drains $st(L)] end]
+    stage::out_bar q $st(R) $x(O)
+    stage::in_pad q $x(O)
+    set out [stage::out_bar X $st(O)]
+    # the crossings on met1
+    paint::m1bar A  [tpl::get plan row_n]  [list $x(I) $x(R)]
+    paint::m1bar q  [tpl::get plan row_p]  [list $x(L) $dR]
+    paint::m1bar nq [tpl::get plan row_p2] [list $dL $x(R)]
+    ls::ports $W $in $out
+    return $W
+}
+
+# Must-fail damage "dcvs_swap": the half latch's inputs swapped, A on MN3
+# and inb on MN4, made by re-wiring the two nfet gate contacts of a built
+# cell: the inb bar is cut before L's contact and the A met1 removed; A then
+# reaches L's contact on row_n, and inb reaches R's contact on met1 two
+# tracks lower, rising to row_n at R.
+proc lsdcvs::damage {cell p case} {
+    if {$case ne "dcvs_swap"} { error "lsdcvs: no damage case '$case'" }
+    lassign [_place $p] W specs
+    set xI [dict get $specs I x0]; set xL [dict get $specs L x0]; set xR [dict get $specs R x0]
+    set dI [expr {$xI + [stage::pitch [dict get $specs I]]}]
+    set yn [tpl::get plan row_n]
+    set liw2 [expr {[tpl::get rule li_w] / 2.0}]
+    set hl [expr {[tpl::get rule licon] / 2.0}]
+    set padhw [expr {$hl + [tpl::get rule li_enc2]}]
+    # cut the inb li1 bar between I's drain strap and L's contact pad
+    paint::box [expr {$dI + $hl}] [expr {$yn - $liw2}] [expr {$xL - $padhw}] [expr {$yn + $liw2}]
+    erase locali
+    # remove the A met1 with its two cuts
+    set h [expr {$hl + [tpl::get rule m1_enc2]}]
+    paint::box [expr {$xI - $h}] [expr {$yn - $h}] [expr {$xR + $h}] [expr {$yn + $h}]
+    erase metal1
+    erase mcon
+    # A on to L's contact
+    paint::m1bar A $yn [list $xI $xL]
+    # inb on to R's contact: two tracks lower, then up at R
+    set y2 [expr {$yn - 2 * [tpl::get platform m1_pitch]}]
+    paint::m1bar inb $y2 [list $dI]
+    set e [expr {$hl + [tpl::get rule m1_enc]}]
+    paint::net inb metal1 $dI [expr {$y2 - $e}] [expr {$xR + $e}] [expr {$y2 + $e}]
+    paint::net inb metal1 [expr {$xR - $e}] $y2 [expr {$xR + $e}] $yn
+    paint::m1bar inb $yn [list $xR]
+}

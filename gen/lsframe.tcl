@@ -1,0 +1,151 @@
+# What the three up-converter generators share (Magic Tcl): the row frame,
+# the VDDL met2 strap and the ports.
+#
+# Well plan: every pfet, the VDDL-supplied ones included, sits in the cell's
+# one VDDH nwell (body VPB).  A VDDL nwell would need nwell.2a (1.27 um) to the
+# VDDH well on both sides plus its own tap: README.md gives the measured cost
+# of the body bias this saves.
+#
+# Ports, in the order of the CDL and the extracted subcircuit:
+#   A X VDDL VPWR VGND VPB VNB
+
+namespace eval ls {}
+
+# rails, wells, implant hints and the VDDL strap of a converter W um wide
+proc ls::frame {W} {
+    paint::rails $W
+    paint::wells $W
+    paint::hints $W
+    paint::strap_m2 VDDL [tpl::get plan vddl_x] [tpl::get plan vddl_w]
+}
+
+# VDDL from the strap to an li1 point (x, y) of net VDDL: mcon at (x, y), via
+# at (vddl_x, y), one met1 pad over both
+proc ls::vddl_tap {x y} {
+    set xv [tpl::get plan vddl_x]
+    paint::via_m2 VDDL $xv $y 0
+    paint::m1bar VDDL $y [list $x]
+    if {abs($x - $xv) > 1e-9} {
+        set h [expr {[tpl::get rule mcon] / 2.0 + [tpl::get rule m1_enc]}]
+        paint::net VDDL metal1 [expr {min($x, $xv)}] [expr {$y - $h}] [expr {max($x, $xv)}] [expr {$y + $h}]
+    }
+}
+
+proc ls::ports {W in_rect out_rect} {
+    set h  [tpl::get platform row_h]
+    set hm [tpl::get platform rail_m1_hw]
+    set xv [tpl::get plan vddl_x]
+    set wv [expr {[tpl::get plan vddl_w] / 2.0}]
+    paint::port A    1 locali {*}$in_rect input signal
+    paint::port X    2 locali {*}$out_rect output signal
+    paint::port VDDL 3 metal2 [expr {$xv - $wv}] 0 [expr {$xv + $wv}] $h inout power
+    paint::port VPWR 4 metal1 0 [expr {$h - $hm}] $W [expr {$h + $hm}] inout power
+    paint::port VGND 5 metal1 0 [expr {-$hm}] $W $hm inout ground
+    paint::port VPB  6 nwell 0 [tpl::get platform nwell_y1] $W $h inout power
+    paint::port VNB  7 pwell 0 0 $W [tpl::get platform nwell_y1] inout ground
+    paint::rec_finish [dict create A {input signal} X {output signal} VDDL {inout power}]
+    paint::npc_hints $W
+}
+
+# The width checks of a shared (inverter) stage i: wn$i wp$i nf$i
+proc ls::check_inv {who p i} {
+    lassign [stage::wmax 0] wnx wpx
+    stage::need $who $p [list wn$i wp$i nf$i]
+    stage::check_nf $who $p nf$i
+    stage::check_w $who $p wn$i n nf$i $wnx
+    stage::check_w $who $p wp$i p nf$i $wpx
+}
+
+# An li1 rect grown left or right (never past lo..hi) until it holds an
+# on-track mcon at height y: a pin the router can reach.
+proc ls::to_track {rect lo hi} {
+    lassign $rect x1 y1 x2 y2
+    set mc2 [expr {[tpl::get rule mcon] / 2.0}]
+    set p [tpl::get platform li_pitch]; set o [tpl::get platform li_offset]
+    set best ""
+    for {set k 0} {$k < 100} {incr k} {
+        set t [expr {$o + $k * $p}]
+        if {$t - $mc2 < $lo - 1e-9} continue
+        if {$t + $mc2 > $hi + 1e-9} break
+        set nx1 [expr {min($x1, $t - $mc2)}]
+        set nx2 [expr {max($x2, $t + $mc2)}]
+        set grow [expr {($x1 - $nx1) + ($nx2 - $x2)}]
+        if {$best eq "" || $grow < [lindex $best 0]} { set best [list $grow $nx1 $nx2] }
+    }
+    if {$best eq ""} { error "no li1 track within $lo..$hi for a pin (cell $paint::cell)" }
+    return [list [lindex $best 1] $y1 [lindex $best 2] $y2]
+}
+
+# ---- the pass-gate family (lspass, lskeep) ---------------------------------------
+# Their common end: S1, the inverter xi -> y that restores the internal
+# node, and S2, the output inverter y -> X.  Specs from parameters wn1 wp1
+# nf1 nfp1 lp1 and wn2 wp2 nf2.
+proc ls::tail_specs {p} {
+    set l [dict get [tpl::get dev n] l]
+    set s1 [dict create nf [dict get $p nf1] nfp [dict get $p nfp1] ln $l lp [dict get $p lp1] \
+                wn [expr {[dict get $p wn1] / double([dict get $p nf1])}] \
+                wp [expr {[dict get $p wp1] / double([dict get $p nfp1])}] \
+                gn xi gp xi sn VGND sp VPWR dn y dp y]
+    set s2 [dict create nf [dict get $p nf2] ln $l lp $l \
+                wn [expr {[dict get $p wn2] / double([dict get $p nf2])}] \
+                wp [expr {[dict get $p wp2] / double([dict get $p nf2])}] \
+                gn y gp y sn VGND sp VPWR dn X dp X]
+    return [list $s1 $s2]
+}
+# S1 is skewed: its pfet may have fewer fingers (nfp1 <= nf1) and a longer
+# gate (lp1), so that it loses to the nfet while x sits at VDDL - Vth.
+proc ls::check_tail {who p} {
+    stage::need $who $p {wn1 wp1 nf1 nfp1 lp1 wn2 wp2 nf2}
+    lassign [stage::wmax 0] wnx wpx
+    stage::check_nf $who $p nf1
+    stage::check_nf $who $p nfp1
+    if {[dict get $p nfp1] > [dict get $p nf1]} {
+        error "$who: parameter 'nfp1' = [dict get $p nfp1] is more than nf1 = [dict get $p nf1] (the pfet fingers are a subset)"
+    }
+    stage::check_w $who $p wn1 n nf1 $wnx
+    stage::check_w $who $p wp1 p nfp1 $wpx
+    stage::check_l $who $p lp1
+    ls::check_inv $who $p 2
+}
+# place specs left to right from col0 with diffusion breaks; returns
+# {W specs} with each spec's x0 set
+proc ls::place {specs} {
+    set x [tpl::get plan col0]
+    set out {}
+    foreach s $specs {
+        dict set s x0 $x
+        lappend out $s
+        set x [expr {[stage::xlast $s] + [tpl::get plan stage_gap]}]
+    }
+    set o [lindex $out end]
+    set W [stage::cell_width [stage::xlast $o] [expr {[dict get $o x0] + [stage::pitch $o]}]]
+    return [list $W $out]
+}
+# draw S1 and S2; returns {info1 info2 out_rect}
+proc ls::draw_tail {s1 s2} {
+    set i1 [stage::draw $s1]
+    set i2 [stage::draw $s2]
+    stage::in_pad xi [dict get $i1 x0]
+    stage::out_bar y $i1 [dict get $i2 x0]
+    stage::in_pad y [dict get $i2 x0]
+    set out [stage::out_bar X $i2]
+    return [list $i1 $i2 $out]
+}
+# The input pin of a pass device: the li1 of its source columns (net A),
+# joined on met1 when there are several, column 0 widened to an li1 track.
+proc ls::pass_pin {info} {
+    set cols [dict get $info cols]
+    set c0 [lindex $cols 0]
+    lassign [dict get $c0 n] net lo hi
+    set x0 [dict get $c0 x]
+    set hl [expr {[tpl::get rule licon] / 2.0}]
+    set lim_hi [expr {[dict get [lindex $cols 1] x] - $hl - [tpl::get rule li_sp]}]
+    set r [ls::to_track [list [expr {$x0 - $hl}] $lo [expr {$x0 + $hl}] $hi] [tpl::get plan edge_li] $lim_hi]
+    paint::net A locali {*}$r
+    set srcs {}
+    foreach c $cols { if {[dict get $c src] && [dict exists $c n]} { lappend srcs [dict get $c x] } }
+    if {[llength $srcs] > 1} {
+        paint::m1bar A [tpl::snap [expr {($lo + $hi) / 2.0}]] $srcs
+    }
+    return $r
+}
