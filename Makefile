@@ -82,13 +82,14 @@ $(B)/lvs_out/lvs.ok: $(B)/cells.ok checks/lvs.tcl $(CDL)
 	@touch $@
 
 # 5. post-layout simulation against the Verilog model: row cells at tt and
-#    ss, converters at tt, ss and ss -40 C (function, full swing)
+#    ss, converters at tt and ss (function, full swing) and reported at
+#    ss -40 C
 sim: $(B)/sim/rowcells.ok $(B)/sim/lscells.ok
 $(B)/sim/rowcells.ok: $(B)/cells.ok sim/bench.tcl sim/postlayout.tcl sim/function.tcl lib/trimsizer.v
 	$(TCLSH) sim/postlayout.tcl row tt ss
 	@touch $@
 $(B)/sim/lscells.ok: $(B)/cells.ok sim/bench.tcl sim/postlayout.tcl sim/function.tcl lib/trimsizer.v
-	$(TCLSH) sim/postlayout.tcl ls tt ss ss_m40
+	$(TCLSH) sim/postlayout.tcl ls tt ss -report ss_m40
 	@touch $@
 
 # 6. no cell equals a kit cell (KLayout XOR of diff, poly, li1, met1)

@@ -26,6 +26,9 @@ set extra_peers [expr {[info exists env(TS_PEERS)] ? $env(TS_PEERS) : "sky130_fd
 
 file mkdir $out
 cd $out
+# arrangements are built afresh: a stale array.mag on the search path would
+# be loaded and added to
+foreach f [glob -nocomplain $out/*.mag] { file delete $f }
 drc off
 crashbackups stop
 gds readonly true

@@ -31,7 +31,7 @@ proc stage::limits {split {yn ""} {yp ""}} {
     if {$yn eq ""} { set yn [R plan row_n] }
     if {$yp eq ""} { set yp [R plan row_p] }
     set hl [expr {[R rule licon] / 2.0}]
-    return [list [expr {$yn - $hl - [R rule pc_diff]}] [expr {$yp + $hl + [R rule pc_diff]}]]
+    return [list [expr {$yn - $hl - [R rule pc_diff]}] [expr {$yp + $hl + [R rule pc_pdiff]}]]
 }
 
 # Widest finger each side holds: {wn_max wp_max}

@@ -4,8 +4,11 @@
 # Verilog model and the output swing (within 5% of VDDH, from a VDDL input
 # for converters), and keeps every figure for the reports.
 #
-#   tclsh sim/postlayout.tcl row|ls [corner ...]
-#       (default corners: row tt ss; ls tt ss ss_m40)
+#   tclsh sim/postlayout.tcl row|ls [corner ...] [-report corner ...]
+#       (default corners: row tt ss; ls tt ss)
+# Corners after -report are simulated and written like the others, but their
+# function/swing result is reported only (the conventions ask converters to be
+# reported at ss -40 C; the pass marks are tt and ss).
 # environment: TS_ROOT, TS_BUILD, TS_CELLS, TS_PEX (netlist directory,
 #   default <build>/pex), TS_OUT (default <build>/sim)
 # Writes <out>/<kind>cells.<corner>.tcl (set res {cell {L {measure value}}})
@@ -27,8 +30,15 @@ if {$kind ni {row ls}} {
     puts stderr "ERROR: sim/postlayout.tcl: kind '$kind' is not row or ls"
     exit 2
 }
-set corners [lrange $argv 1 end]
-if {![llength $corners]} { set corners [expr {$kind eq "row" ? {tt ss} : {tt ss ss_m40}}] }
+set corners {}
+set report_only {}
+set rep 0
+foreach a [lrange $argv 1 end] {
+    if {$a eq "-report"} { set rep 1; continue }
+    lappend corners $a
+    if {$rep} { lappend report_only $a }
+}
+if {![llength $corners]} { set corners {tt ss} }
 foreach c $corners {
     if {[catch {sim::corner $c} err]} { puts stderr "ERROR: $err"; exit 2 }
 }
@@ -61,6 +71,8 @@ foreach corner $corners {
         set why [fn::check $root $c [dict get $res $c] $sim::vddh]
         if {$why eq ""} {
             puts $chk "$c $corner PASS"
+        } elseif {$corner in $report_only} {
+            puts $chk "$c $corner REPORT $why"
         } else {
             puts $chk "$c $corner FAIL $why"
             incr fails

@@ -72,7 +72,8 @@ namespace eval tpl {
         licon_gate  0.055   ;# licon.11 licon to gate poly
         pc_enc      0.05    ;# licon.8  poly around poly-licon
         pc_enc2     0.08    ;# licon.8a ... on one of two adjacent sides
-        pc_diff     0.19    ;# licon.14 poly-licon to diffusion
+        pc_diff     0.19    ;# licon.14 poly-licon to (n) diffusion
+        pc_pdiff    0.235   ;# licon.9 + psdm.5a: poly-licon to psdm 0.11, psdm around pdiff 0.125
         li_w        0.17    ;# li.1
         li_sp       0.17    ;# li.3
         li_enc2     0.08    ;# li.5     li1 past licon on one of two adjacent sides
@@ -111,7 +112,7 @@ namespace eval tpl {
         ynb         0.37    ;# nfet diffusion bottom = lvtn_y1 + lvtn_enc (lvtn of a flipped neighbour row stays lvtn_sp away)
         ynt_max     1.10    ;# nfet diffusion top limit: output bar bottom - li_sp + licon_enc2
         ypt         3.09    ;# pfet diffusion top = row_h - (poly_ext + poly_sp/2): flipped row's poly stays poly_sp away
-        ypb_min     1.94    ;# pfet diffusion bottom limit = pad top + pc_diff
+        ypb_min     1.985   ;# pfet diffusion bottom limit = pad top + pc_pdiff
         bar_y       1.295   ;# output bar centre, on met1 track 3
         pad_y       1.665   ;# poly-contact pad centre, on met1 track 4
         row_n       1.295   ;# split stages: nfet gate contact row (= bar_y: on met1 track 3)
