@@ -89,9 +89,10 @@ proc lsdcvs::_draw {cell p} {
     set dR [lindex [stage::drains $st(R)] 0]
 
     set in  [stage::in_pad A $x(I)]
-    # VDDL onto I's pfet source
+    # VDDL onto I's pfet source: its li1 down to the row's middle, and the
+    # strap's via on a met1 track low enough to keep m1_sp from the rail
     lassign [dict get [lindex [dict get $st(I) cols] 0] p] - plo phi
-    ls::vddl_tap $x(I) [tpl::snap [expr {($plo + $phi) / 2.0}]]
+    ls::vddl_tap $x(I) $plo
     # inb: I's drain to L's nfet contact; nq and q drains joined on bar_y
     stage::out_bar inb $st(I) $x(L)
     stage::out_bar nq $st(L) [lindex [stage::drains $st(L)] end]

@@ -19,9 +19,21 @@ proc ls::frame {W} {
     paint::strap_m2 VDDL [tpl::get plan vddl_x] [tpl::get plan vddl_w]
 }
 
+# VDDL from the strap down to a pfet source column at x whose li1 starts at
+# plo: the li1 grows down to the pad row's clearance and the via sits on the
+# met1 track tap_y below the rail's clearance.
+proc ls::vddl_tap {x plo} {
+    set hl [expr {[tpl::get rule licon] / 2.0}]
+    set y [tpl::get plan vddl_tap_y]
+    set bot [expr {[tpl::get plan pad_y] + $hl + [tpl::get rule li_sp]}]
+    if {$plo > $y - $hl} {
+        paint::net VDDL locali [expr {$x - $hl}] $bot [expr {$x + $hl}] $plo
+    }
+    ls::vddl_via $x $y
+}
 # VDDL from the strap to an li1 point (x, y) of net VDDL: mcon at (x, y), via
 # at (vddl_x, y), one met1 pad over both
-proc ls::vddl_tap {x y} {
+proc ls::vddl_via {x y} {
     set xv [tpl::get plan vddl_x]
     paint::via_m2 VDDL $xv $y 0
     paint::m1bar VDDL $y [list $x]

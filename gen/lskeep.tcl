@@ -70,7 +70,7 @@ proc lskeep::_draw {cell p} {
     set dk [stage::drains $k1]
     if {[llength $dk] > 1} { stage::out_bar xi $k1 [lindex $dk end] }
     paint::m1bar xi [tpl::get plan row_n] [list [lindex $dk 0] [dict get $i1 x0]]
-    ls::vddl_tap $x1 [tpl::get plan row_n]
+    ls::vddl_via $x1 [tpl::get plan row_n]
     paint::m1bar y [tpl::get plan row_p] [list $x1 [lindex [stage::drains $i1] 0]]
     # m: MP3's source (K1 column 0) to MP4's drain (K2 column 1) on met1
     lassign [dict get [lindex [dict get $k1 cols] 0] p] - a1 b1

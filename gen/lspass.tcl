@@ -52,7 +52,7 @@ proc lspass::_draw {cell p} {
     set xk [dict get $k x0]
     # x: K's drains on bar_y to S1's pad
     stage::out_bar xi $k [dict get $i1 x0]
-    ls::vddl_tap $xk [tpl::get plan row_n]
+    ls::vddl_via $xk [tpl::get plan row_n]
     paint::m1bar y [tpl::get plan row_p] [list $xk [lindex [stage::drains $i1] 0]]
     ls::ports $W $in $out
     return $W

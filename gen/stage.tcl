@@ -63,6 +63,7 @@ proc stage::draw {spec} {
     set ynb  [R plan ynb]
     set ypt  [R plan ypt]
     set split [expr {$gn ne $gp && $wn > 0 && $wp > 0}]
+    set pw2 [expr {[R rule poly_w] / 2.0}]
     set pitch [pitch $spec]
     set hasn [expr {$wn > 0}]
     set hasp [expr {$wp > 0}]
@@ -97,13 +98,14 @@ proc stage::draw {spec} {
         set hasp [expr {$hasp_all && $k < $nfp}]
         if {$split || !$hasn || !$hasp} {
             # each half reaches its own contact row
+            # (to the middle of the contact row's poly strap, poly_w tall)
             if {$hasn} {
                 paint::gate n $g $ln $ynb $ynt 1 0
-                paint::rect poly [expr {$g - $ln / 2.0}] $ynt [expr {$g + $ln / 2.0}] [expr {$yn + $ln / 2.0}]
+                paint::rect poly [expr {$g - $ln / 2.0}] $ynt [expr {$g + $ln / 2.0}] [expr {$yn + $pw2}]
             }
             if {$hasp} {
                 paint::gate p $g $lp $ypb $ypt 0 1
-                paint::rect poly [expr {$g - $lp / 2.0}] [expr {$yp - $lp / 2.0}] [expr {$g + $lp / 2.0}] $ypb
+                paint::rect poly [expr {$g - $lp / 2.0}] [expr {$yp - $pw2}] [expr {$g + $lp / 2.0}] $ypb
             }
         } else {
             # end caps on the middle side too: a longer gate keeps poly.8
@@ -135,8 +137,22 @@ proc stage::draw {spec} {
             lassign [paint::pcpad $x0 $y] px1 py1 px2 py2
             set padhw [expr {$hl + [R rule li_enc2]}]
             paint::net $net locali [expr {$x0 - $padhw}] [expr {$y - $hl}] [expr {$x0 + $padhw}] [expr {$y + $hl}]
-            paint::rect poly $px1 $py1 [expr {$g0 + $l / 2.0}] $py2
-            paint::rect poly $px1 [expr {$y - $l / 2.0}] [expr {$glast + $l / 2.0}] [expr {$y + $l / 2.0}]
+            # pad joined to the first finger over the pad's height (no
+            # notch), the other fingers by a poly_w strap
+            # A wider end cap of the other half's gate (a longer pfet in a
+            # shared stage) would leave a notch under poly_sp: fill it.
+            set ext [R rule poly_ext]
+            if {!$split && $hasp && $lp > $l && ($ypb - $ext) - $py2 < [R rule poly_sp]} {
+                set py2 [expr {$ypb - $ext}]
+            }
+            if {!$split && $hasn && $hasp && $ln > $lp && $py1 - ($ynt + $ext) < [R rule poly_sp]} {
+                set py1 [expr {$ynt + $ext}]
+            }
+            set sy1 [expr {$y - $pw2}]; set sy2 [expr {$y + $pw2}]
+            if {!$split && $hasp && $lp > $l && ($ypb - $ext) - $sy2 < [R rule poly_sp]} { set sy2 [expr {$ypb - $ext}] }
+            if {!$split && $hasn && $hasp && $ln > $lp && $sy1 - ($ynt + $ext) < [R rule poly_sp]} { set sy1 [expr {$ynt + $ext}] }
+            paint::rect poly $px1 $py1 [expr {$g0 - $l / 2.0 + $pw2}] $py2
+            paint::rect poly $px1 $sy1 [expr {$glast + $l / 2.0}] $sy2
             dict set pads $side [list $x0 $y $net]
         }
     }

@@ -121,6 +121,7 @@ namespace eval tpl {
                             ;#   pfet gate is routed on its own met1 row
         vddl_x      0.24    ;# converters: VDDL met2 strap centre = met2 track 0, so stacked converters line up
         vddl_w      0.26    ;# strap width = via + 2*m2_enc
+        vddl_tap_y  2.405   ;# via to a VDDL pfet source on met1 track 6: its pad keeps m1_sp from the VPWR rail
         npc_y2      1.85    ;# npc band top = pad_y + licon/2 + npc enclosure 0.1 (band from npc_y1, full cell width)
         lvtn_y2     1.28    ;# lvtn top = ynt_max + lvtn_enc
         l_alt       {0.15 0.18 0.25 0.35 0.5 1.0} ;# gate lengths the loop may use for weak devices

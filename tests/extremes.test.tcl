@@ -1,0 +1,71 @@
+# The generators at the edges of what they accept: every width at the most
+# the row holds per finger (read from the template through stage::wmax, never
+# typed here), the longest gate lengths, and every device at its minimum.
+# Each such cell must still be DRC clean (Magic full and the KLayout deck,
+# between taps) and LVS clean: the limits the generator enforces are the ones
+# its layout needs.
+
+source $root/gen/stage.tcl
+namespace eval ex {}
+
+proc ex::floor_grid {w} {
+    set g [tpl::grid]
+    return [format %.3f [expr {floor($w / $g + 1e-9) * $g}]]
+}
+proc ex::maxw {split kind n {yn ""} {yp ""}} {
+    lassign [stage::wmax $split $yn $yp] wn wp
+    return [floor_grid [expr {$n * ($kind eq "n" ? $wn : $wp)}]]
+}
+
+proc ex::cases {} {
+    set lmax [lindex [lsort -real [tpl::get plan l_alt]] end]
+    set rn [tpl::get plan row_n]
+    set rp [tpl::get plan row_p]
+    set rp2 [tpl::get plan row_p2]
+    set tail [list wn1 [maxw 0 n 4] wp1 [maxw 0 p 2] nf1 4 nfp1 2 lp1 $lmax \
+                  wn2 [maxw 0 n 2] wp2 [maxw 0 p 2] nf2 2]
+    set tail_min {wn1 0.42 wp1 0.42 nf1 1 nfp1 1 lp1 0.15 wn2 0.42 wp2 0.42 nf2 1}
+    return [list \
+        trimsizer__inv_2 [list wn1 [maxw 0 n 2] wp1 [maxw 0 p 2] nf1 2] \
+        trimsizer__buf_2 [list wn1 0.42 wp1 0.42 nf1 1 wn2 [maxw 0 n 3] wp2 [maxw 0 p 3] nf2 3] \
+        trimsizer__lsdcvs_1 [list wni [maxw 0 n 1] wpi [maxw 0 p 1] \
+            wn3 [maxw 1 n 2 $rn $rp] nf3 2 wp3 [maxw 1 p 1 $rn $rp] lp3 $lmax \
+            wn4 [maxw 1 n 2 $rn $rp2] nf4 2 wp4 [maxw 1 p 1 $rn $rp2] lp4 $lmax \
+            wno [maxw 0 n 2] wpo [maxw 0 p 2] nfo 2] \
+        trimsizer__lsdcvs_2 {wni 0.42 wpi 0.42 wn3 0.42 nf3 1 wp3 0.42 lp3 0.15 wn4 0.42 nf4 1 wp4 0.42 lp4 0.15 wno 0.42 wpo 0.42 nfo 1} \
+        trimsizer__lspass_1 [concat [list wpass [maxw 1 n 3] nfpass 3 wk [maxw 1 p 1] lk $lmax] $tail] \
+        trimsizer__lspass_2 [concat {wpass 0.42 nfpass 1 wk 0.42 lk 0.15} $tail_min] \
+        trimsizer__lskeep_1 [concat [list wpass [maxw 1 n 3] nfpass 3 w3 [maxw 1 p 1] wk4 [maxw 0 p 1] lk4 $lmax] $tail] \
+        trimsizer__lskeep_2 [concat {wpass 0.42 nfpass 1 w3 0.42 wk4 0.42 lk4 0.15} $tail_min]]
+}
+
+test generator_extremes_drc_and_lvs_clean {
+    set d [t::scratch extremes]
+    file mkdir $d/sizing
+    set names {}
+    foreach {c p} [ex::cases] {
+        set f [open $d/sizing/$c.tcl w]
+        puts $f "set sizing {\n    cell $c\n    params {$p}\n}"
+        close $f
+        lappend names $c
+    }
+    set env(TS_BUILD) $d/build; set env(TS_SIZING) $d/sizing; set env(TS_CELLS) $names
+    t::sh {*}$t::magic $root/gen/build.tcl < /dev/null
+    set env(TS_MAGDIR) $d/build/mag; set env(TS_OUT) $d/drc; set env(TS_ARRAY) 0
+    t::sh {*}$t::magic $root/checks/arrange.tcl < /dev/null
+    unset env(TS_MAGDIR) env(TS_ARRAY)
+    set env(TS_LAYOUT) $d/build/lvs; set env(TS_OUT) $d/lvs
+    t::sh netgen -batch source $root/checks/lvs.tcl
+    unset env(TS_BUILD) env(TS_SIZING) env(TS_CELLS) env(TS_LAYOUT) env(TS_OUT)
+    set kl $::env(PDK_ROOT)/sky130A/libs.tech/klayout/drc/sky130A_mr.drc
+    t::sh sh -c "cd $d/drc && klayout -b -r $kl -rd input=arrangements.gds -rd top_cell=arrangements -rd report=kl.lyrdb -rd feol=1 -rd beol=1 -rd offgrid=1 -rd floating_met=1 -rd thr=2 > kl.log 2>&1"
+    t::sh -status st tclsh $root/checks/lyrdb.tcl $d/drc/kl.lyrdb $d/drc/kl.txt
+    set bad {}
+    set m [t::read $d/drc/magic.txt]
+    if {![regexp {total 0\n} $m]} { lappend bad "Magic DRC:\n[string range $m 0 1500]" }
+    set k [t::read $d/drc/kl.txt]
+    if {![regexp {total 0\n} $k]} { lappend bad "KLayout DRC:\n$k" }
+    set l [t::read $d/lvs/summary.txt]
+    if {[regexp {FAIL} $l]} { lappend bad "LVS:\n$l" }
+    t::assert {![llength $bad]} [join $bad "\n"]
+}
