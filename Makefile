@@ -109,8 +109,11 @@ reports: reports/rowcells.md
 reports/rowcells.md: $(B)/sim/rowcells.ok reports/rowcells.tcl
 	$(TCLSH) reports/rowcells.tcl > $@
 
-test: all
-	$(TCLSH) tests/run.tcl
+# the flow stage by stage (a failed stage fails its tests, it does not stop
+# the run), then every test, the time of each stage, and the line
+# "N passed, N failed"
+test:
+	@$(TCLSH) tests/flow.tcl
 
 clean:
 	rm -rf $(B)

@@ -78,5 +78,7 @@ foreach {name body} $t::tests {
     flush stdout
 }
 puts "tests took [expr {([tpl::ms] - $t00) / 1000.0}] s"
+file mkdir $build/tests
+set f [open $build/tests/summary.txt w]; puts $f "$pass passed, $fail failed"; close $f
 puts "$pass passed, $fail failed"
 exit [expr {$fail > 0}]

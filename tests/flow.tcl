@@ -1,0 +1,39 @@
+# make test: run the flow stage by stage (a failed stage does not stop the
+# others; its tests fail instead), then every test, then the time of each
+# stage, and last the runner's line "N passed, N failed".
+#   tclsh tests/flow.tcl [stage ...]
+set root [file normalize [file dirname [info script]]/..]
+cd $root
+source $root/tech/template.tcl
+set stages [expr {[llength $argv] ? $argv : {platform cells drc lvs sim xor views reports}}]
+set times {}
+set failed {}
+foreach s $stages {
+    set t0 [tpl::ms]
+    puts "=== make $s"
+    flush stdout
+    if {[catch {exec make --no-print-directory $s >@stdout 2>@stderr}]} { lappend failed $s }
+    lappend times $s [expr {([tpl::ms] - $t0) / 1000.0}]
+}
+file delete -force $root/build/tests/summary.txt
+set t0 [tpl::ms]
+set code [catch {exec tclsh $root/tests/run.tcl >@stdout 2>@stderr} out opts]
+lappend times tests [expr {([tpl::ms] - $t0) / 1000.0}]
+puts "stage times (s):"
+set total 0
+foreach {s t} $times {
+    puts [format "  %-10s %8.1f%s" $s $t [expr {$s in $failed ? "  (failed)" : ""}]]
+    set total [expr {$total + $t}]
+}
+puts [format "  %-10s %8.1f" total $total]
+# the last line CI reads: the runner's counts, a failed stage counted as a
+# failed test of its own
+set pass 0; set fail 1
+set sf $root/build/tests/summary.txt
+if {[file exists $sf]} {
+    set f [open $sf]; regexp {(\d+) passed, (\d+) failed} [read $f] -> pass fail; close $f
+}
+foreach s $failed { puts "FAIL stage make $s" }
+set fail [expr {$fail + [llength $failed]}]
+puts "$pass passed, $fail failed"
+exit [expr {$fail > 0}]
