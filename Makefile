@@ -84,12 +84,20 @@ $(B)/lvs_out/lvs.ok: $(B)/cells.ok checks/lvs.tcl $(CDL)
 # 5. post-layout simulation against the Verilog model: row cells at tt and
 #    ss, converters at tt and ss (function, full swing) and reported at
 #    ss -40 C
-sim: $(B)/sim/rowcells.ok $(B)/sim/lscells.ok
+sim: $(B)/sim/rowcells.ok $(B)/sim/lscells.ok $(B)/sim/wellplan.ok $(B)/kitls/kitls.ok
 $(B)/sim/rowcells.ok: $(B)/cells.ok sim/bench.tcl sim/postlayout.tcl sim/function.tcl lib/trimsizer.v
 	$(TCLSH) sim/postlayout.tcl row tt ss
 	@touch $@
 $(B)/sim/lscells.ok: $(B)/cells.ok sim/bench.tcl sim/postlayout.tcl sim/function.tcl lib/trimsizer.v
 	$(TCLSH) sim/postlayout.tcl ls tt ss -report ss_m40
+	@touch $@
+# the well plan's measurement (DCVS: VDDL pfet body at VPB vs at VDDL)
+$(B)/sim/wellplan.ok: $(B)/cells.ok sim/wellplan.tcl sim/bench.tcl
+	$(TCLSH) sim/wellplan.tcl
+	@touch $@
+# the peer: the kit's level shifter from its netlist and its extracted GDS
+$(B)/kitls/kitls.ok: sim/kitls.tcl sim/kitls_extract.tcl sim/bench.tcl
+	$(TCLSH) sim/kitls.tcl tt ss ss_m40
 	@touch $@
 
 # 6. no cell equals a kit cell (KLayout XOR of diff, poly, li1, met1)
@@ -105,9 +113,11 @@ lib/trimsizer.v: char/verilog.tcl gen/cells.tcl
 	$(TCLSH) char/verilog.tcl $@
 
 # 8. reports
-reports: reports/rowcells.md
+reports: reports/rowcells.md reports/levelshifters.md
 reports/rowcells.md: $(B)/sim/rowcells.ok reports/rowcells.tcl
 	$(TCLSH) reports/rowcells.tcl > $@
+reports/levelshifters.md: $(B)/sim/lscells.ok $(B)/sim/wellplan.ok $(B)/kitls/kitls.ok reports/levelshifters.tcl
+	$(TCLSH) reports/levelshifters.tcl > $@
 
 # the flow stage by stage (a failed stage fails its tests, it does not stop
 # the run), then every test, the time of each stage, and the line
