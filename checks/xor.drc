@@ -1,6 +1,6 @@
 # Proof that no cell of ours is a copy of a sky130hs kit cell.
 #
-#   klayout -b -r checks/xor.drc -rd ours=<dir of our gds> -rd kit=<hs gds> -rd out=<file>
+#   klayout -b -r checks/xor.drc -rd ours=<dir of our gds> -rd kit="<gds> ..." -rd out=<file>
 #     [-rd cells="c1 c2 ..."]          only these cells (<ours>/<cell>.gds); default every *.gds in ours
 #     [-rd ours_from_kit=K1,K2:MY,...] positive control: also treat kit cell K as one of ours
 #                                      (":MY" = fed in mirrored about its vertical centre line)
@@ -20,7 +20,7 @@ verbose(false)
 FUNCTIONS = [
   [ /^(inv|clkinv)_/,  /^sky130_fd_sc_hs__(inv|clkinv)_\d+$/ ],
   [ /^(buf|clkbuf)_/,  /^sky130_fd_sc_hs__(buf|clkbuf|bufbuf)_\d+$/ ],
-  [ /^ls/,             /lsbuf/ ],
+  [ /^ls/,             /^sky130_fd_sc_hd__lpflow_lsbuf_/ ],
 ]
 LAYERS = [ [65, 20, "diff"], [66, 20, "poly"], [67, 20, "li1"], [68, 20, "met1"] ]
 BOUNDARY = [235, 4]
@@ -29,13 +29,22 @@ $ours or raise "xor.drc: -rd ours=<dir> is required"
 $kit  or raise "xor.drc: -rd kit=<hs gds> is required"
 $out  or raise "xor.drc: -rd out=<file> is required"
 
-# the kit is read once, in place; any cell of it is then reached by name
-kit_layout = RBA::Layout::new
-kit_layout.read($kit)
+# the kit libraries (one or more GDS files, space separated: sky130hs for the
+# row cells, sky130_fd_sc_hd for its level shifters) are read once, in place;
+# any cell of them is then reached by name
+kit_cell_src = {}
 kit_names = []
-kit_layout.each_cell { |c| kit_names << c.name }
+$kit.split(/[,\s]+/).each do |f|
+  ly = RBA::Layout::new
+  ly.read(f)
+  names = []
+  ly.each_cell { |c| names << c.name }
+  src = layout(f, names.sort.first)
+  names.each { |n| kit_cell_src[n] ||= src }
+  kit_names += names
+end
 kit_names.sort!
-kit_src = layout($kit, kit_names.first)
+kit_names.uniq!
 
 # layers of one source cell; mirrored about the vertical centre line if my
 def xor_layers(src, my)
@@ -66,12 +75,12 @@ end
 ($ours_from_kit || "").split(/[,\s]+/).each do |k|
   name, orient = k.split(":")
   kit_names.include?(name) or raise "xor.drc: ours_from_kit: no cell #{name} in #{$kit}"
-  ours << [orient == "MY" ? "#{name}:MY" : name, kit_src.cell(name), orient == "MY"]
+  ours << [orient == "MY" ? "#{name}:MY" : name, kit_cell_src[name].cell(name), orient == "MY"]
 end
 
 # kit peers' layers in R0, read once each
 peer_cache = {}
-peer_layers = lambda { |p| peer_cache[p] ||= xor_layers(kit_src.cell(p), false) }
+peer_layers = lambda { |p| peer_cache[p] ||= xor_layers(kit_cell_src[p].cell(p), false) }
 
 lines = []
 notes = []

@@ -1,5 +1,5 @@
 # Run checks/xor.drc (one KLayout process) and fail if any cell of ours is
-# equal to a same-function sky130hs kit cell.
+# equal to a same-function kit cell (sky130hs, and the kit's level shifters).
 #   tclsh checks/xor.tcl ?-ours DIR? ?-out FILE? ?-kit GDS? ?-from-kit K1,K2:MY?
 # Default: every cell of `gen/list.tcl` from build/gds, result in build/xor/xor.txt.
 # With -ours DIR: every *.gds in DIR (a test input).  -from-kit feeds kit cells
@@ -10,8 +10,10 @@
 set root [file normalize [file dirname [info script]]/..]
 set opt(-ours) ""
 set opt(-out) $root/build/xor/xor.txt
-set opt(-kit) [file join [expr {[info exists env(FLOW_HOME)] ? $env(FLOW_HOME) : "/opt/orfs/flow"}] \
-                   platforms sky130hs gds sky130_fd_sc_hs.gds]
+# the kit: sky130hs (row-cell peers) and sky130_fd_sc_hd (its level shifters)
+set opt(-kit) [list \
+    [file join [expr {[info exists env(FLOW_HOME)] ? $env(FLOW_HOME) : "/opt/orfs/flow"}] platforms sky130hs gds sky130_fd_sc_hs.gds] \
+    [file join [expr {[info exists env(PDK_ROOT)] ? $env(PDK_ROOT) : "/opt/pdk"}] sky130A libs.ref sky130_fd_sc_hd gds sky130_fd_sc_hd.gds]]
 set opt(-from-kit) ""
 foreach {k v} $argv {
     if {![info exists opt($k)]} {
@@ -21,7 +23,7 @@ foreach {k v} $argv {
     set opt($k) $v
 }
 
-set cmd [list klayout -b -r $root/checks/xor.drc -rd kit=$opt(-kit) -rd out=[file normalize $opt(-out)]]
+set cmd [list klayout -b -r $root/checks/xor.drc -rd kit=[join $opt(-kit) " "] -rd out=[file normalize $opt(-out)]]
 if {$opt(-ours) eq ""} {
     set cells [split [string trim [exec tclsh $root/gen/list.tcl]] \n]
     lappend cmd -rd ours=$root/build/gds -rd cells=[join $cells " "]
