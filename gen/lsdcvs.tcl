@@ -7,8 +7,9 @@
 #
 # Parameters (um; totals over fingers):
 #   wni wpi            I, one finger
-#   wn3 nf3 wp3 lp3    L: MN3 in nf3 fingers, MP3 one finger of length lp3
-#   wn4 nf4 wp4 lp4    R: likewise
+#   wn3 nf3 wp3 nfp3 lp3   L: MN3 in nf3 fingers, MP3 in the first nfp3 of
+#                          them (nfp3 <= nf3), gate length lp3
+#   wn4 nf4 wp4 nfp4 lp4   R: likewise
 #   wno wpo nfo        O
 # Floorplan, left to right: I | L | R | O, each a stage of gen/stage.tcl.
 # L and R are split stages (their pfet and nfet gates differ); R's pfet
@@ -22,12 +23,18 @@
 namespace eval lsdcvs {}
 
 proc lsdcvs::_defaults {} {
-    return {wni 0.42 wpi 0.42 wn3 0.84 nf3 2 wp3 0.42 lp3 0.15 wn4 0.84 nf4 2 wp4 0.42 lp4 0.15 wno 0.64 wpo 1.0 nfo 1}
+    return {wni 0.42 wpi 0.42 wn3 0.84 nf3 2 wp3 0.42 nfp3 1 lp3 0.15 wn4 0.84 nf4 2 wp4 0.42 nfp4 1 lp4 0.15 wno 0.64 wpo 1.0 nfo 1}
 }
 
 proc lsdcvs::_check {cell src p} {
     set who "$src: cell $cell"
-    stage::need $who $p {wni wpi wn3 nf3 wp3 lp3 wn4 nf4 wp4 lp4 wno wpo nfo}
+    stage::need $who $p {wni wpi wn3 nf3 wp3 nfp3 lp3 wn4 nf4 wp4 nfp4 lp4 wno wpo nfo}
+    foreach {a b} {nfp3 nf3 nfp4 nf4} {
+        stage::check_nf $who $p $a
+        if {[dict get $p $a] > [dict get $p $b]} {
+            error "$who: parameter '$a' = [dict get $p $a] is more than $b = [dict get $p $b] (the pfet fingers are a subset)"
+        }
+    }
     lassign [stage::wmax 0] wnx wpx
     stage::check_w $who $p wni n "" $wnx
     stage::check_w $who $p wpi p "" $wpx
@@ -35,11 +42,11 @@ proc lsdcvs::_check {cell src p} {
     lassign [stage::wmax 1 [tpl::get plan row_n] [tpl::get plan row_p2]] wnr wpr
     stage::check_nf $who $p nf3
     stage::check_w $who $p wn3 n nf3 $wnl
-    stage::check_w $who $p wp3 p "" $wpl
+    stage::check_w $who $p wp3 p nfp3 $wpl
     stage::check_l $who $p lp3
     stage::check_nf $who $p nf4
     stage::check_w $who $p wn4 n nf4 $wnr
-    stage::check_w $who $p wp4 p "" $wpr
+    stage::check_w $who $p wp4 p nfp4 $wpr
     stage::check_l $who $p lp4
     stage::check_nf $who $p nfo
     stage::check_w $who $p wno n nfo $wnx
@@ -56,12 +63,14 @@ proc lsdcvs::_place {p} {
     foreach {name spec} [list \
         I [dict create nf 1 ln $l lp $l wn [dict get $p wni] wp [dict get $p wpi] \
                gn A gp A sn VGND sp VDDL dn inb dp inb] \
-        L [dict create nf [dict get $p nf3] nfp 1 ln $l lp [dict get $p lp3] \
-               wn [expr {[dict get $p wn3] / double([dict get $p nf3])}] wp [dict get $p wp3] \
+        L [dict create nf [dict get $p nf3] nfp [dict get $p nfp3] ln $l lp [dict get $p lp3] \
+               wn [expr {[dict get $p wn3] / double([dict get $p nf3])}] \
+               wp [expr {[dict get $p wp3] / double([dict get $p nfp3])}] \
                gn inb gp q sn VGND sp VPWR dn nq dp nq \
                yn [tpl::get plan row_n] yp [tpl::get plan row_p]] \
-        R [dict create nf [dict get $p nf4] nfp 1 ln $l lp [dict get $p lp4] \
-               wn [expr {[dict get $p wn4] / double([dict get $p nf4])}] wp [dict get $p wp4] \
+        R [dict create nf [dict get $p nf4] nfp [dict get $p nfp4] ln $l lp [dict get $p lp4] \
+               wn [expr {[dict get $p wn4] / double([dict get $p nf4])}] \
+               wp [expr {[dict get $p wp4] / double([dict get $p nfp4])}] \
                gn A gp nq sn VGND sp VPWR dn q dp q \
                yn [tpl::get plan row_n] yp [tpl::get plan row_p2]] \
         O [dict create nf [dict get $p nfo] ln $l lp $l \

@@ -29,10 +29,10 @@ proc ex::cases {} {
         trimsizer__inv_2 [list wn1 [maxw 0 n 2] wp1 [maxw 0 p 2] nf1 2] \
         trimsizer__buf_2 [list wn1 0.42 wp1 0.42 nf1 1 wn2 [maxw 0 n 3] wp2 [maxw 0 p 3] nf2 3] \
         trimsizer__lsdcvs_1 [list wni [maxw 0 n 1] wpi [maxw 0 p 1] \
-            wn3 [maxw 1 n 2 $rn $rp] nf3 2 wp3 [maxw 1 p 1 $rn $rp] lp3 $lmax \
-            wn4 [maxw 1 n 2 $rn $rp2] nf4 2 wp4 [maxw 1 p 1 $rn $rp2] lp4 $lmax \
+            wn3 [maxw 1 n 2 $rn $rp] nf3 2 wp3 [maxw 1 p 1 $rn $rp] nfp3 1 lp3 $lmax \
+            wn4 [maxw 1 n 3 $rn $rp2] nf4 3 wp4 [maxw 1 p 2 $rn $rp2] nfp4 2 lp4 $lmax \
             wno [maxw 0 n 2] wpo [maxw 0 p 2] nfo 2] \
-        trimsizer__lsdcvs_2 {wni 0.42 wpi 0.42 wn3 0.42 nf3 1 wp3 0.42 lp3 0.15 wn4 0.42 nf4 1 wp4 0.42 lp4 0.15 wno 0.42 wpo 0.42 nfo 1} \
+        trimsizer__lsdcvs_2 {wni 0.42 wpi 0.42 wn3 0.42 nf3 1 wp3 0.42 nfp3 1 lp3 0.15 wn4 0.42 nf4 1 wp4 0.42 nfp4 1 lp4 0.15 wno 0.42 wpo 0.42 nfo 1} \
         trimsizer__lspass_1 [concat [list wpass [maxw 1 n 3] nfpass 3 wk [maxw 1 p 1] lk $lmax] $tail] \
         trimsizer__lspass_2 [concat {wpass 0.42 nfpass 1 wk 0.42 lk 0.15} $tail_min] \
         trimsizer__lskeep_1 [concat [list wpass [maxw 1 n 3] nfpass 3 w3 [maxw 1 p 1] wk4 [maxw 0 p 1] lk4 $lmax] $tail] \
