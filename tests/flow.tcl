@@ -12,7 +12,7 @@ foreach s $stages {
     set t0 [tpl::ms]
     puts "=== make $s"
     flush stdout
-    if {[catch {exec make --no-print-directory $s >@stdout 2>@stderr}]} { lappend failed $s }
+    if {[catch {exec make --no-print-directory -j2 $s >@stdout 2>@stderr}]} { lappend failed $s }
     lappend times $s [expr {([tpl::ms] - $t0) / 1000.0}]
 }
 file delete -force $root/build/tests/summary.txt
