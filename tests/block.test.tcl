@@ -1,0 +1,200 @@
+# The routed two-domain block (make block; block/run.tcl).  The first tests
+# read the flow's results in build/block; the last three damage a copy and
+# show that the same checks then fail.
+
+source $root/block/plan.tcl
+namespace eval blk {
+    # the results of block/run.tcl (TS_BUILD as for the flow)
+    variable B [plan::build]
+    variable magic "magic -dnull -noconsole -rcfile $::env(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc"
+}
+
+proc blk::need {f} {
+    if {![file exists $f]} { error "$f missing: run make block" }
+    return $f
+}
+proc blk::kv {p} {
+    set d [dict create]
+    foreach line [split [t::read [blk::need $p]] "\n"] {
+        if {[regexp {^(\S+)\s+(.*)$} $line -> k v]} {
+            if {[llength $v] == 1} { set v [lindex $v 0] }
+            dict lappend d $k $v
+        }
+    }
+    return $d
+}
+
+# LVS verdict read from netgen's own report: "" when the top cell matches
+# uniquely with no property error anywhere and the pins match, else why not
+proc blk::lvs_problem {dir} {
+    set text [t::read [blk::need $dir/lvs.out]]
+    set why {}
+    if {![regexp {Final result: Circuits match uniquely\.} $text]} { lappend why "no unique match" }
+    if {[regexp {with property errors|Property errors were found|cells had property errors} $text]} { lappend why "property errors" }
+    if {[regexp {failed pin matching|Netlists do not match} $text]} { lappend why "netlists or pins differ" }
+    return [join $why ", "]
+}
+# Magic drc(full) count on the flattened block
+proc blk::magic_count {dir} {
+    if {![regexp {^total (\d+)} [t::read [blk::need $dir/magic_drc.txt]] -> n]} { error "$dir/magic_drc.txt: no total" }
+    return $n
+}
+# KLayout: total and categories through checks/lyrdb.tcl
+proc blk::klayout_count {dir} {
+    t::sh -status st tclsh $::root/checks/lyrdb.tcl [blk::need $dir/klayout.lyrdb] $dir/klayout.chk
+    set d [blk::kv $dir/klayout.chk]
+    if {[dict get $d categories] < 50} { error "KLayout deck checked only [dict get $d categories] rule categories" }
+    return [dict get $d total]
+}
+# STA: every island instance on the 1.26 V Liberty and a reported path
+# through the island that passes 1.26 V cells; "" or the reason
+proc blk::sta_problem {dir} {
+    set d [blk::kv [blk::need $dir/sta.txt]]
+    set why {}
+    if {[dict get $d binding_errors] != 0} { lappend why "[dict get $d binding_errors] cells bound to the wrong Liberty" }
+    if {[dict get $d island_cells_1v26] != 16} { lappend why "[dict get $d island_cells_1v26] island cells at 1.26 V, not 16" }
+    if {[llength [dict get $d island_path_1v26_cells]] == 0} { lappend why "the path through the island passes no 1.26 V cell" }
+    set paths [t::read [blk::need $dir/sta_paths.txt]]
+    if {![regexp {u_isl/\S+ \(trimsizer__\S+_1v26\)} $paths]} { lappend why "no 1.26 V island cell on a reported path" }
+    return [join $why "; "]
+}
+
+# a scratch copy of the block's results for a damaged rerun of some steps
+proc blk::copy {name files} {
+    variable B
+    set d [t::scratch $name]
+    foreach f $files { file copy [blk::need $B/$f] $d/$f }
+    return $d
+}
+proc blk::run_in {dir args} {
+    set ::env(TS_BLOCK_DIR) $dir
+    set code [catch {t::sh {*}$args} out]
+    unset ::env(TS_BLOCK_DIR)
+    if {$code} { error $out }
+    return $out
+}
+
+test block_routes {
+    set steps [blk::kv $blk::B/steps.txt]
+    t::assert {[lindex [dict get $steps route] 0 0] eq "ok"} "route step: [dict get $steps route]"
+    set fl [blk::kv $blk::B/flow.txt]
+    t::assert {[dict get $fl route_drc] == 0} "detailed route left [dict get $fl route_drc] violations"
+    t::assert {[dict get $fl vddl_bars] == 9} "VDDL bars to the converters: [dict get $fl vddl_bars], not 9"
+    # placement in the routed DEF: island cells inside the island, the
+    # converters in their column, nothing of VDDH in the island
+    set def [t::read [blk::need $blk::B/block.def]]
+    set x1 [expr {round([plan::get isl_x1] * 1000)}]
+    set cx [expr {round([plan::get col_x] * 1000)}]
+    set n 0; set orients {}
+    foreach {- inst master x y o} [regexp -all -inline {\n    - (\S+) (\S+) (?:\+ SOURCE \S+ )?\+ (?:PLACED|FIXED|FIRM) \( (-?\d+) (-?\d+) \) (\S+)} $def] {
+        incr n
+        if {[string match u_isl/* $inst]} {
+            t::assert {$x < $x1} "island cell $inst at x=$x, outside the island"
+            t::assert {[string match *_1v26 $master]} "island cell $inst is $master, not a 1.26 V cell"
+        } elseif {$inst in [plan::get converters]} {
+            t::assert {$x == $cx} "converter $inst at x=$x, not in the column at $cx"
+            lappend orients $o
+        } elseif {![string match TAP_ISL_* $inst] && ![string match FILLER_* $inst]} {
+            t::assert {$x >= $cx} "VDDH cell $inst at x=$x, inside the island or the gap"
+        }
+    }
+    t::assert {$n > 100} "only $n placed components in $blk::B/block.def"
+    t::assert {[lsort -unique $orients] eq {FS N}} "converter column orientations [lsort -unique $orients]: rows should alternate"
+}
+
+test block_uses_every_cell {
+    # counted in the routed netlist OpenROAD wrote, not in the hand-written one
+    set v [t::read [blk::need $blk::B/block.v]]
+    set missing {}
+    foreach c [cells::names] {
+        set n [llength [regexp -all -inline "\n\\s*$c\\s" $v]]
+        if {$n == 0} { lappend missing "$c (1.8 V)" }
+        if {[cells::get $c kind] eq "row"} {
+            set n [llength [regexp -all -inline "\n\\s*${c}_1v26\\s" $v]]
+            if {$n == 0} { lappend missing "${c}_1v26 (island)" }
+        }
+    }
+    t::assert {[llength $missing] == 0} "not in the routed block: [join $missing {, }]"
+}
+
+test block_drc_zero_both_tools {
+    # the merged GDS carries its routing where the decks look
+    set ly [blk::kv $blk::B/layers.txt]
+    foreach {ld lname} {68/20 met1 69/20 met2 70/20 met3 71/20 met4 72/20 met5 67/20 li1 65/20 diff 66/20 poly 64/20 nwell} {
+        t::assert {[dict exists $ly $ld] && [dict get $ly $ld] > 0} "merged GDS: no $lname ($ld) shapes"
+    }
+    set n [blk::magic_count $blk::B]
+    t::assert {$n == 0} "Magic drc(full) on the flattened block: $n errors ($blk::B/magic_drc.txt)"
+    set n [blk::klayout_count $blk::B]
+    t::assert {$n == 0} "KLayout sky130A_mr.drc on the block: $n errors ($blk::B/klayout.chk)"
+}
+
+test block_lvs_unique_match {
+    set why [blk::lvs_problem $blk::B]
+    t::assert {$why eq ""} "block LVS: $why ($blk::B/lvs.out)"
+    # every cell of ours was compared with its CDL as a subcircuit
+    set text [t::read $blk::B/lvs.out]
+    foreach c [cells::names] {
+        t::assert {[regexp "Device classes $c and $c are equivalent" $text]} "block LVS: $c not compared with its CDL"
+    }
+}
+
+test block_sta_island_at_1v26 {
+    set why [blk::sta_problem $blk::B]
+    t::assert {$why eq ""} "block STA: $why"
+    # the island's library really is the 1.26 V one
+    set lib [t::read [plan::view tt_1v26]]
+    t::assert {[regexp {nom_voltage : 1\.26} $lib]} "[plan::view tt_1v26]: nom_voltage is not 1.26"
+}
+
+# --- the checks catch damage -------------------------------------------
+
+# the converters' straps left unjoined to the island grid (the via2s onto
+# the straps taken out of the routed DEF): LVS must fail
+test block_lvs_catches_unjoined_vddl_straps {
+    set d [blk::copy block_unjoined {block_lvs.def block_lvs.v}]
+    set def [t::read $d/block_lvs.def]
+    set n [regsub -all {\n      NEW met2 0 \+ SHAPE STRIPE \( \d+ \d+ \) M2M3_PR} $def "" def2]
+    t::assert {$n == 9} "expected 9 strap vias in the DEF, found $n"
+    set fh [open $d/block_lvs.def w]; puts -nonewline $fh $def2; close $fh
+    blk::run_in $d {*}$blk::magic $::root/block/gds.tcl < /dev/null
+    blk::run_in $d {*}$blk::magic $::root/block/magic.tcl < /dev/null
+    blk::run_in $d netgen -batch source $::root/block/lvs.tcl
+    set why [blk::lvs_problem $d]
+    t::assert {$why ne ""} "LVS passed a block whose converter straps are not joined to VDDL"
+}
+
+# a converter moved into the well gap (its VDDH nwell 0.58 um from the
+# island's VDDL nwell): both DRC tools must count errors
+test block_drc_catches_well_gap {
+    set d [blk::copy block_gap {block_lvs.def}]
+    set def [t::read $d/block_lvs.def]
+    set cx [expr {round([plan::get col_x] * 1000)}]
+    set nx [expr {$cx - 960}]
+    set n [regsub {(\n    - ls0 \S+ \+ FIXED \( )(\d+)} $def "\\1$nx" def2]
+    t::assert {$n == 1} "no ls0 in the DEF"
+    set fh [open $d/block_lvs.def w]; puts -nonewline $fh $def2; close $fh
+    blk::run_in $d {*}$blk::magic $::root/block/gds.tcl < /dev/null
+    blk::run_in $d {*}$blk::magic $::root/block/magic.tcl < /dev/null
+    set nm [blk::magic_count $d]
+    t::assert {$nm > 0} "Magic drc(full) found nothing with a converter in the well gap"
+    t::assert {[regexp -nocase {well} [t::read $d/magic_drc.txt]]} "Magic: no well rule among [t::read $d/magic_drc.txt]"
+    t::sh sh -c "cd $d && klayout -b -r $::env(PDK_ROOT)/sky130A/libs.tech/klayout/drc/sky130A_mr.drc -rd input=$d/block.gds -rd top_cell=[plan::get top] -rd report=$d/klayout.lyrdb -rd feol=1 -rd beol=1 -rd offgrid=1 -rd floating_met=1 -rd thr=2 > $d/klayout.log 2>&1"
+    set nk [blk::klayout_count $d]
+    t::assert {$nk > 0} "KLayout found nothing with a converter in the well gap"
+    t::assert {[regexp {nwell\.2a} [t::read $d/klayout.chk]]} "KLayout: no nwell.2a among [t::read $d/klayout.chk]"
+}
+
+# the island cells under their 1.8 V names: the STA check must fail
+test block_sta_catches_island_at_1v8 {
+    set d [blk::copy block_1v8 {block.v block.spef}]
+    file mkdir $d/views
+    foreach f [glob -nocomplain $blk::B/views/*] { file copy $f $d/views/ }
+    set v [t::read $d/block.v]
+    set n [regsub -all {(trimsizer__\w+?)_1v26 } $v {\1 } v2]
+    t::assert {$n == 16} "expected 16 island cells in block.v, found $n"
+    set fh [open $d/block.v w]; puts -nonewline $fh $v2; close $fh
+    blk::run_in $d sta -no_init -exit $::root/block/sta.tcl
+    set why [blk::sta_problem $d]
+    t::assert {$why ne ""} "the STA check passed a block whose island cells are at 1.8 V"
+}
