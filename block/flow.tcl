@@ -63,6 +63,10 @@ foreach r [$block getRows] {
         if {[$bb xMin] != [um [plan::get col_x]]} { error "VDDH row [$r getName] starts at [$bb xMin], plan [plan::get col_x]" }
     }
 }
+# rows bottom to top
+proc by_y {a b} { return [expr {[[$a getBBox] yMin] - [[$b getBBox] yMin]}] }
+set isl_rows [lsort -command by_y $isl_rows]
+set h_rows [lsort -command by_y $h_rows]
 step "floorplan ([llength $isl_rows] island rows, [llength $h_rows] VDDH rows)"
 
 # pins: island inputs on the left edge (beside the island), the rest
@@ -141,7 +145,7 @@ proc island_power {} {
     return $n
 }
 set n [island_power]
-step "power connections ($n pins in the island area moved to VDDL)"
+step "power connections ($n tap pins on VDDL by position)"
 
 # ---------------------------------------------------------------- pdn
 set_voltage_domain -name CORE -power VDDH -ground VGND
