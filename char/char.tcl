@@ -1,0 +1,264 @@
+# Characterisation of one cell at one corner in one ngspice session: every
+# point of the 7x7 NLDM grid, the input capacitance and the leakage.  Plain
+# Tcl; the measurement conventions of shared/CONVENTIONS.md (delay 50%-50%,
+# transition 20-80% of the output swing, ideal ramp input whose 20-80% time is
+# the slew, ideal capacitor load, energy from each supply, leakage
+# subtracted).
+#
+# The deck: one instance per load index, each on its own input source; the
+# input steps through the slew index in turn (a rise and a fall per slew, the
+# output settling after each), so a 7x7 grid costs 7 instances, not 49 (the
+# model set-up of the sky130 binned devices dominates large decks).  One
+# more instance with its input held high gives the leakage of that state
+# (the operating point at t=0); the input-low leakage comes from the t=0
+# operating point of the first load instance.
+#
+#   char::indices <cell>                       -> {slew_ns {...} load_ff {...}}
+#   char::run <cell> <corner> <netlist> <dir>  -> result dict (see char::run)
+#
+# Needs tech/template.tcl, gen/cells.tcl, sim/bench.tcl, sim/function.tcl,
+# char/corners.tcl; ::root set.
+
+namespace eval char {
+    # input slew index (ns, 20-80 %), the same for every cell
+    variable slews {0.01 0.03 0.07 0.15 0.3 0.6 1.2}
+    # load index per unit drive (fF); a cell's index is its drive times this
+    variable loads1 {0 2.5 5 10 20 35 60}
+    # grid point {slew load} whose input charge gives the input capacitance
+    variable cap_point {2 2}
+    # largest time step (s): the edges are resolved by the truncation-error
+    # control, the settled stretches need no 1 ps steps
+    variable tmax 4e-12
+}
+
+# Index of a cell: slews (ns) and loads (fF)
+proc char::indices {c} {
+    variable slews; variable loads1
+    set d [cells::get $c drive]
+    set l {}
+    foreach x $loads1 { lappend l [expr {$x * $d}] }
+    return [list slew_ns $slews load_ff $l]
+}
+
+# Supplies of a cell at a corner: {vpwr vin vddl}.  Row cells run from the
+# corner's supply and swing their input over it; converters run VPWR from the
+# corner's supply and VDDL (their input swing) from sim::vddl.
+proc char::supplies {c corner} {
+    set v [corners::get $corner vdd]
+    if {[cells::get $c kind] eq "ls"} { return [list $v $sim::vddl $sim::vddl] }
+    return [list $v $v ""]
+}
+
+proc char::_n {x} { return [format %.6g $x] }
+
+# Segments of the input: one per slew, {t_rise t_fall t_end ramp} (s).
+proc char::segments {c slews corner} {
+    set S [dict get [corners::get $corner settle] [cells::get $c kind]]
+    set t 0.1e-9
+    set out {}
+    foreach s $slews {
+        set r [expr {$s * 1e-9 / 0.6}]
+        set tr $t
+        set tf [expr {$tr + $r + $S}]
+        set te [expr {$tf + $r + $S}]
+        lappend out [list $tr $tf $te $r]
+        set t $te
+    }
+    return $out
+}
+
+# one instance line with its own 0 V supply ammeters; pins by role
+proc char::_inst {f c roles tag vl} {
+    set map [dict create A a$tag Y y$tag VPWR vp$tag VPB vp$tag VGND 0 VNB 0 VDDL vl$tag]
+    set conns {}
+    foreach r $roles {
+        if {![dict exists $map $r]} { error "char: cell $c: unknown pin role '$r' (gen/cells.tcl roles)" }
+        lappend conns [dict get $map $r]
+    }
+    puts $f "X$tag $conns $c"
+    puts $f "Vp$tag vp$tag vp 0"
+    if {"VDDL" in $roles} {
+        if {$vl eq ""} { error "char: cell $c has a VDDL pin but no VDDL supply" }
+        puts $f "Vl$tag vl$tag vl 0"
+    }
+}
+
+# Write the deck; returns {path segments}.
+proc char::deck {c corner netlist dir} {
+    variable cap_point
+    set idx [indices $c]
+    set slews [dict get $idx slew_ns]
+    set loads [dict get $idx load_ff]
+    lassign [supplies $c $corner] vp vin vl
+    set segs [segments $c $slews $corner]
+    set tend [lindex $segs end 2]
+    set inv [fn::inverts $::root $c]
+    set roles [cells::get $c roles]
+    file mkdir $dir
+    # one OpenMP thread per session (ngspice defaults to 2): make -j runs
+    # the sessions side by side
+    set f [open $dir/.spiceinit w]; puts $f "set num_threads=1"; close $f
+    set path $dir/$c.sp
+    set f [open $path w]
+    puts $f "* trimsizer characterisation: $c at $corner (char/char.tcl)"
+    puts -nonewline $f [sim::models [corners::get $corner sim]]
+    puts $f ".option scale=1e-6"
+    puts $f ".include $netlist"
+    puts $f "Vvp vp 0 $vp"
+    if {$vl ne ""} { puts $f "Vvl vl 0 $vl" }
+    set pwl "0 0"
+    foreach sg $segs {
+        lassign $sg tr tf te r
+        append pwl " [_n $tr] 0 [_n [expr {$tr + $r}]] $vin [_n $tf] $vin [_n [expr {$tf + $r}]] 0"
+    }
+    set j 0
+    foreach L $loads {
+        puts $f "Va$j a$j 0 pwl($pwl)"
+        _inst $f $c $roles $j $vl
+        if {$L > 0} { puts $f "Cl$j y$j 0 [_n [expr {$L * 1e-15}]]" }
+        incr j
+    }
+    puts $f "Vahi ahi 0 $vin"
+    _inst $f $c $roles hi $vl
+    variable tmax
+    puts $f ".tran 1p [_n $tend] 0 [_n $tmax]"
+
+    set h [expr {$vin / 2.0}]
+    set o [expr {$vp / 2.0}]
+    set lo20 [expr {0.2 * $vp}]; set hi80 [expr {0.8 * $vp}]
+    set j 0
+    foreach L $loads {
+        set k 0
+        foreach sg $segs {
+            lassign $sg tr tf te r
+            # the output rises on the input's rise (buffer) or fall (inverter)
+            set or [expr {$inv ? $tf : $tr}]
+            set of [expr {$inv ? $tr : $tf}]
+            set ir [expr {$inv ? "fall" : "rise"}]
+            set fin [expr {$inv ? "rise" : "fall"}]
+            # each edge's window: from just before its input ramp to just
+            # before the next one
+            set wr0 [expr {$or - 0.05e-9}]; set wr1 [expr {($inv ? $te : $tf) - 0.05e-9}]
+            set wf0 [expr {$of - 0.05e-9}]; set wf1 [expr {($inv ? $tf : $te) - 0.05e-9}]
+            set m m${k}_${j}
+            puts $f ".meas tran ${m}_cell_rise trig v(a$j) val=$h td=[_n $wr0] $ir=1 targ v(y$j) val=$o td=[_n $wr0] rise=1"
+            puts $f ".meas tran ${m}_cell_fall trig v(a$j) val=$h td=[_n $wf0] $fin=1 targ v(y$j) val=$o td=[_n $wf0] fall=1"
+            puts $f ".meas tran ${m}_rise_transition trig v(y$j) val=$lo20 td=[_n $wr0] rise=1 targ v(y$j) val=$hi80 td=[_n $wr0] rise=1"
+            puts $f ".meas tran ${m}_fall_transition trig v(y$j) val=$hi80 td=[_n $wf0] fall=1 targ v(y$j) val=$lo20 td=[_n $wf0] fall=1"
+            foreach e {r f} w0 [list $wr0 $wf0] w1 [list $wr1 $wf1] {
+                puts $f ".meas tran ${m}_q${e}_vp integ i(Vp$j) from=[_n $w0] to=[_n $w1]"
+                if {$vl ne ""} { puts $f ".meas tran ${m}_q${e}_vl integ i(Vl$j) from=[_n $w0] to=[_n $w1]" }
+                # settled by the end of the window
+                puts $f ".meas tran ${m}_end${e} find v(y$j) at=[_n $w1]"
+            }
+            if {$k == [lindex $cap_point 0] && $j == [lindex $cap_point 1]} {
+                puts $f ".meas tran m900_0_qin_rise integ i(Va$j) from=[_n [expr {$tr - 0.05e-9}]] to=[_n [expr {$tf - 0.05e-9}]]"
+                puts $f ".meas tran m900_0_qin_fall integ i(Va$j) from=[_n [expr {$tf - 0.05e-9}]] to=[_n [expr {$te - 0.05e-9}]]"
+            }
+            incr k
+        }
+        incr j
+    }
+    # leakage: operating point at t=0, input low (load instance 0) and high
+    foreach st {lo hi} tag {0 hi} {
+        puts $f ".meas tran m901_0_ileak_${st}_vp find i(Vp$tag) at=0"
+        if {$vl ne ""} { puts $f ".meas tran m901_0_ileak_${st}_vl find i(Vl$tag) at=0" }
+        puts $f ".meas tran m901_0_y${st} find v(y$tag) at=0"
+    }
+    puts $f ".end"
+    close $f
+    return [list $path $segs]
+}
+
+proc char::_get {raw k c corner} {
+    if {![dict exists $raw $k] || [dict get $raw $k] eq ""} {
+        error "char: $c at $corner: measure $k failed (see the ngspice log)"
+    }
+    return [dict get $raw $k]
+}
+
+# Characterise a cell: returns a dict
+#   cell corner vdd vin vddl slew_ns load_ff
+#   cell_rise cell_fall rise_transition fall_transition   (7x7 ns, rows = slew)
+#   rise_power fall_power  (7x7 pJ: energy from VPWR over the output edge,
+#       leakage taken off, and the load's C V^2 taken off the rising edge)
+#   rise_power_vddl fall_power_vddl (converters: energy from VDDL, pJ)
+#   cap_rise cap_fall cap (pF)
+#   leak_lo leak_hi (nW, input low / high, all supplies)  leak_lo_vddl
+#   leak_hi_vddl (nW, VDDL alone)
+#   wall_s
+proc char::run {c corner netlist dir} {
+    set t0 [tpl::ms]
+    set idx [indices $c]
+    lassign [supplies $c $corner] vp vin vl
+    lassign [deck $c $corner $netlist $dir] path segs
+    set raw [sim::ngspice $path]
+    set inv [fn::inverts $::root $c]
+    set res [dict create cell $c corner $corner vdd $vp vin $vin vddl $vl \
+                 slew_ns [dict get $idx slew_ns] load_ff [dict get $idx load_ff]]
+    # leakage (nW); a source's current is positive into its + node, so a
+    # supply delivers -i
+    foreach st {lo hi} {
+        set y [_get $raw m901_0_y$st $c $corner]
+        set want [expr {($st eq "hi") != $inv}]
+        if {abs($y - ($want ? $vp : 0)) > 0.05 * $vp} {
+            error "char: $c at $corner: output [format %.3f $y] V with the input held $st"
+        }
+        set iv [expr {-[_get $raw m901_0_ileak_${st}_vp $c $corner]}]
+        set il 0.0
+        if {$vl ne ""} { set il [expr {-[_get $raw m901_0_ileak_${st}_vl $c $corner]}] }
+        set I($st,vp) $iv
+        set I($st,vl) $il
+        set pl [expr {$vl ne "" ? $il * $vl * 1e9 : 0.0}]
+        dict set res leak_$st [expr {$iv * $vp * 1e9 + $pl}]
+        dict set res leak_${st}_vddl $pl
+    }
+    # input capacitance (pF): charge into the input over each edge
+    set qr [_get $raw m900_0_qin_rise $c $corner]
+    set qf [_get $raw m900_0_qin_fall $c $corner]
+    dict set res cap_rise [expr {abs($qr) / $vin * 1e12}]
+    dict set res cap_fall [expr {abs($qf) / $vin * 1e12}]
+    dict set res cap [expr {(abs($qr) + abs($qf)) / 2.0 / $vin * 1e12}]
+    # the output is high after its rising edge: that window's leakage state
+    set st_r [expr {$inv ? "lo" : "hi"}]
+    set st_f [expr {$inv ? "hi" : "lo"}]
+    set keys {cell_rise cell_fall rise_transition fall_transition rise_power fall_power}
+    if {$vl ne ""} { lappend keys rise_power_vddl fall_power_vddl }
+    foreach key $keys { set T($key) {} }
+    set k 0
+    foreach s [dict get $idx slew_ns] sg $segs {
+        lassign $sg tr tf te r
+        set len_r [expr {$inv ? $te - $tf : $tf - $tr}]
+        set len_f [expr {$inv ? $tf - $tr : $te - $tf}]
+        foreach key $keys { set row($key) {} }
+        set j 0
+        foreach L [dict get $idx load_ff] {
+            set m m${k}_$j
+            foreach key {cell_rise cell_fall rise_transition fall_transition} {
+                lappend row($key) [expr {[_get $raw ${m}_$key $c $corner] * 1e9}]
+            }
+            foreach e {r f} want [list $vp 0] {
+                set y [_get $raw ${m}_end$e $c $corner]
+                if {abs($y - $want) > 0.02 * $vp} {
+                    error "char: $c at $corner: slew $s ns load $L fF: output [format %.3f $y] V at the end of the [expr {$e eq "r" ? "rising" : "falling"}] window, not settled at $want V"
+                }
+            }
+            foreach e {r f} len [list $len_r $len_f] st [list $st_r $st_f] key {rise_power fall_power} {
+                set q [_get $raw ${m}_q${e}_vp $c $corner]
+                set ev [expr {(-$q - $I($st,vp) * $len) * $vp}]
+                if {$e eq "r"} { set ev [expr {$ev - $L * 1e-15 * $vp * $vp}] }
+                lappend row($key) [expr {$ev * 1e12}]
+                if {$vl ne ""} {
+                    set q [_get $raw ${m}_q${e}_vl $c $corner]
+                    lappend row(${key}_vddl) [expr {(-$q - $I($st,vl) * $len) * $vl * 1e12}]
+                }
+            }
+            incr j
+        }
+        foreach key $keys { lappend T($key) $row($key) }
+        incr k
+    }
+    foreach key $keys { dict set res $key $T($key) }
+    dict set res wall_s [expr {([tpl::ms] - $t0) / 1000.0}]
+    return $res
+}
