@@ -31,10 +31,10 @@ GEN_SRC  := $(wildcard gen/*.tcl) $(TECH_SRC)
 SIZING   := $(wildcard sizing/*.tcl)
 CDL      := $(wildcard cdl/*.cdl)
 
-.PHONY: all setup list-cells platform cells drc lvs sim xor views reports test clean
+.PHONY: all setup list-cells platform cells drc lvs sim xor views char update-views datasheets block reports test clean
 .DELETE_ON_ERROR:
 
-all: platform cells drc lvs sim xor views reports
+all: platform cells drc lvs sim xor views block reports
 
 # Tools come with the machine; nothing is installed.  setup says what is missing.
 setup:
@@ -106,13 +106,55 @@ $(B)/xor/xor.ok: $(B)/cells.ok checks/xor.drc checks/xor.tcl
 	$(TCLSH) checks/xor.tcl
 	@touch $@
 
-# 7. library views
-views: lib/trimsizer.v
+# 7. library views: LEF from the geometry records, Liberty from one ngspice
+#    session per cell and corner (parallel under make -j), Verilog with the
+#    tt Liberty's delays.  Built in build/views; `make update-views` copies
+#    them to lib/ (committed; the tests compare the two byte for byte).
+CORNERS   := tt_025C_1v80 ss_100C_1v80 tt_025C_1v26
+CHAR_RES  := $(patsubst %,$(B)/char/%.tcl,$(shell $(TCLSH) char/list.tcl))
+VIEW_LIBS := $(patsubst %,$(B)/views/trimsizer__%.lib,$(CORNERS))
+CHAR_SRC  := char/char.tcl char/run.tcl char/corners.tcl gen/cells.tcl sim/bench.tcl sim/function.tcl
 
-lib/trimsizer.v: char/verilog.tcl gen/cells.tcl
+views: lib/trimsizer.v $(B)/views/trimsizer.lef $(B)/views/lefcheck.ok char
+
+char: $(VIEW_LIBS) reports/characterisation.md
+
+lib/trimsizer.v: char/verilog.tcl char/corners.tcl char/libread.tcl gen/cells.tcl $(wildcard lib/trimsizer__tt_*.lib)
 	$(TCLSH) char/verilog.tcl $@
 
-# 8. reports
+$(B)/views/trimsizer.lef: $(B)/cells.ok char/lef.tcl char/corners.tcl gen/cells.tcl
+	$(TCLSH) char/lef.tcl $@
+$(B)/views/lefcheck.ok: $(B)/views/trimsizer.lef char/lefcheck.tcl char/lefpins.rb
+	$(TCLSH) char/lefcheck.tcl $< $(B)/views/lefcheck.txt
+	@touch $@
+
+# one job per <corner>/<cell>
+$(B)/char/%.tcl: $(B)/cells.ok $(CHAR_SRC) | lib/trimsizer.v
+	$(TCLSH) char/run.tcl $(subst /, ,$*)
+$(B)/views/trimsizer__%.lib: $(CHAR_RES) char/liberty.tcl
+	$(TCLSH) char/liberty.tcl $* $@
+reports/characterisation.md: $(VIEW_LIBS) char/report.tcl
+	$(TCLSH) char/report.tcl > $@
+
+# after a sizing change: copy the regenerated views into lib/ (committed)
+update-views: $(B)/views/trimsizer.lef $(VIEW_LIBS)
+	cp $^ lib/
+	$(TCLSH) char/verilog.tcl lib/trimsizer.v
+
+datasheets: $(B)/cells.ok lib/trimsizer.lef $(wildcard lib/trimsizer__*.lib) char/datasheet.tcl char/render.rb
+	$(TCLSH) char/datasheet.tcl docs/cells
+
+# 8. the routed two-domain block: OpenROAD place and route, OpenSTA at tt,
+#    the merged GDS, Magic drc(full) and the kit's KLayout deck, netgen LVS
+#    (block/run.tcl; reports/block.md is written whether or not it passes)
+BLOCK_SRC := $(wildcard block/*.tcl block/*.v block/*.sdc block/*.drc)
+block: $(B)/block/block.ok
+$(B)/block/block.ok: $(B)/cells.ok $(BLOCK_SRC) $(SIZING) $(CDL) char/lef.tcl char/liberty.tcl \
+		checks/lyrdb.tcl $(wildcard lib/trimsizer__tt_025C_1v80.lib lib/trimsizer__tt_025C_1v26.lib)
+	$(TCLSH) block/run.tcl; s=$$?; $(TCLSH) block/report.tcl > reports/block.md; exit $$s
+	@touch $@
+
+# 9. reports
 reports: reports/rowcells.md reports/levelshifters.md
 reports/rowcells.md: $(B)/sim/rowcells.ok reports/rowcells.tcl
 	$(TCLSH) reports/rowcells.tcl > $@

@@ -5,7 +5,7 @@
 set root [file normalize [file dirname [info script]]/..]
 cd $root
 source $root/tech/template.tcl
-set stages [expr {[llength $argv] ? $argv : {platform cells drc lvs sim xor views reports}}]
+set stages [expr {[llength $argv] ? $argv : {platform cells drc lvs sim xor views block reports}}]
 set times {}
 set failed {}
 foreach s $stages {
