@@ -1,0 +1,568 @@
+# The sizing loop (plain Tcl, tclsh): layout in the loop, coordinate descent.
+#
+# One step = one parameter vector:
+#   1. refused before painting when the topology's width is over the area
+#      bound (loop/weights.tcl) or the generator's own <topology>::_check
+#      rejects it (below the device minimum, off grid, fingers that do not
+#      fit the row);
+#   2. painted and extracted with parasitic C by gen/build.tcl in its own
+#      Magic process (scratch TS_SIZING / TS_BUILD under build/loop/<cell>/);
+#   3. simulated in ONE ngspice session at tt with every vector and measure
+#      at 5 and 10 fF plus the drive load (sim::run with fn::inst), checked
+#      for function and swing (fn::check);
+#   4. costed with the weights of loop/weights.tcl, and accepted only on a
+#      strict improvement that passes the drive guard.
+# Evaluated points are cached in build/loop/cache/<cell>.<sources crc>.tcl,
+# keyed by the canonical parameter string; the crc covers the generator,
+# the template, the bench and the loads, so a change there starts a new
+# cache.
+#
+# The search is generic over the topology: it reads the parameter names of
+# the seed and moves them by prefix:
+#   w*   widths in um (totals over fingers), moved per finger on the grid;
+#        a width belongs to the finger count nf<s> when its name is
+#        w<letters><s> (wn1, wp1 -> nf1; the longest suffix wins, so wp1
+#        goes to nfp1 where a topology has one); otherwise it has one finger
+#   nf*  finger counts, +-1; the widths of the same suffix keep their total
+#        and are re-split per finger on the grid, then line-searched from
+#        there before the move is judged
+#   l*   gate lengths, moved to the neighbouring value of tpl plan l_alt
+# Other parameters are kept as they are.
+
+namespace eval loop {
+    variable root ""
+    variable work ""         ;# scratch root of the steps (default build/loop)
+    variable cache [dict create]
+    variable cachefile ""
+    variable use_cache 1
+    variable log stdout      ;# progress goes here and to logfile
+    variable logfile ""
+    variable stats [dict create]
+}
+
+proc loop::init {root} {
+    set loop::root $root
+    set loop::work $root/build/loop
+    uplevel #0 [list source $root/tech/template.tcl]
+    foreach f [lsort [glob $root/gen/*.tcl]] {
+        if {[file tail $f] in {build.tcl list.tcl}} continue
+        uplevel #0 [list source $f]
+    }
+    uplevel #0 [list source $root/sim/bench.tcl]
+    uplevel #0 [list source $root/sim/function.tcl]
+    uplevel #0 [list source $root/loop/weights.tcl]
+}
+
+# ---- numbers -----------------------------------------------------------------
+
+# canonical text of a number: 3 decimals, trailing zeros stripped
+proc loop::fmt {x} {
+    set s [format %.3f $x]
+    set s [string trimright $s 0]
+    set s [string trimright $s .]
+    if {$s eq "" || $s eq "-0"} { set s 0 }
+    return $s
+}
+
+# canonical parameter dict (fixed order = the seed's order) and its key
+proc loop::canon {p} {
+    set out [dict create]
+    dict for {k v} $p {
+        if {[string is double -strict $v]} { set v [fmt $v] }
+        dict set out $k $v
+    }
+    return $out
+}
+proc loop::key {p} {
+    set s {}
+    dict for {k v} [canon $p] { lappend s $k=$v }
+    return [join $s ,]
+}
+
+proc loop::topo {cell} { return [cells::get $cell topology] }
+
+# sites of a point, from the topology's width proc
+proc loop::sites {cell p} {
+    set w [[topo $cell]::width $cell $p]
+    return [expr {int(round($w / [tpl::get platform site_w]))}]
+}
+
+# ---- parameter classes -----------------------------------------------------------
+
+proc loop::kind {name} {
+    if {[string match nf* $name]} { return nf }
+    if {[string match w* $name]} { return w }
+    if {[string match l* $name]} { return l }
+    return ""
+}
+
+# the finger-count parameter of a width ("" when none)
+# (the longest matching suffix wins: wp1 goes to nfp1 when the topology has
+# one, else to nf1)
+proc loop::nf_of {p name} {
+    set best ""; set blen -1
+    foreach k [dict keys $p] {
+        if {[kind $k] ne "nf"} continue
+        set s [string range $k 2 end]
+        if {[string length $s] > $blen && [regexp "^w\[a-z\]*[string map {. \\.} $s]\$" $name]} {
+            set best $k; set blen [string length $s]
+        }
+    }
+    return $best
+}
+proc loop::widths_of {p nfname} {
+    set out {}
+    foreach k [dict keys $p] {
+        if {[kind $k] eq "w" && [nf_of $p $k] eq $nfname} { lappend out $k }
+    }
+    return $out
+}
+
+# grid steps (integer) of x
+proc loop::gsteps {x} { return [expr {int(round($x / [tpl::grid]))}] }
+
+# Candidate values of parameter k at step level s, in fixed order (up, down).
+# Returns a flat list of pairs: dir (1 up, -1 down) and the point.
+proc loop::candidates {p k s} {
+    set out {}
+    switch -- [kind $k] {
+        w {
+            set nfk [nf_of $p $k]
+            set nf [expr {$nfk eq "" ? 1 : [dict get $p $nfk]}]
+            set wf [gsteps [expr {[dict get $p $k] / double($nf)}]]
+            foreach dir {1 -1} {
+                if {$s eq "grid"} {
+                    set n [expr {$wf + $dir}]
+                } else {
+                    set n [expr {int(round($wf * (1.0 + $dir * $s)))}]
+                    if {$n == $wf} { set n [expr {$wf + $dir}] }
+                }
+                if {$n < 1} continue
+                lappend out $dir [dict replace $p $k [fmt [expr {$n * $nf * [tpl::grid]}]]]
+            }
+        }
+        nf {
+            set nf [dict get $p $k]
+            foreach dir {1 -1} {
+                set n [expr {$nf + $dir}]
+                if {$n < 1} continue
+                set q [dict replace $p $k $n]
+                # keep each total width, re-split per finger on the grid
+                foreach w [widths_of $p $k] {
+                    set wf [gsteps [expr {[dict get $p $w] / double($n)}]]
+                    dict set q $w [fmt [expr {$wf * $n * [tpl::grid]}]]
+                }
+                lappend out $dir $q
+            }
+        }
+        l {
+            set alt [tpl::get plan l_alt]
+            set i [lsearch -real $alt [dict get $p $k]]
+            if {$i < 0} { return {} }
+            foreach dir {1 -1} {
+                set j [expr {$i + $dir}]
+                if {$j < 0 || $j >= [llength $alt]} continue
+                lappend out $dir [dict replace $p $k [lindex $alt $j]]
+            }
+        }
+    }
+    return $out
+}
+
+# ---- cache -----------------------------------------------------------------------
+
+proc loop::src_crc {} {
+    variable root
+    set files [concat [lsort [glob $root/gen/*.tcl]] [list $root/tech/template.tcl $root/sim/bench.tcl $root/sim/function.tcl $root/lib/trimsizer.v]]
+    set all ""
+    foreach f $files {
+        set h [open $f rb]; append all [read $h]; close $h
+    }
+    # the loads of a step are part of what a cached point means
+    append all "loads $loopcfg::cost_loads drive_load $loopcfg::drive_load"
+    return [format %08x [zlib crc32 $all]]
+}
+
+proc loop::cache_open {cell use} {
+    variable cache; variable cachefile; variable use_cache
+    set use_cache $use
+    set d $loop::root/build/loop/cache
+    file mkdir $d
+    set cachefile $d/$cell.[src_crc].tcl
+    set cache [dict create]
+    if {$use && [file exists $cachefile]} {
+        set f [open $cachefile]
+        foreach line [split [read $f] "\n"] {
+            if {[llength $line] == 2} { dict set cache [lindex $line 0] [lindex $line 1] }
+        }
+        close $f
+    }
+}
+proc loop::cache_put {k v} {
+    variable cache; variable cachefile
+    dict set cache $k $v
+    set f [open $cachefile a]
+    puts $f [list $k $v]
+    close $f
+}
+
+# ---- one step ----------------------------------------------------------------------
+
+proc loop::magic_cmd {} {
+    global env
+    return [list magic -dnull -noconsole -rcfile $env(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc]
+}
+
+# Paint, extract, simulate a point.  Returns a dict:
+#   ok 1 sites N res {5 {...} 10 {...}}       (measures of sim::run)
+#   ok 0 why <text>                           (generator or function failure)
+proc loop::measure {cell p} {
+    variable root
+    global env
+    set w $loop::work/$cell
+    file mkdir $w/sizing
+    set f [open $w/sizing/$cell.tcl w]
+    puts $f [list set sizing [dict create cell $cell params $p]]
+    close $f
+    set saved [array get env]
+    set env(TS_ROOT) $root
+    set env(TS_BUILD) $w/build
+    set env(TS_SIZING) $w/sizing
+    set env(TS_CELLS) $cell
+    set env(TS_EXTRACT) 1
+    file delete -force $w/build/pex/$cell.spice
+    set code [catch {exec {*}[magic_cmd] $root/gen/build.tcl < /dev/null 2>@1} out]
+    array unset env TS_*
+    array set env $saved
+    set f [open $w/magic.log w]; puts $f $out; close $f
+    if {$code || ![file exists $w/build/pex/$cell.spice]} {
+        set msg [lsearch -inline -regexp [split $out "\n"] {ERROR}]
+        return [dict create ok 0 why "generator failed: $msg (see $w/magic.log)"]
+    }
+    set inst [fn::inst $root $cell $w/build/pex/$cell.spice]
+    set saved $sim::loads
+    set sim::loads [loads $cell]
+    set code [catch {sim::run tt [list $inst] $w/sim step} r]
+    set sim::loads $saved
+    if {$code} {
+        return [dict create ok 0 why "bench failed: $r"]
+    }
+    set res [dict get $r 0]
+    set why [fn::check $root $cell $res $sim::vddh]
+    if {$why ne ""} { return [dict create ok 0 why "function: $why"] }
+    return [dict create ok 1 res $res]
+}
+
+# Cost terms of a measured point: raw figures {d_worst d_mean energy} (s, J)
+proc loop::raw_terms {res} {
+    set dw 0.0; set dm 0.0; set e 0.0
+    foreach L $loopcfg::cost_loads {
+        set g [dict get $res $L]
+        set r [dict get $g tpd_rise]; set f [dict get $g tpd_fall]
+        set dw [expr {$dw + max($r, $f)}]
+        set dm [expr {$dm + ($r + $f) / 2.0}]
+        set e  [expr {$e + [dict get $g e_total]}]
+    }
+    return [dict create d_worst $dw d_mean $dm energy $e]
+}
+
+# the loads of one step: the cost loads and the drive load (fF)
+proc loop::loads {cell} {
+    return [concat $loopcfg::cost_loads [dload $cell]]
+}
+proc loop::dload {cell} {
+    return [expr {$loopcfg::drive_load * [cells::get $cell drive]}]
+}
+
+proc loop::worst_at {res L} {
+    set g [dict get $res $L]
+    return [expr {max([dict get $g tpd_rise], [dict get $g tpd_fall])}]
+}
+
+# normalised terms and cost against the seed's raw figures
+proc loop::cost {raw sites seedraw seedsites} {
+    set t [dict create]
+    foreach k {d_worst d_mean energy} {
+        dict set t $k [expr {[dict get $raw $k] / [dict get $seedraw $k]}]
+    }
+    dict set t area [expr {double($sites) / $seedsites}]
+    set c 0.0
+    dict for {k w} $loopcfg::weights { set c [expr {$c + $w * [dict get $t $k]}] }
+    return [list $c $t]
+}
+
+# Evaluate a point with the cache.  Returns the measure dict plus
+# 'sites' and 'src' (painted|cached), or {ok 0 why ... refused 1} when it is
+# refused before painting.
+proc loop::eval_point {cell p bound} {
+    variable cache; variable use_cache
+    set p [canon $p]
+    if {[catch {[topo $cell]::_check $cell "loop point" $p} err]} {
+        return [dict create ok 0 refused 1 why $err]
+    }
+    set n [sites $cell $p]
+    if {$n > $bound} {
+        return [dict create ok 0 refused 1 why "$n sites over the bound $bound"]
+    }
+    set k [key $p]
+    if {[dict exists $cache $k]} {
+        set m [dict get $cache $k]
+        dict set m src cached
+    } else {
+        set t0 [tpl::ms]
+        set m [measure $cell $p]
+        dict set m ms [expr {[tpl::ms] - $t0}]
+        cache_put $k $m
+        dict set m src painted
+    }
+    dict set m sites $n
+    dict set m refused 0
+    return $m
+}
+
+proc loop::say {msg} {
+    variable log; variable logfile
+    puts $log $msg
+    flush $log
+    if {$logfile ne ""} { puts $logfile $msg; flush $logfile }
+}
+
+proc loop::fmtp {p} {
+    set s {}
+    dict for {k v} $p { lappend s "$k $v" }
+    return [join $s " "]
+}
+
+# ---- the search --------------------------------------------------------------------
+# Search state of the cell being sized (loop::size sets it).
+namespace eval loop {
+    variable S [dict create]
+    variable ctx ""          ;# "" or " (settling nf1 5)" in the progress lines
+}
+
+# Evaluate candidate q (a move of parameter k at level s).  Returns "" when
+# it is refused or fails (logged), else a point {p c terms m}.
+proc loop::try {q k s} {
+    variable S; variable ctx
+    set cell [dict get $S cell]
+    dict incr S step
+    set step [dict get $S step]
+    set m [eval_point $cell $q [dict get $S bound]]
+    set v [dict get $q $k]
+    if {[dict get $m refused]} {
+        bump refused
+        say "size $cell step $step level $s param $k value $v$ctx refused: [dict get $m why]"
+        return ""
+    }
+    bump [dict get $m src]
+    if {![dict get $m ok]} {
+        bump failed
+        say "size $cell step $step level $s param $k value $v$ctx rejected: [dict get $m why]"
+        return ""
+    }
+    set raw [raw_terms [dict get $m res]]
+    lassign [cost $raw [dict get $m sites] [dict get $S seedraw] [dict get $S seedsites]] c terms
+    return [dict create p [canon $q] c $c terms $terms m $m]
+}
+
+# Line search of parameter k at level s from point cur: try up and down,
+# take the better strict improvement, then keep stepping that way while it
+# improves.  A finger-count candidate is first settled: the widths it
+# re-split are line-searched from it at the same level (so a finger move
+# is judged with its widths adapted).  guarded: acceptance also needs the
+# drive guard.  Returns {point n_accepted}.
+proc loop::line {cur k s guarded} {
+    variable S; variable ctx
+    set cell [dict get $S cell]
+    set dirs {1 -1}
+    set n 0
+    while 1 {
+        set best ""
+        foreach {dir q} [candidates [dict get $cur p] $k $s] {
+            if {$dir ni $dirs} continue
+            set r [try $q $k $s]
+            if {$r eq ""} continue
+            set step [dict get $S step]
+            set v [dict get $q $k]
+            if {[kind $k] eq "nf"} {
+                say "size $cell step $step level $s param $k value $v$ctx cost [format %.5f [dict get $r c]] sites [dict get $r m sites] settling ([src [dict get $r m]])"
+                set r [settle $r $k $s]
+                set step [dict get $S step]
+            }
+            set c [dict get $r c]
+            set ok [expr {$c < [dict get $cur c] * (1.0 - $loopcfg::tie) && ($best eq "" || $c < [dict get $best c])}]
+            set note ""
+            if {$ok && $guarded} {
+                set g [guard $cell [dict get $r m res] [dict get $S seedres]]
+                if {$g ne ""} { set ok 0; set note " (guard: $g)" }
+            }
+            set what [expr {[kind $k] eq "nf" ? "settled [fmtp [dict get $r p]]" : "value $v"}]
+            say "size $cell step $step level $s param $k $what$ctx cost [format %.5f $c] sites [dict get $r m sites] [expr {$ok ? "better" : "not better"}]$note ([src [dict get $r m]])"
+            if {$ok} { set best $r; set bestdir $dir }
+        }
+        if {$best eq ""} break
+        set cur $best
+        incr n
+        set dirs [list $bestdir]
+        say "size $cell step [dict get $S step] accepted $k [dict get $cur p $k]$ctx cost [format %.5f [dict get $cur c]]: [fmtp [dict get $cur p]]"
+    }
+    return [list $cur $n]
+}
+
+# Settle a finger-count candidate r (nf parameter k): line-search each width
+# re-split by k, from r, on cost alone (the guard is applied to the settled
+# point by the caller).
+proc loop::settle {r k s} {
+    variable ctx
+    set save $ctx
+    set ctx " (settling $k [dict get $r p $k])"
+    foreach w [widths_of [dict get $r p] $k] {
+        lassign [line $r $w $s 0] r n
+    }
+    set ctx $save
+    return $r
+}
+
+# Size one cell from a seed.  Returns the result dict (see size.tcl).
+proc loop::size {cell seed} {
+    variable S
+    set t0 [tpl::ms]
+    set bound [loopcfg::bound $cell]
+    set seed [canon $seed]
+    set S [dict create cell $cell bound $bound step 0 \
+               stats [dict create painted 0 cached 0 refused 0 failed 0 accepted 0]]
+
+    set m [eval_point $cell $seed $bound]
+    if {![dict get $m ok]} {
+        error "cell $cell: the seed cannot be evaluated: [dict get $m why]"
+    }
+    bump [dict get $m src]
+    set seedraw [raw_terms [dict get $m res]]
+    set seedsites [dict get $m sites]
+    set seedres [dict get $m res]
+    dict set S seedraw $seedraw
+    dict set S seedsites $seedsites
+    dict set S seedres $seedres
+    lassign [cost $seedraw $seedsites $seedraw $seedsites] c0 terms0
+    say "size $cell step 0 seed [fmtp $seed] cost [format %.5f $c0] sites $seedsites bound $bound ([src $m])"
+    set cur [dict create p $seed c $c0 terms $terms0 m $m]
+
+    # Per level: passes over the parameters in the seed's order until a
+    # pass accepts nothing (at most max_passes).
+    foreach s $loopcfg::steps {
+        for {set pass 1} {$pass <= $loopcfg::max_passes} {incr pass} {
+            set moved 0
+            foreach k [dict keys [dict get $cur p]] {
+                if {[kind $k] eq ""} continue
+                lassign [line $cur $k $s 1] cur n
+                bump accepted $n
+                if {$n} { set moved 1 }
+            }
+            if {!$moved} break
+        }
+    }
+
+    set p [dict get $cur p]
+    set psites [dict get $cur m sites]
+    set step [dict get $S step]
+    set stats [dict get $S stats]
+    set wall [expr {([tpl::ms] - $t0) / 1000.0}]
+    set result [dict create \
+        cell $cell params $p seed $seed \
+        bound_sites $bound bound_rule $loopcfg::bound_rule \
+        loop [loopcfg::table] \
+        seed_eval  [dict create sites $seedsites cost [format %.6f $c0] terms [fmt_terms $terms0] post_layout [summary $seedres]] \
+        result_eval [dict create sites $psites cost [format %.6f [dict get $cur c]] terms [fmt_terms [dict get $cur terms]] post_layout [summary [dict get $cur m res]]] \
+        steps [dict merge [dict create candidates $step] $stats] \
+        wall_s [format %.1f $wall]]
+    say "size $cell done: [fmtp $p] cost [format %.5f [dict get $cur c]] (seed 1.0), sites $psites/$bound, $step candidates, [dict get $stats painted] painted, [dict get $stats cached] cached, [dict get $stats refused] refused, wall $wall s"
+    return $result
+}
+
+proc loop::fmt_terms {t} {
+    set o [dict create]
+    dict for {k v} $t { dict set o $k [format %.5f $v] }
+    return $o
+}
+
+# post-layout figures kept in the result file: ps and fJ
+proc loop::summary {res} {
+    set o [dict create]
+    dict for {L g} $res {
+        dict set o ${L}fF [dict create \
+            tpd_rise_ps [format %.2f [expr {[dict get $g tpd_rise] * 1e12}]] \
+            tpd_fall_ps [format %.2f [expr {[dict get $g tpd_fall] * 1e12}]] \
+            tr_rise_ps  [format %.2f [expr {[dict get $g tr_rise] * 1e12}]] \
+            tr_fall_ps  [format %.2f [expr {[dict get $g tr_fall] * 1e12}]] \
+            e_total_fJ  [format %.3f [expr {[dict get $g e_total] * 1e15}]]]
+    }
+    return $o
+}
+
+# Write a result file (format of cells::read_sizing, plus the loop's record)
+proc loop::write_result {path r} {
+    set f [open $path w]
+    puts $f "# Sizing of [dict get $r cell]: result of the sizing loop (loop/size.tcl,"
+    puts $f "# make size CELL=[dict get $r cell]) from its seed.  Read by gen/build.tcl"
+    puts $f "# (key 'params'); the rest is the loop's record: area bound, weights,"
+    puts $f "# cost terms (over the seed's), post-layout figures at tt of seed and"
+    puts $f "# result (Magic extraction with parasitic C, ps and fJ), steps, wall time."
+    puts $f "set sizing {"
+    foreach k {cell params seed bound_sites bound_rule} {
+        puts $f "    [format %-12s $k] [list [dict get $r $k]]"
+    }
+    puts $f "    loop {"
+    dict for {k v} [dict get $r loop] { puts $f "        [format %-11s $k] [list $v]" }
+    puts $f "    }"
+    foreach e {seed_eval result_eval} {
+        puts $f "    $e {"
+        dict for {k v} [dict get $r $e] {
+            if {$k eq "post_layout"} {
+                puts $f "        post_layout {"
+                dict for {L g} $v { puts $f "            $L [list $g]" }
+                puts $f "        }"
+            } else {
+                puts $f "        [format %-11s $k] [list $v]"
+            }
+        }
+        puts $f "    }"
+    }
+    puts $f "    [format %-12s steps] [list [dict get $r steps]]"
+    puts $f "    [format %-12s wall_s] [dict get $r wall_s]"
+    puts $f "}"
+    close $f
+}
+
+# The full 'sizing' dict of a file (cells::read_sizing returns params only)
+proc loop::read_file {path} {
+    set i [interp create -safe]
+    $i invokehidden source $path
+    set s [$i eval {set sizing}]
+    interp delete $i
+    return $s
+}
+
+# "painted N ms" or "cached"
+proc loop::src {m} {
+    if {[dict get $m src] eq "painted"} { return "painted [dict get $m ms] ms" }
+    return [dict get $m src]
+}
+
+# The drive guard of loop/weights.tcl: "" when res passes, else why.
+proc loop::guard {cell res seedres} {
+    set D [dload $cell]
+    set why {}
+    foreach e {tr_rise tr_fall} {
+        set lim [expr {[dict get $seedres $D $e] * (1.0 + $loopcfg::drive_tol)}]
+        if {[dict get $res $D $e] > $lim} {
+            lappend why "$e at the drive load $D fF more than [expr {$loopcfg::drive_tol * 100}] % above the seed's"
+        }
+    }
+    return [join $why ", "]
+}
+
+# count an event in the search statistics
+proc loop::bump {what {n 1}} {
+    variable S
+    dict set S stats $what [expr {[dict get $S stats $what] + $n}]
+}

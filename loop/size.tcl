@@ -1,0 +1,80 @@
+# The sizing loop, command line (see loop/loop.tcl for the step and search).
+#
+#   tclsh loop/size.tcl <cell> [-nocache] [-out <file>] [-seed <file>] [-work <dir>]
+#       size one cell from the 'seed' of sizing/<cell>.tcl (or of -seed
+#       <file>), write the result to sizing/<cell>.tcl (or -out <file>);
+#       one line of progress per step (also in build/loop/<cell>/size.log),
+#       a summary line at the end; -work: scratch root of the steps
+#       (default build/loop; the cache stays in build/loop/cache)
+#   tclsh loop/size.tcl -list
+#       the row cells, one line
+#   tclsh loop/size.tcl -summary <start-ms>
+#       the table of every row cell's result and the wall time since start
+# environment: PDK_ROOT (Magic rc file and models)
+
+set root [file normalize [file dirname [info script]]/..]
+source $root/loop/loop.tcl
+loop::init $root
+
+proc usage {} {
+    puts stderr "usage: tclsh loop/size.tcl <cell> ?-nocache? ?-out file? ?-seed file? ?-work dir? | -list | -summary start_ms"
+    exit 2
+}
+
+if {![llength $argv]} usage
+set a0 [lindex $argv 0]
+if {$a0 eq "-list"} {
+    puts [join [cells::names row] " "]
+    exit 0
+}
+if {$a0 eq "-stamp"} {
+    puts [tpl::ms]
+    exit 0
+}
+if {$a0 eq "-summary"} {
+    set t0 [lindex $argv 1]
+    puts [format "%-22s %-9s %-9s %-13s %-13s %-8s %6s %7s" cell cost "sites" "seed d10 ps" "result d10 ps" "e10 fJ" steps wall_s]
+    foreach c [cells::names row] {
+        set s [loop::read_file $root/sizing/$c.tcl]
+        if {![dict exists $s result_eval]} { puts "$c: not sized"; continue }
+        set se [dict get $s seed_eval post_layout 10fF]
+        set re [dict get $s result_eval post_layout 10fF]
+        set d10 {{g} {expr {max([dict get $g tpd_rise_ps], [dict get $g tpd_fall_ps])}}}
+        puts [format "%-22s %-9s %-9s %-13s %-13s %-8s %6s %7s" $c [dict get $s result_eval cost] \
+            "[dict get $s result_eval sites]/[dict get $s bound_sites]" \
+            [apply $d10 $se] [apply $d10 $re] [dict get $re e_total_fJ] \
+            [dict get $s steps painted] [dict get $s wall_s]]
+    }
+    if {$t0 ne ""} { puts "size-all wall time [format %.1f [expr {([tpl::ms] - $t0) / 1000.0}]] s" }
+    puts "weights: $loopcfg::weights; bound: $loopcfg::bound_rule"
+    exit 0
+}
+
+set cell $a0
+set use_cache 1
+set out $root/sizing/$cell.tcl
+set seedfile $root/sizing/$cell.tcl
+for {set i 1} {$i < [llength $argv]} {incr i} {
+    switch -- [lindex $argv $i] {
+        -nocache { set use_cache 0 }
+        -out     { set out [file normalize [lindex $argv [incr i]]] }
+        -seed    { set seedfile [file normalize [lindex $argv [incr i]]] }
+        -work    { set loop::work [file normalize [lindex $argv [incr i]]] }
+        default  usage
+    }
+}
+if {[catch {cells::get $cell} err]} { puts stderr "ERROR: $err"; exit 1 }
+if {[catch {loop::read_file $seedfile} s]} { puts stderr "ERROR: $seedfile: $s"; exit 1 }
+set seed [expr {[dict exists $s seed] ? [dict get $s seed] : [dict get $s params]}]
+
+file mkdir $loop::work/$cell
+set loop::logfile [open $loop::work/$cell/size.log w]
+loop::say "size $cell: weights {$loopcfg::weights}, area bound [loopcfg::bound $cell] sites ($loopcfg::bound_rule), drive guard: tr at [loop::dload $cell] fF within +$loopcfg::drive_tol of the seed, steps {$loopcfg::steps}, cache [expr {$use_cache ? "on" : "off"}]"
+loop::cache_open $cell $use_cache
+if {[catch {loop::size $cell $seed} r]} {
+    puts stderr "ERROR: $r"
+    exit 1
+}
+file mkdir [file dirname $out]
+loop::write_result $out $r
+loop::say "size $cell wrote $out"
