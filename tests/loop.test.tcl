@@ -1,0 +1,83 @@
+# Milestone 2: the sizing loop (loop/).  Every committed result beats its
+# seed on post-layout delay within its area bound; a rerun from the seed
+# without the cache gives the committed widths; a result file edited below
+# the device minimum is refused by the generator.
+
+namespace eval lp {}
+source $root/loop/loop.tcl
+loop::init $root
+
+proc lp::worst {g} { return [expr {max([dict get $g tpd_rise_ps], [dict get $g tpd_fall_ps])}] }
+
+test loop_results_beat_seed_within_area_bound {
+    set bad {}
+    foreach c [cells::names row] {
+        set f $root/sizing/$c.tcl
+        set s [loop::read_file $f]
+        if {![dict exists $s result_eval]} { lappend bad "$c: $f holds no loop result"; continue }
+        set p [cells::read_sizing $c $f]
+        # the bound is the table's, not the file's word
+        set bound [loopcfg::bound $c]
+        if {[dict get $s bound_sites] != $bound} {
+            lappend bad "$c: file bound [dict get $s bound_sites] != loop/weights.tcl bound $bound"
+        }
+        set n [loop::sites $c $p]
+        if {$n > $bound} { lappend bad "$c: $n sites over the bound $bound" }
+        if {$n != [dict get $s result_eval sites]} { lappend bad "$c: the result's width is $n sites, the file says [dict get $s result_eval sites]" }
+        set ws [lp::worst [dict get $s seed_eval post_layout 10fF]]
+        set wr [lp::worst [dict get $s result_eval post_layout 10fF]]
+        if {!($wr < $ws)} { lappend bad "$c: worst delay at 10 fF $wr ps not below the seed's $ws ps" }
+        if {!([dict get $s result_eval terms d_worst] < 1.0)} { lappend bad "$c: delay term not below the seed's" }
+        # the figure stands for the committed layout: make built these
+        # params (geometry record) and its bench agrees within 3 %
+        set g $build/geom/$c.tcl
+        if {![file exists $g]} { lappend bad "$c: no $g (run make)"; continue }
+        source $g
+        if {[loop::key [dict get $geom params]] ne [loop::key $p]} {
+            lappend bad "$c: build/ was made from [dict get $geom params], not the committed $p (run make)"
+            continue
+        }
+        set rt $build/sim/rowcells.tt.tcl
+        if {[file exists $rt] && [file mtime $rt] >= [file mtime $g]} {
+            source $rt
+            set r [dict get $res $c 10]
+            set wb [expr {max([dict get $r tpd_rise], [dict get $r tpd_fall]) * 1e12}]
+            if {abs($wb - $wr) > 0.03 * $wr} {
+                lappend bad "$c: make's bench gives [format %.1f $wb] ps at 10 fF, the sizing file [format %.1f $wr] ps"
+            }
+        }
+    }
+    t::assert {![llength $bad]} [join $bad "\n"]
+}
+
+test loop_rerun_from_seed_without_cache_gives_committed_widths {
+    set c trimsizer__inv_1
+    set d [t::scratch loop_rerun]
+    t::sh tclsh $root/loop/size.tcl $c -nocache -out $d/$c.tcl -work $d/work
+    set want [dict get [loop::read_file $root/sizing/$c.tcl] params]
+    set got  [dict get [loop::read_file $d/$c.tcl] params]
+    t::assert {$got eq $want} "rerun of $c from its seed gives {$got}, committed {$want}"
+    t::assert {[dict get [loop::read_file $d/$c.tcl] seed] eq [dict get [loop::read_file $root/sizing/$c.tcl] seed]} "seed changed"
+}
+
+test loop_result_edited_below_minimum_is_refused {
+    set c trimsizer__inv_1
+    set d [t::scratch loop_below_min]
+    file mkdir $d/sizing
+    set s [t::read $root/sizing/$c.tcl]
+    set p [cells::read_sizing $c $root/sizing/$c.tcl]
+    # 0.40 um per finger: on the grid, below the 0.42 um device minimum
+    set w [loop::fmt [expr {0.40 * [dict get $p nf1]}]]
+    set n 0
+    set s2 [regsub -all {(params\s+\{[^\}]*wn1 )[0-9.]+} $s "\\1$w"]
+    t::assert {$s2 ne $s} "could not edit wn1 in the result file"
+    set f [open $d/sizing/$c.tcl w]; puts -nonewline $f $s2; close $f
+    t::assert {[dict get [cells::read_sizing $c $d/sizing/$c.tcl] wn1] == $w} "edit did not land in params"
+    set ::env(TS_BUILD) $d/build; set ::env(TS_SIZING) $d/sizing; set ::env(TS_CELLS) $c
+    set out [t::sh -status st {*}$t::magic $root/gen/build.tcl < /dev/null]
+    unset ::env(TS_BUILD) ::env(TS_SIZING) ::env(TS_CELLS)
+    t::assert {$st != 0} "the generator accepted wn1 = $w"
+    t::assert {[regexp "$d/sizing/$c.tcl: cell $c: parameter 'wn1' = $w .*below .*minimum" $out]} \
+        "message does not name file, cell and value:\n[string range $out end-600 end]"
+    t::assert {![llength [glob -nocomplain $d/build/gds/*]]} "a GDS was written for the refused file"
+}
