@@ -1,7 +1,43 @@
-# Sizing of trimsizer__clkinv_8: first-principles seed (logical effort, beta
-# ratio), before the loop.  Read by gen/build.tcl.
+# Sizing of trimsizer__clkinv_8: result of the sizing loop (loop/size.tcl,
+# make size CELL=trimsizer__clkinv_8) from its seed.  Read by gen/build.tcl
+# (key 'params'); the rest is the loop's record: area bound, weights,
+# cost terms (over the seed's), post-layout figures at tt of seed and
+# result (Magic extraction with parasitic C, ps and fJ), steps, wall time.
 set sizing {
-    cell   trimsizer__clkinv_8
-    params {wn1 4.4 wp1 8.8 nf1 8}
-    seed   {wn1 4.4 wp1 8.8 nf1 8}
+    cell         trimsizer__clkinv_8
+    params       {wn1 4.4 wp1 8.84 nf1 8}
+    seed         {wn1 4.4 wp1 8.8 nf1 8}
+    bound_sites  13
+    bound_rule   {max(sky130hs peer sites, seed sites)}
+    loop {
+        weights     {d_worst 0.45 d_mean 0.35 energy 0.12 area 0.08}
+        cost_loads  {5 10}
+        drive_load  15
+        drive_tol   0.03
+        tie         1e-4
+        steps       {0.20 0.10 0.05 grid}
+        max_passes  8
+    }
+    seed_eval {
+        sites       9
+        cost        1.000000
+        terms       {d_worst 1.00000 d_mean 1.00000 energy 1.00000 area 1.00000}
+        post_layout {
+            5fF {tpd_rise_ps 27.82 tpd_fall_ps 18.07 tr_rise_ps 19.94 tr_fall_ps 13.60 e_total_fJ 46.297}
+            10fF {tpd_rise_ps 32.74 tpd_fall_ps 22.25 tr_rise_ps 23.23 tr_fall_ps 16.44 e_total_fJ 63.191}
+            120fF {tpd_rise_ps 103.68 tpd_fall_ps 72.61 tr_rise_ps 117.51 tr_fall_ps 68.25 e_total_fJ 427.370}
+        }
+    }
+    result_eval {
+        sites       9
+        cost        0.998870
+        terms       {d_worst 0.99795 d_mean 0.99910 energy 1.00092 area 1.00000}
+        post_layout {
+            5fF {tpd_rise_ps 27.76 tpd_fall_ps 18.08 tr_rise_ps 19.91 tr_fall_ps 13.60 e_total_fJ 46.347}
+            10fF {tpd_rise_ps 32.68 tpd_fall_ps 22.27 tr_rise_ps 23.20 tr_fall_ps 16.44 e_total_fJ 63.241}
+            120fF {tpd_rise_ps 103.31 tpd_fall_ps 72.62 tr_rise_ps 116.97 tr_fall_ps 68.26 e_total_fJ 427.440}
+        }
+    }
+    steps        {candidates 62 painted 35 cached 14 refused 14 failed 0 accepted 1}
+    wall_s       107.8
 }
