@@ -154,6 +154,21 @@ $(B)/block/block.ok: $(B)/cells.ok $(BLOCK_SRC) $(SIZING) $(CDL) char/lef.tcl ch
 	$(TCLSH) block/run.tcl; s=$$?; $(TCLSH) block/report.tcl > reports/block.md; exit $$s
 	@touch $@
 
+# 10. the sizing loop (loop/), not part of `make`: its results are committed
+#     in sizing/.  make size CELL=<cell> [NOCACHE=1]; make -j8 size-all
+SIZE_CELLS = $(shell $(TCLSH) loop/size.tcl -list)
+.PHONY: size size-all size-start
+size:
+	@test -n "$(CELL)" || { echo "usage: make size CELL=<cell> [NOCACHE=1]"; exit 2; }
+	$(TCLSH) loop/size.tcl $(CELL) $(if $(NOCACHE),-nocache)
+size-start:
+	@mkdir -p $(B)/loop && $(TCLSH) loop/size.tcl -stamp > $(B)/loop/start
+size-cell-%: | size-start
+	@$(TCLSH) loop/size.tcl $* $(if $(NOCACHE),-nocache)
+size-all: $(addprefix size-cell-,$(SIZE_CELLS))
+	@$(TCLSH) loop/size.tcl -summary $$(cat $(B)/loop/start) | tee $(B)/loop/summary.txt
+	$(TCLSH) reports/sizing.tcl $(B)/loop/summary.txt > reports/sizing.md
+
 # 9. reports
 reports: reports/rowcells.md reports/levelshifters.md
 reports/rowcells.md: $(B)/sim/rowcells.ok reports/rowcells.tcl

@@ -173,7 +173,7 @@ proc loop::candidates {p k s} {
 
 proc loop::src_crc {} {
     variable root
-    set files [concat [lsort [glob $root/gen/*.tcl]] [list $root/tech/template.tcl $root/sim/bench.tcl $root/sim/function.tcl $root/lib/trimsizer.v]]
+    set files [concat [lsort [glob $root/gen/*.tcl]] [list $root/tech/template.tcl $root/sim/bench.tcl $root/sim/function.tcl $root/lib/trimsizer.v $root/loop/weights.tcl]]
     set all ""
     foreach f $files {
         set h [open $f rb]; append all [read $h]; close $h
@@ -240,9 +240,11 @@ proc loop::measure {cell p} {
         return [dict create ok 0 why "generator failed: $msg (see $w/magic.log)"]
     }
     set inst [fn::inst $root $cell $w/build/pex/$cell.spice]
+    set ls [expr {[cells::get $cell kind] eq "ls"}]
+    set T [expr {$ls ? $loopcfg::ls_period : 2e-9}]
     set saved $sim::loads
     set sim::loads [loads $cell]
-    set code [catch {sim::run tt [list $inst] $w/sim step} r]
+    set code [catch {sim::run tt [list $inst] $w/sim step $T} r]
     set sim::loads $saved
     if {$code} {
         return [dict create ok 0 why "bench failed: $r"]
@@ -250,20 +252,31 @@ proc loop::measure {cell p} {
     set res [dict get $r 0]
     set why [fn::check $root $cell $res $sim::vddh]
     if {$why ne ""} { return [dict create ok 0 why "function: $why"] }
+    # converters: the sized cell must also work at the guard corners
+    if {$ls} {
+        foreach corner $loopcfg::ls_guard_corners {
+            if {[catch {sim::run $corner [list $inst] $w/sim step_$corner $T} rc]} {
+                return [dict create ok 0 why "bench failed at $corner: $rc"]
+            }
+            set why [fn::check $root $cell [dict get $rc 0] $sim::vddh]
+            if {$why ne ""} { return [dict create ok 0 why "function at $corner: $why"] }
+        }
+    }
     return [dict create ok 1 res $res]
 }
 
 # Cost terms of a measured point: raw figures {d_worst d_mean energy} (s, J)
 proc loop::raw_terms {res} {
-    set dw 0.0; set dm 0.0; set e 0.0
+    set dw 0.0; set dm 0.0; set e 0.0; set sk 0.0
     foreach L $loopcfg::cost_loads {
         set g [dict get $res $L]
         set r [dict get $g tpd_rise]; set f [dict get $g tpd_fall]
         set dw [expr {$dw + max($r, $f)}]
         set dm [expr {$dm + ($r + $f) / 2.0}]
+        set sk [expr {$sk + abs($r - $f)}]
         set e  [expr {$e + [dict get $g e_total]}]
     }
-    return [dict create d_worst $dw d_mean $dm energy $e]
+    return [dict create d_worst $dw d_mean $dm skew $sk energy $e]
 }
 
 # the loads of one step: the cost loads and the drive load (fF)
@@ -279,15 +292,17 @@ proc loop::worst_at {res L} {
     return [expr {max([dict get $g tpd_rise], [dict get $g tpd_fall])}]
 }
 
-# normalised terms and cost against the seed's raw figures
-proc loop::cost {raw sites seedraw seedsites} {
+# normalised terms and cost against the seed's raw figures (skew over the
+# seed's d_mean: the seed's own skew need not be 1)
+proc loop::cost {cell raw sites seedraw seedsites} {
     set t [dict create]
     foreach k {d_worst d_mean energy} {
         dict set t $k [expr {[dict get $raw $k] / [dict get $seedraw $k]}]
     }
+    dict set t skew [expr {[dict get $raw skew] / [dict get $seedraw d_mean]}]
     dict set t area [expr {double($sites) / $seedsites}]
     set c 0.0
-    dict for {k w} $loopcfg::weights { set c [expr {$c + $w * [dict get $t $k]}] }
+    dict for {k w} [loopcfg::weights_of $cell] { set c [expr {$c + $w * [dict get $t $k]}] }
     return [list $c $t]
 }
 
@@ -361,7 +376,7 @@ proc loop::try {q k s} {
         return ""
     }
     set raw [raw_terms [dict get $m res]]
-    lassign [cost $raw [dict get $m sites] [dict get $S seedraw] [dict get $S seedsites]] c terms
+    lassign [cost $cell $raw [dict get $m sites] [dict get $S seedraw] [dict get $S seedsites]] c terms
     return [dict create p [canon $q] c $c terms $terms m $m]
 }
 
@@ -427,8 +442,11 @@ proc loop::settle {r k s} {
 proc loop::size {cell seed} {
     variable S
     set t0 [tpl::ms]
-    set bound [loopcfg::bound $cell]
     set seed [canon $seed]
+    if {[catch {[topo $cell]::_check $cell "seed" $seed} err]} {
+        error "cell $cell: the seed is refused: $err"
+    }
+    set bound [loopcfg::bound $cell [sites $cell $seed]]
     set S [dict create cell $cell bound $bound step 0 \
                stats [dict create painted 0 cached 0 refused 0 failed 0 accepted 0]]
 
@@ -443,7 +461,7 @@ proc loop::size {cell seed} {
     dict set S seedraw $seedraw
     dict set S seedsites $seedsites
     dict set S seedres $seedres
-    lassign [cost $seedraw $seedsites $seedraw $seedsites] c0 terms0
+    lassign [cost $cell $seedraw $seedsites $seedraw $seedsites] c0 terms0
     say "size $cell step 0 seed [fmtp $seed] cost [format %.5f $c0] sites $seedsites bound $bound ([src $m])"
     set cur [dict create p $seed c $c0 terms $terms0 m $m]
 
@@ -470,7 +488,7 @@ proc loop::size {cell seed} {
     set result [dict create \
         cell $cell params $p seed $seed \
         bound_sites $bound bound_rule $loopcfg::bound_rule \
-        loop [loopcfg::table] \
+        loop [loopcfg::table $cell] \
         seed_eval  [dict create sites $seedsites cost [format %.6f $c0] terms [fmt_terms $terms0] post_layout [summary $seedres]] \
         result_eval [dict create sites $psites cost [format %.6f [dict get $cur c]] terms [fmt_terms [dict get $cur terms]] post_layout [summary [dict get $cur m res]]] \
         steps [dict merge [dict create candidates $step] $stats] \

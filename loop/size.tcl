@@ -7,7 +7,7 @@
 #       a summary line at the end; -work: scratch root of the steps
 #       (default build/loop; the cache stays in build/loop/cache)
 #   tclsh loop/size.tcl -list
-#       the row cells, one line
+#       every cell, one line
 #   tclsh loop/size.tcl -summary <start-ms>
 #       the table of every row cell's result and the wall time since start
 # environment: PDK_ROOT (Magic rc file and models)
@@ -24,7 +24,7 @@ proc usage {} {
 if {![llength $argv]} usage
 set a0 [lindex $argv 0]
 if {$a0 eq "-list"} {
-    puts [join [cells::names row] " "]
+    puts [join [cells::names] " "]
     exit 0
 }
 if {$a0 eq "-stamp"} {
@@ -34,7 +34,7 @@ if {$a0 eq "-stamp"} {
 if {$a0 eq "-summary"} {
     set t0 [lindex $argv 1]
     puts [format "%-22s %-9s %-9s %-13s %-13s %-8s %6s %7s" cell cost "sites" "seed d10 ps" "result d10 ps" "e10 fJ" steps wall_s]
-    foreach c [cells::names row] {
+    foreach c [cells::names] {
         set s [loop::read_file $root/sizing/$c.tcl]
         if {![dict exists $s result_eval]} { puts "$c: not sized"; continue }
         set se [dict get $s seed_eval post_layout 10fF]
@@ -46,7 +46,7 @@ if {$a0 eq "-summary"} {
             [dict get $s steps painted] [dict get $s wall_s]]
     }
     if {$t0 ne ""} { puts "size-all wall time [format %.1f [expr {([tpl::ms] - $t0) / 1000.0}]] s" }
-    puts "weights: $loopcfg::weights; bound: $loopcfg::bound_rule"
+    puts "weights: $loopcfg::weights (clock cells: $loopcfg::weights_clock); bound: $loopcfg::bound_rule"
     exit 0
 }
 
@@ -69,7 +69,7 @@ set seed [expr {[dict exists $s seed] ? [dict get $s seed] : [dict get $s params
 
 file mkdir $loop::work/$cell
 set loop::logfile [open $loop::work/$cell/size.log w]
-loop::say "size $cell: weights {$loopcfg::weights}, area bound [loopcfg::bound $cell] sites ($loopcfg::bound_rule), drive guard: tr at [loop::dload $cell] fF within +$loopcfg::drive_tol of the seed, steps {$loopcfg::steps}, cache [expr {$use_cache ? "on" : "off"}]"
+loop::say "size $cell: weights {[loopcfg::weights_of $cell]}, area bound ($loopcfg::bound_rule), drive guard: tr at [loop::dload $cell] fF within +$loopcfg::drive_tol of the seed, steps {$loopcfg::steps}, cache [expr {$use_cache ? "on" : "off"}]"
 loop::cache_open $cell $use_cache
 if {[catch {loop::size $cell $seed} r]} {
     puts stderr "ERROR: $r"

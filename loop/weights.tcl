@@ -16,6 +16,18 @@ namespace eval loopcfg {
     # delay 0.80 of the total: delay dominates
     variable weights {d_worst 0.45 d_mean 0.35 energy 0.12 area 0.08}
 
+    # Clock buffers and clock inverters are tuned for balanced edges: their
+    # cost adds skew = sum over the cost loads of |tpd_rise - tpd_fall|,
+    # taken over the seed's d_mean (so it reads as a fraction of the delay).
+    variable weights_clock {d_worst 0.35 d_mean 0.25 skew 0.25 energy 0.10 area 0.05}
+
+    # Up-converters: the same weights as the row cells; their steps run a
+    # period long enough for the pass-gate converters (10 ns) and must also
+    # work at the ss corner (function and full swing), so that the sized cell
+    # passes its sign-off at tt and ss.
+    variable ls_period 10e-9
+    variable ls_guard_corners {ss}
+
     # Loads of the cost terms (fF): the bench's 5 and 10 fF.
     variable cost_loads {5 10}
 
@@ -47,56 +59,45 @@ namespace eval loopcfg {
     variable max_passes 8
 
     # Area bound in sites (0.48 um), never exceeded: points over it are
-    # refused before painting.  Rule: the larger of the sky130hs peer's
-    # width (SIZE in sky130_fd_sc_hs_merged.lef) and the seed's width; the
-    # seed is wider than the peer only for clkbuf 2/4/8/16.
-    #           cell             bound  peer  seed
-    variable bounds {
-        trimsizer__inv_1         3     ;# 3     2
-        trimsizer__inv_2         3     ;# 3     3
-        trimsizer__inv_4         5     ;# 5     5
-        trimsizer__inv_8         9     ;# 9     9
-        trimsizer__inv_16       17     ;# 17    16
-        trimsizer__buf_1         4     ;# 4     4
-        trimsizer__buf_2         5     ;# 5     5
-        trimsizer__buf_4         7     ;# 7     7
-        trimsizer__buf_8        12     ;# 12    12
-        trimsizer__buf_16       22     ;# 22    21
-        trimsizer__clkbuf_2      5     ;# 4     5
-        trimsizer__clkbuf_4      7     ;# 6     7
-        trimsizer__clkbuf_8     12     ;# 11    12
-        trimsizer__clkbuf_16    21     ;# 20    21
-        trimsizer__clkinv_4      7     ;# 7     5
-        trimsizer__clkinv_8     13     ;# 13    9
-    }
-    variable bound_rule "max(sky130hs peer sites, seed sites)"
+    # refused before painting.  Row cells: the larger of the sky130hs peer's
+    # width (SIZE read from sky130_fd_sc_hs_merged.lef) and the seed's.
+    # Up-converters (no single-height peer): the seed's width.
+    variable bound_rule {row: max(sky130hs peer sites, seed sites); ls: seed sites}
 }
 
-# strip the ';#' comments of the bounds table
-proc loopcfg::_clean {} {
-    variable bounds
-    set out [dict create]
-    foreach line [split $bounds "\n"] {
-        set i [string first ";#" $line]
-        if {$i >= 0} { set line [string range $line 0 [expr {$i - 1}]] }
-        set line [string trim $line]
-        if {$line eq ""} continue
-        dict set out [lindex $line 0] [lindex $line 1]
-    }
-    set bounds $out
+# the weights of a cell
+proc loopcfg::weights_of {cell} {
+    variable weights; variable weights_clock
+    if {[string match *__clk* $cell]} { return $weights_clock }
+    return $weights
 }
-loopcfg::_clean
 
-proc loopcfg::bound {cell} {
-    variable bounds
-    if {![dict exists $bounds $cell]} {
-        error "loop/weights.tcl: no area bound for cell $cell"
+# sites of a cell's sky130hs peer, read from the platform's merged LEF
+proc loopcfg::peer_sites {cell} {
+    global env
+    set peer [cells::get $cell peer]
+    set lef $env(FLOW_HOME)/platforms/sky130hs/lef/sky130_fd_sc_hs_merged.lef
+    set f [open $lef]; set text [read $f]; close $f
+    if {![regexp "MACRO $peer\s.*?SIZE\s+(\S+)\s+BY" $text -> w]} {
+        error "loop/weights.tcl: no MACRO $peer in $lef"
     }
-    return [dict get $bounds $cell]
+    return [expr {int(round($w / [tpl::get platform site_w]))}]
+}
+
+# the area bound of a cell, given the seed's sites
+proc loopcfg::bound {cell seed_sites} {
+    if {[cells::get $cell kind] eq "ls"} { return $seed_sites }
+    return [expr {max([peer_sites $cell], $seed_sites)}]
 }
 
 # The table as one dict, as written into every result.
-proc loopcfg::table {} {
-    variable weights; variable cost_loads; variable drive_load; variable drive_tol; variable tie; variable steps; variable max_passes
-    return [dict create weights $weights cost_loads $cost_loads drive_load $drive_load drive_tol $drive_tol tie $tie steps $steps max_passes $max_passes]
+proc loopcfg::table {cell} {
+    variable cost_loads; variable drive_load; variable drive_tol; variable tie; variable steps; variable max_passes
+    variable ls_period; variable ls_guard_corners
+    set t [dict create weights [weights_of $cell] cost_loads $cost_loads drive_load $drive_load drive_tol $drive_tol tie $tie steps $steps max_passes $max_passes]
+    if {[cells::get $cell kind] eq "ls"} {
+        dict set t period $ls_period
+        dict set t guard_corners $ls_guard_corners
+    }
+    return $t
 }

@@ -38,7 +38,7 @@ puts "| cell | sites seed / result / bound | 5 fF seed | 5 fF result | 10 fF see
 puts "|---|---|---|---|---|---|---|---|---|---|---|---|---|"
 set tot 0.0
 set params_rows {}
-foreach c [cells::names row] {
+foreach c [cells::names] {
     set s [loop::read_file $root/sizing/$c.tcl]
     if {![dict exists $s result_eval]} {
         puts "| $c | not sized |  |  |  |  |  |  |  |  |  |  |  |"
@@ -79,6 +79,10 @@ foreach {k w} $loopcfg::weights {
     } $k]
     puts "  - `$k` $w: $what"
 }
+puts "- clock buffers and clock inverters, for balanced edges: `$loopcfg::weights_clock`, where `skew` is the sum over 5"
+puts "  and 10 fF of |tpd_rise - tpd_fall| over the seed's d_mean"
+puts "- up-converters: steps run a [expr {$loopcfg::ls_period * 1e9}] ns period and must also pass function and full swing at"
+puts "  `$loopcfg::ls_guard_corners`" 
 puts "- drive guard (a point failing it is never accepted): at the drive load ($loopcfg::drive_load fF x drive) tr_rise and tr_fall"
 puts "  each at most (1 + $loopcfg::drive_tol) x the seed's; the cost itself sees only 5 and 10 fF"
 puts "- acceptance: strict improvement, cost < current x (1 - $loopcfg::tie); ties keep the current point;"

@@ -11,13 +11,13 @@ proc lp::worst {g} { return [expr {max([dict get $g tpd_rise_ps], [dict get $g t
 
 test loop_results_beat_seed_within_area_bound {
     set bad {}
-    foreach c [cells::names row] {
+    foreach c [cells::names] {
         set f $root/sizing/$c.tcl
         set s [loop::read_file $f]
         if {![dict exists $s result_eval]} { lappend bad "$c: $f holds no loop result"; continue }
         set p [cells::read_sizing $c $f]
-        # the bound is the table's, not the file's word
-        set bound [loopcfg::bound $c]
+        # the bound is the table's rule applied to the seed, not the file's word
+        set bound [loopcfg::bound $c [loop::sites $c [dict get $s seed]]]
         if {[dict get $s bound_sites] != $bound} {
             lappend bad "$c: file bound [dict get $s bound_sites] != loop/weights.tcl bound $bound"
         }
@@ -37,7 +37,7 @@ test loop_results_beat_seed_within_area_bound {
             lappend bad "$c: build/ was made from [dict get $geom params], not the committed $p (run make)"
             continue
         }
-        set rt $build/sim/rowcells.tt.tcl
+        set rt $build/sim/[cells::get $c kind]cells.tt.tcl
         if {[file exists $rt] && [file mtime $rt] >= [file mtime $g]} {
             source $rt
             set r [dict get $res $c 10]
