@@ -28,19 +28,7 @@ set sizing_dir [expr {[info exists env(TS_SIZING)] ? $env(TS_SIZING) : "$root/si
 set setup $env(PDK_ROOT)/sky130A/libs.tech/netgen/sky130A_setup.tcl
 file mkdir $B/lvs/cdl
 
-# the {name} placeholders of a hand-written CDL, filled from the sizing
-# (the same substitution as checks/lvs.tcl's fill_cdl)
-proc fill_cdl {src dst params cell} {
-    set f [open $src]; set text [read $f]; close $f
-    set map {}
-    foreach {m k} [regexp -all -inline {\{([A-Za-z_][A-Za-z0-9_]*)\}} $text] {
-        if {![dict exists $params $k]} {
-            error "$src: cell $cell: the CDL asks for parameter '$k', which the sizing does not set"
-        }
-        lappend map $m [dict get $params $k]
-    }
-    set f [open $dst w]; puts -nonewline $f [string map $map $text]; close $f
-}
+source $root/checks/lvslib.tcl
 
 # our cells used by the routed netlist
 set f [open $B/block_lvs.v]; set vtext [read $f]; close $f
@@ -51,7 +39,7 @@ proc run_lvs {} {
     set lay [readnet spice $B/lvs/$top.spice]
     set sch [readnet spice $B/lvs/hs_cells.spice]
     foreach c $ours {
-        fill_cdl $root/cdl/$c.cdl $B/lvs/cdl/$c.cdl [cells::read_sizing $c $sizing_dir/$c.tcl] $c
+        lvslib::fill_cdl $root/cdl/$c.cdl $B/lvs/cdl/$c.cdl [cells::read_sizing $c $sizing_dir/$c.tcl] $c
         readnet spice $B/lvs/cdl/$c.cdl $sch
     }
     readnet verilog $B/block_lvs.v $sch
@@ -60,23 +48,16 @@ proc run_lvs {} {
 run_lvs
 
 set f [open $B/lvs.out]; set text [read $f]; close $f
-# the top cell's verdict is the last "Circuits match" / "do not match" line
-set unique [regexp {Circuits match uniquely\.\s*\n(?:.*\n)*?.*Final result:} $text]
-set final  [regexp {Final result: Circuits match uniquely\.} $text]
-set prop   [regexp {Property errors were found|with property errors|cells had property errors} $text]
-set bad    [regexp {Netlists do not match|Top level cell failed pin matching|Cell pin lists .* altered} $text]
-set why {}
-if {!$final} { lappend why "no unique match" }
-if {$prop} { lappend why "property errors" }
-if {$bad} { lappend why "netlists or pins differ" }
+set why [lvslib::verdict $text]
+set final [expr {$why eq ""}]
 set n_ours [llength $ours]
 set o [open $B/lvs.txt w]
-if {$final && !$prop && !$bad} {
+if {$final} {
     puts $o "result PASS"
 } else {
-    puts $o "result FAIL [join $why {, }]"
+    puts $o "result FAIL $why"
 }
 puts $o "our_cells $n_ours"
 puts $o "wall_s [expr {([clock milliseconds] - $t0) / 1000.0}]"
 close $o
-puts "block lvs: [expr {$final && !$prop && !$bad ? "PASS" : "FAIL [join $why {, }]"}] ($n_ours cells of ours against their CDL; [expr {([clock milliseconds] - $t0) / 1000.0}] s)"
+puts "block lvs: [expr {$final ? "PASS" : "FAIL $why"}] ($n_ours cells of ours against their CDL; [expr {([clock milliseconds] - $t0) / 1000.0}] s)"

@@ -32,17 +32,8 @@ load $top
 puts "block magic: read [file tail $B/block.gds] ([ms] ms)"
 
 # ------------------------------------------------------------- DRC
-select top cell
-flatten ${top}_flat
-load ${top}_flat
-select top cell
-drc style drc(full)
-drc on
-drc check
-drc catchup
-set n [drc list count total]
-set why [drc listall why]
-drc off
+source $root/checks/drclib.tcl
+lassign [drclib::count_flat $top] n why
 set f [open $B/magic_drc.txt w]
 puts $f "total $n"
 foreach {reason boxes} $why {
@@ -51,8 +42,6 @@ foreach {reason boxes} $why {
 }
 close $f
 puts "block magic: drc(full) on the flattened block: $n errors ([ms] ms)"
-load $top
-cellname delete ${top}_flat
 
 # ------------------------------------------------------------- extraction
 # every cell's .ext next to the block's, in this directory

@@ -66,25 +66,7 @@ proc place {c x y {flip 0}} {
     return [getcell $c child 0 0]
 }
 
-proc count_drc {top} {
-    set flat ${top}_flat
-    load $top -silent
-    select top cell
-    catch {cellname delete $flat}
-    flatten $flat
-    load $flat -silent
-    select top cell
-    drc style drc(full)
-    drc on
-    drc check
-    drc catchup
-    set n [drc list count total]
-    set why [drc listall why]
-    drc off
-    load $top -silent
-    cellname delete $flat
-    return [list $n $why]
-}
+source $root/checks/drclib.tcl
 
 set report [open $out/magic.txt w]
 set total 0
@@ -99,7 +81,7 @@ foreach c $cell_list {
     place $c $tapw 0
     place $tap [expr {$tapw + $w}] 0
     save $tb
-    lassign [count_drc $tb] n why
+    lassign [drclib::count_flat $tb] n why
     puts $report "$tb $n"
     if {$n > 0} { puts $report "  [lrange $why 0 5]" }
     puts "magic drc(full) $tb: $n"
@@ -133,7 +115,7 @@ if {$do_array} {
         place $tap $x $y $flip
     }
     save array
-    lassign [count_drc array] n why
+    lassign [drclib::count_flat array] n why
     puts $report "array $n"
     if {$n > 0} { puts $report "  [lrange $why 0 5]" }
     puts "magic drc(full) array: $n"

@@ -21,18 +21,7 @@ set cell_list [expr {[info exists env(TS_CELLS)] && $env(TS_CELLS) ne "" ? $env(
 set setup $env(PDK_ROOT)/sky130A/libs.tech/netgen/sky130A_setup.tcl
 file mkdir $out $out/cdl
 
-# Fill a hand-written CDL's {name} placeholders from a parameter dict.
-proc fill_cdl {src dst params cell} {
-    set f [open $src]; set text [read $f]; close $f
-    set map {}
-    foreach {m k} [regexp -all -inline {\{([A-Za-z_][A-Za-z0-9_]*)\}} $text] {
-        if {![dict exists $params $k]} {
-            error "$src: cell $cell: the CDL asks for parameter '$k', which the sizing does not set"
-        }
-        lappend map $m [dict get $params $k]
-    }
-    set f [open $dst w]; puts -nonewline $f [string map $map $text]; close $f
-}
+source $root/checks/lvslib.tcl
 
 # netgen's own scripts use global variables (e.g. 'cell'), so the loop runs
 # in a proc of its own.
@@ -42,7 +31,7 @@ proc lvs_all {cell_list sizing_dir laydir out root setup} {
     foreach cell $cell_list {
         set params [cells::read_sizing $cell $sizing_dir/$cell.tcl]
         set cdl $out/cdl/$cell.cdl
-        if {[catch {fill_cdl $root/cdl/$cell.cdl $cdl $params $cell} err]} {
+        if {[catch {lvslib::fill_cdl $root/cdl/$cell.cdl $cdl $params $cell} err]} {
             puts $summary "$cell FAIL $err"
             incr fails
             continue
@@ -60,17 +49,11 @@ proc lvs_all {cell_list sizing_dir laydir out root setup} {
             continue
         }
         set f [open $rpt]; set text [read $f]; close $f
-        set unique [regexp {Circuits match uniquely\.} $text]
-        set prop   [regexp {Property errors were found} $text]
-        set bad    [regexp {Netlists do not match|Top level cell failed pin matching} $text]
-        if {$unique && !$prop && !$bad} {
+        set why [lvslib::verdict $text]
+        if {$why eq ""} {
             puts $summary "$cell PASS"
         } else {
-            set why {}
-            if {!$unique} { lappend why "no unique match" }
-            if {$prop} { lappend why "property errors" }
-            if {$bad} { lappend why "netlists or pins differ" }
-            puts $summary "$cell FAIL [join $why {, }] (see $rpt)"
+            puts $summary "$cell FAIL $why (see $rpt)"
             incr fails
         }
     }
