@@ -78,7 +78,7 @@ proc loopcfg::peer_sites {cell} {
     set peer [cells::get $cell peer]
     set lef $env(FLOW_HOME)/platforms/sky130hs/lef/sky130_fd_sc_hs_merged.lef
     set f [open $lef]; set text [read $f]; close $f
-    if {![regexp "MACRO $peer\s.*?SIZE\s+(\S+)\s+BY" $text -> w]} {
+    if {![regexp "MACRO $peer\\s.*?SIZE\\s+(\\S+)\\s+BY" $text -> w]} {
         error "loop/weights.tcl: no MACRO $peer in $lef"
     }
     return [expr {int(round($w / [tpl::get platform site_w]))}]
