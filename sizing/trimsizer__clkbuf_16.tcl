@@ -5,12 +5,12 @@
 # result (Magic extraction with parasitic C, ps and fJ), steps, wall time.
 set sizing {
     cell         trimsizer__clkbuf_16
-    params       {wn1 3.65 wp1 5.525 nf1 5 wn2 8.24 wp2 16.96 nf2 16}
+    params       {wn1 1.68 wp1 4.42 nf1 4 wn2 9.68 wp2 17.44 nf2 16}
     seed         {wn1 2.2 wp1 4.4 nf1 4 wn2 8.8 wp2 17.6 nf2 16}
     bound_sites  21
-    bound_rule   {max(sky130hs peer sites, seed sites)}
+    bound_rule   {row: max(sky130hs peer sites, seed sites); ls: seed sites}
     loop {
-        weights     {d_worst 0.45 d_mean 0.35 energy 0.12 area 0.08}
+        weights     {d_worst 0.35 d_mean 0.25 skew 0.25 energy 0.10 area 0.05}
         cost_loads  {5 10}
         drive_load  15
         drive_tol   0.03
@@ -20,8 +20,8 @@ set sizing {
     }
     seed_eval {
         sites       21
-        cost        1.000000
-        terms       {d_worst 1.00000 d_mean 1.00000 energy 1.00000 area 1.00000}
+        cost        0.804171
+        terms       {d_worst 1.00000 d_mean 1.00000 energy 1.00000 skew 0.21668 area 1.00000}
         post_layout {
             5fF {tpd_rise_ps 72.72 tpd_fall_ps 90.70 tr_rise_ps 17.08 tr_fall_ps 16.44 e_total_fJ 215.863}
             10fF {tpd_rise_ps 75.46 tpd_fall_ps 93.50 tr_rise_ps 19.30 tr_fall_ps 18.43 e_total_fJ 232.044}
@@ -30,14 +30,14 @@ set sizing {
     }
     result_eval {
         sites       21
-        cost        0.896567
-        terms       {d_worst 0.89583 d_mean 0.83997 energy 0.99547 area 1.00000}
+        cost        0.773077
+        terms       {d_worst 0.98742 d_mean 1.09021 energy 1.02830 skew 0.00839 area 1.00000}
         post_layout {
-            5fF {tpd_rise_ps 55.94 tpd_fall_ps 81.16 tr_rise_ps 13.41 tr_fall_ps 14.51 e_total_fJ 214.464}
-            10fF {tpd_rise_ps 58.25 tpd_fall_ps 83.85 tr_rise_ps 15.56 tr_fall_ps 16.47 e_total_fJ 231.413}
-            240fF {tpd_rise_ps 136.27 tpd_fall_ps 148.59 tr_rise_ps 122.92 tr_fall_ps 79.91 e_total_fJ 995.225}
+            5fF {tpd_rise_ps 88.68 tpd_fall_ps 89.62 tr_rise_ps 20.55 tr_fall_ps 16.26 e_total_fJ 222.415}
+            10fF {tpd_rise_ps 91.81 tpd_fall_ps 92.26 tr_rise_ps 23.02 tr_fall_ps 18.12 e_total_fJ 238.165}
+            240fF {tpd_rise_ps 174.58 tpd_fall_ps 153.45 tr_rise_ps 123.05 tr_fall_ps 72.63 e_total_fJ 997.196}
         }
     }
-    steps        {candidates 132 painted 65 cached 12 refused 56 failed 0 accepted 30}
-    wall_s       365.7
+    steps        {candidates 288 painted 129 cached 108 refused 52 failed 0 accepted 6}
+    wall_s       2884.5
 }

@@ -5,12 +5,12 @@
 # result (Magic extraction with parasitic C, ps and fJ), steps, wall time.
 set sizing {
     cell         trimsizer__clkbuf_4
-    params       {wn1 0.73 wp1 1.105 nf1 1 wn2 2.2 wp2 4.24 nf2 4}
+    params       {wn1 0.42 wp1 1.105 nf1 1 wn2 2.26 wp2 4.36 nf2 4}
     seed         {wn1 0.55 wp1 1.1 nf1 1 wn2 2.2 wp2 4.4 nf2 4}
     bound_sites  7
-    bound_rule   {max(sky130hs peer sites, seed sites)}
+    bound_rule   {row: max(sky130hs peer sites, seed sites); ls: seed sites}
     loop {
-        weights     {d_worst 0.45 d_mean 0.35 energy 0.12 area 0.08}
+        weights     {d_worst 0.35 d_mean 0.25 skew 0.25 energy 0.10 area 0.05}
         cost_loads  {5 10}
         drive_load  15
         drive_tol   0.03
@@ -20,8 +20,8 @@ set sizing {
     }
     seed_eval {
         sites       7
-        cost        1.000000
-        terms       {d_worst 1.00000 d_mean 1.00000 energy 1.00000 area 1.00000}
+        cost        0.798304
+        terms       {d_worst 1.00000 d_mean 1.00000 energy 1.00000 skew 0.19321 area 1.00000}
         post_layout {
             5fF {tpd_rise_ps 83.03 tpd_fall_ps 101.67 tr_rise_ps 24.05 tr_fall_ps 22.59 e_total_fJ 68.289}
             10fF {tpd_rise_ps 91.34 tpd_fall_ps 109.99 tr_rise_ps 32.25 tr_fall_ps 28.80 e_total_fJ 85.032}
@@ -30,14 +30,14 @@ set sizing {
     }
     result_eval {
         sites       7
-        cost        0.974650
-        terms       {d_worst 0.99576 d_mean 0.93409 energy 0.99689 area 1.00000}
+        cost        0.766411
+        terms       {d_worst 0.98617 d_mean 1.07832 energy 1.00108 skew 0.00625 area 1.00000}
         post_layout {
-            5fF {tpd_rise_ps 71.00 tpd_fall_ps 101.22 tr_rise_ps 21.65 tr_fall_ps 22.47 e_total_fJ 68.001}
-            10fF {tpd_rise_ps 78.83 tpd_fall_ps 109.54 tr_rise_ps 30.26 tr_fall_ps 28.67 e_total_fJ 84.843}
-            60fF {tpd_rise_ps 145.78 tpd_fall_ps 162.69 tr_rise_ps 123.49 tr_fall_ps 79.00 e_total_fJ 250.172}
+            5fF {tpd_rise_ps 99.13 tpd_fall_ps 100.29 tr_rise_ps 27.87 tr_fall_ps 22.29 e_total_fJ 68.445}
+            10fF {tpd_rise_ps 108.40 tpd_fall_ps 108.45 tr_rise_ps 36.32 tr_fall_ps 28.35 e_total_fJ 85.042}
+            60fF {tpd_rise_ps 177.05 tpd_fall_ps 160.47 tr_rise_ps 123.12 tr_fall_ps 77.28 e_total_fJ 250.047}
         }
     }
-    steps        {candidates 89 painted 40 cached 10 refused 40 failed 0 accepted 12}
-    wall_s       293.7
+    steps        {candidates 109 painted 47 cached 10 refused 53 failed 0 accepted 10}
+    wall_s       467.8
 }

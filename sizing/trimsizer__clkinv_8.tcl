@@ -5,12 +5,12 @@
 # result (Magic extraction with parasitic C, ps and fJ), steps, wall time.
 set sizing {
     cell         trimsizer__clkinv_8
-    params       {wn1 4.4 wp1 8.84 nf1 8}
+    params       {wn1 4.28 wp1 8.84 nf1 8}
     seed         {wn1 4.4 wp1 8.8 nf1 8}
     bound_sites  13
-    bound_rule   {max(sky130hs peer sites, seed sites)}
+    bound_rule   {row: max(sky130hs peer sites, seed sites); ls: seed sites}
     loop {
-        weights     {d_worst 0.45 d_mean 0.35 energy 0.12 area 0.08}
+        weights     {d_worst 0.35 d_mean 0.25 skew 0.25 energy 0.10 area 0.05}
         cost_loads  {5 10}
         drive_load  15
         drive_tol   0.03
@@ -20,8 +20,8 @@ set sizing {
     }
     seed_eval {
         sites       9
-        cost        1.000000
-        terms       {d_worst 1.00000 d_mean 1.00000 energy 1.00000 area 1.00000}
+        cost        0.850331
+        terms       {d_worst 1.00000 d_mean 1.00000 energy 1.00000 skew 0.40132 area 1.00000}
         post_layout {
             5fF {tpd_rise_ps 27.82 tpd_fall_ps 18.07 tr_rise_ps 19.94 tr_fall_ps 13.60 e_total_fJ 46.297}
             10fF {tpd_rise_ps 32.74 tpd_fall_ps 22.25 tr_rise_ps 23.23 tr_fall_ps 16.44 e_total_fJ 63.191}
@@ -30,14 +30,14 @@ set sizing {
     }
     result_eval {
         sites       9
-        cost        0.998870
-        terms       {d_worst 0.99795 d_mean 0.99910 energy 1.00092 area 1.00000}
+        cost        0.843579
+        terms       {d_worst 0.99464 d_mean 1.00500 energy 0.99594 skew 0.37845 area 1.00000}
         post_layout {
-            5fF {tpd_rise_ps 27.76 tpd_fall_ps 18.08 tr_rise_ps 19.91 tr_fall_ps 13.60 e_total_fJ 46.347}
-            10fF {tpd_rise_ps 32.68 tpd_fall_ps 22.27 tr_rise_ps 23.20 tr_fall_ps 16.44 e_total_fJ 63.241}
-            120fF {tpd_rise_ps 103.31 tpd_fall_ps 72.62 tr_rise_ps 116.97 tr_fall_ps 68.26 e_total_fJ 427.440}
+            5fF {tpd_rise_ps 27.65 tpd_fall_ps 18.45 tr_rise_ps 19.89 tr_fall_ps 13.74 e_total_fJ 46.073}
+            10fF {tpd_rise_ps 32.58 tpd_fall_ps 22.70 tr_rise_ps 23.19 tr_fall_ps 16.64 e_total_fJ 62.970}
+            120fF {tpd_rise_ps 103.23 tpd_fall_ps 74.27 tr_rise_ps 116.92 tr_fall_ps 70.27 e_total_fJ 427.157}
         }
     }
-    steps        {candidates 62 painted 35 cached 14 refused 14 failed 0 accepted 1}
-    wall_s       107.8
+    steps        {candidates 91 painted 48 cached 26 refused 18 failed 0 accepted 4}
+    wall_s       566.9
 }
