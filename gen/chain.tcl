@@ -4,6 +4,8 @@
 #
 # Parameters (one flat dict, widths in um, totals over all fingers):
 #   wn<i> wp<i> nf<i>   for stage i = 1..stages
+#   nfn<i>              optional: the nfets in fewer fingers than nf<i> (a
+#                       pull-up heavy stage, e.g. a balanced clock inverter)
 #
 # Floorplan of a stage (cell coordinates, all from tech/template.tcl):
 #   contact columns c_k = x0 + k*pitch, k = 0..nf; gates between them.
@@ -35,7 +37,17 @@ proc chain::_check {cell src p} {
     for {set i 1} {$i <= $stages} {incr i} {
         stage::need $who $p [list wn$i wp$i nf$i]
         stage::check_nf $who $p nf$i
-        stage::check_w $who $p wn$i n nf$i $wnx
+        # optional: the nfets of a stage in fewer fingers (a skewed stage)
+        set nfk nf$i
+        if {[dict exists $p nfn$i]} {
+            stage::need $who $p [list nfn$i]
+            stage::check_nf $who $p nfn$i
+            if {[dict get $p nfn$i] > [dict get $p nf$i]} {
+                error "$who: parameter 'nfn$i' = [dict get $p nfn$i] is more than nf$i = [dict get $p nf$i] (the nfet fingers are a subset)"
+            }
+            set nfk nfn$i
+        }
+        stage::check_w $who $p wn$i n $nfk $wnx
         stage::check_w $who $p wp$i p nf$i $wpx
     }
     return ""
@@ -77,8 +89,9 @@ proc chain::_draw {cell p} {
         lassign [lindex $info [expr {$i - 1}]] x0 nf pitch
         set in  [expr {$i == 1 ? $in_pin : "n[expr {$i - 1}]"}]
         set out [expr {$i == $stages ? $out_pin : "n$i"}]
-        set st [stage::draw [dict create x0 $x0 nf $nf ln $l lp $l \
-                    wn [expr {[dict get $p wn$i] / double($nf)}] \
+        set nfn [expr {[dict exists $p nfn$i] ? [dict get $p nfn$i] : $nf}]
+        set st [stage::draw [dict create x0 $x0 nf $nf nfn $nfn ln $l lp $l \
+                    wn [expr {[dict get $p wn$i] / double($nfn)}] \
                     wp [expr {[dict get $p wp$i] / double($nf)}] \
                     gn $in gp $in sn VGND sp VPWR dn $out dp $out]]
         set pad [stage::in_pad $in $x0]

@@ -4,6 +4,8 @@
 #
 #     column k = x0 + k*pitch, pitch = licon + 2*licon_gate + max(ln, lp)
 #     even columns: sources (nets sn / sp), odd columns: drains (dn / dp)
+#     the pfets may stop after nfp fingers, the nfets after nfn (a skewed
+#     stage: fewer fingers of one kind at the same per-finger widths)
 #
 # Gate nets gn (nfets) and gp (pfets): equal -> one poly finger crosses the
 # row and one poly contact sits over column 0 at pad_y (a "shared" stage);
@@ -53,6 +55,7 @@ proc stage::xlast {spec} {
 proc stage::draw {spec} {
     set spec [dict merge {ln 0.15 lp 0.15 wn 0 wp 0 sn VGND sp VPWR dn "" dp "" pc 1 yn "" yp ""} $spec]
     if {![dict exists $spec nfp]} { dict set spec nfp [dict get $spec nf] }
+    if {![dict exists $spec nfn]} { dict set spec nfn [dict get $spec nf] }
     dict with spec {}
     set lic  [R rule licon]
     set hl   [expr {$lic / 2.0}]
@@ -71,6 +74,7 @@ proc stage::draw {spec} {
     set ypb [tpl::snap [expr {$ypt - $wp}]]
     set xl  [expr {$x0 + $nf * $pitch}]
     set xlp [expr {$x0 + $nfp * $pitch}]
+    set xln [expr {$x0 + $nfn * $pitch}]
 
     # contact rows of the middle: shared stages use pad_y (gate) and bar_y
     # (drains); split stages row_n and row_p (or the stage's own yn, yp)
@@ -86,16 +90,18 @@ proc stage::draw {spec} {
     set n_drn_bot [expr {$rl + $lisp}]
     set p_drn_top [expr {$h - $rl - $lisp}]
 
-    if {$hasn} { paint::diff n $x0 $xl $ynb $ynt }
+    if {$hasn} { paint::diff n $x0 $xln $ynb $ynt }
     if {$hasp} { paint::diff p $x0 $xlp $ypb $ypt }
 
     # gate fingers
     set gates {}
     set hasp_all $hasp
+    set hasn_all $hasn
     for {set k 0} {$k < $nf} {incr k} {
         set g [expr {$x0 + $k * $pitch + $pitch / 2.0}]
         lappend gates $g
         set hasp [expr {$hasp_all && $k < $nfp}]
+        set hasn [expr {$hasn_all && $k < $nfn}]
         if {$split || !$hasn || !$hasp} {
             # each half reaches its own contact row
             # (to the middle of the contact row's poly strap, poly_w tall)
@@ -118,6 +124,7 @@ proc stage::draw {spec} {
     }
 
     set hasp $hasp_all
+    set hasn $hasn_all
     # poly contacts over column 0, joined to the first finger over the pad's
     # height and to the others by a poly strap
     set pads {}
@@ -133,7 +140,9 @@ proc stage::draw {spec} {
             lappend rows p $yp $lp $gp
         }
         foreach {side y l net} $rows {
-            set glast [lindex $gates [expr {($side eq "p" ? $nfp : $nf) - 1}]]
+            # a split stage's strap joins its own side's fingers; a shared
+            # stage's joins every finger (some may have one kind only)
+            set glast [lindex $gates [expr {$split ? ($side eq "p" ? $nfp : $nfn) - 1 : $nf - 1}]]
             lassign [paint::pcpad $x0 $y] px1 py1 px2 py2
             set padhw [expr {$hl + [R rule li_enc2]}]
             paint::net $net locali [expr {$x0 - $padhw}] [expr {$y - $hl}] [expr {$x0 + $padhw}] [expr {$y + $hl}]
@@ -162,6 +171,7 @@ proc stage::draw {spec} {
     for {set k 0} {$k <= $nf} {incr k} {
         set c [expr {$x0 + $k * $pitch}]
         set hasp [expr {$hasp_all && $k <= $nfp}]
+        set hasn [expr {$hasn_all && $k <= $nfn}]
         set src [expr {$k % 2 == 0}]
         set nnet [expr {$src ? $sn : $dn}]
         set pnet [expr {$src ? $sp : $dp}]
@@ -202,10 +212,15 @@ proc stage::draw {spec} {
             # an nfet-only drain of a stage whose pfets stop short: up to the
             # bar row, where the stage's drains join
             paint::net $nnet locali [expr {$c - $hl}] $nlo [expr {$c + $hl}] [expr {[R plan bar_y] + $liw2}]
+        } elseif {!$src && $hasp && !$hasn && $hasn_all} {
+            # a pfet-only drain of a stage whose nfets stop short: down to the
+            # bar row
+            paint::net $pnet locali [expr {$c - $hl}] [expr {[R plan bar_y] - $liw2}] [expr {$c + $hl}] $phi
         }
         lappend cols $col
     }
     set hasp $hasp_all
+    set hasn $hasn_all
     return [dict create x0 $x0 xl $xl nf $nf pitch $pitch cols $cols gates $gates \
                 ynt $ynt ypb $ypb split $split pads $pads]
 }

@@ -28,6 +28,8 @@ proc ex::cases {} {
     return [list \
         trimsizer__inv_2 [list wn1 [maxw 0 n 2] wp1 [maxw 0 p 2] nf1 2] \
         trimsizer__buf_2 [list wn1 0.42 wp1 0.42 nf1 1 wn2 [maxw 0 n 3] wp2 [maxw 0 p 3] nf2 3] \
+        trimsizer__clkinv_4 [list wn1 [maxw 0 n 2] wp1 [maxw 0 p 4] nf1 4 nfn1 2] \
+        trimsizer__clkbuf_2 [list wn1 0.42 wp1 [maxw 0 p 2] nf1 2 nfn1 1 wn2 [maxw 0 n 1] wp2 [maxw 0 p 3] nf2 3 nfn2 1] \
         trimsizer__lsdcvs_1 [list wni [maxw 0 n 1] wpi [maxw 0 p 1] \
             wn3 [maxw 1 n 2 $rn $rp] nf3 2 wp3 [maxw 1 p 1 $rn $rp] nfp3 1 lp3 $lmax \
             wn4 [maxw 1 n 3 $rn $rp2] nf4 3 wp4 [maxw 1 p 2 $rn $rp2] nfp4 2 lp4 $lmax \
