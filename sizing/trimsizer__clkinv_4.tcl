@@ -5,8 +5,8 @@
 # result (Magic extraction with parasitic C, ps and fJ), steps, wall time.
 set sizing {
     cell         trimsizer__clkinv_4
-    params       {wn1 2.14 wp1 4.42 nf1 4}
-    seed         {wn1 2.2 wp1 4.4 nf1 4}
+    params       {wn1 1.92 wp1 6.63 nf1 6 nfn1 4}
+    seed         {wn1 1.7 wp1 4.42 nf1 4 nfn1 4}
     bound_sites  7
     bound_rule   {row: max(sky130hs peer sites, seed sites); ls: seed sites}
     loop {
@@ -20,24 +20,24 @@ set sizing {
     }
     seed_eval {
         sites       5
-        cost        0.838594
-        terms       {d_worst 1.00000 d_mean 1.00000 energy 1.00000 skew 0.35438 area 1.00000}
+        cost        0.790519
+        terms       {d_worst 1.00000 d_mean 1.00000 energy 1.00000 skew 0.16208 area 1.00000}
         post_layout {
-            5fF {tpd_rise_ps 32.75 tpd_fall_ps 22.26 tr_rise_ps 23.24 tr_fall_ps 16.45 e_total_fJ 31.613}
-            10fF {tpd_rise_ps 40.64 tpd_fall_ps 29.04 tr_rise_ps 29.55 tr_fall_ps 21.09 e_total_fJ 48.489}
-            60fF {tpd_rise_ps 103.68 tpd_fall_ps 72.61 tr_rise_ps 117.52 tr_fall_ps 68.26 e_total_fJ 213.697}
+            5fF {tpd_rise_ps 31.92 tpd_fall_ps 26.64 tr_rise_ps 23.17 tr_fall_ps 18.44 e_total_fJ 30.503}
+            10fF {tpd_rise_ps 39.95 tpd_fall_ps 34.45 tr_rise_ps 29.27 tr_fall_ps 23.84 e_total_fJ 47.432}
+            60fF {tpd_rise_ps 102.69 tpd_fall_ps 90.33 tr_rise_ps 116.57 tr_fall_ps 90.32 e_total_fJ 212.536}
         }
     }
     result_eval {
-        sites       5
-        cost        0.832911
-        terms       {d_worst 0.99567 d_mean 1.00543 energy 0.99735 skew 0.33334 area 1.00000}
+        sites       7
+        cost        0.717944
+        terms       {d_worst 0.86107 d_mean 0.92698 energy 1.12891 skew 0.00774 area 1.40000}
         post_layout {
-            5fF {tpd_rise_ps 32.59 tpd_fall_ps 22.71 tr_rise_ps 23.20 tr_fall_ps 16.65 e_total_fJ 31.503}
-            10fF {tpd_rise_ps 40.48 tpd_fall_ps 29.58 tr_rise_ps 29.44 tr_fall_ps 21.38 e_total_fJ 48.386}
-            60fF {tpd_rise_ps 103.24 tpd_fall_ps 74.27 tr_rise_ps 116.93 tr_fall_ps 70.28 e_total_fJ 213.591}
+            5fF {tpd_rise_ps 27.73 tpd_fall_ps 27.28 tr_rise_ps 20.79 tr_fall_ps 18.07 e_total_fJ 35.494}
+            10fF {tpd_rise_ps 34.09 tpd_fall_ps 34.15 tr_rise_ps 24.83 tr_fall_ps 22.83 e_total_fJ 52.488}
+            60fF {tpd_rise_ps 77.07 tpd_fall_ps 83.69 tr_rise_ps 79.31 tr_fall_ps 80.26 e_total_fJ 218.700}
         }
     }
-    steps        {candidates 112 painted 60 cached 35 refused 18 failed 0 accepted 4}
-    wall_s       501.8
+    steps        {candidates 122 painted 62 cached 12 refused 49 failed 0 accepted 17}
+    wall_s       48.1
 }

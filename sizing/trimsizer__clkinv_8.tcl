@@ -5,8 +5,8 @@
 # result (Magic extraction with parasitic C, ps and fJ), steps, wall time.
 set sizing {
     cell         trimsizer__clkinv_8
-    params       {wn1 4.28 wp1 8.84 nf1 8}
-    seed         {wn1 4.4 wp1 8.8 nf1 8}
+    params       {wn1 3.3 wp1 11.82 nf1 12 nfn1 6}
+    seed         {wn1 3.4 wp1 8.84 nf1 8 nfn1 8}
     bound_sites  13
     bound_rule   {row: max(sky130hs peer sites, seed sites); ls: seed sites}
     loop {
@@ -20,24 +20,24 @@ set sizing {
     }
     seed_eval {
         sites       9
-        cost        0.850331
-        terms       {d_worst 1.00000 d_mean 1.00000 energy 1.00000 skew 0.40132 area 1.00000}
+        cost        0.798115
+        terms       {d_worst 1.00000 d_mean 1.00000 energy 1.00000 skew 0.19246 area 1.00000}
         post_layout {
-            5fF {tpd_rise_ps 27.82 tpd_fall_ps 18.07 tr_rise_ps 19.94 tr_fall_ps 13.60 e_total_fJ 46.297}
-            10fF {tpd_rise_ps 32.74 tpd_fall_ps 22.25 tr_rise_ps 23.23 tr_fall_ps 16.44 e_total_fJ 63.191}
-            120fF {tpd_rise_ps 103.68 tpd_fall_ps 72.61 tr_rise_ps 117.51 tr_fall_ps 68.25 e_total_fJ 427.370}
+            5fF {tpd_rise_ps 26.83 tpd_fall_ps 21.80 tr_rise_ps 19.72 tr_fall_ps 15.07 e_total_fJ 43.992}
+            10fF {tpd_rise_ps 31.91 tpd_fall_ps 26.63 tr_rise_ps 23.17 tr_fall_ps 18.43 e_total_fJ 60.959}
+            120fF {tpd_rise_ps 102.68 tpd_fall_ps 90.33 tr_rise_ps 116.55 tr_fall_ps 90.31 e_total_fJ 425.039}
         }
     }
     result_eval {
-        sites       9
-        cost        0.843579
-        terms       {d_worst 0.99464 d_mean 1.00500 energy 0.99594 skew 0.37845 area 1.00000}
+        sites       12
+        cost        0.739089
+        terms       {d_worst 0.89841 d_mean 0.98238 energy 1.11143 skew 0.00497 area 1.33333}
         post_layout {
-            5fF {tpd_rise_ps 27.65 tpd_fall_ps 18.45 tr_rise_ps 19.89 tr_fall_ps 13.74 e_total_fJ 46.073}
-            10fF {tpd_rise_ps 32.58 tpd_fall_ps 22.70 tr_rise_ps 23.19 tr_fall_ps 16.64 e_total_fJ 62.970}
-            120fF {tpd_rise_ps 103.23 tpd_fall_ps 74.27 tr_rise_ps 116.92 tr_fall_ps 70.27 e_total_fJ 427.157}
+            5fF {tpd_rise_ps 24.22 tpd_fall_ps 23.99 tr_rise_ps 18.40 tr_fall_ps 15.68 e_total_fJ 49.838}
+            10fF {tpd_rise_ps 28.52 tpd_fall_ps 28.55 tr_rise_ps 21.46 tr_fall_ps 18.91 e_total_fJ 66.808}
+            120fF {tpd_rise_ps 83.19 tpd_fall_ps 92.45 tr_rise_ps 88.55 tr_fall_ps 91.46 e_total_fJ 432.404}
         }
     }
-    steps        {candidates 91 painted 48 cached 26 refused 18 failed 0 accepted 4}
-    wall_s       566.9
+    steps        {candidates 117 painted 75 cached 23 refused 20 failed 0 accepted 8}
+    wall_s       81.7
 }
