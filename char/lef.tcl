@@ -20,7 +20,7 @@ source $root/char/corners.tcl
 
 namespace eval lef {
     # Magic layer names in the record -> LEF layer names of the tech LEF
-    variable layers {locali li1 li1 li1 metal1 met1 met1 met1 metal2 met2 met2 met2 metal3 met3 met3 met3}
+    variable layers {locali li1 li1 li1 metal1 met1 met1 met1 metal2 met2 met2 met2 metal3 met3 met3 met3 mcon mcon via via}
     variable hs_pg ""
 }
 
@@ -146,7 +146,9 @@ proc lef::macro {name g c} {
     foreach s $extra_obs { dict lappend obs [lindex $s 0] [lrange $s 1 end] }
     if {[dict size $obs]} {
         lappend o "  OBS"
-        foreach l {li1 met1 met2 met3} {
+        # cuts too (as the hs cells have their mcons), so the router's own
+        # pin-access cuts keep their spacing to ours
+        foreach l {li1 mcon met1 via met2 met3} {
             if {![dict exists $obs $l]} continue
             lappend o "    LAYER $l ;"
             foreach r [dict get $obs $l] { lappend o "      [rect {*}$r]" }

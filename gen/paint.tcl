@@ -42,6 +42,11 @@ proc paint::cut {layer cx cy} {
     }
     set h [expr {$s / 2.0}]
     rect $layer [expr {$cx - $h}] [expr {$cy - $h}] [expr {$cx + $h}] [expr {$cy + $h}]
+    # mcon and via cuts go in the record (LEF OBS), at their cut size
+    if {$layer in {mcon via}} {
+        set c [expr {[R rule $layer] / 2.0}]
+        rec_obs $layer [expr {$cx - $c}] [expr {$cy - $c}] [expr {$cx + $c}] [expr {$cy + $c}]
+    }
 }
 
 # Centres of a stack of cuts of size s, pitch s+sp, inside [y1, y2]

@@ -16,7 +16,7 @@ module trimsizer__inv_1 (A, Y
 `endif
     assign Y = ~A;
     specify
-        (A -=> Y) = (0.0593, 0.0363);
+        (A -=> Y) = (0.0565, 0.0337);
     endspecify
 endmodule
 `endcelldefine
@@ -34,7 +34,7 @@ module trimsizer__inv_1_1v26 (A, Y
 `endif
     assign Y = ~A;
     specify
-        (A -=> Y) = (0.1106, 0.0555);
+        (A -=> Y) = (0.1048, 0.0522);
     endspecify
 endmodule
 `endcelldefine
@@ -52,7 +52,7 @@ module trimsizer__inv_2 (A, Y
 `endif
     assign Y = ~A;
     specify
-        (A -=> Y) = (0.0424, 0.0253);
+        (A -=> Y) = (0.0409, 0.0235);
     endspecify
 endmodule
 `endcelldefine
@@ -70,7 +70,7 @@ module trimsizer__inv_2_1v26 (A, Y
 `endif
     assign Y = ~A;
     specify
-        (A -=> Y) = (0.0749, 0.0421);
+        (A -=> Y) = (0.0720, 0.0401);
     endspecify
 endmodule
 `endcelldefine
@@ -88,7 +88,7 @@ module trimsizer__inv_4 (A, Y
 `endif
     assign Y = ~A;
     specify
-        (A -=> Y) = (0.0327, 0.0180);
+        (A -=> Y) = (0.0318, 0.0173);
     endspecify
 endmodule
 `endcelldefine
@@ -106,7 +106,7 @@ module trimsizer__inv_4_1v26 (A, Y
 `endif
     assign Y = ~A;
     specify
-        (A -=> Y) = (0.0590, 0.0343);
+        (A -=> Y) = (0.0573, 0.0335);
     endspecify
 endmodule
 `endcelldefine
@@ -124,7 +124,7 @@ module trimsizer__inv_8 (A, Y
 `endif
     assign Y = ~A;
     specify
-        (A -=> Y) = (0.0278, 0.0144);
+        (A -=> Y) = (0.0264, 0.0150);
     endspecify
 endmodule
 `endcelldefine
@@ -142,7 +142,7 @@ module trimsizer__inv_8_1v26 (A, Y
 `endif
     assign Y = ~A;
     specify
-        (A -=> Y) = (0.0510, 0.0304);
+        (A -=> Y) = (0.0490, 0.0311);
     endspecify
 endmodule
 `endcelldefine
@@ -160,7 +160,7 @@ module trimsizer__inv_16 (A, Y
 `endif
     assign Y = ~A;
     specify
-        (A -=> Y) = (0.0254, 0.0126);
+        (A -=> Y) = (0.0241, 0.0132);
     endspecify
 endmodule
 `endcelldefine
@@ -178,7 +178,7 @@ module trimsizer__inv_16_1v26 (A, Y
 `endif
     assign Y = ~A;
     specify
-        (A -=> Y) = (0.0471, 0.0284);
+        (A -=> Y) = (0.0453, 0.0291);
     endspecify
 endmodule
 `endcelldefine
@@ -196,7 +196,7 @@ module trimsizer__buf_1 (A, X
 `endif
     assign X = A;
     specify
-        (A +=> X) = (0.0834, 0.0915);
+        (A +=> X) = (0.0704, 0.0753);
     endspecify
 endmodule
 `endcelldefine
@@ -214,7 +214,7 @@ module trimsizer__buf_1_1v26 (A, X
 `endif
     assign X = A;
     specify
-        (A +=> X) = (0.1564, 0.1748);
+        (A +=> X) = (0.1356, 0.1392);
     endspecify
 endmodule
 `endcelldefine
@@ -232,7 +232,7 @@ module trimsizer__buf_2 (A, X
 `endif
     assign X = A;
     specify
-        (A +=> X) = (0.0815, 0.1028);
+        (A +=> X) = (0.0665, 0.0787);
     endspecify
 endmodule
 `endcelldefine
@@ -250,7 +250,7 @@ module trimsizer__buf_2_1v26 (A, X
 `endif
     assign X = A;
     specify
-        (A +=> X) = (0.1445, 0.2107);
+        (A +=> X) = (0.1204, 0.1547);
     endspecify
 endmodule
 `endcelldefine
@@ -268,7 +268,7 @@ module trimsizer__buf_4 (A, X
 `endif
     assign X = A;
     specify
-        (A +=> X) = (0.0773, 0.1033);
+        (A +=> X) = (0.0708, 0.0963);
     endspecify
 endmodule
 `endcelldefine
@@ -286,7 +286,7 @@ module trimsizer__buf_4_1v26 (A, X
 `endif
     assign X = A;
     specify
-        (A +=> X) = (0.1343, 0.2178);
+        (A +=> X) = (0.1232, 0.2007);
     endspecify
 endmodule
 `endcelldefine
@@ -304,7 +304,7 @@ module trimsizer__buf_8 (A, X
 `endif
     assign X = A;
     specify
-        (A +=> X) = (0.0705, 0.0957);
+        (A +=> X) = (0.0641, 0.0888);
     endspecify
 endmodule
 `endcelldefine
@@ -322,7 +322,7 @@ module trimsizer__buf_8_1v26 (A, X
 `endif
     assign X = A;
     specify
-        (A +=> X) = (0.1211, 0.2017);
+        (A +=> X) = (0.1102, 0.1848);
     endspecify
 endmodule
 `endcelldefine
@@ -340,7 +340,7 @@ module trimsizer__buf_16 (A, X
 `endif
     assign X = A;
     specify
-        (A +=> X) = (0.0679, 0.0931);
+        (A +=> X) = (0.0512, 0.0709);
     endspecify
 endmodule
 `endcelldefine
@@ -358,7 +358,7 @@ module trimsizer__buf_16_1v26 (A, X
 `endif
     assign X = A;
     specify
-        (A +=> X) = (0.1160, 0.1969);
+        (A +=> X) = (0.0883, 0.1420);
     endspecify
 endmodule
 `endcelldefine
@@ -376,7 +376,7 @@ module trimsizer__clkbuf_2 (A, X
 `endif
     assign X = A;
     specify
-        (A +=> X) = (0.0798, 0.0920);
+        (A +=> X) = (0.0787, 0.0815);
     endspecify
 endmodule
 `endcelldefine
@@ -394,7 +394,7 @@ module trimsizer__clkbuf_2_1v26 (A, X
 `endif
     assign X = A;
     specify
-        (A +=> X) = (0.1412, 0.1807);
+        (A +=> X) = (0.1394, 0.1565);
     endspecify
 endmodule
 `endcelldefine
@@ -412,7 +412,7 @@ module trimsizer__clkbuf_4 (A, X
 `endif
     assign X = A;
     specify
-        (A +=> X) = (0.0818, 0.1004);
+        (A +=> X) = (0.0976, 0.0990);
     endspecify
 endmodule
 `endcelldefine
@@ -430,7 +430,7 @@ module trimsizer__clkbuf_4_1v26 (A, X
 `endif
     assign X = A;
     specify
-        (A +=> X) = (0.1422, 0.2075);
+        (A +=> X) = (0.1705, 0.2044);
     endspecify
 endmodule
 `endcelldefine
@@ -448,7 +448,7 @@ module trimsizer__clkbuf_8 (A, X
 `endif
     assign X = A;
     specify
-        (A +=> X) = (0.0746, 0.0927);
+        (A +=> X) = (0.0904, 0.0915);
     endspecify
 endmodule
 `endcelldefine
@@ -466,7 +466,7 @@ module trimsizer__clkbuf_8_1v26 (A, X
 `endif
     assign X = A;
     specify
-        (A +=> X) = (0.1286, 0.1918);
+        (A +=> X) = (0.1566, 0.1898);
     endspecify
 endmodule
 `endcelldefine
@@ -484,7 +484,7 @@ module trimsizer__clkbuf_16 (A, X
 `endif
     assign X = A;
     specify
-        (A +=> X) = (0.0720, 0.0900);
+        (A +=> X) = (0.0878, 0.0889);
     endspecify
 endmodule
 `endcelldefine
@@ -502,7 +502,7 @@ module trimsizer__clkbuf_16_1v26 (A, X
 `endif
     assign X = A;
     specify
-        (A +=> X) = (0.1235, 0.1869);
+        (A +=> X) = (0.1515, 0.1853);
     endspecify
 endmodule
 `endcelldefine
@@ -520,7 +520,7 @@ module trimsizer__clkinv_4 (A, Y
 `endif
     assign Y = ~A;
     specify
-        (A -=> Y) = (0.0306, 0.0204);
+        (A -=> Y) = (0.0259, 0.0255);
     endspecify
 endmodule
 `endcelldefine
@@ -538,7 +538,7 @@ module trimsizer__clkinv_4_1v26 (A, Y
 `endif
     assign Y = ~A;
     specify
-        (A -=> Y) = (0.0556, 0.0370);
+        (A -=> Y) = (0.0483, 0.0430);
     endspecify
 endmodule
 `endcelldefine
@@ -556,7 +556,7 @@ module trimsizer__clkinv_8 (A, Y
 `endif
     assign Y = ~A;
     specify
-        (A -=> Y) = (0.0259, 0.0164);
+        (A -=> Y) = (0.0225, 0.0223);
     endspecify
 endmodule
 `endcelldefine
@@ -574,7 +574,7 @@ module trimsizer__clkinv_8_1v26 (A, Y
 `endif
     assign Y = ~A;
     specify
-        (A -=> Y) = (0.0483, 0.0327);
+        (A -=> Y) = (0.0435, 0.0392);
     endspecify
 endmodule
 `endcelldefine
@@ -592,7 +592,7 @@ module trimsizer__lsdcvs_1 (A, X
 `endif
     assign X = A;
     specify
-        (A +=> X) = (0.1056, 0.3113);
+        (A +=> X) = (0.1016, 0.2387);
     endspecify
 endmodule
 `endcelldefine
@@ -610,7 +610,7 @@ module trimsizer__lsdcvs_2 (A, X
 `endif
     assign X = A;
     specify
-        (A +=> X) = (0.1025, 0.3289);
+        (A +=> X) = (0.0933, 0.2515);
     endspecify
 endmodule
 `endcelldefine
@@ -628,7 +628,7 @@ module trimsizer__lsdcvs_4 (A, X
 `endif
     assign X = A;
     specify
-        (A +=> X) = (0.1190, 0.3801);
+        (A +=> X) = (0.0987, 0.2850);
     endspecify
 endmodule
 `endcelldefine
@@ -646,7 +646,7 @@ module trimsizer__lspass_1 (A, X
 `endif
     assign X = A;
     specify
-        (A +=> X) = (1.8236, 0.2021);
+        (A +=> X) = (1.2485, 0.2133);
     endspecify
 endmodule
 `endcelldefine
@@ -664,7 +664,7 @@ module trimsizer__lspass_2 (A, X
 `endif
     assign X = A;
     specify
-        (A +=> X) = (1.9234, 0.2197);
+        (A +=> X) = (1.2590, 0.2341);
     endspecify
 endmodule
 `endcelldefine
@@ -682,7 +682,7 @@ module trimsizer__lspass_4 (A, X
 `endif
     assign X = A;
     specify
-        (A +=> X) = (2.1192, 0.2715);
+        (A +=> X) = (1.1904, 0.2736);
     endspecify
 endmodule
 `endcelldefine
@@ -700,7 +700,7 @@ module trimsizer__lskeep_1 (A, X
 `endif
     assign X = A;
     specify
-        (A +=> X) = (2.0658, 0.2033);
+        (A +=> X) = (1.4037, 0.2096);
     endspecify
 endmodule
 `endcelldefine
@@ -718,7 +718,7 @@ module trimsizer__lskeep_2 (A, X
 `endif
     assign X = A;
     specify
-        (A +=> X) = (2.1617, 0.2203);
+        (A +=> X) = (1.3427, 0.2297);
     endspecify
 endmodule
 `endcelldefine
@@ -736,7 +736,7 @@ module trimsizer__lskeep_4 (A, X
 `endif
     assign X = A;
     specify
-        (A +=> X) = (2.3631, 0.2710);
+        (A +=> X) = (1.2945, 0.2653);
     endspecify
 endmodule
 `endcelldefine

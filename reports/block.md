@@ -20,32 +20,32 @@ outputs. Taps and fill: sky130hs.
 | die | 3940.06 um2 (69.60 x 56.61 um) |
 | core | 2597.4 um2 |
 | rows (island + VDDH) | 2514.28 um2 (island 540.26 um2) |
-| cell area (no taps, fill) | 1013.39 um2 (island 233.37 um2) |
-| utilisation of the rows | 40.3 % (island 43.2 %) |
-| taps / fill instances | 48 / 191 |
+| cell area (no taps, fill) | 1022.98 um2 (island 238.16 um2) |
+| utilisation of the rows | 40.7 % (island 44.1 %) |
+| taps / fill instances | 48 / 197 |
 | well gap island - VDDH rows | 1.92 um between rows (nwell.2a 1.27 between wells) |
 | converter VDDL bars / island VGND joins | 9 / 6 |
 | detailed-route violations | 0 |
 | clock period | 5.0 ns |
-| worst setup slack (tt) | 2.1444 ns |
-| worst hold slack (tt) | 0.2926 ns |
-| worst path through the island | 2.1444 ns slack, i[8] -> r8/D, 1.26 V cells trimsizer__clkbuf_16_1v26 |
+| worst setup slack (tt) | 2.9895 ns |
+| worst hold slack (tt) | 0.2953 ns |
+| worst path through the island | 2.9895 ns slack, i[6] -> r6/D, 1.26 V cells trimsizer__clkbuf_4_1v26, trimsizer__clkinv_8_1v26 |
 | island cells bound to the 1.26 V Liberty | 16 (binding errors 0) |
-| power, tt, 0.1 input activity, 5.0 ns clock | 571.10 uW (internal 405.71, switching 165.35, leakage 0.05); island 7.26 uW |
+| power, tt, 0.1 input activity, 5.0 ns clock | 579.55 uW (internal 407.14, switching 172.36, leakage 0.05); island 8.56 uW |
 
 ## The converters in place (tt, worst path through each)
 
 | instance | cell | A->X delay ps | path slack ns | island cells before it (1.26 V) |
 |---|---|---|---|---|
-| ls0 | trimsizer__lsdcvs_1 | 320 | 4.0931 | trimsizer__buf_1_1v26, trimsizer__inv_1_1v26 |
-| ls1 | trimsizer__lsdcvs_2 | 327 | 4.0753 | trimsizer__buf_2_1v26, trimsizer__inv_2_1v26 |
-| ls2 | trimsizer__lsdcvs_4 | 376 | 4.0213 | trimsizer__buf_4_1v26, trimsizer__inv_4_1v26 |
-| ls3 | trimsizer__lspass_1 | 1836 | 2.6351 | trimsizer__buf_8_1v26, trimsizer__inv_8_1v26 |
-| ls4 | trimsizer__lspass_2 | 1939 | 2.5440 | trimsizer__buf_16_1v26, trimsizer__inv_16_1v26 |
-| ls5 | trimsizer__lspass_4 | 2123 | 2.2641 | trimsizer__clkbuf_2_1v26, trimsizer__clkinv_4_1v26 |
-| ls6 | trimsizer__lskeep_1 | 2073 | 2.2536 | trimsizer__clkbuf_4_1v26, trimsizer__clkinv_8_1v26 |
-| ls7 | trimsizer__lskeep_2 | 2169 | 2.3353 | trimsizer__clkbuf_8_1v26 |
-| ls8 | trimsizer__lskeep_4 | 2374 | 2.1444 | trimsizer__clkbuf_16_1v26 |
+| ls0 | trimsizer__lsdcvs_1 | 246 | 4.2617 | trimsizer__buf_1_1v26, trimsizer__inv_1_1v26 |
+| ls1 | trimsizer__lsdcvs_2 | 245 | 4.2732 | trimsizer__buf_2_1v26, trimsizer__inv_2_1v26 |
+| ls2 | trimsizer__lsdcvs_4 | 280 | 4.2016 | trimsizer__buf_4_1v26, trimsizer__inv_4_1v26 |
+| ls3 | trimsizer__lspass_1 | 1262 | 3.2885 | trimsizer__buf_8_1v26, trimsizer__inv_8_1v26 |
+| ls4 | trimsizer__lspass_2 | 1272 | 3.2968 | trimsizer__buf_16_1v26, trimsizer__inv_16_1v26 |
+| ls5 | trimsizer__lspass_4 | 1195 | 3.2802 | trimsizer__clkbuf_2_1v26, trimsizer__clkinv_4_1v26 |
+| ls6 | trimsizer__lskeep_1 | 1411 | 2.9895 | trimsizer__clkbuf_4_1v26, trimsizer__clkinv_8_1v26 |
+| ls7 | trimsizer__lskeep_2 | 1349 | 3.1933 | trimsizer__clkbuf_8_1v26 |
+| ls8 | trimsizer__lskeep_4 | 1304 | 3.2583 | trimsizer__clkbuf_16_1v26 |
 
 ## Cells
 
@@ -88,7 +88,7 @@ Every row cell is used at 1.26 V and at 1.8 V; all nine converters are used.
 
 | check | result |
 |---|---|
-| merged GDS layers | 40 layer/datatypes; shapes on met1..met5 (68..72/20): 1129 / 250 / 148 / 11 / 6 |
+| merged GDS layers | 40 layer/datatypes; shapes on met1..met5 (68..72/20): 1156 / 251 / 148 / 11 / 6 |
 | Magic drc(full), flattened | 0 errors |
 | KLayout sky130A_mr.drc (feol beol offgrid floating_met) | 0 errors, 241 rules checked |
 | netgen LVS vs routed netlist | PASS (our 25 cell types against the hand-written CDL; sky130hs cells against their own Magic extraction, connectivity only) |
@@ -97,21 +97,21 @@ Every row cell is used at 1.26 V and at 1.8 V; all nine converters are used.
 
 | step | status | s |
 |---|---|---|
-| views | ok | 0.215 |
-| route | ok | 8.21 |
-| sta | ok | 1.804 |
-| gds | ok | 2.196 |
-| layers | ok | 1.999 |
-| magic | ok | 2.368 |
-| gdslayers | ok | 0.001 |
+| views | ok | 0.081 |
+| route | ok | 6.907 |
+| sta | ok | 1.433 |
+| gds | ok | 2.009 |
+| layers | ok | 1.403 |
+| magic | ok | 1.737 |
+| gdslayers | ok | 0.0 |
 | magicdrc | ok | 0.0 |
-| klayout | ok | 4.758 |
-| kldrc | ok | 0.007 |
-| lvs | ok | 0.155 |
+| klayout | ok | 3.434 |
+| kldrc | ok | 0.005 |
+| lvs | ok | 0.136 |
 | lvsok | ok | 0.0 |
-| total wall time | | 21.718 |
+| total wall time | | 17.15 |
 
-- source: commit 8116fee, with uncommitted changes in sizing/ gen/ cdl/ tech/ (sizing read from build/blk/sizing)
-- views: lef written by char/lef.tcl to trimsizer.lef, DIFFERS from lib/trimsizer.lef (stale against the build)
-- views: tt written by char/liberty.tcl to trimsizer__tt_025C_1v80.lib
-- views: tt_1v26 written by char/liberty.tcl to trimsizer__tt_025C_1v26.lib
+- source: commit 3b7bc99, with uncommitted changes in sizing/ gen/ cdl/ tech/
+- views: lef written by char/lef.tcl to trimsizer.lef, equal to lib/trimsizer.lef
+- views: tt from lib/trimsizer__tt_025C_1v80.lib
+- views: tt_1v26 from lib/trimsizer__tt_025C_1v26.lib

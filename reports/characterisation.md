@@ -13,32 +13,32 @@ drive x 0, 2.5, 5, 10, 20, 35, 60 fF.  Largest time step 4.0 ps.
 
 | cell | tt_025C_1v80 | ss_100C_1v80 | tt_025C_1v26 |
 |---|---:|---:|---:|
-| trimsizer__inv_1 | 1.2 | 1.5 | 1.5 |
-| trimsizer__inv_2 | 2.0 | 2.5 | 2.2 |
-| trimsizer__inv_4 | 3.6 | 4.9 | 4.0 |
-| trimsizer__inv_8 | 7.3 | 9.6 | 9.3 |
-| trimsizer__inv_16 | 15.1 | 20.5 | 21.7 |
-| trimsizer__buf_1 | 2.0 | 2.5 | 2.8 |
-| trimsizer__buf_2 | 2.5 | 3.6 | 3.5 |
-| trimsizer__buf_4 | 4.8 | 6.0 | 6.2 |
-| trimsizer__buf_8 | 10.0 | 10.1 | 12.8 |
-| trimsizer__buf_16 | 20.6 | 18.5 | 27.5 |
-| trimsizer__clkbuf_2 | 2.7 | 2.3 | 3.6 |
-| trimsizer__clkbuf_4 | 4.9 | 3.7 | 6.5 |
-| trimsizer__clkbuf_8 | 10.5 | 8.8 | 12.6 |
-| trimsizer__clkbuf_16 | 20.6 | 18.0 | 26.1 |
-| trimsizer__clkinv_4 | 3.9 | 3.2 | 4.8 |
-| trimsizer__clkinv_8 | 6.9 | 6.0 | 9.7 |
-| trimsizer__lsdcvs_1 | 9.0 | 8.7 | - |
-| trimsizer__lsdcvs_2 | 12.1 | 10.3 | - |
-| trimsizer__lsdcvs_4 | 16.1 | 13.3 | - |
-| trimsizer__lspass_1 | 10.9 | 8.7 | - |
-| trimsizer__lspass_2 | 13.3 | 14.5 | - |
-| trimsizer__lspass_4 | 17.3 | 20.5 | - |
-| trimsizer__lskeep_1 | 11.8 | 17.7 | - |
-| trimsizer__lskeep_2 | 14.9 | 19.8 | - |
-| trimsizer__lskeep_4 | 18.1 | 23.8 | - |
-| **sum** | 242.2 | 258.8 | 154.9 |
+| trimsizer__inv_1 | 1.0 | 1.3 | 1.0 |
+| trimsizer__inv_2 | 1.6 | 2.3 | 1.8 |
+| trimsizer__inv_4 | 2.9 | 4.5 | 3.8 |
+| trimsizer__inv_8 | 6.5 | 8.4 | 7.4 |
+| trimsizer__inv_16 | 13.8 | 18.0 | 17.3 |
+| trimsizer__buf_1 | 1.7 | 2.2 | 2.1 |
+| trimsizer__buf_2 | 2.4 | 3.2 | 3.6 |
+| trimsizer__buf_4 | 3.9 | 4.8 | 5.0 |
+| trimsizer__buf_8 | 7.9 | 10.6 | 10.6 |
+| trimsizer__buf_16 | 20.5 | 22.8 | 25.5 |
+| trimsizer__clkbuf_2 | 2.4 | 3.1 | 3.2 |
+| trimsizer__clkbuf_4 | 3.7 | 5.1 | 5.3 |
+| trimsizer__clkbuf_8 | 8.7 | 10.8 | 10.7 |
+| trimsizer__clkbuf_16 | 18.2 | 20.8 | 22.6 |
+| trimsizer__clkinv_4 | 3.8 | 5.1 | 5.3 |
+| trimsizer__clkinv_8 | 7.8 | 8.4 | 9.8 |
+| trimsizer__lsdcvs_1 | 8.3 | 10.4 | - |
+| trimsizer__lsdcvs_2 | 10.2 | 12.6 | - |
+| trimsizer__lsdcvs_4 | 14.3 | 16.8 | - |
+| trimsizer__lspass_1 | 9.7 | 10.7 | - |
+| trimsizer__lspass_2 | 12.0 | 13.1 | - |
+| trimsizer__lspass_4 | 16.3 | 18.8 | - |
+| trimsizer__lskeep_1 | 10.8 | 12.6 | - |
+| trimsizer__lskeep_2 | 12.5 | 15.2 | - |
+| trimsizer__lskeep_4 | 16.7 | 21.2 | - |
+| **sum** | 217.8 | 263.0 | 135.1 |
 
 The sum is the CPU time of the characterisation; `make -j` runs the
 sessions side by side (one ngspice thread each).
@@ -52,86 +52,86 @@ capacitance and leakage (mean of input low and high) as ratios too.
 
 | cell | peer | arc | 30ps/5d | 30ps/20d | 150ps/5d | 150ps/20d | 600ps/5d | 600ps/20d |
 |---|---|---|---:|---:|---:|---:|---:|---:|
-| trimsizer__inv_1 | hs__inv_1 | cell_rise | 1.22 | 1.30 | 1.30 | 1.21 | 1.37 | 1.23 |
-| trimsizer__inv_1 | hs__inv_1 | cell_fall | 1.04 | 1.04 | 1.07 | 1.03 | 0.89 | 0.98 |
-| trimsizer__inv_1 | hs__inv_1 | rise_transition | 1.25 | 1.34 | 1.22 | 1.28 | 1.20 | 1.13 |
-| trimsizer__inv_1 | hs__inv_1 | fall_transition | 1.01 | 1.07 | 1.14 | 1.05 | 1.12 | 1.07 |
-| trimsizer__inv_2 | hs__inv_2 | cell_rise | 1.13 | 1.21 | 1.13 | 1.15 | 1.18 | 1.16 |
-| trimsizer__inv_2 | hs__inv_2 | cell_fall | 0.99 | 1.05 | 0.99 | 1.04 | 0.85 | 1.02 |
-| trimsizer__inv_2 | hs__inv_2 | rise_transition | 1.22 | 1.24 | 1.10 | 1.21 | 1.11 | 1.10 |
-| trimsizer__inv_2 | hs__inv_2 | fall_transition | 1.07 | 1.09 | 1.07 | 1.06 | 1.07 | 1.07 |
-| trimsizer__inv_4 | hs__inv_4 | cell_rise | 1.00 | 1.05 | 1.02 | 1.04 | 1.04 | 1.05 |
-| trimsizer__inv_4 | hs__inv_4 | cell_fall | 0.97 | 1.02 | 0.99 | 1.02 | 0.93 | 1.02 |
-| trimsizer__inv_4 | hs__inv_4 | rise_transition | 1.03 | 1.04 | 1.02 | 1.04 | 1.04 | 1.03 |
-| trimsizer__inv_4 | hs__inv_4 | fall_transition | 1.00 | 1.01 | 1.03 | 1.00 | 1.05 | 1.04 |
-| trimsizer__inv_8 | hs__inv_8 | cell_rise | 0.89 | 0.95 | 0.94 | 0.96 | 0.95 | 0.98 |
-| trimsizer__inv_8 | hs__inv_8 | cell_fall | 0.89 | 0.96 | 0.95 | 0.99 | 0.96 | 1.01 |
-| trimsizer__inv_8 | hs__inv_8 | rise_transition | 0.92 | 0.93 | 0.97 | 0.93 | 1.00 | 0.98 |
-| trimsizer__inv_8 | hs__inv_8 | fall_transition | 0.91 | 0.92 | 1.00 | 0.93 | 1.03 | 1.01 |
-| trimsizer__inv_16 | hs__inv_16 | cell_rise | 0.93 | 0.97 | 0.95 | 0.97 | 0.93 | 0.97 |
-| trimsizer__inv_16 | hs__inv_16 | cell_fall | 0.99 | 1.05 | 1.04 | 1.06 | 1.17 | 1.10 |
-| trimsizer__inv_16 | hs__inv_16 | rise_transition | 0.97 | 0.98 | 1.01 | 0.98 | 1.01 | 1.01 |
-| trimsizer__inv_16 | hs__inv_16 | fall_transition | 1.05 | 1.08 | 1.05 | 1.04 | 1.06 | 1.06 |
-| trimsizer__buf_1 | hs__buf_1 | cell_rise | 1.12 | 1.19 | 1.10 | 1.16 | 1.06 | 1.10 |
-| trimsizer__buf_1 | hs__buf_1 | cell_fall | 1.13 | 1.10 | 1.16 | 1.11 | 1.24 | 1.19 |
-| trimsizer__buf_1 | hs__buf_1 | rise_transition | 1.19 | 1.24 | 1.16 | 1.24 | 1.13 | 1.23 |
-| trimsizer__buf_1 | hs__buf_1 | fall_transition | 1.10 | 1.06 | 1.07 | 1.05 | 1.11 | 1.05 |
-| trimsizer__buf_2 | hs__buf_2 | cell_rise | 1.06 | 1.05 | 1.09 | 1.06 | 1.13 | 1.09 |
-| trimsizer__buf_2 | hs__buf_2 | cell_fall | 1.15 | 1.14 | 1.13 | 1.13 | 1.19 | 1.18 |
-| trimsizer__buf_2 | hs__buf_2 | rise_transition | 0.97 | 0.97 | 0.97 | 0.97 | 1.00 | 0.97 |
-| trimsizer__buf_2 | hs__buf_2 | fall_transition | 1.12 | 1.09 | 1.08 | 1.09 | 1.08 | 1.08 |
-| trimsizer__buf_4 | hs__buf_4 | cell_rise | 0.96 | 1.00 | 0.97 | 1.00 | 0.92 | 0.96 |
-| trimsizer__buf_4 | hs__buf_4 | cell_fall | 1.22 | 1.18 | 1.19 | 1.16 | 1.27 | 1.24 |
-| trimsizer__buf_4 | hs__buf_4 | rise_transition | 0.99 | 1.03 | 0.99 | 1.03 | 1.00 | 1.02 |
-| trimsizer__buf_4 | hs__buf_4 | fall_transition | 1.14 | 1.06 | 1.09 | 1.05 | 1.09 | 1.06 |
-| trimsizer__buf_8 | hs__buf_8 | cell_rise | 1.03 | 1.00 | 1.07 | 1.02 | 1.15 | 1.08 |
-| trimsizer__buf_8 | hs__buf_8 | cell_fall | 1.11 | 1.09 | 1.08 | 1.07 | 1.09 | 1.08 |
-| trimsizer__buf_8 | hs__buf_8 | rise_transition | 0.93 | 0.94 | 0.93 | 0.94 | 0.99 | 0.94 |
-| trimsizer__buf_8 | hs__buf_8 | fall_transition | 1.03 | 0.94 | 1.01 | 0.93 | 1.05 | 0.96 |
-| trimsizer__buf_16 | hs__buf_16 | cell_rise | 1.01 | 0.99 | 1.06 | 1.02 | 1.18 | 1.09 |
-| trimsizer__buf_16 | hs__buf_16 | cell_fall | 1.10 | 1.10 | 1.07 | 1.08 | 1.06 | 1.07 |
-| trimsizer__buf_16 | hs__buf_16 | rise_transition | 0.93 | 0.95 | 0.93 | 0.95 | 0.99 | 0.95 |
-| trimsizer__buf_16 | hs__buf_16 | fall_transition | 1.09 | 1.07 | 1.07 | 1.07 | 1.09 | 1.07 |
-| trimsizer__clkbuf_2 | hs__clkbuf_2 | cell_rise | 0.94 | 0.93 | 0.95 | 0.94 | 0.92 | 0.92 |
-| trimsizer__clkbuf_2 | hs__clkbuf_2 | cell_fall | 1.01 | 0.91 | 1.04 | 0.95 | 1.12 | 1.05 |
-| trimsizer__clkbuf_2 | hs__clkbuf_2 | rise_transition | 0.88 | 0.87 | 0.88 | 0.87 | 0.92 | 0.87 |
-| trimsizer__clkbuf_2 | hs__clkbuf_2 | fall_transition | 0.84 | 0.74 | 0.83 | 0.74 | 0.92 | 0.78 |
-| trimsizer__clkbuf_4 | hs__clkbuf_4 | cell_rise | 0.85 | 0.88 | 0.87 | 0.89 | 0.82 | 0.85 |
-| trimsizer__clkbuf_4 | hs__clkbuf_4 | cell_fall | 0.98 | 0.90 | 0.99 | 0.92 | 1.04 | 0.99 |
-| trimsizer__clkbuf_4 | hs__clkbuf_4 | rise_transition | 0.88 | 0.92 | 0.89 | 0.92 | 0.90 | 0.92 |
-| trimsizer__clkbuf_4 | hs__clkbuf_4 | fall_transition | 0.84 | 0.74 | 0.84 | 0.74 | 0.90 | 0.78 |
-| trimsizer__clkbuf_8 | hs__clkbuf_8 | cell_rise | 0.81 | 0.83 | 0.85 | 0.84 | 0.82 | 0.83 |
-| trimsizer__clkbuf_8 | hs__clkbuf_8 | cell_fall | 0.91 | 0.85 | 0.94 | 0.88 | 0.97 | 0.93 |
-| trimsizer__clkbuf_8 | hs__clkbuf_8 | rise_transition | 0.79 | 0.81 | 0.80 | 0.81 | 0.84 | 0.81 |
-| trimsizer__clkbuf_8 | hs__clkbuf_8 | fall_transition | 0.77 | 0.69 | 0.77 | 0.69 | 0.85 | 0.73 |
-| trimsizer__clkbuf_16 | hs__clkbuf_16 | cell_rise | 0.81 | 0.84 | 0.84 | 0.85 | 0.82 | 0.84 |
-| trimsizer__clkbuf_16 | hs__clkbuf_16 | cell_fall | 0.87 | 0.82 | 0.90 | 0.86 | 0.93 | 0.90 |
-| trimsizer__clkbuf_16 | hs__clkbuf_16 | rise_transition | 0.83 | 0.87 | 0.84 | 0.87 | 0.87 | 0.87 |
-| trimsizer__clkbuf_16 | hs__clkbuf_16 | fall_transition | 0.78 | 0.72 | 0.78 | 0.72 | 0.86 | 0.76 |
-| trimsizer__clkinv_4 | hs__clkinv_4 | cell_rise | 1.13 | 1.27 | 1.14 | 1.18 | 1.22 | 1.19 |
-| trimsizer__clkinv_4 | hs__clkinv_4 | cell_fall | 0.71 | 0.72 | 0.73 | 0.79 | 0.59 | 0.77 |
-| trimsizer__clkinv_4 | hs__clkinv_4 | rise_transition | 1.24 | 1.31 | 1.11 | 1.25 | 1.07 | 1.13 |
-| trimsizer__clkinv_4 | hs__clkinv_4 | fall_transition | 0.68 | 0.70 | 0.85 | 0.75 | 0.90 | 0.86 |
-| trimsizer__clkinv_8 | hs__clkinv_8 | cell_rise | 1.05 | 1.17 | 1.07 | 1.11 | 1.12 | 1.12 |
-| trimsizer__clkinv_8 | hs__clkinv_8 | cell_fall | 0.70 | 0.70 | 0.73 | 0.78 | 0.60 | 0.76 |
-| trimsizer__clkinv_8 | hs__clkinv_8 | rise_transition | 1.10 | 1.16 | 1.06 | 1.13 | 1.04 | 1.08 |
-| trimsizer__clkinv_8 | hs__clkinv_8 | fall_transition | 0.65 | 0.67 | 0.83 | 0.72 | 0.88 | 0.85 |
+| trimsizer__inv_1 | hs__inv_1 | cell_rise | 1.15 | 1.19 | 1.25 | 1.14 | 1.32 | 1.17 |
+| trimsizer__inv_1 | hs__inv_1 | cell_fall | 0.97 | 0.93 | 0.97 | 0.94 | 0.73 | 0.87 |
+| trimsizer__inv_1 | hs__inv_1 | rise_transition | 1.15 | 1.21 | 1.18 | 1.17 | 1.15 | 1.08 |
+| trimsizer__inv_1 | hs__inv_1 | fall_transition | 0.92 | 0.94 | 1.08 | 0.97 | 1.08 | 1.01 |
+| trimsizer__inv_2 | hs__inv_2 | cell_rise | 1.06 | 1.11 | 1.08 | 1.08 | 1.15 | 1.11 |
+| trimsizer__inv_2 | hs__inv_2 | cell_fall | 0.92 | 0.94 | 0.90 | 0.96 | 0.68 | 0.91 |
+| trimsizer__inv_2 | hs__inv_2 | rise_transition | 1.11 | 1.12 | 1.05 | 1.10 | 1.06 | 1.05 |
+| trimsizer__inv_2 | hs__inv_2 | fall_transition | 0.97 | 0.95 | 1.01 | 0.98 | 1.02 | 1.01 |
+| trimsizer__inv_4 | hs__inv_4 | cell_rise | 0.94 | 0.96 | 0.98 | 0.98 | 1.00 | 1.00 |
+| trimsizer__inv_4 | hs__inv_4 | cell_fall | 0.92 | 0.94 | 0.93 | 0.96 | 0.81 | 0.94 |
+| trimsizer__inv_4 | hs__inv_4 | rise_transition | 0.94 | 0.94 | 0.97 | 0.94 | 1.00 | 0.98 |
+| trimsizer__inv_4 | hs__inv_4 | fall_transition | 0.92 | 0.91 | 0.99 | 0.94 | 1.01 | 0.99 |
+| trimsizer__inv_8 | hs__inv_8 | cell_rise | 0.83 | 0.87 | 0.89 | 0.90 | 0.90 | 0.93 |
+| trimsizer__inv_8 | hs__inv_8 | cell_fall | 0.91 | 0.98 | 0.97 | 1.01 | 1.03 | 1.04 |
+| trimsizer__inv_8 | hs__inv_8 | rise_transition | 0.83 | 0.84 | 0.93 | 0.85 | 0.96 | 0.94 |
+| trimsizer__inv_8 | hs__inv_8 | fall_transition | 0.93 | 0.94 | 1.01 | 0.95 | 1.03 | 1.02 |
+| trimsizer__inv_16 | hs__inv_16 | cell_rise | 0.87 | 0.89 | 0.90 | 0.91 | 0.88 | 0.92 |
+| trimsizer__inv_16 | hs__inv_16 | cell_fall | 1.01 | 1.08 | 1.07 | 1.08 | 1.26 | 1.13 |
+| trimsizer__inv_16 | hs__inv_16 | rise_transition | 0.87 | 0.89 | 0.96 | 0.89 | 0.97 | 0.97 |
+| trimsizer__inv_16 | hs__inv_16 | fall_transition | 1.07 | 1.10 | 1.06 | 1.06 | 1.07 | 1.07 |
+| trimsizer__buf_1 | hs__buf_1 | cell_rise | 0.95 | 1.04 | 0.89 | 0.98 | 0.74 | 0.87 |
+| trimsizer__buf_1 | hs__buf_1 | cell_fall | 0.91 | 0.90 | 0.97 | 0.94 | 1.05 | 1.01 |
+| trimsizer__buf_1 | hs__buf_1 | rise_transition | 1.08 | 1.12 | 1.05 | 1.12 | 1.02 | 1.11 |
+| trimsizer__buf_1 | hs__buf_1 | fall_transition | 0.90 | 0.90 | 0.92 | 0.91 | 0.96 | 0.91 |
+| trimsizer__buf_2 | hs__buf_2 | cell_rise | 0.90 | 0.98 | 0.88 | 0.95 | 0.81 | 0.89 |
+| trimsizer__buf_2 | hs__buf_2 | cell_fall | 0.86 | 0.88 | 0.92 | 0.92 | 0.96 | 0.96 |
+| trimsizer__buf_2 | hs__buf_2 | rise_transition | 0.97 | 1.00 | 0.96 | 1.00 | 0.95 | 0.99 |
+| trimsizer__buf_2 | hs__buf_2 | fall_transition | 0.87 | 0.92 | 0.90 | 0.92 | 0.92 | 0.93 |
+| trimsizer__buf_4 | hs__buf_4 | cell_rise | 0.90 | 0.98 | 0.90 | 0.97 | 0.83 | 0.90 |
+| trimsizer__buf_4 | hs__buf_4 | cell_fall | 1.14 | 1.14 | 1.14 | 1.13 | 1.22 | 1.20 |
+| trimsizer__buf_4 | hs__buf_4 | rise_transition | 0.99 | 1.06 | 1.00 | 1.06 | 0.98 | 1.05 |
+| trimsizer__buf_4 | hs__buf_4 | fall_transition | 1.11 | 1.10 | 1.08 | 1.10 | 1.08 | 1.08 |
+| trimsizer__buf_8 | hs__buf_8 | cell_rise | 0.96 | 0.98 | 0.99 | 0.99 | 1.03 | 1.01 |
+| trimsizer__buf_8 | hs__buf_8 | cell_fall | 1.04 | 1.05 | 1.03 | 1.04 | 1.04 | 1.05 |
+| trimsizer__buf_8 | hs__buf_8 | rise_transition | 0.93 | 0.97 | 0.94 | 0.97 | 0.98 | 0.96 |
+| trimsizer__buf_8 | hs__buf_8 | fall_transition | 1.01 | 0.98 | 1.00 | 0.97 | 1.03 | 0.99 |
+| trimsizer__buf_16 | hs__buf_16 | cell_rise | 0.82 | 0.91 | 0.84 | 0.91 | 0.82 | 0.89 |
+| trimsizer__buf_16 | hs__buf_16 | cell_fall | 0.86 | 0.95 | 0.90 | 0.95 | 0.89 | 0.93 |
+| trimsizer__buf_16 | hs__buf_16 | rise_transition | 0.91 | 0.98 | 0.91 | 0.98 | 0.92 | 0.98 |
+| trimsizer__buf_16 | hs__buf_16 | fall_transition | 0.97 | 1.14 | 0.99 | 1.14 | 0.98 | 1.09 |
+| trimsizer__clkbuf_2 | hs__clkbuf_2 | cell_rise | 0.93 | 0.93 | 0.94 | 0.93 | 0.91 | 0.92 |
+| trimsizer__clkbuf_2 | hs__clkbuf_2 | cell_fall | 0.89 | 0.83 | 0.94 | 0.88 | 1.00 | 0.95 |
+| trimsizer__clkbuf_2 | hs__clkbuf_2 | rise_transition | 0.88 | 0.87 | 0.88 | 0.87 | 0.91 | 0.88 |
+| trimsizer__clkbuf_2 | hs__clkbuf_2 | fall_transition | 0.77 | 0.73 | 0.79 | 0.73 | 0.88 | 0.76 |
+| trimsizer__clkbuf_4 | hs__clkbuf_4 | cell_rise | 1.00 | 0.99 | 1.00 | 0.99 | 1.00 | 0.99 |
+| trimsizer__clkbuf_4 | hs__clkbuf_4 | cell_fall | 0.96 | 0.88 | 0.98 | 0.91 | 1.02 | 0.97 |
+| trimsizer__clkbuf_4 | hs__clkbuf_4 | rise_transition | 0.95 | 0.94 | 0.95 | 0.94 | 0.97 | 0.94 |
+| trimsizer__clkbuf_4 | hs__clkbuf_4 | fall_transition | 0.83 | 0.72 | 0.83 | 0.72 | 0.90 | 0.77 |
+| trimsizer__clkbuf_8 | hs__clkbuf_8 | cell_rise | 0.97 | 0.92 | 0.99 | 0.94 | 1.01 | 0.97 |
+| trimsizer__clkbuf_8 | hs__clkbuf_8 | cell_fall | 0.89 | 0.82 | 0.92 | 0.85 | 0.94 | 0.91 |
+| trimsizer__clkbuf_8 | hs__clkbuf_8 | rise_transition | 0.86 | 0.83 | 0.85 | 0.83 | 0.90 | 0.84 |
+| trimsizer__clkbuf_8 | hs__clkbuf_8 | fall_transition | 0.74 | 0.65 | 0.75 | 0.65 | 0.84 | 0.70 |
+| trimsizer__clkbuf_16 | hs__clkbuf_16 | cell_rise | 0.97 | 0.94 | 0.99 | 0.95 | 1.02 | 0.98 |
+| trimsizer__clkbuf_16 | hs__clkbuf_16 | cell_fall | 0.85 | 0.79 | 0.89 | 0.83 | 0.91 | 0.87 |
+| trimsizer__clkbuf_16 | hs__clkbuf_16 | rise_transition | 0.90 | 0.89 | 0.90 | 0.89 | 0.94 | 0.89 |
+| trimsizer__clkbuf_16 | hs__clkbuf_16 | fall_transition | 0.74 | 0.66 | 0.75 | 0.66 | 0.85 | 0.71 |
+| trimsizer__clkinv_4 | hs__clkinv_4 | cell_rise | 0.89 | 0.90 | 0.93 | 0.94 | 0.94 | 0.95 |
+| trimsizer__clkinv_4 | hs__clkinv_4 | cell_fall | 0.83 | 0.84 | 0.86 | 0.88 | 0.81 | 0.88 |
+| trimsizer__clkinv_4 | hs__clkinv_4 | rise_transition | 0.87 | 0.88 | 0.95 | 0.90 | 0.97 | 0.96 |
+| trimsizer__clkinv_4 | hs__clkinv_4 | fall_transition | 0.80 | 0.82 | 0.91 | 0.84 | 0.93 | 0.92 |
+| trimsizer__clkinv_8 | hs__clkinv_8 | cell_rise | 0.87 | 0.91 | 0.91 | 0.93 | 0.91 | 0.95 |
+| trimsizer__clkinv_8 | hs__clkinv_8 | cell_fall | 0.89 | 0.92 | 0.92 | 0.94 | 0.91 | 0.95 |
+| trimsizer__clkinv_8 | hs__clkinv_8 | rise_transition | 0.85 | 0.87 | 0.95 | 0.88 | 0.98 | 0.97 |
+| trimsizer__clkinv_8 | hs__clkinv_8 | fall_transition | 0.87 | 0.89 | 0.94 | 0.90 | 0.97 | 0.96 |
 
 | cell | peer | C_in ours (fF) | C_in hs (fF) | ratio | leakage ours (nW) | hs (nW) | area ours (um2) | hs (um2) |
 |---|---|---:|---:|---:|---:|---:|---:|---:|
-| trimsizer__inv_1 | hs__inv_1 | 2.55 | 2.95 | 0.86 | 0.257 | 0.156 | 3.20 | 4.80 |
-| trimsizer__inv_2 | hs__inv_2 | 4.86 | 5.41 | 0.90 | 0.514 | 0.148 | 4.80 | 4.80 |
-| trimsizer__inv_4 | hs__inv_4 | 9.55 | 10.82 | 0.88 | 1.028 | 0.123 | 7.99 | 7.99 |
-| trimsizer__inv_8 | hs__inv_8 | 18.92 | 21.22 | 0.89 | 2.055 | 0.126 | 14.39 | 14.39 |
-| trimsizer__inv_16 | hs__inv_16 | 37.66 | 43.90 | 0.86 | 4.110 | 0.175 | 25.57 | 27.17 |
-| trimsizer__buf_1 | hs__buf_1 | 1.89 | 2.53 | 0.75 | 0.353 | 0.149 | 6.39 | 6.39 |
-| trimsizer__buf_2 | hs__buf_2 | 1.89 | 2.73 | 0.69 | 0.610 | 0.075 | 7.99 | 7.99 |
-| trimsizer__buf_4 | hs__buf_4 | 2.59 | 3.74 | 0.69 | 1.284 | 0.128 | 11.19 | 11.19 |
-| trimsizer__buf_8 | hs__buf_8 | 4.93 | 8.59 | 0.57 | 2.569 | 0.149 | 19.18 | 19.18 |
-| trimsizer__buf_16 | hs__buf_16 | 9.61 | 16.25 | 0.59 | 5.138 | 0.210 | 33.57 | 35.16 |
-| trimsizer__clkbuf_2 | hs__clkbuf_2 | 2.11 | 2.38 | 0.89 | 0.723 | 0.123 | 7.99 | 6.39 |
-| trimsizer__clkbuf_4 | hs__clkbuf_4 | 2.56 | 2.62 | 0.98 | 1.323 | 0.122 | 11.19 | 9.59 |
-| trimsizer__clkbuf_8 | hs__clkbuf_8 | 4.87 | 4.72 | 1.03 | 2.647 | 0.134 | 19.18 | 17.58 |
-| trimsizer__clkbuf_16 | hs__clkbuf_16 | 9.50 | 8.99 | 1.06 | 5.293 | 0.194 | 33.57 | 31.97 |
-| trimsizer__clkinv_4 | hs__clkinv_4 | 9.43 | 12.84 | 0.73 | 1.059 | 0.115 | 7.99 | 11.19 |
-| trimsizer__clkinv_8 | hs__clkinv_8 | 18.69 | 24.54 | 0.76 | 2.117 | 0.144 | 14.39 | 20.78 |
+| trimsizer__inv_1 | hs__inv_1 | 2.78 | 2.95 | 0.94 | 0.266 | 0.156 | 3.20 | 4.80 |
+| trimsizer__inv_2 | hs__inv_2 | 5.34 | 5.41 | 0.99 | 0.531 | 0.148 | 4.80 | 4.80 |
+| trimsizer__inv_4 | hs__inv_4 | 10.37 | 10.82 | 0.96 | 1.062 | 0.123 | 7.99 | 7.99 |
+| trimsizer__inv_8 | hs__inv_8 | 19.61 | 21.22 | 0.92 | 2.122 | 0.126 | 14.39 | 14.39 |
+| trimsizer__inv_16 | hs__inv_16 | 39.05 | 43.90 | 0.89 | 4.244 | 0.175 | 25.57 | 27.17 |
+| trimsizer__buf_1 | hs__buf_1 | 2.82 | 2.53 | 1.11 | 0.531 | 0.149 | 6.39 | 6.39 |
+| trimsizer__buf_2 | hs__buf_2 | 2.82 | 2.73 | 1.03 | 0.754 | 0.075 | 7.99 | 7.99 |
+| trimsizer__buf_4 | hs__buf_4 | 2.82 | 3.74 | 0.75 | 1.234 | 0.128 | 11.19 | 11.19 |
+| trimsizer__buf_8 | hs__buf_8 | 5.40 | 8.59 | 0.63 | 2.468 | 0.149 | 19.18 | 19.18 |
+| trimsizer__buf_16 | hs__buf_16 | 15.75 | 16.25 | 0.97 | 5.434 | 0.210 | 35.16 | 35.16 |
+| trimsizer__clkbuf_2 | hs__clkbuf_2 | 2.42 | 2.38 | 1.02 | 0.793 | 0.123 | 7.99 | 6.39 |
+| trimsizer__clkbuf_4 | hs__clkbuf_4 | 2.38 | 2.62 | 0.91 | 1.320 | 0.122 | 11.19 | 9.59 |
+| trimsizer__clkbuf_8 | hs__clkbuf_8 | 4.51 | 4.72 | 0.96 | 2.641 | 0.134 | 19.18 | 17.58 |
+| trimsizer__clkbuf_16 | hs__clkbuf_16 | 8.78 | 8.99 | 0.98 | 5.283 | 0.194 | 33.57 | 31.97 |
+| trimsizer__clkinv_4 | hs__clkinv_4 | 11.96 | 12.84 | 0.93 | 1.584 | 0.115 | 11.19 | 11.19 |
+| trimsizer__clkinv_8 | hs__clkinv_8 | 21.25 | 24.54 | 0.87 | 2.997 | 0.144 | 19.18 | 20.78 |

@@ -19,15 +19,23 @@ it guards the cell's drive (see the table below).
 | trimsizer__buf_4 | 7 / 7 / 7 | 78.4/104.6 | 71.8/97.6 | 86.8/112.5 | 80.2/105.6 | 112.5 -> 105.6 (-6.2 %) | 69.184/85.804 | 66.871/83.702 | 60fF: 131.8/72.4 -> 135.7/74.3 | 0.942950 | 56 | 306.4 |
 | trimsizer__buf_8 | 12 / 12 / 12 | 71.5/96.8 | 65.1/89.9 | 76.2/101.5 | 69.8/94.6 | 101.5 -> 94.6 (-6.8 %) | 118.538/134.865 | 113.297/129.977 | 120fF: 131.8/71.4 -> 135.6/73.5 | 0.936863 | 224 | 619.1 |
 | trimsizer__buf_16 | 21 / 22 / 22 | 68.6/93.7 | 52.1/71.6 | 71.2/96.4 | 54.5/74.0 | 96.4 -> 74.0 (-23.2 %) | 220.353/236.209 | 211.280/228.487 | 240fF: 131.8/71.3 -> 135.6/73.3 | 0.811419 | 260 | 901.2 |
-| trimsizer__clkbuf_2 | 5 / 5 / 5 | 79.7/91.8 | 66.0/80.3 | 93.5/103.7 | 79.5/89.6 | 103.7 -> 89.6 (-13.6 %) | 44.731/61.568 | 48.558/65.448 | 30fF: 119.1/74.8 -> 122.4/57.2 | 0.899172 | 52 | 283.6 |
-| trimsizer__clkbuf_4 | 7 / 7 / 7 | 83.0/101.7 | 71.0/101.2 | 91.3/110.0 | 78.8/109.5 | 110.0 -> 109.5 (-0.4 %) | 68.289/85.032 | 68.001/84.843 | 60fF: 120.0/79.1 -> 123.5/79.0 | 0.974650 | 40 | 293.7 |
-| trimsizer__clkbuf_8 | 12 / 12 / 12 | 75.8/93.9 | 64.1/93.4 | 80.6/98.8 | 68.5/98.4 | 98.8 -> 98.4 (-0.4 %) | 116.483/133.040 | 114.389/131.154 | 120fF: 119.8/78.3 -> 123.3/80.5 | 0.971175 | 48 | 334.9 |
-| trimsizer__clkbuf_16 | 21 / 21 / 21 | 72.7/90.7 | 55.9/81.2 | 75.5/93.5 | 58.2/83.8 | 93.5 -> 83.8 (-10.3 %) | 215.863/232.044 | 214.464/231.413 | 240fF: 119.8/78.2 -> 122.9/79.9 | 0.896567 | 65 | 365.7 |
-| trimsizer__clkinv_4 | 5 / 7 / 7 | 32.8/22.3 | 29.4/19.8 | 40.6/29.0 | 35.5/25.0 | 40.6 -> 35.5 (-12.7 %) | 31.613/48.489 | 38.853/55.750 | 60fF: 117.5/68.3 -> 80.2/48.5 | 0.959828 | 44 | 163.7 |
-| trimsizer__clkinv_8 | 9 / 9 / 13 | 27.8/18.1 | 27.8/18.1 | 32.7/22.2 | 32.7/22.3 | 32.7 -> 32.7 (-0.2 %) | 46.297/63.191 | 46.347/63.241 | 120fF: 117.5/68.2 -> 117.0/68.3 | 0.998870 | 35 | 107.8 |
+| trimsizer__clkbuf_2 | 5 / 5 / 5 | 79.7/91.8 | 78.7/81.4 | 93.5/103.7 | 92.4/92.4 | 103.7 -> 92.4 (-10.9 %) | 44.731/61.568 | 45.405/62.257 | 30fF: 119.1/74.8 -> 119.5/72.5 | 0.700028 | 35 | 332.5 |
+| trimsizer__clkbuf_4 | 7 / 7 / 7 | 83.0/101.7 | 99.1/100.3 | 91.3/110.0 | 108.4/108.5 | 110.0 -> 108.5 (-1.4 %) | 68.289/85.032 | 68.445/85.042 | 60fF: 120.0/79.1 -> 123.1/77.3 | 0.766411 | 47 | 467.8 |
+| trimsizer__clkbuf_8 | 12 / 12 / 12 | 75.8/93.9 | 91.8/92.6 | 80.6/98.8 | 97.2/97.3 | 98.8 -> 97.3 (-1.5 %) | 116.483/133.040 | 118.922/135.196 | 120fF: 119.8/78.3 -> 123.0/73.6 | 0.769770 | 44 | 584.3 |
+| trimsizer__clkbuf_16 | 21 / 21 / 21 | 72.7/90.7 | 88.7/89.6 | 75.5/93.5 | 91.8/92.3 | 93.5 -> 92.3 (-1.3 %) | 215.863/232.044 | 222.415/238.165 | 240fF: 119.8/78.2 -> 123.0/72.6 | 0.773077 | 129 | 2884.5 |
+| trimsizer__clkinv_4 | 5 / 7 / 7 | 31.9/26.6 | 27.7/27.3 | 40.0/34.5 | 34.1/34.1 | 40.0 -> 34.1 (-14.5 %) | 30.503/47.432 | 35.494/52.488 | 60fF: 116.6/90.3 -> 79.3/80.3 | 0.717944 | 62 | 48.1 |
+| trimsizer__clkinv_8 | 9 / 12 / 13 | 26.8/21.8 | 24.2/24.0 | 31.9/26.6 | 28.5/28.6 | 31.9 -> 28.6 (-10.5 %) | 43.992/60.959 | 49.838/66.808 | 120fF: 116.5/90.3 -> 88.5/91.5 | 0.739089 | 75 | 81.7 |
+| trimsizer__lsdcvs_1 | 10 / 10 / 10 | 105.4/310.8 | 101.5/238.4 | 134.2/331.3 | 130.8/255.7 | 331.3 -> 255.7 (-22.8 %) | 75.209/91.802 | 77.229/93.832 | 15fF: 135.0/74.8 -> 135.9/63.8 | 0.837512 | 85 | 243.8 |
+| trimsizer__lsdcvs_2 | 11 / 11 / 11 | 102.4/328.5 | 93.1/251.2 | 118.9/344.0 | 110.1/265.5 | 344.0 -> 265.5 (-22.8 %) | 89.251/105.623 | 88.710/105.326 | 30fF: 132.6/83.7 -> 136.2/78.5 | 0.827091 | 101 | 327.0 |
+| trimsizer__lsdcvs_4 | 13 / 13 / 13 | 121.0/381.6 | 100.6/286.8 | 132.5/393.3 | 111.8/299.1 | 393.3 -> 299.1 (-24.0 %) | 125.355/139.704 | 113.789/129.454 | 60fF: 135.0/103.5 -> 138.9/106.2 | 0.802064 | 130 | 3504.8 |
+| trimsizer__lspass_1 | 11 / 11 / 11 | 1823.3/202.1 | 1248.2/213.4 | 1849.5/223.9 | 1275.8/236.1 | 1849.5 -> 1275.8 (-31.0 %) | 108.366/124.161 | 110.585/126.608 | 15fF: 137.0/78.4 -> 140.6/80.7 | 0.765564 | 78 | 3133.8 |
+| trimsizer__lspass_2 | 12 / 12 / 12 | 1923.0/219.8 | 1258.7/234.1 | 1942.5/236.2 | 1273.5/251.1 | 1942.5 -> 1273.5 (-34.4 %) | 131.396/146.606 | 133.213/148.682 | 30fF: 135.4/87.2 -> 139.2/89.8 | 0.740841 | 99 | 3024.2 |
+| trimsizer__lspass_4 | 14 / 14 / 14 | 2121.0/273.4 | 1193.0/275.7 | 2135.8/285.6 | 1204.4/288.5 | 2135.8 -> 1204.4 (-43.6 %) | 187.207/200.236 | 175.856/189.509 | 60fF: 138.2/106.5 -> 141.9/109.7 | 0.661840 | 78 | 2895.6 |
+| trimsizer__lskeep_1 | 13 / 13 / 13 | 2065.4/203.4 | 1403.3/209.8 | 2097.1/225.5 | 1432.4/232.7 | 2097.1 -> 1432.4 (-31.7 %) | 112.698/128.378 | 105.507/121.489 | 15fF: 147.6/79.3 -> 148.2/81.6 | 0.749449 | 94 | 2837.1 |
+| trimsizer__lskeep_2 | 14 / 14 / 14 | 2161.3/220.5 | 1342.4/229.9 | 2187.3/236.9 | 1360.4/247.0 | 2187.3 -> 1360.4 (-37.8 %) | 136.826/151.817 | 124.737/140.223 | 30fF: 148.1/88.0 -> 152.5/90.3 | 0.701391 | 106 | 2847.7 |
+| trimsizer__lskeep_4 | 16 / 16 / 16 | 2364.8/273.1 | 1297.2/267.7 | 2382.1/285.3 | 1311.5/280.7 | 2382.1 -> 1311.5 (-44.9 %) | 195.537/208.101 | 161.390/175.255 | 60fF: 153.8/107.2 -> 157.8/110.3 | 0.635670 | 109 | 2960.0 |
 
-Sum of the per-cell wall times: 4575 s.
-Last `make size-all`: size-all wall time 964.8 s.
+Sum of the per-cell wall times: 29199 s.
 
 ## Parameters
 
@@ -43,12 +51,21 @@ Last `make size-all`: size-all wall time 964.8 s.
 | trimsizer__buf_4 | `wn1 0.64 wp1 1 nf1 1 wn2 2.56 wp2 4 nf2 4` | `wn1 0.73 wp1 1.105 nf1 1 wn2 2.36 wp2 3.84 nf2 4` |
 | trimsizer__buf_8 | `wn1 1.28 wp1 2 nf1 2 wn2 5.12 wp2 8 nf2 8` | `wn1 1.46 wp1 2.21 nf1 2 wn2 4.72 wp2 7.68 nf2 8` |
 | trimsizer__buf_16 | `wn1 2.56 wp1 4 nf1 4 wn2 10.24 wp2 16 nf2 16` | `wn1 4.38 wp1 6.63 nf1 6 wn2 8.8 wp2 15.28 nf2 16` |
-| trimsizer__clkbuf_2 | `wn1 0.42 wp1 0.84 nf1 1 wn2 1.1 wp2 2.2 nf2 2` | `wn1 0.73 wp1 1.105 nf1 1 wn2 1.46 wp2 2.14 nf2 2` |
-| trimsizer__clkbuf_4 | `wn1 0.55 wp1 1.1 nf1 1 wn2 2.2 wp2 4.4 nf2 4` | `wn1 0.73 wp1 1.105 nf1 1 wn2 2.2 wp2 4.24 nf2 4` |
-| trimsizer__clkbuf_8 | `wn1 1.1 wp1 2.2 nf1 2 wn2 4.4 wp2 8.8 nf2 8` | `wn1 1.46 wp1 2.21 nf1 2 wn2 4.24 wp2 8.48 nf2 8` |
-| trimsizer__clkbuf_16 | `wn1 2.2 wp1 4.4 nf1 4 wn2 8.8 wp2 17.6 nf2 16` | `wn1 3.65 wp1 5.525 nf1 5 wn2 8.24 wp2 16.96 nf2 16` |
-| trimsizer__clkinv_4 | `wn1 2.2 wp1 4.4 nf1 4` | `wn1 3.24 wp1 6.63 nf1 6` |
-| trimsizer__clkinv_8 | `wn1 4.4 wp1 8.8 nf1 8` | `wn1 4.4 wp1 8.84 nf1 8` |
+| trimsizer__clkbuf_2 | `wn1 0.42 wp1 0.84 nf1 1 wn2 1.1 wp2 2.2 nf2 2` | `wn1 0.445 wp1 1.105 nf1 1 wn2 1.1 wp2 2.19 nf2 2` |
+| trimsizer__clkbuf_4 | `wn1 0.55 wp1 1.1 nf1 1 wn2 2.2 wp2 4.4 nf2 4` | `wn1 0.42 wp1 1.105 nf1 1 wn2 2.26 wp2 4.36 nf2 4` |
+| trimsizer__clkbuf_8 | `wn1 1.1 wp1 2.2 nf1 2 wn2 4.4 wp2 8.8 nf2 8` | `wn1 0.84 wp1 2.21 nf1 2 wn2 4.76 wp2 8.72 nf2 8` |
+| trimsizer__clkbuf_16 | `wn1 2.2 wp1 4.4 nf1 4 wn2 8.8 wp2 17.6 nf2 16` | `wn1 1.68 wp1 4.42 nf1 4 wn2 9.68 wp2 17.44 nf2 16` |
+| trimsizer__clkinv_4 | `wn1 1.7 wp1 4.42 nf1 4 nfn1 4` | `wn1 1.92 wp1 6.63 nf1 6 nfn1 4` |
+| trimsizer__clkinv_8 | `wn1 3.4 wp1 8.84 nf1 8 nfn1 8` | `wn1 3.3 wp1 11.82 nf1 12 nfn1 6` |
+| trimsizer__lsdcvs_1 | `wni 0.42 wpi 0.63 wn3 1 nf3 2 wp3 0.42 nfp3 1 lp3 0.15 wn4 1 nf4 2 wp4 0.42 nfp4 1 lp4 0.15 wno 0.64 wpo 1 nfo 1` | `wni 0.42 wpi 1.105 wn3 1.2 nf3 2 wp3 0.42 nfp3 1 lp3 0.18 wn4 1.25 nf4 2 wp4 0.565 nfp4 1 lp4 0.15 wno 0.73 wpo 1 nfo 1` |
+| trimsizer__lsdcvs_2 | `wni 0.42 wpi 0.63 wn3 1 nf3 2 wp3 0.42 nfp3 1 lp3 0.15 wn4 1 nf4 2 wp4 0.42 nfp4 1 lp4 0.15 wno 1.28 wpo 2 nfo 2` | `wni 0.42 wpi 1.105 wn3 1.2 nf3 2 wp3 0.42 nfp3 1 lp3 0.18 wn4 1.25 nf4 2 wp4 0.565 nfp4 1 lp4 0.15 wno 1.22 wpo 1.94 nfo 2` |
+| trimsizer__lsdcvs_4 | `wni 0.42 wpi 0.63 wn3 1 nf3 2 wp3 0.42 nfp3 1 lp3 0.15 wn4 1 nf4 2 wp4 0.42 nfp4 1 lp4 0.15 wno 2.56 wpo 4 nfo 4` | `wni 0.42 wpi 1.105 wn3 1.2 nf3 2 wp3 0.42 nfp3 1 lp3 0.18 wn4 1.25 nf4 2 wp4 0.565 nfp4 1 lp4 0.15 wno 1.92 wpo 3.82 nfo 4` |
+| trimsizer__lspass_1 | `wpass 1.5 nfpass 3 wk 0.42 lk 0.15 wn1 2.4 wp1 0.42 nf1 4 nfp1 1 lp1 0.15 wn2 0.64 wp2 1 nf2 1` | `wpass 1.95 nfpass 3 wk 0.825 lk 0.15 wn1 2.58 wp1 0.42 nf1 4 nfp1 1 lp1 0.15 wn2 0.64 wp2 0.95 nf2 1` |
+| trimsizer__lspass_2 | `wpass 1.5 nfpass 3 wk 0.42 lk 0.15 wn1 2.4 wp1 0.42 nf1 4 nfp1 1 lp1 0.15 wn2 1.28 wp2 2 nf2 2` | `wpass 1.95 nfpass 3 wk 0.87 lk 0.15 wn1 2.78 wp1 0.42 nf1 4 nfp1 1 lp1 0.15 wn2 1.28 wp2 1.87 nf2 2` |
+| trimsizer__lspass_4 | `wpass 1.5 nfpass 3 wk 0.42 lk 0.15 wn1 2.4 wp1 0.42 nf1 4 nfp1 1 lp1 0.15 wn2 2.56 wp2 4 nf2 4` | `wpass 2.6 nfpass 4 wk 0.87 lk 0.15 wn1 2.92 wp1 0.42 nf1 4 nfp1 1 lp1 0.15 wn2 2.48 wp2 3.66 nf2 4` |
+| trimsizer__lskeep_1 | `wpass 1.5 nfpass 3 w3 0.42 wk4 0.42 lk4 0.15 wn1 2.4 wp1 0.42 nf1 4 nfp1 1 lp1 0.15 wn2 0.64 wp2 1 nf2 1` | `wpass 1.95 nfpass 3 w3 0.915 wk4 1.045 lk4 0.15 wn1 2.5 wp1 0.42 nf1 4 nfp1 1 lp1 0.15 wn2 0.635 wp2 0.9 nf2 1` |
+| trimsizer__lskeep_2 | `wpass 1.5 nfpass 3 w3 0.42 wk4 0.42 lk4 0.15 wn1 2.4 wp1 0.42 nf1 4 nfp1 1 lp1 0.15 wn2 1.28 wp2 2 nf2 2` | `wpass 1.95 nfpass 3 w3 0.92 wk4 1.045 lk4 0.15 wn1 2.92 wp1 0.42 nf1 4 nfp1 1 lp1 0.15 wn2 1.28 wp2 1.7 nf2 2` |
+| trimsizer__lskeep_4 | `wpass 1.5 nfpass 3 w3 0.42 wk4 0.42 lk4 0.15 wn1 2.4 wp1 0.42 nf1 4 nfp1 1 lp1 0.15 wn2 2.56 wp2 4 nf2 4` | `wpass 2.6 nfpass 4 w3 0.935 wk4 1.045 lk4 0.15 wn1 2.92 wp1 0.42 nf1 4 nfp1 1 lp1 0.15 wn2 2.42 wp2 3.28 nf2 4` |
 
 ## The loop's table (`loop/weights.tcl`)
 
@@ -57,6 +74,10 @@ Last `make size-all`: size-all wall time 964.8 s.
   - `d_mean` 0.35: sum over 5 and 10 fF of (tpd_rise + tpd_fall)/2
   - `energy` 0.12: sum over 5 and 10 fF of e_total
   - `area` 0.08: cell width in sites
+- clock buffers and clock inverters, for balanced edges: `d_worst 0.35 d_mean 0.25 skew 0.25 energy 0.10 area 0.05`, where `skew` is the sum over 5
+  and 10 fF of |tpd_rise - tpd_fall| over the seed's d_mean
+- up-converters: steps run a 10.0 ns period and must also pass function and full swing at
+  `ss`
 - drive guard (a point failing it is never accepted): at the drive load (15 fF x drive) tr_rise and tr_fall
   each at most (1 + 0.03) x the seed's; the cost itself sees only 5 and 10 fF
 - acceptance: strict improvement, cost < current x (1 - 1e-4); ties keep the current point;
@@ -64,4 +85,4 @@ Last `make size-all`: size-all wall time 964.8 s.
 - steps per finger: `0.20 0.10 0.05 grid` (relative, then one grid step), at most 8 passes per level;
   after an accepted move the same direction is tried again; an nf move (+-1) keeps each total width, re-split on the grid,
   and is judged after its re-split widths are line-searched from it at the same level
-- area bound: max(sky130hs peer sites, seed sites), never exceeded (points over it are refused before painting)
+- area bound: row: max(sky130hs peer sites, seed sites); ls: seed sites, never exceeded (points over it are refused before painting)
