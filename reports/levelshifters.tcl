@@ -24,9 +24,10 @@ set KITAREA $area
 source $build/sim/wellplan.tcl
 
 proc width {c} { source $::build/geom/$c.tcl; return [dict get $geom width] }
-proc ps {x} { return [expr {$x eq "" ? "-" : [format %.0f [expr {$x * 1e12}]]}] }
-proc uw {e} { return [expr {$e eq "" ? "-" : [format %.2f [expr {$e * $::fclk * 1e6}]]}] }
-proc fj {e} { return [expr {$e eq "" ? "-" : [format %.1f [expr {$e * 1e15}]]}] }
+# (if/else, not expr's ?: which would turn "-0.00" into -0.0)
+proc ps {x} { if {$x eq ""} { return - }; return [format %.0f [expr {$x * 1e12}]] }
+proc uw {e} { if {$e eq ""} { return - }; return [format %.2f [expr {abs($e * $::fclk * 1e6) < 0.005 ? 0.0 : $e * $::fclk * 1e6}]] }
+proc fj {e} { if {$e eq ""} { return - }; return [format %.1f [expr {$e * 1e15}]] }
 proc row {name area g5 g10} {
     return [format "| %s | %.2f | %s/%s | %s/%s | %s + %s | %s + %s | %.2f..%.2f |" $name $area \
         [ps [dict get $g5 tpd_rise]] [ps [dict get $g5 tpd_fall]] \

@@ -50,8 +50,9 @@ proc peer {c L} {
     return [list [expr {$r * 1e-9}] [expr {$f * 1e-9}] $e [libr::attr $node area]]
 }
 
-proc ps {x} { return [expr {$x eq "" ? "-" : [format %.0f [expr {$x * 1e12}]]}] }
-proc fj {x} { return [expr {$x eq "" ? "-" : [format %.1f [expr {$x * 1e15}]]}] }
+# (if/else, not expr's ?: which would turn "-0.00" into -0.0)
+proc ps {x} { if {$x eq ""} { return - }; return [format %.0f [expr {$x * 1e12}]] }
+proc fj {x} { if {$x eq ""} { return - }; return [format %.1f [expr {$x * 1e15}]] }
 
 puts "# Row cells: area, delay and energy after extraction"
 puts ""
