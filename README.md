@@ -119,11 +119,11 @@ LEF and Liberty with the regenerated ones byte for byte).
 ## Results, and where they fall short
 
 Row cells (`reports/rowcells.md`, tt, 10 fF, against the sky130hs cell of the
-same drive): at equal or smaller area every inverter from drive 4 up, every
-clock inverter and `buf_2`, `buf_16`, `clkbuf_2/8/16` are faster (worst edge
-ratio 0.83 to 0.98); `inv_1` (2 sites instead of 3), `inv_2`, `buf_4`, `buf_8`
-are slower by 5 to 15 %. The clock buffers are balanced to within 1 ps but take
-one site more than their peers.
+same drive, worst edge): at equal or smaller area `inv_4/8/16`, `clkinv_4/8`,
+`buf_1/2/16` are faster (ratio 0.83 to 0.98); `inv_1` (2 sites instead of 3),
+`inv_2`, `buf_4`, `buf_8` are slower by 3 to 15 %. The clock buffers are faster
+(0.89 to 0.98) and balanced to within 1 ps, but take one site more than their
+peers.
 
 Up-converters (`reports/levelshifters.md`): the DCVS converters are the
 library's level shifters to use. Against the kit's extracted
