@@ -5,16 +5,20 @@
 
 namespace eval kitls_t { variable res "" }
 
-# run sim/kitls.tcl once (tt ss) into a scratch build, return its results
+# the results of sim/kitls.tcl as the flow's `make sim` left them (the
+# bench is not run a second time), else run it once into a scratch build
 proc kitls_t::results {} {
     variable res
     if {$res ne ""} { return $res }
-    set d [t::scratch kitls]
-    set ::env(TS_BUILD) $d
-    set out [t::sh -status st tclsh sim/kitls.tcl tt ss]
-    unset ::env(TS_BUILD)
-    set p $d/kitls/results.tcl
-    t::assert {[file exists $p]} "sim/kitls.tcl wrote no results (status $st):\n[string range $out end-1500 end]"
+    set p $::build/kitls/results.tcl
+    if {![file exists $p] || ![file exists $::build/kitls/kitls.ok]} {
+        set d [t::scratch kitls]
+        set ::env(TS_BUILD) $d
+        set out [t::sh -status st tclsh sim/kitls.tcl tt ss]
+        unset ::env(TS_BUILD)
+        set p $d/kitls/results.tcl
+        t::assert {[file exists $p]} "sim/kitls.tcl wrote no results (status $st):\n[string range $out end-1500 end]"
+    }
     set res [apply {{p} { source $p; return $res }} $p]
     return $res
 }
