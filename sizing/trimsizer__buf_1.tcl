@@ -8,7 +8,7 @@ set sizing {
     params       {wn1 0.73 wp1 1.105 nf1 1 wn2 0.73 wp2 1.105 nf2 1}
     seed         {wn1 0.42 wp1 0.63 nf1 1 wn2 0.64 wp2 1 nf2 1}
     bound_sites  4
-    bound_rule   {max(sky130hs peer sites, seed sites)}
+    bound_rule   {row: max(sky130hs peer sites, seed sites); ls: seed sites}
     loop {
         weights     {d_worst 0.45 d_mean 0.35 energy 0.12 area 0.08}
         cost_loads  {5 10}
@@ -21,7 +21,7 @@ set sizing {
     seed_eval {
         sites       4
         cost        1.000000
-        terms       {d_worst 1.00000 d_mean 1.00000 energy 1.00000 area 1.00000}
+        terms       {d_worst 1.00000 d_mean 1.00000 energy 1.00000 skew 0.05941 area 1.00000}
         post_layout {
             5fF {tpd_rise_ps 83.75 tpd_fall_ps 91.39 tr_rise_ps 52.63 tr_fall_ps 30.75 e_total_fJ 34.565}
             10fF {tpd_rise_ps 111.92 tpd_fall_ps 107.83 tr_rise_ps 93.19 tr_fall_ps 47.81 e_total_fJ 51.117}
@@ -31,7 +31,7 @@ set sizing {
     result_eval {
         sites       4
         cost        0.883572
-        terms       {d_worst 0.84499 d_mean 0.84021 energy 1.07710 area 1.00000}
+        terms       {d_worst 0.84499 d_mean 0.84021 energy 1.07710 skew 0.05976 area 1.00000}
         post_layout {
             5fF {tpd_rise_ps 71.05 tpd_fall_ps 75.31 tr_rise_ps 47.82 tr_fall_ps 25.25 e_total_fJ 37.851}
             10fF {tpd_rise_ps 96.49 tpd_fall_ps 88.95 tr_rise_ps 84.51 tr_fall_ps 40.11 e_total_fJ 54.437}
@@ -39,5 +39,5 @@ set sizing {
         }
     }
     steps        {candidates 99 painted 48 cached 4 refused 48 failed 0 accepted 19}
-    wall_s       141.5
+    wall_s       232.6
 }

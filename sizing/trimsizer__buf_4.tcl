@@ -8,7 +8,7 @@ set sizing {
     params       {wn1 0.73 wp1 1.105 nf1 1 wn2 2.36 wp2 3.84 nf2 4}
     seed         {wn1 0.64 wp1 1 nf1 1 wn2 2.56 wp2 4 nf2 4}
     bound_sites  7
-    bound_rule   {max(sky130hs peer sites, seed sites)}
+    bound_rule   {row: max(sky130hs peer sites, seed sites); ls: seed sites}
     loop {
         weights     {d_worst 0.45 d_mean 0.35 energy 0.12 area 0.08}
         cost_loads  {5 10}
@@ -21,7 +21,7 @@ set sizing {
     seed_eval {
         sites       7
         cost        1.000000
-        terms       {d_worst 1.00000 d_mean 1.00000 energy 1.00000 area 1.00000}
+        terms       {d_worst 1.00000 d_mean 1.00000 energy 1.00000 skew 0.27139 area 1.00000}
         post_layout {
             5fF {tpd_rise_ps 78.39 tpd_fall_ps 104.56 tr_rise_ps 23.96 tr_fall_ps 22.87 e_total_fJ 69.184}
             10fF {tpd_rise_ps 86.82 tpd_fall_ps 112.53 tr_rise_ps 33.10 tr_fall_ps 28.60 e_total_fJ 85.804}
@@ -31,7 +31,7 @@ set sizing {
     result_eval {
         sites       7
         cost        0.942950
-        terms       {d_worst 0.93593 d_mean 0.92915 energy 0.97152 area 1.00000}
+        terms       {d_worst 0.93593 d_mean 0.92915 energy 0.97152 skew 0.26756 area 1.00000}
         post_layout {
             5fF {tpd_rise_ps 71.83 tpd_fall_ps 97.60 tr_rise_ps 22.65 tr_fall_ps 21.54 e_total_fJ 66.871}
             10fF {tpd_rise_ps 80.21 tpd_fall_ps 105.58 tr_rise_ps 32.23 tr_fall_ps 27.41 e_total_fJ 83.702}
@@ -39,5 +39,5 @@ set sizing {
         }
     }
     steps        {candidates 109 painted 56 cached 12 refused 42 failed 0 accepted 21}
-    wall_s       306.4
+    wall_s       300.7
 }

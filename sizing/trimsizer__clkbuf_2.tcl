@@ -38,6 +38,6 @@ set sizing {
             30fF {tpd_rise_ps 143.59 tpd_fall_ps 128.21 tr_rise_ps 119.47 tr_fall_ps 72.55 e_total_fJ 128.151}
         }
     }
-    steps        {candidates 122 painted 35 cached 41 refused 47 failed 0 accepted 23}
-    wall_s       332.5
+    steps        {candidates 122 painted 63 cached 13 refused 47 failed 0 accepted 23}
+    wall_s       277.8
 }

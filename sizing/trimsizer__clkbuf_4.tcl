@@ -39,5 +39,5 @@ set sizing {
         }
     }
     steps        {candidates 109 painted 47 cached 10 refused 53 failed 0 accepted 10}
-    wall_s       467.8
+    wall_s       259.2
 }

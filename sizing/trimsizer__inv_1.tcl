@@ -8,7 +8,7 @@ set sizing {
     params       {wn1 0.73 wp1 1.105 nf1 1}
     seed         {wn1 0.64 wp1 1 nf1 1}
     bound_sites  3
-    bound_rule   {max(sky130hs peer sites, seed sites)}
+    bound_rule   {row: max(sky130hs peer sites, seed sites); ls: seed sites}
     loop {
         weights     {d_worst 0.45 d_mean 0.35 energy 0.12 area 0.08}
         cost_loads  {5 10}
@@ -21,7 +21,7 @@ set sizing {
     seed_eval {
         sites       2
         cost        1.000000
-        terms       {d_worst 1.00000 d_mean 1.00000 energy 1.00000 area 1.00000}
+        terms       {d_worst 1.00000 d_mean 1.00000 energy 1.00000 skew 0.49018 area 1.00000}
         post_layout {
             5fF {tpd_rise_ps 59.15 tpd_fall_ps 37.11 tr_rise_ps 52.24 tr_fall_ps 27.50 e_total_fJ 21.945}
             10fF {tpd_rise_ps 87.05 tpd_fall_ps 51.54 tr_rise_ps 92.41 tr_fall_ps 42.82 e_total_fJ 38.460}
@@ -31,7 +31,7 @@ set sizing {
     result_eval {
         sites       2
         cost        0.953859
-        terms       {d_worst 0.94246 d_mean 0.93633 energy 1.01697 area 1.00000}
+        terms       {d_worst 0.94246 d_mean 0.93633 energy 1.01697 skew 0.47425 area 1.00000}
         post_layout {
             5fF {tpd_rise_ps 56.32 tpd_fall_ps 34.55 tr_rise_ps 48.29 tr_fall_ps 25.64 e_total_fJ 22.444}
             10fF {tpd_rise_ps 81.48 tpd_fall_ps 47.56 tr_rise_ps 84.10 tr_fall_ps 38.45 e_total_fJ 38.986}
@@ -39,5 +39,5 @@ set sizing {
         }
     }
     steps        {candidates 38 painted 20 cached 1 refused 18 failed 0 accepted 8}
-    wall_s       53.2
+    wall_s       89.7
 }

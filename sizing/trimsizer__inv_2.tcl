@@ -8,7 +8,7 @@ set sizing {
     params       {wn1 1.46 wp1 2.21 nf1 2}
     seed         {wn1 1.28 wp1 2 nf1 2}
     bound_sites  3
-    bound_rule   {max(sky130hs peer sites, seed sites)}
+    bound_rule   {row: max(sky130hs peer sites, seed sites); ls: seed sites}
     loop {
         weights     {d_worst 0.45 d_mean 0.35 energy 0.12 area 0.08}
         cost_loads  {5 10}
@@ -21,7 +21,7 @@ set sizing {
     seed_eval {
         sites       3
         cost        1.000000
-        terms       {d_worst 1.00000 d_mean 1.00000 energy 1.00000 area 1.00000}
+        terms       {d_worst 1.00000 d_mean 1.00000 energy 1.00000 skew 0.47090 area 1.00000}
         post_layout {
             5fF {tpd_rise_ps 42.92 tpd_fall_ps 26.06 tr_rise_ps 31.55 tr_fall_ps 19.69 e_total_fJ 24.407}
             10fF {tpd_rise_ps 56.79 tpd_fall_ps 35.65 tr_rise_ps 49.24 tr_fall_ps 26.44 e_total_fJ 41.121}
@@ -31,7 +31,7 @@ set sizing {
     result_eval {
         sites       3
         cost        0.965557
-        terms       {d_worst 0.95837 d_mean 0.94705 energy 1.02355 area 1.00000}
+        terms       {d_worst 0.95837 d_mean 0.94705 energy 1.02355 skew 0.47393 area 1.00000}
         post_layout {
             5fF {tpd_rise_ps 41.53 tpd_fall_ps 24.21 tr_rise_ps 29.86 tr_fall_ps 18.61 e_total_fJ 25.169}
             10fF {tpd_rise_ps 54.03 tpd_fall_ps 33.10 tr_rise_ps 45.43 tr_fall_ps 24.70 e_total_fJ 41.901}
@@ -39,5 +39,5 @@ set sizing {
         }
     }
     steps        {candidates 44 painted 20 cached 1 refused 24 failed 0 accepted 8}
-    wall_s       63.5
+    wall_s       141.8
 }

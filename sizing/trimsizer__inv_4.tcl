@@ -8,7 +8,7 @@ set sizing {
     params       {wn1 2.82 wp1 4.42 nf1 4}
     seed         {wn1 2.56 wp1 4 nf1 4}
     bound_sites  5
-    bound_rule   {max(sky130hs peer sites, seed sites)}
+    bound_rule   {row: max(sky130hs peer sites, seed sites); ls: seed sites}
     loop {
         weights     {d_worst 0.45 d_mean 0.35 energy 0.12 area 0.08}
         cost_loads  {5 10}
@@ -21,7 +21,7 @@ set sizing {
     seed_eval {
         sites       5
         cost        1.000000
-        terms       {d_worst 1.00000 d_mean 1.00000 energy 1.00000 area 1.00000}
+        terms       {d_worst 1.00000 d_mean 1.00000 energy 1.00000 skew 0.51644 area 1.00000}
         post_layout {
             5fF {tpd_rise_ps 34.83 tpd_fall_ps 19.78 tr_rise_ps 24.13 tr_fall_ps 15.44 e_total_fJ 31.957}
             10fF {tpd_rise_ps 42.92 tpd_fall_ps 26.06 tr_rise_ps 31.55 tr_fall_ps 19.68 e_total_fJ 48.806}
@@ -31,7 +31,7 @@ set sizing {
     result_eval {
         sites       5
         cost        0.975547
-        terms       {d_worst 0.96686 d_mean 0.96149 energy 1.03282 area 1.00000}
+        terms       {d_worst 0.96686 d_mean 0.96149 energy 1.03282 skew 0.51005 area 1.00000}
         post_layout {
             5fF {tpd_rise_ps 33.76 tpd_fall_ps 18.88 tr_rise_ps 23.36 tr_fall_ps 14.94 e_total_fJ 33.281}
             10fF {tpd_rise_ps 41.42 tpd_fall_ps 24.77 tr_rise_ps 29.82 tr_fall_ps 18.91 e_total_fJ 50.133}
@@ -39,5 +39,5 @@ set sizing {
         }
     }
     steps        {candidates 39 painted 17 cached 1 refused 22 failed 0 accepted 3}
-    wall_s       86.0
+    wall_s       109.6
 }

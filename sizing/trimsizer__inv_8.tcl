@@ -8,7 +8,7 @@ set sizing {
     params       {wn1 5 wp1 8.84 nf1 8}
     seed         {wn1 5.12 wp1 8 nf1 8}
     bound_sites  9
-    bound_rule   {max(sky130hs peer sites, seed sites)}
+    bound_rule   {row: max(sky130hs peer sites, seed sites); ls: seed sites}
     loop {
         weights     {d_worst 0.45 d_mean 0.35 energy 0.12 area 0.08}
         cost_loads  {5 10}
@@ -21,7 +21,7 @@ set sizing {
     seed_eval {
         sites       9
         cost        1.000000
-        terms       {d_worst 1.00000 d_mean 1.00000 energy 1.00000 area 1.00000}
+        terms       {d_worst 1.00000 d_mean 1.00000 energy 1.00000 skew 0.57655 area 1.00000}
         post_layout {
             5fF {tpd_rise_ps 29.76 tpd_fall_ps 15.90 tr_rise_ps 20.92 tr_fall_ps 12.83 e_total_fJ 47.069}
             10fF {tpd_rise_ps 34.83 tpd_fall_ps 19.78 tr_rise_ps 24.13 tr_fall_ps 15.44 e_total_fJ 63.923}
@@ -31,7 +31,7 @@ set sizing {
     result_eval {
         sites       9
         cost        0.972406
-        terms       {d_worst 0.95089 d_mean 0.98028 energy 1.01173 area 1.00000}
+        terms       {d_worst 0.95089 d_mean 0.98028 energy 1.01173 skew 0.48944 area 1.00000}
         post_layout {
             5fF {tpd_rise_ps 28.30 tpd_fall_ps 16.49 tr_rise_ps 20.04 tr_fall_ps 12.98 e_total_fJ 47.714}
             10fF {tpd_rise_ps 33.13 tpd_fall_ps 20.39 tr_rise_ps 23.24 tr_fall_ps 15.60 e_total_fJ 64.580}
@@ -39,5 +39,5 @@ set sizing {
         }
     }
     steps        {candidates 41 painted 22 cached 1 refused 19 failed 0 accepted 5}
-    wall_s       145.4
+    wall_s       141.2
 }
