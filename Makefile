@@ -92,7 +92,7 @@ $(B)/sim/lscells.ok: $(B)/cells.ok sim/bench.tcl sim/postlayout.tcl sim/function
 	$(TCLSH) sim/postlayout.tcl ls tt ss -report ss_m40
 	@touch $@
 # the well plan's measurement (DCVS: VDDL pfet body at VPB vs at VDDL)
-$(B)/sim/wellplan.ok: $(B)/cells.ok sim/wellplan.tcl sim/bench.tcl
+$(B)/sim/wellplan.ok: $(B)/cells.ok sim/wellplan.tcl sim/bench.tcl sim/function.tcl lib/trimsizer.v
 	$(TCLSH) sim/wellplan.tcl
 	@touch $@
 # the peer: the kit's level shifter from its netlist and its extracted GDS
