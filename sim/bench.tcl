@@ -154,8 +154,12 @@ proc sim::deck {corner insts dir tag T} {
 # measure failed).
 proc sim::ngspice {deck} {
     set log [file rootname $deck].log
-    # run from the deck's directory: ngspice leaves bsim4v5.out where it runs
-    if {[catch {exec sh -c "cd [file dirname $deck] && exec ngspice -b [file tail $deck]" > $log 2>@1} err]} {
+    # run from the deck's directory: ngspice leaves bsim4v5.out where it runs.
+    # OMP_WAIT_POLICY=passive: ngspice is linked with OpenMP, whose threads
+    # spin while they wait; two sessions sharing two cores (make -j2 on a
+    # 2-core machine) then ran 10 to 100 times slower than one alone
+    # (measured: 18 to 176 s for a 1.5 s deck), and passive gives 2 s.
+    if {[catch {exec env OMP_WAIT_POLICY=passive sh -c "cd [file dirname $deck] && exec ngspice -b [file tail $deck]" > $log 2>@1} err]} {
         # ngspice exits non-zero on fatal errors only
         set f [open $log]; set text [read $f]; close $f
         if {![regexp -nocase {\mm[0-9]+_[0-9]+_\w+\s*=} $text]} {
