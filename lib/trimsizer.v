@@ -196,7 +196,7 @@ module trimsizer__buf_1 (A, X
 `endif
     assign X = A;
     specify
-        (A +=> X) = (0.0704, 0.0753);
+        (A +=> X) = (0.0714, 0.0805);
     endspecify
 endmodule
 `endcelldefine
@@ -214,7 +214,7 @@ module trimsizer__buf_1_1v26 (A, X
 `endif
     assign X = A;
     specify
-        (A +=> X) = (0.1356, 0.1392);
+        (A +=> X) = (0.1370, 0.1509);
     endspecify
 endmodule
 `endcelldefine
@@ -232,7 +232,7 @@ module trimsizer__buf_2 (A, X
 `endif
     assign X = A;
     specify
-        (A +=> X) = (0.0665, 0.0787);
+        (A +=> X) = (0.0686, 0.0789);
     endspecify
 endmodule
 `endcelldefine
@@ -250,7 +250,7 @@ module trimsizer__buf_2_1v26 (A, X
 `endif
     assign X = A;
     specify
-        (A +=> X) = (0.1204, 0.1547);
+        (A +=> X) = (0.1238, 0.1551);
     endspecify
 endmodule
 `endcelldefine
@@ -376,7 +376,7 @@ module trimsizer__clkbuf_2 (A, X
 `endif
     assign X = A;
     specify
-        (A +=> X) = (0.0787, 0.0815);
+        (A +=> X) = (0.0795, 0.0823);
     endspecify
 endmodule
 `endcelldefine
@@ -394,7 +394,7 @@ module trimsizer__clkbuf_2_1v26 (A, X
 `endif
     assign X = A;
     specify
-        (A +=> X) = (0.1394, 0.1565);
+        (A +=> X) = (0.1407, 0.1588);
     endspecify
 endmodule
 `endcelldefine
@@ -592,7 +592,7 @@ module trimsizer__lsdcvs_1 (A, X
 `endif
     assign X = A;
     specify
-        (A +=> X) = (0.1016, 0.2387);
+        (A +=> X) = (0.1129, 0.2154);
     endspecify
 endmodule
 `endcelldefine
@@ -610,7 +610,7 @@ module trimsizer__lsdcvs_2 (A, X
 `endif
     assign X = A;
     specify
-        (A +=> X) = (0.0933, 0.2515);
+        (A +=> X) = (0.1079, 0.2196);
     endspecify
 endmodule
 `endcelldefine

@@ -11,7 +11,8 @@
 #      at 5 and 10 fF plus the drive load (sim::run with fn::inst), checked
 #      for function and swing (fn::check);
 #   4. costed with the weights of loop/weights.tcl, and accepted only on a
-#      strict improvement that passes the drive guard.
+#      strict improvement that passes the drive guard and the input guard
+#      (input capacitance within the bound of loop/weights.tcl).
 # Evaluated points are cached in build/loop/cache/<cell>.<sources crc>.tcl,
 # keyed by the canonical parameter string; the crc covers the generator,
 # the template, the bench and the loads, so a change there starts a new
@@ -24,7 +25,8 @@
 #        w<letters><s> (wn1, wp1 -> nf1; the longest suffix wins, so wp1
 #        goes to nfp1 where a topology has one); otherwise it has one finger
 #   nf*  finger counts, +-1; the widths of the same suffix keep their total
-#        and are re-split per finger on the grid, then line-searched from
+#        and are re-split per finger on the grid (never below the device
+#        minimum per finger, where the total grows), then line-searched from
 #        there before the move is judged
 #   l*   gate lengths, moved to the neighbouring value of tpl plan l_alt
 # Other parameters are kept as they are.
@@ -50,6 +52,7 @@ proc loop::init {root} {
     }
     uplevel #0 [list source $root/sim/bench.tcl]
     uplevel #0 [list source $root/sim/function.tcl]
+    uplevel #0 [list source $root/char/libread.tcl]
     uplevel #0 [list source $root/loop/weights.tcl]
 }
 
@@ -121,6 +124,15 @@ proc loop::widths_of {p nfname} {
 # grid steps (integer) of x
 proc loop::gsteps {x} { return [expr {int(round($x / [tpl::grid]))}] }
 
+# the device minimum width per finger in grid steps: the larger of the two
+# devices' (a width parameter's name does not always say its device:
+# wpass is an nfet)
+proc loop::wmin_steps {} {
+    set m 0
+    foreach d {n p} { set m [expr {max($m, [gsteps [dict get [tpl::get dev $d] wmin]])}] }
+    return $m
+}
+
 # Candidate values of parameter k at step level s, in fixed order (up, down).
 # Returns a flat list of pairs: dir (1 up, -1 down) and the point.
 proc loop::candidates {p k s} {
@@ -147,9 +159,12 @@ proc loop::candidates {p k s} {
                 set n [expr {$nf + $dir}]
                 if {$n < 1} continue
                 set q [dict replace $p $k $n]
-                # keep each total width, re-split per finger on the grid
+                # keep each total width, re-split per finger on the grid,
+                # but never below the device minimum per finger (else a
+                # width at its minimum could never gain a finger: the move
+                # would only be refused); then the total grows
                 foreach w [widths_of $p $k] {
-                    set wf [gsteps [expr {[dict get $p $w] / double($n)}]]
+                    set wf [expr {max([gsteps [expr {[dict get $p $w] / double($n)}]], [wmin_steps])}]
                     dict set q $w [fmt [expr {$wf * $n * [tpl::grid]}]]
                 }
                 lappend out $dir $q
@@ -461,8 +476,9 @@ proc loop::size {cell seed} {
     dict set S seedraw $seedraw
     dict set S seedsites $seedsites
     dict set S seedres $seedres
+    dict set S cinmax [loopcfg::cin_bound $cell [dict get $seedres [lindex $loopcfg::cost_loads 0] cin]]
     lassign [cost $cell $seedraw $seedsites $seedraw $seedsites] c0 terms0
-    say "size $cell step 0 seed [fmtp $seed] cost [format %.5f $c0] sites $seedsites bound $bound ([src $m])"
+    say "size $cell step 0 seed [fmtp $seed] cost [format %.5f $c0] sites $seedsites bound $bound input capacitance bound [fmt_fF [dict get $S cinmax]] ([src $m])"
     set cur [dict create p $seed c $c0 terms $terms0 m $m]
 
     # Per level: passes over the parameters in the seed's order until a
@@ -488,6 +504,7 @@ proc loop::size {cell seed} {
     set result [dict create \
         cell $cell params $p seed $seed \
         bound_sites $bound bound_rule $loopcfg::bound_rule \
+        cin_bound_fF [fmt_fF [dict get $S cinmax]] \
         loop [loopcfg::table $cell] \
         seed_eval  [dict create sites $seedsites cost [format %.6f $c0] terms [fmt_terms $terms0] post_layout [summary $seedres]] \
         result_eval [dict create sites $psites cost [format %.6f [dict get $cur c]] terms [fmt_terms [dict get $cur terms]] post_layout [summary [dict get $cur m res]]] \
@@ -495,6 +512,12 @@ proc loop::size {cell seed} {
         wall_s [format %.1f $wall]]
     say "size $cell done: [fmtp $p] cost [format %.5f [dict get $cur c]] (seed 1.0), sites $psites/$bound, $step candidates, [dict get $stats painted] painted, [dict get $stats cached] cached, [dict get $stats refused] refused, wall $wall s"
     return $result
+}
+
+# a capacitance (F) in fF, or "none"
+proc loop::fmt_fF {c} {
+    if {$c eq ""} { return none }
+    return [format %.3f [expr {$c * 1e15}]]
 }
 
 proc loop::fmt_terms {t} {
@@ -512,7 +535,8 @@ proc loop::summary {res} {
             tpd_fall_ps [format %.2f [expr {[dict get $g tpd_fall] * 1e12}]] \
             tr_rise_ps  [format %.2f [expr {[dict get $g tr_rise] * 1e12}]] \
             tr_fall_ps  [format %.2f [expr {[dict get $g tr_fall] * 1e12}]] \
-            e_total_fJ  [format %.3f [expr {[dict get $g e_total] * 1e15}]]]
+            e_total_fJ  [format %.3f [expr {[dict get $g e_total] * 1e15}]] \
+            cin_fF      [format %.3f [expr {[dict get $g cin] * 1e15}]]]
     }
     return $o
 }
@@ -526,7 +550,7 @@ proc loop::write_result {path r} {
     puts $f "# cost terms (over the seed's), post-layout figures at tt of seed and"
     puts $f "# result (Magic extraction with parasitic C, ps and fJ), steps, wall time."
     puts $f "set sizing {"
-    foreach k {cell params seed bound_sites bound_rule} {
+    foreach k {cell params seed bound_sites bound_rule cin_bound_fF} {
         puts $f "    [format %-12s $k] [list [dict get $r $k]]"
     }
     puts $f "    loop {"
@@ -566,10 +590,15 @@ proc loop::src {m} {
     return [dict get $m src]
 }
 
-# The drive guard of loop/weights.tcl: "" when res passes, else why.
+# The drive and input guards of loop/weights.tcl: "" when res passes, else why.
 proc loop::guard {cell res seedres} {
+    variable S
     set D [dload $cell]
     set why {}
+    set cin [dict get $res $D cin]
+    if {[dict get $S cinmax] ne "" && $cin > [dict get $S cinmax]} {
+        lappend why [format "input capacitance %.3f fF over the bound %.3f fF" [expr {$cin * 1e15}] [expr {[dict get $S cinmax] * 1e15}]]
+    }
     foreach e {tr_rise tr_fall} {
         set lim [expr {[dict get $seedres $D $e] * (1.0 + $loopcfg::drive_tol)}]
         if {[dict get $res $D $e] > $lim} {

@@ -69,7 +69,7 @@ set seed [expr {[dict exists $s seed] ? [dict get $s seed] : [dict get $s params
 
 file mkdir $loop::work/$cell
 set loop::logfile [open $loop::work/$cell/size.log w]
-loop::say "size $cell: weights {[loopcfg::weights_of $cell]}, area bound ($loopcfg::bound_rule), drive guard: tr at [loop::dload $cell] fF within +$loopcfg::drive_tol of the seed, steps {$loopcfg::steps}, cache [expr {$use_cache ? "on" : "off"}]"
+loop::say "size $cell: weights {[loopcfg::weights_of $cell]}, area bound ($loopcfg::bound_rule), drive guard: tr at [loop::dload $cell] fF within +$loopcfg::drive_tol of the seed, input guard ($loopcfg::cin_rule), steps {$loopcfg::steps}, cache [expr {$use_cache ? "on" : "off"}]"
 loop::cache_open $cell $use_cache
 if {[catch {loop::size $cell $seed} r]} {
     puts stderr "ERROR: $r"

@@ -63,6 +63,19 @@ namespace eval loopcfg {
     # width (SIZE read from sky130_fd_sc_hs_merged.lef) and the seed's.
     # Up-converters (no single-height peer): the seed's width.
     variable bound_rule {row: max(sky130hs peer sites, seed sites); ls: seed sites}
+
+    # Input guard of the row cells (a point that fails it is not accepted,
+    # whatever its cost): the cell's input capacitance (the bench's charge
+    # into A over both edges, as the Liberty's is measured) is at most the
+    # larger of its sky130hs peer's pin capacitance (platform Liberty,
+    # tt_025C_1v80) and its seed's.  The cost sees an ideal input, so without
+    # the guard a bigger input stage is always faster: inv_1 came out as
+    # inv_2.  Converters have no guard (their input figure is reported): the
+    # pass-gate converters' input charge is mostly the keeper's current
+    # fought through the pass device (10.9 fF at the lspass_1 seed, against
+    # the kit level shifter's 6.0 fF pin capacitance), so a bound at the
+    # seed's froze them at their seed.
+    variable cin_rule {row: max(sky130hs peer's pin A capacitance at tt_025C_1v80, seed's); ls: none}
 }
 
 # the weights of a cell
@@ -84,6 +97,30 @@ proc loopcfg::peer_sites {cell} {
     return [expr {int(round($w / [tpl::get platform site_w]))}]
 }
 
+# pin A capacitance (F) of a row cell's sky130hs peer, read from the
+# platform Liberty
+proc loopcfg::peer_cin {cell} {
+    global env
+    set peer [cells::get $cell peer]
+    set lib $env(FLOW_HOME)/platforms/sky130hs/lib/sky130_fd_sc_hs__tt_025C_1v80.lib
+    set f [open $lib]; set head [read $f 4096]; close $f
+    if {![regexp {capacitive_load_unit\s*\(\s*1(\.0*)?\s*,\s*"pf"\s*\)} $head]} {
+        error "loop/weights.tcl: $lib: capacitive_load_unit is not 1 pF"
+    }
+    set node [libr::cell [libr::open $lib] $peer]
+    if {$node eq ""} { error "loop/weights.tcl: no cell $peer in $lib" }
+    set pin [libr::pin $node A]
+    set c [expr {$pin eq "" ? "" : [libr::attr $pin capacitance]}]
+    if {![string is double -strict $c]} { error "loop/weights.tcl: no capacitance of pin A of $peer in $lib" }
+    return [expr {$c * 1e-12}]
+}
+
+# the input capacitance bound of a cell (F), given the seed's; "" for none
+proc loopcfg::cin_bound {cell seed_cin} {
+    if {[cells::get $cell kind] eq "ls"} { return "" }
+    return [expr {max([peer_cin $cell], $seed_cin)}]
+}
+
 # the area bound of a cell, given the seed's sites
 proc loopcfg::bound {cell seed_sites} {
     if {[cells::get $cell kind] eq "ls"} { return $seed_sites }
@@ -94,7 +131,8 @@ proc loopcfg::bound {cell seed_sites} {
 proc loopcfg::table {cell} {
     variable cost_loads; variable drive_load; variable drive_tol; variable tie; variable steps; variable max_passes
     variable ls_period; variable ls_guard_corners
-    set t [dict create weights [weights_of $cell] cost_loads $cost_loads drive_load $drive_load drive_tol $drive_tol tie $tie steps $steps max_passes $max_passes]
+    variable cin_rule
+    set t [dict create weights [weights_of $cell] cost_loads $cost_loads drive_load $drive_load drive_tol $drive_tol cin_rule $cin_rule tie $tie steps $steps max_passes $max_passes]
     if {[cells::get $cell kind] eq "ls"} {
         dict set t period $ls_period
         dict set t guard_corners $ls_guard_corners

@@ -32,16 +32,17 @@ puts "writes. Every figure is post-layout: the cell painted by the generator fro
 puts "extraction with parasitic C, one ngspice session per step at tt 25 C, 1.80 V, input slew 50 ps"
 puts "(CONVENTIONS.md). Delays in ps (rise/fall, by output edge), energy per cycle in fJ, area in sites of"
 puts "[format %.2f $S] um x [format %.2f $H] um. The drive load ($loopcfg::drive_load fF per unit of drive) is not in the cost;"
-puts "it guards the cell's drive (see the table below)."
+puts "it guards the cell's drive (see the table below); the input capacitance is bounded by the larger of"
+puts "the peer's (its Liberty) and the seed's."
 puts ""
-puts "| cell | sites seed / result / bound | 5 fF seed | 5 fF result | 10 fF seed | 10 fF result | worst 10 fF seed -> result | energy 5/10 fF seed | energy 5/10 fF result | drive load: tr rise/fall seed -> result | cost | painted steps | wall s |"
-puts "|---|---|---|---|---|---|---|---|---|---|---|---|---|"
+puts "| cell | sites seed / result / bound | 5 fF seed | 5 fF result | 10 fF seed | 10 fF result | worst 10 fF seed -> result | energy 5/10 fF seed | energy 5/10 fF result | drive load: tr rise/fall seed -> result | input cap fF seed -> result (bound) | cost | painted steps | wall s |"
+puts "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"
 set tot 0.0
 set params_rows {}
 foreach c [cells::names] {
     set s [loop::read_file $root/sizing/$c.tcl]
     if {![dict exists $s result_eval]} {
-        puts "| $c | not sized |  |  |  |  |  |  |  |  |  |  |  |"
+        puts "| $c | not sized |  |  |  |  |  |  |  |  |  |  |  |  |"
         continue
     }
     set se [dict get $s seed_eval post_layout]
@@ -53,6 +54,7 @@ foreach c [cells::names] {
         [format %.1f $ws] -> [format %.1f $wr] ([format %+.1f [expr {100.0 * ($wr - $ws) / $ws}]] %) |\
         [dict get $se 5fF e_total_fJ]/[dict get $se 10fF e_total_fJ] | [dict get $re 5fF e_total_fJ]/[dict get $re 10fF e_total_fJ] |\
         $D: [trrf [dict get $se $D]] -> [trrf [dict get $re $D]] |\
+        [dict get $se 10fF cin_fF] -> [dict get $re 10fF cin_fF] ([dict get $s cin_bound_fF]) |\
         [dict get $s result_eval cost] | [dict get $s steps painted] | [dict get $s wall_s] |"
     set tot [expr {$tot + [dict get $s wall_s]}]
     lappend params_rows "| $c | `[dict get $s seed]` | `[dict get $s params]` |"

@@ -16,7 +16,8 @@
 #   tpd_rise tpd_fall tr_rise tr_fall (s), e_vpwr e_vddl e_total (J per
 #   cycle, leakage subtracted), leak_vpwr leak_vddl (W, mean of input low and
 #   high), vmin vmax (V, output over a settled cycle), lo hi (V, the output
-#   settled with the input low / high).
+#   settled with the input low / high), cin (F, input capacitance of one
+#   copy, the same at every load).
 
 namespace eval sim {
     variable corners {
@@ -94,6 +95,10 @@ proc sim::deck {corner insts dir tag T} {
         set a a$i
         # input: low, rises at tr, falls at tf
         puts $f "Va$i $a 0 pwl(0 0 [_num $tr] 0 [_num [expr {$tr + $ramp}]] $vin [_num $tf] $vin [_num [expr {$tf + $ramp}]] 0)"
+        # input charge over each edge (every load's copy shares the source):
+        # the input capacitance, Miller effect included
+        puts $f ".meas tran m${i}_0_qin_rise integ i(Va$i) from=[_num [expr {$tr - 0.05e-9}]] to=[_num [expr {$tf - 0.05e-9}]]"
+        puts $f ".meas tran m${i}_0_qin_fall integ i(Va$i) from=[_num [expr {$tf - 0.05e-9}]] to=[_num $end]"
         set vddl [expr {[dict exists $in vddl] ? [dict get $in vddl] : ""}]
         foreach L $loads {
             set y y${i}_$L
@@ -157,8 +162,7 @@ proc sim::ngspice {deck} {
     # run from the deck's directory: ngspice leaves bsim4v5.out where it runs.
     # OMP_WAIT_POLICY=passive: ngspice is linked with OpenMP, whose threads
     # spin while they wait; two sessions sharing two cores (make -j2 on a
-    # 2-core machine) then ran 10 to 100 times slower than one alone
-    # (measured: 18 to 176 s for a 1.5 s deck), and passive gives 2 s.
+    # 2-core machine) then ran an order of magnitude slower than one alone.
     if {[catch {exec env OMP_WAIT_POLICY=passive sh -c "cd [file dirname $deck] && exec ngspice -b [file tail $deck]" > $log 2>@1} err]} {
         # ngspice exits non-zero on fatal errors only
         set f [open $log]; set text [read $f]; close $f
@@ -187,9 +191,13 @@ proc sim::run {corner insts dir tag {T 2e-9}} {
     set i 0
     foreach in $insts {
         set vddl [expr {[dict exists $in vddl] ? [dict get $in vddl] : ""}]
+        # input capacitance (F) of one copy: mean charge of the two edges
+        set qr [dict get $raw m${i}_0_qin_rise]
+        set qf [dict get $raw m${i}_0_qin_fall]
+        set cin [expr {$qr eq "" || $qf eq "" ? "" : (abs($qr) + abs($qf)) / 2.0 / [dict get $in vin] / [llength $loads]}]
         foreach L $loads {
             set m m${i}_$L
-            set g [dict create]
+            set g [dict create cin $cin]
             foreach k {tpd_rise tpd_fall tr_rise tr_fall vmin vmax lo hi} {
                 dict set g $k [expr {[dict exists $raw ${m}_$k] ? [dict get $raw ${m}_$k] : ""}]
             }

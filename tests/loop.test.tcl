@@ -1,5 +1,5 @@
 # Milestone 2: the sizing loop (loop/).  Every committed result beats its
-# seed on post-layout delay within its area bound; a rerun from the seed
+# seed on post-layout delay within its area and input-capacitance bounds; a rerun from the seed
 # without the cache gives the committed widths; a result file edited below
 # the device minimum is refused by the generator.
 
@@ -23,6 +23,14 @@ test loop_results_beat_seed_within_area_bound {
         }
         set n [loop::sites $c $p]
         if {$n > $bound} { lappend bad "$c: $n sites over the bound $bound" }
+        # the input capacitance: the table's rule applied to the peer's
+        # Liberty and the seed, and the result within it
+        set cb [loop::fmt_fF [loopcfg::cin_bound $c [expr {[dict get $s seed_eval post_layout 10fF cin_fF] * 1e-15}]]]
+        if {[dict get $s cin_bound_fF] ne $cb} {
+            lappend bad "$c: file input capacitance bound [dict get $s cin_bound_fF] != loop/weights.tcl bound $cb"
+        } elseif {$cb ne "none" && [dict get $s result_eval post_layout 10fF cin_fF] > $cb} {
+            lappend bad "$c: input capacitance [dict get $s result_eval post_layout 10fF cin_fF] fF over the bound $cb fF"
+        }
         if {$n != [dict get $s result_eval sites]} { lappend bad "$c: the result's width is $n sites, the file says [dict get $s result_eval sites]" }
         set ws [lp::worst [dict get $s seed_eval post_layout 10fF]]
         set wr [lp::worst [dict get $s result_eval post_layout 10fF]]

@@ -120,7 +120,7 @@ LEF and Liberty with the regenerated ones byte for byte).
 
 Row cells (`reports/rowcells.md`, tt, 10 fF, against the sky130hs cell of the
 same drive, worst edge): at equal or smaller area `inv_4/8/16`, `clkinv_4/8`,
-`buf_1/2/16` are faster (ratio 0.83 to 0.98); `inv_1` (2 sites instead of 3),
+`buf_1/2/16` are faster (ratio 0.83 to 0.99); `inv_1` (2 sites instead of 3),
 `inv_2`, `buf_4`, `buf_8` are slower by 3 to 15 %. The clock buffers are faster
 (0.89 to 0.98) and balanced to within 1 ps, but take one site more than their
 peers.
@@ -128,13 +128,15 @@ peers.
 Up-converters (`reports/levelshifters.md`): the DCVS converters are the
 library's level shifters to use. Against the kit's extracted
 `lpflow_lsbuf_lh_hl_isowell_tap_1` at tt, 10 fF (307/420 ps, 146.7 fJ, 35.03 um2),
-`trimsizer__lsdcvs_1` is 131/256 ps, 93.8 fJ, 15.98 um2: 2.35 times faster on the
-rising edge, but only 1.64 times on the falling edge, 0.64 of the energy and 0.46
+`trimsizer__lsdcvs_1` is 142/230 ps, 106.0 fJ, 15.98 um2: 2.16 times faster on the
+rising edge, but only 1.83 times on the falling edge, 0.72 of the energy and 0.46
 of the area. **The goal (2x on both edges, half the energy, a third of the area)
-is met on the rising edge only.** The falling edge goes through three contended
-stages (the VDDL inverter, the half latch's nfet against its pfet, the other
-pfet charging `q`); the loop's cost trades those against energy and area, and the
-drive-2 and drive-4 variants trade fall delay for drive.
+is met on the rising edge only.** The falling edge goes through four stages (the
+VDDL inverter, the half latch's nfet against its pfet, the other pfet charging
+`q`, the output inverter), the rising edge through two; the loop bought its 26 ps (256 to 230) with the `q` pfet in two
+fingers, at 12 fJ more energy, and the input inverter's pfet is at the most one
+finger holds in the row (1.105 um: the generator gives that inverter one
+finger). The drive-4 variant trades fall delay for drive.
 
 The pass-gate converters work (full swing at tt and ss from 1.26 V) but rise in
 1.2 to 1.4 ns at tt and 1.7 to 2.2 ns at ss, four times slower than the kit:
@@ -148,7 +150,7 @@ at all** (reported, not a pass mark; the DCVS converters do).
 Well plan: every converter pfet, the DCVS input inverter's VDDL pfet included,
 sits in the cell's one VDDH well (body VPB). Measured on the same extraction with
 only that pfet's body moved to VDDL (what a VDDL well would give): the falling
-edge of `lsdcvs_1` improves from 256 to 239 ps at tt, 10 fF, the rising edge not
+edge of `lsdcvs_1` improves from 230 to 213 ps at tt, 10 fF, the rising edge not
 at all; a VDDL well of its own would cost at least 2.73 um (6 sites:
 nwell.2a to both VDDH wells plus a tap) on a 10-site cell. LVS sees the true body
 (VPB) of every pfet.
@@ -159,16 +161,28 @@ nwell.2a to both VDDH wells plus a tap) on a 10-site cell. LVS sees the true bod
 committed in `sizing/`, `reports/sizing.md`). One step paints the cell from a
 parameter vector, extracts it with parasitic C and runs one ngspice session at tt
 with every vector and measure at 5 and 10 fF (and a drive load that guards the
-cell's drive); converters also run at ss, which must switch too. The cost is a
+cell's drive); converters also run at ss, which must switch too. A row cell's
+input capacitance (the bench's input charge over both edges) may not exceed the
+larger of its sky130hs peer's pin capacitance (platform Liberty) and its seed's:
+the cost sees an ideal input, and without that guard the loop turned `inv_1`
+into a copy of `inv_2`. Converters have no input guard (the pass-gate
+converters' input charge is mostly their keeper fought through the pass device:
+10.9 fF at the `lspass_1` seed, against the kit level shifter's 6.0 fF); their
+figure is in `reports/sizing.md`. The cost is a
 weighted sum of the worst and the mean delay, energy and area (clock cells add
 the edge skew); the weights are one table, `loop/weights.tcl`, printed with every
 result. Coordinate descent over widths (20 %, 10 %, 5 %, then one grid step per
-finger), finger counts and gate lengths, deterministic (a rerun from the seed
+finger), finger counts (a width re-split over more fingers never drops below
+the device minimum per finger: the total grows instead, so a width at its
+minimum can still gain a finger) and gate lengths, deterministic (a rerun from the seed
 without the cache gives the same widths, test
 `loop_rerun_from_seed_without_cache_gives_committed_widths`), never over the area
 bound (the sky130hs peer's width or the seed's, read from the platform LEF), with
-evaluated points cached in `build/loop/cache`. An inverter step takes under one
-second here. Every result beats its seed on post-layout delay at 10 fF
+evaluated points cached in `build/loop/cache`. The bench runs ngspice with
+`OMP_WAIT_POLICY=passive`: ngspice is linked with OpenMP, whose waiting
+threads spin, and two sessions sharing two cores (`make -j2` on a 2-core
+machine) ran an order of magnitude slower than one alone. Steps per cell and the `size-all` wall time are
+in `reports/sizing.md`. Every result beats its seed on post-layout delay at 10 fF
 (`loop_results_beat_seed_within_area_bound`).
 
 ## The routed block

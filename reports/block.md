@@ -27,25 +27,25 @@ outputs. Taps and fill: sky130hs.
 | converter VDDL bars / island VGND joins | 9 / 6 |
 | detailed-route violations | 0 |
 | clock period | 5.0 ns |
-| worst setup slack (tt) | 2.9895 ns |
+| worst setup slack (tt) | 2.9905 ns |
 | worst hold slack (tt) | 0.2953 ns |
-| worst path through the island | 2.9895 ns slack, i[6] -> r6/D, 1.26 V cells trimsizer__clkbuf_4_1v26, trimsizer__clkinv_8_1v26 |
+| worst path through the island | 2.9905 ns slack, i[6] -> r6/D, 1.26 V cells trimsizer__clkbuf_4_1v26, trimsizer__clkinv_8_1v26 |
 | island cells bound to the 1.26 V Liberty | 16 (binding errors 0) |
-| power, tt, 0.1 input activity, 5.0 ns clock | 579.55 uW (internal 407.14, switching 172.36, leakage 0.05); island 8.56 uW |
+| power, tt, 0.1 input activity, 5.0 ns clock | 579.69 uW (internal 407.42, switching 172.23, leakage 0.05); island 8.56 uW |
 
 ## The converters in place (tt, worst path through each)
 
 | instance | cell | A->X delay ps | path slack ns | island cells before it (1.26 V) |
 |---|---|---|---|---|
-| ls0 | trimsizer__lsdcvs_1 | 246 | 4.2617 | trimsizer__buf_1_1v26, trimsizer__inv_1_1v26 |
-| ls1 | trimsizer__lsdcvs_2 | 245 | 4.2732 | trimsizer__buf_2_1v26, trimsizer__inv_2_1v26 |
-| ls2 | trimsizer__lsdcvs_4 | 280 | 4.2016 | trimsizer__buf_4_1v26, trimsizer__inv_4_1v26 |
-| ls3 | trimsizer__lspass_1 | 1262 | 3.2885 | trimsizer__buf_8_1v26, trimsizer__inv_8_1v26 |
-| ls4 | trimsizer__lspass_2 | 1272 | 3.2968 | trimsizer__buf_16_1v26, trimsizer__inv_16_1v26 |
-| ls5 | trimsizer__lspass_4 | 1195 | 3.2802 | trimsizer__clkbuf_2_1v26, trimsizer__clkinv_4_1v26 |
-| ls6 | trimsizer__lskeep_1 | 1411 | 2.9895 | trimsizer__clkbuf_4_1v26, trimsizer__clkinv_8_1v26 |
-| ls7 | trimsizer__lskeep_2 | 1349 | 3.1933 | trimsizer__clkbuf_8_1v26 |
-| ls8 | trimsizer__lskeep_4 | 1304 | 3.2583 | trimsizer__clkbuf_16_1v26 |
+| ls0 | trimsizer__lsdcvs_1 | 223 | 4.2775 | trimsizer__buf_1_1v26, trimsizer__inv_1_1v26 |
+| ls1 | trimsizer__lsdcvs_2 | 213 | 4.3082 | trimsizer__buf_2_1v26, trimsizer__inv_2_1v26 |
+| ls2 | trimsizer__lsdcvs_4 | 280 | 4.2025 | trimsizer__buf_4_1v26, trimsizer__inv_4_1v26 |
+| ls3 | trimsizer__lspass_1 | 1262 | 3.2894 | trimsizer__buf_8_1v26, trimsizer__inv_8_1v26 |
+| ls4 | trimsizer__lspass_2 | 1272 | 3.2977 | trimsizer__buf_16_1v26, trimsizer__inv_16_1v26 |
+| ls5 | trimsizer__lspass_4 | 1195 | 3.2795 | trimsizer__clkbuf_2_1v26, trimsizer__clkinv_4_1v26 |
+| ls6 | trimsizer__lskeep_1 | 1411 | 2.9905 | trimsizer__clkbuf_4_1v26, trimsizer__clkinv_8_1v26 |
+| ls7 | trimsizer__lskeep_2 | 1349 | 3.1943 | trimsizer__clkbuf_8_1v26 |
+| ls8 | trimsizer__lskeep_4 | 1304 | 3.2592 | trimsizer__clkbuf_16_1v26 |
 
 ## Cells
 
@@ -97,21 +97,21 @@ Every row cell is used at 1.26 V and at 1.8 V; all nine converters are used.
 
 | step | status | s |
 |---|---|---|
-| views | ok | 0.081 |
-| route | ok | 6.907 |
-| sta | ok | 1.433 |
-| gds | ok | 2.009 |
-| layers | ok | 1.403 |
-| magic | ok | 1.737 |
+| views | ok | 0.111 |
+| route | ok | 11.516 |
+| sta | ok | 2.292 |
+| gds | ok | 3.629 |
+| layers | ok | 2.616 |
+| magic | ok | 3.022 |
 | gdslayers | ok | 0.0 |
 | magicdrc | ok | 0.0 |
-| klayout | ok | 3.434 |
-| kldrc | ok | 0.005 |
-| lvs | ok | 0.136 |
+| klayout | ok | 6.273 |
+| kldrc | ok | 0.008 |
+| lvs | ok | 0.258 |
 | lvsok | ok | 0.0 |
-| total wall time | | 17.15 |
+| total wall time | | 29.733 |
 
-- source: commit 3b7bc99, with uncommitted changes in sizing/ gen/ cdl/ tech/
+- source: commit 0679314, with uncommitted changes in sizing/ gen/ cdl/ tech/
 - views: lef written by char/lef.tcl to trimsizer.lef, equal to lib/trimsizer.lef
 - views: tt from lib/trimsizer__tt_025C_1v80.lib
 - views: tt_1v26 from lib/trimsizer__tt_025C_1v26.lib

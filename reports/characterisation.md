@@ -13,32 +13,32 @@ drive x 0, 2.5, 5, 10, 20, 35, 60 fF.  Largest time step 4.0 ps.
 
 | cell | tt_025C_1v80 | ss_100C_1v80 | tt_025C_1v26 |
 |---|---:|---:|---:|
-| trimsizer__inv_1 | 1.0 | 1.3 | 1.0 |
-| trimsizer__inv_2 | 1.6 | 2.3 | 1.8 |
-| trimsizer__inv_4 | 2.9 | 4.5 | 3.8 |
-| trimsizer__inv_8 | 6.5 | 8.4 | 7.4 |
-| trimsizer__inv_16 | 13.8 | 18.0 | 17.3 |
-| trimsizer__buf_1 | 1.7 | 2.2 | 2.1 |
-| trimsizer__buf_2 | 2.4 | 3.2 | 3.6 |
-| trimsizer__buf_4 | 3.9 | 4.8 | 5.0 |
-| trimsizer__buf_8 | 7.9 | 10.6 | 10.6 |
-| trimsizer__buf_16 | 20.5 | 22.8 | 25.5 |
-| trimsizer__clkbuf_2 | 2.4 | 3.1 | 3.2 |
-| trimsizer__clkbuf_4 | 3.7 | 5.1 | 5.3 |
-| trimsizer__clkbuf_8 | 8.7 | 10.8 | 10.7 |
-| trimsizer__clkbuf_16 | 18.2 | 20.8 | 22.6 |
-| trimsizer__clkinv_4 | 3.8 | 5.1 | 5.3 |
-| trimsizer__clkinv_8 | 7.8 | 8.4 | 9.8 |
-| trimsizer__lsdcvs_1 | 8.3 | 10.4 | - |
-| trimsizer__lsdcvs_2 | 10.2 | 12.6 | - |
-| trimsizer__lsdcvs_4 | 14.3 | 16.8 | - |
-| trimsizer__lspass_1 | 9.7 | 10.7 | - |
-| trimsizer__lspass_2 | 12.0 | 13.1 | - |
-| trimsizer__lspass_4 | 16.3 | 18.8 | - |
-| trimsizer__lskeep_1 | 10.8 | 12.6 | - |
-| trimsizer__lskeep_2 | 12.5 | 15.2 | - |
-| trimsizer__lskeep_4 | 16.7 | 21.2 | - |
-| **sum** | 217.8 | 263.0 | 135.1 |
+| trimsizer__inv_1 | 1.3 | 1.6 | 1.7 |
+| trimsizer__inv_2 | 2.3 | 2.7 | 2.9 |
+| trimsizer__inv_4 | 4.3 | 5.3 | 6.0 |
+| trimsizer__inv_8 | 9.4 | 10.7 | 12.2 |
+| trimsizer__inv_16 | 19.4 | 22.9 | 26.6 |
+| trimsizer__buf_1 | 2.3 | 2.8 | 3.2 |
+| trimsizer__buf_2 | 3.4 | 4.1 | 4.5 |
+| trimsizer__buf_4 | 5.4 | 6.5 | 7.3 |
+| trimsizer__buf_8 | 11.3 | 13.9 | 16.3 |
+| trimsizer__buf_16 | 26.6 | 34.1 | 38.8 |
+| trimsizer__clkbuf_2 | 3.2 | 4.1 | 4.6 |
+| trimsizer__clkbuf_4 | 5.3 | 7.0 | 7.8 |
+| trimsizer__clkbuf_8 | 11.4 | 14.5 | 17.3 |
+| trimsizer__clkbuf_16 | 23.7 | 31.4 | 34.5 |
+| trimsizer__clkinv_4 | 5.2 | 6.8 | 8.0 |
+| trimsizer__clkinv_8 | 9.5 | 13.3 | 15.1 |
+| trimsizer__lsdcvs_1 | 11.5 | 17.2 | - |
+| trimsizer__lsdcvs_2 | 14.2 | 20.9 | - |
+| trimsizer__lsdcvs_4 | 17.7 | 27.4 | - |
+| trimsizer__lspass_1 | 12.2 | 17.2 | - |
+| trimsizer__lspass_2 | 14.6 | 20.7 | - |
+| trimsizer__lspass_4 | 20.8 | 30.2 | - |
+| trimsizer__lskeep_1 | 13.4 | 19.2 | - |
+| trimsizer__lskeep_2 | 15.6 | 23.6 | - |
+| trimsizer__lskeep_4 | 22.4 | 32.9 | - |
+| **sum** | 286.4 | 391.0 | 206.8 |
 
 The sum is the CPU time of the characterisation; `make -j` runs the
 sessions side by side (one ngspice thread each).
@@ -72,14 +72,14 @@ capacitance and leakage (mean of input low and high) as ratios too.
 | trimsizer__inv_16 | hs__inv_16 | cell_fall | 1.01 | 1.08 | 1.07 | 1.08 | 1.26 | 1.13 |
 | trimsizer__inv_16 | hs__inv_16 | rise_transition | 0.87 | 0.89 | 0.96 | 0.89 | 0.97 | 0.97 |
 | trimsizer__inv_16 | hs__inv_16 | fall_transition | 1.07 | 1.10 | 1.06 | 1.06 | 1.07 | 1.07 |
-| trimsizer__buf_1 | hs__buf_1 | cell_rise | 0.95 | 1.04 | 0.89 | 0.98 | 0.74 | 0.87 |
-| trimsizer__buf_1 | hs__buf_1 | cell_fall | 0.91 | 0.90 | 0.97 | 0.94 | 1.05 | 1.01 |
-| trimsizer__buf_1 | hs__buf_1 | rise_transition | 1.08 | 1.12 | 1.05 | 1.12 | 1.02 | 1.11 |
-| trimsizer__buf_1 | hs__buf_1 | fall_transition | 0.90 | 0.90 | 0.92 | 0.91 | 0.96 | 0.91 |
-| trimsizer__buf_2 | hs__buf_2 | cell_rise | 0.90 | 0.98 | 0.88 | 0.95 | 0.81 | 0.89 |
-| trimsizer__buf_2 | hs__buf_2 | cell_fall | 0.86 | 0.88 | 0.92 | 0.92 | 0.96 | 0.96 |
-| trimsizer__buf_2 | hs__buf_2 | rise_transition | 0.97 | 1.00 | 0.96 | 1.00 | 0.95 | 0.99 |
-| trimsizer__buf_2 | hs__buf_2 | fall_transition | 0.87 | 0.92 | 0.90 | 0.92 | 0.92 | 0.93 |
+| trimsizer__buf_1 | hs__buf_1 | cell_rise | 0.96 | 1.05 | 0.91 | 0.99 | 0.76 | 0.88 |
+| trimsizer__buf_1 | hs__buf_1 | cell_fall | 0.98 | 0.95 | 1.03 | 0.99 | 1.13 | 1.07 |
+| trimsizer__buf_1 | hs__buf_1 | rise_transition | 1.08 | 1.12 | 1.05 | 1.12 | 1.03 | 1.11 |
+| trimsizer__buf_1 | hs__buf_1 | fall_transition | 0.94 | 0.92 | 0.95 | 0.92 | 0.99 | 0.92 |
+| trimsizer__buf_2 | hs__buf_2 | cell_rise | 0.92 | 0.99 | 0.91 | 0.97 | 0.86 | 0.93 |
+| trimsizer__buf_2 | hs__buf_2 | cell_fall | 0.86 | 0.89 | 0.92 | 0.92 | 0.96 | 0.96 |
+| trimsizer__buf_2 | hs__buf_2 | rise_transition | 0.97 | 1.00 | 0.97 | 1.00 | 0.96 | 0.99 |
+| trimsizer__buf_2 | hs__buf_2 | fall_transition | 0.87 | 0.92 | 0.90 | 0.93 | 0.92 | 0.93 |
 | trimsizer__buf_4 | hs__buf_4 | cell_rise | 0.90 | 0.98 | 0.90 | 0.97 | 0.83 | 0.90 |
 | trimsizer__buf_4 | hs__buf_4 | cell_fall | 1.14 | 1.14 | 1.14 | 1.13 | 1.22 | 1.20 |
 | trimsizer__buf_4 | hs__buf_4 | rise_transition | 0.99 | 1.06 | 1.00 | 1.06 | 0.98 | 1.05 |
@@ -92,10 +92,10 @@ capacitance and leakage (mean of input low and high) as ratios too.
 | trimsizer__buf_16 | hs__buf_16 | cell_fall | 0.86 | 0.95 | 0.90 | 0.95 | 0.89 | 0.93 |
 | trimsizer__buf_16 | hs__buf_16 | rise_transition | 0.91 | 0.98 | 0.91 | 0.98 | 0.92 | 0.98 |
 | trimsizer__buf_16 | hs__buf_16 | fall_transition | 0.97 | 1.14 | 0.99 | 1.14 | 0.98 | 1.09 |
-| trimsizer__clkbuf_2 | hs__clkbuf_2 | cell_rise | 0.93 | 0.93 | 0.94 | 0.93 | 0.91 | 0.92 |
-| trimsizer__clkbuf_2 | hs__clkbuf_2 | cell_fall | 0.89 | 0.83 | 0.94 | 0.88 | 1.00 | 0.95 |
-| trimsizer__clkbuf_2 | hs__clkbuf_2 | rise_transition | 0.88 | 0.87 | 0.88 | 0.87 | 0.91 | 0.88 |
-| trimsizer__clkbuf_2 | hs__clkbuf_2 | fall_transition | 0.77 | 0.73 | 0.79 | 0.73 | 0.88 | 0.76 |
+| trimsizer__clkbuf_2 | hs__clkbuf_2 | cell_rise | 0.94 | 0.93 | 0.95 | 0.94 | 0.92 | 0.92 |
+| trimsizer__clkbuf_2 | hs__clkbuf_2 | cell_fall | 0.90 | 0.82 | 0.95 | 0.87 | 1.01 | 0.95 |
+| trimsizer__clkbuf_2 | hs__clkbuf_2 | rise_transition | 0.88 | 0.87 | 0.89 | 0.87 | 0.92 | 0.88 |
+| trimsizer__clkbuf_2 | hs__clkbuf_2 | fall_transition | 0.76 | 0.71 | 0.78 | 0.71 | 0.87 | 0.74 |
 | trimsizer__clkbuf_4 | hs__clkbuf_4 | cell_rise | 1.00 | 0.99 | 1.00 | 0.99 | 1.00 | 0.99 |
 | trimsizer__clkbuf_4 | hs__clkbuf_4 | cell_fall | 0.96 | 0.88 | 0.98 | 0.91 | 1.02 | 0.97 |
 | trimsizer__clkbuf_4 | hs__clkbuf_4 | rise_transition | 0.95 | 0.94 | 0.95 | 0.94 | 0.97 | 0.94 |
@@ -124,12 +124,12 @@ capacitance and leakage (mean of input low and high) as ratios too.
 | trimsizer__inv_4 | hs__inv_4 | 10.37 | 10.82 | 0.96 | 1.062 | 0.123 | 7.99 | 7.99 |
 | trimsizer__inv_8 | hs__inv_8 | 19.61 | 21.22 | 0.92 | 2.122 | 0.126 | 14.39 | 14.39 |
 | trimsizer__inv_16 | hs__inv_16 | 39.05 | 43.90 | 0.89 | 4.244 | 0.175 | 25.57 | 27.17 |
-| trimsizer__buf_1 | hs__buf_1 | 2.82 | 2.53 | 1.11 | 0.531 | 0.149 | 6.39 | 6.39 |
-| trimsizer__buf_2 | hs__buf_2 | 2.82 | 2.73 | 1.03 | 0.754 | 0.075 | 7.99 | 7.99 |
+| trimsizer__buf_1 | hs__buf_1 | 2.53 | 2.53 | 1.00 | 0.487 | 0.149 | 6.39 | 6.39 |
+| trimsizer__buf_2 | hs__buf_2 | 2.73 | 2.73 | 1.00 | 0.753 | 0.075 | 7.99 | 7.99 |
 | trimsizer__buf_4 | hs__buf_4 | 2.82 | 3.74 | 0.75 | 1.234 | 0.128 | 11.19 | 11.19 |
 | trimsizer__buf_8 | hs__buf_8 | 5.40 | 8.59 | 0.63 | 2.468 | 0.149 | 19.18 | 19.18 |
 | trimsizer__buf_16 | hs__buf_16 | 15.75 | 16.25 | 0.97 | 5.434 | 0.210 | 35.16 | 35.16 |
-| trimsizer__clkbuf_2 | hs__clkbuf_2 | 2.42 | 2.38 | 1.02 | 0.793 | 0.123 | 7.99 | 6.39 |
+| trimsizer__clkbuf_2 | hs__clkbuf_2 | 2.38 | 2.38 | 1.00 | 0.791 | 0.123 | 7.99 | 6.39 |
 | trimsizer__clkbuf_4 | hs__clkbuf_4 | 2.38 | 2.62 | 0.91 | 1.320 | 0.122 | 11.19 | 9.59 |
 | trimsizer__clkbuf_8 | hs__clkbuf_8 | 4.51 | 4.72 | 0.96 | 2.641 | 0.134 | 19.18 | 17.58 |
 | trimsizer__clkbuf_16 | hs__clkbuf_16 | 8.78 | 8.99 | 0.98 | 5.283 | 0.194 | 33.57 | 31.97 |

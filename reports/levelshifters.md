@@ -11,8 +11,8 @@ from its LEF (a double-height cell).
 
 | cell | area um2 | 5 fF rise/fall ps | 10 fF rise/fall ps | 5 fF power uW VDDH + VDDL | 10 fF power uW VDDH + VDDL | 10 fF swing V |
 |---|---|---|---|---|---|---|
-| trimsizer__lsdcvs_1 | 15.98 | 101/238 | 131/256 | 7.12 + 0.61 | 8.78 + 0.61 | -0.03..1.85 |
-| trimsizer__lsdcvs_2 | 17.58 | 93/251 | 110/265 | 8.26 + 0.61 | 9.93 + 0.61 | -0.04..1.85 |
+| trimsizer__lsdcvs_1 | 15.98 | 113/215 | 142/230 | 8.33 + 0.61 | 9.99 + 0.61 | -0.03..1.85 |
+| trimsizer__lsdcvs_2 | 17.58 | 108/219 | 126/231 | 9.84 + 0.61 | 11.50 + 0.61 | -0.03..1.87 |
 | trimsizer__lsdcvs_4 | 20.78 | 101/287 | 112/299 | 10.77 + 0.61 | 12.34 + 0.61 | -0.03..1.84 |
 | trimsizer__lspass_1 | 17.58 | 1248/213 | 1276/236 | 11.06 + 0.00 | 12.66 + 0.00 | -0.00..1.83 |
 | trimsizer__lspass_2 | 19.18 | 1259/234 | 1273/251 | 13.32 + 0.00 | 14.87 + 0.00 | -0.00..1.83 |
@@ -31,8 +31,8 @@ from its LEF (a double-height cell).
 
 | cell | area um2 | 5 fF rise/fall ps | 10 fF rise/fall ps | 5 fF power uW VDDH + VDDL | 10 fF power uW VDDH + VDDL | 10 fF swing V |
 |---|---|---|---|---|---|---|
-| trimsizer__lsdcvs_1 | 15.98 | 123/276 | 155/298 | 7.39 + 0.62 | 9.05 + 0.62 | -0.03..1.84 |
-| trimsizer__lsdcvs_2 | 17.58 | 116/291 | 136/309 | 8.61 + 0.62 | 10.26 + 0.62 | -0.03..1.85 |
+| trimsizer__lsdcvs_1 | 15.98 | 143/247 | 177/267 | 8.83 + 0.62 | 10.48 + 0.62 | -0.03..1.85 |
+| trimsizer__lsdcvs_2 | 17.58 | 142/252 | 166/267 | 10.58 + 0.62 | 12.21 + 0.62 | -0.03..1.86 |
 | trimsizer__lsdcvs_4 | 20.78 | 127/337 | 141/352 | 11.32 + 0.62 | 12.86 + 0.62 | -0.03..1.84 |
 | trimsizer__lspass_1 | 17.58 | 1907/271 | 1936/300 | 12.25 + 0.00 | 13.84 + 0.00 | -0.00..1.83 |
 | trimsizer__lspass_2 | 19.18 | 1879/298 | 1896/319 | 14.67 + 0.00 | 16.20 + 0.00 | -0.00..1.83 |
@@ -51,8 +51,8 @@ from its LEF (a double-height cell).
 
 | cell | area um2 | 5 fF rise/fall ps | 10 fF rise/fall ps | 5 fF power uW VDDH + VDDL | 10 fF power uW VDDH + VDDL | 10 fF swing V |
 |---|---|---|---|---|---|---|
-| trimsizer__lsdcvs_1 | 15.98 | 121/398 | 158/417 | 7.12 + 0.59 | 8.78 + 0.59 | -0.04..1.85 |
-| trimsizer__lsdcvs_2 | 17.58 | 112/418 | 132/434 | 8.14 + 0.59 | 9.83 + 0.59 | -0.05..1.85 |
+| trimsizer__lsdcvs_1 | 15.98 | 135/359 | 172/376 | 8.30 + 0.59 | 9.96 + 0.59 | -0.04..1.86 |
+| trimsizer__lsdcvs_2 | 17.58 | 131/366 | 153/379 | 9.74 + 0.60 | 11.42 + 0.60 | -0.04..1.87 |
 | trimsizer__lsdcvs_4 | 20.78 | 123/470 | 136/485 | 10.30 + 0.59 | 11.97 + 0.59 | -0.04..1.84 |
 | trimsizer__lspass_1 | 17.58 | -/- | -/- | -0.37 + 0.00 | -0.37 + 0.00 | -0.00..0.00 |
 | trimsizer__lspass_2 | 19.18 | -/- | -/- | -0.40 + 0.00 | -0.40 + 0.00 | -0.00..0.00 |
@@ -73,8 +73,8 @@ Goal: at least 2x faster on both edges, at most half the energy, under a third o
 
 | cell | rise speed-up | fall speed-up | energy ratio | area ratio | goals met |
 |---|---|---|---|---|---|
-| trimsizer__lsdcvs_1 | 2.35 | 1.64 | 0.64 | 0.46 | rise |
-| trimsizer__lsdcvs_2 | 2.79 | 1.58 | 0.72 | 0.50 | rise |
+| trimsizer__lsdcvs_1 | 2.16 | 1.83 | 0.72 | 0.46 | rise |
+| trimsizer__lsdcvs_2 | 2.43 | 1.82 | 0.83 | 0.50 | rise |
 | trimsizer__lsdcvs_4 | 2.75 | 1.41 | 0.88 | 0.59 | rise |
 | trimsizer__lspass_1 | 0.24 | 1.78 | 0.86 | 0.50 | none |
 | trimsizer__lspass_2 | 0.24 | 1.67 | 1.01 | 0.55 | none |
@@ -93,8 +93,8 @@ width, 6 sites, on a cell of 8 to 13 sites.
 
 | cell | 10 fF rise/fall ps, body at VPB (built) | body at VDDL (VDDL well) | energy fJ built / VDDL well |
 |---|---|---|---|
-| trimsizer__lsdcvs_1 | 131/256 | 131/239 | 93.8 / 93.4 |
-| trimsizer__lsdcvs_2 | 110/265 | 110/248 | 105.3 / 104.9 |
+| trimsizer__lsdcvs_1 | 142/230 | 142/213 | 106.0 / 105.4 |
+| trimsizer__lsdcvs_2 | 126/231 | 126/213 | 121.1 / 120.4 |
 | trimsizer__lsdcvs_4 | 112/299 | 112/282 | 129.5 / 129.0 |
 
 ## The seed paper's 0.18 um figures (comparison only, never a pass mark)
@@ -103,6 +103,6 @@ Read from `000_a0a558bbee792fab.txt` (Table 1), with ours at tt, drive 1, beside
 
 | topology | paper 5 fF rise/fall ps, uW | paper 10 fF rise/fall ps, uW | ours 10 fF rise/fall ps, uW (tt) |
 |---|---|---|---|
-| DCVS | 256.08/712.28, 23.853 | 307.18/749.06, 27.060 | 131/256, 9.38 |
+| DCVS | 256.08/712.28, 23.853 | 307.18/749.06, 27.060 | 142/230, 10.60 |
 | Standard Pass Gate | 199.28/457.64, 16.924 | 251.96/450.02, 19.098 | 1276/236, 12.66 |
 | Keeper Pass Gate | 200.47/249.69, 11.256 | 252.96/282.47, 14.568 | 1432/233, 12.15 |
