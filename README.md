@@ -219,6 +219,15 @@ extraction of their own GDS, so their insides are checked for connectivity only.
 OpenSTA times the island with the 1.26 V Liberty (distinct cell names: OpenSTA
 binds one Liberty cell per name, and `set_voltage` changes no delay).
 
+## CI time
+
+`.ci/run` on a clean clone, held to two cores of this machine
+(`taskset -c 0,1`), 2026-12-16: 46 passed, 0 failed in 1035 s (17 min), under
+the 60-minute limit. Its longest stages: the views (Liberty characterisation,
+436 s) and the tests (438 s, of which the loop's rerun of `inv_1` from its seed
+without the cache takes 216 s and the re-simulation of one arc per cell 97 s).
+`make test` prints the time of every stage at the end.
+
 ## Known limits
 
 - The Liberty check re-simulates one arc per cell at one point off the index;

@@ -5,8 +5,8 @@ writes. Every figure is post-layout: the cell painted by the generator from the 
 extraction with parasitic C, one ngspice session per step at tt 25 C, 1.80 V, input slew 50 ps
 (CONVENTIONS.md). Delays in ps (rise/fall, by output edge), energy per cycle in fJ, area in sites of
 0.48 um x 3.33 um. The drive load (15 fF per unit of drive) is not in the cost;
-it guards the cell's drive (see the table below); the input capacitance is bounded by the larger of
-the peer's (its Liberty) and the seed's.
+it guards the cell's drive (see the table below). A row cell's input capacitance is bounded by the larger
+of its sky130hs peer's (platform Liberty) and its seed's; the converters' is reported, not bounded.
 
 | cell | sites seed / result / bound | 5 fF seed | 5 fF result | 10 fF seed | 10 fF result | worst 10 fF seed -> result | energy 5/10 fF seed | energy 5/10 fF result | drive load: tr rise/fall seed -> result | input cap fF seed -> result (bound) | cost | painted steps | wall s |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
