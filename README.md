@@ -182,7 +182,9 @@ evaluated points cached in `build/loop/cache`. The bench runs ngspice with
 `OMP_WAIT_POLICY=passive`: ngspice is linked with OpenMP, whose waiting
 threads spin, and two sessions sharing two cores (`make -j2` on a 2-core
 machine) ran an order of magnitude slower than one alone. Steps per cell and the `size-all` wall time are
-in `reports/sizing.md`. Every result beats its seed on post-layout delay at 10 fF
+in `reports/sizing.md`; an inverter step (paint, extract, simulate) takes 0.8 s
+on average here, 1.2 s on two cores (`build/loop/<cell>/size.log` gives each
+step's time). Every result beats its seed on post-layout delay at 10 fF
 (`loop_results_beat_seed_within_area_bound`).
 
 ## The routed block
