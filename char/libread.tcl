@@ -17,6 +17,11 @@ namespace eval libr {
     variable n 0
 }
 
+# the sky130hs platform's Liberty (tt 25 C 1.80 V): the peers' figures
+proc libr::hs_tt {} {
+    return $::env(FLOW_HOME)/platforms/sky130hs/lib/sky130_fd_sc_hs__tt_025C_1v80.lib
+}
+
 proc libr::open {path} {
     variable texts; variable n
     set f [::open $path]; set t [read $f]; close $f

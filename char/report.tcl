@@ -60,7 +60,7 @@ puts "sessions side by side (one ngspice thread each)."
 puts ""
 
 # ---- ours against sky130hs, tt 25 C 1.80 V
-set hs_lib $env(FLOW_HOME)/platforms/sky130hs/lib/sky130_fd_sc_hs__tt_025C_1v80.lib
+set hs_lib [libr::hs_tt]
 set hs [libr::open $hs_lib]
 set ours [libr::open $build/views/trimsizer__tt_025C_1v80.lib]
 set slews {0.03 0.15 0.6}

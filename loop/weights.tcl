@@ -102,7 +102,7 @@ proc loopcfg::peer_sites {cell} {
 proc loopcfg::peer_cin {cell} {
     global env
     set peer [cells::get $cell peer]
-    set lib $env(FLOW_HOME)/platforms/sky130hs/lib/sky130_fd_sc_hs__tt_025C_1v80.lib
+    set lib [libr::hs_tt]
     set f [open $lib]; set head [read $f 4096]; close $f
     if {![regexp {capacitive_load_unit\s*\(\s*1(\.0*)?\s*,\s*"pf"\s*\)} $head]} {
         error "loop/weights.tcl: $lib: capacitive_load_unit is not 1 pF"

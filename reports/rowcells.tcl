@@ -30,7 +30,7 @@ proc width {c} {
 }
 
 # peer figures from the hs Liberty: delay rise/fall (s), energy per cycle (J)
-set hs_lib $env(FLOW_HOME)/platforms/sky130hs/lib/sky130_fd_sc_hs__tt_025C_1v80.lib
+set hs_lib [libr::hs_tt]
 set lh [libr::open $hs_lib]
 proc peer {c L} {
     set pn [cells::get $c peer]
