@@ -31,10 +31,10 @@ GEN_SRC  := $(wildcard gen/*.tcl) $(TECH_SRC)
 SIZING   := $(wildcard sizing/*.tcl)
 CDL      := $(wildcard cdl/*.cdl)
 
-.PHONY: all setup list-cells platform cells drc lvs sim xor views char update-views datasheets block reports test clean
+.PHONY: all setup list-cells platform cells drc lvs sim xor views char update-views datasheets block reports shortfalls release test clean
 .DELETE_ON_ERROR:
 
-all: platform cells drc lvs sim xor views block reports
+all: platform cells drc lvs sim xor views block reports shortfalls
 
 # Tools come with the machine; nothing is installed.  setup says what is missing.
 setup:
@@ -175,6 +175,17 @@ reports/rowcells.md: $(B)/sim/rowcells.ok reports/rowcells.tcl
 	$(TCLSH) reports/rowcells.tcl > $@
 reports/levelshifters.md: $(B)/sim/lscells.ok $(B)/sim/wellplan.ok $(B)/kitls/kitls.ok reports/levelshifters.tcl
 	$(TCLSH) reports/levelshifters.tcl > $@
+
+# 11. the list of figures not yet met, from the goals (reports/goals.tcl)
+#     evaluated on this build's measurements
+shortfalls:
+	$(TCLSH) reports/shortfalls.tcl > SHORTFALLS.md.tmp && mv SHORTFALLS.md.tmp SHORTFALLS.md
+	@$(TCLSH) reports/shortfalls.tcl -check | tail -n 1 || true
+
+# 12. a release: tag v$(VERSION) only when the list of figures not yet met is
+#     empty and `make test` passed on this very commit (a clean tree)
+release:
+	@$(TCLSH) checks/release.tcl
 
 # the flow stage by stage (a failed stage fails its tests, it does not stop
 # the run), then every test, the time of each stage, and the line

@@ -131,21 +131,16 @@ o ""
 
 o "## Run"
 o ""
-o "| step | status | s |"
-o "|---|---|---|"
+# (step times and the commit are in build/block/block.log: a committed
+# report holds only what the same sources reproduce)
+o "| step | status |"
+o "|---|---|"
 dict for {k v} $steps {
     if {$k eq "wall"} continue
     lassign [lindex $v 0] s t
-    o "| $k | $s | $t |"
+    o "| $k | $s |"
 }
-o "| total wall time | | [g $steps wall] |"
 o ""
-# what the cells were built from
-if {![catch {exec git -C $root rev-parse --short HEAD} head]} {
-    set dirty [catch {exec git -C $root diff --quiet HEAD -- sizing gen cdl tech}]
-    set sz [expr {[info exists ::env(TS_SIZING)] ? " (sizing read from [string map [list $root/ ""] $::env(TS_SIZING)])" : ""}]
-    o "- source: commit $head[expr {$dirty ? ", with uncommitted changes in sizing/ gen/ cdl/ tech/" : ""}]$sz"
-}
 foreach line [split [string trim [slurp $B/views.log]] "\n"] {
     if {[regexp {^block views: (.*)$} $line -> v]} { o "- views: $v" }
 }

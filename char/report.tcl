@@ -1,5 +1,5 @@
-# reports/characterisation.md: the wall time of each characterisation
-# session (one ngspice session per cell and corner), and our row cells'
+# reports/characterisation.md: how the cells are characterised (the wall
+# time of each session goes to build/char/times.md), and our row cells'
 # tables beside the sky130hs Liberty at the same function and drive, point
 # by point (ratio ours / hs at shared points).  Markdown on stdout.
 #
@@ -33,11 +33,14 @@ puts "the slew index, 7 x 7 points, plus the input-capacitance and leakage"
 puts "measures.  Slew index (ns, 20-80 %): [join $char::slews {, }]; load index:"
 puts "drive x [join $char::loads1 {, }] fF.  Largest time step [expr {$char::tmax * 1e12}] ps."
 puts ""
-puts "## Wall time per session (s)"
-puts ""
+# the wall time of each session goes to build/char/times.md (it changes on
+# every run; the committed report holds only what the sources reproduce)
+set tf [open $build/char/times.md w]
+puts $tf "## Wall time per session (s)"
+puts $tf ""
 set ks [corners::names]
-puts "| cell | [join $ks { | }] |"
-puts "|---[string repeat {|---:} [llength $ks]]|"
+puts $tf "| cell | [join $ks { | }] |"
+puts $tf "|---[string repeat {|---:} [llength $ks]]|"
 set tot [dict create]
 foreach c [cells::names] {
     set row {}
@@ -51,12 +54,16 @@ foreach c [cells::names] {
             lappend row "-"
         }
     }
-    puts "| $c | [join $row { | }] |"
+    puts $tf "| $c | [join $row { | }] |"
 }
-puts "| **sum** | [join [lmap k $ks {format %.1f [dict get $tot $k]}] { | }] |"
-puts ""
-puts "The sum is the CPU time of the characterisation; \`make -j\` runs the"
-puts "sessions side by side (one ngspice thread each)."
+puts $tf "| **sum** | [join [lmap k $ks {format %.1f [dict get $tot $k]}] { | }] |"
+puts $tf ""
+puts $tf "The sum is the CPU time of the characterisation; \`make -j\` runs the"
+puts $tf "sessions side by side (one ngspice thread each)."
+puts $tf ""
+
+close $tf
+puts "Wall time per session: \`build/char/times.md\`."
 puts ""
 
 # ---- ours against sky130hs, tt 25 C 1.80 V

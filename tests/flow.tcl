@@ -5,6 +5,12 @@
 set root [file normalize [file dirname [info script]]/..]
 cd $root
 source $root/tech/template.tcl
+# the commit under test, when the tree is clean (make release reads the record)
+proc clean_head {} {
+    if {[catch {exec git -C $::root status --porcelain --untracked-files=no} st] || [string trim $st] ne ""} { return "" }
+    return [string trim [exec git -C $::root rev-parse HEAD]]
+}
+set head0 [clean_head]
 set stages [expr {[llength $argv] ? $argv : {platform cells drc lvs sim xor views block reports}}]
 set times {}
 set failed {}
@@ -35,5 +41,18 @@ if {[file exists $sf]} {
 }
 foreach s $failed { puts "FAIL stage make $s" }
 set fail [expr {$fail + [llength $failed]}]
+# the list of figures not yet met, measured on this run
+puts ""
+catch {exec tclsh $root/reports/shortfalls.tcl} sf
+puts $sf
+puts ""
+file mkdir $root/build/tests
+set f [open $root/build/tests/result.txt w]
+if {$head0 ne "" && $head0 eq [clean_head]} {
+    puts $f "$head0 $pass passed, $fail failed"
+} else {
+    puts $f "uncommitted-tree $pass passed, $fail failed"
+}
+close $f
 puts "$pass passed, $fail failed"
 exit [expr {$fail > 0}]

@@ -95,23 +95,21 @@ Every row cell is used at 1.26 V and at 1.8 V; all nine converters are used.
 
 ## Run
 
-| step | status | s |
-|---|---|---|
-| views | ok | 0.111 |
-| route | ok | 11.516 |
-| sta | ok | 2.292 |
-| gds | ok | 3.629 |
-| layers | ok | 2.616 |
-| magic | ok | 3.022 |
-| gdslayers | ok | 0.0 |
-| magicdrc | ok | 0.0 |
-| klayout | ok | 6.273 |
-| kldrc | ok | 0.008 |
-| lvs | ok | 0.258 |
-| lvsok | ok | 0.0 |
-| total wall time | | 29.733 |
+| step | status |
+|---|---|
+| views | ok |
+| route | ok |
+| sta | ok |
+| gds | ok |
+| layers | ok |
+| magic | ok |
+| gdslayers | ok |
+| magicdrc | ok |
+| klayout | ok |
+| kldrc | ok |
+| lvs | ok |
+| lvsok | ok |
 
-- source: commit 0679314, with uncommitted changes in sizing/ gen/ cdl/ tech/
 - views: lef written by char/lef.tcl to trimsizer.lef, equal to lib/trimsizer.lef
 - views: tt from lib/trimsizer__tt_025C_1v80.lib
 - views: tt_1v26 from lib/trimsizer__tt_025C_1v26.lib

@@ -9,39 +9,7 @@ the slew index, 7 x 7 points, plus the input-capacitance and leakage
 measures.  Slew index (ns, 20-80 %): 0.01, 0.03, 0.07, 0.15, 0.3, 0.6, 1.2; load index:
 drive x 0, 2.5, 5, 10, 20, 35, 60 fF.  Largest time step 4.0 ps.
 
-## Wall time per session (s)
-
-| cell | tt_025C_1v80 | ss_100C_1v80 | tt_025C_1v26 |
-|---|---:|---:|---:|
-| trimsizer__inv_1 | 1.3 | 1.6 | 1.7 |
-| trimsizer__inv_2 | 2.3 | 2.7 | 2.9 |
-| trimsizer__inv_4 | 4.3 | 5.3 | 6.0 |
-| trimsizer__inv_8 | 9.4 | 10.7 | 12.2 |
-| trimsizer__inv_16 | 19.4 | 22.9 | 26.6 |
-| trimsizer__buf_1 | 2.3 | 2.8 | 3.2 |
-| trimsizer__buf_2 | 3.4 | 4.1 | 4.5 |
-| trimsizer__buf_4 | 5.4 | 6.5 | 7.3 |
-| trimsizer__buf_8 | 11.3 | 13.9 | 16.3 |
-| trimsizer__buf_16 | 26.6 | 34.1 | 38.8 |
-| trimsizer__clkbuf_2 | 3.2 | 4.1 | 4.6 |
-| trimsizer__clkbuf_4 | 5.3 | 7.0 | 7.8 |
-| trimsizer__clkbuf_8 | 11.4 | 14.5 | 17.3 |
-| trimsizer__clkbuf_16 | 23.7 | 31.4 | 34.5 |
-| trimsizer__clkinv_4 | 5.2 | 6.8 | 8.0 |
-| trimsizer__clkinv_8 | 9.5 | 13.3 | 15.1 |
-| trimsizer__lsdcvs_1 | 11.5 | 17.2 | - |
-| trimsizer__lsdcvs_2 | 14.2 | 20.9 | - |
-| trimsizer__lsdcvs_4 | 17.7 | 27.4 | - |
-| trimsizer__lspass_1 | 12.2 | 17.2 | - |
-| trimsizer__lspass_2 | 14.6 | 20.7 | - |
-| trimsizer__lspass_4 | 20.8 | 30.2 | - |
-| trimsizer__lskeep_1 | 13.4 | 19.2 | - |
-| trimsizer__lskeep_2 | 15.6 | 23.6 | - |
-| trimsizer__lskeep_4 | 22.4 | 32.9 | - |
-| **sum** | 286.4 | 391.0 | 206.8 |
-
-The sum is the CPU time of the characterisation; `make -j` runs the
-sessions side by side (one ngspice thread each).
+Wall time per session: `build/char/times.md`.
 
 ## Against sky130hs (tt, 25 C, 1.80 V)
 
