@@ -173,7 +173,7 @@ size-all: $(addprefix size-cell-,$(SIZE_CELLS))
 reports: reports/rowcells.md reports/levelshifters.md
 reports/rowcells.md: $(B)/sim/rowcells.ok reports/rowcells.tcl
 	$(TCLSH) reports/rowcells.tcl > $@
-reports/levelshifters.md: $(B)/sim/lscells.ok $(B)/sim/wellplan.ok $(B)/kitls/kitls.ok reports/levelshifters.tcl
+reports/levelshifters.md: $(B)/sim/lscells.ok $(B)/sim/wellplan.ok $(B)/kitls/kitls.ok reports/levelshifters.tcl tests/fixtures/seed000_table1.txt
 	$(TCLSH) reports/levelshifters.tcl > $@
 
 # 11. the list of figures not yet met, from the goals (reports/goals.tcl)

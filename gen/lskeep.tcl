@@ -1,6 +1,6 @@
 # Topology "lskeep": the keeper pass-gate up-converter, 7 transistors: the
 # pass-gate converter with its feedback pfet split in two (seed paper,
-# ../shared/seeds/000_*: "the feedback transistor MP3 ... is split into two
+# "Study and Analysis of Level Converters under Various Load Condition": "the feedback transistor MP3 ... is split into two
 # transistors MP3 and MP4"), read here as the keeper of dynamic logic: a
 # minimum feedback pfet MP3 (gate y: the only load the keeper puts on y) in
 # series with an always-on long pfet MP4 (gate VGND) that sets its weakness.

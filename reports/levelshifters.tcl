@@ -3,8 +3,9 @@
 #   tclsh reports/levelshifters.tcl > reports/levelshifters.md
 # Reads build/sim/lscells.<corner>.tcl (sim/postlayout.tcl ls),
 # build/kitls/results.tcl (sim/kitls.tcl), build/sim/wellplan.tcl
-# (sim/wellplan.tcl), build/geom/<cell>.tcl, and the seed paper's table from
-# ../shared/seeds when that folder is present (printed for comparison only).
+# (sim/wellplan.tcl), build/geom/<cell>.tcl, and the seed paper's Table 1
+# from tests/fixtures/seed000_table1.txt (copied from the paper unchanged;
+# printed for comparison only).
 
 set root [file normalize [file dirname [info script]]/..]
 set build $root/build
@@ -114,25 +115,20 @@ dict for {c w} $wellplan {
 puts ""
 puts "## The seed paper's 0.18 um figures (comparison only, never a pass mark)"
 puts ""
-set seeds [lsort [glob -nocomplain $root/../shared/seeds/000_*.txt]]
+set seedf $root/tests/fixtures/seed000_table1.txt
+set f [open $seedf]; fconfigure $f -encoding utf-8; set text [read $f]; close $f
 set rows {}
-if {[llength $seeds]} {
-    set f [open [lindex $seeds 0]]; set text [read $f]; close $f
-    foreach name {DCVS {Standard Pass Gate} {Keeper Pass Gate}} {
-        if {[regexp -line "^$name\\t(\[0-9.\]+)\\t(\[0-9.\]+)\\t(\[0-9.\]+)\\t(\[0-9.\]+)\\t(\[0-9.\]+)\\t(\[0-9.\]+)" $text -> r5 f5 p5 r10 f10 p10]} {
-            lappend rows $name $r5 $f5 $p5 $r10 $f10 $p10
-        }
+foreach name {DCVS {Standard Pass Gate} {Keeper Pass Gate}} {
+    if {![regexp -line "^$name\\t(\[0-9.\]+)\\t(\[0-9.\]+)\\t(\[0-9.\]+)\\t(\[0-9.\]+)\\t(\[0-9.\]+)\\t(\[0-9.\]+)" $text -> r5 f5 p5 r10 f10 p10]} {
+        error "$seedf: no row '$name' in the paper's Table 1"
     }
+    lappend rows $name $r5 $f5 $p5 $r10 $f10 $p10
 }
-if {![llength $rows]} {
-    puts "(../shared/seeds is not on this machine: the published table is not printed.)"
-} else {
-    puts "Read from \`[file tail [lindex $seeds 0]]\` (Table 1), with ours at tt, drive 1, beside it."
-    puts ""
-    puts "| topology | paper 5 fF rise/fall ps, uW | paper 10 fF rise/fall ps, uW | ours 10 fF rise/fall ps, uW (tt) |"
-    puts "|---|---|---|---|"
-    foreach {name r5 f5 p5 r10 f10 p10} $rows c {trimsizer__lsdcvs_1 trimsizer__lspass_1 trimsizer__lskeep_1} {
-        set g [dict get $OURS(tt) $c 10]
-        puts "| $name | $r5/$f5, $p5 | $r10/$f10, $p10 | [ps [dict get $g tpd_rise]]/[ps [dict get $g tpd_fall]], [uw [dict get $g e_total]] |"
-    }
+puts "Read from \`tests/fixtures/seed000_table1.txt\` (the paper's Table 1, copied unchanged), with ours at tt, drive 1, beside it."
+puts ""
+puts "| topology | paper 5 fF rise/fall ps, uW | paper 10 fF rise/fall ps, uW | ours 10 fF rise/fall ps, uW (tt) |"
+puts "|---|---|---|---|"
+foreach {name r5 f5 p5 r10 f10 p10} $rows c {trimsizer__lsdcvs_1 trimsizer__lspass_1 trimsizer__lskeep_1} {
+    set g [dict get $OURS(tt) $c 10]
+    puts "| $name | $r5/$f5, $p5 | $r10/$f10, $p10 | [ps [dict get $g tpd_rise]]/[ps [dict get $g tpd_fall]], [uw [dict get $g e_total]] |"
 }

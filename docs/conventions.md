@@ -1,0 +1,27 @@
+# How trimsizer measures
+
+Every bench, report, datasheet and Liberty table of this repository measures
+the same way, so that figures compare across our cells, against the kit's
+cells, and from one release to the next. This page is the project's own
+statement of those conventions; each row names the code that applies it.
+
+| quantity | how we measure it | where |
+|---|---|---|
+| corners (reports, pass marks) | `tt`: tt models, 25 C; `ss`: ss models, 100 C; converters are also reported at ss, -40 C. VDDH = VPWR = VPB = 1.80 V, VDDL = 1.26 V (70 % of VDDH), VGND = VNB = 0 V, unless a table says otherwise | `sim/bench.tcl` (`sim::corners`, `sim::vddh`, `sim::vddl`) |
+| corners (Liberty) | named as the kit names them, `<process>_<temperature>_<supply>`; the set is one table | `char/corners.tcl` |
+| models | only the FET parameter and model files of a corner, read in place from `$PDK_ROOT/sky130A/libs.tech/combined/continuous` | `sim::models` |
+| input stimulus | an ideal ramp whose 20-80 % time is the stated slew (50 ps unless stated); it swings 0..VDDL for converters and 0..VDDH (the cell's own supply) otherwise | `sim::timeline`, `char::segments` |
+| delay | from 50 % of the input swing to 50 % of the output swing; rise and fall are named by the output edge | `sim::deck`, `char::deck` |
+| transition | 20-80 % of the output swing (Liberty `slew_lower/upper_threshold_pct` 20/80) | same |
+| load | an ideal capacitor on the output: 5 fF and 10 fF in the tables; Liberty load indexes scale with the drive | `sim::loads`, `char::indices` |
+| energy | per full output cycle: the integral of V x I of each supply over one period, leakage subtracted, the input source's energy excluded; reported per supply (VDDH, VDDL) and in total, in fJ | `sim::deck` (measures), `sim::run` |
+| dynamic power | energy per cycle x frequency, 100 MHz unless stated | `reports/levelshifters.tcl` |
+| leakage | mean supply current with the input held low and held high, times the supply voltage | `sim::run`, `char::run` |
+| input capacitance | charge drawn from the input source over an edge, divided by the input swing (Miller effect included) | `sim::deck`, `char::run` |
+| output swing | minimum and maximum of the output over a settled cycle; "full swing" means within 5 % of the rails | `sim/function.tcl` |
+| function | the output, settled with the input held low and high, equals the Verilog model (`lib/trimsizer.v`) | `sim/function.tcl` |
+| area | cell width (whole sites of 0.48 um) x 3.33 um | `build/geom/<cell>.tcl`, `tech/template.tcl` |
+| netlist | the Magic extraction, with parasitic capacitance, of the generated layout; never the schematic, for any published figure | `gen/build.tcl` |
+| peers | sky130hs cells: their platform Liberty at the same function and drive. The kit level shifter `sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_*`: its netlist in `$PDK_ROOT`, and a Magic extraction of its GDS built under `build/` | `reports/rowcells.tcl`, `sim/kitls.tcl` |
+| seed papers | their published figures are printed beside ours for comparison only, never used as a pass mark | `reports/levelshifters.tcl`, `tests/fixtures/seed000_table1.txt` |
+| goals | every figure we aim for has one row in `reports/goals.tcl` with the command that measures it; those not met are listed in `SHORTFALLS.md` | `reports/shortfalls.tcl` |
