@@ -176,6 +176,22 @@ reports/rowcells.md: $(B)/sim/rowcells.ok reports/rowcells.tcl
 reports/levelshifters.md: $(B)/sim/lscells.ok $(B)/sim/wellplan.ok $(B)/kitls/kitls.ok reports/levelshifters.tcl tests/fixtures/seed000_table1.txt
 	$(TCLSH) reports/levelshifters.tcl > $@
 
+# 10b. the VDDL sweep (not part of `make`: next release): every converter and
+#      the kit's level shifter, extracted, at each VDDL point and corner of
+#      sim/vddl.tcl, one ngspice session per point (parallel under make -j);
+#      reports/vddl.md and its plot (gnuplot, installed here when missing)
+VDDL_RES = $(foreach k,$(shell $(TCLSH) sim/vddl.tcl -corners),$(foreach v,$(shell $(TCLSH) sim/vddl.tcl -points),$(B)/vddl/$(k)_$(v).tcl))
+.PHONY: vddl
+vddl: reports/vddl.md
+$(B)/vddl/%.tcl: $(B)/cells.ok $(B)/kitls/kitls.ok sim/vddl.tcl sim/bench.tcl sim/function.tcl
+	p=$*; $(TCLSH) sim/vddl.tcl $${p%_*} $${p##*_}
+reports/vddl.md: $(VDDL_RES) reports/vddl.tcl $(B)/tools/gnuplot.ok
+	$(TCLSH) reports/vddl.tcl reports/vddl.png > $@
+$(B)/tools/gnuplot.ok:
+	@mkdir -p $(B)/tools
+	command -v gnuplot >/dev/null || { apt-get update -qq && apt-get install -y -qq gnuplot-nox; }
+	@touch $@
+
 # 11. the list of figures not yet met, from the goals (reports/goals.tcl)
 #     evaluated on this build's measurements
 shortfalls:

@@ -31,6 +31,7 @@ namespace eval sim {
     variable vddl  1.26
     variable slew  50e-12     ;# input 20-80 %
     variable loads {5 10}     ;# fF
+    variable tmax  ""         ;# largest time step (s); "" = ngspice's (the 1 ps step)
 }
 
 proc sim::corner_names {} { variable corners; return [dict keys $corners] }
@@ -115,7 +116,8 @@ proc sim::deck {corner insts dir tag T} {
         }
         incr i
     }
-    puts $f ".tran 1p [_num $end]"
+    variable tmax
+    puts $f ".tran 1p [_num $end][expr {$tmax ne "" ? " 0 [_num $tmax]" : ""}]"
     # measures
     set i 0
     foreach in $insts {
@@ -220,6 +222,25 @@ proc sim::run {corner insts dir tag {T 2e-9}} {
             dict set out $i $L $g
         }
         incr i
+    }
+    return $out
+}
+
+# Pin order of a subckt in a SPICE file, as bench roles (the kit level
+# shifter's pins: VPWRIN is its low supply, VDDL).
+proc sim::subckt_pins {file cell} {
+    set roles {A A X Y Y Y VPWR VPWR VPB VPB VPWRIN VDDL VDDL VDDL VGND VGND VNB VNB}
+    set f [open $file]; set text [read $f]; close $f
+    # join continuation lines
+    regsub -all {\n\+} $text " " text
+    if {![regexp -line -nocase "^\\.subckt\\s+[string map {. \\.} $cell]\\s+(.*)\$" $text -> p]} {
+        error "sim: no subckt $cell in $file"
+    }
+    set out {}
+    foreach n $p {
+        if {[string match *=* $n]} break
+        if {![dict exists $roles $n]} { error "sim: $cell in $file: pin $n has no bench role" }
+        lappend out [dict get $roles $n]
     }
     return $out
 }

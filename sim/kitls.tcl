@@ -39,27 +39,8 @@ set kit_spice $kitdir/spice/sky130_fd_sc_hd.spice
 set kit_lef   $kitdir/lef/sky130_fd_sc_hd.lef
 set cells {}
 foreach d {1 2 4} { lappend cells sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_$d }
-set roles {A A X Y VPWR VPWR VPB VPB VPWRIN VDDL VGND VGND VNB VNB}
 
 proc slurp {p} { set f [open $p]; set x [read $f]; close $f; return $x }
-
-# pin order of a subckt in a SPICE file, as bench roles
-proc pins_of {file cell} {
-    global roles
-    set text [slurp $file]
-    # join continuation lines
-    regsub -all {\n\+} $text " " text
-    if {![regexp -line -nocase "^\\.subckt\\s+[string map {. \\.} $cell]\\s+(.*)\$" $text -> p]} {
-        error "kitls: no subckt $cell in $file"
-    }
-    set out {}
-    foreach n $p {
-        if {[string match *=* $n]} break
-        if {![dict exists $roles $n]} { error "kitls: $cell in $file: pin $n has no bench role" }
-        lappend out [dict get $roles $n]
-    }
-    return $out
-}
 
 # cell size from the kit's LEF
 proc lef_size {lef cell} {
@@ -107,13 +88,13 @@ foreach cell $cells {
 set insts {}
 set keys {}
 foreach cell $cells {
-    lappend insts [dict create cell $cell netlist $kit_spice pins [pins_of $kit_spice $cell] \
+    lappend insts [dict create cell $cell netlist $kit_spice pins [sim::subckt_pins $kit_spice $cell] \
                        inv 0 vin $sim::vddl vddl $sim::vddl kit 1]
     lappend keys [list kit_netlist $cell]
 }
 foreach cell $cells {
     set nl [dict get $pexnl $cell]
-    lappend insts [dict create cell ${cell}__pex netlist $nl pins [pins_of $nl ${cell}__pex] \
+    lappend insts [dict create cell ${cell}__pex netlist $nl pins [sim::subckt_pins $nl ${cell}__pex] \
                        inv 0 vin $sim::vddl vddl $sim::vddl kit 1]
     lappend keys [list kit_extracted $cell]
 }
