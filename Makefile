@@ -31,10 +31,10 @@ GEN_SRC  := $(wildcard gen/*.tcl) $(TECH_SRC)
 SIZING   := $(wildcard sizing/*.tcl)
 CDL      := $(wildcard cdl/*.cdl)
 
-.PHONY: all setup list-cells platform cells drc lvs sim xor views char update-views datasheets block reports shortfalls release test clean
+.PHONY: all setup list-cells platform cells drc lvs sim xor views char update-views datasheets block dist orfs orfs-baseline reports shortfalls release test clean
 .DELETE_ON_ERROR:
 
-all: platform cells drc lvs sim xor views block reports shortfalls
+all: platform cells drc lvs sim xor views block dist orfs reports shortfalls
 
 # Tools come with the machine; nothing is installed.  setup says what is missing.
 setup:
@@ -153,6 +153,34 @@ $(B)/block/block.ok: $(B)/cells.ok $(BLOCK_SRC) $(SIZING) $(CDL) char/lef.tcl ch
 		checks/lyrdb.tcl $(wildcard lib/trimsizer__tt_025C_1v80.lib lib/trimsizer__tt_025C_1v26.lib)
 	$(TCLSH) block/run.tcl; s=$$?; $(TCLSH) block/report.tcl > reports/block.md; exit $$s
 	@touch $@
+
+# 8a. the library folder a user copies whole, build/dist/trimsizer-<VERSION>/:
+#     merged GDS (every LEF macro), LEF, every Liberty, Verilog, CDL with
+#     numeric widths, SPICE, datasheets, LICENSE, the ORFS fragment; then
+#     its check (dist/check.tcl)
+VERSION_NO := $(shell cat VERSION)
+DIST_DIR   := $(B)/dist/trimsizer-$(VERSION_NO)
+dist: $(B)/dist/dist.ok
+$(B)/dist/dist.ok: $(B)/cells.ok lib/trimsizer.lef lib/trimsizer.v $(wildcard lib/trimsizer__*.lib) $(CDL) $(SIZING) \
+		$(wildcard docs/cells/*) VERSION LICENSE $(wildcard dist/*) checks/lvslib.tcl char/corners.tcl gen/cells.tcl
+	$(TCLSH) dist/dist.tcl $(DIST_DIR)
+	$(TCLSH) dist/check.tcl $(DIST_DIR)
+	@touch $@
+
+# 8b. the standard-flow proof: ORFS's own gcd on sky130hs with the dist
+#     folder's fragment, run by ORFS's Makefile (results in build/orfs/ours),
+#     then route DRC, antenna, slew/cap on our outputs, our cells present,
+#     Magic drc(full) and the kit deck on the final GDS, LVS; writes
+#     reports/orfs.md beside the kit-only baseline (reports/orfs_baseline.tcl,
+#     written by `make orfs-baseline`, not part of make)
+ORFS_SRC := $(wildcard orfs/*.tcl orfs/gcd/*) block/magic.tcl block/lvs.tcl block/netlist.tcl block/plan.tcl \
+		block/layers.drc checks/lvslib.tcl checks/drclib.tcl checks/lyrdb.tcl reports/orfs_baseline.tcl
+orfs: $(B)/orfs/orfs.ok
+$(B)/orfs/orfs.ok: $(B)/dist/dist.ok $(ORFS_SRC)
+	KLFLAGS="$(KLFLAGS)" $(TCLSH) orfs/run.tcl ours
+	@touch $@
+orfs-baseline:
+	KLFLAGS="$(KLFLAGS)" $(TCLSH) orfs/run.tcl baseline
 
 # 10. the sizing loop (loop/), not part of `make`: its results are committed
 #     in sizing/.  make size CELL=<cell> [NOCACHE=1]; make -j8 size-all

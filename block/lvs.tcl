@@ -23,7 +23,8 @@ source $root/block/plan.tcl
 source $root/tech/template.tcl
 source $root/gen/cells.tcl
 set B [plan::build]
-set top [plan::get top]
+# TS_TOP: another routed design checked the same way (orfs/)
+set top [expr {[info exists env(TS_TOP)] ? $env(TS_TOP) : [plan::get top]}]
 set sizing_dir [expr {[info exists env(TS_SIZING)] ? $env(TS_SIZING) : "$root/sizing"}]
 set setup $env(PDK_ROOT)/sky130A/libs.tech/netgen/sky130A_setup.tcl
 file mkdir $B/lvs/cdl

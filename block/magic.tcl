@@ -17,7 +17,9 @@ set t0 [::tcl::clock::milliseconds]
 set root [expr {[info exists env(TS_ROOT)] ? $env(TS_ROOT) : [pwd]}]
 source $root/block/plan.tcl
 set B [plan::build]
-set top [plan::get top]
+# TS_TOP, TS_GDS: another routed design signed off the same way (orfs/)
+set top [expr {[info exists env(TS_TOP)] ? $env(TS_TOP) : [plan::get top]}]
+set gds [expr {[info exists env(TS_GDS)] ? $env(TS_GDS) : "$B/block.gds"}]
 proc ms {} { return [expr {[::tcl::clock::milliseconds] - $::t0}] }
 
 file mkdir $B/signoff $B/lvs
@@ -27,9 +29,9 @@ drc off
 crashbackups stop
 gds readonly true
 gds flatten false
-gds read $B/block.gds
+gds read $gds
 load $top
-puts "block magic: read [file tail $B/block.gds] ([ms] ms)"
+puts "block magic: read [file tail $gds] ([ms] ms)"
 
 # ------------------------------------------------------------- DRC
 source $root/checks/drclib.tcl

@@ -11,7 +11,7 @@ proc clean_head {} {
     return [string trim [exec git -C $::root rev-parse HEAD]]
 }
 set head0 [clean_head]
-set stages [expr {[llength $argv] ? $argv : {platform cells drc lvs sim xor views block reports}}]
+set stages [expr {[llength $argv] ? $argv : {platform cells drc lvs sim xor views block dist orfs reports}}]
 set times {}
 set failed {}
 foreach s $stages {

@@ -1,0 +1,99 @@
+# make orfs: ORFS's own gcd on sky130hs with the dist folder's fragment
+# (orfs/run.tcl), its checks (orfs/judge.tcl), and those checks failing on
+# damaged inputs.
+
+namespace eval orfst {}
+proc orfst::dir {} { return $::build/orfs/ours }
+proc orfst::dist {} {
+    set f [open $::root/VERSION]; set v [string trim [read $f]]; close $f
+    return $::build/dist/trimsizer-$v
+}
+
+test orfs_gcd_with_our_cells_passes_every_check {
+    source $root/orfs/judge.tcl
+    set rf [orfst::dir]/result.txt
+    t::assert {[file exists $rf]} "no $rf (make orfs)"
+    set res [judge::read $rf]
+    set why [judge::verdict $res]
+    t::assert {![llength $why]} "ORFS gcd: [join $why {; }]"
+    # the run used ORFS's own gcd and the dist folder's fragment
+    set log [t::read [orfst::dir]/logs/sky130hs/gcd/base/2_1_floorplan.log]
+    t::assert {[string match "*[orfst::dist]/orfs/dont_use.tcl*" $log]} "floorplan did not source the dont_use hook"
+    # the report shows ours against the committed kit-only baseline
+    set md [t::read $root/reports/orfs.md]
+    source $root/reports/orfs_baseline.tcl
+    t::assert {[string match "*| standard-cell area (um2) | [format %.1f [dict get $orfs_baseline area_um2]] |*" $md]} "reports/orfs.md: no baseline area"
+    t::assert {[regexp {\| worst setup slack \(ns\) \| -?[0-9.]+ \| -?[0-9.]+ \| [0-9.]+ \|} $md]} "reports/orfs.md: no slack ratio"
+    t::assert {![regexp {wall|[0-9]+ s\y} $md]} "reports/orfs.md holds a wall time"
+}
+
+# every rule of the judge fails when its figure is damaged
+test orfs_judge_fails_on_each_damaged_figure {
+    source $root/orfs/judge.tcl
+    set res [judge::read [orfst::dir]/result.txt]
+    foreach {k bad} {route_drc 3 antenna 1 our_output_violations 2 our_instances 0 kit_inv_buf_instances 4
+                     magic_drc 1 klayout 1 klayout_rules 0 lvs FAIL lvs_our_cells 0 gds_layers_missing 69/20} {
+        set d [dict replace $res $k $bad]
+        set why [judge::verdict $d]
+        t::assert {[llength $why] == 1 && [string match "$k = *" [lindex $why 0]]} "damaged $k=$bad: verdict '$why'"
+    }
+    set why [judge::verdict [dict remove $res lvs]]
+    t::assert {[string match "lvs: not measured*" [lindex $why 0]]} "a missing check passed: $why"
+}
+
+# LVS of the final GDS fails when the netlist is wrong at one of our cells
+# (the input and output nets of one trimsizer__inv_1 exchanged)
+test orfs_lvs_fails_on_netlist_damaged_at_our_cell {
+    set s [t::scratch orfs_lvs]
+    file copy [orfst::dir]/signoff/lvs $s/lvs
+    set v [t::read [orfst::dir]/signoff/block_lvs.v]
+    t::assert {[regexp -indices {trimsizer__inv_1 \S+ \(\.A\(([^)]+)\), \.Y\(([^)]+)\)} $v -> a y]} "no trimsizer__inv_1 instance with A, Y in block_lvs.v"
+    set na [string range $v {*}$a]; set ny [string range $v {*}$y]
+    set v [string replace $v {*}$y $na]
+    set v [string replace $v {*}$a $ny]
+    set f [open $s/block_lvs.v w]; puts -nonewline $f $v; close $f
+    t::sh env TS_BLOCK_DIR=$s TS_TOP=gcd netgen -batch source $root/block/lvs.tcl
+    set r [t::read $s/lvs.txt]
+    t::assert {[string match "result FAIL*" $r]} "LVS passed a netlist with A and Y swapped at an inv_1: $r"
+    # and the same copy undamaged passes (the damage, not the copy, fails it)
+    file copy -force [orfst::dir]/signoff/block_lvs.v $s/block_lvs.v
+    t::sh env TS_BLOCK_DIR=$s TS_TOP=gcd netgen -batch source $root/block/lvs.tcl
+    t::assert {[string match "result PASS*" [t::read $s/lvs.txt]]} "the undamaged copy fails LVS"
+}
+
+# the kit deck and Magic drc(full) see a damaged final GDS: a met1 square
+# of 0.10 um (met1 width 0.14) added on top of the routing
+test orfs_drc_fails_on_damaged_final_gds {
+    set s [t::scratch orfs_drc]
+    set g [orfst::dir]/results/sky130hs/gcd/base/6_final.gds
+    set f [open $s/damage.rb w]
+    puts $f {ly = RBA::Layout.new; ly.read($in); top = ly.cell("gcd")
+li = ly.layer(68, 20); top.shapes(li).insert(RBA::Box.new(2000, 2000, 2100, 2100)); ly.write($out)}
+    close $f
+    t::sh klayout -b -r $s/damage.rb -rd in=$g -rd out=$s/gcd.gds
+    set kl [exec sh -c "cd $s && klayout -b -r $env(PDK_ROOT)/sky130A/libs.tech/klayout/drc/sky130A_mr.drc -rd input=$s/gcd.gds -rd top_cell=gcd -rd report=$s/k.lyrdb -rd feol=1 -rd beol=1 -rd offgrid=1 -rd floating_met=1 -rd thr=2 > k.log 2>&1; echo done"]
+    t::sh -status st tclsh $root/checks/lyrdb.tcl $s/k.lyrdb $s/k.txt
+    t::assert {$st == 1} "the kit deck found nothing on a damaged GDS: [t::read $s/k.txt]"
+    t::assert {[string match "*m1.1*" [t::read $s/k.txt]]} "kit deck: no met1 width error: [t::read $s/k.txt]"
+    t::sh env TS_BLOCK_DIR=$s TS_TOP=gcd TS_GDS=$s/gcd.gds {*}$t::magic $root/block/magic.tcl < /dev/null
+    regexp {total (\d+)} [t::read $s/magic_drc.txt] -> n
+    t::assert {$n > 0} "Magic drc(full) found nothing on a damaged GDS"
+}
+
+# the platform sets MIN_BUF_CELL_AND_PORTS and ABC_DRIVER_CELL with `=`
+# after the design config: the fragment's `override` keeps ours; without it
+# the kit's buffer comes back (a damaged copy of the fragment)
+test orfs_fragment_override_beats_the_platform_setting {
+    set out [t::sh make -s -C $env(FLOW_HOME) DESIGN_CONFIG=$root/orfs/gcd/config.mk TRIMSIZER_DIST=[orfst::dist] \
+        print-MIN_BUF_CELL_AND_PORTS print-ABC_DRIVER_CELL print-PRE_FLOORPLAN_TCL]
+    t::assert {[string match "*MIN_BUF_CELL_AND_PORTS: trimsizer__buf_4 A X*" $out]} $out
+    t::assert {[string match "*ABC_DRIVER_CELL: trimsizer__buf_1*" $out]} $out
+    set s [t::scratch orfs_override]/trimsizer-damaged
+    file copy [orfst::dist] $s
+    set mk [t::read $s/orfs/config.mk]
+    set f [open $s/orfs/config.mk w]; puts -nonewline $f [string map {"override export" "export"} $mk]; close $f
+    set out [t::sh make -s -C $env(FLOW_HOME) DESIGN_CONFIG=$root/orfs/gcd/config.mk TRIMSIZER_DIST=$s \
+        print-MIN_BUF_CELL_AND_PORTS print-ABC_DRIVER_CELL]
+    t::assert {[string match "*MIN_BUF_CELL_AND_PORTS: sky130_fd_sc_hs__buf_4 A X*" $out]} "without override: $out"
+    file delete -force [file dirname $s]
+}
