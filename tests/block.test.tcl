@@ -198,3 +198,22 @@ test block_sta_catches_island_at_1v8 {
     set why [blk::sta_problem $d]
     t::assert {$why ne ""} "the STA check passed a block whose island cells are at 1.8 V"
 }
+
+# block/README.md's snippets are lines the flow runs (block/*.tcl, block.v):
+# a snippet that drifts from the flow fails
+test block_readme_snippets_are_in_the_flow {
+    set src ""
+    foreach f [glob $root/block/*.tcl $root/block/block.v] { append src [t::read $f] "\n" }
+    set src [join [lmap l [split $src \n] {string trim $l}] \n]
+    set n 0
+    foreach {- body} [regexp -all -inline {```\n(.*?)```} [t::read $root/block/README.md]] {
+        if {[string match "make *" $body]} continue
+        foreach line [split [string trim $body] \n] {
+            set l [string trim $line]
+            if {$l eq ""} continue
+            t::assert {[string first "\n$l\n" "\n$src\n"] >= 0} "block/README.md: '$l' is not a line of block/"
+            incr n
+        }
+    }
+    t::assert {$n >= 15} "block/README.md: only $n snippet lines"
+}

@@ -97,3 +97,18 @@ test orfs_fragment_override_beats_the_platform_setting {
     t::assert {[string match "*MIN_BUF_CELL_AND_PORTS: sky130_fd_sc_hs__buf_4 A X*" $out]} "without override: $out"
     file delete -force [file dirname $s]
 }
+
+# the slew/cap check sees our outputs: with a 1 ps max transition every
+# output violates, ours among them
+test orfs_slew_check_fails_on_damaged_limit {
+    set s [t::scratch orfs_slew]
+    set f [open $s/tight.sdc w]; puts $f {set_max_transition 0.001 [current_design]}; close $f
+    set v [orfst::dist]/lib/trimsizer__tt_025C_1v80.lib
+    set hs $env(FLOW_HOME)/platforms/sky130hs/lib/sky130_fd_sc_hs__tt_025C_1v80.lib
+    t::sh env TS_ORFS_RESULTS=[orfst::dir]/results/sky130hs/gcd/base TS_ORFS_OUT=$s TS_ORFS_LIBS=[list $hs $v] \
+        TS_ORFS_SDC_EXTRA=$s/tight.sdc openroad -exit -no_init $root/orfs/final.tcl
+    source $root/orfs/judge.tcl
+    set res [judge::read $s/final.txt]
+    t::assert {[dict get $res our_output_violations] > 0} "a 1 ps limit left our outputs clean: [dict get $res our_output_violations]"
+    t::assert {[dict get $res max_slew_violations] > 0} "a 1 ps limit: no slew violation counted"
+}

@@ -65,6 +65,8 @@ figures), `reports/sizing.md` (the loop: seed against result),
 | `xor` | KLayout XOR of diff, poly, li1, met1 against every same-function kit cell (sky130hs; the kit's level shifters for the converters) | `build/xor/` |
 | `views` | LEF, Liberty (one ngspice session per cell and corner, parallel under `make -j`), Verilog; LEF pins checked against the layout | `build/views/`; `make update-views datasheets` copies them to `lib/`, `docs/cells/` |
 | `block` | the routed two-domain block (below) | `build/block/`, `reports/block.md` |
+| `dist` | the library folder a user copies, and its check (below) | `build/dist/trimsizer-<VERSION>/` |
+| `orfs` | ORFS's gcd with our cells, its checks (below) | `build/orfs/ours/`, `reports/orfs.md` |
 | `reports` | the tables | `reports/` |
 | `size CELL=<cell>`, `size-all` | the sizing loop (not part of `make`: its results are committed in `sizing/`) | `sizing/`, `reports/sizing.md` |
 
@@ -194,32 +196,60 @@ step's time). Every result beats its seed on post-layout delay at 10 fF
 1.26 V name, nine chains leaving it through the nine converters, which stand in a
 column beside the well gap and take VDDL on their met2 straps, and VDDH logic with
 our clock buffers on the clock and sky130hs flops and gates. A plain OpenROAD Tcl
-script (`block/flow.tcl`) does it in seconds; ORFS would have needed its steps
-replaced by hooks nearly everywhere. What OpenROAD could not do, and what the
-flow does instead:
+script (`block/flow.tcl`) does it in seconds. **`block/README.md` is the example
+to copy**: the UPF subset OpenROAD takes (power domains, the island's voltage
+area), the island taps, power by domain, the VDDL strap wiring, the `_1v26`
+binding for timing, and what OpenROAD could not do with what the flow does
+instead. The block is clean in Magic `drc(full)` and the kit's KLayout deck, and
+matches its netlist in netgen LVS.
 
-- `create_power_domain` + `set_domain_area` before `initialize_floorplan -gap`
-  give the island an exclusive region; `read_upf` only sources a file.
-- `set_level_shifter` inserts nothing (and crashes with `-location parent`): the
-  converters are instantiated in the netlist.
-- `tapcell` puts no taps in the island rows: the flow places sky130hs taps at both
-  ends of every island row.
-- `add_global_connection -region` only matches instances already in the region:
-  island power is connected by instance and by placement.
-- neither pdngen nor the router connects a cell's met2 VDDL pin: the flow fixes
-  the converters in a column (straps aligned at x = 0.24 um of each cell), drops a
-  via2 on each strap and runs a met3 bar to the island's VDDL met4 stripe; LVS
-  checks the connection (a damaged copy without those vias fails).
-- the ORFS sky130hs KLayout map is not used: Magic writes the merged GDS, and a
-  layer census (`block/layers.drc`) fails the flow if routing is missing from
-  68-72/20.
+## Using the library in ORFS
 
-The block's merged GDS is clean in Magic `drc(full)` and the kit's KLayout deck,
-and netgen matches its extraction with the routed netlist, our cells against their
-CDL. The platform has no CDL for sky130hs cells: they are compared with Magic's
-extraction of their own GDS, so their insides are checked for connectivity only.
-OpenSTA times the island with the 1.26 V Liberty (distinct cell names: OpenSTA
-binds one Liberty cell per name, and `set_voltage` changes no delay).
+`make dist` writes the folder a user copies whole,
+`build/dist/trimsizer-<VERSION>/`: one GDS holding every LEF macro (the `_1v26`
+twins under their own names), the LEF, every Liberty corner, the Verilog, the
+CDL with numeric widths (for block LVS), Magic's extraction of each cell with
+parasitic C (`spice/`), the datasheets, the LICENSE (Apache-2.0) and
+`orfs/config.mk`, a platform fragment for sky130hs. `dist/check.tcl` checks the
+folder (`tests/dist.test.tcl`). In a design's `config.mk`:
+
+```
+include <folder>/orfs/config.mk
+```
+
+It adds the LEF, the tt Liberty and the GDS (ADDITIONAL_LEFS/LIBS/GDS) and puts
+in DONT_USE_CELLS, each with its reason on the line, the kit's inverters and
+buffers (ours replace them), our `_1v26` twins and converters (bound by hand),
+and the pass-gate converters (not recommended). Two things a user must know:
+
+- **Two variables the platform overrides.** sky130hs's `config.mk` sets
+  `MIN_BUF_CELL_AND_PORTS` and `ABC_DRIVER_CELL` with `=` after reading the
+  design config, so a design's own setting is ignored. The fragment sets them
+  with `override export` (GNU make keeps an override against later plain
+  assignments); without the fragment, give them on the command line:
+  `make DESIGN_CONFIG=... MIN_BUF_CELL_AND_PORTS="trimsizer__buf_4 A X" ABC_DRIVER_CELL=trimsizer__buf_1`.
+  (`tests/orfs.test.tcl` shows the kit's `buf_4` coming back without the
+  override.)
+- **DONT_USE at floorplan.** ORFS's floorplan step runs `repair_timing` before
+  any `set_dont_use` (ORFS calls it from placement on), so it may swap our
+  cells for kit cells. The fragment sets `PRE_FLOORPLAN_TCL` to its
+  `orfs/dont_use.tcl`, which calls `set_dont_use $::env(DONT_USE_CELLS)` first.
+
+ORFS's sky130hs KLayout tech file maps no LEF/DEF layer with KLayout 0.30:
+`6_final.gds` carries its routing on GDS 1/0 to 12/0, which no deck reads (the
+kit-only gcd too). `make orfs` gives ORFS the same tech file with the PDK's
+`sky130A.map` added (`KLAYOUT_TECH_FILE=` on the command line; the platform
+sets it with `=`).
+
+`make orfs` is the proof, in `make` and `make test`: ORFS's own
+`designs/sky130hs/gcd`, run by ORFS's Makefile with `orfs/gcd/config.mk` (the
+gcd config plus the fragment; results under `build/orfs/ours/`). It asserts
+route DRC 0, no antenna violation, no max-slew or max-capacitance violation on
+our outputs, our cells in the final netlist and no kit inverter or buffer, and
+a clean `6_final.gds`: Magic `drc(full)`, the kit's KLayout deck, netgen LVS
+(our cells against their CDL). `reports/orfs.md` puts area, power and worst
+slack beside the kit-only gcd, whose figures `make orfs-baseline` writes to
+`reports/orfs_baseline.tcl` (committed; not part of `make`).
 
 ## CI time
 
