@@ -90,3 +90,17 @@ goals::goal ls_ss_m40 "converter function and full swing at ss, -40 C, from VDDL
     }
     return $rows
 }
+
+# ---- ORFS sees our gates: antenna gate area on every input pin --------------
+# (make orfs reads our LEF back from ORFS's final database; without
+# ANTENNAGATEAREA the antenna checker and repair see no gate on our pins)
+goals::goal orfs_antenna_gate "our LEF input pins with ANTENNAGATEAREA (ORFS gcd, antenna check and repair)" "all" \
+    "make orfs" {
+    set p $::build/orfs/ours/result.txt
+    if {![file exists $p]} { error "$p missing" }
+    set f [open $p]; set t [read $f]; close $f
+    if {![regexp -line {^our_input_pins (\d+)$} $t -> n] || ![regexp -line {^our_input_pins_without_gate_area (\d+)$} $t -> m]} {
+        error "$p: no our_input_pins"
+    }
+    return [list [list - "[expr {$n - $m}] of $n" [expr {$n > 0 && $m == 0}]]]
+}
