@@ -81,15 +81,24 @@ $(B)/lvs_out/lvs.ok: $(B)/cells.ok checks/lvs.tcl $(CDL)
 	@! grep -q FAIL $(B)/lvs_out/summary.txt || { grep FAIL $(B)/lvs_out/summary.txt; exit 1; }
 	@touch $@
 
-# 5. post-layout simulation against the Verilog model: row cells at tt and
-#    ss, converters at tt and ss (function, full swing) and reported at
-#    ss -40 C
+# 5. post-layout simulation against the Verilog model: every cell at every
+#    corner of char/corners.tcl that holds its kind (function, full swing),
+#    one ngspice session per kind and corner, parallel under make -j; a cell
+#    out of the release (gen/cells.tcl) that fails is a row of the goal
+#    corner_function, not a stop
+SIM_DEPS    := $(B)/cells.ok sim/bench.tcl sim/postlayout.tcl sim/function.tcl char/corners.tcl gen/cells.tcl lib/trimsizer.v
+ROW_CHECKS  := $(shell $(TCLSH) char/list.tcl -corners checks row)
+LS_CHECKS   := $(shell $(TCLSH) char/list.tcl -corners checks ls)
 sim: $(B)/sim/rowcells.ok $(B)/sim/lscells.ok $(B)/sim/wellplan.ok $(B)/kitls/kitls.ok
-$(B)/sim/rowcells.ok: $(B)/cells.ok sim/bench.tcl sim/postlayout.tcl sim/function.tcl lib/trimsizer.v
-	$(TCLSH) sim/postlayout.tcl row tt ss
+$(B)/sim/rowcells.%.check.txt: $(SIM_DEPS)
+	$(TCLSH) sim/postlayout.tcl row -part $*
+$(B)/sim/lscells.%.check.txt: $(SIM_DEPS)
+	$(TCLSH) sim/postlayout.tcl ls -part $*
+$(B)/sim/rowcells.ok: $(patsubst %,$(B)/sim/rowcells.%.check.txt,$(ROW_CHECKS))
+	$(TCLSH) sim/postlayout.tcl row -collect
 	@touch $@
-$(B)/sim/lscells.ok: $(B)/cells.ok sim/bench.tcl sim/postlayout.tcl sim/function.tcl lib/trimsizer.v
-	$(TCLSH) sim/postlayout.tcl ls tt ss -report ss_m40
+$(B)/sim/lscells.ok: $(patsubst %,$(B)/sim/lscells.%.check.txt,$(LS_CHECKS))
+	$(TCLSH) sim/postlayout.tcl ls -collect
 	@touch $@
 # the well plan's measurement (DCVS: VDDL pfet body at VPB vs at VDDL)
 $(B)/sim/wellplan.ok: $(B)/cells.ok sim/wellplan.tcl sim/bench.tcl sim/function.tcl lib/trimsizer.v
@@ -110,14 +119,24 @@ $(B)/xor/xor.ok: $(B)/cells.ok checks/xor.drc checks/xor.tcl
 #    session per cell and corner (parallel under make -j), Verilog with the
 #    tt Liberty's delays.  Built in build/views; `make update-views` copies
 #    them to lib/ (committed; the tests compare the two byte for byte).
-CORNERS   := tt_025C_1v80 ss_100C_1v80 tt_025C_1v26
-CHAR_RES  := $(patsubst %,$(B)/char/%.tcl,$(shell $(TCLSH) char/list.tcl))
+#    The corners are the table char/corners.tcl: `make` builds its "ci"
+#    corners, `make corners` every Liberty corner (the others are
+#    characterised outside CI and committed; `make update-corners` copies
+#    them to lib/).
+CORNERS     := $(shell $(TCLSH) char/list.tcl -corners ci)
+ALL_CORNERS := $(shell $(TCLSH) char/list.tcl -corners all)
+ALL_JOBS    := $(shell $(TCLSH) char/list.tcl)
+CHAR_RES  := $(patsubst %,$(B)/char/%.tcl,$(filter $(addsuffix /%,$(CORNERS)),$(ALL_JOBS)))
 VIEW_LIBS := $(patsubst %,$(B)/views/trimsizer__%.lib,$(CORNERS))
+ALL_LIBS  := $(patsubst %,$(B)/views/trimsizer__%.lib,$(ALL_CORNERS))
 CHAR_SRC  := char/char.tcl char/run.tcl char/corners.tcl gen/cells.tcl sim/bench.tcl sim/function.tcl
 
 views: lib/trimsizer.v $(B)/views/trimsizer.lef $(B)/views/lefcheck.ok char
 
 char: $(VIEW_LIBS) reports/characterisation.md
+
+.PHONY: corners update-corners
+corners: $(ALL_LIBS)
 
 lib/trimsizer.v: char/verilog.tcl char/corners.tcl char/libread.tcl gen/cells.tcl $(wildcard lib/trimsizer__tt_*.lib)
 	$(TCLSH) char/verilog.tcl $@
@@ -131,15 +150,23 @@ $(B)/views/lefcheck.ok: $(B)/views/trimsizer.lef char/lefcheck.tcl char/lefpins.
 # one job per <corner>/<cell>
 $(B)/char/%.tcl: $(B)/cells.ok $(CHAR_SRC) | lib/trimsizer.v
 	$(TCLSH) char/run.tcl $(subst /, ,$*)
-$(B)/views/trimsizer__%.lib: $(CHAR_RES) char/liberty.tcl
-	$(TCLSH) char/liberty.tcl $* $@
+# one Liberty per corner, from its cells' jobs
+define corner_lib
+$(B)/views/trimsizer__$(1).lib: $(patsubst %,$(B)/char/%.tcl,$(filter $(1)/%,$(ALL_JOBS))) char/liberty.tcl
+	$(TCLSH) char/liberty.tcl $(1) $$@
+endef
+$(foreach k,$(ALL_CORNERS),$(eval $(call corner_lib,$(k))))
 reports/characterisation.md: $(VIEW_LIBS) char/report.tcl
 	$(TCLSH) char/report.tcl > $@
 
 # after a sizing change: copy the regenerated views into lib/ (committed)
 update-views: $(B)/views/trimsizer.lef $(VIEW_LIBS)
 	cp $^ lib/
+	$(TCLSH) gen/list.tcl -dont-use > lib/trimsizer.dont_use
 	$(TCLSH) char/verilog.tcl lib/trimsizer.v
+# the corners only `make corners` builds (characterised outside CI)
+update-corners: $(filter-out $(VIEW_LIBS),$(ALL_LIBS))
+	cp $^ lib/
 
 datasheets: $(B)/cells.ok lib/trimsizer.lef $(wildcard lib/trimsizer__*.lib) char/datasheet.tcl char/render.rb
 	$(TCLSH) char/datasheet.tcl docs/cells
@@ -170,7 +197,9 @@ size-all: $(addprefix size-cell-,$(SIZE_CELLS))
 	$(TCLSH) reports/sizing.tcl $(B)/loop/summary.txt > reports/sizing.md
 
 # 9. reports
-reports: reports/rowcells.md reports/levelshifters.md
+reports: reports/rowcells.md reports/levelshifters.md reports/corners.md
+reports/corners.md: reports/corners.tcl char/corners.tcl gen/cells.tcl char/libread.tcl $(wildcard lib/trimsizer__*.lib)
+	$(TCLSH) reports/corners.tcl > $@.tmp && mv $@.tmp $@
 reports/rowcells.md: $(B)/sim/rowcells.ok reports/rowcells.tcl
 	$(TCLSH) reports/rowcells.tcl > $@
 reports/levelshifters.md: $(B)/sim/lscells.ok $(B)/sim/wellplan.ok $(B)/kitls/kitls.ok reports/levelshifters.tcl

@@ -66,7 +66,7 @@ proc plan::view {kind} {
         lef       trimsizer.lef
         tt        trimsizer__tt_025C_1v80.lib
         tt_1v26   trimsizer__tt_025C_1v26.lib
-        ss        trimsizer__ss_100C_1v80.lib
+        ss        trimsizer__ss_100C_1v60.lib
     } $kind]
     if {$kind ne "lef" && !$force && [file exists $root/lib/$name]} { return $root/lib/$name }
     return [plan::build]/views/$name

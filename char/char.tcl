@@ -42,10 +42,13 @@ proc char::indices {c} {
 
 # Supplies of a cell at a corner: {vpwr vin vddl}.  Row cells run from the
 # corner's supply and swing their input over it; converters run VPWR from the
-# corner's supply and VDDL (their input swing) from sim::vddl.
+# corner's supply and VDDL (their input swing) from the corner's vddl.
 proc char::supplies {c corner} {
     set v [corners::get $corner vdd]
-    if {[cells::get $c kind] eq "ls"} { return [list $v $sim::vddl $sim::vddl] }
+    if {[cells::get $c kind] eq "ls"} {
+        set l [corners::get $corner vddl]
+        return [list $v $l $l]
+    }
     return [list $v $v ""]
 }
 
@@ -101,7 +104,7 @@ proc char::deck {c corner netlist dir} {
     set path $dir/$c.sp
     set f [open $path w]
     puts $f "* trimsizer characterisation: $c at $corner (char/char.tcl)"
-    puts -nonewline $f [sim::models [corners::get $corner sim]]
+    puts -nonewline $f [sim::models $corner]
     puts $f ".option scale=1e-6"
     puts $f ".include $netlist"
     puts $f "Vvp vp 0 $vp"

@@ -1,54 +1,147 @@
-# The characterisation corners and the cell-name convention of the views.
+# The corners: the ONE table of every process, temperature and supply the
+# project simulates, characterises or checks.  sim/bench.tcl reads its
+# models, temperature and supplies from here (sim::corner), the Liberty
+# writers their corners, the Makefile which Liberty files `make` and `make
+# corners` build, sim/postlayout.tcl the function checks.
 #
-# A Liberty file per corner, lib/trimsizer__<corner>.lib.  The 1.80 V corners
-# hold every cell under its own name.  The 1.26 V corner holds the row cells
-# only, each under the name <cell>_1v26 (trimsizer__inv_1 ->
-# trimsizer__inv_1_1v26), with a LEF macro of the same name and geometry:
-# OpenSTA binds one Liberty cell per name to every instance (the last library
-# read wins, set_voltage changes no delay), so a cell in a 1.26 V island is a
-# different cell.  The converters are not in it: they span both supplies.
+# A Liberty file per corner whose `lib` is set, lib/trimsizer__<corner>.lib,
+# named as the kit names its corners (sky130_fd_sc_hd__<corner>.lib):
+#   lib ci       built by `make` (and checked byte for byte in `make test`)
+#   lib corners  built by `make corners` only (characterised outside CI,
+#                committed in lib/; `make update-corners` copies them)
+#   lib ""       no Liberty: a function check only (`make sim`)
+# The VDDH corners hold every cell under its own name.  The 1.26 V corners
+# (VDDL islands, VDDL's own +-10 % tolerance) hold the row cells only, each
+# under the name <cell>_1v26 (trimsizer__inv_1 -> trimsizer__inv_1_1v26),
+# with a LEF macro of the same name and geometry: OpenSTA binds one Liberty
+# cell per name to every instance (the last library read wins, set_voltage
+# changes no delay), so a cell in a 1.26 V island is a different cell.  The
+# converters are not in them: they span both supplies.  A converter corner
+# runs VDDL at the same process and temperature, at VDDL's own tolerance
+# (tt 1.26, ss 1.13, ff 1.39 V); its Liberty states that VDDL.
 #
-#   sim      corner of sim/bench.tcl (models, temperature)
-#   vdd      supply of the row cells (VPWR = VPB), and their input swing
-#   kinds    which cells of gen/cells.tcl the corner holds
+#   fet      model corner of the kit (parameters_fet_<fet>.spice)
+#   temp     C
+#   vdd      VPWR = VPB of every cell (VDDH), the row cells' input swing
+#   vddl     converters: VDDL, their input swing (corners holding ls only)
+#   kinds    which cells of gen/cells.tcl the corner holds (row, ls)
 #   suffix   appended to the cell name ("" = the cell's own name)
-#   temp     for the Liberty header
-#   settle   time (s) the bench allows the output to settle after each input
-#            ramp, per kind (the pass-gate converters pull up through a weak
-#            feedback pfet: nanoseconds)
+#   process  for the Liberty header
+#   unreleased  1: the corner's Liberty also holds the cells out of the
+#            release (gen/cells.tcl release 0), marked dont_use, at the
+#            corners where they work (the block times them at tt); absent
+#            or 0: only released cells
+#   settle   time (s) the characterisation allows the output to settle
+#            after each input ramp, per kind (the pass-gate converters pull
+#            up through a weak feedback pfet: nanoseconds)
+#   period   the function check's bench period (s) per kind, where it
+#            differs from corners::period's default (row 2 ns, ls 10 ns)
+#
+# Short names the benches and reports have always used (tt, ss, ss_m40)
+# are aliases of rows of this table (corners::alias).
 
 namespace eval corners {
     variable C {
-        tt_025C_1v80 {sim tt vdd 1.80 temp 25  process 1.0 kinds {row ls} suffix "" settle {row 2.0e-9 ls 5.0e-9}}
-        ss_100C_1v80 {sim ss vdd 1.80 temp 100 process 1.0 kinds {row ls} suffix "" settle {row 3.0e-9 ls 8.0e-9}}
-        tt_025C_1v26 {sim tt vdd 1.26 temp 25  process 1.0 kinds {row}    suffix _1v26 settle {row 3.0e-9}}
+        tt_025C_1v80 {fet tt temp 25  vdd 1.80 vddl 1.26 lib ci      unreleased 1 kinds {row ls} suffix ""    process 1.0 settle {row 2.0e-9 ls 5.0e-9}}
+        ss_100C_1v60 {fet ss temp 100 vdd 1.60 vddl 1.13 lib ci      kinds {row ls} suffix ""    process 1.0 settle {row 3.0e-9 ls 10.0e-9}}
+        tt_025C_1v26 {fet tt temp 25  vdd 1.26           lib ci      kinds {row}    suffix _1v26 process 1.0 settle {row 3.0e-9}}
+        tt_100C_1v80 {fet tt temp 100 vdd 1.80 vddl 1.26 lib corners unreleased 1 kinds {row ls} suffix ""    process 1.0 settle {row 2.0e-9 ls 6.0e-9}}
+        ss_n40C_1v60 {fet ss temp -40 vdd 1.60 vddl 1.13 lib corners kinds {row ls} suffix ""    process 1.0 settle {row 3.0e-9 ls 10.0e-9}}
+        ff_n40C_1v95 {fet ff temp -40 vdd 1.95 vddl 1.39 lib corners unreleased 1 kinds {row ls} suffix ""    process 1.0 settle {row 2.0e-9 ls 4.0e-9}}
+        ff_100C_1v95 {fet ff temp 100 vdd 1.95 vddl 1.39 lib corners unreleased 1 kinds {row ls} suffix ""    process 1.0 settle {row 2.0e-9 ls 4.0e-9}}
+        ss_100C_1v13 {fet ss temp 100 vdd 1.13           lib corners kinds {row}    suffix _1v26 process 1.0 period {row 4.0e-9} settle {row 5.0e-9}}
+        ss_n40C_1v13 {fet ss temp -40 vdd 1.13           lib corners kinds {row}    suffix _1v26 process 1.0 period {row 4.0e-9} settle {row 12.0e-9}}
+        ff_n40C_1v39 {fet ff temp -40 vdd 1.39           lib corners kinds {row}    suffix _1v26 process 1.0 settle {row 2.0e-9}}
+        ss_100C_1v80 {fet ss temp 100 vdd 1.80 vddl 1.26 lib ""      kinds {row ls}}
+        ss_n40C_1v80 {fet ss temp -40 vdd 1.80 vddl 1.26 lib ""      kinds {row ls}}
+        sf_n40C_1v80 {fet sf temp -40 vdd 1.80 vddl 1.26 lib ""      kinds {row ls}}
+        sf_100C_1v80 {fet sf temp 100 vdd 1.80 vddl 1.26 lib ""      kinds {row ls}}
+        fs_n40C_1v80 {fet fs temp -40 vdd 1.80 vddl 1.26 lib ""      kinds {row ls}}
+        fs_100C_1v80 {fet fs temp 100 vdd 1.80 vddl 1.26 lib ""      kinds {row ls}}
+        ss_n40C_1v98_1v13 {fet ss temp -40 vdd 1.98 vddl 1.13 lib "" kinds {ls}}
+        fs_n40C_1v98_1v13 {fet fs temp -40 vdd 1.98 vddl 1.13 lib "" kinds {ls}}
     }
+    # the conventions' short names (../shared/CONVENTIONS.md: tt, ss, and ss
+    # at -40 C for converters)
+    variable alias {tt tt_025C_1v80 ss ss_100C_1v80 ss_m40 ss_n40C_1v80}
 }
 
-proc corners::names {} { variable C; return [dict keys $C] }
-
-proc corners::get {corner {key ""}} {
+# the Liberty corners (lib ci or corners), in table order
+proc corners::names {} {
     variable C
-    if {![dict exists $C $corner]} {
-        error "no characterisation corner '$corner' (known: [join [dict keys $C] {, }]; char/corners.tcl)"
-    }
-    if {$key eq ""} { return [dict get $C $corner] }
-    return [dict get $C $corner $key]
-}
-
-# cells of gen/cells.tcl that a corner holds
-proc corners::cells {corner} {
     set out {}
-    foreach c [cells::names] {
-        if {[cells::get $c kind] in [get $corner kinds]} { lappend out $c }
-    }
+    dict for {k v} $C { if {[dict get $v lib] ne ""} { lappend out $k } }
+    return $out
+}
+# the Liberty corners `make` builds (lib ci) / only `make corners` builds
+proc corners::ci {} {
+    variable C
+    set out {}
+    dict for {k v} $C { if {[dict get $v lib] eq "ci"} { lappend out $k } }
+    return $out
+}
+proc corners::extra {} {
+    variable C
+    set out {}
+    dict for {k v} $C { if {[dict get $v lib] eq "corners"} { lappend out $k } }
+    return $out
+}
+# every corner the function check runs (every row of the table), optionally
+# only those holding cells of one kind
+proc corners::checks {{kind ""}} {
+    variable C
+    set out {}
+    dict for {k v} $C { if {$kind eq "" || $kind in [dict get $v kinds]} { lappend out $k } }
     return $out
 }
 
-# corners that hold a cell
+# the function check's bench period (s) of a kind at a corner: long enough
+# for the slowest cell of the kind to settle
+proc corners::period {corner kind} {
+    set k [get $corner]
+    if {[dict exists $k period $kind]} { return [dict get $k period $kind] }
+    return [dict get {row 2e-9 ls 10e-9} $kind]
+}
+
+# a corner's row name, an alias resolved
+proc corners::resolve {corner} {
+    variable alias
+    if {[dict exists $alias $corner]} { return [dict get $alias $corner] }
+    return $corner
+}
+
+proc corners::get {corner {key ""}} {
+    variable C
+    set k [resolve $corner]
+    if {![dict exists $C $k]} {
+        error "no corner '$corner' (known: [join [dict keys $C] {, }]; char/corners.tcl)"
+    }
+    # the bench corner of a Liberty corner is the corner itself
+    if {$key eq "sim"} { return $k }
+    if {$key eq ""} { return [dict get $C $k] }
+    if {![dict exists $C $k $key]} { error "corner $k has no '$key' (char/corners.tcl)" }
+    return [dict get $C $k $key]
+}
+
+# 1 when a corner's Liberty holds a cell
+proc corners::holds {corner c} {
+    if {[cells::get $c kind] ni [get $corner kinds]} { return 0 }
+    if {[cells::released $c]} { return 1 }
+    set k [get $corner]
+    return [expr {[dict exists $k unreleased] && [dict get $k unreleased]}]
+}
+
+# cells of gen/cells.tcl that a corner('s Liberty) holds
+proc corners::cells {corner} {
+    set out {}
+    foreach c [cells::names] { if {[holds $corner $c]} { lappend out $c } }
+    return $out
+}
+
+# Liberty corners that hold a cell
 proc corners::of_cell {c} {
     set out {}
-    foreach k [names] { if {[cells::get $c kind] in [get $k kinds]} { lappend out $k } }
+    foreach k [names] { if {[holds $k $c]} { lappend out $k } }
     return $out
 }
 

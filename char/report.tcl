@@ -38,7 +38,7 @@ puts ""
 set tf [open $build/char/times.md w]
 puts $tf "## Wall time per session (s)"
 puts $tf ""
-set ks [corners::names]
+set ks [corners::ci]
 puts $tf "| cell | [join $ks { | }] |"
 puts $tf "|---[string repeat {|---:} [llength $ks]]|"
 set tot [dict create]

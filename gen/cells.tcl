@@ -10,6 +10,10 @@
 #   peer      the sky130hs cell of the same function and drive
 #   roles     the extracted subcircuit's pins in order, by bench role
 #             (A input, Y output, VPWR VGND VPB VNB, VDDL)
+#   release   1 (default): the cell ships; 0: built, checked and
+#             characterised like the others, but out of the release (the
+#             DONT_USE list, lib/dont_use.txt; why: the goal rows of
+#             reports/goals.tcl)
 
 namespace eval cells {
     variable db [dict create]
@@ -18,7 +22,7 @@ namespace eval cells {
 
 proc cells::add {name args} {
     variable db; variable order
-    dict set db $name [dict merge {kind row in A roles {A Y VPWR VGND VPB VNB}} $args]
+    dict set db $name [dict merge {kind row in A roles {A Y VPWR VGND VPB VNB} release 1} $args]
     lappend order $name
 }
 
@@ -35,11 +39,14 @@ foreach d {4 8} {
     cells::add trimsizer__clkinv_$d topology chain stages 1 func inv out Y drive $d peer sky130_fd_sc_hs__clkinv_$d
 }
 
-# Up-converters VDDL -> VDDH, non-inverting; peer: the kit's level shifter
-foreach topo {lsdcvs lspass lskeep} {
+# Up-converters VDDL -> VDDH, non-inverting; peer: the kit's level shifter.
+# The pass-gate converters (lspass, lskeep) are out of the release: they do
+# not switch at ss -40 C, nor at ss 100 C with VDDL at 1.13 V (the pass
+# device brings its node to 0.5 V only; goal corner_function).
+foreach topo {lsdcvs lspass lskeep} rel {1 0 0} {
     foreach d {1 2 4} {
         cells::add trimsizer__${topo}_$d topology $topo func buf out X drive $d kind ls \
-            roles {A Y VDDL VPWR VGND VPB VNB} \
+            roles {A Y VDDL VPWR VGND VPB VNB} release $rel \
             peer sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_$d
     }
 }
@@ -50,6 +57,15 @@ proc cells::names {{kind ""}} {
     set out {}
     foreach c $order { if {[dict get $db $c kind] eq $kind} { lappend out $c } }
     return $out
+}
+
+# 1 when the cell ships (release), 0 when it is on the DONT_USE list
+proc cells::released {name} { return [cells::get $name release] }
+
+# the cells out of the release, in cell order
+proc cells::dont_use {} {
+    variable order
+    return [lmap c $order {expr {[cells::released $c] ? [continue] : $c}}]
 }
 
 proc cells::get {name {key ""}} {

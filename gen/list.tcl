@@ -1,4 +1,15 @@
 # make list-cells: every cell name, one per line
+#   tclsh gen/list.tcl              every cell
+#   tclsh gen/list.tcl -dont-use    the DONT_USE list: the cells out of the
+#                                   release (gen/cells.tcl release 0), as
+#                                   committed in lib/trimsizer.dont_use
 set root [file normalize [file dirname [info script]]/..]
 source $root/gen/cells.tcl
+if {[lindex $argv 0] eq "-dont-use"} {
+    puts "# trimsizer DONT_USE list: cells built, checked and characterised but out"
+    puts "# of the release (gen/cells.tcl release 0; why: SHORTFALLS.md, goal"
+    puts "# corner_function).  One cell a line; written by tclsh gen/list.tcl -dont-use."
+    foreach c [cells::dont_use] { puts $c }
+    exit 0
+}
 foreach c [cells::names] { puts $c }

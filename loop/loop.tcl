@@ -265,7 +265,7 @@ proc loop::measure {cell p} {
         return [dict create ok 0 why "bench failed: $r"]
     }
     set res [dict get $r 0]
-    set why [fn::check $root $cell $res $sim::vddh]
+    set why [fn::check $root $cell $res [sim::vdd tt]]
     if {$why ne ""} { return [dict create ok 0 why "function: $why"] }
     # converters: the sized cell must also work at the guard corners
     if {$ls} {
@@ -273,7 +273,7 @@ proc loop::measure {cell p} {
             if {[catch {sim::run $corner [list $inst] $w/sim step_$corner $T} rc]} {
                 return [dict create ok 0 why "bench failed at $corner: $rc"]
             }
-            set why [fn::check $root $cell [dict get $rc 0] $sim::vddh]
+            set why [fn::check $root $cell [dict get $rc 0] [sim::vdd $corner]]
             if {$why ne ""} { return [dict create ok 0 why "function at $corner: $why"] }
         }
     }

@@ -70,23 +70,48 @@ goals::goal ls_energy "DCVS converter energy per cycle / kit lsbuf_1 (extracted)
 goals::goal ls_area "DCVS converter area / kit lsbuf_1" "<= 0.33" \
     "make sim reports" { ls_ratio area }
 
-# ---- every converter converts at ss -40 C (full swing, correct logic) -------
-goals::goal ls_ss_m40 "converter function and full swing at ss, -40 C, from VDDL 1.26 V" "PASS" \
-    "make sim" {
-    set p $::build/sim/lscells.check.txt
-    if {![file exists $p]} { error "$p missing" }
-    set f [open $p]; set lines [split [read $f] "\n"]; close $f
+# ---- every cell works at every corner (full swing, correct logic) ---------
+# The function check of sim/postlayout.tcl at every corner of
+# char/corners.tcl that holds the cell's kind: one row per cell and corner,
+# subject "<cell> <corner>", measured the output swing at 10 fF against the
+# corner's VDDH and the verdict.  A released cell that fails stops `make
+# sim`; a cell out of the release (gen/cells.tcl release 0) that fails is a
+# row here.
+proc goals::corner_function {} {
+    source $::root/char/corners.tcl
+    set short [dict create]
+    dict for {a k} $corners::alias { dict set short $k $a }
     set rows {}
-    foreach c [cells::names ls] {
-        set st "not run"
+    foreach kind {row ls} {
+        set p $::build/sim/${kind}cells.check.txt
+        if {![file exists $p]} { error "$p missing" }
+        set f [open $p]; set lines [split [read $f] "\n"]; close $f
+        set verdict [dict create]
         foreach l $lines {
-            if {[lindex $l 0] eq $c && [lindex $l 1] eq "ss_m40"} {
-                # the verdict and its first reason, as the check file words it
-                regexp {^\S+ \S+ (.*)$} $l -> st
-                set st [lindex [split $st ";"] 0]
+            if {[regexp {^(\S+) (\S+) (PASS|FAIL)(.*)$} $l -> c k v why]} {
+                dict set verdict "$c $k" [list $v [string trim [lindex [split $why ";"] 0]]]
             }
         }
-        lappend rows [list $c $st [string match PASS* $st]]
+        foreach k [corners::checks $kind] {
+            set kn [expr {[dict exists $short $k] ? [dict get $short $k] : $k}]
+            set rp $::build/sim/${kind}cells.$kn.tcl
+            set res [expr {[file exists $rp] ? [res $rp] : {}}]
+            set vdd [corners::get $k vdd]
+            foreach c [cells::names $kind] {
+                set subj "$c $k"
+                if {![dict exists $verdict "$c $kn"] || ![dict exists $res $c 10]} {
+                    lappend rows [list $subj "not run" 0]
+                    continue
+                }
+                lassign [dict get $verdict "$c $kn"] v why
+                set g [dict get $res $c 10]
+                set sw [expr {[dict get $g vmin] eq "" ? "no swing" : [format "swing %.3f..%.3f V of %.2f V" [dict get $g vmin] [dict get $g vmax] $vdd]}]
+                set m "$sw: $v[expr {$why ne "" ? " ($why)" : ""}]"
+                lappend rows [list $subj $m [expr {$v eq "PASS"}]]
+            }
+        }
     }
     return $rows
 }
+goals::goal corner_function "function and full swing after extraction, at every corner of char/corners.tcl, 10 fF" "PASS" \
+    "make sim" { corner_function }

@@ -46,7 +46,7 @@ puts "subtracted) x 100 MHz, from VDDH + VDDL. Kit: \`sky130_fd_sc_hd__lpflow_ls
 puts "from its netlist in \$PDK_ROOT and from a Magic extraction of its GDS (\`sim/kitls.tcl\`); kit areas"
 puts "from its LEF (a double-height cell)."
 foreach corner {tt ss ss_m40} {
-    set title [dict get {tt "tt, 25 C" ss "ss, 100 C" ss_m40 "ss, -40 C (reported, not a pass mark)"} $corner]
+    set title [dict get {tt "tt, 25 C" ss "ss, 100 C" ss_m40 "ss, -40 C (lspass, lskeep do not switch: out of the release, SHORTFALLS.md)"} $corner]
     puts ""
     puts "## $title"
     puts ""

@@ -9,8 +9,11 @@
 #   pins     the subcircuit's pin order, using the role names
 #            A (input), Y (output), VPWR VGND VPB VNB, VDDL (converters)
 #   inv      1 when the output inverts the input
-#   vin      input swing (VDDH for row cells, VDDL for converters)
-#   vddl     VDDL supply in V ("" when the cell has none)
+#   vin      input swing in V, or VDDH / VDDL: the corner's supply (VDDH for
+#            row cells, VDDL for converters)
+#   vddl     VDDL supply in V or VDDL (the corner's); absent when the cell
+#            has none
+# VPWR = VPB is the corner's vdd (char/corners.tcl).
 #   kit      1 when the netlist is the kit's (needs the kit's model names)
 # Results, per instance index i and load L (5, 10 fF):
 #   tpd_rise tpd_fall tr_rise tr_fall (s), e_vpwr e_vddl e_total (J per
@@ -19,28 +22,43 @@
 #   settled with the input low / high), cin (F, input capacitance of one
 #   copy, the same at every load).
 
+# The corners (models, temperature, supplies) are the rows of the one corner
+# table, char/corners.tcl; the conventions' short names tt, ss, ss_m40 are
+# its aliases.
+source [file join [file dirname [file normalize [info script]]] .. char corners.tcl]
+
 namespace eval sim {
-    variable corners {
-        tt     {fet tt temp 25}
-        ss     {fet ss temp 100}
-        ss_m40 {fet ss temp -40}
-        ff     {fet ff temp -40}
-    }
-    # conventions (../shared/CONVENTIONS.md)
-    variable vddh  1.80
-    variable vddl  1.26
+    # conventions (../shared/CONVENTIONS.md): the supplies of the tt row
+    variable vddh  [corners::get tt vdd]
+    variable vddl  [corners::get tt vddl]
     variable slew  50e-12     ;# input 20-80 %
     variable loads {5 10}     ;# fF
 }
 
-proc sim::corner_names {} { variable corners; return [dict keys $corners] }
+proc sim::corner_names {} { return [corners::checks] }
 
+# {fet temp vdd [vddl]} of a corner (or alias)
 proc sim::corner {name} {
-    variable corners
-    if {![dict exists $corners $name]} {
-        error "sim: no corner '$name' (known: [join [dict keys $corners] {, }]; sim/bench.tcl)"
+    if {[catch {corners::get $name} c]} { error "sim: $c" }
+    return $c
+}
+# supply of a corner: VPWR (vdd) and VDDL (vddl, "" when it has none)
+proc sim::vdd {name} { return [dict get [corner $name] vdd] }
+proc sim::vddl_of {name} {
+    set c [corner $name]
+    return [expr {[dict exists $c vddl] ? [dict get $c vddl] : ""}]
+}
+# an instance's input swing or VDDL: a number, or the corner's VDDH / VDDL
+proc sim::supply {corner v} {
+    switch -- $v {
+        VDDH { return [vdd $corner] }
+        VDDL {
+            set l [vddl_of $corner]
+            if {$l eq ""} { error "sim: corner $corner has no VDDL (char/corners.tcl)" }
+            return $l
+        }
+        default { return $v }
     }
-    return [dict get $corners $name]
 }
 
 # Model includes for a corner: only the FET parameters and models, read in
@@ -75,7 +93,8 @@ proc sim::_num {x} { return [format %.6g $x] }
 
 # Write the deck; returns its path.
 proc sim::deck {corner insts dir tag T} {
-    variable vddh; variable loads
+    variable loads
+    set vddh [vdd $corner]
     set tl [timeline $T]
     dict with tl {}
     file mkdir $dir
@@ -91,7 +110,7 @@ proc sim::deck {corner insts dir tag T} {
     }
     set i 0
     foreach in $insts {
-        set vin [dict get $in vin]
+        set vin [supply $corner [dict get $in vin]]
         set a a$i
         # input: low, rises at tr, falls at tf
         puts $f "Va$i $a 0 pwl(0 0 [_num $tr] 0 [_num [expr {$tr + $ramp}]] $vin [_num $tf] $vin [_num [expr {$tf + $ramp}]] 0)"
@@ -99,7 +118,7 @@ proc sim::deck {corner insts dir tag T} {
         # the input capacitance, Miller effect included
         puts $f ".meas tran m${i}_0_qin_rise integ i(Va$i) from=[_num [expr {$tr - 0.05e-9}]] to=[_num [expr {$tf - 0.05e-9}]]"
         puts $f ".meas tran m${i}_0_qin_fall integ i(Va$i) from=[_num [expr {$tf - 0.05e-9}]] to=[_num $end]"
-        set vddl [expr {[dict exists $in vddl] ? [dict get $in vddl] : ""}]
+        set vddl [expr {[dict exists $in vddl] ? [supply $corner [dict get $in vddl]] : ""}]
         foreach L $loads {
             set y y${i}_$L
             set pinmap [dict create A $a Y $y VPWR vp${i}_$L VGND 0 VPB vp${i}_$L VNB 0 VDDL vl${i}_$L]
@@ -119,9 +138,9 @@ proc sim::deck {corner insts dir tag T} {
     # measures
     set i 0
     foreach in $insts {
-        set vin [dict get $in vin]
+        set vin [supply $corner [dict get $in vin]]
         set inv [dict get $in inv]
-        set vddl [expr {[dict exists $in vddl] ? [dict get $in vddl] : ""}]
+        set vddl [expr {[dict exists $in vddl] ? [supply $corner [dict get $in vddl]] : ""}]
         set h [expr {$vin / 2.0}]
         set o [expr {$vddh / 2.0}]
         set lo20 [expr {0.2 * $vddh}]; set hi80 [expr {0.8 * $vddh}]
@@ -184,17 +203,18 @@ proc sim::ngspice {deck} {
 
 # Run the bench and return {i {L {measure value ...}}} with derived figures.
 proc sim::run {corner insts dir tag {T 2e-9}} {
-    variable vddh; variable loads
+    variable loads
+    set vddh [vdd $corner]
     set deck [deck $corner $insts $dir $tag $T]
     set raw [ngspice $deck]
     set out [dict create]
     set i 0
     foreach in $insts {
-        set vddl [expr {[dict exists $in vddl] ? [dict get $in vddl] : ""}]
+        set vddl [expr {[dict exists $in vddl] ? [supply $corner [dict get $in vddl]] : ""}]
         # input capacitance (F) of one copy: mean charge of the two edges
         set qr [dict get $raw m${i}_0_qin_rise]
         set qf [dict get $raw m${i}_0_qin_fall]
-        set cin [expr {$qr eq "" || $qf eq "" ? "" : (abs($qr) + abs($qf)) / 2.0 / [dict get $in vin] / [llength $loads]}]
+        set cin [expr {$qr eq "" || $qf eq "" ? "" : (abs($qr) + abs($qf)) / 2.0 / [supply $corner [dict get $in vin]] / [llength $loads]}]
         foreach L $loads {
             set m m${i}_$L
             set g [dict create cin $cin]

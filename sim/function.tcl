@@ -63,16 +63,17 @@ proc fn::check {root cell res vdd} {
 }
 
 # The bench instance of a cell (sim/bench.tcl) for a netlist: pins by role,
-# polarity from the Verilog model, input swing VDDL for converters.
+# polarity from the Verilog model, input swing VDDL for converters (the
+# supplies of the corner the bench runs, sim::supply).
 proc fn::inst {root cell netlist} {
     set d [dict create cell $cell netlist $netlist roles [cells::get $cell roles] \
                inv [fn::inverts $root $cell]]
     dict set d pins [cells::get $cell roles]
     if {[cells::get $cell kind] eq "ls"} {
-        dict set d vin $sim::vddl
-        dict set d vddl $sim::vddl
+        dict set d vin VDDL
+        dict set d vddl VDDL
     } else {
-        dict set d vin $sim::vddh
+        dict set d vin VDDH
     }
     return $d
 }

@@ -1,20 +1,28 @@
 # Post-layout bench of the cells of one kind (row cells, or converters): the
 # Magic extraction with parasitic capacitance of every cell, at each corner,
 # in one ngspice session per corner.  Checks the logic function against the
-# Verilog model and the output swing (within 5% of VDDH, from a VDDL input
-# for converters), and keeps every figure for the reports.
+# Verilog model and the output swing (within 5% of the corner's VDDH, from
+# the corner's VDDL input for converters), and keeps every figure for the
+# reports.
 #
-#   tclsh sim/postlayout.tcl row|ls [corner ...] [-report corner ...]
-#       (default corners: row tt ss; ls tt ss)
-# Corners after -report are simulated and written like the others, but their
-# function/swing result is reported only (the conventions ask converters to be
-# reported at ss -40 C; the pass marks are tt and ss).
+#   tclsh sim/postlayout.tcl row|ls [-part] [corner ...]
+#       (default: every corner of char/corners.tcl that holds the kind, each
+#       under its short name where it has one: tt, ss, ss_m40)
+#   tclsh sim/postlayout.tcl row|ls -collect
+#       the check file of every corner, from the per-corner check files
+# -part: write the per-corner files only (make runs one process per kind
+# and corner, in parallel under make -j, then -collect).
+# Every corner is a pass mark.  A cell that gen/cells.tcl marks not released
+# (release 0) is simulated and checked like the others; its failures are
+# written FAIL too, but do not fail the run: they are rows of the goal
+# corner_function (reports/goals.tcl), the list of figures not yet met.
 # environment: TS_ROOT, TS_BUILD, TS_CELLS, TS_PEX (netlist directory,
 #   default <build>/pex), TS_OUT (default <build>/sim)
 # Writes <out>/<kind>cells.<corner>.tcl (set res {cell {L {measure value}}})
-# and <out>/<kind>cells.check.txt, one line per cell and corner:
+# <out>/<kind>cells.<corner>.check.txt and <out>/<kind>cells.check.txt (the
+# corners of the run, or of -collect), one line per cell and corner:
 #   <cell> <corner> PASS|FAIL <reason>
-# Exit status 1 when any check fails.
+# Exit status 1 when any released cell fails.
 
 set root  [expr {[info exists env(TS_ROOT)] ? $env(TS_ROOT) : [pwd]}]
 set build [expr {[info exists env(TS_BUILD)] ? $env(TS_BUILD) : "$root/build"}]
@@ -30,26 +38,44 @@ if {$kind ni {row ls}} {
     puts stderr "ERROR: sim/postlayout.tcl: kind '$kind' is not row or ls"
     exit 2
 }
-set corners {}
-set report_only {}
-set rep 0
-foreach a [lrange $argv 1 end] {
-    if {$a eq "-report"} { set rep 1; continue }
-    lappend corners $a
-    if {$rep} { lappend report_only $a }
+set args [lrange $argv 1 end]
+set part [expr {[lindex $args 0] eq "-part"}]
+set collect [expr {[lindex $args 0] eq "-collect"}]
+if {$part || $collect} { set args [lrange $args 1 end] }
+set corners $args
+if {![llength $corners]} {
+    set short [dict create]
+    dict for {a k} $corners::alias { dict set short $k $a }
+    foreach k [corners::checks $kind] {
+        lappend corners [expr {[dict exists $short $k] ? [dict get $short $k] : $k}]
+    }
 }
-if {![llength $corners]} { set corners {tt ss} }
 foreach c $corners {
     if {[catch {sim::corner $c} err]} { puts stderr "ERROR: $err"; exit 2 }
+    if {$kind ni [corners::get $c kinds]} {
+        puts stderr "ERROR: corner $c holds no $kind cells (char/corners.tcl kinds)"
+        exit 2
+    }
 }
 set cell_list [expr {[info exists env(TS_CELLS)] && $env(TS_CELLS) ne "" ? $env(TS_CELLS) : [cells::names $kind]}]
-# the period: long enough for the slowest cell of the kind to settle
-set T [expr {$kind eq "row" ? 2e-9 : 10e-9}]
 set tag ${kind}cells
 
 file mkdir $out
-set chk [open $out/$tag.check.txt w]
+if {$collect} {
+    set text ""
+    foreach corner $corners {
+        set p $out/$tag.$corner.check.txt
+        if {![file exists $p]} { puts stderr "ERROR: $p missing (sim/postlayout.tcl $kind -part $corner)"; exit 1 }
+        set f [open $p]; append text [read $f]; close $f
+    }
+    set f [open $out/$tag.check.txt w]; puts -nonewline $f $text; close $f
+    puts "sim $tag: [llength $corners] corners collected in $out/$tag.check.txt"
+    exit 0
+}
+set lines {}
 set fails 0
+set unrel 0
+set t00 [tpl::ms]
 foreach corner $corners {
     set t0 [tpl::ms]
     set insts {}
@@ -61,29 +87,43 @@ foreach corner $corners {
         }
         lappend insts [fn::inst $root $c $nl]
     }
-    set r [sim::run $corner $insts $out $tag $T]
+    # the period: long enough for the slowest cell of the kind to settle
+    set r [sim::run $corner $insts $out $tag [corners::period $corner $kind]]
     set res [dict create]
+    set cl {}
     set i 0
     foreach c $cell_list {
         foreach L $sim::loads {
             dict set res $c $L [dict get $r $i $L]
         }
-        set why [fn::check $root $c [dict get $res $c] $sim::vddh]
+        set why [fn::check $root $c [dict get $res $c] [sim::vdd $corner]]
         if {$why eq ""} {
-            puts $chk "$c $corner PASS"
-        } elseif {$corner in $report_only} {
-            puts $chk "$c $corner REPORT $why"
+            lappend cl "$c $corner PASS"
         } else {
-            puts $chk "$c $corner FAIL $why"
-            incr fails
+            lappend cl "$c $corner FAIL $why"
+            if {[cells::released $c]} {
+                incr fails
+                puts "FAIL $c at $corner: [lindex [split $why ";"] 0]"
+            } else {
+                incr unrel
+                puts "fails $c at $corner (not released; goal corner_function): [lindex [split $why ";"] 0]"
+            }
         }
         incr i
     }
     set f [open $out/$tag.$corner.tcl w]
     puts $f "set res {$res}"
     close $f
+    set f [open $out/$tag.$corner.check.txt w]
+    puts $f [join $cl \n]
+    close $f
+    lappend lines {*}$cl
     puts "sim $tag $corner: [llength $cell_list] cells, [expr {[tpl::ms] - $t0}] ms"
 }
-close $chk
-puts "sim $tag: $fails failed"
+if {!$part} {
+    set f [open $out/$tag.check.txt w]
+    puts $f [join $lines \n]
+    close $f
+}
+puts "sim $tag: [llength $corners] corners, $fails failed, $unrel failures of cells not released, [expr {([tpl::ms] - $t00) / 1000.0}] s"
 exit [expr {$fails > 0}]

@@ -109,7 +109,9 @@ test views_sta_reads_every_liberty_and_times_a_path_through_each_cell {
 test views_committed_lef_liberty_verilog_equal_regenerated {
     set d [t::scratch views_regen]
     set pairs [list $root/lib/trimsizer.lef $build/views/trimsizer.lef]
-    foreach k [corners::names] {
+    # the corners `make` builds; the others (make corners) are characterised
+    # outside CI: tests/corners.test.tcl checks their headers
+    foreach k [corners::ci] {
         lappend pairs [views::lib_path $k] $build/views/trimsizer__$k.lib
     }
     # the Verilog from the committed Liberty
@@ -280,10 +282,12 @@ test views_converters_are_level_shifters_in_liberty_and_lef {
     foreach k [corners::names] {
         if {"ls" ni [corners::get $k kinds]} continue
         set text [t::read [views::lib_path $k]]
-        t::assert {[regexp {voltage_map \("VDDL", 1\.2600\)} $text]} "$k: no voltage_map VDDL 1.26"
-        t::assert {[regexp {voltage_map \("VDDH", 1\.8000\)} $text]} "$k: no voltage_map VDDH"
+        set vl [format %.4f [corners::get $k vddl]]; set vh [format %.4f [corners::get $k vdd]]
+        t::assert {[regexp "voltage_map \\(\"VDDL\", $vl\\)" $text]} "$k: no voltage_map VDDL $vl"
+        t::assert {[regexp "voltage_map \\(\"VDDH\", $vh\\)" $text]} "$k: no voltage_map VDDH $vh"
         set h [libr::open [views::lib_path $k]]
-        foreach c $ls {
+        foreach c [corners::cells $k] {
+            if {$c ni $ls} continue
             set n [libr::cell $h $c]
             t::assert {$n ne ""} "$k: no $c"
             t::assert {[libr::attr $n is_level_shifter] eq "true"} "$k $c: not is_level_shifter"

@@ -1,0 +1,176 @@
+# The corner set (char/corners.tcl): every cell is checked after extraction
+# at every corner of the table, the released cells pass everywhere, a
+# Liberty holds a cell only where it works, the committed Liberty files say
+# the corner they were made at (the non-CI corners are not regenerated in
+# CI: their headers are checked against the table), the DONT_USE list is the
+# one gen/cells.tcl gives, and every failure of a cell out of the release is
+# a row of the goal corner_function.  Damaged copies: a missing check line,
+# a released cell failing, a Liberty made at another VDDL, a failure not in
+# the list.
+
+source $root/sim/bench.tcl
+source $root/char/libread.tcl
+
+namespace eval corners_t {}
+
+# short name (tt, ss, ss_m40) of a corner, as the check files name it
+proc corners_t::short {k} {
+    dict for {a r} $corners::alias { if {$r eq $k} { return $a } }
+    return $k
+}
+
+# problems of a check file's text for one kind: every cell at every corner
+# holding the kind has a line; a released cell passes
+proc corners_t::verify {text kind} {
+    set v [dict create]
+    foreach l [split $text "\n"] {
+        if {[regexp {^(\S+) (\S+) (\S+)} $l -> c k st]} { dict set v "$c $k" $st }
+    }
+    set bad {}
+    foreach k [corners::checks $kind] {
+        set kn [short $k]
+        foreach c [cells::names $kind] {
+            if {![dict exists $v "$c $kn"]} { lappend bad "$c at $kn: not checked"; continue }
+            set st [dict get $v "$c $kn"]
+            if {$st ni {PASS FAIL}} { lappend bad "$c at $kn: verdict '$st'" }
+            if {$st ne "PASS" && [cells::released $c]} { lappend bad "$c at $kn: $st, and it is released" }
+        }
+    }
+    return $bad
+}
+
+test corners_every_cell_checked_at_every_corner_released_cells_pass {
+    set n 0
+    foreach kind {row ls} {
+        set text [t::read $build/sim/${kind}cells.check.txt]
+        set bad [corners_t::verify $text $kind]
+        t::assert {![llength $bad]} "${kind}cells.check.txt:\n[join $bad \n]"
+        incr n [llength [corners::checks $kind]]
+    }
+    # the table's corners: the kit's names, sf/fs, and the converters' cross cases
+    foreach k {tt_025C_1v80 tt_100C_1v80 ss_100C_1v60 ss_n40C_1v60 ff_n40C_1v95 ff_100C_1v95
+               tt_025C_1v26 ss_100C_1v13 ss_n40C_1v13 ff_n40C_1v39
+               sf_n40C_1v80 sf_100C_1v80 fs_n40C_1v80 fs_100C_1v80 ss_n40C_1v98_1v13 fs_n40C_1v98_1v13} {
+        t::assert {$k in [corners::checks]} "corner $k is not in char/corners.tcl"
+    }
+    # damaged: a line removed, a released cell failing
+    set text [t::read $build/sim/rowcells.check.txt]
+    set lines [split [string trim $text] "\n"]
+    set gone [lindex $lines 3]
+    set dam [lreplace $lines 3 3]
+    set i [lsearch -regexp $dam {^trimsizer__inv_2 ss_n40C_1v13 PASS}]
+    t::assert {$i >= 0} "no inv_2 ss_n40C_1v13 line"
+    set dam [lreplace $dam $i $i "trimsizer__inv_2 ss_n40C_1v13 FAIL 10fF: input 1 gives 0.9 V"]
+    set bad [corners_t::verify [join $dam \n] row]
+    t::assert {[llength $bad] == 2} "damaged check file: expected 2 problems, got:\n[join $bad \n]"
+    t::assert {[string match "[lindex $gone 0] at [lindex $gone 1]: not checked" [lindex $bad 0]] ||
+               [string match "[lindex $gone 0] at [lindex $gone 1]: not checked" [lindex $bad 1]]} "the removed line was not missed: $bad"
+    t::assert {[lsearch -glob $bad "trimsizer__inv_2 at ss_n40C_1v13: FAIL, and it is released"] >= 0} "the released failure was not caught: $bad"
+}
+
+test corners_liberty_holds_a_cell_only_where_it_works {
+    set chk [dict create]
+    foreach kind {row ls} {
+        foreach l [split [t::read $build/sim/${kind}cells.check.txt] "\n"] {
+            if {[regexp {^(\S+) (\S+) (\S+)} $l -> c k st]} { dict set chk "$c $k" $st }
+        }
+    }
+    foreach k [corners::names] {
+        set h [libr::open $root/lib/trimsizer__$k.lib]
+        set have [libr::cells $h]
+        set want [lmap c [corners::cells $k] {corners::lib_name $c $k}]
+        t::assert {[lsort $have] eq [lsort $want]} "lib/trimsizer__$k.lib holds {$have}, the table says {$want}"
+        foreach c [corners::cells $k] {
+            t::assert {[dict get $chk "$c [corners_t::short $k]"] eq "PASS"} "lib/trimsizer__$k.lib holds $c, which fails its function check there"
+        }
+        # every released cell of the corner's kinds is there
+        foreach c [cells::names] {
+            if {[cells::released $c] && [cells::get $c kind] in [corners::get $k kinds]} {
+                t::assert {$c in [corners::cells $k]} "$k: released $c missing"
+            }
+        }
+    }
+}
+
+# the header of a Liberty against the table: problems
+proc corners_t::header {text k} {
+    set kc [corners::get $k]
+    set bad {}
+    foreach {re want} [list \
+        {nom_voltage : ([0-9.]+);} [dict get $kc vdd] \
+        {nom_temperature : ([-0-9.]+);} [dict get $kc temp] \
+        {voltage_map \("VPWR", ([0-9.]+)\)} [dict get $kc vdd]] {
+        if {![regexp $re $text -> got] || abs($got - $want) > 1e-9} { lappend bad "$re: [expr {[info exists got] ? $got : "none"}], table $want" }
+    }
+    if {![regexp "operating_conditions \\(\"$k\"\\)" $text]} { lappend bad "operating_conditions not $k" }
+    if {"ls" in [dict get $kc kinds]} {
+        set want [dict get $kc vddl]
+        if {![regexp {voltage_map \("VDDL", ([0-9.]+)\)} $text -> got] || abs($got - $want) > 1e-9} {
+            lappend bad "voltage_map VDDL [expr {[info exists got] ? $got : "none"}], table $want"
+        }
+        if {![regexp "converters from VDDL [format %.4f $want] V" $text]} { lappend bad "header does not state VDDL $want V" }
+    }
+    return $bad
+}
+
+test corners_committed_liberty_states_its_corner_and_dont_use {
+    foreach k [corners::names] {
+        set p $root/lib/trimsizer__$k.lib
+        t::assert {[file exists $p]} "$p is not committed (make corners update-corners)"
+        set text [t::read $p]
+        set bad [corners_t::header $text $k]
+        t::assert {![llength $bad]} "$p:\n[join $bad \n]"
+        set h [libr::open $p]
+        foreach c [corners::cells $k] {
+            set du [libr::attr [libr::cell $h [corners::lib_name $c $k]] dont_use]
+            t::assert {($du eq "true") == ![cells::released $c]} "$k $c: dont_use '$du', released [cells::released $c]"
+        }
+    }
+    # the DONT_USE list
+    t::assert {[t::read $root/lib/trimsizer.dont_use] eq [t::sh tclsh gen/list.tcl -dont-use]\n} \
+        "lib/trimsizer.dont_use differs from tclsh gen/list.tcl -dont-use (make update-views)"
+    # damaged: a converter Liberty made at another VDDL
+    set k ss_100C_1v60
+    set text [t::read $root/lib/trimsizer__$k.lib]
+    set dam [regsub {voltage_map \("VDDL", [0-9.]+\)} $text {voltage_map ("VDDL", 1.2600)}]
+    t::assert {$dam ne $text} "the damage changed nothing"
+    set bad [corners_t::header $dam $k]
+    t::assert {[llength $bad] == 1 && [string match "voltage_map VDDL 1.2600, table 1.13" [lindex $bad 0]]} "a $k Liberty at VDDL 1.26 V was not caught: $bad"
+}
+
+# a cell out of the release that fails a corner is written FAIL and does
+# not stop the run (it is a goal row); a released one stops it
+test corners_unreleased_failure_is_written_and_does_not_stop_the_run {
+    set c [lindex [cells::dont_use] 0]
+    t::assert {$c ne ""} "no cell out of the release"
+    set d [t::scratch corners_unreleased]
+    set env(TS_OUT) $d; set env(TS_CELLS) $c
+    set out [t::sh -status st tclsh sim/postlayout.tcl ls ss_m40]
+    unset env(TS_OUT) env(TS_CELLS)
+    t::assert {$st == 0} "the run stopped on $c, which is not released:\n$out"
+    t::assert {[regexp "(?n)^$c ss_m40 FAIL .*model says 1" [t::read $d/lscells.check.txt]]} "$c at ss_m40 not written FAIL:\n[t::read $d/lscells.check.txt]"
+}
+
+test corners_every_failure_is_a_row_of_the_goal {
+    set fails {}
+    foreach kind {row ls} {
+        foreach l [split [t::read $build/sim/${kind}cells.check.txt] "\n"] {
+            if {[regexp {^(\S+) (\S+) FAIL} $l -> c k]} { lappend fails "$c [corners::resolve $k]" }
+        }
+    }
+    set out [t::sh -status st tclsh reports/shortfalls.tcl -check]
+    set rows [regexp -all -inline -line {^not met: corner_function (\S+ \S+):} $out]
+    set rows [lmap {- s} $rows {set s}]
+    t::assert {[lsort $rows] eq [lsort $fails]} "goal rows {$rows}\nfailures {$fails}"
+    # damaged: a released cell failing at one corner appears as a row
+    set d [t::scratch corners_goal]
+    file mkdir $d/sim
+    foreach f [glob $build/sim/*cells.*] { file copy $f $d/sim/ }
+    set p $d/sim/rowcells.check.txt
+    set text [t::read $p]
+    set dam [regsub -line {^trimsizer__buf_4 fs_100C_1v80 PASS$} $text "trimsizer__buf_4 fs_100C_1v80 FAIL 10fF: swing"]
+    t::assert {$dam ne $text} "no buf_4 fs_100C_1v80 PASS line"
+    set f [open $p w]; puts -nonewline $f $dam; close $f
+    set out [t::sh -status st env TS_BUILD=$d tclsh reports/shortfalls.tcl -check]
+    t::assert {[regexp -line {^not met: corner_function trimsizer__buf_4 fs_100C_1v80: .*FAIL} $out]} "a failure of buf_4 at fs_100C_1v80 is not a goal row:\n[string range $out 0 2000]"
+}

@@ -47,7 +47,7 @@ from its LEF (a double-height cell).
 | kit _2 (netlist) | 35.03 | 216/322 | 238/337 | 9.65 + 0.76 | 11.35 + 0.76 | -0.07..1.87 |
 | kit _4 (netlist) | 40.04 | 231/364 | 244/376 | 11.47 + 0.76 | 13.17 + 0.76 | -0.06..1.86 |
 
-## ss, -40 C (reported, not a pass mark)
+## ss, -40 C (lspass, lskeep do not switch: out of the release, SHORTFALLS.md)
 
 | cell | area um2 | 5 fF rise/fall ps | 10 fF rise/fall ps | 5 fF power uW VDDH + VDDL | 10 fF power uW VDDH + VDDL | 10 fF swing V |
 |---|---|---|---|---|---|---|
