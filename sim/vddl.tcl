@@ -29,13 +29,15 @@ namespace eval sweep {
     variable corners {tt_025C_1v80 ss_n40C_1v80 ss_100C_1v80 fs_n40C_1v80 sf_n40C_1v80}
     variable kit     {sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_1 sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_2 sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_4}
 }
-# bench period (s) at a VDDL: long enough for the slowest converter that
-# still converts to settle within half a period
+# bench period (s) at a VDDL: an edge must settle within half a period.
+# Below 0.8 V the period stays at 1 us: a converter that needs more than
+# 500 ns for an edge is reported as not converting (the bench's leakage
+# windows need steps of 30 ps or less, and a 10 us period at that step costs
+# half an hour per session)
 proc sweep::period {v} {
     if {$v >= 1.0} { return 20e-9 }
     if {$v >= 0.8} { return 100e-9 }
-    if {$v >= 0.6} { return 1e-6 }
-    return 10e-6
+    return 1e-6
 }
 
 if {[lindex $argv 0] eq "-points"}  { puts $sweep::vddls; exit 0 }
@@ -71,8 +73,9 @@ set out $build/vddl
 file mkdir $out
 set tag vddl_[string map {. p} $v]
 # the largest step scales with the period (the edges are resolved by the
-# truncation-error control): sweep::tmax_check in tests compares it with 1 ps
-set sim::tmax [expr {[sweep::period $v] / 4000.0}]
+# truncation-error control; at 1.26 V tt every delay agrees with the 1 ps
+# bench within 0.2 ps), and stays within the bench's 130 ps leakage windows
+set sim::tmax [expr {min([sweep::period $v] / 4000.0, 30e-12)}]
 set r [sim::run $corner $insts $out $tag [sweep::period $v]]
 set res [dict create]
 set i 0
