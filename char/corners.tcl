@@ -51,7 +51,7 @@ namespace eval corners {
         ff_100C_1v95 {fet ff temp 100 vdd 1.95 vddl 1.39 lib corners unreleased 1 kinds {row ls} suffix ""    process 1.0 settle {row 2.0e-9 ls 4.0e-9}}
         ss_100C_1v13 {fet ss temp 100 vdd 1.13           lib corners kinds {row}    suffix _1v26 process 1.0 period {row 4.0e-9} settle {row 5.0e-9}}
         ss_n40C_1v13 {fet ss temp -40 vdd 1.13           lib corners kinds {row}    suffix _1v26 process 1.0 period {row 4.0e-9} settle {row 12.0e-9}}
-        ff_n40C_1v39 {fet ff temp -40 vdd 1.39           lib corners kinds {row}    suffix _1v26 process 1.0 settle {row 2.0e-9}}
+        ff_n40C_1v39 {fet ff temp -40 vdd 1.39           lib corners kinds {row}    suffix _1v26 process 1.0 settle {row 3.0e-9}}
         ss_100C_1v80 {fet ss temp 100 vdd 1.80 vddl 1.26 lib ""      kinds {row ls}}
         ss_n40C_1v80 {fet ss temp -40 vdd 1.80 vddl 1.26 lib ""      kinds {row ls}}
         sf_n40C_1v80 {fet sf temp -40 vdd 1.80 vddl 1.26 lib ""      kinds {row ls}}
