@@ -4,7 +4,7 @@ Written by `reports/shortfalls.tcl` (`make shortfalls`) from the goals in `repor
 each evaluated on this checkout's measurements under `build/`. One row per goal and cell not met;
 `.ci/run` prints this list, and `make release` refuses while it holds a row.
 
-339 rows; 56 goal checks met.
+45 rows; 349 goal checks met.
 
 | goal | figure | cell | goal | measured | command |
 |---|---|---|---|---|---|
@@ -17,333 +17,39 @@ each evaluated on this checkout's measurements under `build/`. One row per goal 
 | ls_area | DCVS converter area / kit lsbuf_1 | trimsizer__lsdcvs_1 | <= 0.33 | 0.46 | `make sim reports` |
 | ls_area | DCVS converter area / kit lsbuf_1 | trimsizer__lsdcvs_2 | <= 0.33 | 0.50 | `make sim reports` |
 | ls_area | DCVS converter area / kit lsbuf_1 | trimsizer__lsdcvs_4 | <= 0.33 | 0.59 | `make sim reports` |
-| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__inv_1 ss_100C_1v60 | PASS | not run | `make sim` |
-| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__inv_2 ss_100C_1v60 | PASS | not run | `make sim` |
-| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__inv_4 ss_100C_1v60 | PASS | not run | `make sim` |
-| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__inv_8 ss_100C_1v60 | PASS | not run | `make sim` |
-| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__inv_16 ss_100C_1v60 | PASS | not run | `make sim` |
-| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__buf_1 ss_100C_1v60 | PASS | not run | `make sim` |
-| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__buf_2 ss_100C_1v60 | PASS | not run | `make sim` |
-| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__buf_4 ss_100C_1v60 | PASS | not run | `make sim` |
-| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__buf_8 ss_100C_1v60 | PASS | not run | `make sim` |
-| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__buf_16 ss_100C_1v60 | PASS | not run | `make sim` |
-| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__clkbuf_2 ss_100C_1v60 | PASS | not run | `make sim` |
-| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__clkbuf_4 ss_100C_1v60 | PASS | not run | `make sim` |
-| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__clkbuf_8 ss_100C_1v60 | PASS | not run | `make sim` |
-| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__clkbuf_16 ss_100C_1v60 | PASS | not run | `make sim` |
-| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__clkinv_4 ss_100C_1v60 | PASS | not run | `make sim` |
-| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__clkinv_8 ss_100C_1v60 | PASS | not run | `make sim` |
-| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__inv_1 tt_025C_1v26 | PASS | not run | `make sim` |
-| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__inv_2 tt_025C_1v26 | PASS | not run | `make sim` |
-| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__inv_4 tt_025C_1v26 | PASS | not run | `make sim` |
-| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__inv_8 tt_025C_1v26 | PASS | not run | `make sim` |
-| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__inv_16 tt_025C_1v26 | PASS | not run | `make sim` |
-| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__buf_1 tt_025C_1v26 | PASS | not run | `make sim` |
-| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__buf_2 tt_025C_1v26 | PASS | not run | `make sim` |
-| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__buf_4 tt_025C_1v26 | PASS | not run | `make sim` |
-| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__buf_8 tt_025C_1v26 | PASS | not run | `make sim` |
-| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__buf_16 tt_025C_1v26 | PASS | not run | `make sim` |
-| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__clkbuf_2 tt_025C_1v26 | PASS | not run | `make sim` |
-| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__clkbuf_4 tt_025C_1v26 | PASS | not run | `make sim` |
-| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__clkbuf_8 tt_025C_1v26 | PASS | not run | `make sim` |
-| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__clkbuf_16 tt_025C_1v26 | PASS | not run | `make sim` |
-| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__clkinv_4 tt_025C_1v26 | PASS | not run | `make sim` |
-| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__clkinv_8 tt_025C_1v26 | PASS | not run | `make sim` |
-| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__inv_1 tt_100C_1v80 | PASS | not run | `make sim` |
-| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__inv_2 tt_100C_1v80 | PASS | not run | `make sim` |
-| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__inv_4 tt_100C_1v80 | PASS | not run | `make sim` |
-| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__inv_8 tt_100C_1v80 | PASS | not run | `make sim` |
-| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__inv_16 tt_100C_1v80 | PASS | not run | `make sim` |
-| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__buf_1 tt_100C_1v80 | PASS | not run | `make sim` |
-| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__buf_2 tt_100C_1v80 | PASS | not run | `make sim` |
-| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__buf_4 tt_100C_1v80 | PASS | not run | `make sim` |
-| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__buf_8 tt_100C_1v80 | PASS | not run | `make sim` |
-| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__buf_16 tt_100C_1v80 | PASS | not run | `make sim` |
-| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__clkbuf_2 tt_100C_1v80 | PASS | not run | `make sim` |
-| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__clkbuf_4 tt_100C_1v80 | PASS | not run | `make sim` |
-| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__clkbuf_8 tt_100C_1v80 | PASS | not run | `make sim` |
-| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__clkbuf_16 tt_100C_1v80 | PASS | not run | `make sim` |
-| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__clkinv_4 tt_100C_1v80 | PASS | not run | `make sim` |
-| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__clkinv_8 tt_100C_1v80 | PASS | not run | `make sim` |
-| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__inv_1 ss_n40C_1v60 | PASS | not run | `make sim` |
-| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__inv_2 ss_n40C_1v60 | PASS | not run | `make sim` |
-| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__inv_4 ss_n40C_1v60 | PASS | not run | `make sim` |
-| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__inv_8 ss_n40C_1v60 | PASS | not run | `make sim` |
-| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__inv_16 ss_n40C_1v60 | PASS | not run | `make sim` |
-| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__buf_1 ss_n40C_1v60 | PASS | not run | `make sim` |
-| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__buf_2 ss_n40C_1v60 | PASS | not run | `make sim` |
-| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__buf_4 ss_n40C_1v60 | PASS | not run | `make sim` |
-| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__buf_8 ss_n40C_1v60 | PASS | not run | `make sim` |
-| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__buf_16 ss_n40C_1v60 | PASS | not run | `make sim` |
-| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__clkbuf_2 ss_n40C_1v60 | PASS | not run | `make sim` |
-| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__clkbuf_4 ss_n40C_1v60 | PASS | not run | `make sim` |
-| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__clkbuf_8 ss_n40C_1v60 | PASS | not run | `make sim` |
-| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__clkbuf_16 ss_n40C_1v60 | PASS | not run | `make sim` |
-| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__clkinv_4 ss_n40C_1v60 | PASS | not run | `make sim` |
-| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__clkinv_8 ss_n40C_1v60 | PASS | not run | `make sim` |
-| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__inv_1 ff_n40C_1v95 | PASS | not run | `make sim` |
-| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__inv_2 ff_n40C_1v95 | PASS | not run | `make sim` |
-| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__inv_4 ff_n40C_1v95 | PASS | not run | `make sim` |
-| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__inv_8 ff_n40C_1v95 | PASS | not run | `make sim` |
-| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__inv_16 ff_n40C_1v95 | PASS | not run | `make sim` |
-| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__buf_1 ff_n40C_1v95 | PASS | not run | `make sim` |
-| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__buf_2 ff_n40C_1v95 | PASS | not run | `make sim` |
-| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__buf_4 ff_n40C_1v95 | PASS | not run | `make sim` |
-| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__buf_8 ff_n40C_1v95 | PASS | not run | `make sim` |
-| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__buf_16 ff_n40C_1v95 | PASS | not run | `make sim` |
-| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__clkbuf_2 ff_n40C_1v95 | PASS | not run | `make sim` |
-| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__clkbuf_4 ff_n40C_1v95 | PASS | not run | `make sim` |
-| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__clkbuf_8 ff_n40C_1v95 | PASS | not run | `make sim` |
-| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__clkbuf_16 ff_n40C_1v95 | PASS | not run | `make sim` |
-| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__clkinv_4 ff_n40C_1v95 | PASS | not run | `make sim` |
-| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__clkinv_8 ff_n40C_1v95 | PASS | not run | `make sim` |
-| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__inv_1 ff_100C_1v95 | PASS | not run | `make sim` |
-| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__inv_2 ff_100C_1v95 | PASS | not run | `make sim` |
-| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__inv_4 ff_100C_1v95 | PASS | not run | `make sim` |
-| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__inv_8 ff_100C_1v95 | PASS | not run | `make sim` |
-| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__inv_16 ff_100C_1v95 | PASS | not run | `make sim` |
-| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__buf_1 ff_100C_1v95 | PASS | not run | `make sim` |
-| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__buf_2 ff_100C_1v95 | PASS | not run | `make sim` |
-| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__buf_4 ff_100C_1v95 | PASS | not run | `make sim` |
-| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__buf_8 ff_100C_1v95 | PASS | not run | `make sim` |
-| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__buf_16 ff_100C_1v95 | PASS | not run | `make sim` |
-| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__clkbuf_2 ff_100C_1v95 | PASS | not run | `make sim` |
-| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__clkbuf_4 ff_100C_1v95 | PASS | not run | `make sim` |
-| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__clkbuf_8 ff_100C_1v95 | PASS | not run | `make sim` |
-| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__clkbuf_16 ff_100C_1v95 | PASS | not run | `make sim` |
-| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__clkinv_4 ff_100C_1v95 | PASS | not run | `make sim` |
-| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__clkinv_8 ff_100C_1v95 | PASS | not run | `make sim` |
-| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__inv_1 ss_100C_1v13 | PASS | not run | `make sim` |
-| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__inv_2 ss_100C_1v13 | PASS | not run | `make sim` |
-| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__inv_4 ss_100C_1v13 | PASS | not run | `make sim` |
-| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__inv_8 ss_100C_1v13 | PASS | not run | `make sim` |
-| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__inv_16 ss_100C_1v13 | PASS | not run | `make sim` |
-| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__buf_1 ss_100C_1v13 | PASS | not run | `make sim` |
-| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__buf_2 ss_100C_1v13 | PASS | not run | `make sim` |
-| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__buf_4 ss_100C_1v13 | PASS | not run | `make sim` |
-| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__buf_8 ss_100C_1v13 | PASS | not run | `make sim` |
-| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__buf_16 ss_100C_1v13 | PASS | not run | `make sim` |
-| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__clkbuf_2 ss_100C_1v13 | PASS | not run | `make sim` |
-| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__clkbuf_4 ss_100C_1v13 | PASS | not run | `make sim` |
-| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__clkbuf_8 ss_100C_1v13 | PASS | not run | `make sim` |
-| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__clkbuf_16 ss_100C_1v13 | PASS | not run | `make sim` |
-| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__clkinv_4 ss_100C_1v13 | PASS | not run | `make sim` |
-| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__clkinv_8 ss_100C_1v13 | PASS | not run | `make sim` |
-| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__inv_1 ss_n40C_1v13 | PASS | not run | `make sim` |
-| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__inv_2 ss_n40C_1v13 | PASS | not run | `make sim` |
-| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__inv_4 ss_n40C_1v13 | PASS | not run | `make sim` |
-| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__inv_8 ss_n40C_1v13 | PASS | not run | `make sim` |
-| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__inv_16 ss_n40C_1v13 | PASS | not run | `make sim` |
-| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__buf_1 ss_n40C_1v13 | PASS | not run | `make sim` |
-| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__buf_2 ss_n40C_1v13 | PASS | not run | `make sim` |
-| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__buf_4 ss_n40C_1v13 | PASS | not run | `make sim` |
-| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__buf_8 ss_n40C_1v13 | PASS | not run | `make sim` |
-| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__buf_16 ss_n40C_1v13 | PASS | not run | `make sim` |
-| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__clkbuf_2 ss_n40C_1v13 | PASS | not run | `make sim` |
-| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__clkbuf_4 ss_n40C_1v13 | PASS | not run | `make sim` |
-| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__clkbuf_8 ss_n40C_1v13 | PASS | not run | `make sim` |
-| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__clkbuf_16 ss_n40C_1v13 | PASS | not run | `make sim` |
-| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__clkinv_4 ss_n40C_1v13 | PASS | not run | `make sim` |
-| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__clkinv_8 ss_n40C_1v13 | PASS | not run | `make sim` |
-| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__inv_1 ff_n40C_1v39 | PASS | not run | `make sim` |
-| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__inv_2 ff_n40C_1v39 | PASS | not run | `make sim` |
-| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__inv_4 ff_n40C_1v39 | PASS | not run | `make sim` |
-| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__inv_8 ff_n40C_1v39 | PASS | not run | `make sim` |
-| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__inv_16 ff_n40C_1v39 | PASS | not run | `make sim` |
-| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__buf_1 ff_n40C_1v39 | PASS | not run | `make sim` |
-| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__buf_2 ff_n40C_1v39 | PASS | not run | `make sim` |
-| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__buf_4 ff_n40C_1v39 | PASS | not run | `make sim` |
-| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__buf_8 ff_n40C_1v39 | PASS | not run | `make sim` |
-| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__buf_16 ff_n40C_1v39 | PASS | not run | `make sim` |
-| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__clkbuf_2 ff_n40C_1v39 | PASS | not run | `make sim` |
-| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__clkbuf_4 ff_n40C_1v39 | PASS | not run | `make sim` |
-| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__clkbuf_8 ff_n40C_1v39 | PASS | not run | `make sim` |
-| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__clkbuf_16 ff_n40C_1v39 | PASS | not run | `make sim` |
-| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__clkinv_4 ff_n40C_1v39 | PASS | not run | `make sim` |
-| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__clkinv_8 ff_n40C_1v39 | PASS | not run | `make sim` |
-| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__inv_1 ss_n40C_1v80 | PASS | not run | `make sim` |
-| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__inv_2 ss_n40C_1v80 | PASS | not run | `make sim` |
-| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__inv_4 ss_n40C_1v80 | PASS | not run | `make sim` |
-| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__inv_8 ss_n40C_1v80 | PASS | not run | `make sim` |
-| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__inv_16 ss_n40C_1v80 | PASS | not run | `make sim` |
-| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__buf_1 ss_n40C_1v80 | PASS | not run | `make sim` |
-| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__buf_2 ss_n40C_1v80 | PASS | not run | `make sim` |
-| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__buf_4 ss_n40C_1v80 | PASS | not run | `make sim` |
-| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__buf_8 ss_n40C_1v80 | PASS | not run | `make sim` |
-| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__buf_16 ss_n40C_1v80 | PASS | not run | `make sim` |
-| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__clkbuf_2 ss_n40C_1v80 | PASS | not run | `make sim` |
-| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__clkbuf_4 ss_n40C_1v80 | PASS | not run | `make sim` |
-| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__clkbuf_8 ss_n40C_1v80 | PASS | not run | `make sim` |
-| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__clkbuf_16 ss_n40C_1v80 | PASS | not run | `make sim` |
-| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__clkinv_4 ss_n40C_1v80 | PASS | not run | `make sim` |
-| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__clkinv_8 ss_n40C_1v80 | PASS | not run | `make sim` |
-| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__inv_1 sf_n40C_1v80 | PASS | not run | `make sim` |
-| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__inv_2 sf_n40C_1v80 | PASS | not run | `make sim` |
-| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__inv_4 sf_n40C_1v80 | PASS | not run | `make sim` |
-| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__inv_8 sf_n40C_1v80 | PASS | not run | `make sim` |
-| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__inv_16 sf_n40C_1v80 | PASS | not run | `make sim` |
-| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__buf_1 sf_n40C_1v80 | PASS | not run | `make sim` |
-| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__buf_2 sf_n40C_1v80 | PASS | not run | `make sim` |
-| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__buf_4 sf_n40C_1v80 | PASS | not run | `make sim` |
-| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__buf_8 sf_n40C_1v80 | PASS | not run | `make sim` |
-| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__buf_16 sf_n40C_1v80 | PASS | not run | `make sim` |
-| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__clkbuf_2 sf_n40C_1v80 | PASS | not run | `make sim` |
-| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__clkbuf_4 sf_n40C_1v80 | PASS | not run | `make sim` |
-| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__clkbuf_8 sf_n40C_1v80 | PASS | not run | `make sim` |
-| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__clkbuf_16 sf_n40C_1v80 | PASS | not run | `make sim` |
-| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__clkinv_4 sf_n40C_1v80 | PASS | not run | `make sim` |
-| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__clkinv_8 sf_n40C_1v80 | PASS | not run | `make sim` |
-| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__inv_1 sf_100C_1v80 | PASS | not run | `make sim` |
-| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__inv_2 sf_100C_1v80 | PASS | not run | `make sim` |
-| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__inv_4 sf_100C_1v80 | PASS | not run | `make sim` |
-| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__inv_8 sf_100C_1v80 | PASS | not run | `make sim` |
-| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__inv_16 sf_100C_1v80 | PASS | not run | `make sim` |
-| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__buf_1 sf_100C_1v80 | PASS | not run | `make sim` |
-| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__buf_2 sf_100C_1v80 | PASS | not run | `make sim` |
-| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__buf_4 sf_100C_1v80 | PASS | not run | `make sim` |
-| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__buf_8 sf_100C_1v80 | PASS | not run | `make sim` |
-| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__buf_16 sf_100C_1v80 | PASS | not run | `make sim` |
-| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__clkbuf_2 sf_100C_1v80 | PASS | not run | `make sim` |
-| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__clkbuf_4 sf_100C_1v80 | PASS | not run | `make sim` |
-| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__clkbuf_8 sf_100C_1v80 | PASS | not run | `make sim` |
-| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__clkbuf_16 sf_100C_1v80 | PASS | not run | `make sim` |
-| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__clkinv_4 sf_100C_1v80 | PASS | not run | `make sim` |
-| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__clkinv_8 sf_100C_1v80 | PASS | not run | `make sim` |
-| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__inv_1 fs_n40C_1v80 | PASS | not run | `make sim` |
-| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__inv_2 fs_n40C_1v80 | PASS | not run | `make sim` |
-| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__inv_4 fs_n40C_1v80 | PASS | not run | `make sim` |
-| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__inv_8 fs_n40C_1v80 | PASS | not run | `make sim` |
-| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__inv_16 fs_n40C_1v80 | PASS | not run | `make sim` |
-| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__buf_1 fs_n40C_1v80 | PASS | not run | `make sim` |
-| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__buf_2 fs_n40C_1v80 | PASS | not run | `make sim` |
-| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__buf_4 fs_n40C_1v80 | PASS | not run | `make sim` |
-| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__buf_8 fs_n40C_1v80 | PASS | not run | `make sim` |
-| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__buf_16 fs_n40C_1v80 | PASS | not run | `make sim` |
-| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__clkbuf_2 fs_n40C_1v80 | PASS | not run | `make sim` |
-| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__clkbuf_4 fs_n40C_1v80 | PASS | not run | `make sim` |
-| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__clkbuf_8 fs_n40C_1v80 | PASS | not run | `make sim` |
-| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__clkbuf_16 fs_n40C_1v80 | PASS | not run | `make sim` |
-| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__clkinv_4 fs_n40C_1v80 | PASS | not run | `make sim` |
-| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__clkinv_8 fs_n40C_1v80 | PASS | not run | `make sim` |
-| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__inv_1 fs_100C_1v80 | PASS | not run | `make sim` |
-| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__inv_2 fs_100C_1v80 | PASS | not run | `make sim` |
-| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__inv_4 fs_100C_1v80 | PASS | not run | `make sim` |
-| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__inv_8 fs_100C_1v80 | PASS | not run | `make sim` |
-| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__inv_16 fs_100C_1v80 | PASS | not run | `make sim` |
-| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__buf_1 fs_100C_1v80 | PASS | not run | `make sim` |
-| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__buf_2 fs_100C_1v80 | PASS | not run | `make sim` |
-| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__buf_4 fs_100C_1v80 | PASS | not run | `make sim` |
-| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__buf_8 fs_100C_1v80 | PASS | not run | `make sim` |
-| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__buf_16 fs_100C_1v80 | PASS | not run | `make sim` |
-| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__clkbuf_2 fs_100C_1v80 | PASS | not run | `make sim` |
-| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__clkbuf_4 fs_100C_1v80 | PASS | not run | `make sim` |
-| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__clkbuf_8 fs_100C_1v80 | PASS | not run | `make sim` |
-| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__clkbuf_16 fs_100C_1v80 | PASS | not run | `make sim` |
-| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__clkinv_4 fs_100C_1v80 | PASS | not run | `make sim` |
-| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__clkinv_8 fs_100C_1v80 | PASS | not run | `make sim` |
-| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__lsdcvs_1 ss_100C_1v60 | PASS | not run | `make sim` |
-| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__lsdcvs_2 ss_100C_1v60 | PASS | not run | `make sim` |
-| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__lsdcvs_4 ss_100C_1v60 | PASS | not run | `make sim` |
-| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__lspass_1 ss_100C_1v60 | PASS | not run | `make sim` |
-| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__lspass_2 ss_100C_1v60 | PASS | not run | `make sim` |
-| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__lspass_4 ss_100C_1v60 | PASS | not run | `make sim` |
-| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__lskeep_1 ss_100C_1v60 | PASS | not run | `make sim` |
-| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__lskeep_2 ss_100C_1v60 | PASS | not run | `make sim` |
-| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__lskeep_4 ss_100C_1v60 | PASS | not run | `make sim` |
-| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__lsdcvs_1 tt_100C_1v80 | PASS | not run | `make sim` |
-| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__lsdcvs_2 tt_100C_1v80 | PASS | not run | `make sim` |
-| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__lsdcvs_4 tt_100C_1v80 | PASS | not run | `make sim` |
-| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__lspass_1 tt_100C_1v80 | PASS | not run | `make sim` |
-| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__lspass_2 tt_100C_1v80 | PASS | not run | `make sim` |
-| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__lspass_4 tt_100C_1v80 | PASS | not run | `make sim` |
-| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__lskeep_1 tt_100C_1v80 | PASS | not run | `make sim` |
-| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__lskeep_2 tt_100C_1v80 | PASS | not run | `make sim` |
-| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__lskeep_4 tt_100C_1v80 | PASS | not run | `make sim` |
-| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__lsdcvs_1 ss_n40C_1v60 | PASS | not run | `make sim` |
-| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__lsdcvs_2 ss_n40C_1v60 | PASS | not run | `make sim` |
-| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__lsdcvs_4 ss_n40C_1v60 | PASS | not run | `make sim` |
-| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__lspass_1 ss_n40C_1v60 | PASS | not run | `make sim` |
-| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__lspass_2 ss_n40C_1v60 | PASS | not run | `make sim` |
-| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__lspass_4 ss_n40C_1v60 | PASS | not run | `make sim` |
-| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__lskeep_1 ss_n40C_1v60 | PASS | not run | `make sim` |
-| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__lskeep_2 ss_n40C_1v60 | PASS | not run | `make sim` |
-| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__lskeep_4 ss_n40C_1v60 | PASS | not run | `make sim` |
-| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__lsdcvs_1 ff_n40C_1v95 | PASS | not run | `make sim` |
-| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__lsdcvs_2 ff_n40C_1v95 | PASS | not run | `make sim` |
-| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__lsdcvs_4 ff_n40C_1v95 | PASS | not run | `make sim` |
-| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__lspass_1 ff_n40C_1v95 | PASS | not run | `make sim` |
-| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__lspass_2 ff_n40C_1v95 | PASS | not run | `make sim` |
-| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__lspass_4 ff_n40C_1v95 | PASS | not run | `make sim` |
-| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__lskeep_1 ff_n40C_1v95 | PASS | not run | `make sim` |
-| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__lskeep_2 ff_n40C_1v95 | PASS | not run | `make sim` |
-| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__lskeep_4 ff_n40C_1v95 | PASS | not run | `make sim` |
-| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__lsdcvs_1 ff_100C_1v95 | PASS | not run | `make sim` |
-| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__lsdcvs_2 ff_100C_1v95 | PASS | not run | `make sim` |
-| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__lsdcvs_4 ff_100C_1v95 | PASS | not run | `make sim` |
-| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__lspass_1 ff_100C_1v95 | PASS | not run | `make sim` |
-| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__lspass_2 ff_100C_1v95 | PASS | not run | `make sim` |
-| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__lspass_4 ff_100C_1v95 | PASS | not run | `make sim` |
-| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__lskeep_1 ff_100C_1v95 | PASS | not run | `make sim` |
-| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__lskeep_2 ff_100C_1v95 | PASS | not run | `make sim` |
-| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__lskeep_4 ff_100C_1v95 | PASS | not run | `make sim` |
-| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__lspass_1 ss_n40C_1v80 | PASS | not run | `make sim` |
-| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__lspass_2 ss_n40C_1v80 | PASS | not run | `make sim` |
-| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__lspass_4 ss_n40C_1v80 | PASS | not run | `make sim` |
-| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__lskeep_1 ss_n40C_1v80 | PASS | not run | `make sim` |
-| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__lskeep_2 ss_n40C_1v80 | PASS | not run | `make sim` |
-| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__lskeep_4 ss_n40C_1v80 | PASS | not run | `make sim` |
-| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__lsdcvs_1 sf_n40C_1v80 | PASS | not run | `make sim` |
-| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__lsdcvs_2 sf_n40C_1v80 | PASS | not run | `make sim` |
-| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__lsdcvs_4 sf_n40C_1v80 | PASS | not run | `make sim` |
-| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__lspass_1 sf_n40C_1v80 | PASS | not run | `make sim` |
-| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__lspass_2 sf_n40C_1v80 | PASS | not run | `make sim` |
-| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__lspass_4 sf_n40C_1v80 | PASS | not run | `make sim` |
-| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__lskeep_1 sf_n40C_1v80 | PASS | not run | `make sim` |
-| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__lskeep_2 sf_n40C_1v80 | PASS | not run | `make sim` |
-| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__lskeep_4 sf_n40C_1v80 | PASS | not run | `make sim` |
-| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__lsdcvs_1 sf_100C_1v80 | PASS | not run | `make sim` |
-| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__lsdcvs_2 sf_100C_1v80 | PASS | not run | `make sim` |
-| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__lsdcvs_4 sf_100C_1v80 | PASS | not run | `make sim` |
-| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__lspass_1 sf_100C_1v80 | PASS | not run | `make sim` |
-| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__lspass_2 sf_100C_1v80 | PASS | not run | `make sim` |
-| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__lspass_4 sf_100C_1v80 | PASS | not run | `make sim` |
-| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__lskeep_1 sf_100C_1v80 | PASS | not run | `make sim` |
-| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__lskeep_2 sf_100C_1v80 | PASS | not run | `make sim` |
-| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__lskeep_4 sf_100C_1v80 | PASS | not run | `make sim` |
-| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__lsdcvs_1 fs_n40C_1v80 | PASS | not run | `make sim` |
-| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__lsdcvs_2 fs_n40C_1v80 | PASS | not run | `make sim` |
-| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__lsdcvs_4 fs_n40C_1v80 | PASS | not run | `make sim` |
-| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__lspass_1 fs_n40C_1v80 | PASS | not run | `make sim` |
-| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__lspass_2 fs_n40C_1v80 | PASS | not run | `make sim` |
-| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__lspass_4 fs_n40C_1v80 | PASS | not run | `make sim` |
-| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__lskeep_1 fs_n40C_1v80 | PASS | not run | `make sim` |
-| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__lskeep_2 fs_n40C_1v80 | PASS | not run | `make sim` |
-| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__lskeep_4 fs_n40C_1v80 | PASS | not run | `make sim` |
-| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__lsdcvs_1 fs_100C_1v80 | PASS | not run | `make sim` |
-| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__lsdcvs_2 fs_100C_1v80 | PASS | not run | `make sim` |
-| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__lsdcvs_4 fs_100C_1v80 | PASS | not run | `make sim` |
-| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__lspass_1 fs_100C_1v80 | PASS | not run | `make sim` |
-| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__lspass_2 fs_100C_1v80 | PASS | not run | `make sim` |
-| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__lspass_4 fs_100C_1v80 | PASS | not run | `make sim` |
-| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__lskeep_1 fs_100C_1v80 | PASS | not run | `make sim` |
-| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__lskeep_2 fs_100C_1v80 | PASS | not run | `make sim` |
-| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__lskeep_4 fs_100C_1v80 | PASS | not run | `make sim` |
-| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__lsdcvs_1 ss_n40C_1v98_1v13 | PASS | not run | `make sim` |
-| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__lsdcvs_2 ss_n40C_1v98_1v13 | PASS | not run | `make sim` |
-| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__lsdcvs_4 ss_n40C_1v98_1v13 | PASS | not run | `make sim` |
-| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__lspass_1 ss_n40C_1v98_1v13 | PASS | not run | `make sim` |
-| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__lspass_2 ss_n40C_1v98_1v13 | PASS | not run | `make sim` |
-| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__lspass_4 ss_n40C_1v98_1v13 | PASS | not run | `make sim` |
-| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__lskeep_1 ss_n40C_1v98_1v13 | PASS | not run | `make sim` |
-| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__lskeep_2 ss_n40C_1v98_1v13 | PASS | not run | `make sim` |
-| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__lskeep_4 ss_n40C_1v98_1v13 | PASS | not run | `make sim` |
-| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__lsdcvs_1 fs_n40C_1v98_1v13 | PASS | not run | `make sim` |
-| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__lsdcvs_2 fs_n40C_1v98_1v13 | PASS | not run | `make sim` |
-| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__lsdcvs_4 fs_n40C_1v98_1v13 | PASS | not run | `make sim` |
-| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__lspass_1 fs_n40C_1v98_1v13 | PASS | not run | `make sim` |
-| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__lspass_2 fs_n40C_1v98_1v13 | PASS | not run | `make sim` |
-| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__lspass_4 fs_n40C_1v98_1v13 | PASS | not run | `make sim` |
-| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__lskeep_1 fs_n40C_1v98_1v13 | PASS | not run | `make sim` |
-| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__lskeep_2 fs_n40C_1v98_1v13 | PASS | not run | `make sim` |
-| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__lskeep_4 fs_n40C_1v98_1v13 | PASS | not run | `make sim` |
-| orfs_antenna_gate | our LEF input pins with ANTENNAGATEAREA (ORFS gcd, antenna check and repair) | - | all | not measured: /work/main/build/orfs/ours/result.txt missing | `make orfs` |
+| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__lspass_1 ss_100C_1v60 | PASS | swing -0.002..0.004 V of 1.60 V: FAIL (5fF: input 1 gives 0.000 V, model says 1) | `make sim` |
+| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__lspass_2 ss_100C_1v60 | PASS | swing -0.003..0.004 V of 1.60 V: FAIL (5fF: input 1 gives 0.000 V, model says 1) | `make sim` |
+| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__lspass_4 ss_100C_1v60 | PASS | swing -0.002..0.005 V of 1.60 V: FAIL (5fF: input 1 gives 0.001 V, model says 1) | `make sim` |
+| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__lskeep_1 ss_100C_1v60 | PASS | swing -0.003..0.003 V of 1.60 V: FAIL (5fF: input 1 gives 0.000 V, model says 1) | `make sim` |
+| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__lskeep_2 ss_100C_1v60 | PASS | swing -0.003..0.004 V of 1.60 V: FAIL (5fF: input 1 gives 0.000 V, model says 1) | `make sim` |
+| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__lskeep_4 ss_100C_1v60 | PASS | swing -0.003..0.004 V of 1.60 V: FAIL (5fF: input 1 gives 0.000 V, model says 1) | `make sim` |
+| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__lspass_1 ss_n40C_1v60 | PASS | swing -0.002..0.001 V of 1.60 V: FAIL (5fF: input 1 gives -0.000 V, model says 1) | `make sim` |
+| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__lspass_2 ss_n40C_1v60 | PASS | swing -0.003..0.001 V of 1.60 V: FAIL (5fF: input 1 gives -0.000 V, model says 1) | `make sim` |
+| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__lspass_4 ss_n40C_1v60 | PASS | swing -0.002..0.001 V of 1.60 V: FAIL (5fF: input 1 gives -0.000 V, model says 1) | `make sim` |
+| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__lskeep_1 ss_n40C_1v60 | PASS | swing -0.003..0.001 V of 1.60 V: FAIL (5fF: input 1 gives -0.000 V, model says 1) | `make sim` |
+| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__lskeep_2 ss_n40C_1v60 | PASS | swing -0.003..0.001 V of 1.60 V: FAIL (5fF: input 1 gives -0.000 V, model says 1) | `make sim` |
+| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__lskeep_4 ss_n40C_1v60 | PASS | swing -0.002..0.001 V of 1.60 V: FAIL (5fF: input 1 gives -0.000 V, model says 1) | `make sim` |
+| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__lspass_1 ss_n40C_1v80 | PASS | swing -0.003..0.001 V of 1.80 V: FAIL (5fF: input 1 gives -0.000 V, model says 1) | `make sim` |
+| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__lspass_2 ss_n40C_1v80 | PASS | swing -0.003..0.001 V of 1.80 V: FAIL (5fF: input 1 gives -0.000 V, model says 1) | `make sim` |
+| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__lspass_4 ss_n40C_1v80 | PASS | swing -0.002..0.001 V of 1.80 V: FAIL (5fF: input 1 gives -0.000 V, model says 1) | `make sim` |
+| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__lskeep_1 ss_n40C_1v80 | PASS | swing -0.003..0.001 V of 1.80 V: FAIL (5fF: input 1 gives -0.000 V, model says 1) | `make sim` |
+| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__lskeep_2 ss_n40C_1v80 | PASS | swing -0.003..0.001 V of 1.80 V: FAIL (5fF: input 1 gives -0.000 V, model says 1) | `make sim` |
+| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__lskeep_4 ss_n40C_1v80 | PASS | swing -0.002..0.001 V of 1.80 V: FAIL (5fF: input 1 gives -0.000 V, model says 1) | `make sim` |
+| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__lspass_1 fs_n40C_1v80 | PASS | swing -0.003..0.001 V of 1.80 V: FAIL (5fF: input 1 gives -0.000 V, model says 1) | `make sim` |
+| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__lspass_2 fs_n40C_1v80 | PASS | swing -0.003..0.001 V of 1.80 V: FAIL (5fF: input 1 gives -0.000 V, model says 1) | `make sim` |
+| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__lspass_4 fs_n40C_1v80 | PASS | swing -0.002..0.001 V of 1.80 V: FAIL (5fF: input 1 gives -0.000 V, model says 1) | `make sim` |
+| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__lskeep_1 fs_n40C_1v80 | PASS | swing -0.003..0.001 V of 1.80 V: FAIL (5fF: input 1 gives -0.000 V, model says 1) | `make sim` |
+| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__lskeep_2 fs_n40C_1v80 | PASS | swing -0.003..0.001 V of 1.80 V: FAIL (5fF: input 1 gives -0.000 V, model says 1) | `make sim` |
+| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__lskeep_4 fs_n40C_1v80 | PASS | swing -0.002..0.001 V of 1.80 V: FAIL (5fF: input 1 gives -0.000 V, model says 1) | `make sim` |
+| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__lspass_1 ss_n40C_1v98_1v13 | PASS | swing -0.002..0.001 V of 1.98 V: FAIL (5fF: input 1 gives -0.000 V, model says 1) | `make sim` |
+| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__lspass_2 ss_n40C_1v98_1v13 | PASS | swing -0.002..0.001 V of 1.98 V: FAIL (5fF: input 1 gives -0.000 V, model says 1) | `make sim` |
+| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__lspass_4 ss_n40C_1v98_1v13 | PASS | swing -0.002..0.001 V of 1.98 V: FAIL (5fF: input 1 gives -0.000 V, model says 1) | `make sim` |
+| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__lskeep_1 ss_n40C_1v98_1v13 | PASS | swing -0.002..0.001 V of 1.98 V: FAIL (5fF: input 1 gives -0.000 V, model says 1) | `make sim` |
+| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__lskeep_2 ss_n40C_1v98_1v13 | PASS | swing -0.002..0.001 V of 1.98 V: FAIL (5fF: input 1 gives -0.000 V, model says 1) | `make sim` |
+| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__lskeep_4 ss_n40C_1v98_1v13 | PASS | swing -0.002..0.001 V of 1.98 V: FAIL (5fF: input 1 gives -0.000 V, model says 1) | `make sim` |
+| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__lspass_1 fs_n40C_1v98_1v13 | PASS | swing -0.002..0.001 V of 1.98 V: FAIL (5fF: input 1 gives 0.000 V, model says 1) | `make sim` |
+| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__lspass_2 fs_n40C_1v98_1v13 | PASS | swing -0.002..0.001 V of 1.98 V: FAIL (5fF: input 1 gives 0.000 V, model says 1) | `make sim` |
+| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__lspass_4 fs_n40C_1v98_1v13 | PASS | swing -0.002..0.001 V of 1.98 V: FAIL (5fF: input 1 gives -0.000 V, model says 1) | `make sim` |
+| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__lskeep_1 fs_n40C_1v98_1v13 | PASS | swing -0.002..0.001 V of 1.98 V: FAIL (5fF: input 1 gives 0.000 V, model says 1) | `make sim` |
+| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__lskeep_2 fs_n40C_1v98_1v13 | PASS | swing -0.002..0.001 V of 1.98 V: FAIL (5fF: input 1 gives -0.000 V, model says 1) | `make sim` |
+| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__lskeep_4 fs_n40C_1v98_1v13 | PASS | swing -0.002..0.001 V of 1.98 V: FAIL (5fF: input 1 gives -0.000 V, model says 1) | `make sim` |
