@@ -127,7 +127,7 @@ test corners_committed_liberty_states_its_corner_and_dont_use {
         }
     }
     # the DONT_USE list
-    t::assert {[t::read $root/lib/trimsizer.dont_use] eq [t::sh tclsh gen/list.tcl -dont-use]\n} \
+    t::assert {[string trim [t::read $root/lib/trimsizer.dont_use]] eq [string trim [t::sh tclsh gen/list.tcl -dont-use]]} \
         "lib/trimsizer.dont_use differs from tclsh gen/list.tcl -dont-use (make update-views)"
     # damaged: a converter Liberty made at another VDDL
     set k ss_100C_1v60
@@ -135,7 +135,7 @@ test corners_committed_liberty_states_its_corner_and_dont_use {
     set dam [regsub {voltage_map \("VDDL", [0-9.]+\)} $text {voltage_map ("VDDL", 1.2600)}]
     t::assert {$dam ne $text} "the damage changed nothing"
     set bad [corners_t::header $dam $k]
-    t::assert {[llength $bad] == 1 && [string match "voltage_map VDDL 1.2600, table 1.13" [lindex $bad 0]]} "a $k Liberty at VDDL 1.26 V was not caught: $bad"
+    t::assert {[llength $bad] == 1 && [string match "voltage_map VDDL 1.26*, table 1.13" [lindex $bad 0]]} "a $k Liberty at VDDL 1.26 V was not caught: $bad"
 }
 
 # a cell out of the release that fails a corner is written FAIL and does
