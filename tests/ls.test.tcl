@@ -1,7 +1,7 @@
 # Milestone 3 checks on the up-converters beyond those every cell gets
 # (DRC between taps and abutted next to row cells, LVS: tests/rowcells):
-# post-layout function and full swing from a 1.26 V input at tt and ss (ss
-# -40 C is reported, not a pass mark); the two must-fail cases.
+# post-layout function and full swing from a 1.26 V input at tt and ss (every
+# corner: tests/corners.test.tcl); the two must-fail cases.
 
 test ls_function_and_full_swing_from_vddl {
     set s [t::read $build/sim/lscells.check.txt]

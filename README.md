@@ -286,6 +286,20 @@ the 60-minute limit. Its longest stages: the views (Liberty characterisation,
 without the cache takes 216 s and the re-simulation of one arc per cell 97 s).
 `make test` prints the time of every stage at the end.
 
+The corner set (`char/corners.tcl`) changes this as follows (measured in a
+`make -j2 test` on a finished build, on this machine shared with other jobs,
+not yet on a clean clone under `taskset`): the characterisation CI runs is
+60 sessions (tt_025C_1v80, ss_100C_1v60, tt_025C_1v26) instead of 66; `make
+sim` runs 31 sessions (16 corners of row cells, 14 of converters, two at a
+time) in 417 s instead of 5; the re-simulation of one arc per cell at all ten
+committed corners takes 269 s instead of 97 s; `tests/corners.test.tcl` 4 s.
+That is about 8 minutes more, about 25 minutes in all. `make -j3 corners`
+(outside CI) adds, per corner, the CPU time of its sessions (s, summed, at
+three sessions at a time): tt_100C_1v80 373, ss_n40C_1v60 637, ff_n40C_1v95
+406, ff_100C_1v95 422, ss_100C_1v13 544, ss_n40C_1v13 682, ff_n40C_1v39 249
+(tt_025C_1v80 527, ss_100C_1v60 383, tt_025C_1v26 242); the whole set took
+about 22 minutes of wall time at `-j3`.
+
 ## Known limits
 
 - The Liberty check re-simulates one arc per cell at one point off the index;
