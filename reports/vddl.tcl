@@ -119,7 +119,7 @@ close $f
 set n [llength $plotted]
 set gp $build/vddl/plot.gp
 set f [open $gp w]
-puts $f "set terminal pngcairo size 900,420 font ',9'"
+puts $f "set terminal pngcairo size 900,420 font ',9' noenhanced"
 puts $f "set output '$png'"
 puts $f "set multiplot layout 1,2 title 'Up-converters against VDDL ($k0, 10 fF, extracted; drive 1)'"
 puts $f "set xlabel 'VDDL (V)'; set grid; set key top right"
@@ -130,12 +130,12 @@ for {set i 0} {$i < $n} {incr i} {
     lappend cole [format "'%s' using 1:%d with linespoints title '%s'" $dat [expr {$i + 2 + $n}] [short [lindex $plotted $i]]]
 }
 puts $f "plot [join $cols {, }]"
-puts $f "unset logscale y; set ylabel 'energy per cycle (fJ)'"
+puts $f "set ylabel 'energy per cycle (fJ)'"
 puts $f "plot [join $cole {, }]"
 puts $f "unset multiplot"
 close $f
 exec gnuplot $gp
 puts ""
-puts "![delay and energy against VDDL]([file tail $png])"
+puts "!\[delay and energy against VDDL\]([file tail $png])"
 puts ""
 puts "The plot: \`reports/vddl.png\`, from \`build/vddl/plot.dat\` (gnuplot)."
