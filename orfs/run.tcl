@@ -95,6 +95,10 @@ if {$which eq "baseline"} {
     lappend make DESIGN_CONFIG=$root/orfs/gcd/config.mk TRIMSIZER_DIST=$dist
     set libs [list $hs_lib $dist/lib/trimsizer__tt_025C_1v80.lib]
 }
+# ORFS's own make, not a sub-make of ours: under `make -j2 orfs` the
+# inherited jobserver runs ORFS's stages out of order (ORFS parallelises
+# inside each stage, NUM_CORES)
+foreach v {MAKEFLAGS MFLAGS MAKELEVEL MAKEOVERRIDES} { unset -nocomplain env($v) }
 if {!$checks_only} { step flow {*}$make }
 foreach p [list $R/6_final.odb $R/6_final.gds $L/6_report.json] {
     if {![file exists $p]} { puts "orfs: ORFS wrote no $p"; finish 1 }
