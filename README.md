@@ -260,11 +260,11 @@ the 60-minute limit. Its longest stages: the views (Liberty characterisation,
 without the cache takes 216 s and the re-simulation of one arc per cell 97 s).
 `make test` prints the time of every stage at the end.
 
-The ORFS proof (`make orfs`, added after that measurement) takes 345 s on the
-same two cores (ORFS's gcd flow 311 s with `NUM_CORES=2`, its sign-off 34 s);
-`make dist` 7 s; their tests (`dist*`, `orfs*`) 68 s. A clean clone on two
-cores with them ran `make test` in 22 min with the ORFS stage failing at once
-(fixed since), so about 28 min with it.
+The ORFS proof (`make orfs`) takes 368 s of that on two cores (ORFS's gcd
+flow about 310 s with `NUM_CORES=2`, its sign-off about 35 s), `make dist` 7 s,
+their tests (`dist*`, `orfs*`) about 70 s. A clean clone of that branch on two
+cores (`taskset -c 0,1 .ci/run`, 2026-12-16, the machine shared with other
+jobs) ran in 1785 s (30 min), under the 60-minute limit.
 
 ## Known limits
 
