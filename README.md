@@ -260,7 +260,7 @@ the 60-minute limit. Its longest stages: the views (Liberty characterisation,
 without the cache takes 216 s and the re-simulation of one arc per cell 97 s).
 `make test` prints the time of every stage at the end.
 
-The ORFS proof (`make orfs`) takes 368 s of that on two cores (ORFS's gcd
+With the ORFS proof added, `make orfs` takes 368 s on two cores (ORFS's gcd
 flow about 310 s with `NUM_CORES=2`, its sign-off about 35 s), `make dist` 7 s,
 their tests (`dist*`, `orfs*`) about 70 s. A clean clone of that branch on two
 cores (`taskset -c 0,1 .ci/run`, 2026-12-16, the machine shared with other
