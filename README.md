@@ -330,11 +330,11 @@ three sessions at a time): tt_100C_1v80 373, ss_n40C_1v60 637, ff_n40C_1v95
 (tt_025C_1v80 527, ss_100C_1v60 383, tt_025C_1v26 242); the whole set took
 about 22 minutes of wall time at `-j3`.
 
-The ORFS proof (`make orfs`, added after that measurement) takes 345 s on the
-same two cores (ORFS's gcd flow 311 s with `NUM_CORES=2`, its sign-off 34 s);
-`make dist` 7 s; their tests (`dist*`, `orfs*`) 68 s. A clean clone on two
-cores with them ran `make test` in 22 min with the ORFS stage failing at once
-(fixed since), so about 28 min with it.
+With the ORFS proof added, `make orfs` takes 368 s on two cores (ORFS's gcd
+flow about 310 s with `NUM_CORES=2`, its sign-off about 35 s), `make dist` 7 s,
+their tests (`dist*`, `orfs*`) about 70 s. A clean clone of that branch on two
+cores (`taskset -c 0,1 .ci/run`, 2026-12-16, the machine shared with other
+jobs) ran in 1785 s (30 min), under the 60-minute limit.
 
 ## Known limits
 
