@@ -7,7 +7,7 @@
 #   orfs/dont_use.tcl  PRE_FLOORPLAN_TCL: set_dont_use before floorplan's
 #                      repair_timing (ORFS sets it only from placement on)
 # The one table of the library's DONT_USE: dontuse::kit and dontuse::ours.
-# A cell of ours marked not released (gen/cells.tcl key `released 0`, or
+# A cell of ours marked not released (gen/cells.tcl key `release 0`, or
 # `dont_use : true` in a Liberty) is added with that reason.
 
 namespace eval dontuse {
@@ -47,7 +47,7 @@ proc dontuse::rows {libs} {
     # cells marked not released, and not already covered by a pattern
     foreach c [cells::names] {
         set why ""
-        if {![catch {cells::get $c released} rel] && $rel ne "" && !$rel} {
+        if {![cells::released $c]} {
             set why "not released (gen/cells.tcl)"
         }
         foreach l $libs {

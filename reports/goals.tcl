@@ -130,3 +130,60 @@ goals::goal orfs_antenna_gate "our LEF input pins with ANTENNAGATEAREA (ORFS gcd
     }
     return [list [list - "[expr {$n - $m}] of $n" [expr {$n > 0 && $m == 0}]]]
 }
+
+# ---- next release: converters from low VDDL (make vddl) --------------------
+# Read from the committed reports/vddl.md (written by reports/vddl.tcl from
+# the sweep, which runs outside `make`: an hour of ngspice): the table of the
+# lowest VDDL converting at every corner, and the tt delay table.
+proc goals::vddl_table {} {
+    set p $::root/reports/vddl.md
+    if {![file exists $p]} { error "$p missing" }
+    set f [open $p]; set t [read $f]; close $f
+    set low [dict create]; set tt [dict create]; set sec ""
+    foreach l [split $t "\n"] {
+        if {[string match "## Lowest VDDL*" $l]} { set sec low; continue }
+        if {[string match "## tt_025C_1v80: worst-edge delay*" $l]} { set sec tt; continue }
+        if {[string match "## *" $l]} { set sec ""; continue }
+        if {$sec eq "" || ![string match "| *" $l] || [string match "|---*" $l] || [string match "| cell *" $l]} continue
+        set cols [lmap x [split [string trim $l |] |] {string trim $x}]
+        if {$sec eq "low"} { dict set low [lindex $cols 0] [lindex $cols 1] }
+        if {$sec eq "tt"}  { dict set tt  [lindex $cols 0] [lrange $cols 1 end] }
+    }
+    if {![dict size $low]} { error "$p: no table of the lowest VDDL" }
+    return [list $low $tt]
+}
+# the best cell (of those matching pat) converting at every corner from v,
+# with its worst tt delay there (ns) under limit
+proc goals::vddl_goal {pat v limit} {
+    lassign [vddl_table] low tt
+    set pts {1.26 1.1 1.0 0.9 0.8 0.7 0.6 0.5 0.4}
+    set best ""; set bestv ""
+    dict for {c l} $low {
+        if {![string match $pat $c] || $l eq "none"} continue
+        if {$bestv eq "" || $l < $bestv} { set bestv $l; set best $c }
+    }
+    if {$best eq ""} { return [list [list - "no converter converts at every corner" 0]] }
+    set d [lindex [dict get $tt $best] [lsearch $pts $v]]
+    set ok [expr {$bestv <= $v && $d ne "-" && $d ne "" && $d < $limit}]
+    return [list [list $best "lowest VDDL $bestv V at every corner; [expr {$bestv <= $v ? "$d ns at tt" : "not at $v V"}]" $ok]]
+}
+goals::goal vddl_dcvs_0v8 "a DCVS-family converter converts from VDDL 0.8 V at every sweep corner, worst edge at tt, 10 fF" "0.8 V, < 1 ns" \
+    "make vddl" { vddl_goal *dcvs* 0.8 1.0 }
+goals::goal vddl_any_0v5 "a converter converts from VDDL 0.5 V at every sweep corner, worst edge at tt, 10 fF" "0.5 V, < 10 ns" \
+    "make vddl" { vddl_goal * 0.5 10.0 }
+
+# ---- the best converter at 1.26 V against the kit (worst edge, tt, 10 fF) ---
+goals::goal ls_half_kit "best converter's worst-edge delay / the kit lsbuf_1's (extracted), tt, 10 fF" "<= 0.50" \
+    "make sim reports" {
+    lassign [kit1] kg karea
+    set ours [res $::build/sim/lscells.tt.tcl]
+    set kw [expr {max([dict get $kg tpd_rise], [dict get $kg tpd_fall])}]
+    set best ""; set br ""
+    foreach c [cells::names ls] {
+        set g [dict get $ours $c 10]
+        if {[dict get $g tpd_rise] eq "" || [dict get $g tpd_fall] eq ""} continue
+        set r [expr {max([dict get $g tpd_rise], [dict get $g tpd_fall]) / $kw}]
+        if {$br eq "" || $r < $br} { set br $r; set best $c }
+    }
+    return [list [list $best [format %.2f $br] [expr {$br <= 0.5}]]]
+}
