@@ -72,6 +72,32 @@ proc lef::hs_wellpins {peer} {
     error "char/lef.tcl: no single-rectangle VPB/VNB in the hs LEF for $peer nor sky130_fd_sc_hs__inv_1"
 }
 
+# Antenna data of a cell from its geometry record: the gate (W x L) and
+# diffusion areas the generator recorded per net (gen/stage.tcl), summed per
+# net.  Returns dict net -> {gate_um2 diff_um2}.  Supply nets carry none in
+# the LEF (the kit writes none on power pins either).
+proc lef::antenna {g c} {
+    foreach k {gates diffs} {
+        if {![dict exists $g $k]} {
+            error "$::build/geom/$c.tcl: no '$k' in the geometry record of $c (rebuild it: make cells)"
+        }
+    }
+    set out [dict create]
+    foreach k {gates diffs} i {0 1} {
+        foreach r [dict get $g $k] {
+            lassign $r net kind a
+            if {![dict exists $out $net]} { dict set out $net {0.0 0.0} }
+            set v [dict get $out $net]
+            dict set out $net [lreplace $v $i $i [expr {[lindex $v $i] + $a}]]
+        }
+    }
+    foreach p [dict get $g pins] {
+        set pn [lindex $p 0]
+        if {![dict exists $out $pn]} { dict set out $pn {0.0 0.0} }
+    }
+    return $out
+}
+
 # One MACRO: name, geometry record, cell list entry
 proc lef::macro {name g c} {
     set W [dict get $g width]
@@ -123,8 +149,19 @@ proc lef::macro {name g c} {
         }
     }
     foreach pn [lsort [dict keys $pins]] { if {$pn ni $order} { lappend order $pn } }
+    set ant [antenna $g $c]
     foreach pn $order {
         lappend o "  PIN $pn"
+        if {[dict get $pins $pn use] eq "signal"} {
+            # the kit's form: ANTENNAGATEAREA on a pin that reaches a gate,
+            # ANTENNADIFFAREA on one that reaches diffusion (um2)
+            lassign [dict get $ant $pn] ga da
+            if {$ga == 0 && $da == 0} {
+                error "char/lef.tcl: cell $c: signal pin $pn reaches no gate and no diffusion in build/geom/$c.tcl"
+            }
+            if {$ga > 0} { lappend o "    ANTENNAGATEAREA  [n $ga] ;" }
+            if {$da > 0} { lappend o "    ANTENNADIFFAREA  [n $da] ;" }
+        }
         lappend o "    DIRECTION [string toupper [dict get $pins $pn dir]] ;"
         lappend o "    USE [string toupper [dict get $pins $pn use]] ;"
         lappend o "    PORT"

@@ -88,6 +88,18 @@ proc paint::rec_obs {layer x1 y1 x2 y2} {
     dict lappend rec obs [list [_lef_layer $layer] {*}[_g $x1 $y1 $x2 $y2]]
 }
 proc paint::rec_set {key val} { variable rec; dict set rec $key $val }
+# Device areas for the LEF's antenna data: a gate finger's channel
+# (W x L, um2) on its gate net, and a diffusion region (um2) on the net of
+# its contact column, each with the device kind n|p.  The record holds them
+# as "gates" and "diffs" lists of {net kind area}.
+proc paint::rec_gate {net kind w l} {
+    variable rec
+    dict lappend rec gates [list $net $kind [format %.6f [expr {$w * $l}]]]
+}
+proc paint::rec_diff {net kind area} {
+    variable rec
+    dict lappend rec diffs [list $net $kind [format %.6f $area]]
+}
 
 # A shape of a net: painted and recorded with its net; rec_finish turns the
 # shapes of the cell's signal pins into pin shapes and the rest into

@@ -92,6 +92,20 @@ proc stage::draw {spec} {
 
     if {$hasn} { paint::diff n $x0 $xln $ynb $ynt }
     if {$hasp} { paint::diff p $x0 $xlp $ypb $ypt }
+    # antenna record: each contact column's share of its diffusion strip
+    # (from the strip's end or the previous gate's edge to the next gate's
+    # edge or the strip's end), on the column's net
+    set de [expr {$lic / 2.0 + [R rule licon_enc]}]
+    foreach kind {n p} on [list $hasn $hasp] nfk [list $nfn $nfp] l [list $ln $lp] \
+            w [list [expr {$ynt - $ynb}] [expr {$ypt - $ypb}]] \
+            ns [list $sn $sp] nd [list $dn $dp] {
+        if {!$on} continue
+        for {set k 0} {$k <= $nfk} {incr k} {
+            set xa [expr {$k == 0 ? $x0 - $de : $x0 + ($k - 1) * $pitch + $pitch / 2.0 + $l / 2.0}]
+            set xb [expr {$k == $nfk ? $x0 + $nfk * $pitch + $de : $x0 + $k * $pitch + $pitch / 2.0 - $l / 2.0}]
+            paint::rec_diff [expr {$k % 2 == 0 ? $ns : $nd}] $kind [expr {($xb - $xa) * $w}]
+        }
+    }
 
     # gate fingers
     set gates {}
@@ -102,6 +116,8 @@ proc stage::draw {spec} {
         lappend gates $g
         set hasp [expr {$hasp_all && $k < $nfp}]
         set hasn [expr {$hasn_all && $k < $nfn}]
+        if {$hasn} { paint::rec_gate $gn n [expr {$ynt - $ynb}] $ln }
+        if {$hasp} { paint::rec_gate $gp p [expr {$ypt - $ypb}] $lp }
         if {$split || !$hasn || !$hasp} {
             # each half reaches its own contact row
             # (to the middle of the contact row's poly strap, poly_w tall)
