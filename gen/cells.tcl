@@ -8,6 +8,9 @@
 #   in, out   signal pin names
 #   kind      row (1.8 V row cell) | ls (VDDL -> VDDH up-converter)
 #   peer      the sky130hs cell of the same function and drive
+#   footprint the Liberty cell_footprint: one per function family (the
+#             kit's inv, buf, clkbuf, clkinv) and one per converter
+#             topology, so a resizer swaps only true equivalents
 #   roles     the extracted subcircuit's pins in order, by bench role
 #             (A input, Y output, VPWR VGND VPB VNB, VDDL)
 
@@ -23,22 +26,22 @@ proc cells::add {name args} {
 }
 
 foreach d {1 2 4 8 16} {
-    cells::add trimsizer__inv_$d topology chain stages 1 func inv out Y drive $d peer sky130_fd_sc_hs__inv_$d
+    cells::add trimsizer__inv_$d topology chain stages 1 func inv out Y drive $d peer sky130_fd_sc_hs__inv_$d footprint inv
 }
 foreach d {1 2 4 8 16} {
-    cells::add trimsizer__buf_$d topology chain stages 2 func buf out X drive $d peer sky130_fd_sc_hs__buf_$d
+    cells::add trimsizer__buf_$d topology chain stages 2 func buf out X drive $d peer sky130_fd_sc_hs__buf_$d footprint buf
 }
 foreach d {2 4 8 16} {
-    cells::add trimsizer__clkbuf_$d topology chain stages 2 func buf out X drive $d peer sky130_fd_sc_hs__clkbuf_$d
+    cells::add trimsizer__clkbuf_$d topology chain stages 2 func buf out X drive $d peer sky130_fd_sc_hs__clkbuf_$d footprint clkbuf
 }
 foreach d {4 8} {
-    cells::add trimsizer__clkinv_$d topology chain stages 1 func inv out Y drive $d peer sky130_fd_sc_hs__clkinv_$d
+    cells::add trimsizer__clkinv_$d topology chain stages 1 func inv out Y drive $d peer sky130_fd_sc_hs__clkinv_$d footprint clkinv
 }
 
 # Up-converters VDDL -> VDDH, non-inverting; peer: the kit's level shifter
 foreach topo {lsdcvs lspass lskeep} {
     foreach d {1 2 4} {
-        cells::add trimsizer__${topo}_$d topology $topo func buf out X drive $d kind ls \
+        cells::add trimsizer__${topo}_$d topology $topo func buf out X drive $d kind ls footprint $topo \
             roles {A Y VDDL VPWR VGND VPB VNB} \
             peer sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_$d
     }
