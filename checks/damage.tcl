@@ -14,11 +14,85 @@
 #   cut_inner   (buf) the li1 bar from stage 1's output to stage 2's gate cut
 #   keeper_contact, dcvs_swap: level converters (gen/<topology>.tcl damage procs)
 
+#
+# Damaged copies of a view (plain tclsh, no Magic): TS_IN names the view
+# file, TS_OUT the copy, TS_CELL the cell (its LEF macro or Liberty cell):
+#   lef_no_gatearea  the first ANTENNAGATEAREA line of the macro removed
+#   lib_cap_x10      the input pin's capacitance (and rise/fall) times 10
+#   lib_no_cell_fall the cell_fall table of the cell's arc removed
+#   lib_no_arc       the cell's timing group removed
+
 set root  [expr {[info exists env(TS_ROOT)] ? $env(TS_ROOT) : [pwd]}]
 set build [expr {[info exists env(TS_BUILD)] ? $env(TS_BUILD) : "$root/build"}]
 set cell  $env(TS_CELL)
 set case  $env(TS_DAMAGE)
 set out   $env(TS_OUT)
+
+# the text of the group opening at offset a ("name (...) {"), braces matched
+proc view_group_end {t a} {
+    set i [string first "\{" $t $a]
+    set depth 0
+    for {} {$i < [string length $t]} {incr i} {
+        set ch [string index $t $i]
+        if {$ch eq "\{"} { incr depth } elseif {$ch eq "\}"} { incr depth -1; if {!$depth} { return $i } }
+    }
+    error "unbalanced braces"
+}
+if {$case in {lef_no_gatearea lib_cap_x10 lib_no_cell_fall lib_no_arc}} {
+    proc vfail {msg} { puts stderr "ERROR: checks/damage.tcl: $::env(TS_IN): cell $::cell, case $::case: $msg"; exit 1 }
+    set f [open $env(TS_IN)]; set t [read $f]; close $f
+    if {$case eq "lef_no_gatearea"} {
+        set a [string first "\nMACRO $cell\n" $t]
+        if {$a < 0} { vfail "no MACRO $cell" }
+        set b [string first "\nEND $cell\n" $t $a]
+        set p [string first "ANTENNAGATEAREA" $t $a]
+        if {$p < 0 || $p > $b} { vfail "the macro has no ANTENNAGATEAREA" }
+        set ls [string last "\n" $t $p]
+        set le [string first "\n" $t $p]
+        set t [string replace $t $ls [expr {$le - 1}] ""]
+    } else {
+        set a [string first "cell (\"$cell\")" $t]
+        if {$a < 0} { vfail "no Liberty cell $cell" }
+        set b [view_group_end $t $a]
+        set body [string range $t $a $b]
+        switch -- $case {
+            lib_cap_x10 {
+                # the first pin group is the input
+                if {![regexp -indices {\n\s*pin \(} $body m]} { vfail "no pin group" }
+                set pa [expr {[lindex $m 0] + 1}]
+                set pe [view_group_end $body $pa]
+                set pin [string range $body $pa $pe]
+                set n 0
+                foreach k {capacitance rise_capacitance fall_capacitance} {
+                    if {[regexp -indices "\n\\s*$k : (\[0-9.eE+-\]+);" $pin -> r]} {
+                        set v [string range $pin {*}$r]
+                        set pin [string replace $pin {*}$r [format %.7f [expr {10.0 * $v}]]]
+                        incr n
+                    }
+                }
+                if {!$n} { vfail "no capacitance on the input pin" }
+                set body [string replace $body $pa $pe $pin]
+            }
+            lib_no_cell_fall {
+                set ga [string first "cell_fall (" $body]
+                if {$ga < 0} { vfail "no cell_fall table" }
+                set ga [string last "\n" $body $ga]
+                set body [string replace $body [expr {$ga + 1}] [view_group_end $body $ga] ""]
+            }
+            lib_no_arc {
+                set ga [string first "timing () \{" $body]
+                if {$ga < 0} { vfail "no timing group" }
+                set ga [string last "\n" $body $ga]
+                set body [string replace $body [expr {$ga + 1}] [view_group_end $body $ga] ""]
+            }
+        }
+        set t [string replace $t $a $b $body]
+    }
+    file mkdir [file dirname $out]
+    set f [open $out w]; fconfigure $f -translation lf; puts -nonewline $f $t; close $f
+    puts "damaged $env(TS_IN) ($cell): $case -> $out"
+    exit 0
+}
 source $root/tech/template.tcl
 foreach f [lsort [glob $root/gen/*.tcl]] {
     if {[file tail $f] ne "build.tcl"} { source $f }
