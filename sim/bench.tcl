@@ -12,6 +12,8 @@
 #   vin      input swing (VDDH for row cells, VDDL for converters)
 #   vddl     VDDL supply in V ("" when the cell has none)
 #   kit      1 when the netlist is the kit's (needs the kit's model names)
+#   slew     (optional) this instance's input slew (s), instead of sim::slew
+#   loads    (optional) this instance's loads (fF), instead of sim::loads
 # Results, per instance index i and load L (5, 10 fF):
 #   tpd_rise tpd_fall tr_rise tr_fall (s), e_vpwr e_vddl e_total (J per
 #   cycle, leakage subtracted), leak_vpwr leak_vddl (W, mean of input low and
@@ -31,6 +33,7 @@ namespace eval sim {
     variable vddl  1.26
     variable slew  50e-12     ;# input 20-80 %
     variable loads {5 10}     ;# fF
+    variable tmax ""          ;# largest time step (s); "" = ngspice's default (the 1 ps step)
 }
 
 proc sim::corner_names {} { variable corners; return [dict keys $corners] }
@@ -89,10 +92,13 @@ proc sim::deck {corner insts dir tag T} {
         set nl [dict get $in netlist]
         if {$nl ni $seen} { puts $f ".include $nl"; lappend seen $nl }
     }
+    set ramp0 $ramp
     set i 0
     foreach in $insts {
         set vin [dict get $in vin]
         set a a$i
+        set ramp [expr {[dict exists $in slew] ? [dict get $in slew] / 0.6 : $ramp0}]
+        set ls [expr {[dict exists $in loads] ? [dict get $in loads] : $loads}]
         # input: low, rises at tr, falls at tf
         puts $f "Va$i $a 0 pwl(0 0 [_num $tr] 0 [_num [expr {$tr + $ramp}]] $vin [_num $tf] $vin [_num [expr {$tf + $ramp}]] 0)"
         # input charge over each edge (every load's copy shares the source):
@@ -100,7 +106,7 @@ proc sim::deck {corner insts dir tag T} {
         puts $f ".meas tran m${i}_0_qin_rise integ i(Va$i) from=[_num [expr {$tr - 0.05e-9}]] to=[_num [expr {$tf - 0.05e-9}]]"
         puts $f ".meas tran m${i}_0_qin_fall integ i(Va$i) from=[_num [expr {$tf - 0.05e-9}]] to=[_num $end]"
         set vddl [expr {[dict exists $in vddl] ? [dict get $in vddl] : ""}]
-        foreach L $loads {
+        foreach L $ls {
             set y y${i}_$L
             set pinmap [dict create A $a Y $y VPWR vp${i}_$L VGND 0 VPB vp${i}_$L VNB 0 VDDL vl${i}_$L]
             set conns {}
@@ -115,17 +121,19 @@ proc sim::deck {corner insts dir tag T} {
         }
         incr i
     }
-    puts $f ".tran 1p [_num $end]"
+    variable tmax
+    puts $f ".tran 1p [_num $end][expr {$tmax eq "" ? "" : " 0 [_num $tmax]"}]"
     # measures
     set i 0
     foreach in $insts {
         set vin [dict get $in vin]
         set inv [dict get $in inv]
         set vddl [expr {[dict exists $in vddl] ? [dict get $in vddl] : ""}]
+        set ls [expr {[dict exists $in loads] ? [dict get $in loads] : $loads}]
         set h [expr {$vin / 2.0}]
         set o [expr {$vddh / 2.0}]
         set lo20 [expr {0.2 * $vddh}]; set hi80 [expr {0.8 * $vddh}]
-        foreach L $loads {
+        foreach L $ls {
             set y y${i}_$L
             set m m${i}_$L
             # output rises on the input's rise (buffer) or fall (inverter)
@@ -170,6 +178,12 @@ proc sim::ngspice {deck} {
             error "sim: ngspice failed on $deck (see $log): [string range $err 0 300]"
         }
     }
+    return [parse_log $log]
+}
+
+# The measures of an ngspice log: dict of measure name -> value ("" when a
+# measure failed).
+proc sim::parse_log {log} {
     set f [open $log]; set text [read $f]; close $f
     set r [dict create]
     foreach line [split $text "\n"] {
@@ -186,16 +200,22 @@ proc sim::ngspice {deck} {
 proc sim::run {corner insts dir tag {T 2e-9}} {
     variable vddh; variable loads
     set deck [deck $corner $insts $dir $tag $T]
-    set raw [ngspice $deck]
+    return [derive $insts [ngspice $deck] $T]
+}
+
+# The results of sim::run from the raw measures of its deck.
+proc sim::derive {insts raw T} {
+    variable vddh
     set out [dict create]
     set i 0
     foreach in $insts {
         set vddl [expr {[dict exists $in vddl] ? [dict get $in vddl] : ""}]
+        set ls [expr {[dict exists $in loads] ? [dict get $in loads] : $sim::loads}]
         # input capacitance (F) of one copy: mean charge of the two edges
         set qr [dict get $raw m${i}_0_qin_rise]
         set qf [dict get $raw m${i}_0_qin_fall]
-        set cin [expr {$qr eq "" || $qf eq "" ? "" : (abs($qr) + abs($qf)) / 2.0 / [dict get $in vin] / [llength $loads]}]
-        foreach L $loads {
+        set cin [expr {$qr eq "" || $qf eq "" ? "" : (abs($qr) + abs($qf)) / 2.0 / [dict get $in vin] / [llength $ls]}]
+        foreach L $ls {
             set m m${i}_$L
             set g [dict create cin $cin]
             foreach k {tpd_rise tpd_fall tr_rise tr_fall vmin vmax lo hi} {
