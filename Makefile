@@ -31,7 +31,7 @@ GEN_SRC  := $(wildcard gen/*.tcl) $(TECH_SRC)
 SIZING   := $(wildcard sizing/*.tcl)
 CDL      := $(wildcard cdl/*.cdl)
 
-.PHONY: all setup list-cells platform cells drc lvs sim xor views char update-views datasheets block reports shortfalls release test clean
+.PHONY: all setup list-cells platform cells drc lvs sim xor views char libcheck update-views datasheets block reports shortfalls release test clean
 .DELETE_ON_ERROR:
 
 all: platform cells drc lvs sim xor views block reports shortfalls
@@ -84,7 +84,7 @@ $(B)/lvs_out/lvs.ok: $(B)/cells.ok checks/lvs.tcl $(CDL)
 # 5. post-layout simulation against the Verilog model: row cells at tt and
 #    ss, converters at tt and ss (function, full swing) and reported at
 #    ss -40 C
-sim: $(B)/sim/rowcells.ok $(B)/sim/lscells.ok $(B)/sim/wellplan.ok $(B)/kitls/kitls.ok
+sim: $(B)/sim/rowcells.ok $(B)/sim/lscells.ok $(B)/sim/wellplan.ok $(B)/kitls/kitls.ok $(B)/sim/lsdrive.ok
 $(B)/sim/rowcells.ok: $(B)/cells.ok sim/bench.tcl sim/postlayout.tcl sim/function.tcl lib/trimsizer.v
 	$(TCLSH) sim/postlayout.tcl row tt ss
 	@touch $@
@@ -94,6 +94,11 @@ $(B)/sim/lscells.ok: $(B)/cells.ok sim/bench.tcl sim/postlayout.tcl sim/function
 # the well plan's measurement (DCVS: VDDL pfet body at VPB vs at VDDL)
 $(B)/sim/wellplan.ok: $(B)/cells.ok sim/wellplan.tcl sim/bench.tcl sim/function.tcl lib/trimsizer.v
 	$(TCLSH) sim/wellplan.tcl
+	@touch $@
+# what drive a converter's input needs (series resistance, our inverters
+# at 1.26 V): the pass-gate converters' input fights their keeper
+$(B)/sim/lsdrive.ok: $(B)/cells.ok sim/lsdrive.tcl sim/bench.tcl
+	$(TCLSH) sim/lsdrive.tcl tt ss
 	@touch $@
 # the peer: the kit's level shifter from its netlist and its extracted GDS
 $(B)/kitls/kitls.ok: sim/kitls.tcl sim/kitls_extract.tcl sim/bench.tcl
@@ -135,6 +140,12 @@ $(B)/views/trimsizer__%.lib: $(CHAR_RES) char/liberty.tcl
 	$(TCLSH) char/liberty.tcl $* $@
 reports/characterisation.md: $(VIEW_LIBS) char/report.tcl
 	$(TCLSH) char/report.tcl > $@
+
+# the committed Liberty against the bench's re-simulation at three points
+# off the index, every cell and committed corner (also run by make test):
+# build/libcheck/errors.txt, the goal lib_accuracy
+libcheck:
+	$(TCLSH) char/libcheck.tcl
 
 # after a sizing change: copy the regenerated views into lib/ (committed)
 update-views: $(B)/views/trimsizer.lef $(VIEW_LIBS)

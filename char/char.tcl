@@ -20,15 +20,36 @@
 # char/corners.tcl; ::root set.
 
 namespace eval char {
-    # input slew index (ns, 20-80 %), the same for every cell
-    variable slews {0.01 0.03 0.07 0.15 0.3 0.6 1.2}
-    # load index per unit drive (fF); a cell's index is its drive times this
-    variable loads1 {0 2.5 5 10 20 35 60}
+    # input slew index (ns, 20-80 %), the same for every cell: to 1.5 ns as
+    # the sky130hs Liberty
+    # the larger inverters' delay and energy bend with the slew: with
+    # steps of 2 (0.5, 1.0) the bilinear interpolation ran 4 to 5 % under
+    # the re-simulation (char/libcheck.tcl), with steps of 1.5 to 1.7 it
+    # stays within a few %
+    variable slews {0.01 0.02 0.04 0.07 0.12 0.2 0.35 0.6 1.0 1.5}
+    # load index per unit drive (fF); a cell's index is its drive times this.
+    # It reaches past the load where the output transition is 1.5 ns (the
+    # largest slew) at every corner, so max_capacitance (liberty.tcl) lies
+    # inside the table: about 220 fF per unit drive at tt 1.80 V
+    # (steps under 2 from 20 fF on: a slow input's delay bends with the
+    # load, and 40 to 80 fF left the interpolation 2.7 % under)
+    variable loads1 {0 4 10 20 35 60 100 160 250}
+    # the corners' settle times (char/corners.tcl) hold for this largest
+    # load per unit drive; beyond it the output's settling grows in
+    # proportion to the load (char::segments)
+    variable settle_load1 60.0
     # grid point {slew load} whose input charge gives the input capacitance
-    variable cap_point {2 2}
-    # largest time step (s): the edges are resolved by the truncation-error
-    # control, the settled stretches need no 1 ps steps
-    variable tmax 4e-12
+    variable cap_point {3 2}
+    # The load index runs in two ngspice decks (parts), each {load
+    # positions, largest time step (s), settle factor}: the small loads
+    # with fast edges need 4 ps steps (the truncation-error control alone
+    # leaves a 20-80 % transition at no load 50 % off at 20 ps); the large
+    # loads' edges are slow, their long settling runs at 20 ps.  Each part's
+    # settle time grows with its own largest load (settle_load1), by its
+    # factor: the internal energy is a few % of the load's C V^2, so
+    # the output must settle to 0.1 %, not only to the 2 % the settle check
+    # asks (at 1.26 V, 1 pF on buf_4 took 35 % off its rise_power at 1x)
+    variable parts {{{0 1 2 3 4} 4e-12 1.0} {{5 6 7 8} 20e-12 2.0}}
 }
 
 # Index of a cell: slews (ns) and loads (fF)
@@ -52,8 +73,17 @@ proc char::supplies {c corner} {
 proc char::_n {x} { return [format %.6g $x] }
 
 # Segments of the input: one per slew, {t_rise t_fall t_end ramp} (s).
-proc char::segments {c slews corner} {
-    set S [dict get [corners::get $corner settle] [cells::get $c kind]]
+proc char::segments {c slews corner {lmax1 0} {x 1.0}} {
+    variable settle_load1
+    set st [corners::get $corner settle]
+    set S [dict get $st [cells::get $c kind]]
+    if {$lmax1 > $settle_load1} {
+        # beyond the load the corner's times hold for, the output's own
+        # settling (a row cell's time, in proportion to the load, times the
+        # part's factor) comes on top of the cell's internal settling
+        set Sr [expr {[dict exists $st row] ? [dict get $st row] : $S}]
+        set S [expr {$S + $x * $Sr * $lmax1 / $settle_load1}]
+    }
     set t 0.1e-9
     set out {}
     foreach s $slews {
@@ -83,14 +113,15 @@ proc char::_inst {f c roles tag vl} {
     }
 }
 
-# Write the deck; returns {path segments}.
-proc char::deck {c corner netlist dir} {
-    variable cap_point
+# Write the deck of part p (see parts); returns {path segments}.
+proc char::deck {c corner netlist dir {p 0}} {
+    variable cap_point; variable parts; variable loads1
     set idx [indices $c]
     set slews [dict get $idx slew_ns]
-    set loads [dict get $idx load_ff]
+    lassign [lindex $parts $p] js tmax sx
+    set loads [lmap j $js {lindex [dict get $idx load_ff] $j}]
     lassign [supplies $c $corner] vp vin vl
-    set segs [segments $c $slews $corner]
+    set segs [segments $c $slews $corner [lindex $loads1 [lindex $js end]] $sx]
     set tend [lindex $segs end 2]
     set inv [fn::inverts $::root $c]
     set roles [cells::get $c roles]
@@ -98,9 +129,9 @@ proc char::deck {c corner netlist dir} {
     # one OpenMP thread per session (ngspice defaults to 2): make -j runs
     # the sessions side by side
     set f [open $dir/.spiceinit w]; puts $f "set num_threads=1"; close $f
-    set path $dir/$c.sp
+    set path [expr {$p == 0 ? "$dir/$c.sp" : "$dir/$c.p$p.sp"}]
     set f [open $path w]
-    puts $f "* trimsizer characterisation: $c at $corner (char/char.tcl)"
+    puts $f "* trimsizer characterisation: $c at $corner, loads [join $loads {, }] fF (char/char.tcl)"
     puts -nonewline $f [sim::models [corners::get $corner sim]]
     puts $f ".option scale=1e-6"
     puts $f ".include $netlist"
@@ -111,23 +142,21 @@ proc char::deck {c corner netlist dir} {
         lassign $sg tr tf te r
         append pwl " [_n $tr] 0 [_n [expr {$tr + $r}]] $vin [_n $tf] $vin [_n [expr {$tf + $r}]] 0"
     }
-    set j 0
-    foreach L $loads {
+    foreach j $js L $loads {
         puts $f "Va$j a$j 0 pwl($pwl)"
         _inst $f $c $roles $j $vl
         if {$L > 0} { puts $f "Cl$j y$j 0 [_n [expr {$L * 1e-15}]]" }
-        incr j
     }
-    puts $f "Vahi ahi 0 $vin"
-    _inst $f $c $roles hi $vl
-    variable tmax
+    if {$p == 0} {
+        puts $f "Vahi ahi 0 $vin"
+        _inst $f $c $roles hi $vl
+    }
     puts $f ".tran 1p [_n $tend] 0 [_n $tmax]"
 
     set h [expr {$vin / 2.0}]
     set o [expr {$vp / 2.0}]
     set lo20 [expr {0.2 * $vp}]; set hi80 [expr {0.8 * $vp}]
-    set j 0
-    foreach L $loads {
+    foreach j $js L $loads {
         set k 0
         foreach sg $segs {
             lassign $sg tr tf te r
@@ -151,16 +180,21 @@ proc char::deck {c corner netlist dir} {
                 # settled by the end of the window
                 puts $f ".meas tran ${m}_end${e} find v(y$j) at=[_n $w1]"
             }
+            if {$j == [lindex $cap_point 1]} {
+                # energy the input source delivers over each input edge
+                # (input pin internal power, liberty.tcl)
+                puts $f ".meas tran m902_${k}_ein_rise integ par('v(a$j)*i(Va$j)') from=[_n [expr {$tr - 0.05e-9}]] to=[_n [expr {$tf - 0.05e-9}]]"
+                puts $f ".meas tran m902_${k}_ein_fall integ par('v(a$j)*i(Va$j)') from=[_n [expr {$tf - 0.05e-9}]] to=[_n [expr {$te - 0.05e-9}]]"
+            }
             if {$k == [lindex $cap_point 0] && $j == [lindex $cap_point 1]} {
                 puts $f ".meas tran m900_0_qin_rise integ i(Va$j) from=[_n [expr {$tr - 0.05e-9}]] to=[_n [expr {$tf - 0.05e-9}]]"
                 puts $f ".meas tran m900_0_qin_fall integ i(Va$j) from=[_n [expr {$tf - 0.05e-9}]] to=[_n [expr {$te - 0.05e-9}]]"
             }
             incr k
         }
-        incr j
     }
     # leakage: operating point at t=0, input low (load instance 0) and high
-    foreach st {lo hi} tag {0 hi} {
+    foreach st [expr {$p == 0 ? {lo hi} : {}}] tag {0 hi} {
         puts $f ".meas tran m901_0_ileak_${st}_vp find i(Vp$tag) at=0"
         if {$vl ne ""} { puts $f ".meas tran m901_0_ileak_${st}_vl find i(Vl$tag) at=0" }
         puts $f ".meas tran m901_0_y${st} find v(y$tag) at=0"
@@ -184,6 +218,8 @@ proc char::_get {raw k c corner} {
 #       leakage taken off, and the load's C V^2 taken off the rising edge)
 #   rise_power_vddl fall_power_vddl (converters: energy from VDDL, pJ)
 #   cap_rise cap_fall cap (pF)
+#   ein_rise ein_fall (pJ per slew: energy the input source delivers over an
+#       input edge, at the load of cap_point)
 #   leak_lo leak_hi (nW, input low / high, all supplies)  leak_lo_vddl
 #   leak_hi_vddl (nW, VDDL alone)
 #   wall_s
@@ -191,8 +227,13 @@ proc char::run {c corner netlist dir} {
     set t0 [tpl::ms]
     set idx [indices $c]
     lassign [supplies $c $corner] vp vin vl
-    lassign [deck $c $corner $netlist $dir] path segs
-    set raw [sim::ngspice $path]
+    variable parts
+    set raw [dict create]
+    for {set p 0} {$p < [llength $parts]} {incr p} {
+        lassign [deck $c $corner $netlist $dir $p] path segs
+        set raw [dict merge $raw [sim::ngspice $path]]
+        foreach j [lindex $parts $p 0] { set SEGS($j) $segs }
+    }
     set inv [fn::inverts $::root $c]
     set res [dict create cell $c corner $corner vdd $vp vin $vin vddl $vl \
                  slew_ns [dict get $idx slew_ns] load_ff [dict get $idx load_ff]]
@@ -219,6 +260,15 @@ proc char::run {c corner netlist dir} {
     dict set res cap_rise [expr {abs($qr) / $vin * 1e12}]
     dict set res cap_fall [expr {abs($qf) / $vin * 1e12}]
     dict set res cap [expr {(abs($qr) + abs($qf)) / 2.0 / $vin * 1e12}]
+    # energy from the input source per input edge (pJ, positive into the
+    # cell), per slew, at the load of cap_point
+    foreach e {rise fall} {
+        set l {}
+        for {set k 0} {$k < [llength [dict get $idx slew_ns]]} {incr k} {
+            lappend l [expr {-[_get $raw m902_${k}_ein_$e $c $corner] * 1e12}]
+        }
+        dict set res ein_$e $l
+    }
     # the output is high after its rising edge: that window's leakage state
     set st_r [expr {$inv ? "lo" : "hi"}]
     set st_f [expr {$inv ? "hi" : "lo"}]
@@ -226,13 +276,14 @@ proc char::run {c corner netlist dir} {
     if {$vl ne ""} { lappend keys rise_power_vddl fall_power_vddl }
     foreach key $keys { set T($key) {} }
     set k 0
-    foreach s [dict get $idx slew_ns] sg $segs {
-        lassign $sg tr tf te r
-        set len_r [expr {$inv ? $te - $tf : $tf - $tr}]
-        set len_f [expr {$inv ? $tf - $tr : $te - $tf}]
+    foreach s [dict get $idx slew_ns] {
         foreach key $keys { set row($key) {} }
         set j 0
         foreach L [dict get $idx load_ff] {
+            if {![info exists SEGS($j)]} { error "char: load position $j is in no part (char::parts)" }
+            lassign [lindex $SEGS($j) $k] tr tf te r
+            set len_r [expr {$inv ? $te - $tf : $tf - $tr}]
+            set len_f [expr {$inv ? $tf - $tr : $te - $tf}]
             set m m${k}_$j
             foreach key {cell_rise cell_fall rise_transition fall_transition} {
                 lappend row($key) [expr {[_get $raw ${m}_$key $c $corner] * 1e9}]

@@ -51,6 +51,57 @@ proc lib::expr_of {c} {
     }
 }
 
+# The table template names of a result's index sizes
+proc lib::tsize {res} {
+    return "[llength [dict get $res slew_ns]]x[llength [dict get $res load_ff]]"
+}
+
+# max_capacitance (pF): the load where the output transition, at the
+# table's largest input slew, reaches that slew (the table's edge: a
+# resizer that keeps transitions inside the index keeps loads below it),
+# interpolated between load points of the characterisation; the largest
+# load of the index when the transition stays below it.
+proc lib::max_cap {c corner res} {
+    set smax [lindex [dict get $res slew_ns] end]
+    set loads [dict get $res load_ff]
+    set best [lindex $loads end]
+    foreach key {rise_transition fall_transition} {
+        set row [lindex [dict get $res $key] end]
+        if {[lindex $row 0] >= $smax} {
+            error "char/liberty.tcl: $c at $corner: $key [lindex $row 0] ns at no load already reaches the largest slew $smax ns"
+        }
+        for {set j 1} {$j < [llength $row]} {incr j} {
+            set t1 [lindex $row $j]
+            if {$t1 >= $smax} {
+                set t0 [lindex $row [expr {$j - 1}]]
+                set l0 [lindex $loads [expr {$j - 1}]]
+                set l1 [lindex $loads $j]
+                set l [expr {$l0 + ($smax - $t0) / ($t1 - $t0) * ($l1 - $l0)}]
+                set best [expr {min($best, $l)}]
+                break
+            }
+        }
+    }
+    return [expr {$best * 1e-3}]
+}
+
+# the input range a converter is made for (V): VDDL over the corners of
+# the library (a corner's own vddl when it names one)
+proc lib::range {what} {
+    set vs {}
+    foreach k [corners::names] {
+        if {"ls" ni [corners::get $k kinds]} continue
+        set kd [corners::get $k]
+        if {$what eq "in"} {
+            lappend vs [expr {[dict exists $kd vddl] ? [dict get $kd vddl] : $sim::vddl}]
+        } else {
+            lappend vs [dict get $kd vdd]
+        }
+    }
+    set vs [lsort -real $vs]
+    return [list [lindex $vs 0] [lindex $vs end]]
+}
+
 proc lib::cell {o c corner res area} {
     upvar 1 $o out
     set name [corners::lib_name $c $corner]
@@ -61,10 +112,14 @@ proc lib::cell {o c corner res area} {
     set I "    "
     lappend out "${I}cell (\"$name\") \{"
     lappend out "$I    area : [f v $area];"
-    lappend out "$I    cell_footprint : \"[cells::get $c func][corners::get $corner suffix]\";"
+    lappend out "$I    cell_footprint : \"[cells::get $c footprint][corners::get $corner suffix]\";"
     if {$ls} {
         lappend out "$I    is_level_shifter : true;"
         lappend out "$I    level_shifter_type : LH;"
+        lassign [range in] a b
+        lappend out "$I    input_voltage_range ([f v $a], [f v $b]);"
+        lassign [range out] a b
+        lappend out "$I    output_voltage_range ([f v $a], [f v $b]);"
     }
     set ll [dict get $res leak_lo]; set lh [dict get $res leak_hi]
     lappend out "$I    cell_leakage_power : [f p [expr {($ll + $lh) / 2.0}]];"
@@ -74,13 +129,20 @@ proc lib::cell {o c corner res area} {
         lappend out "$I        when : \"$w\";"
         lappend out "$I    \}"
     }
-    # supply pins
-    set pgs {VGND primary_ground VNB primary_ground VPB primary_power VPWR primary_power}
+    # supply pins: the wells as bias pins, each named by its rail's
+    # related_bias_pin (every name a pg_pin of the cell: the kit's defect
+    # skywater-pdk #183 names one that is not); a converter's VPWR is the
+    # row's rail (std_cell_main_rail), VDDL its second supply
+    set pgs {VGND primary_ground VNB pwell VPB nwell VPWR primary_power}
     if {$ls} { set pgs [linsert $pgs 0 VDDL primary_power] }
     foreach {p t} $pgs {
         lappend out "$I    pg_pin (\"$p\") \{"
         lappend out "$I        pg_type : \"$t\";"
         lappend out "$I        voltage_name : \"$p\";"
+        if {$t in {nwell pwell}} { lappend out "$I        physical_connection : \"device_layer\";" }
+        if {$p eq "VPWR"} { lappend out "$I        related_bias_pin : \"VPB\";" }
+        if {$p eq "VGND"} { lappend out "$I        related_bias_pin : \"VNB\";" }
+        if {$p eq "VPWR" && $ls} { lappend out "$I        std_cell_main_rail : true;" }
         lappend out "$I    \}"
     }
     # input
@@ -98,12 +160,27 @@ proc lib::cell {o c corner res area} {
         lappend out "$I        related_power_pin : \"VPWR\";"
     }
     lappend out "$I        related_ground_pin : \"VGND\";"
+    # input pin internal power: the energy the input source gives over an
+    # input edge beyond the pin capacitance's C V^2 / 2 (which a tool books
+    # as the net's switching energy), per input transition
+    lappend out "$I        internal_power () \{"
+    lappend out "$I            related_pg_pin : \"[expr {$ls ? "VDDL" : "VPWR"}]\";"
+    set vin [dict get $res vin]
+    foreach g {rise_power fall_power} e {rise fall} sg {-1 1} ck {cap_rise cap_fall} {
+        set h [expr {0.5 * [dict get $res $ck] * $vin * $vin}]
+        lappend out "$I            $g (\"power_inp_[llength [dict get $res slew_ns]]\") \{"
+        lappend out "$I                index_1(\"[list_ t [dict get $res slew_ns]]\");"
+        lappend out "$I                values(\"[list_ e [lmap x [dict get $res ein_$e] {expr {$x + $sg * $h}}]]\");"
+        lappend out "$I            \}"
+    }
+    lappend out "$I        \}"
     lappend out "$I    \}"
     # output
     lappend out "$I    pin (\"$opin\") \{"
     lappend out "$I        direction : \"output\";"
     lappend out "$I        function : \"[expr_of $c]\";"
-    lappend out "$I        max_capacitance : [f c [expr {[lindex [dict get $res load_ff] end] * 1e-3}]];"
+    lappend out "$I        max_capacitance : [f c [max_cap $c $corner $res]];"
+    lappend out "$I        power_down_function : \"[expr {$ls ? "(!VDDL+!VPWR+VGND)" : "(!VPWR+VGND)"}]\";"
     lappend out "$I        related_power_pin : \"VPWR\";"
     lappend out "$I        related_ground_pin : \"VGND\";"
     lappend out "$I        timing () \{"
@@ -111,7 +188,7 @@ proc lib::cell {o c corner res area} {
     lappend out "$I            timing_sense : \"[expr {$inv ? "negative_unate" : "positive_unate"}]\";"
     lappend out "$I            timing_type : \"combinational\";"
     foreach k {cell_rise rise_transition cell_fall fall_transition} {
-        table out "$I            " $k delay_7x7 t $res $k 1.0
+        table out "$I            " $k delay_[tsize $res] t $res $k 1.0
     }
     lappend out "$I        \}"
     set pp [list VPWR {rise_power fall_power}]
@@ -121,7 +198,7 @@ proc lib::cell {o c corner res area} {
         lappend out "$I            related_pin : \"$in\";"
         lappend out "$I            related_pg_pin : \"$pg\";"
         foreach g {rise_power fall_power} k $keys {
-            table out "$I            " $g power_7x7 e $res $k 1.0
+            table out "$I            " $g power_[tsize $res] e $res $k 1.0
         }
         lappend out "$I        \}"
     }
@@ -180,17 +257,25 @@ proc lib::write {corner path} {
     lappend o "        voltage : [f v $vdd];"
     lappend o "    \}"
     lappend o "    default_operating_conditions : \"$corner\";"
-    lappend o "    lu_table_template (\"delay_7x7\") \{"
+    set ns [llength $char::slews]; set nl [llength $char::loads1]
+    set i1 {}; for {set i 1} {$i <= $ns} {incr i} { lappend i1 $i }
+    set i2 {}; for {set i 1} {$i <= $nl} {incr i} { lappend i2 $i }
+    set i1 [join $i1 ", "]; set i2 [join $i2 ", "]
+    lappend o "    lu_table_template (\"delay_${ns}x$nl\") \{"
     lappend o "        variable_1 : input_net_transition;"
     lappend o "        variable_2 : total_output_net_capacitance;"
-    lappend o "        index_1 (\"1, 2, 3, 4, 5, 6, 7\");"
-    lappend o "        index_2 (\"1, 2, 3, 4, 5, 6, 7\");"
+    lappend o "        index_1 (\"$i1\");"
+    lappend o "        index_2 (\"$i2\");"
     lappend o "    \}"
-    lappend o "    power_lut_template (\"power_7x7\") \{"
+    lappend o "    power_lut_template (\"power_${ns}x$nl\") \{"
     lappend o "        variable_1 : input_transition_time;"
     lappend o "        variable_2 : total_output_net_capacitance;"
-    lappend o "        index_1 (\"1, 2, 3, 4, 5, 6, 7\");"
-    lappend o "        index_2 (\"1, 2, 3, 4, 5, 6, 7\");"
+    lappend o "        index_1 (\"$i1\");"
+    lappend o "        index_2 (\"$i2\");"
+    lappend o "    \}"
+    lappend o "    power_lut_template (\"power_inp_$ns\") \{"
+    lappend o "        variable_1 : input_transition_time;"
+    lappend o "        index_1 (\"$i1\");"
     lappend o "    \}"
     foreach c $cl {
         set p $::build/char/$corner/$c.tcl

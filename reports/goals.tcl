@@ -90,3 +90,40 @@ goals::goal ls_ss_m40 "converter function and full swing at ss, -40 C, from VDDL
     }
     return $rows
 }
+
+# ---- the Liberty against an independent re-simulation ------------------------
+# every arc (delay, transition, internal energy, input capacitance) of every
+# cell at every committed corner, at three points off the index
+# (char/libcheck.tcl; the test holds them within 10 %, the goal is 3 %): one
+# row per cell, corner and arc, its worst point
+goals::goal lib_accuracy "Liberty table against the bench's re-simulation off the index, worst point per cell, corner and arc" "<= 3 %" \
+    "make libcheck" {
+    set rows {}
+    set w [dict create]
+    foreach r [res $::build/libcheck/errors.tcl] {
+        lassign $r k c key pt tbl sm err
+        set s "$c $k $key"
+        if {![dict exists $w $s] || $err > [lindex [dict get $w $s] 1]} { dict set w $s [list $pt $err] }
+    }
+    dict for {s v} $w {
+        lassign $v pt err
+        lappend rows [list $s [format "%.1f %% at %s" [expr {100 * $err}] $pt] [expr {$err <= 0.03}]]
+    }
+    return $rows
+}
+
+# ---- a converter switches when our weakest 1.26 V cell drives its input -------
+# (sim/lsdrive.tcl: trimsizer__inv_1 at VDDL driving A; the pass-gate
+# converters' input fights their keeper)
+goals::goal ls_drive "converter switches (full swing) with its input driven by trimsizer__inv_1 at 1.26 V, tt and ss" "PASS" \
+    "make sim" {
+    set rows {}
+    foreach k {tt ss} {
+        set r [res $::build/sim/lsdrive.$k.tcl]
+        foreach c [cells::names ls] {
+            set ok [dict get $r $c trimsizer__inv_1 ok]
+            lappend rows [list "$c $k" [expr {$ok ? "PASS" : "FAIL: X [format %.2f [dict get $r $c trimsizer__inv_1 lo]] V with A low, [format %.2f [dict get $r $c trimsizer__inv_1 hi]] V with A high"}] $ok]
+        }
+    }
+    return $rows
+}

@@ -1,24 +1,23 @@
 # Milestone 4, library views: the LEF loads beside the sky130hs platform and
-# its pins lie on the layout's labelled shapes; OpenSTA reads every Liberty
-# and times a path through every cell; the committed LEF, Liberty and Verilog
-# equal the regenerated ones; one arc per cell, re-simulated by the
-# post-layout bench (sim/bench.tcl) at a point off the table index, lies
-# within 10 % of the table's interpolation.  Damaged copies (a LEF pin moved
-# off its shape, a Liberty delay halved) are caught.
+# its pins lie on the layout's labelled shapes; OpenSTA and OpenROAD read
+# every Liberty without a warning and OpenSTA times a path through every
+# cell; the committed LEF, Liberty and Verilog equal the regenerated ones;
+# every arc of every cell at every committed corner, re-simulated by the
+# post-layout bench (sim/bench.tcl) at three points off the table index
+# (char/libcheck.tcl), lies within 10 % of the table's interpolation.
+# Damaged copies (a LEF pin moved off its shape, a Liberty delay halved, an
+# input capacitance x10, a table or an arc missing) are caught.
 
 source $root/sim/bench.tcl
 source $root/sim/function.tcl
 source $root/char/corners.tcl
 source $root/char/libread.tcl
 source $root/char/lefcheck.tcl
+source $root/char/char.tcl
+source $root/char/libcheck.tcl
 
 namespace eval views {
-    variable resim [dict create]      ;# corner -> bench results, computed once
-    # the off-index point: between slew index 0.07 and 0.15 ns, between load
-    # index 5 and 10 fF per unit drive
-    variable slew_ns 0.1
-    variable load_per_drive 7
-    variable tol 0.10
+    variable sims ""      ;# bench figures of libcheck::simulate, computed once
 }
 
 proc views::lib_path {corner} { return $::root/lib/trimsizer__$corner.lib }
@@ -66,42 +65,94 @@ test views_lef_loads_in_openroad_beside_hs {
     t::assert {[regexp "TS_MACROS $want\\M" $ours]} "expected $want macros from lib/trimsizer.lef:\n$ours"
 }
 
+# Time the chain of every cell of a corner with a Liberty file; returns the
+# failures (a warning, no path, an instance missing from a path)
+proc views::sta_check {lib k d} {
+    set cl [views::chain $k $d/chain_$k.v]
+    set f [open $d/sta_$k.tcl w]
+    puts $f "read_liberty $lib"
+    puts $f "puts TS_READ_DONE"
+    puts $f "read_verilog $d/chain_$k.v"
+    puts $f "link_design top"
+    puts $f "create_clock -name vclk -period 50"
+    puts $f {set_input_delay 0 -clock vclk [get_ports in]}
+    puts $f {set_output_delay 0 -clock vclk [get_ports out]}
+    puts $f {set_input_transition 0.05 [get_ports in]}
+    puts $f {set_load 0.005 [get_ports out]}
+    puts $f "report_checks -path_delay max -digits 4 -group_path_count 1"
+    puts $f "report_checks -path_delay min -digits 4 -group_path_count 1"
+    puts $f "exit"
+    close $f
+    set out [t::sh -status st sta -no_init -exit $d/sta_$k.tcl]
+    if {[string first TS_READ_DONE $out] < 0} { return [list "$k: OpenSTA stopped reading $lib:\n$out"] }
+    if {[regexp -nocase {warning|error} $out]} { return [list "$k: OpenSTA warns:\n[string range $out 0 3000]"] }
+    if {[string first "No paths found" $out] >= 0} { return [list "$k: OpenSTA found no path through the chain of every cell ($lib)"] }
+    set parts [lrange [split [string map {Startpoint: \x01} $out] \x01] 1 end]
+    if {[llength $parts] != 2} { return [list "$k: [llength $parts] path reports, not a max and a min"] }
+    set fails {}
+    # both reports hold every instance with its cell, and a positive
+    # incremental delay through it
+    foreach part $parts {
+        set i 0
+        foreach c $cl {
+            set lname [corners::lib_name $c $k]
+            if {![regexp "(?n)^\\s*(\[0-9.]+)\\s+\[0-9.]+\\s+\[\\^v]\\s+u$i/[cells::get $c out] \\($lname\\)" $part -> inc]} {
+                lappend fails "$k: no path through u$i ($lname)"
+            } elseif {$inc <= 0} {
+                lappend fails "$k: u$i ($lname): delay $inc"
+            }
+            incr i
+        }
+        if {![regexp {slack \((MET|VIOLATED)\)} $part]} { lappend fails "$k: no slack line" }
+    }
+    return $fails
+}
+
 test views_sta_reads_every_liberty_and_times_a_path_through_each_cell {
     set d [t::scratch views_sta]
-    foreach k [corners::names] {
-        set cl [views::chain $k $d/chain_$k.v]
-        set f [open $d/sta_$k.tcl w]
-        puts $f "read_liberty [views::lib_path $k]"
-        puts $f "puts TS_READ_DONE"
-        puts $f "read_verilog $d/chain_$k.v"
-        puts $f "link_design top"
-        puts $f "create_clock -name vclk -period 50"
-        puts $f {set_input_delay 0 -clock vclk [get_ports in]}
-        puts $f {set_output_delay 0 -clock vclk [get_ports out]}
-        puts $f {set_input_transition 0.05 [get_ports in]}
-        puts $f {set_load 0.005 [get_ports out]}
-        puts $f "report_checks -path_delay max -digits 4 -group_path_count 1"
-        puts $f "report_checks -path_delay min -digits 4 -group_path_count 1"
-        puts $f "exit"
-        close $f
-        set out [t::sh sta -no_init -exit $d/sta_$k.tcl]
-        set rd [string range $out 0 [string first TS_READ_DONE $out]]
-        t::assert {[string first TS_READ_DONE $out] >= 0} "$k: OpenSTA stopped reading the Liberty:\n$out"
-        t::assert {![regexp -nocase {warning|error} $out]} "$k: OpenSTA warns:\n[string range $out 0 3000]"
-        # both reports hold every instance with its cell, and a positive
-        # incremental delay through it
-        foreach part [lrange [split [string map {Startpoint: \x01} $out] \x01] 1 end] {
-            set i 0
-            foreach c $cl {
-                set lname [corners::lib_name $c $k]
-                t::assert {[regexp "(?n)^\\s*(\[0-9.]+)\\s+\[0-9.]+\\s+\[\\^v]\\s+u$i/[cells::get $c out] \\($lname\\)" $part -> inc]} \
-                    "$k: no path through u$i ($lname):\n[string range $part 0 4000]"
-                t::assert {$inc > 0} "$k: u$i ($lname): delay $inc"
-                incr i
-            }
-            t::assert {[regexp {slack \((MET|VIOLATED)\)} $part]} "$k: no slack line"
+    foreach k [libcheck::corners] {
+        set fails [views::sta_check [views::lib_path $k] $k $d]
+        t::assert {![llength $fails]} [join $fails \n]
+    }
+}
+
+test views_sta_arc_deleted_is_caught {
+    # the timing group of trimsizer__buf_2 removed: OpenSTA finds no path
+    # through the chain
+    set d [t::scratch views_sta_noarc]
+    set k tt_025C_1v80
+    views::damage lib_no_arc trimsizer__buf_2 [views::lib_path $k] $d/trimsizer__$k.lib
+    set fails [views::sta_check $d/trimsizer__$k.lib $k $d]
+    t::assert {[llength $fails] > 0} "a Liberty without the arc of trimsizer__buf_2 passed the OpenSTA check"
+}
+
+test views_liberty_read_by_sta_and_openroad_without_a_warning {
+    set d [t::scratch views_lib_warn]
+    foreach k [libcheck::corners] {
+        foreach tool {sta openroad} {
+            set f [open $d/$tool.$k.tcl w]
+            puts $f "puts TS_READ_BEGIN"
+            puts $f "read_liberty [views::lib_path $k]"
+            puts $f "puts TS_READ_END"
+            puts $f "exit"
+            close $f
+            set out [t::sh $tool -no_init -exit $d/$tool.$k.tcl]
+            set a [string first TS_READ_BEGIN $out]
+            set b [string first TS_READ_END $out]
+            t::assert {$a >= 0 && $b > $a} "$tool did not read [views::lib_path $k]:\n$out"
+            set mid [string trim [string range $out [expr {$a + 13}] [expr {$b - 1}]]]
+            t::assert {$mid eq ""} "$tool prints while reading [views::lib_path $k]:\n$mid"
         }
     }
+}
+
+# a damaged copy of a view by checks/damage.tcl
+proc views::damage {case cell in out} {
+    global env
+    set env(TS_IN) $in; set env(TS_OUT) $out; set env(TS_CELL) $cell; set env(TS_DAMAGE) $case
+    set code [catch {t::sh tclsh $::root/checks/damage.tcl} err]
+    foreach k {TS_IN TS_OUT TS_CELL TS_DAMAGE} { unset env($k) }
+    if {$code} { error $err }
 }
 
 # ---- committed = regenerated --------------------------------------------------
@@ -164,88 +215,46 @@ test views_lef_pin_moved_off_its_shape_is_caught {
     t::assert {[regexp "pin off its layout shape: $c A li1" [join $fails \n]]} "caught, but not as $c/A off its shape:\n[join $fails \n]"
 }
 
-# ---- re-simulation of one arc per cell ---------------------------------------
+# ---- re-simulation of every arc at three points off the index ------------------
 
-# Bench results of every cell of a corner at the off-index point: the
-# post-layout bench of sim/bench.tcl (not the characterisation deck), one
-# deck per kind and drive.  Returns {cell {cell_rise ns ... load_pf}}.
-proc views::resim {corner} {
-    variable resim; variable slew_ns; variable load_per_drive
-    if {[dict exists $resim $corner]} { return [dict get $resim $corner] }
-    set dir [t::scratch views_resim_$corner]
-    set save [list $sim::vddh $sim::slew $sim::loads]
-    set sim::vddh [corners::get $corner vdd]
-    set sim::slew [expr {$slew_ns * 1e-9}]
-    set groups [dict create]
-    foreach c [corners::cells $corner] {
-        dict lappend groups [list [cells::get $c kind] [cells::get $c drive]] $c
+# bench figures of every committed corner, simulated once per test run
+proc views::sims {} {
+    variable sims
+    if {$sims eq ""} {
+        set t0 [tpl::ms]
+        set sims [libcheck::simulate [libcheck::corners] $::build/libcheck]
+        puts "  re-simulation of [libcheck::corners]: [format %.1f [expr {([tpl::ms] - $t0) / 1000.0}]] s (2 ngspice sessions at a time)"
     }
-    set out [dict create]
-    set code [catch {
-        dict for {g cl} $groups {
-            lassign $g kind drive
-            set L [expr {$load_per_drive * $drive}]
-            set sim::loads [list $L]
-            set insts [lmap c $cl {fn::inst $::root $c $::build/pex/$c.spice}]
-            # a period that lets the slowest output of the kind settle
-            set T [expr {2.0 * ([dict get [corners::get $corner settle] $kind] + 0.5e-9)}]
-            set r [sim::run [corners::get $corner sim] $insts $dir ${kind}_$drive $T]
-            set i 0
-            foreach c $cl {
-                set m [dict get $r $i $L]
-                set v [dict create load_pf [expr {$L * 1e-3}]]
-                foreach {k b} {cell_rise tpd_rise cell_fall tpd_fall rise_transition tr_rise fall_transition tr_fall} {
-                    if {[dict get $m $b] eq ""} { error "$c at $corner: the bench measured no $b" }
-                    dict set v $k [expr {[dict get $m $b] * 1e9}]
-                }
-                dict set out $c $v
-                incr i
-            }
-        }
-    } err opts]
-    lassign $save sim::vddh sim::slew sim::loads
-    if {$code} { return -options $opts $err }
-    dict set resim $corner $out
-    return $out
+    return $sims
 }
 
-# Compare a Liberty with the bench: returns the list of failures
-proc views::arc_check {libpath corner} {
-    variable slew_ns; variable tol
-    set sims [resim $corner]
-    set h [libr::open $libpath]
-    set fails {}
-    dict for {c v} $sims {
-        set name [corners::lib_name $c $corner]
-        set n [libr::cell $h $name]
-        if {$n eq ""} { lappend fails "$name: not in $libpath"; continue }
-        set tg [libr::timing [libr::pin $n [cells::get $c out]] [cells::get $c in]]
-        if {$tg eq ""} { lappend fails "$name: no arc"; continue }
-        foreach k {cell_rise cell_fall rise_transition fall_transition} {
-            set tbl [libr::lookup [libr::table [libr::group1 $tg $k]] $slew_ns [dict get $v load_pf]]
-            set s [dict get $v $k]
-            set e [expr {abs($tbl - $s) / abs($s)}]
-            if {$e > $tol} {
-                lappend fails [format "%s %s at %.3f ns, %.4f pf: table %.4f ns, bench %.4f ns (%.0f %%)" \
-                                   $name $k $slew_ns [dict get $v load_pf] $tbl $s [expr {100 * $e}]]
-            }
-        }
-    }
-    return $fails
-}
-
-test views_one_arc_per_cell_resimulated_within_10pct_of_the_table {
+test views_liberty_resimulated_at_every_corner_within_10pct_of_the_table {
+    set sims [views::sims]
     set rows {}
-    foreach k [corners::names] {
-        set fails [views::arc_check [views::lib_path $k] $k]
+    foreach k [libcheck::corners] {
+        t::assert {[dict size [dict get $sims $k]] == [llength [corners::cells $k]]} "$k: not every cell re-simulated"
+        lassign [libcheck::compare [views::lib_path $k] $k $sims] r fails
+        lappend rows {*}$r
         t::assert {![llength $fails]} "$k:\n[join $fails \n]"
-        t::assert {[dict size [views::resim $k]] == [llength [corners::cells $k]]} "$k: not every cell re-simulated"
     }
+    # the errors, for the goal lib_accuracy (reports/goals.tcl)
+    libcheck::write $rows $build/libcheck/errors
+    set over 0
+    foreach r $rows { if {[lindex $r 6] > $libcheck::goal} { incr over } }
+    puts "  [llength $rows] arcs within 10 %, $over outside 3 % (build/libcheck/errors.txt)"
+}
+
+proc views::damaged_check {case cell} {
+    set k tt_025C_1v80
+    set d [t::scratch views_lib_$case]
+    damage $case $cell [lib_path $k] $d/trimsizer__$k.lib
+    return [lindex [libcheck::compare $d/trimsizer__$k.lib $k [sims]] 1]
 }
 
 test views_liberty_delay_halved_is_caught {
-    # one number: the cell_rise entry of trimsizer__inv_2 at slew 0.07 ns,
-    # load 10 fF (a corner of the cell the check point falls in), halved
+    # one number: the cell_rise entry of trimsizer__inv_2 at slew index 2,
+    # load index 2 (a corner of the cell the low check point falls in),
+    # halved
     set k tt_025C_1v80
     set c trimsizer__inv_2
     set d [t::scratch views_lib_halved]
@@ -258,17 +267,55 @@ test views_liberty_delay_halved_is_caught {
     set vals [string range $text $v $e]
     set rows [regexp -all -inline {"[^"]*"} $vals]
     set row [split [string trim [lindex $rows 2] {"}] ","]
-    set x [string trim [lindex $row 3]]
-    set row [lreplace $row 3 3 " [format %.6f [expr {$x / 2.0}]]"]
+    set x [string trim [lindex $row 2]]
+    set row [lreplace $row 2 2 " [format %.6f [expr {$x / 2.0}]]"]
     set row [string trimleft [join $row ","]]
     set vals2 [string map [list [lindex $rows 2] "\"$row\""] $vals]
     t::assert {$vals2 ne $vals} "the damage changed nothing"
     set f [open $d/trimsizer__$k.lib w]
     puts -nonewline $f [string replace $text $v $e $vals2]
     close $f
-    set fails [views::arc_check $d/trimsizer__$k.lib $k]
+    set fails [lindex [libcheck::compare $d/trimsizer__$k.lib $k [views::sims]] 1]
     t::assert {[llength $fails] > 0} "a halved cell_rise entry of $c was not caught"
     t::assert {[regexp "^$c cell_rise " [lindex $fails 0]] && [llength $fails] == 1} "caught something else: [join $fails \n]"
+}
+
+test views_liberty_input_capacitance_x10_is_caught_by_the_resimulation {
+    set fails [views::damaged_check lib_cap_x10 trimsizer__inv_2]
+    t::assert {[llength $fails] == 1 && [regexp {^trimsizer__inv_2 capacitance } [lindex $fails 0]]} \
+        "an input capacitance x10 on trimsizer__inv_2 was not caught as such:\n[join $fails \n]"
+}
+
+test views_liberty_missing_table_is_named {
+    set fails [views::damaged_check lib_no_cell_fall trimsizer__inv_2]
+    t::assert {[llength $fails] > 0 && [regexp {^trimsizer__inv_2 pin Y: no cell_fall table} [lindex $fails 0]]} \
+        "a missing cell_fall table was not named:\n[join $fails \n]"
+    set fails [views::damaged_check lib_no_arc trimsizer__inv_2]
+    t::assert {[llength $fails] > 0 && [regexp {^trimsizer__inv_2 pin Y: no timing arc from A} [lindex $fails 0]]} \
+        "a missing arc was not named:\n[join $fails \n]"
+}
+
+test views_max_capacitance_is_where_the_transition_reaches_the_largest_slew {
+    foreach k [libcheck::corners] {
+        set h [libr::open [views::lib_path $k]]
+        foreach c [corners::cells $k] {
+            set lname [corners::lib_name $c $k]
+            set n [libr::cell $h $lname]
+            set op [libr::pin $n [cells::get $c out]]
+            set mc [libr::attr $op max_capacitance]
+            set tg [libr::timing $op [cells::get $c in]]
+            set worst 0
+            foreach key {rise_transition fall_transition} {
+                set t [libr::table [libr::group1 $tg $key]]
+                set smax [lindex $t 0 end]
+                set lmax [lindex $t 1 end]
+                set worst [expr {max($worst, [libr::lookup $t $smax $mc])}]
+            }
+            t::assert {$mc <= $lmax + 1e-9} "$k $lname: max_capacitance $mc beyond the load index ($lmax)"
+            t::assert {abs($worst - $smax) < 0.005 * $smax || ($worst < $smax && abs($mc - $lmax) < 1e-9)} \
+                "$k $lname: at max_capacitance $mc pF the worst transition is $worst ns, not the largest slew $smax ns"
+        }
+    }
 }
 
 # ---- converters: the Liberty and LEF say what a level shifter is -------------
@@ -294,6 +341,29 @@ test views_converters_are_level_shifters_in_liberty_and_lef {
             t::assert {[libr::attr $ip input_signal_level] eq "VDDL" && [libr::attr $ip related_power_pin] eq "VDDL"} "$k $c: input pin not on VDDL"
             set op [libr::pin $n [cells::get $c out]]
             t::assert {[libr::attr $op related_power_pin] eq "VPWR" && [libr::attr $op related_ground_pin] eq "VGND"} "$k $c: output pin supplies"
+            # the attributes a tool expects of a level shifter (as the kit's lsbuf)
+            t::assert {[libr::attr $ip level_shifter_data_pin] eq "true"} "$k $c: no level_shifter_data_pin"
+            lassign [libr::_nums $n input_voltage_range] a b
+            t::assert {$a ne "" && $a <= 1.26 && $b >= 1.26} "$k $c: input_voltage_range '$a $b' does not hold VDDL 1.26 V"
+            lassign [libr::_nums $n output_voltage_range] a b
+            t::assert {$a ne "" && $a <= 1.8 && $b >= 1.8} "$k $c: output_voltage_range '$a $b' does not hold VDDH"
+            set main {}
+            foreach g [libr::groups $n pg_pin] { if {[libr::attr $g std_cell_main_rail] eq "true"} { lappend main [lindex $g 1 0] } }
+            t::assert {$main eq "VPWR"} "$k $c: std_cell_main_rail on '$main', not VPWR"
+            t::assert {[libr::attr $op power_down_function] eq "(!VDDL+!VPWR+VGND)"} "$k $c: power_down_function '[libr::attr $op power_down_function]'"
+        }
+    }
+    # the kit's defect skywater-pdk #183 not repeated: every related_bias_pin
+    # of every cell names a pg_pin of that cell
+    foreach k [libcheck::corners] {
+        set h [libr::open [views::lib_path $k]]
+        foreach c [corners::cells $k] {
+            set n [libr::cell $h [corners::lib_name $c $k]]
+            set pgs [lmap g [libr::groups $n pg_pin] {lindex $g 1 0}]
+            foreach g [libr::groups $n pg_pin] {
+                set b [libr::attr $g related_bias_pin]
+                if {$b ne ""} { t::assert {$b in $pgs} "$k $c: pg_pin [lindex $g 1 0] has related_bias_pin $b, no pg_pin of the cell" }
+            }
         }
     }
     foreach c $ls {
