@@ -4,7 +4,7 @@ Written by `reports/shortfalls.tcl` (`make shortfalls`) from the goals in `repor
 each evaluated on this checkout's measurements under `build/`. One row per goal and cell not met;
 `.ci/run` prints this list, and `make release` refuses while it holds a row.
 
-15 rows; 6 goal checks met.
+19 rows; 416 goal checks met.
 
 | goal | figure | cell | goal | measured | command |
 |---|---|---|---|---|---|
@@ -23,3 +23,7 @@ each evaluated on this checkout's measurements under `build/`. One row per goal 
 | ls_ss_m40 | converter function and full swing at ss, -40 C, from VDDL 1.26 V | trimsizer__lskeep_1 | PASS | REPORT 5fF: input 1 gives -0.000 V, model says 1 | `make sim` |
 | ls_ss_m40 | converter function and full swing at ss, -40 C, from VDDL 1.26 V | trimsizer__lskeep_2 | PASS | REPORT 5fF: input 1 gives -0.000 V, model says 1 | `make sim` |
 | ls_ss_m40 | converter function and full swing at ss, -40 C, from VDDL 1.26 V | trimsizer__lskeep_4 | PASS | REPORT 5fF: input 1 gives -0.000 V, model says 1 | `make sim` |
+| ls_drive | converter switches (full swing) with its input driven by trimsizer__inv_1 at 1.26 V, tt and ss | trimsizer__lspass_2 tt | PASS | FAIL: X 1.80 V with A low, 1.80 V with A high | `make sim` |
+| ls_drive | converter switches (full swing) with its input driven by trimsizer__inv_1 at 1.26 V, tt and ss | trimsizer__lspass_1 ss | PASS | FAIL: X 1.80 V with A low, 1.80 V with A high | `make sim` |
+| ls_drive | converter switches (full swing) with its input driven by trimsizer__inv_1 at 1.26 V, tt and ss | trimsizer__lspass_2 ss | PASS | FAIL: X 1.80 V with A low, 1.80 V with A high | `make sim` |
+| ls_drive | converter switches (full swing) with its input driven by trimsizer__inv_1 at 1.26 V, tt and ss | trimsizer__lspass_4 ss | PASS | FAIL: X 1.80 V with A low, 1.80 V with A high | `make sim` |
