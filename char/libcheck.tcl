@@ -68,13 +68,17 @@ proc libcheck::simulate {klist dir} {
     set sim::tmax $libcheck::tmax
     set jobsl {}
     foreach k $klist {
-        set sim::vddh [corners::get $k vdd]
         foreach c [corners::cells $k] {
+            set sim::vddh [lindex [char::supplies $c $k] 0]
             set d [cells::get $c drive]
             set insts {}
             foreach p $points {
                 lassign $p s l
                 set in [fn::inst $::root $c $::build/pex/$c.spice]
+                # the supplies the characterisation used at this corner
+                lassign [char::supplies $c $k] vp vin vl
+                dict set in vin $vin
+                if {$vl ne ""} { dict set in vddl $vl }
                 dict set in slew [expr {$s * 1e-9}]
                 dict set in loads [list [expr {round($l * $d)}]]
                 lappend insts $in
