@@ -120,7 +120,7 @@ CHAR_RES  := $(patsubst %,$(B)/char/%.tcl,$(shell $(TCLSH) char/list.tcl))
 VIEW_LIBS := $(patsubst %,$(B)/views/trimsizer__%.lib,$(CORNERS))
 CHAR_SRC  := char/char.tcl char/run.tcl char/corners.tcl gen/cells.tcl sim/bench.tcl sim/function.tcl
 
-views: lib/trimsizer.v $(B)/views/trimsizer.lef $(B)/views/lefcheck.ok char
+views: lib/trimsizer.v $(B)/views/trimsizer.lef $(B)/views/lefcheck.ok char libcheck
 
 char: $(VIEW_LIBS) reports/characterisation.md
 
@@ -144,7 +144,9 @@ reports/characterisation.md: $(VIEW_LIBS) char/report.tcl
 # the committed Liberty against the bench's re-simulation at three points
 # off the index, every cell and committed corner (also run by make test):
 # build/libcheck/errors.txt, the goal lib_accuracy
-libcheck:
+libcheck: $(B)/libcheck/errors.tcl
+$(B)/libcheck/errors.tcl: $(B)/cells.ok char/libcheck.tcl char/char.tcl char/corners.tcl char/libread.tcl \
+		sim/bench.tcl sim/function.tcl $(wildcard lib/trimsizer__*.lib)
 	$(TCLSH) char/libcheck.tcl
 
 # after a sizing change: copy the regenerated views into lib/ (committed)

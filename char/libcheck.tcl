@@ -10,8 +10,9 @@
 # sessions run two at a time.
 #
 #   tclsh char/libcheck.tcl [corner ...]
-#       re-simulates, writes build/libcheck/errors.tcl (set res {rows}) and
-#       build/libcheck/errors.txt, prints the worst arcs and the wall time;
+#       re-simulates, writes build/libcheck/errors.tcl (set res {rows}),
+#       build/libcheck/errors.txt and build/libcheck/sims.tcl (the bench
+#       figures), prints the worst arcs and the wall time;
 #       exits 1 when an arc is more than 10 % off its table
 # Procs (sourced by tests/views.test.tcl):
 #   libcheck::corners                      committed corners (char/corners.tcl order)
@@ -232,6 +233,11 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
     set t0 [tpl::ms]
     set ks [expr {[llength $argv] ? $argv : [libcheck::corners]}]
     set sims [libcheck::simulate $ks $build/libcheck]
+    # the bench figures, for the tests (tests/views.test.tcl compares the
+    # committed and damaged Liberty files with them)
+    set f [open $build/libcheck/sims.tcl w]
+    puts $f "set sims {$sims}"
+    close $f
     set rows {}; set fails {}
     foreach k $ks {
         lassign [libcheck::compare $root/lib/trimsizer__$k.lib $k $sims] r f

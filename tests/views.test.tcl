@@ -220,6 +220,14 @@ test views_lef_pin_moved_off_its_shape_is_caught {
 # bench figures of every committed corner, simulated once per test run
 proc views::sims {} {
     variable sims
+    # the views stage's re-simulation (make libcheck) when it holds every
+    # committed corner
+    set p $::build/libcheck/sims.tcl
+    if {$sims eq "" && [file exists $p]} {
+        source $p
+        foreach k [libcheck::corners] { if {![dict exists $sims $k]} { set sims "" } }
+        if {$sims ne ""} { puts "  re-simulation from $p (make libcheck)" }
+    }
     if {$sims eq ""} {
         set t0 [tpl::ms]
         set sims [libcheck::simulate [libcheck::corners] $::build/libcheck]

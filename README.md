@@ -98,7 +98,7 @@ at every resistance tried). So drive a pass-gate converter from
 | `lvs` | netgen against the hand-written `cdl/` (unique match and no property errors) | `build/lvs_out/` |
 | `sim` | ngspice on the Magic extraction with parasitic C, against the Verilog model: row cells at tt and ss; converters at tt and ss from a 1.26 V input (ss -40 C reported); the kit level shifter from its netlist and from an extraction of its GDS; the well-plan measurement; the drive a converter's input needs (`sim/lsdrive.tcl`) | `build/sim/`, `build/kitls/` |
 | `xor` | KLayout XOR of diff, poly, li1, met1 against every same-function kit cell (sky130hs; the kit's level shifters for the converters) | `build/xor/` |
-| `views` | LEF (with antenna areas), Liberty (two ngspice sessions per cell and corner, parallel under `make -j`), Verilog; LEF pins checked against the layout; `make libcheck` re-simulates the committed Liberty (also in `make test`) | `build/views/`; `make update-views datasheets` copies them to `lib/`, `docs/cells/` |
+| `views` | LEF (with antenna areas), Liberty (two ngspice sessions per cell and corner, parallel under `make -j`), Verilog; LEF pins checked against the layout; `make libcheck` (part of `views`) re-simulates the committed Liberty at three points off the index per cell and corner, the tests compare | `build/views/`; `make update-views datasheets` copies them to `lib/`, `docs/cells/` |
 | `block` | the routed two-domain block (below) | `build/block/`, `reports/block.md` |
 | `reports` | the tables | `reports/` |
 | `size CELL=<cell>`, `size-all` | the sizing loop (not part of `make`: its results are committed in `sizing/`) | `sizing/`, `reports/sizing.md` |
@@ -267,7 +267,7 @@ without the cache takes 216 s and the re-simulation of one arc per cell 97 s).
 
 ## Known limits
 
-- The Liberty check (`make libcheck`, and `make test`) re-simulates every
+- The Liberty check (`make libcheck`, in the views stage) re-simulates every
   arc of every cell at each committed corner at three points off the index
   (0.045 ns / 7 fF, 0.18 ns / 30 fF, 0.7 ns / 45 fF per unit drive); a
   wrong entry far from those points would not be caught. Arcs off by more
