@@ -31,7 +31,7 @@ GEN_SRC  := $(wildcard gen/*.tcl) $(TECH_SRC)
 SIZING   := $(wildcard sizing/*.tcl)
 CDL      := $(wildcard cdl/*.cdl)
 
-.PHONY: all setup list-cells platform cells drc lvs sim xor views char update-views datasheets block dist orfs orfs-baseline reports shortfalls release test clean
+.PHONY: all setup list-cells platform cells drc lvs sim xor views char libcheck update-views datasheets block dist orfs orfs-baseline reports shortfalls release test clean
 .DELETE_ON_ERROR:
 
 all: platform cells drc lvs sim xor views block dist orfs reports shortfalls
@@ -89,7 +89,7 @@ $(B)/lvs_out/lvs.ok: $(B)/cells.ok checks/lvs.tcl $(CDL)
 SIM_DEPS    := $(B)/cells.ok sim/bench.tcl sim/postlayout.tcl sim/function.tcl char/corners.tcl gen/cells.tcl lib/trimsizer.v
 ROW_CHECKS  := $(shell $(TCLSH) char/list.tcl -corners checks row)
 LS_CHECKS   := $(shell $(TCLSH) char/list.tcl -corners checks ls)
-sim: $(B)/sim/rowcells.ok $(B)/sim/lscells.ok $(B)/sim/wellplan.ok $(B)/kitls/kitls.ok
+sim: $(B)/sim/rowcells.ok $(B)/sim/lscells.ok $(B)/sim/wellplan.ok $(B)/kitls/kitls.ok $(B)/sim/lsdrive.ok
 $(B)/sim/rowcells.%.check.txt: $(SIM_DEPS)
 	$(TCLSH) sim/postlayout.tcl row -part $*
 $(B)/sim/lscells.%.check.txt: $(SIM_DEPS)
@@ -103,6 +103,11 @@ $(B)/sim/lscells.ok: $(patsubst %,$(B)/sim/lscells.%.check.txt,$(LS_CHECKS))
 # the well plan's measurement (DCVS: VDDL pfet body at VPB vs at VDDL)
 $(B)/sim/wellplan.ok: $(B)/cells.ok sim/wellplan.tcl sim/bench.tcl sim/function.tcl lib/trimsizer.v
 	$(TCLSH) sim/wellplan.tcl
+	@touch $@
+# what drive a converter's input needs (series resistance, our inverters
+# at 1.26 V): the pass-gate converters' input fights their keeper
+$(B)/sim/lsdrive.ok: $(B)/cells.ok sim/lsdrive.tcl sim/bench.tcl
+	$(TCLSH) sim/lsdrive.tcl tt ss
 	@touch $@
 # the peer: the kit's level shifter from its netlist and its extracted GDS
 $(B)/kitls/kitls.ok: sim/kitls.tcl sim/kitls_extract.tcl sim/bench.tcl
@@ -131,7 +136,7 @@ VIEW_LIBS := $(patsubst %,$(B)/views/trimsizer__%.lib,$(CORNERS))
 ALL_LIBS  := $(patsubst %,$(B)/views/trimsizer__%.lib,$(ALL_CORNERS))
 CHAR_SRC  := char/char.tcl char/run.tcl char/corners.tcl gen/cells.tcl sim/bench.tcl sim/function.tcl
 
-views: lib/trimsizer.v $(B)/views/trimsizer.lef $(B)/views/lefcheck.ok char
+views: lib/trimsizer.v $(B)/views/trimsizer.lef $(B)/views/lefcheck.ok char libcheck
 
 char: $(VIEW_LIBS) reports/characterisation.md
 
@@ -158,6 +163,14 @@ endef
 $(foreach k,$(ALL_CORNERS),$(eval $(call corner_lib,$(k))))
 reports/characterisation.md: $(VIEW_LIBS) char/report.tcl
 	$(TCLSH) char/report.tcl > $@
+
+# the committed Liberty against the bench's re-simulation at three points
+# off the index, every cell and committed corner (also run by make test):
+# build/libcheck/errors.txt, the goal lib_accuracy
+libcheck: $(B)/libcheck/errors.tcl
+$(B)/libcheck/errors.tcl: $(B)/cells.ok char/libcheck.tcl char/char.tcl char/corners.tcl char/libread.tcl \
+		sim/bench.tcl sim/function.tcl $(wildcard lib/trimsizer__*.lib)
+	$(TCLSH) char/libcheck.tcl
 
 # after a sizing change: copy the regenerated views into lib/ (committed)
 update-views: $(B)/views/trimsizer.lef $(VIEW_LIBS)

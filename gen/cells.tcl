@@ -8,6 +8,9 @@
 #   in, out   signal pin names
 #   kind      row (1.8 V row cell) | ls (VDDL -> VDDH up-converter)
 #   peer      the sky130hs cell of the same function and drive
+#   footprint the Liberty cell_footprint: one per function family (the
+#             kit's inv, buf, clkbuf, clkinv) and one per converter
+#             topology, so a resizer swaps only true equivalents
 #   roles     the extracted subcircuit's pins in order, by bench role
 #             (A input, Y output, VPWR VGND VPB VNB, VDDL)
 #   release   1 (default): the cell ships; 0: built, checked and
@@ -27,16 +30,16 @@ proc cells::add {name args} {
 }
 
 foreach d {1 2 4 8 16} {
-    cells::add trimsizer__inv_$d topology chain stages 1 func inv out Y drive $d peer sky130_fd_sc_hs__inv_$d
+    cells::add trimsizer__inv_$d topology chain stages 1 func inv out Y drive $d peer sky130_fd_sc_hs__inv_$d footprint inv
 }
 foreach d {1 2 4 8 16} {
-    cells::add trimsizer__buf_$d topology chain stages 2 func buf out X drive $d peer sky130_fd_sc_hs__buf_$d
+    cells::add trimsizer__buf_$d topology chain stages 2 func buf out X drive $d peer sky130_fd_sc_hs__buf_$d footprint buf
 }
 foreach d {2 4 8 16} {
-    cells::add trimsizer__clkbuf_$d topology chain stages 2 func buf out X drive $d peer sky130_fd_sc_hs__clkbuf_$d
+    cells::add trimsizer__clkbuf_$d topology chain stages 2 func buf out X drive $d peer sky130_fd_sc_hs__clkbuf_$d footprint clkbuf
 }
 foreach d {4 8} {
-    cells::add trimsizer__clkinv_$d topology chain stages 1 func inv out Y drive $d peer sky130_fd_sc_hs__clkinv_$d
+    cells::add trimsizer__clkinv_$d topology chain stages 1 func inv out Y drive $d peer sky130_fd_sc_hs__clkinv_$d footprint clkinv
 }
 
 # Up-converters VDDL -> VDDH, non-inverting; peer: the kit's level shifter.
@@ -45,7 +48,7 @@ foreach d {4 8} {
 # device brings its node to 0.5 V only; goal corner_function).
 foreach topo {lsdcvs lspass lskeep} rel {1 0 0} {
     foreach d {1 2 4} {
-        cells::add trimsizer__${topo}_$d topology $topo func buf out X drive $d kind ls \
+        cells::add trimsizer__${topo}_$d topology $topo func buf out X drive $d kind ls footprint $topo \
             roles {A Y VDDL VPWR VGND VPB VNB} release $rel \
             peer sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_$d
     }
