@@ -56,15 +56,24 @@ foreach line [split $text \n] {
 }
 puts $f "our_output_violations $on_ours"
 
-# our input pins without antenna gate area (invisible to the antenna checker)
+# our input pins without an antenna model (ANTENNAGATEAREA or, for the
+# pass-gate converters' diffusion input, ANTENNADIFFAREA): invisible to the
+# antenna checker.  OpenROAD's Tcl API returns neither area, so the library
+# is read back from its own write_lef.
+write_lef $O/readback.lef
+set rf [open $O/readback.lef]; set rb [read $rf]; close $rf
 set noarea 0; set inputs 0
 foreach lib [[ord::get_db] getLibs] {
     foreach m [$lib getMasters] {
         if {![string match trimsizer__* [$m getName]]} continue
+        set mb [string range $rb [string first "MACRO [$m getName]\n" $rb] end]
+        set mb [string range $mb 0 [string first "END [$m getName]\n" $mb]]
         foreach mt [$m getMTerms] {
             if {[$mt getIoType] ne "INPUT" || [$mt getSigType] ne "SIGNAL"} continue
             incr inputs
-            if {![$mt hasDefaultAntennaModel] || [llength [[$mt getDefaultAntennaModel] getGateArea]] == 0} { incr noarea }
+            set pb [string range $mb [string first "PIN [$mt getName]\n" $mb] end]
+            set pb [string range $pb 0 [string first "END [$mt getName]\n" $pb]]
+            if {![regexp {ANTENNA(GATE|DIFF)AREA} $pb]} { incr noarea }
         }
     }
 }

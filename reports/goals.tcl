@@ -120,7 +120,7 @@ goals::goal corner_function "function and full swing after extraction, at every 
 # ---- ORFS sees our gates: antenna gate area on every input pin --------------
 # (make orfs reads our LEF back from ORFS's final database; without
 # ANTENNAGATEAREA the antenna checker and repair see no gate on our pins)
-goals::goal orfs_antenna_gate "our LEF input pins with ANTENNAGATEAREA (ORFS gcd, antenna check and repair)" "all" \
+goals::goal orfs_antenna_gate "our LEF input pins with an antenna model in ORFS (ANTENNAGATEAREA, or ANTENNADIFFAREA on a diffusion input)" "all" \
     "make orfs" {
     set p $::build/orfs/ours/result.txt
     if {![file exists $p]} { error "$p missing" }
