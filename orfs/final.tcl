@@ -59,9 +59,12 @@ puts $f "our_output_violations $on_ours"
 # our input pins without an antenna model (ANTENNAGATEAREA or, for the
 # pass-gate converters' diffusion input, ANTENNADIFFAREA): invisible to the
 # antenna checker.  OpenROAD's Tcl API returns neither area, so the library
-# is read back from its own write_lef.
-write_lef $O/readback.lef
-set rf [open $O/readback.lef]; set rb [read $rf]; close $rf
+# is read back from its own odb::write_lef of each library.
+set rb ""
+foreach lib [[ord::get_db] getLibs] {
+    odb::write_lef $lib $O/readback.lef
+    set rf [open $O/readback.lef]; append rb [read $rf]; close $rf
+}
 set noarea 0; set inputs 0
 foreach lib [[ord::get_db] getLibs] {
     foreach m [$lib getMasters] {
