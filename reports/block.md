@@ -27,25 +27,25 @@ outputs. Taps and fill: sky130hs.
 | converter VDDL bars / island VGND joins | 9 / 6 |
 | detailed-route violations | 0 |
 | clock period | 5.0 ns |
-| worst setup slack (tt) | 2.987 ns |
-| worst hold slack (tt) | 0.295 ns |
-| worst path through the island | 2.987 ns slack, i[6] -> r6/D, 1.26 V cells trimsizer__clkbuf_4_1v26, trimsizer__clkinv_8_1v26 |
+| worst setup slack (tt) | 2.992 ns |
+| worst hold slack (tt) | 0.2953 ns |
+| worst path through the island | 2.992 ns slack, i[6] -> r6/D, 1.26 V cells trimsizer__clkbuf_4_1v26, trimsizer__clkinv_8_1v26 |
 | island cells bound to the 1.26 V Liberty | 16 (binding errors 0) |
-| power, tt, 0.1 input activity, 5.0 ns clock | 588.97 uW (internal 416.70, switching 172.22, leakage 0.05); island 8.82 uW |
+| power, tt, 0.1 input activity, 5.0 ns clock | 579.96 uW (internal 407.68, switching 172.23, leakage 0.05); island 8.82 uW |
 
 ## The converters in place (tt, worst path through each)
 
 | instance | cell | A->X delay ps | path slack ns | island cells before it (1.26 V) |
 |---|---|---|---|---|
-| ls0 | trimsizer__lsdcvs_1 | 222 | 4.2740 | trimsizer__buf_1_1v26, trimsizer__inv_1_1v26 |
-| ls1 | trimsizer__lsdcvs_2 | 211 | 4.3083 | trimsizer__buf_2_1v26, trimsizer__inv_2_1v26 |
-| ls2 | trimsizer__lsdcvs_4 | 278 | 4.2029 | trimsizer__buf_4_1v26, trimsizer__inv_4_1v26 |
-| ls3 | trimsizer__lspass_1 | 1262 | 3.2851 | trimsizer__buf_8_1v26, trimsizer__inv_8_1v26 |
-| ls4 | trimsizer__lspass_2 | 1272 | 3.2931 | trimsizer__buf_16_1v26, trimsizer__inv_16_1v26 |
-| ls5 | trimsizer__lspass_4 | 1192 | 3.2789 | trimsizer__clkbuf_2_1v26, trimsizer__clkinv_4_1v26 |
-| ls6 | trimsizer__lskeep_1 | 1411 | 2.9870 | trimsizer__clkbuf_4_1v26, trimsizer__clkinv_8_1v26 |
-| ls7 | trimsizer__lskeep_2 | 1347 | 3.1939 | trimsizer__clkbuf_8_1v26 |
-| ls8 | trimsizer__lskeep_4 | 1300 | 3.2595 | trimsizer__clkbuf_16_1v26 |
+| ls0 | trimsizer__lsdcvs_1 | 223 | 4.2784 | trimsizer__buf_1_1v26, trimsizer__inv_1_1v26 |
+| ls1 | trimsizer__lsdcvs_2 | 213 | 4.3113 | trimsizer__buf_2_1v26, trimsizer__inv_2_1v26 |
+| ls2 | trimsizer__lsdcvs_4 | 280 | 4.2054 | trimsizer__buf_4_1v26, trimsizer__inv_4_1v26 |
+| ls3 | trimsizer__lspass_1 | 1262 | 3.2899 | trimsizer__buf_8_1v26, trimsizer__inv_8_1v26 |
+| ls4 | trimsizer__lspass_2 | 1272 | 3.2982 | trimsizer__buf_16_1v26, trimsizer__inv_16_1v26 |
+| ls5 | trimsizer__lspass_4 | 1195 | 3.2809 | trimsizer__clkbuf_2_1v26, trimsizer__clkinv_4_1v26 |
+| ls6 | trimsizer__lskeep_1 | 1411 | 2.9920 | trimsizer__clkbuf_4_1v26, trimsizer__clkinv_8_1v26 |
+| ls7 | trimsizer__lskeep_2 | 1349 | 3.1956 | trimsizer__clkbuf_8_1v26 |
+| ls8 | trimsizer__lskeep_4 | 1304 | 3.2599 | trimsizer__clkbuf_16_1v26 |
 
 ## Cells
 

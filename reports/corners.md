@@ -77,22 +77,22 @@ Peers: no sky130_fd_sc_hd Liberty at this corner; no sky130hs Liberty at this co
 
 | cell | delay ps | energy fJ | hd peer | hd delay ps | hd energy fJ | delay / hd | energy / hd | hs delay ps | hs energy fJ | delay / hs | energy / hs |
 |---|---:|---:|---|---:|---:|---:|---:|---:|---:|---:|---:|
-| trimsizer__inv_1_1v26 | 159 | 19.3 | - | - | - | - | - | - | - | - | - |
-| trimsizer__inv_2_1v26 | 100 | 20.9 | - | - | - | - | - | - | - | - | - |
-| trimsizer__inv_4_1v26 | 72 | 25.3 | - | - | - | - | - | - | - | - | - |
-| trimsizer__inv_8_1v26 | 56 | 32.2 | - | - | - | - | - | - | - | - | - |
-| trimsizer__inv_16_1v26 | 49 | 47.1 | - | - | - | - | - | - | - | - | - |
-| trimsizer__buf_1_1v26 | 191 | 26.4 | - | - | - | - | - | - | - | - | - |
-| trimsizer__buf_2_1v26 | 170 | 31.3 | - | - | - | - | - | - | - | - | - |
-| trimsizer__buf_4_1v26 | 216 | 40.5 | - | - | - | - | - | - | - | - | - |
-| trimsizer__buf_8_1v26 | 192 | 62.0 | - | - | - | - | - | - | - | - | - |
-| trimsizer__buf_16_1v26 | 145 | 109.7 | - | - | - | - | - | - | - | - | - |
-| trimsizer__clkbuf_2_1v26 | 176 | 30.5 | - | - | - | - | - | - | - | - | - |
-| trimsizer__clkbuf_4_1v26 | 220 | 40.8 | - | - | - | - | - | - | - | - | - |
-| trimsizer__clkbuf_8_1v26 | 197 | 63.6 | - | - | - | - | - | - | - | - | - |
-| trimsizer__clkbuf_16_1v26 | 189 | 110.0 | - | - | - | - | - | - | - | - | - |
-| trimsizer__clkinv_4_1v26 | 58 | 26.6 | - | - | - | - | - | - | - | - | - |
-| trimsizer__clkinv_8_1v26 | 49 | 33.6 | - | - | - | - | - | - | - | - | - |
+| trimsizer__inv_1_1v26 | 159 | 19.8 | - | - | - | - | - | - | - | - | - |
+| trimsizer__inv_2_1v26 | 99 | 21.9 | - | - | - | - | - | - | - | - | - |
+| trimsizer__inv_4_1v26 | 71 | 27.0 | - | - | - | - | - | - | - | - | - |
+| trimsizer__inv_8_1v26 | 56 | 35.8 | - | - | - | - | - | - | - | - | - |
+| trimsizer__inv_16_1v26 | 49 | 54.6 | - | - | - | - | - | - | - | - | - |
+| trimsizer__buf_1_1v26 | 191 | 27.0 | - | - | - | - | - | - | - | - | - |
+| trimsizer__buf_2_1v26 | 169 | 31.9 | - | - | - | - | - | - | - | - | - |
+| trimsizer__buf_4_1v26 | 213 | 40.9 | - | - | - | - | - | - | - | - | - |
+| trimsizer__buf_8_1v26 | 191 | 62.9 | - | - | - | - | - | - | - | - | - |
+| trimsizer__buf_16_1v26 | 145 | 112.7 | - | - | - | - | - | - | - | - | - |
+| trimsizer__clkbuf_2_1v26 | 175 | 31.0 | - | - | - | - | - | - | - | - | - |
+| trimsizer__clkbuf_4_1v26 | 217 | 41.1 | - | - | - | - | - | - | - | - | - |
+| trimsizer__clkbuf_8_1v26 | 196 | 64.2 | - | - | - | - | - | - | - | - | - |
+| trimsizer__clkbuf_16_1v26 | 188 | 111.5 | - | - | - | - | - | - | - | - | - |
+| trimsizer__clkinv_4_1v26 | 58 | 28.4 | - | - | - | - | - | - | - | - | - |
+| trimsizer__clkinv_8_1v26 | 49 | 36.9 | - | - | - | - | - | - | - | - | - |
 
 ## tt_100C_1v80 (tt, 100 C, VPWR 1.80 V, converters from VDDL 1.26 V)
 

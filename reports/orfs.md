@@ -55,6 +55,6 @@ own GDS (the platform ships no CDL: connectivity only).
 | `trimsizer__inv_1` | 33 |
 | `trimsizer__inv_2` | 4 |
 
-Antenna: our LEF gives 41 of our 41
+Antenna: our LEF gives 0 of our 41
 input pins no ANTENNAGATEAREA; the antenna checker and repair do not see
 a gate there.
