@@ -50,10 +50,12 @@ $(B)/tech/platform.ok: $(TECH_SRC) tech/platform.tcl tech/platform_gds.drc
 	$(TCLSH) tech/platform.tcl $(B)/tech
 	@touch $@
 
-# 2. paint, save, GDS and extract every cell (one Magic session)
+# 2. paint, save, GDS and extract every cell (one Magic session); pex/ holds
+#    the extraction every bench reads (R and C, gen/build.tcl), pexc/ and
+#    pexrc/ both views for reports/extraction.md
 cells: $(B)/cells.ok
 $(B)/cells.ok: $(B)/tech/platform.ok $(GEN_SRC) $(SIZING)
-	$(MAGIC) gen/build.tcl < /dev/null > $(B)/cells.log 2>&1 || { grep -A8 ERROR $(B)/cells.log; exit 1; }
+	TS_PEX_BOTH=1 $(MAGIC) gen/build.tcl < /dev/null > $(B)/cells.log 2>&1 || { grep -A8 ERROR $(B)/cells.log; exit 1; }
 	@grep '^built' $(B)/cells.log
 	@touch $@
 
@@ -84,19 +86,37 @@ $(B)/lvs_out/lvs.ok: $(B)/cells.ok checks/lvs.tcl $(CDL)
 # 5. post-layout simulation against the Verilog model: row cells at tt and
 #    ss, converters at tt and ss (function, full swing) and reported at
 #    ss -40 C
-sim: $(B)/sim/rowcells.ok $(B)/sim/lscells.ok $(B)/sim/wellplan.ok $(B)/kitls/kitls.ok
+sim: $(B)/sim/rowcells.ok $(B)/sim/lscells.ok $(B)/sim/wellplan.ok $(B)/kitls/kitls.ok $(B)/sim/pexc/pexc.ok $(B)/sim/points.ok $(B)/sim/hspeers.ok
 $(B)/sim/rowcells.ok: $(B)/cells.ok sim/bench.tcl sim/postlayout.tcl sim/function.tcl lib/trimsizer.v
 	$(TCLSH) sim/postlayout.tcl row tt ss
 	@touch $@
 $(B)/sim/lscells.ok: $(B)/cells.ok sim/bench.tcl sim/postlayout.tcl sim/function.tcl lib/trimsizer.v
 	$(TCLSH) sim/postlayout.tcl ls tt ss -report ss_m40
 	@touch $@
+# the same bench at tt on the extraction with parasitic C only, for
+# reports/extraction.md (what the resistance changes)
+$(B)/sim/pexc/pexc.ok: $(B)/cells.ok sim/bench.tcl sim/postlayout.tcl sim/function.tcl lib/trimsizer.v
+	TS_PEX=$(CURDIR)/$(B)/pexc TS_OUT=$(CURDIR)/$(B)/sim/pexc $(TCLSH) sim/postlayout.tcl row tt
+	TS_PEX=$(CURDIR)/$(B)/pexc TS_OUT=$(CURDIR)/$(B)/sim/pexc $(TCLSH) sim/postlayout.tcl ls tt
+	@touch $@
+# row cells at tt at more points for reports/rowcells.md and the goal
+# row_vs_hs: input slew 70 and 300 ps, 10 fF and 4 and 16 times the cell's
+# own input capacitance
+$(B)/sim/points.ok: $(B)/sim/rowcells.ok
+	TS_OUT=$(CURDIR)/$(B)/sim/s70 $(TCLSH) sim/postlayout.tcl row tt -slew 70 -loads "10 fo4 fo16" -period 3
+	TS_OUT=$(CURDIR)/$(B)/sim/s300 $(TCLSH) sim/postlayout.tcl row tt -slew 300 -loads "10 fo4 fo16" -period 3
+	@touch $@
+# the row cells' sky130hs peers extracted from the platform GDS as ours are
+# and run on the same bench (tt, 50 ps, 5 and 10 fF)
+$(B)/sim/hspeers.ok: sim/hspeers.tcl sim/kitls_extract.tcl sim/bench.tcl sim/function.tcl gen/pexcheck.tcl gen/cells.tcl
+	$(TCLSH) sim/hspeers.tcl
+	@touch $@
 # the well plan's measurement (DCVS: VDDL pfet body at VPB vs at VDDL)
 $(B)/sim/wellplan.ok: $(B)/cells.ok sim/wellplan.tcl sim/bench.tcl sim/function.tcl lib/trimsizer.v
 	$(TCLSH) sim/wellplan.tcl
 	@touch $@
 # the peer: the kit's level shifter from its netlist and its extracted GDS
-$(B)/kitls/kitls.ok: sim/kitls.tcl sim/kitls_extract.tcl sim/bench.tcl
+$(B)/kitls/kitls.ok: sim/kitls.tcl sim/kitls_extract.tcl sim/bench.tcl gen/pexcheck.tcl
 	$(TCLSH) sim/kitls.tcl tt ss ss_m40
 	@touch $@
 
@@ -170,9 +190,11 @@ size-all: $(addprefix size-cell-,$(SIZE_CELLS))
 	$(TCLSH) reports/sizing.tcl $(B)/loop/summary.txt > reports/sizing.md
 
 # 9. reports
-reports: reports/rowcells.md reports/levelshifters.md
-reports/rowcells.md: $(B)/sim/rowcells.ok reports/rowcells.tcl
+reports: reports/rowcells.md reports/levelshifters.md reports/extraction.md
+reports/rowcells.md: $(B)/sim/rowcells.ok $(B)/sim/points.ok $(B)/sim/hspeers.ok reports/rowcells.tcl reports/goals.tcl
 	$(TCLSH) reports/rowcells.tcl > $@
+reports/extraction.md: $(B)/sim/rowcells.ok $(B)/sim/lscells.ok $(B)/sim/pexc/pexc.ok reports/extraction.tcl
+	$(TCLSH) reports/extraction.tcl > $@
 reports/levelshifters.md: $(B)/sim/lscells.ok $(B)/sim/wellplan.ok $(B)/kitls/kitls.ok reports/levelshifters.tcl
 	$(TCLSH) reports/levelshifters.tcl > $@
 

@@ -144,7 +144,7 @@ foreach c [cells::names] {
     lappend o ""
     lappend o "## Timing and power"
     lappend o ""
-    lappend o "From the Liberty tables (ngspice on the Magic extraction with parasitic C),"
+    lappend o "From the Liberty tables (ngspice on the Magic extraction with parasitic R and C),"
     lappend o "input slew [expr {int($slew * 1000)}] ps (20-80 %); delay 50-50 %, transition"
     lappend o "20-80 % of the output swing; energy per output cycle (both edges, every"
     lappend o "supply, load C V^2 included, leakage excluded)."

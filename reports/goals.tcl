@@ -90,3 +90,98 @@ goals::goal ls_ss_m40 "converter function and full swing at ss, -40 C, from VDDL
     }
     return $rows
 }
+
+# ---- row cells against their sky130hs peer, at several points -------------
+# Our post-layout bench (the extraction of build/pex) against the peer's
+# Liberty (sky130hs tt), worst edge (max of rise and fall delay).  Points:
+# {name slew_ps load result-file key}; a load foN is N times the cell's own
+# input capacitance (ours: the bench's; the peer's: its Liberty pin A
+# capacitance), so a fanout point compares each cell at its own fanout.
+namespace eval goals {
+    variable points {
+        5fF@50ps    50  5    rowcells.tt.tcl      5
+        10fF@50ps   50  10   rowcells.tt.tcl      10
+        10fF@70ps   70  10   s70/rowcells.tt.tcl  10
+        FO4@70ps    70  fo4  s70/rowcells.tt.tcl  fo4
+        FO16@70ps   70  fo16 s70/rowcells.tt.tcl  fo16
+        10fF@300ps  300 10   s300/rowcells.tt.tcl 10
+        FO4@300ps   300 fo4  s300/rowcells.tt.tcl fo4
+        FO16@300ps  300 fo16 s300/rowcells.tt.tcl fo16
+    }
+}
+# {point {cell {ratio ours_s peer_s load_fF}}} and {cell area_ratio}
+proc goals::row_points {} {
+    variable points
+    if {![namespace exists ::libr]} { source $::root/char/libread.tcl }
+    set lh [libr::open [libr::hs_tt]]
+    set out [dict create]
+    set area [dict create]
+    foreach {pt slew L file key} $points {
+        set R [res $::build/sim/$file]
+        foreach c [cells::names row] {
+            set pn [cells::get $c peer]
+            set node [libr::cell $lh $pn]
+            if {$node eq ""} { error "no cell $pn in [libr::hs_tt]" }
+            set pin [libr::pin $node [expr {[string match *inv* $pn] ? "Y" : "X"}]]
+            set tg [libr::timing $pin A]
+            set g [dict get $R $c $key]
+            if {[regexp {^fo([0-9]+)$} $L -> n]} {
+                set pl [expr {$n * [libr::attr [libr::pin $node A] capacitance]}]
+                set ol [dict get $g load_fF]
+            } else {
+                set pl [expr {$L * 1e-3}]
+                set ol $L
+            }
+            set s [expr {$slew * 1e-3}]
+            set pr [libr::lookup [libr::table [libr::group1 $tg cell_rise]] $s $pl]
+            set pf [libr::lookup [libr::table [libr::group1 $tg cell_fall]] $s $pl]
+            set theirs [expr {max($pr, $pf) * 1e-9}]
+            set ours [expr {max([dict get $g tpd_rise], [dict get $g tpd_fall])}]
+            dict set out $pt $c [list [expr {$ours / $theirs}] $ours $theirs $ol]
+            if {![dict exists $area $c]} {
+                dict set area $c [expr {[width $c] * [tpl::get platform row_h] / [libr::attr $node area]}]
+            }
+        }
+    }
+    return [list $out $area]
+}
+# what bounds a row cell's sizing, as its loop record shows it at the
+# result: the area bound reached, the input capacitance at its bound
+proc goals::binding {c} {
+    set f $::root/sizing/$c.tcl
+    if {![file exists $f]} { return "" }
+    set i [interp create -safe]
+    $i invokehidden source $f
+    set s [$i eval {set sizing}]
+    interp delete $i
+    set b {}
+    if {[dict get $s result_eval sites] >= [dict get $s bound_sites]} {
+        lappend b "area bound [dict get $s bound_sites] sites reached"
+    }
+    set cb [dict get $s cin_bound_fF]
+    set cr [dict get $s result_eval post_layout 10fF cin_fF]
+    if {$cb ne "none" && $cr >= 0.98 * $cb} {
+        lappend b "input capacitance $cr fF at its bound $cb fF"
+    }
+    return [join $b ", "]
+}
+goals::goal row_vs_hs "row cell worst-edge delay / sky130hs peer's (Liberty), tt, at 5 and 10 fF (50 ps), and 10 fF, FO4, FO16 at 70 and 300 ps, at equal or smaller area" \
+    "<= 0.90, area <= 1.00" "make sim reports" {
+    lassign [row_points] P A
+    set rows {}
+    foreach {pt slew L file key} $goals::points {
+        foreach c [cells::names row] {
+            set r [lindex [dict get $P $pt $c] 0]
+            set a [dict get $A $c]
+            set ok [expr {$r <= 0.9 && $a <= 1.0 + 1e-9}]
+            set m [format %.2f $r]
+            if {$a > 1.0 + 1e-9} { append m [format " (area %.2f)" $a] }
+            if {!$ok} {
+                set b [binding $c]
+                if {$b ne ""} { append m "; $b" }
+            }
+            lappend rows [list $c@$pt $m $ok]
+        }
+    }
+    return $rows
+}

@@ -12,6 +12,9 @@
 #   vin      input swing (VDDH for row cells, VDDL for converters)
 #   vddl     VDDL supply in V ("" when the cell has none)
 #   kit      1 when the netlist is the kit's (needs the kit's model names)
+#   loads    (optional) its own loads, a dict tag -> fF (a tag is a number
+#            or lower-case name such as fo4); default every L of sim::loads
+#            under its own name.  The input slew is sim::slew for a run.
 # Results, per instance index i and load L (5, 10 fF):
 #   tpd_rise tpd_fall tr_rise tr_fall (s), e_vpwr e_vddl e_total (J per
 #   cycle, leakage subtracted), leak_vpwr leak_vddl (W, mean of input low and
@@ -73,6 +76,15 @@ proc sim::timeline {T} {
 
 proc sim::_num {x} { return [format %.6g $x] }
 
+# the loads of an instance: {tag fF ...}
+proc sim::inst_loads {in} {
+    variable loads
+    if {[dict exists $in loads]} { return [dict get $in loads] }
+    set o {}
+    foreach L $loads { lappend o $L $L }
+    return $o
+}
+
 # Write the deck; returns its path.
 proc sim::deck {corner insts dir tag T} {
     variable vddh; variable loads
@@ -100,7 +112,7 @@ proc sim::deck {corner insts dir tag T} {
         puts $f ".meas tran m${i}_0_qin_rise integ i(Va$i) from=[_num [expr {$tr - 0.05e-9}]] to=[_num [expr {$tf - 0.05e-9}]]"
         puts $f ".meas tran m${i}_0_qin_fall integ i(Va$i) from=[_num [expr {$tf - 0.05e-9}]] to=[_num $end]"
         set vddl [expr {[dict exists $in vddl] ? [dict get $in vddl] : ""}]
-        foreach L $loads {
+        foreach {L cf} [inst_loads $in] {
             set y y${i}_$L
             set pinmap [dict create A $a Y $y VPWR vp${i}_$L VGND 0 VPB vp${i}_$L VNB 0 VDDL vl${i}_$L]
             set conns {}
@@ -111,7 +123,7 @@ proc sim::deck {corner insts dir tag T} {
             puts $f "X${i}_$L $conns [dict get $in cell]"
             puts $f "Vp${i}_$L vp${i}_$L 0 $vddh"
             if {$vddl ne ""} { puts $f "Vl${i}_$L vl${i}_$L 0 $vddl" }
-            puts $f "C${i}_$L $y 0 ${L}f"
+            puts $f "C${i}_$L $y 0 [_num $cf]f"
         }
         incr i
     }
@@ -125,7 +137,7 @@ proc sim::deck {corner insts dir tag T} {
         set h [expr {$vin / 2.0}]
         set o [expr {$vddh / 2.0}]
         set lo20 [expr {0.2 * $vddh}]; set hi80 [expr {0.8 * $vddh}]
-        foreach L $loads {
+        foreach {L cf} [inst_loads $in] {
             set y y${i}_$L
             set m m${i}_$L
             # output rises on the input's rise (buffer) or fall (inverter)
@@ -166,16 +178,16 @@ proc sim::ngspice {deck} {
     if {[catch {exec env OMP_WAIT_POLICY=passive sh -c "cd [file dirname $deck] && exec ngspice -b [file tail $deck]" > $log 2>@1} err]} {
         # ngspice exits non-zero on fatal errors only
         set f [open $log]; set text [read $f]; close $f
-        if {![regexp -nocase {\mm[0-9]+_[0-9]+_\w+\s*=} $text]} {
+        if {![regexp -nocase {\mm[0-9]+_[0-9a-z]+_\w+\s*=} $text]} {
             error "sim: ngspice failed on $deck (see $log): [string range $err 0 300]"
         }
     }
     set f [open $log]; set text [read $f]; close $f
     set r [dict create]
     foreach line [split $text "\n"] {
-        if {[regexp {^\s*(m[0-9]+_[0-9]+_\w+)\s*=\s*([-+0-9.eE]+)} $line -> k v]} {
+        if {[regexp {^\s*(m[0-9]+_[0-9a-z]+_\w+)\s*=\s*([-+0-9.eE]+)} $line -> k v]} {
             dict set r [string tolower $k] $v
-        } elseif {[regexp {^\s*(m[0-9]+_[0-9]+_\w+)\s*=?\s*failed} $line -> k]} {
+        } elseif {[regexp {^\s*(m[0-9]+_[0-9a-z]+_\w+)\s*=?\s*failed} $line -> k]} {
             dict set r [string tolower $k] ""
         }
     }
@@ -194,10 +206,12 @@ proc sim::run {corner insts dir tag {T 2e-9}} {
         # input capacitance (F) of one copy: mean charge of the two edges
         set qr [dict get $raw m${i}_0_qin_rise]
         set qf [dict get $raw m${i}_0_qin_fall]
-        set cin [expr {$qr eq "" || $qf eq "" ? "" : (abs($qr) + abs($qf)) / 2.0 / [dict get $in vin] / [llength $loads]}]
-        foreach L $loads {
+        set il [inst_loads $in]
+        set cin [expr {$qr eq "" || $qf eq "" ? "" : (abs($qr) + abs($qf)) / 2.0 / [dict get $in vin] / ([llength $il] / 2)}]
+        foreach {L cf} $il {
             set m m${i}_$L
             set g [dict create cin $cin]
+            if {[dict exists $in loads]} { dict set g load_fF $cf }
             foreach k {tpd_rise tpd_fall tr_rise tr_fall vmin vmax lo hi} {
                 dict set g $k [expr {[dict exists $raw ${m}_$k] ? [dict get $raw ${m}_$k] : ""}]
             }

@@ -1,11 +1,13 @@
 # Magic extraction of the kit level shifter (peer measurement, see
 # ../shared/CONVENTIONS.md "peers"): reads the kit's GDS in place from
 # $PDK_ROOT, extracts the three lpflow_lsbuf_lh_hl_isowell_tap cells with
-# parasitic capacitance and writes <out>/<cell>.spice.
+# parasitic R and C, as gen/build.tcl extracts ours, and writes
+# <out>/<cell>.spice.
 #
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc sim/kitls_extract.tcl
 # environment: TS_ROOT (default cwd), TS_KITLS_OUT (default <root>/build/kitls),
-#   TS_KITLS_CELLS (default the _1, _2 and _4 cells)
+#   TS_KITLS_CELLS (default the _1, _2 and _4 cells), TS_KITLS_GDS (default
+#   the sky130_fd_sc_hd GDS; sim/hspeers.tcl gives the sky130hs platform GDS)
 # Everything (.ext, .spice) is written under the output directory only.
 
 set root [expr {[info exists env(TS_ROOT)] ? $env(TS_ROOT) : [pwd]}]
@@ -14,7 +16,8 @@ set cells [expr {[info exists env(TS_KITLS_CELLS)] && $env(TS_KITLS_CELLS) ne ""
     sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_1
     sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_2
     sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_4}}]
-set gds $env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds
+source $root/gen/pexcheck.tcl
+set gds [expr {[info exists env(TS_KITLS_GDS)] && $env(TS_KITLS_GDS) ne "" ? $env(TS_KITLS_GDS) : "$env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds"}]
 
 file mkdir $out/ext
 cd $out/ext
@@ -36,9 +39,17 @@ foreach cell $cells {
     # gives node capacitances 40-70x too large in Magic 8.3.629: leave the
     # options at their defaults.
     extract all
+    ext2sim labels on
+    ext2sim
+    extresist tolerance 10
+    extresist all
     ext2spice lvs
     ext2spice cthresh 0
+    ext2spice extresist on
     ext2spice -o $out/$cell.spice
+    ext2spice extresist off
+    set why [pexcheck::check $out/$cell.spice $cell]
+    if {$why ne ""} { puts stderr "ERROR: $why"; exit 1 }
     if {![file exists $out/$cell.spice]} { puts stderr "ERROR: no netlist for $cell"; exit 1 }
     puts "kitls_extract: $cell [expr {[::tcl::clock::milliseconds] - $t1}] ms"
 }

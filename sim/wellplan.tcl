@@ -20,11 +20,12 @@ foreach c [cells::names ls] {
     set src $build/pex/$c.spice
     set f [open $src]; set text [read $f]; close $f
     # the pfet with VDDL on a diffusion terminal: its body (4th node) to VDDL
+    # (nodes of the R and C extraction are <net>.t<i>: compared by net)
     set n 0
     set lines {}
     foreach line [split $text "\n"] {
-        if {[regexp {^(X\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+VPB\s+(sky130_fd_pr__pfet_01v8\s.*)$} $line -> x d g s rest]
-            && ($d eq "VDDL" || $s eq "VDDL")} {
+        if {[regexp {^(X\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+VPB(\.t\d+)?\s+(sky130_fd_pr__pfet_01v8\s.*)$} $line -> x d g s - rest]
+            && ([regexp {^VDDL(\.t\d+)?$} $d] || [regexp {^VDDL(\.t\d+)?$} $s])} {
             set line "$x $d $g $s VDDL $rest"
             incr n
         }

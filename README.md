@@ -58,10 +58,10 @@ figures), `reports/sizing.md` (the loop: seed against result),
 | target | what | where it lands |
 |---|---|---|
 | `platform` | read the sky130hs tech LEF, LEF, tracks and GDS back into the template's `platform` section; a mismatch stops the build | `build/tech/` |
-| `cells` | paint, save, GDS and extract (parasitic C) every cell in one Magic session | `build/{mag,gds,geom,lvs,pex}/` |
+| `cells` | paint, save, GDS and extract (parasitic R and C; C only beside it) every cell in one Magic session | `build/{mag,gds,geom,lvs,pex,pexc,pexrc}/` |
 | `drc` | Magic `drc(full)` on flattened copies and the kit's KLayout deck (`feol beol offgrid floating_met` on; a run that checked fewer than 50 rules fails) on every cell between two hs `tapvpwrvgnd_1` and on a two-row abutment array (second row flipped, hs peer cells in the row) | `build/drc/` |
 | `lvs` | netgen against the hand-written `cdl/` (unique match and no property errors) | `build/lvs_out/` |
-| `sim` | ngspice on the Magic extraction with parasitic C, against the Verilog model: row cells at tt and ss; converters at tt and ss from a 1.26 V input (ss -40 C reported); the kit level shifter from its netlist and from an extraction of its GDS; the well-plan measurement | `build/sim/`, `build/kitls/` |
+| `sim` | ngspice on the Magic extraction with parasitic R and C, against the Verilog model: row cells at tt and ss, and at tt with input slews of 70 and 300 ps into 10 fF, FO4 and FO16; the C-only view at tt (for `reports/extraction.md`); converters at tt and ss from a 1.26 V input (ss -40 C reported); the kit level shifter from its netlist and from an extraction of its GDS; the well-plan measurement | `build/sim/`, `build/kitls/` |
 | `xor` | KLayout XOR of diff, poly, li1, met1 against every same-function kit cell (sky130hs; the kit's level shifters for the converters) | `build/xor/` |
 | `views` | LEF, Liberty (one ngspice session per cell and corner, parallel under `make -j`), Verilog; LEF pins checked against the layout | `build/views/`; `make update-views datasheets` copies them to `lib/`, `docs/cells/` |
 | `block` | the routed two-domain block (below) | `build/block/`, `reports/block.md` |
@@ -155,11 +155,25 @@ at all; a VDDL well of its own would cost at least 2.73 um (6 sites:
 nwell.2a to both VDDH wells plus a tap) on a 10-site cell. LVS sees the true body
 (VPB) of every pfet.
 
+## Extraction: R and C
+
+Every post-layout figure (the benches, the Liberty, the sizing loop) comes from
+Magic's extraction with parasitic R and C (`gen/build.tcl`: `extresist` splits each
+net into its li1, poly, metal, contact and well resistors; `gen/pexcheck.tcl`
+refuses a netlist with a net left open). `make cells` also writes the C-only view
+(`build/pexc`), and `reports/extraction.md` runs the same bench on both: at tt,
+10 fF, the resistance adds 6 to 11 % to the small cells' delays, and on the wide
+cells `inv_16` +104/+179 % (rise/fall), `buf_16` +53/+36 %, `clkbuf_16` +24/+26 %,
+`lsdcvs_1` +5/+0.1 %: over the 2 % at which the published figures must include
+it, so R and C is the default (`TS_PEX_VIEW=rc`; `c` is the old view). The cost
+is simulation time: the bench on the 16 row cells at tt takes BENCHRC s instead of
+BENCHC s, an inverter step of the loop STEPTIME instead of 0.8 s.
+
 ## The sizing loop
 
 `make size CELL=<cell>` sizes one cell, `make -j8 size-all` every cell (results
 committed in `sizing/`, `reports/sizing.md`). One step paints the cell from a
-parameter vector, extracts it with parasitic C and runs one ngspice session at tt
+parameter vector, extracts it with parasitic R and C and runs one ngspice session at tt
 with every vector and measure at 5 and 10 fF (and a drive load that guards the
 cell's drive); converters also run at ss, which must switch too. A row cell's
 input capacitance (the bench's input charge over both edges) may not exceed the
@@ -174,7 +188,10 @@ the edge skew); the weights are one table, `loop/weights.tcl`, printed with ever
 result. Coordinate descent over widths (20 %, 10 %, 5 %, then one grid step per
 finger), finger counts (a width re-split over more fingers never drops below
 the device minimum per finger: the total grows instead, so a width at its
-minimum can still gain a finger) and gate lengths, deterministic (a rerun from the seed
+minimum can still gain a finger), gate lengths and each stage's n/p ratio (the
+pfet widened and the nfet narrowed by the same width, so the input capacitance
+stays: with the input guard at its bound, as for `inv_2`, no single width could
+move), deterministic (a rerun from the seed
 without the cache gives the same widths, test
 `loop_rerun_from_seed_without_cache_gives_committed_widths`), never over the area
 bound (the sky130hs peer's width or the seed's, read from the platform LEF), with
@@ -182,8 +199,8 @@ evaluated points cached in `build/loop/cache`. The bench runs ngspice with
 `OMP_WAIT_POLICY=passive`: ngspice is linked with OpenMP, whose waiting
 threads spin, and two sessions sharing two cores (`make -j2` on a 2-core
 machine) ran an order of magnitude slower than one alone. Steps per cell and the `size-all` wall time are
-in `reports/sizing.md`; an inverter step (paint, extract, simulate) takes 0.8 s
-on average here, 1.2 s on two cores (`build/loop/<cell>/size.log` gives each
+in `reports/sizing.md`; an inverter step (paint, extract, simulate) took 0.8 s
+on average here with parasitic C, STEPTIME with R and C (`build/loop/<cell>/size.log` gives each
 step's time). Every result beats its seed on post-layout delay at 10 fF
 (`loop_results_beat_seed_within_area_bound`).
 
