@@ -5,7 +5,7 @@
 #      bound (loop/weights.tcl) or the generator's own <topology>::_check
 #      rejects it (below the device minimum, off grid, fingers that do not
 #      fit the row);
-#   2. painted and extracted with parasitic C by gen/build.tcl in its own
+#   2. painted and extracted with parasitic R and C by gen/build.tcl in its own
 #      Magic process (scratch TS_SIZING / TS_BUILD under build/loop/<cell>/);
 #   3. simulated in ONE ngspice session at tt with every vector and measure
 #      at 5 and 10 fF plus the drive load (sim::run with fn::inst), checked
@@ -29,6 +29,12 @@
 #        minimum per finger, where the total grows), then line-searched from
 #        there before the move is judged
 #   l*   gate lengths, moved to the neighbouring value of tpl plan l_alt
+#   r:wn<s>:wp<s>  (a move, not a parameter) the stage's n/p ratio: the pfet
+#        width moved as a w move, the nfet's total moved the other way by
+#        the same amount (on its own finger grid), so the stage's gate width,
+#        hence its input capacitance, stays; for every stage with both wn<s>
+#        and wp<s> (the input guard otherwise stops a pfet widening once the
+#        input capacitance is at its bound)
 # Other parameters are kept as they are.
 
 namespace eval loop {
@@ -84,6 +90,24 @@ proc loop::key {p} {
 
 proc loop::topo {cell} { return [cells::get $cell topology] }
 
+# the value(s) a move k sets in p, for the log
+proc loop::val {p k} {
+    if {[kind $k] eq "r"} {
+        lassign [split $k :] - wn wp
+        return "$wn [dict get $p $wn] $wp [dict get $p $wp]"
+    }
+    return [dict get $p $k]
+}
+
+# the ratio moves of a point: r:wn<s>:wp<s> for every stage with both
+proc loop::ratio_moves {p} {
+    set out {}
+    foreach k [dict keys $p] {
+        if {[regexp {^wn(.*)$} $k -> sfx] && [dict exists $p wp$sfx]} { lappend out r:$k:wp$sfx }
+    }
+    return $out
+}
+
 # sites of a point, from the topology's width proc
 proc loop::sites {cell p} {
     set w [[topo $cell]::width $cell $p]
@@ -93,6 +117,7 @@ proc loop::sites {cell p} {
 # ---- parameter classes -----------------------------------------------------------
 
 proc loop::kind {name} {
+    if {[string match r:* $name]} { return r }
     if {[string match nf* $name]} { return nf }
     if {[string match w* $name]} { return w }
     if {[string match l* $name]} { return l }
@@ -167,6 +192,17 @@ proc loop::candidates {p k s} {
                     set wf [expr {max([gsteps [expr {[dict get $p $w] / double($n)}]], [wmin_steps])}]
                     dict set q $w [fmt [expr {$wf * $n * [tpl::grid]}]]
                 }
+                lappend out $dir $q
+            }
+        }
+        r {
+            lassign [split $k :] - wn wp
+            set nn [expr {[nf_of $p $wn] eq "" ? 1 : [dict get $p [nf_of $p $wn]]}]
+            foreach {dir q} [candidates $p $wp $s] {
+                set dw [expr {[dict get $q $wp] - [dict get $p $wp]}]
+                set nf [gsteps [expr {([dict get $p $wn] - $dw) / double($nn)}]]
+                if {$nf < 1} continue
+                dict set q $wn [fmt [expr {$nf * $nn * [tpl::grid]}]]
                 lappend out $dir $q
             }
         }
@@ -378,7 +414,7 @@ proc loop::try {q k s} {
     dict incr S step
     set step [dict get $S step]
     set m [eval_point $cell $q [dict get $S bound]]
-    set v [dict get $q $k]
+    set v [val $q $k]
     if {[dict get $m refused]} {
         bump refused
         say "size $cell step $step level $s param $k value $v$ctx refused: [dict get $m why]"
@@ -413,7 +449,7 @@ proc loop::line {cur k s guarded} {
             set r [try $q $k $s]
             if {$r eq ""} continue
             set step [dict get $S step]
-            set v [dict get $q $k]
+            set v [val $q $k]
             if {[kind $k] eq "nf"} {
                 say "size $cell step $step level $s param $k value $v$ctx cost [format %.5f [dict get $r c]] sites [dict get $r m sites] settling ([src [dict get $r m]])"
                 set r [settle $r $k $s]
@@ -434,7 +470,7 @@ proc loop::line {cur k s guarded} {
         set cur $best
         incr n
         set dirs [list $bestdir]
-        say "size $cell step [dict get $S step] accepted $k [dict get $cur p $k]$ctx cost [format %.5f [dict get $cur c]]: [fmtp [dict get $cur p]]"
+        say "size $cell step [dict get $S step] accepted $k [val [dict get $cur p] $k]$ctx cost [format %.5f [dict get $cur c]]: [fmtp [dict get $cur p]]"
     }
     return [list $cur $n]
 }
@@ -486,7 +522,7 @@ proc loop::size {cell seed} {
     foreach s $loopcfg::steps {
         for {set pass 1} {$pass <= $loopcfg::max_passes} {incr pass} {
             set moved 0
-            foreach k [dict keys [dict get $cur p]] {
+            foreach k [concat [dict keys [dict get $cur p]] [ratio_moves [dict get $cur p]]] {
                 if {[kind $k] eq ""} continue
                 lassign [line $cur $k $s 1] cur n
                 bump accepted $n
@@ -512,6 +548,40 @@ proc loop::size {cell seed} {
         wall_s [format %.1f $wall]]
     say "size $cell done: [fmtp $p] cost [format %.5f [dict get $cur c]] (seed 1.0), sites $psites/$bound, $step candidates, [dict get $stats painted] painted, [dict get $stats cached] cached, [dict get $stats refused] refused, wall $wall s"
     return $result
+}
+
+# Re-evaluate a committed result under the current extraction and bench,
+# without searching: the seed and the committed params are measured again
+# and the record rewritten with their figures (key 'evaluated' says so).
+# For a change of the extraction (gen/build.tcl) where a full re-size is
+# not run; the search's own record (steps, wall time) is kept.
+proc loop::reeval {cell s} {
+    set t0 [tpl::ms]
+    set seed [canon [dict get $s seed]]
+    set p [canon [dict get $s params]]
+    set bound [loopcfg::bound $cell [sites $cell $seed]]
+    set ev {}
+    foreach q [list $seed $p] {
+        set m [eval_point $cell $q $bound]
+        if {![dict get $m ok]} { error "cell $cell: [fmtp $q] cannot be evaluated: [dict get $m why]" }
+        lappend ev $m
+    }
+    lassign $ev ms mr
+    set seedraw [raw_terms [dict get $ms res]]
+    lassign [cost $cell $seedraw [dict get $ms sites] $seedraw [dict get $ms sites]] c0 terms0
+    lassign [cost $cell [raw_terms [dict get $mr res]] [dict get $mr sites] $seedraw [dict get $ms sites]] c terms
+    set cinmax [loopcfg::cin_bound $cell [dict get $ms res [lindex $loopcfg::cost_loads 0] cin]]
+    set r [dict create \
+        cell $cell params $p seed $seed \
+        bound_sites $bound bound_rule $loopcfg::bound_rule \
+        cin_bound_fF [fmt_fF $cinmax] \
+        loop [loopcfg::table $cell] \
+        seed_eval  [dict create sites [dict get $ms sites] cost [format %.6f $c0] terms [fmt_terms $terms0] post_layout [summary [dict get $ms res]]] \
+        result_eval [dict create sites [dict get $mr sites] cost [format %.6f $c] terms [fmt_terms $terms] post_layout [summary [dict get $mr res]]] \
+        steps [dict get $s steps] wall_s [dict get $s wall_s] \
+        evaluated "re-evaluated on the R and C extraction (loop/size.tcl -reeval); the search ran on the C-only extraction"]
+    say "size $cell re-evaluated: cost [format %.5f $c], [expr {([tpl::ms] - $t0) / 1000.0}] s"
+    return $r
 }
 
 # a capacitance (F) in fF, or "none"
@@ -548,7 +618,7 @@ proc loop::write_result {path r} {
     puts $f "# make size CELL=[dict get $r cell]) from its seed.  Read by gen/build.tcl"
     puts $f "# (key 'params'); the rest is the loop's record: area bound, weights,"
     puts $f "# cost terms (over the seed's), post-layout figures at tt of seed and"
-    puts $f "# result (Magic extraction with parasitic C, ps and fJ), steps, wall time."
+    puts $f "# result (Magic extraction with parasitic R and C, ps and fJ), steps, wall time."
     puts $f "set sizing {"
     foreach k {cell params seed bound_sites bound_rule cin_bound_fF} {
         puts $f "    [format %-12s $k] [list [dict get $r $k]]"
@@ -571,6 +641,7 @@ proc loop::write_result {path r} {
     }
     puts $f "    [format %-12s steps] [list [dict get $r steps]]"
     puts $f "    [format %-12s wall_s] [dict get $r wall_s]"
+    if {[dict exists $r evaluated]} { puts $f "    [format %-12s evaluated] [list [dict get $r evaluated]]" }
     puts $f "}"
     close $f
 }

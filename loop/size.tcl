@@ -6,6 +6,9 @@
 #       one line of progress per step (also in build/loop/<cell>/size.log),
 #       a summary line at the end; -work: scratch root of the steps
 #       (default build/loop; the cache stays in build/loop/cache)
+#   tclsh loop/size.tcl <cell> -reeval [-nocache]
+#       measure the committed seed and params of sizing/<cell>.tcl again on
+#       the current extraction and rewrite its record (no search)
 #   tclsh loop/size.tcl -list
 #       every cell, one line
 #   tclsh loop/size.tcl -summary <start-ms>
@@ -17,7 +20,7 @@ source $root/loop/loop.tcl
 loop::init $root
 
 proc usage {} {
-    puts stderr "usage: tclsh loop/size.tcl <cell> ?-nocache? ?-out file? ?-seed file? ?-work dir? | -list | -summary start_ms"
+    puts stderr "usage: tclsh loop/size.tcl <cell> ?-nocache? ?-out file? ?-seed file? ?-work dir? ?-reeval? | -list | -summary start_ms"
     exit 2
 }
 
@@ -52,11 +55,13 @@ if {$a0 eq "-summary"} {
 
 set cell $a0
 set use_cache 1
+set reeval 0
 set out $root/sizing/$cell.tcl
 set seedfile $root/sizing/$cell.tcl
 for {set i 1} {$i < [llength $argv]} {incr i} {
     switch -- [lindex $argv $i] {
         -nocache { set use_cache 0 }
+        -reeval  { set reeval 1 }
         -out     { set out [file normalize [lindex $argv [incr i]]] }
         -seed    { set seedfile [file normalize [lindex $argv [incr i]]] }
         -work    { set loop::work [file normalize [lindex $argv [incr i]]] }
@@ -71,7 +76,7 @@ file mkdir $loop::work/$cell
 set loop::logfile [open $loop::work/$cell/size.log w]
 loop::say "size $cell: weights {[loopcfg::weights_of $cell]}, area bound ($loopcfg::bound_rule), drive guard: tr at [loop::dload $cell] fF within +$loopcfg::drive_tol of the seed, input guard ($loopcfg::cin_rule), steps {$loopcfg::steps}, cache [expr {$use_cache ? "on" : "off"}]"
 loop::cache_open $cell $use_cache
-if {[catch {loop::size $cell $seed} r]} {
+if {[catch {if {$reeval} { loop::reeval $cell $s } else { loop::size $cell $seed }} r]} {
     puts stderr "ERROR: $r"
     exit 1
 }

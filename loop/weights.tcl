@@ -9,7 +9,7 @@
 #   energy    sum over 5 and 10 fF of e_total (J per cycle, leakage out)
 #   area      cell width in whole sites (topology's width proc)
 #   cost = sum of weight * term
-# All figures: post-layout (Magic extraction with parasitic C), tt 25 C,
+# All figures: post-layout (Magic extraction with parasitic R and C), tt 25 C,
 # one ngspice session per step (sim/bench.tcl).
 
 namespace eval loopcfg {

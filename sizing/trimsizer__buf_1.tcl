@@ -2,10 +2,10 @@
 # make size CELL=trimsizer__buf_1) from its seed.  Read by gen/build.tcl
 # (key 'params'); the rest is the loop's record: area bound, weights,
 # cost terms (over the seed's), post-layout figures at tt of seed and
-# result (Magic extraction with parasitic C, ps and fJ), steps, wall time.
+# result (Magic extraction with parasitic R and C, ps and fJ), steps, wall time.
 set sizing {
     cell         trimsizer__buf_1
-    params       {wn1 0.67 wp1 0.905 nf1 1 wn2 0.73 wp2 1.105 nf2 1}
+    params       {wn1 0.605 wp1 0.95 nf1 1 wn2 0.71 wp2 1.105 nf2 1}
     seed         {wn1 0.42 wp1 0.63 nf1 1 wn2 0.64 wp2 1 nf2 1}
     bound_sites  4
     bound_rule   {row: max(sky130hs peer sites, seed sites); ls: seed sites}
@@ -23,23 +23,23 @@ set sizing {
     seed_eval {
         sites       4
         cost        1.000000
-        terms       {d_worst 1.00000 d_mean 1.00000 energy 1.00000 skew 0.05941 area 1.00000}
+        terms       {d_worst 1.00000 d_mean 1.00000 energy 1.00000 skew 0.06376 area 1.00000}
         post_layout {
-            5fF {tpd_rise_ps 83.75 tpd_fall_ps 91.39 tr_rise_ps 52.63 tr_fall_ps 30.75 e_total_fJ 34.565 cin_fF 1.888}
-            10fF {tpd_rise_ps 111.92 tpd_fall_ps 107.83 tr_rise_ps 93.19 tr_fall_ps 47.81 e_total_fJ 51.117 cin_fF 1.888}
-            15fF {tpd_rise_ps 139.79 tpd_fall_ps 122.80 tr_rise_ps 133.98 tr_fall_ps 64.93 e_total_fJ 67.494 cin_fF 1.888}
+            5fF {tpd_rise_ps 88.86 tpd_fall_ps 94.60 tr_rise_ps 59.99 tr_fall_ps 33.80 e_total_fJ 33.952 cin_fF 1.955}
+            10fF {tpd_rise_ps 119.59 tpd_fall_ps 112.09 tr_rise_ps 105.01 tr_fall_ps 52.52 e_total_fJ 50.445 cin_fF 1.955}
+            15fF {tpd_rise_ps 150.00 tpd_fall_ps 128.11 tr_rise_ps 150.31 tr_fall_ps 71.32 e_total_fJ 66.760 cin_fF 1.955}
         }
     }
     result_eval {
         sites       4
-        cost        0.906521
-        terms       {d_worst 0.87506 d_mean 0.87220 energy 1.06228 skew 0.05771 area 1.00000}
+        cost        0.924631
+        terms       {d_worst 0.89748 d_mean 0.89594 energy 1.05987 skew 0.06031 area 1.00000}
         post_layout {
-            5fF {tpd_rise_ps 72.03 tpd_fall_ps 80.44 tr_rise_ps 47.88 tr_fall_ps 26.39 e_total_fJ 37.214 cin_fF 2.527}
-            10fF {tpd_rise_ps 97.47 tpd_fall_ps 94.49 tr_rise_ps 84.56 tr_fall_ps 41.22 e_total_fJ 53.804 cin_fF 2.527}
-            15fF {tpd_rise_ps 122.63 tpd_fall_ps 107.38 tr_rise_ps 121.32 tr_fall_ps 56.16 e_total_fJ 70.205 cin_fF 2.527}
+            5fF {tpd_rise_ps 80.61 tpd_fall_ps 83.78 tr_rise_ps 54.82 tr_fall_ps 29.72 e_total_fJ 36.460 cin_fF 2.527}
+            10fF {tpd_rise_ps 108.45 tpd_fall_ps 99.11 tr_rise_ps 95.34 tr_fall_ps 46.57 e_total_fJ 52.990 cin_fF 2.527}
+            15fF {tpd_rise_ps 135.98 tpd_fall_ps 113.29 tr_rise_ps 136.06 tr_fall_ps 63.56 e_total_fJ 69.347 cin_fF 2.527}
         }
     }
-    steps        {candidates 84 painted 52 cached 4 refused 29 failed 0 accepted 14}
-    wall_s       43.7
+    steps        {candidates 89 painted 50 cached 9 refused 31 failed 0 accepted 9}
+    wall_s       63.8
 }

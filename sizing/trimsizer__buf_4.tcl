@@ -2,10 +2,10 @@
 # make size CELL=trimsizer__buf_4) from its seed.  Read by gen/build.tcl
 # (key 'params'); the rest is the loop's record: area bound, weights,
 # cost terms (over the seed's), post-layout figures at tt of seed and
-# result (Magic extraction with parasitic C, ps and fJ), steps, wall time.
+# result (Magic extraction with parasitic R and C, ps and fJ), steps, wall time.
 set sizing {
     cell         trimsizer__buf_4
-    params       {wn1 0.73 wp1 1.105 nf1 1 wn2 2.36 wp2 3.84 nf2 4}
+    params       {wn1 0.73 wp1 1.105 nf1 1 wn2 2.52 wp2 3.88 nf2 4}
     seed         {wn1 0.64 wp1 1 nf1 1 wn2 2.56 wp2 4 nf2 4}
     bound_sites  7
     bound_rule   {row: max(sky130hs peer sites, seed sites); ls: seed sites}
@@ -23,23 +23,23 @@ set sizing {
     seed_eval {
         sites       7
         cost        1.000000
-        terms       {d_worst 1.00000 d_mean 1.00000 energy 1.00000 skew 0.27139 area 1.00000}
+        terms       {d_worst 1.00000 d_mean 1.00000 energy 1.00000 skew 0.25921 area 1.00000}
         post_layout {
-            5fF {tpd_rise_ps 78.39 tpd_fall_ps 104.56 tr_rise_ps 23.96 tr_fall_ps 22.87 e_total_fJ 69.184 cin_fF 2.591}
-            10fF {tpd_rise_ps 86.82 tpd_fall_ps 112.53 tr_rise_ps 33.10 tr_fall_ps 28.60 e_total_fJ 85.804 cin_fF 2.591}
-            60fF {tpd_rise_ps 158.22 tpd_fall_ps 162.04 tr_rise_ps 131.83 tr_fall_ps 72.36 e_total_fJ 250.950 cin_fF 2.591}
+            5fF {tpd_rise_ps 84.16 tpd_fall_ps 111.35 tr_rise_ps 29.39 tr_fall_ps 25.74 e_total_fJ 68.796 cin_fF 2.642}
+            10fF {tpd_rise_ps 93.95 tpd_fall_ps 119.80 tr_rise_ps 40.61 tr_fall_ps 32.08 e_total_fJ 85.400 cin_fF 2.642}
+            60fF {tpd_rise_ps 176.27 tpd_fall_ps 173.98 tr_rise_ps 157.85 tr_fall_ps 82.88 e_total_fJ 249.754 cin_fF 2.642}
         }
     }
     result_eval {
         sites       7
-        cost        0.942950
-        terms       {d_worst 0.93593 d_mean 0.92915 energy 0.97152 skew 0.26756 area 1.00000}
+        cost        0.952949
+        terms       {d_worst 0.94160 d_mean 0.94251 energy 0.99460 skew 0.24226 area 1.00000}
         post_layout {
-            5fF {tpd_rise_ps 71.83 tpd_fall_ps 97.60 tr_rise_ps 22.65 tr_fall_ps 21.54 e_total_fJ 66.871 cin_fF 2.818}
-            10fF {tpd_rise_ps 80.21 tpd_fall_ps 105.58 tr_rise_ps 32.23 tr_fall_ps 27.41 e_total_fJ 83.702 cin_fF 2.818}
-            60fF {tpd_rise_ps 153.61 tpd_fall_ps 155.88 tr_rise_ps 135.70 tr_fall_ps 74.33 e_total_fJ 248.892 cin_fF 2.818}
+            5fF {tpd_rise_ps 79.18 tpd_fall_ps 104.74 tr_rise_ps 28.62 tr_fall_ps 24.29 e_total_fJ 68.314 cin_fF 2.867}
+            10fF {tpd_rise_ps 88.90 tpd_fall_ps 112.91 tr_rise_ps 40.16 tr_fall_ps 30.50 e_total_fJ 85.049 cin_fF 2.867}
+            60fF {tpd_rise_ps 172.54 tpd_fall_ps 165.72 tr_rise_ps 160.95 tr_fall_ps 81.51 e_total_fJ 249.407 cin_fF 2.867}
         }
     }
-    steps        {candidates 109 painted 56 cached 12 refused 42 failed 0 accepted 21}
-    wall_s       62.4
+    steps        {candidates 106 painted 50 cached 9 refused 48 failed 0 accepted 16}
+    wall_s       123.9
 }

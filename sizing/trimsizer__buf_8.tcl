@@ -2,10 +2,10 @@
 # make size CELL=trimsizer__buf_8) from its seed.  Read by gen/build.tcl
 # (key 'params'); the rest is the loop's record: area bound, weights,
 # cost terms (over the seed's), post-layout figures at tt of seed and
-# result (Magic extraction with parasitic C, ps and fJ), steps, wall time.
+# result (Magic extraction with parasitic R and C, ps and fJ), steps, wall time.
 set sizing {
     cell         trimsizer__buf_8
-    params       {wn1 1.46 wp1 2.21 nf1 2 wn2 4.72 wp2 7.68 nf2 8}
+    params       {wn1 1.46 wp1 2.21 nf1 2 wn2 5.04 wp2 7.76 nf2 8}
     seed         {wn1 1.28 wp1 2 nf1 2 wn2 5.12 wp2 8 nf2 8}
     bound_sites  12
     bound_rule   {row: max(sky130hs peer sites, seed sites); ls: seed sites}
@@ -23,23 +23,23 @@ set sizing {
     seed_eval {
         sites       12
         cost        1.000000
-        terms       {d_worst 1.00000 d_mean 1.00000 energy 1.00000 skew 0.29203 area 1.00000}
+        terms       {d_worst 1.00000 d_mean 1.00000 energy 1.00000 skew 0.28036 area 1.00000}
         post_layout {
-            5fF {tpd_rise_ps 71.51 tpd_fall_ps 96.79 tr_rise_ps 18.99 tr_fall_ps 19.07 e_total_fJ 118.538 cin_fF 4.929}
-            10fF {tpd_rise_ps 76.24 tpd_fall_ps 101.48 tr_rise_ps 23.55 tr_fall_ps 22.33 e_total_fJ 134.865 cin_fF 4.929}
-            120fF {tpd_rise_ps 155.81 tpd_fall_ps 157.88 tr_rise_ps 131.75 tr_fall_ps 71.44 e_total_fJ 498.586 cin_fF 4.929}
+            5fF {tpd_rise_ps 80.09 tpd_fall_ps 107.68 tr_rise_ps 25.97 tr_fall_ps 23.85 e_total_fJ 119.387 cin_fF 5.019}
+            10fF {tpd_rise_ps 86.23 tpd_fall_ps 112.87 tr_rise_ps 32.22 tr_fall_ps 27.53 e_total_fJ 135.403 cin_fF 5.019}
+            120fF {tpd_rise_ps 183.60 tpd_fall_ps 178.34 tr_rise_ps 167.20 tr_fall_ps 89.52 e_total_fJ 495.687 cin_fF 5.019}
         }
     }
     result_eval {
         sites       12
-        cost        0.936863
-        terms       {d_worst 0.93030 d_mean 0.92293 energy 0.96003 skew 0.28641 area 1.00000}
+        cost        0.950616
+        terms       {d_worst 0.93882 d_mean 0.94160 energy 0.98824 skew 0.25764 area 1.00000}
         post_layout {
-            5fF {tpd_rise_ps 65.12 tpd_fall_ps 89.86 tr_rise_ps 17.53 tr_fall_ps 17.60 e_total_fJ 113.297 cin_fF 5.399}
-            10fF {tpd_rise_ps 69.77 tpd_fall_ps 94.58 tr_rise_ps 22.26 tr_fall_ps 20.95 e_total_fJ 129.977 cin_fF 5.399}
-            120fF {tpd_rise_ps 151.36 tpd_fall_ps 151.78 tr_rise_ps 135.62 tr_fall_ps 73.46 e_total_fJ 494.116 cin_fF 5.399}
+            5fF {tpd_rise_ps 75.58 tpd_fall_ps 101.01 tr_rise_ps 25.16 tr_fall_ps 22.30 e_total_fJ 117.753 cin_fF 5.482}
+            10fF {tpd_rise_ps 81.64 tpd_fall_ps 106.05 tr_rise_ps 31.50 tr_fall_ps 25.92 e_total_fJ 134.041 cin_fF 5.482}
+            120fF {tpd_rise_ps 180.07 tpd_fall_ps 169.77 tr_rise_ps 170.13 tr_fall_ps 88.00 e_total_fJ 494.632 cin_fF 5.482}
         }
     }
-    steps        {candidates 616 painted 224 cached 346 refused 47 failed 0 accepted 21}
-    wall_s       497.1
+    steps        {candidates 112 painted 50 cached 9 refused 54 failed 0 accepted 16}
+    wall_s       276.3
 }

@@ -2,7 +2,7 @@
 # make size CELL=trimsizer__clkbuf_4) from its seed.  Read by gen/build.tcl
 # (key 'params'); the rest is the loop's record: area bound, weights,
 # cost terms (over the seed's), post-layout figures at tt of seed and
-# result (Magic extraction with parasitic C, ps and fJ), steps, wall time.
+# result (Magic extraction with parasitic R and C, ps and fJ), steps, wall time.
 set sizing {
     cell         trimsizer__clkbuf_4
     params       {wn1 0.42 wp1 1.105 nf1 1 wn2 2.26 wp2 4.36 nf2 4}
@@ -22,24 +22,25 @@ set sizing {
     }
     seed_eval {
         sites       7
-        cost        0.798304
-        terms       {d_worst 1.00000 d_mean 1.00000 energy 1.00000 skew 0.19321 area 1.00000}
+        cost        0.796449
+        terms       {d_worst 1.00000 d_mean 1.00000 energy 1.00000 skew 0.18579 area 1.00000}
         post_layout {
-            5fF {tpd_rise_ps 83.03 tpd_fall_ps 101.67 tr_rise_ps 24.05 tr_fall_ps 22.59 e_total_fJ 68.289 cin_fF 2.559}
-            10fF {tpd_rise_ps 91.34 tpd_fall_ps 109.99 tr_rise_ps 32.25 tr_fall_ps 28.80 e_total_fJ 85.032 cin_fF 2.559}
-            60fF {tpd_rise_ps 157.18 tpd_fall_ps 163.19 tr_rise_ps 120.02 tr_fall_ps 79.11 e_total_fJ 250.305 cin_fF 2.559}
+            5fF {tpd_rise_ps 89.29 tpd_fall_ps 108.91 tr_rise_ps 29.12 tr_fall_ps 25.88 e_total_fJ 67.687 cin_fF 2.596}
+            10fF {tpd_rise_ps 98.99 tpd_fall_ps 117.93 tr_rise_ps 39.30 tr_fall_ps 33.05 e_total_fJ 84.411 cin_fF 2.596}
+            60fF {tpd_rise_ps 175.54 tpd_fall_ps 177.60 tr_rise_ps 143.60 tr_fall_ps 94.42 e_total_fJ 249.112 cin_fF 2.596}
         }
     }
     result_eval {
         sites       7
-        cost        0.766411
-        terms       {d_worst 0.98617 d_mean 1.07832 energy 1.00108 skew 0.00625 area 1.00000}
+        cost        0.766946
+        terms       {d_worst 0.98552 d_mean 1.06627 energy 1.00047 skew 0.02160 area 1.00000}
         post_layout {
-            5fF {tpd_rise_ps 99.13 tpd_fall_ps 100.29 tr_rise_ps 27.87 tr_fall_ps 22.29 e_total_fJ 68.445 cin_fF 2.383}
-            10fF {tpd_rise_ps 108.40 tpd_fall_ps 108.45 tr_rise_ps 36.32 tr_fall_ps 28.35 e_total_fJ 85.042 cin_fF 2.383}
-            60fF {tpd_rise_ps 177.05 tpd_fall_ps 160.47 tr_rise_ps 123.12 tr_fall_ps 77.28 e_total_fJ 250.047 cin_fF 2.383}
+            5fF {tpd_rise_ps 104.31 tpd_fall_ps 107.35 tr_rise_ps 32.42 tr_fall_ps 25.57 e_total_fJ 67.787 cin_fF 2.417}
+            10fF {tpd_rise_ps 114.77 tpd_fall_ps 116.21 tr_rise_ps 42.79 tr_fall_ps 32.58 e_total_fJ 84.381 cin_fF 2.417}
+            60fF {tpd_rise_ps 193.97 tpd_fall_ps 174.70 tr_rise_ps 146.58 tr_fall_ps 92.57 e_total_fJ 248.842 cin_fF 2.417}
         }
     }
     steps        {candidates 109 painted 47 cached 10 refused 53 failed 0 accepted 10}
     wall_s       52.0
+    evaluated    {re-evaluated on the R and C extraction (loop/size.tcl -reeval); the search ran on the C-only extraction}
 }

@@ -2,7 +2,7 @@
 # make size CELL=trimsizer__clkinv_4) from its seed.  Read by gen/build.tcl
 # (key 'params'); the rest is the loop's record: area bound, weights,
 # cost terms (over the seed's), post-layout figures at tt of seed and
-# result (Magic extraction with parasitic C, ps and fJ), steps, wall time.
+# result (Magic extraction with parasitic R and C, ps and fJ), steps, wall time.
 set sizing {
     cell         trimsizer__clkinv_4
     params       {wn1 1.92 wp1 6.63 nf1 6 nfn1 4}
@@ -22,24 +22,25 @@ set sizing {
     }
     seed_eval {
         sites       5
-        cost        0.790519
-        terms       {d_worst 1.00000 d_mean 1.00000 energy 1.00000 skew 0.16208 area 1.00000}
+        cost        0.786822
+        terms       {d_worst 1.00000 d_mean 1.00000 energy 1.00000 skew 0.14729 area 1.00000}
         post_layout {
-            5fF {tpd_rise_ps 31.92 tpd_fall_ps 26.64 tr_rise_ps 23.17 tr_fall_ps 18.44 e_total_fJ 30.503 cin_fF 8.738}
-            10fF {tpd_rise_ps 39.95 tpd_fall_ps 34.45 tr_rise_ps 29.27 tr_fall_ps 23.84 e_total_fJ 47.432 cin_fF 8.738}
-            60fF {tpd_rise_ps 102.69 tpd_fall_ps 90.33 tr_rise_ps 116.57 tr_fall_ps 90.32 e_total_fJ 212.536 cin_fF 8.738}
+            5fF {tpd_rise_ps 37.91 tpd_fall_ps 32.32 tr_rise_ps 26.07 tr_fall_ps 20.81 e_total_fJ 33.104 cin_fF 9.351}
+            10fF {tpd_rise_ps 46.14 tpd_fall_ps 40.20 tr_rise_ps 34.33 tr_fall_ps 27.03 e_total_fJ 50.086 cin_fF 9.351}
+            60fF {tpd_rise_ps 118.38 tpd_fall_ps 101.61 tr_rise_ps 139.61 tr_fall_ps 106.19 e_total_fJ 214.974 cin_fF 9.351}
         }
     }
     result_eval {
         sites       7
-        cost        0.717944
-        terms       {d_worst 0.86107 d_mean 0.92698 energy 1.12891 skew 0.00774 area 1.40000}
+        cost        0.753026
+        terms       {d_worst 0.91718 d_mean 0.97936 energy 1.14487 skew 0.01074 area 1.40000}
         post_layout {
-            5fF {tpd_rise_ps 27.73 tpd_fall_ps 27.28 tr_rise_ps 20.79 tr_fall_ps 18.07 e_total_fJ 35.494 cin_fF 11.963}
-            10fF {tpd_rise_ps 34.09 tpd_fall_ps 34.15 tr_rise_ps 24.83 tr_fall_ps 22.83 e_total_fJ 52.488 cin_fF 11.963}
-            60fF {tpd_rise_ps 77.07 tpd_fall_ps 83.69 tr_rise_ps 79.31 tr_fall_ps 80.26 e_total_fJ 218.700 cin_fF 11.963}
+            5fF {tpd_rise_ps 35.24 tpd_fall_ps 34.68 tr_rise_ps 23.51 tr_fall_ps 20.65 e_total_fJ 39.087 cin_fF 12.784}
+            10fF {tpd_rise_ps 41.85 tpd_fall_ps 41.57 tr_rise_ps 28.74 tr_fall_ps 26.27 e_total_fJ 56.155 cin_fF 12.784}
+            60fF {tpd_rise_ps 91.60 tpd_fall_ps 96.56 tr_rise_ps 98.14 tr_fall_ps 96.58 e_total_fJ 222.135 cin_fF 12.784}
         }
     }
     steps        {candidates 140 painted 70 cached 22 refused 49 failed 0 accepted 17}
     wall_s       81.2
+    evaluated    {re-evaluated on the R and C extraction (loop/size.tcl -reeval); the search ran on the C-only extraction}
 }

@@ -2,10 +2,10 @@
 # make size CELL=trimsizer__inv_1) from its seed.  Read by gen/build.tcl
 # (key 'params'); the rest is the loop's record: area bound, weights,
 # cost terms (over the seed's), post-layout figures at tt of seed and
-# result (Magic extraction with parasitic C, ps and fJ), steps, wall time.
+# result (Magic extraction with parasitic R and C, ps and fJ), steps, wall time.
 set sizing {
     cell         trimsizer__inv_1
-    params       {wn1 0.73 wp1 1.105 nf1 1}
+    params       {wn1 0.695 wp1 1.105 nf1 1}
     seed         {wn1 0.64 wp1 1 nf1 1}
     bound_sites  3
     bound_rule   {row: max(sky130hs peer sites, seed sites); ls: seed sites}
@@ -23,23 +23,23 @@ set sizing {
     seed_eval {
         sites       2
         cost        1.000000
-        terms       {d_worst 1.00000 d_mean 1.00000 energy 1.00000 skew 0.49018 area 1.00000}
+        terms       {d_worst 1.00000 d_mean 1.00000 energy 1.00000 skew 0.50416 area 1.00000}
         post_layout {
-            5fF {tpd_rise_ps 59.15 tpd_fall_ps 37.11 tr_rise_ps 52.24 tr_fall_ps 27.50 e_total_fJ 21.945 cin_fF 2.551}
-            10fF {tpd_rise_ps 87.05 tpd_fall_ps 51.54 tr_rise_ps 92.41 tr_fall_ps 42.82 e_total_fJ 38.460 cin_fF 2.551}
-            15fF {tpd_rise_ps 114.86 tpd_fall_ps 65.51 tr_rise_ps 133.24 tr_fall_ps 59.84 e_total_fJ 54.845 cin_fF 2.551}
+            5fF {tpd_rise_ps 64.77 tpd_fall_ps 40.21 tr_rise_ps 59.77 tr_fall_ps 30.06 e_total_fJ 22.760 cin_fF 2.773}
+            10fF {tpd_rise_ps 95.37 tpd_fall_ps 55.45 tr_rise_ps 104.92 tr_fall_ps 47.38 e_total_fJ 39.269 cin_fF 2.773}
+            15fF {tpd_rise_ps 125.81 tpd_fall_ps 70.46 tr_rise_ps 150.30 tr_fall_ps 66.36 e_total_fJ 55.638 cin_fF 2.773}
         }
     }
     result_eval {
         sites       2
-        cost        0.953859
-        terms       {d_worst 0.94246 d_mean 0.93633 energy 1.01697 skew 0.47425 area 1.00000}
+        cost        0.957816
+        terms       {d_worst 0.94161 d_mean 0.94912 energy 1.01583 skew 0.45971 area 1.00000}
         post_layout {
-            5fF {tpd_rise_ps 56.32 tpd_fall_ps 34.55 tr_rise_ps 48.29 tr_fall_ps 25.64 e_total_fJ 22.444 cin_fF 2.783}
-            10fF {tpd_rise_ps 81.48 tpd_fall_ps 47.56 tr_rise_ps 84.10 tr_fall_ps 38.45 e_total_fJ 38.986 cin_fF 2.783}
-            15fF {tpd_rise_ps 106.58 tpd_fall_ps 59.72 tr_rise_ps 120.87 tr_fall_ps 52.85 e_total_fJ 55.395 cin_fF 2.783}
+            5fF {tpd_rise_ps 61.55 tpd_fall_ps 38.89 tr_rise_ps 54.99 tr_fall_ps 28.82 e_total_fJ 23.236 cin_fF 2.950}
+            10fF {tpd_rise_ps 89.24 tpd_fall_ps 53.10 tr_rise_ps 95.29 tr_fall_ps 44.55 e_total_fJ 39.776 cin_fF 2.950}
+            15fF {tpd_rise_ps 116.79 tpd_fall_ps 66.97 tr_rise_ps 136.06 tr_fall_ps 61.85 e_total_fJ 56.172 cin_fF 2.950}
         }
     }
-    steps        {candidates 340 painted 183 cached 135 refused 23 failed 0 accepted 8}
-    wall_s       149.4
+    steps        {candidates 382 painted 188 cached 159 refused 36 failed 0 accepted 6}
+    wall_s       246.4
 }

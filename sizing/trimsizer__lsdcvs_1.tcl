@@ -2,7 +2,7 @@
 # make size CELL=trimsizer__lsdcvs_1) from its seed.  Read by gen/build.tcl
 # (key 'params'); the rest is the loop's record: area bound, weights,
 # cost terms (over the seed's), post-layout figures at tt of seed and
-# result (Magic extraction with parasitic C, ps and fJ), steps, wall time.
+# result (Magic extraction with parasitic R and C, ps and fJ), steps, wall time.
 set sizing {
     cell         trimsizer__lsdcvs_1
     params       {wni 0.42 wpi 1.105 wn3 1.2 nf3 2 wp3 0.42 nfp3 1 lp3 0.15 wn4 1.3 nf4 2 wp4 0.93 nfp4 2 lp4 0.15 wno 0.73 wpo 1 nfo 1}
@@ -25,23 +25,24 @@ set sizing {
     seed_eval {
         sites       10
         cost        1.000000
-        terms       {d_worst 1.00000 d_mean 1.00000 energy 1.00000 skew 0.91309 area 1.00000}
+        terms       {d_worst 1.00000 d_mean 1.00000 energy 1.00000 skew 0.83990 area 1.00000}
         post_layout {
-            5fF {tpd_rise_ps 105.38 tpd_fall_ps 310.83 tr_rise_ps 56.18 tr_fall_ps 40.42 e_total_fJ 75.209 cin_fF 4.289}
-            10fF {tpd_rise_ps 134.22 tpd_fall_ps 331.34 tr_rise_ps 95.18 tr_fall_ps 57.99 e_total_fJ 91.802 cin_fF 4.289}
-            15fF {tpd_rise_ps 162.29 tpd_fall_ps 348.83 tr_rise_ps 135.01 tr_fall_ps 74.81 e_total_fJ 108.237 cin_fF 4.289}
+            5fF {tpd_rise_ps 111.38 tpd_fall_ps 300.08 tr_rise_ps 63.19 tr_fall_ps 44.05 e_total_fJ 68.193 cin_fF 4.325}
+            10fF {tpd_rise_ps 142.63 tpd_fall_ps 321.73 tr_rise_ps 106.83 tr_fall_ps 63.32 e_total_fJ 84.731 cin_fF 4.325}
+            15fF {tpd_rise_ps 173.25 tpd_fall_ps 340.35 tr_rise_ps 151.42 tr_fall_ps 81.84 e_total_fJ 101.124 cin_fF 4.325}
         }
     }
     result_eval {
         sites       10
-        cost        0.810285
-        terms       {d_worst 0.69337 d_mean 0.79404 energy 1.16964 skew 0.43176 area 1.00000}
+        cost        0.827188
+        terms       {d_worst 0.71477 d_mean 0.81236 energy 1.17678 skew 0.40517 area 1.00000}
         post_layout {
-            5fF {tpd_rise_ps 112.65 tpd_fall_ps 215.12 tr_rise_ps 59.84 tr_fall_ps 28.25 e_total_fJ 89.393 cin_fF 5.082}
-            10fF {tpd_rise_ps 142.25 tpd_fall_ps 230.14 tr_rise_ps 97.40 tr_fall_ps 43.10 e_total_fJ 105.951 cin_fF 5.082}
-            15fF {tpd_rise_ps 170.37 tpd_fall_ps 243.57 tr_rise_ps 136.33 tr_fall_ps 57.85 e_total_fJ 122.350 cin_fF 5.082}
+            5fF {tpd_rise_ps 117.53 tpd_fall_ps 214.09 tr_rise_ps 66.56 tr_fall_ps 32.01 e_total_fJ 81.705 cin_fF 5.116}
+            10fF {tpd_rise_ps 149.49 tpd_fall_ps 230.36 tr_rise_ps 109.00 tr_fall_ps 48.55 e_total_fJ 98.253 cin_fF 5.116}
+            15fF {tpd_rise_ps 180.22 tpd_fall_ps 244.96 tr_rise_ps 152.71 tr_fall_ps 64.94 e_total_fJ 114.636 cin_fF 5.116}
         }
     }
     steps        {candidates 279 painted 122 cached 23 refused 135 failed 0 accepted 26}
     wall_s       720.5
+    evaluated    {re-evaluated on the R and C extraction (loop/size.tcl -reeval); the search ran on the C-only extraction}
 }

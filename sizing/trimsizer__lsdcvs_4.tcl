@@ -2,7 +2,7 @@
 # make size CELL=trimsizer__lsdcvs_4) from its seed.  Read by gen/build.tcl
 # (key 'params'); the rest is the loop's record: area bound, weights,
 # cost terms (over the seed's), post-layout figures at tt of seed and
-# result (Magic extraction with parasitic C, ps and fJ), steps, wall time.
+# result (Magic extraction with parasitic R and C, ps and fJ), steps, wall time.
 set sizing {
     cell         trimsizer__lsdcvs_4
     params       {wni 0.42 wpi 1.105 wn3 1.2 nf3 2 wp3 0.42 nfp3 1 lp3 0.18 wn4 1.25 nf4 2 wp4 0.565 nfp4 1 lp4 0.15 wno 1.92 wpo 3.82 nfo 4}
@@ -25,23 +25,24 @@ set sizing {
     seed_eval {
         sites       13
         cost        1.000000
-        terms       {d_worst 1.00000 d_mean 1.00000 energy 1.00000 skew 1.01400 area 1.00000}
+        terms       {d_worst 1.00000 d_mean 1.00000 energy 1.00000 skew 0.96950 area 1.00000}
         post_layout {
-            5fF {tpd_rise_ps 120.97 tpd_fall_ps 381.58 tr_rise_ps 36.53 tr_fall_ps 42.53 e_total_fJ 125.355 cin_fF 4.288}
-            10fF {tpd_rise_ps 132.52 tpd_fall_ps 393.30 tr_rise_ps 45.70 tr_fall_ps 50.27 e_total_fJ 139.704 cin_fF 4.288}
-            60fF {tpd_rise_ps 208.83 tpd_fall_ps 465.30 tr_rise_ps 135.01 tr_fall_ps 103.46 e_total_fJ 300.495 cin_fF 4.288}
+            5fF {tpd_rise_ps 127.62 tpd_fall_ps 378.94 tr_rise_ps 39.87 tr_fall_ps 46.65 e_total_fJ 116.536 cin_fF 4.324}
+            10fF {tpd_rise_ps 139.58 tpd_fall_ps 391.02 tr_rise_ps 50.58 tr_fall_ps 54.84 e_total_fJ 131.133 cin_fF 4.324}
+            60fF {tpd_rise_ps 225.48 tpd_fall_ps 467.83 tr_rise_ps 160.80 tr_fall_ps 114.40 e_total_fJ 292.053 cin_fF 4.324}
         }
     }
     result_eval {
         sites       13
-        cost        0.802064
-        terms       {d_worst 0.75611 d_mean 0.77626 energy 0.91769 skew 0.72639 area 1.00000}
+        cost        0.817698
+        terms       {d_worst 0.77536 d_mean 0.79591 energy 0.91847 skew 0.71063 area 1.00000}
         post_layout {
-            5fF {tpd_rise_ps 100.60 tpd_fall_ps 286.84 tr_rise_ps 31.78 tr_fall_ps 35.18 e_total_fJ 113.789 cin_fF 5.028}
-            10fF {tpd_rise_ps 111.79 tpd_fall_ps 299.05 tr_rise_ps 41.57 tr_fall_ps 43.93 e_total_fJ 129.454 cin_fF 5.028}
-            60fF {tpd_rise_ps 190.80 tpd_fall_ps 374.05 tr_rise_ps 138.87 tr_fall_ps 106.20 e_total_fJ 293.286 cin_fF 5.028}
+            5fF {tpd_rise_ps 108.01 tpd_fall_ps 292.01 tr_rise_ps 36.65 tr_fall_ps 39.49 e_total_fJ 105.842 cin_fF 5.040}
+            10fF {tpd_rise_ps 120.47 tpd_fall_ps 304.99 tr_rise_ps 48.81 tr_fall_ps 49.17 e_total_fJ 121.634 cin_fF 5.040}
+            60fF {tpd_rise_ps 212.62 tpd_fall_ps 387.42 tr_rise_ps 169.89 tr_fall_ps 122.51 e_total_fJ 285.268 cin_fF 5.040}
         }
     }
     steps        {candidates 350 painted 201 cached 24 refused 126 failed 0 accepted 31}
     wall_s       1575.9
+    evaluated    {re-evaluated on the R and C extraction (loop/size.tcl -reeval); the search ran on the C-only extraction}
 }

@@ -2,7 +2,7 @@
 # make size CELL=trimsizer__lskeep_1) from its seed.  Read by gen/build.tcl
 # (key 'params'); the rest is the loop's record: area bound, weights,
 # cost terms (over the seed's), post-layout figures at tt of seed and
-# result (Magic extraction with parasitic C, ps and fJ), steps, wall time.
+# result (Magic extraction with parasitic R and C, ps and fJ), steps, wall time.
 set sizing {
     cell         trimsizer__lskeep_1
     params       {wpass 1.95 nfpass 3 w3 0.915 wk4 1.045 lk4 0.15 wn1 2.5 wp1 0.42 nf1 4 nfp1 1 lp1 0.15 wn2 0.635 wp2 0.9 nf2 1}
@@ -25,23 +25,24 @@ set sizing {
     seed_eval {
         sites       13
         cost        1.000000
-        terms       {d_worst 1.00000 d_mean 1.00000 energy 1.00000 skew 1.62629 area 1.00000}
+        terms       {d_worst 1.00000 d_mean 1.00000 energy 1.00000 skew 1.51410 area 1.00000}
         post_layout {
-            5fF {tpd_rise_ps 2065.38 tpd_fall_ps 203.45 tr_rise_ps 94.06 tr_fall_ps 43.93 e_total_fJ 112.698 cin_fF 10.223}
-            10fF {tpd_rise_ps 2097.13 tpd_fall_ps 225.52 tr_rise_ps 117.70 tr_fall_ps 62.21 e_total_fJ 128.378 cin_fF 10.223}
-            15fF {tpd_rise_ps 2123.31 tpd_fall_ps 244.13 tr_rise_ps 147.59 tr_fall_ps 79.28 e_total_fJ 144.164 cin_fF 10.223}
+            5fF {tpd_rise_ps 1583.38 tpd_fall_ps 209.42 tr_rise_ps 88.85 tr_fall_ps 48.06 e_total_fJ 94.769 cin_fF 9.706}
+            10fF {tpd_rise_ps 1614.49 tpd_fall_ps 232.75 tr_rise_ps 120.09 tr_fall_ps 68.03 e_total_fJ 110.535 cin_fF 9.706}
+            15fF {tpd_rise_ps 1643.36 tpd_fall_ps 252.58 tr_rise_ps 157.82 tr_fall_ps 86.83 e_total_fJ 126.387 cin_fF 9.706}
         }
     }
     result_eval {
         sites       13
-        cost        0.749449
-        terms       {d_worst 0.68126 d_mean 0.71398 energy 0.94159 skew 1.04248 area 1.00000}
+        cost        0.799842
+        terms       {d_worst 0.73467 d_mean 0.77126 energy 0.99414 skew 1.03919 area 1.00000}
         post_layout {
-            5fF {tpd_rise_ps 1403.33 tpd_fall_ps 209.76 tr_rise_ps 67.60 tr_fall_ps 45.59 e_total_fJ 105.507 cin_fF 13.498}
-            10fF {tpd_rise_ps 1432.41 tpd_fall_ps 232.72 tr_rise_ps 105.18 tr_fall_ps 64.30 e_total_fJ 121.489 cin_fF 13.498}
-            15fF {tpd_rise_ps 1461.71 tpd_fall_ps 251.95 tr_rise_ps 148.15 tr_fall_ps 81.59 e_total_fJ 137.525 cin_fF 13.498}
+            5fF {tpd_rise_ps 1158.24 tpd_fall_ps 216.86 tr_rise_ps 73.76 tr_fall_ps 49.85 e_total_fJ 94.045 cin_fF 13.039}
+            10fF {tpd_rise_ps 1191.16 tpd_fall_ps 241.18 tr_rise_ps 119.83 tr_fall_ps 70.29 e_total_fJ 110.056 cin_fF 13.039}
+            15fF {tpd_rise_ps 1224.34 tpd_fall_ps 261.70 tr_rise_ps 169.87 tr_fall_ps 89.31 e_total_fJ 126.111 cin_fF 13.039}
         }
     }
     steps        {candidates 212 painted 105 cached 27 refused 81 failed 4 accepted 20}
     wall_s       609.4
+    evaluated    {re-evaluated on the R and C extraction (loop/size.tcl -reeval); the search ran on the C-only extraction}
 }

@@ -2,7 +2,7 @@
 # make size CELL=trimsizer__lskeep_4) from its seed.  Read by gen/build.tcl
 # (key 'params'); the rest is the loop's record: area bound, weights,
 # cost terms (over the seed's), post-layout figures at tt of seed and
-# result (Magic extraction with parasitic C, ps and fJ), steps, wall time.
+# result (Magic extraction with parasitic R and C, ps and fJ), steps, wall time.
 set sizing {
     cell         trimsizer__lskeep_4
     params       {wpass 2.6 nfpass 4 w3 0.935 wk4 1.045 lk4 0.15 wn1 2.92 wp1 0.42 nf1 4 nfp1 1 lp1 0.15 wn2 2.42 wp2 3.28 nf2 4}
@@ -25,23 +25,24 @@ set sizing {
     seed_eval {
         sites       16
         cost        1.000000
-        terms       {d_worst 1.00000 d_mean 1.00000 energy 1.00000 skew 1.57905 area 1.00000}
+        terms       {d_worst 1.00000 d_mean 1.00000 energy 1.00000 skew 1.46260 area 1.00000}
         post_layout {
-            5fF {tpd_rise_ps 2364.83 tpd_fall_ps 273.06 tr_rise_ps 79.14 tr_fall_ps 44.20 e_total_fJ 195.537 cin_fF 10.927}
-            10fF {tpd_rise_ps 2382.07 tpd_fall_ps 285.26 tr_rise_ps 90.42 tr_fall_ps 52.25 e_total_fJ 208.101 cin_fF 10.927}
-            60fF {tpd_rise_ps 2471.79 tpd_fall_ps 360.13 tr_rise_ps 153.81 tr_fall_ps 107.19 e_total_fJ 359.671 cin_fF 10.927}
+            5fF {tpd_rise_ps 1863.57 tpd_fall_ps 284.27 tr_rise_ps 72.76 tr_fall_ps 49.09 e_total_fJ 167.057 cin_fF 10.339}
+            10fF {tpd_rise_ps 1880.40 tpd_fall_ps 296.80 tr_rise_ps 84.20 tr_fall_ps 57.52 e_total_fJ 180.179 cin_fF 10.339}
+            60fF {tpd_rise_ps 1971.58 tpd_fall_ps 376.52 tr_rise_ps 170.16 tr_fall_ps 118.70 e_total_fJ 332.992 cin_fF 10.339}
         }
     }
     result_eval {
         sites       16
-        cost        0.635670
-        terms       {d_worst 0.54956 d_mean 0.59510 energy 0.83403 skew 0.77670 area 1.00000}
+        cost        0.681779
+        terms       {d_worst 0.59679 d_mean 0.64894 energy 0.88411 skew 0.76857 area 1.00000}
         post_layout {
-            5fF {tpd_rise_ps 1297.20 tpd_fall_ps 267.71 tr_rise_ps 52.23 tr_fall_ps 44.07 e_total_fJ 161.390 cin_fF 16.989}
-            10fF {tpd_rise_ps 1311.51 tpd_fall_ps 280.70 tr_rise_ps 60.13 tr_fall_ps 52.58 e_total_fJ 175.255 cin_fF 16.989}
-            60fF {tpd_rise_ps 1393.97 tpd_fall_ps 359.02 tr_rise_ps 157.80 tr_fall_ps 110.27 e_total_fJ 331.527 cin_fF 16.989}
+            5fF {tpd_rise_ps 1110.23 tpd_fall_ps 279.30 tr_rise_ps 52.04 tr_fall_ps 49.07 e_total_fJ 146.452 cin_fF 16.741}
+            10fF {tpd_rise_ps 1124.14 tpd_fall_ps 293.02 tr_rise_ps 61.54 tr_fall_ps 58.36 e_total_fJ 160.544 cin_fF 16.741}
+            60fF {tpd_rise_ps 1218.73 tpd_fall_ps 378.73 tr_rise_ps 189.11 tr_fall_ps 125.87 e_total_fJ 317.378 cin_fF 16.741}
         }
     }
     steps        {candidates 284 painted 126 cached 16 refused 143 failed 0 accepted 30}
     wall_s       1090.4
+    evaluated    {re-evaluated on the R and C extraction (loop/size.tcl -reeval); the search ran on the C-only extraction}
 }

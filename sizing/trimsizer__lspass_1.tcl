@@ -2,7 +2,7 @@
 # make size CELL=trimsizer__lspass_1) from its seed.  Read by gen/build.tcl
 # (key 'params'); the rest is the loop's record: area bound, weights,
 # cost terms (over the seed's), post-layout figures at tt of seed and
-# result (Magic extraction with parasitic C, ps and fJ), steps, wall time.
+# result (Magic extraction with parasitic R and C, ps and fJ), steps, wall time.
 set sizing {
     cell         trimsizer__lspass_1
     params       {wpass 1.95 nfpass 3 wk 0.825 lk 0.15 wn1 2.58 wp1 0.42 nf1 4 nfp1 1 lp1 0.15 wn2 0.64 wp2 0.95 nf2 1}
@@ -25,23 +25,24 @@ set sizing {
     seed_eval {
         sites       11
         cost        1.000000
-        terms       {d_worst 1.00000 d_mean 1.00000 energy 1.00000 skew 1.58425 area 1.00000}
+        terms       {d_worst 1.00000 d_mean 1.00000 energy 1.00000 skew 1.48880 area 1.00000}
         post_layout {
-            5fF {tpd_rise_ps 1823.26 tpd_fall_ps 202.13 tr_rise_ps 72.97 tr_fall_ps 43.39 e_total_fJ 108.366 cin_fF 10.903}
-            10fF {tpd_rise_ps 1849.53 tpd_fall_ps 223.89 tr_rise_ps 101.47 tr_fall_ps 61.45 e_total_fJ 124.161 cin_fF 10.903}
-            15fF {tpd_rise_ps 1875.48 tpd_fall_ps 242.25 tr_rise_ps 137.03 tr_fall_ps 78.40 e_total_fJ 140.036 cin_fF 10.903}
+            5fF {tpd_rise_ps 1494.74 tpd_fall_ps 209.64 tr_rise_ps 75.34 tr_fall_ps 47.38 e_total_fJ 95.206 cin_fF 10.367}
+            10fF {tpd_rise_ps 1523.64 tpd_fall_ps 232.64 tr_rise_ps 110.97 tr_fall_ps 67.12 e_total_fJ 111.041 cin_fF 10.367}
+            15fF {tpd_rise_ps 1552.55 tpd_fall_ps 252.21 tr_rise_ps 152.98 tr_fall_ps 85.81 e_total_fJ 126.947 cin_fF 10.367}
         }
     }
     result_eval {
         sites       11
-        cost        0.765564
-        terms       {d_worst 0.68722 d_mean 0.72545 energy 1.02006 skew 1.01225 area 1.00000}
+        cost        0.802194
+        terms       {d_worst 0.72599 d_mean 0.76829 energy 1.05500 skew 0.99625 area 1.00000}
         post_layout {
-            5fF {tpd_rise_ps 1248.17 tpd_fall_ps 213.40 tr_rise_ps 60.26 tr_fall_ps 45.39 e_total_fJ 110.585 cin_fF 15.250}
-            10fF {tpd_rise_ps 1275.84 tpd_fall_ps 236.09 tr_rise_ps 98.64 tr_fall_ps 63.71 e_total_fJ 126.608 cin_fF 15.250}
-            15fF {tpd_rise_ps 1303.80 tpd_fall_ps 255.07 tr_rise_ps 140.57 tr_fall_ps 80.72 e_total_fJ 142.676 cin_fF 15.250}
+            5fF {tpd_rise_ps 1079.88 tpd_fall_ps 221.73 tr_rise_ps 68.31 tr_fall_ps 49.53 e_total_fJ 100.780 cin_fF 14.650}
+            10fF {tpd_rise_ps 1111.42 tpd_fall_ps 245.74 tr_rise_ps 114.12 tr_fall_ps 69.58 e_total_fJ 116.810 cin_fF 14.650}
+            15fF {tpd_rise_ps 1143.17 tpd_fall_ps 266.01 tr_rise_ps 162.39 tr_fall_ps 88.33 e_total_fJ 132.883 cin_fF 14.650}
         }
     }
     steps        {candidates 192 painted 87 cached 33 refused 73 failed 2 accepted 16}
     wall_s       519.0
+    evaluated    {re-evaluated on the R and C extraction (loop/size.tcl -reeval); the search ran on the C-only extraction}
 }

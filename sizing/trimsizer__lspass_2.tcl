@@ -2,7 +2,7 @@
 # make size CELL=trimsizer__lspass_2) from its seed.  Read by gen/build.tcl
 # (key 'params'); the rest is the loop's record: area bound, weights,
 # cost terms (over the seed's), post-layout figures at tt of seed and
-# result (Magic extraction with parasitic C, ps and fJ), steps, wall time.
+# result (Magic extraction with parasitic R and C, ps and fJ), steps, wall time.
 set sizing {
     cell         trimsizer__lspass_2
     params       {wpass 1.95 nfpass 3 wk 0.87 lk 0.15 wn1 2.78 wp1 0.42 nf1 4 nfp1 1 lp1 0.15 wn2 1.28 wp2 1.87 nf2 2}
@@ -25,23 +25,24 @@ set sizing {
     seed_eval {
         sites       12
         cost        1.000000
-        terms       {d_worst 1.00000 d_mean 1.00000 energy 1.00000 skew 1.57792 area 1.00000}
+        terms       {d_worst 1.00000 d_mean 1.00000 energy 1.00000 skew 1.48352 area 1.00000}
         post_layout {
-            5fF {tpd_rise_ps 1923.04 tpd_fall_ps 219.84 tr_rise_ps 65.05 tr_fall_ps 38.52 e_total_fJ 131.396 cin_fF 11.363}
-            10fF {tpd_rise_ps 1942.51 tpd_fall_ps 236.17 tr_rise_ps 74.98 tr_fall_ps 50.20 e_total_fJ 146.606 cin_fF 11.363}
-            30fF {tpd_rise_ps 1994.87 tpd_fall_ps 282.14 tr_rise_ps 135.36 tr_fall_ps 87.18 e_total_fJ 209.575 cin_fF 11.363}
+            5fF {tpd_rise_ps 1589.39 tpd_fall_ps 228.55 tr_rise_ps 63.69 tr_fall_ps 41.86 e_total_fJ 116.020 cin_fF 10.797}
+            10fF {tpd_rise_ps 1608.33 tpd_fall_ps 245.56 tr_rise_ps 77.51 tr_fall_ps 54.43 e_total_fJ 131.319 cin_fF 10.797}
+            30fF {tpd_rise_ps 1666.93 tpd_fall_ps 294.35 tr_rise_ps 154.59 tr_fall_ps 95.45 e_total_fJ 194.395 cin_fF 10.797}
         }
     }
     result_eval {
         sites       12
-        cost        0.740841
-        terms       {d_worst 0.65507 d_mean 0.69823 energy 1.01400 skew 0.94731 area 1.00000}
+        cost        0.780441
+        terms       {d_worst 0.69681 d_mean 0.74454 energy 1.05237 skew 0.93827 area 1.00000}
         post_layout {
-            5fF {tpd_rise_ps 1258.68 tpd_fall_ps 234.13 tr_rise_ps 44.96 tr_fall_ps 40.21 e_total_fJ 133.213 cin_fF 17.053}
-            10fF {tpd_rise_ps 1273.51 tpd_fall_ps 251.13 tr_rise_ps 59.24 tr_fall_ps 52.21 e_total_fJ 148.682 cin_fF 17.053}
-            30fF {tpd_rise_ps 1329.53 tpd_fall_ps 298.75 tr_rise_ps 139.23 tr_fall_ps 89.76 e_total_fJ 212.537 cin_fF 17.053}
+            5fF {tpd_rise_ps 1105.79 tpd_fall_ps 243.93 tr_rise_ps 48.77 tr_fall_ps 43.65 e_total_fJ 122.384 cin_fF 16.339}
+            10fF {tpd_rise_ps 1122.42 tpd_fall_ps 261.69 tr_rise_ps 67.98 tr_fall_ps 56.57 e_total_fJ 137.909 cin_fF 16.339}
+            30fF {tpd_rise_ps 1187.07 tpd_fall_ps 312.32 tr_rise_ps 164.76 tr_fall_ps 98.20 e_total_fJ 201.768 cin_fF 16.339}
         }
     }
     steps        {candidates 230 painted 110 cached 31 refused 90 failed 2 accepted 23}
     wall_s       698.0
+    evaluated    {re-evaluated on the R and C extraction (loop/size.tcl -reeval); the search ran on the C-only extraction}
 }
