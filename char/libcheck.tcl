@@ -81,7 +81,8 @@ proc libcheck::simulate {klist dir} {
                 dict set in vin $vin
                 if {$vl ne ""} { dict set in vddl $vl }
                 dict set in slew [expr {$s * 1e-9}]
-                dict set in loads [list [expr {round($l * $d)}]]
+                set lf [expr {round($l * $d)}]
+                dict set in loads [list $lf $lf]
                 lappend insts $in
             }
             set T [period [cells::get $c kind] $k]

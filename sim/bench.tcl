@@ -16,7 +16,9 @@
 # VPWR = VPB is the corner's vdd (char/corners.tcl).
 #   kit      1 when the netlist is the kit's (needs the kit's model names)
 #   slew     (optional) this instance's input slew (s), instead of sim::slew
-#   loads    (optional) this instance's loads (fF), instead of sim::loads
+#   loads    (optional) its own loads, a dict tag -> fF (a tag is a number
+#            or lower-case name such as fo4); default every L of sim::loads
+#            under its own name.
 # Results, per instance index i and load L (5, 10 fF):
 #   tpd_rise tpd_fall tr_rise tr_fall (s), e_vpwr e_vddl e_total (J per
 #   cycle, leakage subtracted), leak_vpwr leak_vddl (W, mean of input low and
@@ -94,6 +96,15 @@ proc sim::timeline {T} {
 
 proc sim::_num {x} { return [format %.6g $x] }
 
+# the loads of an instance: {tag fF ...}
+proc sim::inst_loads {in} {
+    variable loads
+    if {[dict exists $in loads]} { return [dict get $in loads] }
+    set o {}
+    foreach L $loads { lappend o $L $L }
+    return $o
+}
+
 # Write the deck; returns its path.
 proc sim::deck {corner insts dir tag T} {
     variable loads
@@ -117,7 +128,6 @@ proc sim::deck {corner insts dir tag T} {
         set vin [supply $corner [dict get $in vin]]
         set a a$i
         set ramp [expr {[dict exists $in slew] ? [dict get $in slew] / 0.6 : $ramp0}]
-        set ls [expr {[dict exists $in loads] ? [dict get $in loads] : $loads}]
         # input: low, rises at tr, falls at tf
         puts $f "Va$i $a 0 pwl(0 0 [_num $tr] 0 [_num [expr {$tr + $ramp}]] $vin [_num $tf] $vin [_num [expr {$tf + $ramp}]] 0)"
         # input charge over each edge (every load's copy shares the source):
@@ -125,7 +135,7 @@ proc sim::deck {corner insts dir tag T} {
         puts $f ".meas tran m${i}_0_qin_rise integ i(Va$i) from=[_num [expr {$tr - 0.05e-9}]] to=[_num [expr {$tf - 0.05e-9}]]"
         puts $f ".meas tran m${i}_0_qin_fall integ i(Va$i) from=[_num [expr {$tf - 0.05e-9}]] to=[_num $end]"
         set vddl [expr {[dict exists $in vddl] ? [supply $corner [dict get $in vddl]] : ""}]
-        foreach L $ls {
+        foreach {L cf} [inst_loads $in] {
             set y y${i}_$L
             set pinmap [dict create A $a Y $y VPWR vp${i}_$L VGND 0 VPB vp${i}_$L VNB 0 VDDL vl${i}_$L]
             set conns {}
@@ -136,7 +146,7 @@ proc sim::deck {corner insts dir tag T} {
             puts $f "X${i}_$L $conns [dict get $in cell]"
             puts $f "Vp${i}_$L vp${i}_$L 0 $vddh"
             if {$vddl ne ""} { puts $f "Vl${i}_$L vl${i}_$L 0 $vddl" }
-            puts $f "C${i}_$L $y 0 ${L}f"
+            puts $f "C${i}_$L $y 0 [_num $cf]f"
         }
         incr i
     }
@@ -148,11 +158,10 @@ proc sim::deck {corner insts dir tag T} {
         set vin [supply $corner [dict get $in vin]]
         set inv [dict get $in inv]
         set vddl [expr {[dict exists $in vddl] ? [supply $corner [dict get $in vddl]] : ""}]
-        set ls [expr {[dict exists $in loads] ? [dict get $in loads] : $loads}]
         set h [expr {$vin / 2.0}]
         set o [expr {$vddh / 2.0}]
         set lo20 [expr {0.2 * $vddh}]; set hi80 [expr {0.8 * $vddh}]
-        foreach L $ls {
+        foreach {L cf} [inst_loads $in] {
             set y y${i}_$L
             set m m${i}_$L
             # output rises on the input's rise (buffer) or fall (inverter)
@@ -193,7 +202,7 @@ proc sim::ngspice {deck} {
     if {[catch {exec env OMP_WAIT_POLICY=passive sh -c "cd [file dirname $deck] && exec ngspice -b [file tail $deck]" > $log 2>@1} err]} {
         # ngspice exits non-zero on fatal errors only
         set f [open $log]; set text [read $f]; close $f
-        if {![regexp -nocase {\mm[0-9]+_[0-9]+_\w+\s*=} $text]} {
+        if {![regexp -nocase {\mm[0-9]+_[0-9a-z]+_\w+\s*=} $text]} {
             error "sim: ngspice failed on $deck (see $log): [string range $err 0 300]"
         }
     }
@@ -206,9 +215,9 @@ proc sim::parse_log {log} {
     set f [open $log]; set text [read $f]; close $f
     set r [dict create]
     foreach line [split $text "\n"] {
-        if {[regexp {^\s*(m[0-9]+_[0-9]+_\w+)\s*=\s*([-+0-9.eE]+)} $line -> k v]} {
+        if {[regexp {^\s*(m[0-9]+_[0-9a-z]+_\w+)\s*=\s*([-+0-9.eE]+)} $line -> k v]} {
             dict set r [string tolower $k] $v
-        } elseif {[regexp {^\s*(m[0-9]+_[0-9]+_\w+)\s*=?\s*failed} $line -> k]} {
+        } elseif {[regexp {^\s*(m[0-9]+_[0-9a-z]+_\w+)\s*=?\s*failed} $line -> k]} {
             dict set r [string tolower $k] ""
         }
     }
@@ -230,14 +239,15 @@ proc sim::derive {corner insts raw T} {
     set i 0
     foreach in $insts {
         set vddl [expr {[dict exists $in vddl] ? [supply $corner [dict get $in vddl]] : ""}]
-        set ls [expr {[dict exists $in loads] ? [dict get $in loads] : $sim::loads}]
         # input capacitance (F) of one copy: mean charge of the two edges
         set qr [dict get $raw m${i}_0_qin_rise]
         set qf [dict get $raw m${i}_0_qin_fall]
-        set cin [expr {$qr eq "" || $qf eq "" ? "" : (abs($qr) + abs($qf)) / 2.0 / [supply $corner [dict get $in vin]] / [llength $ls]}]
-        foreach L $ls {
+        set il [inst_loads $in]
+        set cin [expr {$qr eq "" || $qf eq "" ? "" : (abs($qr) + abs($qf)) / 2.0 / [supply $corner [dict get $in vin]] / ([llength $il] / 2)}]
+        foreach {L cf} $il {
             set m m${i}_$L
             set g [dict create cin $cin]
+            if {[dict exists $in loads]} { dict set g load_fF $cf }
             foreach k {tpd_rise tpd_fall tr_rise tr_fall vmin vmax lo hi} {
                 dict set g $k [expr {[dict exists $raw ${m}_$k] ? [dict get $raw ${m}_$k] : ""}]
             }

@@ -1,5 +1,5 @@
 # Post-layout bench of the cells of one kind (row cells, or converters): the
-# Magic extraction with parasitic capacitance of every cell, at each corner,
+# Magic extraction of every cell (build/pex: parasitic R and C), at each corner,
 # in one ngspice session per corner.  Checks the logic function against the
 # Verilog model and the output swing (within 5% of the corner's VDDH, from
 # the corner's VDDL input for converters), and keeps every figure for the
@@ -10,6 +10,14 @@
 #       under its short name where it has one: tt, ss, ss_m40)
 #   tclsh sim/postlayout.tcl row|ls -collect
 #       the check file of every corner, from the per-corner check files
+#   tclsh sim/postlayout.tcl row|ls <corner ...> [-slew ps] [-loads {tag ...}] [-period ns]
+# -slew: the input slew (20-80 %) in ps instead of the conventions' 50 ps;
+# -loads: the loads instead of 5 and 10 fF, each a number (fF) or foN: N
+#   times the cell's own input capacitance as the 50 ps bench measured it
+#   at tt (<build>/sim/<kind>cells.tt.tcl, run that first); each result
+#   then also holds load_fF.  Use another TS_OUT for such runs.
+# -period: the stimulus period in ns instead of the corner's: long enough
+#   for the slowest output to settle before the next input edge.
 # -part: write the per-corner files only (make runs one process per kind
 # and corner, in parallel under make -j, then -collect).
 # Every corner is a pass mark.  A cell that gen/cells.tcl marks not released
@@ -42,7 +50,40 @@ set args [lrange $argv 1 end]
 set part [expr {[lindex $args 0] eq "-part"}]
 set collect [expr {[lindex $args 0] eq "-collect"}]
 if {$part || $collect} { set args [lrange $args 1 end] }
-set corners $args
+set corners {}
+set load_tags {}
+set period ""
+for {set k 0} {$k < [llength $args]} {incr k} {
+    set a [lindex $args $k]
+    if {$a eq "-slew"} {
+        set v [lindex $args [incr k]]
+        if {![string is double -strict $v] || $v <= 0 || $v > 2000} {
+            puts stderr "ERROR: sim/postlayout.tcl: -slew '$v' is not a slew in ps (0..2000)"
+            exit 2
+        }
+        set sim::slew [expr {$v * 1e-12}]
+        continue
+    }
+    if {$a eq "-period"} {
+        set period [lindex $args [incr k]]
+        if {![string is double -strict $period] || $period < 1 || $period > 100} {
+            puts stderr "ERROR: sim/postlayout.tcl: -period '$period' is not a period in ns (1..100)"
+            exit 2
+        }
+        continue
+    }
+    if {$a eq "-loads"} {
+        set load_tags [lindex $args [incr k]]
+        foreach t $load_tags {
+            if {![regexp {^fo[0-9]+$} $t] && !([string is double -strict $t] && $t > 0)} {
+                puts stderr "ERROR: sim/postlayout.tcl: -loads: '$t' is neither a load in fF nor foN"
+                exit 2
+            }
+        }
+        continue
+    }
+    lappend corners $a
+}
 if {![llength $corners]} {
     set short [dict create]
     dict for {a k} $corners::alias { dict set short $k $a }
@@ -59,6 +100,25 @@ foreach c $corners {
 }
 set cell_list [expr {[info exists env(TS_CELLS)] && $env(TS_CELLS) ne "" ? $env(TS_CELLS) : [cells::names $kind]}]
 set tag ${kind}cells
+
+# the loads of a cell for -loads: {tag fF ...}
+proc loads_of {c} {
+    global build kind load_tags
+    set o {}
+    foreach t $load_tags {
+        if {[regexp {^fo([0-9]+)$} $t -> n]} {
+            set p $build/sim/${kind}cells.tt.tcl
+            if {![file exists $p]} { puts stderr "ERROR: cell $c: -loads $t needs $p (run the 50 ps bench first)"; exit 1 }
+            source $p
+            if {![dict exists $res $c]} { puts stderr "ERROR: cell $c: not in $p"; exit 1 }
+            set cin [dict get [lindex [dict values [dict get $res $c]] 0] cin]
+            lappend o $t [format %.2f [expr {$n * $cin * 1e15}]]
+        } else {
+            lappend o $t $t
+        }
+    }
+    return $o
+}
 
 file mkdir $out
 if {$collect} {
@@ -85,15 +145,18 @@ foreach corner $corners {
             puts stderr "ERROR: cell $c: no extracted netlist $nl (run make cells)"
             exit 1
         }
-        lappend insts [fn::inst $root $c $nl]
+        set in [fn::inst $root $c $nl]
+        if {[llength $load_tags]} { dict set in loads [loads_of $c] }
+        lappend insts $in
     }
     # the period: long enough for the slowest cell of the kind to settle
-    set r [sim::run $corner $insts $out $tag [corners::period $corner $kind]]
+    set T [expr {$period ne "" ? $period * 1e-9 : [corners::period $corner $kind]}]
+    set r [sim::run $corner $insts $out $tag $T]
     set res [dict create]
     set cl {}
     set i 0
     foreach c $cell_list {
-        foreach L $sim::loads {
+        foreach L [dict keys [dict get $r $i]] {
             dict set res $c $L [dict get $r $i $L]
         }
         set why [fn::check $root $c [dict get $res $c] [sim::vdd $corner]]
