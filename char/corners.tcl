@@ -43,8 +43,8 @@
 namespace eval corners {
     variable C {
         tt_025C_1v80 {fet tt temp 25  vdd 1.80 vddl 1.26 lib ci      unreleased 1 kinds {row ls} suffix ""    process 1.0 settle {row 2.0e-9 ls 5.0e-9}}
-        ss_100C_1v60 {fet ss temp 100 vdd 1.60 vddl 1.13 lib ci      kinds {row ls} suffix ""    process 1.0 settle {row 3.0e-9 ls 10.0e-9}}
-        tt_025C_1v26 {fet tt temp 25  vdd 1.26           lib ci      kinds {row}    suffix _1v26 process 1.0 settle {row 3.0e-9}}
+        ss_100C_1v60 {fet ss temp 100 vdd 1.60 vddl 1.13 lib corners kinds {row ls} suffix ""    process 1.0 settle {row 3.0e-9 ls 10.0e-9}}
+        tt_025C_1v26 {fet tt temp 25  vdd 1.26           lib corners kinds {row}    suffix _1v26 process 1.0 settle {row 3.0e-9}}
         tt_100C_1v80 {fet tt temp 100 vdd 1.80 vddl 1.26 lib corners unreleased 1 kinds {row ls} suffix ""    process 1.0 settle {row 2.0e-9 ls 6.0e-9}}
         ss_n40C_1v60 {fet ss temp -40 vdd 1.60 vddl 1.13 lib corners kinds {row ls} suffix ""    process 1.0 settle {row 3.0e-9 ls 10.0e-9}}
         ff_n40C_1v95 {fet ff temp -40 vdd 1.95 vddl 1.39 lib corners unreleased 1 kinds {row ls} suffix ""    process 1.0 settle {row 2.0e-9 ls 4.0e-9}}
@@ -64,6 +64,19 @@ namespace eval corners {
     # the conventions' short names (../shared/CONVENTIONS.md: tt, ss, and ss
     # at -40 C for converters)
     variable alias {tt tt_025C_1v80 ss ss_100C_1v80 ss_m40 ss_n40C_1v80}
+    # The extraction a corner's function check simulates.  The corners the
+    # reports and goals read (the aliases: tt, ss, ss_m40) run on the flow's
+    # extraction with parasitic R and C (build/pex); every other function
+    # check on the C-only extraction (build/pexc), five times faster: it
+    # checks settled levels and swing, which the resistance does not move
+    # (the R and C delays are in the reports and the Liberty).
+    variable rc_checks {tt_025C_1v80 ss_100C_1v80 ss_n40C_1v80}
+}
+
+# the extraction directory name of a corner's function check: pex | pexc
+proc corners::pex_view {corner} {
+    variable rc_checks
+    return [expr {[resolve $corner] in $rc_checks ? "pex" : "pexc"}]
 }
 
 # the Liberty corners (lib ci or corners), in table order

@@ -140,7 +140,8 @@ foreach corner $corners {
     set t0 [tpl::ms]
     set insts {}
     foreach c $cell_list {
-        set nl $pex/$c.spice
+        # the corner's extraction (char/corners.tcl pex_view), unless TS_PEX names one
+        set nl [expr {[info exists env(TS_PEX)] ? $pex : "$build/[corners::pex_view $corner]"}]/$c.spice
         if {![file exists $nl]} {
             puts stderr "ERROR: cell $c: no extracted netlist $nl (run make cells)"
             exit 1

@@ -4,7 +4,7 @@ Written by `reports/shortfalls.tcl` (`make shortfalls`) from the goals in `repor
 each evaluated on this checkout's measurements under `build/`. One row per goal and cell not met;
 `.ci/run` prints this list, and `make release` refuses while it holds a row.
 
-104 rows; 1524 goal checks met.
+105 rows; 1524 goal checks met.
 
 | goal | figure | cell | goal | measured | command |
 |---|---|---|---|---|---|
@@ -112,3 +112,4 @@ each evaluated on this checkout's measurements under `build/`. One row per goal 
 | ls_drive | converter switches (full swing) with its input driven by trimsizer__inv_1 at 1.26 V, tt and ss | trimsizer__lspass_1 ss | PASS | FAIL: X 1.80 V with A low, 1.80 V with A high | `make sim` |
 | ls_drive | converter switches (full swing) with its input driven by trimsizer__inv_1 at 1.26 V, tt and ss | trimsizer__lspass_2 ss | PASS | FAIL: X 1.80 V with A low, 1.80 V with A high | `make sim` |
 | ls_drive | converter switches (full swing) with its input driven by trimsizer__inv_1 at 1.26 V, tt and ss | trimsizer__lspass_4 ss | PASS | FAIL: X 1.80 V with A low, 1.80 V with A high | `make sim` |
+| row_vs_hs | row cell worst-edge delay / sky130hs peer's (Liberty), tt, at 5 and 10 fF (50 ps), and 10 fF, FO4, FO16 at 70 and 300 ps, at equal or smaller area | - | <= 0.90, area <= 1.00 | not measured: /work/main/build/sim/s70/rowcells.tt.tcl missing | `make sim reports` |

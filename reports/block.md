@@ -20,32 +20,32 @@ outputs. Taps and fill: sky130hs.
 | die | 3940.06 um2 (69.60 x 56.61 um) |
 | core | 2597.4 um2 |
 | rows (island + VDDH) | 2514.28 um2 (island 540.26 um2) |
-| cell area (no taps, fill) | 1022.98 um2 (island 238.16 um2) |
-| utilisation of the rows | 40.7 % (island 44.1 %) |
-| taps / fill instances | 48 / 197 |
+| cell area (no taps, fill) | 1013.39 um2 (island 233.37 um2) |
+| utilisation of the rows | 40.3 % (island 43.2 %) |
+| taps / fill instances | 48 / 191 |
 | well gap island - VDDH rows | 1.92 um between rows (nwell.2a 1.27 between wells) |
 | converter VDDL bars / island VGND joins | 9 / 6 |
 | detailed-route violations | 0 |
 | clock period | 5.0 ns |
-| worst setup slack (tt) | 2.992 ns |
-| worst hold slack (tt) | 0.2953 ns |
-| worst path through the island | 2.992 ns slack, i[6] -> r6/D, 1.26 V cells trimsizer__clkbuf_4_1v26, trimsizer__clkinv_8_1v26 |
+| worst setup slack (tt) | 2.9878 ns |
+| worst hold slack (tt) | 0.2944 ns |
+| worst path through the island | 2.9878 ns slack, i[6] -> r6/D, 1.26 V cells trimsizer__clkbuf_4_1v26, trimsizer__clkinv_8_1v26 |
 | island cells bound to the 1.26 V Liberty | 16 (binding errors 0) |
-| power, tt, 0.1 input activity, 5.0 ns clock | 579.96 uW (internal 407.68, switching 172.23, leakage 0.05); island 8.82 uW |
+| power, tt, 0.1 input activity, 5.0 ns clock | 589.36 uW (internal 417.01, switching 172.31, leakage 0.05); island 8.81 uW |
 
 ## The converters in place (tt, worst path through each)
 
 | instance | cell | A->X delay ps | path slack ns | island cells before it (1.26 V) |
 |---|---|---|---|---|
-| ls0 | trimsizer__lsdcvs_1 | 223 | 4.2784 | trimsizer__buf_1_1v26, trimsizer__inv_1_1v26 |
-| ls1 | trimsizer__lsdcvs_2 | 213 | 4.3113 | trimsizer__buf_2_1v26, trimsizer__inv_2_1v26 |
-| ls2 | trimsizer__lsdcvs_4 | 280 | 4.2054 | trimsizer__buf_4_1v26, trimsizer__inv_4_1v26 |
-| ls3 | trimsizer__lspass_1 | 1262 | 3.2899 | trimsizer__buf_8_1v26, trimsizer__inv_8_1v26 |
-| ls4 | trimsizer__lspass_2 | 1272 | 3.2982 | trimsizer__buf_16_1v26, trimsizer__inv_16_1v26 |
-| ls5 | trimsizer__lspass_4 | 1195 | 3.2809 | trimsizer__clkbuf_2_1v26, trimsizer__clkinv_4_1v26 |
-| ls6 | trimsizer__lskeep_1 | 1411 | 2.9920 | trimsizer__clkbuf_4_1v26, trimsizer__clkinv_8_1v26 |
-| ls7 | trimsizer__lskeep_2 | 1349 | 3.1956 | trimsizer__clkbuf_8_1v26 |
-| ls8 | trimsizer__lskeep_4 | 1304 | 3.2599 | trimsizer__clkbuf_16_1v26 |
+| ls0 | trimsizer__lsdcvs_1 | 220 | 4.2753 | trimsizer__buf_1_1v26, trimsizer__inv_1_1v26 |
+| ls1 | trimsizer__lsdcvs_2 | 212 | 4.3089 | trimsizer__buf_2_1v26, trimsizer__inv_2_1v26 |
+| ls2 | trimsizer__lsdcvs_4 | 279 | 4.2006 | trimsizer__buf_4_1v26, trimsizer__inv_4_1v26 |
+| ls3 | trimsizer__lspass_1 | 1260 | 3.2859 | trimsizer__buf_8_1v26, trimsizer__inv_8_1v26 |
+| ls4 | trimsizer__lspass_2 | 1273 | 3.2997 | trimsizer__buf_16_1v26, trimsizer__inv_16_1v26 |
+| ls5 | trimsizer__lspass_4 | 1192 | 3.2843 | trimsizer__clkbuf_2_1v26, trimsizer__clkinv_4_1v26 |
+| ls6 | trimsizer__lskeep_1 | 1411 | 2.9878 | trimsizer__clkbuf_4_1v26, trimsizer__clkinv_8_1v26 |
+| ls7 | trimsizer__lskeep_2 | 1343 | 3.2030 | trimsizer__clkbuf_8_1v26 |
+| ls8 | trimsizer__lskeep_4 | 1299 | 3.2602 | trimsizer__clkbuf_16_1v26 |
 
 ## Cells
 
@@ -88,7 +88,7 @@ Every row cell is used at 1.26 V and at 1.8 V; all nine converters are used.
 
 | check | result |
 |---|---|
-| merged GDS layers | 40 layer/datatypes; shapes on met1..met5 (68..72/20): 1156 / 251 / 148 / 11 / 6 |
+| merged GDS layers | 40 layer/datatypes; shapes on met1..met5 (68..72/20): 1135 / 248 / 148 / 11 / 6 |
 | Magic drc(full), flattened | 0 errors |
 | KLayout sky130A_mr.drc (feol beol offgrid floating_met) | 0 errors, 241 rules checked |
 | netgen LVS vs routed netlist | PASS (our 25 cell types against the hand-written CDL; sky130hs cells against their own Magic extraction, connectivity only) |
@@ -110,6 +110,6 @@ Every row cell is used at 1.26 V and at 1.8 V; all nine converters are used.
 | lvs | ok |
 | lvsok | ok |
 
-- views: lef written by char/lef.tcl to trimsizer.lef, equal to lib/trimsizer.lef
+- views: lef written by char/lef.tcl to trimsizer.lef, DIFFERS from lib/trimsizer.lef (stale against the build)
 - views: tt from lib/trimsizer__tt_025C_1v80.lib
 - views: tt_1v26 from lib/trimsizer__tt_025C_1v26.lib

@@ -19,31 +19,31 @@ Peers: sky130_fd_sc_hd__tt_025C_1v80.lib; sky130_fd_sc_hs__tt_025C_1v80.lib.
 
 | cell | delay ps | energy fJ | hd peer | hd delay ps | hd energy fJ | delay / hd | energy / hd | hs delay ps | hs energy fJ | delay / hs | energy / hs |
 |---|---:|---:|---|---:|---:|---:|---:|---:|---:|---:|---:|
-| trimsizer__inv_1 | 82 | 39.0 | hd__inv_1 | 92 | 38.2 | 0.89 | 1.02 | 71 | 45.6 | 1.15 | 0.86 |
-| trimsizer__inv_2 | 54 | 42.0 | hd__inv_2 | 66 | 40.8 | 0.83 | 1.03 | 51 | 52.0 | 1.06 | 0.81 |
-| trimsizer__inv_4 | 41 | 50.4 | hd__inv_4 | 55 | 49.2 | 0.74 | 1.03 | 43 | 71.3 | 0.94 | 0.71 |
-| trimsizer__inv_8 | 31 | 65.3 | hd__inv_8 | 49 | 65.0 | 0.64 | 1.00 | 40 | 108.6 | 0.78 | 0.60 |
-| trimsizer__inv_16 | 26 | 97.0 | hd__inv_16 | 48 | 92.3 | 0.55 | 1.05 | 34 | 187.3 | 0.78 | 0.52 |
-| trimsizer__buf_1 | 97 | 53.9 | hd__buf_1 | 140 | 48.6 | 0.69 | 1.11 | 99 | 54.3 | 0.98 | 0.99 |
-| trimsizer__buf_2 | 88 | 64.0 | hd__buf_2 | 136 | 59.7 | 0.65 | 1.07 | 100 | 66.3 | 0.88 | 0.97 |
-| trimsizer__buf_4 | 106 | 83.8 | hd__buf_4 | 140 | 81.3 | 0.75 | 1.03 | 93 | 93.9 | 1.14 | 0.89 |
-| trimsizer__buf_8 | 93 | 130.7 | hd__buf_8 | 118 | 136.1 | 0.79 | 0.96 | 92 | 155.9 | 1.01 | 0.84 |
-| trimsizer__buf_16 | 73 | 229.3 | hd__buf_16 | 124 | 243.2 | 0.59 | 0.94 | 89 | 279.0 | 0.82 | 0.82 |
-| trimsizer__clkbuf_2 | 93 | 62.5 | hd__clkbuf_2 | 123 | 59.2 | 0.76 | 1.06 | 103 | 61.3 | 0.91 | 1.02 |
-| trimsizer__clkbuf_4 | 109 | 85.1 | hd__clkbuf_4 | 144 | 77.5 | 0.75 | 1.10 | 111 | 82.4 | 0.98 | 1.03 |
-| trimsizer__clkbuf_8 | 96 | 136.1 | hd__clkbuf_8 | 135 | 117.7 | 0.71 | 1.16 | 105 | 131.9 | 0.92 | 1.03 |
-| trimsizer__clkbuf_16 | 91 | 240.0 | hd__clkbuf_16 | 141 | 201.1 | 0.65 | 1.19 | 104 | 225.6 | 0.88 | 1.06 |
-| trimsizer__clkinv_4 | 33 | 52.9 | hd__clkinv_4 | 48 | 52.4 | 0.69 | 1.01 | 40 | 85.4 | 0.83 | 0.62 |
-| trimsizer__clkinv_8 | 27 | 67.5 | hd__clkinv_8 | 43 | 69.1 | 0.62 | 0.98 | 34 | 138.9 | 0.79 | 0.49 |
-| trimsizer__lsdcvs_1 | 230 | 106.2 | hd__lpflow_lsbuf_lh_hl_isowell_tap_1 | 275 | 147.5 | 0.84 | 0.72 | - | - | - | - |
-| trimsizer__lsdcvs_2 | 231 | 121.2 | hd__lpflow_lsbuf_lh_hl_isowell_tap_2 | 242 | 157.5 | 0.95 | 0.77 | - | - | - | - |
-| trimsizer__lsdcvs_4 | 299 | 129.5 | hd__lpflow_lsbuf_lh_hl_isowell_tap_4 | 254 | 177.1 | 1.18 | 0.73 | - | - | - | - |
-| trimsizer__lspass_1 \* | 1276 | 126.6 | hd__lpflow_lsbuf_lh_hl_isowell_tap_1 | 275 | 147.5 | 4.64 | 0.86 | - | - | - | - |
-| trimsizer__lspass_2 \* | 1274 | 148.7 | hd__lpflow_lsbuf_lh_hl_isowell_tap_2 | 242 | 157.5 | 5.26 | 0.94 | - | - | - | - |
-| trimsizer__lspass_4 \* | 1205 | 189.6 | hd__lpflow_lsbuf_lh_hl_isowell_tap_4 | 254 | 177.1 | 4.74 | 1.07 | - | - | - | - |
-| trimsizer__lskeep_1 \* | 1433 | 121.5 | hd__lpflow_lsbuf_lh_hl_isowell_tap_1 | 275 | 147.5 | 5.21 | 0.82 | - | - | - | - |
-| trimsizer__lskeep_2 \* | 1361 | 140.2 | hd__lpflow_lsbuf_lh_hl_isowell_tap_2 | 242 | 157.5 | 5.62 | 0.89 | - | - | - | - |
-| trimsizer__lskeep_4 \* | 1312 | 175.3 | hd__lpflow_lsbuf_lh_hl_isowell_tap_4 | 254 | 177.1 | 5.16 | 0.99 | - | - | - | - |
+| trimsizer__inv_1 | 82 | 40.1 | hd__inv_1 | 92 | 38.2 | 0.89 | 1.05 | 71 | 45.6 | 1.15 | 0.88 |
+| trimsizer__inv_2 | 54 | 44.0 | hd__inv_2 | 66 | 40.8 | 0.82 | 1.08 | 51 | 52.0 | 1.06 | 0.85 |
+| trimsizer__inv_4 | 39 | 54.4 | hd__inv_4 | 55 | 49.2 | 0.71 | 1.11 | 43 | 71.3 | 0.91 | 0.76 |
+| trimsizer__inv_8 | 30 | 72.8 | hd__inv_8 | 49 | 65.0 | 0.62 | 1.12 | 40 | 108.6 | 0.76 | 0.67 |
+| trimsizer__inv_16 | 26 | 112.0 | hd__inv_16 | 48 | 92.3 | 0.55 | 1.21 | 34 | 187.3 | 0.77 | 0.60 |
+| trimsizer__buf_1 | 97 | 54.8 | hd__buf_1 | 140 | 48.6 | 0.69 | 1.13 | 99 | 54.3 | 0.99 | 1.01 |
+| trimsizer__buf_2 | 88 | 65.0 | hd__buf_2 | 136 | 59.7 | 0.65 | 1.09 | 100 | 66.3 | 0.87 | 0.98 |
+| trimsizer__buf_4 | 104 | 85.1 | hd__buf_4 | 140 | 81.3 | 0.74 | 1.05 | 93 | 93.9 | 1.11 | 0.91 |
+| trimsizer__buf_8 | 92 | 132.9 | hd__buf_8 | 118 | 136.1 | 0.78 | 0.98 | 92 | 155.9 | 1.00 | 0.85 |
+| trimsizer__buf_16 | 72 | 234.8 | hd__buf_16 | 124 | 243.2 | 0.58 | 0.97 | 89 | 279.0 | 0.81 | 0.84 |
+| trimsizer__clkbuf_2 | 93 | 63.4 | hd__clkbuf_2 | 123 | 59.2 | 0.76 | 1.07 | 103 | 61.3 | 0.91 | 1.03 |
+| trimsizer__clkbuf_4 | 106 | 86.4 | hd__clkbuf_4 | 144 | 77.5 | 0.74 | 1.11 | 111 | 82.4 | 0.96 | 1.05 |
+| trimsizer__clkbuf_8 | 95 | 138.1 | hd__clkbuf_8 | 135 | 117.7 | 0.70 | 1.17 | 105 | 131.9 | 0.91 | 1.05 |
+| trimsizer__clkbuf_16 | 91 | 243.6 | hd__clkbuf_16 | 141 | 201.1 | 0.64 | 1.21 | 104 | 225.6 | 0.87 | 1.08 |
+| trimsizer__clkinv_4 | 32 | 56.9 | hd__clkinv_4 | 48 | 52.4 | 0.66 | 1.08 | 40 | 85.4 | 0.80 | 0.67 |
+| trimsizer__clkinv_8 | 26 | 74.7 | hd__clkinv_8 | 43 | 69.1 | 0.60 | 1.08 | 34 | 138.9 | 0.78 | 0.54 |
+| trimsizer__lsdcvs_1 | 230 | 107.7 | hd__lpflow_lsbuf_lh_hl_isowell_tap_1 | 275 | 147.5 | 0.84 | 0.73 | - | - | - | - |
+| trimsizer__lsdcvs_2 | 231 | 122.8 | hd__lpflow_lsbuf_lh_hl_isowell_tap_2 | 242 | 157.5 | 0.95 | 0.78 | - | - | - | - |
+| trimsizer__lsdcvs_4 | 296 | 132.3 | hd__lpflow_lsbuf_lh_hl_isowell_tap_4 | 254 | 177.1 | 1.17 | 0.75 | - | - | - | - |
+| trimsizer__lspass_1 \* | 1276 | 143.7 | hd__lpflow_lsbuf_lh_hl_isowell_tap_1 | 275 | 147.5 | 4.64 | 0.97 | - | - | - | - |
+| trimsizer__lspass_2 \* | 1274 | 168.7 | hd__lpflow_lsbuf_lh_hl_isowell_tap_2 | 242 | 157.5 | 5.26 | 1.07 | - | - | - | - |
+| trimsizer__lspass_4 \* | 1200 | 213.7 | hd__lpflow_lsbuf_lh_hl_isowell_tap_4 | 254 | 177.1 | 4.72 | 1.21 | - | - | - | - |
+| trimsizer__lskeep_1 \* | 1432 | 135.6 | hd__lpflow_lsbuf_lh_hl_isowell_tap_1 | 275 | 147.5 | 5.21 | 0.92 | - | - | - | - |
+| trimsizer__lskeep_2 \* | 1360 | 156.3 | hd__lpflow_lsbuf_lh_hl_isowell_tap_2 | 242 | 157.5 | 5.62 | 0.99 | - | - | - | - |
+| trimsizer__lskeep_4 \* | 1306 | 194.0 | hd__lpflow_lsbuf_lh_hl_isowell_tap_4 | 254 | 177.1 | 5.14 | 1.10 | - | - | - | - |
 
 ## ss_100C_1v60 (ss, 100 C, VPWR 1.60 V, converters from VDDL 1.13 V)
 
@@ -51,25 +51,25 @@ Peers: sky130_fd_sc_hd__ss_100C_1v60.lib; no sky130hs Liberty at this corner.
 
 | cell | delay ps | energy fJ | hd peer | hd delay ps | hd energy fJ | delay / hd | energy / hd | hs delay ps | hs energy fJ | delay / hs | energy / hs |
 |---|---:|---:|---|---:|---:|---:|---:|---:|---:|---:|---:|
-| trimsizer__inv_1 | 101 | 31.3 | hd__inv_1 | 131 | 30.9 | 0.77 | 1.01 | - | - | - | - |
-| trimsizer__inv_2 | 65 | 33.8 | hd__inv_2 | 95 | 33.2 | 0.69 | 1.02 | - | - | - | - |
-| trimsizer__inv_4 | 49 | 40.8 | hd__inv_4 | 77 | 41.0 | 0.63 | 0.99 | - | - | - | - |
-| trimsizer__inv_8 | 38 | 52.5 | hd__inv_8 | 67 | 55.4 | 0.56 | 0.95 | - | - | - | - |
-| trimsizer__inv_16 | 32 | 77.5 | hd__inv_16 | 64 | 80.4 | 0.50 | 0.96 | - | - | - | - |
-| trimsizer__buf_1 | 131 | 43.2 | hd__buf_1 | 236 | 39.4 | 0.56 | 1.10 | - | - | - | - |
-| trimsizer__buf_2 | 118 | 51.3 | hd__buf_2 | 250 | 48.5 | 0.47 | 1.06 | - | - | - | - |
-| trimsizer__buf_4 | 144 | 67.0 | hd__buf_4 | 242 | 66.7 | 0.59 | 1.00 | - | - | - | - |
-| trimsizer__buf_8 | 126 | 103.7 | hd__buf_8 | 200 | 112.3 | 0.63 | 0.92 | - | - | - | - |
-| trimsizer__buf_16 | 97 | 183.4 | hd__buf_16 | 206 | 199.8 | 0.47 | 0.92 | - | - | - | - |
-| trimsizer__clkbuf_2 | 134 | 50.1 | hd__clkbuf_2 | 207 | 48.0 | 0.65 | 1.04 | - | - | - | - |
-| trimsizer__clkbuf_4 | 161 | 67.7 | hd__clkbuf_4 | 245 | 62.8 | 0.66 | 1.08 | - | - | - | - |
-| trimsizer__clkbuf_8 | 141 | 107.4 | hd__clkbuf_8 | 229 | 95.8 | 0.62 | 1.12 | - | - | - | - |
-| trimsizer__clkbuf_16 | 134 | 188.6 | hd__clkbuf_16 | 236 | 163.5 | 0.57 | 1.15 | - | - | - | - |
-| trimsizer__clkinv_4 | 49 | 42.9 | hd__clkinv_4 | 74 | 43.9 | 0.67 | 0.98 | - | - | - | - |
-| trimsizer__clkinv_8 | 40 | 54.5 | hd__clkinv_8 | 62 | 59.4 | 0.65 | 0.92 | - | - | - | - |
-| trimsizer__lsdcvs_1 | 349 | 91.8 | hd__lpflow_lsbuf_lh_hl_isowell_tap_1 | 473 | 120.2 | 0.74 | 0.76 | - | - | - | - |
-| trimsizer__lsdcvs_2 | 350 | 107.7 | hd__lpflow_lsbuf_lh_hl_isowell_tap_2 | 422 | 128.5 | 0.83 | 0.84 | - | - | - | - |
-| trimsizer__lsdcvs_4 | 454 | 107.7 | hd__lpflow_lsbuf_lh_hl_isowell_tap_4 | 449 | 144.9 | 1.01 | 0.74 | - | - | - | - |
+| trimsizer__inv_1 | 101 | 32.2 | hd__inv_1 | 131 | 30.9 | 0.77 | 1.04 | - | - | - | - |
+| trimsizer__inv_2 | 65 | 35.5 | hd__inv_2 | 95 | 33.2 | 0.69 | 1.07 | - | - | - | - |
+| trimsizer__inv_4 | 47 | 44.0 | hd__inv_4 | 77 | 41.0 | 0.61 | 1.07 | - | - | - | - |
+| trimsizer__inv_8 | 37 | 58.6 | hd__inv_8 | 67 | 55.4 | 0.55 | 1.06 | - | - | - | - |
+| trimsizer__inv_16 | 32 | 90.0 | hd__inv_16 | 64 | 80.4 | 0.50 | 1.12 | - | - | - | - |
+| trimsizer__buf_1 | 131 | 44.1 | hd__buf_1 | 236 | 39.4 | 0.56 | 1.12 | - | - | - | - |
+| trimsizer__buf_2 | 118 | 52.2 | hd__buf_2 | 250 | 48.5 | 0.47 | 1.08 | - | - | - | - |
+| trimsizer__buf_4 | 141 | 67.9 | hd__buf_4 | 242 | 66.7 | 0.58 | 1.02 | - | - | - | - |
+| trimsizer__buf_8 | 125 | 105.5 | hd__buf_8 | 200 | 112.3 | 0.62 | 0.94 | - | - | - | - |
+| trimsizer__buf_16 | 97 | 188.4 | hd__buf_16 | 206 | 199.8 | 0.47 | 0.94 | - | - | - | - |
+| trimsizer__clkbuf_2 | 134 | 50.8 | hd__clkbuf_2 | 207 | 48.0 | 0.65 | 1.06 | - | - | - | - |
+| trimsizer__clkbuf_4 | 157 | 68.6 | hd__clkbuf_4 | 245 | 62.8 | 0.64 | 1.09 | - | - | - | - |
+| trimsizer__clkbuf_8 | 140 | 109.0 | hd__clkbuf_8 | 229 | 95.8 | 0.61 | 1.14 | - | - | - | - |
+| trimsizer__clkbuf_16 | 133 | 191.5 | hd__clkbuf_16 | 236 | 163.5 | 0.56 | 1.17 | - | - | - | - |
+| trimsizer__clkinv_4 | 48 | 46.2 | hd__clkinv_4 | 74 | 43.9 | 0.65 | 1.05 | - | - | - | - |
+| trimsizer__clkinv_8 | 40 | 60.6 | hd__clkinv_8 | 62 | 59.4 | 0.64 | 1.02 | - | - | - | - |
+| trimsizer__lsdcvs_1 | 349 | 93.2 | hd__lpflow_lsbuf_lh_hl_isowell_tap_1 | 473 | 120.2 | 0.74 | 0.78 | - | - | - | - |
+| trimsizer__lsdcvs_2 | 349 | 109.0 | hd__lpflow_lsbuf_lh_hl_isowell_tap_2 | 422 | 128.5 | 0.83 | 0.85 | - | - | - | - |
+| trimsizer__lsdcvs_4 | 449 | 109.6 | hd__lpflow_lsbuf_lh_hl_isowell_tap_4 | 449 | 144.9 | 1.00 | 0.76 | - | - | - | - |
 
 ## tt_025C_1v26 (tt, 25 C, VPWR 1.26 V)
 
