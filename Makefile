@@ -102,9 +102,11 @@ $(B)/sim/pexc/pexc.ok: $(B)/cells.ok sim/bench.tcl sim/postlayout.tcl sim/functi
 # row cells at tt at more points for reports/rowcells.md and the goal
 # row_vs_hs: input slew 70 and 300 ps, 10 fF and 4 and 16 times the cell's
 # own input capacitance
-$(B)/sim/points.ok: $(B)/sim/rowcells.ok
-	TS_OUT=$(CURDIR)/$(B)/sim/s70 $(TCLSH) sim/postlayout.tcl row tt -slew 70 -loads "10 fo4 fo16" -period 3
-	TS_OUT=$(CURDIR)/$(B)/sim/s300 $(TCLSH) sim/postlayout.tcl row tt -slew 300 -loads "10 fo4 fo16" -period 3
+POINTS := $(B)/sim/s70/points.ok $(B)/sim/s300/points.ok
+$(B)/sim/points.ok: $(POINTS)
+	@touch $@
+$(POINTS): $(B)/sim/s%/points.ok: $(B)/sim/rowcells.ok
+	TS_OUT=$(CURDIR)/$(B)/sim/s$* $(TCLSH) sim/postlayout.tcl row tt -slew $* -loads "10 fo4 fo16" -period 3
 	@touch $@
 # the row cells' sky130hs peers extracted from the platform GDS as ours are
 # and run on the same bench (tt, 50 ps, 5 and 10 fF)

@@ -19,9 +19,9 @@
 
 namespace eval corners {
     variable C {
-        tt_025C_1v80 {sim tt vdd 1.80 temp 25  process 1.0 kinds {row ls} suffix "" settle {row 2.0e-9 ls 5.0e-9}}
+        tt_025C_1v80 {sim tt vdd 1.80 temp 25  process 1.0 kinds {row ls} suffix "" settle {row 3.0e-9 ls 5.0e-9}}
         ss_100C_1v80 {sim ss vdd 1.80 temp 100 process 1.0 kinds {row ls} suffix "" settle {row 3.0e-9 ls 8.0e-9}}
-        tt_025C_1v26 {sim tt vdd 1.26 temp 25  process 1.0 kinds {row}    suffix _1v26 settle {row 3.0e-9}}
+        tt_025C_1v26 {sim tt vdd 1.26 temp 25  process 1.0 kinds {row}    suffix _1v26 settle {row 4.0e-9}}
     }
 }
 

@@ -33,7 +33,7 @@ puts "extraction with parasitic R and C, one ngspice session per step at tt 25 C
 puts "(CONVENTIONS.md). Delays in ps (rise/fall, by output edge), energy per cycle in fJ, area in sites of"
 puts "[format %.2f $S] um x [format %.2f $H] um. The drive load ($loopcfg::drive_load fF per unit of drive) is not in the cost;"
 puts "it guards the cell's drive (see the table below). A row cell's input capacitance is bounded by the larger"
-puts "of its sky130hs peer's (platform Liberty) and its seed's; the converters' is reported, not bounded."
+puts "of its sky130hs peer's (platform Liberty) and its seed's; the converters' is reported, not bounded. \"(re-evaluated)\": the committed widths measured again on the R and C extraction (\`loop/size.tcl -reeval\`); their search, steps and wall time ran on the C-only extraction."
 puts ""
 puts "| cell | sites seed / result / bound | 5 fF seed | 5 fF result | 10 fF seed | 10 fF result | worst 10 fF seed -> result | energy 5/10 fF seed | energy 5/10 fF result | drive load: tr rise/fall seed -> result | input cap fF seed -> result (bound) | cost | painted steps | wall s |"
 puts "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"
@@ -49,7 +49,8 @@ foreach c [cells::names] {
     set re [dict get $s result_eval post_layout]
     set D [expr {$loopcfg::drive_load * [cells::get $c drive]}]fF
     set ws [worst [dict get $se 10fF]]; set wr [worst [dict get $re 10fF]]
-    puts "| $c | [dict get $s seed_eval sites] / [dict get $s result_eval sites] / [dict get $s bound_sites] |\
+    set name [expr {[dict exists $s evaluated] ? "$c (re-evaluated)" : $c}]
+    puts "| $name | [dict get $s seed_eval sites] / [dict get $s result_eval sites] / [dict get $s bound_sites] |\
         [rf [dict get $se 5fF]] | [rf [dict get $re 5fF]] | [rf [dict get $se 10fF]] | [rf [dict get $re 10fF]] |\
         [format %.1f $ws] -> [format %.1f $wr] ([format %+.1f [expr {100.0 * ($wr - $ws) / $ws}]] %) |\
         [dict get $se 5fF e_total_fJ]/[dict get $se 10fF e_total_fJ] | [dict get $re 5fF e_total_fJ]/[dict get $re 10fF e_total_fJ] |\
@@ -92,4 +93,5 @@ puts "  among one parameter's candidates the lowest cost wins, equal costs go to
 puts "- steps per finger: `$loopcfg::steps` (relative, then one grid step), at most $loopcfg::max_passes passes per level;"
 puts "  after an accepted move the same direction is tried again; an nf move (+-1) keeps each total width, re-split on the grid,"
 puts "  and is judged after its re-split widths are line-searched from it at the same level"
+puts "- after the parameters, each stage's n/p ratio: the pfet width moved as a width, the nfet total the other way by as much (input capacitance kept)"
 puts "- area bound: $loopcfg::bound_rule, never exceeded (points over it are refused before painting)"

@@ -118,28 +118,33 @@ LEF and Liberty with the regenerated ones byte for byte).
 
 ## Results, and where they fall short
 
-Row cells (`reports/rowcells.md`, tt, 10 fF, against the sky130hs cell of the
-same drive, worst edge): at equal or smaller area `inv_4/8/16`, `clkinv_4/8`,
-`buf_1/2/16` are faster (ratio 0.83 to 0.99); `inv_1` (2 sites instead of 3),
-`inv_2`, `buf_4`, `buf_8` are slower by 3 to 15 %. The clock buffers are faster
-(0.89 to 0.98) and balanced to within 1 ps, but take one site more than their
-peers.
+Row cells (`reports/rowcells.md`, tt, 10 fF, worst edge, extraction with R and C):
+against the sky130hs peer's Liberty only `buf_2` (0.93) and `clkbuf_2` (0.98, one
+site wider) are faster; the others are 1.04 to 1.71 times slower, `inv_16` the
+worst. The same bench on the peers' own GDS, extracted as ours are
+(`sim/hspeers.tcl`), is slower than their Liberty (`inv_1` 89 ps against 71 ps):
+against that, `inv_1/2/4`, `buf_1` and `clkbuf_4/8` are within 3 % of their peer's
+layout, `buf_2` (0.89), `clkbuf_2` (0.93) and `clkinv_4` (0.95) ahead, and the wide
+cells behind (`inv_16` 1.60, `buf_4` 1.16, `clkinv_8` 1.14, `buf_8`, `buf_16` 1.12):
+the resistance of their poly and li1 straps, which the C-only extraction did not
+see. At 5 fF and at 70 and 300 ps into 10 fF, FO4 and FO16 the picture is the same;
+no cell meets 0.9 of its peer at every point (goal `row_vs_hs`, SHORTFALLS.md).
 
 Up-converters (`reports/levelshifters.md`): the DCVS converters are the
-library's level shifters to use. Against the kit's extracted
-`lpflow_lsbuf_lh_hl_isowell_tap_1` at tt, 10 fF (307/420 ps, 146.7 fJ, 35.03 um2),
-`trimsizer__lsdcvs_1` is 142/230 ps, 106.0 fJ, 15.98 um2: 2.16 times faster on the
-rising edge, but only 1.83 times on the falling edge, 0.72 of the energy and 0.46
+library's level shifters to use. Against the kit's
+`lpflow_lsbuf_lh_hl_isowell_tap_1`, extracted with R and C as ours, at tt, 10 fF (316/404 ps, 131.4 fJ, 35.03 um2),
+`trimsizer__lsdcvs_1` is 149/230 ps, 98.3 fJ, 15.98 um2: 2.12 times faster on the
+rising edge, but only 1.75 times on the falling edge, 0.75 of the energy and 0.46
 of the area. **The goal (2x on both edges, half the energy, a third of the area)
 is met on the rising edge only.** The falling edge goes through four stages (the
 VDDL inverter, the half latch's nfet against its pfet, the other pfet charging
-`q`, the output inverter), the rising edge through two; the loop bought its 26 ps (256 to 230) with the `q` pfet in two
-fingers, at 12 fJ more energy, and the input inverter's pfet is at the most one
+`q`, the output inverter), the rising edge through two; the loop brought it from the seed's 322 to 230 ps with the `q` pfet in two
+fingers, at 13.5 fJ more energy, and the input inverter's pfet is at the most one
 finger holds in the row (1.105 um: the generator gives that inverter one
 finger). The drive-4 variant trades fall delay for drive.
 
 The pass-gate converters work (full swing at tt and ss from 1.26 V) but rise in
-1.2 to 1.4 ns at tt and 1.7 to 2.2 ns at ss, four times slower than the kit:
+1.1 to 1.2 ns at tt and 1.6 to 1.8 ns at ss, 3.5 times slower than the kit:
 the lvt pass device gated by VDDL = 1.26 V brings its node only to about VDDL - Vth,
 and the restoring inverter and keeper must then finish the edge. The seed
 paper's ranking (keeper pass-gate best) does not carry over to SKY130: its
@@ -150,7 +155,7 @@ at all** (reported, not a pass mark; the DCVS converters do).
 Well plan: every converter pfet, the DCVS input inverter's VDDL pfet included,
 sits in the cell's one VDDH well (body VPB). Measured on the same extraction with
 only that pfet's body moved to VDDL (what a VDDL well would give): the falling
-edge of `lsdcvs_1` improves from 230 to 213 ps at tt, 10 fF, the rising edge not
+edge of `lsdcvs_1` improves from 230 to 215 ps at tt, 10 fF, the rising edge not
 at all; a VDDL well of its own would cost at least 2.73 um (6 sites:
 nwell.2a to both VDDH wells plus a tap) on a 10-site cell. LVS sees the true body
 (VPB) of every pfet.
@@ -245,7 +250,10 @@ binds one Liberty cell per name, and `set_voltage` changes no delay).
 the 60-minute limit. Its longest stages: the views (Liberty characterisation,
 436 s) and the tests (438 s, of which the loop's rerun of `inv_1` from its seed
 without the cache takes 216 s and the re-simulation of one arc per cell 97 s).
-`make test` prints the time of every stage at the end.
+`make test` prints the time of every stage at the end. That run predates the
+extraction with R and C, which makes every simulation 3 to 5 times slower (see
+"Extraction: R and C") and adds the C-only, the 70/300 ps and the sky130hs-peer
+benches to `sim`: the clean two-core run has to be timed again.
 
 ## Known limits
 
