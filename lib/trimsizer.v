@@ -16,7 +16,7 @@ module trimsizer__inv_1 (A, Y
 `endif
     assign Y = ~A;
     specify
-        (A -=> Y) = (0.0565, 0.0337);
+        (A -=> Y) = (0.0617, 0.0381);
     endspecify
 endmodule
 `endcelldefine
@@ -34,7 +34,7 @@ module trimsizer__inv_1_1v26 (A, Y
 `endif
     assign Y = ~A;
     specify
-        (A -=> Y) = (0.1048, 0.0522);
+        (A -=> Y) = (0.1132, 0.0575);
     endspecify
 endmodule
 `endcelldefine
@@ -52,7 +52,7 @@ module trimsizer__inv_2 (A, Y
 `endif
     assign Y = ~A;
     specify
-        (A -=> Y) = (0.0409, 0.0235);
+        (A -=> Y) = (0.0451, 0.0292);
     endspecify
 endmodule
 `endcelldefine
@@ -70,7 +70,7 @@ module trimsizer__inv_2_1v26 (A, Y
 `endif
     assign Y = ~A;
     specify
-        (A -=> Y) = (0.0720, 0.0401);
+        (A -=> Y) = (0.0780, 0.0463);
     endspecify
 endmodule
 `endcelldefine
@@ -88,7 +88,7 @@ module trimsizer__inv_4 (A, Y
 `endif
     assign Y = ~A;
     specify
-        (A -=> Y) = (0.0318, 0.0173);
+        (A -=> Y) = (0.0381, 0.0243);
     endspecify
 endmodule
 `endcelldefine
@@ -106,7 +106,7 @@ module trimsizer__inv_4_1v26 (A, Y
 `endif
     assign Y = ~A;
     specify
-        (A -=> Y) = (0.0573, 0.0335);
+        (A -=> Y) = (0.0651, 0.0405);
     endspecify
 endmodule
 `endcelldefine
@@ -124,7 +124,7 @@ module trimsizer__inv_8 (A, Y
 `endif
     assign Y = ~A;
     specify
-        (A -=> Y) = (0.0264, 0.0150);
+        (A -=> Y) = (0.0385, 0.0274);
     endspecify
 endmodule
 `endcelldefine
@@ -142,7 +142,7 @@ module trimsizer__inv_8_1v26 (A, Y
 `endif
     assign Y = ~A;
     specify
-        (A -=> Y) = (0.0490, 0.0311);
+        (A -=> Y) = (0.0624, 0.0426);
     endspecify
 endmodule
 `endcelldefine
@@ -160,7 +160,7 @@ module trimsizer__inv_16 (A, Y
 `endif
     assign Y = ~A;
     specify
-        (A -=> Y) = (0.0241, 0.0132);
+        (A -=> Y) = (0.0539, 0.0418);
     endspecify
 endmodule
 `endcelldefine
@@ -178,7 +178,7 @@ module trimsizer__inv_16_1v26 (A, Y
 `endif
     assign Y = ~A;
     specify
-        (A -=> Y) = (0.0453, 0.0291);
+        (A -=> Y) = (0.0784, 0.0574);
     endspecify
 endmodule
 `endcelldefine
@@ -196,7 +196,7 @@ module trimsizer__buf_1 (A, X
 `endif
     assign X = A;
     specify
-        (A +=> X) = (0.0714, 0.0805);
+        (A +=> X) = (0.0800, 0.0838);
     endspecify
 endmodule
 `endcelldefine
@@ -214,7 +214,7 @@ module trimsizer__buf_1_1v26 (A, X
 `endif
     assign X = A;
     specify
-        (A +=> X) = (0.1370, 0.1509);
+        (A +=> X) = (0.1486, 0.1514);
     endspecify
 endmodule
 `endcelldefine
@@ -232,7 +232,7 @@ module trimsizer__buf_2 (A, X
 `endif
     assign X = A;
     specify
-        (A +=> X) = (0.0686, 0.0789);
+        (A +=> X) = (0.0753, 0.0835);
     endspecify
 endmodule
 `endcelldefine
@@ -250,7 +250,7 @@ module trimsizer__buf_2_1v26 (A, X
 `endif
     assign X = A;
     specify
-        (A +=> X) = (0.1238, 0.1551);
+        (A +=> X) = (0.1329, 0.1594);
     endspecify
 endmodule
 `endcelldefine
@@ -268,7 +268,7 @@ module trimsizer__buf_4 (A, X
 `endif
     assign X = A;
     specify
-        (A +=> X) = (0.0708, 0.0963);
+        (A +=> X) = (0.0781, 0.1036);
     endspecify
 endmodule
 `endcelldefine
@@ -286,7 +286,7 @@ module trimsizer__buf_4_1v26 (A, X
 `endif
     assign X = A;
     specify
-        (A +=> X) = (0.1232, 0.2007);
+        (A +=> X) = (0.1343, 0.2097);
     endspecify
 endmodule
 `endcelldefine
@@ -304,7 +304,7 @@ module trimsizer__buf_8 (A, X
 `endif
     assign X = A;
     specify
-        (A +=> X) = (0.0641, 0.0888);
+        (A +=> X) = (0.0743, 0.1000);
     endspecify
 endmodule
 `endcelldefine
@@ -322,7 +322,7 @@ module trimsizer__buf_8_1v26 (A, X
 `endif
     assign X = A;
     specify
-        (A +=> X) = (0.1102, 0.1848);
+        (A +=> X) = (0.1259, 0.1995);
     endspecify
 endmodule
 `endcelldefine
@@ -340,7 +340,7 @@ module trimsizer__buf_16 (A, X
 `endif
     assign X = A;
     specify
-        (A +=> X) = (0.0512, 0.0709);
+        (A +=> X) = (0.0777, 0.0961);
     endspecify
 endmodule
 `endcelldefine
@@ -358,7 +358,7 @@ module trimsizer__buf_16_1v26 (A, X
 `endif
     assign X = A;
     specify
-        (A +=> X) = (0.0883, 0.1420);
+        (A +=> X) = (0.1218, 0.1692);
     endspecify
 endmodule
 `endcelldefine
@@ -376,7 +376,7 @@ module trimsizer__clkbuf_2 (A, X
 `endif
     assign X = A;
     specify
-        (A +=> X) = (0.0795, 0.0823);
+        (A +=> X) = (0.0846, 0.0874);
     endspecify
 endmodule
 `endcelldefine
@@ -394,7 +394,7 @@ module trimsizer__clkbuf_2_1v26 (A, X
 `endif
     assign X = A;
     specify
-        (A +=> X) = (0.1407, 0.1588);
+        (A +=> X) = (0.1478, 0.1623);
     endspecify
 endmodule
 `endcelldefine
@@ -412,7 +412,7 @@ module trimsizer__clkbuf_4 (A, X
 `endif
     assign X = A;
     specify
-        (A +=> X) = (0.0976, 0.0990);
+        (A +=> X) = (0.1029, 0.1061);
     endspecify
 endmodule
 `endcelldefine
@@ -430,7 +430,7 @@ module trimsizer__clkbuf_4_1v26 (A, X
 `endif
     assign X = A;
     specify
-        (A +=> X) = (0.1705, 0.2044);
+        (A +=> X) = (0.1780, 0.2114);
     endspecify
 endmodule
 `endcelldefine
@@ -448,7 +448,7 @@ module trimsizer__clkbuf_8 (A, X
 `endif
     assign X = A;
     specify
-        (A +=> X) = (0.0904, 0.0915);
+        (A +=> X) = (0.0985, 0.1026);
     endspecify
 endmodule
 `endcelldefine
@@ -466,7 +466,7 @@ module trimsizer__clkbuf_8_1v26 (A, X
 `endif
     assign X = A;
     specify
-        (A +=> X) = (0.1566, 0.1898);
+        (A +=> X) = (0.1687, 0.2026);
     endspecify
 endmodule
 `endcelldefine
@@ -484,7 +484,7 @@ module trimsizer__clkbuf_16 (A, X
 `endif
     assign X = A;
     specify
-        (A +=> X) = (0.0878, 0.0889);
+        (A +=> X) = (0.1084, 0.1120);
     endspecify
 endmodule
 `endcelldefine
@@ -502,7 +502,7 @@ module trimsizer__clkbuf_16_1v26 (A, X
 `endif
     assign X = A;
     specify
-        (A +=> X) = (0.1515, 0.1853);
+        (A +=> X) = (0.1760, 0.2110);
     endspecify
 endmodule
 `endcelldefine
@@ -520,7 +520,7 @@ module trimsizer__clkinv_4 (A, Y
 `endif
     assign Y = ~A;
     specify
-        (A -=> Y) = (0.0259, 0.0255);
+        (A -=> Y) = (0.0335, 0.0331);
     endspecify
 endmodule
 `endcelldefine
@@ -538,7 +538,7 @@ module trimsizer__clkinv_4_1v26 (A, Y
 `endif
     assign Y = ~A;
     specify
-        (A -=> Y) = (0.0483, 0.0430);
+        (A -=> Y) = (0.0571, 0.0506);
     endspecify
 endmodule
 `endcelldefine
@@ -556,7 +556,7 @@ module trimsizer__clkinv_8 (A, Y
 `endif
     assign Y = ~A;
     specify
-        (A -=> Y) = (0.0225, 0.0223);
+        (A -=> Y) = (0.0356, 0.0310);
     endspecify
 endmodule
 `endcelldefine
@@ -574,7 +574,7 @@ module trimsizer__clkinv_8_1v26 (A, Y
 `endif
     assign Y = ~A;
     specify
-        (A -=> Y) = (0.0435, 0.0392);
+        (A -=> Y) = (0.0590, 0.0471);
     endspecify
 endmodule
 `endcelldefine
@@ -592,7 +592,7 @@ module trimsizer__lsdcvs_1 (A, X
 `endif
     assign X = A;
     specify
-        (A +=> X) = (0.1129, 0.2154);
+        (A +=> X) = (0.1178, 0.2143);
     endspecify
 endmodule
 `endcelldefine
@@ -610,7 +610,7 @@ module trimsizer__lsdcvs_2 (A, X
 `endif
     assign X = A;
     specify
-        (A +=> X) = (0.1079, 0.2196);
+        (A +=> X) = (0.1104, 0.2202);
     endspecify
 endmodule
 `endcelldefine
@@ -628,7 +628,7 @@ module trimsizer__lsdcvs_4 (A, X
 `endif
     assign X = A;
     specify
-        (A +=> X) = (0.0987, 0.2850);
+        (A +=> X) = (0.1062, 0.2903);
     endspecify
 endmodule
 `endcelldefine
@@ -646,7 +646,7 @@ module trimsizer__lspass_1 (A, X
 `endif
     assign X = A;
     specify
-        (A +=> X) = (1.2485, 0.2133);
+        (A +=> X) = (1.0806, 0.2217);
     endspecify
 endmodule
 `endcelldefine
@@ -664,7 +664,7 @@ module trimsizer__lspass_2 (A, X
 `endif
     assign X = A;
     specify
-        (A +=> X) = (1.2590, 0.2341);
+        (A +=> X) = (1.1063, 0.2439);
     endspecify
 endmodule
 `endcelldefine
@@ -682,7 +682,7 @@ module trimsizer__lspass_4 (A, X
 `endif
     assign X = A;
     specify
-        (A +=> X) = (1.1904, 0.2736);
+        (A +=> X) = (1.0719, 0.2884);
     endspecify
 endmodule
 `endcelldefine
@@ -700,7 +700,7 @@ module trimsizer__lskeep_1 (A, X
 `endif
     assign X = A;
     specify
-        (A +=> X) = (1.4037, 0.2096);
+        (A +=> X) = (1.1590, 0.2167);
     endspecify
 endmodule
 `endcelldefine
@@ -718,7 +718,7 @@ module trimsizer__lskeep_2 (A, X
 `endif
     assign X = A;
     specify
-        (A +=> X) = (1.3427, 0.2297);
+        (A +=> X) = (1.1322, 0.2380);
     endspecify
 endmodule
 `endcelldefine
@@ -736,7 +736,7 @@ module trimsizer__lskeep_4 (A, X
 `endif
     assign X = A;
     specify
-        (A +=> X) = (1.2945, 0.2653);
+        (A +=> X) = (1.1074, 0.2771);
     endspecify
 endmodule
 `endcelldefine

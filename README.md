@@ -167,12 +167,13 @@ Magic's extraction with parasitic R and C (`gen/build.tcl`: `extresist` splits e
 net into its li1, poly, metal, contact and well resistors; `gen/pexcheck.tcl`
 refuses a netlist with a net left open). `make cells` also writes the C-only view
 (`build/pexc`), and `reports/extraction.md` runs the same bench on both: at tt,
-10 fF, the resistance adds 6 to 11 % to the small cells' delays, and on the wide
+10 fF, the resistance adds 5 to 11 % to the small cells' delays, and on the wide
 cells `inv_16` +104/+179 % (rise/fall), `buf_16` +53/+36 %, `clkbuf_16` +24/+26 %,
 `lsdcvs_1` +5/+0.1 %: over the 2 % at which the published figures must include
 it, so R and C is the default (`TS_PEX_VIEW=rc`; `c` is the old view). The cost
-is simulation time: the bench on the 16 row cells at tt takes BENCHRC s instead of
-BENCHC s, an inverter step of the loop STEPTIME instead of 0.8 s.
+is simulation time: the bench on the 16 row cells at tt took 69 s instead of
+26 s in the same `make -j2` (a shared machine), an `inv_1` step of the loop 1.3 s (beside a second
+loop) instead of 0.8 s.
 
 ## The sizing loop
 
@@ -205,7 +206,7 @@ evaluated points cached in `build/loop/cache`. The bench runs ngspice with
 threads spin, and two sessions sharing two cores (`make -j2` on a 2-core
 machine) ran an order of magnitude slower than one alone. Steps per cell and the `size-all` wall time are
 in `reports/sizing.md`; an inverter step (paint, extract, simulate) took 0.8 s
-on average here with parasitic C, STEPTIME with R and C (`build/loop/<cell>/size.log` gives each
+on average here with parasitic C, 1.3 s with R and C (`build/loop/<cell>/size.log` gives each
 step's time). Every result beats its seed on post-layout delay at 10 fF
 (`loop_results_beat_seed_within_area_bound`).
 

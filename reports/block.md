@@ -20,32 +20,32 @@ outputs. Taps and fill: sky130hs.
 | die | 3940.06 um2 (69.60 x 56.61 um) |
 | core | 2597.4 um2 |
 | rows (island + VDDH) | 2514.28 um2 (island 540.26 um2) |
-| cell area (no taps, fill) | 1022.98 um2 (island 238.16 um2) |
-| utilisation of the rows | 40.7 % (island 44.1 %) |
-| taps / fill instances | 48 / 197 |
+| cell area (no taps, fill) | 1013.39 um2 (island 233.37 um2) |
+| utilisation of the rows | 40.3 % (island 43.2 %) |
+| taps / fill instances | 48 / 191 |
 | well gap island - VDDH rows | 1.92 um between rows (nwell.2a 1.27 between wells) |
 | converter VDDL bars / island VGND joins | 9 / 6 |
 | detailed-route violations | 0 |
 | clock period | 5.0 ns |
-| worst setup slack (tt) | 2.9905 ns |
-| worst hold slack (tt) | 0.2953 ns |
-| worst path through the island | 2.9905 ns slack, i[6] -> r6/D, 1.26 V cells trimsizer__clkbuf_4_1v26, trimsizer__clkinv_8_1v26 |
+| worst setup slack (tt) | 3.3019 ns |
+| worst hold slack (tt) | 0.3014 ns |
+| worst path through the island | 3.3019 ns slack, i[6] -> r6/D, 1.26 V cells trimsizer__clkbuf_4_1v26, trimsizer__clkinv_8_1v26 |
 | island cells bound to the 1.26 V Liberty | 16 (binding errors 0) |
-| power, tt, 0.1 input activity, 5.0 ns clock | 579.69 uW (internal 407.42, switching 172.23, leakage 0.05); island 8.56 uW |
+| power, tt, 0.1 input activity, 5.0 ns clock | 583.78 uW (internal 411.45, switching 172.28, leakage 0.05); island 8.37 uW |
 
 ## The converters in place (tt, worst path through each)
 
 | instance | cell | A->X delay ps | path slack ns | island cells before it (1.26 V) |
 |---|---|---|---|---|
-| ls0 | trimsizer__lsdcvs_1 | 223 | 4.2775 | trimsizer__buf_1_1v26, trimsizer__inv_1_1v26 |
-| ls1 | trimsizer__lsdcvs_2 | 213 | 4.3082 | trimsizer__buf_2_1v26, trimsizer__inv_2_1v26 |
-| ls2 | trimsizer__lsdcvs_4 | 280 | 4.2025 | trimsizer__buf_4_1v26, trimsizer__inv_4_1v26 |
-| ls3 | trimsizer__lspass_1 | 1262 | 3.2894 | trimsizer__buf_8_1v26, trimsizer__inv_8_1v26 |
-| ls4 | trimsizer__lspass_2 | 1272 | 3.2977 | trimsizer__buf_16_1v26, trimsizer__inv_16_1v26 |
-| ls5 | trimsizer__lspass_4 | 1195 | 3.2795 | trimsizer__clkbuf_2_1v26, trimsizer__clkinv_4_1v26 |
-| ls6 | trimsizer__lskeep_1 | 1411 | 2.9905 | trimsizer__clkbuf_4_1v26, trimsizer__clkinv_8_1v26 |
-| ls7 | trimsizer__lskeep_2 | 1349 | 3.1943 | trimsizer__clkbuf_8_1v26 |
-| ls8 | trimsizer__lskeep_4 | 1304 | 3.2592 | trimsizer__clkbuf_16_1v26 |
+| ls0 | trimsizer__lsdcvs_1 | 222 | 4.3492 | trimsizer__buf_1_1v26, trimsizer__inv_1_1v26 |
+| ls1 | trimsizer__lsdcvs_2 | 215 | 4.3738 | trimsizer__buf_2_1v26, trimsizer__inv_2_1v26 |
+| ls2 | trimsizer__lsdcvs_4 | 288 | 4.2536 | trimsizer__buf_4_1v26, trimsizer__inv_4_1v26 |
+| ls3 | trimsizer__lspass_1 | 1091 | 3.5069 | trimsizer__buf_8_1v26, trimsizer__inv_8_1v26 |
+| ls4 | trimsizer__lspass_2 | 1116 | 3.4656 | trimsizer__buf_16_1v26, trimsizer__inv_16_1v26 |
+| ls5 | trimsizer__lspass_4 | 1073 | 3.4635 | trimsizer__clkbuf_2_1v26, trimsizer__clkinv_4_1v26 |
+| ls6 | trimsizer__lskeep_1 | 1162 | 3.3019 | trimsizer__clkbuf_4_1v26, trimsizer__clkinv_8_1v26 |
+| ls7 | trimsizer__lskeep_2 | 1134 | 3.4839 | trimsizer__clkbuf_8_1v26 |
+| ls8 | trimsizer__lskeep_4 | 1113 | 3.5077 | trimsizer__clkbuf_16_1v26 |
 
 ## Cells
 
@@ -88,7 +88,7 @@ Every row cell is used at 1.26 V and at 1.8 V; all nine converters are used.
 
 | check | result |
 |---|---|
-| merged GDS layers | 40 layer/datatypes; shapes on met1..met5 (68..72/20): 1156 / 251 / 148 / 11 / 6 |
+| merged GDS layers | 40 layer/datatypes; shapes on met1..met5 (68..72/20): 1135 / 248 / 148 / 11 / 6 |
 | Magic drc(full), flattened | 0 errors |
 | KLayout sky130A_mr.drc (feol beol offgrid floating_met) | 0 errors, 241 rules checked |
 | netgen LVS vs routed netlist | PASS (our 25 cell types against the hand-written CDL; sky130hs cells against their own Magic extraction, connectivity only) |
