@@ -167,7 +167,7 @@ Magic's extraction with parasitic R and C (`gen/build.tcl`: `extresist` splits e
 net into its li1, poly, metal, contact and well resistors; `gen/pexcheck.tcl`
 refuses a netlist with a net left open). `make cells` also writes the C-only view
 (`build/pexc`), and `reports/extraction.md` runs the same bench on both: at tt,
-10 fF, the resistance adds 5 to 11 % to the small cells' delays, and on the wide
+10 fF, the resistance adds 5 to 11 % to the drive-1 and -2 cells' delays, and on the wide
 cells `inv_16` +104/+179 % (rise/fall), `buf_16` +53/+36 %, `clkbuf_16` +24/+26 %,
 `lsdcvs_1` +5/+0.1 %: over the 2 % at which the published figures must include
 it, so R and C is the default (`TS_PEX_VIEW=rc`; `c` is the old view). The cost
