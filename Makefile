@@ -180,7 +180,7 @@ $(B)/char/%.tcl: $(B)/cells.ok $(CHAR_SRC) | lib/trimsizer.v
 	$(TCLSH) char/run.tcl $(subst /, ,$*)
 # one Liberty per corner, from its cells' jobs
 define corner_lib
-$(B)/views/trimsizer__$(1).lib: $(patsubst %,$(B)/char/%.tcl,$(filter $(1)/%,$(ALL_JOBS))) char/liberty.tcl
+$(B)/views/trimsizer__$(1).lib: $(patsubst %,$(B)/char/%.tcl,$(filter $(1)/%,$(ALL_JOBS))) char/liberty.tcl VERSION
 	$(TCLSH) char/liberty.tcl $(1) $$@
 endef
 $(foreach k,$(ALL_CORNERS),$(eval $(call corner_lib,$(k))))

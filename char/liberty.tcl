@@ -220,6 +220,9 @@ proc lib::write {corner path} {
     lappend o "   with parasitic R and C (char/char.tcl); do not edit. */"
     lappend o "library (\"trimsizer__$corner\") \{"
     lappend o "    technology (\"cmos\");"
+    # the library's version (VERSION), as the dist folder names it
+    set vf [open $::root/VERSION]; set version [string trim [read $vf]]; close $vf
+    lappend o "    revision : \"$version\";"
     lappend o "    delay_model : \"table_lookup\";"
     lappend o "    time_unit : \"1ns\";"
     lappend o "    voltage_unit : \"1V\";"

@@ -1,21 +1,36 @@
 # Changelog
 
 Versions follow `VERSION`; `make release` tags `v<VERSION>` only when
-`SHORTFALLS.md` is empty and `make test` passed on the commit.
+`SHORTFALLS.md` is empty and `make test` passed on the commit. Nothing has
+been released yet.
 
 ## Unreleased (0.1.0)
 
-- 25 cells: inv 1/2/4/8/16, buf 1/2/4/8/16, clkbuf 2/4/8/16, clkinv 4/8, and the
-  up-converters lsdcvs, lspass, lskeep in drives 1/2/4, each row cell with a
-  1.26 V twin `<cell>_1v26`.
-- Views: LEF, Verilog, Liberty at the kit-named corners of `char/corners.tcl`
-  (tt_025C_1v80, ss_100C_1v60, tt_025C_1v26 built by `make`; tt_100C_1v80,
-  ss_n40C_1v60, ff_n40C_1v95, ff_100C_1v95, ss_100C_1v13, ss_n40C_1v13,
-  ff_n40C_1v39 by `make corners`; ss_100C_1v80 replaced by ss_100C_1v60),
-  datasheets; the routed two-domain block.
-- Function after extraction of every cell at every corner, sf/fs, and the
-  converters' VDDL -10 % / VDDH +10 % cross cases (`make sim`).
-- Not released: `lspass_*`, `lskeep_*` (they do not switch at ss -40 C nor
-  from VDDL 1.13 V); `lib/trimsizer.dont_use`, `dont_use : true`.
-- The list of figures not yet met (`SHORTFALLS.md`, `reports/goals.tcl`), the
-  release gate (`make release`).
+Cells
+- 25 cells: inv 1/2/4/8/16, buf 1/2/4/8/16, clkbuf 2/4/8/16, clkinv 4/8, and
+  the up-converters lsdcvs, lspass, lskeep in drives 1/2/4, each row cell with
+  a 1.26 V twin `<cell>_1v26`. The pass-gate converters (lspass, lskeep) are
+  built and checked but out of the release (DONT_USE): they fail at the cold
+  and low-VDDL corners.
+
+Views
+- LEF with antenna gate and diffusion areas from the generated geometry;
+  Verilog with specify paths; Liberty at ten kit-named corners (tt_025C_1v80
+  in CI, nine more by `make corners`), 10 x 9 tables to 1.5 ns and 250 fF per
+  drive, max_capacitance from the output transition, input-pin internal power,
+  one footprint per family, complete level-shifter attributes, `revision`.
+- Every figure from Magic's extraction with parasitic R and C.
+- `make dist`: the library folder (merged GDS with every LEF macro, CDL with
+  numeric widths, SPICE, datasheets, LICENSE, an ORFS platform fragment).
+
+Checks
+- Function after extraction at every corner, sf/fs and the VDDL/VDDH cross
+  cases; the Liberty re-simulated at three points per cell and corner;
+  ORFS's gcd with our cells (route DRC, antennas, slew/cap, Magic and KLayout
+  DRC and netgen LVS of its final GDS); the routed two-domain block.
+- The list of figures not yet met (`reports/goals.tcl`, `SHORTFALLS.md`) and
+  the release gate (`make release`).
+
+Measurements
+- `make vddl`: every converter and the kit's level shifter from VDDL 1.26 V
+  down to 0.4 V at five corners (`reports/vddl.md`).

@@ -16,9 +16,16 @@ make test     # run the tests (CI runs it through .ci/run); last line "N passed,
 `make setup` checks that the machine has what the project needs: magic 8.3,
 netgen, ngspice 45, klayout 0.30, openroad, sta, yosys, tclsh, `$PDK_ROOT`
 (sky130A) and `$FLOW_HOME` (ORFS with the sky130hs platform). The project
-installs nothing of its own: it is Tcl, Magic Tcl, KLayout decks, SPICE benches,
-OpenROAD/OpenSTA Tcl and Makefiles, and imports no package from any registry.
-`make list-cells` prints every cell.
+is Tcl, Magic Tcl, KLayout decks, SPICE benches, OpenROAD/OpenSTA Tcl and
+Makefiles; the one package it installs is Debian's `gnuplot-nox`, for the plot
+of `make vddl` (installed by that target when missing). `make list-cells`
+prints every cell.
+
+How every figure is measured (corners, stimulus, delay, energy, swing, load,
+area, peers) is stated in **`docs/conventions.md`**. The goals and the list of
+figures not yet met: `reports/goals.tcl`, `SHORTFALLS.md`. Releases:
+`VERSION`, `CHANGELOG.md`, `make release` (below). License: Apache-2.0
+(`LICENSE`).
 
 `make test` runs the flow stage by stage (platform, cells, drc, lvs, sim, xor,
 views, block, reports; a failed stage fails its tests, it does not stop the run),
@@ -71,24 +78,30 @@ reads its corners from it. Liberty corners, named as the kit names them:
 | corner | cells | VPWR | VDDL (converters) | built by |
 |---|---|---|---|---|
 | tt_025C_1v80 | all (pass-gate converters dont_use) | 1.80 | 1.26 | `make` |
-| ss_100C_1v60 | released | 1.60 | 1.13 | `make` |
-| tt_025C_1v26 | row cells as `<cell>_1v26` | 1.26 | - | `make` |
+| ss_100C_1v60 | released | 1.60 | 1.13 | `make corners` |
+| tt_025C_1v26 | row cells as `<cell>_1v26` | 1.26 | - | `make corners` |
 | tt_100C_1v80 | all (pass-gate converters dont_use) | 1.80 | 1.26 | `make corners` |
 | ss_n40C_1v60 | released | 1.60 | 1.13 | `make corners` |
 | ff_n40C_1v95, ff_100C_1v95 | all (pass-gate converters dont_use) | 1.95 | 1.39 | `make corners` |
 | ss_100C_1v13, ss_n40C_1v13 | row cells as `<cell>_1v26` | 1.13 | - | `make corners` |
 | ff_n40C_1v39 | row cells as `<cell>_1v26` | 1.39 | - | `make corners` |
 
-`make` builds (and `make test` compares byte for byte with the committed files)
-the three corners CI checks. The seven others are characterised outside CI
-(`make -j3 corners`, then `make update-corners` copies them to `lib/`); in CI
+`make` builds (and `make test` compares byte for byte with the committed file)
+the corner CI checks, tt_025C_1v80, the one the sky130hs platform reads. The
+nine others are characterised outside CI (with the extraction's resistance a
+corner costs about half an hour of CPU: `make -j8 corners`, then `make
+update-corners` copies them to `lib/`); in CI
 they are not regenerated: `tests/corners.test.tcl` checks that each committed
 file states the corner, VPWR and VDDL of the table and holds the cells the
 table says, and the re-simulation of arcs runs at every committed corner. The
 former ss_100C_1v80 Liberty is replaced by the kit's ss_100C_1v60 (the
 sky130_fd_sc_hd sign-off corner); ss 100 C at 1.80 V stays a function check
 (the conventions' `ss`). A converter's Liberty states the VDDL it was made at
-(its header and `voltage_map VDDL`).
+(its header and `voltage_map VDDL`). The function checks at the corners the
+reports read (tt, ss and ss -40 C at 1.80 V) run on the extraction with R and
+C; those at every other corner on the C-only extraction, five times faster
+(they check settled levels and swing, which the resistance does not move;
+`corners::pex_view`).
 
 Function after extraction (`make sim`, every cell, one ngspice session per
 kind and corner, parallel under `make -j`): every Liberty corner above, plus
@@ -210,40 +223,41 @@ regenerated in CI, so it is up to whoever changes a cell to run `make corners`).
 
 ## Results, and where they fall short
 
-Row cells (`reports/rowcells.md`, tt, 10 fF, worst edge, extraction with R and C):
-against the sky130hs peer's Liberty only `buf_2` (0.93) and `clkbuf_2` (0.98, one
-site wider) are faster; the others are 1.04 to 1.71 times slower, `inv_16` the
-worst. The same bench on the peers' own GDS, extracted as ours are
-(`sim/hspeers.tcl`), is slower than their Liberty (`inv_1` 89 ps against 71 ps):
-against that, `inv_1/2/4`, `buf_1` and `clkbuf_4/8` are within 3 % of their peer's
-layout, `buf_2` (0.89), `clkbuf_2` (0.93) and `clkinv_4` (0.95) ahead, and the wide
-cells behind (`inv_16` 1.60, `buf_4` 1.16, `clkinv_8` 1.14, `buf_8`, `buf_16` 1.12):
-the resistance of their poly and li1 straps, which the C-only extraction did not
-see. At 5 fF and at 70 and 300 ps into 10 fF, FO4 and FO16 the picture is the same;
-no cell meets 0.9 of its peer at every point (goal `row_vs_hs`, SHORTFALLS.md).
+Every figure is in a report that a script writes (`reports/*.md`), and every
+goal the project has set itself, met or not, is a row of one table,
+`reports/goals.tcl`. The goals not met are listed, with the figure, the goal,
+the measurement and the command that measures it, in **`SHORTFALLS.md`** (written
+by `make shortfalls`, printed by every `make test` and CI run; `make release`
+refuses while it holds a row). This README does not repeat the numbers; what
+follows says why the main ones stand where they do.
 
-Up-converters (`reports/levelshifters.md`): the DCVS converters are the
-library's level shifters to use. Against the kit's
-`lpflow_lsbuf_lh_hl_isowell_tap_1`, extracted with R and C as ours, at tt, 10 fF (316/404 ps, 131.4 fJ, 35.03 um2),
-`trimsizer__lsdcvs_1` is 149/230 ps, 98.3 fJ, 15.98 um2: 2.12 times faster on the
-rising edge, but only 1.75 times on the falling edge, 0.75 of the energy and 0.46
-of the area. **The goal (2x on both edges, half the energy, a third of the area)
-is met on the rising edge only.** The falling edge goes through four stages (the
-VDDL inverter, the half latch's nfet against its pfet, the other pfet charging
-`q`, the output inverter), the rising edge through two; the loop brought it from the seed's 322 to 230 ps with the `q` pfet in two
-fingers, at 13.5 fJ more energy, and the input inverter's pfet is at the most one
-finger holds in the row (1.105 um: the generator gives that inverter one
-finger). The drive-4 variant trades fall delay for drive.
-
-The pass-gate converters work (full swing at tt and ss from 1.26 V) but rise in
-1.1 to 1.2 ns at tt and 1.6 to 1.8 ns at ss, 3.5 times slower than the kit:
-the lvt pass device gated by VDDL = 1.26 V brings its node only to about VDDL - Vth,
-and the restoring inverter and keeper must then finish the edge. The seed
-paper's ranking (keeper pass-gate best) does not carry over to SKY130: its
-0.18 um figures are printed beside ours in `reports/levelshifters.md` for
-comparison only. **At ss, -40 C the pass-gate and keeper converters do not switch
-at all**, nor at ss 100 C from VDDL 1.13 V: they are out of the release
-(above); the DCVS converters work at every corner.
+- Row cells against sky130hs (`reports/rowcells.md`, goal `row_vs_hs`): with
+  the resistance extracted, the wide cells lose to their peers: the poly and
+  li1 straps of `inv_16`, `buf_16` and the like add more delay than the C-only
+  extraction showed (`reports/extraction.md`). On the peers' own GDS extracted
+  the same way (`sim/hspeers.tcl`) the small cells are level with theirs.
+- Up-converters against the kit's `lpflow_lsbuf_lh_hl_isowell_tap`
+  (`reports/levelshifters.md`, goals `ls_*`): the DCVS converters are the
+  library's level shifters. The rising edge goes through two stages, the
+  falling edge through four (the VDDL inverter, the half latch's nfet against
+  its pfet, the other pfet charging `q`, the output inverter); the input
+  inverter's pfet is at the most one finger holds in the row (1.105 um).
+- The pass-gate converters (`lspass`, `lskeep`): the lvt pass device gated by
+  VDDL brings its node only to about VDDL - Vth, and the restoring inverter and
+  keeper must finish the edge: they rise in over a nanosecond, fail at the cold
+  and low-VDDL corners (goal `corner_function`) and need a strong driver (goal
+  `ls_drive`). The seed paper's ranking (keeper pass-gate best) does not carry
+  over to SKY130: its 0.18 um figures are printed beside ours in
+  `reports/levelshifters.md` for comparison only.
+- Low VDDL (`make vddl`, `reports/vddl.md`, goals `vddl_*`): every converter,
+  and the kit's level shifter, is swept from 1.26 V down to 0.4 V at five
+  corners (tt 25 C, ss -40 C, ss 100 C, fs -40 C, sf -40 C) on its extraction.
+  Our DCVS converters, like the kit's cell, convert at every corner down to
+  1.1 V; below it, at the cold and skewed corners, the output stays low with
+  the input high (the latch does not flip within the bench's period; which
+  device loses which fight is not measured yet). The next release's cells
+  (diode- and resistor-limited DCVS, two-stage, current mirror) are not built
+  yet.
 
 Well plan: every converter pfet, the DCVS input inverter's VDDL pfet included,
 sits in the cell's one VDDH well (body VPB). Measured on the same extraction with
@@ -364,6 +378,16 @@ a clean `6_final.gds`: Magic `drc(full)`, the kit's KLayout deck, netgen LVS
 (our cells against their CDL). `reports/orfs.md` puts area, power and worst
 slack beside the kit-only gcd, whose figures `make orfs-baseline` writes to
 `reports/orfs_baseline.tcl` (committed; not part of `make`).
+
+## Releases
+
+`VERSION` holds the version (today 0.1.0; it names the dist folder and is the
+`revision` of every Liberty file), `CHANGELOG.md` what each version holds.
+`make release` tags `v<VERSION>` on HEAD only when the tree is clean, `make
+test` passed on that very commit (it records the commit in
+`build/tests/result.txt`) and `SHORTFALLS.md` holds no row; otherwise it prints
+the list, says why and exits non-zero (`tests/release.test.tcl`). No release
+has been cut: the list is not empty.
 
 ## CI time
 
