@@ -1,6 +1,6 @@
 # Characterisation of one cell at one corner in one ngspice session: every
 # point of the 7x7 NLDM grid, the input capacitance and the leakage.  Plain
-# Tcl; the measurement conventions of shared/CONVENTIONS.md (delay 50%-50%,
+# Tcl; the measurement conventions of docs/conventions.md (delay 50%-50%,
 # transition 20-80% of the output swing, ideal ramp input whose 20-80% time is
 # the slew, ideal capacitor load, energy from each supply, leakage
 # subtracted).

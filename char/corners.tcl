@@ -61,7 +61,7 @@ namespace eval corners {
         ss_n40C_1v98_1v13 {fet ss temp -40 vdd 1.98 vddl 1.13 lib "" kinds {ls}}
         fs_n40C_1v98_1v13 {fet fs temp -40 vdd 1.98 vddl 1.13 lib "" kinds {ls}}
     }
-    # the conventions' short names (../shared/CONVENTIONS.md: tt, ss, and ss
+    # the conventions' short names (docs/conventions.md: tt, ss, and ss
     # at -40 C for converters)
     variable alias {tt tt_025C_1v80 ss ss_100C_1v80 ss_m40 ss_n40C_1v80}
     # The extraction a corner's function check simulates.  The corners the

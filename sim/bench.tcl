@@ -1,5 +1,5 @@
 # The bench: one ngspice deck per corner for a list of cells, every vector
-# and measure of ../shared/CONVENTIONS.md in one transient, one model load.
+# and measure of docs/conventions.md in one transient, one model load.
 # Plain Tcl (tclsh, netgen, magic all can source it).
 #
 #   sim::run <corner> <list of instances> <workdir> <tag>  -> dict of results
@@ -32,7 +32,7 @@
 source [file join [file dirname [file normalize [info script]]] .. char corners.tcl]
 
 namespace eval sim {
-    # conventions (../shared/CONVENTIONS.md): the supplies of the tt row
+    # conventions (docs/conventions.md): the supplies of the tt row
     variable vddh  [corners::get tt vdd]
     variable vddl  [corners::get tt vddl]
     variable slew  50e-12     ;# input 20-80 %

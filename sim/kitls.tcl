@@ -1,6 +1,6 @@
 # Peer measurement of the kit level shifter
 # sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_{1,2,4} (see
-# ../shared/CONVENTIONS.md "peers"), from two sources:
+# docs/conventions.md "peers"), from two sources:
 #   kit_netlist    the kit's SPICE netlist, read in place from $PDK_ROOT
 #   kit_extracted  a Magic extraction with parasitic R and C of the
 #                  kit's GDS (sim/kitls_extract.tcl), built under build/kitls

@@ -1,5 +1,5 @@
 # Magic extraction of the kit level shifter (peer measurement, see
-# ../shared/CONVENTIONS.md "peers"): reads the kit's GDS in place from
+# docs/conventions.md "peers"): reads the kit's GDS in place from
 # $PDK_ROOT, extracts the three lpflow_lsbuf_lh_hl_isowell_tap cells with
 # parasitic R and C, as gen/build.tcl extracts ours, and writes
 # <out>/<cell>.spice.
