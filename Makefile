@@ -289,7 +289,7 @@ $(B)/tools/gnuplot.ok:
 
 # 11. the list of figures not yet met, from the goals (reports/goals.tcl)
 #     evaluated on this build's measurements
-shortfalls:
+shortfalls: sim views orfs reports
 	$(TCLSH) reports/shortfalls.tcl > SHORTFALLS.md.tmp && mv SHORTFALLS.md.tmp SHORTFALLS.md
 	@$(TCLSH) reports/shortfalls.tcl -check | tail -n 1 || true
 

@@ -16,7 +16,7 @@ module trimsizer__inv_1 (A, Y
 `endif
     assign Y = ~A;
     specify
-        (A -=> Y) = (0.0564, 0.0338);
+        (A -=> Y) = (0.0616, 0.0382);
     endspecify
 endmodule
 `endcelldefine
@@ -34,7 +34,7 @@ module trimsizer__inv_1_1v26 (A, Y
 `endif
     assign Y = ~A;
     specify
-        (A -=> Y) = (0.1046, 0.0521);
+        (A -=> Y) = (0.1130, 0.0574);
     endspecify
 endmodule
 `endcelldefine
@@ -52,7 +52,7 @@ module trimsizer__inv_2 (A, Y
 `endif
     assign Y = ~A;
     specify
-        (A -=> Y) = (0.0394, 0.0223);
+        (A -=> Y) = (0.0437, 0.0281);
     endspecify
 endmodule
 `endcelldefine
@@ -70,7 +70,7 @@ module trimsizer__inv_2_1v26 (A, Y
 `endif
     assign Y = ~A;
     specify
-        (A -=> Y) = (0.0715, 0.0388);
+        (A -=> Y) = (0.0775, 0.0452);
     endspecify
 endmodule
 `endcelldefine
@@ -88,7 +88,7 @@ module trimsizer__inv_4 (A, Y
 `endif
     assign Y = ~A;
     specify
-        (A -=> Y) = (0.0311, 0.0167);
+        (A -=> Y) = (0.0375, 0.0239);
     endspecify
 endmodule
 `endcelldefine
@@ -106,7 +106,7 @@ module trimsizer__inv_4_1v26 (A, Y
 `endif
     assign Y = ~A;
     specify
-        (A -=> Y) = (0.0571, 0.0330);
+        (A -=> Y) = (0.0648, 0.0402);
     endspecify
 endmodule
 `endcelldefine
@@ -124,7 +124,7 @@ module trimsizer__inv_8 (A, Y
 `endif
     assign Y = ~A;
     specify
-        (A -=> Y) = (0.0262, 0.0148);
+        (A -=> Y) = (0.0384, 0.0273);
     endspecify
 endmodule
 `endcelldefine
@@ -142,7 +142,7 @@ module trimsizer__inv_8_1v26 (A, Y
 `endif
     assign Y = ~A;
     specify
-        (A -=> Y) = (0.0490, 0.0309);
+        (A -=> Y) = (0.0620, 0.0425);
     endspecify
 endmodule
 `endcelldefine
@@ -160,7 +160,7 @@ module trimsizer__inv_16 (A, Y
 `endif
     assign Y = ~A;
     specify
-        (A -=> Y) = (0.0241, 0.0131);
+        (A -=> Y) = (0.0535, 0.0418);
     endspecify
 endmodule
 `endcelldefine
@@ -178,7 +178,7 @@ module trimsizer__inv_16_1v26 (A, Y
 `endif
     assign Y = ~A;
     specify
-        (A -=> Y) = (0.0454, 0.0292);
+        (A -=> Y) = (0.0777, 0.0569);
     endspecify
 endmodule
 `endcelldefine
@@ -196,7 +196,7 @@ module trimsizer__buf_1 (A, X
 `endif
     assign X = A;
     specify
-        (A +=> X) = (0.0717, 0.0802);
+        (A +=> X) = (0.0803, 0.0835);
     endspecify
 endmodule
 `endcelldefine
@@ -214,7 +214,7 @@ module trimsizer__buf_1_1v26 (A, X
 `endif
     assign X = A;
     specify
-        (A +=> X) = (0.1368, 0.1504);
+        (A +=> X) = (0.1484, 0.1509);
     endspecify
 endmodule
 `endcelldefine
@@ -232,7 +232,7 @@ module trimsizer__buf_2 (A, X
 `endif
     assign X = A;
     specify
-        (A +=> X) = (0.0681, 0.0774);
+        (A +=> X) = (0.0746, 0.0820);
     endspecify
 endmodule
 `endcelldefine
@@ -250,7 +250,7 @@ module trimsizer__buf_2_1v26 (A, X
 `endif
     assign X = A;
     specify
-        (A +=> X) = (0.1226, 0.1525);
+        (A +=> X) = (0.1317, 0.1570);
     endspecify
 endmodule
 `endcelldefine
@@ -268,7 +268,7 @@ module trimsizer__buf_4 (A, X
 `endif
     assign X = A;
     specify
-        (A +=> X) = (0.0702, 0.0952);
+        (A +=> X) = (0.0775, 0.1026);
     endspecify
 endmodule
 `endcelldefine
@@ -286,7 +286,7 @@ module trimsizer__buf_4_1v26 (A, X
 `endif
     assign X = A;
     specify
-        (A +=> X) = (0.1222, 0.1987);
+        (A +=> X) = (0.1333, 0.2080);
     endspecify
 endmodule
 `endcelldefine
@@ -304,7 +304,7 @@ module trimsizer__buf_8 (A, X
 `endif
     assign X = A;
     specify
-        (A +=> X) = (0.0639, 0.0882);
+        (A +=> X) = (0.0739, 0.0994);
     endspecify
 endmodule
 `endcelldefine
@@ -322,7 +322,7 @@ module trimsizer__buf_8_1v26 (A, X
 `endif
     assign X = A;
     specify
-        (A +=> X) = (0.1097, 0.1838);
+        (A +=> X) = (0.1253, 0.1986);
     endspecify
 endmodule
 `endcelldefine
@@ -340,7 +340,7 @@ module trimsizer__buf_16 (A, X
 `endif
     assign X = A;
     specify
-        (A +=> X) = (0.0513, 0.0706);
+        (A +=> X) = (0.0776, 0.0957);
     endspecify
 endmodule
 `endcelldefine
@@ -358,7 +358,7 @@ module trimsizer__buf_16_1v26 (A, X
 `endif
     assign X = A;
     specify
-        (A +=> X) = (0.0882, 0.1416);
+        (A +=> X) = (0.1212, 0.1686);
     endspecify
 endmodule
 `endcelldefine
@@ -376,7 +376,7 @@ module trimsizer__clkbuf_2 (A, X
 `endif
     assign X = A;
     specify
-        (A +=> X) = (0.0782, 0.0807);
+        (A +=> X) = (0.0833, 0.0858);
     endspecify
 endmodule
 `endcelldefine
@@ -394,7 +394,7 @@ module trimsizer__clkbuf_2_1v26 (A, X
 `endif
     assign X = A;
     specify
-        (A +=> X) = (0.1388, 0.1561);
+        (A +=> X) = (0.1458, 0.1597);
     endspecify
 endmodule
 `endcelldefine
@@ -412,7 +412,7 @@ module trimsizer__clkbuf_4 (A, X
 `endif
     assign X = A;
     specify
-        (A +=> X) = (0.0965, 0.0979);
+        (A +=> X) = (0.1019, 0.1051);
     endspecify
 endmodule
 `endcelldefine
@@ -430,7 +430,7 @@ module trimsizer__clkbuf_4_1v26 (A, X
 `endif
     assign X = A;
     specify
-        (A +=> X) = (0.1688, 0.2025);
+        (A +=> X) = (0.1763, 0.2096);
     endspecify
 endmodule
 `endcelldefine
@@ -448,7 +448,7 @@ module trimsizer__clkbuf_8 (A, X
 `endif
     assign X = A;
     specify
-        (A +=> X) = (0.0899, 0.0910);
+        (A +=> X) = (0.0979, 0.1020);
     endspecify
 endmodule
 `endcelldefine
@@ -466,7 +466,7 @@ module trimsizer__clkbuf_8_1v26 (A, X
 `endif
     assign X = A;
     specify
-        (A +=> X) = (0.1558, 0.1889);
+        (A +=> X) = (0.1678, 0.2017);
     endspecify
 endmodule
 `endcelldefine
@@ -484,7 +484,7 @@ module trimsizer__clkbuf_16 (A, X
 `endif
     assign X = A;
     specify
-        (A +=> X) = (0.0875, 0.0886);
+        (A +=> X) = (0.1081, 0.1117);
     endspecify
 endmodule
 `endcelldefine
@@ -502,7 +502,7 @@ module trimsizer__clkbuf_16_1v26 (A, X
 `endif
     assign X = A;
     specify
-        (A +=> X) = (0.1511, 0.1848);
+        (A +=> X) = (0.1753, 0.2104);
     endspecify
 endmodule
 `endcelldefine
@@ -520,7 +520,7 @@ module trimsizer__clkinv_4 (A, Y
 `endif
     assign Y = ~A;
     specify
-        (A -=> Y) = (0.0254, 0.0251);
+        (A -=> Y) = (0.0331, 0.0327);
     endspecify
 endmodule
 `endcelldefine
@@ -538,7 +538,7 @@ module trimsizer__clkinv_4_1v26 (A, Y
 `endif
     assign Y = ~A;
     specify
-        (A -=> Y) = (0.0482, 0.0428);
+        (A -=> Y) = (0.0568, 0.0503);
     endspecify
 endmodule
 `endcelldefine
@@ -556,7 +556,7 @@ module trimsizer__clkinv_8 (A, Y
 `endif
     assign Y = ~A;
     specify
-        (A -=> Y) = (0.0222, 0.0221);
+        (A -=> Y) = (0.0354, 0.0309);
     endspecify
 endmodule
 `endcelldefine
@@ -574,7 +574,7 @@ module trimsizer__clkinv_8_1v26 (A, Y
 `endif
     assign Y = ~A;
     specify
-        (A -=> Y) = (0.0437, 0.0393);
+        (A -=> Y) = (0.0587, 0.0470);
     endspecify
 endmodule
 `endcelldefine
@@ -592,7 +592,7 @@ module trimsizer__lsdcvs_1 (A, X
 `endif
     assign X = A;
     specify
-        (A +=> X) = (0.1123, 0.2149);
+        (A +=> X) = (0.1172, 0.2138);
     endspecify
 endmodule
 `endcelldefine
@@ -610,7 +610,7 @@ module trimsizer__lsdcvs_2 (A, X
 `endif
     assign X = A;
     specify
-        (A +=> X) = (0.1049, 0.2176);
+        (A +=> X) = (0.1078, 0.2183);
     endspecify
 endmodule
 `endcelldefine
@@ -628,7 +628,7 @@ module trimsizer__lsdcvs_4 (A, X
 `endif
     assign X = A;
     specify
-        (A +=> X) = (0.0972, 0.2833);
+        (A +=> X) = (0.1048, 0.2887);
     endspecify
 endmodule
 `endcelldefine
@@ -646,7 +646,7 @@ module trimsizer__lspass_1 (A, X
 `endif
     assign X = A;
     specify
-        (A +=> X) = (1.2482, 0.2126);
+        (A +=> X) = (1.0802, 0.2209);
     endspecify
 endmodule
 `endcelldefine
@@ -664,7 +664,7 @@ module trimsizer__lspass_2 (A, X
 `endif
     assign X = A;
     specify
-        (A +=> X) = (1.2546, 0.2314);
+        (A +=> X) = (1.1025, 0.2413);
     endspecify
 endmodule
 `endcelldefine
@@ -682,7 +682,7 @@ module trimsizer__lspass_4 (A, X
 `endif
     assign X = A;
     specify
-        (A +=> X) = (1.1878, 0.2720);
+        (A +=> X) = (1.0696, 0.2868);
     endspecify
 endmodule
 `endcelldefine
@@ -700,7 +700,7 @@ module trimsizer__lskeep_1 (A, X
 `endif
     assign X = A;
     specify
-        (A +=> X) = (1.4032, 0.2089);
+        (A +=> X) = (1.1585, 0.2160);
     endspecify
 endmodule
 `endcelldefine
@@ -718,7 +718,7 @@ module trimsizer__lskeep_2 (A, X
 `endif
     assign X = A;
     specify
-        (A +=> X) = (1.3375, 0.2270);
+        (A +=> X) = (1.1275, 0.2354);
     endspecify
 endmodule
 `endcelldefine
@@ -736,7 +736,7 @@ module trimsizer__lskeep_4 (A, X
 `endif
     assign X = A;
     specify
-        (A +=> X) = (1.2916, 0.2637);
+        (A +=> X) = (1.1047, 0.2755);
     endspecify
 endmodule
 `endcelldefine

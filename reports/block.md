@@ -27,25 +27,25 @@ outputs. Taps and fill: sky130hs.
 | converter VDDL bars / island VGND joins | 9 / 6 |
 | detailed-route violations | 0 |
 | clock period | 5.0 ns |
-| worst setup slack (tt) | 2.9878 ns |
-| worst hold slack (tt) | 0.2944 ns |
-| worst path through the island | 2.9878 ns slack, i[6] -> r6/D, 1.26 V cells trimsizer__clkbuf_4_1v26, trimsizer__clkinv_8_1v26 |
+| worst setup slack (tt) | 3.2981 ns |
+| worst hold slack (tt) | 0.3012 ns |
+| worst path through the island | 3.2981 ns slack, i[6] -> r6/D, 1.26 V cells trimsizer__clkbuf_4_1v26, trimsizer__clkinv_8_1v26 |
 | island cells bound to the 1.26 V Liberty | 16 (binding errors 0) |
-| power, tt, 0.1 input activity, 5.0 ns clock | 589.36 uW (internal 417.01, switching 172.31, leakage 0.05); island 8.81 uW |
+| power, tt, 0.1 input activity, 5.0 ns clock | 598.83 uW (internal 426.50, switching 172.28, leakage 0.05); island 8.82 uW |
 
 ## The converters in place (tt, worst path through each)
 
 | instance | cell | A->X delay ps | path slack ns | island cells before it (1.26 V) |
 |---|---|---|---|---|
-| ls0 | trimsizer__lsdcvs_1 | 220 | 4.2753 | trimsizer__buf_1_1v26, trimsizer__inv_1_1v26 |
-| ls1 | trimsizer__lsdcvs_2 | 212 | 4.3089 | trimsizer__buf_2_1v26, trimsizer__inv_2_1v26 |
-| ls2 | trimsizer__lsdcvs_4 | 279 | 4.2006 | trimsizer__buf_4_1v26, trimsizer__inv_4_1v26 |
-| ls3 | trimsizer__lspass_1 | 1260 | 3.2859 | trimsizer__buf_8_1v26, trimsizer__inv_8_1v26 |
-| ls4 | trimsizer__lspass_2 | 1273 | 3.2997 | trimsizer__buf_16_1v26, trimsizer__inv_16_1v26 |
-| ls5 | trimsizer__lspass_4 | 1192 | 3.2843 | trimsizer__clkbuf_2_1v26, trimsizer__clkinv_4_1v26 |
-| ls6 | trimsizer__lskeep_1 | 1411 | 2.9878 | trimsizer__clkbuf_4_1v26, trimsizer__clkinv_8_1v26 |
-| ls7 | trimsizer__lskeep_2 | 1343 | 3.2030 | trimsizer__clkbuf_8_1v26 |
-| ls8 | trimsizer__lskeep_4 | 1299 | 3.2602 | trimsizer__clkbuf_16_1v26 |
+| ls0 | trimsizer__lsdcvs_1 | 222 | 4.3461 | trimsizer__buf_1_1v26, trimsizer__inv_1_1v26 |
+| ls1 | trimsizer__lsdcvs_2 | 214 | 4.3734 | trimsizer__buf_2_1v26, trimsizer__inv_2_1v26 |
+| ls2 | trimsizer__lsdcvs_4 | 286 | 4.2538 | trimsizer__buf_4_1v26, trimsizer__inv_4_1v26 |
+| ls3 | trimsizer__lspass_1 | 1091 | 3.5032 | trimsizer__buf_8_1v26, trimsizer__inv_8_1v26 |
+| ls4 | trimsizer__lspass_2 | 1116 | 3.4632 | trimsizer__buf_16_1v26, trimsizer__inv_16_1v26 |
+| ls5 | trimsizer__lspass_4 | 1071 | 3.4626 | trimsizer__clkbuf_2_1v26, trimsizer__clkinv_4_1v26 |
+| ls6 | trimsizer__lskeep_1 | 1162 | 3.2981 | trimsizer__clkbuf_4_1v26, trimsizer__clkinv_8_1v26 |
+| ls7 | trimsizer__lskeep_2 | 1131 | 3.4849 | trimsizer__clkbuf_8_1v26 |
+| ls8 | trimsizer__lskeep_4 | 1109 | 3.5076 | trimsizer__clkbuf_16_1v26 |
 
 ## Cells
 
@@ -110,6 +110,6 @@ Every row cell is used at 1.26 V and at 1.8 V; all nine converters are used.
 | lvs | ok |
 | lvsok | ok |
 
-- views: lef written by char/lef.tcl to trimsizer.lef, DIFFERS from lib/trimsizer.lef (stale against the build)
+- views: lef written by char/lef.tcl to trimsizer.lef, equal to lib/trimsizer.lef
 - views: tt from lib/trimsizer__tt_025C_1v80.lib
 - views: tt_1v26 from lib/trimsizer__tt_025C_1v26.lib

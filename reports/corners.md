@@ -19,31 +19,31 @@ Peers: sky130_fd_sc_hd__tt_025C_1v80.lib; sky130_fd_sc_hs__tt_025C_1v80.lib.
 
 | cell | delay ps | energy fJ | hd peer | hd delay ps | hd energy fJ | delay / hd | energy / hd | hs delay ps | hs energy fJ | delay / hs | energy / hs |
 |---|---:|---:|---|---:|---:|---:|---:|---:|---:|---:|---:|
-| trimsizer__inv_1 | 82 | 40.1 | hd__inv_1 | 92 | 38.2 | 0.89 | 1.05 | 71 | 45.6 | 1.15 | 0.88 |
-| trimsizer__inv_2 | 54 | 44.0 | hd__inv_2 | 66 | 40.8 | 0.82 | 1.08 | 51 | 52.0 | 1.06 | 0.85 |
-| trimsizer__inv_4 | 39 | 54.4 | hd__inv_4 | 55 | 49.2 | 0.71 | 1.11 | 43 | 71.3 | 0.91 | 0.76 |
-| trimsizer__inv_8 | 30 | 72.8 | hd__inv_8 | 49 | 65.0 | 0.62 | 1.12 | 40 | 108.6 | 0.76 | 0.67 |
-| trimsizer__inv_16 | 26 | 112.0 | hd__inv_16 | 48 | 92.3 | 0.55 | 1.21 | 34 | 187.3 | 0.77 | 0.60 |
-| trimsizer__buf_1 | 97 | 54.8 | hd__buf_1 | 140 | 48.6 | 0.69 | 1.13 | 99 | 54.3 | 0.99 | 1.01 |
-| trimsizer__buf_2 | 88 | 65.0 | hd__buf_2 | 136 | 59.7 | 0.65 | 1.09 | 100 | 66.3 | 0.87 | 0.98 |
-| trimsizer__buf_4 | 104 | 85.1 | hd__buf_4 | 140 | 81.3 | 0.74 | 1.05 | 93 | 93.9 | 1.11 | 0.91 |
-| trimsizer__buf_8 | 92 | 132.9 | hd__buf_8 | 118 | 136.1 | 0.78 | 0.98 | 92 | 155.9 | 1.00 | 0.85 |
-| trimsizer__buf_16 | 72 | 234.8 | hd__buf_16 | 124 | 243.2 | 0.58 | 0.97 | 89 | 279.0 | 0.81 | 0.84 |
-| trimsizer__clkbuf_2 | 93 | 63.4 | hd__clkbuf_2 | 123 | 59.2 | 0.76 | 1.07 | 103 | 61.3 | 0.91 | 1.03 |
-| trimsizer__clkbuf_4 | 106 | 86.4 | hd__clkbuf_4 | 144 | 77.5 | 0.74 | 1.11 | 111 | 82.4 | 0.96 | 1.05 |
-| trimsizer__clkbuf_8 | 95 | 138.1 | hd__clkbuf_8 | 135 | 117.7 | 0.70 | 1.17 | 105 | 131.9 | 0.91 | 1.05 |
-| trimsizer__clkbuf_16 | 91 | 243.6 | hd__clkbuf_16 | 141 | 201.1 | 0.64 | 1.21 | 104 | 225.6 | 0.87 | 1.08 |
-| trimsizer__clkinv_4 | 32 | 56.9 | hd__clkinv_4 | 48 | 52.4 | 0.66 | 1.08 | 40 | 85.4 | 0.80 | 0.67 |
-| trimsizer__clkinv_8 | 26 | 74.7 | hd__clkinv_8 | 43 | 69.1 | 0.60 | 1.08 | 34 | 138.9 | 0.78 | 0.54 |
-| trimsizer__lsdcvs_1 | 230 | 107.7 | hd__lpflow_lsbuf_lh_hl_isowell_tap_1 | 275 | 147.5 | 0.84 | 0.73 | - | - | - | - |
-| trimsizer__lsdcvs_2 | 231 | 122.8 | hd__lpflow_lsbuf_lh_hl_isowell_tap_2 | 242 | 157.5 | 0.95 | 0.78 | - | - | - | - |
-| trimsizer__lsdcvs_4 | 296 | 132.3 | hd__lpflow_lsbuf_lh_hl_isowell_tap_4 | 254 | 177.1 | 1.17 | 0.75 | - | - | - | - |
-| trimsizer__lspass_1 \* | 1276 | 143.7 | hd__lpflow_lsbuf_lh_hl_isowell_tap_1 | 275 | 147.5 | 4.64 | 0.97 | - | - | - | - |
-| trimsizer__lspass_2 \* | 1274 | 168.7 | hd__lpflow_lsbuf_lh_hl_isowell_tap_2 | 242 | 157.5 | 5.26 | 1.07 | - | - | - | - |
-| trimsizer__lspass_4 \* | 1200 | 213.7 | hd__lpflow_lsbuf_lh_hl_isowell_tap_4 | 254 | 177.1 | 4.72 | 1.21 | - | - | - | - |
-| trimsizer__lskeep_1 \* | 1432 | 135.6 | hd__lpflow_lsbuf_lh_hl_isowell_tap_1 | 275 | 147.5 | 5.21 | 0.92 | - | - | - | - |
-| trimsizer__lskeep_2 \* | 1360 | 156.3 | hd__lpflow_lsbuf_lh_hl_isowell_tap_2 | 242 | 157.5 | 5.62 | 0.99 | - | - | - | - |
-| trimsizer__lskeep_4 \* | 1306 | 194.0 | hd__lpflow_lsbuf_lh_hl_isowell_tap_4 | 254 | 177.1 | 5.14 | 1.10 | - | - | - | - |
+| trimsizer__inv_1 | 89 | 41.0 | hd__inv_1 | 92 | 38.2 | 0.97 | 1.07 | 71 | 45.6 | 1.26 | 0.90 |
+| trimsizer__inv_2 | 59 | 45.3 | hd__inv_2 | 66 | 40.8 | 0.91 | 1.11 | 51 | 52.0 | 1.16 | 0.87 |
+| trimsizer__inv_4 | 46 | 58.4 | hd__inv_4 | 55 | 49.2 | 0.84 | 1.19 | 43 | 71.3 | 1.07 | 0.82 |
+| trimsizer__inv_8 | 43 | 88.1 | hd__inv_8 | 49 | 65.0 | 0.89 | 1.36 | 40 | 108.6 | 1.08 | 0.81 |
+| trimsizer__inv_16 | 56 | 183.0 | hd__inv_16 | 48 | 92.3 | 1.18 | 1.98 | 34 | 187.3 | 1.67 | 0.98 |
+| trimsizer__buf_1 | 108 | 53.8 | hd__buf_1 | 140 | 48.6 | 0.77 | 1.11 | 99 | 54.3 | 1.10 | 0.99 |
+| trimsizer__buf_2 | 93 | 64.1 | hd__buf_2 | 136 | 59.7 | 0.69 | 1.07 | 100 | 66.3 | 0.93 | 0.97 |
+| trimsizer__buf_4 | 111 | 86.3 | hd__buf_4 | 140 | 81.3 | 0.79 | 1.06 | 93 | 93.9 | 1.19 | 0.92 |
+| trimsizer__buf_8 | 104 | 137.2 | hd__buf_8 | 118 | 136.1 | 0.88 | 1.01 | 92 | 155.9 | 1.13 | 0.88 |
+| trimsizer__buf_16 | 98 | 252.9 | hd__buf_16 | 124 | 243.2 | 0.79 | 1.04 | 89 | 279.0 | 1.11 | 0.91 |
+| trimsizer__clkbuf_2 | 100 | 61.3 | hd__clkbuf_2 | 123 | 59.2 | 0.81 | 1.03 | 103 | 61.3 | 0.97 | 1.00 |
+| trimsizer__clkbuf_4 | 114 | 85.4 | hd__clkbuf_4 | 144 | 77.5 | 0.79 | 1.10 | 111 | 82.4 | 1.03 | 1.04 |
+| trimsizer__clkbuf_8 | 107 | 138.4 | hd__clkbuf_8 | 135 | 117.7 | 0.79 | 1.18 | 105 | 131.9 | 1.02 | 1.05 |
+| trimsizer__clkbuf_16 | 114 | 267.5 | hd__clkbuf_16 | 141 | 201.1 | 0.81 | 1.33 | 104 | 225.6 | 1.10 | 1.19 |
+| trimsizer__clkinv_4 | 40 | 63.7 | hd__clkinv_4 | 48 | 52.4 | 0.82 | 1.22 | 40 | 85.4 | 0.99 | 0.75 |
+| trimsizer__clkinv_8 | 40 | 80.4 | hd__clkinv_8 | 43 | 69.1 | 0.93 | 1.16 | 34 | 138.9 | 1.20 | 0.58 |
+| trimsizer__lsdcvs_1 | 230 | 99.5 | hd__lpflow_lsbuf_lh_hl_isowell_tap_1 | 275 | 147.5 | 0.84 | 0.67 | - | - | - | - |
+| trimsizer__lsdcvs_2 | 232 | 112.7 | hd__lpflow_lsbuf_lh_hl_isowell_tap_2 | 242 | 157.5 | 0.96 | 0.72 | - | - | - | - |
+| trimsizer__lsdcvs_4 | 302 | 123.7 | hd__lpflow_lsbuf_lh_hl_isowell_tap_4 | 254 | 177.1 | 1.19 | 0.70 | - | - | - | - |
+| trimsizer__lspass_1 \* | 1112 | 132.9 | hd__lpflow_lsbuf_lh_hl_isowell_tap_1 | 275 | 147.5 | 4.04 | 0.90 | - | - | - | - |
+| trimsizer__lspass_2 \* | 1123 | 156.6 | hd__lpflow_lsbuf_lh_hl_isowell_tap_2 | 242 | 157.5 | 4.63 | 0.99 | - | - | - | - |
+| trimsizer__lspass_4 \* | 1082 | 199.2 | hd__lpflow_lsbuf_lh_hl_isowell_tap_4 | 254 | 177.1 | 4.26 | 1.13 | - | - | - | - |
+| trimsizer__lskeep_1 \* | 1192 | 123.3 | hd__lpflow_lsbuf_lh_hl_isowell_tap_1 | 275 | 147.5 | 4.33 | 0.84 | - | - | - | - |
+| trimsizer__lskeep_2 \* | 1151 | 143.5 | hd__lpflow_lsbuf_lh_hl_isowell_tap_2 | 242 | 157.5 | 4.75 | 0.91 | - | - | - | - |
+| trimsizer__lskeep_4 \* | 1119 | 178.5 | hd__lpflow_lsbuf_lh_hl_isowell_tap_4 | 254 | 177.1 | 4.40 | 1.01 | - | - | - | - |
 
 ## ss_100C_1v60 (ss, 100 C, VPWR 1.60 V, converters from VDDL 1.13 V)
 
@@ -51,25 +51,25 @@ Peers: sky130_fd_sc_hd__ss_100C_1v60.lib; no sky130hs Liberty at this corner.
 
 | cell | delay ps | energy fJ | hd peer | hd delay ps | hd energy fJ | delay / hd | energy / hd | hs delay ps | hs energy fJ | delay / hs | energy / hs |
 |---|---:|---:|---|---:|---:|---:|---:|---:|---:|---:|---:|
-| trimsizer__inv_1 | 101 | 32.2 | hd__inv_1 | 131 | 30.9 | 0.77 | 1.04 | - | - | - | - |
-| trimsizer__inv_2 | 65 | 35.5 | hd__inv_2 | 95 | 33.2 | 0.69 | 1.07 | - | - | - | - |
-| trimsizer__inv_4 | 47 | 44.0 | hd__inv_4 | 77 | 41.0 | 0.61 | 1.07 | - | - | - | - |
-| trimsizer__inv_8 | 37 | 58.6 | hd__inv_8 | 67 | 55.4 | 0.55 | 1.06 | - | - | - | - |
-| trimsizer__inv_16 | 32 | 90.0 | hd__inv_16 | 64 | 80.4 | 0.50 | 1.12 | - | - | - | - |
-| trimsizer__buf_1 | 131 | 44.1 | hd__buf_1 | 236 | 39.4 | 0.56 | 1.12 | - | - | - | - |
-| trimsizer__buf_2 | 118 | 52.2 | hd__buf_2 | 250 | 48.5 | 0.47 | 1.08 | - | - | - | - |
-| trimsizer__buf_4 | 141 | 67.9 | hd__buf_4 | 242 | 66.7 | 0.58 | 1.02 | - | - | - | - |
-| trimsizer__buf_8 | 125 | 105.5 | hd__buf_8 | 200 | 112.3 | 0.62 | 0.94 | - | - | - | - |
-| trimsizer__buf_16 | 97 | 188.4 | hd__buf_16 | 206 | 199.8 | 0.47 | 0.94 | - | - | - | - |
-| trimsizer__clkbuf_2 | 134 | 50.8 | hd__clkbuf_2 | 207 | 48.0 | 0.65 | 1.06 | - | - | - | - |
-| trimsizer__clkbuf_4 | 157 | 68.6 | hd__clkbuf_4 | 245 | 62.8 | 0.64 | 1.09 | - | - | - | - |
-| trimsizer__clkbuf_8 | 140 | 109.0 | hd__clkbuf_8 | 229 | 95.8 | 0.61 | 1.14 | - | - | - | - |
-| trimsizer__clkbuf_16 | 133 | 191.5 | hd__clkbuf_16 | 236 | 163.5 | 0.56 | 1.17 | - | - | - | - |
-| trimsizer__clkinv_4 | 48 | 46.2 | hd__clkinv_4 | 74 | 43.9 | 0.65 | 1.05 | - | - | - | - |
-| trimsizer__clkinv_8 | 40 | 60.6 | hd__clkinv_8 | 62 | 59.4 | 0.64 | 1.02 | - | - | - | - |
-| trimsizer__lsdcvs_1 | 349 | 93.2 | hd__lpflow_lsbuf_lh_hl_isowell_tap_1 | 473 | 120.2 | 0.74 | 0.78 | - | - | - | - |
-| trimsizer__lsdcvs_2 | 349 | 109.0 | hd__lpflow_lsbuf_lh_hl_isowell_tap_2 | 422 | 128.5 | 0.83 | 0.85 | - | - | - | - |
-| trimsizer__lsdcvs_4 | 449 | 109.6 | hd__lpflow_lsbuf_lh_hl_isowell_tap_4 | 449 | 144.9 | 1.00 | 0.76 | - | - | - | - |
+| trimsizer__inv_1 | 109 | 32.9 | hd__inv_1 | 131 | 30.9 | 0.84 | 1.06 | - | - | - | - |
+| trimsizer__inv_2 | 71 | 36.5 | hd__inv_2 | 95 | 33.2 | 0.75 | 1.10 | - | - | - | - |
+| trimsizer__inv_4 | 55 | 47.0 | hd__inv_4 | 77 | 41.0 | 0.71 | 1.15 | - | - | - | - |
+| trimsizer__inv_8 | 50 | 70.0 | hd__inv_8 | 67 | 55.4 | 0.74 | 1.26 | - | - | - | - |
+| trimsizer__inv_16 | 61 | 136.5 | hd__inv_16 | 64 | 80.4 | 0.95 | 1.70 | - | - | - | - |
+| trimsizer__buf_1 | 143 | 43.2 | hd__buf_1 | 236 | 39.4 | 0.61 | 1.10 | - | - | - | - |
+| trimsizer__buf_2 | 124 | 51.4 | hd__buf_2 | 250 | 48.5 | 0.49 | 1.06 | - | - | - | - |
+| trimsizer__buf_4 | 149 | 68.6 | hd__buf_4 | 242 | 66.7 | 0.61 | 1.03 | - | - | - | - |
+| trimsizer__buf_8 | 137 | 108.0 | hd__buf_8 | 200 | 112.3 | 0.69 | 0.96 | - | - | - | - |
+| trimsizer__buf_16 | 125 | 192.0 | hd__buf_16 | 206 | 199.8 | 0.61 | 0.96 | - | - | - | - |
+| trimsizer__clkbuf_2 | 141 | 49.0 | hd__clkbuf_2 | 207 | 48.0 | 0.68 | 1.02 | - | - | - | - |
+| trimsizer__clkbuf_4 | 163 | 67.7 | hd__clkbuf_4 | 245 | 62.8 | 0.66 | 1.08 | - | - | - | - |
+| trimsizer__clkbuf_8 | 148 | 108.4 | hd__clkbuf_8 | 229 | 95.8 | 0.65 | 1.13 | - | - | - | - |
+| trimsizer__clkbuf_16 | 150 | 197.9 | hd__clkbuf_16 | 236 | 163.5 | 0.64 | 1.21 | - | - | - | - |
+| trimsizer__clkinv_4 | 56 | 51.4 | hd__clkinv_4 | 74 | 43.9 | 0.76 | 1.17 | - | - | - | - |
+| trimsizer__clkinv_8 | 49 | 64.2 | hd__clkinv_8 | 62 | 59.4 | 0.79 | 1.08 | - | - | - | - |
+| trimsizer__lsdcvs_1 | 340 | 84.6 | hd__lpflow_lsbuf_lh_hl_isowell_tap_1 | 473 | 120.2 | 0.72 | 0.70 | - | - | - | - |
+| trimsizer__lsdcvs_2 | 343 | 97.6 | hd__lpflow_lsbuf_lh_hl_isowell_tap_2 | 422 | 128.5 | 0.81 | 0.76 | - | - | - | - |
+| trimsizer__lsdcvs_4 | 446 | 101.4 | hd__lpflow_lsbuf_lh_hl_isowell_tap_4 | 449 | 144.9 | 0.99 | 0.70 | - | - | - | - |
 
 ## tt_025C_1v26 (tt, 25 C, VPWR 1.26 V)
 
@@ -77,22 +77,22 @@ Peers: no sky130_fd_sc_hd Liberty at this corner; no sky130hs Liberty at this co
 
 | cell | delay ps | energy fJ | hd peer | hd delay ps | hd energy fJ | delay / hd | energy / hd | hs delay ps | hs energy fJ | delay / hs | energy / hs |
 |---|---:|---:|---|---:|---:|---:|---:|---:|---:|---:|---:|
-| trimsizer__inv_1_1v26 | 159 | 19.8 | - | - | - | - | - | - | - | - | - |
-| trimsizer__inv_2_1v26 | 99 | 21.9 | - | - | - | - | - | - | - | - | - |
-| trimsizer__inv_4_1v26 | 71 | 27.0 | - | - | - | - | - | - | - | - | - |
-| trimsizer__inv_8_1v26 | 56 | 35.8 | - | - | - | - | - | - | - | - | - |
-| trimsizer__inv_16_1v26 | 49 | 54.6 | - | - | - | - | - | - | - | - | - |
-| trimsizer__buf_1_1v26 | 191 | 27.0 | - | - | - | - | - | - | - | - | - |
-| trimsizer__buf_2_1v26 | 169 | 31.9 | - | - | - | - | - | - | - | - | - |
-| trimsizer__buf_4_1v26 | 213 | 40.9 | - | - | - | - | - | - | - | - | - |
-| trimsizer__buf_8_1v26 | 191 | 62.9 | - | - | - | - | - | - | - | - | - |
-| trimsizer__buf_16_1v26 | 145 | 112.7 | - | - | - | - | - | - | - | - | - |
-| trimsizer__clkbuf_2_1v26 | 175 | 31.0 | - | - | - | - | - | - | - | - | - |
-| trimsizer__clkbuf_4_1v26 | 217 | 41.1 | - | - | - | - | - | - | - | - | - |
-| trimsizer__clkbuf_8_1v26 | 196 | 64.2 | - | - | - | - | - | - | - | - | - |
-| trimsizer__clkbuf_16_1v26 | 188 | 111.5 | - | - | - | - | - | - | - | - | - |
-| trimsizer__clkinv_4_1v26 | 58 | 28.4 | - | - | - | - | - | - | - | - | - |
-| trimsizer__clkinv_8_1v26 | 49 | 36.9 | - | - | - | - | - | - | - | - | - |
+| trimsizer__inv_1_1v26 | 171 | 20.2 | - | - | - | - | - | - | - | - | - |
+| trimsizer__inv_2_1v26 | 107 | 22.4 | - | - | - | - | - | - | - | - | - |
+| trimsizer__inv_4_1v26 | 80 | 28.8 | - | - | - | - | - | - | - | - | - |
+| trimsizer__inv_8_1v26 | 70 | 42.2 | - | - | - | - | - | - | - | - | - |
+| trimsizer__inv_16_1v26 | 83 | 77.9 | - | - | - | - | - | - | - | - | - |
+| trimsizer__buf_1_1v26 | 206 | 26.3 | - | - | - | - | - | - | - | - | - |
+| trimsizer__buf_2_1v26 | 174 | 31.3 | - | - | - | - | - | - | - | - | - |
+| trimsizer__buf_4_1v26 | 222 | 41.2 | - | - | - | - | - | - | - | - | - |
+| trimsizer__buf_8_1v26 | 205 | 63.9 | - | - | - | - | - | - | - | - | - |
+| trimsizer__buf_16_1v26 | 173 | 110.3 | - | - | - | - | - | - | - | - | - |
+| trimsizer__clkbuf_2_1v26 | 181 | 29.8 | - | - | - | - | - | - | - | - | - |
+| trimsizer__clkbuf_4_1v26 | 224 | 40.4 | - | - | - | - | - | - | - | - | - |
+| trimsizer__clkbuf_8_1v26 | 209 | 63.4 | - | - | - | - | - | - | - | - | - |
+| trimsizer__clkbuf_16_1v26 | 215 | 109.6 | - | - | - | - | - | - | - | - | - |
+| trimsizer__clkinv_4_1v26 | 68 | 31.4 | - | - | - | - | - | - | - | - | - |
+| trimsizer__clkinv_8_1v26 | 67 | 38.9 | - | - | - | - | - | - | - | - | - |
 
 ## tt_100C_1v80 (tt, 100 C, VPWR 1.80 V, converters from VDDL 1.26 V)
 
@@ -100,31 +100,31 @@ Peers: sky130_fd_sc_hd__tt_100C_1v80.lib; sky130_fd_sc_hs__tt_100C_1v80.lib.
 
 | cell | delay ps | energy fJ | hd peer | hd delay ps | hd energy fJ | delay / hd | energy / hd | hs delay ps | hs energy fJ | delay / hs | energy / hs |
 |---|---:|---:|---|---:|---:|---:|---:|---:|---:|---:|---:|
-| trimsizer__inv_1 | 76 | 39.4 | hd__inv_1 | 86 | 38.4 | 0.88 | 1.03 | 66 | 46.5 | 1.14 | 0.85 |
-| trimsizer__inv_2 | 50 | 42.9 | hd__inv_2 | 61 | 41.0 | 0.82 | 1.05 | 47 | 53.7 | 1.06 | 0.80 |
-| trimsizer__inv_4 | 37 | 52.5 | hd__inv_4 | 51 | 49.8 | 0.73 | 1.05 | 39 | 75.3 | 0.94 | 0.70 |
-| trimsizer__inv_8 | 28 | 70.1 | hd__inv_8 | 45 | 66.4 | 0.62 | 1.05 | 34 | 117.1 | 0.80 | 0.60 |
-| trimsizer__inv_16 | 23 | 107.4 | hd__inv_16 | 44 | 95.1 | 0.52 | 1.13 | 30 | 204.7 | 0.76 | 0.52 |
-| trimsizer__buf_1 | 95 | 54.8 | hd__buf_1 | 140 | 49.1 | 0.68 | 1.12 | 98 | 56.1 | 0.97 | 0.98 |
-| trimsizer__buf_2 | 86 | 65.4 | hd__buf_2 | 136 | 60.6 | 0.64 | 1.08 | 98 | 68.4 | 0.88 | 0.96 |
-| trimsizer__buf_4 | 103 | 86.9 | hd__buf_4 | 135 | 83.6 | 0.76 | 1.04 | 93 | 99.5 | 1.10 | 0.87 |
-| trimsizer__buf_8 | 90 | 138.3 | hd__buf_8 | 113 | 139.9 | 0.80 | 0.99 | 89 | 166.6 | 1.01 | 0.83 |
-| trimsizer__buf_16 | 71 | 242.6 | hd__buf_16 | 119 | 250.7 | 0.59 | 0.97 | 86 | 302.3 | 0.82 | 0.80 |
-| trimsizer__clkbuf_2 | 95 | 63.9 | hd__clkbuf_2 | 122 | 59.9 | 0.77 | 1.07 | 102 | 63.0 | 0.93 | 1.01 |
-| trimsizer__clkbuf_4 | 112 | 89.0 | hd__clkbuf_4 | 139 | 79.1 | 0.80 | 1.13 | 111 | 86.4 | 1.01 | 1.03 |
-| trimsizer__clkbuf_8 | 99 | 146.1 | hd__clkbuf_8 | 130 | 121.2 | 0.76 | 1.21 | 102 | 140.8 | 0.98 | 1.04 |
-| trimsizer__clkbuf_16 | 94 | 262.5 | hd__clkbuf_16 | 135 | 208.4 | 0.70 | 1.26 | 101 | 247.7 | 0.93 | 1.06 |
-| trimsizer__clkinv_4 | 36 | 55.0 | hd__clkinv_4 | 48 | 53.0 | 0.74 | 1.04 | 43 | 91.6 | 0.83 | 0.60 |
-| trimsizer__clkinv_8 | 29 | 72.1 | hd__clkinv_8 | 41 | 70.4 | 0.70 | 1.02 | 36 | 150.8 | 0.81 | 0.48 |
-| trimsizer__lsdcvs_1 | 210 | 109.7 | hd__lpflow_lsbuf_lh_hl_isowell_tap_1 | 278 | 151.9 | 0.75 | 0.72 | - | - | - | - |
-| trimsizer__lsdcvs_2 | 209 | 126.0 | hd__lpflow_lsbuf_lh_hl_isowell_tap_2 | 246 | 162.4 | 0.85 | 0.78 | - | - | - | - |
-| trimsizer__lsdcvs_4 | 274 | 137.0 | hd__lpflow_lsbuf_lh_hl_isowell_tap_4 | 260 | 183.6 | 1.06 | 0.75 | - | - | - | - |
-| trimsizer__lspass_1 \* | 522 | 118.8 | hd__lpflow_lsbuf_lh_hl_isowell_tap_1 | 278 | 151.9 | 1.88 | 0.78 | - | - | - | - |
-| trimsizer__lspass_2 \* | 522 | 143.2 | hd__lpflow_lsbuf_lh_hl_isowell_tap_2 | 246 | 162.4 | 2.13 | 0.88 | - | - | - | - |
-| trimsizer__lspass_4 \* | 519 | 192.6 | hd__lpflow_lsbuf_lh_hl_isowell_tap_4 | 260 | 183.6 | 2.00 | 1.05 | - | - | - | - |
-| trimsizer__lskeep_1 \* | 578 | 111.8 | hd__lpflow_lsbuf_lh_hl_isowell_tap_1 | 278 | 151.9 | 2.08 | 0.74 | - | - | - | - |
-| trimsizer__lskeep_2 \* | 561 | 133.0 | hd__lpflow_lsbuf_lh_hl_isowell_tap_2 | 246 | 162.4 | 2.28 | 0.82 | - | - | - | - |
-| trimsizer__lskeep_4 \* | 561 | 175.1 | hd__lpflow_lsbuf_lh_hl_isowell_tap_4 | 260 | 183.6 | 2.16 | 0.95 | - | - | - | - |
+| trimsizer__inv_1 | 83 | 41.5 | hd__inv_1 | 86 | 38.4 | 0.96 | 1.08 | 66 | 46.5 | 1.25 | 0.89 |
+| trimsizer__inv_2 | 55 | 46.2 | hd__inv_2 | 61 | 41.0 | 0.90 | 1.13 | 47 | 53.7 | 1.16 | 0.86 |
+| trimsizer__inv_4 | 42 | 60.6 | hd__inv_4 | 51 | 49.8 | 0.83 | 1.22 | 39 | 75.3 | 1.07 | 0.81 |
+| trimsizer__inv_8 | 39 | 93.9 | hd__inv_8 | 45 | 66.4 | 0.88 | 1.41 | 34 | 117.1 | 1.15 | 0.80 |
+| trimsizer__inv_16 | 53 | 202.9 | hd__inv_16 | 44 | 95.1 | 1.20 | 2.13 | 30 | 204.7 | 1.76 | 0.99 |
+| trimsizer__buf_1 | 105 | 54.8 | hd__buf_1 | 140 | 49.1 | 0.75 | 1.12 | 98 | 56.1 | 1.08 | 0.98 |
+| trimsizer__buf_2 | 92 | 65.6 | hd__buf_2 | 136 | 60.6 | 0.67 | 1.08 | 98 | 68.4 | 0.93 | 0.96 |
+| trimsizer__buf_4 | 108 | 90.1 | hd__buf_4 | 135 | 83.6 | 0.80 | 1.08 | 93 | 99.5 | 1.16 | 0.91 |
+| trimsizer__buf_8 | 101 | 147.2 | hd__buf_8 | 113 | 139.9 | 0.90 | 1.05 | 89 | 166.6 | 1.14 | 0.88 |
+| trimsizer__buf_16 | 98 | 278.8 | hd__buf_16 | 119 | 250.7 | 0.83 | 1.11 | 86 | 302.3 | 1.14 | 0.92 |
+| trimsizer__clkbuf_2 | 101 | 62.6 | hd__clkbuf_2 | 122 | 59.9 | 0.82 | 1.05 | 102 | 63.0 | 0.99 | 0.99 |
+| trimsizer__clkbuf_4 | 115 | 89.9 | hd__clkbuf_4 | 139 | 79.1 | 0.83 | 1.14 | 111 | 86.4 | 1.04 | 1.04 |
+| trimsizer__clkbuf_8 | 107 | 150.6 | hd__clkbuf_8 | 130 | 121.2 | 0.82 | 1.24 | 102 | 140.8 | 1.05 | 1.07 |
+| trimsizer__clkbuf_16 | 114 | 305.3 | hd__clkbuf_16 | 135 | 208.4 | 0.85 | 1.47 | 101 | 247.7 | 1.13 | 1.23 |
+| trimsizer__clkinv_4 | 43 | 66.2 | hd__clkinv_4 | 48 | 53.0 | 0.88 | 1.25 | 43 | 91.6 | 1.00 | 0.72 |
+| trimsizer__clkinv_8 | 37 | 85.0 | hd__clkinv_8 | 41 | 70.4 | 0.91 | 1.21 | 36 | 150.8 | 1.05 | 0.56 |
+| trimsizer__lsdcvs_1 | 212 | 102.6 | hd__lpflow_lsbuf_lh_hl_isowell_tap_1 | 278 | 151.9 | 0.76 | 0.68 | - | - | - | - |
+| trimsizer__lsdcvs_2 | 212 | 117.0 | hd__lpflow_lsbuf_lh_hl_isowell_tap_2 | 246 | 162.4 | 0.86 | 0.72 | - | - | - | - |
+| trimsizer__lsdcvs_4 | 280 | 131.6 | hd__lpflow_lsbuf_lh_hl_isowell_tap_4 | 260 | 183.6 | 1.08 | 0.72 | - | - | - | - |
+| trimsizer__lspass_1 \* | 490 | 128.8 | hd__lpflow_lsbuf_lh_hl_isowell_tap_1 | 278 | 151.9 | 1.76 | 0.85 | - | - | - | - |
+| trimsizer__lspass_2 \* | 490 | 155.1 | hd__lpflow_lsbuf_lh_hl_isowell_tap_2 | 246 | 162.4 | 1.99 | 0.96 | - | - | - | - |
+| trimsizer__lspass_4 \* | 490 | 205.9 | hd__lpflow_lsbuf_lh_hl_isowell_tap_4 | 260 | 183.6 | 1.89 | 1.12 | - | - | - | - |
+| trimsizer__lskeep_1 \* | 526 | 118.1 | hd__lpflow_lsbuf_lh_hl_isowell_tap_1 | 278 | 151.9 | 1.89 | 0.78 | - | - | - | - |
+| trimsizer__lskeep_2 \* | 510 | 140.6 | hd__lpflow_lsbuf_lh_hl_isowell_tap_2 | 246 | 162.4 | 2.08 | 0.87 | - | - | - | - |
+| trimsizer__lskeep_4 \* | 510 | 182.4 | hd__lpflow_lsbuf_lh_hl_isowell_tap_4 | 260 | 183.6 | 1.96 | 0.99 | - | - | - | - |
 
 ## ss_n40C_1v60 (ss, -40 C, VPWR 1.60 V, converters from VDDL 1.13 V)
 
@@ -132,25 +132,25 @@ Peers: sky130_fd_sc_hd__ss_n40C_1v60.lib; no sky130hs Liberty at this corner.
 
 | cell | delay ps | energy fJ | hd peer | hd delay ps | hd energy fJ | delay / hd | energy / hd | hs delay ps | hs energy fJ | delay / hs | energy / hs |
 |---|---:|---:|---|---:|---:|---:|---:|---:|---:|---:|---:|
-| trimsizer__inv_1 | 128 | 30.9 | hd__inv_1 | 167 | 30.7 | 0.76 | 1.01 | - | - | - | - |
-| trimsizer__inv_2 | 82 | 33.3 | hd__inv_2 | 122 | 32.8 | 0.68 | 1.02 | - | - | - | - |
-| trimsizer__inv_4 | 61 | 39.9 | hd__inv_4 | 100 | 40.5 | 0.61 | 0.99 | - | - | - | - |
-| trimsizer__inv_8 | 49 | 50.7 | hd__inv_8 | 86 | 54.9 | 0.57 | 0.93 | - | - | - | - |
-| trimsizer__inv_16 | 43 | 73.9 | hd__inv_16 | 81 | 79.7 | 0.53 | 0.93 | - | - | - | - |
-| trimsizer__buf_1 | 149 | 42.3 | hd__buf_1 | 292 | 38.9 | 0.51 | 1.09 | - | - | - | - |
-| trimsizer__buf_2 | 131 | 49.9 | hd__buf_2 | 264 | 47.3 | 0.50 | 1.05 | - | - | - | - |
-| trimsizer__buf_4 | 164 | 64.5 | hd__buf_4 | 291 | 64.4 | 0.57 | 1.00 | - | - | - | - |
-| trimsizer__buf_8 | 146 | 98.5 | hd__buf_8 | 245 | 107.5 | 0.60 | 0.92 | - | - | - | - |
-| trimsizer__buf_16 | 112 | 173.4 | hd__buf_16 | 255 | 192.0 | 0.44 | 0.90 | - | - | - | - |
-| trimsizer__clkbuf_2 | 138 | 48.6 | hd__clkbuf_2 | 226 | 46.9 | 0.61 | 1.04 | - | - | - | - |
-| trimsizer__clkbuf_4 | 168 | 65.0 | hd__clkbuf_4 | 287 | 61.0 | 0.58 | 1.07 | - | - | - | - |
-| trimsizer__clkbuf_8 | 150 | 101.1 | hd__clkbuf_8 | 276 | 92.2 | 0.54 | 1.10 | - | - | - | - |
-| trimsizer__clkbuf_16 | 143 | 174.8 | hd__clkbuf_16 | 291 | 156.5 | 0.49 | 1.12 | - | - | - | - |
-| trimsizer__clkinv_4 | 51 | 42.1 | hd__clkinv_4 | 85 | 43.2 | 0.60 | 0.97 | - | - | - | - |
-| trimsizer__clkinv_8 | 44 | 52.8 | hd__clkinv_8 | 74 | 58.7 | 0.59 | 0.90 | - | - | - | - |
-| trimsizer__lsdcvs_1 | 764 | 92.5 | hd__lpflow_lsbuf_lh_hl_isowell_tap_1 | 572 | 112.0 | 1.34 | 0.83 | - | - | - | - |
-| trimsizer__lsdcvs_2 | 766 | 105.2 | hd__lpflow_lsbuf_lh_hl_isowell_tap_2 | 480 | 119.5 | 1.60 | 0.88 | - | - | - | - |
-| trimsizer__lsdcvs_4 | 902 | 105.4 | hd__lpflow_lsbuf_lh_hl_isowell_tap_4 | 524 | 134.9 | 1.72 | 0.78 | - | - | - | - |
+| trimsizer__inv_1 | 139 | 32.5 | hd__inv_1 | 167 | 30.7 | 0.83 | 1.06 | - | - | - | - |
+| trimsizer__inv_2 | 89 | 35.8 | hd__inv_2 | 122 | 32.8 | 0.73 | 1.09 | - | - | - | - |
+| trimsizer__inv_4 | 69 | 45.7 | hd__inv_4 | 100 | 40.5 | 0.69 | 1.13 | - | - | - | - |
+| trimsizer__inv_8 | 62 | 66.7 | hd__inv_8 | 86 | 54.9 | 0.72 | 1.22 | - | - | - | - |
+| trimsizer__inv_16 | 75 | 123.0 | hd__inv_16 | 81 | 79.7 | 0.92 | 1.54 | - | - | - | - |
+| trimsizer__buf_1 | 164 | 42.1 | hd__buf_1 | 292 | 38.9 | 0.56 | 1.08 | - | - | - | - |
+| trimsizer__buf_2 | 136 | 49.9 | hd__buf_2 | 264 | 47.3 | 0.52 | 1.05 | - | - | - | - |
+| trimsizer__buf_4 | 170 | 65.7 | hd__buf_4 | 291 | 64.4 | 0.58 | 1.02 | - | - | - | - |
+| trimsizer__buf_8 | 157 | 101.4 | hd__buf_8 | 245 | 107.5 | 0.64 | 0.94 | - | - | - | - |
+| trimsizer__buf_16 | 137 | 174.4 | hd__buf_16 | 255 | 192.0 | 0.54 | 0.91 | - | - | - | - |
+| trimsizer__clkbuf_2 | 145 | 47.5 | hd__clkbuf_2 | 226 | 46.9 | 0.64 | 1.01 | - | - | - | - |
+| trimsizer__clkbuf_4 | 173 | 64.5 | hd__clkbuf_4 | 287 | 61.0 | 0.60 | 1.06 | - | - | - | - |
+| trimsizer__clkbuf_8 | 161 | 100.7 | hd__clkbuf_8 | 276 | 92.2 | 0.58 | 1.09 | - | - | - | - |
+| trimsizer__clkbuf_16 | 166 | 174.0 | hd__clkbuf_16 | 291 | 156.5 | 0.57 | 1.11 | - | - | - | - |
+| trimsizer__clkinv_4 | 59 | 49.8 | hd__clkinv_4 | 85 | 43.2 | 0.70 | 1.15 | - | - | - | - |
+| trimsizer__clkinv_8 | 59 | 61.5 | hd__clkinv_8 | 74 | 58.7 | 0.80 | 1.05 | - | - | - | - |
+| trimsizer__lsdcvs_1 | 701 | 83.3 | hd__lpflow_lsbuf_lh_hl_isowell_tap_1 | 572 | 112.0 | 1.23 | 0.74 | - | - | - | - |
+| trimsizer__lsdcvs_2 | 708 | 94.0 | hd__lpflow_lsbuf_lh_hl_isowell_tap_2 | 480 | 119.5 | 1.48 | 0.79 | - | - | - | - |
+| trimsizer__lsdcvs_4 | 844 | 96.9 | hd__lpflow_lsbuf_lh_hl_isowell_tap_4 | 524 | 134.9 | 1.61 | 0.72 | - | - | - | - |
 
 ## ff_n40C_1v95 (ff, -40 C, VPWR 1.95 V, converters from VDDL 1.39 V)
 
@@ -158,31 +158,31 @@ Peers: sky130_fd_sc_hd__ff_n40C_1v95.lib; no sky130hs Liberty at this corner.
 
 | cell | delay ps | energy fJ | hd peer | hd delay ps | hd energy fJ | delay / hd | energy / hd | hs delay ps | hs energy fJ | delay / hs | energy / hs |
 |---|---:|---:|---|---:|---:|---:|---:|---:|---:|---:|---:|
-| trimsizer__inv_1 | 74 | 45.4 | hd__inv_1 | 72 | 44.3 | 1.02 | 1.02 | - | - | - | - |
-| trimsizer__inv_2 | 49 | 49.1 | hd__inv_2 | 53 | 47.0 | 0.93 | 1.05 | - | - | - | - |
-| trimsizer__inv_4 | 37 | 59.5 | hd__inv_4 | 45 | 56.7 | 0.82 | 1.05 | - | - | - | - |
-| trimsizer__inv_8 | 28 | 78.8 | hd__inv_8 | 39 | 74.3 | 0.71 | 1.06 | - | - | - | - |
-| trimsizer__inv_16 | 24 | 119.9 | hd__inv_16 | 39 | 105.1 | 0.60 | 1.14 | - | - | - | - |
-| trimsizer__buf_1 | 80 | 62.6 | hd__buf_1 | 98 | 55.9 | 0.82 | 1.12 | - | - | - | - |
-| trimsizer__buf_2 | 74 | 74.4 | hd__buf_2 | 93 | 68.2 | 0.79 | 1.09 | - | - | - | - |
-| trimsizer__buf_4 | 88 | 98.0 | hd__buf_4 | 97 | 92.7 | 0.91 | 1.06 | - | - | - | - |
-| trimsizer__buf_8 | 78 | 155.5 | hd__buf_8 | 84 | 154.9 | 0.93 | 1.00 | - | - | - | - |
-| trimsizer__buf_16 | 61 | 271.1 | hd__buf_16 | 89 | 277.9 | 0.69 | 0.98 | - | - | - | - |
-| trimsizer__clkbuf_2 | 77 | 72.7 | hd__clkbuf_2 | 89 | 67.8 | 0.87 | 1.07 | - | - | - | - |
-| trimsizer__clkbuf_4 | 90 | 99.9 | hd__clkbuf_4 | 102 | 88.8 | 0.88 | 1.13 | - | - | - | - |
-| trimsizer__clkbuf_8 | 81 | 162.9 | hd__clkbuf_8 | 97 | 135.2 | 0.83 | 1.21 | - | - | - | - |
-| trimsizer__clkbuf_16 | 77 | 291.1 | hd__clkbuf_16 | 101 | 231.4 | 0.76 | 1.26 | - | - | - | - |
-| trimsizer__clkinv_4 | 30 | 62.0 | hd__clkinv_4 | 39 | 60.0 | 0.76 | 1.03 | - | - | - | - |
-| trimsizer__clkinv_8 | 24 | 81.0 | hd__clkinv_8 | 35 | 78.7 | 0.68 | 1.03 | - | - | - | - |
-| trimsizer__lsdcvs_1 | 162 | 119.9 | hd__lpflow_lsbuf_lh_hl_isowell_tap_1 | 194 | 173.2 | 0.84 | 0.69 | - | - | - | - |
-| trimsizer__lsdcvs_2 | 163 | 135.7 | hd__lpflow_lsbuf_lh_hl_isowell_tap_2 | 169 | 184.0 | 0.96 | 0.74 | - | - | - | - |
-| trimsizer__lsdcvs_4 | 210 | 148.6 | hd__lpflow_lsbuf_lh_hl_isowell_tap_4 | 176 | 206.5 | 1.19 | 0.72 | - | - | - | - |
-| trimsizer__lspass_1 \* | 234 | 122.6 | hd__lpflow_lsbuf_lh_hl_isowell_tap_1 | 194 | 173.2 | 1.21 | 0.71 | - | - | - | - |
-| trimsizer__lspass_2 \* | 225 | 145.7 | hd__lpflow_lsbuf_lh_hl_isowell_tap_2 | 169 | 184.0 | 1.33 | 0.79 | - | - | - | - |
-| trimsizer__lspass_4 \* | 230 | 195.3 | hd__lpflow_lsbuf_lh_hl_isowell_tap_4 | 176 | 206.5 | 1.31 | 0.95 | - | - | - | - |
-| trimsizer__lskeep_1 \* | 255 | 115.6 | hd__lpflow_lsbuf_lh_hl_isowell_tap_1 | 194 | 173.2 | 1.31 | 0.67 | - | - | - | - |
-| trimsizer__lskeep_2 \* | 241 | 136.7 | hd__lpflow_lsbuf_lh_hl_isowell_tap_2 | 169 | 184.0 | 1.43 | 0.74 | - | - | - | - |
-| trimsizer__lskeep_4 \* | 246 | 178.8 | hd__lpflow_lsbuf_lh_hl_isowell_tap_4 | 176 | 206.5 | 1.40 | 0.87 | - | - | - | - |
+| trimsizer__inv_1 | 81 | 47.6 | hd__inv_1 | 72 | 44.3 | 1.11 | 1.08 | - | - | - | - |
+| trimsizer__inv_2 | 54 | 52.7 | hd__inv_2 | 53 | 47.0 | 1.03 | 1.12 | - | - | - | - |
+| trimsizer__inv_4 | 42 | 68.6 | hd__inv_4 | 45 | 56.7 | 0.94 | 1.21 | - | - | - | - |
+| trimsizer__inv_8 | 40 | 106.0 | hd__inv_8 | 39 | 74.3 | 1.01 | 1.43 | - | - | - | - |
+| trimsizer__inv_16 | 55 | 237.4 | hd__inv_16 | 39 | 105.1 | 1.41 | 2.26 | - | - | - | - |
+| trimsizer__buf_1 | 91 | 62.5 | hd__buf_1 | 98 | 55.9 | 0.93 | 1.12 | - | - | - | - |
+| trimsizer__buf_2 | 78 | 74.5 | hd__buf_2 | 93 | 68.2 | 0.84 | 1.09 | - | - | - | - |
+| trimsizer__buf_4 | 93 | 101.6 | hd__buf_4 | 97 | 92.7 | 0.96 | 1.10 | - | - | - | - |
+| trimsizer__buf_8 | 88 | 165.0 | hd__buf_8 | 84 | 154.9 | 1.05 | 1.07 | - | - | - | - |
+| trimsizer__buf_16 | 84 | 319.2 | hd__buf_16 | 89 | 277.9 | 0.95 | 1.15 | - | - | - | - |
+| trimsizer__clkbuf_2 | 82 | 71.2 | hd__clkbuf_2 | 89 | 67.8 | 0.93 | 1.05 | - | - | - | - |
+| trimsizer__clkbuf_4 | 96 | 100.9 | hd__clkbuf_4 | 102 | 88.8 | 0.94 | 1.14 | - | - | - | - |
+| trimsizer__clkbuf_8 | 90 | 167.2 | hd__clkbuf_8 | 97 | 135.2 | 0.94 | 1.24 | - | - | - | - |
+| trimsizer__clkbuf_16 | 97 | 346.9 | hd__clkbuf_16 | 101 | 231.4 | 0.96 | 1.50 | - | - | - | - |
+| trimsizer__clkinv_4 | 36 | 74.5 | hd__clkinv_4 | 39 | 60.0 | 0.93 | 1.24 | - | - | - | - |
+| trimsizer__clkinv_8 | 37 | 95.8 | hd__clkinv_8 | 35 | 78.7 | 1.05 | 1.22 | - | - | - | - |
+| trimsizer__lsdcvs_1 | 166 | 113.1 | hd__lpflow_lsbuf_lh_hl_isowell_tap_1 | 194 | 173.2 | 0.86 | 0.65 | - | - | - | - |
+| trimsizer__lsdcvs_2 | 168 | 127.3 | hd__lpflow_lsbuf_lh_hl_isowell_tap_2 | 169 | 184.0 | 0.99 | 0.69 | - | - | - | - |
+| trimsizer__lsdcvs_4 | 218 | 143.2 | hd__lpflow_lsbuf_lh_hl_isowell_tap_4 | 176 | 206.5 | 1.24 | 0.69 | - | - | - | - |
+| trimsizer__lspass_1 \* | 238 | 133.5 | hd__lpflow_lsbuf_lh_hl_isowell_tap_1 | 194 | 173.2 | 1.23 | 0.77 | - | - | - | - |
+| trimsizer__lspass_2 \* | 227 | 158.4 | hd__lpflow_lsbuf_lh_hl_isowell_tap_2 | 169 | 184.0 | 1.34 | 0.86 | - | - | - | - |
+| trimsizer__lspass_4 \* | 229 | 209.2 | hd__lpflow_lsbuf_lh_hl_isowell_tap_4 | 176 | 206.5 | 1.30 | 1.01 | - | - | - | - |
+| trimsizer__lskeep_1 \* | 253 | 123.1 | hd__lpflow_lsbuf_lh_hl_isowell_tap_1 | 194 | 173.2 | 1.31 | 0.71 | - | - | - | - |
+| trimsizer__lskeep_2 \* | 235 | 145.5 | hd__lpflow_lsbuf_lh_hl_isowell_tap_2 | 169 | 184.0 | 1.39 | 0.79 | - | - | - | - |
+| trimsizer__lskeep_4 \* | 237 | 187.1 | hd__lpflow_lsbuf_lh_hl_isowell_tap_4 | 176 | 206.5 | 1.35 | 0.91 | - | - | - | - |
 
 ## ff_100C_1v95 (ff, 100 C, VPWR 1.95 V, converters from VDDL 1.39 V)
 
@@ -190,31 +190,31 @@ Peers: sky130_fd_sc_hd__ff_100C_1v95.lib; no sky130hs Liberty at this corner.
 
 | cell | delay ps | energy fJ | hd peer | hd delay ps | hd energy fJ | delay / hd | energy / hd | hs delay ps | hs energy fJ | delay / hs | energy / hs |
 |---|---:|---:|---|---:|---:|---:|---:|---:|---:|---:|---:|
-| trimsizer__inv_1 | 65 | 46.8 | hd__inv_1 | 65 | 45.1 | 1.01 | 1.04 | - | - | - | - |
-| trimsizer__inv_2 | 43 | 52.5 | hd__inv_2 | 46 | 48.9 | 0.93 | 1.07 | - | - | - | - |
-| trimsizer__inv_4 | 32 | 67.4 | hd__inv_4 | 38 | 60.5 | 0.82 | 1.11 | - | - | - | - |
-| trimsizer__inv_8 | 23 | 96.7 | hd__inv_8 | 33 | 83.0 | 0.70 | 1.16 | - | - | - | - |
-| trimsizer__inv_16 | 19 | 158.9 | hd__inv_16 | 34 | 122.2 | 0.58 | 1.30 | - | - | - | - |
-| trimsizer__buf_1 | 77 | 65.5 | hd__buf_1 | 96 | 57.4 | 0.81 | 1.14 | - | - | - | - |
-| trimsizer__buf_2 | 71 | 78.8 | hd__buf_2 | 93 | 71.2 | 0.77 | 1.11 | - | - | - | - |
-| trimsizer__buf_4 | 84 | 108.5 | hd__buf_4 | 92 | 100.5 | 0.92 | 1.08 | - | - | - | - |
-| trimsizer__buf_8 | 75 | 178.7 | hd__buf_8 | 79 | 168.6 | 0.95 | 1.06 | - | - | - | - |
-| trimsizer__buf_16 | 58 | 312.8 | hd__buf_16 | 84 | 304.9 | 0.69 | 1.03 | - | - | - | - |
-| trimsizer__clkbuf_2 | 76 | 76.7 | hd__clkbuf_2 | 88 | 69.9 | 0.86 | 1.10 | - | - | - | - |
-| trimsizer__clkbuf_4 | 89 | 112.4 | hd__clkbuf_4 | 98 | 94.1 | 0.90 | 1.19 | - | - | - | - |
-| trimsizer__clkbuf_8 | 79 | 192.3 | hd__clkbuf_8 | 92 | 147.0 | 0.87 | 1.31 | - | - | - | - |
-| trimsizer__clkbuf_16 | 76 | 354.5 | hd__clkbuf_16 | 96 | 256.7 | 0.79 | 1.38 | - | - | - | - |
-| trimsizer__clkinv_4 | 28 | 70.0 | hd__clkinv_4 | 36 | 63.4 | 0.77 | 1.10 | - | - | - | - |
-| trimsizer__clkinv_8 | 22 | 97.7 | hd__clkinv_8 | 31 | 86.1 | 0.73 | 1.13 | - | - | - | - |
-| trimsizer__lsdcvs_1 | 147 | 126.9 | hd__lpflow_lsbuf_lh_hl_isowell_tap_1 | 195 | 186.2 | 0.75 | 0.68 | - | - | - | - |
-| trimsizer__lsdcvs_2 | 145 | 145.2 | hd__lpflow_lsbuf_lh_hl_isowell_tap_2 | 174 | 199.0 | 0.84 | 0.73 | - | - | - | - |
-| trimsizer__lsdcvs_4 | 193 | 168.2 | hd__lpflow_lsbuf_lh_hl_isowell_tap_4 | 183 | 228.8 | 1.05 | 0.74 | - | - | - | - |
-| trimsizer__lspass_1 \* | 170 | 129.6 | hd__lpflow_lsbuf_lh_hl_isowell_tap_1 | 195 | 186.2 | 0.87 | 0.70 | - | - | - | - |
-| trimsizer__lspass_2 \* | 177 | 158.9 | hd__lpflow_lsbuf_lh_hl_isowell_tap_2 | 174 | 199.0 | 1.02 | 0.80 | - | - | - | - |
-| trimsizer__lspass_4 \* | 201 | 226.0 | hd__lpflow_lsbuf_lh_hl_isowell_tap_4 | 183 | 228.8 | 1.10 | 0.99 | - | - | - | - |
-| trimsizer__lskeep_1 \* | 168 | 121.4 | hd__lpflow_lsbuf_lh_hl_isowell_tap_1 | 195 | 186.2 | 0.86 | 0.65 | - | - | - | - |
-| trimsizer__lskeep_2 \* | 174 | 147.5 | hd__lpflow_lsbuf_lh_hl_isowell_tap_2 | 174 | 199.0 | 1.00 | 0.74 | - | - | - | - |
-| trimsizer__lskeep_4 \* | 196 | 204.1 | hd__lpflow_lsbuf_lh_hl_isowell_tap_4 | 183 | 228.8 | 1.07 | 0.89 | - | - | - | - |
+| trimsizer__inv_1 | 71 | 48.9 | hd__inv_1 | 65 | 45.1 | 1.10 | 1.09 | - | - | - | - |
+| trimsizer__inv_2 | 48 | 55.7 | hd__inv_2 | 46 | 48.9 | 1.03 | 1.14 | - | - | - | - |
+| trimsizer__inv_4 | 37 | 76.2 | hd__inv_4 | 38 | 60.5 | 0.95 | 1.26 | - | - | - | - |
+| trimsizer__inv_8 | 35 | 124.8 | hd__inv_8 | 33 | 83.0 | 1.05 | 1.50 | - | - | - | - |
+| trimsizer__inv_16 | 50 | 295.7 | hd__inv_16 | 34 | 122.2 | 1.48 | 2.42 | - | - | - | - |
+| trimsizer__buf_1 | 87 | 65.2 | hd__buf_1 | 96 | 57.4 | 0.91 | 1.14 | - | - | - | - |
+| trimsizer__buf_2 | 76 | 78.9 | hd__buf_2 | 93 | 71.2 | 0.81 | 1.11 | - | - | - | - |
+| trimsizer__buf_4 | 90 | 113.1 | hd__buf_4 | 92 | 100.5 | 0.97 | 1.13 | - | - | - | - |
+| trimsizer__buf_8 | 85 | 194.2 | hd__buf_8 | 79 | 168.6 | 1.08 | 1.15 | - | - | - | - |
+| trimsizer__buf_16 | 85 | 393.3 | hd__buf_16 | 84 | 304.9 | 1.01 | 1.29 | - | - | - | - |
+| trimsizer__clkbuf_2 | 82 | 74.9 | hd__clkbuf_2 | 88 | 69.9 | 0.93 | 1.07 | - | - | - | - |
+| trimsizer__clkbuf_4 | 93 | 113.7 | hd__clkbuf_4 | 98 | 94.1 | 0.95 | 1.21 | - | - | - | - |
+| trimsizer__clkbuf_8 | 88 | 201.6 | hd__clkbuf_8 | 92 | 147.0 | 0.96 | 1.37 | - | - | - | - |
+| trimsizer__clkbuf_16 | 98 | 448.9 | hd__clkbuf_16 | 96 | 256.7 | 1.02 | 1.75 | - | - | - | - |
+| trimsizer__clkinv_4 | 35 | 82.8 | hd__clkinv_4 | 36 | 63.4 | 0.96 | 1.31 | - | - | - | - |
+| trimsizer__clkinv_8 | 31 | 110.6 | hd__clkinv_8 | 31 | 86.1 | 1.02 | 1.28 | - | - | - | - |
+| trimsizer__lsdcvs_1 | 152 | 119.4 | hd__lpflow_lsbuf_lh_hl_isowell_tap_1 | 195 | 186.2 | 0.78 | 0.64 | - | - | - | - |
+| trimsizer__lsdcvs_2 | 152 | 136.0 | hd__lpflow_lsbuf_lh_hl_isowell_tap_2 | 174 | 199.0 | 0.87 | 0.68 | - | - | - | - |
+| trimsizer__lsdcvs_4 | 203 | 163.3 | hd__lpflow_lsbuf_lh_hl_isowell_tap_4 | 183 | 228.8 | 1.11 | 0.71 | - | - | - | - |
+| trimsizer__lspass_1 \* | 181 | 142.8 | hd__lpflow_lsbuf_lh_hl_isowell_tap_1 | 195 | 186.2 | 0.93 | 0.77 | - | - | - | - |
+| trimsizer__lspass_2 \* | 188 | 175.0 | hd__lpflow_lsbuf_lh_hl_isowell_tap_2 | 174 | 199.0 | 1.08 | 0.88 | - | - | - | - |
+| trimsizer__lspass_4 \* | 216 | 244.3 | hd__lpflow_lsbuf_lh_hl_isowell_tap_4 | 183 | 228.8 | 1.18 | 1.07 | - | - | - | - |
+| trimsizer__lskeep_1 \* | 178 | 131.0 | hd__lpflow_lsbuf_lh_hl_isowell_tap_1 | 195 | 186.2 | 0.91 | 0.70 | - | - | - | - |
+| trimsizer__lskeep_2 \* | 184 | 159.2 | hd__lpflow_lsbuf_lh_hl_isowell_tap_2 | 174 | 199.0 | 1.06 | 0.80 | - | - | - | - |
+| trimsizer__lskeep_4 \* | 208 | 216.1 | hd__lpflow_lsbuf_lh_hl_isowell_tap_4 | 183 | 228.8 | 1.14 | 0.94 | - | - | - | - |
 
 ## ss_100C_1v13 (ss, 100 C, VPWR 1.13 V)
 
@@ -222,22 +222,22 @@ Peers: no sky130_fd_sc_hd Liberty at this corner; no sky130hs Liberty at this co
 
 | cell | delay ps | energy fJ | hd peer | hd delay ps | hd energy fJ | delay / hd | energy / hd | hs delay ps | hs energy fJ | delay / hs | energy / hs |
 |---|---:|---:|---|---:|---:|---:|---:|---:|---:|---:|---:|
-| trimsizer__inv_1_1v26 | 201 | 15.7 | - | - | - | - | - | - | - | - | - |
-| trimsizer__inv_2_1v26 | 124 | 17.2 | - | - | - | - | - | - | - | - | - |
-| trimsizer__inv_4_1v26 | 88 | 21.1 | - | - | - | - | - | - | - | - | - |
-| trimsizer__inv_8_1v26 | 68 | 27.3 | - | - | - | - | - | - | - | - | - |
-| trimsizer__inv_16_1v26 | 58 | 40.6 | - | - | - | - | - | - | - | - | - |
-| trimsizer__buf_1_1v26 | 263 | 21.6 | - | - | - | - | - | - | - | - | - |
-| trimsizer__buf_2_1v26 | 244 | 25.6 | - | - | - | - | - | - | - | - | - |
-| trimsizer__buf_4_1v26 | 311 | 33.1 | - | - | - | - | - | - | - | - | - |
-| trimsizer__buf_8_1v26 | 274 | 50.7 | - | - | - | - | - | - | - | - | - |
-| trimsizer__buf_16_1v26 | 206 | 90.4 | - | - | - | - | - | - | - | - | - |
-| trimsizer__clkbuf_2_1v26 | 260 | 24.9 | - | - | - | - | - | - | - | - | - |
-| trimsizer__clkbuf_4_1v26 | 316 | 33.2 | - | - | - | - | - | - | - | - | - |
-| trimsizer__clkbuf_8_1v26 | 280 | 51.9 | - | - | - | - | - | - | - | - | - |
-| trimsizer__clkbuf_16_1v26 | 268 | 90.1 | - | - | - | - | - | - | - | - | - |
-| trimsizer__clkinv_4_1v26 | 81 | 22.2 | - | - | - | - | - | - | - | - | - |
-| trimsizer__clkinv_8_1v26 | 67 | 28.4 | - | - | - | - | - | - | - | - | - |
+| trimsizer__inv_1_1v26 | 213 | 16.5 | - | - | - | - | - | - | - | - | - |
+| trimsizer__inv_2_1v26 | 132 | 18.4 | - | - | - | - | - | - | - | - | - |
+| trimsizer__inv_4_1v26 | 97 | 23.9 | - | - | - | - | - | - | - | - | - |
+| trimsizer__inv_8_1v26 | 82 | 35.3 | - | - | - | - | - | - | - | - | - |
+| trimsizer__inv_16_1v26 | 94 | 65.0 | - | - | - | - | - | - | - | - | - |
+| trimsizer__buf_1_1v26 | 280 | 21.5 | - | - | - | - | - | - | - | - | - |
+| trimsizer__buf_2_1v26 | 247 | 25.5 | - | - | - | - | - | - | - | - | - |
+| trimsizer__buf_4_1v26 | 313 | 33.6 | - | - | - | - | - | - | - | - | - |
+| trimsizer__buf_8_1v26 | 287 | 52.3 | - | - | - | - | - | - | - | - | - |
+| trimsizer__buf_16_1v26 | 237 | 91.2 | - | - | - | - | - | - | - | - | - |
+| trimsizer__clkbuf_2_1v26 | 268 | 24.3 | - | - | - | - | - | - | - | - | - |
+| trimsizer__clkbuf_4_1v26 | 317 | 33.0 | - | - | - | - | - | - | - | - | - |
+| trimsizer__clkbuf_8_1v26 | 292 | 51.8 | - | - | - | - | - | - | - | - | - |
+| trimsizer__clkbuf_16_1v26 | 298 | 90.0 | - | - | - | - | - | - | - | - | - |
+| trimsizer__clkinv_4_1v26 | 91 | 26.1 | - | - | - | - | - | - | - | - | - |
+| trimsizer__clkinv_8_1v26 | 78 | 32.5 | - | - | - | - | - | - | - | - | - |
 
 ## ss_n40C_1v13 (ss, -40 C, VPWR 1.13 V)
 
@@ -245,22 +245,22 @@ Peers: no sky130_fd_sc_hd Liberty at this corner; no sky130hs Liberty at this co
 
 | cell | delay ps | energy fJ | hd peer | hd delay ps | hd energy fJ | delay / hd | energy / hd | hs delay ps | hs energy fJ | delay / hs | energy / hs |
 |---|---:|---:|---|---:|---:|---:|---:|---:|---:|---:|---:|
-| trimsizer__inv_1_1v26 | 504 | 15.4 | - | - | - | - | - | - | - | - | - |
-| trimsizer__inv_2_1v26 | 292 | 16.8 | - | - | - | - | - | - | - | - | - |
-| trimsizer__inv_4_1v26 | 194 | 20.5 | - | - | - | - | - | - | - | - | - |
-| trimsizer__inv_8_1v26 | 139 | 26.8 | - | - | - | - | - | - | - | - | - |
-| trimsizer__inv_16_1v26 | 114 | 40.2 | - | - | - | - | - | - | - | - | - |
-| trimsizer__buf_1_1v26 | 560 | 20.9 | - | - | - | - | - | - | - | - | - |
-| trimsizer__buf_2_1v26 | 493 | 24.5 | - | - | - | - | - | - | - | - | - |
-| trimsizer__buf_4_1v26 | 677 | 31.6 | - | - | - | - | - | - | - | - | - |
-| trimsizer__buf_8_1v26 | 607 | 48.1 | - | - | - | - | - | - | - | - | - |
-| trimsizer__buf_16_1v26 | 444 | 85.1 | - | - | - | - | - | - | - | - | - |
-| trimsizer__clkbuf_2_1v26 | 496 | 23.8 | - | - | - | - | - | - | - | - | - |
-| trimsizer__clkbuf_4_1v26 | 681 | 31.7 | - | - | - | - | - | - | - | - | - |
-| trimsizer__clkbuf_8_1v26 | 618 | 49.2 | - | - | - | - | - | - | - | - | - |
-| trimsizer__clkbuf_16_1v26 | 599 | 85.0 | - | - | - | - | - | - | - | - | - |
-| trimsizer__clkinv_4_1v26 | 145 | 21.5 | - | - | - | - | - | - | - | - | - |
-| trimsizer__clkinv_8_1v26 | 114 | 27.8 | - | - | - | - | - | - | - | - | - |
+| trimsizer__inv_1_1v26 | 531 | 16.2 | - | - | - | - | - | - | - | - | - |
+| trimsizer__inv_2_1v26 | 308 | 17.9 | - | - | - | - | - | - | - | - | - |
+| trimsizer__inv_4_1v26 | 211 | 23.2 | - | - | - | - | - | - | - | - | - |
+| trimsizer__inv_8_1v26 | 165 | 34.1 | - | - | - | - | - | - | - | - | - |
+| trimsizer__inv_16_1v26 | 176 | 61.8 | - | - | - | - | - | - | - | - | - |
+| trimsizer__buf_1_1v26 | 588 | 20.8 | - | - | - | - | - | - | - | - | - |
+| trimsizer__buf_2_1v26 | 486 | 24.4 | - | - | - | - | - | - | - | - | - |
+| trimsizer__buf_4_1v26 | 669 | 32.0 | - | - | - | - | - | - | - | - | - |
+| trimsizer__buf_8_1v26 | 618 | 49.5 | - | - | - | - | - | - | - | - | - |
+| trimsizer__buf_16_1v26 | 482 | 85.6 | - | - | - | - | - | - | - | - | - |
+| trimsizer__clkbuf_2_1v26 | 484 | 23.1 | - | - | - | - | - | - | - | - | - |
+| trimsizer__clkbuf_4_1v26 | 663 | 31.3 | - | - | - | - | - | - | - | - | - |
+| trimsizer__clkbuf_8_1v26 | 620 | 48.9 | - | - | - | - | - | - | - | - | - |
+| trimsizer__clkbuf_16_1v26 | 637 | 84.6 | - | - | - | - | - | - | - | - | - |
+| trimsizer__clkinv_4_1v26 | 163 | 25.1 | - | - | - | - | - | - | - | - | - |
+| trimsizer__clkinv_8_1v26 | 156 | 31.3 | - | - | - | - | - | - | - | - | - |
 
 ## ff_n40C_1v39 (ff, -40 C, VPWR 1.39 V)
 
@@ -268,20 +268,20 @@ Peers: no sky130_fd_sc_hd Liberty at this corner; no sky130hs Liberty at this co
 
 | cell | delay ps | energy fJ | hd peer | hd delay ps | hd energy fJ | delay / hd | energy / hd | hs delay ps | hs energy fJ | delay / hs | energy / hs |
 |---|---:|---:|---|---:|---:|---:|---:|---:|---:|---:|---:|
-| trimsizer__inv_1_1v26 | 128 | 23.1 | - | - | - | - | - | - | - | - | - |
-| trimsizer__inv_2_1v26 | 81 | 24.8 | - | - | - | - | - | - | - | - | - |
-| trimsizer__inv_4_1v26 | 59 | 29.6 | - | - | - | - | - | - | - | - | - |
-| trimsizer__inv_8_1v26 | 47 | 37.3 | - | - | - | - | - | - | - | - | - |
-| trimsizer__inv_16_1v26 | 41 | 53.7 | - | - | - | - | - | - | - | - | - |
-| trimsizer__buf_1_1v26 | 144 | 31.6 | - | - | - | - | - | - | - | - | - |
-| trimsizer__buf_2_1v26 | 125 | 37.4 | - | - | - | - | - | - | - | - | - |
-| trimsizer__buf_4_1v26 | 158 | 48.5 | - | - | - | - | - | - | - | - | - |
-| trimsizer__buf_8_1v26 | 141 | 74.1 | - | - | - | - | - | - | - | - | - |
-| trimsizer__buf_16_1v26 | 108 | 130.1 | - | - | - | - | - | - | - | - | - |
-| trimsizer__clkbuf_2_1v26 | 129 | 36.5 | - | - | - | - | - | - | - | - | - |
-| trimsizer__clkbuf_4_1v26 | 161 | 48.9 | - | - | - | - | - | - | - | - | - |
-| trimsizer__clkbuf_8_1v26 | 145 | 76.2 | - | - | - | - | - | - | - | - | - |
-| trimsizer__clkbuf_16_1v26 | 139 | 131.6 | - | - | - | - | - | - | - | - | - |
-| trimsizer__clkinv_4_1v26 | 50 | 31.1 | - | - | - | - | - | - | - | - | - |
-| trimsizer__clkinv_8_1v26 | 42 | 38.8 | - | - | - | - | - | - | - | - | - |
+| trimsizer__inv_1_1v26 | 138 | 24.2 | - | - | - | - | - | - | - | - | - |
+| trimsizer__inv_2_1v26 | 88 | 26.7 | - | - | - | - | - | - | - | - | - |
+| trimsizer__inv_4_1v26 | 67 | 33.9 | - | - | - | - | - | - | - | - | - |
+| trimsizer__inv_8_1v26 | 60 | 49.6 | - | - | - | - | - | - | - | - | - |
+| trimsizer__inv_16_1v26 | 73 | 92.7 | - | - | - | - | - | - | - | - | - |
+| trimsizer__buf_1_1v26 | 158 | 31.5 | - | - | - | - | - | - | - | - | - |
+| trimsizer__buf_2_1v26 | 130 | 37.4 | - | - | - | - | - | - | - | - | - |
+| trimsizer__buf_4_1v26 | 164 | 49.4 | - | - | - | - | - | - | - | - | - |
+| trimsizer__buf_8_1v26 | 153 | 76.3 | - | - | - | - | - | - | - | - | - |
+| trimsizer__buf_16_1v26 | 132 | 131.7 | - | - | - | - | - | - | - | - | - |
+| trimsizer__clkbuf_2_1v26 | 134 | 35.7 | - | - | - | - | - | - | - | - | - |
+| trimsizer__clkbuf_4_1v26 | 166 | 48.6 | - | - | - | - | - | - | - | - | - |
+| trimsizer__clkbuf_8_1v26 | 156 | 75.9 | - | - | - | - | - | - | - | - | - |
+| trimsizer__clkbuf_16_1v26 | 161 | 131.9 | - | - | - | - | - | - | - | - | - |
+| trimsizer__clkinv_4_1v26 | 57 | 37.0 | - | - | - | - | - | - | - | - | - |
+| trimsizer__clkinv_8_1v26 | 57 | 45.6 | - | - | - | - | - | - | - | - | - |
 
