@@ -78,7 +78,7 @@ test dist_check_fails_on_lef_size_unlike_gds {
 
 test dist_check_fails_on_liberty_missing_a_cell {
     dist::must_fail liberty "no cell trimsizer__clkinv_8" {
-        dist::edit $d/lib/trimsizer__ss_100C_1v80.lib {cell ("trimsizer__clkinv_8")} {cell ("trimsizer__clkinv_8x")}
+        dist::edit $d/lib/trimsizer__ss_100C_1v60.lib {cell ("trimsizer__clkinv_8")} {cell ("trimsizer__clkinv_8x")}
     }
 }
 

@@ -42,7 +42,7 @@ test views_footprints_make_each_cell_equivalent_only_to_its_own_family {
     set out [t::sh openroad -no_init -exit $d/eq.tcl]
     t::assert {[string first TS_END $out] >= 0} "OpenROAD stopped:\n[string range $out end-2000 end]"
     set bad {}
-    set fam [dict create]
+    set fam [dict create]; set unrel [dict create]
     foreach {n c k} $names {
         set a [string first "TS_CELL $n\n" $out]
         set b [string first "TS_CELL" $out [expr {$a + 1}]]
@@ -67,12 +67,19 @@ test views_footprints_make_each_cell_equivalent_only_to_its_own_family {
             if {!$ok} { lappend bad "$n ($own) equivalent to $e" }
         }
         dict lappend fam $own [llength $eq]
+        if {![cells::released $c]} { dict set unrel $own 1 }
     }
     t::assert {![llength $bad]} "false swaps:\n[join $bad \n]"
     # the footprints do give swaps: every family of more than one cell has
     # a cell with an equivalent
+    # (a family out of the release is dont_use: the resizer must see no
+    # swap to or from it at all)
     foreach {own counts} $fam {
         set members [llength $counts]
+        if {[dict exists $unrel $own]} {
+            t::assert {[tcl::mathfunc::max {*}$counts] == 0} "family $own is out of the release, yet report_equiv_cells swaps it"
+            continue
+        }
         if {$members > 1} {
             t::assert {[tcl::mathfunc::max {*}$counts] > 0} "family $own: no cell has an equivalent (report_equiv_cells sees no swap)"
         }
