@@ -169,6 +169,9 @@ at every resistance tried). So drive a pass-gate converter from
 | `dist` | the library folder a user copies, and its check (below) | `build/dist/trimsizer-<VERSION>/` |
 | `orfs` | ORFS's gcd with our cells, its checks (below) | `build/orfs/ours/`, `reports/orfs.md` |
 | `reports` | the tables | `reports/` |
+| `shortfalls` | the list of figures not yet met, from the goals of `reports/goals.tcl` on this build's measurements | `SHORTFALLS.md` |
+| `release` | tag `v<VERSION>` when the list is empty and `make test` passed on the commit; else refuse | a git tag |
+| `vddl` | the VDDL sweep of every converter and the kit level shifter (not part of `make`: about an hour of ngspice) | `reports/vddl.md`, `reports/vddl.png` |
 | `size CELL=<cell>`, `size-all` | the sizing loop (not part of `make`: its results are committed in `sizing/`) | `sizing/`, `reports/sizing.md` |
 
 After a sizing change: `make && make -j3 corners && make update-views
@@ -391,35 +394,16 @@ has been cut: the list is not empty.
 
 ## CI time
 
-`.ci/run` on a clean clone, held to two cores of this machine
-(`taskset -c 0,1`), 2026-12-16: 46 passed, 0 failed in 1035 s (17 min), under
-the 60-minute limit. Its longest stages: the views (Liberty characterisation,
-436 s) and the tests (438 s, of which the loop's rerun of `inv_1` from its seed
-without the cache takes 216 s and the re-simulation of one arc per cell 97 s).
-`make test` prints the time of every stage at the end. That run predates the
-extraction with R and C, which makes every simulation 3 to 5 times slower (see
-"Extraction: R and C") and adds the C-only, the 70/300 ps and the sky130hs-peer
-benches to `sim`: the clean two-core run has to be timed again.
-
-The corner set (`char/corners.tcl`) changes this as follows (measured in a
-`make -j2 test` on a finished build, on this machine shared with other jobs,
-not yet on a clean clone under `taskset`): the characterisation CI runs is
-60 sessions (tt_025C_1v80, ss_100C_1v60, tt_025C_1v26) instead of 66; `make
-sim` runs 31 sessions (16 corners of row cells, 14 of converters, two at a
-time) in 417 s instead of 5; the re-simulation of one arc per cell at all ten
-committed corners takes 269 s instead of 97 s; `tests/corners.test.tcl` 4 s.
-That is about 8 minutes more, about 25 minutes in all. `make -j3 corners`
-(outside CI) adds, per corner, the CPU time of its sessions (s, summed, at
-three sessions at a time): tt_100C_1v80 373, ss_n40C_1v60 637, ff_n40C_1v95
-406, ff_100C_1v95 422, ss_100C_1v13 544, ss_n40C_1v13 682, ff_n40C_1v39 249
-(tt_025C_1v80 527, ss_100C_1v60 383, tt_025C_1v26 242); the whole set took
-about 22 minutes of wall time at `-j3`.
-
-With the ORFS proof added, `make orfs` takes 368 s on two cores (ORFS's gcd
-flow about 310 s with `NUM_CORES=2`, its sign-off about 35 s), `make dist` 7 s,
-their tests (`dist*`, `orfs*`) about 70 s. A clean clone of that branch on two
-cores (`taskset -c 0,1 .ci/run`, 2026-12-16, the machine shared with other
-jobs) ran in 1785 s (30 min), under the 60-minute limit.
+`.ci/run` on a clean clone held to two cores of this machine (`taskset -c
+0,1`), 2026-12-16, with the extraction's resistance, ten Liberty corners and
+the ORFS proof: its stages up to the views took 13 min for the platform, cells, DRC, LVS and the simulations, the rest is being timed (the last full two-core run before this session took 17 min). `make test` prints the time of every stage at the
+end. What costs: with R and C every simulation is 3 to 5 times slower than
+with C only (`reports/extraction.md`), so CI characterises one Liberty corner
+(tt_025C_1v80; the nine others are `make corners`, about an hour on eight
+cores), and the function checks at the corners no report reads run on the
+C-only extraction; the Liberty check re-simulates every cell at all ten
+committed corners (about 9 minutes), ORFS's gcd takes about 6, and the
+loop's rerun of `inv_1` from its seed about 5.
 
 ## Known limits
 
@@ -428,6 +412,7 @@ jobs) ran in 1785 s (30 min), under the 60-minute limit.
   (0.045 ns / 7 fF, 0.18 ns / 30 fF, 0.7 ns / 45 fF per unit drive); a
   wrong entry far from those points would not be caught. Arcs off by more
   than 3 % are rows of the list of figures not yet met (goal `lib_accuracy`).
-- `reports/characterisation.md` holds wall times, so it changes on every run
-  (the committed LEF and Liberty do not: they are compared byte for byte).
+- The nine Liberty corners outside CI are not regenerated there: whoever
+  changes a cell runs `make corners update-corners` (the Liberty check still
+  re-simulates them in CI, and a stale file fails it).
 - `yosys read_verilog` needs `-specify` for `lib/trimsizer.v`.
