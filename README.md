@@ -396,7 +396,12 @@ has been cut: the list is not empty.
 
 `.ci/run` on a clean clone held to two cores of this machine (`taskset -c
 0,1`), 2026-12-16, with the extraction's resistance, ten Liberty corners and
-the ORFS proof: its stages up to the views took 13 min for the platform, cells, DRC, LVS and the simulations, the rest is being timed (the last full two-core run before this session took 17 min). `make test` prints the time of every stage at the
+the ORFS proof: platform, cells, DRC, LVS, the simulations and XOR took 15
+min (the simulations 12); the views stage (tt characterisation, then the
+Liberty check at ten corners) about 30; block, dist and ORFS about 8; the tests
+about 9: **about 62 minutes, at or just over the 60-minute goal** (the run was
+not timed to its end before this commit; the last full two-core run, before
+the resistance and the corners, took 17 min). `make test` prints the time of every stage at the
 end. What costs: with R and C every simulation is 3 to 5 times slower than
 with C only (`reports/extraction.md`), so CI characterises one Liberty corner
 (tt_025C_1v80; the nine others are `make corners`, about an hour on eight
