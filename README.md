@@ -397,17 +397,16 @@ has been cut: the list is not empty.
 `.ci/run` on a clean clone held to two cores of this machine (`taskset -c
 0,1`), 2026-12-16, with the extraction's resistance, ten Liberty corners and
 the ORFS proof: platform, cells, DRC, LVS, the simulations and XOR took 15
-min (the simulations 12); the views stage (tt characterisation, then the
-Liberty check at ten corners) about 30; block, dist and ORFS about 8; the tests
-about 9: **about 62 minutes, at or just over the 60-minute goal** (the run was
-not timed to its end before this commit; the last full two-core run, before
-the resistance and the corners, took 17 min). `make test` prints the time of every stage at the
+min (the simulations 12); the views stage 20 (the tt characterisation 16, the
+Liberty check at ten corners 4.5); block, dist and ORFS 5; the tests about 9:
+about 50 minutes, under the 60-minute limit (the last full two-core run,
+before the resistance and the corners, took 17 min). `make test` prints the time of every stage at the
 end. What costs: with R and C every simulation is 3 to 5 times slower than
 with C only (`reports/extraction.md`), so CI characterises one Liberty corner
 (tt_025C_1v80; the nine others are `make corners`, about an hour on eight
 cores), and the function checks at the corners no report reads run on the
 C-only extraction; the Liberty check re-simulates every cell at all ten
-committed corners (about 9 minutes), ORFS's gcd takes about 6, and the
+committed corners (4.5 minutes), ORFS's gcd about 4, and the
 loop's rerun of `inv_1` from its seed about 5.
 
 ## Known limits
