@@ -398,8 +398,8 @@ has been cut: the list is not empty.
 0,1`), 2026-12-16, with the extraction's resistance, ten Liberty corners and
 the ORFS proof: platform, cells, DRC, LVS, the simulations and XOR took 15
 min (the simulations 12); the views stage 20 (the tt characterisation 16, the
-Liberty check at ten corners 4.5); block, dist and ORFS 5; the tests about 9:
-about 50 minutes, under the 60-minute limit (the last full two-core run,
+Liberty check at ten corners 4.5); block, dist and ORFS 5; the tests 10:
+2904 s (48 min), under the 60-minute limit (the last full two-core run,
 before the resistance and the corners, took 17 min). `make test` prints the time of every stage at the
 end. What costs: with R and C every simulation is 3 to 5 times slower than
 with C only (`reports/extraction.md`), so CI characterises one Liberty corner
