@@ -50,12 +50,14 @@ $(B)/tech/platform.ok: $(TECH_SRC) tech/platform.tcl tech/platform_gds.drc
 	$(TCLSH) tech/platform.tcl $(B)/tech
 	@touch $@
 
-# 2. paint, save, GDS and extract every cell (one Magic session); pex/ holds
+# 2. paint, save, GDS and extract every cell (one Magic session, run by
+#    gen/magicrun.tcl so that the extraction is the same on every machine:
+#    no address randomisation, a fixed environment and path); pex/ holds
 #    the extraction every bench reads (R and C, gen/build.tcl), pexc/ and
 #    pexrc/ both views for reports/extraction.md
 cells: $(B)/cells.ok
 $(B)/cells.ok: $(B)/tech/platform.ok $(GEN_SRC) $(SIZING)
-	TS_PEX_BOTH=1 $(MAGIC) gen/build.tcl < /dev/null > $(B)/cells.log 2>&1 || { grep -A8 ERROR $(B)/cells.log; exit 1; }
+	$(TCLSH) gen/magicrun.tcl gen/build.tcl $(B) TS_BUILD=@OUT@ TS_PEX_BOTH=1 > $(B)/cells.log 2>&1 || { grep -A8 ERROR $(B)/cells.log; exit 1; }
 	@grep '^built' $(B)/cells.log
 	@touch $@
 
@@ -120,7 +122,7 @@ $(POINTS): $(B)/sim/s%/points.ok: $(B)/sim/rowcells.ok
 	@touch $@
 # the row cells' sky130hs peers extracted from the platform GDS as ours are
 # and run on the same bench (tt, 50 ps, 5 and 10 fF)
-$(B)/sim/hspeers.ok: sim/hspeers.tcl sim/kitls_extract.tcl sim/bench.tcl sim/function.tcl gen/pexcheck.tcl gen/cells.tcl
+$(B)/sim/hspeers.ok: sim/hspeers.tcl sim/kitls_extract.tcl gen/magicrun.tcl sim/bench.tcl sim/function.tcl gen/pexcheck.tcl gen/cells.tcl
 	$(TCLSH) sim/hspeers.tcl
 	@touch $@
 # the well plan's measurement (DCVS: VDDL pfet body at VPB vs at VDDL)
@@ -133,7 +135,7 @@ $(B)/sim/lsdrive.ok: $(B)/cells.ok sim/lsdrive.tcl sim/bench.tcl
 	$(TCLSH) sim/lsdrive.tcl tt ss
 	@touch $@
 # the peer: the kit's level shifter from its netlist and its extracted GDS
-$(B)/kitls/kitls.ok: sim/kitls.tcl sim/kitls_extract.tcl sim/bench.tcl gen/pexcheck.tcl
+$(B)/kitls/kitls.ok: sim/kitls.tcl sim/kitls_extract.tcl gen/magicrun.tcl sim/bench.tcl gen/pexcheck.tcl
 	$(TCLSH) sim/kitls.tcl tt ss ss_m40
 	@touch $@
 

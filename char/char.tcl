@@ -7,11 +7,11 @@
 #
 # The deck: one instance per load index, each on its own input source; the
 # input steps through the slew index in turn (a rise and a fall per slew, the
-# output settling after each), so a 7x7 grid costs 7 instances, not 49 (the
-# model set-up of the sky130 binned devices dominates large decks).  One
-# more instance with its input held high gives the leakage of that state
-# (the operating point at t=0); the input-low leakage comes from the t=0
-# operating point of the first load instance.
+# output settling after each), so a 10x9 grid costs 9 instances, not 90 (the
+# model set-up of the sky130 binned devices dominates large decks).  The
+# leakage comes from a deck of its own (char::leak_deck): two instances, the
+# input held low and high, at their operating point, which costs no
+# transient.
 #
 #   char::indices <cell>                       -> {slew_ns {...} load_ff {...}}
 #   char::run <cell> <corner> <netlist> <dir>  -> result dict (see char::run)
@@ -50,6 +50,9 @@ namespace eval char {
     # the output must settle to 0.1 %, not only to the 2 % the settle check
     # asks (at 1.26 V, 1 pF on buf_4 took 35 % off its rise_power at 1x)
     variable parts {{{0 1 2 3 4} 4e-12 1.0} {{5 6 7 8} 20e-12 2.0}}
+    # the leakage deck holds each input state this many times the corner's
+    # settle time before it measures (char::leak_deck)
+    variable leak_hold 4.0
 }
 
 # Index of a cell: slews (ns) and loads (fF)
@@ -75,7 +78,12 @@ proc char::supplies {c corner} {
 
 proc char::_n {x} { return [format %.6g $x] }
 
-# Segments of the input: one per slew, {t_rise t_fall t_end ramp} (s).
+# Segments of the input: one per slew, {t_rise t_fall t_end ramp} (s),
+# after a lead-in cycle at the first slew (the first element), which is not
+# measured: the first measured edge starts from a state the transient
+# itself settled, not from the operating point (whose solution, within
+# ngspice's tolerances, differs with the path its iteration takes: it moved
+# the first slew's energy by 3e-4 between two machines).
 proc char::segments {c slews corner {lmax1 0} {x 1.0}} {
     variable settle_load1
     set st [corners::get $corner settle]
@@ -89,7 +97,7 @@ proc char::segments {c slews corner {lmax1 0} {x 1.0}} {
     }
     set t 0.1e-9
     set out {}
-    foreach s $slews {
+    foreach s [linsert $slews 0 [lindex $slews 0]] {
         set r [expr {$s * 1e-9 / 0.6}]
         set tr $t
         set tf [expr {$tr + $r + $S}]
@@ -98,6 +106,13 @@ proc char::segments {c slews corner {lmax1 0} {x 1.0}} {
         set t $te
     }
     return $out
+}
+
+# the deck folder, with one OpenMP thread per session (ngspice defaults to
+# 2): make -j runs the sessions side by side
+proc char::_spiceinit {dir} {
+    file mkdir $dir
+    set f [open $dir/.spiceinit w]; puts $f "set num_threads=1"; close $f
 }
 
 # one instance line with its own 0 V supply ammeters; pins by role
@@ -124,14 +139,12 @@ proc char::deck {c corner netlist dir {p 0}} {
     lassign [lindex $parts $p] js tmax sx
     set loads [lmap j $js {lindex [dict get $idx load_ff] $j}]
     lassign [supplies $c $corner] vp vin vl
-    set segs [segments $c $slews $corner [lindex $loads1 [lindex $js end]] $sx]
-    set tend [lindex $segs end 2]
+    set all [segments $c $slews $corner [lindex $loads1 [lindex $js end]] $sx]
+    set segs [lrange $all 1 end]
+    set tend [lindex $all end 2]
     set inv [fn::inverts $::root $c]
     set roles [cells::get $c roles]
-    file mkdir $dir
-    # one OpenMP thread per session (ngspice defaults to 2): make -j runs
-    # the sessions side by side
-    set f [open $dir/.spiceinit w]; puts $f "set num_threads=1"; close $f
+    _spiceinit $dir
     set path [expr {$p == 0 ? "$dir/$c.sp" : "$dir/$c.p$p.sp"}]
     set f [open $path w]
     puts $f "* trimsizer characterisation: $c at $corner, loads [join $loads {, }] fF (char/char.tcl)"
@@ -141,7 +154,7 @@ proc char::deck {c corner netlist dir {p 0}} {
     puts $f "Vvp vp 0 $vp"
     if {$vl ne ""} { puts $f "Vvl vl 0 $vl" }
     set pwl "0 0"
-    foreach sg $segs {
+    foreach sg $all {
         lassign $sg tr tf te r
         append pwl " [_n $tr] 0 [_n [expr {$tr + $r}]] $vin [_n $tf] $vin [_n [expr {$tf + $r}]] 0"
     }
@@ -149,10 +162,6 @@ proc char::deck {c corner netlist dir {p 0}} {
         puts $f "Va$j a$j 0 pwl($pwl)"
         _inst $f $c $roles $j $vl
         if {$L > 0} { puts $f "Cl$j y$j 0 [_n [expr {$L * 1e-15}]]" }
-    }
-    if {$p == 0} {
-        puts $f "Vahi ahi 0 $vin"
-        _inst $f $c $roles hi $vl
     }
     puts $f ".tran 1p [_n $tend] 0 [_n $tmax]"
 
@@ -196,15 +205,51 @@ proc char::deck {c corner netlist dir {p 0}} {
             incr k
         }
     }
-    # leakage: operating point at t=0, input low (load instance 0) and high
-    foreach st [expr {$p == 0 ? {lo hi} : {}}] tag {0 hi} {
-        puts $f ".meas tran m901_0_ileak_${st}_vp find i(Vp$tag) at=0"
-        if {$vl ne ""} { puts $f ".meas tran m901_0_ileak_${st}_vl find i(Vl$tag) at=0" }
-        puts $f ".meas tran m901_0_y${st} find v(y$tag) at=0"
-    }
     puts $f ".end"
     close $f
     return [list $path $segs]
+}
+
+# The leakage deck: the cell with its input held low and held high, each
+# supply's current and the output once the cell is static.  Each input first
+# makes the edge into its state (a latch or keeper is set by the edge, as in
+# use; the operating point alone may settle a cross-coupled pair anywhere:
+# it put lsdcvs_4 at ss -40 C at 0.8 uW), then holds it for leak_hold times
+# the corner's settle time, where the currents are measured.  Returns its
+# path.
+proc char::leak_deck {c corner netlist dir} {
+    variable slews; variable leak_hold
+    lassign [supplies $c $corner] vp vin vl
+    set roles [cells::get $c roles]
+    set S [dict get [corners::get $corner settle] [cells::get $c kind]]
+    set r [expr {[lindex $slews 0] * 1e-9 / 0.6}]
+    set t1 0.1e-9
+    # measured at tm, before the transient's last point (which need not
+    # fall exactly on its stop time)
+    set tm [_n [expr {$t1 + $r + $leak_hold * $S}]]
+    set tend [expr {$tm + 0.25 * $S}]
+    _spiceinit $dir
+    set path $dir/$c.leak.sp
+    set f [open $path w]
+    puts $f "* trimsizer characterisation: $c at $corner, leakage (char/char.tcl)"
+    puts -nonewline $f [sim::models $corner]
+    puts $f ".option scale=1e-6"
+    puts $f ".include $netlist"
+    puts $f "Vvp vp 0 $vp"
+    if {$vl ne ""} { puts $f "Vvl vl 0 $vl" }
+    foreach st {lo hi} v0 [list $vin 0] v1 [list 0 $vin] {
+        puts $f "Va$st a$st 0 pwl(0 $v0 [_n $t1] $v0 [_n [expr {$t1 + $r}]] $v1)"
+        _inst $f $c $roles $st $vl
+    }
+    puts $f ".tran 1p [_n $tend]"
+    foreach st {lo hi} {
+        puts $f ".meas tran m901_0_ileak_${st}_vp find i(Vp$st) at=$tm"
+        if {$vl ne ""} { puts $f ".meas tran m901_0_ileak_${st}_vl find i(Vl$st) at=$tm" }
+        puts $f ".meas tran m901_0_y${st} find v(y$st) at=$tm"
+    }
+    puts $f ".end"
+    close $f
+    return $path
 }
 
 proc char::_get {raw k c corner} {
@@ -231,7 +276,7 @@ proc char::run {c corner netlist dir} {
     set idx [indices $c]
     lassign [supplies $c $corner] vp vin vl
     variable parts
-    set raw [dict create]
+    set raw [sim::ngspice [leak_deck $c $corner $netlist $dir]]
     for {set p 0} {$p < [llength $parts]} {incr p} {
         lassign [deck $c $corner $netlist $dir $p] path segs
         set raw [dict merge $raw [sim::ngspice $path]]

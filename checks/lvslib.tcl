@@ -3,14 +3,34 @@
 # reading netgen's verdict.  Used by checks/lvs.tcl (cells) and
 # block/lvs.tcl (the routed block).
 
-namespace eval lvslib {}
+namespace eval lvslib {
+    variable root [file normalize [file dirname [info script]]/..]
+}
+
+# the parameter table of a cell (gen/stage.tcl), its generator sourced once
+proc lvslib::table {cell} {
+    variable root
+    set topo [cells::get $cell topology]
+    if {![llength [info procs ::tpl::get]]} { uplevel #0 [list source $root/tech/template.tcl] }
+    if {![llength [info procs ::stage::params_of]]} { uplevel #0 [list source $root/gen/stage.tcl] }
+    if {![llength [info procs ::${topo}::_params]]} {
+        if {$topo ne "chain"} { uplevel #0 [list source $root/gen/lsframe.tcl] }
+        uplevel #0 [list source $root/gen/$topo.tcl]
+    }
+    return [stage::params_of $cell]
+}
 
 # Fill a hand-written CDL's {name} placeholders from a parameter dict
-# (the sizing: never the layout).
+# (the sizing: never the layout).  A placeholder must name a width or a
+# length of the topology's parameter table.
 proc lvslib::fill_cdl {src dst params cell} {
     set f [open $src]; set text [read $f]; close $f
+    set t [table $cell]
     set map {}
     foreach {m k} [regexp -all -inline {\{([A-Za-z_][A-Za-z0-9_]*)\}} $text] {
+        if {[stage::kind $t $k] ni {w l}} {
+            error "$src: cell $cell: the CDL asks for '$k', which is no width or length of topology [cells::get $cell topology] (its parameters: [join [lmap r $t {lindex $r 0}] {, }])"
+        }
         if {![dict exists $params $k]} {
             error "$src: cell $cell: the CDL asks for parameter '$k', which the sizing does not set"
         }

@@ -1,7 +1,9 @@
 # Batch cell builder (Magic Tcl).  One Magic session paints, saves, writes
 # GDS and extracts every cell it is given.
 #
-#   magic -dnull -noconsole -rcfile $PDK_ROOT/.../sky130A.magicrc gen/build.tcl
+#   tclsh gen/magicrun.tcl gen/build.tcl <build> TS_BUILD=@OUT@ [NAME=value ...]
+# (Magic run where its extraction is the same on every machine: see
+# gen/magicrun.tcl; the make target `cells` and the loop run it so)
 # environment:
 #   TS_ROOT    project root (default: cwd)
 #   TS_BUILD   build directory (default: $TS_ROOT/build)
@@ -32,7 +34,7 @@ set pex_both [expr {[info exists env(TS_PEX_BOTH)] && $env(TS_PEX_BOTH) ne "" ? 
 
 source $root/tech/template.tcl
 foreach f [lsort [glob $root/gen/*.tcl]] {
-    if {[file tail $f] ne "build.tcl"} { source $f }
+    if {[file tail $f] ni {build.tcl list.tcl magicrun.tcl}} { source $f }
 }
 
 set cell_list [expr {[info exists env(TS_CELLS)] && $env(TS_CELLS) ne "" ? $env(TS_CELLS) : [cells::names]}]

@@ -2,10 +2,8 @@
 # inv and clkinv are one stage, buf and clkbuf two.  After toolkit.tcl's
 # device generators: _defaults, _check, _draw.
 #
-# Parameters (one flat dict, widths in um, totals over all fingers):
-#   wn<i> wp<i> nf<i>   for stage i = 1..stages
-#   nfn<i>              optional: the nfets in fewer fingers than nf<i> (a
-#                       pull-up heavy stage, e.g. a balanced clock inverter)
+# Parameters: the table chain::_params below (one flat dict, widths in um,
+# totals over all fingers).
 #
 # Floorplan of a stage (cell coordinates, all from tech/template.tcl):
 #   contact columns c_k = x0 + k*pitch, k = 0..nf; gates between them.
@@ -13,44 +11,42 @@
 #   (one li1 strap from the nfet to the pfet contacts).  The drains join on a
 #   horizontal li1 bar on met1 track bar_y; the gates join on a poly strap
 #   at pad_y with the poly contact over column 0, whose li1 pad is the
-#   stage's input.  A stage's bar runs right to the next stage's pad; stages
-#   are separated by a diffusion break.
+#   stage's input (a strapped stage, st<i> 1: a poly contact over every
+#   source column, the input and the drains also on met1, gen/stage.tcl).
+#   A stage's bar runs right to the next stage's pad; stages are separated
+#   by a diffusion break.
 
 namespace eval chain {}
 
-proc chain::_defaults {stages} {
-    set d [dict create]
-    for {set i 1} {$i <= $stages} {incr i} {
-        dict set d wn$i 0.42
-        dict set d wp$i 0.63
-        dict set d nf$i 1
+# The parameter table (gen/stage.tcl, "the parameter table"): per stage i
+#   nf<i>   fingers of the stage
+#   nfn<i>  optional: the nfets in the first nfn<i> of them (a pull-up heavy
+#           stage, e.g. a balanced clock inverter)
+#   wn<i> wp<i>  the nfet and pfet widths, totals over their fingers
+#   st<i>   optional switch (default 0): 1 straps the stage on met1, a poly
+#           contact over every source column joined on the pad's met1 track
+#           and the drains joined on the output bar's (gen/stage.tcl); the
+#           poly strap alone costs a wide stage its input's RC
+proc chain::_params {cell} {
+    set t {}
+    set row0 [list 0]
+    for {set i 1} {$i <= [cells::get $cell stages]} {incr i} {
+        lappend t [list nf$i nf [dict create dev n default 1]] \
+                  [list nfn$i nf [dict create dev n le nf$i opt 1 default 1]] \
+                  [list wn$i w [dict create dev n nf [list nfn$i nf$i] row $row0 pair wp$i default 0.42]] \
+                  [list wp$i w [dict create dev p nf [list nf$i] row $row0 default 0.63]] \
+                  [list st$i sw [dict create opt 1 default 0]]
     }
-    return $d
+    return $t
+}
+proc chain::_defaults {cell} {
+    return [stage::defaults [_params $cell]]
 }
 
 # Check a parameter dict.  Raises an error naming the source file, the cell,
 # the parameter, its value and the limit.
 proc chain::_check {cell src p} {
-    set stages [cells::get $cell stages]
-    set who "$src: cell $cell"
-    lassign [stage::wmax 0] wnx wpx
-    for {set i 1} {$i <= $stages} {incr i} {
-        stage::need $who $p [list wn$i wp$i nf$i]
-        stage::check_nf $who $p nf$i
-        # optional: the nfets of a stage in fewer fingers (a skewed stage)
-        set nfk nf$i
-        if {[dict exists $p nfn$i]} {
-            stage::need $who $p [list nfn$i]
-            stage::check_nf $who $p nfn$i
-            if {[dict get $p nfn$i] > [dict get $p nf$i]} {
-                error "$who: parameter 'nfn$i' = [dict get $p nfn$i] is more than nf$i = [dict get $p nf$i] (the nfet fingers are a subset)"
-            }
-            set nfk nfn$i
-        }
-        stage::check_w $who $p wn$i n $nfk $wnx
-        stage::check_w $who $p wp$i p nf$i $wpx
-    }
-    return ""
+    return [stage::check_params "$src: cell $cell" $p [_params $cell]]
 }
 
 # Width of the cell in um (whole sites) for a parameter dict, without painting.
@@ -93,7 +89,8 @@ proc chain::_draw {cell p} {
         set st [stage::draw [dict create x0 $x0 nf $nf nfn $nfn ln $l lp $l \
                     wn [expr {[dict get $p wn$i] / double($nfn)}] \
                     wp [expr {[dict get $p wp$i] / double($nf)}] \
-                    gn $in gp $in sn VGND sp VPWR dn $out dp $out]]
+                    gn $in gp $in sn VGND sp VPWR dn $out dp $out \
+                    strap [stage::value [_params $cell] $p st$i]]]
         set pad [stage::in_pad $in $x0]
         if {$i < $stages} {
             set bar [stage::out_bar $out $st [lindex $info $i 0]]

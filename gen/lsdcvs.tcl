@@ -22,36 +22,32 @@
 
 namespace eval lsdcvs {}
 
-proc lsdcvs::_defaults {} {
-    return {wni 0.42 wpi 0.42 wn3 0.84 nf3 2 wp3 0.42 nfp3 1 lp3 0.15 wn4 0.84 nf4 2 wp4 0.42 nfp4 1 lp4 0.15 wno 0.64 wpo 1.0 nfo 1}
+# The parameter table (gen/stage.tcl, "the parameter table").  I and O sit
+# in the row's shared stage; L and R are split stages, R's pfet contact a
+# met1 row higher (row_p2), so each has its own widest finger.
+proc lsdcvs::_params {cell} {
+    set row0 [list 0]
+    set rowL [list 1 [tpl::get plan row_n] [tpl::get plan row_p]]
+    set rowR [list 1 [tpl::get plan row_n] [tpl::get plan row_p2]]
+    set t {}
+    lappend t [list wni w [dict create dev n row $row0 pair wpi default 0.42]] \
+              [list wpi w [dict create dev p row $row0 default 0.42]]
+    foreach s {3 4} row [list $rowL $rowR] {
+        lappend t [list nf$s nf [dict create dev n default 2]] \
+                  [list nfp$s nf [dict create dev p le nf$s default 1]] \
+                  [list wn$s w [dict create dev n nf [list nf$s] row $row pair wp$s default 0.84]] \
+                  [list wp$s w [dict create dev p nf [list nfp$s] row $row default 0.42]] \
+                  [list lp$s l [dict create dev p default 0.15]]
+    }
+    lappend t [list nfo nf [dict create dev n default 1]] \
+              [list wno w [dict create dev n nf [list nfo] row $row0 pair wpo default 0.64]] \
+              [list wpo w [dict create dev p nf [list nfo] row $row0 default 1.0]]
+    return $t
 }
+proc lsdcvs::_defaults {cell} { return [stage::defaults [_params $cell]] }
 
 proc lsdcvs::_check {cell src p} {
-    set who "$src: cell $cell"
-    stage::need $who $p {wni wpi wn3 nf3 wp3 nfp3 lp3 wn4 nf4 wp4 nfp4 lp4 wno wpo nfo}
-    foreach {a b} {nfp3 nf3 nfp4 nf4} {
-        stage::check_nf $who $p $a
-        if {[dict get $p $a] > [dict get $p $b]} {
-            error "$who: parameter '$a' = [dict get $p $a] is more than $b = [dict get $p $b] (the pfet fingers are a subset)"
-        }
-    }
-    lassign [stage::wmax 0] wnx wpx
-    stage::check_w $who $p wni n "" $wnx
-    stage::check_w $who $p wpi p "" $wpx
-    lassign [stage::wmax 1 [tpl::get plan row_n] [tpl::get plan row_p]] wnl wpl
-    lassign [stage::wmax 1 [tpl::get plan row_n] [tpl::get plan row_p2]] wnr wpr
-    stage::check_nf $who $p nf3
-    stage::check_w $who $p wn3 n nf3 $wnl
-    stage::check_w $who $p wp3 p nfp3 $wpl
-    stage::check_l $who $p lp3
-    stage::check_nf $who $p nf4
-    stage::check_w $who $p wn4 n nf4 $wnr
-    stage::check_w $who $p wp4 p nfp4 $wpr
-    stage::check_l $who $p lp4
-    stage::check_nf $who $p nfo
-    stage::check_w $who $p wno n nfo $wnx
-    stage::check_w $who $p wpo p nfo $wpx
-    return ""
+    return [stage::check_params "$src: cell $cell" $p [_params $cell]]
 }
 
 # stage specs, placed left to right; returns {W {I L R O}}

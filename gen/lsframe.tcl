@@ -59,15 +59,6 @@ proc ls::ports {W in_rect out_rect} {
     paint::npc_hints $W
 }
 
-# The width checks of a shared (inverter) stage i: wn$i wp$i nf$i
-proc ls::check_inv {who p i} {
-    lassign [stage::wmax 0] wnx wpx
-    stage::need $who $p [list wn$i wp$i nf$i]
-    stage::check_nf $who $p nf$i
-    stage::check_w $who $p wn$i n nf$i $wnx
-    stage::check_w $who $p wp$i p nf$i $wpx
-}
-
 # An li1 rect grown left or right (never past lo..hi) until it holds an
 # on-track mcon at height y: a pin the router can reach.
 proc ls::to_track {rect lo hi} {
@@ -104,20 +95,20 @@ proc ls::tail_specs {p} {
                 gn y gp y sn VGND sp VPWR dn X dp X]
     return [list $s1 $s2]
 }
-# S1 is skewed: its pfet may have fewer fingers (nfp1 <= nf1) and a longer
-# gate (lp1), so that it loses to the nfet while x sits at VDDL - Vth.
-proc ls::check_tail {who p} {
-    stage::need $who $p {wn1 wp1 nf1 nfp1 lp1 wn2 wp2 nf2}
-    lassign [stage::wmax 0] wnx wpx
-    stage::check_nf $who $p nf1
-    stage::check_nf $who $p nfp1
-    if {[dict get $p nfp1] > [dict get $p nf1]} {
-        error "$who: parameter 'nfp1' = [dict get $p nfp1] is more than nf1 = [dict get $p nf1] (the pfet fingers are a subset)"
-    }
-    stage::check_w $who $p wn1 n nf1 $wnx
-    stage::check_w $who $p wp1 p nfp1 $wpx
-    stage::check_l $who $p lp1
-    ls::check_inv $who $p 2
+# The tail's rows of the parameter table: S1 is skewed, its pfet may have
+# fewer fingers (nfp1 <= nf1) and a longer gate (lp1), so that it loses to
+# the nfet while x sits at VDDL - Vth; S2 is a plain inverter.
+proc ls::tail_params {} {
+    set row0 [list 0]
+    return [list \
+        [list nf1 nf [dict create dev n default 4]] \
+        [list nfp1 nf [dict create dev p le nf1 default 1]] \
+        [list wn1 w [dict create dev n nf [list nf1] row $row0 pair wp1 default 2.4]] \
+        [list wp1 w [dict create dev p nf [list nfp1] row $row0 default 0.42]] \
+        [list lp1 l [dict create dev p default 0.15]] \
+        [list nf2 nf [dict create dev n default 1]] \
+        [list wn2 w [dict create dev n nf [list nf2] row $row0 pair wp2 default 0.64]] \
+        [list wp2 w [dict create dev p nf [list nf2] row $row0 default 1.0]]]
 }
 # place specs left to right from col0 with diffusion breaks; returns
 # {W specs} with each spec's x0 set

@@ -23,22 +23,23 @@
 
 namespace eval lskeep {}
 
-proc lskeep::_defaults {} {
-    return {wpass 1.2 nfpass 2 w3 0.42 wk4 0.42 lk4 0.5 wn1 2.4 wp1 0.42 nf1 4 nfp1 1 lp1 0.15 wn2 0.64 wp2 1.0 nf2 1}
+# The parameter table (gen/stage.tcl, "the parameter table"): K1 is a split
+# stage (MN3 in nfpass fingers, MP3 one finger), K2 holds MP4 alone in the
+# shared row, then the common tail (ls::tail_params).
+proc lskeep::_params {cell} {
+    set row1 [list 1]
+    set row0 [list 0]
+    return [concat [list \
+        [list nfpass nf [dict create dev n default 2]] \
+        [list wpass w [dict create dev n nf [list nfpass] row $row1 default 1.2]] \
+        [list w3 w [dict create dev p row $row1 default 0.42]] \
+        [list wk4 w [dict create dev p row $row0 default 0.42]] \
+        [list lk4 l [dict create dev p default 0.5]]] [ls::tail_params]]
 }
+proc lskeep::_defaults {cell} { return [stage::defaults [_params $cell]] }
 
 proc lskeep::_check {cell src p} {
-    set who "$src: cell $cell"
-    stage::need $who $p {wpass nfpass w3 wk4 lk4}
-    lassign [stage::wmax 1] wnx wpx
-    lassign [stage::wmax 0] - wpx0
-    stage::check_nf $who $p nfpass
-    stage::check_w $who $p wpass n nfpass $wnx
-    stage::check_w $who $p w3 p "" $wpx
-    stage::check_w $who $p wk4 p "" $wpx0
-    stage::check_l $who $p lk4
-    ls::check_tail $who $p
-    return ""
+    return [stage::check_params "$src: cell $cell" $p [_params $cell]]
 }
 
 proc lskeep::_specs {p} {

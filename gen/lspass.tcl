@@ -16,20 +16,21 @@
 
 namespace eval lspass {}
 
-proc lspass::_defaults {} {
-    return {wpass 1.2 nfpass 2 wk 0.42 lk 0.15 wn1 2.4 wp1 0.42 nf1 4 nfp1 1 lp1 0.15 wn2 0.64 wp2 1.0 nf2 1}
+# The parameter table (gen/stage.tcl, "the parameter table"): K is a split
+# stage (MN3 in nfpass fingers, MP3 one finger), then the common tail
+# (ls::tail_params).
+proc lspass::_params {cell} {
+    set row1 [list 1]
+    return [concat [list \
+        [list nfpass nf [dict create dev n default 2]] \
+        [list wpass w [dict create dev n nf [list nfpass] row $row1 default 1.2]] \
+        [list wk w [dict create dev p row $row1 default 0.42]] \
+        [list lk l [dict create dev p default 0.15]]] [ls::tail_params]]
 }
+proc lspass::_defaults {cell} { return [stage::defaults [_params $cell]] }
 
 proc lspass::_check {cell src p} {
-    set who "$src: cell $cell"
-    stage::need $who $p {wpass nfpass wk lk}
-    lassign [stage::wmax 1] wnx wpx
-    stage::check_nf $who $p nfpass
-    stage::check_w $who $p wpass n nfpass $wnx
-    stage::check_w $who $p wk p "" $wpx
-    stage::check_l $who $p lk
-    ls::check_tail $who $p
-    return ""
+    return [stage::check_params "$src: cell $cell" $p [_params $cell]]
 }
 
 proc lspass::_specs {p} {

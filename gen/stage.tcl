@@ -8,7 +8,11 @@
 #     stage: fewer fingers of one kind at the same per-finger widths)
 #
 # Gate nets gn (nfets) and gp (pfets): equal -> one poly finger crosses the
-# row and one poly contact sits over column 0 at pad_y (a "shared" stage);
+# row and one poly contact sits over column 0 at pad_y (a "shared" stage;
+# strap 1: a poly bar at the contact's height over the whole stage, a poly
+# contact over every source column as well, joined on met1 at pad_y, and
+# the drains joined on met1 at bar_y over their li1 bar: a wide stage's
+# input and output then cross the row on met1, not on poly and li1);
 # different -> the poly is split in the row's middle and each half has its
 # own contact over column 0, the nfet's at row_n and the pfet's at row_p (a
 # "split" stage, with narrower devices so both contacts fit).  Column 0 is a
@@ -53,7 +57,7 @@ proc stage::xlast {spec} {
 }
 
 proc stage::draw {spec} {
-    set spec [dict merge {ln 0.15 lp 0.15 wn 0 wp 0 sn VGND sp VPWR dn "" dp "" pc 1 yn "" yp ""} $spec]
+    set spec [dict merge {ln 0.15 lp 0.15 wn 0 wp 0 sn VGND sp VPWR dn "" dp "" pc 1 yn "" yp "" strap 0} $spec]
     if {![dict exists $spec nfp]} { dict set spec nfp [dict get $spec nf] }
     if {![dict exists $spec nfn]} { dict set spec nfn [dict get $spec nf] }
     dict with spec {}
@@ -177,8 +181,25 @@ proc stage::draw {spec} {
             if {!$split && $hasp && $lp > $l && ($ypb - $ext) - $sy2 < [R rule poly_sp]} { set sy2 [expr {$ypb - $ext}] }
             if {!$split && $hasn && $hasp && $ln > $lp && $sy1 - ($ynt + $ext) < [R rule poly_sp]} { set sy1 [expr {$ynt + $ext}] }
             paint::rect poly $px1 $py1 [expr {$g0 - $l / 2.0 + $pw2}] $py2
-            paint::rect poly $px1 $sy1 [expr {$glast + $l / 2.0}] $sy2
+            if {$strap && !$split} {
+                # strapped: the poly bar at the pad's height over the whole
+                # stage and a poly contact over every source column, joined
+                # on met1 (below)
+                paint::rect poly $px1 $py1 [expr {max($glast + $l / 2.0, $x0 + 2 * ($nf / 2) * $pitch + ($px2 - $x0))}] $py2
+            } else {
+                paint::rect poly $px1 $sy1 [expr {$glast + $l / 2.0}] $sy2
+            }
             dict set pads $side [list $x0 $y $net]
+        }
+        if {$strap && !$split && $nf >= 2} {
+            set xs [list $x0]
+            for {set k 2} {$k <= $nf} {incr k 2} {
+                set xc [expr {$x0 + $k * $pitch}]
+                paint::pcpad $xc $y
+                paint::net $net locali [expr {$xc - $padhw}] [expr {$y - $hl}] [expr {$xc + $padhw}] [expr {$y + $hl}]
+                lappend xs $xc
+            }
+            paint::m1bar $net $y $xs
         }
     }
 
@@ -237,6 +258,11 @@ proc stage::draw {spec} {
     }
     set hasp $hasp_all
     set hasn $hasn_all
+    # strapped: the drains joined on met1 over the output bar too
+    set ds [drains [dict create cols $cols]]
+    if {$strap && !$split && [llength $ds] >= 2} {
+        paint::m1bar $dn [R plan bar_y] $ds
+    }
     return [dict create x0 $x0 xl $xl nf $nf pitch $pitch cols $cols gates $gates \
                 ynt $ynt ypb $ypb split $split pads $pads]
 }
@@ -248,6 +274,106 @@ proc stage::drains {info} {
         if {![dict get $c src]} { lappend out [dict get $c x] }
     }
     return $out
+}
+
+# ---- the parameter table ---------------------------------------------------------
+# Every topology declares its parameters in ONE table, <topology>::_params
+# <cell>: a list of {name kind attrs}, stage by stage.  The generator's
+# _check (stage::check_params), the sizing
+# loop (loop/loop.tcl) and the CDL filler (checks/lvslib.tcl) read it; no
+# reader guesses a parameter's meaning from its name.  Kinds:
+#   w   a width in um, the total over its fingers.  dev n|p (tpl dev); nf:
+#       the finger-count parameters, the first one the point sets counts
+#       (none: one finger); row {split ?yn yp?}: the row the device sits in
+#       (stage::wmax: the widest finger it holds); pair: on an nfet width,
+#       the pfet width of the same stage (the loop's n/p ratio move)
+#   nf  a finger count >= 1.  dev; le: a finger count it may not exceed (its
+#       device's fingers are a subset of that stage's)
+#   l   a gate length, one of tpl plan l_alt.  dev
+#   sw  a switch, 0 or 1 (a drawing choice, e.g. a stage's met1 straps)
+# Every row has a default (the topology's _defaults); a row with opt 1 may
+# be absent from a point: a switch then takes its default, an nf row leaves
+# its devices on the other finger count.
+
+# the table of a cell's topology
+proc stage::params_of {cell} {
+    return [[cells::get $cell topology]::_params $cell]
+}
+# the attributes of parameter k in table t (kind included), "" when none
+proc stage::param {t k} {
+    foreach row $t {
+        lassign $row name kind attrs
+        if {$name eq $k} { return [dict merge $attrs [dict create kind $kind]] }
+    }
+    return ""
+}
+# the kind of parameter k ("" when the table has no such parameter)
+proc stage::kind {t k} {
+    set a [param $t $k]
+    return [expr {$a eq "" ? "" : [dict get $a kind]}]
+}
+# the finger-count parameter of width k at point p ("" for one finger)
+proc stage::fingers_of {t p k} {
+    set a [param $t $k]
+    if {![dict exists $a nf]} { return "" }
+    foreach n [dict get $a nf] { if {[dict exists $p $n]} { return $n } }
+    return ""
+}
+# the defaults of a table (every row, optional ones included)
+proc stage::defaults {t} {
+    set d [dict create]
+    foreach row $t { dict set d [lindex $row 0] [dict get [lindex $row 2] default] }
+    return $d
+}
+# a point's value of parameter k: its own, else (an optional row) the default
+proc stage::value {t p k} {
+    if {[dict exists $p $k]} { return [dict get $p $k] }
+    return [dict get [param $t $k] default]
+}
+
+# Check a point against its table: no parameter the table lacks, every
+# required one present and a number, each within its kind's rules.  Raises
+# an error naming who (file and cell), the parameter, its value and the limit.
+proc stage::check_params {who p t} {
+    set names [lmap row $t {lindex $row 0}]
+    dict for {k v} $p {
+        if {$k ni $names} { error "$who: unknown parameter '$k' (the topology's parameters: [join $names {, }])" }
+    }
+    # presence first, then the finger counts (the widths are per finger)
+    foreach row $t {
+        lassign $row k kind a
+        if {![dict exists $p $k]} {
+            if {[dict exists $a opt] && [dict get $a opt]} continue
+            error "$who: missing parameter '$k'"
+        }
+        need $who $p [list $k]
+    }
+    foreach row [concat [lsearch -all -inline -index 1 $t nf] [lsearch -all -inline -index 1 -not $t nf]] {
+        lassign $row k kind a
+        if {![dict exists $p $k]} continue
+        switch -- $kind {
+            nf {
+                check_nf $who $p $k
+                if {[dict exists $a le] && [dict get $p $k] > [dict get $p [dict get $a le]]} {
+                    set dev [expr {[dict get $a dev] eq "n" ? "nfet" : "pfet"}]
+                    error "$who: parameter '$k' = [dict get $p $k] is more than [dict get $a le] = [dict get $p [dict get $a le]] (the $dev fingers are a subset)"
+                }
+            }
+            w {
+                set row [expr {[dict exists $a row] ? [dict get $a row] : 0}]
+                set wx [lindex [wmax {*}$row] [expr {[dict get $a dev] eq "n" ? 0 : 1}]]
+                check_w $who $p $k [dict get $a dev] [fingers_of $t $p $k] $wx
+            }
+            l { check_l $who $p $k }
+            sw {
+                if {[dict get $p $k] ni {0 1}} {
+                    error "$who: parameter '$k' = [dict get $p $k] is not a switch (0 or 1)"
+                }
+            }
+            default { error "$who: parameter '$k' has no kind the checks know ('$kind')" }
+        }
+    }
+    return ""
 }
 
 # ---- parameter checks shared by the generators ---------------------------------

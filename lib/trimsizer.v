@@ -52,7 +52,7 @@ module trimsizer__inv_2 (A, Y
 `endif
     assign Y = ~A;
     specify
-        (A -=> Y) = (0.0437, 0.0281);
+        (A -=> Y) = (0.0438, 0.0281);
     endspecify
 endmodule
 `endcelldefine
@@ -124,7 +124,7 @@ module trimsizer__inv_8 (A, Y
 `endif
     assign Y = ~A;
     specify
-        (A -=> Y) = (0.0384, 0.0273);
+        (A -=> Y) = (0.0351, 0.0201);
     endspecify
 endmodule
 `endcelldefine
@@ -142,7 +142,7 @@ module trimsizer__inv_8_1v26 (A, Y
 `endif
     assign Y = ~A;
     specify
-        (A -=> Y) = (0.0620, 0.0425);
+        (A -=> Y) = (0.0605, 0.0365);
     endspecify
 endmodule
 `endcelldefine
@@ -160,7 +160,7 @@ module trimsizer__inv_16 (A, Y
 `endif
     assign Y = ~A;
     specify
-        (A -=> Y) = (0.0535, 0.0418);
+        (A -=> Y) = (0.0332, 0.0190);
     endspecify
 endmodule
 `endcelldefine
@@ -178,7 +178,7 @@ module trimsizer__inv_16_1v26 (A, Y
 `endif
     assign Y = ~A;
     specify
-        (A -=> Y) = (0.0777, 0.0569);
+        (A -=> Y) = (0.0559, 0.0351);
     endspecify
 endmodule
 `endcelldefine
@@ -232,7 +232,7 @@ module trimsizer__buf_2 (A, X
 `endif
     assign X = A;
     specify
-        (A +=> X) = (0.0746, 0.0820);
+        (A +=> X) = (0.0752, 0.0813);
     endspecify
 endmodule
 `endcelldefine
@@ -250,7 +250,7 @@ module trimsizer__buf_2_1v26 (A, X
 `endif
     assign X = A;
     specify
-        (A +=> X) = (0.1317, 0.1570);
+        (A +=> X) = (0.1328, 0.1553);
     endspecify
 endmodule
 `endcelldefine
@@ -304,7 +304,7 @@ module trimsizer__buf_8 (A, X
 `endif
     assign X = A;
     specify
-        (A +=> X) = (0.0739, 0.0994);
+        (A +=> X) = (0.0733, 0.1002);
     endspecify
 endmodule
 `endcelldefine
@@ -322,7 +322,7 @@ module trimsizer__buf_8_1v26 (A, X
 `endif
     assign X = A;
     specify
-        (A +=> X) = (0.1253, 0.1986);
+        (A +=> X) = (0.1253, 0.2043);
     endspecify
 endmodule
 `endcelldefine
@@ -340,7 +340,7 @@ module trimsizer__buf_16 (A, X
 `endif
     assign X = A;
     specify
-        (A +=> X) = (0.0776, 0.0957);
+        (A +=> X) = (0.0633, 0.0827);
     endspecify
 endmodule
 `endcelldefine
@@ -358,7 +358,7 @@ module trimsizer__buf_16_1v26 (A, X
 `endif
     assign X = A;
     specify
-        (A +=> X) = (0.1212, 0.1686);
+        (A +=> X) = (0.1058, 0.1602);
     endspecify
 endmodule
 `endcelldefine
@@ -376,7 +376,7 @@ module trimsizer__clkbuf_2 (A, X
 `endif
     assign X = A;
     specify
-        (A +=> X) = (0.0833, 0.0858);
+        (A +=> X) = (0.0832, 0.0858);
     endspecify
 endmodule
 `endcelldefine
@@ -394,7 +394,7 @@ module trimsizer__clkbuf_2_1v26 (A, X
 `endif
     assign X = A;
     specify
-        (A +=> X) = (0.1458, 0.1597);
+        (A +=> X) = (0.1458, 0.1598);
     endspecify
 endmodule
 `endcelldefine
@@ -412,7 +412,7 @@ module trimsizer__clkbuf_4 (A, X
 `endif
     assign X = A;
     specify
-        (A +=> X) = (0.1019, 0.1051);
+        (A +=> X) = (0.1023, 0.1050);
     endspecify
 endmodule
 `endcelldefine
@@ -430,7 +430,7 @@ module trimsizer__clkbuf_4_1v26 (A, X
 `endif
     assign X = A;
     specify
-        (A +=> X) = (0.1763, 0.2096);
+        (A +=> X) = (0.1766, 0.2122);
     endspecify
 endmodule
 `endcelldefine
@@ -448,7 +448,7 @@ module trimsizer__clkbuf_8 (A, X
 `endif
     assign X = A;
     specify
-        (A +=> X) = (0.0979, 0.1020);
+        (A +=> X) = (0.1013, 0.1030);
     endspecify
 endmodule
 `endcelldefine
@@ -466,7 +466,7 @@ module trimsizer__clkbuf_8_1v26 (A, X
 `endif
     assign X = A;
     specify
-        (A +=> X) = (0.1678, 0.2017);
+        (A +=> X) = (0.1745, 0.2091);
     endspecify
 endmodule
 `endcelldefine
@@ -484,7 +484,7 @@ module trimsizer__clkbuf_16 (A, X
 `endif
     assign X = A;
     specify
-        (A +=> X) = (0.1081, 0.1117);
+        (A +=> X) = (0.0952, 0.1026);
     endspecify
 endmodule
 `endcelldefine
@@ -502,7 +502,7 @@ module trimsizer__clkbuf_16_1v26 (A, X
 `endif
     assign X = A;
     specify
-        (A +=> X) = (0.1753, 0.2104);
+        (A +=> X) = (0.1631, 0.2053);
     endspecify
 endmodule
 `endcelldefine
@@ -520,7 +520,7 @@ module trimsizer__clkinv_4 (A, Y
 `endif
     assign Y = ~A;
     specify
-        (A -=> Y) = (0.0331, 0.0327);
+        (A -=> Y) = (0.0335, 0.0335);
     endspecify
 endmodule
 `endcelldefine
@@ -538,7 +538,7 @@ module trimsizer__clkinv_4_1v26 (A, Y
 `endif
     assign Y = ~A;
     specify
-        (A -=> Y) = (0.0568, 0.0503);
+        (A -=> Y) = (0.0579, 0.0516);
     endspecify
 endmodule
 `endcelldefine
@@ -556,7 +556,7 @@ module trimsizer__clkinv_8 (A, Y
 `endif
     assign Y = ~A;
     specify
-        (A -=> Y) = (0.0354, 0.0309);
+        (A -=> Y) = (0.0299, 0.0290);
     endspecify
 endmodule
 `endcelldefine
@@ -574,7 +574,7 @@ module trimsizer__clkinv_8_1v26 (A, Y
 `endif
     assign Y = ~A;
     specify
-        (A -=> Y) = (0.0587, 0.0470);
+        (A -=> Y) = (0.0529, 0.0467);
     endspecify
 endmodule
 `endcelldefine
@@ -628,7 +628,7 @@ module trimsizer__lsdcvs_4 (A, X
 `endif
     assign X = A;
     specify
-        (A +=> X) = (0.1048, 0.2887);
+        (A +=> X) = (0.1047, 0.2887);
     endspecify
 endmodule
 `endcelldefine
@@ -664,7 +664,7 @@ module trimsizer__lspass_2 (A, X
 `endif
     assign X = A;
     specify
-        (A +=> X) = (1.1025, 0.2413);
+        (A +=> X) = (1.1025, 0.2414);
     endspecify
 endmodule
 `endcelldefine
@@ -682,7 +682,7 @@ module trimsizer__lspass_4 (A, X
 `endif
     assign X = A;
     specify
-        (A +=> X) = (1.0696, 0.2868);
+        (A +=> X) = (1.0696, 0.2869);
     endspecify
 endmodule
 `endcelldefine
@@ -718,7 +718,7 @@ module trimsizer__lskeep_2 (A, X
 `endif
     assign X = A;
     specify
-        (A +=> X) = (1.1275, 0.2354);
+        (A +=> X) = (1.1275, 0.2355);
     endspecify
 endmodule
 `endcelldefine
@@ -736,7 +736,7 @@ module trimsizer__lskeep_4 (A, X
 `endif
     assign X = A;
     specify
-        (A +=> X) = (1.1047, 0.2755);
+        (A +=> X) = (1.1047, 0.2756);
     endspecify
 endmodule
 `endcelldefine

@@ -18,24 +18,24 @@
 # the template, the bench and the loads, so a change there starts a new
 # cache.
 #
-# The search is generic over the topology: it reads the parameter names of
-# the seed and moves them by prefix:
-#   w*   widths in um (totals over fingers), moved per finger on the grid;
-#        a width belongs to the finger count nf<s> when its name is
-#        w<letters><s> (wn1, wp1 -> nf1; the longest suffix wins, so wp1
-#        goes to nfp1 where a topology has one); otherwise it has one finger
-#   nf*  finger counts, +-1; the widths of the same suffix keep their total
-#        and are re-split per finger on the grid (never below the device
+# The search is generic over the topology: it moves the parameters of the
+# point (the seed's, in the seed's order) by their kind in the topology's
+# parameter table (<topology>::_params, gen/stage.tcl), never by their name:
+#   w    widths in um (totals over fingers), moved per finger on the grid;
+#        a width's finger count is the table's nf of it (one finger when
+#        it has none)
+#   nf   finger counts, +-1; the widths on that count keep their total and
+#        are re-split per finger on the grid (never below their device's
 #        minimum per finger, where the total grows), then line-searched from
 #        there before the move is judged
-#   l*   gate lengths, moved to the neighbouring value of tpl plan l_alt
-#   r:wn<s>:wp<s>  (a move, not a parameter) the stage's n/p ratio: the pfet
-#        width moved as a w move, the nfet's total moved the other way by
-#        the same amount (on its own finger grid), so the stage's gate width,
-#        hence its input capacitance, stays; for every stage with both wn<s>
-#        and wp<s> (the input guard otherwise stops a pfet widening once the
-#        input capacitance is at its bound)
-# Other parameters are kept as they are.
+#   l    gate lengths, moved to the neighbouring value of tpl plan l_alt
+#   sw   switches (a stage's met1 straps), turned on or off
+#   r:wn:wp  (a move, not a parameter) the n/p ratio of a stage whose nfet
+#        width names its pfet width as its pair: the pfet width moved as a
+#        w move, the nfet's total moved the other way by the same amount (on
+#        its own finger grid), so the stage's gate width, hence its input
+#        capacitance, stays (the input guard otherwise stops a pfet widening
+#        once the input capacitance is at its bound)
 
 namespace eval loop {
     variable root ""
@@ -46,6 +46,8 @@ namespace eval loop {
     variable log stdout      ;# progress goes here and to logfile
     variable logfile ""
     variable stats [dict create]
+    variable T {}            ;# parameter table of the cell being sized
+    variable wider 0         ;# sites allowed over the area bound (size.tcl -wider)
 }
 
 proc loop::init {root} {
@@ -99,11 +101,16 @@ proc loop::val {p k} {
     return [dict get $p $k]
 }
 
-# the ratio moves of a point: r:wn<s>:wp<s> for every stage with both
+# the ratio moves of a point: r:<n width>:<its pair> for every nfet width
+# whose pair the point also sets
 proc loop::ratio_moves {p} {
+    variable T
     set out {}
     foreach k [dict keys $p] {
-        if {[regexp {^wn(.*)$} $k -> sfx] && [dict exists $p wp$sfx]} { lappend out r:$k:wp$sfx }
+        set a [stage::param $T $k]
+        if {$a ne "" && [dict exists $a pair] && [dict exists $p [dict get $a pair]]} {
+            lappend out r:$k:[dict get $a pair]
+        }
     }
     return $out
 }
@@ -117,26 +124,15 @@ proc loop::sites {cell p} {
 # ---- parameter classes -----------------------------------------------------------
 
 proc loop::kind {name} {
+    variable T
     if {[string match r:* $name]} { return r }
-    if {[string match nf* $name]} { return nf }
-    if {[string match w* $name]} { return w }
-    if {[string match l* $name]} { return l }
-    return ""
+    return [stage::kind $T $name]
 }
 
-# the finger-count parameter of a width ("" when none)
-# (the longest matching suffix wins: wp1 goes to nfp1 when the topology has
-# one, else to nf1)
+# the finger-count parameter of a width at point p ("" when one finger)
 proc loop::nf_of {p name} {
-    set best ""; set blen -1
-    foreach k [dict keys $p] {
-        if {[kind $k] ne "nf"} continue
-        set s [string range $k 2 end]
-        if {[string length $s] > $blen && [regexp "^w\[a-z\]*[string map {. \\.} $s]\$" $name]} {
-            set best $k; set blen [string length $s]
-        }
-    }
-    return $best
+    variable T
+    return [stage::fingers_of $T $p $name]
 }
 proc loop::widths_of {p nfname} {
     set out {}
@@ -149,13 +145,10 @@ proc loop::widths_of {p nfname} {
 # grid steps (integer) of x
 proc loop::gsteps {x} { return [expr {int(round($x / [tpl::grid]))}] }
 
-# the device minimum width per finger in grid steps: the larger of the two
-# devices' (a width parameter's name does not always say its device:
-# wpass is an nfet)
-proc loop::wmin_steps {} {
-    set m 0
-    foreach d {n p} { set m [expr {max($m, [gsteps [dict get [tpl::get dev $d] wmin]])}] }
-    return $m
+# the minimum width per finger of width parameter w's device, in grid steps
+proc loop::wmin_steps {w} {
+    variable T
+    return [gsteps [dict get [tpl::get dev [dict get [stage::param $T $w] dev]] wmin]]
 }
 
 # Candidate values of parameter k at step level s, in fixed order (up, down).
@@ -189,7 +182,7 @@ proc loop::candidates {p k s} {
                 # width at its minimum could never gain a finger: the move
                 # would only be refused); then the total grows
                 foreach w [widths_of $p $k] {
-                    set wf [expr {max([gsteps [expr {[dict get $p $w] / double($n)}]], [wmin_steps])}]
+                    set wf [expr {max([gsteps [expr {[dict get $p $w] / double($n)}]], [wmin_steps $w])}]
                     dict set q $w [fmt [expr {$wf * $n * [tpl::grid]}]]
                 }
                 lappend out $dir $q
@@ -204,6 +197,14 @@ proc loop::candidates {p k s} {
                 if {$nf < 1} continue
                 dict set q $wn [fmt [expr {$nf * $nn * [tpl::grid]}]]
                 lappend out $dir $q
+            }
+        }
+        sw {
+            set v [dict get $p $k]
+            foreach dir {1 -1} {
+                if {($dir == 1 && $v == 0) || ($dir == -1 && $v == 1)} {
+                    lappend out $dir [dict replace $p $k [expr {$v == 0 ? 1 : 0}]]
+                }
             }
         }
         l {
@@ -259,35 +260,28 @@ proc loop::cache_put {k v} {
 
 # ---- one step ----------------------------------------------------------------------
 
-proc loop::magic_cmd {} {
-    global env
-    return [list magic -dnull -noconsole -rcfile $env(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc]
-}
-
 # Paint, extract, simulate a point.  Returns a dict:
 #   ok 1 sites N res {5 {...} 10 {...}}       (measures of sim::run)
 #   ok 0 why <text>                           (generator or function failure)
 proc loop::measure {cell p} {
     variable root
     global env
-    set w $loop::work/$cell
+    # this process's own scratch: a killed run's orphaned magic or ngspice
+    # must not write into the files a new run reads
+    set w $loop::work/$cell/run[pid]
     file mkdir $w/sizing
     set f [open $w/sizing/$cell.tcl w]
     puts $f [list set sizing [dict create cell $cell params $p]]
     close $f
-    set saved [array get env]
-    set env(TS_ROOT) $root
-    set env(TS_BUILD) $w/build
-    set env(TS_SIZING) $w/sizing
-    set env(TS_CELLS) $cell
-    set env(TS_EXTRACT) 1
     file delete -force $w/build/pex/$cell.spice
-    set code [catch {exec {*}[magic_cmd] $root/gen/build.tcl < /dev/null 2>@1} out]
-    array unset env TS_*
-    array set env $saved
-    set f [open $w/magic.log w]; puts $f $out; close $f
+    # gen/magicrun.tcl: the same extraction on every machine and every run
+    set code [catch {magicrun::run gen/build.tcl $w/build -sizing $w/sizing -log $w/magic.log \
+                         -env [list TS_BUILD @OUT@ TS_CELLS $cell TS_EXTRACT 1]} out]
     if {$code || ![file exists $w/build/pex/$cell.spice]} {
-        set msg [lsearch -inline -regexp [split $out "\n"] {ERROR}]
+        set msg ""
+        if {[file exists $w/magic.log]} {
+            set f [open $w/magic.log]; set msg [lsearch -inline -regexp [split [read $f] "\n"] {ERROR}]; close $f
+        }
         return [dict create ok 0 why "generator failed: $msg (see $w/magic.log)"]
     }
     set inst [fn::inst $root $cell $w/build/pex/$cell.spice]
@@ -491,13 +485,14 @@ proc loop::settle {r k s} {
 
 # Size one cell from a seed.  Returns the result dict (see size.tcl).
 proc loop::size {cell seed} {
-    variable S
+    variable S; variable T
+    set T [stage::params_of $cell]
     set t0 [tpl::ms]
     set seed [canon $seed]
     if {[catch {[topo $cell]::_check $cell "seed" $seed} err]} {
         error "cell $cell: the seed is refused: $err"
     }
-    set bound [loopcfg::bound $cell [sites $cell $seed]]
+    set bound [expr {[loopcfg::bound $cell [sites $cell $seed]] + $loop::wider}]
     set S [dict create cell $cell bound $bound step 0 \
                stats [dict create painted 0 cached 0 refused 0 failed 0 accepted 0]]
 
@@ -556,6 +551,8 @@ proc loop::size {cell seed} {
 # For a change of the extraction (gen/build.tcl) where a full re-size is
 # not run; the search's own record (steps, wall time) is kept.
 proc loop::reeval {cell s} {
+    variable T
+    set T [stage::params_of $cell]
     set t0 [tpl::ms]
     set seed [canon [dict get $s seed]]
     set p [canon [dict get $s params]]

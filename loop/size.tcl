@@ -6,6 +6,10 @@
 #       one line of progress per step (also in build/loop/<cell>/size.log),
 #       a summary line at the end; -work: scratch root of the steps
 #       (default build/loop; the cache stays in build/loop/cache)
+#   tclsh loop/size.tcl <cell> -wider <n> -out <file> [-nocache]
+#       the alternative n sites wider than the area bound (the cell's own
+#       sizing stays; the result goes to <file>: sizing/wider/, whose
+#       records reports/rowcells.tcl tabulates against the sky130hs peer)
 #   tclsh loop/size.tcl <cell> -reeval [-nocache]
 #       measure the committed seed and params of sizing/<cell>.tcl again on
 #       the current extraction and rewrite its record (no search)
@@ -20,7 +24,7 @@ source $root/loop/loop.tcl
 loop::init $root
 
 proc usage {} {
-    puts stderr "usage: tclsh loop/size.tcl <cell> ?-nocache? ?-out file? ?-seed file? ?-work dir? ?-reeval? | -list | -summary start_ms"
+    puts stderr "usage: tclsh loop/size.tcl <cell> ?-nocache? ?-out file? ?-seed file? ?-work dir? ?-wider n? ?-reeval? | -list | -summary start_ms"
     exit 2
 }
 
@@ -65,10 +69,21 @@ for {set i 1} {$i < [llength $argv]} {incr i} {
         -out     { set out [file normalize [lindex $argv [incr i]]] }
         -seed    { set seedfile [file normalize [lindex $argv [incr i]]] }
         -work    { set loop::work [file normalize [lindex $argv [incr i]]] }
+        -wider   {
+            set loop::wider [lindex $argv [incr i]]
+            if {![string is integer -strict $loop::wider] || $loop::wider < 1} {
+                puts stderr "ERROR: loop/size.tcl: -wider '$loop::wider' is not a whole number of sites >= 1"
+                exit 2
+            }
+        }
         default  usage
     }
 }
 if {[catch {cells::get $cell} err]} { puts stderr "ERROR: $err"; exit 1 }
+if {$loop::wider && $out eq "$root/sizing/$cell.tcl"} {
+    puts stderr "ERROR: loop/size.tcl: -wider needs -out <file>: the alternative must not replace sizing/$cell.tcl"
+    exit 2
+}
 if {[catch {loop::read_file $seedfile} s]} { puts stderr "ERROR: $seedfile: $s"; exit 1 }
 set seed [expr {[dict exists $s seed] ? [dict get $s seed] : [dict get $s params]}]
 

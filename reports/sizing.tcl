@@ -93,5 +93,7 @@ puts "  among one parameter's candidates the lowest cost wins, equal costs go to
 puts "- steps per finger: `$loopcfg::steps` (relative, then one grid step), at most $loopcfg::max_passes passes per level;"
 puts "  after an accepted move the same direction is tried again; an nf move (+-1) keeps each total width, re-split on the grid,"
 puts "  and is judged after its re-split widths are line-searched from it at the same level"
+puts "- every parameter moves by its kind in the topology's parameter table (`<topology>::_params`, gen/stage.tcl): widths, finger counts,"
+puts "  gate lengths (to the neighbouring value of the template's l_alt), and switches (a chain stage's met1 straps, `st<i>`) turned on or off"
 puts "- after the parameters, each stage's n/p ratio: the pfet width moved as a width, the nfet total the other way by as much (input capacitance kept)"
 puts "- area bound: $loopcfg::bound_rule, never exceeded (points over it are refused before painting)"

@@ -67,7 +67,11 @@ proc sim::supply {corner v} {
 }
 
 # Model includes for a corner: only the FET parameters and models, read in
-# place from $PDK_ROOT (the whole sky130.lib.spice costs seconds).
+# place from $PDK_ROOT (the whole sky130.lib.spice costs seconds); and the
+# KLU matrix solver, which every deck of the project uses: on the extracted
+# R and C networks it ran the characterisation of buf_16 at tt in 148 s
+# instead of 323 s (Sparse 1.3, the default), with tables equal to 1e-7,
+# and no deck ran slower.
 proc sim::models {name} {
     global env
     set c [corner $name]
@@ -78,6 +82,7 @@ proc sim::models {name} {
         append out ".include $d/$f\n"
     }
     append out ".temp [dict get $c temp]\n"
+    append out ".option klu\n"
     return $out
 }
 

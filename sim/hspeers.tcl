@@ -16,14 +16,12 @@ set out $build/hspeers
 file mkdir $out
 set t0 [tpl::ms]
 set peers [lsort -unique [lmap c [cells::names row] {cells::get $c peer}]]
-set magic [list magic -dnull -noconsole -rcfile $env(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc]
 foreach p $peers { file delete -force $out/$p.spice }
-set env(TS_ROOT) $root
-set env(TS_KITLS_OUT) $out
-set env(TS_KITLS_CELLS) $peers
-set env(TS_KITLS_GDS) $env(FLOW_HOME)/platforms/sky130hs/gds/sky130_fd_sc_hs.gds
-if {[catch {exec {*}$magic $root/sim/kitls_extract.tcl > $out/extract.log 2>@1} err]} {
-    puts stderr "ERROR: magic failed on the sky130hs peers (see $out/extract.log): $err"
+source $root/gen/magicrun.tcl
+if {[catch {magicrun::run sim/kitls_extract.tcl $out -log $out/extract.log \
+                -env [list TS_KITLS_OUT @OUT@ TS_KITLS_CELLS $peers \
+                          TS_KITLS_GDS $env(FLOW_HOME)/platforms/sky130hs/gds/sky130_fd_sc_hs.gds]} err]} {
+    puts stderr "ERROR: the sky130hs peers: $err"
     exit 1
 }
 # the instances: pins by name (the platform's order), function as our cell's

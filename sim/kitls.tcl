@@ -58,12 +58,11 @@ file mkdir $out
 # 1. extraction of the kit's GDS
 if {$do_extract} {
     set t0 [clock milliseconds]
-    set magic [list magic -dnull -noconsole -rcfile $env(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc]
     foreach cell $cells { file delete -force $out/$cell.spice }
-    set env(TS_ROOT) $root
-    set env(TS_KITLS_OUT) $out
-    if {[catch {exec {*}$magic $root/sim/kitls_extract.tcl > $out/extract.log 2>@1} err]} {
-        puts stderr "ERROR: magic failed (see $out/extract.log): $err"
+    source $root/gen/magicrun.tcl
+    if {[catch {magicrun::run sim/kitls_extract.tcl $out -log $out/extract.log \
+                    -env [list TS_KITLS_OUT @OUT@ TS_KITLS_CELLS $cells]} err]} {
+        puts stderr "ERROR: the kit level shifter: $err"
         exit 1
     }
     puts "kitls: extraction [expr {[clock milliseconds] - $t0}] ms"

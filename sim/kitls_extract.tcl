@@ -4,7 +4,7 @@
 # parasitic R and C, as gen/build.tcl extracts ours, and writes
 # <out>/<cell>.spice.
 #
-#   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc sim/kitls_extract.tcl
+#   run by gen/magicrun.tcl (sim/kitls.tcl, sim/hspeers.tcl), as gen/build.tcl
 # environment: TS_ROOT (default cwd), TS_KITLS_OUT (default <root>/build/kitls),
 #   TS_KITLS_CELLS (default the _1, _2 and _4 cells), TS_KITLS_GDS (default
 #   the sky130_fd_sc_hd GDS; sim/hspeers.tcl gives the sky130hs platform GDS)

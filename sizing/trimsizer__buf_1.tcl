@@ -5,8 +5,8 @@
 # result (Magic extraction with parasitic R and C, ps and fJ), steps, wall time.
 set sizing {
     cell         trimsizer__buf_1
-    params       {wn1 0.605 wp1 0.95 nf1 1 wn2 0.71 wp2 1.105 nf2 1}
-    seed         {wn1 0.42 wp1 0.63 nf1 1 wn2 0.64 wp2 1 nf2 1}
+    params       {wn1 0.605 wp1 0.95 nf1 1 wn2 0.71 wp2 1.105 nf2 1 st1 0 st2 0}
+    seed         {wn1 0.42 wp1 0.63 nf1 1 wn2 0.64 wp2 1 nf2 1 st1 0 st2 0}
     bound_sites  4
     bound_rule   {row: max(sky130hs peer sites, seed sites); ls: seed sites}
     cin_bound_fF 2.530
@@ -40,6 +40,6 @@ set sizing {
             15fF {tpd_rise_ps 135.98 tpd_fall_ps 113.29 tr_rise_ps 136.06 tr_fall_ps 63.56 e_total_fJ 69.347 cin_fF 2.527}
         }
     }
-    steps        {candidates 89 painted 50 cached 9 refused 31 failed 0 accepted 9}
-    wall_s       63.8
+    steps        {candidates 137 painted 66 cached 25 refused 47 failed 0 accepted 9}
+    wall_s       70.9
 }

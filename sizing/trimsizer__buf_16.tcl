@@ -5,8 +5,8 @@
 # result (Magic extraction with parasitic R and C, ps and fJ), steps, wall time.
 set sizing {
     cell         trimsizer__buf_16
-    params       {wn1 4.38 wp1 6.63 nf1 6 wn2 8.8 wp2 15.28 nf2 16}
-    seed         {wn1 2.56 wp1 4 nf1 4 wn2 10.24 wp2 16 nf2 16}
+    params       {wn1 3.93 wp1 6.63 nf1 6 wn2 9.44 wp2 15.52 nf2 16 st1 1 st2 1}
+    seed         {wn1 2.56 wp1 4 nf1 4 wn2 10.24 wp2 16 nf2 16 st1 0 st2 1}
     bound_sites  22
     bound_rule   {row: max(sky130hs peer sites, seed sites); ls: seed sites}
     cin_bound_fF 16.250
@@ -23,24 +23,23 @@ set sizing {
     seed_eval {
         sites       21
         cost        1.000000
-        terms       {d_worst 1.00000 d_mean 1.00000 energy 1.00000 skew 0.23227 area 1.00000}
+        terms       {d_worst 1.00000 d_mean 1.00000 energy 1.00000 skew 0.31941 area 1.00000}
         post_layout {
-            5fF {tpd_rise_ps 91.42 tpd_fall_ps 116.31 tr_rise_ps 30.71 tr_fall_ps 28.64 e_total_fJ 242.689 cin_fF 9.782}
-            10fF {tpd_rise_ps 95.57 tpd_fall_ps 119.83 tr_rise_ps 34.57 tr_fall_ps 30.72 e_total_fJ 256.006 cin_fF 9.782}
-            240fF {tpd_rise_ps 218.38 tpd_fall_ps 203.93 tr_rise_ps 200.20 tr_fall_ps 116.02 e_total_fJ 980.687 cin_fF 9.782}
+            5fF {tpd_rise_ps 78.80 tpd_fall_ps 109.54 tr_rise_ps 22.60 tr_fall_ps 23.40 e_total_fJ 234.766 cin_fF 9.786}
+            10fF {tpd_rise_ps 81.97 tpd_fall_ps 112.34 tr_rise_ps 25.66 tr_fall_ps 25.29 e_total_fJ 250.108 cin_fF 9.786}
+            240fF {tpd_rise_ps 182.82 tpd_fall_ps 181.94 tr_rise_ps 165.82 tr_fall_ps 88.61 e_total_fJ 1002.901 cin_fF 9.786}
         }
     }
     result_eval {
         sites       22
-        cost        0.869267
-        terms       {d_worst 0.83692 d_mean 0.84998 energy 0.92791 skew 0.16827 area 1.04762}
+        cost        0.820595
+        terms       {d_worst 0.76460 d_mean 0.78633 energy 0.97919 skew 0.20075 area 1.04762}
         post_layout {
-            5fF {tpd_rise_ps 78.88 tpd_fall_ps 97.03 tr_rise_ps 27.16 tr_fall_ps 23.21 e_total_fJ 224.159 cin_fF 15.960}
-            10fF {tpd_rise_ps 83.15 tpd_fall_ps 100.59 tr_rise_ps 31.17 tr_fall_ps 25.44 e_total_fJ 238.588 cin_fF 15.960}
-            240fF {tpd_rise_ps 209.03 tpd_fall_ps 186.36 tr_rise_ps 207.85 tr_fall_ps 124.72 e_total_fJ 968.815 cin_fF 15.960}
+            5fF {tpd_rise_ps 64.16 tpd_fall_ps 83.50 tr_rise_ps 18.85 tr_fall_ps 17.55 e_total_fJ 229.064 cin_fF 16.243}
+            10fF {tpd_rise_ps 67.08 tpd_fall_ps 86.15 tr_rise_ps 21.86 tr_fall_ps 19.49 e_total_fJ 245.719 cin_fF 16.243}
+            240fF {tpd_rise_ps 166.82 tpd_fall_ps 153.02 tr_rise_ps 166.86 tr_fall_ps 90.89 e_total_fJ 1004.312 cin_fF 16.243}
         }
     }
-    steps        {candidates 657 painted 260 cached 330 refused 68 failed 0 accepted 28}
-    wall_s       1041.6
-    evaluated    {re-evaluated on the R and C extraction (loop/size.tcl -reeval); the search ran on the C-only extraction}
+    steps        {candidates 804 painted 496 cached 221 refused 88 failed 0 accepted 34}
+    wall_s       1947.9
 }

@@ -5,8 +5,8 @@
 # result (Magic extraction with parasitic R and C, ps and fJ), steps, wall time.
 set sizing {
     cell         trimsizer__buf_2
-    params       {wn1 0.645 wp1 1.085 nf1 1 wn2 1.42 wp2 1.94 nf2 2}
-    seed         {wn1 0.42 wp1 0.63 nf1 1 wn2 1.28 wp2 2 nf2 2}
+    params       {wn1 0.63 wp1 1.105 nf1 1 wn2 1.42 wp2 1.94 nf2 2 st1 0 st2 0}
+    seed         {wn1 0.42 wp1 0.63 nf1 1 wn2 1.28 wp2 2 nf2 2 st1 0 st2 0}
     bound_sites  5
     bound_rule   {row: max(sky130hs peer sites, seed sites); ls: seed sites}
     cin_bound_fF 2.730
@@ -32,14 +32,14 @@ set sizing {
     }
     result_eval {
         sites       5
-        cost        0.848781
-        terms       {d_worst 0.78216 d_mean 0.83062 energy 1.05075 skew 0.04386 area 1.00000}
+        cost        0.846064
+        terms       {d_worst 0.77638 d_mean 0.83030 energy 1.05072 skew 0.03189 area 1.00000}
         post_layout {
-            5fF {tpd_rise_ps 75.55 tpd_fall_ps 83.36 tr_rise_ps 36.64 tr_fall_ps 22.17 e_total_fJ 46.476 cin_fF 2.730}
-            10fF {tpd_rise_ps 92.11 tpd_fall_ps 93.38 tr_rise_ps 59.86 tr_fall_ps 31.18 e_total_fJ 63.255 cin_fF 2.730}
-            30fF {tpd_rise_ps 155.85 tpd_fall_ps 124.86 tr_rise_ps 155.15 tr_fall_ps 65.36 e_total_fJ 128.874 cin_fF 2.730}
+            5fF {tpd_rise_ps 76.24 tpd_fall_ps 82.63 tr_rise_ps 36.72 tr_fall_ps 22.01 e_total_fJ 46.475 cin_fF 2.727}
+            10fF {tpd_rise_ps 92.81 tpd_fall_ps 92.59 tr_rise_ps 59.91 tr_fall_ps 31.01 e_total_fJ 63.253 cin_fF 2.727}
+            30fF {tpd_rise_ps 156.57 tpd_fall_ps 123.96 tr_rise_ps 155.17 tr_fall_ps 65.20 e_total_fJ 128.870 cin_fF 2.727}
         }
     }
-    steps        {candidates 94 painted 52 cached 10 refused 33 failed 0 accepted 17}
-    wall_s       90.2
+    steps        {candidates 158 painted 84 cached 22 refused 53 failed 0 accepted 22}
+    wall_s       110.8
 }

@@ -5,8 +5,8 @@
 # result (Magic extraction with parasitic R and C, ps and fJ), steps, wall time.
 set sizing {
     cell         trimsizer__buf_4
-    params       {wn1 0.73 wp1 1.105 nf1 1 wn2 2.52 wp2 3.88 nf2 4}
-    seed         {wn1 0.64 wp1 1 nf1 1 wn2 2.56 wp2 4 nf2 4}
+    params       {wn1 0.73 wp1 1.105 nf1 1 wn2 2.52 wp2 3.88 nf2 4 st1 0 st2 0}
+    seed         {wn1 0.64 wp1 1 nf1 1 wn2 2.56 wp2 4 nf2 4 st1 0 st2 0}
     bound_sites  7
     bound_rule   {row: max(sky130hs peer sites, seed sites); ls: seed sites}
     cin_bound_fF 3.740
@@ -40,6 +40,6 @@ set sizing {
             60fF {tpd_rise_ps 172.54 tpd_fall_ps 165.72 tr_rise_ps 160.95 tr_fall_ps 81.51 e_total_fJ 249.407 cin_fF 2.867}
         }
     }
-    steps        {candidates 106 painted 50 cached 9 refused 48 failed 0 accepted 16}
-    wall_s       123.9
+    steps        {candidates 118 painted 56 cached 15 refused 48 failed 0 accepted 16}
+    wall_s       94.7
 }

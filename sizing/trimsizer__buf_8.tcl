@@ -5,8 +5,8 @@
 # result (Magic extraction with parasitic R and C, ps and fJ), steps, wall time.
 set sizing {
     cell         trimsizer__buf_8
-    params       {wn1 1.46 wp1 2.21 nf1 2 wn2 5.04 wp2 7.76 nf2 8}
-    seed         {wn1 1.28 wp1 2 nf1 2 wn2 5.12 wp2 8 nf2 8}
+    params       {wn1 1.46 wp1 2.21 nf1 2 wn2 5.04 wp2 7.76 nf2 8 st1 1 st2 1}
+    seed         {wn1 1.28 wp1 2 nf1 2 wn2 5.12 wp2 8 nf2 8 st1 0 st2 1}
     bound_sites  12
     bound_rule   {row: max(sky130hs peer sites, seed sites); ls: seed sites}
     cin_bound_fF 8.590
@@ -23,23 +23,23 @@ set sizing {
     seed_eval {
         sites       12
         cost        1.000000
-        terms       {d_worst 1.00000 d_mean 1.00000 energy 1.00000 skew 0.28036 area 1.00000}
+        terms       {d_worst 1.00000 d_mean 1.00000 energy 1.00000 skew 0.29554 area 1.00000}
         post_layout {
-            5fF {tpd_rise_ps 80.09 tpd_fall_ps 107.68 tr_rise_ps 25.97 tr_fall_ps 23.85 e_total_fJ 119.387 cin_fF 5.019}
-            10fF {tpd_rise_ps 86.23 tpd_fall_ps 112.87 tr_rise_ps 32.22 tr_fall_ps 27.53 e_total_fJ 135.403 cin_fF 5.019}
-            120fF {tpd_rise_ps 183.60 tpd_fall_ps 178.34 tr_rise_ps 167.20 tr_fall_ps 89.52 e_total_fJ 495.687 cin_fF 5.019}
+            5fF {tpd_rise_ps 79.68 tpd_fall_ps 108.58 tr_rise_ps 25.03 tr_fall_ps 23.90 e_total_fJ 124.174 cin_fF 5.022}
+            10fF {tpd_rise_ps 85.24 tpd_fall_ps 113.52 tr_rise_ps 30.85 tr_fall_ps 27.42 e_total_fJ 140.344 cin_fF 5.022}
+            120fF {tpd_rise_ps 178.99 tpd_fall_ps 176.92 tr_rise_ps 161.88 tr_fall_ps 85.61 e_total_fJ 501.910 cin_fF 5.022}
         }
     }
     result_eval {
         sites       12
-        cost        0.950616
-        terms       {d_worst 0.93882 d_mean 0.94160 energy 0.98824 skew 0.25764 area 1.00000}
+        cost        0.947975
+        terms       {d_worst 0.93599 d_mean 0.93637 energy 0.99208 skew 0.27588 area 1.00000}
         post_layout {
-            5fF {tpd_rise_ps 75.58 tpd_fall_ps 101.01 tr_rise_ps 25.16 tr_fall_ps 22.30 e_total_fJ 117.753 cin_fF 5.482}
-            10fF {tpd_rise_ps 81.64 tpd_fall_ps 106.05 tr_rise_ps 31.50 tr_fall_ps 25.92 e_total_fJ 134.041 cin_fF 5.482}
-            120fF {tpd_rise_ps 180.07 tpd_fall_ps 169.77 tr_rise_ps 170.13 tr_fall_ps 88.00 e_total_fJ 494.632 cin_fF 5.482}
+            5fF {tpd_rise_ps 74.52 tpd_fall_ps 101.55 tr_rise_ps 24.10 tr_fall_ps 22.36 e_total_fJ 122.992 cin_fF 5.878}
+            10fF {tpd_rise_ps 79.99 tpd_fall_ps 106.34 tr_rise_ps 30.05 tr_fall_ps 25.81 e_total_fJ 139.431 cin_fF 5.878}
+            120fF {tpd_rise_ps 174.98 tpd_fall_ps 168.02 tr_rise_ps 164.95 tr_fall_ps 84.04 e_total_fJ 501.320 cin_fF 5.878}
         }
     }
-    steps        {candidates 112 painted 50 cached 9 refused 54 failed 0 accepted 16}
-    wall_s       276.3
+    steps        {candidates 124 painted 60 cached 11 refused 54 failed 0 accepted 17}
+    wall_s       179.8
 }

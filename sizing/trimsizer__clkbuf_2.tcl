@@ -5,8 +5,8 @@
 # result (Magic extraction with parasitic R and C, ps and fJ), steps, wall time.
 set sizing {
     cell         trimsizer__clkbuf_2
-    params       {wn1 0.42 wp1 1.065 nf1 1 wn2 1.03 wp2 2.14 nf2 2}
-    seed         {wn1 0.42 wp1 0.84 nf1 1 wn2 1.1 wp2 2.2 nf2 2}
+    params       {wn1 0.42 wp1 1.065 nf1 1 wn2 1.03 wp2 2.14 nf2 2 st1 0 st2 0}
+    seed         {wn1 0.42 wp1 0.84 nf1 1 wn2 1.1 wp2 2.2 nf2 2 st1 0 st2 0}
     bound_sites  5
     bound_rule   {row: max(sky130hs peer sites, seed sites); ls: seed sites}
     cin_bound_fF 2.380
@@ -40,6 +40,6 @@ set sizing {
             30fF {tpd_rise_ps 158.34 tpd_fall_ps 141.38 tr_rise_ps 139.85 tr_fall_ps 88.59 e_total_fJ 126.180 cin_fF 2.379}
         }
     }
-    steps        {candidates 100 painted 48 cached 11 refused 42 failed 0 accepted 12}
-    wall_s       101.7
+    steps        {candidates 150 painted 72 cached 22 refused 57 failed 0 accepted 14}
+    wall_s       93.6
 }

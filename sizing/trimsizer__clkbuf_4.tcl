@@ -5,8 +5,8 @@
 # result (Magic extraction with parasitic R and C, ps and fJ), steps, wall time.
 set sizing {
     cell         trimsizer__clkbuf_4
-    params       {wn1 0.42 wp1 1.105 nf1 1 wn2 2.26 wp2 4.36 nf2 4}
-    seed         {wn1 0.55 wp1 1.1 nf1 1 wn2 2.2 wp2 4.4 nf2 4}
+    params       {wn1 0.45 wp1 1.105 nf1 1 wn2 2.62 wp2 4.34 nf2 4 st1 0 st2 0}
+    seed         {wn1 0.55 wp1 1.1 nf1 1 wn2 2.2 wp2 4.4 nf2 4 st1 0 st2 0}
     bound_sites  7
     bound_rule   {row: max(sky130hs peer sites, seed sites); ls: seed sites}
     cin_bound_fF 2.620
@@ -32,15 +32,14 @@ set sizing {
     }
     result_eval {
         sites       7
-        cost        0.766946
-        terms       {d_worst 0.98552 d_mean 1.06627 energy 1.00047 skew 0.02160 area 1.00000}
+        cost        0.765993
+        terms       {d_worst 0.97873 d_mean 1.06339 energy 1.04460 skew 0.01252 area 1.00000}
         post_layout {
-            5fF {tpd_rise_ps 104.31 tpd_fall_ps 107.35 tr_rise_ps 32.42 tr_fall_ps 25.57 e_total_fJ 67.787 cin_fF 2.417}
-            10fF {tpd_rise_ps 114.77 tpd_fall_ps 116.21 tr_rise_ps 42.79 tr_fall_ps 32.58 e_total_fJ 84.381 cin_fF 2.417}
-            60fF {tpd_rise_ps 193.97 tpd_fall_ps 174.70 tr_rise_ps 146.58 tr_fall_ps 92.57 e_total_fJ 248.842 cin_fF 2.417}
+            5fF {tpd_rise_ps 104.58 tpd_fall_ps 107.00 tr_rise_ps 32.97 tr_fall_ps 24.77 e_total_fJ 71.200 cin_fF 2.461}
+            10fF {tpd_rise_ps 114.84 tpd_fall_ps 115.02 tr_rise_ps 43.35 tr_fall_ps 30.84 e_total_fJ 87.681 cin_fF 2.461}
+            60fF {tpd_rise_ps 193.96 tpd_fall_ps 166.97 tr_rise_ps 147.78 tr_fall_ps 80.22 e_total_fJ 252.104 cin_fF 2.461}
         }
     }
-    steps        {candidates 109 painted 47 cached 10 refused 53 failed 0 accepted 10}
-    wall_s       52.0
-    evaluated    {re-evaluated on the R and C extraction (loop/size.tcl -reeval); the search ran on the C-only extraction}
+    steps        {candidates 130 painted 62 cached 18 refused 51 failed 0 accepted 11}
+    wall_s       107.2
 }

@@ -5,8 +5,8 @@
 # result (Magic extraction with parasitic R and C, ps and fJ), steps, wall time.
 set sizing {
     cell         trimsizer__clkinv_4
-    params       {wn1 1.92 wp1 6.63 nf1 6 nfn1 4}
-    seed         {wn1 1.7 wp1 4.42 nf1 4 nfn1 4}
+    params       {wn1 1.7 wp1 5.85 nf1 6 nfn1 4 st1 0}
+    seed         {wn1 1.7 wp1 4.42 nf1 4 nfn1 4 st1 0}
     bound_sites  7
     bound_rule   {row: max(sky130hs peer sites, seed sites); ls: seed sites}
     cin_bound_fF 12.840
@@ -32,15 +32,14 @@ set sizing {
     }
     result_eval {
         sites       7
-        cost        0.753026
-        terms       {d_worst 0.91718 d_mean 0.97936 energy 1.14487 skew 0.01074 area 1.40000}
+        cost        0.760745
+        terms       {d_worst 0.93933 d_mean 1.00628 energy 1.09294 skew 0.00446 area 1.40000}
         post_layout {
-            5fF {tpd_rise_ps 35.24 tpd_fall_ps 34.68 tr_rise_ps 23.51 tr_fall_ps 20.65 e_total_fJ 39.087 cin_fF 12.784}
-            10fF {tpd_rise_ps 41.85 tpd_fall_ps 41.57 tr_rise_ps 28.74 tr_fall_ps 26.27 e_total_fJ 56.155 cin_fF 12.784}
-            60fF {tpd_rise_ps 91.60 tpd_fall_ps 96.56 tr_rise_ps 98.14 tr_fall_ps 96.58 e_total_fJ 222.135 cin_fF 12.784}
+            5fF {tpd_rise_ps 35.91 tpd_fall_ps 35.58 tr_rise_ps 24.29 tr_fall_ps 21.41 e_total_fJ 36.934 cin_fF 11.677}
+            10fF {tpd_rise_ps 43.02 tpd_fall_ps 43.04 tr_rise_ps 30.35 tr_fall_ps 27.84 e_total_fJ 53.988 cin_fF 11.677}
+            60fF {tpd_rise_ps 98.52 tpd_fall_ps 104.69 tr_rise_ps 109.94 tr_fall_ps 107.71 e_total_fJ 219.514 cin_fF 11.677}
         }
     }
-    steps        {candidates 140 painted 70 cached 22 refused 49 failed 0 accepted 17}
-    wall_s       81.2
-    evaluated    {re-evaluated on the R and C extraction (loop/size.tcl -reeval); the search ran on the C-only extraction}
+    steps        {candidates 104 painted 47 cached 25 refused 33 failed 0 accepted 2}
+    wall_s       74.6
 }

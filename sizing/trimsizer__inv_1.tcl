@@ -5,8 +5,8 @@
 # result (Magic extraction with parasitic R and C, ps and fJ), steps, wall time.
 set sizing {
     cell         trimsizer__inv_1
-    params       {wn1 0.695 wp1 1.105 nf1 1}
-    seed         {wn1 0.64 wp1 1 nf1 1}
+    params       {wn1 0.695 wp1 1.105 nf1 1 st1 0}
+    seed         {wn1 0.64 wp1 1 nf1 1 st1 0}
     bound_sites  3
     bound_rule   {row: max(sky130hs peer sites, seed sites); ls: seed sites}
     cin_bound_fF 2.950
@@ -40,6 +40,6 @@ set sizing {
             15fF {tpd_rise_ps 116.79 tpd_fall_ps 66.97 tr_rise_ps 136.06 tr_fall_ps 61.85 e_total_fJ 56.172 cin_fF 2.950}
         }
     }
-    steps        {candidates 382 painted 188 cached 159 refused 36 failed 0 accepted 6}
-    wall_s       246.4
+    steps        {candidates 390 painted 193 cached 162 refused 36 failed 0 accepted 6}
+    wall_s       189.4
 }

@@ -5,8 +5,8 @@
 # result (Magic extraction with parasitic R and C, ps and fJ), steps, wall time.
 set sizing {
     cell         trimsizer__inv_2
-    params       {wn1 1.27 wp1 2.21 nf1 2}
-    seed         {wn1 1.28 wp1 2 nf1 2}
+    params       {wn1 1.27 wp1 2.21 nf1 2 st1 0}
+    seed         {wn1 1.28 wp1 2 nf1 2 st1 0}
     bound_sites  3
     bound_rule   {row: max(sky130hs peer sites, seed sites); ls: seed sites}
     cin_bound_fF 5.410
@@ -40,6 +40,6 @@ set sizing {
             30fF {tpd_rise_ps 115.33 tpd_fall_ps 70.45 tr_rise_ps 135.57 tr_fall_ps 66.26 e_total_fJ 108.719 cin_fF 5.408}
         }
     }
-    steps        {candidates 92 painted 50 cached 10 refused 33 failed 0 accepted 20}
-    wall_s       73.7
+    steps        {candidates 101 painted 56 cached 13 refused 33 failed 0 accepted 20}
+    wall_s       62.1
 }

@@ -5,8 +5,8 @@
 # result (Magic extraction with parasitic R and C, ps and fJ), steps, wall time.
 set sizing {
     cell         trimsizer__inv_4
-    params       {wn1 2.54 wp1 4.42 nf1 4}
-    seed         {wn1 2.56 wp1 4 nf1 4}
+    params       {wn1 2.54 wp1 4.42 nf1 4 st1 0}
+    seed         {wn1 2.56 wp1 4 nf1 4 st1 0}
     bound_sites  5
     bound_rule   {row: max(sky130hs peer sites, seed sites); ls: seed sites}
     cin_bound_fF 10.820
@@ -40,6 +40,6 @@ set sizing {
             60fF {tpd_rise_ps 120.23 tpd_fall_ps 73.46 tr_rise_ps 140.87 tr_fall_ps 68.92 e_total_fJ 217.647 cin_fF 10.588}
         }
     }
-    steps        {candidates 39 painted 19 cached 2 refused 19 failed 0 accepted 3}
-    wall_s       30.5
+    steps        {candidates 57 painted 24 cached 6 refused 28 failed 0 accepted 3}
+    wall_s       35.5
 }

@@ -5,11 +5,11 @@
 # result (Magic extraction with parasitic R and C, ps and fJ), steps, wall time.
 set sizing {
     cell         trimsizer__inv_8
-    params       {wn1 5 wp1 8.84 nf1 8}
-    seed         {wn1 5.12 wp1 8 nf1 8}
+    params       {wn1 5.04 wp1 8 nf1 8 st1 1}
+    seed         {wn1 5.12 wp1 8 nf1 8 st1 1}
     bound_sites  9
     bound_rule   {row: max(sky130hs peer sites, seed sites); ls: seed sites}
-    cin_bound_fF 21.220
+    cin_bound_fF 22.559
     loop {
         weights     {d_worst 0.45 d_mean 0.35 energy 0.12 area 0.08}
         cost_loads  {5 10}
@@ -23,24 +23,23 @@ set sizing {
     seed_eval {
         sites       9
         cost        1.000000
-        terms       {d_worst 1.00000 d_mean 1.00000 energy 1.00000 skew 0.40532 area 1.00000}
+        terms       {d_worst 1.00000 d_mean 1.00000 energy 1.00000 skew 0.51250 area 1.00000}
         post_layout {
-            5fF {tpd_rise_ps 41.65 tpd_fall_ps 27.38 tr_rise_ps 23.95 tr_fall_ps 15.25 e_total_fJ 52.700 cin_fF 20.155}
-            10fF {tpd_rise_ps 46.71 tpd_fall_ps 31.21 tr_rise_ps 28.91 tr_fall_ps 17.88 e_total_fJ 69.515 cin_fF 20.155}
-            120fF {tpd_rise_ps 138.78 tpd_fall_ps 79.81 tr_rise_ps 164.30 tr_fall_ps 74.03 e_total_fJ 432.413 cin_fF 20.155}
+            5fF {tpd_rise_ps 36.93 tpd_fall_ps 21.49 tr_rise_ps 24.82 tr_fall_ps 15.59 e_total_fJ 57.561 cin_fF 22.559}
+            10fF {tpd_rise_ps 42.00 tpd_fall_ps 25.25 tr_rise_ps 29.23 tr_fall_ps 18.18 e_total_fJ 74.601 cin_fF 22.559}
+            120fF {tpd_rise_ps 131.74 tpd_fall_ps 72.79 tr_rise_ps 160.27 tr_fall_ps 69.92 e_total_fJ 439.039 cin_fF 22.559}
         }
     }
     result_eval {
         sites       9
-        cost        0.987559
-        terms       {d_worst 0.96758 d_mean 1.00375 energy 1.00699 skew 0.31984 area 1.00000}
+        cost        0.999623
+        terms       {d_worst 0.99821 d_mean 1.00211 energy 0.99742 skew 0.50379 area 1.00000}
         post_layout {
-            5fF {tpd_rise_ps 40.29 tpd_fall_ps 29.02 tr_rise_ps 22.89 tr_fall_ps 15.77 e_total_fJ 53.106 cin_fF 20.785}
-            10fF {tpd_rise_ps 45.20 tpd_fall_ps 32.98 tr_rise_ps 27.29 tr_fall_ps 18.61 e_total_fJ 69.964 cin_fF 20.785}
-            120fF {tpd_rise_ps 129.33 tpd_fall_ps 85.08 tr_rise_ps 148.65 tr_fall_ps 82.03 e_total_fJ 433.628 cin_fF 20.785}
+            5fF {tpd_rise_ps 36.86 tpd_fall_ps 21.67 tr_rise_ps 24.81 tr_fall_ps 15.68 e_total_fJ 57.389 cin_fF 22.444}
+            10fF {tpd_rise_ps 41.93 tpd_fall_ps 25.46 tr_rise_ps 29.21 tr_fall_ps 18.29 e_total_fJ 74.432 cin_fF 22.444}
+            120fF {tpd_rise_ps 131.67 tpd_fall_ps 73.58 tr_rise_ps 160.22 tr_fall_ps 70.89 e_total_fJ 438.847 cin_fF 22.444}
         }
     }
-    steps        {candidates 41 painted 22 cached 1 refused 19 failed 0 accepted 5}
-    wall_s       30.8
-    evaluated    {re-evaluated on the R and C extraction (loop/size.tcl -reeval); the search ran on the C-only extraction}
+    steps        {candidates 47 painted 24 cached 9 refused 15 failed 0 accepted 2}
+    wall_s       58.1
 }

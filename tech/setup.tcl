@@ -9,6 +9,11 @@ foreach {v path} {PDK_ROOT sky130A/libs.tech/magic/sky130A.magicrc FLOW_HOME pla
     if {![info exists env($v)]} { lappend missing "environment variable $v not set"; continue }
     if {![file exists $env($v)/$path]} { lappend missing "$env($v)/$path not found" }
 }
+# (gen/magicrun.tcl runs Magic under 'setarch -R', util-linux, and says so
+# when the machine refuses it)
+if {[auto_execok setarch] eq "" || [catch {exec setarch -R true}]} {
+    puts "setup: note: 'setarch -R' is not available: Magic's extraction may order its netlists differently from another machine's"
+}
 if {[llength $missing]} {
     foreach m $missing { puts stderr "setup: $m" }
     exit 1

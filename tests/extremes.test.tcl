@@ -1,6 +1,8 @@
 # The generators at the edges of what they accept: every width at the most
 # the row holds per finger (read from the template through stage::wmax, never
-# typed here), the longest gate lengths, and every device at its minimum.
+# typed here), the longest gate lengths, every device at its minimum, and
+# chain stages with and without their met1 straps (st<i>), over an even and
+# an odd finger count and a skewed stage.
 # Each such cell must still be DRC clean (Magic full and the KLayout deck,
 # between taps) and LVS clean: the limits the generator enforces are the ones
 # its layout needs.
@@ -26,10 +28,10 @@ proc ex::cases {} {
                   wn2 [maxw 0 n 2] wp2 [maxw 0 p 2] nf2 2]
     set tail_min {wn1 0.42 wp1 0.42 nf1 1 nfp1 1 lp1 0.15 wn2 0.42 wp2 0.42 nf2 1}
     return [list \
-        trimsizer__inv_2 [list wn1 [maxw 0 n 2] wp1 [maxw 0 p 2] nf1 2] \
-        trimsizer__buf_2 [list wn1 0.42 wp1 0.42 nf1 1 wn2 [maxw 0 n 3] wp2 [maxw 0 p 3] nf2 3] \
-        trimsizer__clkinv_4 [list wn1 [maxw 0 n 2] wp1 [maxw 0 p 4] nf1 4 nfn1 2] \
-        trimsizer__clkbuf_2 [list wn1 0.42 wp1 [maxw 0 p 2] nf1 2 nfn1 1 wn2 [maxw 0 n 1] wp2 [maxw 0 p 3] nf2 3 nfn2 1] \
+        trimsizer__inv_2 [list wn1 [maxw 0 n 2] wp1 [maxw 0 p 2] nf1 2 st1 1] \
+        trimsizer__buf_2 [list wn1 0.42 wp1 0.42 nf1 1 wn2 [maxw 0 n 3] wp2 [maxw 0 p 3] nf2 3 st1 0 st2 1] \
+        trimsizer__clkinv_4 [list wn1 [maxw 0 n 2] wp1 [maxw 0 p 4] nf1 4 nfn1 2 st1 1] \
+        trimsizer__clkbuf_2 [list wn1 0.42 wp1 [maxw 0 p 2] nf1 2 nfn1 1 wn2 [maxw 0 n 1] wp2 [maxw 0 p 3] nf2 3 nfn2 1 st1 1 st2 0] \
         trimsizer__lsdcvs_1 [list wni [maxw 0 n 1] wpi [maxw 0 p 1] \
             wn3 [maxw 1 n 2 $rn $rp] nf3 2 wp3 [maxw 1 p 1 $rn $rp] nfp3 1 lp3 $lmax \
             wn4 [maxw 1 n 3 $rn $rp2] nf4 3 wp4 [maxw 1 p 2 $rn $rp2] nfp4 2 lp4 $lmax \

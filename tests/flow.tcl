@@ -12,18 +12,20 @@ proc clean_head {} {
 }
 set head0 [clean_head]
 set stages [expr {[llength $argv] ? $argv : {platform cells drc lvs sim xor views block dist orfs reports}}]
+# the parallel jobs of each stage (make -j) and of the tests (CI's two cores)
+set jobs 2
 set times {}
 set failed {}
 foreach s $stages {
     set t0 [tpl::ms]
     puts "=== make $s"
     flush stdout
-    if {[catch {exec make --no-print-directory -j2 $s >@stdout 2>@stderr}]} { lappend failed $s }
+    if {[catch {exec make --no-print-directory -j$jobs $s >@stdout 2>@stderr}]} { lappend failed $s }
     lappend times $s [expr {([tpl::ms] - $t0) / 1000.0}]
 }
 file delete -force $root/build/tests/summary.txt
 set t0 [tpl::ms]
-set code [catch {exec tclsh $root/tests/run.tcl >@stdout 2>@stderr} out opts]
+set code [catch {exec tclsh $root/tests/run.tcl -j $jobs >@stdout 2>@stderr} out opts]
 lappend times tests [expr {([tpl::ms] - $t0) / 1000.0}]
 puts "stage times (s):"
 set total 0

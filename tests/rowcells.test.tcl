@@ -56,6 +56,24 @@ test lvs_catches_a_width_mismatch {
     t::assert {[regexp "$c FAIL .*property errors" $r]} "a 0.2 um width mismatch was not caught: $r"
 }
 
+test cdl_placeholder_outside_the_parameter_table_is_refused {
+    # a CDL asking for a width the topology does not declare (its table,
+    # gen/stage.tcl) is refused by the filler, naming file, cell and name
+    set d [t::scratch cdl_table]
+    set c trimsizer__inv_1
+    set f [open $d/$c.cdl w]
+    puts $f [string map {W={wn1} W={wq1}} [t::read $root/cdl/$c.cdl]]
+    close $f
+    set f [open $d/fill.tcl w]
+    puts $f "source $root/tech/template.tcl; source $root/gen/cells.tcl; source $root/checks/lvslib.tcl"
+    puts $f [list lvslib::fill_cdl $d/$c.cdl $d/out.cdl {wn1 0.64 wp1 1 nf1 1} $c]
+    close $f
+    set code [catch {exec tclsh $d/fill.tcl 2>@1} out]
+    t::assert {$code} "the filler took {wq1}"
+    t::assert {[regexp "$d/$c.cdl: cell $c: the CDL asks for 'wq1', which is no width or length of topology chain" $out]} "message: $out"
+    t::assert {![file exists $d/out.cdl]} "a filled CDL was written"
+}
+
 test sim_function_and_swing_tt_ss {
     set s [t::read $build/sim/rowcells.check.txt]
     foreach c [cells::names row] {
@@ -92,6 +110,12 @@ test refuse_finger_split_below_minimum {
 }
 test refuse_missing_parameter {
     rc::refuse missing trimsizer__buf_1 {missing parameter 'wp2'}
+}
+test refuse_parameter_the_topology_does_not_declare {
+    rc::refuse unknown trimsizer__inv_1 {unknown parameter 'wpp1' \(the topology's parameters: nf1, nfn1, wn1, wp1, st1\)}
+}
+test refuse_switch_that_is_not_0_or_1 {
+    rc::refuse switch trimsizer__inv_4 {'st1' = 2 is not a switch \(0 or 1\)}
 }
 test refuse_unknown_corner {
     set out [t::sh -status st tclsh sim/postlayout.tcl row zz]

@@ -13,6 +13,14 @@ Cells
   built and checked but out of the release (DONT_USE): they fail at the cold
   and low-VDDL corners.
 
+Layout and sizing
+- Chain stages may be strapped on met1 (switch `st<i>`): a poly contact over
+  every source column joined on met1, and the drains joined on met1 over
+  their li1 bar, as the wide hs cells have them; the loop turns it on or
+  off. Every row cell re-sized on the R and C extraction.
+- Every topology declares its parameters in one table (`<topology>::_params`):
+  the checks, the loop's moves and the CDL filler read it.
+
 Views
 - LEF with antenna gate and diffusion areas from the generated geometry;
   Verilog with specify paths; Liberty at ten kit-named corners (tt_025C_1v80
@@ -24,6 +32,9 @@ Views
   numeric widths, SPICE, datasheets, LICENSE, an ORFS platform fragment).
 
 Checks
+- The same extraction and the same Liberty on every machine
+  (`gen/magicrun.tcl`; a lead-in cycle in the characterisation); the KLU
+  solver in every ngspice deck; the tests in two workers.
 - Function after extraction at every corner, sf/fs and the VDDL/VDDH cross
   cases; the Liberty re-simulated at three points per cell and corner;
   ORFS's gcd with our cells (route DRC, antennas, slew/cap, Magic and KLayout

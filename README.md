@@ -187,17 +187,27 @@ regenerated in CI, so it is up to whoever changes a cell to run `make corners`).
   true minimum widths with the reason, the design rules we place by, the row plan.
 - `gen/`: `paint.tcl` (primitives: contacts, devices, met1/met2 routing, mask
   hints, the geometry record the LEF writer reads), `stage.tcl` (a stage of
-  fingers, shared or split gates, the building block of every topology), one
-  generator per topology (`chain.tcl`, `lsdcvs.tcl`, `lspass.tcl`, `lskeep.tcl`,
-  each with `_defaults`, `_check`, `_draw`, after Magic's `toolkit.tcl`),
-  `lsframe.tcl` (what the converters share), `cells.tcl` (the cell list),
-  `build.tcl` (batch builder). Bad input (width below the device minimum, off
-  the 0.005 um grid, fingers that do not fit the row, a missing parameter) stops
-  the build before anything is written, naming file, cell, parameter and limit.
+  fingers, shared or split gates, with or without its met1 straps, the
+  building block of every topology; and the parameter table every topology
+  declares), one generator per topology (`chain.tcl`, `lsdcvs.tcl`,
+  `lspass.tcl`, `lskeep.tcl`, each with `_params`, `_defaults`, `_check`,
+  `_draw`, after Magic's `toolkit.tcl`), `lsframe.tcl` (what the converters
+  share), `cells.tcl` (the cell list), `build.tcl` (batch builder),
+  `magicrun.tcl` (runs Magic so that its extraction is the same on every
+  machine, below). Each topology's `_params` is its ONE parameter table: name,
+  kind (width, finger count, gate length, switch), device, finger count of a
+  width, the row it sits in (hence its widest finger), its stage's other
+  width, default. The generator's checks, the sizing loop's moves and the
+  CDL filler read it; nothing guesses a parameter's meaning from its name.
+  Bad input (width below the device minimum, off the 0.005 um grid, fingers
+  that do not fit the row, a missing or undeclared parameter, a switch other
+  than 0 or 1) stops the build before anything is written, naming file,
+  cell, parameter and limit.
 - `sizing/`: one file per cell: the parameters the generator paints from, the
   seed, and the loop's record.
 - `cdl/`: hand-written schematics; their widths are the sizing parameters in
-  braces, filled in by `checks/lvslib.tcl` (never from the layout).
+  braces, filled in by `checks/lvslib.tcl` (never from the layout; a brace
+  that names no width or length of the topology's table is refused).
 - `sim/`: the bench (`bench.tcl`: one ngspice session, every vector and measure,
   5 and 10 fF, only the FET model files of a corner loaded in place), the
   post-layout checks, the kit level shifter, the well plan.
@@ -221,8 +231,8 @@ regenerated in CI, so it is up to whoever changes a cell to run `make corners`).
 - **Clock cells and the row plan.** A balanced clock inverter needs a pfet about
   2.6 times its nfet; with the nfet at its 0.42 um minimum per finger that only
   fits when the nfets take fewer fingers than the pfets, so chain stages accept
-  `nfn<i>` (nfets in fewer fingers). `clkinv_4` is 34/34 ps and `clkinv_8` 29/29 ps
-  at tt, 10 fF (`reports/rowcells.md`).
+  `nfn<i>` (nfets in fewer fingers). `clkinv_4` is 43/43 ps and `clkinv_8` 36/35 ps
+  at tt, 10 fF (`reports/extraction.md`, R and C).
 
 ## Results, and where they fall short
 
@@ -235,10 +245,19 @@ refuses while it holds a row). This README does not repeat the numbers; what
 follows says why the main ones stand where they do.
 
 - Row cells against sky130hs (`reports/rowcells.md`, goal `row_vs_hs`): with
-  the resistance extracted, the wide cells lose to their peers: the poly and
-  li1 straps of `inv_16`, `buf_16` and the like add more delay than the C-only
-  extraction showed (`reports/extraction.md`). On the peers' own GDS extracted
-  the same way (`sim/hspeers.tcl`) the small cells are level with theirs.
+  the resistance extracted, a wide stage whose fingers were joined by a
+  0.15 um poly strap and an li1 bar lost a third of its speed to their RC
+  (`inv_16` was 1.71 times its peer's delay at 10 fF). Stages now may be
+  strapped on met1 as the hs cells are (`st<i>`, `gen/stage.tcl`), and the
+  loop keeps the strap where it pays: `inv_16` is 1.10 times its peer,
+  `buf_16` 0.97, `clkinv_8` 1.07 at 0.85 of the area. On the peers' own GDS
+  extracted the same way (`sim/hspeers.tcl`) our cells are level with theirs
+  (0.96 to 1.03 of their delay at 10 fF) but for `buf_2` and `clkbuf_2`
+  (0.88, 0.93) and `buf_4`, `buf_8` (1.16, 1.12). No
+  row cell reaches the goal of 0.90 at every point; what binds is the
+  input-capacitance guard (the peer's pin capacitance) and the drive guard,
+  then the area for the buffers (`SHORTFALLS.md` names it per cell): one site
+  wider changes only `buf_8` (below).
 - Up-converters against the kit's `lpflow_lsbuf_lh_hl_isowell_tap`
   (`reports/levelshifters.md`, goals `ls_*`): the DCVS converters are the
   library's level shifters. The rising edge goes through two stages, the
@@ -277,13 +296,38 @@ Magic's extraction with parasitic R and C (`gen/build.tcl`: `extresist` splits e
 net into its li1, poly, metal, contact and well resistors; `gen/pexcheck.tcl`
 refuses a netlist with a net left open). `make cells` also writes the C-only view
 (`build/pexc`), and `reports/extraction.md` runs the same bench on both: at tt,
-10 fF, the resistance adds 5 to 11 % to the drive-1 and -2 cells' delays, and on the wide
-cells `inv_16` +104/+179 % (rise/fall), `buf_16` +53/+36 %, `clkbuf_16` +24/+26 %,
+10 fF, the resistance adds 5 to 11 % to the drive-1 and -2 cells' delays, 16 to
+30 % to the wide inverters' (`inv_16` +20/+30 % rise/fall, with its met1
+straps; +104/+179 % before them), 5 to 11 % to the buffers', and to
 `lsdcvs_1` +5/+0.1 %: over the 2 % at which the published figures must include
 it, so R and C is the default (`TS_PEX_VIEW=rc`; `c` is the old view). The cost
 is simulation time: the bench on the 16 row cells at tt took 69 s instead of
 26 s in the same `make -j2` (a shared machine), an `inv_1` step of the loop 1.3 s (beside a second
 loop) instead of 0.8 s.
+
+## The same numbers on every machine
+
+The committed Liberty must equal the one CI regenerates, byte for byte, so
+every number must come out the same on another machine and from another
+checkout. Two things moved it (measured: CI's regenerated tt Liberty
+differed from ours in one internal-power row of `inv_4`, by 3e-4):
+
+- Magic orders an extracted netlist's elements, and numbers the nodes
+  `extresist` splits, by hash tables some of which hash on pointers, so the
+  netlist changed with the address layout (five runs of `lsdcvs_1`, five
+  netlists), and ngspice's matrix, pivots and last digits with it.
+  `gen/magicrun.tcl` runs every Magic extraction (`make cells`, the loop's
+  steps, the hs peers, the kit level shifter) without address randomisation
+  (`setarch -R`), with a fixed environment, from a copy of the sources in a
+  folder of fixed name length: the same netlist from every checkout.
+- The characterisation measured its first slew's edges from the operating
+  point, whose solution depends on the path its iteration takes; each deck
+  now runs one unmeasured cycle first (`char::segments`), so the first
+  measured edge starts from a state the transient settled.
+
+Every ngspice deck uses the KLU solver (`sim::models`): on the R and C
+netlists it is faster (the characterisation of `buf_16` at tt: 148 s instead
+of 323 s) and gives the same tables to 1e-7.
 
 ## The sizing loop
 
@@ -301,10 +345,12 @@ converters' input charge is mostly their keeper fought through the pass device:
 figure is in `reports/sizing.md`. The cost is a
 weighted sum of the worst and the mean delay, energy and area (clock cells add
 the edge skew); the weights are one table, `loop/weights.tcl`, printed with every
-result. Coordinate descent over widths (20 %, 10 %, 5 %, then one grid step per
+result. Coordinate descent over the parameters of the topology's table, each
+moved by its kind: widths (20 %, 10 %, 5 %, then one grid step per
 finger), finger counts (a width re-split over more fingers never drops below
-the device minimum per finger: the total grows instead, so a width at its
-minimum can still gain a finger), gate lengths and each stage's n/p ratio (the
+its device's minimum per finger: the total grows instead, so a width at its
+minimum can still gain a finger), gate lengths, switches (a chain stage's
+met1 straps, `st<i>`, on or off) and each stage's n/p ratio (the
 pfet widened and the nfet narrowed by the same width, so the input capacitance
 stays: with the input guard at its bound, as for `inv_2`, no single width could
 move), deterministic (a rerun from the seed
@@ -318,7 +364,21 @@ machine) ran an order of magnitude slower than one alone. Steps per cell and the
 in `reports/sizing.md`; an inverter step (paint, extract, simulate) took 0.8 s
 on average here with parasitic C, 1.3 s with R and C (`build/loop/<cell>/size.log` gives each
 step's time). Every result beats its seed on post-layout delay at 10 fF
-(`loop_results_beat_seed_within_area_bound`).
+(`loop_results_beat_seed_within_area_bound`). The seeds strap the stages of
+eight fingers or more (`st<i> 1`) and leave the others unstrapped; the loop
+keeps or drops each strap (the strap costs input capacitance: on `inv_4` it
+took the seed from 10.2 to 11.3 fF, over the peer's 10.8 fF, for 1 % of delay,
+so the loop leaves `inv_4` unstrapped).
+
+`tclsh loop/size.tcl <cell> -wider 1 -out <file>` sizes the alternative one
+site wider than the area bound (issue "Row cells faster than sky130hs"). Run
+for every row cell, it gives the committed widths again for all but `buf_8`
+and `buf_16` (elsewhere the input-capacitance and drive guards bind, not the
+area). `buf_8` at 13 sites reaches 69/91 ps at 10 fF against the peer's
+72/92 (ratio 0.99); `buf_16` at 23 sites 79/80 ps against 68/89 (0.89), but
+on the bench of `reports/rowcells.md` (`sim/postlayout.tcl -slew 70 -loads
+fo16`) it is 8 % slower than the 22-site cell at FO16, 1.15 times its peer.
+Neither beats its peer at every point, so no wider variant is offered.
 
 ## The routed block
 

@@ -4,7 +4,7 @@ Written by `reports/shortfalls.tcl` (`make shortfalls`) from the goals in `repor
 each evaluated on this checkout's measurements under `build/`. One row per goal and cell not met;
 `.ci/run` prints this list, and `make release` refuses while it holds a row.
 
-189 rows; 1567 goal checks met.
+190 rows; 1566 goal checks met.
 
 | goal | figure | cell | goal | measured | command |
 |---|---|---|---|---|---|
@@ -57,14 +57,15 @@ each evaluated on this checkout's measurements under `build/`. One row per goal 
 | vddl_any_0v5 | a converter converts from VDDL 0.5 V at every sweep corner, worst edge at tt, 10 fF | lsdcvs_1 | 0.5 V, < 10 ns | lowest VDDL 1.1 V at every corner; not at 0.5 V | `make vddl` |
 | ls_half_kit | best converter's worst-edge delay / the kit lsbuf_1's (extracted), tt, 10 fF | trimsizer__lsdcvs_1 | <= 0.50 | 0.57 | `make sim reports` |
 | lib_accuracy | Liberty table against the bench's re-simulation off the index, worst point per cell, corner and arc | trimsizer__inv_2 tt_100C_1v80 internal_energy | <= 3 % | 3.2 % at 0.700ns/90.0fF | `make libcheck` |
-| lib_accuracy | Liberty table against the bench's re-simulation off the index, worst point per cell, corner and arc | trimsizer__inv_4 tt_100C_1v80 internal_energy | <= 3 % | 3.0 % at 0.700ns/180.0fF | `make libcheck` |
+| lib_accuracy | Liberty table against the bench's re-simulation off the index, worst point per cell, corner and arc | trimsizer__inv_4 tt_100C_1v80 internal_energy | <= 3 % | 3.1 % at 0.700ns/180.0fF | `make libcheck` |
 | lib_accuracy | Liberty table against the bench's re-simulation off the index, worst point per cell, corner and arc | trimsizer__inv_2 ff_n40C_1v95 internal_energy | <= 3 % | 3.2 % at 0.700ns/90.0fF | `make libcheck` |
 | lib_accuracy | Liberty table against the bench's re-simulation off the index, worst point per cell, corner and arc | trimsizer__inv_4 ff_n40C_1v95 internal_energy | <= 3 % | 3.1 % at 0.700ns/180.0fF | `make libcheck` |
 | lib_accuracy | Liberty table against the bench's re-simulation off the index, worst point per cell, corner and arc | trimsizer__inv_2 ff_100C_1v95 internal_energy | <= 3 % | 3.2 % at 0.700ns/90.0fF | `make libcheck` |
 | lib_accuracy | Liberty table against the bench's re-simulation off the index, worst point per cell, corner and arc | trimsizer__inv_4 ff_100C_1v95 internal_energy | <= 3 % | 3.2 % at 0.700ns/180.0fF | `make libcheck` |
-| lib_accuracy | Liberty table against the bench's re-simulation off the index, worst point per cell, corner and arc | trimsizer__inv_8 ff_100C_1v95 internal_energy | <= 3 % | 3.0 % at 0.700ns/360.0fF | `make libcheck` |
-| lib_accuracy | Liberty table against the bench's re-simulation off the index, worst point per cell, corner and arc | trimsizer__clkinv_4 ff_100C_1v95 internal_energy | <= 3 % | 3.3 % at 0.700ns/180.0fF | `make libcheck` |
-| lib_accuracy | Liberty table against the bench's re-simulation off the index, worst point per cell, corner and arc | trimsizer__clkinv_8 ff_100C_1v95 internal_energy | <= 3 % | 3.3 % at 0.700ns/360.0fF | `make libcheck` |
+| lib_accuracy | Liberty table against the bench's re-simulation off the index, worst point per cell, corner and arc | trimsizer__inv_8 ff_100C_1v95 internal_energy | <= 3 % | 3.1 % at 0.700ns/360.0fF | `make libcheck` |
+| lib_accuracy | Liberty table against the bench's re-simulation off the index, worst point per cell, corner and arc | trimsizer__inv_16 ff_100C_1v95 internal_energy | <= 3 % | 3.0 % at 0.700ns/720.0fF | `make libcheck` |
+| lib_accuracy | Liberty table against the bench's re-simulation off the index, worst point per cell, corner and arc | trimsizer__clkinv_4 ff_100C_1v95 internal_energy | <= 3 % | 3.4 % at 0.700ns/180.0fF | `make libcheck` |
+| lib_accuracy | Liberty table against the bench's re-simulation off the index, worst point per cell, corner and arc | trimsizer__clkinv_8 ff_100C_1v95 internal_energy | <= 3 % | 3.4 % at 0.700ns/360.0fF | `make libcheck` |
 | ls_drive | converter switches (full swing) with its input driven by trimsizer__inv_1 at 1.26 V, tt and ss | trimsizer__lspass_2 tt | PASS | FAIL: X 1.80 V with A low, 1.80 V with A high | `make sim` |
 | ls_drive | converter switches (full swing) with its input driven by trimsizer__inv_1 at 1.26 V, tt and ss | trimsizer__lspass_1 ss | PASS | FAIL: X 1.80 V with A low, 1.80 V with A high | `make sim` |
 | ls_drive | converter switches (full swing) with its input driven by trimsizer__inv_1 at 1.26 V, tt and ss | trimsizer__lspass_2 ss | PASS | FAIL: X 1.80 V with A low, 1.80 V with A high | `make sim` |
@@ -72,128 +73,128 @@ each evaluated on this checkout's measurements under `build/`. One row per goal 
 | row_vs_hs | row cell worst-edge delay / sky130hs peer's (Liberty), tt, at 5 and 10 fF (50 ps), and 10 fF, FO4, FO16 at 70 and 300 ps, at equal or smaller area | trimsizer__inv_1@5fF@50ps | <= 0.90, area <= 1.00 | 1.28; input capacitance 2.950 fF at its bound 2.950 fF | `make sim reports` |
 | row_vs_hs | row cell worst-edge delay / sky130hs peer's (Liberty), tt, at 5 and 10 fF (50 ps), and 10 fF, FO4, FO16 at 70 and 300 ps, at equal or smaller area | trimsizer__inv_2@5fF@50ps | <= 0.90, area <= 1.00 | 1.23; area bound 3 sites reached, input capacitance 5.408 fF at its bound 5.410 fF | `make sim reports` |
 | row_vs_hs | row cell worst-edge delay / sky130hs peer's (Liberty), tt, at 5 and 10 fF (50 ps), and 10 fF, FO4, FO16 at 70 and 300 ps, at equal or smaller area | trimsizer__inv_4@5fF@50ps | <= 0.90, area <= 1.00 | 1.16; area bound 5 sites reached | `make sim reports` |
-| row_vs_hs | row cell worst-edge delay / sky130hs peer's (Liberty), tt, at 5 and 10 fF (50 ps), and 10 fF, FO4, FO16 at 70 and 300 ps, at equal or smaller area | trimsizer__inv_8@5fF@50ps | <= 0.90, area <= 1.00 | 1.17; area bound 9 sites reached | `make sim reports` |
-| row_vs_hs | row cell worst-edge delay / sky130hs peer's (Liberty), tt, at 5 and 10 fF (50 ps), and 10 fF, FO4, FO16 at 70 and 300 ps, at equal or smaller area | trimsizer__inv_16@5fF@50ps | <= 0.90, area <= 1.00 | 1.75 | `make sim reports` |
+| row_vs_hs | row cell worst-edge delay / sky130hs peer's (Liberty), tt, at 5 and 10 fF (50 ps), and 10 fF, FO4, FO16 at 70 and 300 ps, at equal or smaller area | trimsizer__inv_8@5fF@50ps | <= 0.90, area <= 1.00 | 1.07; area bound 9 sites reached, input capacitance 22.444 fF at its bound 22.559 fF | `make sim reports` |
+| row_vs_hs | row cell worst-edge delay / sky130hs peer's (Liberty), tt, at 5 and 10 fF (50 ps), and 10 fF, FO4, FO16 at 70 and 300 ps, at equal or smaller area | trimsizer__inv_16@5fF@50ps | <= 0.90, area <= 1.00 | 1.10; input capacitance 44.750 fF at its bound 44.980 fF | `make sim reports` |
 | row_vs_hs | row cell worst-edge delay / sky130hs peer's (Liberty), tt, at 5 and 10 fF (50 ps), and 10 fF, FO4, FO16 at 70 and 300 ps, at equal or smaller area | trimsizer__buf_1@5fF@50ps | <= 0.90, area <= 1.00 | 1.03; area bound 4 sites reached, input capacitance 2.527 fF at its bound 2.530 fF | `make sim reports` |
-| row_vs_hs | row cell worst-edge delay / sky130hs peer's (Liberty), tt, at 5 and 10 fF (50 ps), and 10 fF, FO4, FO16 at 70 and 300 ps, at equal or smaller area | trimsizer__buf_2@5fF@50ps | <= 0.90, area <= 1.00 | 0.95; area bound 5 sites reached, input capacitance 2.730 fF at its bound 2.730 fF | `make sim reports` |
+| row_vs_hs | row cell worst-edge delay / sky130hs peer's (Liberty), tt, at 5 and 10 fF (50 ps), and 10 fF, FO4, FO16 at 70 and 300 ps, at equal or smaller area | trimsizer__buf_2@5fF@50ps | <= 0.90, area <= 1.00 | 0.94; area bound 5 sites reached, input capacitance 2.727 fF at its bound 2.730 fF | `make sim reports` |
 | row_vs_hs | row cell worst-edge delay / sky130hs peer's (Liberty), tt, at 5 and 10 fF (50 ps), and 10 fF, FO4, FO16 at 70 and 300 ps, at equal or smaller area | trimsizer__buf_4@5fF@50ps | <= 0.90, area <= 1.00 | 1.23; area bound 7 sites reached | `make sim reports` |
 | row_vs_hs | row cell worst-edge delay / sky130hs peer's (Liberty), tt, at 5 and 10 fF (50 ps), and 10 fF, FO4, FO16 at 70 and 300 ps, at equal or smaller area | trimsizer__buf_8@5fF@50ps | <= 0.90, area <= 1.00 | 1.16; area bound 12 sites reached | `make sim reports` |
-| row_vs_hs | row cell worst-edge delay / sky130hs peer's (Liberty), tt, at 5 and 10 fF (50 ps), and 10 fF, FO4, FO16 at 70 and 300 ps, at equal or smaller area | trimsizer__buf_16@5fF@50ps | <= 0.90, area <= 1.00 | 1.12; area bound 22 sites reached, input capacitance 15.960 fF at its bound 16.250 fF | `make sim reports` |
+| row_vs_hs | row cell worst-edge delay / sky130hs peer's (Liberty), tt, at 5 and 10 fF (50 ps), and 10 fF, FO4, FO16 at 70 and 300 ps, at equal or smaller area | trimsizer__buf_16@5fF@50ps | <= 0.90, area <= 1.00 | 0.96; area bound 22 sites reached, input capacitance 16.243 fF at its bound 16.250 fF | `make sim reports` |
 | row_vs_hs | row cell worst-edge delay / sky130hs peer's (Liberty), tt, at 5 and 10 fF (50 ps), and 10 fF, FO4, FO16 at 70 and 300 ps, at equal or smaller area | trimsizer__clkbuf_2@5fF@50ps | <= 0.90, area <= 1.00 | 1.01 (area 1.25); area bound 5 sites reached, input capacitance 2.379 fF at its bound 2.380 fF | `make sim reports` |
-| row_vs_hs | row cell worst-edge delay / sky130hs peer's (Liberty), tt, at 5 and 10 fF (50 ps), and 10 fF, FO4, FO16 at 70 and 300 ps, at equal or smaller area | trimsizer__clkbuf_4@5fF@50ps | <= 0.90, area <= 1.00 | 1.08 (area 1.17); area bound 7 sites reached | `make sim reports` |
-| row_vs_hs | row cell worst-edge delay / sky130hs peer's (Liberty), tt, at 5 and 10 fF (50 ps), and 10 fF, FO4, FO16 at 70 and 300 ps, at equal or smaller area | trimsizer__clkbuf_8@5fF@50ps | <= 0.90, area <= 1.00 | 1.05 (area 1.09); area bound 12 sites reached | `make sim reports` |
-| row_vs_hs | row cell worst-edge delay / sky130hs peer's (Liberty), tt, at 5 and 10 fF (50 ps), and 10 fF, FO4, FO16 at 70 and 300 ps, at equal or smaller area | trimsizer__clkbuf_16@5fF@50ps | <= 0.90, area <= 1.00 | 1.13 (area 1.05); area bound 21 sites reached | `make sim reports` |
-| row_vs_hs | row cell worst-edge delay / sky130hs peer's (Liberty), tt, at 5 and 10 fF (50 ps), and 10 fF, FO4, FO16 at 70 and 300 ps, at equal or smaller area | trimsizer__clkinv_4@5fF@50ps | <= 0.90, area <= 1.00 | 1.11; area bound 7 sites reached, input capacitance 12.784 fF at its bound 12.840 fF | `make sim reports` |
-| row_vs_hs | row cell worst-edge delay / sky130hs peer's (Liberty), tt, at 5 and 10 fF (50 ps), and 10 fF, FO4, FO16 at 70 and 300 ps, at equal or smaller area | trimsizer__clkinv_8@5fF@50ps | <= 0.90, area <= 1.00 | 1.30 | `make sim reports` |
+| row_vs_hs | row cell worst-edge delay / sky130hs peer's (Liberty), tt, at 5 and 10 fF (50 ps), and 10 fF, FO4, FO16 at 70 and 300 ps, at equal or smaller area | trimsizer__clkbuf_4@5fF@50ps | <= 0.90, area <= 1.00 | 1.07 (area 1.17); area bound 7 sites reached | `make sim reports` |
+| row_vs_hs | row cell worst-edge delay / sky130hs peer's (Liberty), tt, at 5 and 10 fF (50 ps), and 10 fF, FO4, FO16 at 70 and 300 ps, at equal or smaller area | trimsizer__clkbuf_8@5fF@50ps | <= 0.90, area <= 1.00 | 1.06 (area 1.09); area bound 12 sites reached | `make sim reports` |
+| row_vs_hs | row cell worst-edge delay / sky130hs peer's (Liberty), tt, at 5 and 10 fF (50 ps), and 10 fF, FO4, FO16 at 70 and 300 ps, at equal or smaller area | trimsizer__clkbuf_16@5fF@50ps | <= 0.90, area <= 1.00 | 1.04 (area 1.05); area bound 21 sites reached, input capacitance 9.565 fF at its bound 9.639 fF | `make sim reports` |
+| row_vs_hs | row cell worst-edge delay / sky130hs peer's (Liberty), tt, at 5 and 10 fF (50 ps), and 10 fF, FO4, FO16 at 70 and 300 ps, at equal or smaller area | trimsizer__clkinv_4@5fF@50ps | <= 0.90, area <= 1.00 | 1.13; area bound 7 sites reached | `make sim reports` |
+| row_vs_hs | row cell worst-edge delay / sky130hs peer's (Liberty), tt, at 5 and 10 fF (50 ps), and 10 fF, FO4, FO16 at 70 and 300 ps, at equal or smaller area | trimsizer__clkinv_8@5fF@50ps | <= 0.90, area <= 1.00 | 1.09; input capacitance 24.383 fF at its bound 24.540 fF | `make sim reports` |
 | row_vs_hs | row cell worst-edge delay / sky130hs peer's (Liberty), tt, at 5 and 10 fF (50 ps), and 10 fF, FO4, FO16 at 70 and 300 ps, at equal or smaller area | trimsizer__inv_1@10fF@50ps | <= 0.90, area <= 1.00 | 1.26; input capacitance 2.950 fF at its bound 2.950 fF | `make sim reports` |
 | row_vs_hs | row cell worst-edge delay / sky130hs peer's (Liberty), tt, at 5 and 10 fF (50 ps), and 10 fF, FO4, FO16 at 70 and 300 ps, at equal or smaller area | trimsizer__inv_2@10fF@50ps | <= 0.90, area <= 1.00 | 1.16; area bound 3 sites reached, input capacitance 5.408 fF at its bound 5.410 fF | `make sim reports` |
 | row_vs_hs | row cell worst-edge delay / sky130hs peer's (Liberty), tt, at 5 and 10 fF (50 ps), and 10 fF, FO4, FO16 at 70 and 300 ps, at equal or smaller area | trimsizer__inv_4@10fF@50ps | <= 0.90, area <= 1.00 | 1.10; area bound 5 sites reached | `make sim reports` |
-| row_vs_hs | row cell worst-edge delay / sky130hs peer's (Liberty), tt, at 5 and 10 fF (50 ps), and 10 fF, FO4, FO16 at 70 and 300 ps, at equal or smaller area | trimsizer__inv_8@10fF@50ps | <= 0.90, area <= 1.00 | 1.13; area bound 9 sites reached | `make sim reports` |
-| row_vs_hs | row cell worst-edge delay / sky130hs peer's (Liberty), tt, at 5 and 10 fF (50 ps), and 10 fF, FO4, FO16 at 70 and 300 ps, at equal or smaller area | trimsizer__inv_16@10fF@50ps | <= 0.90, area <= 1.00 | 1.71 | `make sim reports` |
+| row_vs_hs | row cell worst-edge delay / sky130hs peer's (Liberty), tt, at 5 and 10 fF (50 ps), and 10 fF, FO4, FO16 at 70 and 300 ps, at equal or smaller area | trimsizer__inv_8@10fF@50ps | <= 0.90, area <= 1.00 | 1.05; area bound 9 sites reached, input capacitance 22.444 fF at its bound 22.559 fF | `make sim reports` |
+| row_vs_hs | row cell worst-edge delay / sky130hs peer's (Liberty), tt, at 5 and 10 fF (50 ps), and 10 fF, FO4, FO16 at 70 and 300 ps, at equal or smaller area | trimsizer__inv_16@10fF@50ps | <= 0.90, area <= 1.00 | 1.10; input capacitance 44.750 fF at its bound 44.980 fF | `make sim reports` |
 | row_vs_hs | row cell worst-edge delay / sky130hs peer's (Liberty), tt, at 5 and 10 fF (50 ps), and 10 fF, FO4, FO16 at 70 and 300 ps, at equal or smaller area | trimsizer__buf_1@10fF@50ps | <= 0.90, area <= 1.00 | 1.10; area bound 4 sites reached, input capacitance 2.527 fF at its bound 2.530 fF | `make sim reports` |
-| row_vs_hs | row cell worst-edge delay / sky130hs peer's (Liberty), tt, at 5 and 10 fF (50 ps), and 10 fF, FO4, FO16 at 70 and 300 ps, at equal or smaller area | trimsizer__buf_2@10fF@50ps | <= 0.90, area <= 1.00 | 0.93; area bound 5 sites reached, input capacitance 2.730 fF at its bound 2.730 fF | `make sim reports` |
+| row_vs_hs | row cell worst-edge delay / sky130hs peer's (Liberty), tt, at 5 and 10 fF (50 ps), and 10 fF, FO4, FO16 at 70 and 300 ps, at equal or smaller area | trimsizer__buf_2@10fF@50ps | <= 0.90, area <= 1.00 | 0.92; area bound 5 sites reached, input capacitance 2.727 fF at its bound 2.730 fF | `make sim reports` |
 | row_vs_hs | row cell worst-edge delay / sky130hs peer's (Liberty), tt, at 5 and 10 fF (50 ps), and 10 fF, FO4, FO16 at 70 and 300 ps, at equal or smaller area | trimsizer__buf_4@10fF@50ps | <= 0.90, area <= 1.00 | 1.21; area bound 7 sites reached | `make sim reports` |
-| row_vs_hs | row cell worst-edge delay / sky130hs peer's (Liberty), tt, at 5 and 10 fF (50 ps), and 10 fF, FO4, FO16 at 70 and 300 ps, at equal or smaller area | trimsizer__buf_8@10fF@50ps | <= 0.90, area <= 1.00 | 1.15; area bound 12 sites reached | `make sim reports` |
-| row_vs_hs | row cell worst-edge delay / sky130hs peer's (Liberty), tt, at 5 and 10 fF (50 ps), and 10 fF, FO4, FO16 at 70 and 300 ps, at equal or smaller area | trimsizer__buf_16@10fF@50ps | <= 0.90, area <= 1.00 | 1.13; area bound 22 sites reached, input capacitance 15.960 fF at its bound 16.250 fF | `make sim reports` |
+| row_vs_hs | row cell worst-edge delay / sky130hs peer's (Liberty), tt, at 5 and 10 fF (50 ps), and 10 fF, FO4, FO16 at 70 and 300 ps, at equal or smaller area | trimsizer__buf_8@10fF@50ps | <= 0.90, area <= 1.00 | 1.16; area bound 12 sites reached | `make sim reports` |
+| row_vs_hs | row cell worst-edge delay / sky130hs peer's (Liberty), tt, at 5 and 10 fF (50 ps), and 10 fF, FO4, FO16 at 70 and 300 ps, at equal or smaller area | trimsizer__buf_16@10fF@50ps | <= 0.90, area <= 1.00 | 0.97; area bound 22 sites reached, input capacitance 16.243 fF at its bound 16.250 fF | `make sim reports` |
 | row_vs_hs | row cell worst-edge delay / sky130hs peer's (Liberty), tt, at 5 and 10 fF (50 ps), and 10 fF, FO4, FO16 at 70 and 300 ps, at equal or smaller area | trimsizer__clkbuf_2@10fF@50ps | <= 0.90, area <= 1.00 | 0.98 (area 1.25); area bound 5 sites reached, input capacitance 2.379 fF at its bound 2.380 fF | `make sim reports` |
-| row_vs_hs | row cell worst-edge delay / sky130hs peer's (Liberty), tt, at 5 and 10 fF (50 ps), and 10 fF, FO4, FO16 at 70 and 300 ps, at equal or smaller area | trimsizer__clkbuf_4@10fF@50ps | <= 0.90, area <= 1.00 | 1.05 (area 1.17); area bound 7 sites reached | `make sim reports` |
+| row_vs_hs | row cell worst-edge delay / sky130hs peer's (Liberty), tt, at 5 and 10 fF (50 ps), and 10 fF, FO4, FO16 at 70 and 300 ps, at equal or smaller area | trimsizer__clkbuf_4@10fF@50ps | <= 0.90, area <= 1.00 | 1.04 (area 1.17); area bound 7 sites reached | `make sim reports` |
 | row_vs_hs | row cell worst-edge delay / sky130hs peer's (Liberty), tt, at 5 and 10 fF (50 ps), and 10 fF, FO4, FO16 at 70 and 300 ps, at equal or smaller area | trimsizer__clkbuf_8@10fF@50ps | <= 0.90, area <= 1.00 | 1.04 (area 1.09); area bound 12 sites reached | `make sim reports` |
-| row_vs_hs | row cell worst-edge delay / sky130hs peer's (Liberty), tt, at 5 and 10 fF (50 ps), and 10 fF, FO4, FO16 at 70 and 300 ps, at equal or smaller area | trimsizer__clkbuf_16@10fF@50ps | <= 0.90, area <= 1.00 | 1.12 (area 1.05); area bound 21 sites reached | `make sim reports` |
-| row_vs_hs | row cell worst-edge delay / sky130hs peer's (Liberty), tt, at 5 and 10 fF (50 ps), and 10 fF, FO4, FO16 at 70 and 300 ps, at equal or smaller area | trimsizer__clkinv_4@10fF@50ps | <= 0.90, area <= 1.00 | 1.04; area bound 7 sites reached, input capacitance 12.784 fF at its bound 12.840 fF | `make sim reports` |
-| row_vs_hs | row cell worst-edge delay / sky130hs peer's (Liberty), tt, at 5 and 10 fF (50 ps), and 10 fF, FO4, FO16 at 70 and 300 ps, at equal or smaller area | trimsizer__clkinv_8@10fF@50ps | <= 0.90, area <= 1.00 | 1.28 | `make sim reports` |
+| row_vs_hs | row cell worst-edge delay / sky130hs peer's (Liberty), tt, at 5 and 10 fF (50 ps), and 10 fF, FO4, FO16 at 70 and 300 ps, at equal or smaller area | trimsizer__clkbuf_16@10fF@50ps | <= 0.90, area <= 1.00 | 1.03 (area 1.05); area bound 21 sites reached, input capacitance 9.565 fF at its bound 9.639 fF | `make sim reports` |
+| row_vs_hs | row cell worst-edge delay / sky130hs peer's (Liberty), tt, at 5 and 10 fF (50 ps), and 10 fF, FO4, FO16 at 70 and 300 ps, at equal or smaller area | trimsizer__clkinv_4@10fF@50ps | <= 0.90, area <= 1.00 | 1.07; area bound 7 sites reached | `make sim reports` |
+| row_vs_hs | row cell worst-edge delay / sky130hs peer's (Liberty), tt, at 5 and 10 fF (50 ps), and 10 fF, FO4, FO16 at 70 and 300 ps, at equal or smaller area | trimsizer__clkinv_8@10fF@50ps | <= 0.90, area <= 1.00 | 1.07; input capacitance 24.383 fF at its bound 24.540 fF | `make sim reports` |
 | row_vs_hs | row cell worst-edge delay / sky130hs peer's (Liberty), tt, at 5 and 10 fF (50 ps), and 10 fF, FO4, FO16 at 70 and 300 ps, at equal or smaller area | trimsizer__inv_1@10fF@70ps | <= 0.90, area <= 1.00 | 1.24; input capacitance 2.950 fF at its bound 2.950 fF | `make sim reports` |
 | row_vs_hs | row cell worst-edge delay / sky130hs peer's (Liberty), tt, at 5 and 10 fF (50 ps), and 10 fF, FO4, FO16 at 70 and 300 ps, at equal or smaller area | trimsizer__inv_2@10fF@70ps | <= 0.90, area <= 1.00 | 1.15; area bound 3 sites reached, input capacitance 5.408 fF at its bound 5.410 fF | `make sim reports` |
 | row_vs_hs | row cell worst-edge delay / sky130hs peer's (Liberty), tt, at 5 and 10 fF (50 ps), and 10 fF, FO4, FO16 at 70 and 300 ps, at equal or smaller area | trimsizer__inv_4@10fF@70ps | <= 0.90, area <= 1.00 | 1.10; area bound 5 sites reached | `make sim reports` |
-| row_vs_hs | row cell worst-edge delay / sky130hs peer's (Liberty), tt, at 5 and 10 fF (50 ps), and 10 fF, FO4, FO16 at 70 and 300 ps, at equal or smaller area | trimsizer__inv_8@10fF@70ps | <= 0.90, area <= 1.00 | 1.12; area bound 9 sites reached | `make sim reports` |
-| row_vs_hs | row cell worst-edge delay / sky130hs peer's (Liberty), tt, at 5 and 10 fF (50 ps), and 10 fF, FO4, FO16 at 70 and 300 ps, at equal or smaller area | trimsizer__inv_16@10fF@70ps | <= 0.90, area <= 1.00 | 1.64 | `make sim reports` |
+| row_vs_hs | row cell worst-edge delay / sky130hs peer's (Liberty), tt, at 5 and 10 fF (50 ps), and 10 fF, FO4, FO16 at 70 and 300 ps, at equal or smaller area | trimsizer__inv_8@10fF@70ps | <= 0.90, area <= 1.00 | 1.05; area bound 9 sites reached, input capacitance 22.444 fF at its bound 22.559 fF | `make sim reports` |
+| row_vs_hs | row cell worst-edge delay / sky130hs peer's (Liberty), tt, at 5 and 10 fF (50 ps), and 10 fF, FO4, FO16 at 70 and 300 ps, at equal or smaller area | trimsizer__inv_16@10fF@70ps | <= 0.90, area <= 1.00 | 1.09; input capacitance 44.750 fF at its bound 44.980 fF | `make sim reports` |
 | row_vs_hs | row cell worst-edge delay / sky130hs peer's (Liberty), tt, at 5 and 10 fF (50 ps), and 10 fF, FO4, FO16 at 70 and 300 ps, at equal or smaller area | trimsizer__buf_1@10fF@70ps | <= 0.90, area <= 1.00 | 1.07; area bound 4 sites reached, input capacitance 2.527 fF at its bound 2.530 fF | `make sim reports` |
-| row_vs_hs | row cell worst-edge delay / sky130hs peer's (Liberty), tt, at 5 and 10 fF (50 ps), and 10 fF, FO4, FO16 at 70 and 300 ps, at equal or smaller area | trimsizer__buf_2@10fF@70ps | <= 0.90, area <= 1.00 | 0.94; area bound 5 sites reached, input capacitance 2.730 fF at its bound 2.730 fF | `make sim reports` |
+| row_vs_hs | row cell worst-edge delay / sky130hs peer's (Liberty), tt, at 5 and 10 fF (50 ps), and 10 fF, FO4, FO16 at 70 and 300 ps, at equal or smaller area | trimsizer__buf_2@10fF@70ps | <= 0.90, area <= 1.00 | 0.93; area bound 5 sites reached, input capacitance 2.727 fF at its bound 2.730 fF | `make sim reports` |
 | row_vs_hs | row cell worst-edge delay / sky130hs peer's (Liberty), tt, at 5 and 10 fF (50 ps), and 10 fF, FO4, FO16 at 70 and 300 ps, at equal or smaller area | trimsizer__buf_4@10fF@70ps | <= 0.90, area <= 1.00 | 1.20; area bound 7 sites reached | `make sim reports` |
 | row_vs_hs | row cell worst-edge delay / sky130hs peer's (Liberty), tt, at 5 and 10 fF (50 ps), and 10 fF, FO4, FO16 at 70 and 300 ps, at equal or smaller area | trimsizer__buf_8@10fF@70ps | <= 0.90, area <= 1.00 | 1.14; area bound 12 sites reached | `make sim reports` |
-| row_vs_hs | row cell worst-edge delay / sky130hs peer's (Liberty), tt, at 5 and 10 fF (50 ps), and 10 fF, FO4, FO16 at 70 and 300 ps, at equal or smaller area | trimsizer__buf_16@10fF@70ps | <= 0.90, area <= 1.00 | 1.11; area bound 22 sites reached, input capacitance 15.960 fF at its bound 16.250 fF | `make sim reports` |
+| row_vs_hs | row cell worst-edge delay / sky130hs peer's (Liberty), tt, at 5 and 10 fF (50 ps), and 10 fF, FO4, FO16 at 70 and 300 ps, at equal or smaller area | trimsizer__buf_16@10fF@70ps | <= 0.90, area <= 1.00 | 0.97; area bound 22 sites reached, input capacitance 16.243 fF at its bound 16.250 fF | `make sim reports` |
 | row_vs_hs | row cell worst-edge delay / sky130hs peer's (Liberty), tt, at 5 and 10 fF (50 ps), and 10 fF, FO4, FO16 at 70 and 300 ps, at equal or smaller area | trimsizer__clkbuf_2@10fF@70ps | <= 0.90, area <= 1.00 | 0.97 (area 1.25); area bound 5 sites reached, input capacitance 2.379 fF at its bound 2.380 fF | `make sim reports` |
-| row_vs_hs | row cell worst-edge delay / sky130hs peer's (Liberty), tt, at 5 and 10 fF (50 ps), and 10 fF, FO4, FO16 at 70 and 300 ps, at equal or smaller area | trimsizer__clkbuf_4@10fF@70ps | <= 0.90, area <= 1.00 | 1.05 (area 1.17); area bound 7 sites reached | `make sim reports` |
+| row_vs_hs | row cell worst-edge delay / sky130hs peer's (Liberty), tt, at 5 and 10 fF (50 ps), and 10 fF, FO4, FO16 at 70 and 300 ps, at equal or smaller area | trimsizer__clkbuf_4@10fF@70ps | <= 0.90, area <= 1.00 | 1.04 (area 1.17); area bound 7 sites reached | `make sim reports` |
 | row_vs_hs | row cell worst-edge delay / sky130hs peer's (Liberty), tt, at 5 and 10 fF (50 ps), and 10 fF, FO4, FO16 at 70 and 300 ps, at equal or smaller area | trimsizer__clkbuf_8@10fF@70ps | <= 0.90, area <= 1.00 | 1.03 (area 1.09); area bound 12 sites reached | `make sim reports` |
-| row_vs_hs | row cell worst-edge delay / sky130hs peer's (Liberty), tt, at 5 and 10 fF (50 ps), and 10 fF, FO4, FO16 at 70 and 300 ps, at equal or smaller area | trimsizer__clkbuf_16@10fF@70ps | <= 0.90, area <= 1.00 | 1.11 (area 1.05); area bound 21 sites reached | `make sim reports` |
-| row_vs_hs | row cell worst-edge delay / sky130hs peer's (Liberty), tt, at 5 and 10 fF (50 ps), and 10 fF, FO4, FO16 at 70 and 300 ps, at equal or smaller area | trimsizer__clkinv_4@10fF@70ps | <= 0.90, area <= 1.00 | 1.06; area bound 7 sites reached, input capacitance 12.784 fF at its bound 12.840 fF | `make sim reports` |
-| row_vs_hs | row cell worst-edge delay / sky130hs peer's (Liberty), tt, at 5 and 10 fF (50 ps), and 10 fF, FO4, FO16 at 70 and 300 ps, at equal or smaller area | trimsizer__clkinv_8@10fF@70ps | <= 0.90, area <= 1.00 | 1.26 | `make sim reports` |
+| row_vs_hs | row cell worst-edge delay / sky130hs peer's (Liberty), tt, at 5 and 10 fF (50 ps), and 10 fF, FO4, FO16 at 70 and 300 ps, at equal or smaller area | trimsizer__clkbuf_16@10fF@70ps | <= 0.90, area <= 1.00 | 1.02 (area 1.05); area bound 21 sites reached, input capacitance 9.565 fF at its bound 9.639 fF | `make sim reports` |
+| row_vs_hs | row cell worst-edge delay / sky130hs peer's (Liberty), tt, at 5 and 10 fF (50 ps), and 10 fF, FO4, FO16 at 70 and 300 ps, at equal or smaller area | trimsizer__clkinv_4@10fF@70ps | <= 0.90, area <= 1.00 | 1.09; area bound 7 sites reached | `make sim reports` |
+| row_vs_hs | row cell worst-edge delay / sky130hs peer's (Liberty), tt, at 5 and 10 fF (50 ps), and 10 fF, FO4, FO16 at 70 and 300 ps, at equal or smaller area | trimsizer__clkinv_8@10fF@70ps | <= 0.90, area <= 1.00 | 1.07; input capacitance 24.383 fF at its bound 24.540 fF | `make sim reports` |
 | row_vs_hs | row cell worst-edge delay / sky130hs peer's (Liberty), tt, at 5 and 10 fF (50 ps), and 10 fF, FO4, FO16 at 70 and 300 ps, at equal or smaller area | trimsizer__inv_1@FO4@70ps | <= 0.90, area <= 1.00 | 1.25; input capacitance 2.950 fF at its bound 2.950 fF | `make sim reports` |
 | row_vs_hs | row cell worst-edge delay / sky130hs peer's (Liberty), tt, at 5 and 10 fF (50 ps), and 10 fF, FO4, FO16 at 70 and 300 ps, at equal or smaller area | trimsizer__inv_2@FO4@70ps | <= 0.90, area <= 1.00 | 1.18; area bound 3 sites reached, input capacitance 5.408 fF at its bound 5.410 fF | `make sim reports` |
 | row_vs_hs | row cell worst-edge delay / sky130hs peer's (Liberty), tt, at 5 and 10 fF (50 ps), and 10 fF, FO4, FO16 at 70 and 300 ps, at equal or smaller area | trimsizer__inv_4@FO4@70ps | <= 0.90, area <= 1.00 | 1.08; area bound 5 sites reached | `make sim reports` |
-| row_vs_hs | row cell worst-edge delay / sky130hs peer's (Liberty), tt, at 5 and 10 fF (50 ps), and 10 fF, FO4, FO16 at 70 and 300 ps, at equal or smaller area | trimsizer__inv_8@FO4@70ps | <= 0.90, area <= 1.00 | 1.07; area bound 9 sites reached | `make sim reports` |
-| row_vs_hs | row cell worst-edge delay / sky130hs peer's (Liberty), tt, at 5 and 10 fF (50 ps), and 10 fF, FO4, FO16 at 70 and 300 ps, at equal or smaller area | trimsizer__inv_16@FO4@70ps | <= 0.90, area <= 1.00 | 1.37 | `make sim reports` |
+| row_vs_hs | row cell worst-edge delay / sky130hs peer's (Liberty), tt, at 5 and 10 fF (50 ps), and 10 fF, FO4, FO16 at 70 and 300 ps, at equal or smaller area | trimsizer__inv_8@FO4@70ps | <= 0.90, area <= 1.00 | 1.12; area bound 9 sites reached, input capacitance 22.444 fF at its bound 22.559 fF | `make sim reports` |
+| row_vs_hs | row cell worst-edge delay / sky130hs peer's (Liberty), tt, at 5 and 10 fF (50 ps), and 10 fF, FO4, FO16 at 70 and 300 ps, at equal or smaller area | trimsizer__inv_16@FO4@70ps | <= 0.90, area <= 1.00 | 1.13; input capacitance 44.750 fF at its bound 44.980 fF | `make sim reports` |
 | row_vs_hs | row cell worst-edge delay / sky130hs peer's (Liberty), tt, at 5 and 10 fF (50 ps), and 10 fF, FO4, FO16 at 70 and 300 ps, at equal or smaller area | trimsizer__buf_1@FO4@70ps | <= 0.90, area <= 1.00 | 1.07; area bound 4 sites reached, input capacitance 2.527 fF at its bound 2.530 fF | `make sim reports` |
-| row_vs_hs | row cell worst-edge delay / sky130hs peer's (Liberty), tt, at 5 and 10 fF (50 ps), and 10 fF, FO4, FO16 at 70 and 300 ps, at equal or smaller area | trimsizer__buf_2@FO4@70ps | <= 0.90, area <= 1.00 | 0.94; area bound 5 sites reached, input capacitance 2.730 fF at its bound 2.730 fF | `make sim reports` |
+| row_vs_hs | row cell worst-edge delay / sky130hs peer's (Liberty), tt, at 5 and 10 fF (50 ps), and 10 fF, FO4, FO16 at 70 and 300 ps, at equal or smaller area | trimsizer__buf_2@FO4@70ps | <= 0.90, area <= 1.00 | 0.93; area bound 5 sites reached, input capacitance 2.727 fF at its bound 2.730 fF | `make sim reports` |
 | row_vs_hs | row cell worst-edge delay / sky130hs peer's (Liberty), tt, at 5 and 10 fF (50 ps), and 10 fF, FO4, FO16 at 70 and 300 ps, at equal or smaller area | trimsizer__buf_4@FO4@70ps | <= 0.90, area <= 1.00 | 1.16; area bound 7 sites reached | `make sim reports` |
-| row_vs_hs | row cell worst-edge delay / sky130hs peer's (Liberty), tt, at 5 and 10 fF (50 ps), and 10 fF, FO4, FO16 at 70 and 300 ps, at equal or smaller area | trimsizer__buf_8@FO4@70ps | <= 0.90, area <= 1.00 | 1.07; area bound 12 sites reached | `make sim reports` |
-| row_vs_hs | row cell worst-edge delay / sky130hs peer's (Liberty), tt, at 5 and 10 fF (50 ps), and 10 fF, FO4, FO16 at 70 and 300 ps, at equal or smaller area | trimsizer__buf_16@FO4@70ps | <= 0.90, area <= 1.00 | 1.17; area bound 22 sites reached, input capacitance 15.960 fF at its bound 16.250 fF | `make sim reports` |
+| row_vs_hs | row cell worst-edge delay / sky130hs peer's (Liberty), tt, at 5 and 10 fF (50 ps), and 10 fF, FO4, FO16 at 70 and 300 ps, at equal or smaller area | trimsizer__buf_8@FO4@70ps | <= 0.90, area <= 1.00 | 1.08; area bound 12 sites reached | `make sim reports` |
+| row_vs_hs | row cell worst-edge delay / sky130hs peer's (Liberty), tt, at 5 and 10 fF (50 ps), and 10 fF, FO4, FO16 at 70 and 300 ps, at equal or smaller area | trimsizer__buf_16@FO4@70ps | <= 0.90, area <= 1.00 | 1.00; area bound 22 sites reached, input capacitance 16.243 fF at its bound 16.250 fF | `make sim reports` |
 | row_vs_hs | row cell worst-edge delay / sky130hs peer's (Liberty), tt, at 5 and 10 fF (50 ps), and 10 fF, FO4, FO16 at 70 and 300 ps, at equal or smaller area | trimsizer__clkbuf_2@FO4@70ps | <= 0.90, area <= 1.00 | 0.98 (area 1.25); area bound 5 sites reached, input capacitance 2.379 fF at its bound 2.380 fF | `make sim reports` |
 | row_vs_hs | row cell worst-edge delay / sky130hs peer's (Liberty), tt, at 5 and 10 fF (50 ps), and 10 fF, FO4, FO16 at 70 and 300 ps, at equal or smaller area | trimsizer__clkbuf_4@FO4@70ps | <= 0.90, area <= 1.00 | 1.03 (area 1.17); area bound 7 sites reached | `make sim reports` |
 | row_vs_hs | row cell worst-edge delay / sky130hs peer's (Liberty), tt, at 5 and 10 fF (50 ps), and 10 fF, FO4, FO16 at 70 and 300 ps, at equal or smaller area | trimsizer__clkbuf_8@FO4@70ps | <= 0.90, area <= 1.00 | 1.02 (area 1.09); area bound 12 sites reached | `make sim reports` |
-| row_vs_hs | row cell worst-edge delay / sky130hs peer's (Liberty), tt, at 5 and 10 fF (50 ps), and 10 fF, FO4, FO16 at 70 and 300 ps, at equal or smaller area | trimsizer__clkbuf_16@FO4@70ps | <= 0.90, area <= 1.00 | 1.10 (area 1.05); area bound 21 sites reached | `make sim reports` |
-| row_vs_hs | row cell worst-edge delay / sky130hs peer's (Liberty), tt, at 5 and 10 fF (50 ps), and 10 fF, FO4, FO16 at 70 and 300 ps, at equal or smaller area | trimsizer__clkinv_4@FO4@70ps | <= 0.90, area <= 1.00 | 0.98; area bound 7 sites reached, input capacitance 12.784 fF at its bound 12.840 fF | `make sim reports` |
-| row_vs_hs | row cell worst-edge delay / sky130hs peer's (Liberty), tt, at 5 and 10 fF (50 ps), and 10 fF, FO4, FO16 at 70 and 300 ps, at equal or smaller area | trimsizer__clkinv_8@FO4@70ps | <= 0.90, area <= 1.00 | 1.05 | `make sim reports` |
+| row_vs_hs | row cell worst-edge delay / sky130hs peer's (Liberty), tt, at 5 and 10 fF (50 ps), and 10 fF, FO4, FO16 at 70 and 300 ps, at equal or smaller area | trimsizer__clkbuf_16@FO4@70ps | <= 0.90, area <= 1.00 | 1.02 (area 1.05); area bound 21 sites reached, input capacitance 9.565 fF at its bound 9.639 fF | `make sim reports` |
+| row_vs_hs | row cell worst-edge delay / sky130hs peer's (Liberty), tt, at 5 and 10 fF (50 ps), and 10 fF, FO4, FO16 at 70 and 300 ps, at equal or smaller area | trimsizer__clkinv_4@FO4@70ps | <= 0.90, area <= 1.00 | 1.00; area bound 7 sites reached | `make sim reports` |
+| row_vs_hs | row cell worst-edge delay / sky130hs peer's (Liberty), tt, at 5 and 10 fF (50 ps), and 10 fF, FO4, FO16 at 70 and 300 ps, at equal or smaller area | trimsizer__clkinv_8@FO4@70ps | <= 0.90, area <= 1.00 | 1.04; input capacitance 24.383 fF at its bound 24.540 fF | `make sim reports` |
 | row_vs_hs | row cell worst-edge delay / sky130hs peer's (Liberty), tt, at 5 and 10 fF (50 ps), and 10 fF, FO4, FO16 at 70 and 300 ps, at equal or smaller area | trimsizer__inv_1@FO16@70ps | <= 0.90, area <= 1.00 | 1.31; input capacitance 2.950 fF at its bound 2.950 fF | `make sim reports` |
 | row_vs_hs | row cell worst-edge delay / sky130hs peer's (Liberty), tt, at 5 and 10 fF (50 ps), and 10 fF, FO4, FO16 at 70 and 300 ps, at equal or smaller area | trimsizer__inv_2@FO16@70ps | <= 0.90, area <= 1.00 | 1.24; area bound 3 sites reached, input capacitance 5.408 fF at its bound 5.410 fF | `make sim reports` |
 | row_vs_hs | row cell worst-edge delay / sky130hs peer's (Liberty), tt, at 5 and 10 fF (50 ps), and 10 fF, FO4, FO16 at 70 and 300 ps, at equal or smaller area | trimsizer__inv_4@FO16@70ps | <= 0.90, area <= 1.00 | 1.09; area bound 5 sites reached | `make sim reports` |
-| row_vs_hs | row cell worst-edge delay / sky130hs peer's (Liberty), tt, at 5 and 10 fF (50 ps), and 10 fF, FO4, FO16 at 70 and 300 ps, at equal or smaller area | trimsizer__inv_8@FO16@70ps | <= 0.90, area <= 1.00 | 1.05; area bound 9 sites reached | `make sim reports` |
-| row_vs_hs | row cell worst-edge delay / sky130hs peer's (Liberty), tt, at 5 and 10 fF (50 ps), and 10 fF, FO4, FO16 at 70 and 300 ps, at equal or smaller area | trimsizer__inv_16@FO16@70ps | <= 0.90, area <= 1.00 | 1.21 | `make sim reports` |
+| row_vs_hs | row cell worst-edge delay / sky130hs peer's (Liberty), tt, at 5 and 10 fF (50 ps), and 10 fF, FO4, FO16 at 70 and 300 ps, at equal or smaller area | trimsizer__inv_8@FO16@70ps | <= 0.90, area <= 1.00 | 1.18; area bound 9 sites reached, input capacitance 22.444 fF at its bound 22.559 fF | `make sim reports` |
+| row_vs_hs | row cell worst-edge delay / sky130hs peer's (Liberty), tt, at 5 and 10 fF (50 ps), and 10 fF, FO4, FO16 at 70 and 300 ps, at equal or smaller area | trimsizer__inv_16@FO16@70ps | <= 0.90, area <= 1.00 | 1.18; input capacitance 44.750 fF at its bound 44.980 fF | `make sim reports` |
 | row_vs_hs | row cell worst-edge delay / sky130hs peer's (Liberty), tt, at 5 and 10 fF (50 ps), and 10 fF, FO4, FO16 at 70 and 300 ps, at equal or smaller area | trimsizer__buf_1@FO16@70ps | <= 0.90, area <= 1.00 | 1.18; area bound 4 sites reached, input capacitance 2.527 fF at its bound 2.530 fF | `make sim reports` |
-| row_vs_hs | row cell worst-edge delay / sky130hs peer's (Liberty), tt, at 5 and 10 fF (50 ps), and 10 fF, FO4, FO16 at 70 and 300 ps, at equal or smaller area | trimsizer__buf_2@FO16@70ps | <= 0.90, area <= 1.00 | 1.09; area bound 5 sites reached, input capacitance 2.730 fF at its bound 2.730 fF | `make sim reports` |
+| row_vs_hs | row cell worst-edge delay / sky130hs peer's (Liberty), tt, at 5 and 10 fF (50 ps), and 10 fF, FO4, FO16 at 70 and 300 ps, at equal or smaller area | trimsizer__buf_2@FO16@70ps | <= 0.90, area <= 1.00 | 1.09; area bound 5 sites reached, input capacitance 2.727 fF at its bound 2.730 fF | `make sim reports` |
 | row_vs_hs | row cell worst-edge delay / sky130hs peer's (Liberty), tt, at 5 and 10 fF (50 ps), and 10 fF, FO4, FO16 at 70 and 300 ps, at equal or smaller area | trimsizer__buf_4@FO16@70ps | <= 0.90, area <= 1.00 | 0.97; area bound 7 sites reached | `make sim reports` |
-| row_vs_hs | row cell worst-edge delay / sky130hs peer's (Liberty), tt, at 5 and 10 fF (50 ps), and 10 fF, FO4, FO16 at 70 and 300 ps, at equal or smaller area | trimsizer__buf_8@FO16@70ps | <= 0.90, area <= 1.00 | 0.94; area bound 12 sites reached | `make sim reports` |
-| row_vs_hs | row cell worst-edge delay / sky130hs peer's (Liberty), tt, at 5 and 10 fF (50 ps), and 10 fF, FO4, FO16 at 70 and 300 ps, at equal or smaller area | trimsizer__buf_16@FO16@70ps | <= 0.90, area <= 1.00 | 1.30; area bound 22 sites reached, input capacitance 15.960 fF at its bound 16.250 fF | `make sim reports` |
+| row_vs_hs | row cell worst-edge delay / sky130hs peer's (Liberty), tt, at 5 and 10 fF (50 ps), and 10 fF, FO4, FO16 at 70 and 300 ps, at equal or smaller area | trimsizer__buf_8@FO16@70ps | <= 0.90, area <= 1.00 | 0.95; area bound 12 sites reached | `make sim reports` |
+| row_vs_hs | row cell worst-edge delay / sky130hs peer's (Liberty), tt, at 5 and 10 fF (50 ps), and 10 fF, FO4, FO16 at 70 and 300 ps, at equal or smaller area | trimsizer__buf_16@FO16@70ps | <= 0.90, area <= 1.00 | 1.07; area bound 22 sites reached, input capacitance 16.243 fF at its bound 16.250 fF | `make sim reports` |
 | row_vs_hs | row cell worst-edge delay / sky130hs peer's (Liberty), tt, at 5 and 10 fF (50 ps), and 10 fF, FO4, FO16 at 70 and 300 ps, at equal or smaller area | trimsizer__clkbuf_2@FO16@70ps | <= 0.90, area <= 1.00 | 1.03 (area 1.25); area bound 5 sites reached, input capacitance 2.379 fF at its bound 2.380 fF | `make sim reports` |
 | row_vs_hs | row cell worst-edge delay / sky130hs peer's (Liberty), tt, at 5 and 10 fF (50 ps), and 10 fF, FO4, FO16 at 70 and 300 ps, at equal or smaller area | trimsizer__clkbuf_4@FO16@70ps | <= 0.90, area <= 1.00 | 1.04 (area 1.17); area bound 7 sites reached | `make sim reports` |
 | row_vs_hs | row cell worst-edge delay / sky130hs peer's (Liberty), tt, at 5 and 10 fF (50 ps), and 10 fF, FO4, FO16 at 70 and 300 ps, at equal or smaller area | trimsizer__clkbuf_8@FO16@70ps | <= 0.90, area <= 1.00 | 1.05 (area 1.09); area bound 12 sites reached | `make sim reports` |
-| row_vs_hs | row cell worst-edge delay / sky130hs peer's (Liberty), tt, at 5 and 10 fF (50 ps), and 10 fF, FO4, FO16 at 70 and 300 ps, at equal or smaller area | trimsizer__clkbuf_16@FO16@70ps | <= 0.90, area <= 1.00 | 1.18 (area 1.05); area bound 21 sites reached | `make sim reports` |
-| row_vs_hs | row cell worst-edge delay / sky130hs peer's (Liberty), tt, at 5 and 10 fF (50 ps), and 10 fF, FO4, FO16 at 70 and 300 ps, at equal or smaller area | trimsizer__clkinv_4@FO16@70ps | <= 0.90, area <= 1.00 | 0.95; area bound 7 sites reached, input capacitance 12.784 fF at its bound 12.840 fF | `make sim reports` |
-| row_vs_hs | row cell worst-edge delay / sky130hs peer's (Liberty), tt, at 5 and 10 fF (50 ps), and 10 fF, FO4, FO16 at 70 and 300 ps, at equal or smaller area | trimsizer__clkinv_8@FO16@70ps | <= 0.90, area <= 1.00 | 0.99 | `make sim reports` |
+| row_vs_hs | row cell worst-edge delay / sky130hs peer's (Liberty), tt, at 5 and 10 fF (50 ps), and 10 fF, FO4, FO16 at 70 and 300 ps, at equal or smaller area | trimsizer__clkbuf_16@FO16@70ps | <= 0.90, area <= 1.00 | 1.04 (area 1.05); area bound 21 sites reached, input capacitance 9.565 fF at its bound 9.639 fF | `make sim reports` |
+| row_vs_hs | row cell worst-edge delay / sky130hs peer's (Liberty), tt, at 5 and 10 fF (50 ps), and 10 fF, FO4, FO16 at 70 and 300 ps, at equal or smaller area | trimsizer__clkinv_4@FO16@70ps | <= 0.90, area <= 1.00 | 0.98; area bound 7 sites reached | `make sim reports` |
+| row_vs_hs | row cell worst-edge delay / sky130hs peer's (Liberty), tt, at 5 and 10 fF (50 ps), and 10 fF, FO4, FO16 at 70 and 300 ps, at equal or smaller area | trimsizer__clkinv_8@FO16@70ps | <= 0.90, area <= 1.00 | 1.06; input capacitance 24.383 fF at its bound 24.540 fF | `make sim reports` |
 | row_vs_hs | row cell worst-edge delay / sky130hs peer's (Liberty), tt, at 5 and 10 fF (50 ps), and 10 fF, FO4, FO16 at 70 and 300 ps, at equal or smaller area | trimsizer__inv_1@10fF@300ps | <= 0.90, area <= 1.00 | 1.22; input capacitance 2.950 fF at its bound 2.950 fF | `make sim reports` |
 | row_vs_hs | row cell worst-edge delay / sky130hs peer's (Liberty), tt, at 5 and 10 fF (50 ps), and 10 fF, FO4, FO16 at 70 and 300 ps, at equal or smaller area | trimsizer__inv_2@10fF@300ps | <= 0.90, area <= 1.00 | 1.17; area bound 3 sites reached, input capacitance 5.408 fF at its bound 5.410 fF | `make sim reports` |
 | row_vs_hs | row cell worst-edge delay / sky130hs peer's (Liberty), tt, at 5 and 10 fF (50 ps), and 10 fF, FO4, FO16 at 70 and 300 ps, at equal or smaller area | trimsizer__inv_4@10fF@300ps | <= 0.90, area <= 1.00 | 1.08; area bound 5 sites reached | `make sim reports` |
-| row_vs_hs | row cell worst-edge delay / sky130hs peer's (Liberty), tt, at 5 and 10 fF (50 ps), and 10 fF, FO4, FO16 at 70 and 300 ps, at equal or smaller area | trimsizer__inv_8@10fF@300ps | <= 0.90, area <= 1.00 | 1.05; area bound 9 sites reached | `make sim reports` |
-| row_vs_hs | row cell worst-edge delay / sky130hs peer's (Liberty), tt, at 5 and 10 fF (50 ps), and 10 fF, FO4, FO16 at 70 and 300 ps, at equal or smaller area | trimsizer__inv_16@10fF@300ps | <= 0.90, area <= 1.00 | 1.37 | `make sim reports` |
+| row_vs_hs | row cell worst-edge delay / sky130hs peer's (Liberty), tt, at 5 and 10 fF (50 ps), and 10 fF, FO4, FO16 at 70 and 300 ps, at equal or smaller area | trimsizer__inv_8@10fF@300ps | <= 0.90, area <= 1.00 | 1.05; area bound 9 sites reached, input capacitance 22.444 fF at its bound 22.559 fF | `make sim reports` |
+| row_vs_hs | row cell worst-edge delay / sky130hs peer's (Liberty), tt, at 5 and 10 fF (50 ps), and 10 fF, FO4, FO16 at 70 and 300 ps, at equal or smaller area | trimsizer__inv_16@10fF@300ps | <= 0.90, area <= 1.00 | 1.05; input capacitance 44.750 fF at its bound 44.980 fF | `make sim reports` |
 | row_vs_hs | row cell worst-edge delay / sky130hs peer's (Liberty), tt, at 5 and 10 fF (50 ps), and 10 fF, FO4, FO16 at 70 and 300 ps, at equal or smaller area | trimsizer__buf_1@10fF@300ps | <= 0.90, area <= 1.00 | 1.04; area bound 4 sites reached, input capacitance 2.527 fF at its bound 2.530 fF | `make sim reports` |
-| row_vs_hs | row cell worst-edge delay / sky130hs peer's (Liberty), tt, at 5 and 10 fF (50 ps), and 10 fF, FO4, FO16 at 70 and 300 ps, at equal or smaller area | trimsizer__buf_2@10fF@300ps | <= 0.90, area <= 1.00 | 0.96; area bound 5 sites reached, input capacitance 2.730 fF at its bound 2.730 fF | `make sim reports` |
+| row_vs_hs | row cell worst-edge delay / sky130hs peer's (Liberty), tt, at 5 and 10 fF (50 ps), and 10 fF, FO4, FO16 at 70 and 300 ps, at equal or smaller area | trimsizer__buf_2@10fF@300ps | <= 0.90, area <= 1.00 | 0.95; area bound 5 sites reached, input capacitance 2.727 fF at its bound 2.730 fF | `make sim reports` |
 | row_vs_hs | row cell worst-edge delay / sky130hs peer's (Liberty), tt, at 5 and 10 fF (50 ps), and 10 fF, FO4, FO16 at 70 and 300 ps, at equal or smaller area | trimsizer__buf_4@10fF@300ps | <= 0.90, area <= 1.00 | 1.22; area bound 7 sites reached | `make sim reports` |
-| row_vs_hs | row cell worst-edge delay / sky130hs peer's (Liberty), tt, at 5 and 10 fF (50 ps), and 10 fF, FO4, FO16 at 70 and 300 ps, at equal or smaller area | trimsizer__buf_8@10fF@300ps | <= 0.90, area <= 1.00 | 1.10; area bound 12 sites reached | `make sim reports` |
-| row_vs_hs | row cell worst-edge delay / sky130hs peer's (Liberty), tt, at 5 and 10 fF (50 ps), and 10 fF, FO4, FO16 at 70 and 300 ps, at equal or smaller area | trimsizer__buf_16@10fF@300ps | <= 0.90, area <= 1.00 | 1.00; area bound 22 sites reached, input capacitance 15.960 fF at its bound 16.250 fF | `make sim reports` |
+| row_vs_hs | row cell worst-edge delay / sky130hs peer's (Liberty), tt, at 5 and 10 fF (50 ps), and 10 fF, FO4, FO16 at 70 and 300 ps, at equal or smaller area | trimsizer__buf_8@10fF@300ps | <= 0.90, area <= 1.00 | 1.11; area bound 12 sites reached | `make sim reports` |
+| row_vs_hs | row cell worst-edge delay / sky130hs peer's (Liberty), tt, at 5 and 10 fF (50 ps), and 10 fF, FO4, FO16 at 70 and 300 ps, at equal or smaller area | trimsizer__buf_16@10fF@300ps | <= 0.90, area <= 1.00 | 0.94; area bound 22 sites reached, input capacitance 16.243 fF at its bound 16.250 fF | `make sim reports` |
 | row_vs_hs | row cell worst-edge delay / sky130hs peer's (Liberty), tt, at 5 and 10 fF (50 ps), and 10 fF, FO4, FO16 at 70 and 300 ps, at equal or smaller area | trimsizer__clkbuf_2@10fF@300ps | <= 0.90, area <= 1.00 | 1.01 (area 1.25); area bound 5 sites reached, input capacitance 2.379 fF at its bound 2.380 fF | `make sim reports` |
 | row_vs_hs | row cell worst-edge delay / sky130hs peer's (Liberty), tt, at 5 and 10 fF (50 ps), and 10 fF, FO4, FO16 at 70 and 300 ps, at equal or smaller area | trimsizer__clkbuf_4@10fF@300ps | <= 0.90, area <= 1.00 | 1.04 (area 1.17); area bound 7 sites reached | `make sim reports` |
-| row_vs_hs | row cell worst-edge delay / sky130hs peer's (Liberty), tt, at 5 and 10 fF (50 ps), and 10 fF, FO4, FO16 at 70 and 300 ps, at equal or smaller area | trimsizer__clkbuf_8@10fF@300ps | <= 0.90, area <= 1.00 | 1.01 (area 1.09); area bound 12 sites reached | `make sim reports` |
-| row_vs_hs | row cell worst-edge delay / sky130hs peer's (Liberty), tt, at 5 and 10 fF (50 ps), and 10 fF, FO4, FO16 at 70 and 300 ps, at equal or smaller area | trimsizer__clkbuf_16@10fF@300ps | <= 0.90, area <= 1.00 | 1.04 (area 1.05); area bound 21 sites reached | `make sim reports` |
-| row_vs_hs | row cell worst-edge delay / sky130hs peer's (Liberty), tt, at 5 and 10 fF (50 ps), and 10 fF, FO4, FO16 at 70 and 300 ps, at equal or smaller area | trimsizer__clkinv_4@10fF@300ps | <= 0.90, area <= 1.00 | 1.06; area bound 7 sites reached, input capacitance 12.784 fF at its bound 12.840 fF | `make sim reports` |
-| row_vs_hs | row cell worst-edge delay / sky130hs peer's (Liberty), tt, at 5 and 10 fF (50 ps), and 10 fF, FO4, FO16 at 70 and 300 ps, at equal or smaller area | trimsizer__clkinv_8@10fF@300ps | <= 0.90, area <= 1.00 | 1.22 | `make sim reports` |
+| row_vs_hs | row cell worst-edge delay / sky130hs peer's (Liberty), tt, at 5 and 10 fF (50 ps), and 10 fF, FO4, FO16 at 70 and 300 ps, at equal or smaller area | trimsizer__clkbuf_8@10fF@300ps | <= 0.90, area <= 1.00 | 1.02 (area 1.09); area bound 12 sites reached | `make sim reports` |
+| row_vs_hs | row cell worst-edge delay / sky130hs peer's (Liberty), tt, at 5 and 10 fF (50 ps), and 10 fF, FO4, FO16 at 70 and 300 ps, at equal or smaller area | trimsizer__clkbuf_16@10fF@300ps | <= 0.90, area <= 1.00 | 1.01 (area 1.05); area bound 21 sites reached, input capacitance 9.565 fF at its bound 9.639 fF | `make sim reports` |
+| row_vs_hs | row cell worst-edge delay / sky130hs peer's (Liberty), tt, at 5 and 10 fF (50 ps), and 10 fF, FO4, FO16 at 70 and 300 ps, at equal or smaller area | trimsizer__clkinv_4@10fF@300ps | <= 0.90, area <= 1.00 | 1.09; area bound 7 sites reached | `make sim reports` |
+| row_vs_hs | row cell worst-edge delay / sky130hs peer's (Liberty), tt, at 5 and 10 fF (50 ps), and 10 fF, FO4, FO16 at 70 and 300 ps, at equal or smaller area | trimsizer__clkinv_8@10fF@300ps | <= 0.90, area <= 1.00 | 1.06; input capacitance 24.383 fF at its bound 24.540 fF | `make sim reports` |
 | row_vs_hs | row cell worst-edge delay / sky130hs peer's (Liberty), tt, at 5 and 10 fF (50 ps), and 10 fF, FO4, FO16 at 70 and 300 ps, at equal or smaller area | trimsizer__inv_1@FO4@300ps | <= 0.90, area <= 1.00 | 1.21; input capacitance 2.950 fF at its bound 2.950 fF | `make sim reports` |
 | row_vs_hs | row cell worst-edge delay / sky130hs peer's (Liberty), tt, at 5 and 10 fF (50 ps), and 10 fF, FO4, FO16 at 70 and 300 ps, at equal or smaller area | trimsizer__inv_2@FO4@300ps | <= 0.90, area <= 1.00 | 1.15; area bound 3 sites reached, input capacitance 5.408 fF at its bound 5.410 fF | `make sim reports` |
 | row_vs_hs | row cell worst-edge delay / sky130hs peer's (Liberty), tt, at 5 and 10 fF (50 ps), and 10 fF, FO4, FO16 at 70 and 300 ps, at equal or smaller area | trimsizer__inv_4@FO4@300ps | <= 0.90, area <= 1.00 | 1.06; area bound 5 sites reached | `make sim reports` |
-| row_vs_hs | row cell worst-edge delay / sky130hs peer's (Liberty), tt, at 5 and 10 fF (50 ps), and 10 fF, FO4, FO16 at 70 and 300 ps, at equal or smaller area | trimsizer__inv_8@FO4@300ps | <= 0.90, area <= 1.00 | 1.02; area bound 9 sites reached | `make sim reports` |
-| row_vs_hs | row cell worst-edge delay / sky130hs peer's (Liberty), tt, at 5 and 10 fF (50 ps), and 10 fF, FO4, FO16 at 70 and 300 ps, at equal or smaller area | trimsizer__inv_16@FO4@300ps | <= 0.90, area <= 1.00 | 1.15 | `make sim reports` |
+| row_vs_hs | row cell worst-edge delay / sky130hs peer's (Liberty), tt, at 5 and 10 fF (50 ps), and 10 fF, FO4, FO16 at 70 and 300 ps, at equal or smaller area | trimsizer__inv_8@FO4@300ps | <= 0.90, area <= 1.00 | 1.08; area bound 9 sites reached, input capacitance 22.444 fF at its bound 22.559 fF | `make sim reports` |
+| row_vs_hs | row cell worst-edge delay / sky130hs peer's (Liberty), tt, at 5 and 10 fF (50 ps), and 10 fF, FO4, FO16 at 70 and 300 ps, at equal or smaller area | trimsizer__inv_16@FO4@300ps | <= 0.90, area <= 1.00 | 1.06; input capacitance 44.750 fF at its bound 44.980 fF | `make sim reports` |
 | row_vs_hs | row cell worst-edge delay / sky130hs peer's (Liberty), tt, at 5 and 10 fF (50 ps), and 10 fF, FO4, FO16 at 70 and 300 ps, at equal or smaller area | trimsizer__buf_1@FO4@300ps | <= 0.90, area <= 1.00 | 1.04; area bound 4 sites reached, input capacitance 2.527 fF at its bound 2.530 fF | `make sim reports` |
-| row_vs_hs | row cell worst-edge delay / sky130hs peer's (Liberty), tt, at 5 and 10 fF (50 ps), and 10 fF, FO4, FO16 at 70 and 300 ps, at equal or smaller area | trimsizer__buf_2@FO4@300ps | <= 0.90, area <= 1.00 | 0.96; area bound 5 sites reached, input capacitance 2.730 fF at its bound 2.730 fF | `make sim reports` |
+| row_vs_hs | row cell worst-edge delay / sky130hs peer's (Liberty), tt, at 5 and 10 fF (50 ps), and 10 fF, FO4, FO16 at 70 and 300 ps, at equal or smaller area | trimsizer__buf_2@FO4@300ps | <= 0.90, area <= 1.00 | 0.95; area bound 5 sites reached, input capacitance 2.727 fF at its bound 2.730 fF | `make sim reports` |
 | row_vs_hs | row cell worst-edge delay / sky130hs peer's (Liberty), tt, at 5 and 10 fF (50 ps), and 10 fF, FO4, FO16 at 70 and 300 ps, at equal or smaller area | trimsizer__buf_4@FO4@300ps | <= 0.90, area <= 1.00 | 1.18; area bound 7 sites reached | `make sim reports` |
-| row_vs_hs | row cell worst-edge delay / sky130hs peer's (Liberty), tt, at 5 and 10 fF (50 ps), and 10 fF, FO4, FO16 at 70 and 300 ps, at equal or smaller area | trimsizer__buf_8@FO4@300ps | <= 0.90, area <= 1.00 | 1.05; area bound 12 sites reached | `make sim reports` |
-| row_vs_hs | row cell worst-edge delay / sky130hs peer's (Liberty), tt, at 5 and 10 fF (50 ps), and 10 fF, FO4, FO16 at 70 and 300 ps, at equal or smaller area | trimsizer__buf_16@FO4@300ps | <= 0.90, area <= 1.00 | 1.05; area bound 22 sites reached, input capacitance 15.960 fF at its bound 16.250 fF | `make sim reports` |
+| row_vs_hs | row cell worst-edge delay / sky130hs peer's (Liberty), tt, at 5 and 10 fF (50 ps), and 10 fF, FO4, FO16 at 70 and 300 ps, at equal or smaller area | trimsizer__buf_8@FO4@300ps | <= 0.90, area <= 1.00 | 1.07; area bound 12 sites reached | `make sim reports` |
+| row_vs_hs | row cell worst-edge delay / sky130hs peer's (Liberty), tt, at 5 and 10 fF (50 ps), and 10 fF, FO4, FO16 at 70 and 300 ps, at equal or smaller area | trimsizer__buf_16@FO4@300ps | <= 0.90, area <= 1.00 | 0.97; area bound 22 sites reached, input capacitance 16.243 fF at its bound 16.250 fF | `make sim reports` |
 | row_vs_hs | row cell worst-edge delay / sky130hs peer's (Liberty), tt, at 5 and 10 fF (50 ps), and 10 fF, FO4, FO16 at 70 and 300 ps, at equal or smaller area | trimsizer__clkbuf_2@FO4@300ps | <= 0.90, area <= 1.00 | 1.01 (area 1.25); area bound 5 sites reached, input capacitance 2.379 fF at its bound 2.380 fF | `make sim reports` |
 | row_vs_hs | row cell worst-edge delay / sky130hs peer's (Liberty), tt, at 5 and 10 fF (50 ps), and 10 fF, FO4, FO16 at 70 and 300 ps, at equal or smaller area | trimsizer__clkbuf_4@FO4@300ps | <= 0.90, area <= 1.00 | 1.04 (area 1.17); area bound 7 sites reached | `make sim reports` |
-| row_vs_hs | row cell worst-edge delay / sky130hs peer's (Liberty), tt, at 5 and 10 fF (50 ps), and 10 fF, FO4, FO16 at 70 and 300 ps, at equal or smaller area | trimsizer__clkbuf_8@FO4@300ps | <= 0.90, area <= 1.00 | 1.00 (area 1.09); area bound 12 sites reached | `make sim reports` |
-| row_vs_hs | row cell worst-edge delay / sky130hs peer's (Liberty), tt, at 5 and 10 fF (50 ps), and 10 fF, FO4, FO16 at 70 and 300 ps, at equal or smaller area | trimsizer__clkbuf_16@FO4@300ps | <= 0.90, area <= 1.00 | 1.03 (area 1.05); area bound 21 sites reached | `make sim reports` |
-| row_vs_hs | row cell worst-edge delay / sky130hs peer's (Liberty), tt, at 5 and 10 fF (50 ps), and 10 fF, FO4, FO16 at 70 and 300 ps, at equal or smaller area | trimsizer__clkinv_4@FO4@300ps | <= 0.90, area <= 1.00 | 1.03; area bound 7 sites reached, input capacitance 12.784 fF at its bound 12.840 fF | `make sim reports` |
-| row_vs_hs | row cell worst-edge delay / sky130hs peer's (Liberty), tt, at 5 and 10 fF (50 ps), and 10 fF, FO4, FO16 at 70 and 300 ps, at equal or smaller area | trimsizer__clkinv_8@FO4@300ps | <= 0.90, area <= 1.00 | 1.06 | `make sim reports` |
+| row_vs_hs | row cell worst-edge delay / sky130hs peer's (Liberty), tt, at 5 and 10 fF (50 ps), and 10 fF, FO4, FO16 at 70 and 300 ps, at equal or smaller area | trimsizer__clkbuf_8@FO4@300ps | <= 0.90, area <= 1.00 | 1.01 (area 1.09); area bound 12 sites reached | `make sim reports` |
+| row_vs_hs | row cell worst-edge delay / sky130hs peer's (Liberty), tt, at 5 and 10 fF (50 ps), and 10 fF, FO4, FO16 at 70 and 300 ps, at equal or smaller area | trimsizer__clkbuf_16@FO4@300ps | <= 0.90, area <= 1.00 | 1.00 (area 1.05); area bound 21 sites reached, input capacitance 9.565 fF at its bound 9.639 fF | `make sim reports` |
+| row_vs_hs | row cell worst-edge delay / sky130hs peer's (Liberty), tt, at 5 and 10 fF (50 ps), and 10 fF, FO4, FO16 at 70 and 300 ps, at equal or smaller area | trimsizer__clkinv_4@FO4@300ps | <= 0.90, area <= 1.00 | 1.04; area bound 7 sites reached | `make sim reports` |
+| row_vs_hs | row cell worst-edge delay / sky130hs peer's (Liberty), tt, at 5 and 10 fF (50 ps), and 10 fF, FO4, FO16 at 70 and 300 ps, at equal or smaller area | trimsizer__clkinv_8@FO4@300ps | <= 0.90, area <= 1.00 | 1.06; input capacitance 24.383 fF at its bound 24.540 fF | `make sim reports` |
 | row_vs_hs | row cell worst-edge delay / sky130hs peer's (Liberty), tt, at 5 and 10 fF (50 ps), and 10 fF, FO4, FO16 at 70 and 300 ps, at equal or smaller area | trimsizer__inv_1@FO16@300ps | <= 0.90, area <= 1.00 | 1.23; input capacitance 2.950 fF at its bound 2.950 fF | `make sim reports` |
 | row_vs_hs | row cell worst-edge delay / sky130hs peer's (Liberty), tt, at 5 and 10 fF (50 ps), and 10 fF, FO4, FO16 at 70 and 300 ps, at equal or smaller area | trimsizer__inv_2@FO16@300ps | <= 0.90, area <= 1.00 | 1.17; area bound 3 sites reached, input capacitance 5.408 fF at its bound 5.410 fF | `make sim reports` |
 | row_vs_hs | row cell worst-edge delay / sky130hs peer's (Liberty), tt, at 5 and 10 fF (50 ps), and 10 fF, FO4, FO16 at 70 and 300 ps, at equal or smaller area | trimsizer__inv_4@FO16@300ps | <= 0.90, area <= 1.00 | 1.06; area bound 5 sites reached | `make sim reports` |
-| row_vs_hs | row cell worst-edge delay / sky130hs peer's (Liberty), tt, at 5 and 10 fF (50 ps), and 10 fF, FO4, FO16 at 70 and 300 ps, at equal or smaller area | trimsizer__inv_8@FO16@300ps | <= 0.90, area <= 1.00 | 1.03; area bound 9 sites reached | `make sim reports` |
-| row_vs_hs | row cell worst-edge delay / sky130hs peer's (Liberty), tt, at 5 and 10 fF (50 ps), and 10 fF, FO4, FO16 at 70 and 300 ps, at equal or smaller area | trimsizer__inv_16@FO16@300ps | <= 0.90, area <= 1.00 | 1.13 | `make sim reports` |
+| row_vs_hs | row cell worst-edge delay / sky130hs peer's (Liberty), tt, at 5 and 10 fF (50 ps), and 10 fF, FO4, FO16 at 70 and 300 ps, at equal or smaller area | trimsizer__inv_8@FO16@300ps | <= 0.90, area <= 1.00 | 1.13; area bound 9 sites reached, input capacitance 22.444 fF at its bound 22.559 fF | `make sim reports` |
+| row_vs_hs | row cell worst-edge delay / sky130hs peer's (Liberty), tt, at 5 and 10 fF (50 ps), and 10 fF, FO4, FO16 at 70 and 300 ps, at equal or smaller area | trimsizer__inv_16@FO16@300ps | <= 0.90, area <= 1.00 | 1.12; input capacitance 44.750 fF at its bound 44.980 fF | `make sim reports` |
 | row_vs_hs | row cell worst-edge delay / sky130hs peer's (Liberty), tt, at 5 and 10 fF (50 ps), and 10 fF, FO4, FO16 at 70 and 300 ps, at equal or smaller area | trimsizer__buf_1@FO16@300ps | <= 0.90, area <= 1.00 | 1.12; area bound 4 sites reached, input capacitance 2.527 fF at its bound 2.530 fF | `make sim reports` |
-| row_vs_hs | row cell worst-edge delay / sky130hs peer's (Liberty), tt, at 5 and 10 fF (50 ps), and 10 fF, FO4, FO16 at 70 and 300 ps, at equal or smaller area | trimsizer__buf_2@FO16@300ps | <= 0.90, area <= 1.00 | 1.00; area bound 5 sites reached, input capacitance 2.730 fF at its bound 2.730 fF | `make sim reports` |
+| row_vs_hs | row cell worst-edge delay / sky130hs peer's (Liberty), tt, at 5 and 10 fF (50 ps), and 10 fF, FO4, FO16 at 70 and 300 ps, at equal or smaller area | trimsizer__buf_2@FO16@300ps | <= 0.90, area <= 1.00 | 1.00; area bound 5 sites reached, input capacitance 2.727 fF at its bound 2.730 fF | `make sim reports` |
 | row_vs_hs | row cell worst-edge delay / sky130hs peer's (Liberty), tt, at 5 and 10 fF (50 ps), and 10 fF, FO4, FO16 at 70 and 300 ps, at equal or smaller area | trimsizer__buf_4@FO16@300ps | <= 0.90, area <= 1.00 | 1.14; area bound 7 sites reached | `make sim reports` |
-| row_vs_hs | row cell worst-edge delay / sky130hs peer's (Liberty), tt, at 5 and 10 fF (50 ps), and 10 fF, FO4, FO16 at 70 and 300 ps, at equal or smaller area | trimsizer__buf_8@FO16@300ps | <= 0.90, area <= 1.00 | 1.02; area bound 12 sites reached | `make sim reports` |
-| row_vs_hs | row cell worst-edge delay / sky130hs peer's (Liberty), tt, at 5 and 10 fF (50 ps), and 10 fF, FO4, FO16 at 70 and 300 ps, at equal or smaller area | trimsizer__buf_16@FO16@300ps | <= 0.90, area <= 1.00 | 1.13; area bound 22 sites reached, input capacitance 15.960 fF at its bound 16.250 fF | `make sim reports` |
+| row_vs_hs | row cell worst-edge delay / sky130hs peer's (Liberty), tt, at 5 and 10 fF (50 ps), and 10 fF, FO4, FO16 at 70 and 300 ps, at equal or smaller area | trimsizer__buf_8@FO16@300ps | <= 0.90, area <= 1.00 | 1.03; area bound 12 sites reached | `make sim reports` |
+| row_vs_hs | row cell worst-edge delay / sky130hs peer's (Liberty), tt, at 5 and 10 fF (50 ps), and 10 fF, FO4, FO16 at 70 and 300 ps, at equal or smaller area | trimsizer__buf_16@FO16@300ps | <= 0.90, area <= 1.00 | 1.02; area bound 22 sites reached, input capacitance 16.243 fF at its bound 16.250 fF | `make sim reports` |
 | row_vs_hs | row cell worst-edge delay / sky130hs peer's (Liberty), tt, at 5 and 10 fF (50 ps), and 10 fF, FO4, FO16 at 70 and 300 ps, at equal or smaller area | trimsizer__clkbuf_2@FO16@300ps | <= 0.90, area <= 1.00 | 0.97 (area 1.25); area bound 5 sites reached, input capacitance 2.379 fF at its bound 2.380 fF | `make sim reports` |
-| row_vs_hs | row cell worst-edge delay / sky130hs peer's (Liberty), tt, at 5 and 10 fF (50 ps), and 10 fF, FO4, FO16 at 70 and 300 ps, at equal or smaller area | trimsizer__clkbuf_4@FO16@300ps | <= 0.90, area <= 1.00 | 1.00 (area 1.17); area bound 7 sites reached | `make sim reports` |
-| row_vs_hs | row cell worst-edge delay / sky130hs peer's (Liberty), tt, at 5 and 10 fF (50 ps), and 10 fF, FO4, FO16 at 70 and 300 ps, at equal or smaller area | trimsizer__clkbuf_8@FO16@300ps | <= 0.90, area <= 1.00 | 0.98 (area 1.09); area bound 12 sites reached | `make sim reports` |
-| row_vs_hs | row cell worst-edge delay / sky130hs peer's (Liberty), tt, at 5 and 10 fF (50 ps), and 10 fF, FO4, FO16 at 70 and 300 ps, at equal or smaller area | trimsizer__clkbuf_16@FO16@300ps | <= 0.90, area <= 1.00 | 1.03 (area 1.05); area bound 21 sites reached | `make sim reports` |
-| row_vs_hs | row cell worst-edge delay / sky130hs peer's (Liberty), tt, at 5 and 10 fF (50 ps), and 10 fF, FO4, FO16 at 70 and 300 ps, at equal or smaller area | trimsizer__clkinv_4@FO16@300ps | <= 0.90, area <= 1.00 | 0.96; area bound 7 sites reached, input capacitance 12.784 fF at its bound 12.840 fF | `make sim reports` |
-| row_vs_hs | row cell worst-edge delay / sky130hs peer's (Liberty), tt, at 5 and 10 fF (50 ps), and 10 fF, FO4, FO16 at 70 and 300 ps, at equal or smaller area | trimsizer__clkinv_8@FO16@300ps | <= 0.90, area <= 1.00 | 1.03 | `make sim reports` |
+| row_vs_hs | row cell worst-edge delay / sky130hs peer's (Liberty), tt, at 5 and 10 fF (50 ps), and 10 fF, FO4, FO16 at 70 and 300 ps, at equal or smaller area | trimsizer__clkbuf_4@FO16@300ps | <= 0.90, area <= 1.00 | 0.99 (area 1.17); area bound 7 sites reached | `make sim reports` |
+| row_vs_hs | row cell worst-edge delay / sky130hs peer's (Liberty), tt, at 5 and 10 fF (50 ps), and 10 fF, FO4, FO16 at 70 and 300 ps, at equal or smaller area | trimsizer__clkbuf_8@FO16@300ps | <= 0.90, area <= 1.00 | 0.97 (area 1.09); area bound 12 sites reached | `make sim reports` |
+| row_vs_hs | row cell worst-edge delay / sky130hs peer's (Liberty), tt, at 5 and 10 fF (50 ps), and 10 fF, FO4, FO16 at 70 and 300 ps, at equal or smaller area | trimsizer__clkbuf_16@FO16@300ps | <= 0.90, area <= 1.00 | 0.99 (area 1.05); area bound 21 sites reached, input capacitance 9.565 fF at its bound 9.639 fF | `make sim reports` |
+| row_vs_hs | row cell worst-edge delay / sky130hs peer's (Liberty), tt, at 5 and 10 fF (50 ps), and 10 fF, FO4, FO16 at 70 and 300 ps, at equal or smaller area | trimsizer__clkinv_4@FO16@300ps | <= 0.90, area <= 1.00 | 0.98; area bound 7 sites reached | `make sim reports` |
+| row_vs_hs | row cell worst-edge delay / sky130hs peer's (Liberty), tt, at 5 and 10 fF (50 ps), and 10 fF, FO4, FO16 at 70 and 300 ps, at equal or smaller area | trimsizer__clkinv_8@FO16@300ps | <= 0.90, area <= 1.00 | 1.05; input capacitance 24.383 fF at its bound 24.540 fF | `make sim reports` |

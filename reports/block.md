@@ -20,32 +20,32 @@ outputs. Taps and fill: sky130hs.
 | die | 3940.06 um2 (69.60 x 56.61 um) |
 | core | 2597.4 um2 |
 | rows (island + VDDH) | 2514.28 um2 (island 540.26 um2) |
-| cell area (no taps, fill) | 1013.39 um2 (island 233.37 um2) |
-| utilisation of the rows | 40.3 % (island 43.2 %) |
-| taps / fill instances | 48 / 191 |
+| cell area (no taps, fill) | 1019.78 um2 (island 236.56 um2) |
+| utilisation of the rows | 40.6 % (island 43.8 %) |
+| taps / fill instances | 48 / 199 |
 | well gap island - VDDH rows | 1.92 um between rows (nwell.2a 1.27 between wells) |
 | converter VDDL bars / island VGND joins | 9 / 6 |
 | detailed-route violations | 0 |
 | clock period | 5.0 ns |
-| worst setup slack (tt) | 3.2981 ns |
-| worst hold slack (tt) | 0.3012 ns |
-| worst path through the island | 3.2981 ns slack, i[6] -> r6/D, 1.26 V cells trimsizer__clkbuf_4_1v26, trimsizer__clkinv_8_1v26 |
+| worst setup slack (tt) | 3.2805 ns |
+| worst hold slack (tt) | 0.3069 ns |
+| worst path through the island | 3.2805 ns slack, i[6] -> r6/D, 1.26 V cells trimsizer__clkbuf_4_1v26, trimsizer__clkinv_8_1v26 |
 | island cells bound to the 1.26 V Liberty | 16 (binding errors 0) |
-| power, tt, 0.1 input activity, 5.0 ns clock | 598.83 uW (internal 426.50, switching 172.28, leakage 0.05); island 8.82 uW |
+| power, tt, 0.1 input activity, 5.0 ns clock | 606.69 uW (internal 427.96, switching 178.68, leakage 0.05); island 9.17 uW |
 
 ## The converters in place (tt, worst path through each)
 
 | instance | cell | A->X delay ps | path slack ns | island cells before it (1.26 V) |
 |---|---|---|---|---|
-| ls0 | trimsizer__lsdcvs_1 | 222 | 4.3461 | trimsizer__buf_1_1v26, trimsizer__inv_1_1v26 |
-| ls1 | trimsizer__lsdcvs_2 | 214 | 4.3734 | trimsizer__buf_2_1v26, trimsizer__inv_2_1v26 |
-| ls2 | trimsizer__lsdcvs_4 | 286 | 4.2538 | trimsizer__buf_4_1v26, trimsizer__inv_4_1v26 |
-| ls3 | trimsizer__lspass_1 | 1091 | 3.5032 | trimsizer__buf_8_1v26, trimsizer__inv_8_1v26 |
-| ls4 | trimsizer__lspass_2 | 1116 | 3.4632 | trimsizer__buf_16_1v26, trimsizer__inv_16_1v26 |
-| ls5 | trimsizer__lspass_4 | 1071 | 3.4626 | trimsizer__clkbuf_2_1v26, trimsizer__clkinv_4_1v26 |
-| ls6 | trimsizer__lskeep_1 | 1162 | 3.2981 | trimsizer__clkbuf_4_1v26, trimsizer__clkinv_8_1v26 |
-| ls7 | trimsizer__lskeep_2 | 1131 | 3.4849 | trimsizer__clkbuf_8_1v26 |
-| ls8 | trimsizer__lskeep_4 | 1109 | 3.5076 | trimsizer__clkbuf_16_1v26 |
+| ls0 | trimsizer__lsdcvs_1 | 178 | 4.3376 | trimsizer__buf_1_1v26, trimsizer__inv_1_1v26 |
+| ls1 | trimsizer__lsdcvs_2 | 214 | 4.3625 | trimsizer__buf_2_1v26, trimsizer__inv_2_1v26 |
+| ls2 | trimsizer__lsdcvs_4 | 285 | 4.2446 | trimsizer__buf_4_1v26, trimsizer__inv_4_1v26 |
+| ls3 | trimsizer__lspass_1 | 1093 | 3.4844 | trimsizer__buf_8_1v26, trimsizer__inv_8_1v26 |
+| ls4 | trimsizer__lspass_2 | 1117 | 3.4761 | trimsizer__buf_16_1v26, trimsizer__inv_16_1v26 |
+| ls5 | trimsizer__lspass_4 | 1071 | 3.4424 | trimsizer__clkbuf_2_1v26, trimsizer__clkinv_4_1v26 |
+| ls6 | trimsizer__lskeep_1 | 1162 | 3.2805 | trimsizer__clkbuf_4_1v26, trimsizer__clkinv_8_1v26 |
+| ls7 | trimsizer__lskeep_2 | 1131 | 3.4663 | trimsizer__clkbuf_8_1v26 |
+| ls8 | trimsizer__lskeep_4 | 1110 | 3.4961 | trimsizer__clkbuf_16_1v26 |
 
 ## Cells
 
@@ -88,7 +88,7 @@ Every row cell is used at 1.26 V and at 1.8 V; all nine converters are used.
 
 | check | result |
 |---|---|
-| merged GDS layers | 40 layer/datatypes; shapes on met1..met5 (68..72/20): 1135 / 248 / 148 / 11 / 6 |
+| merged GDS layers | 40 layer/datatypes; shapes on met1..met5 (68..72/20): 1174 / 261 / 148 / 11 / 6 |
 | Magic drc(full), flattened | 0 errors |
 | KLayout sky130A_mr.drc (feol beol offgrid floating_met) | 0 errors, 241 rules checked |
 | netgen LVS vs routed netlist | PASS (our 25 cell types against the hand-written CDL; sky130hs cells against their own Magic extraction, connectivity only) |

@@ -20,21 +20,21 @@ Peers: sky130_fd_sc_hd__tt_025C_1v80.lib; sky130_fd_sc_hs__tt_025C_1v80.lib.
 | cell | delay ps | energy fJ | hd peer | hd delay ps | hd energy fJ | delay / hd | energy / hd | hs delay ps | hs energy fJ | delay / hs | energy / hs |
 |---|---:|---:|---|---:|---:|---:|---:|---:|---:|---:|---:|
 | trimsizer__inv_1 | 89 | 41.0 | hd__inv_1 | 92 | 38.2 | 0.97 | 1.07 | 71 | 45.6 | 1.26 | 0.90 |
-| trimsizer__inv_2 | 59 | 45.3 | hd__inv_2 | 66 | 40.8 | 0.91 | 1.11 | 51 | 52.0 | 1.16 | 0.87 |
+| trimsizer__inv_2 | 60 | 45.3 | hd__inv_2 | 66 | 40.8 | 0.91 | 1.11 | 51 | 52.0 | 1.16 | 0.87 |
 | trimsizer__inv_4 | 46 | 58.4 | hd__inv_4 | 55 | 49.2 | 0.84 | 1.19 | 43 | 71.3 | 1.07 | 0.82 |
-| trimsizer__inv_8 | 43 | 88.1 | hd__inv_8 | 49 | 65.0 | 0.89 | 1.36 | 40 | 108.6 | 1.08 | 0.81 |
-| trimsizer__inv_16 | 56 | 183.0 | hd__inv_16 | 48 | 92.3 | 1.18 | 1.98 | 34 | 187.3 | 1.67 | 0.98 |
+| trimsizer__inv_8 | 40 | 86.5 | hd__inv_8 | 49 | 65.0 | 0.82 | 1.33 | 40 | 108.6 | 0.99 | 0.80 |
+| trimsizer__inv_16 | 35 | 142.3 | hd__inv_16 | 48 | 92.3 | 0.74 | 1.54 | 34 | 187.3 | 1.05 | 0.76 |
 | trimsizer__buf_1 | 108 | 53.8 | hd__buf_1 | 140 | 48.6 | 0.77 | 1.11 | 99 | 54.3 | 1.10 | 0.99 |
-| trimsizer__buf_2 | 93 | 64.1 | hd__buf_2 | 136 | 59.7 | 0.69 | 1.07 | 100 | 66.3 | 0.93 | 0.97 |
+| trimsizer__buf_2 | 93 | 64.1 | hd__buf_2 | 136 | 59.7 | 0.68 | 1.07 | 100 | 66.3 | 0.92 | 0.97 |
 | trimsizer__buf_4 | 111 | 86.3 | hd__buf_4 | 140 | 81.3 | 0.79 | 1.06 | 93 | 93.9 | 1.19 | 0.92 |
-| trimsizer__buf_8 | 104 | 137.2 | hd__buf_8 | 118 | 136.1 | 0.88 | 1.01 | 92 | 155.9 | 1.13 | 0.88 |
-| trimsizer__buf_16 | 98 | 252.9 | hd__buf_16 | 124 | 243.2 | 0.79 | 1.04 | 89 | 279.0 | 1.11 | 0.91 |
+| trimsizer__buf_8 | 104 | 142.4 | hd__buf_8 | 118 | 136.1 | 0.88 | 1.05 | 92 | 155.9 | 1.13 | 0.91 |
+| trimsizer__buf_16 | 85 | 253.0 | hd__buf_16 | 124 | 243.2 | 0.68 | 1.04 | 89 | 279.0 | 0.95 | 0.91 |
 | trimsizer__clkbuf_2 | 100 | 61.3 | hd__clkbuf_2 | 123 | 59.2 | 0.81 | 1.03 | 103 | 61.3 | 0.97 | 1.00 |
-| trimsizer__clkbuf_4 | 114 | 85.4 | hd__clkbuf_4 | 144 | 77.5 | 0.79 | 1.10 | 111 | 82.4 | 1.03 | 1.04 |
-| trimsizer__clkbuf_8 | 107 | 138.4 | hd__clkbuf_8 | 135 | 117.7 | 0.79 | 1.18 | 105 | 131.9 | 1.02 | 1.05 |
-| trimsizer__clkbuf_16 | 114 | 267.5 | hd__clkbuf_16 | 141 | 201.1 | 0.81 | 1.33 | 104 | 225.6 | 1.10 | 1.19 |
-| trimsizer__clkinv_4 | 40 | 63.7 | hd__clkinv_4 | 48 | 52.4 | 0.82 | 1.22 | 40 | 85.4 | 0.99 | 0.75 |
-| trimsizer__clkinv_8 | 40 | 80.4 | hd__clkinv_8 | 43 | 69.1 | 0.93 | 1.16 | 34 | 138.9 | 1.20 | 0.58 |
+| trimsizer__clkbuf_4 | 113 | 88.8 | hd__clkbuf_4 | 144 | 77.5 | 0.78 | 1.15 | 111 | 82.4 | 1.02 | 1.08 |
+| trimsizer__clkbuf_8 | 107 | 148.5 | hd__clkbuf_8 | 135 | 117.7 | 0.79 | 1.26 | 105 | 131.9 | 1.02 | 1.13 |
+| trimsizer__clkbuf_16 | 105 | 249.7 | hd__clkbuf_16 | 141 | 201.1 | 0.74 | 1.24 | 104 | 225.6 | 1.01 | 1.11 |
+| trimsizer__clkinv_4 | 41 | 60.5 | hd__clkinv_4 | 48 | 52.4 | 0.85 | 1.15 | 40 | 85.4 | 1.03 | 0.71 |
+| trimsizer__clkinv_8 | 34 | 90.5 | hd__clkinv_8 | 43 | 69.1 | 0.78 | 1.31 | 34 | 138.9 | 1.00 | 0.65 |
 | trimsizer__lsdcvs_1 | 230 | 99.5 | hd__lpflow_lsbuf_lh_hl_isowell_tap_1 | 275 | 147.5 | 0.84 | 0.67 | - | - | - | - |
 | trimsizer__lsdcvs_2 | 232 | 112.7 | hd__lpflow_lsbuf_lh_hl_isowell_tap_2 | 242 | 157.5 | 0.96 | 0.72 | - | - | - | - |
 | trimsizer__lsdcvs_4 | 302 | 123.7 | hd__lpflow_lsbuf_lh_hl_isowell_tap_4 | 254 | 177.1 | 1.19 | 0.70 | - | - | - | - |
@@ -43,7 +43,7 @@ Peers: sky130_fd_sc_hd__tt_025C_1v80.lib; sky130_fd_sc_hs__tt_025C_1v80.lib.
 | trimsizer__lspass_4 \* | 1082 | 199.2 | hd__lpflow_lsbuf_lh_hl_isowell_tap_4 | 254 | 177.1 | 4.26 | 1.13 | - | - | - | - |
 | trimsizer__lskeep_1 \* | 1192 | 123.3 | hd__lpflow_lsbuf_lh_hl_isowell_tap_1 | 275 | 147.5 | 4.33 | 0.84 | - | - | - | - |
 | trimsizer__lskeep_2 \* | 1151 | 143.5 | hd__lpflow_lsbuf_lh_hl_isowell_tap_2 | 242 | 157.5 | 4.75 | 0.91 | - | - | - | - |
-| trimsizer__lskeep_4 \* | 1119 | 178.5 | hd__lpflow_lsbuf_lh_hl_isowell_tap_4 | 254 | 177.1 | 4.40 | 1.01 | - | - | - | - |
+| trimsizer__lskeep_4 \* | 1119 | 178.4 | hd__lpflow_lsbuf_lh_hl_isowell_tap_4 | 254 | 177.1 | 4.40 | 1.01 | - | - | - | - |
 
 ## ss_100C_1v60 (ss, 100 C, VPWR 1.60 V, converters from VDDL 1.13 V)
 
@@ -54,21 +54,21 @@ Peers: sky130_fd_sc_hd__ss_100C_1v60.lib; no sky130hs Liberty at this corner.
 | trimsizer__inv_1 | 109 | 32.9 | hd__inv_1 | 131 | 30.9 | 0.84 | 1.06 | - | - | - | - |
 | trimsizer__inv_2 | 71 | 36.5 | hd__inv_2 | 95 | 33.2 | 0.75 | 1.10 | - | - | - | - |
 | trimsizer__inv_4 | 55 | 47.0 | hd__inv_4 | 77 | 41.0 | 0.71 | 1.15 | - | - | - | - |
-| trimsizer__inv_8 | 50 | 70.0 | hd__inv_8 | 67 | 55.4 | 0.74 | 1.26 | - | - | - | - |
-| trimsizer__inv_16 | 61 | 136.5 | hd__inv_16 | 64 | 80.4 | 0.95 | 1.70 | - | - | - | - |
+| trimsizer__inv_8 | 47 | 69.7 | hd__inv_8 | 67 | 55.4 | 0.71 | 1.26 | - | - | - | - |
+| trimsizer__inv_16 | 42 | 114.2 | hd__inv_16 | 64 | 80.4 | 0.65 | 1.42 | - | - | - | - |
 | trimsizer__buf_1 | 143 | 43.2 | hd__buf_1 | 236 | 39.4 | 0.61 | 1.10 | - | - | - | - |
-| trimsizer__buf_2 | 124 | 51.4 | hd__buf_2 | 250 | 48.5 | 0.49 | 1.06 | - | - | - | - |
+| trimsizer__buf_2 | 125 | 51.4 | hd__buf_2 | 250 | 48.5 | 0.50 | 1.06 | - | - | - | - |
 | trimsizer__buf_4 | 149 | 68.6 | hd__buf_4 | 242 | 66.7 | 0.61 | 1.03 | - | - | - | - |
-| trimsizer__buf_8 | 137 | 108.0 | hd__buf_8 | 200 | 112.3 | 0.69 | 0.96 | - | - | - | - |
-| trimsizer__buf_16 | 125 | 192.0 | hd__buf_16 | 206 | 199.8 | 0.61 | 0.96 | - | - | - | - |
+| trimsizer__buf_8 | 139 | 112.5 | hd__buf_8 | 200 | 112.3 | 0.70 | 1.00 | - | - | - | - |
+| trimsizer__buf_16 | 111 | 200.9 | hd__buf_16 | 206 | 199.8 | 0.54 | 1.01 | - | - | - | - |
 | trimsizer__clkbuf_2 | 141 | 49.0 | hd__clkbuf_2 | 207 | 48.0 | 0.68 | 1.02 | - | - | - | - |
-| trimsizer__clkbuf_4 | 163 | 67.7 | hd__clkbuf_4 | 245 | 62.8 | 0.66 | 1.08 | - | - | - | - |
-| trimsizer__clkbuf_8 | 148 | 108.4 | hd__clkbuf_8 | 229 | 95.8 | 0.65 | 1.13 | - | - | - | - |
-| trimsizer__clkbuf_16 | 150 | 197.9 | hd__clkbuf_16 | 236 | 163.5 | 0.64 | 1.21 | - | - | - | - |
-| trimsizer__clkinv_4 | 56 | 51.4 | hd__clkinv_4 | 74 | 43.9 | 0.76 | 1.17 | - | - | - | - |
-| trimsizer__clkinv_8 | 49 | 64.2 | hd__clkinv_8 | 62 | 59.4 | 0.79 | 1.08 | - | - | - | - |
-| trimsizer__lsdcvs_1 | 340 | 84.6 | hd__lpflow_lsbuf_lh_hl_isowell_tap_1 | 473 | 120.2 | 0.72 | 0.70 | - | - | - | - |
-| trimsizer__lsdcvs_2 | 343 | 97.6 | hd__lpflow_lsbuf_lh_hl_isowell_tap_2 | 422 | 128.5 | 0.81 | 0.76 | - | - | - | - |
+| trimsizer__clkbuf_4 | 162 | 70.4 | hd__clkbuf_4 | 245 | 62.8 | 0.66 | 1.12 | - | - | - | - |
+| trimsizer__clkbuf_8 | 154 | 116.6 | hd__clkbuf_8 | 229 | 95.8 | 0.67 | 1.22 | - | - | - | - |
+| trimsizer__clkbuf_16 | 141 | 195.0 | hd__clkbuf_16 | 236 | 163.5 | 0.60 | 1.19 | - | - | - | - |
+| trimsizer__clkinv_4 | 59 | 48.8 | hd__clkinv_4 | 74 | 43.9 | 0.80 | 1.11 | - | - | - | - |
+| trimsizer__clkinv_8 | 47 | 73.1 | hd__clkinv_8 | 62 | 59.4 | 0.76 | 1.23 | - | - | - | - |
+| trimsizer__lsdcvs_1 | 341 | 84.6 | hd__lpflow_lsbuf_lh_hl_isowell_tap_1 | 473 | 120.2 | 0.72 | 0.70 | - | - | - | - |
+| trimsizer__lsdcvs_2 | 343 | 97.5 | hd__lpflow_lsbuf_lh_hl_isowell_tap_2 | 422 | 128.5 | 0.81 | 0.76 | - | - | - | - |
 | trimsizer__lsdcvs_4 | 446 | 101.4 | hd__lpflow_lsbuf_lh_hl_isowell_tap_4 | 449 | 144.9 | 0.99 | 0.70 | - | - | - | - |
 
 ## tt_025C_1v26 (tt, 25 C, VPWR 1.26 V)
@@ -80,19 +80,19 @@ Peers: no sky130_fd_sc_hd Liberty at this corner; no sky130hs Liberty at this co
 | trimsizer__inv_1_1v26 | 171 | 20.2 | - | - | - | - | - | - | - | - | - |
 | trimsizer__inv_2_1v26 | 107 | 22.4 | - | - | - | - | - | - | - | - | - |
 | trimsizer__inv_4_1v26 | 80 | 28.8 | - | - | - | - | - | - | - | - | - |
-| trimsizer__inv_8_1v26 | 70 | 42.2 | - | - | - | - | - | - | - | - | - |
-| trimsizer__inv_16_1v26 | 83 | 77.9 | - | - | - | - | - | - | - | - | - |
+| trimsizer__inv_8_1v26 | 69 | 42.8 | - | - | - | - | - | - | - | - | - |
+| trimsizer__inv_16_1v26 | 60 | 70.0 | - | - | - | - | - | - | - | - | - |
 | trimsizer__buf_1_1v26 | 206 | 26.3 | - | - | - | - | - | - | - | - | - |
-| trimsizer__buf_2_1v26 | 174 | 31.3 | - | - | - | - | - | - | - | - | - |
+| trimsizer__buf_2_1v26 | 173 | 31.3 | - | - | - | - | - | - | - | - | - |
 | trimsizer__buf_4_1v26 | 222 | 41.2 | - | - | - | - | - | - | - | - | - |
-| trimsizer__buf_8_1v26 | 205 | 63.9 | - | - | - | - | - | - | - | - | - |
-| trimsizer__buf_16_1v26 | 173 | 110.3 | - | - | - | - | - | - | - | - | - |
+| trimsizer__buf_8_1v26 | 211 | 66.8 | - | - | - | - | - | - | - | - | - |
+| trimsizer__buf_16_1v26 | 163 | 119.2 | - | - | - | - | - | - | - | - | - |
 | trimsizer__clkbuf_2_1v26 | 181 | 29.8 | - | - | - | - | - | - | - | - | - |
-| trimsizer__clkbuf_4_1v26 | 224 | 40.4 | - | - | - | - | - | - | - | - | - |
-| trimsizer__clkbuf_8_1v26 | 209 | 63.4 | - | - | - | - | - | - | - | - | - |
-| trimsizer__clkbuf_16_1v26 | 215 | 109.6 | - | - | - | - | - | - | - | - | - |
-| trimsizer__clkinv_4_1v26 | 68 | 31.4 | - | - | - | - | - | - | - | - | - |
-| trimsizer__clkinv_8_1v26 | 67 | 38.9 | - | - | - | - | - | - | - | - | - |
+| trimsizer__clkbuf_4_1v26 | 225 | 42.0 | - | - | - | - | - | - | - | - | - |
+| trimsizer__clkbuf_8_1v26 | 216 | 68.4 | - | - | - | - | - | - | - | - | - |
+| trimsizer__clkbuf_16_1v26 | 209 | 112.8 | - | - | - | - | - | - | - | - | - |
+| trimsizer__clkinv_4_1v26 | 70 | 29.9 | - | - | - | - | - | - | - | - | - |
+| trimsizer__clkinv_8_1v26 | 59 | 44.9 | - | - | - | - | - | - | - | - | - |
 
 ## tt_100C_1v80 (tt, 100 C, VPWR 1.80 V, converters from VDDL 1.26 V)
 
@@ -103,19 +103,19 @@ Peers: sky130_fd_sc_hd__tt_100C_1v80.lib; sky130_fd_sc_hs__tt_100C_1v80.lib.
 | trimsizer__inv_1 | 83 | 41.5 | hd__inv_1 | 86 | 38.4 | 0.96 | 1.08 | 66 | 46.5 | 1.25 | 0.89 |
 | trimsizer__inv_2 | 55 | 46.2 | hd__inv_2 | 61 | 41.0 | 0.90 | 1.13 | 47 | 53.7 | 1.16 | 0.86 |
 | trimsizer__inv_4 | 42 | 60.6 | hd__inv_4 | 51 | 49.8 | 0.83 | 1.22 | 39 | 75.3 | 1.07 | 0.81 |
-| trimsizer__inv_8 | 39 | 93.9 | hd__inv_8 | 45 | 66.4 | 0.88 | 1.41 | 34 | 117.1 | 1.15 | 0.80 |
-| trimsizer__inv_16 | 53 | 202.9 | hd__inv_16 | 44 | 95.1 | 1.20 | 2.13 | 30 | 204.7 | 1.76 | 0.99 |
+| trimsizer__inv_8 | 36 | 91.1 | hd__inv_8 | 45 | 66.4 | 0.81 | 1.37 | 34 | 117.1 | 1.05 | 0.78 |
+| trimsizer__inv_16 | 32 | 152.3 | hd__inv_16 | 44 | 95.1 | 0.72 | 1.60 | 30 | 204.7 | 1.06 | 0.74 |
 | trimsizer__buf_1 | 105 | 54.8 | hd__buf_1 | 140 | 49.1 | 0.75 | 1.12 | 98 | 56.1 | 1.08 | 0.98 |
-| trimsizer__buf_2 | 92 | 65.6 | hd__buf_2 | 136 | 60.6 | 0.67 | 1.08 | 98 | 68.4 | 0.93 | 0.96 |
+| trimsizer__buf_2 | 92 | 65.6 | hd__buf_2 | 136 | 60.6 | 0.68 | 1.08 | 98 | 68.4 | 0.94 | 0.96 |
 | trimsizer__buf_4 | 108 | 90.1 | hd__buf_4 | 135 | 83.6 | 0.80 | 1.08 | 93 | 99.5 | 1.16 | 0.91 |
-| trimsizer__buf_8 | 101 | 147.2 | hd__buf_8 | 113 | 139.9 | 0.90 | 1.05 | 89 | 166.6 | 1.14 | 0.88 |
-| trimsizer__buf_16 | 98 | 278.8 | hd__buf_16 | 119 | 250.7 | 0.83 | 1.11 | 86 | 302.3 | 1.14 | 0.92 |
+| trimsizer__buf_8 | 101 | 151.5 | hd__buf_8 | 113 | 139.9 | 0.90 | 1.08 | 89 | 166.6 | 1.14 | 0.91 |
+| trimsizer__buf_16 | 82 | 270.5 | hd__buf_16 | 119 | 250.7 | 0.70 | 1.08 | 86 | 302.3 | 0.96 | 0.89 |
 | trimsizer__clkbuf_2 | 101 | 62.6 | hd__clkbuf_2 | 122 | 59.9 | 0.82 | 1.05 | 102 | 63.0 | 0.99 | 0.99 |
-| trimsizer__clkbuf_4 | 115 | 89.9 | hd__clkbuf_4 | 139 | 79.1 | 0.83 | 1.14 | 111 | 86.4 | 1.04 | 1.04 |
-| trimsizer__clkbuf_8 | 107 | 150.6 | hd__clkbuf_8 | 130 | 121.2 | 0.82 | 1.24 | 102 | 140.8 | 1.05 | 1.07 |
-| trimsizer__clkbuf_16 | 114 | 305.3 | hd__clkbuf_16 | 135 | 208.4 | 0.85 | 1.47 | 101 | 247.7 | 1.13 | 1.23 |
-| trimsizer__clkinv_4 | 43 | 66.2 | hd__clkinv_4 | 48 | 53.0 | 0.88 | 1.25 | 43 | 91.6 | 1.00 | 0.72 |
-| trimsizer__clkinv_8 | 37 | 85.0 | hd__clkinv_8 | 41 | 70.4 | 0.91 | 1.21 | 36 | 150.8 | 1.05 | 0.56 |
+| trimsizer__clkbuf_4 | 116 | 93.8 | hd__clkbuf_4 | 139 | 79.1 | 0.83 | 1.19 | 111 | 86.4 | 1.05 | 1.09 |
+| trimsizer__clkbuf_8 | 110 | 160.8 | hd__clkbuf_8 | 130 | 121.2 | 0.84 | 1.33 | 102 | 140.8 | 1.08 | 1.14 |
+| trimsizer__clkbuf_16 | 102 | 275.4 | hd__clkbuf_16 | 135 | 208.4 | 0.76 | 1.32 | 101 | 247.7 | 1.01 | 1.11 |
+| trimsizer__clkinv_4 | 44 | 62.7 | hd__clkinv_4 | 48 | 53.0 | 0.91 | 1.18 | 43 | 91.6 | 1.03 | 0.68 |
+| trimsizer__clkinv_8 | 35 | 94.8 | hd__clkinv_8 | 41 | 70.4 | 0.86 | 1.35 | 36 | 150.8 | 0.99 | 0.63 |
 | trimsizer__lsdcvs_1 | 212 | 102.6 | hd__lpflow_lsbuf_lh_hl_isowell_tap_1 | 278 | 151.9 | 0.76 | 0.68 | - | - | - | - |
 | trimsizer__lsdcvs_2 | 212 | 117.0 | hd__lpflow_lsbuf_lh_hl_isowell_tap_2 | 246 | 162.4 | 0.86 | 0.72 | - | - | - | - |
 | trimsizer__lsdcvs_4 | 280 | 131.6 | hd__lpflow_lsbuf_lh_hl_isowell_tap_4 | 260 | 183.6 | 1.08 | 0.72 | - | - | - | - |
@@ -133,23 +133,23 @@ Peers: sky130_fd_sc_hd__ss_n40C_1v60.lib; no sky130hs Liberty at this corner.
 | cell | delay ps | energy fJ | hd peer | hd delay ps | hd energy fJ | delay / hd | energy / hd | hs delay ps | hs energy fJ | delay / hs | energy / hs |
 |---|---:|---:|---|---:|---:|---:|---:|---:|---:|---:|---:|
 | trimsizer__inv_1 | 139 | 32.5 | hd__inv_1 | 167 | 30.7 | 0.83 | 1.06 | - | - | - | - |
-| trimsizer__inv_2 | 89 | 35.8 | hd__inv_2 | 122 | 32.8 | 0.73 | 1.09 | - | - | - | - |
+| trimsizer__inv_2 | 89 | 35.8 | hd__inv_2 | 122 | 32.8 | 0.74 | 1.09 | - | - | - | - |
 | trimsizer__inv_4 | 69 | 45.7 | hd__inv_4 | 100 | 40.5 | 0.69 | 1.13 | - | - | - | - |
-| trimsizer__inv_8 | 62 | 66.7 | hd__inv_8 | 86 | 54.9 | 0.72 | 1.22 | - | - | - | - |
-| trimsizer__inv_16 | 75 | 123.0 | hd__inv_16 | 81 | 79.7 | 0.92 | 1.54 | - | - | - | - |
+| trimsizer__inv_8 | 60 | 67.7 | hd__inv_8 | 86 | 54.9 | 0.70 | 1.23 | - | - | - | - |
+| trimsizer__inv_16 | 53 | 110.2 | hd__inv_16 | 81 | 79.7 | 0.65 | 1.38 | - | - | - | - |
 | trimsizer__buf_1 | 164 | 42.1 | hd__buf_1 | 292 | 38.9 | 0.56 | 1.08 | - | - | - | - |
-| trimsizer__buf_2 | 136 | 49.9 | hd__buf_2 | 264 | 47.3 | 0.52 | 1.05 | - | - | - | - |
+| trimsizer__buf_2 | 135 | 49.9 | hd__buf_2 | 264 | 47.3 | 0.51 | 1.05 | - | - | - | - |
 | trimsizer__buf_4 | 170 | 65.7 | hd__buf_4 | 291 | 64.4 | 0.58 | 1.02 | - | - | - | - |
-| trimsizer__buf_8 | 157 | 101.4 | hd__buf_8 | 245 | 107.5 | 0.64 | 0.94 | - | - | - | - |
-| trimsizer__buf_16 | 137 | 174.4 | hd__buf_16 | 255 | 192.0 | 0.54 | 0.91 | - | - | - | - |
+| trimsizer__buf_8 | 161 | 106.2 | hd__buf_8 | 245 | 107.5 | 0.66 | 0.99 | - | - | - | - |
+| trimsizer__buf_16 | 127 | 188.7 | hd__buf_16 | 255 | 192.0 | 0.50 | 0.98 | - | - | - | - |
 | trimsizer__clkbuf_2 | 145 | 47.5 | hd__clkbuf_2 | 226 | 46.9 | 0.64 | 1.01 | - | - | - | - |
-| trimsizer__clkbuf_4 | 173 | 64.5 | hd__clkbuf_4 | 287 | 61.0 | 0.60 | 1.06 | - | - | - | - |
-| trimsizer__clkbuf_8 | 161 | 100.7 | hd__clkbuf_8 | 276 | 92.2 | 0.58 | 1.09 | - | - | - | - |
-| trimsizer__clkbuf_16 | 166 | 174.0 | hd__clkbuf_16 | 291 | 156.5 | 0.57 | 1.11 | - | - | - | - |
-| trimsizer__clkinv_4 | 59 | 49.8 | hd__clkinv_4 | 85 | 43.2 | 0.70 | 1.15 | - | - | - | - |
-| trimsizer__clkinv_8 | 59 | 61.5 | hd__clkinv_8 | 74 | 58.7 | 0.80 | 1.05 | - | - | - | - |
+| trimsizer__clkbuf_4 | 173 | 67.0 | hd__clkbuf_4 | 287 | 61.0 | 0.60 | 1.10 | - | - | - | - |
+| trimsizer__clkbuf_8 | 165 | 108.8 | hd__clkbuf_8 | 276 | 92.2 | 0.60 | 1.18 | - | - | - | - |
+| trimsizer__clkbuf_16 | 161 | 179.2 | hd__clkbuf_16 | 291 | 156.5 | 0.55 | 1.14 | - | - | - | - |
+| trimsizer__clkinv_4 | 61 | 47.4 | hd__clkinv_4 | 85 | 43.2 | 0.72 | 1.10 | - | - | - | - |
+| trimsizer__clkinv_8 | 52 | 70.9 | hd__clkinv_8 | 74 | 58.7 | 0.71 | 1.21 | - | - | - | - |
 | trimsizer__lsdcvs_1 | 701 | 83.3 | hd__lpflow_lsbuf_lh_hl_isowell_tap_1 | 572 | 112.0 | 1.23 | 0.74 | - | - | - | - |
-| trimsizer__lsdcvs_2 | 708 | 94.0 | hd__lpflow_lsbuf_lh_hl_isowell_tap_2 | 480 | 119.5 | 1.48 | 0.79 | - | - | - | - |
+| trimsizer__lsdcvs_2 | 709 | 94.0 | hd__lpflow_lsbuf_lh_hl_isowell_tap_2 | 480 | 119.5 | 1.48 | 0.79 | - | - | - | - |
 | trimsizer__lsdcvs_4 | 844 | 96.9 | hd__lpflow_lsbuf_lh_hl_isowell_tap_4 | 524 | 134.9 | 1.61 | 0.72 | - | - | - | - |
 
 ## ff_n40C_1v95 (ff, -40 C, VPWR 1.95 V, converters from VDDL 1.39 V)
@@ -161,19 +161,19 @@ Peers: sky130_fd_sc_hd__ff_n40C_1v95.lib; no sky130hs Liberty at this corner.
 | trimsizer__inv_1 | 81 | 47.6 | hd__inv_1 | 72 | 44.3 | 1.11 | 1.08 | - | - | - | - |
 | trimsizer__inv_2 | 54 | 52.7 | hd__inv_2 | 53 | 47.0 | 1.03 | 1.12 | - | - | - | - |
 | trimsizer__inv_4 | 42 | 68.6 | hd__inv_4 | 45 | 56.7 | 0.94 | 1.21 | - | - | - | - |
-| trimsizer__inv_8 | 40 | 106.0 | hd__inv_8 | 39 | 74.3 | 1.01 | 1.43 | - | - | - | - |
-| trimsizer__inv_16 | 55 | 237.4 | hd__inv_16 | 39 | 105.1 | 1.41 | 2.26 | - | - | - | - |
+| trimsizer__inv_8 | 37 | 102.3 | hd__inv_8 | 39 | 74.3 | 0.94 | 1.38 | - | - | - | - |
+| trimsizer__inv_16 | 33 | 170.7 | hd__inv_16 | 39 | 105.1 | 0.84 | 1.62 | - | - | - | - |
 | trimsizer__buf_1 | 91 | 62.5 | hd__buf_1 | 98 | 55.9 | 0.93 | 1.12 | - | - | - | - |
-| trimsizer__buf_2 | 78 | 74.5 | hd__buf_2 | 93 | 68.2 | 0.84 | 1.09 | - | - | - | - |
+| trimsizer__buf_2 | 77 | 74.5 | hd__buf_2 | 93 | 68.2 | 0.83 | 1.09 | - | - | - | - |
 | trimsizer__buf_4 | 93 | 101.6 | hd__buf_4 | 97 | 92.7 | 0.96 | 1.10 | - | - | - | - |
-| trimsizer__buf_8 | 88 | 165.0 | hd__buf_8 | 84 | 154.9 | 1.05 | 1.07 | - | - | - | - |
-| trimsizer__buf_16 | 84 | 319.2 | hd__buf_16 | 89 | 277.9 | 0.95 | 1.15 | - | - | - | - |
+| trimsizer__buf_8 | 88 | 169.9 | hd__buf_8 | 84 | 154.9 | 1.05 | 1.10 | - | - | - | - |
+| trimsizer__buf_16 | 72 | 301.3 | hd__buf_16 | 89 | 277.9 | 0.81 | 1.08 | - | - | - | - |
 | trimsizer__clkbuf_2 | 82 | 71.2 | hd__clkbuf_2 | 89 | 67.8 | 0.93 | 1.05 | - | - | - | - |
-| trimsizer__clkbuf_4 | 96 | 100.9 | hd__clkbuf_4 | 102 | 88.8 | 0.94 | 1.14 | - | - | - | - |
-| trimsizer__clkbuf_8 | 90 | 167.2 | hd__clkbuf_8 | 97 | 135.2 | 0.94 | 1.24 | - | - | - | - |
-| trimsizer__clkbuf_16 | 97 | 346.9 | hd__clkbuf_16 | 101 | 231.4 | 0.96 | 1.50 | - | - | - | - |
-| trimsizer__clkinv_4 | 36 | 74.5 | hd__clkinv_4 | 39 | 60.0 | 0.93 | 1.24 | - | - | - | - |
-| trimsizer__clkinv_8 | 37 | 95.8 | hd__clkinv_8 | 35 | 78.7 | 1.05 | 1.22 | - | - | - | - |
+| trimsizer__clkbuf_4 | 95 | 105.2 | hd__clkbuf_4 | 102 | 88.8 | 0.93 | 1.18 | - | - | - | - |
+| trimsizer__clkbuf_8 | 90 | 178.5 | hd__clkbuf_8 | 97 | 135.2 | 0.94 | 1.32 | - | - | - | - |
+| trimsizer__clkbuf_16 | 89 | 303.1 | hd__clkbuf_16 | 101 | 231.4 | 0.88 | 1.31 | - | - | - | - |
+| trimsizer__clkinv_4 | 38 | 70.7 | hd__clkinv_4 | 39 | 60.0 | 0.96 | 1.18 | - | - | - | - |
+| trimsizer__clkinv_8 | 30 | 106.3 | hd__clkinv_8 | 35 | 78.7 | 0.86 | 1.35 | - | - | - | - |
 | trimsizer__lsdcvs_1 | 166 | 113.1 | hd__lpflow_lsbuf_lh_hl_isowell_tap_1 | 194 | 173.2 | 0.86 | 0.65 | - | - | - | - |
 | trimsizer__lsdcvs_2 | 168 | 127.3 | hd__lpflow_lsbuf_lh_hl_isowell_tap_2 | 169 | 184.0 | 0.99 | 0.69 | - | - | - | - |
 | trimsizer__lsdcvs_4 | 218 | 143.2 | hd__lpflow_lsbuf_lh_hl_isowell_tap_4 | 176 | 206.5 | 1.24 | 0.69 | - | - | - | - |
@@ -193,19 +193,19 @@ Peers: sky130_fd_sc_hd__ff_100C_1v95.lib; no sky130hs Liberty at this corner.
 | trimsizer__inv_1 | 71 | 48.9 | hd__inv_1 | 65 | 45.1 | 1.10 | 1.09 | - | - | - | - |
 | trimsizer__inv_2 | 48 | 55.7 | hd__inv_2 | 46 | 48.9 | 1.03 | 1.14 | - | - | - | - |
 | trimsizer__inv_4 | 37 | 76.2 | hd__inv_4 | 38 | 60.5 | 0.95 | 1.26 | - | - | - | - |
-| trimsizer__inv_8 | 35 | 124.8 | hd__inv_8 | 33 | 83.0 | 1.05 | 1.50 | - | - | - | - |
-| trimsizer__inv_16 | 50 | 295.7 | hd__inv_16 | 34 | 122.2 | 1.48 | 2.42 | - | - | - | - |
+| trimsizer__inv_8 | 31 | 118.0 | hd__inv_8 | 33 | 83.0 | 0.93 | 1.42 | - | - | - | - |
+| trimsizer__inv_16 | 28 | 204.6 | hd__inv_16 | 34 | 122.2 | 0.82 | 1.67 | - | - | - | - |
 | trimsizer__buf_1 | 87 | 65.2 | hd__buf_1 | 96 | 57.4 | 0.91 | 1.14 | - | - | - | - |
-| trimsizer__buf_2 | 76 | 78.9 | hd__buf_2 | 93 | 71.2 | 0.81 | 1.11 | - | - | - | - |
+| trimsizer__buf_2 | 76 | 78.9 | hd__buf_2 | 93 | 71.2 | 0.82 | 1.11 | - | - | - | - |
 | trimsizer__buf_4 | 90 | 113.1 | hd__buf_4 | 92 | 100.5 | 0.97 | 1.13 | - | - | - | - |
-| trimsizer__buf_8 | 85 | 194.2 | hd__buf_8 | 79 | 168.6 | 1.08 | 1.15 | - | - | - | - |
-| trimsizer__buf_16 | 85 | 393.3 | hd__buf_16 | 84 | 304.9 | 1.01 | 1.29 | - | - | - | - |
+| trimsizer__buf_8 | 85 | 196.4 | hd__buf_8 | 79 | 168.6 | 1.07 | 1.17 | - | - | - | - |
+| trimsizer__buf_16 | 69 | 351.7 | hd__buf_16 | 84 | 304.9 | 0.82 | 1.15 | - | - | - | - |
 | trimsizer__clkbuf_2 | 82 | 74.9 | hd__clkbuf_2 | 88 | 69.9 | 0.93 | 1.07 | - | - | - | - |
-| trimsizer__clkbuf_4 | 93 | 113.7 | hd__clkbuf_4 | 98 | 94.1 | 0.95 | 1.21 | - | - | - | - |
-| trimsizer__clkbuf_8 | 88 | 201.6 | hd__clkbuf_8 | 92 | 147.0 | 0.96 | 1.37 | - | - | - | - |
-| trimsizer__clkbuf_16 | 98 | 448.9 | hd__clkbuf_16 | 96 | 256.7 | 1.02 | 1.75 | - | - | - | - |
-| trimsizer__clkinv_4 | 35 | 82.8 | hd__clkinv_4 | 36 | 63.4 | 0.96 | 1.31 | - | - | - | - |
-| trimsizer__clkinv_8 | 31 | 110.6 | hd__clkinv_8 | 31 | 86.1 | 1.02 | 1.28 | - | - | - | - |
+| trimsizer__clkbuf_4 | 94 | 119.6 | hd__clkbuf_4 | 98 | 94.1 | 0.95 | 1.27 | - | - | - | - |
+| trimsizer__clkbuf_8 | 89 | 212.9 | hd__clkbuf_8 | 92 | 147.0 | 0.97 | 1.45 | - | - | - | - |
+| trimsizer__clkbuf_16 | 86 | 372.6 | hd__clkbuf_16 | 96 | 256.7 | 0.90 | 1.45 | - | - | - | - |
+| trimsizer__clkinv_4 | 36 | 77.7 | hd__clkinv_4 | 36 | 63.4 | 0.99 | 1.23 | - | - | - | - |
+| trimsizer__clkinv_8 | 28 | 121.4 | hd__clkinv_8 | 31 | 86.1 | 0.92 | 1.41 | - | - | - | - |
 | trimsizer__lsdcvs_1 | 152 | 119.4 | hd__lpflow_lsbuf_lh_hl_isowell_tap_1 | 195 | 186.2 | 0.78 | 0.64 | - | - | - | - |
 | trimsizer__lsdcvs_2 | 152 | 136.0 | hd__lpflow_lsbuf_lh_hl_isowell_tap_2 | 174 | 199.0 | 0.87 | 0.68 | - | - | - | - |
 | trimsizer__lsdcvs_4 | 203 | 163.3 | hd__lpflow_lsbuf_lh_hl_isowell_tap_4 | 183 | 228.8 | 1.11 | 0.71 | - | - | - | - |
@@ -222,22 +222,22 @@ Peers: no sky130_fd_sc_hd Liberty at this corner; no sky130hs Liberty at this co
 
 | cell | delay ps | energy fJ | hd peer | hd delay ps | hd energy fJ | delay / hd | energy / hd | hs delay ps | hs energy fJ | delay / hs | energy / hs |
 |---|---:|---:|---|---:|---:|---:|---:|---:|---:|---:|---:|
-| trimsizer__inv_1_1v26 | 213 | 16.5 | - | - | - | - | - | - | - | - | - |
+| trimsizer__inv_1_1v26 | 214 | 16.5 | - | - | - | - | - | - | - | - | - |
 | trimsizer__inv_2_1v26 | 132 | 18.4 | - | - | - | - | - | - | - | - | - |
 | trimsizer__inv_4_1v26 | 97 | 23.9 | - | - | - | - | - | - | - | - | - |
-| trimsizer__inv_8_1v26 | 82 | 35.3 | - | - | - | - | - | - | - | - | - |
-| trimsizer__inv_16_1v26 | 94 | 65.0 | - | - | - | - | - | - | - | - | - |
+| trimsizer__inv_8_1v26 | 83 | 35.9 | - | - | - | - | - | - | - | - | - |
+| trimsizer__inv_16_1v26 | 71 | 59.2 | - | - | - | - | - | - | - | - | - |
 | trimsizer__buf_1_1v26 | 280 | 21.5 | - | - | - | - | - | - | - | - | - |
-| trimsizer__buf_2_1v26 | 247 | 25.5 | - | - | - | - | - | - | - | - | - |
+| trimsizer__buf_2_1v26 | 244 | 25.5 | - | - | - | - | - | - | - | - | - |
 | trimsizer__buf_4_1v26 | 313 | 33.6 | - | - | - | - | - | - | - | - | - |
-| trimsizer__buf_8_1v26 | 287 | 52.3 | - | - | - | - | - | - | - | - | - |
-| trimsizer__buf_16_1v26 | 237 | 91.2 | - | - | - | - | - | - | - | - | - |
+| trimsizer__buf_8_1v26 | 296 | 54.7 | - | - | - | - | - | - | - | - | - |
+| trimsizer__buf_16_1v26 | 227 | 98.0 | - | - | - | - | - | - | - | - | - |
 | trimsizer__clkbuf_2_1v26 | 268 | 24.3 | - | - | - | - | - | - | - | - | - |
-| trimsizer__clkbuf_4_1v26 | 317 | 33.0 | - | - | - | - | - | - | - | - | - |
-| trimsizer__clkbuf_8_1v26 | 292 | 51.8 | - | - | - | - | - | - | - | - | - |
-| trimsizer__clkbuf_16_1v26 | 298 | 90.0 | - | - | - | - | - | - | - | - | - |
-| trimsizer__clkinv_4_1v26 | 91 | 26.1 | - | - | - | - | - | - | - | - | - |
-| trimsizer__clkinv_8_1v26 | 78 | 32.5 | - | - | - | - | - | - | - | - | - |
+| trimsizer__clkbuf_4_1v26 | 317 | 34.2 | - | - | - | - | - | - | - | - | - |
+| trimsizer__clkbuf_8_1v26 | 302 | 55.9 | - | - | - | - | - | - | - | - | - |
+| trimsizer__clkbuf_16_1v26 | 293 | 92.4 | - | - | - | - | - | - | - | - | - |
+| trimsizer__clkinv_4_1v26 | 97 | 24.8 | - | - | - | - | - | - | - | - | - |
+| trimsizer__clkinv_8_1v26 | 77 | 37.7 | - | - | - | - | - | - | - | - | - |
 
 ## ss_n40C_1v13 (ss, -40 C, VPWR 1.13 V)
 
@@ -248,19 +248,19 @@ Peers: no sky130_fd_sc_hd Liberty at this corner; no sky130hs Liberty at this co
 | trimsizer__inv_1_1v26 | 531 | 16.2 | - | - | - | - | - | - | - | - | - |
 | trimsizer__inv_2_1v26 | 308 | 17.9 | - | - | - | - | - | - | - | - | - |
 | trimsizer__inv_4_1v26 | 211 | 23.2 | - | - | - | - | - | - | - | - | - |
-| trimsizer__inv_8_1v26 | 165 | 34.1 | - | - | - | - | - | - | - | - | - |
-| trimsizer__inv_16_1v26 | 176 | 61.8 | - | - | - | - | - | - | - | - | - |
+| trimsizer__inv_8_1v26 | 177 | 35.3 | - | - | - | - | - | - | - | - | - |
+| trimsizer__inv_16_1v26 | 146 | 58.9 | - | - | - | - | - | - | - | - | - |
 | trimsizer__buf_1_1v26 | 588 | 20.8 | - | - | - | - | - | - | - | - | - |
-| trimsizer__buf_2_1v26 | 486 | 24.4 | - | - | - | - | - | - | - | - | - |
+| trimsizer__buf_2_1v26 | 480 | 24.4 | - | - | - | - | - | - | - | - | - |
 | trimsizer__buf_4_1v26 | 669 | 32.0 | - | - | - | - | - | - | - | - | - |
-| trimsizer__buf_8_1v26 | 618 | 49.5 | - | - | - | - | - | - | - | - | - |
-| trimsizer__buf_16_1v26 | 482 | 85.6 | - | - | - | - | - | - | - | - | - |
+| trimsizer__buf_8_1v26 | 649 | 51.8 | - | - | - | - | - | - | - | - | - |
+| trimsizer__buf_16_1v26 | 494 | 92.4 | - | - | - | - | - | - | - | - | - |
 | trimsizer__clkbuf_2_1v26 | 484 | 23.1 | - | - | - | - | - | - | - | - | - |
-| trimsizer__clkbuf_4_1v26 | 663 | 31.3 | - | - | - | - | - | - | - | - | - |
-| trimsizer__clkbuf_8_1v26 | 620 | 48.9 | - | - | - | - | - | - | - | - | - |
-| trimsizer__clkbuf_16_1v26 | 637 | 84.6 | - | - | - | - | - | - | - | - | - |
-| trimsizer__clkinv_4_1v26 | 163 | 25.1 | - | - | - | - | - | - | - | - | - |
-| trimsizer__clkinv_8_1v26 | 156 | 31.3 | - | - | - | - | - | - | - | - | - |
+| trimsizer__clkbuf_4_1v26 | 677 | 32.6 | - | - | - | - | - | - | - | - | - |
+| trimsizer__clkbuf_8_1v26 | 659 | 52.9 | - | - | - | - | - | - | - | - | - |
+| trimsizer__clkbuf_16_1v26 | 647 | 87.0 | - | - | - | - | - | - | - | - | - |
+| trimsizer__clkinv_4_1v26 | 171 | 23.9 | - | - | - | - | - | - | - | - | - |
+| trimsizer__clkinv_8_1v26 | 143 | 37.0 | - | - | - | - | - | - | - | - | - |
 
 ## ff_n40C_1v39 (ff, -40 C, VPWR 1.39 V)
 
@@ -271,17 +271,17 @@ Peers: no sky130_fd_sc_hd Liberty at this corner; no sky130hs Liberty at this co
 | trimsizer__inv_1_1v26 | 138 | 24.2 | - | - | - | - | - | - | - | - | - |
 | trimsizer__inv_2_1v26 | 88 | 26.7 | - | - | - | - | - | - | - | - | - |
 | trimsizer__inv_4_1v26 | 67 | 33.9 | - | - | - | - | - | - | - | - | - |
-| trimsizer__inv_8_1v26 | 60 | 49.6 | - | - | - | - | - | - | - | - | - |
-| trimsizer__inv_16_1v26 | 73 | 92.7 | - | - | - | - | - | - | - | - | - |
+| trimsizer__inv_8_1v26 | 59 | 50.0 | - | - | - | - | - | - | - | - | - |
+| trimsizer__inv_16_1v26 | 52 | 81.4 | - | - | - | - | - | - | - | - | - |
 | trimsizer__buf_1_1v26 | 158 | 31.5 | - | - | - | - | - | - | - | - | - |
-| trimsizer__buf_2_1v26 | 130 | 37.4 | - | - | - | - | - | - | - | - | - |
+| trimsizer__buf_2_1v26 | 129 | 37.4 | - | - | - | - | - | - | - | - | - |
 | trimsizer__buf_4_1v26 | 164 | 49.4 | - | - | - | - | - | - | - | - | - |
-| trimsizer__buf_8_1v26 | 153 | 76.3 | - | - | - | - | - | - | - | - | - |
-| trimsizer__buf_16_1v26 | 132 | 131.7 | - | - | - | - | - | - | - | - | - |
+| trimsizer__buf_8_1v26 | 157 | 80.0 | - | - | - | - | - | - | - | - | - |
+| trimsizer__buf_16_1v26 | 123 | 141.8 | - | - | - | - | - | - | - | - | - |
 | trimsizer__clkbuf_2_1v26 | 134 | 35.7 | - | - | - | - | - | - | - | - | - |
-| trimsizer__clkbuf_4_1v26 | 166 | 48.6 | - | - | - | - | - | - | - | - | - |
-| trimsizer__clkbuf_8_1v26 | 156 | 75.9 | - | - | - | - | - | - | - | - | - |
-| trimsizer__clkbuf_16_1v26 | 161 | 131.9 | - | - | - | - | - | - | - | - | - |
-| trimsizer__clkinv_4_1v26 | 57 | 37.0 | - | - | - | - | - | - | - | - | - |
-| trimsizer__clkinv_8_1v26 | 57 | 45.6 | - | - | - | - | - | - | - | - | - |
+| trimsizer__clkbuf_4_1v26 | 167 | 50.4 | - | - | - | - | - | - | - | - | - |
+| trimsizer__clkbuf_8_1v26 | 161 | 82.0 | - | - | - | - | - | - | - | - | - |
+| trimsizer__clkbuf_16_1v26 | 156 | 135.1 | - | - | - | - | - | - | - | - | - |
+| trimsizer__clkinv_4_1v26 | 60 | 35.2 | - | - | - | - | - | - | - | - | - |
+| trimsizer__clkinv_8_1v26 | 50 | 52.4 | - | - | - | - | - | - | - | - | - |
 

@@ -13,19 +13,19 @@ changes in % of the C-only figure; cin is the input capacitance the bench measur
 | trimsizer__inv_1 | 9 | 81.3 / 89.2 | +9.8 | 49.1 / 53.1 | +8.2 | +9.6 | +13.5 / +11.3 | +2.3 | +7.9 |
 | trimsizer__inv_2 | 22 | 53.6 / 59.4 | +10.8 | 36.1 / 39.7 | +9.9 | +10.6 | +16.2 / +9.9 | +3.3 | +6.7 |
 | trimsizer__inv_4 | 60 | 41.1 / 47.7 | +16.2 | 26.5 / 32.2 | +21.3 | +19.5 | +18.4 / +10.8 | +5.9 | +6.3 |
-| trimsizer__inv_8 | 134 | 33.1 / 45.2 | +36.5 | 20.4 / 33.0 | +61.8 | +42.4 | +17.4 / +19.3 | +8.3 | +6.0 |
-| trimsizer__inv_16 | 274 | 28.3 / 57.8 | +104.2 | 16.5 / 45.9 | +178.5 | +113.2 | +40.9 / +54.1 | +21.6 | +5.9 |
+| trimsizer__inv_8 | 148 | 35.9 / 41.9 | +16.8 | 20.8 / 25.5 | +22.2 | +19.2 | +19.3 / +15.5 | +11.8 | +10.3 |
+| trimsizer__inv_16 | 308 | 31.0 / 37.2 | +19.8 | 17.1 / 22.2 | +29.8 | +21.7 | +15.5 / +19.1 | +15.8 | +10.3 |
 | trimsizer__buf_1 | 20 | 99.4 / 108.4 | +9.1 | 93.0 / 99.1 | +6.6 | +6.4 | +12.8 / +11.6 | -0.9 | +2.1 |
-| trimsizer__buf_2 | 51 | 85.0 / 92.1 | +8.4 | 88.4 / 93.4 | +5.6 | +5.5 | +17.1 / +11.9 | -0.9 | +1.8 |
+| trimsizer__buf_2 | 51 | 85.7 / 92.8 | +8.2 | 87.6 / 92.6 | +5.7 | +5.6 | +17.1 / +12.0 | -0.9 | +1.7 |
 | trimsizer__buf_4 | 83 | 81.5 / 88.9 | +9.1 | 105.8 / 112.9 | +6.7 | +6.8 | +23.4 / +12.5 | -0.5 | +1.7 |
-| trimsizer__buf_8 | 176 | 71.1 / 81.6 | +14.8 | 95.1 / 106.0 | +11.5 | +11.5 | +38.8 / +23.6 | +0.3 | +1.5 |
-| trimsizer__buf_16 | 392 | 54.5 / 83.1 | +52.6 | 74.0 / 100.6 | +35.9 | +35.6 | +102.9 / +78.7 | +4.4 | +1.4 |
+| trimsizer__buf_8 | 191 | 74.4 / 80.0 | +7.5 | 99.6 / 106.3 | +6.7 | +6.8 | +25.1 / +13.2 | -2.0 | +1.3 |
+| trimsizer__buf_16 | 435 | 61.5 / 67.1 | +9.0 | 77.8 / 86.2 | +10.7 | +10.6 | +26.6 / +25.0 | -2.8 | -0.8 |
 | trimsizer__clkbuf_2 | 51 | 94.5 / 100.3 | +6.2 | 94.6 / 99.8 | +5.5 | +5.1 | +15.8 / +13.9 | -1.3 | +1.5 |
-| trimsizer__clkbuf_4 | 83 | 108.4 / 114.8 | +5.9 | 108.4 / 116.2 | +7.2 | +7.0 | +17.8 / +14.9 | -0.8 | +1.4 |
-| trimsizer__clkbuf_8 | 176 | 97.2 / 106.4 | +9.4 | 97.3 / 109.1 | +12.1 | +12.0 | +28.3 / +26.3 | +0.1 | +1.5 |
-| trimsizer__clkbuf_16 | 355 | 91.8 / 113.4 | +23.5 | 92.3 / 116.5 | +26.3 | +26.0 | +60.7 / +67.1 | +8.4 | +1.4 |
-| trimsizer__clkinv_4 | 78 | 34.1 / 41.9 | +22.8 | 34.2 / 41.6 | +21.7 | +27.1 | +15.7 / +15.0 | +7.0 | +6.9 |
-| trimsizer__clkinv_8 | 121 | 31.9 / 42.8 | +34.1 | 26.7 / 37.7 | +41.0 | +39.9 | +15.7 / +14.6 | +8.5 | +6.7 |
+| trimsizer__clkbuf_4 | 83 | 107.4 / 114.8 | +7.0 | 107.7 / 115.0 | +6.8 | +6.9 | +19.6 / +12.9 | -0.2 | +1.5 |
+| trimsizer__clkbuf_8 | 190 | 102.6 / 109.0 | +6.2 | 101.3 / 109.0 | +7.6 | +7.3 | +19.2 / +13.8 | -1.4 | +1.5 |
+| trimsizer__clkbuf_16 | 394 | 95.0 / 99.8 | +5.1 | 97.2 / 106.6 | +9.7 | +9.7 | +18.8 / +21.3 | -2.1 | -0.8 |
+| trimsizer__clkinv_4 | 78 | 35.7 / 43.0 | +20.5 | 36.3 / 43.0 | +18.7 | +24.5 | +16.7 / +15.1 | +6.6 | +8.0 |
+| trimsizer__clkinv_8 | 155 | 30.4 / 36.0 | +18.2 | 28.7 / 35.2 | +22.6 | +21.0 | +13.6 / +19.6 | +13.0 | +10.9 |
 
 ## Up-converters (from VDDL 1.26 V)
 
@@ -43,7 +43,7 @@ changes in % of the C-only figure; cin is the input capacitance the bench measur
 
 ## The choice
 
-The largest change of a delay at 10 fF is 179 % (trimsizer__inv_16 tpd_fall), over the 2 % at which the
+The largest change of a delay at 10 fF is 30 % (trimsizer__inv_16 tpd_fall), over the 2 % at which the
 published figures must include the resistance: the benches (`make sim`), the characterisation
 (`make views`, every Liberty) and the sizing loop read the R and C view (`build/pex`,
 `TS_PEX_VIEW=rc`, the default of `gen/build.tcl`). The C-only view stays as `build/pexc` for this table.
