@@ -29,7 +29,8 @@ figures not yet met: `reports/goals.tcl`, `SHORTFALLS.md`. Releases:
 
 `make test` runs the flow stage by stage (platform, cells, drc, lvs, sim, xor,
 views, block, reports; a failed stage fails its tests, it does not stop the run),
-then every test in `tests/`, prints the time of each stage and ends with the line
+then every test in `tests/` (two worker processes, `tclsh tests/run.tcl -j 2`;
+`tclsh tests/run.tcl <pattern>` runs some), prints the time of each stage and ends with the line
 CI reads. A clean clone on this machine: see "CI time" below.
 
 ## Cells
