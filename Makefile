@@ -62,8 +62,9 @@ $(B)/cells.ok: $(B)/tech/platform.ok $(GEN_SRC) $(SIZING)
 	@touch $@
 
 # 3. DRC: Magic drc(full) and the kit's KLayout deck on every cell between
-#    hs taps and on the two-row abutment array
-drc: $(B)/drc/magic.ok $(B)/drc/klayout.ok
+#    hs taps and on the two-row abutment array; each gate's Vt implant in the
+#    GDS against its device's flavour in the extraction (checks/vt.tcl)
+drc: $(B)/drc/magic.ok $(B)/drc/klayout.ok $(B)/drc/vt.ok
 $(B)/drc/magic.ok: $(B)/cells.ok checks/arrange.tcl
 	@mkdir -p $(B)/drc
 	$(MAGIC) checks/arrange.tcl < /dev/null > $(B)/drc/arrange.log 2>&1 || { tail $(B)/drc/arrange.log; exit 1; }
@@ -74,6 +75,9 @@ $(B)/drc/klayout.ok: $(B)/drc/magic.ok checks/lyrdb.tcl
 	cd $(B)/drc && $(KLAYOUT) -b -r $(KLDRC) -rd input=arrangements.gds -rd top_cell=arrangements \
 	    -rd report=klayout.lyrdb $(KLFLAGS) > klayout.log 2>&1
 	$(TCLSH) checks/lyrdb.tcl $(B)/drc/klayout.lyrdb $(B)/drc/klayout.txt
+	@touch $@
+$(B)/drc/vt.ok: $(B)/cells.ok checks/vt.tcl checks/vt.drc $(TECH_SRC)
+	$(TCLSH) checks/vt.tcl $(B)/drc $(B)/gds $(B)/pex $(shell $(TCLSH) gen/list.tcl)
 	@touch $@
 
 # 4. LVS against the hand-written schematics

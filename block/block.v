@@ -3,7 +3,8 @@
 // u_isl: the VDDL (1.26 V) island, every row cell of ours once, under its
 // 1.26 V name (<cell>_1v26: same layout, Liberty characterised at 1.26 V).
 // Nine chains i[k] -> ... -> l[k] leave the island into the nine
-// up-converters (VDDL -> VDDH), instantiated here: nothing inserts them.
+// 1.26 V up-converters (VDDL -> VDDH), instantiated here: nothing inserts
+// them; l[0..2] also feed the three low-VDDL converters (lsdcvslv).
 // The VDDH side: sky130hs flops and logic, our clock buffers on the clock
 // (every clkbuf/clkinv at 1.8 V), our inverters and buffers on the outputs
 // (every inv/buf at 1.8 V).
@@ -35,13 +36,14 @@ module trimsizer_block (clk, i, o);
   input        clk;
   input  [8:0] i;
   output [9:0] o;
-  wire   [8:0] l, h, d, q;
+  wire   [8:0] l;
+  wire   [11:0] h, d, q;
   wire   [5:0] ck;
   wire         n0;
 
   trimsizer_island u_isl (.i(i), .l(l));
 
-  // the nine up-converters, VDDL -> VDDH
+  // the twelve up-converters, VDDL -> VDDH
   trimsizer__lsdcvs_1 ls0 (.A(l[0]), .X(h[0]));
   trimsizer__lsdcvs_2 ls1 (.A(l[1]), .X(h[1]));
   trimsizer__lsdcvs_4 ls2 (.A(l[2]), .X(h[2]));
@@ -51,6 +53,9 @@ module trimsizer_block (clk, i, o);
   trimsizer__lskeep_1 ls6 (.A(l[6]), .X(h[6]));
   trimsizer__lskeep_2 ls7 (.A(l[7]), .X(h[7]));
   trimsizer__lskeep_4 ls8 (.A(l[8]), .X(h[8]));
+  trimsizer__lsdcvslv_1 ls9  (.A(l[0]), .X(h[9]));
+  trimsizer__lsdcvslv_2 ls10 (.A(l[1]), .X(h[10]));
+  trimsizer__lsdcvslv_4 ls11 (.A(l[2]), .X(h[11]));
 
   // clock: our clock buffers and clock inverters at 1.8 V (two inversions)
   trimsizer__clkbuf_2  ck0 (.A(clk),   .X(ck[0]));
@@ -60,8 +65,8 @@ module trimsizer_block (clk, i, o);
   trimsizer__clkbuf_8  ck4 (.A(ck[3]), .X(ck[4]));
   trimsizer__clkbuf_16 ck5 (.A(ck[4]), .X(ck[5]));
 
-  // VDDH logic: d[k] = h[k] ^ q[k-1 mod 9], registered
-  sky130_fd_sc_hs__xor2_1 x0 (.A(h[0]), .B(q[8]), .X(d[0]));
+  // VDDH logic: d[k] = h[k] ^ q[k-1 mod 12], registered
+  sky130_fd_sc_hs__xor2_1 x0 (.A(h[0]), .B(q[11]), .X(d[0]));
   sky130_fd_sc_hs__xor2_1 x1 (.A(h[1]), .B(q[0]), .X(d[1]));
   sky130_fd_sc_hs__xor2_1 x2 (.A(h[2]), .B(q[1]), .X(d[2]));
   sky130_fd_sc_hs__xor2_1 x3 (.A(h[3]), .B(q[2]), .X(d[3]));
@@ -70,6 +75,9 @@ module trimsizer_block (clk, i, o);
   sky130_fd_sc_hs__xor2_1 x6 (.A(h[6]), .B(q[5]), .X(d[6]));
   sky130_fd_sc_hs__xor2_1 x7 (.A(h[7]), .B(q[6]), .X(d[7]));
   sky130_fd_sc_hs__xor2_1 x8 (.A(h[8]), .B(q[7]), .X(d[8]));
+  sky130_fd_sc_hs__xor2_1 x9 (.A(h[9]), .B(q[8]), .X(d[9]));
+  sky130_fd_sc_hs__xor2_1 x10 (.A(h[10]), .B(q[9]), .X(d[10]));
+  sky130_fd_sc_hs__xor2_1 x11 (.A(h[11]), .B(q[10]), .X(d[11]));
   sky130_fd_sc_hs__dfxtp_1 r0 (.CLK(ck[5]), .D(d[0]), .Q(q[0]));
   sky130_fd_sc_hs__dfxtp_1 r1 (.CLK(ck[5]), .D(d[1]), .Q(q[1]));
   sky130_fd_sc_hs__dfxtp_1 r2 (.CLK(ck[5]), .D(d[2]), .Q(q[2]));
@@ -79,6 +87,9 @@ module trimsizer_block (clk, i, o);
   sky130_fd_sc_hs__dfxtp_1 r6 (.CLK(ck[5]), .D(d[6]), .Q(q[6]));
   sky130_fd_sc_hs__dfxtp_1 r7 (.CLK(ck[5]), .D(d[7]), .Q(q[7]));
   sky130_fd_sc_hs__dfxtp_1 r8 (.CLK(ck[5]), .D(d[8]), .Q(q[8]));
+  sky130_fd_sc_hs__dfxtp_1 r9 (.CLK(ck[5]), .D(d[9]), .Q(q[9]));
+  sky130_fd_sc_hs__dfxtp_1 r10 (.CLK(ck[5]), .D(d[10]), .Q(q[10]));
+  sky130_fd_sc_hs__dfxtp_1 r11 (.CLK(ck[5]), .D(d[11]), .Q(q[11]));
 
   // outputs: our inverters and buffers at 1.8 V
   trimsizer__inv_1  o0 (.A(q[0]), .Y(o[0]));

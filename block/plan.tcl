@@ -11,9 +11,9 @@
 # - initialize_floorplan -gap cuts the VDDH rows short of the island so the
 #   two nwells (VDDL / VDDH) stay nwell.2a (1.27) apart: island nwell ends
 #   at isl_x1 + 0.19, the VDDH nwell starts at col_x - 0.19;
-# - the nine converters stand in a column at the first site after the gap,
-#   one per row (rows alternate R0/MX; the VDDL strap stays at x = 0.24 of
-#   each cell, so the nine straps line up); each strap is joined to the
+# - the twelve converters stand in a column at the first site after the
+#   gap, one per row (rows alternate R0/MX; the VDDL strap stays at x = 0.24
+#   of each cell, so the straps line up); each strap is joined to the
 #   island's VDDL met4 stripe by a met3 bar (special wiring, block/flow.tcl).
 
 namespace eval plan {
@@ -27,8 +27,8 @@ namespace eval plan {
         isl_x1      17.28
         gap         1.90
         col_x       19.20
-        col_rows    {2 3 4 5 6 7 8 9 10}
-        converters  {ls0 ls1 ls2 ls3 ls4 ls5 ls6 ls7 ls8}
+        col_rows    {0 1 2 3 4 5 6 7 8 9 10 11}
+        converters  {ls0 ls1 ls2 ls3 ls4 ls5 ls6 ls7 ls8 ls9 ls10 ls11}
         isl_tap_x   {4.80 16.80}
         m4_w        1.60
         h_m4_pitch  13.92

@@ -49,8 +49,8 @@ o "(`sky130A_mr.drc`, feol beol offgrid floating_met), netgen LVS against the ro
 o "(`block/lvs.tcl`). Netlist: `block/block.v`, written by hand; constraints: `block/block.sdc`."
 o ""
 o "A 1.26 V island (`u_isl`, voltage area PD_ISL, rows on VDDL) holds one of each of our 16 row"
-o "cells under its 1.26 V name (`<cell>_1v26`); nine chains leave it through the nine"
-o "up-converters, which stand in a column right of the well gap and take VDDL on their met2"
+o "cells under its 1.26 V name (`<cell>_1v26`); nine chains leave it through the"
+o "[llength [plan::get converters]] up-converters (three of the chains feed two), which stand in a column right of the well gap and take VDDL on their met2"
 o "straps (joined to the island's VDDL met4 stripe by met3 bars the flow draws); VDDH logic:"
 o "sky130hs flops and gates, our clock buffers on the clock, our inverters and buffers on the"
 o "outputs. Taps and fill: sky130hs."
@@ -110,7 +110,7 @@ dict for {c n} $cnt {
     if {[string match sky130_fd_sc_hs__* $c]} { o "| `$c` | - | $n |" }
 }
 o ""
-o [expr {[llength $unused] ? "**Not used where required:** [join $unused {, }]" : "Every row cell is used at 1.26 V and at 1.8 V; all nine converters are used."}]
+o [expr {[llength $unused] ? "**Not used where required:** [join $unused {, }]" : "Every row cell is used at 1.26 V and at 1.8 V; all [llength [plan::get converters]] converters are used."}]
 o ""
 
 o "## Sign-off"

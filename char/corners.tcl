@@ -23,7 +23,9 @@
 #   fet      model corner of the kit (parameters_fet_<fet>.spice)
 #   temp     C
 #   vdd      VPWR = VPB of every cell (VDDH), the row cells' input swing
-#   vddl     converters: VDDL, their input swing (corners holding ls only)
+#   vddl     converters: VDDL, their input swing (corners holding ls only);
+#            "min": each converter's own stated minimum (gen/cells.tcl
+#            vddl_min), a function check of the converters that state one
 #   kinds    which cells of gen/cells.tcl the corner holds (row, ls)
 #   suffix   appended to the cell name ("" = the cell's own name)
 #   process  for the Liberty header
@@ -60,7 +62,16 @@ namespace eval corners {
         fs_100C_1v80 {fet fs temp 100 vdd 1.80 vddl 1.26 lib ""      kinds {row ls}}
         ss_n40C_1v98_1v13 {fet ss temp -40 vdd 1.98 vddl 1.13 lib "" kinds {ls}}
         fs_n40C_1v98_1v13 {fet fs temp -40 vdd 1.98 vddl 1.13 lib "" kinds {ls}}
+        tt_025C_1v80_vmin {fet tt temp 25  vdd 1.80 vddl min lib "" kinds {ls} period {ls 20e-9}}
+        ss_n40C_1v80_vmin {fet ss temp -40 vdd 1.80 vddl min lib "" kinds {ls} period {ls 20e-9}}
+        ss_100C_1v80_vmin {fet ss temp 100 vdd 1.80 vddl min lib "" kinds {ls} period {ls 20e-9}}
+        fs_n40C_1v80_vmin {fet fs temp -40 vdd 1.80 vddl min lib "" kinds {ls} period {ls 20e-9}}
+        sf_n40C_1v80_vmin {fet sf temp -40 vdd 1.80 vddl min lib "" kinds {ls} period {ls 20e-9}}
     }
+    # The VDDL sweep's corners (sim/vddl.tcl, make vddl): where a converter
+    # must convert at a VDDL for that VDDL to count as its range; the loop's
+    # guard for a converter that states a minimum VDDL (its _vmin rows above)
+    variable sweep {tt_025C_1v80 ss_n40C_1v80 ss_100C_1v80 fs_n40C_1v80 sf_n40C_1v80}
     # the conventions' short names (docs/conventions.md: tt, ss, and ss
     # at -40 C for converters)
     variable alias {tt tt_025C_1v80 ss ss_100C_1v80 ss_m40 ss_n40C_1v80}
@@ -69,8 +80,13 @@ namespace eval corners {
     # extraction with parasitic R and C (build/pex); every other function
     # check on the C-only extraction (build/pexc), five times faster: it
     # checks settled levels and swing, which the resistance does not move
-    # (the R and C delays are in the reports and the Liberty).
-    variable rc_checks {tt_025C_1v80 ss_100C_1v80 ss_n40C_1v80}
+    # (the R and C delays are in the reports and the Liberty).  The checks
+    # at a cell's own minimum VDDL (the _vmin rows) run on R and C, the
+    # extraction the loop sized the cell on: there a converter works near
+    # the edge of its fight, and the C-only view moves the outcome
+    # (README, "Low VDDL").
+    variable rc_checks {tt_025C_1v80 ss_100C_1v80 ss_n40C_1v80
+        tt_025C_1v80_vmin ss_n40C_1v80_vmin ss_100C_1v80_vmin fs_n40C_1v80_vmin sf_n40C_1v80_vmin}
 }
 
 # the extraction directory name of a corner's function check: pex | pexc
@@ -135,6 +151,17 @@ proc corners::get {corner {key ""}} {
     if {![dict exists $C $k $key]} { error "corner $k has no '$key' (char/corners.tcl)" }
     return [dict get $C $k $key]
 }
+
+# 1 when a corner's function check runs a cell: a corner at each cell's
+# stated minimum VDDL runs the cells that state one
+proc corners::checks_cell {corner c} {
+    if {[cells::get $c kind] ni [get $corner kinds]} { return 0 }
+    set k [get $corner]
+    if {[dict exists $k vddl] && [dict get $k vddl] eq "min"} { return [expr {[cells::get $c vddl_min] ne ""}] }
+    return 1
+}
+# the corner with its VDDL at min (a _vmin row) of a sweep corner
+proc corners::vmin_of {corner} { return [resolve $corner]_vmin }
 
 # 1 when a corner's Liberty holds a cell
 proc corners::holds {corner c} {

@@ -117,7 +117,10 @@ proc lib::cell {o c corner res area} {
     if {$ls} {
         lappend out "$I    is_level_shifter : true;"
         lappend out "$I    level_shifter_type : LH;"
+        # down to the cell's stated minimum VDDL where it states one (the
+        # function checks at vddl "min", char/corners.tcl, prove it)
         lassign [range in] a b
+        if {[cells::get $c vddl_min] ne ""} { set a [expr {min($a, [cells::get $c vddl_min])}] }
         lappend out "$I    input_voltage_range ([f v $a], [f v $b]);"
         lassign [range out] a b
         lappend out "$I    output_voltage_range ([f v $a], [f v $b]);"

@@ -28,13 +28,18 @@ proc lvslib::fill_cdl {src dst params cell} {
     set t [table $cell]
     set map {}
     foreach {m k} [regexp -all -inline {\{([A-Za-z_][A-Za-z0-9_]*)\}} $text] {
-        if {[stage::kind $t $k] ni {w l}} {
-            error "$src: cell $cell: the CDL asks for '$k', which is no width or length of topology [cells::get $cell topology] (its parameters: [join [lmap r $t {lindex $r 0}] {, }])"
+        set kind [stage::kind $t $k]
+        if {$kind ni {w l fl}} {
+            error "$src: cell $cell: the CDL asks for '$k', which is no width, length or flavour of topology [cells::get $cell topology] (its parameters: [join [lmap r $t {lindex $r 0}] {, }])"
         }
-        if {![dict exists $params $k]} {
+        set opt [dict exists [stage::param $t $k] opt]
+        if {![dict exists $params $k] && !$opt} {
             error "$src: cell $cell: the CDL asks for parameter '$k', which the sizing does not set"
         }
-        lappend map $m [dict get $params $k]
+        # a flavour stands for its kit model; an optional row absent from
+        # the sizing takes its default
+        set v [stage::value $t $params $k]
+        lappend map $m [expr {$kind eq "fl" ? "sky130_fd_pr__$v" : $v}]
     }
     set f [open $dst w]; puts -nonewline $f [string map $map $text]; close $f
 }

@@ -13,6 +13,10 @@
 #             topology, so a resizer swaps only true equivalents
 #   roles     the extracted subcircuit's pins in order, by bench role
 #             (A input, Y output, VPWR VGND VPB VNB, VDDL)
+#   vddl_min  converters: the lowest VDDL the cell is made for (V), where
+#             the loop sizes it and the function checks of the corners
+#             whose vddl is "min" (char/corners.tcl) run it; "" (default):
+#             made for the corners' own VDDL (1.26 V and its tolerance)
 #   release   1 (default): the cell ships; 0: built, checked and
 #             characterised like the others, but out of the release (the
 #             DONT_USE list, lib/dont_use.txt; why: the goal rows of
@@ -25,7 +29,7 @@ namespace eval cells {
 
 proc cells::add {name args} {
     variable db; variable order
-    dict set db $name [dict merge {kind row in A roles {A Y VPWR VGND VPB VNB} release 1} $args]
+    dict set db $name [dict merge {kind row in A roles {A Y VPWR VGND VPB VNB} release 1 vddl_min ""} $args]
     lappend order $name
 }
 
@@ -52,6 +56,16 @@ foreach topo {lsdcvs lspass lskeep} rel {1 0 0} {
             roles {A Y VDDL VPWR VGND VPB VNB} release $rel \
             peer sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_$d
     }
+}
+
+# The DCVS converter made for low VDDL (lsdcvslv): the lsdcvs generator with
+# an lvt input pfet (its VDDL source sits in the VDDH well) and hvt, longer
+# latch pfets, sized by the loop at VDDL 0.8 V with every sweep corner in
+# its guard; its own footprint (a 1.26 V DCVS may not stand in for it).
+foreach d {1 2 4} {
+    cells::add trimsizer__lsdcvslv_$d topology lsdcvs func buf out X drive $d kind ls footprint lsdcvslv \
+        roles {A Y VDDL VPWR VGND VPB VNB} vddl_min 0.8 \
+        peer sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_$d
 }
 
 proc cells::names {{kind ""}} {

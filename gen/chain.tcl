@@ -101,7 +101,7 @@ proc chain::_draw {cell p} {
         if {$i == $stages} { paint::port $out_pin 2 locali {*}$bar output signal }
     }
     paint::rec_finish [dict create $in_pin {input signal} $out_pin {output signal}]
-    paint::npc_hints $W
+    paint::device_hints $W
     chain::_ports $W
     return $W
 }

@@ -6,11 +6,21 @@
 #   O  inverter at VDDH:  q -> X
 #
 # Parameters (um; totals over fingers):
-#   wni wpi            I, one finger
+#   wni wpi nfi lpi fpi    I: in nfi fingers (optional, 1), its pfet's gate
+#                      length lpi and flavour fpi (optional: 0.15,
+#                      pfet_01v8).  This pfet's source is at VDDL and its
+#                      body at VDDH (the well plan), reverse-biased by
+#                      VDDH - VDDL: in a schematic survey at 0.8 V it was
+#                      the first device to fail at ss -40 C, and an lvt
+#                      pfet (L >= 0.35) restored it (lsdcvslv)
 #   wn3 nf3 wp3 nfp3 lp3   L: MN3 in nf3 fingers, MP3 in the first nfp3 of
 #                          them (nfp3 <= nf3), gate length lp3
 #   wn4 nf4 wp4 nfp4 lp4   R: likewise
 #   wno wpo nfo        O
+#   fp3 fp4 fn3 fn4    flavours of MP3, MP4, MN3, MN4 (optional; default
+#                      pfet_01v8, nfet_01v8_lvt): an hvt or long latch pfet
+#                      loses its fight to the input nfet sooner, so a lower
+#                      VDDL converts (reports/vddl.md)
 # Floorplan, left to right: I | L | R | O, each a stage of gen/stage.tcl.
 # L and R are split stages (their pfet and nfet gates differ); R's pfet
 # contact sits one met1 row above L's so the cross-coupling crosses on met1:
@@ -30,14 +40,19 @@ proc lsdcvs::_params {cell} {
     set rowL [list 1 [tpl::get plan row_n] [tpl::get plan row_p]]
     set rowR [list 1 [tpl::get plan row_n] [tpl::get plan row_p2]]
     set t {}
-    lappend t [list wni w [dict create dev n row $row0 pair wpi default 0.42]] \
-              [list wpi w [dict create dev p row $row0 default 0.42]]
+    lappend t [list nfi nf [dict create dev n opt 1 default 1]] \
+              [list wni w [dict create dev n nf [list nfi] row $row0 pair wpi default 0.42]] \
+              [list wpi w [dict create dev p nf [list nfi] row $row0 default 0.42]] \
+              [list lpi l [dict create dev p opt 1 default 0.15]] \
+              [list fpi fl [dict create dev p w wpi l lpi opt 1 default pfet_01v8]]
     foreach s {3 4} row [list $rowL $rowR] {
         lappend t [list nf$s nf [dict create dev n default 2]] \
                   [list nfp$s nf [dict create dev p le nf$s default 1]] \
                   [list wn$s w [dict create dev n nf [list nf$s] row $row pair wp$s default 0.84]] \
                   [list wp$s w [dict create dev p nf [list nfp$s] row $row default 0.42]] \
-                  [list lp$s l [dict create dev p default 0.15]]
+                  [list lp$s l [dict create dev p default 0.15]] \
+                  [list fp$s fl [dict create dev p w wp$s l lp$s opt 1 default pfet_01v8]] \
+                  [list fn$s fl [dict create dev n w wn$s opt 1 default nfet_01v8_lvt]]
     }
     lappend t [list nfo nf [dict create dev n default 1]] \
               [list wno w [dict create dev n nf [list nfo] row $row0 pair wpo default 0.64]] \
@@ -53,21 +68,24 @@ proc lsdcvs::_check {cell src p} {
 # stage specs, placed left to right; returns {W {I L R O}}
 proc lsdcvs::_place {p} {
     set l [dict get [tpl::get dev n] l]
+    set t [_params ""]
     set gap [tpl::get plan stage_gap]
     set x [tpl::get plan col0]
     set specs {}
     foreach {name spec} [list \
-        I [dict create nf 1 ln $l lp $l wn [dict get $p wni] wp [dict get $p wpi] \
-               gn A gp A sn VGND sp VDDL dn inb dp inb] \
+        I [dict create nf [stage::value $t $p nfi] ln $l lp [stage::value $t $p lpi] \
+               wn [expr {[dict get $p wni] / double([stage::value $t $p nfi])}] \
+               wp [expr {[dict get $p wpi] / double([stage::value $t $p nfi])}] \
+               gn A gp A sn VGND sp VDDL dn inb dp inb fp [stage::value $t $p fpi]] \
         L [dict create nf [dict get $p nf3] nfp [dict get $p nfp3] ln $l lp [dict get $p lp3] \
                wn [expr {[dict get $p wn3] / double([dict get $p nf3])}] \
                wp [expr {[dict get $p wp3] / double([dict get $p nfp3])}] \
-               gn inb gp q sn VGND sp VPWR dn nq dp nq \
+               gn inb gp q sn VGND sp VPWR dn nq dp nq fp [stage::value $t $p fp3] fn [stage::value $t $p fn3] \
                yn [tpl::get plan row_n] yp [tpl::get plan row_p]] \
         R [dict create nf [dict get $p nf4] nfp [dict get $p nfp4] ln $l lp [dict get $p lp4] \
                wn [expr {[dict get $p wn4] / double([dict get $p nf4])}] \
                wp [expr {[dict get $p wp4] / double([dict get $p nfp4])}] \
-               gn A gp nq sn VGND sp VPWR dn q dp q \
+               gn A gp nq sn VGND sp VPWR dn q dp q fp [stage::value $t $p fp4] fn [stage::value $t $p fn4] \
                yn [tpl::get plan row_n] yp [tpl::get plan row_p2]] \
         O [dict create nf [dict get $p nfo] ln $l lp $l \
                wn [expr {[dict get $p wno] / double([dict get $p nfo])}] \
@@ -78,7 +96,7 @@ proc lsdcvs::_place {p} {
         set x [expr {[stage::xlast $spec] + $gap}]
     }
     set o [dict get $specs O]
-    set W [stage::cell_width [stage::xlast $o] [expr {[dict get $o x0] + [stage::pitch $o]}]]
+    set W [stage::cell_width [stage::xlast $o] [stage::col_x $o 1]]
     return [list $W $specs]
 }
 
@@ -94,10 +112,9 @@ proc lsdcvs::_draw {cell p} {
     set dR [lindex [stage::drains $st(R)] 0]
 
     set in  [stage::in_pad A $x(I)]
-    # VDDL onto I's pfet source: its li1 down to the row's middle, and the
-    # strap's via on a met1 track low enough to keep m1_sp from the rail
-    lassign [dict get [lindex [dict get $st(I) cols] 0] p] - plo phi
-    ls::vddl_tap $x(I) $plo
+    # VDDL onto I's pfet sources: their li1 down to the row's middle, and
+    # the strap's via on a met1 track low enough to keep m1_sp from the rail
+    ls::vddl_taps $st(I)
     # inb: I's drain to L's nfet contact; nq and q drains joined on bar_y
     stage::out_bar inb $st(I) $x(L)
     stage::out_bar nq $st(L) [lindex [stage::drains $st(L)] end]
@@ -121,7 +138,7 @@ proc lsdcvs::damage {cell p case} {
     if {$case ne "dcvs_swap"} { error "lsdcvs: no damage case '$case'" }
     lassign [_place $p] W specs
     set xI [dict get $specs I x0]; set xL [dict get $specs L x0]; set xR [dict get $specs R x0]
-    set dI [expr {$xI + [stage::pitch [dict get $specs I]]}]
+    set dI [stage::col_x [dict get $specs I] 1]
     set yn [tpl::get plan row_n]
     set liw2 [expr {[tpl::get rule li_w] / 2.0}]
     set hl [expr {[tpl::get rule licon] / 2.0}]

@@ -23,13 +23,35 @@ proc ls::frame {W} {
 # plo: the li1 grows down to the pad row's clearance and the via sits on the
 # met1 track tap_y below the rail's clearance.
 proc ls::vddl_tap {x plo} {
+    ls::vddl_li $x $plo
+    ls::vddl_via $x [tpl::get plan vddl_tap_y]
+}
+# VDDL onto every pfet source column of a drawn stage (sp VDDL): the first
+# by ls::vddl_tap, the others by their own li1 and mcon on the same met1
+# track, joined to the first's pad
+proc ls::vddl_taps {info} {
+    set y [tpl::get plan vddl_tap_y]
+    set xs {}
+    foreach c [dict get $info cols] {
+        if {![dict get $c src] || ![dict exists $c p]} continue
+        lassign [dict get $c p] - plo phi
+        if {![llength $xs]} {
+            ls::vddl_tap [dict get $c x] $plo
+        } else {
+            ls::vddl_li [dict get $c x] $plo
+        }
+        lappend xs [dict get $c x]
+    }
+    if {[llength $xs] > 1} { paint::m1bar VDDL $y $xs }
+}
+# a VDDL pfet source column's li1 grown down to the tap's met1 track
+proc ls::vddl_li {x plo} {
     set hl [expr {[tpl::get rule licon] / 2.0}]
     set y [tpl::get plan vddl_tap_y]
     set bot [expr {[tpl::get plan pad_y] + $hl + [tpl::get rule li_sp]}]
     if {$plo > $y - $hl} {
         paint::net VDDL locali [expr {$x - $hl}] $bot [expr {$x + $hl}] $plo
     }
-    ls::vddl_via $x $y
 }
 # VDDL from the strap to an li1 point (x, y) of net VDDL: mcon at (x, y), via
 # at (vddl_x, y), one met1 pad over both
@@ -56,7 +78,7 @@ proc ls::ports {W in_rect out_rect} {
     paint::port VPB  6 nwell 0 [tpl::get platform nwell_y1] $W $h inout power
     paint::port VNB  7 pwell 0 0 $W [tpl::get platform nwell_y1] inout ground
     paint::rec_finish [dict create A {input signal} X {output signal} VDDL {inout power}]
-    paint::npc_hints $W
+    paint::device_hints $W
 }
 
 # An li1 rect grown left or right (never past lo..hi) until it holds an
@@ -121,7 +143,7 @@ proc ls::place {specs} {
         set x [expr {[stage::xlast $s] + [tpl::get plan stage_gap]}]
     }
     set o [lindex $out end]
-    set W [stage::cell_width [stage::xlast $o] [expr {[dict get $o x0] + [stage::pitch $o]}]]
+    set W [stage::cell_width [stage::xlast $o] [stage::col_x $o 1]]
     return [list $W $out]
 }
 # draw S1 and S2; returns {info1 info2 out_rect}

@@ -91,7 +91,7 @@ proc lskeep::damage {cell p case} {
     if {$case ne "keeper_contact"} { error "lskeep: no damage case '$case'" }
     lassign [ls::place [_specs $p]] W specs
     set sk2 [lindex $specs 1]
-    set xm [expr {[dict get $sk2 x0] + [stage::pitch $sk2]}]
+    set xm [stage::col_x $sk2 1]
     set hl [expr {[tpl::get rule licon] / 2.0}]
     set ypb [expr {[tpl::get plan ypt] - [dict get $sk2 wp]}]
     paint::box [expr {$xm - $hl}] $ypb [expr {$xm + $hl}] [tpl::get plan ypt]

@@ -194,16 +194,57 @@ proc paint::npc_hints {w} {
     }
     hint MASKHINTS_NPC {*}$rects
 }
-proc paint::hints {w {lvtn 1}} {
+proc paint::hints {w} {
     set h [R platform row_h]
     hint MASKHINTS_NSDM 0 [R platform nsdm_y1] $w [R platform nsdm_y2]
     hint MASKHINTS_PSDM 0 [R platform psdm_y1] $w [R platform psdm_y2]
-    if {$lvtn} {
-        set ins [R platform lvtn_inset]
-        hint MASKHINTS_LVTN $ins [R platform lvtn_y1] [expr {$w - $ins}] [R plan lvtn_y2]
-    }
+    set ins [R platform lvtn_inset]
+    hint MASKHINTS_LVTN $ins [R platform lvtn_y1] [expr {$w - $ins}] [R plan lvtn_y2]
     hint MASKHINTS_STDCELL 0 0 $w $h
     hint FIXED_BBOX 0 0 $w $h
+}
+# lvtn: the band over the nfet half (hints, above, as the hs cells have it)
+# less the x-spans of every standard-Vt nfet's diffusion (the record's novt,
+# from stage::draw) grown by lvtn_diff_sp; a piece left narrower than the
+# implant's minimum width is dropped (the lvt gates keep their own LVTN,
+# which Magic grows around each nfetlvt).  Called once the devices are
+# drawn; a cell of lvt nfets only keeps the band.
+proc paint::lvtn_hint {w} {
+    variable rec
+    if {![dict exists $rec novt]} return
+    set ins [R platform lvtn_inset]
+    set sp [R rule lvtn_diff_sp]
+    set spans [list [list $ins [expr {$w - $ins}]]]
+    if {[dict exists $rec novt]} {
+        foreach r [dict get $rec novt] {
+            lassign $r x1 - x2 -
+            set a [expr {$x1 - $sp}]; set b [expr {$x2 + $sp}]
+            set out {}
+            foreach s $spans {
+                lassign $s s1 s2
+                if {$b <= $s1 || $a >= $s2} { lappend out $s; continue }
+                if {$a > $s1} { lappend out [list $s1 $a] }
+                if {$b < $s2} { lappend out [list $b $s2] }
+            }
+            set spans $out
+        }
+    }
+    set rects {}
+    foreach s $spans {
+        lassign $s s1 s2
+        if {$s2 - $s1 < [R rule vt_w] - 1e-9} continue
+        lappend rects $s1 [R platform lvtn_y1] $s2 [R plan lvtn_y2]
+    }
+    if {[llength $rects]} {
+        hint MASKHINTS_LVTN {*}$rects
+    } else {
+        ::magic::property MASKHINTS_LVTN ""
+    }
+}
+# the hints that depend on the drawn devices: npc and lvtn
+proc paint::device_hints {w} {
+    npc_hints $w
+    lvtn_hint $w
 }
 
 # ---- devices -------------------------------------------------------------------
@@ -220,13 +261,20 @@ proc paint::diff {kind xa xb y1 y2} {
 }
 
 # One gate finger of length l centred at xc over diffusion y1..y2 of kind n|p:
-# the device layer over the channel, poly end caps beyond it.
-proc paint::gate {kind xc l y1 y2 {cap_lo 1} {cap_hi 1}} {
+# the device layer over the channel (Magic's type of flavour fl, tech/
+# template.tcl; "" = the kind's default), poly end caps beyond it.
+proc paint::gate {kind xc l y1 y2 {cap_lo 1} {cap_hi 1} {fl ""}} {
     set h [expr {$l / 2.0}]
     set ext [R rule poly_ext]
-    set dev [tpl::get dev $kind]
+    set magic [expr {$fl eq "" ? [dict get [tpl::get dev $kind] magic] : [tpl::flavour $fl magic]}]
     rect poly [expr {$xc - $h}] [expr {$y1 - ($cap_lo ? $ext : 0)}] [expr {$xc + $h}] [expr {$y2 + ($cap_hi ? $ext : 0)}]
-    rect [dict get $dev magic] [expr {$xc - $h}] $y1 [expr {$xc + $h}] $y2
+    rect $magic [expr {$xc - $h}] $y1 [expr {$xc + $h}] $y2
+}
+# A device region without a Vt implant (a standard-Vt nfet's diffusion):
+# the lvtn band keeps away from it (lvtn_hint)
+proc paint::rec_novt {x1 y1 x2 y2} {
+    variable rec
+    dict lappend rec novt [list $x1 $y1 $x2 $y2]
 }
 
 # A contact column at xc on diffusion y1..y2 of kind n|p: licon cuts with

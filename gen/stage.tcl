@@ -2,10 +2,14 @@
 # topology generator places.  A stage is nf gate fingers between nf+1
 # contact columns, an nfet row below and/or a pfet row above:
 #
-#     column k = x0 + k*pitch, pitch = licon + 2*licon_gate + max(ln, lp)
+#     finger k spans columns k and k+1, its gates in the middle; its pitch
+#     = licon + 2*licon_gate + the longest gate it holds (max(ln, lp), or
+#     the one kind's length where only one kind goes on)
 #     even columns: sources (nets sn / sp), odd columns: drains (dn / dp)
 #     the pfets may stop after nfp fingers, the nfets after nfn (a skewed
-#     stage: fewer fingers of one kind at the same per-finger widths)
+#     stage: fewer fingers of one kind at the same per-finger widths); the
+#     fingers past them take their own kind's pitch, so a long weak pfet
+#     does not stretch the nfet fingers beside it
 #
 # Gate nets gn (nfets) and gp (pfets): equal -> one poly finger crosses the
 # row and one poly contact sits over column 0 at pad_y (a "shared" stage;
@@ -17,6 +21,10 @@
 # own contact over column 0, the nfet's at row_n and the pfet's at row_p (a
 # "split" stage, with narrower devices so both contacts fit).  Column 0 is a
 # source, so its li1 never crosses the middle: the contacts have room there.
+#
+# Device flavours fn (nfets) and fp (pfets): tech/template.tcl's flavour
+# names, "" = the kind's default; a standard-Vt nfet's diffusion goes in the
+# record (novt) so that the row's lvtn band keeps away from it.
 #
 # Sources on VGND/VPWR get li1 straps to the rails; drains with the same net
 # on both sides get one li1 strap across the middle.  Every li1 shape is
@@ -51,13 +59,36 @@ proc stage::pitch {spec} {
     return [paint::pitch [expr {max($ln, $lp)}]]
 }
 
-# x of the last column
-proc stage::xlast {spec} {
-    return [expr {[dict get $spec x0] + [dict get $spec nf] * [pitch $spec]}]
+# x of every column, 0..nf (see the header: each finger's own pitch)
+proc stage::cols_x {spec} {
+    set spec [dict merge {ln 0.15 lp 0.15 wn 0 wp 0} $spec]
+    set nf [dict get $spec nf]
+    set nfp [expr {[dict exists $spec nfp] ? [dict get $spec nfp] : $nf}]
+    set nfn [expr {[dict exists $spec nfn] ? [dict get $spec nfn] : $nf}]
+    set x0 [dict get $spec x0]
+    set pitch [pitch $spec]
+    set xs [list $x0]
+    set x $x0
+    for {set k 0} {$k < $nf} {incr k} {
+        set n [expr {[dict get $spec wn] > 0 && $k < $nfn}]
+        set p [expr {[dict get $spec wp] > 0 && $k < $nfp}]
+        if {$n && $p} {
+            set x [expr {$x + $pitch}]
+        } else {
+            set x [expr {$x + [paint::pitch [dict get $spec [expr {$n ? "ln" : "lp"}]]]}]
+        }
+        lappend xs [tpl::snap $x]
+    }
+    return $xs
 }
+# x of column k
+proc stage::col_x {spec k} { return [lindex [cols_x $spec] $k] }
+
+# x of the last column
+proc stage::xlast {spec} { return [lindex [cols_x $spec] end] }
 
 proc stage::draw {spec} {
-    set spec [dict merge {ln 0.15 lp 0.15 wn 0 wp 0 sn VGND sp VPWR dn "" dp "" pc 1 yn "" yp "" strap 0} $spec]
+    set spec [dict merge {ln 0.15 lp 0.15 wn 0 wp 0 sn VGND sp VPWR dn "" dp "" pc 1 yn "" yp "" strap 0 fn "" fp ""} $spec]
     if {![dict exists $spec nfp]} { dict set spec nfp [dict get $spec nf] }
     if {![dict exists $spec nfn]} { dict set spec nfn [dict get $spec nf] }
     dict with spec {}
@@ -76,9 +107,10 @@ proc stage::draw {spec} {
     set hasp [expr {$wp > 0}]
     set ynt [tpl::snap [expr {$ynb + $wn}]]
     set ypb [tpl::snap [expr {$ypt - $wp}]]
-    set xl  [expr {$x0 + $nf * $pitch}]
-    set xlp [expr {$x0 + $nfp * $pitch}]
-    set xln [expr {$x0 + $nfn * $pitch}]
+    set cx  [cols_x $spec]
+    set xl  [lindex $cx $nf]
+    set xlp [lindex $cx $nfp]
+    set xln [lindex $cx $nfn]
 
     # contact rows of the middle: shared stages use pad_y (gate) and bar_y
     # (drains); split stages row_n and row_p (or the stage's own yn, yp)
@@ -94,7 +126,13 @@ proc stage::draw {spec} {
     set n_drn_bot [expr {$rl + $lisp}]
     set p_drn_top [expr {$h - $rl - $lisp}]
 
-    if {$hasn} { paint::diff n $x0 $xln $ynb $ynt }
+    if {$hasn} {
+        paint::diff n $x0 $xln $ynb $ynt
+        if {$fn ne "" && [tpl::flavour $fn implant] eq ""} {
+            set de [expr {$lic / 2.0 + [R rule licon_enc]}]
+            paint::rec_novt [expr {$x0 - $de}] $ynb [expr {$xln + $de}] $ynt
+        }
+    }
     if {$hasp} { paint::diff p $x0 $xlp $ypb $ypt }
     # antenna record: each contact column's share of its diffusion strip
     # (from the strip's end or the previous gate's edge to the next gate's
@@ -105,8 +143,8 @@ proc stage::draw {spec} {
             ns [list $sn $sp] nd [list $dn $dp] {
         if {!$on} continue
         for {set k 0} {$k <= $nfk} {incr k} {
-            set xa [expr {$k == 0 ? $x0 - $de : $x0 + ($k - 1) * $pitch + $pitch / 2.0 + $l / 2.0}]
-            set xb [expr {$k == $nfk ? $x0 + $nfk * $pitch + $de : $x0 + $k * $pitch + $pitch / 2.0 - $l / 2.0}]
+            set xa [expr {$k == 0 ? $x0 - $de : ([lindex $cx [expr {$k - 1}]] + [lindex $cx $k]) / 2.0 + $l / 2.0}]
+            set xb [expr {$k == $nfk ? [lindex $cx $nfk] + $de : ([lindex $cx $k] + [lindex $cx [expr {$k + 1}]]) / 2.0 - $l / 2.0}]
             paint::rec_diff [expr {$k % 2 == 0 ? $ns : $nd}] $kind [expr {($xb - $xa) * $w}]
         }
     }
@@ -116,7 +154,7 @@ proc stage::draw {spec} {
     set hasp_all $hasp
     set hasn_all $hasn
     for {set k 0} {$k < $nf} {incr k} {
-        set g [expr {$x0 + $k * $pitch + $pitch / 2.0}]
+        set g [tpl::snap [expr {([lindex $cx $k] + [lindex $cx [expr {$k + 1}]]) / 2.0}]]
         lappend gates $g
         set hasp [expr {$hasp_all && $k < $nfp}]
         set hasn [expr {$hasn_all && $k < $nfn}]
@@ -126,18 +164,18 @@ proc stage::draw {spec} {
             # each half reaches its own contact row
             # (to the middle of the contact row's poly strap, poly_w tall)
             if {$hasn} {
-                paint::gate n $g $ln $ynb $ynt 1 0
+                paint::gate n $g $ln $ynb $ynt 1 0 $fn
                 paint::rect poly [expr {$g - $ln / 2.0}] $ynt [expr {$g + $ln / 2.0}] [expr {$yn + $pw2}]
             }
             if {$hasp} {
-                paint::gate p $g $lp $ypb $ypt 0 1
+                paint::gate p $g $lp $ypb $ypt 0 1 $fp
                 paint::rect poly [expr {$g - $lp / 2.0}] [expr {$yp - $pw2}] [expr {$g + $lp / 2.0}] $ypb
             }
         } else {
             # end caps on the middle side too: a longer gate keeps poly.8
             # at its own width where the poly narrows to the other's
-            paint::gate n $g $ln $ynb $ynt 1 1
-            paint::gate p $g $lp $ypb $ypt 1 1
+            paint::gate n $g $ln $ynb $ynt 1 1 $fn
+            paint::gate p $g $lp $ypb $ypt 1 1 $fp
             set lm [expr {min($ln, $lp)}]
             paint::rect poly [expr {$g - $lm / 2.0}] $ynt [expr {$g + $lm / 2.0}] $ypb
         }
@@ -185,7 +223,7 @@ proc stage::draw {spec} {
                 # strapped: the poly bar at the pad's height over the whole
                 # stage and a poly contact over every source column, joined
                 # on met1 (below)
-                paint::rect poly $px1 $py1 [expr {max($glast + $l / 2.0, $x0 + 2 * ($nf / 2) * $pitch + ($px2 - $x0))}] $py2
+                paint::rect poly $px1 $py1 [expr {max($glast + $l / 2.0, [lindex $cx [expr {2 * ($nf / 2)}]] + ($px2 - $x0))}] $py2
             } else {
                 paint::rect poly $px1 $sy1 [expr {$glast + $l / 2.0}] $sy2
             }
@@ -194,7 +232,7 @@ proc stage::draw {spec} {
         if {$strap && !$split && $nf >= 2} {
             set xs [list $x0]
             for {set k 2} {$k <= $nf} {incr k 2} {
-                set xc [expr {$x0 + $k * $pitch}]
+                set xc [lindex $cx $k]
                 paint::pcpad $xc $y
                 paint::net $net locali [expr {$xc - $padhw}] [expr {$y - $hl}] [expr {$xc + $padhw}] [expr {$y + $hl}]
                 lappend xs $xc
@@ -206,7 +244,7 @@ proc stage::draw {spec} {
     # contact columns
     set cols {}
     for {set k 0} {$k <= $nf} {incr k} {
-        set c [expr {$x0 + $k * $pitch}]
+        set c [lindex $cx $k]
         set hasp [expr {$hasp_all && $k <= $nfp}]
         set hasn [expr {$hasn_all && $k <= $nfn}]
         set src [expr {$k % 2 == 0}]
@@ -291,6 +329,11 @@ proc stage::drains {info} {
 #       device's fingers are a subset of that stage's)
 #   l   a gate length, one of tpl plan l_alt.  dev
 #   sw  a switch, 0 or 1 (a drawing choice, e.g. a stage's met1 straps)
+#   fl  a device flavour, one of tpl::flavours of its dev (tech/template.tcl:
+#       nfet_01v8_lvt, nfet_01v8; pfet_01v8, pfet_01v8_hvt, pfet_01v8_lvt).
+#       w, l: the width and length parameters of the device it flavours (no
+#       l: the default length), so that the check can hold the flavour's
+#       shortest gate and the sizes it must avoid
 # Every row has a default (the topology's _defaults); a row with opt 1 may
 # be absent from a point: a switch then takes its default, an nf row leaves
 # its devices on the other finger count.
@@ -346,7 +389,7 @@ proc stage::check_params {who p t} {
             if {[dict exists $a opt] && [dict get $a opt]} continue
             error "$who: missing parameter '$k'"
         }
-        need $who $p [list $k]
+        if {$kind ne "fl"} { need $who $p [list $k] }
     }
     foreach row [concat [lsearch -all -inline -index 1 $t nf] [lsearch -all -inline -index 1 -not $t nf]] {
         lassign $row k kind a
@@ -370,6 +413,7 @@ proc stage::check_params {who p t} {
                     error "$who: parameter '$k' = [dict get $p $k] is not a switch (0 or 1)"
                 }
             }
+            fl { check_fl $who $p $t $k $a }
             default { error "$who: parameter '$k' has no kind the checks know ('$kind')" }
         }
     }
@@ -416,6 +460,33 @@ proc stage::check_w {who p k kind nfk wx} {
         error "$who: parameter '$k' = $w $over gives $wf um per finger, more than the row holds ([format %.3f $wx] um): raise the finger count"
     }
     return $wf
+}
+# flavour parameter k (attributes a) of table t at point p: a flavour of its
+# device kind, at a gate length its model has, not at a size it must avoid
+proc stage::check_fl {who p t k a} {
+    set v [dict get $p $k]
+    set kind [dict get $a dev]
+    set dev [expr {$kind eq "n" ? "nfet" : "pfet"}]
+    if {$v ni [tpl::flavours $kind]} {
+        error "$who: parameter '$k' = '$v' is no $dev flavour (tech/template.tcl: [join [tpl::flavours $kind] {, }])"
+    }
+    set l [expr {[dict exists $a l] ? [value $t $p [dict get $a l]] : [dict get [tpl::get dev $kind] l]}]
+    set lmin [tpl::flavour $v lmin]
+    if {$l < $lmin - 1e-9} {
+        set by [expr {[dict exists $a l] ? "parameter '[dict get $a l]' = $l" : "the fixed gate length $l um"}]
+        error "$who: parameter '$k' = $v needs a gate length of at least $lmin um (the model's shortest bin), $by"
+    }
+    if {[dict exists $a w]} {
+        set w [dict get $a w]
+        set nfk [fingers_of $t $p $w]
+        set wf [expr {[value $t $p $w] / double($nfk eq "" ? 1 : [value $t $p $nfk])}]
+        foreach av [tpl::flavour $v avoid] {
+            lassign $av aw al why
+            if {abs($wf - $aw) < 1e-9 && abs($l - $al) < 1e-9} {
+                error "$who: parameter '$k' = $v at $wf um per finger and L $l um: a size to avoid ($why)"
+            }
+        }
+    }
 }
 proc stage::check_l {who p k} {
     set l [dict get $p $k]

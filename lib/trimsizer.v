@@ -628,7 +628,7 @@ module trimsizer__lsdcvs_4 (A, X
 `endif
     assign X = A;
     specify
-        (A +=> X) = (0.1047, 0.2887);
+        (A +=> X) = (0.1047, 0.2885);
     endspecify
 endmodule
 `endcelldefine
@@ -737,6 +737,60 @@ module trimsizer__lskeep_4 (A, X
     assign X = A;
     specify
         (A +=> X) = (1.1047, 0.2756);
+    endspecify
+endmodule
+`endcelldefine
+
+`celldefine
+module trimsizer__lsdcvslv_1 (A, X
+`ifdef USE_POWER_PINS
+    , VDDL, VPWR, VGND, VPB, VNB
+`endif
+);
+    input  A;
+    output X;
+`ifdef USE_POWER_PINS
+    inout  VDDL, VPWR, VGND, VPB, VNB;
+`endif
+    assign X = A;
+    specify
+        (A +=> X) = (0.0929, 0.9104);
+    endspecify
+endmodule
+`endcelldefine
+
+`celldefine
+module trimsizer__lsdcvslv_2 (A, X
+`ifdef USE_POWER_PINS
+    , VDDL, VPWR, VGND, VPB, VNB
+`endif
+);
+    input  A;
+    output X;
+`ifdef USE_POWER_PINS
+    inout  VDDL, VPWR, VGND, VPB, VNB;
+`endif
+    assign X = A;
+    specify
+        (A +=> X) = (0.0755, 1.0144);
+    endspecify
+endmodule
+`endcelldefine
+
+`celldefine
+module trimsizer__lsdcvslv_4 (A, X
+`ifdef USE_POWER_PINS
+    , VDDL, VPWR, VGND, VPB, VNB
+`endif
+);
+    input  A;
+    output X;
+`ifdef USE_POWER_PINS
+    inout  VDDL, VPWR, VGND, VPB, VNB;
+`endif
+    assign X = A;
+    specify
+        (A +=> X) = (0.0744, 1.2366);
     endspecify
 endmodule
 `endcelldefine

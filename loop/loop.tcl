@@ -30,6 +30,8 @@
 #        there before the move is judged
 #   l    gate lengths, moved to the neighbouring value of tpl plan l_alt
 #   sw   switches (a stage's met1 straps), turned on or off
+#   fl   device flavours: each other flavour of the device's kind
+#        (tpl::flavours), in the template's order
 #   r:wn:wp  (a move, not a parameter) the n/p ratio of a stage whose nfet
 #        width names its pfet width as its pair: the pfet width moved as a
 #        w move, the nfet's total moved the other way by the same amount (on
@@ -154,6 +156,7 @@ proc loop::wmin_steps {w} {
 # Candidate values of parameter k at step level s, in fixed order (up, down).
 # Returns a flat list of pairs: dir (1 up, -1 down) and the point.
 proc loop::candidates {p k s} {
+    variable T
     set out {}
     switch -- [kind $k] {
         w {
@@ -205,6 +208,12 @@ proc loop::candidates {p k s} {
                 if {($dir == 1 && $v == 0) || ($dir == -1 && $v == 1)} {
                     lappend out $dir [dict replace $p $k [expr {$v == 0 ? 1 : 0}]]
                 }
+            }
+        }
+        fl {
+            set a [stage::param $T $k]
+            foreach f [tpl::flavours [dict get $a dev]] {
+                if {$f ne [dict get $p $k]} { lappend out 1 [dict replace $p $k $f] }
             }
         }
         l {
@@ -284,12 +293,17 @@ proc loop::measure {cell p} {
         }
         return [dict create ok 0 why "generator failed: $msg (see $w/magic.log)"]
     }
-    set inst [fn::inst $root $cell $w/build/pex/$cell.spice]
     set ls [expr {[cells::get $cell kind] eq "ls"}]
+    # a converter that states a minimum VDDL is costed there (the corner
+    # tt at vddl min, char/corners.tcl)
+    set vmin [expr {$ls && [cells::get $cell vddl_min] ne ""}]
+    set ctt [expr {$vmin ? [corners::vmin_of tt] : "tt"}]
+    set inst [fn::inst $root $cell $w/build/pex/$cell.spice $ctt]
     set T [expr {$ls ? $loopcfg::ls_period : 2e-9}]
+    if {$vmin} { set T [corners::period $ctt ls] }
     set saved $sim::loads
     set sim::loads [loads $cell]
-    set code [catch {sim::run tt [list $inst] $w/sim step $T} r]
+    set code [catch {sim::run $ctt [list $inst] $w/sim step $T} r]
     set sim::loads $saved
     if {$code} {
         return [dict create ok 0 why "bench failed: $r"]
@@ -297,10 +311,17 @@ proc loop::measure {cell p} {
     set res [dict get $r 0]
     set why [fn::check $root $cell $res [sim::vdd tt]]
     if {$why ne ""} { return [dict create ok 0 why "function: $why"] }
-    # converters: the sized cell must also work at the guard corners
+    # converters: the sized cell must also work at the guard corners, and
+    # one that states a minimum VDDL at every sweep corner at that VDDL
     if {$ls} {
-        foreach corner $loopcfg::ls_guard_corners {
-            if {[catch {sim::run $corner [list $inst] $w/sim step_$corner $T} rc]} {
+        set guards $loopcfg::ls_guard_corners
+        if {$vmin} {
+            foreach k $corners::sweep { if {$k ne [corners::resolve tt]} { lappend guards [corners::vmin_of $k] } }
+        }
+        foreach corner $guards {
+            set gi [fn::inst $root $cell $w/build/pex/$cell.spice $corner]
+            set Tg [expr {[sim::vddl_of $corner] eq "min" ? [corners::period $corner ls] : $loopcfg::ls_period}]
+            if {[catch {sim::run $corner [list $gi] $w/sim step_$corner $Tg} rc]} {
                 return [dict create ok 0 why "bench failed at $corner: $rc"]
             }
             set why [fn::check $root $cell [dict get $rc 0] [sim::vdd $corner]]

@@ -24,7 +24,10 @@ namespace eval loopcfg {
     # Up-converters: the same weights as the row cells; their steps run a
     # period long enough for the pass-gate converters (10 ns) and must also
     # work at the ss corner (function and full swing), so that the sized cell
-    # passes its sign-off at tt and ss.
+    # passes its sign-off at tt and ss.  A converter that states a minimum
+    # VDDL (gen/cells.tcl vddl_min) is costed at tt with VDDL at that
+    # minimum and guarded at every sweep corner at it as well (char/
+    # corners.tcl: sweep and the _vmin rows, with their own period).
     variable ls_period 10e-9
     variable ls_guard_corners {ss}
 
@@ -136,6 +139,12 @@ proc loopcfg::table {cell} {
     if {[cells::get $cell kind] eq "ls"} {
         dict set t period $ls_period
         dict set t guard_corners $ls_guard_corners
+        if {[cells::get $cell vddl_min] ne ""} {
+            dict set t vddl_min [cells::get $cell vddl_min]
+            dict set t cost_corner [corners::vmin_of tt]
+            dict set t guard_corners [concat $ls_guard_corners [lmap k $corners::sweep {
+                expr {$k eq [corners::resolve tt] ? [continue] : [corners::vmin_of $k]}}]]
+        }
     }
     return $t
 }

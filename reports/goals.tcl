@@ -98,6 +98,7 @@ proc goals::corner_function {} {
             set res [expr {[file exists $rp] ? [res $rp] : {}}]
             set vdd [corners::get $k vdd]
             foreach c [cells::names $kind] {
+                if {![corners::checks_cell $k $c]} continue
                 set subj "$c $k"
                 if {![dict exists $verdict "$c $kn"] || ![dict exists $res $c 10]} {
                     lappend rows [list $subj "not run" 0]

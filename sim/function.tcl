@@ -64,14 +64,18 @@ proc fn::check {root cell res vdd} {
 
 # The bench instance of a cell (sim/bench.tcl) for a netlist: pins by role,
 # polarity from the Verilog model, input swing VDDL for converters (the
-# supplies of the corner the bench runs, sim::supply).
-proc fn::inst {root cell netlist} {
+# supplies of the corner the bench runs, sim::supply; at a corner whose
+# vddl is "min", the cell's own minimum VDDL, gen/cells.tcl vddl_min).
+proc fn::inst {root cell netlist {corner ""}} {
     set d [dict create cell $cell netlist $netlist roles [cells::get $cell roles] \
                inv [fn::inverts $root $cell]]
     dict set d pins [cells::get $cell roles]
     if {[cells::get $cell kind] eq "ls"} {
-        dict set d vin VDDL
-        dict set d vddl VDDL
+        # the corner's VDDL, or (a corner at vddl "min") the cell's own minimum
+        set v VDDL
+        if {$corner ne "" && [sim::vddl_of $corner] eq "min"} { set v [cells::get $cell vddl_min] }
+        dict set d vin $v
+        dict set d vddl $v
     } else {
         dict set d vin VDDH
     }

@@ -139,14 +139,15 @@ set t00 [tpl::ms]
 foreach corner $corners {
     set t0 [tpl::ms]
     set insts {}
-    foreach c $cell_list {
+    set clist [lmap c $cell_list {expr {[corners::checks_cell $corner $c] ? $c : [continue]}}]
+    foreach c $clist {
         # the corner's extraction (char/corners.tcl pex_view), unless TS_PEX names one
         set nl [expr {[info exists env(TS_PEX)] ? $pex : "$build/[corners::pex_view $corner]"}]/$c.spice
         if {![file exists $nl]} {
             puts stderr "ERROR: cell $c: no extracted netlist $nl (run make cells)"
             exit 1
         }
-        set in [fn::inst $root $c $nl]
+        set in [fn::inst $root $c $nl $corner]
         if {[llength $load_tags]} { dict set in loads [loads_of $c] }
         lappend insts $in
     }
@@ -156,7 +157,7 @@ foreach corner $corners {
     set res [dict create]
     set cl {}
     set i 0
-    foreach c $cell_list {
+    foreach c $clist {
         foreach L [dict keys [dict get $r $i]] {
             dict set res $c $L [dict get $r $i $L]
         }
@@ -182,7 +183,7 @@ foreach corner $corners {
     puts $f [join $cl \n]
     close $f
     lappend lines {*}$cl
-    puts "sim $tag $corner: [llength $cell_list] cells, [expr {[tpl::ms] - $t0}] ms"
+    puts "sim $tag $corner: [llength $clist] cells, [expr {[tpl::ms] - $t0}] ms"
 }
 if {!$part} {
     set f [open $out/$tag.check.txt w]

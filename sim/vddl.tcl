@@ -23,10 +23,10 @@ source $root/sim/bench.tcl
 source $root/sim/function.tcl
 
 namespace eval sweep {
-    # the sweep's VDDL points (V) and corners: the one list make and the
-    # report read (tclsh sim/vddl.tcl -points / -corners)
+    # the sweep's VDDL points (V) and corners (char/corners.tcl): the one
+    # list make and the report read (tclsh sim/vddl.tcl -points / -corners)
     variable vddls   {1.26 1.1 1.0 0.9 0.8 0.7 0.6 0.5 0.4}
-    variable corners {tt_025C_1v80 ss_n40C_1v80 ss_100C_1v80 fs_n40C_1v80 sf_n40C_1v80}
+    variable corners $corners::sweep
     variable kit     {sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_1 sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_2 sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_4}
 }
 # bench period (s) at a VDDL: an edge must settle within half a period.

@@ -24,7 +24,7 @@ foreach c [cells::names ls] {
     set n 0
     set lines {}
     foreach line [split $text "\n"] {
-        if {[regexp {^(X\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+VPB(\.t\d+)?\s+(sky130_fd_pr__pfet_01v8\s.*)$} $line -> x d g s - rest]
+        if {[regexp {^(X\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+VPB(\.t\d+)?\s+(sky130_fd_pr__pfet_01v8(?:_hvt|_lvt)?\s.*)$} $line -> x d g s - rest]
             && ([regexp {^VDDL(\.t\d+)?$} $d] || [regexp {^VDDL(\.t\d+)?$} $s])} {
             set line "$x $d $g $s VDDL $rest"
             incr n

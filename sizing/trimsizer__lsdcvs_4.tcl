@@ -34,12 +34,12 @@ set sizing {
     }
     result_eval {
         sites       13
-        cost        0.817698
-        terms       {d_worst 0.77536 d_mean 0.79591 energy 0.91847 skew 0.71063 area 1.00000}
+        cost        0.817228
+        terms       {d_worst 0.77485 d_mean 0.79552 energy 0.91763 skew 0.70987 area 1.00000}
         post_layout {
-            5fF {tpd_rise_ps 108.01 tpd_fall_ps 292.01 tr_rise_ps 36.65 tr_fall_ps 39.49 e_total_fJ 105.842 cin_fF 5.040}
-            10fF {tpd_rise_ps 120.47 tpd_fall_ps 304.99 tr_rise_ps 48.81 tr_fall_ps 49.17 e_total_fJ 121.634 cin_fF 5.040}
-            60fF {tpd_rise_ps 212.62 tpd_fall_ps 387.42 tr_rise_ps 169.89 tr_fall_ps 122.51 e_total_fJ 285.268 cin_fF 5.040}
+            5fF {tpd_rise_ps 108.01 tpd_fall_ps 291.82 tr_rise_ps 36.65 tr_fall_ps 39.48 e_total_fJ 105.737 cin_fF 5.035}
+            10fF {tpd_rise_ps 120.47 tpd_fall_ps 304.79 tr_rise_ps 48.81 tr_fall_ps 49.16 e_total_fJ 121.530 cin_fF 5.035}
+            60fF {tpd_rise_ps 212.60 tpd_fall_ps 387.22 tr_rise_ps 169.89 tr_fall_ps 122.51 e_total_fJ 285.165 cin_fF 5.035}
         }
     }
     steps        {candidates 350 painted 201 cached 24 refused 126 failed 0 accepted 31}

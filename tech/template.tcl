@@ -57,6 +57,31 @@ namespace eval tpl {
            why "pfet_01v8 model bins start at W=0.42; difftap.2 transistor width 0.42"}
     }
 
+    # ---- device flavours ----------------------------------------------------
+    # Every flavour a topology may give a device (its parameter table's kind
+    # fl, gen/stage.tcl): the kit model, Magic's device type, the implant that
+    # makes it and the limits of its model bins.  dev n and dev p above are
+    # each kind's default (the request's choice for speed).
+    #   implant  lvtn: Magic writes LVTN around the device (its cifoutput
+    #            grows nfetlvt/pfetlvt by lvtn.4b); hvtp likewise from
+    #            pfethvt; "" (standard Vt): no Vt implant may reach it, so
+    #            the row's lvtn band (paint::hints) keeps lvtn_diff_sp away
+    #            from its diffusion.  Magic's DRC checks the spacings between
+    #            flavours (lvtn.3a, lvtn.3b, lvtn.9, hvtp.4), the KLayout
+    #            deck the implants' widths and spacings (lvtn.1a/2, hvtp.1/2),
+    #            checks/vt.tcl that each device's implant in the GDS is its
+    #            flavour's.
+    #   lmin     shortest gate (um) of the model's bins; avoid: {W L} pairs
+    #            (per finger) a flavour must not take, with the reason
+    dict set T flavour {
+        nfet_01v8_lvt {kind n magic nfetlvt implant lvtn lmin 0.15 wmin 0.42}
+        nfet_01v8     {kind n magic nfet    implant ""   lmin 0.15 wmin 0.42}
+        pfet_01v8     {kind p magic pfet    implant ""   lmin 0.15 wmin 0.42}
+        pfet_01v8_hvt {kind p magic pfethvt implant hvtp lmin 0.15 wmin 0.42
+                       avoid {{0.42 0.5 "at W 0.42 / L 0.5 the hvt model leaks ~1000x its neighbouring sizes at ss (a bin artefact)"}}}
+        pfet_01v8_lvt {kind p magic pfetlvt implant lvtn lmin 0.35 wmin 0.42}
+    }
+
     # ---- rules the generator places by (sky130 periphery rules) -------------
     dict set T rule {
         poly_w      0.15    ;# poly.1a
@@ -94,6 +119,9 @@ namespace eval tpl {
         m2_enc2     0.085   ;# m2.5
         m2_area     0.0676  ;# m2.6
         lvtn_enc    0.18    ;# lvtn.4b lvtn around the gate
+        lvtn_diff_sp 0.235  ;# lvtn.3b lvtn to the diffusion of a device outside it
+        vt_w        0.38    ;# lvtn.1a, hvtp.1 implant width
+        vt_sp       0.38    ;# lvtn.2, hvtp.2 implant spacing
         nwell_pdiff 0.18    ;# nwell.5  nwell around pdiff
         nwell_ndiff 0.34    ;# diff/tap.9 ndiff to nwell
         nwell_sp    1.27    ;# nwell.2a nwell to nwell at another potential
@@ -143,7 +171,7 @@ proc tpl::get {sec key} {
 proc tpl::_clean {} {
     variable T
     foreach sec [dict keys $T] {
-        if {$sec eq "dev"} continue
+        if {$sec in {dev flavour}} continue
         set out [dict create]
         foreach line [split [dict get $T $sec] "\n"] {
             set i [string first ";#" $line]
@@ -159,6 +187,26 @@ proc tpl::_clean {} {
     }
 }
 tpl::_clean
+
+# tpl::flavour model ?key?  ->  a flavour's record (or one field of it)
+proc tpl::flavour {model {key ""}} {
+    variable T
+    if {![dict exists $T flavour $model]} {
+        error "template: no device flavour '$model' (tech/template.tcl; flavours: [join [dict keys [dict get $T flavour]] {, }])"
+    }
+    set r [dict merge {avoid {}} [dict get $T flavour $model]]
+    return [expr {$key eq "" ? $r : [dict get $r $key]}]
+}
+# the flavours of a device kind n|p, the kind's default first
+proc tpl::flavours {kind} {
+    variable T
+    set d [dict get [get dev $kind] model]
+    set out [list [string map {sky130_fd_pr__ ""} $d]]
+    dict for {m r} [dict get $T flavour] {
+        if {[dict get $r kind] eq $kind && $m ni $out} { lappend out $m }
+    }
+    return $out
+}
 
 # Grid helpers shared by every tool.
 proc tpl::grid {} { return [tpl::get platform mfg_grid] }

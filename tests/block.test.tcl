@@ -79,7 +79,8 @@ test block_routes {
     t::assert {[lindex [dict get $steps route] 0 0] eq "ok"} "route step: [dict get $steps route]"
     set fl [blk::kv $blk::B/flow.txt]
     t::assert {[dict get $fl route_drc] == 0} "detailed route left [dict get $fl route_drc] violations"
-    t::assert {[dict get $fl vddl_bars] == 9} "VDDL bars to the converters: [dict get $fl vddl_bars], not 9"
+    set nc [llength [plan::get converters]]
+    t::assert {[dict get $fl vddl_bars] == $nc} "VDDL bars to the converters: [dict get $fl vddl_bars], not $nc"
     # placement in the routed DEF: island cells inside the island, the
     # converters in their column, nothing of VDDH in the island
     set def [t::read [blk::need $blk::B/block.def]]
@@ -155,7 +156,8 @@ test block_lvs_catches_unjoined_vddl_straps {
     set d [blk::copy block_unjoined {block_lvs.def block_lvs.v}]
     set def [t::read $d/block_lvs.def]
     set n [regsub -all {\n      NEW met2 0 \+ SHAPE STRIPE \( \d+ \d+ \) M2M3_PR} $def "" def2]
-    t::assert {$n == 9} "expected 9 strap vias in the DEF, found $n"
+    set nc [llength [plan::get converters]]
+    t::assert {$n == $nc} "expected $nc strap vias in the DEF, found $n"
     set fh [open $d/block_lvs.def w]; puts -nonewline $fh $def2; close $fh
     blk::run_in $d {*}$blk::magic $::root/block/gds.tcl < /dev/null
     blk::run_in $d {*}$blk::magic $::root/block/magic.tcl < /dev/null

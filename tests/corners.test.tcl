@@ -30,6 +30,7 @@ proc corners_t::verify {text kind} {
     foreach k [corners::checks $kind] {
         set kn [short $k]
         foreach c [cells::names $kind] {
+            if {![corners::checks_cell $k $c]} continue
             if {![dict exists $v "$c $kn"]} { lappend bad "$c at $kn: not checked"; continue }
             set st [dict get $v "$c $kn"]
             if {$st ni {PASS FAIL}} { lappend bad "$c at $kn: verdict '$st'" }
@@ -50,7 +51,8 @@ test corners_every_cell_checked_at_every_corner_released_cells_pass {
     # the table's corners: the kit's names, sf/fs, and the converters' cross cases
     foreach k {tt_025C_1v80 tt_100C_1v80 ss_100C_1v60 ss_n40C_1v60 ff_n40C_1v95 ff_100C_1v95
                tt_025C_1v26 ss_100C_1v13 ss_n40C_1v13 ff_n40C_1v39
-               sf_n40C_1v80 sf_100C_1v80 fs_n40C_1v80 fs_100C_1v80 ss_n40C_1v98_1v13 fs_n40C_1v98_1v13} {
+               sf_n40C_1v80 sf_100C_1v80 fs_n40C_1v80 fs_100C_1v80 ss_n40C_1v98_1v13 fs_n40C_1v98_1v13
+               tt_025C_1v80_vmin ss_n40C_1v80_vmin ss_100C_1v80_vmin fs_n40C_1v80_vmin sf_n40C_1v80_vmin} {
         t::assert {$k in [corners::checks]} "corner $k is not in char/corners.tcl"
     }
     # damaged: a line removed, a released cell failing

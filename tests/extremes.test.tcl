@@ -2,7 +2,8 @@
 # the row holds per finger (read from the template through stage::wmax, never
 # typed here), the longest gate lengths, every device at its minimum, and
 # chain stages with and without their met1 straps (st<i>), over an even and
-# an odd finger count and a skewed stage.
+# an odd finger count and a skewed stage, and every device flavour of the
+# template (standard and lvt nfets, standard, hvt and lvt pfets) side by side.
 # Each such cell must still be DRC clean (Magic full and the KLayout deck,
 # between taps) and LVS clean: the limits the generator enforces are the ones
 # its layout needs.
@@ -35,8 +36,9 @@ proc ex::cases {} {
         trimsizer__lsdcvs_1 [list wni [maxw 0 n 1] wpi [maxw 0 p 1] \
             wn3 [maxw 1 n 2 $rn $rp] nf3 2 wp3 [maxw 1 p 1 $rn $rp] nfp3 1 lp3 $lmax \
             wn4 [maxw 1 n 3 $rn $rp2] nf4 3 wp4 [maxw 1 p 2 $rn $rp2] nfp4 2 lp4 $lmax \
-            wno [maxw 0 n 2] wpo [maxw 0 p 2] nfo 2] \
-        trimsizer__lsdcvs_2 {wni 0.42 wpi 0.42 wn3 0.42 nf3 1 wp3 0.42 nfp3 1 lp3 0.15 wn4 0.42 nf4 1 wp4 0.42 nfp4 1 lp4 0.15 wno 0.42 wpo 0.42 nfo 1} \
+            wno [maxw 0 n 2] wpo [maxw 0 p 2] nfo 2 fp3 pfet_01v8_hvt fn4 nfet_01v8] \
+        trimsizer__lsdcvs_2 {wni 0.42 wpi 0.42 wn3 0.42 nf3 1 wp3 0.42 nfp3 1 lp3 0.35 wn4 0.42 nf4 1 wp4 0.42 nfp4 1 lp4 0.15 wno 0.42 wpo 0.42 nfo 1
+                             fn3 nfet_01v8 fp3 pfet_01v8_lvt fp4 pfet_01v8_hvt} \
         trimsizer__lspass_1 [concat [list wpass [maxw 1 n 3] nfpass 3 wk [maxw 1 p 1] lk $lmax] $tail] \
         trimsizer__lspass_2 [concat {wpass 0.42 nfpass 1 wk 0.42 lk 0.15} $tail_min] \
         trimsizer__lskeep_1 [concat [list wpass [maxw 1 n 3] nfpass 3 w3 [maxw 1 p 1] wk4 [maxw 0 p 1] lk4 $lmax] $tail] \
@@ -71,5 +73,34 @@ test generator_extremes_drc_and_lvs_clean {
     if {![regexp {total 0\n} $k]} { lappend bad "KLayout DRC:\n$k" }
     set l [t::read $d/lvs/summary.txt]
     if {[regexp {FAIL} $l]} { lappend bad "LVS:\n$l" }
+    t::sh -status st tclsh $root/checks/vt.tcl $d/vt $d/build/gds $d/build/pex {*}$names
+    if {$st} { lappend bad "Vt implants:\n[t::read $d/vt/vt.txt]" }
     t::assert {![llength $bad]} [join $bad "\n"]
+}
+
+# Must fail: the lvtn band left whole over a standard-Vt nfet (what the
+# band's split, paint::lvtn_hint, prevents) makes it an lvt device in the
+# GDS while the extraction and LVS still see nfet_01v8; checks/vt.tcl must
+# name it.  The cell of tests/cases/flavours/ first passes as drawn.
+test vt_implant_over_a_standard_nfet_is_caught {
+    set d [t::scratch vt_damage]
+    set c trimsizer__lsdcvs_2
+    set env(TS_BUILD) $d/build; set env(TS_SIZING) $root/tests/cases/flavours; set env(TS_CELLS) $c
+    t::sh {*}$t::magic $root/gen/build.tcl < /dev/null
+    unset env(TS_BUILD) env(TS_SIZING) env(TS_CELLS)
+    t::sh -status st tclsh $root/checks/vt.tcl $d/ok $d/build/gds $d/build/pex $c
+    t::assert {$st == 0} "the cell as drawn differs: [t::read $d/ok/vt.txt]"
+    # the damage: lvtn over the whole nfet half, written as a new GDS
+    file mkdir $d/bad
+    set ins [tpl::get platform lvtn_inset]
+    set f [open $d/damage.tcl w]
+    puts $f "cd $d/build/mag; load $c; select top cell
+        set bb \[box values\]
+        property MASKHINTS_LVTN \"${ins}um [tpl::get platform lvtn_y1]um \[expr {\[lindex \$bb 2\] * [tpl::grid]}\]um [tpl::get plan lvtn_y2]um\"
+        gds write $d/bad/$c.gds; quit -noprompt"
+    close $f
+    t::sh {*}$t::magic $d/damage.tcl < /dev/null
+    t::sh -status st tclsh $root/checks/vt.tcl $d/out $d/bad $d/build/pex $c
+    set r [t::read $d/out/vt.txt]
+    t::assert {$st == 1 && [regexp {nfet channels under lvtn} $r]} "not caught (status $st): $r"
 }

@@ -45,7 +45,10 @@ test loop_results_beat_seed_within_area_bound {
             lappend bad "$c: build/ was made from [dict get $geom params], not the committed $p (run make)"
             continue
         }
-        set rt $build/sim/[cells::get $c kind]cells.tt.tcl
+        # the corner the loop costs at: tt, at the cell's own minimum VDDL
+        # where it states one
+        set ck [expr {[cells::get $c vddl_min] ne "" ? [corners::vmin_of tt] : "tt"}]
+        set rt $build/sim/[cells::get $c kind]cells.$ck.tcl
         if {[file exists $rt] && [file mtime $rt] >= [file mtime $g]} {
             source $rt
             set r [dict get $res $c 10]
@@ -88,4 +91,22 @@ test loop_result_edited_below_minimum_is_refused {
     t::assert {[regexp "$d/sizing/$c.tcl: cell $c: parameter 'wn1' = $w .*below .*minimum" $out]} \
         "message does not name file, cell and value:\n[string range $out end-600 end]"
     t::assert {![llength [glob -nocomplain $d/build/gds/*]]} "a GDS was written for the refused file"
+}
+
+# a flavour parameter's move tries every other flavour of its device kind
+# (tech/template.tcl), and the generator's check refuses the ones its gate
+# length cannot take (an lvt pfet needs L >= 0.35 um)
+test loop_flavour_move_tries_every_other_flavour {
+    set c trimsizer__lsdcvs_1
+    set loop::T [stage::params_of $c]
+    set p [cells::read_sizing $c $root/sizing/$c.tcl]
+    dict set p fp3 pfet_01v8
+    set got [lmap {dir q} [loop::candidates $p fp3 0.2] {dict get $q fp3}]
+    t::assert {$got eq {pfet_01v8_hvt pfet_01v8_lvt}} "candidates of fp3: $got"
+    dict set p fn4 nfet_01v8_lvt
+    set got [lmap {dir q} [loop::candidates $p fn4 0.2] {dict get $q fn4}]
+    t::assert {$got eq {nfet_01v8}} "candidates of fn4: $got"
+    set q [dict replace $p fp3 pfet_01v8_lvt lp3 0.15]
+    set code [catch {lsdcvs::_check $c "loop point" $q} err]
+    t::assert {$code && [regexp {needs a gate length of at least 0.35} $err]} "lvt pfet at L 0.15 not refused: $err"
 }

@@ -70,7 +70,7 @@ test cdl_placeholder_outside_the_parameter_table_is_refused {
     close $f
     set code [catch {exec tclsh $d/fill.tcl 2>@1} out]
     t::assert {$code} "the filler took {wq1}"
-    t::assert {[regexp "$d/$c.cdl: cell $c: the CDL asks for 'wq1', which is no width or length of topology chain" $out]} "message: $out"
+    t::assert {[regexp "$d/$c.cdl: cell $c: the CDL asks for 'wq1', which is no width, length or flavour of topology chain" $out]} "message: $out"
     t::assert {![file exists $d/out.cdl]} "a filled CDL was written"
 }
 
@@ -116,6 +116,15 @@ test refuse_parameter_the_topology_does_not_declare {
 }
 test refuse_switch_that_is_not_0_or_1 {
     rc::refuse switch trimsizer__inv_4 {'st1' = 2 is not a switch \(0 or 1\)}
+}
+test refuse_device_flavour_the_template_does_not_have {
+    rc::refuse flavour trimsizer__lsdcvs_1 {'fp3' = 'pfet_01v8_xvt' is no pfet flavour \(tech/template.tcl: pfet_01v8, pfet_01v8_hvt, pfet_01v8_lvt\)}
+}
+test refuse_lvt_pfet_below_its_shortest_gate {
+    rc::refuse flavour_length trimsizer__lsdcvs_1 {'fp4' = pfet_01v8_lvt needs a gate length of at least 0.35 um .*'lp4' = 0.15}
+}
+test refuse_hvt_pfet_at_the_size_its_model_leaks {
+    rc::refuse flavour_avoid trimsizer__lsdcvs_1 {'fp3' = pfet_01v8_hvt at 0.42 um per finger and L 0.5 um: a size to avoid}
 }
 test refuse_unknown_corner {
     set out [t::sh -status st tclsh sim/postlayout.tcl row zz]

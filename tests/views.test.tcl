@@ -357,6 +357,17 @@ test views_converters_are_level_shifters_in_liberty_and_lef {
             t::assert {[libr::attr $ip level_shifter_data_pin] eq "true"} "$k $c: no level_shifter_data_pin"
             lassign [libr::_nums $n input_voltage_range] a b
             t::assert {$a ne "" && $a <= 1.26 && $b >= 1.26} "$k $c: input_voltage_range '$a $b' does not hold VDDL 1.26 V"
+            # a cell made for a lower VDDL states it, and its function checks
+            # at that VDDL (the corners at vddl "min") passed
+            set vm [cells::get $c vddl_min]
+            if {$vm ne ""} {
+                t::assert {abs($a - $vm) < 1e-6} "$k $c: input_voltage_range starts at $a, the cell is made for $vm V"
+                set chk [t::read $::build/sim/lscells.check.txt]
+                foreach kk [corners::checks ls] {
+                    if {[corners::get $kk vddl] ne "min"} continue
+                    t::assert {[regexp "(?n)^$c $kk PASS$" $chk]} "$c at $kk (VDDL $vm V): not PASS in build/sim/lscells.check.txt"
+                }
+            }
             lassign [libr::_nums $n output_voltage_range] a b
             t::assert {$a ne "" && $a <= 1.8 && $b >= 1.8} "$k $c: output_voltage_range '$a $b' does not hold VDDH"
             set main {}

@@ -7,11 +7,15 @@ been released yet.
 ## Unreleased (0.1.0)
 
 Cells
-- 25 cells: inv 1/2/4/8/16, buf 1/2/4/8/16, clkbuf 2/4/8/16, clkinv 4/8, and
-  the up-converters lsdcvs, lspass, lskeep in drives 1/2/4, each row cell with
-  a 1.26 V twin `<cell>_1v26`. The pass-gate converters (lspass, lskeep) are
-  built and checked but out of the release (DONT_USE): they fail at the cold
-  and low-VDDL corners.
+- 28 cells: inv 1/2/4/8/16, buf 1/2/4/8/16, clkbuf 2/4/8/16, clkinv 4/8, and
+  the up-converters lsdcvs, lsdcvslv, lspass, lskeep in drives 1/2/4, each row
+  cell with a 1.26 V twin `<cell>_1v26`. The pass-gate converters (lspass,
+  lskeep) are built and checked but out of the release (DONT_USE): they fail
+  at the cold and low-VDDL corners.
+- `lsdcvslv_{1,2,4}`: the DCVS converter made for VDDL down to 0.8 V (an lvt
+  input pfet, slower latch pfets), sized by the loop at 0.8 V with every sweep
+  corner in its guard, checked there in `make sim`; its Liberty's
+  `input_voltage_range` starts at 0.8 V.
 
 Layout and sizing
 - Chain stages may be strapped on met1 (switch `st<i>`): a poly contact over
@@ -20,6 +24,13 @@ Layout and sizing
   off. Every row cell re-sized on the R and C extraction.
 - Every topology declares its parameters in one table (`<topology>::_params`):
   the checks, the loop's moves and the CDL filler read it.
+- Device flavours (nfet_01v8_lvt, nfet_01v8, pfet_01v8, pfet_01v8_hvt,
+  pfet_01v8_lvt) are parameters of that table, recorded in the template with
+  their Magic type, implant and model limits; the loop moves them; the row's
+  lvtn band steps around a standard-Vt nfet; `checks/vt.tcl` (in `make drc`)
+  checks every gate's implant in the GDS against its flavour.
+- A stage's fingers take their own pitch: a long pfet no longer stretches the
+  nfet fingers beside it (`lsdcvs_4` moved by 0.03 um).
 
 Views
 - LEF with antenna gate and diffusion areas from the generated geometry;

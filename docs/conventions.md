@@ -8,6 +8,7 @@ statement of those conventions; each row names the code that applies it.
 | quantity | how we measure it | where |
 |---|---|---|
 | corners (reports, pass marks) | `tt`: tt models, 25 C; `ss`: ss models, 100 C; converters are also reported at ss, -40 C. VDDH = VPWR = VPB = 1.80 V, VDDL = 1.26 V (70 % of VDDH), VGND = VNB = 0 V, unless a table says otherwise | `sim/bench.tcl` (`sim::corners`, `sim::vddh`, `sim::vddl`) |
+| low VDDL | a converter "converts" at a VDDL when, at every sweep corner (tt 25 C, ss -40 C, ss 100 C, fs -40 C, sf -40 C; VDDH 1.80 V), its function and full swing hold at 5 and 10 fF with each edge settled within half the bench period; a converter that states a minimum VDDL (`gen/cells.tcl` `vddl_min`) is sized there and checked there in `make sim` (the `*_vmin` corners, 20 ns period), and its Liberty's `input_voltage_range` starts there | `char/corners.tcl` (`sweep`), `sim/vddl.tcl` |
 | corners (Liberty) | named as the kit names them, `<process>_<temperature>_<supply>`; the set is one table | `char/corners.tcl` |
 | models | only the FET parameter and model files of a corner, read in place from `$PDK_ROOT/sky130A/libs.tech/combined/continuous` | `sim::models` |
 | input stimulus | an ideal ramp whose 20-80 % time is the stated slew (50 ps unless stated); it swings 0..VDDL for converters and 0..VDDH (the cell's own supply) otherwise | `sim::timeline`, `char::segments` |
@@ -21,7 +22,8 @@ statement of those conventions; each row names the code that applies it.
 | output swing | minimum and maximum of the output over a settled cycle; "full swing" means within 5 % of the rails | `sim/function.tcl` |
 | function | the output, settled with the input held low and high, equals the Verilog model (`lib/trimsizer.v`) | `sim/function.tcl` |
 | area | cell width (whole sites of 0.48 um) x 3.33 um | `build/geom/<cell>.tcl`, `tech/template.tcl` |
-| netlist | the Magic extraction, with parasitic capacitance, of the generated layout; never the schematic, for any published figure | `gen/build.tcl` |
+| netlist | the Magic extraction, with parasitic resistance and capacitance, of the generated layout; never the schematic, for any published figure | `gen/build.tcl` |
+| devices | the kit's models as Magic extracts them from each device's painted flavour (`tech/template.tcl`, section `flavour`); the Vt implant of every gate in the GDS is checked against that flavour | `checks/vt.tcl` |
 | peers | sky130hs cells: their platform Liberty at the same function and drive. The kit level shifter `sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_*`: its netlist in `$PDK_ROOT`, and a Magic extraction of its GDS built under `build/` | `reports/rowcells.tcl`, `sim/kitls.tcl` |
 | seed papers | their published figures are printed beside ours for comparison only, never used as a pass mark | `reports/levelshifters.tcl`, `tests/fixtures/seed000_table1.txt` |
 | goals | every figure we aim for has one row in `reports/goals.tcl` with the command that measures it; those not met are listed in `SHORTFALLS.md` | `reports/shortfalls.tcl` |

@@ -37,13 +37,16 @@ Peers: sky130_fd_sc_hd__tt_025C_1v80.lib; sky130_fd_sc_hs__tt_025C_1v80.lib.
 | trimsizer__clkinv_8 | 34 | 90.5 | hd__clkinv_8 | 43 | 69.1 | 0.78 | 1.31 | 34 | 138.9 | 1.00 | 0.65 |
 | trimsizer__lsdcvs_1 | 230 | 99.5 | hd__lpflow_lsbuf_lh_hl_isowell_tap_1 | 275 | 147.5 | 0.84 | 0.67 | - | - | - | - |
 | trimsizer__lsdcvs_2 | 232 | 112.7 | hd__lpflow_lsbuf_lh_hl_isowell_tap_2 | 242 | 157.5 | 0.96 | 0.72 | - | - | - | - |
-| trimsizer__lsdcvs_4 | 302 | 123.7 | hd__lpflow_lsbuf_lh_hl_isowell_tap_4 | 254 | 177.1 | 1.19 | 0.70 | - | - | - | - |
+| trimsizer__lsdcvs_4 | 302 | 123.6 | hd__lpflow_lsbuf_lh_hl_isowell_tap_4 | 254 | 177.1 | 1.19 | 0.70 | - | - | - | - |
 | trimsizer__lspass_1 \* | 1112 | 132.9 | hd__lpflow_lsbuf_lh_hl_isowell_tap_1 | 275 | 147.5 | 4.04 | 0.90 | - | - | - | - |
 | trimsizer__lspass_2 \* | 1123 | 156.6 | hd__lpflow_lsbuf_lh_hl_isowell_tap_2 | 242 | 157.5 | 4.63 | 0.99 | - | - | - | - |
 | trimsizer__lspass_4 \* | 1082 | 199.2 | hd__lpflow_lsbuf_lh_hl_isowell_tap_4 | 254 | 177.1 | 4.26 | 1.13 | - | - | - | - |
 | trimsizer__lskeep_1 \* | 1192 | 123.3 | hd__lpflow_lsbuf_lh_hl_isowell_tap_1 | 275 | 147.5 | 4.33 | 0.84 | - | - | - | - |
 | trimsizer__lskeep_2 \* | 1151 | 143.5 | hd__lpflow_lsbuf_lh_hl_isowell_tap_2 | 242 | 157.5 | 4.75 | 0.91 | - | - | - | - |
-| trimsizer__lskeep_4 \* | 1119 | 178.4 | hd__lpflow_lsbuf_lh_hl_isowell_tap_4 | 254 | 177.1 | 4.40 | 1.01 | - | - | - | - |
+| trimsizer__lskeep_4 \* | 1119 | 178.5 | hd__lpflow_lsbuf_lh_hl_isowell_tap_4 | 254 | 177.1 | 4.40 | 1.01 | - | - | - | - |
+| trimsizer__lsdcvslv_1 | 956 | 129.5 | hd__lpflow_lsbuf_lh_hl_isowell_tap_1 | 275 | 147.5 | 3.48 | 0.88 | - | - | - | - |
+| trimsizer__lsdcvslv_2 | 1058 | 140.6 | hd__lpflow_lsbuf_lh_hl_isowell_tap_2 | 242 | 157.5 | 4.37 | 0.89 | - | - | - | - |
+| trimsizer__lsdcvslv_4 | 1265 | 184.2 | hd__lpflow_lsbuf_lh_hl_isowell_tap_4 | 254 | 177.1 | 4.98 | 1.04 | - | - | - | - |
 
 ## ss_100C_1v60 (ss, 100 C, VPWR 1.60 V, converters from VDDL 1.13 V)
 
@@ -69,7 +72,10 @@ Peers: sky130_fd_sc_hd__ss_100C_1v60.lib; no sky130hs Liberty at this corner.
 | trimsizer__clkinv_8 | 47 | 73.1 | hd__clkinv_8 | 62 | 59.4 | 0.76 | 1.23 | - | - | - | - |
 | trimsizer__lsdcvs_1 | 341 | 84.6 | hd__lpflow_lsbuf_lh_hl_isowell_tap_1 | 473 | 120.2 | 0.72 | 0.70 | - | - | - | - |
 | trimsizer__lsdcvs_2 | 343 | 97.5 | hd__lpflow_lsbuf_lh_hl_isowell_tap_2 | 422 | 128.5 | 0.81 | 0.76 | - | - | - | - |
-| trimsizer__lsdcvs_4 | 446 | 101.4 | hd__lpflow_lsbuf_lh_hl_isowell_tap_4 | 449 | 144.9 | 0.99 | 0.70 | - | - | - | - |
+| trimsizer__lsdcvs_4 | 446 | 101.3 | hd__lpflow_lsbuf_lh_hl_isowell_tap_4 | 449 | 144.9 | 0.99 | 0.70 | - | - | - | - |
+| trimsizer__lsdcvslv_1 | 1466 | 104.4 | hd__lpflow_lsbuf_lh_hl_isowell_tap_1 | 473 | 120.2 | 3.10 | 0.87 | - | - | - | - |
+| trimsizer__lsdcvslv_2 | 1630 | 111.7 | hd__lpflow_lsbuf_lh_hl_isowell_tap_2 | 422 | 128.5 | 3.87 | 0.87 | - | - | - | - |
+| trimsizer__lsdcvslv_4 | 1941 | 139.5 | hd__lpflow_lsbuf_lh_hl_isowell_tap_4 | 449 | 144.9 | 4.33 | 0.96 | - | - | - | - |
 
 ## tt_025C_1v26 (tt, 25 C, VPWR 1.26 V)
 
@@ -118,13 +124,16 @@ Peers: sky130_fd_sc_hd__tt_100C_1v80.lib; sky130_fd_sc_hs__tt_100C_1v80.lib.
 | trimsizer__clkinv_8 | 35 | 94.8 | hd__clkinv_8 | 41 | 70.4 | 0.86 | 1.35 | 36 | 150.8 | 0.99 | 0.63 |
 | trimsizer__lsdcvs_1 | 212 | 102.6 | hd__lpflow_lsbuf_lh_hl_isowell_tap_1 | 278 | 151.9 | 0.76 | 0.68 | - | - | - | - |
 | trimsizer__lsdcvs_2 | 212 | 117.0 | hd__lpflow_lsbuf_lh_hl_isowell_tap_2 | 246 | 162.4 | 0.86 | 0.72 | - | - | - | - |
-| trimsizer__lsdcvs_4 | 280 | 131.6 | hd__lpflow_lsbuf_lh_hl_isowell_tap_4 | 260 | 183.6 | 1.08 | 0.72 | - | - | - | - |
+| trimsizer__lsdcvs_4 | 279 | 131.4 | hd__lpflow_lsbuf_lh_hl_isowell_tap_4 | 260 | 183.6 | 1.08 | 0.72 | - | - | - | - |
 | trimsizer__lspass_1 \* | 490 | 128.8 | hd__lpflow_lsbuf_lh_hl_isowell_tap_1 | 278 | 151.9 | 1.76 | 0.85 | - | - | - | - |
 | trimsizer__lspass_2 \* | 490 | 155.1 | hd__lpflow_lsbuf_lh_hl_isowell_tap_2 | 246 | 162.4 | 1.99 | 0.96 | - | - | - | - |
 | trimsizer__lspass_4 \* | 490 | 205.9 | hd__lpflow_lsbuf_lh_hl_isowell_tap_4 | 260 | 183.6 | 1.89 | 1.12 | - | - | - | - |
 | trimsizer__lskeep_1 \* | 526 | 118.1 | hd__lpflow_lsbuf_lh_hl_isowell_tap_1 | 278 | 151.9 | 1.89 | 0.78 | - | - | - | - |
 | trimsizer__lskeep_2 \* | 510 | 140.6 | hd__lpflow_lsbuf_lh_hl_isowell_tap_2 | 246 | 162.4 | 2.08 | 0.87 | - | - | - | - |
 | trimsizer__lskeep_4 \* | 510 | 182.4 | hd__lpflow_lsbuf_lh_hl_isowell_tap_4 | 260 | 183.6 | 1.96 | 0.99 | - | - | - | - |
+| trimsizer__lsdcvslv_1 | 938 | 138.3 | hd__lpflow_lsbuf_lh_hl_isowell_tap_1 | 278 | 151.9 | 3.37 | 0.91 | - | - | - | - |
+| trimsizer__lsdcvslv_2 | 1046 | 155.0 | hd__lpflow_lsbuf_lh_hl_isowell_tap_2 | 246 | 162.4 | 4.26 | 0.95 | - | - | - | - |
+| trimsizer__lsdcvslv_4 | 1256 | 218.7 | hd__lpflow_lsbuf_lh_hl_isowell_tap_4 | 260 | 183.6 | 4.84 | 1.19 | - | - | - | - |
 
 ## ss_n40C_1v60 (ss, -40 C, VPWR 1.60 V, converters from VDDL 1.13 V)
 
@@ -150,7 +159,10 @@ Peers: sky130_fd_sc_hd__ss_n40C_1v60.lib; no sky130hs Liberty at this corner.
 | trimsizer__clkinv_8 | 52 | 70.9 | hd__clkinv_8 | 74 | 58.7 | 0.71 | 1.21 | - | - | - | - |
 | trimsizer__lsdcvs_1 | 701 | 83.3 | hd__lpflow_lsbuf_lh_hl_isowell_tap_1 | 572 | 112.0 | 1.23 | 0.74 | - | - | - | - |
 | trimsizer__lsdcvs_2 | 709 | 94.0 | hd__lpflow_lsbuf_lh_hl_isowell_tap_2 | 480 | 119.5 | 1.48 | 0.79 | - | - | - | - |
-| trimsizer__lsdcvs_4 | 844 | 96.9 | hd__lpflow_lsbuf_lh_hl_isowell_tap_4 | 524 | 134.9 | 1.61 | 0.72 | - | - | - | - |
+| trimsizer__lsdcvs_4 | 843 | 96.9 | hd__lpflow_lsbuf_lh_hl_isowell_tap_4 | 524 | 134.9 | 1.61 | 0.72 | - | - | - | - |
+| trimsizer__lsdcvslv_1 | 1699 | 95.9 | hd__lpflow_lsbuf_lh_hl_isowell_tap_1 | 572 | 112.0 | 2.97 | 0.86 | - | - | - | - |
+| trimsizer__lsdcvslv_2 | 1888 | 100.4 | hd__lpflow_lsbuf_lh_hl_isowell_tap_2 | 480 | 119.5 | 3.93 | 0.84 | - | - | - | - |
+| trimsizer__lsdcvslv_4 | 2263 | 114.9 | hd__lpflow_lsbuf_lh_hl_isowell_tap_4 | 524 | 134.9 | 4.32 | 0.85 | - | - | - | - |
 
 ## ff_n40C_1v95 (ff, -40 C, VPWR 1.95 V, converters from VDDL 1.39 V)
 
@@ -176,13 +188,16 @@ Peers: sky130_fd_sc_hd__ff_n40C_1v95.lib; no sky130hs Liberty at this corner.
 | trimsizer__clkinv_8 | 30 | 106.3 | hd__clkinv_8 | 35 | 78.7 | 0.86 | 1.35 | - | - | - | - |
 | trimsizer__lsdcvs_1 | 166 | 113.1 | hd__lpflow_lsbuf_lh_hl_isowell_tap_1 | 194 | 173.2 | 0.86 | 0.65 | - | - | - | - |
 | trimsizer__lsdcvs_2 | 168 | 127.3 | hd__lpflow_lsbuf_lh_hl_isowell_tap_2 | 169 | 184.0 | 0.99 | 0.69 | - | - | - | - |
-| trimsizer__lsdcvs_4 | 218 | 143.2 | hd__lpflow_lsbuf_lh_hl_isowell_tap_4 | 176 | 206.5 | 1.24 | 0.69 | - | - | - | - |
+| trimsizer__lsdcvs_4 | 217 | 143.1 | hd__lpflow_lsbuf_lh_hl_isowell_tap_4 | 176 | 206.5 | 1.24 | 0.69 | - | - | - | - |
 | trimsizer__lspass_1 \* | 238 | 133.5 | hd__lpflow_lsbuf_lh_hl_isowell_tap_1 | 194 | 173.2 | 1.23 | 0.77 | - | - | - | - |
 | trimsizer__lspass_2 \* | 227 | 158.4 | hd__lpflow_lsbuf_lh_hl_isowell_tap_2 | 169 | 184.0 | 1.34 | 0.86 | - | - | - | - |
 | trimsizer__lspass_4 \* | 229 | 209.2 | hd__lpflow_lsbuf_lh_hl_isowell_tap_4 | 176 | 206.5 | 1.30 | 1.01 | - | - | - | - |
 | trimsizer__lskeep_1 \* | 253 | 123.1 | hd__lpflow_lsbuf_lh_hl_isowell_tap_1 | 194 | 173.2 | 1.31 | 0.71 | - | - | - | - |
 | trimsizer__lskeep_2 \* | 235 | 145.5 | hd__lpflow_lsbuf_lh_hl_isowell_tap_2 | 169 | 184.0 | 1.39 | 0.79 | - | - | - | - |
 | trimsizer__lskeep_4 \* | 237 | 187.1 | hd__lpflow_lsbuf_lh_hl_isowell_tap_4 | 176 | 206.5 | 1.35 | 0.91 | - | - | - | - |
+| trimsizer__lsdcvslv_1 | 674 | 150.6 | hd__lpflow_lsbuf_lh_hl_isowell_tap_1 | 194 | 173.2 | 3.48 | 0.87 | - | - | - | - |
+| trimsizer__lsdcvslv_2 | 746 | 166.2 | hd__lpflow_lsbuf_lh_hl_isowell_tap_2 | 169 | 184.0 | 4.42 | 0.90 | - | - | - | - |
+| trimsizer__lsdcvslv_4 | 894 | 228.5 | hd__lpflow_lsbuf_lh_hl_isowell_tap_4 | 176 | 206.5 | 5.09 | 1.11 | - | - | - | - |
 
 ## ff_100C_1v95 (ff, 100 C, VPWR 1.95 V, converters from VDDL 1.39 V)
 
@@ -208,13 +223,16 @@ Peers: sky130_fd_sc_hd__ff_100C_1v95.lib; no sky130hs Liberty at this corner.
 | trimsizer__clkinv_8 | 28 | 121.4 | hd__clkinv_8 | 31 | 86.1 | 0.92 | 1.41 | - | - | - | - |
 | trimsizer__lsdcvs_1 | 152 | 119.4 | hd__lpflow_lsbuf_lh_hl_isowell_tap_1 | 195 | 186.2 | 0.78 | 0.64 | - | - | - | - |
 | trimsizer__lsdcvs_2 | 152 | 136.0 | hd__lpflow_lsbuf_lh_hl_isowell_tap_2 | 174 | 199.0 | 0.87 | 0.68 | - | - | - | - |
-| trimsizer__lsdcvs_4 | 203 | 163.3 | hd__lpflow_lsbuf_lh_hl_isowell_tap_4 | 183 | 228.8 | 1.11 | 0.71 | - | - | - | - |
+| trimsizer__lsdcvs_4 | 202 | 163.1 | hd__lpflow_lsbuf_lh_hl_isowell_tap_4 | 183 | 228.8 | 1.10 | 0.71 | - | - | - | - |
 | trimsizer__lspass_1 \* | 181 | 142.8 | hd__lpflow_lsbuf_lh_hl_isowell_tap_1 | 195 | 186.2 | 0.93 | 0.77 | - | - | - | - |
 | trimsizer__lspass_2 \* | 188 | 175.0 | hd__lpflow_lsbuf_lh_hl_isowell_tap_2 | 174 | 199.0 | 1.08 | 0.88 | - | - | - | - |
 | trimsizer__lspass_4 \* | 216 | 244.3 | hd__lpflow_lsbuf_lh_hl_isowell_tap_4 | 183 | 228.8 | 1.18 | 1.07 | - | - | - | - |
 | trimsizer__lskeep_1 \* | 178 | 131.0 | hd__lpflow_lsbuf_lh_hl_isowell_tap_1 | 195 | 186.2 | 0.91 | 0.70 | - | - | - | - |
 | trimsizer__lskeep_2 \* | 184 | 159.2 | hd__lpflow_lsbuf_lh_hl_isowell_tap_2 | 174 | 199.0 | 1.06 | 0.80 | - | - | - | - |
 | trimsizer__lskeep_4 \* | 208 | 216.1 | hd__lpflow_lsbuf_lh_hl_isowell_tap_4 | 183 | 228.8 | 1.14 | 0.94 | - | - | - | - |
+| trimsizer__lsdcvslv_1 | 687 | 172.5 | hd__lpflow_lsbuf_lh_hl_isowell_tap_1 | 195 | 186.2 | 3.52 | 0.93 | - | - | - | - |
+| trimsizer__lsdcvslv_2 | 775 | 202.9 | hd__lpflow_lsbuf_lh_hl_isowell_tap_2 | 174 | 199.0 | 4.46 | 1.02 | - | - | - | - |
+| trimsizer__lsdcvslv_4 | 938 | 316.0 | hd__lpflow_lsbuf_lh_hl_isowell_tap_4 | 183 | 228.8 | 5.12 | 1.38 | - | - | - | - |
 
 ## ss_100C_1v13 (ss, 100 C, VPWR 1.13 V)
 

@@ -6,7 +6,7 @@ extraction with parasitic R and C, one ngspice session per step at tt 25 C, 1.80
 (docs/conventions.md). Delays in ps (rise/fall, by output edge), energy per cycle in fJ, area in sites of
 0.48 um x 3.33 um. The drive load (15 fF per unit of drive) is not in the cost;
 it guards the cell's drive (see the table below). A row cell's input capacitance is bounded by the larger
-of its sky130hs peer's (platform Liberty) and its seed's; the converters' is reported, not bounded. "(re-evaluated)": the committed widths measured again on the R and C extraction (`loop/size.tcl -reeval`); their search, steps and wall time ran on the C-only extraction.
+of its sky130hs peer's (platform Liberty) and its seed's; the converters' is reported, not bounded. "(re-evaluated)": the committed widths measured again on the R and C extraction (`loop/size.tcl -reeval`); their search, steps and wall time ran on the C-only extraction. "(at VDDL 0.8 V)": a converter made for a lower VDDL, costed with its input and VDDL at that voltage and guarded at every sweep corner there (`loop/weights.tcl`).
 
 | cell | sites seed / result / bound | 5 fF seed | 5 fF result | 10 fF seed | 10 fF result | worst 10 fF seed -> result | energy 5/10 fF seed | energy 5/10 fF result | drive load: tr rise/fall seed -> result | input cap fF seed -> result (bound) | cost | painted steps | wall s |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
@@ -28,15 +28,18 @@ of its sky130hs peer's (platform Liberty) and its seed's; the converters' is rep
 | trimsizer__clkinv_8 | 9 / 11 / 13 | 33.7/28.4 | 31.6/30.7 | 38.7/33.1 | 36.0/35.2 | 38.7 -> 36.0 (-7.2 %) | 54.292/71.487 | 60.408/77.654 | 120fF: 143.7/109.2 -> 117.2/112.0 | 20.891 -> 24.383 (24.540) | 0.752664 | 84 | 204.9 |
 | trimsizer__lsdcvs_1 (re-evaluated) | 10 / 10 / 10 | 111.4/300.1 | 117.5/214.1 | 142.6/321.7 | 149.5/230.4 | 321.7 -> 230.4 (-28.4 %) | 68.193/84.731 | 81.705/98.253 | 15fF: 151.4/81.8 -> 152.7/64.9 | 4.325 -> 5.116 (none) | 0.827188 | 122 | 720.5 |
 | trimsizer__lsdcvs_2 (re-evaluated) | 11 / 11 / 11 | 107.7/319.9 | 110.2/220.0 | 125.5/336.1 | 129.8/232.9 | 336.1 -> 232.9 (-30.7 %) | 81.726/98.098 | 94.938/111.601 | 30fF: 152.9/91.7 -> 156.3/82.1 | 4.325 -> 5.116 (none) | 0.801257 | 133 | 860.8 |
-| trimsizer__lsdcvs_4 (re-evaluated) | 13 / 13 / 13 | 127.6/378.9 | 108.0/292.0 | 139.6/391.0 | 120.5/305.0 | 391.0 -> 305.0 (-22.0 %) | 116.536/131.133 | 105.842/121.634 | 60fF: 160.8/114.4 -> 169.9/122.5 | 4.324 -> 5.040 (none) | 0.817698 | 201 | 1575.9 |
+| trimsizer__lsdcvs_4 (re-evaluated) | 13 / 13 / 13 | 127.6/378.9 | 108.0/291.8 | 139.6/391.0 | 120.5/304.8 | 391.0 -> 304.8 (-22.1 %) | 116.536/131.133 | 105.737/121.530 | 60fF: 160.8/114.4 -> 169.9/122.5 | 4.324 -> 5.035 (none) | 0.817228 | 201 | 1575.9 |
 | trimsizer__lspass_1 (re-evaluated) | 11 / 11 / 11 | 1494.7/209.6 | 1079.9/221.7 | 1523.6/232.6 | 1111.4/245.7 | 1523.6 -> 1111.4 (-27.1 %) | 95.206/111.041 | 100.780/116.810 | 15fF: 153.0/85.8 -> 162.4/88.3 | 10.367 -> 14.650 (none) | 0.802194 | 87 | 519.0 |
 | trimsizer__lspass_2 (re-evaluated) | 12 / 12 / 12 | 1589.4/228.6 | 1105.8/243.9 | 1608.3/245.6 | 1122.4/261.7 | 1608.3 -> 1122.4 (-30.2 %) | 116.020/131.319 | 122.384/137.909 | 30fF: 154.6/95.5 -> 164.8/98.2 | 10.797 -> 16.339 (none) | 0.780441 | 110 | 698.0 |
 | trimsizer__lspass_4 (re-evaluated) | 14 / 14 / 14 | 1776.7/287.0 | 1074.6/290.4 | 1791.1/299.5 | 1086.2/303.9 | 1791.1 -> 1086.2 (-39.4 %) | 166.585/179.995 | 162.485/176.366 | 60fF: 161.9/117.8 -> 173.7/125.2 | 11.629 -> 19.620 (none) | 0.701967 | 90 | 726.7 |
 | trimsizer__lskeep_1 (re-evaluated) | 13 / 13 / 13 | 1583.4/209.4 | 1158.2/216.9 | 1614.5/232.8 | 1191.2/241.2 | 1614.5 -> 1191.2 (-26.2 %) | 94.769/110.535 | 94.045/110.056 | 15fF: 157.8/86.8 -> 169.9/89.3 | 9.706 -> 13.039 (none) | 0.799842 | 105 | 609.4 |
 | trimsizer__lskeep_2 (re-evaluated) | 14 / 14 / 14 | 1674.3/227.2 | 1131.6/238.1 | 1698.5/244.4 | 1150.4/256.1 | 1698.5 -> 1150.4 (-32.3 %) | 115.688/130.849 | 112.777/128.322 | 30fF: 161.1/96.4 -> 177.8/98.9 | 9.919 -> 14.307 (none) | 0.754580 | 119 | 821.4 |
 | trimsizer__lskeep_4 (re-evaluated) | 16 / 16 / 16 | 1863.6/284.3 | 1110.2/279.3 | 1880.4/296.8 | 1124.1/293.0 | 1880.4 -> 1124.1 (-40.2 %) | 167.057/180.179 | 146.452/160.544 | 60fF: 170.2/118.7 -> 189.1/125.9 | 10.339 -> 16.741 (none) | 0.681779 | 126 | 1090.4 |
+| trimsizer__lsdcvslv_1 (at VDDL 0.8 V) | 19 / 19 / 19 | 216.7/1449.5 | 224.4/1299.7 | 255.4/1498.2 | 264.5/1343.7 | 1498.2 -> 1343.7 (-10.3 %) | 111.214/125.855 | 114.681/129.664 | 15fF: 168.8/194.2 -> 173.4/170.8 | 10.448 -> 10.455 (none) | 0.927795 | 111 | 3062.2 |
+| trimsizer__lsdcvslv_2 (at VDDL 0.8 V) | 20 / 20 / 20 | 213.6/1582.8 | 210.4/1403.9 | 240.5/1619.6 | 238.8/1443.8 | 1619.6 -> 1443.8 (-10.9 %) | 137.061/149.748 | 127.720/141.437 | 30fF: 176.5/234.8 -> 181.1/229.3 | 10.448 -> 10.425 (none) | 0.908336 | 147 | 5589.6 |
+| trimsizer__lsdcvslv_4 (at VDDL 0.8 V) | 22 / 22 / 22 | 251.5/1899.8 | 234.5/1621.7 | 269.8/1924.3 | 254.2/1649.9 | 1924.3 -> 1649.9 (-14.3 %) | 218.583/228.885 | 177.012/188.282 | 60fF: 197.4/308.1 -> 199.9/285.9 | 10.447 -> 10.456 (none) | 0.865814 | 144 | 6338.5 |
 
-Sum of the per-cell wall times: 12885 s.
+Sum of the per-cell wall times: 27875 s.
 
 ## Parameters
 
@@ -67,6 +70,9 @@ Sum of the per-cell wall times: 12885 s.
 | trimsizer__lskeep_1 | `wpass 1.5 nfpass 3 w3 0.42 wk4 0.42 lk4 0.15 wn1 2.4 wp1 0.42 nf1 4 nfp1 1 lp1 0.15 wn2 0.64 wp2 1 nf2 1` | `wpass 1.95 nfpass 3 w3 0.915 wk4 1.045 lk4 0.15 wn1 2.5 wp1 0.42 nf1 4 nfp1 1 lp1 0.15 wn2 0.635 wp2 0.9 nf2 1` |
 | trimsizer__lskeep_2 | `wpass 1.5 nfpass 3 w3 0.42 wk4 0.42 lk4 0.15 wn1 2.4 wp1 0.42 nf1 4 nfp1 1 lp1 0.15 wn2 1.28 wp2 2 nf2 2` | `wpass 1.95 nfpass 3 w3 0.92 wk4 1.045 lk4 0.15 wn1 2.92 wp1 0.42 nf1 4 nfp1 1 lp1 0.15 wn2 1.28 wp2 1.7 nf2 2` |
 | trimsizer__lskeep_4 | `wpass 1.5 nfpass 3 w3 0.42 wk4 0.42 lk4 0.15 wn1 2.4 wp1 0.42 nf1 4 nfp1 1 lp1 0.15 wn2 2.56 wp2 4 nf2 4` | `wpass 2.6 nfpass 4 w3 0.935 wk4 1.045 lk4 0.15 wn1 2.92 wp1 0.42 nf1 4 nfp1 1 lp1 0.15 wn2 2.42 wp2 3.28 nf2 4` |
+| trimsizer__lsdcvslv_1 | `nfi 2 wni 0.84 wpi 2.2 lpi 0.35 fpi pfet_01v8_lvt nf3 4 nfp3 1 wn3 2.6 wp3 0.42 lp3 1 fp3 pfet_01v8 fn3 nfet_01v8_lvt nf4 4 nfp4 1 wn4 2.6 wp4 0.42 lp4 1 fp4 pfet_01v8 fn4 nfet_01v8_lvt wno 0.73 wpo 1 nfo 1` | `nfi 2 wni 0.84 wpi 2.21 lpi 0.35 fpi pfet_01v8_lvt nf3 4 nfp3 1 wn3 2.56 wp3 0.42 lp3 1 fp3 pfet_01v8_hvt fn3 nfet_01v8_lvt nf4 4 nfp4 1 wn4 2.6 wp4 0.56 lp4 1 fp4 pfet_01v8 fn4 nfet_01v8_lvt wno 0.73 wpo 0.99 nfo 1` |
+| trimsizer__lsdcvslv_2 | `nfi 2 wni 0.84 wpi 2.2 lpi 0.35 fpi pfet_01v8_lvt nf3 4 nfp3 1 wn3 2.6 wp3 0.42 lp3 1 fp3 pfet_01v8 fn3 nfet_01v8_lvt nf4 4 nfp4 1 wn4 2.6 wp4 0.42 lp4 1 fp4 pfet_01v8 fn4 nfet_01v8_lvt wno 1.3 wpo 2 nfo 2` | `nfi 2 wni 0.84 wpi 2.21 lpi 0.35 fpi pfet_01v8_lvt nf3 4 nfp3 1 wn3 2.56 wp3 0.42 lp3 1 fp3 pfet_01v8_hvt fn3 nfet_01v8_lvt nf4 4 nfp4 1 wn4 2.58 wp4 0.56 lp4 1 fp4 pfet_01v8 fn4 nfet_01v8_lvt wno 0.89 wpo 1.94 nfo 2` |
+| trimsizer__lsdcvslv_4 | `nfi 2 wni 0.84 wpi 2.2 lpi 0.35 fpi pfet_01v8_lvt nf3 4 nfp3 1 wn3 2.6 wp3 0.42 lp3 1 fp3 pfet_01v8 fn3 nfet_01v8_lvt nf4 4 nfp4 1 wn4 2.6 wp4 0.42 lp4 1 fp4 pfet_01v8 fn4 nfet_01v8_lvt wno 2.6 wpo 4 nfo 4` | `nfi 2 wni 0.84 wpi 2.21 lpi 0.35 fpi pfet_01v8_lvt nf3 4 nfp3 1 wn3 2.6 wp3 0.42 lp3 1 fp3 pfet_01v8_hvt fn3 nfet_01v8_lvt nf4 4 nfp4 1 wn4 2.6 wp4 0.565 lp4 1 fp4 pfet_01v8 fn4 nfet_01v8_lvt wno 1.68 wpo 3.88 nfo 4` |
 
 ## The loop's table (`loop/weights.tcl`)
 
