@@ -504,19 +504,25 @@ has been cut: the list is not empty.
 ## CI time
 
 `.ci/run` on a clean clone held to two cores of this machine (`taskset -c
-0,1`), 2026-12-16, with the extraction's resistance, ten Liberty corners and
-the ORFS proof: platform, cells, DRC, LVS, the simulations and XOR took 15
-min (the simulations 12); the views stage 20 (the tt characterisation 16, the
-Liberty check at ten corners 4.5); block, dist and ORFS 5; the tests 10:
-2904 s (48 min), under the 60-minute limit (the last full two-core run,
-before the resistance and the corners, took 17 min). `make test` prints the time of every stage at the
-end. What costs: with R and C every simulation is 3 to 5 times slower than
-with C only (`reports/extraction.md`), so CI characterises one Liberty corner
-(tt_025C_1v80; the nine others are `make corners`, about an hour on eight
-cores), and the function checks at the corners no report reads run on the
-C-only extraction; the Liberty check re-simulates every cell at all ten
-committed corners (4.5 minutes), ORFS's gcd about 4, and the
-loop's rerun of `inv_1` from its seed about 5.
+0,1`), 2026-12-17, 28 cells, with the extraction's resistance, ten Liberty
+corners and the ORFS proof, while the other six cores ran `make -j5` and the
+tests of a second checkout: 2871 s (48 min), 93 passed; by stage: platform,
+cells, DRC, LVS 19 s, the simulations 686, XOR 7, the views 1750 (the tt
+characterisation and the Liberty check at ten corners), block 21, dist 4,
+ORFS 158, reports 21, the tests 189 (two workers). The same clone before the
+three `lsdcvslv` cells and the per-finger pitch, with the machine otherwise
+idle, took 1463 s. Most of the difference is one cell: since the per-finger
+pitch moved `lsdcvs_4`'s latch fingers by 0.03 um, ngspice needs about 19
+Newton iterations per time point on its extraction instead of 2.7 (same
+devices, a re-ordered R and C network), and its tt characterisation takes
+1358 s instead of 34; the cause is not found yet (Known limits). `make test`
+prints the time of every stage at the end. What costs: with R and C every
+simulation is 3 to 5 times slower than with C only (`reports/extraction.md`),
+so CI characterises one Liberty corner (tt_025C_1v80; the nine others are
+`make corners`, about an hour on eight cores), and the function checks at the
+corners no report reads run on the C-only extraction; the Liberty check
+re-simulates every cell at all ten committed corners, ORFS's gcd takes about
+3 minutes, and the loop's rerun of `inv_1` from its seed about 5.
 
 ## Known limits
 
@@ -529,3 +535,12 @@ loop's rerun of `inv_1` from its seed about 5.
   changes a cell runs `make corners update-corners` (the Liberty check still
   re-simulates them in CI, and a stale file fails it).
 - `yosys read_verilog` needs `-specify` for `lib/trimsizer.v`.
+- `lsdcvs_4`'s extraction makes ngspice slow (about 19 Newton iterations per
+  time point against 2.7 for the other converters; its tt characterisation
+  takes over 20 minutes of CI's time). Its devices equal those of the
+  extraction before the per-finger pitch within 0.005 um2 of drain area; what
+  in the R and C network makes the Newton steps struggle is not found yet.
+- `lsdcvslv_*` convert at fs -40 C and 0.8 V on the R and C extraction but not
+  on the C-only one (the output reaches 1.39 V): the loop sized them to the edge
+  of their guard. A guard with margin (a lower VDDL than the stated one) is the
+  next step.
