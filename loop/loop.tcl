@@ -314,11 +314,7 @@ proc loop::measure {cell p} {
     # converters: the sized cell must also work at the guard corners, and
     # one that states a minimum VDDL at every sweep corner at that VDDL
     if {$ls} {
-        set guards $loopcfg::ls_guard_corners
-        if {$vmin} {
-            foreach k $corners::sweep { if {$k ne [corners::resolve tt]} { lappend guards [corners::vmin_of $k] } }
-        }
-        foreach corner $guards {
+        foreach corner [loopcfg::guards $cell] {
             set gi [fn::inst $root $cell $w/build/pex/$cell.spice $corner]
             set Tg [expr {[sim::vddl_of $corner] eq "min" ? [corners::period $corner ls] : $loopcfg::ls_period}]
             if {[catch {sim::run $corner [list $gi] $w/sim step_$corner $Tg} rc]} {

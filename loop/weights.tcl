@@ -138,13 +138,24 @@ proc loopcfg::table {cell} {
     set t [dict create weights [weights_of $cell] cost_loads $cost_loads drive_load $drive_load drive_tol $drive_tol cin_rule $cin_rule tie $tie steps $steps max_passes $max_passes]
     if {[cells::get $cell kind] eq "ls"} {
         dict set t period $ls_period
-        dict set t guard_corners $ls_guard_corners
+        dict set t guard_corners [guards $cell]
         if {[cells::get $cell vddl_min] ne ""} {
             dict set t vddl_min [cells::get $cell vddl_min]
             dict set t cost_corner [corners::vmin_of tt]
-            dict set t guard_corners [concat $ls_guard_corners [lmap k $corners::sweep {
-                expr {$k eq [corners::resolve tt] ? [continue] : [corners::vmin_of $k]}}]]
         }
     }
     return $t
+}
+
+# the guard corners of a converter: ls_guard_corners, and for one that
+# states a minimum VDDL every other sweep corner at that VDDL (_vmin rows)
+proc loopcfg::guards {cell} {
+    variable ls_guard_corners
+    set g $ls_guard_corners
+    if {[cells::get $cell vddl_min] ne ""} {
+        foreach k $corners::sweep {
+            if {$k ne [corners::resolve tt]} { lappend g [corners::vmin_of $k] }
+        }
+    }
+    return $g
 }
