@@ -515,7 +515,7 @@ idle, took 1463 s. Most of the difference is one cell: since the per-finger
 pitch moved `lsdcvs_4`'s latch fingers by 0.03 um, ngspice needs about 19
 Newton iterations per time point on its extraction instead of 2.7 (same
 devices, a re-ordered R and C network), and its tt characterisation takes
-1358 s instead of 34; the cause is not found yet (Known limits). `make test`
+1358 s instead of 34: the order of its extraction's elements (Known limits). `make test`
 prints the time of every stage at the end. What costs: with R and C every
 simulation is 3 to 5 times slower than with C only (`reports/extraction.md`),
 so CI characterises one Liberty corner (tt_025C_1v80; the nine others are
@@ -537,9 +537,14 @@ re-simulates every cell at all ten committed corners, ORFS's gcd takes about
 - `yosys read_verilog` needs `-specify` for `lib/trimsizer.v`.
 - `lsdcvs_4`'s extraction makes ngspice slow (about 19 Newton iterations per
   time point against 2.7 for the other converters; its tt characterisation
-  takes over 20 minutes of CI's time). Its devices equal those of the
-  extraction before the per-finger pitch within 0.005 um2 of drain area; what
-  in the R and C network makes the Newton steps struggle is not found yet.
+  takes over 20 minutes of CI's time). The cause is the order of the
+  netlist's elements, not the circuit: the same extraction with its R and C
+  lines sorted runs one instance of the characterisation deck in 91 thousand
+  iterations instead of 819 thousand, as the extraction before the
+  per-finger pitch did. Magic's element order follows its memory layout
+  (the same on every machine under `gen/magicrun.tcl`, but moved by any
+  change to the generator); writing the extraction in a canonical order is
+  the fix, and it re-characterises every Liberty corner.
 - `lsdcvslv_*` convert at fs -40 C and 0.8 V on the R and C extraction but not
   on the C-only one (the output reaches 1.39 V): the loop sized them to the edge
   of their guard. A guard with margin (a lower VDDL than the stated one) is the
