@@ -505,17 +505,18 @@ has been cut: the list is not empty.
 
 `.ci/run` on a clean clone held to two cores of this machine (`taskset -c
 0,1`), 2026-12-17, 28 cells, with the extraction's resistance, ten Liberty
-corners and the ORFS proof, while the other six cores ran `make -j5` and the
-tests of a second checkout: 2871 s (48 min), 93 passed; by stage: platform,
-cells, DRC, LVS 19 s, the simulations 686, XOR 7, the views 1750 (the tt
-characterisation and the Liberty check at ten corners), block 21, dist 4,
-ORFS 158, reports 21, the tests 189 (two workers). The same clone before the
-three `lsdcvslv` cells and the per-finger pitch, with the machine otherwise
-idle, took 1463 s. Most of the difference is one cell: since the per-finger
-pitch moved `lsdcvs_4`'s latch fingers by 0.03 um, ngspice needs about 19
-Newton iterations per time point on its extraction instead of 2.7 (same
-devices, a re-ordered R and C network), and its tt characterisation takes
-1358 s instead of 34: the order of its extraction's elements (Known limits). `make test`
+corners and the ORFS proof: 2864 s (48 min), 93 passed; by stage: platform,
+cells, DRC, LVS 16 s, the simulations 571, XOR 5, the views 1808 (the tt
+characterisation and the Liberty check at ten corners), block 24, dist 4,
+ORFS 181, reports 22, the tests 216 (two workers). CI's own machine has
+measured about 11 % slower than this emulation (3221 s against 2906 s for an
+earlier state), so about 53 minutes: under the limit, with little to spare.
+The same clone before the three `lsdcvslv` cells and the per-finger pitch
+took 1463 s. Most of the difference is one cell: since the per-finger pitch
+moved `lsdcvs_4`'s latch fingers by 0.03 um, ngspice needs about 19 Newton
+iterations per time point on its extraction instead of 2.7, and its tt
+characterisation takes 1358 s instead of 34: the order of its extraction's
+elements (Known limits). `make test`
 prints the time of every stage at the end. What costs: with R and C every
 simulation is 3 to 5 times slower than with C only (`reports/extraction.md`),
 so CI characterises one Liberty corner (tt_025C_1v80; the nine others are
