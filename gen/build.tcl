@@ -21,7 +21,8 @@
 # Per cell it writes  <build>/mag/<cell>.mag, <build>/gds/<cell>.gds,
 # <build>/geom/<cell>.tcl (pins/obstructions for the LEF writer),
 # <build>/lvs/<cell>.spice (extracted, for LVS) and
-# <build>/pex/<cell>.spice (extracted with the TS_PEX_VIEW parasitics).
+# <build>/pex/<cell>.spice (extracted with the TS_PEX_VIEW parasitics,
+# in the canonical order of pexcheck::order).
 # A bad parameter stops with the file, cell and value named, before anything
 # is written for that cell.
 
@@ -98,7 +99,7 @@ foreach {cell params} $todo {
         set out {}
         if {$pex_view eq "c"} { lappend out $build/pex/$cell.spice }
         if {$pex_both} { lappend out $build/pexc/$cell.spice }
-        foreach o $out { ext2spice -o $o }
+        foreach o $out { ext2spice -o $o; pexcheck::order $o $cell }
         # parasitic R and C: Magic's extresist splits every net into its
         # li1/poly/metal/contact/well resistor network, the C above kept on
         # the split nodes.  No 'extresist threshold': with it a port lost its
@@ -117,6 +118,7 @@ foreach {cell params} $todo {
             ext2spice extresist on
             foreach o $out {
                 ext2spice -o $o
+                pexcheck::order $o $cell
                 set why [pexcheck::check $o $cell]
                 if {$why ne ""} { ts_fail $why }
             }

@@ -215,19 +215,17 @@ proc paint::lvtn_hint {w} {
     set ins [R platform lvtn_inset]
     set sp [R rule lvtn_diff_sp]
     set spans [list [list $ins [expr {$w - $ins}]]]
-    if {[dict exists $rec novt]} {
-        foreach r [dict get $rec novt] {
-            lassign $r x1 - x2 -
-            set a [expr {$x1 - $sp}]; set b [expr {$x2 + $sp}]
-            set out {}
-            foreach s $spans {
-                lassign $s s1 s2
-                if {$b <= $s1 || $a >= $s2} { lappend out $s; continue }
-                if {$a > $s1} { lappend out [list $s1 $a] }
-                if {$b < $s2} { lappend out [list $b $s2] }
-            }
-            set spans $out
+    foreach r [dict get $rec novt] {
+        lassign $r x1 - x2 -
+        set a [expr {$x1 - $sp}]; set b [expr {$x2 + $sp}]
+        set out {}
+        foreach s $spans {
+            lassign $s s1 s2
+            if {$b <= $s1 || $a >= $s2} { lappend out $s; continue }
+            if {$a > $s1} { lappend out [list $s1 $a] }
+            if {$b < $s2} { lappend out [list $b $s2] }
         }
+        set spans $out
     }
     set rects {}
     foreach s $spans {

@@ -85,3 +85,47 @@ proc pexcheck::canon {path} {
     }
     return [join [lsort $out] "\n"]
 }
+
+# Rewrite an extracted netlist in a canonical order (the extraction every
+# bench reads, gen/build.tcl and sim/kitls_extract.tcl): Magic writes its
+# elements, and extresist numbers its split nodes, in the order of hash
+# tables that follow its memory, so any change to a generator reshuffles a
+# netlist of the same circuit, and ngspice's convergence with it (measured:
+# lsdcvs_4 took 19 Newton iterations per time point in one order, 2.7 with
+# its R and C lines sorted).  Inside the subcircuit the devices come first,
+# then the resistors, then the capacitors, each kind sorted by what follows
+# its name (an R's or C's two nodes sorted first): the same circuit, the
+# same file.  Names are kept.  Lines outside the subcircuit stay in place.
+proc pexcheck::order {path cell} {
+    set f [open $path]; set text [read $f]; close $f
+    regsub -all {\n\+} $text " " text
+    set head {}; set tail {}; set el [dict create x {} r {} c {} o {}]
+    set in 0; set done 0
+    foreach line [split [string trimright $text "\n"] "\n"] {
+        set t [regexp -all -inline {\S+} $line]
+        set w0 [string tolower [lindex $t 0]]
+        if {!$in || $done} {
+            if {$done} { lappend tail $line } else { lappend head $line }
+            if {$w0 eq ".subckt" && [lindex $t 1] eq $cell} { set in 1 }
+            continue
+        }
+        if {$w0 eq ".ends"} { set done 1; lappend tail $line; continue }
+        if {![llength $t]} continue
+        set k [string index $w0 0]
+        if {$k in {r c} && [llength $t] == 4} {
+            set nodes [lsort -dictionary [lrange $t 1 2]]
+            set key "$nodes [lindex $t 3]"
+            set line "[lindex $t 0] $key"
+        } else {
+            set key [lrange $t 1 end]
+            if {$k ni {x r c}} { set k o }
+        }
+        dict lappend el $k [list $key $line]
+    }
+    if {!$in} { error "$path: no subcircuit $cell to order" }
+    set out $head
+    foreach k {x r c o} {
+        foreach e [lsort -dictionary -index 0 [dict get $el $k]] { lappend out [lindex $e 1] }
+    }
+    set f [open $path w]; puts $f [join [concat $out $tail] "\n"]; close $f
+}

@@ -362,6 +362,21 @@ proc stage::fingers_of {t p k} {
     foreach n [dict get $a nf] { if {[dict exists $p $n]} { return $n } }
     return ""
 }
+# the flavour at point p of width k: the value of the table's flavour row
+# that names k (attribute w), else "" (the kind's default device)
+proc stage::flavour_of {t p k} {
+    foreach row $t {
+        lassign $row name kind a
+        if {$kind eq "fl" && [dict exists $a w] && [dict get $a w] eq $k} { return [value $t $p $name] }
+    }
+    return ""
+}
+# the narrowest finger (um) of width k at point p: its flavour's
+proc stage::wmin_of {t p k} {
+    set fl [flavour_of $t $p $k]
+    if {$fl eq ""} { set fl [lindex [tpl::flavours [dict get [param $t $k] dev]] 0] }
+    return [tpl::flavour $fl wmin]
+}
 # the defaults of a table (every row, optional ones included)
 proc stage::defaults {t} {
     set d [dict create]
@@ -405,7 +420,7 @@ proc stage::check_params {who p t} {
             w {
                 set row [expr {[dict exists $a row] ? [dict get $a row] : 0}]
                 set wx [lindex [wmax {*}$row] [expr {[dict get $a dev] eq "n" ? 0 : 1}]]
-                check_w $who $p $k [dict get $a dev] [fingers_of $t $p $k] $wx
+                check_w $who $p $k [dict get $a dev] [fingers_of $t $p $k] $wx [flavour_of $t $p $k]
             }
             l { check_l $who $p $k }
             sw {
@@ -440,12 +455,12 @@ proc stage::check_nf {who p k} {
 # total width w (parameter k) of a device kind n|p over the fingers given by
 # parameter nfk ("" = one finger), with the row's limit per finger wx
 # (from stage::wmax).  Returns the width per finger.
-proc stage::check_w {who p k kind nfk wx} {
+proc stage::check_w {who p k kind nfk wx {fl ""}} {
     set w [dict get $p $k]
     set nf [expr {$nfk eq "" ? 1 : [dict get $p $nfk]}]
     set over [expr {$nfk eq "" ? "in one finger" : "over $nfk = $nf fingers"}]
-    set dev [tpl::get dev $kind]
-    set wmin [dict get $dev wmin]
+    set model [expr {$fl eq "" ? [lindex [tpl::flavours $kind] 0] : $fl}]
+    set wmin [tpl::flavour $model wmin]
     if {![tpl::on_grid $w]} {
         error "$who: parameter '$k' = $w is off the [tpl::grid] um manufacturing grid"
     }
@@ -454,7 +469,7 @@ proc stage::check_w {who p k kind nfk wx} {
         error "$who: parameter '$k' = $w $over gives $wf um per finger, off the [tpl::grid] um grid"
     }
     if {$wf < $wmin - 1e-9} {
-        error "$who: parameter '$k' = $w $over gives $wf um per finger, below the [dict get $dev model] minimum $wmin um ([dict get $dev why])"
+        error "$who: parameter '$k' = $w $over gives $wf um per finger, below the sky130_fd_pr__$model minimum $wmin um ([tpl::flavour $model why])"
     }
     if {$wf > $wx + 1e-9} {
         error "$who: parameter '$k' = $w $over gives $wf um per finger, more than the row holds ([format %.3f $wx] um): raise the finger count"

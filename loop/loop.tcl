@@ -147,10 +147,11 @@ proc loop::widths_of {p nfname} {
 # grid steps (integer) of x
 proc loop::gsteps {x} { return [expr {int(round($x / [tpl::grid]))}] }
 
-# the minimum width per finger of width parameter w's device, in grid steps
-proc loop::wmin_steps {w} {
+# the minimum width per finger of width parameter w at point p (its
+# device flavour's, tech/template.tcl), in grid steps
+proc loop::wmin_steps {p w} {
     variable T
-    return [gsteps [dict get [tpl::get dev [dict get [stage::param $T $w] dev]] wmin]]
+    return [gsteps [stage::wmin_of $T $p $w]]
 }
 
 # Candidate values of parameter k at step level s, in fixed order (up, down).
@@ -185,7 +186,7 @@ proc loop::candidates {p k s} {
                 # width at its minimum could never gain a finger: the move
                 # would only be refused); then the total grows
                 foreach w [widths_of $p $k] {
-                    set wf [expr {max([gsteps [expr {[dict get $p $w] / double($n)}]], [wmin_steps $w])}]
+                    set wf [expr {max([gsteps [expr {[dict get $p $w] / double($n)}]], [wmin_steps $p $w])}]
                     dict set q $w [fmt [expr {$wf * $n * [tpl::grid]}]]
                 }
                 lappend out $dir $q

@@ -48,6 +48,7 @@ foreach cell $cells {
     ext2spice extresist on
     ext2spice -o $out/$cell.spice
     ext2spice extresist off
+    pexcheck::order $out/$cell.spice $cell
     set why [pexcheck::check $out/$cell.spice $cell]
     if {$why ne ""} { puts stderr "ERROR: $why"; exit 1 }
     if {![file exists $out/$cell.spice]} { puts stderr "ERROR: no netlist for $cell"; exit 1 }

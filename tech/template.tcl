@@ -45,16 +45,11 @@ namespace eval tpl {
     }
 
     # ---- devices ------------------------------------------------------------
-    # wmin: the true minimum per finger.  The request asks for 0.36 um nfets
-    # under areaid.standardc; that exception (difftap.2b) belongs to
-    # nfet_01v8, not to nfet_01v8_lvt: the lvt model's smallest bin is
-    # wmin=0.42e-6 (models_fet.spice) and Magic's sky130A tech rejects a
-    # painted nfetlvt narrower than 0.42.  So both devices stop at 0.42.
+    # Each kind's default device (the request's choice for speed) and its
+    # fixed gate length; its minimum width is its flavour's (below).
     dict set T dev {
-        n {model sky130_fd_pr__nfet_01v8_lvt magic nfetlvt l 0.15 wmin 0.42
-           why "lvt model bins start at W=0.42 (models_fet.spice); Magic rule 'nfetlvt width < 0.42'; the 0.36 um areaid.sc exception covers nfet_01v8 only"}
-        p {model sky130_fd_pr__pfet_01v8 magic pfet l 0.15 wmin 0.42
-           why "pfet_01v8 model bins start at W=0.42; difftap.2 transistor width 0.42"}
+        n {model sky130_fd_pr__nfet_01v8_lvt magic nfetlvt l 0.15}
+        p {model sky130_fd_pr__pfet_01v8 magic pfet l 0.15}
     }
 
     # ---- device flavours ----------------------------------------------------
@@ -71,15 +66,28 @@ namespace eval tpl {
     #            deck the implants' widths and spacings (lvtn.1a/2, hvtp.1/2),
     #            checks/vt.tcl that each device's implant in the GDS is its
     #            flavour's.
-    #   lmin     shortest gate (um) of the model's bins; avoid: {W L} pairs
-    #            (per finger) a flavour must not take, with the reason
+    #   lmin     shortest gate (um) of the model's bins; wmin the narrowest
+    #            finger (um) and why; avoid: {W L} pairs (per finger) a
+    #            flavour must not take, with the reason
+    # wmin: the true minimum per finger.  The request asks for 0.36 um nfets
+    # under areaid.standardc; that exception (difftap.2b) belongs to
+    # nfet_01v8, not to nfet_01v8_lvt: the lvt model's smallest bin is
+    # wmin=0.42e-6 (models_fet.spice) and Magic's sky130A tech rejects a
+    # painted nfetlvt narrower than 0.42.  nfet_01v8 (a flavour the loop
+    # may give a latch nfet) is held at 0.42 too: no cell uses the 0.36
+    # exception, so one minimum serves every nfet.
     dict set T flavour {
-        nfet_01v8_lvt {kind n magic nfetlvt implant lvtn lmin 0.15 wmin 0.42}
-        nfet_01v8     {kind n magic nfet    implant ""   lmin 0.15 wmin 0.42}
-        pfet_01v8     {kind p magic pfet    implant ""   lmin 0.15 wmin 0.42}
+        nfet_01v8_lvt {kind n magic nfetlvt implant lvtn lmin 0.15 wmin 0.42
+                       why "lvt model bins start at W=0.42 (models_fet.spice); Magic rule 'nfetlvt width < 0.42'; the 0.36 um areaid.sc exception covers nfet_01v8 only"}
+        nfet_01v8     {kind n magic nfet    implant ""   lmin 0.15 wmin 0.42
+                       why "held at the lvt nfet's 0.42 (the areaid.sc exception to 0.36 is not used)"}
+        pfet_01v8     {kind p magic pfet    implant ""   lmin 0.15 wmin 0.42
+                       why "pfet_01v8 model bins start at W=0.42; difftap.2 transistor width 0.42"}
         pfet_01v8_hvt {kind p magic pfethvt implant hvtp lmin 0.15 wmin 0.42
+                       why "pfet_01v8_hvt model bins start at W=0.42"
                        avoid {{0.42 0.5 "at W 0.42 / L 0.5 the hvt model leaks ~1000x its neighbouring sizes at ss (a bin artefact)"}}}
-        pfet_01v8_lvt {kind p magic pfetlvt implant lvtn lmin 0.35 wmin 0.42}
+        pfet_01v8_lvt {kind p magic pfetlvt implant lvtn lmin 0.35 wmin 0.42
+                       why "pfet_01v8_lvt model bins start at W=0.42"}
     }
 
     # ---- rules the generator places by (sky130 periphery rules) -------------
