@@ -26,6 +26,13 @@
 #   vddl     converters: VDDL, their input swing (corners holding ls only);
 #            "min": each converter's own stated minimum (gen/cells.tcl
 #            vddl_min), a function check of the converters that state one
+#   lv       1: a low-VDDL corner (the converters below 1.26 V, named as
+#            the VDDH corner with its VDDL appended, ..._lv<VDDL>): it holds and
+#            checks only the converters whose floor (corners::vddl_floor:
+#            their stated minimum VDDL) is at or below its VDDL, tt and the
+#            converters' slow corner (ss -40 C) at 1.0 and 0.8 V.  No row at
+#            0.6 V: no converter converts there at every sweep corner
+#            (reports/vddl.md)
 #   kinds    which cells of gen/cells.tcl the corner holds (row, ls)
 #   suffix   appended to the cell name ("" = the cell's own name)
 #   process  for the Liberty header
@@ -67,6 +74,10 @@ namespace eval corners {
         ss_100C_1v80_vmin {fet ss temp 100 vdd 1.80 vddl min lib "" kinds {ls} period {ls 20e-9}}
         fs_n40C_1v80_vmin {fet fs temp -40 vdd 1.80 vddl min lib "" kinds {ls} period {ls 20e-9}}
         sf_n40C_1v80_vmin {fet sf temp -40 vdd 1.80 vddl min lib "" kinds {ls} period {ls 20e-9}}
+        tt_025C_1v80_lv1v00 {fet tt temp 25  vdd 1.80 vddl 1.00 lv 1 lib corners kinds {ls} suffix "" process 1.0 period {ls 20e-9} settle {ls 10.0e-9}}
+        ss_n40C_1v80_lv1v00 {fet ss temp -40 vdd 1.80 vddl 1.00 lv 1 lib corners kinds {ls} suffix "" process 1.0 period {ls 40e-9} settle {ls 20.0e-9}}
+        tt_025C_1v80_lv0v80 {fet tt temp 25  vdd 1.80 vddl 0.80 lv 1 lib corners kinds {ls} suffix "" process 1.0 period {ls 20e-9} settle {ls 10.0e-9}}
+        ss_n40C_1v80_lv0v80 {fet ss temp -40 vdd 1.80 vddl 0.80 lv 1 lib corners kinds {ls} suffix "" process 1.0 period {ls 40e-9} settle {ls 20.0e-9}}
     }
     # The VDDL sweep's corners (sim/vddl.tcl, make vddl): where a converter
     # must convert at a VDDL for that VDDL to count as its range; the loop's
@@ -84,9 +95,10 @@ namespace eval corners {
     # at a cell's own minimum VDDL (the _vmin rows) run on R and C, the
     # extraction the loop sized the cell on: there a converter works near
     # the edge of its fight, and the C-only view moves the outcome
-    # (README, "Low VDDL").
+    # (README, "Low VDDL"); so do those at the low-VDDL Liberty corners.
     variable rc_checks {tt_025C_1v80 ss_100C_1v80 ss_n40C_1v80
-        tt_025C_1v80_vmin ss_n40C_1v80_vmin ss_100C_1v80_vmin fs_n40C_1v80_vmin sf_n40C_1v80_vmin}
+        tt_025C_1v80_vmin ss_n40C_1v80_vmin ss_100C_1v80_vmin fs_n40C_1v80_vmin sf_n40C_1v80_vmin
+        tt_025C_1v80_lv1v00 ss_n40C_1v80_lv1v00 tt_025C_1v80_lv0v80 ss_n40C_1v80_lv0v80}
 }
 
 # the extraction directory name of a corner's function check: pex | pexc
@@ -152,13 +164,36 @@ proc corners::get {corner {key ""}} {
     return [dict get $C $k $key]
 }
 
+# The lowest VDDL (V) a converter is made for: its stated minimum
+# (gen/cells.tcl vddl_min), else the lowest VDDL of the corners that are
+# not low-VDDL ones (VDDL's own -10 %, 1.13 V)
+proc corners::vddl_floor {c} {
+    variable C
+    if {[cells::get $c vddl_min] ne ""} { return [cells::get $c vddl_min] }
+    set lo ""
+    dict for {k v} $C {
+        if {![dict exists $v vddl] || [dict get $v vddl] eq "min"} continue
+        if {[dict exists $v lv] && [dict get $v lv]} continue
+        if {$lo eq "" || [dict get $v vddl] < $lo} { set lo [dict get $v vddl] }
+    }
+    return $lo
+}
+# 1 when a corner's VDDL is one a converter is made for (always for a row
+# cell, and at a corner without VDDL or at each cell's own minimum)
+proc corners::vddl_ok {corner c} {
+    if {[cells::get $c kind] ne "ls"} { return 1 }
+    set k [get $corner]
+    if {![dict exists $k vddl] || [dict get $k vddl] eq "min"} { return 1 }
+    return [expr {[dict get $k vddl] >= [vddl_floor $c] - 1e-9}]
+}
 # 1 when a corner's function check runs a cell: a corner at each cell's
-# stated minimum VDDL runs the cells that state one
+# stated minimum VDDL runs the cells that state one; a low-VDDL corner the
+# converters made for its VDDL
 proc corners::checks_cell {corner c} {
     if {[cells::get $c kind] ni [get $corner kinds]} { return 0 }
     set k [get $corner]
     if {[dict exists $k vddl] && [dict get $k vddl] eq "min"} { return [expr {[cells::get $c vddl_min] ne ""}] }
-    return 1
+    return [vddl_ok $corner $c]
 }
 # the corner with its VDDL at min (a _vmin row) of a sweep corner
 proc corners::vmin_of {corner} { return [resolve $corner]_vmin }
@@ -166,6 +201,7 @@ proc corners::vmin_of {corner} { return [resolve $corner]_vmin }
 # 1 when a corner's Liberty holds a cell
 proc corners::holds {corner c} {
     if {[cells::get $c kind] ni [get $corner kinds]} { return 0 }
+    if {![vddl_ok $corner $c]} { return 0 }
     if {[cells::released $c]} { return 1 }
     set k [get $corner]
     return [expr {[dict exists $k unreleased] && [dict get $k unreleased]}]

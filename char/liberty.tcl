@@ -85,12 +85,14 @@ proc lib::max_cap {c corner res} {
     return [expr {$best * 1e-3}]
 }
 
-# the input range a converter is made for (V): VDDL over the corners of
-# the library (a corner's own vddl when it names one)
-proc lib::range {what} {
+# the range (V) of a converter's input (what: in, VDDL) or output (out,
+# VDDH) over the Liberty corners that hold it, its stated minimum VDDL
+# included (the function checks at vddl "min" prove it)
+proc lib::range {what c} {
     set vs {}
+    if {$what eq "in" && [cells::get $c vddl_min] ne ""} { lappend vs [cells::get $c vddl_min] }
     foreach k [corners::names] {
-        if {"ls" ni [corners::get $k kinds]} continue
+        if {![corners::holds $k $c]} continue
         set kd [corners::get $k]
         if {$what eq "in"} {
             lappend vs [expr {[dict exists $kd vddl] ? [dict get $kd vddl] : $sim::vddl}]
@@ -117,12 +119,9 @@ proc lib::cell {o c corner res area} {
     if {$ls} {
         lappend out "$I    is_level_shifter : true;"
         lappend out "$I    level_shifter_type : LH;"
-        # down to the cell's stated minimum VDDL where it states one (the
-        # function checks at vddl "min", char/corners.tcl, prove it)
-        lassign [range in] a b
-        if {[cells::get $c vddl_min] ne ""} { set a [expr {min($a, [cells::get $c vddl_min])}] }
+        lassign [range in $c] a b
         lappend out "$I    input_voltage_range ([f v $a], [f v $b]);"
-        lassign [range out] a b
+        lassign [range out $c] a b
         lappend out "$I    output_voltage_range ([f v $a], [f v $b]);"
     }
     set ll [dict get $res leak_lo]; set lh [dict get $res leak_hi]

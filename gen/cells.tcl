@@ -17,6 +17,9 @@
 #             the loop sizes it and the function checks of the corners
 #             whose vddl is "min" (char/corners.tcl) run it; "" (default):
 #             made for the corners' own VDDL (1.26 V and its tolerance)
+#   family    converters: the circuit family the goals group them by
+#             (dcvs: a cross-coupled pfet half latch; pass: a pass device
+#             and keeper); "" for row cells
 #   release   1 (default): the cell ships; 0: built, checked and
 #             characterised like the others, but out of the release (the
 #             DONT_USE list, lib/dont_use.txt; why: the goal rows of
@@ -29,7 +32,7 @@ namespace eval cells {
 
 proc cells::add {name args} {
     variable db; variable order
-    dict set db $name [dict merge {kind row in A roles {A Y VPWR VGND VPB VNB} release 1 vddl_min ""} $args]
+    dict set db $name [dict merge {kind row in A roles {A Y VPWR VGND VPB VNB} release 1 vddl_min "" family ""} $args]
     lappend order $name
 }
 
@@ -50,10 +53,10 @@ foreach d {4 8} {
 # The pass-gate converters (lspass, lskeep) are out of the release: they do
 # not switch at ss -40 C, nor at ss 100 C with VDDL at 1.13 V (the pass
 # device brings its node to 0.5 V only; goal corner_function).
-foreach topo {lsdcvs lspass lskeep} rel {1 0 0} {
+foreach topo {lsdcvs lspass lskeep} rel {1 0 0} fam {dcvs pass pass} {
     foreach d {1 2 4} {
         cells::add trimsizer__${topo}_$d topology $topo func buf out X drive $d kind ls footprint $topo \
-            roles {A Y VDDL VPWR VGND VPB VNB} release $rel \
+            roles {A Y VDDL VPWR VGND VPB VNB} release $rel family $fam \
             peer sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_$d
     }
 }
@@ -64,7 +67,7 @@ foreach topo {lsdcvs lspass lskeep} rel {1 0 0} {
 # its guard; its own footprint (a 1.26 V DCVS may not stand in for it).
 foreach d {1 2 4} {
     cells::add trimsizer__lsdcvslv_$d topology lsdcvs func buf out X drive $d kind ls footprint lsdcvslv \
-        roles {A Y VDDL VPWR VGND VPB VNB} vddl_min 0.8 \
+        roles {A Y VDDL VPWR VGND VPB VNB} vddl_min 0.8 family dcvs \
         peer sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_$d
 }
 

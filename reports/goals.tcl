@@ -49,7 +49,7 @@ proc goals::ls_ratio {what} {
     set ours [res $::build/sim/lscells.tt.tcl]
     set rows {}
     foreach c [cells::names ls] {
-        if {![string match *lsdcvs* $c]} continue
+        if {[cells::get $c family] ne "dcvs"} continue
         set g [dict get $ours $c 10]
         switch $what {
             rise   { set r [expr {[dict get $kg tpd_rise] / [dict get $g tpd_rise]}]; set ok [expr {$r >= 2}] }
@@ -153,14 +153,15 @@ proc goals::vddl_table {} {
     if {![dict size $low]} { error "$p: no table of the lowest VDDL" }
     return [list $low $tt]
 }
-# the best cell (of those matching pat) converting at every corner from v,
-# with its worst tt delay there (ns) under limit
-proc goals::vddl_goal {pat v limit} {
+# the best of our converters (of family fam, "" any) converting at every
+# corner from v, with its worst tt delay there (ns) under limit
+proc goals::vddl_goal {fam v limit} {
     lassign [vddl_table] low tt
     set pts {1.26 1.1 1.0 0.9 0.8 0.7 0.6 0.5 0.4}
     set best ""; set bestv ""
     dict for {c l} $low {
-        if {![string match $pat $c] || $l eq "none"} continue
+        if {[string match kit* $c] || $l eq "none"} continue
+        if {$fam ne "" && [cells::get trimsizer__$c family] ne $fam} continue
         if {$bestv eq "" || $l < $bestv} { set bestv $l; set best $c }
     }
     if {$best eq ""} { return [list [list - "no converter converts at every corner" 0]] }
@@ -169,9 +170,9 @@ proc goals::vddl_goal {pat v limit} {
     return [list [list $best "lowest VDDL $bestv V at every corner; [expr {$bestv <= $v ? "$d ns at tt" : "not at $v V"}]" $ok]]
 }
 goals::goal vddl_dcvs_0v8 "a DCVS-family converter converts from VDDL 0.8 V at every sweep corner, worst edge at tt, 10 fF" "0.8 V, < 1 ns" \
-    "make vddl" { vddl_goal *dcvs* 0.8 1.0 }
+    "make vddl" { vddl_goal dcvs 0.8 1.0 }
 goals::goal vddl_any_0v5 "a converter converts from VDDL 0.5 V at every sweep corner, worst edge at tt, 10 fF" "0.5 V, < 10 ns" \
-    "make vddl" { vddl_goal * 0.5 10.0 }
+    "make vddl" { vddl_goal "" 0.5 10.0 }
 
 # ---- the best converter at 1.26 V against the kit (worst edge, tt, 10 fF) ---
 goals::goal ls_half_kit "best converter's worst-edge delay / the kit lsbuf_1's (extracted), tt, 10 fF" "<= 0.50" \

@@ -176,3 +176,30 @@ test corners_every_failure_is_a_row_of_the_goal {
     set out [t::sh -status st env TS_BUILD=$d tclsh reports/shortfalls.tcl -check]
     t::assert {[regexp -line {^not met: corner_function trimsizer__buf_4 fs_100C_1v80: .*FAIL} $out]} "a failure of buf_4 at fs_100C_1v80 is not a goal row:\n[string range $out 0 2000]"
 }
+
+# The low-VDDL corners (lv 1): each holds the converters made for its VDDL
+# (floor at or below it) and no other; every converter's Liberty states the
+# input range from its floor.  Damaged: a converter made for 1.13 V is
+# refused at 0.8 V.
+test corners_low_vddl_liberty_holds_only_converters_made_for_it {
+    set lv [lmap k [corners::names] {expr {[dict exists [corners::get $k] lv] ? $k : [continue]}}]
+    t::assert {[llength $lv] >= 2} "no low-VDDL Liberty corner in char/corners.tcl"
+    foreach k $lv {
+        set v [corners::get $k vddl]
+        foreach c [cells::names ls] {
+            set made [expr {[corners::vddl_floor $c] <= $v + 1e-9}]
+            t::assert {[corners::holds $k $c] == ($made && [cells::released $c])} "$k (VDDL $v V) and $c (floor [corners::vddl_floor $c] V): holds [corners::holds $k $c]"
+        }
+    }
+    t::assert {[corners::vddl_floor trimsizer__lsdcvs_1] == 1.13} "lsdcvs_1's floor is [corners::vddl_floor trimsizer__lsdcvs_1] V, not the 1.13 V of VDDL's -10 %"
+    t::assert {![corners::holds tt_025C_1v80_lv0v80 trimsizer__lsdcvs_1]} "lsdcvs_1 held at VDDL 0.8 V"
+    t::assert {![corners::checks_cell tt_025C_1v80_lv0v80 trimsizer__lsdcvs_1]} "lsdcvs_1 checked at VDDL 0.8 V"
+    set h [libr::open $root/lib/trimsizer__tt_025C_1v80.lib]
+    foreach c [cells::names ls] {
+        set r [lindex [lsearch -inline -index 1 [lsearch -all -inline -index 0 [lindex [libr::cell $h $c] 2] cattr] input_voltage_range] 2]
+        t::assert {[llength $r] == 2} "$c: input_voltage_range '$r'"
+        lassign $r a b
+        set lo [corners::vddl_floor $c]
+        t::assert {abs($a - $lo) < 1e-6} "$c: input_voltage_range starts at $a V, its floor is $lo V"
+    }
+}

@@ -354,7 +354,8 @@ loop) instead of 0.8 s.
 The committed Liberty must equal the one CI regenerates, byte for byte, so
 every number must come out the same on another machine and from another
 checkout. Two things moved it (measured: CI's regenerated tt Liberty
-differed from ours in one internal-power row of `inv_4`, by 3e-4):
+differed from ours in one internal-power row of `inv_4`, by 3e-4), and a
+third moved the time a simulation takes:
 
 - Magic orders an extracted netlist's elements, and numbers the nodes
   `extresist` splits, by hash tables some of which hash on pointers, so the
@@ -368,6 +369,17 @@ differed from ours in one internal-power row of `inv_4`, by 3e-4):
   point, whose solution depends on the path its iteration takes; each deck
   now runs one unmeasured cycle first (`char::segments`), so the first
   measured edge starts from a state the transient settled.
+
+- Magic writes a netlist's elements in the order of its hash tables, so any
+  change to a generator reshuffled the extraction of a cell it did not
+  change, and ngspice's convergence with it (`lsdcvs_4`, after a change
+  that moved its latch fingers by 0.03 um: about 19 Newton iterations per
+  time point instead of 2.7, its tt characterisation 1358 s instead of 34).
+  Every extraction the benches read is now rewritten in a canonical order
+  (`pexcheck::order`, `gen/pexcheck.tcl`: devices, then resistors, then
+  capacitors, each sorted by its nodes and value): the same circuit gives
+  the same file. Measured: `lsdcvs_4`'s tt characterisation took 57 s on
+  the sorted netlist beside eight busy cores, against 1358 s before.
 
 Every ngspice deck uses the KLU solver (`sim::models`): on the R and C
 netlists it is faster (the characterisation of `buf_16` at tt: 148 s instead
@@ -536,16 +548,6 @@ re-simulates every cell at all ten committed corners, ORFS's gcd takes about
   changes a cell runs `make corners update-corners` (the Liberty check still
   re-simulates them in CI, and a stale file fails it).
 - `yosys read_verilog` needs `-specify` for `lib/trimsizer.v`.
-- `lsdcvs_4`'s extraction makes ngspice slow (about 19 Newton iterations per
-  time point against 2.7 for the other converters; its tt characterisation
-  takes over 20 minutes of CI's time). The cause is the order of the
-  netlist's elements, not the circuit: the same extraction with its R and C
-  lines sorted runs one instance of the characterisation deck in 91 thousand
-  iterations instead of 819 thousand, as the extraction before the
-  per-finger pitch did. Magic's element order follows its memory layout
-  (the same on every machine under `gen/magicrun.tcl`, but moved by any
-  change to the generator); writing the extraction in a canonical order is
-  the fix, and it re-characterises every Liberty corner.
 - `lsdcvslv_*` convert at fs -40 C and 0.8 V on the R and C extraction but not
   on the C-only one (the output reaches 1.39 V): the loop sized them to the edge
   of their guard. A guard with margin (a lower VDDL than the stated one) is the
