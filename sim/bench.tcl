@@ -67,11 +67,17 @@ proc sim::supply {corner v} {
 }
 
 # Model includes for a corner: only the FET parameters and models, read in
-# place from $PDK_ROOT (the whole sky130.lib.spice costs seconds); and the
-# KLU matrix solver, which every deck of the project uses: on the extracted
-# R and C networks it ran the characterisation of buf_16 at tt in 148 s
-# instead of 323 s (Sparse 1.3, the default), with tables equal to 1e-7,
-# and no deck ran slower.
+# place from $PDK_ROOT (the whole sky130.lib.spice costs seconds).  The
+# matrix solver is ngspice's default, Sparse 1.3, not KLU: KLU was up to
+# 2.2 times faster (buf_16's tt characterisation deck: 60 s against 134 s,
+# the same 51 thousand iterations), but on some extractions it needs 30
+# Newton iterations per time point instead of 3 and rejects a fifth of its
+# time points, depending only on the order of the netlist's elements
+# (lskeep_4's tt deck, first 120 ns: 672 thousand iterations and 4638
+# rejected points in the canonical order, 18 thousand and none with the
+# same elements reversed; lsdcvs_4 before the canonical order).  KLU has no
+# absolute pivot tolerance.  Sparse took 18 thousand iterations in both
+# orders with equal results to the last printed digit.
 proc sim::models {name} {
     global env
     set c [corner $name]
@@ -82,7 +88,6 @@ proc sim::models {name} {
         append out ".include $d/$f\n"
     }
     append out ".temp [dict get $c temp]\n"
-    append out ".option klu\n"
     return $out
 }
 

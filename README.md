@@ -378,12 +378,19 @@ third moved the time a simulation takes:
   Every extraction the benches read is now rewritten in a canonical order
   (`pexcheck::order`, `gen/pexcheck.tcl`: devices, then resistors, then
   capacitors, each sorted by its nodes and value): the same circuit gives
-  the same file. Measured: `lsdcvs_4`'s tt characterisation took 57 s on
-  the sorted netlist beside eight busy cores, against 1358 s before.
+  the same file.
 
-Every ngspice deck uses the KLU solver (`sim::models`): on the R and C
-netlists it is faster (the characterisation of `buf_16` at tt: 148 s instead
-of 323 s) and gives the same tables to 1e-7.
+Every ngspice deck uses ngspice's default matrix solver, Sparse 1.3, and no
+longer KLU (`sim::models`). KLU was faster where it behaved (`buf_16`'s tt
+characterisation deck 60 s against 134 s, the same iterations), but how many
+Newton iterations it needs depends on the order of the netlist's elements,
+and in some orders it fails to converge at most time points: `lsdcvs_4` in
+Magic's order (its tt characterisation 1358 s instead of 34), then, in the
+canonical order, `lskeep_4` (its tt deck's first 120 ns: 672 thousand
+iterations and 4638 rejected time points; 18 thousand and none with the
+same elements in reverse order). Sparse takes 18 thousand iterations in
+both orders and gives the same results to the last printed digit: slower
+on the large cells, never pathological.
 
 ## The sizing loop
 
