@@ -2,9 +2,12 @@
 //
 // u_isl: the VDDL (1.26 V) island, every row cell of ours once, under its
 // 1.26 V name (<cell>_1v26: same layout, Liberty characterised at 1.26 V).
-// Nine chains i[k] -> ... -> l[k] leave the island into the nine
-// 1.26 V up-converters (VDDL -> VDDH), instantiated here: nothing inserts
-// them; l[0..2] also feed the three low-VDDL converters (lsdcvslv).
+// Nine chains i[k] -> ... -> l[k] leave the island into the eighteen
+// up-converters (VDDL -> VDDH), instantiated here: nothing inserts them;
+// each chain feeds one of the nine 1.26 V converters (lsdcvs, lspass,
+// lskeep) and one of the low-VDDL ones: l[0..2] the DCVS (lsdcvslv),
+// l[3..5] the diode-limited (lsdiode), l[6..8] the nfet-resistor limited
+// (lsnres).
 // The VDDH side: sky130hs flops and logic, our clock buffers on the clock
 // (every clkbuf/clkinv at 1.8 V), our inverters and buffers on the outputs
 // (every inv/buf at 1.8 V).
@@ -37,13 +40,13 @@ module trimsizer_block (clk, i, o);
   input  [8:0] i;
   output [9:0] o;
   wire   [8:0] l;
-  wire   [11:0] h, d, q;
+  wire   [17:0] h, d, q;
   wire   [5:0] ck;
   wire         n0;
 
   trimsizer_island u_isl (.i(i), .l(l));
 
-  // the twelve up-converters, VDDL -> VDDH
+  // the eighteen up-converters, VDDL -> VDDH
   trimsizer__lsdcvs_1 ls0 (.A(l[0]), .X(h[0]));
   trimsizer__lsdcvs_2 ls1 (.A(l[1]), .X(h[1]));
   trimsizer__lsdcvs_4 ls2 (.A(l[2]), .X(h[2]));
@@ -56,6 +59,12 @@ module trimsizer_block (clk, i, o);
   trimsizer__lsdcvslv_1 ls9  (.A(l[0]), .X(h[9]));
   trimsizer__lsdcvslv_2 ls10 (.A(l[1]), .X(h[10]));
   trimsizer__lsdcvslv_4 ls11 (.A(l[2]), .X(h[11]));
+  trimsizer__lsdiode_1 ls12 (.A(l[3]), .X(h[12]));
+  trimsizer__lsdiode_2 ls13 (.A(l[4]), .X(h[13]));
+  trimsizer__lsdiode_4 ls14 (.A(l[5]), .X(h[14]));
+  trimsizer__lsnres_1  ls15 (.A(l[6]), .X(h[15]));
+  trimsizer__lsnres_2  ls16 (.A(l[7]), .X(h[16]));
+  trimsizer__lsnres_4  ls17 (.A(l[8]), .X(h[17]));
 
   // clock: our clock buffers and clock inverters at 1.8 V (two inversions)
   trimsizer__clkbuf_2  ck0 (.A(clk),   .X(ck[0]));
@@ -65,8 +74,8 @@ module trimsizer_block (clk, i, o);
   trimsizer__clkbuf_8  ck4 (.A(ck[3]), .X(ck[4]));
   trimsizer__clkbuf_16 ck5 (.A(ck[4]), .X(ck[5]));
 
-  // VDDH logic: d[k] = h[k] ^ q[k-1 mod 12], registered
-  sky130_fd_sc_hs__xor2_1 x0 (.A(h[0]), .B(q[11]), .X(d[0]));
+  // VDDH logic: d[k] = h[k] ^ q[k-1 mod 18], registered
+  sky130_fd_sc_hs__xor2_1 x0 (.A(h[0]), .B(q[17]), .X(d[0]));
   sky130_fd_sc_hs__xor2_1 x1 (.A(h[1]), .B(q[0]), .X(d[1]));
   sky130_fd_sc_hs__xor2_1 x2 (.A(h[2]), .B(q[1]), .X(d[2]));
   sky130_fd_sc_hs__xor2_1 x3 (.A(h[3]), .B(q[2]), .X(d[3]));
@@ -78,6 +87,12 @@ module trimsizer_block (clk, i, o);
   sky130_fd_sc_hs__xor2_1 x9 (.A(h[9]), .B(q[8]), .X(d[9]));
   sky130_fd_sc_hs__xor2_1 x10 (.A(h[10]), .B(q[9]), .X(d[10]));
   sky130_fd_sc_hs__xor2_1 x11 (.A(h[11]), .B(q[10]), .X(d[11]));
+  sky130_fd_sc_hs__xor2_1 x12 (.A(h[12]), .B(q[11]), .X(d[12]));
+  sky130_fd_sc_hs__xor2_1 x13 (.A(h[13]), .B(q[12]), .X(d[13]));
+  sky130_fd_sc_hs__xor2_1 x14 (.A(h[14]), .B(q[13]), .X(d[14]));
+  sky130_fd_sc_hs__xor2_1 x15 (.A(h[15]), .B(q[14]), .X(d[15]));
+  sky130_fd_sc_hs__xor2_1 x16 (.A(h[16]), .B(q[15]), .X(d[16]));
+  sky130_fd_sc_hs__xor2_1 x17 (.A(h[17]), .B(q[16]), .X(d[17]));
   sky130_fd_sc_hs__dfxtp_1 r0 (.CLK(ck[5]), .D(d[0]), .Q(q[0]));
   sky130_fd_sc_hs__dfxtp_1 r1 (.CLK(ck[5]), .D(d[1]), .Q(q[1]));
   sky130_fd_sc_hs__dfxtp_1 r2 (.CLK(ck[5]), .D(d[2]), .Q(q[2]));
@@ -90,6 +105,12 @@ module trimsizer_block (clk, i, o);
   sky130_fd_sc_hs__dfxtp_1 r9 (.CLK(ck[5]), .D(d[9]), .Q(q[9]));
   sky130_fd_sc_hs__dfxtp_1 r10 (.CLK(ck[5]), .D(d[10]), .Q(q[10]));
   sky130_fd_sc_hs__dfxtp_1 r11 (.CLK(ck[5]), .D(d[11]), .Q(q[11]));
+  sky130_fd_sc_hs__dfxtp_1 r12 (.CLK(ck[5]), .D(d[12]), .Q(q[12]));
+  sky130_fd_sc_hs__dfxtp_1 r13 (.CLK(ck[5]), .D(d[13]), .Q(q[13]));
+  sky130_fd_sc_hs__dfxtp_1 r14 (.CLK(ck[5]), .D(d[14]), .Q(q[14]));
+  sky130_fd_sc_hs__dfxtp_1 r15 (.CLK(ck[5]), .D(d[15]), .Q(q[15]));
+  sky130_fd_sc_hs__dfxtp_1 r16 (.CLK(ck[5]), .D(d[16]), .Q(q[16]));
+  sky130_fd_sc_hs__dfxtp_1 r17 (.CLK(ck[5]), .D(d[17]), .Q(q[17]));
 
   // outputs: our inverters and buffers at 1.8 V
   trimsizer__inv_1  o0 (.A(q[0]), .Y(o[0]));

@@ -452,7 +452,7 @@ Neither beats its peer at every point, so no wider variant is offered.
 
 `block/` holds a two-domain block (`reports/block.md`): a 1.26 V island
 (`u_isl`, its own voltage area, rows on VDDL) with every row cell under its
-1.26 V name, nine chains leaving it through the twelve converters (three chains feed two), which stand in a
+1.26 V name, nine chains leaving it through the eighteen converters (each chain feeds two), which stand in a
 column beside the well gap and take VDDL on their met2 straps, and VDDH logic with
 our clock buffers on the clock and sky130hs flops and gates. A plain OpenROAD Tcl
 script (`block/flow.tcl`) does it in seconds. **`block/README.md` is the example
