@@ -68,6 +68,17 @@ foreach d {1 2 4} {
         peer sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_$d
 }
 
+# The nfet-resistor-limited DCVS converter (lsnres, gen/lsnres.tcl): the
+# DCVS with an nfet resistor (gate VDDH) and a weak always-on pfet in
+# series between each latch pfet and its nfet, the pfet gates taken from
+# the nfet side; made for low VDDL like lsdcvslv (sized by the loop at its
+# vddl_min with every sweep corner in its guard), its own footprint.
+foreach d {1 2 4} {
+    cells::add trimsizer__lsnres_$d topology lsnres func buf out X drive $d kind ls footprint lsnres \
+        roles {A Y VDDL VPWR VGND VPB VNB} vddl_min 0.8 \
+        peer sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_$d
+}
+
 proc cells::names {{kind ""}} {
     variable db; variable order
     if {$kind eq ""} { return $order }
