@@ -42,7 +42,15 @@ proc ex::cases {} {
         trimsizer__lspass_1 [concat [list wpass [maxw 1 n 3] nfpass 3 wk [maxw 1 p 1] lk $lmax] $tail] \
         trimsizer__lspass_2 [concat {wpass 0.42 nfpass 1 wk 0.42 lk 0.15} $tail_min] \
         trimsizer__lskeep_1 [concat [list wpass [maxw 1 n 3] nfpass 3 w3 [maxw 1 p 1] wk4 [maxw 0 p 1] lk4 $lmax] $tail] \
-        trimsizer__lskeep_2 [concat {wpass 0.42 nfpass 1 w3 0.42 wk4 0.42 lk4 0.15} $tail_min]]
+        trimsizer__lskeep_2 [concat {wpass 0.42 nfpass 1 w3 0.42 wk4 0.42 lk4 0.15} $tail_min] \
+        trimsizer__lsnres_1 [list nfi 2 wni [maxw 0 n 2] wpi [maxw 0 p 2] lpi $lmax fpi pfet_01v8_lvt \
+            nf3 3 nfp3 3 wn3 [maxw 1 n 3 $rn $rp] wp3 [maxw 1 p 3 $rn $rp] lp3 $lmax fp3 pfet_01v8_hvt fn3 nfet_01v8 \
+            nf4 3 nfp4 2 wn4 [maxw 1 n 3 $rn $rp2] wp4 [maxw 1 p 2 $rn $rp2] lp4 $lmax fp4 pfet_01v8_lvt \
+            nfr3 3 wr3 [maxw 1 n 3 $rn $rp] lr3 $lmax fr3 nfet_01v8 wb3 [maxw 1 p 1 $rn $rp] \
+            nfr4 2 wr4 [maxw 1 n 2 $rn $rp] lr4 0.15 wb4 0.42 nfo 2 wno [maxw 0 n 2] wpo [maxw 0 p 2]] \
+        trimsizer__lsnres_2 {nfi 1 wni 0.42 wpi 0.42 nf3 1 nfp3 1 wn3 0.42 wp3 0.42 lp3 0.15 nf4 1 nfp4 1 wn4 0.42 wp4 0.42 lp4 0.15
+                             fp4 pfet_01v8_hvt fn4 nfet_01v8 nfr3 1 wr3 0.42 lr3 0.15 fr3 nfet_01v8 wb3 0.42
+                             nfr4 1 wr4 0.42 lr4 0.5 wb4 0.42 wno 0.42 wpo 0.42 nfo 1}]
 }
 
 test generator_extremes_drc_and_lvs_clean {

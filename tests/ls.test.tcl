@@ -1,7 +1,7 @@
 # Milestone 3 checks on the up-converters beyond those every cell gets
 # (DRC between taps and abutted next to row cells, LVS: tests/rowcells):
 # post-layout function and full swing from a 1.26 V input at tt and ss (every
-# corner: tests/corners.test.tcl); the two must-fail cases.
+# corner: tests/corners.test.tcl); the must-fail cases.
 
 test ls_function_and_full_swing_from_vddl {
     set s [t::read $build/sim/lscells.check.txt]
@@ -25,6 +25,18 @@ test damage_keeper_intermediate_contact_caught {
     set d [rc::damage trimsizer__lskeep_1 keeper_contact]
     set s [rc::damage_lvs trimsizer__lskeep_1 $d]
     t::assert {[regexp {FAIL} $s]} "LVS passed the keeper converter with the contact on m removed"
+}
+
+test damage_nres_resistor_gate_cut_caught_by_lvs {
+    # MR3's only gate contact removed (gen/lsnres.tcl, nres_cut): its gate
+    # floats.  LVS must see it; the post-layout bench does not (measured:
+    # the cell still converts at tt, ss -40 C and at 0.8 V, nq reaching nqh
+    # through the bleeder MB3 alone), so no simulation is asserted.
+    set c trimsizer__lsnres_1
+    set d [rc::damage $c nres_cut]
+    t::assert {[file exists $d/lvs/$c.spice]} "the damaged copy was not extracted"
+    set s [rc::damage_lvs $c $d]
+    t::assert {[regexp "$c FAIL no unique match" $s]} "LVS passed the nfet-resistor converter with MR3's gate contact removed: $s"
 }
 
 test damage_dcvs_inputs_swapped_caught_by_lvs_and_simulation {
