@@ -27,8 +27,10 @@
 # VDDH.  So each resistor nfet has a weak pfet in parallel, MB3/MB4 (gate
 # VGND, always on, the template's longest gate length), which finishes the
 # low side's rise to VDDH after the edge: 0.33 nW static at tt, 1.26 V, and
-# conversion at VDDL 0.8 V at every sweep corner, for 10 % more delay at
-# tt 1.26 V than the nfet alone.  A bleeder gated by the latch pfet's own
+# conversion at VDDL 0.8 V at every sweep corner, for about 10 % more delay
+# at tt 1.26 V than the nfet alone.  On the extraction (R and C) of the
+# lsnres_1 seed at tt: 0.32 nW from VPWR and 0.13 nW from VDDL (the lvt
+# input pfet) at VDDL 1.26 V, 0.32 nW at 0.8 V (lsdcvs_1: 0.34 nW).  A bleeder gated by the latch pfet's own
 # gate (on only while that pfet is on) was slower still (+18 % on the rise,
 # +24 % on the fall).  The output inverter reads qh, the high side of MR4,
 # which swings rail to rail with or without the bleeder.

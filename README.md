@@ -45,6 +45,7 @@ CI reads. A clean clone on this machine: see "CI time" below.
 | pass-gate up-converter | `trimsizer__lspass_{1,2,4}` | 6 T: nfet pass device gated by VDDL, weak feedback pfet, two inverters (`gen/lspass.tcl`) |
 | keeper pass-gate up-converter | `trimsizer__lskeep_{1,2,4}` | 7 T: the feedback pfet split into a minimum pfet gated by the restored node and an always-on long pfet (`gen/lskeep.tcl`) |
 | low-VDDL DCVS up-converter | `trimsizer__lsdcvslv_{1,2,4}` | the DCVS topology (`gen/lsdcvs.tcl`) with an lvt input pfet and slower (hvt or long) latch pfets, made for VDDL down to 0.8 V: sized by the loop at 0.8 V and checked at every sweep corner there (below, "Low VDDL") |
+| nfet-resistor DCVS up-converter | `trimsizer__lsnres_{1,2,4}` | 12 T: the DCVS with a resistor between each latch pfet and its nfet (an nfet gated by VDDH, a weak always-on pfet in parallel), the latch pfet gates taken from the nfet side (`gen/lsnres.tcl`, whose header gives the reading of the seed paper and why); made for VDDL down to 0.8 V like `lsdcvslv` |
 
 Pins: row cells `A`, `Y` (inverting) or `X`, `VPWR VGND VPB VNB`; converters
 `A X VDDL VPWR VGND VPB VNB`, with VDDL on its own met2 strap at x = 0.24 um of the
@@ -110,7 +111,7 @@ kind and corner, parallel under `make -j`): every Liberty corner above, plus
 ss at 100 C and -40 C at 1.80 V (the conventions' `ss`, `ss_m40`), sf and fs at
 -40 C and 100 C at 1.80 V (VDDL 1.26 V), and for the converters the cross cases
 VDDL -10 % with VDDH +10 % (1.13 V into 1.98 V) at ss and fs -40 C; a converter
-made for a lower VDDL (`vddl_min` in `gen/cells.tcl`: `lsdcvslv_*`, 0.8 V) also
+made for a lower VDDL (`vddl_min` in `gen/cells.tcl`: `lsdcvslv_*`, `lsnres_*`, 0.8 V) also
 at that VDDL at the five sweep corners (tt 25 C, ss -40 C, ss 100 C, fs -40 C,
 sf -40 C; the `*_vmin` rows of the table), and its Liberty's
 `input_voltage_range` starts there. A released
@@ -131,7 +132,7 @@ pass device's source), summed from the gate and diffusion areas the generator
 records per net (`gen/stage.tcl`), never typed; they equal Magic's extraction
 on every pin and OpenROAD's `check_antennas` computes ratios on our pins.
 Footprints are one per family (`inv`, `buf`, `clkbuf`, `clkinv`, `lsdcvs`,
-`lsdcvslv`, `lspass`, `lskeep`; the 1.26 V twins `inv_1v26` etc.), so
+`lsdcvslv`, `lspass`, `lskeep`, `lsnres`; the 1.26 V twins `inv_1v26` etc.), so
 `report_equiv_cells -match_cell_footprint` swaps only a cell's own drives
 (or the hs cell of the same footprint). The converters' Liberty has
 `is_level_shifter`, `level_shifter_type`, `input_voltage_range`,
@@ -320,10 +321,17 @@ follows says why the main ones stand where they do.
   for `lsdcvs_1`. Their margin at fs -40 C and 0.8 V is thin: they convert on
   the R and C extraction the loop sized them on, but not on the C-only one
   (the output reaches 1.39 V), which is why their function checks at 0.8 V
-  (`make sim`, the `*_vmin` corners) run on R and C. No converter reaches
-  0.5 V (goal `vddl_any_0v5`); the rest of the next release (diode- and
-  nfet-resistor-limited DCVS, two-stage and hybrid converters, an enable
-  DCVS, a 0.5 V current-mirror converter) is not built yet.
+  (`make sim`, the `*_vmin` corners) run on R and C. `lsnres_{1,2,4}`
+  (`gen/lsnres.tcl`) put an nfet resistor, gated by VDDH, between each latch
+  pfet and its nfet and take the pfet gates from the nfet side, so a
+  pull-down turns the other pfet on without first winning its fight; a weak
+  always-on pfet beside each resistor nfet lets the latch gates reach VDDH
+  (without it the cell drew 65 nW static at tt in a schematic survey, with it
+  0.3 nW). They convert at every sweep corner down to 0.8 V (at 0.7 V not at
+  ss and fs -40 C; `sim/vddl.tcl`'s bench), in 19 to 24 sites. No converter
+  reaches 0.5 V (goal `vddl_any_0v5`); the rest of the next release (the
+  diode-limited DCVS, two-stage and hybrid converters, an enable DCVS, a
+  0.5 V current-mirror converter) is not built yet.
 
 Well plan: every converter pfet, the DCVS input inverter's VDDL pfet included,
 sits in the cell's one VDDH well (body VPB). Measured on the same extraction with
