@@ -78,7 +78,7 @@ foreach d {1 2 4} {
 # vddl_min with every sweep corner in its guard), its own footprint.
 foreach d {1 2 4} {
     cells::add trimsizer__lsnres_$d topology lsnres func buf out X drive $d kind ls footprint lsnres \
-        roles {A Y VDDL VPWR VGND VPB VNB} vddl_min 0.8 \
+        roles {A Y VDDL VPWR VGND VPB VNB} vddl_min 0.8 family dcvs \
         peer sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_$d
 }
 

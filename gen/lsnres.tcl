@@ -1,5 +1,6 @@
 # Topology "lsnres": the nfet-resistor-limited DCVS up-converter, 12
-# transistors (seed paper "A Survey of Voltage Level Shifters ...", (C)
+# transistors (seed paper "Design Of Level Shifter Using Dual Cascode
+# Voltage Switch For Low Power Application", (C)
 # "Level shifter with resistor" and its Fig 5, whose figures are missing; the
 # reading is ours): the DCVS of gen/lsdcvs.tcl with a resistor in series
 # between each latch pfet's drain and its pull-down nfet's drain, realised by
