@@ -3,8 +3,8 @@
 # function).  The path delays are the tt Liberty's at its nominal point
 # (50 ps input slew, 5 fF load): lib/trimsizer__tt_025C_1v80.lib for the
 # cells, lib/trimsizer__tt_025C_1v26.lib for their 1.26 V twins
-# (<cell>_1v26, char/corners.tcl).  Without that Liberty (first build) the
-# delays are zero.  sim/function.tcl reads the `assign <out> = <expr>;` lines.
+# (<cell>_1v26, char/corners.tcl).  Without that Liberty (first build), or
+# for a cell it does not hold yet, the delays are zero.  sim/function.tcl reads the `assign <out> = <expr>;` lines.
 #
 #   tclsh char/verilog.tcl [out.v]      (default lib/trimsizer.v)
 # environment: TS_LIBDIR (Liberty directory, default lib/)
@@ -50,7 +50,15 @@ proc arc_delay {c suffix} {
     if {$h eq ""} { return {0 0} }
     set name [corners::cell_name $c $suffix]
     set node [libr::cell $h $name]
-    if {$node eq ""} { error "$p: no cell $name (regenerate the Liberty: make char)" }
+    # a cell the Liberty does not hold yet (a new cell before its first
+    # characterisation, which itself reads this model): zero delays, as
+    # every cell before the first build; make char, make update-views give
+    # it its own (tests/corners.test.tcl: a committed Liberty holds every
+    # cell of its corner)
+    if {$node eq ""} {
+        puts stderr "char/verilog.tcl: $p has no cell $name yet: zero delays (make char; make update-views)"
+        return {0 0}
+    }
     set tg [libr::timing [libr::pin $node [cells::get $c out]] [cells::get $c in]]
     if {$tg eq ""} { error "$p: cell $name has no arc [cells::get $c in] -> [cells::get $c out]" }
     set out {}

@@ -68,6 +68,16 @@ foreach d {1 2 4} {
         peer sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_$d
 }
 
+# The diode-limited DCVS converter (lsdiode, gen/lsdiode.tcl): the DCVS with
+# a diode-connected pfet between VPWR and each latch pfet's source, made for
+# VDDL down to 0.8 V as lsdcvslv (sized there by the loop with the sweep
+# corners in its guard, checked there in make sim); its own footprint.
+foreach d {1 2 4} {
+    cells::add trimsizer__lsdiode_$d topology lsdiode func buf out X drive $d kind ls footprint lsdiode \
+        roles {A Y VDDL VPWR VGND VPB VNB} vddl_min 0.8 \
+        peer sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_$d
+}
+
 proc cells::names {{kind ""}} {
     variable db; variable order
     if {$kind eq ""} { return $order }
