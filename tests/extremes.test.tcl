@@ -39,6 +39,15 @@ proc ex::cases {} {
             wno [maxw 0 n 2] wpo [maxw 0 p 2] nfo 2 fp3 pfet_01v8_hvt fn4 nfet_01v8] \
         trimsizer__lsdcvs_2 {wni 0.42 wpi 0.42 wn3 0.42 nf3 1 wp3 0.42 nfp3 1 lp3 0.35 wn4 0.42 nf4 1 wp4 0.42 nfp4 1 lp4 0.15 wno 0.42 wpo 0.42 nfo 1
                              fn3 nfet_01v8 fp3 pfet_01v8_lvt fp4 pfet_01v8_hvt} \
+        trimsizer__lsdiode_1 [list wni [maxw 0 n 1] wpi [maxw 0 p 1] \
+            wd3 [maxw 0 p 2] nfd3 2 ld3 $lmax fd3 pfet_01v8_hvt \
+            wn3 [maxw 1 n 2 $rn $rp] nf3 2 wp3 [maxw 1 p 1 $rn $rp] nfp3 1 lp3 $lmax \
+            wd4 [maxw 0 p 3] nfd4 3 ld4 0.35 fd4 pfet_01v8_lvt \
+            wn4 [maxw 1 n 3 $rn $rp2] nf4 3 wp4 [maxw 1 p 2 $rn $rp2] nfp4 2 lp4 $lmax \
+            wno [maxw 0 n 2] wpo [maxw 0 p 2] nfo 2 fp3 pfet_01v8_hvt fn4 nfet_01v8] \
+        trimsizer__lsdiode_2 {wni 0.42 wpi 0.42 wd3 0.42 nfd3 1 ld3 0.15 wn3 0.42 nf3 1 wp3 0.42 nfp3 1 lp3 0.35
+                              wd4 0.42 nfd4 1 ld4 0.15 wn4 0.42 nf4 1 wp4 0.42 nfp4 1 lp4 0.15 wno 0.42 wpo 0.42 nfo 1
+                              fn3 nfet_01v8 fp3 pfet_01v8_lvt fd4 pfet_01v8_hvt} \
         trimsizer__lspass_1 [concat [list wpass [maxw 1 n 3] nfpass 3 wk [maxw 1 p 1] lk $lmax] $tail] \
         trimsizer__lspass_2 [concat {wpass 0.42 nfpass 1 wk 0.42 lk 0.15} $tail_min] \
         trimsizer__lskeep_1 [concat [list wpass [maxw 1 n 3] nfpass 3 w3 [maxw 1 p 1] wk4 [maxw 0 p 1] lk4 $lmax] $tail] \

@@ -38,3 +38,28 @@ test damage_dcvs_inputs_swapped_caught_by_lvs_and_simulation {
     t::assert {$st != 0} "the post-layout bench passed the DCVS with in and inb swapped"
     t::assert {[regexp "$c tt FAIL .*model says" [t::read $d/sim/lscells.check.txt]]} "the failure is not the function check"
 }
+
+# The diode-limited DCVS (gen/lsdiode.tcl) with MD3's gate-to-drain tie cut
+# (its li1 removed between the gate contact and the drain column, the rest
+# DRC clean): MD3's gate is a net of its own, which LVS must name.  The
+# bench does not catch it: on the extraction the floating gate sits low, MD3
+# conducts as a plain pfet and the cell still converts (measured at tt, and
+# at tt and ss -40 C with VDDL 0.8 V), so the check is LVS alone.
+test damage_diode_tie_cut_caught_by_lvs {
+    set c trimsizer__lsdiode_1
+    set d [rc::damage $c diode_cut]
+    set s [rc::damage_lvs $c $d]
+    t::assert {[regexp "(?n)^$c FAIL" $s]} "LVS passed the diode-limited DCVS with MD3's gate-to-drain tie cut: $s"
+    # the damage is the one intended: one gate net of the pfets on VPWR is
+    # no device's source or drain (intact, each is: m3, m4 and q)
+    set gates {}
+    set sd {}
+    foreach line [split [t::read $d/lvs/$c.spice] "\n"] {
+        if {![regexp {^X\S+ (\S+) (\S+) (\S+) \S+ (\S+)} $line -> dn g sn model]} continue
+        lappend sd $dn $sn
+        if {[string match *pfet* $model] && "VPWR" in [list $dn $sn] && $g ni $gates} { lappend gates $g }
+    }
+    set floating {}
+    foreach g $gates { if {$g ni $sd} { lappend floating $g } }
+    t::assert {[llength $floating] == 1} "expected one VPWR pfet gate on no source or drain, found: $floating"
+}
