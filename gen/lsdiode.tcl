@@ -17,19 +17,19 @@
 # while the input nfet fights it (the text's "limit the pull up strength"),
 # and it is the one series position where a two-terminal diode sits in each
 # branch without touching the latch's cross-coupling.  Nothing is added: a
-# weak restoring pfet on q (VPWR to q, gate X) was simulated on the
-# schematic at VDDL 0.8 V at the five sweep corners and changed neither the
-# settled levels (q reaches VDDH within the period: the diode keeps
-# conducting below threshold) nor the slow edge (X falls only once q has
-# crossed the output inverter's threshold, before the keeper turns on), and
-# it slowed the rising edge by 20 to 30 %: so it is left out.
+# weak restoring pfet on q (VPWR to q, gate X, 0.42/1.0 um) was simulated on
+# the schematic at VDDL 0.8 V at the five sweep corners and changed neither
+# the settled levels (q reaches VDDH within the period: the diode keeps
+# conducting below threshold) nor the slow edge (within 3 %: X falls once q
+# has crossed the output inverter's threshold, before the keeper turns
+# on), and it slowed the rising edge by 18 to 33 %: so it is left out.
 # What the reading costs: a latch pfet's source sits a diode drop below
 # VDDH while its body is in the VDDH well, so body effect raises its
-# threshold; with standard-Vt diodes and latch pfets the schematic did not
-# rise at ss and sf -40 C (q stayed under 0.1 V for 10 ns), with lvt ones
-# (L >= 0.35 um) it converts at every sweep corner down to 0.8 V.  The
-# flavours and lengths are parameters: the seeds take lvt, the loop moves
-# them.
+# threshold.  With standard-Vt diodes and latch pfets (L 0.15 um) the
+# schematic's output did not fall at ss and sf -40 C, at VDDL 0.8 V nor at
+# 1.26 V (at ss -40 C q stayed under 0.1 V for 10 ns); with lvt ones
+# (L >= 0.35 um) it converts at every sweep corner at 0.8 V.  The flavours
+# and lengths are parameters: the seeds take lvt, the loop moves them.
 #
 # Parameters (um; totals over fingers):
 #   wni wpi nfi lpi fpi    I, as lsdcvs (fpi: the VDDL pfet's flavour)
