@@ -23,11 +23,11 @@ namespace eval dontuse {
         sky130_fd_sc_hs__bufbuf_* "buffer by function: the resizer would pick it instead of trimsizer__buf_*"
         sky130_fd_sc_hs__bufinv_* "inverter by function: the resizer would pick it instead of trimsizer__inv_*"
     }
+    # every released up-converter, one pattern per footprint (rows, below)
+    variable converter "up-converter, X = A from a VDDL input: needs VDDL on its met2 strap; instantiate it at a domain crossing, never map logic to it"
     # ours, by pattern
     variable ours {
         trimsizer__*_1v26   "1.26 V island twin (no 1.80 V timing): bind it by hand in a VDDL voltage area (block/README.md)"
-        trimsizer__lsdcvs_* "up-converter, X = A from a VDDL input: needs VDDL on its met2 strap; instantiate it at a domain crossing, never map logic to it"
-        trimsizer__lsdiode_* "up-converter, X = A from a VDDL input: needs VDDL on its met2 strap; instantiate it at a domain crossing, never map logic to it"
         trimsizer__lspass_* "not recommended: does not switch at ss -40 C, rises 4x slower than the kit level shifter (reports/levelshifters.md)"
         trimsizer__lskeep_* "not recommended: does not switch at ss -40 C, rises 4x slower than the kit level shifter (reports/levelshifters.md)"
     }
@@ -41,10 +41,15 @@ namespace eval dontuse {
 
 # every {pattern reason} for DONT_USE_CELLS
 proc dontuse::rows {libs} {
-    variable kit; variable ours
+    variable kit; variable ours; variable converter
     set rows {}
     foreach {p r} $kit { lappend rows $p $r }
     foreach {p r} $ours { lappend rows $p $r }
+    foreach c [cells::names ls] {
+        if {![cells::released $c]} continue
+        set p trimsizer__[cells::get $c footprint]_*
+        if {$p ni $rows} { lappend rows $p $converter }
+    }
     # cells marked not released, and not already covered by a pattern
     foreach c [cells::names] {
         set why ""

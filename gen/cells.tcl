@@ -88,7 +88,7 @@ foreach d {1 2 4} {
 # corners in its guard, checked there in make sim); its own footprint.
 foreach d {1 2 4} {
     cells::add trimsizer__lsdiode_$d topology lsdiode func buf out X drive $d kind ls footprint lsdiode \
-        roles {A Y VDDL VPWR VGND VPB VNB} vddl_min 0.8 \
+        roles {A Y VDDL VPWR VGND VPB VNB} vddl_min 0.8 family dcvs \
         peer sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_$d
 }
 
