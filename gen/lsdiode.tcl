@@ -1,7 +1,7 @@
 # Topology "lsdiode": the diode-limited DCVS up-converter, 10 transistors.
 #
-# Seed paper ("Study and Analysis of Level Converters ...", "(B) DIODE BASED
-# VOLTAGE LEVEL SHIFTER"): "The diodes p1 and p2 are meant to limit the pull
+# Seed paper ("Design Of Level Shifter Using Dual Cascode Voltage Switch For
+# Low Power Application", "(B) DIODE BASED VOLTAGE LEVEL SHIFTER"): "The diodes p1 and p2 are meant to limit the pull
 # up strength of p3 and p4".  Its figures are missing; the reading taken
 # here is the DCVS of gen/lsdcvs.tcl with a diode-connected pfet (gate tied
 # to its drain) in series between VPWR and the source of each latch pfet:
