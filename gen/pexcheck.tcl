@@ -90,12 +90,14 @@ proc pexcheck::canon {path} {
 # bench reads, gen/build.tcl and sim/kitls_extract.tcl): Magic writes its
 # elements, and extresist numbers its split nodes, in the order of hash
 # tables that follow its memory, so any change to a generator reshuffles a
-# netlist of the same circuit, and ngspice's convergence with it (measured:
-# lsdcvs_4 took 19 Newton iterations per time point in one order, 2.7 with
-# its R and C lines sorted).  Inside the subcircuit the devices come first,
+# netlist of the same circuit (with KLU, which the benches no longer use,
+# ngspice's convergence moved with it: lsdcvs_4 took 19 Newton iterations
+# per time point in one order, 2.7 with its R and C lines sorted).  Inside the subcircuit the devices come first,
 # then the resistors, then the capacitors, each kind sorted by what follows
-# its name (an R's or C's two nodes sorted first): the same circuit, the
-# same file.  Names are kept.  Lines outside the subcircuit stay in place.
+# its name (an R's or C's two nodes sorted first), and renamed in that
+# order: two extractions of a layout differ only where extresist numbered
+# its split nodes differently (that numbering follows Magic's heap too).
+# Lines outside the subcircuit stay in place.
 proc pexcheck::order {path cell} {
     set f [open $path]; set text [read $f]; close $f
     regsub -all {\n\+} $text " " text
@@ -125,7 +127,15 @@ proc pexcheck::order {path cell} {
     if {!$in} { error "$path: no subcircuit $cell to order" }
     set out $head
     foreach k {x r c o} {
-        foreach e [lsort -dictionary -index 0 [dict get $el $k]] { lappend out [lindex $e 1] }
+        set i 0
+        foreach e [lsort -dictionary -index 0 [dict get $el $k]] {
+            lassign $e key line
+            # renamed in order (X0.., R0.., C0..): Magic's names follow its
+            # heap too
+            if {$k ne "o"} { set line "[string toupper $k]$i $key" }
+            lappend out $line
+            incr i
+        }
     }
     set f [open $path w]; puts $f [join [concat $out $tail] "\n"]; close $f
 }

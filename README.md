@@ -380,13 +380,14 @@ third moved the time a simulation takes:
 
 - Magic writes a netlist's elements in the order of its hash tables, so any
   change to a generator reshuffled the extraction of a cell it did not
-  change, and ngspice's convergence with it (`lsdcvs_4`, after a change
-  that moved its latch fingers by 0.03 um: about 19 Newton iterations per
-  time point instead of 2.7, its tt characterisation 1358 s instead of 34).
-  Every extraction the benches read is now rewritten in a canonical order
-  (`pexcheck::order`, `gen/pexcheck.tcl`: devices, then resistors, then
-  capacitors, each sorted by its nodes and value): the same circuit gives
-  the same file.
+  change. Every extraction the benches read is rewritten in a canonical
+  order (`pexcheck::order`, `gen/pexcheck.tcl`: devices, then resistors,
+  then capacitors, each sorted by its nodes and value, and renamed in that
+  order), so two extractions of a layout differ only where `extresist`
+  numbered the split nodes differently: that numbering still follows
+  Magic's heap, and a new generator file moves it for every cell (seen when
+  `lsdiode` and `lsnres` came in). The numbers do not move with it: the
+  solver below gives the same results in any element order.
 
 Every ngspice deck uses ngspice's default matrix solver, Sparse 1.3, and no
 longer KLU (`sim::models`). KLU was faster where it behaved (`buf_16`'s tt
