@@ -33,7 +33,7 @@ puts "extraction with parasitic R and C, one ngspice session per step at tt 25 C
 puts "(docs/conventions.md). Delays in ps (rise/fall, by output edge), energy per cycle in fJ, area in sites of"
 puts "[format %.2f $S] um x [format %.2f $H] um. The drive load ($loopcfg::drive_load fF per unit of drive) is not in the cost;"
 puts "it guards the cell's drive (see the table below). A row cell's input capacitance is bounded by the larger"
-puts "of its sky130hs peer's (platform Liberty) and its seed's; the converters' is reported, not bounded. \"(re-evaluated)\": the committed widths measured again on the R and C extraction (\`loop/size.tcl -reeval\`); their search, steps and wall time ran on the C-only extraction. \"(at VDDL 0.8 V)\": a converter made for a lower VDDL, costed with its input and VDDL at that voltage and guarded at every sweep corner there (\`loop/weights.tcl\`)."
+puts "of its sky130hs peer's (platform Liberty) and its seed's; the converters' is reported, not bounded. \"(re-evaluated)\": the committed widths measured again on the R and C extraction (\`loop/size.tcl -reeval\`); their search, steps and wall time ran on the C-only extraction. \"(at VDDL 0.8 V)\": a converter made for a lower VDDL, costed with its input and VDDL at that voltage and guarded at every sweep corner there (\`loop/weights.tcl\`). \"(stopped by a budget of N points)\": the search stopped once it had evaluated N points (\`loop/size.tcl -budget N\`, goal loop_converged); its file was written by the same search replayed from the cache, so its steps and wall time are the replay's."
 puts ""
 puts "| cell | sites seed / result / bound | 5 fF seed | 5 fF result | 10 fF seed | 10 fF result | worst 10 fF seed -> result | energy 5/10 fF seed | energy 5/10 fF result | drive load: tr rise/fall seed -> result | input cap fF seed -> result (bound) | cost | painted steps | wall s |"
 puts "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"
@@ -51,6 +51,9 @@ foreach c [cells::names] {
     set ws [worst [dict get $se 10fF]]; set wr [worst [dict get $re 10fF]]
     set name [expr {[dict exists $s evaluated] ? "$c (re-evaluated)" : $c}]
     if {[cells::get $c vddl_min] ne ""} { append name " (at VDDL [cells::get $c vddl_min] V)" }
+    if {[dict exists $s stopped] && ![string match "no:*" [dict get $s stopped]]} {
+        append name " (stopped by a budget of [dict get $s loop budget] points)"
+    }
     puts "| $name | [dict get $s seed_eval sites] / [dict get $s result_eval sites] / [dict get $s bound_sites] |\
         [rf [dict get $se 5fF]] | [rf [dict get $re 5fF]] | [rf [dict get $se 10fF]] | [rf [dict get $re 10fF]] |\
         [format %.1f $ws] -> [format %.1f $wr] ([format %+.1f [expr {100.0 * ($wr - $ws) / $ws}]] %) |\

@@ -16,8 +16,22 @@ Cells
   input pfet, slower latch pfets), sized by the loop at 0.8 V with every sweep
   corner in its guard, checked there in `make sim`; its Liberty's
   `input_voltage_range` starts at 0.8 V.
+- `lsdiode_{1,2,4}` (diode-limited DCVS) and `lsnres_{1,2,4}` (nfet-resistor
+  limited DCVS, with a weak always-on pfet beside each resistor nfet so the
+  latch gates reach VDDH): made for VDDL down to 0.8 V, sized by the loop
+  there (stopped by an evaluation budget: goal `loop_converged`), must-fail
+  copies `diode_cut` and `nres_cut` caught by LVS; 34 cells.
+- Liberty at VDDL 1.0 and 0.8 V (tt 25 C and ss -40 C, `..._lv1v00`,
+  `..._lv0v80`) for the converters made for those VDDLs; every converter's
+  `input_voltage_range` runs from its own floor.
 
 Layout and sizing
+- Every ngspice deck on ngspice's Sparse solver instead of KLU, whose
+  convergence depended on the extraction's element order (30 Newton
+  iterations per time point and a fifth of the points rejected on one
+  order of `lskeep_4`); extractions written in a canonical element order.
+- The loop takes an evaluation budget (`loop/size.tcl -budget N`),
+  deterministic and stated in the record.
 - Chain stages may be strapped on met1 (switch `st<i>`): a poly contact over
   every source column joined on met1, and the drains joined on met1 over
   their li1 bar, as the wide hs cells have them; the loop turns it on or

@@ -45,6 +45,7 @@ CI reads. A clean clone on this machine: see "CI time" below.
 | pass-gate up-converter | `trimsizer__lspass_{1,2,4}` | 6 T: nfet pass device gated by VDDL, weak feedback pfet, two inverters (`gen/lspass.tcl`) |
 | keeper pass-gate up-converter | `trimsizer__lskeep_{1,2,4}` | 7 T: the feedback pfet split into a minimum pfet gated by the restored node and an always-on long pfet (`gen/lskeep.tcl`) |
 | low-VDDL DCVS up-converter | `trimsizer__lsdcvslv_{1,2,4}` | the DCVS topology (`gen/lsdcvs.tcl`) with an lvt input pfet and slower (hvt or long) latch pfets, made for VDDL down to 0.8 V: sized by the loop at 0.8 V and checked at every sweep corner there (below, "Low VDDL") |
+| diode-limited DCVS up-converter | `trimsizer__lsdiode_{1,2,4}` | 10 T: the DCVS with a diode-connected pfet between VPWR and each latch pfet's source, which limits the pull-up the input nfet must overcome (`gen/lsdiode.tcl`, whose header gives the reading of the seed paper and why); lvt diodes and latch pfets; made for VDDL down to 0.8 V like `lsdcvslv` |
 | nfet-resistor DCVS up-converter | `trimsizer__lsnres_{1,2,4}` | 12 T: the DCVS with a resistor between each latch pfet and its nfet (an nfet gated by VDDH, a weak always-on pfet in parallel), the latch pfet gates taken from the nfet side (`gen/lsnres.tcl`, whose header gives the reading of the seed paper and why); made for VDDL down to 0.8 V like `lsdcvslv` |
 
 Pins: row cells `A`, `Y` (inverting) or `X`, `VPWR VGND VPB VNB`; converters
@@ -88,10 +89,12 @@ reads its corners from it. Liberty corners, named as the kit names them:
 | ff_n40C_1v95, ff_100C_1v95 | all (pass-gate converters dont_use) | 1.95 | 1.39 | `make corners` |
 | ss_100C_1v13, ss_n40C_1v13 | row cells as `<cell>_1v26` | 1.13 | - | `make corners` |
 | ff_n40C_1v39 | row cells as `<cell>_1v26` | 1.39 | - | `make corners` |
+| tt_025C_1v80_lv1v00, ss_n40C_1v80_lv1v00 | converters made for VDDL 1.0 V or lower (`lsdcvslv`, `lsdiode`, `lsnres`) | 1.80 | 1.00 | `make corners` |
+| tt_025C_1v80_lv0v80, ss_n40C_1v80_lv0v80 | converters made for VDDL 0.8 V or lower (the same) | 1.80 | 0.80 | `make corners` |
 
 `make` builds (and `make test` compares byte for byte with the committed file)
 the corner CI checks, tt_025C_1v80, the one the sky130hs platform reads. The
-nine others are characterised outside CI (with the extraction's resistance a
+thirteen others are characterised outside CI (with the extraction's resistance a
 corner costs about half an hour of CPU: `make -j8 corners`, then `make
 update-corners` copies them to `lib/`); in CI
 they are not regenerated: `tests/corners.test.tcl` checks that each committed
@@ -111,7 +114,7 @@ kind and corner, parallel under `make -j`): every Liberty corner above, plus
 ss at 100 C and -40 C at 1.80 V (the conventions' `ss`, `ss_m40`), sf and fs at
 -40 C and 100 C at 1.80 V (VDDL 1.26 V), and for the converters the cross cases
 VDDL -10 % with VDDH +10 % (1.13 V into 1.98 V) at ss and fs -40 C; a converter
-made for a lower VDDL (`vddl_min` in `gen/cells.tcl`: `lsdcvslv_*`, `lsnres_*`, 0.8 V) also
+made for a lower VDDL (`vddl_min` in `gen/cells.tcl`: `lsdcvslv_*`, `lsdiode_*`, `lsnres_*`, 0.8 V) also
 at that VDDL at the five sweep corners (tt 25 C, ss -40 C, ss 100 C, fs -40 C,
 sf -40 C; the `*_vmin` rows of the table), and its Liberty's
 `input_voltage_range` starts there. A released
@@ -132,7 +135,7 @@ pass device's source), summed from the gate and diffusion areas the generator
 records per net (`gen/stage.tcl`), never typed; they equal Magic's extraction
 on every pin and OpenROAD's `check_antennas` computes ratios on our pins.
 Footprints are one per family (`inv`, `buf`, `clkbuf`, `clkinv`, `lsdcvs`,
-`lsdcvslv`, `lspass`, `lskeep`, `lsnres`; the 1.26 V twins `inv_1v26` etc.), so
+`lsdcvslv`, `lspass`, `lskeep`, `lsdiode`, `lsnres`; the 1.26 V twins `inv_1v26` etc.), so
 `report_equiv_cells -match_cell_footprint` swaps only a cell's own drives
 (or the hs cell of the same footprint). The converters' Liberty has
 `is_level_shifter`, `level_shifter_type`, `input_voltage_range`,

@@ -8,7 +8,7 @@ place and route (`block/flow.tcl`), OpenSTA at tt (`block/sta.tcl`), the merged 
 
 A 1.26 V island (`u_isl`, voltage area PD_ISL, rows on VDDL) holds one of each of our 16 row
 cells under its 1.26 V name (`<cell>_1v26`); nine chains leave it through the
-12 up-converters (three of the chains feed two), which stand in a column right of the well gap and take VDDL on their met2
+18 up-converters (each chain feeds two), which stand in a column right of the well gap and take VDDL on their met2
 straps (joined to the island's VDDL met4 stripe by met3 bars the flow draws); VDDH logic:
 sky130hs flops and gates, our clock buffers on the clock, our inverters and buffers on the
 outputs. Taps and fill: sky130hs.
@@ -17,38 +17,26 @@ outputs. Taps and fill: sky130hs.
 
 | quantity | value |
 |---|---|
-| die | 3940.06 um2 (69.60 x 56.61 um) |
-| core | 2597.4 um2 |
-| rows (island + VDDH) | 2514.28 um2 (island 540.26 um2) |
-| cell area (no taps, fill) | 1237.16 um2 (island 236.56 um2) |
-| utilisation of the rows | 49.2 % (island 43.8 %) |
-| taps / fill instances | 48 / 188 |
+| die | 5098.9 um2 (69.60 x 73.26 um) |
+| core | 3596.4 um2 |
+| rows (island + VDDH) | 3481.32 um2 (island 748.05 um2) |
+| cell area (no taps, fill) | 1702.3 um2 (island 236.56 um2) |
+| utilisation of the rows | 48.9 % (island 31.6 %) |
+| taps / fill instances | 66 / 249 |
 | well gap island - VDDH rows | 1.92 um between rows (nwell.2a 1.27 between wells) |
-| converter VDDL bars / island VGND joins | 12 / 6 |
+| converter VDDL bars / island VGND joins | 18 / 10 |
 | detailed-route violations | 0 |
-| clock period | 5.0 ns |
-| worst setup slack (tt) | 3.2028 ns |
-| worst hold slack (tt) | 0.2867 ns |
-| worst path through the island | 3.2028 ns slack, i[2] -> r11/D, 1.26 V cells trimsizer__inv_4_1v26, trimsizer__buf_4_1v26 |
-| island cells bound to the 1.26 V Liberty | 16 (binding errors 0) |
-| power, tt, 0.1 input activity, 5.0 ns clock | 711.02 uW (internal 510.70, switching 200.26, leakage 0.05); island 9.98 uW |
+| clock period | missing ns |
+| worst setup slack (tt) | missing ns |
+| worst hold slack (tt) | missing ns |
+| worst path through the island | missing ns slack, missing -> missing, 1.26 V cells missing |
+| island cells bound to the 1.26 V Liberty | missing (binding errors missing) |
+| power, tt, 0.1 input activity, missing ns clock | missing uW (internal missing, switching missing, leakage missing); island missing uW |
 
 ## The converters in place (tt, worst path through each)
 
 | instance | cell | A->X delay ps | path slack ns | island cells before it (1.26 V) |
 |---|---|---|---|---|
-| ls0 | trimsizer__lsdcvs_1 | 333 | 4.0042 | trimsizer__buf_1_1v26, trimsizer__inv_1_1v26 |
-| ls1 | trimsizer__lsdcvs_2 | 233 | 4.2458 | trimsizer__buf_2_1v26, trimsizer__inv_2_1v26 |
-| ls2 | trimsizer__lsdcvs_4 | 303 | 4.2016 | trimsizer__buf_4_1v26, trimsizer__inv_4_1v26 |
-| ls3 | trimsizer__lspass_1 | 1088 | 3.5140 | trimsizer__buf_8_1v26, trimsizer__inv_8_1v26 |
-| ls4 | trimsizer__lspass_2 | 1115 | 3.5088 | trimsizer__buf_16_1v26, trimsizer__inv_16_1v26 |
-| ls5 | trimsizer__lspass_4 | 1072 | 3.4707 | trimsizer__clkbuf_2_1v26, trimsizer__clkinv_4_1v26 |
-| ls6 | trimsizer__lskeep_1 | 1169 | 3.3034 | trimsizer__clkbuf_4_1v26, trimsizer__clkinv_8_1v26 |
-| ls7 | trimsizer__lskeep_2 | 1139 | 3.4732 | trimsizer__clkbuf_8_1v26 |
-| ls8 | trimsizer__lskeep_4 | 1115 | 3.5159 | trimsizer__clkbuf_16_1v26 |
-| ls9 | trimsizer__lsdcvslv_1 | 936 | 3.5402 | trimsizer__buf_1_1v26, trimsizer__inv_1_1v26 |
-| ls10 | trimsizer__lsdcvslv_2 | 1033 | 3.4909 | trimsizer__buf_2_1v26, trimsizer__inv_2_1v26 |
-| ls11 | trimsizer__lsdcvslv_4 | 1254 | 3.2028 | trimsizer__buf_4_1v26, trimsizer__inv_4_1v26 |
 
 ## Cells
 
@@ -84,20 +72,26 @@ Every cell of ours, counted in the routed netlist: in the island at 1.26 V, and 
 | `trimsizer__lsdcvslv_1` | - | 1 (VDDL on its strap) |
 | `trimsizer__lsdcvslv_2` | - | 1 (VDDL on its strap) |
 | `trimsizer__lsdcvslv_4` | - | 1 (VDDL on its strap) |
+| `trimsizer__lsnres_1` | - | 1 (VDDL on its strap) |
+| `trimsizer__lsnres_2` | - | 1 (VDDL on its strap) |
+| `trimsizer__lsnres_4` | - | 1 (VDDL on its strap) |
+| `trimsizer__lsdiode_1` | - | 1 (VDDL on its strap) |
+| `trimsizer__lsdiode_2` | - | 1 (VDDL on its strap) |
+| `trimsizer__lsdiode_4` | - | 1 (VDDL on its strap) |
 | `sky130_fd_sc_hs__nand2_1` | - | 1 |
-| `sky130_fd_sc_hs__dfxtp_1` | - | 12 |
-| `sky130_fd_sc_hs__xor2_1` | - | 12 |
+| `sky130_fd_sc_hs__dfxtp_1` | - | 18 |
+| `sky130_fd_sc_hs__xor2_1` | - | 18 |
 
-Every row cell is used at 1.26 V and at 1.8 V; all 12 converters are used.
+Every row cell is used at 1.26 V and at 1.8 V; all 18 converters are used.
 
 ## Sign-off
 
 | check | result |
 |---|---|
-| merged GDS layers | 41 layer/datatypes; shapes on met1..met5 (68..72/20): 1313 / 344 / 153 / 11 / 6 |
-| Magic drc(full), flattened | 0 errors |
-| KLayout sky130A_mr.drc (feol beol offgrid floating_met) | 0 errors, 241 rules checked |
-| netgen LVS vs routed netlist | PASS (our 28 cell types against the hand-written CDL; sky130hs cells against their own Magic extraction, connectivity only) |
+| merged GDS layers | 0 layer/datatypes; shapes on met1..met5 (68..72/20): 0 / 0 / 0 / 0 / 0 |
+| Magic drc(full), flattened | missing errors |
+| KLayout sky130A_mr.drc (feol beol offgrid floating_met) | missing errors, missing rules checked |
+| netgen LVS vs routed netlist | missing (our missing cell types against the hand-written CDL; sky130hs cells against their own Magic extraction, connectivity only) |
 
 ## Run
 
@@ -105,17 +99,8 @@ Every row cell is used at 1.26 V and at 1.8 V; all 12 converters are used.
 |---|---|
 | views | ok |
 | route | ok |
-| sta | ok |
-| gds | ok |
-| layers | ok |
-| magic | ok |
-| gdslayers | ok |
-| magicdrc | ok |
-| klayout | ok |
-| kldrc | ok |
-| lvs | ok |
-| lvsok | ok |
+| sta | FAIL |
 
-- views: lef written by char/lef.tcl to trimsizer.lef, equal to lib/trimsizer.lef
+- views: lef written by char/lef.tcl to trimsizer.lef, DIFFERS from lib/trimsizer.lef (stale against the build)
 - views: tt from lib/trimsizer__tt_025C_1v80.lib
 - views: tt_1v26 from lib/trimsizer__tt_025C_1v26.lib
