@@ -44,7 +44,9 @@
 #            after each input ramp, per kind (the pass-gate converters pull
 #            up through a weak feedback pfet: nanoseconds)
 #   period   the function check's bench period (s) per kind, where it
-#            differs from corners::period's default (row 2 ns, ls 10 ns)
+#            differs from corners::period's default (row 2 ns, ls 10 ns);
+#            at a _vmin row a converter may state its own (gen/cells.tcl
+#            period_vmin), which its checks and the loop's steps there use
 #
 # Short names the benches and reports have always used (tt, ss, ss_m40)
 # are aliases of rows of this table (corners::alias).
@@ -137,9 +139,13 @@ proc corners::checks {{kind ""}} {
 }
 
 # the function check's bench period (s) of a kind at a corner: long enough
-# for the slowest cell of the kind to settle
-proc corners::period {corner kind} {
+# for the slowest cell of the kind to settle; given a cell, at a corner whose
+# vddl is "min" the cell's own (gen/cells.tcl period_vmin) where it states one
+proc corners::period {corner kind {cell ""}} {
     set k [get $corner]
+    if {$cell ne "" && [dict exists $k vddl] && [dict get $k vddl] eq "min" && [cells::get $cell period_vmin] ne ""} {
+        return [cells::get $cell period_vmin]
+    }
     if {[dict exists $k period $kind]} { return [dict get $k period $kind] }
     return [dict get {row 2e-9 ls 10e-9} $kind]
 }

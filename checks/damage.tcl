@@ -12,7 +12,8 @@
 #               last stage's gate (its li1 and poly stay)
 #   swap_pins   the input and output labels exchanged
 #   cut_inner   (buf) the li1 bar from stage 1's output to stage 2's gate cut
-#   keeper_contact, dcvs_swap: level converters (gen/<topology>.tcl damage procs)
+#   keeper_contact, dcvs_swap, mirror_diode: level converters (gen/<topology>.tcl
+#               damage procs)
 
 #
 # Damaged copies of a view (plain tclsh, no Magic): TS_IN names the view

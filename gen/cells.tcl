@@ -17,9 +17,14 @@
 #             the loop sizes it and the function checks of the corners
 #             whose vddl is "min" (char/corners.tcl) run it; "" (default):
 #             made for the corners' own VDDL (1.26 V and its tolerance)
+#   period_vmin  converters with a vddl_min: the bench period (s) of their
+#             function checks at the corners whose vddl is "min" and of the
+#             loop's steps there, where the corners' own (char/corners.tcl
+#             period) is too short for them; "" (default): the corners'
 #   family    converters: the circuit family the goals group them by
 #             (dcvs: a cross-coupled pfet half latch; pass: a pass device
-#             and keeper); "" for row cells
+#             and keeper; mirror: a pfet current mirror fed by an input
+#             nfet); "" for row cells
 #   release   1 (default): the cell ships; 0: built, checked and
 #             characterised like the others, but out of the release (the
 #             DONT_USE list, lib/dont_use.txt; why: the goal rows of
@@ -32,7 +37,7 @@ namespace eval cells {
 
 proc cells::add {name args} {
     variable db; variable order
-    dict set db $name [dict merge {kind row in A roles {A Y VPWR VGND VPB VNB} release 1 vddl_min "" family ""} $args]
+    dict set db $name [dict merge {kind row in A roles {A Y VPWR VGND VPB VNB} release 1 vddl_min "" period_vmin "" family ""} $args]
     lappend order $name
 }
 
@@ -70,6 +75,17 @@ foreach d {1 2 4} {
         roles {A Y VDDL VPWR VGND VPB VNB} vddl_min 0.8 family dcvs \
         peer sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_$d
 }
+
+# The current-mirror converter made for VDDL down to 0.5 V (lsmirror): a
+# pfet Wilson mirror fed by an nfet gated by A, its output pulled down
+# through a pass nfet gated by VDDL from A (gen/lsmirror.tcl says why, and
+# why one drive); sized by the loop at VDDL 0.5 V with every sweep corner
+# in its guard; its own footprint.  At 0.5 V an edge takes up to tens of
+# nanoseconds at -40 C, so its checks there run the sweep's period below
+# 0.8 V (sim/vddl.tcl: 1 us), not the _vmin rows' 20 ns.
+cells::add trimsizer__lsmirror_1 topology lsmirror func buf out X drive 1 kind ls footprint lsmirror \
+    roles {A Y VDDL VPWR VGND VPB VNB} vddl_min 0.5 period_vmin 1e-6 family mirror \
+    peer sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_1
 
 proc cells::names {{kind ""}} {
     variable db; variable order

@@ -795,3 +795,21 @@ module trimsizer__lsdcvslv_4 (A, X
 endmodule
 `endcelldefine
 
+`celldefine
+module trimsizer__lsmirror_1 (A, X
+`ifdef USE_POWER_PINS
+    , VDDL, VPWR, VGND, VPB, VNB
+`endif
+);
+    input  A;
+    output X;
+`ifdef USE_POWER_PINS
+    inout  VDDL, VPWR, VGND, VPB, VNB;
+`endif
+    assign X = A;
+    specify
+        (A +=> X) = (0.0000, 0.0000);
+    endspecify
+endmodule
+`endcelldefine
+

@@ -301,10 +301,12 @@ proc loop::measure {cell p} {
     set ctt [expr {$vmin ? [corners::vmin_of tt] : "tt"}]
     set inst [fn::inst $root $cell $w/build/pex/$cell.spice $ctt]
     set T [expr {$ls ? $loopcfg::ls_period : 2e-9}]
-    if {$vmin} { set T [corners::period $ctt ls] }
+    if {$vmin} { set T [corners::period $ctt ls $cell] }
     set saved $sim::loads
     set sim::loads [loads $cell]
+    set sim::tmax [sim::tmax_of $T]
     set code [catch {sim::run $ctt [list $inst] $w/sim step $T} r]
+    set sim::tmax ""
     set sim::loads $saved
     if {$code} {
         return [dict create ok 0 why "bench failed: $r"]
@@ -317,8 +319,11 @@ proc loop::measure {cell p} {
     if {$ls} {
         foreach corner [loopcfg::guards $cell] {
             set gi [fn::inst $root $cell $w/build/pex/$cell.spice $corner]
-            set Tg [expr {[sim::vddl_of $corner] eq "min" ? [corners::period $corner ls] : $loopcfg::ls_period}]
-            if {[catch {sim::run $corner [list $gi] $w/sim step_$corner $Tg} rc]} {
+            set Tg [expr {[sim::vddl_of $corner] eq "min" ? [corners::period $corner ls $cell] : $loopcfg::ls_period}]
+            set sim::tmax [sim::tmax_of $Tg]
+            set code [catch {sim::run $corner [list $gi] $w/sim step_$corner $Tg} rc]
+            set sim::tmax ""
+            if {$code} {
                 return [dict create ok 0 why "bench failed at $corner: $rc"]
             }
             set why [fn::check $root $cell [dict get $rc 0] [sim::vdd $corner]]

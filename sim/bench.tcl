@@ -101,6 +101,15 @@ proc sim::timeline {T} {
 
 proc sim::_num {x} { return [format %.6g $x] }
 
+# The largest time step for a bench period T (s): "" (ngspice's own, the
+# 1 ps step) up to 100 ns, the periods of the function checks, the Liberty
+# and the loop; above, T / 4000 and at most 30 ps, as the VDDL sweep
+# (sim/vddl.tcl) steps its 1 us period: the edges are resolved by the
+# truncation-error control and the 130 ps leakage windows stay resolved
+# (measured, lsmirror_1 at tt and VDDL 0.5 V, 1 us: the same delays to
+# 4 ps and leakage to 1e-6, in 8.6 s instead of 233 s)
+proc sim::tmax_of {T} { return [expr {$T > 100e-9 ? min($T / 4000.0, 30e-12) : ""}] }
+
 # the loads of an instance: {tag fF ...}
 proc sim::inst_loads {in} {
     variable loads

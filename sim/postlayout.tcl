@@ -151,15 +151,29 @@ foreach corner $corners {
         if {[llength $load_tags]} { dict set in loads [loads_of $c] }
         lappend insts $in
     }
-    # the period: long enough for the slowest cell of the kind to settle
-    set T [expr {$period ne "" ? $period * 1e-9 : [corners::period $corner $kind]}]
-    set r [sim::run $corner $insts $out $tag $T]
+    # the period: long enough for the slowest cell of the kind to settle.
+    # A cell with a period of its own at the corner (gen/cells.tcl
+    # period_vmin) runs in a session of its own, with the step its period
+    # needs (sim::tmax_of); the others in one session as before.
+    set T0 [expr {$period ne "" ? $period * 1e-9 : [corners::period $corner $kind]}]
+    set groups [dict create]
+    foreach c $clist in $insts {
+        dict lappend groups [expr {$period ne "" ? $T0 : [corners::period $corner $kind $c]}] $c $in
+    }
+    set byc [dict create]
+    dict for {T members} $groups {
+        set gtag [expr {$T == $T0 ? $tag : "${tag}_[format %g [expr {$T * 1e9}]]ns"}]
+        set sim::tmax [sim::tmax_of $T]
+        set r [sim::run $corner [dict values $members] $out $gtag $T]
+        set sim::tmax ""
+        set i 0
+        foreach c [dict keys $members] { dict set byc $c [dict get $r $i]; incr i }
+    }
     set res [dict create]
     set cl {}
-    set i 0
     foreach c $clist {
-        foreach L [dict keys [dict get $r $i]] {
-            dict set res $c $L [dict get $r $i $L]
+        foreach L [dict keys [dict get $byc $c]] {
+            dict set res $c $L [dict get $byc $c $L]
         }
         set why [fn::check $root $c [dict get $res $c] [sim::vdd $corner]]
         if {$why eq ""} {
@@ -174,7 +188,6 @@ foreach corner $corners {
                 puts "fails $c at $corner (not released; goal corner_function): [lindex [split $why ";"] 0]"
             }
         }
-        incr i
     }
     set f [open $out/$tag.$corner.tcl w]
     puts $f "set res {$res}"

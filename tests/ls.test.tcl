@@ -1,7 +1,7 @@
 # Milestone 3 checks on the up-converters beyond those every cell gets
 # (DRC between taps and abutted next to row cells, LVS: tests/rowcells):
 # post-layout function and full swing from a 1.26 V input at tt and ss (every
-# corner: tests/corners.test.tcl); the two must-fail cases.
+# corner: tests/corners.test.tcl); the must-fail cases.
 
 test ls_function_and_full_swing_from_vddl {
     set s [t::read $build/sim/lscells.check.txt]
@@ -37,4 +37,13 @@ test damage_dcvs_inputs_swapped_caught_by_lvs_and_simulation {
     unset env(TS_PEX) env(TS_OUT) env(TS_CELLS)
     t::assert {$st != 0} "the post-layout bench passed the DCVS with in and inb swapped"
     t::assert {[regexp "$c tt FAIL .*model says" [t::read $d/sim/lscells.check.txt]]} "the failure is not the function check"
+}
+
+test damage_mirror_diode_cut_caught_by_lvs {
+    # the current-mirror converter with its diode connection cut (MP2's
+    # gate no longer on its drain, gen/lsmirror.tcl damage): LVS must fail
+    set c trimsizer__lsmirror_1
+    set d [rc::damage $c mirror_diode]
+    set s [rc::damage_lvs $c $d]
+    t::assert {[regexp "(?n)^$c FAIL" $s]} "LVS passed the mirror converter with its diode connection cut: $s"
 }
