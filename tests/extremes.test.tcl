@@ -42,7 +42,11 @@ proc ex::cases {} {
         trimsizer__lspass_1 [concat [list wpass [maxw 1 n 3] nfpass 3 wk [maxw 1 p 1] lk $lmax] $tail] \
         trimsizer__lspass_2 [concat {wpass 0.42 nfpass 1 wk 0.42 lk 0.15} $tail_min] \
         trimsizer__lskeep_1 [concat [list wpass [maxw 1 n 3] nfpass 3 w3 [maxw 1 p 1] wk4 [maxw 0 p 1] lk4 $lmax] $tail] \
-        trimsizer__lskeep_2 [concat {wpass 0.42 nfpass 1 w3 0.42 wk4 0.42 lk4 0.15} $tail_min]]
+        trimsizer__lskeep_2 [concat {wpass 0.42 nfpass 1 w3 0.42 wk4 0.42 lk4 0.15} $tail_min] \
+        trimsizer__lsmirror_1 [list nfpass 3 wpass [maxw 1 n 3 $rn $rp] lpass $lmax fpass nfet_01v8 \
+            nf3 2 w3 [maxw 1 p 2 $rn $rp] l3 $lmax f3 pfet_01v8_hvt nf2 2 w2 [maxw 0 p 2] l2 $lmax f2 pfet_01v8 \
+            nf1 3 wn1 [maxw 1 n 3 $rn $rp] ln1 $lmax fn1 nfet_01v8 nfp1 2 wp1 [maxw 1 p 2 $rn $rp] lp1 $lmax fp1 pfet_01v8_lvt \
+            wnb [maxw 0 n 1] wpb [maxw 0 p 1] lpb $lmax fpb pfet_01v8_hvt nfo 2 wno [maxw 0 n 2] wpo [maxw 0 p 2]]]
 }
 
 test generator_extremes_drc_and_lvs_clean {

@@ -44,6 +44,7 @@ CI reads. A clean clone on this machine: see "CI time" below.
 | DCVS up-converter | `trimsizer__lsdcvs_{1,2,4}` | 8 T: inverter at VDDL, cross-coupled pfet half latch, inverter at VDDH (`gen/lsdcvs.tcl`) |
 | pass-gate up-converter | `trimsizer__lspass_{1,2,4}` | 6 T: nfet pass device gated by VDDL, weak feedback pfet, two inverters (`gen/lspass.tcl`) |
 | keeper pass-gate up-converter | `trimsizer__lskeep_{1,2,4}` | 7 T: the feedback pfet split into a minimum pfet gated by the restored node and an always-on long pfet (`gen/lskeep.tcl`) |
+| current-mirror up-converter | `trimsizer__lsmirror_1` | 9 T: a pfet Wilson current mirror at VDDH fed by an nfet gated by A, its output pulled down through a pass nfet gated by VDDL from A, two inverters at VDDH (`gen/lsmirror.tcl`), made for VDDL down to 0.5 V: checked at every sweep corner there (below, "Low VDDL"); one drive (the header says why) |
 | low-VDDL DCVS up-converter | `trimsizer__lsdcvslv_{1,2,4}` | the DCVS topology (`gen/lsdcvs.tcl`) with an lvt input pfet and slower (hvt or long) latch pfets, made for VDDL down to 0.8 V: sized by the loop at 0.8 V and checked at every sweep corner there (below, "Low VDDL") |
 
 Pins: row cells `A`, `Y` (inverting) or `X`, `VPWR VGND VPB VNB`; converters
@@ -131,7 +132,7 @@ pass device's source), summed from the gate and diffusion areas the generator
 records per net (`gen/stage.tcl`), never typed; they equal Magic's extraction
 on every pin and OpenROAD's `check_antennas` computes ratios on our pins.
 Footprints are one per family (`inv`, `buf`, `clkbuf`, `clkinv`, `lsdcvs`,
-`lsdcvslv`, `lspass`, `lskeep`; the 1.26 V twins `inv_1v26` etc.), so
+`lsdcvslv`, `lspass`, `lskeep`, `lsmirror`; the 1.26 V twins `inv_1v26` etc.), so
 `report_equiv_cells -match_cell_footprint` swaps only a cell's own drives
 (or the hs cell of the same footprint). The converters' Liberty has
 `is_level_shifter`, `level_shifter_type`, `input_voltage_range`,
@@ -320,10 +321,24 @@ follows says why the main ones stand where they do.
   for `lsdcvs_1`. Their margin at fs -40 C and 0.8 V is thin: they convert on
   the R and C extraction the loop sized them on, but not on the C-only one
   (the output reaches 1.39 V), which is why their function checks at 0.8 V
-  (`make sim`, the `*_vmin` corners) run on R and C. No converter reaches
-  0.5 V (goal `vddl_any_0v5`); the rest of the next release (diode- and
+  (`make sim`, the `*_vmin` corners) run on R and C. `lsmirror_1`
+  (`vddl_min 0.5`, family `mirror`) converts from 0.5 V at the five sweep
+  corners on its R and C extraction: worst edge 11.2 ns at tt, 64 ns at ss
+  -40 C and 86 ns at fs -40 C (10 fF, seed sizing; goal `vddl_any_0v5`:
+  under 10 ns at tt), and at every shipped corner from 1.26 V and its
+  tolerance (0.36/0.18 ns at tt). Its input nfets are long (L 0.5: at 0.5 V
+  an lvt nfet of L 0.5 gives 12 times the current of one of L 0.15 at ss
+  -40 C), and it has no VDDL inverter: in the VDDH well, reverse-biased by
+  1.3 V, that inverter's lvt pfet gives 1.0 nA/um at ss -40 C and 0.13
+  nA/um at sf -40 C at 0.5 V, too little to switch the second input nfet
+  within the sweep's 500 ns; its place is taken by a pass nfet gated by
+  VDDL from A (gen/lsmirror.tcl). The mirror quenches once its output is
+  high: what it draws from VDDH with A high is the diode's decaying tail
+  (15.6 nW at tt 500 ns after the edge, at VDDL 0.5 and 1.26 V alike;
+  1.8 nW with A low). Its checks at 0.5 V run the sweep's 1 us period
+  (`period_vmin`, gen/cells.tcl). The rest of the next release (diode- and
   nfet-resistor-limited DCVS, two-stage and hybrid converters, an enable
-  DCVS, a 0.5 V current-mirror converter) is not built yet.
+  DCVS) is not built yet.
 
 Well plan: every converter pfet, the DCVS input inverter's VDDL pfet included,
 sits in the cell's one VDDH well (body VPB). Measured on the same extraction with
