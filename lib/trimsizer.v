@@ -808,7 +808,7 @@ module trimsizer__lsmirror_1 (A, X
 `endif
     assign X = A;
     specify
-        (A +=> X) = (0.0000, 0.0000);
+        (A +=> X) = (0.3572, 0.1643);
     endspecify
 endmodule
 `endcelldefine
