@@ -50,6 +50,7 @@ namespace eval loop {
     variable stats [dict create]
     variable T {}            ;# parameter table of the cell being sized
     variable wider 0         ;# sites allowed over the area bound (size.tcl -wider)
+    variable budget 0        ;# points evaluated before the search stops (size.tcl -budget; 0: none)
 }
 
 proc loop::init {root} {
@@ -448,6 +449,12 @@ proc loop::try {q k s} {
     return [dict create p [canon $q] c $c terms $terms m $m]
 }
 
+# points evaluated so far (painted or cached; refused ones not)
+proc loop::evaluated {} {
+    variable S
+    return [expr {[dict get $S stats painted] + [dict get $S stats cached]}]
+}
+
 # Line search of parameter k at level s from point cur: try up and down,
 # take the better strict improvement, then keep stepping that way while it
 # improves.  A finger-count candidate is first settled: the widths it
@@ -536,18 +543,27 @@ proc loop::size {cell seed} {
     set cur [dict create p $seed c $c0 terms $terms0 m $m]
 
     # Per level: passes over the parameters in the seed's order until a
-    # pass accepts nothing (at most max_passes).
+    # pass accepts nothing (at most max_passes).  With a budget (size.tcl
+    # -budget N) the search stops before the first move once N points have
+    # been evaluated (painted or cached: the same count from a cold or a
+    # warm cache), and the record says where it stopped.
+    set stopped ""
     foreach s $loopcfg::steps {
         for {set pass 1} {$pass <= $loopcfg::max_passes} {incr pass} {
             set moved 0
             foreach k [concat [dict keys [dict get $cur p]] [ratio_moves [dict get $cur p]]] {
                 if {[kind $k] eq ""} continue
+                if {$loop::budget && [evaluated] >= $loop::budget} {
+                    set stopped "budget of $loop::budget evaluated points reached at level $s, pass $pass, before $k"
+                    break
+                }
                 lassign [line $cur $k $s 1] cur n
                 bump accepted $n
                 if {$n} { set moved 1 }
             }
-            if {!$moved} break
+            if {$stopped ne "" || !$moved} break
         }
+        if {$stopped ne ""} break
     }
 
     set p [dict get $cur p]
@@ -564,6 +580,11 @@ proc loop::size {cell seed} {
         result_eval [dict create sites $psites cost [format %.6f [dict get $cur c]] terms [fmt_terms [dict get $cur terms]] post_layout [summary [dict get $cur m res]]] \
         steps [dict merge [dict create candidates $step] $stats] \
         wall_s [format %.1f $wall]]
+    if {$loop::budget} {
+        dict set result loop budget $loop::budget
+        dict set result stopped [expr {$stopped eq "" ? "no: converged within the budget" : $stopped}]
+    }
+    if {$stopped ne ""} { say "size $cell stopped: $stopped" }
     say "size $cell done: [fmtp $p] cost [format %.5f [dict get $cur c]] (seed 1.0), sites $psites/$bound, $step candidates, [dict get $stats painted] painted, [dict get $stats cached] cached, [dict get $stats refused] refused, wall $wall s"
     return $result
 }
@@ -661,6 +682,7 @@ proc loop::write_result {path r} {
     }
     puts $f "    [format %-12s steps] [list [dict get $r steps]]"
     puts $f "    [format %-12s wall_s] [dict get $r wall_s]"
+    if {[dict exists $r stopped]} { puts $f "    [format %-12s stopped] [list [dict get $r stopped]]" }
     if {[dict exists $r evaluated]} { puts $f "    [format %-12s evaluated] [list [dict get $r evaluated]]" }
     puts $f "}"
     close $f

@@ -10,6 +10,12 @@
 #       the alternative n sites wider than the area bound (the cell's own
 #       sizing stays; the result goes to <file>: sizing/wider/, whose
 #       records reports/rowcells.tcl tabulates against the sky130hs peer)
+#   tclsh loop/size.tcl <cell> -budget <n> [...]
+#       stop the search once n points have been evaluated (painted or
+#       cached): the result is the best point then, deterministic for the
+#       same n; the record states the budget and where it stopped, and the
+#       goal loop_converged lists the cell until a search without a budget
+#       replaces it
 #   tclsh loop/size.tcl <cell> -reeval [-nocache]
 #       measure the committed seed and params of sizing/<cell>.tcl again on
 #       the current extraction and rewrite its record (no search)
@@ -24,7 +30,7 @@ source $root/loop/loop.tcl
 loop::init $root
 
 proc usage {} {
-    puts stderr "usage: tclsh loop/size.tcl <cell> ?-nocache? ?-out file? ?-seed file? ?-work dir? ?-wider n? ?-reeval? | -list | -summary start_ms"
+    puts stderr "usage: tclsh loop/size.tcl <cell> ?-nocache? ?-out file? ?-seed file? ?-work dir? ?-wider n? ?-budget n? ?-reeval? | -list | -summary start_ms"
     exit 2
 }
 
@@ -73,6 +79,13 @@ for {set i 1} {$i < [llength $argv]} {incr i} {
             set loop::wider [lindex $argv [incr i]]
             if {![string is integer -strict $loop::wider] || $loop::wider < 1} {
                 puts stderr "ERROR: loop/size.tcl: -wider '$loop::wider' is not a whole number of sites >= 1"
+                exit 2
+            }
+        }
+        -budget  {
+            set loop::budget [lindex $argv [incr i]]
+            if {![string is integer -strict $loop::budget] || $loop::budget < 1} {
+                puts stderr "ERROR: loop/size.tcl: -budget '$loop::budget' is not a whole number of points >= 1"
                 exit 2
             }
         }

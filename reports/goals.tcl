@@ -190,6 +190,29 @@ goals::goal ls_half_kit "best converter's worst-edge delay / the kit lsbuf_1's (
     return [list [list $best [format %.2f $br] [expr {$br <= 0.5}]]]
 }
 
+# ---- every cell sized by a search that ran to its end --------------------
+# A search stopped by an evaluation budget (loop/size.tcl -budget: the
+# sizing file's 'stopped') is a best point so far, not the loop's result
+# (the request: "the loop's result beats its seed"; a rerun with the same
+# budget gives the same widths, one without it may go further).
+goals::goal loop_converged "sizing loop ran to its end (no evaluation budget stopped it)" "converged" \
+    "make size CELL=<cell>" {
+    set rows {}
+    foreach c [cells::names] {
+        set f $::root/sizing/$c.tcl
+        set i [interp create -safe]
+        $i invokehidden source $f
+        set sz [$i eval {set sizing}]
+        interp delete $i
+        if {[dict exists $sz stopped] && ![string match "no:*" [dict get $sz stopped]]} {
+            lappend rows [list $c "stopped: [dict get $sz stopped]" 0]
+        } else {
+            lappend rows [list $c converged 1]
+        }
+    }
+    return $rows
+}
+
 # ---- the Liberty against an independent re-simulation ------------------------
 # every arc (delay, transition, internal energy, input capacitance) of every
 # cell at every committed corner, at three points off the index
