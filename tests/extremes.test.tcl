@@ -59,7 +59,11 @@ proc ex::cases {} {
             nfr4 2 wr4 [maxw 1 n 2 $rn $rp] lr4 0.15 wb4 0.42 nfo 2 wno [maxw 0 n 2] wpo [maxw 0 p 2]] \
         trimsizer__lsnres_2 {nfi 1 wni 0.42 wpi 0.42 nf3 1 nfp3 1 wn3 0.42 wp3 0.42 lp3 0.15 nf4 1 nfp4 1 wn4 0.42 wp4 0.42 lp4 0.15
                              fp4 pfet_01v8_hvt fn4 nfet_01v8 nfr3 1 wr3 0.42 lr3 0.15 fr3 nfet_01v8 wb3 0.42
-                             nfr4 1 wr4 0.42 lr4 0.5 wb4 0.42 wno 0.42 wpo 0.42 nfo 1}]
+                             nfr4 1 wr4 0.42 lr4 0.5 wb4 0.42 wno 0.42 wpo 0.42 nfo 1} \
+        trimsizer__lsmirror_1 [list nfpass 3 wpass [maxw 1 n 3 $rn $rp] lpass $lmax fpass nfet_01v8 \
+            nf3 2 w3 [maxw 1 p 2 $rn $rp] l3 $lmax f3 pfet_01v8_hvt nf2 2 w2 [maxw 0 p 2] l2 $lmax f2 pfet_01v8 \
+            nf1 3 wn1 [maxw 1 n 3 $rn $rp] ln1 $lmax fn1 nfet_01v8 nfp1 2 wp1 [maxw 1 p 2 $rn $rp] lp1 $lmax fp1 pfet_01v8_lvt \
+            wnb [maxw 0 n 1] wpb [maxw 0 p 1] lpb $lmax fpb pfet_01v8_hvt nfo 2 wno [maxw 0 n 2] wpo [maxw 0 p 2]]]
 }
 
 test generator_extremes_drc_and_lvs_clean {

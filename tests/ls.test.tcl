@@ -75,3 +75,12 @@ test damage_diode_tie_cut_caught_by_lvs {
     foreach g $gates { if {$g ni $sd} { lappend floating $g } }
     t::assert {[llength $floating] == 1} "expected one VPWR pfet gate on no source or drain, found: $floating"
 }
+
+test damage_mirror_diode_cut_caught_by_lvs {
+    # the current-mirror converter with its diode connection cut (MP2's
+    # gate no longer on its drain, gen/lsmirror.tcl damage): LVS must fail
+    set c trimsizer__lsmirror_1
+    set d [rc::damage $c mirror_diode]
+    set s [rc::damage_lvs $c $d]
+    t::assert {[regexp "(?n)^$c FAIL" $s]} "LVS passed the mirror converter with its diode connection cut: $s"
+}

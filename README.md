@@ -44,6 +44,7 @@ CI reads. A clean clone on this machine: see "CI time" below.
 | DCVS up-converter | `trimsizer__lsdcvs_{1,2,4}` | 8 T: inverter at VDDL, cross-coupled pfet half latch, inverter at VDDH (`gen/lsdcvs.tcl`) |
 | pass-gate up-converter | `trimsizer__lspass_{1,2,4}` | 6 T: nfet pass device gated by VDDL, weak feedback pfet, two inverters (`gen/lspass.tcl`) |
 | keeper pass-gate up-converter | `trimsizer__lskeep_{1,2,4}` | 7 T: the feedback pfet split into a minimum pfet gated by the restored node and an always-on long pfet (`gen/lskeep.tcl`) |
+| current-mirror up-converter | `trimsizer__lsmirror_1` | 9 T: a pfet Wilson current mirror at VDDH fed by an nfet gated by A, its output pulled down through a pass nfet gated by VDDL from A, two inverters at VDDH (`gen/lsmirror.tcl`), made for VDDL down to 0.5 V: checked at every sweep corner there (below, "Low VDDL"); one drive (the header says why) |
 | low-VDDL DCVS up-converter | `trimsizer__lsdcvslv_{1,2,4}` | the DCVS topology (`gen/lsdcvs.tcl`) with an lvt input pfet and slower (hvt or long) latch pfets, made for VDDL down to 0.8 V: sized by the loop at 0.8 V and checked at every sweep corner there (below, "Low VDDL") |
 | diode-limited DCVS up-converter | `trimsizer__lsdiode_{1,2,4}` | 10 T: the DCVS with a diode-connected pfet between VPWR and each latch pfet's source, which limits the pull-up the input nfet must overcome (`gen/lsdiode.tcl`, whose header gives the reading of the seed paper and why); lvt diodes and latch pfets; made for VDDL down to 0.8 V like `lsdcvslv` |
 | nfet-resistor DCVS up-converter | `trimsizer__lsnres_{1,2,4}` | 12 T: the DCVS with a resistor between each latch pfet and its nfet (an nfet gated by VDDH, a weak always-on pfet in parallel), the latch pfet gates taken from the nfet side (`gen/lsnres.tcl`, whose header gives the reading of the seed paper and why); made for VDDL down to 0.8 V like `lsdcvslv` |
@@ -135,7 +136,7 @@ pass device's source), summed from the gate and diffusion areas the generator
 records per net (`gen/stage.tcl`), never typed; they equal Magic's extraction
 on every pin and OpenROAD's `check_antennas` computes ratios on our pins.
 Footprints are one per family (`inv`, `buf`, `clkbuf`, `clkinv`, `lsdcvs`,
-`lsdcvslv`, `lspass`, `lskeep`, `lsdiode`, `lsnres`; the 1.26 V twins `inv_1v26` etc.), so
+`lsdcvslv`, `lspass`, `lskeep`, `lsdiode`, `lsnres`, `lsmirror`; the 1.26 V twins `inv_1v26` etc.), so
 `report_equiv_cells -match_cell_footprint` swaps only a cell's own drives
 (or the hs cell of the same footprint). The converters' Liberty has
 `is_level_shifter`, `level_shifter_type`, `input_voltage_range`,
@@ -324,17 +325,29 @@ follows says why the main ones stand where they do.
   for `lsdcvs_1`. Their margin at fs -40 C and 0.8 V is thin: they convert on
   the R and C extraction the loop sized them on, but not on the C-only one
   (the output reaches 1.39 V), which is why their function checks at 0.8 V
-  (`make sim`, the `*_vmin` corners) run on R and C. `lsnres_{1,2,4}`
+  (`make sim`, the `*_vmin` corners) run on R and C.
+  `lsdiode_{1,2,4}` (`gen/lsdiode.tcl`) put a diode-connected pfet between
+  VPWR and each latch pfet's source, which limits the pull-up the input
+  nfet must overcome; with standard-Vt diodes and latch pfets the output did
+  not fall at ss and sf -40 C even at 1.26 V (the latch pfet's source sits a
+  diode drop below its body), so they are lvt (L 0.35). `lsnres_{1,2,4}`
   (`gen/lsnres.tcl`) put an nfet resistor, gated by VDDH, between each latch
   pfet and its nfet and take the pfet gates from the nfet side, so a
   pull-down turns the other pfet on without first winning its fight; a weak
   always-on pfet beside each resistor nfet lets the latch gates reach VDDH
   (without it the cell drew 65 nW static at tt in a schematic survey, with it
-  0.3 nW). They convert at every sweep corner down to 0.8 V (at 0.7 V not at
-  ss and fs -40 C; `sim/vddl.tcl`'s bench), in 19 to 24 sites. No converter
-  reaches 0.5 V (goal `vddl_any_0v5`); the rest of the next release (the
-  diode-limited DCVS, two-stage and hybrid converters, an enable DCVS, a
-  0.5 V current-mirror converter) is not built yet.
+  0.3 nW). `lsmirror_1` (`gen/lsmirror.tcl`, family `mirror`) is a pfet
+  Wilson current mirror at VDDH fed by an nfet gated by A, its output pulled
+  down through a pass nfet gated by VDDL from A: its input nfets are long
+  (L 0.5: at 0.5 V an lvt nfet of L 0.5 gives 12 times the current of one of
+  L 0.15 at ss -40 C), and it has no VDDL inverter (in the VDDH well,
+  reverse-biased by 1.3 V, that inverter's lvt pfet gives 1.0 nA/um at ss
+  -40 C and 0.13 nA/um at sf -40 C at 0.5 V, too little to switch within
+  the sweep's 500 ns). The mirror quenches once its output is high: what it
+  draws from VDDH with A high is the diode's decaying tail (15.6 nW at tt
+  500 ns after the edge, at VDDL 0.5 and 1.26 V alike; 1.8 nW with A low).
+  Its checks at 0.5 V run the sweep's 1 us period (`period_vmin`,
+  `gen/cells.tcl`).
 
 Well plan: every converter pfet, the DCVS input inverter's VDDL pfet included,
 sits in the cell's one VDDH well (body VPB). Measured on the same extraction with
