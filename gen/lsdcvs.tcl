@@ -32,31 +32,14 @@
 
 namespace eval lsdcvs {}
 
-# The parameter table (gen/stage.tcl, "the parameter table").  I and O sit
+# The parameter table (gen/stage.tcl, "the parameter table"): the DCVS
+# family's rows (gen/lsframe.tcl), nothing of its own.  I and O sit
 # in the row's shared stage; L and R are split stages, R's pfet contact a
 # met1 row higher (row_p2), so each has its own widest finger.
 proc lsdcvs::_params {cell} {
-    set row0 [list 0]
-    set rowL [list 1 [tpl::get plan row_n] [tpl::get plan row_p]]
-    set rowR [list 1 [tpl::get plan row_n] [tpl::get plan row_p2]]
-    set t {}
-    lappend t [list nfi nf [dict create dev n opt 1 default 1]] \
-              [list wni w [dict create dev n nf [list nfi] row $row0 pair wpi default 0.42]] \
-              [list wpi w [dict create dev p nf [list nfi] row $row0 default 0.42]] \
-              [list lpi l [dict create dev p opt 1 default 0.15]] \
-              [list fpi fl [dict create dev p w wpi l lpi opt 1 default pfet_01v8]]
-    foreach s {3 4} row [list $rowL $rowR] {
-        lappend t [list nf$s nf [dict create dev n default 2]] \
-                  [list nfp$s nf [dict create dev p le nf$s default 1]] \
-                  [list wn$s w [dict create dev n nf [list nf$s] row $row pair wp$s default 0.84]] \
-                  [list wp$s w [dict create dev p nf [list nfp$s] row $row default 0.42]] \
-                  [list lp$s l [dict create dev p default 0.15]] \
-                  [list fp$s fl [dict create dev p w wp$s l lp$s opt 1 default pfet_01v8]] \
-                  [list fn$s fl [dict create dev n w wn$s opt 1 default nfet_01v8_lvt]]
-    }
-    lappend t [list nfo nf [dict create dev n default 1]] \
-              [list wno w [dict create dev n nf [list nfo] row $row0 pair wpo default 0.64]] \
-              [list wpo w [dict create dev p nf [list nfo] row $row0 default 1.0]]
+    set t [ls::in_params]
+    foreach s {3 4} { lappend t {*}[ls::half_params $s] }
+    lappend t {*}[ls::out_params]
     return $t
 }
 proc lsdcvs::_defaults {cell} { return [stage::defaults [_params $cell]] }
@@ -67,37 +50,9 @@ proc lsdcvs::_check {cell src p} {
 
 # stage specs, placed left to right; returns {W {I L R O}}
 proc lsdcvs::_place {p} {
-    set l [dict get [tpl::get dev n] l]
     set t [_params ""]
-    set gap [tpl::get plan stage_gap]
-    set x [tpl::get plan col0]
-    set specs {}
-    foreach {name spec} [list \
-        I [dict create nf [stage::value $t $p nfi] ln $l lp [stage::value $t $p lpi] \
-               wn [expr {[dict get $p wni] / double([stage::value $t $p nfi])}] \
-               wp [expr {[dict get $p wpi] / double([stage::value $t $p nfi])}] \
-               gn A gp A sn VGND sp VDDL dn inb dp inb fp [stage::value $t $p fpi]] \
-        L [dict create nf [dict get $p nf3] nfp [dict get $p nfp3] ln $l lp [dict get $p lp3] \
-               wn [expr {[dict get $p wn3] / double([dict get $p nf3])}] \
-               wp [expr {[dict get $p wp3] / double([dict get $p nfp3])}] \
-               gn inb gp q sn VGND sp VPWR dn nq dp nq fp [stage::value $t $p fp3] fn [stage::value $t $p fn3] \
-               yn [tpl::get plan row_n] yp [tpl::get plan row_p]] \
-        R [dict create nf [dict get $p nf4] nfp [dict get $p nfp4] ln $l lp [dict get $p lp4] \
-               wn [expr {[dict get $p wn4] / double([dict get $p nf4])}] \
-               wp [expr {[dict get $p wp4] / double([dict get $p nfp4])}] \
-               gn A gp nq sn VGND sp VPWR dn q dp q fp [stage::value $t $p fp4] fn [stage::value $t $p fn4] \
-               yn [tpl::get plan row_n] yp [tpl::get plan row_p2]] \
-        O [dict create nf [dict get $p nfo] ln $l lp $l \
-               wn [expr {[dict get $p wno] / double([dict get $p nfo])}] \
-               wp [expr {[dict get $p wpo] / double([dict get $p nfo])}] \
-               gn q gp q sn VGND sp VPWR dn X dp X]] {
-        dict set spec x0 $x
-        dict set specs $name $spec
-        set x [expr {[stage::xlast $spec] + $gap}]
-    }
-    set o [dict get $specs O]
-    set W [stage::cell_width [stage::xlast $o] [stage::col_x $o 1]]
-    return [list $W $specs]
+    return [ls::place_named [list I [ls::in_spec $t $p] \
+        L [ls::half_spec $t $p 3 VPWR nq nq] R [ls::half_spec $t $p 4 VPWR q q] O [ls::out_spec $p q]]]
 }
 
 proc lsdcvs::width {cell p} { return [lindex [_place $p] 0] }

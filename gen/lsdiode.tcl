@@ -56,35 +56,20 @@
 
 namespace eval lsdiode {}
 
-# The parameter table (gen/stage.tcl, "the parameter table").  I, D3, D4
-# and O sit in the row's shared stage (D3, D4 pfets only); L and R are split
+# The parameter table (gen/stage.tcl, "the parameter table"): the DCVS
+# family's rows (gen/lsframe.tcl) and the diodes'.  I, D3, D4 and O sit in the row's shared stage (D3, D4 pfets only); L and R are split
 # stages, R's pfet contact a met1 row higher (row_p2).
 proc lsdiode::_params {cell} {
     set row0 [list 0]
-    set rowL [list 1 [tpl::get plan row_n] [tpl::get plan row_p]]
-    set rowR [list 1 [tpl::get plan row_n] [tpl::get plan row_p2]]
-    set t {}
-    lappend t [list nfi nf [dict create dev n opt 1 default 1]] \
-              [list wni w [dict create dev n nf [list nfi] row $row0 pair wpi default 0.42]] \
-              [list wpi w [dict create dev p nf [list nfi] row $row0 default 0.42]] \
-              [list lpi l [dict create dev p opt 1 default 0.15]] \
-              [list fpi fl [dict create dev p w wpi l lpi opt 1 default pfet_01v8]]
-    foreach s {3 4} row [list $rowL $rowR] {
+    set t [ls::in_params]
+    foreach s {3 4} {
         lappend t [list nfd$s nf [dict create dev p default 1]] \
                   [list wd$s w [dict create dev p nf [list nfd$s] row $row0 default 0.42]] \
                   [list ld$s l [dict create dev p default 0.15]] \
                   [list fd$s fl [dict create dev p w wd$s l ld$s opt 1 default pfet_01v8]]
-        lappend t [list nf$s nf [dict create dev n default 2]] \
-                  [list nfp$s nf [dict create dev p le nf$s default 1]] \
-                  [list wn$s w [dict create dev n nf [list nf$s] row $row pair wp$s default 0.84]] \
-                  [list wp$s w [dict create dev p nf [list nfp$s] row $row default 0.42]] \
-                  [list lp$s l [dict create dev p default 0.15]] \
-                  [list fp$s fl [dict create dev p w wp$s l lp$s opt 1 default pfet_01v8]] \
-                  [list fn$s fl [dict create dev n w wn$s opt 1 default nfet_01v8_lvt]]
+        lappend t {*}[ls::half_params $s]
     }
-    lappend t [list nfo nf [dict create dev n default 1]] \
-              [list wno w [dict create dev n nf [list nfo] row $row0 pair wpo default 0.64]] \
-              [list wpo w [dict create dev p nf [list nfo] row $row0 default 1.0]]
+    lappend t {*}[ls::out_params]
     return $t
 }
 proc lsdiode::_defaults {cell} { return [stage::defaults [_params $cell]] }
@@ -97,38 +82,16 @@ proc lsdiode::_check {cell src p} {
 proc lsdiode::_place {p} {
     set l [dict get [tpl::get dev n] l]
     set t [_params ""]
-    set gap [tpl::get plan stage_gap]
-    set x [tpl::get plan col0]
-    set specs {}
-    set sp [list I [dict create nf [stage::value $t $p nfi] ln $l lp [stage::value $t $p lpi] \
-                        wn [expr {[dict get $p wni] / double([stage::value $t $p nfi])}] \
-                        wp [expr {[dict get $p wpi] / double([stage::value $t $p nfi])}] \
-                        gn A gp A sn VGND sp VDDL dn inb dp inb fp [stage::value $t $p fpi]]]
-    foreach s {3 4} side {L R} gn {inb A} gp {q nq} dr {nq q} yp [list [tpl::get plan row_p] [tpl::get plan row_p2]] {
+    set named [list I [ls::in_spec $t $p]]
+    foreach s {3 4} side {L R} dr {nq q} {
         # the diode: pfets only, gate and drain on m<s>, sources on VPWR
-        lappend sp D$s [dict create nf [dict get $p nfd$s] ln $l lp [dict get $p ld$s] \
-                            wn 0 wp [expr {[dict get $p wd$s] / double([dict get $p nfd$s])}] \
-                            gn m$s gp m$s sp VPWR dp m$s fp [stage::value $t $p fd$s]]
-        lappend sp $side [dict create nf [dict get $p nf$s] nfp [dict get $p nfp$s] ln $l lp [dict get $p lp$s] \
-                              wn [expr {[dict get $p wn$s] / double([dict get $p nf$s])}] \
-                              wp [expr {[dict get $p wp$s] / double([dict get $p nfp$s])}] \
-                              gn $gn gp $gp sn VGND sp m$s dn $dr dp $dr \
-                              fp [stage::value $t $p fp$s] fn [stage::value $t $p fn$s] \
-                              yn [tpl::get plan row_n] yp $yp]
+        lappend named D$s [dict create nf [dict get $p nfd$s] ln $l lp [dict get $p ld$s] \
+                               wn 0 wp [expr {[dict get $p wd$s] / double([dict get $p nfd$s])}] \
+                               gn m$s gp m$s sp VPWR dp m$s fp [stage::value $t $p fd$s]]
+        lappend named $side [ls::half_spec $t $p $s m$s $dr $dr]
     }
-    lappend sp O [dict create nf [dict get $p nfo] ln $l lp $l \
-                      wn [expr {[dict get $p wno] / double([dict get $p nfo])}] \
-                      wp [expr {[dict get $p wpo] / double([dict get $p nfo])}] \
-                      gn q gp q sn VGND sp VPWR dn X dp X]
-    foreach name {I D3 L D4 R O} {
-        set spec [dict get $sp $name]
-        dict set spec x0 $x
-        dict set specs $name $spec
-        set x [expr {[stage::xlast $spec] + $gap}]
-    }
-    set o [dict get $specs O]
-    set W [stage::cell_width [stage::xlast $o] [stage::col_x $o 1]]
-    return [list $W $specs]
+    lappend named O [ls::out_spec $p q]
+    return [ls::place_named $named]
 }
 
 proc lsdiode::width {cell p} { return [lindex [_place $p] 0] }

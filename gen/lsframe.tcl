@@ -174,3 +174,79 @@ proc ls::pass_pin {info} {
     }
     return $r
 }
+
+# ---- the DCVS family (lsdcvs, lsdiode, lsnres) --------------------------------------
+# What the three share: I, the inverter at VDDL (A -> inb, its pfet's
+# source on VDDL); the two halves of the latch, 3 (L: MN3 gate inb, node nq)
+# and 4 (R: MN4 gate A, node q), split stages whose pfet contacts sit on
+# row_p (L) and row_p2 (R); O, the output inverter at VDDH.  Each
+# generator adds its own devices between them.
+#
+# The rows of the parameter table: I's, half s's (in the row its stage
+# sits: ls::half_row), O's.
+proc ls::in_params {} {
+    set row0 [list 0]
+    return [list \
+        [list nfi nf [dict create dev n opt 1 default 1]] \
+        [list wni w [dict create dev n nf [list nfi] row $row0 pair wpi default 0.42]] \
+        [list wpi w [dict create dev p nf [list nfi] row $row0 default 0.42]] \
+        [list lpi l [dict create dev p opt 1 default 0.15]] \
+        [list fpi fl [dict create dev p w wpi l lpi opt 1 default pfet_01v8]]]
+}
+proc ls::half_row {s} {
+    return [list 1 [tpl::get plan row_n] [tpl::get plan [expr {$s == 3 ? "row_p" : "row_p2"}]]]
+}
+proc ls::half_params {s} {
+    set row [half_row $s]
+    return [list \
+        [list nf$s nf [dict create dev n default 2]] \
+        [list nfp$s nf [dict create dev p le nf$s default 1]] \
+        [list wn$s w [dict create dev n nf [list nf$s] row $row pair wp$s default 0.84]] \
+        [list wp$s w [dict create dev p nf [list nfp$s] row $row default 0.42]] \
+        [list lp$s l [dict create dev p default 0.15]] \
+        [list fp$s fl [dict create dev p w wp$s l lp$s opt 1 default pfet_01v8]] \
+        [list fn$s fl [dict create dev n w wn$s opt 1 default nfet_01v8_lvt]]]
+}
+proc ls::out_params {} {
+    set row0 [list 0]
+    return [list \
+        [list nfo nf [dict create dev n default 1]] \
+        [list wno w [dict create dev n nf [list nfo] row $row0 pair wpo default 0.64]] \
+        [list wpo w [dict create dev p nf [list nfo] row $row0 default 1.0]]]
+}
+# The stage specs from point p of table t: I; half s with its pfet source
+# net sp and its pfet and nfet drain nets dp, dn (the plain DCVS: VPWR and
+# one node); O with input net in.
+proc ls::in_spec {t p} {
+    set l [dict get [tpl::get dev n] l]
+    set nf [stage::value $t $p nfi]
+    return [dict create nf $nf ln $l lp [stage::value $t $p lpi] \
+                wn [expr {[dict get $p wni] / double($nf)}] wp [expr {[dict get $p wpi] / double($nf)}] \
+                gn A gp A sn VGND sp VDDL dn inb dp inb fp [stage::value $t $p fpi]]
+}
+proc ls::half_spec {t p s sp dn dp} {
+    set l [dict get [tpl::get dev n] l]
+    lassign [expr {$s == 3 ? {inb q row_p} : {A nq row_p2}}] gn gp yp
+    return [dict create nf [dict get $p nf$s] nfp [dict get $p nfp$s] ln $l lp [dict get $p lp$s] \
+                wn [expr {[dict get $p wn$s] / double([dict get $p nf$s])}] \
+                wp [expr {[dict get $p wp$s] / double([dict get $p nfp$s])}] \
+                gn $gn gp $gp sn VGND sp $sp dn $dn dp $dp \
+                fp [stage::value $t $p fp$s] fn [stage::value $t $p fn$s] \
+                yn [tpl::get plan row_n] yp [tpl::get plan $yp]]
+}
+proc ls::out_spec {p in} {
+    set l [dict get [tpl::get dev n] l]
+    return [dict create nf [dict get $p nfo] ln $l lp $l \
+                wn [expr {[dict get $p wno] / double([dict get $p nfo])}] \
+                wp [expr {[dict get $p wpo] / double([dict get $p nfo])}] \
+                gn $in gp $in sn VGND sp VPWR dn X dp X]
+}
+# place named specs {name spec ...} left to right from col0 with diffusion
+# breaks; returns {W specs} with specs a dict by name, each with its x0
+proc ls::place_named {named} {
+    set names [dict keys $named]
+    lassign [place [dict values $named]] W list
+    set specs [dict create]
+    foreach n $names s $list { dict set specs $n $s }
+    return [list $W $specs]
+}

@@ -94,25 +94,9 @@ proc lsnres::ys {} {
 # in the row's shared stage; L, R, X3 and X4 are split stages, R's pfet
 # contact a met1 row higher (row_p2), so each has its own widest finger.
 proc lsnres::_params {cell} {
-    set row0 [list 0]
-    set rowL [list 1 [tpl::get plan row_n] [tpl::get plan row_p]]
-    set rowR [list 1 [tpl::get plan row_n] [tpl::get plan row_p2]]
-    set rowX [list 1 [tpl::get plan row_n] [tpl::get plan row_p]]
-    set t {}
-    lappend t [list nfi nf [dict create dev n opt 1 default 1]] \
-              [list wni w [dict create dev n nf [list nfi] row $row0 pair wpi default 0.42]] \
-              [list wpi w [dict create dev p nf [list nfi] row $row0 default 0.42]] \
-              [list lpi l [dict create dev p opt 1 default 0.15]] \
-              [list fpi fl [dict create dev p w wpi l lpi opt 1 default pfet_01v8]]
-    foreach s {3 4} row [list $rowL $rowR] {
-        lappend t [list nf$s nf [dict create dev n default 2]] \
-                  [list nfp$s nf [dict create dev p le nf$s default 1]] \
-                  [list wn$s w [dict create dev n nf [list nf$s] row $row pair wp$s default 0.84]] \
-                  [list wp$s w [dict create dev p nf [list nfp$s] row $row default 0.42]] \
-                  [list lp$s l [dict create dev p default 0.15]] \
-                  [list fp$s fl [dict create dev p w wp$s l lp$s opt 1 default pfet_01v8]] \
-                  [list fn$s fl [dict create dev n w wn$s opt 1 default nfet_01v8_lvt]]
-    }
+    set rowX [ls::half_row 3]
+    set t [ls::in_params]
+    foreach s {3 4} { lappend t {*}[ls::half_params $s] }
     foreach s {3 4} {
         lappend t [list nfr$s nf [dict create dev n default 1]] \
                   [list wr$s w [dict create dev n nf [list nfr$s] row $rowX default 0.42]] \
@@ -120,9 +104,7 @@ proc lsnres::_params {cell} {
                   [list fr$s fl [dict create dev n w wr$s l lr$s opt 1 default nfet_01v8_lvt]] \
                   [list wb$s w [dict create dev p row $rowX default 0.42]]
     }
-    lappend t [list nfo nf [dict create dev n default 1]] \
-              [list wno w [dict create dev n nf [list nfo] row $row0 pair wpo default 0.64]] \
-              [list wpo w [dict create dev p nf [list nfo] row $row0 default 1.0]]
+    lappend t {*}[ls::out_params]
     return $t
 }
 proc lsnres::_defaults {cell} { return [stage::defaults [_params $cell]] }
@@ -141,37 +123,17 @@ proc lsnres::_ties_x {x0} {
 
 # stage specs, placed left to right; returns {W {I L X3 R X4 O}}
 proc lsnres::_place {p} {
-    set l [dict get [tpl::get dev n] l]
     set t [_params ""]
-    set gap [tpl::get plan stage_gap]
-    set x [tpl::get plan col0]
-    set specs {}
-    set lat {}
-    foreach s {3 4} gn {inb A} gp {q nq} dn {nq q} dp {nqh qh} yp [list [tpl::get plan row_p] [tpl::get plan row_p2]] {
-        dict set lat $s [dict create nf [dict get $p nf$s] nfp [dict get $p nfp$s] ln $l lp [dict get $p lp$s] \
-               wn [expr {[dict get $p wn$s] / double([dict get $p nf$s])}] \
-               wp [expr {[dict get $p wp$s] / double([dict get $p nfp$s])}] \
-               gn $gn gp $gp sn VGND sp VPWR dn $dn dp $dp fp [stage::value $t $p fp$s] fn [stage::value $t $p fn$s] \
-               yn [tpl::get plan row_n] yp $yp]
+    set named [list I [ls::in_spec $t $p]]
+    foreach s {3 4} side {L R} dn {nq q} dp {nqh qh} {
+        lappend named $side [ls::half_spec $t $p $s VPWR $dn $dp]
         # the resistor: MR (nfr fingers) and the bleeder MB over the first
-        dict set lat X$s [dict create nf [dict get $p nfr$s] nfp 1 ln [dict get $p lr$s] lp [lb] \
+        lappend named X$s [dict create nf [dict get $p nfr$s] nfp 1 ln [dict get $p lr$s] lp [lb] \
                wn [expr {[dict get $p wr$s] / double([dict get $p nfr$s])}] wp [dict get $p wb$s] \
                gn VPWR gp VGND sn $dn sp $dn dn $dp dp $dp fn [stage::value $t $p fr$s] pc 0]
     }
-    foreach {name spec} [list \
-        I [dict create nf [stage::value $t $p nfi] ln $l lp [stage::value $t $p lpi] \
-               wn [expr {[dict get $p wni] / double([stage::value $t $p nfi])}] \
-               wp [expr {[dict get $p wpi] / double([stage::value $t $p nfi])}] \
-               gn A gp A sn VGND sp VDDL dn inb dp inb fp [stage::value $t $p fpi]] \
-        L [dict get $lat 3] X3 [dict get $lat X3] R [dict get $lat 4] X4 [dict get $lat X4] \
-        O [dict create nf [dict get $p nfo] ln $l lp $l \
-               wn [expr {[dict get $p wno] / double([dict get $p nfo])}] \
-               wp [expr {[dict get $p wpo] / double([dict get $p nfo])}] \
-               gn qh gp qh sn VGND sp VPWR dn X dp X]] {
-        dict set spec x0 $x
-        dict set specs $name $spec
-        set x [expr {[stage::xlast $spec] + $gap}]
-    }
+    lappend named O [ls::out_spec $p qh]
+    lassign [ls::place_named $named] W specs
     # the two ties must fit between a resistor stage's first two columns
     foreach s {X3 X4} {
         set sp [dict get $specs $s]
@@ -181,8 +143,6 @@ proc lsnres::_place {p} {
             error "lsnres: stage $s: no room for the VPWR and VGND ties between its first columns (gate length [lb] um)"
         }
     }
-    set o [dict get $specs O]
-    set W [stage::cell_width [stage::xlast $o] [stage::col_x $o 1]]
     return [list $W $specs]
 }
 

@@ -903,3 +903,21 @@ module trimsizer__lsdiode_4 (A, X
 endmodule
 `endcelldefine
 
+`celldefine
+module trimsizer__lsmirror_1 (A, X
+`ifdef USE_POWER_PINS
+    , VDDL, VPWR, VGND, VPB, VNB
+`endif
+);
+    input  A;
+    output X;
+`ifdef USE_POWER_PINS
+    inout  VDDL, VPWR, VGND, VPB, VNB;
+`endif
+    assign X = A;
+    specify
+        (A +=> X) = (0.3572, 0.1643);
+    endspecify
+endmodule
+`endcelldefine
+
