@@ -808,7 +808,7 @@ module trimsizer__lsnres_1 (A, X
 `endif
     assign X = A;
     specify
-        (A +=> X) = (0.0000, 0.0000);
+        (A +=> X) = (0.2768, 0.2108);
     endspecify
 endmodule
 `endcelldefine
@@ -826,7 +826,7 @@ module trimsizer__lsnres_2 (A, X
 `endif
     assign X = A;
     specify
-        (A +=> X) = (0.0000, 0.0000);
+        (A +=> X) = (0.2369, 0.1948);
     endspecify
 endmodule
 `endcelldefine
@@ -844,7 +844,7 @@ module trimsizer__lsnres_4 (A, X
 `endif
     assign X = A;
     specify
-        (A +=> X) = (0.0000, 0.0000);
+        (A +=> X) = (0.2897, 0.2194);
     endspecify
 endmodule
 `endcelldefine
@@ -862,7 +862,7 @@ module trimsizer__lsdiode_1 (A, X
 `endif
     assign X = A;
     specify
-        (A +=> X) = (0.0000, 0.0000);
+        (A +=> X) = (0.0878, 0.5313);
     endspecify
 endmodule
 `endcelldefine
@@ -880,7 +880,7 @@ module trimsizer__lsdiode_2 (A, X
 `endif
     assign X = A;
     specify
-        (A +=> X) = (0.0000, 0.0000);
+        (A +=> X) = (0.0717, 0.4883);
     endspecify
 endmodule
 `endcelldefine
@@ -898,7 +898,7 @@ module trimsizer__lsdiode_4 (A, X
 `endif
     assign X = A;
     specify
-        (A +=> X) = (0.0000, 0.0000);
+        (A +=> X) = (0.0685, 0.5885);
     endspecify
 endmodule
 `endcelldefine
@@ -916,7 +916,7 @@ module trimsizer__lsmirror_1 (A, X
 `endif
     assign X = A;
     specify
-        (A +=> X) = (0.3572, 0.1643);
+        (A +=> X) = (0.3583, 0.1639);
     endspecify
 endmodule
 `endcelldefine
