@@ -2,12 +2,12 @@
 //
 // u_isl: the VDDL (1.26 V) island, every row cell of ours once, under its
 // 1.26 V name (<cell>_1v26: same layout, Liberty characterised at 1.26 V).
-// Nine chains i[k] -> ... -> l[k] leave the island into the eighteen
+// Nine chains i[k] -> ... -> l[k] leave the island into the nineteen
 // up-converters (VDDL -> VDDH), instantiated here: nothing inserts them;
 // each chain feeds one of the nine 1.26 V converters (lsdcvs, lspass,
 // lskeep) and one of the low-VDDL ones: l[0..2] the DCVS (lsdcvslv),
 // l[3..5] the diode-limited (lsdiode), l[6..8] the nfet-resistor limited
-// (lsnres).
+// (lsnres); l[4] (buf_16) also the current-mirror converter (lsmirror).
 // The VDDH side: sky130hs flops and logic, our clock buffers on the clock
 // (every clkbuf/clkinv at 1.8 V), our inverters and buffers on the outputs
 // (every inv/buf at 1.8 V).
@@ -40,13 +40,13 @@ module trimsizer_block (clk, i, o);
   input  [8:0] i;
   output [9:0] o;
   wire   [8:0] l;
-  wire   [17:0] h, d, q;
+  wire   [18:0] h, d, q;
   wire   [5:0] ck;
   wire         n0;
 
   trimsizer_island u_isl (.i(i), .l(l));
 
-  // the eighteen up-converters, VDDL -> VDDH
+  // the nineteen up-converters, VDDL -> VDDH
   trimsizer__lsdcvs_1 ls0 (.A(l[0]), .X(h[0]));
   trimsizer__lsdcvs_2 ls1 (.A(l[1]), .X(h[1]));
   trimsizer__lsdcvs_4 ls2 (.A(l[2]), .X(h[2]));
@@ -65,6 +65,7 @@ module trimsizer_block (clk, i, o);
   trimsizer__lsnres_1  ls15 (.A(l[6]), .X(h[15]));
   trimsizer__lsnres_2  ls16 (.A(l[7]), .X(h[16]));
   trimsizer__lsnres_4  ls17 (.A(l[8]), .X(h[17]));
+  trimsizer__lsmirror_1 ls18 (.A(l[4]), .X(h[18]));
 
   // clock: our clock buffers and clock inverters at 1.8 V (two inversions)
   trimsizer__clkbuf_2  ck0 (.A(clk),   .X(ck[0]));
@@ -74,8 +75,8 @@ module trimsizer_block (clk, i, o);
   trimsizer__clkbuf_8  ck4 (.A(ck[3]), .X(ck[4]));
   trimsizer__clkbuf_16 ck5 (.A(ck[4]), .X(ck[5]));
 
-  // VDDH logic: d[k] = h[k] ^ q[k-1 mod 18], registered
-  sky130_fd_sc_hs__xor2_1 x0 (.A(h[0]), .B(q[17]), .X(d[0]));
+  // VDDH logic: d[k] = h[k] ^ q[k-1 mod 19], registered
+  sky130_fd_sc_hs__xor2_1 x0 (.A(h[0]), .B(q[18]), .X(d[0]));
   sky130_fd_sc_hs__xor2_1 x1 (.A(h[1]), .B(q[0]), .X(d[1]));
   sky130_fd_sc_hs__xor2_1 x2 (.A(h[2]), .B(q[1]), .X(d[2]));
   sky130_fd_sc_hs__xor2_1 x3 (.A(h[3]), .B(q[2]), .X(d[3]));
@@ -93,6 +94,7 @@ module trimsizer_block (clk, i, o);
   sky130_fd_sc_hs__xor2_1 x15 (.A(h[15]), .B(q[14]), .X(d[15]));
   sky130_fd_sc_hs__xor2_1 x16 (.A(h[16]), .B(q[15]), .X(d[16]));
   sky130_fd_sc_hs__xor2_1 x17 (.A(h[17]), .B(q[16]), .X(d[17]));
+  sky130_fd_sc_hs__xor2_1 x18 (.A(h[18]), .B(q[17]), .X(d[18]));
   sky130_fd_sc_hs__dfxtp_1 r0 (.CLK(ck[5]), .D(d[0]), .Q(q[0]));
   sky130_fd_sc_hs__dfxtp_1 r1 (.CLK(ck[5]), .D(d[1]), .Q(q[1]));
   sky130_fd_sc_hs__dfxtp_1 r2 (.CLK(ck[5]), .D(d[2]), .Q(q[2]));
@@ -111,6 +113,7 @@ module trimsizer_block (clk, i, o);
   sky130_fd_sc_hs__dfxtp_1 r15 (.CLK(ck[5]), .D(d[15]), .Q(q[15]));
   sky130_fd_sc_hs__dfxtp_1 r16 (.CLK(ck[5]), .D(d[16]), .Q(q[16]));
   sky130_fd_sc_hs__dfxtp_1 r17 (.CLK(ck[5]), .D(d[17]), .Q(q[17]));
+  sky130_fd_sc_hs__dfxtp_1 r18 (.CLK(ck[5]), .D(d[18]), .Q(q[18]));
 
   // outputs: our inverters and buffers at 1.8 V
   trimsizer__inv_1  o0 (.A(q[0]), .Y(o[0]));

@@ -11,7 +11,7 @@
 # - initialize_floorplan -gap cuts the VDDH rows short of the island so the
 #   two nwells (VDDL / VDDH) stay nwell.2a (1.27) apart: island nwell ends
 #   at isl_x1 + 0.19, the VDDH nwell starts at col_x - 0.19;
-# - the eighteen converters stand in a column at the first site after the
+# - the nineteen converters stand in a column at the first site after the
 #   gap, one per row (rows alternate R0/MX; the VDDL strap stays at x = 0.24
 #   of each cell, so the straps line up); each strap is joined to the
 #   island's VDDL met4 stripe by a met3 bar (special wiring, block/flow.tcl).
@@ -22,13 +22,13 @@ namespace eval plan {
     array set P {
         top         trimsizer_block
         island      u_isl
-        die         {0 0 69.60 73.26}
-        core        {4.80 6.66 64.80 66.60}
+        die         {0 0 69.60 76.59}
+        core        {4.80 6.66 64.80 69.93}
         isl_x1      17.28
         gap         1.90
         col_x       19.20
-        col_rows    {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17}
-        converters  {ls0 ls1 ls2 ls3 ls4 ls5 ls6 ls7 ls8 ls9 ls10 ls11 ls12 ls13 ls14 ls15 ls16 ls17}
+        col_rows    {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18}
+        converters  {ls0 ls1 ls2 ls3 ls4 ls5 ls6 ls7 ls8 ls9 ls10 ls11 ls12 ls13 ls14 ls15 ls16 ls17 ls18}
         isl_tap_x   {4.80 16.80}
         m4_w        1.60
         h_m4_pitch  13.92

@@ -50,7 +50,7 @@ o "(`block/lvs.tcl`). Netlist: `block/block.v`, written by hand; constraints: `b
 o ""
 o "A 1.26 V island (`u_isl`, voltage area PD_ISL, rows on VDDL) holds one of each of our 16 row"
 o "cells under its 1.26 V name (`<cell>_1v26`); nine chains leave it through the"
-o "[llength [plan::get converters]] up-converters (each chain feeds two), which stand in a column right of the well gap and take VDDL on their met2"
+o "[llength [plan::get converters]] up-converters (each chain feeds two, one three), which stand in a column right of the well gap and take VDDL on their met2"
 o "straps (joined to the island's VDDL met4 stripe by met3 bars the flow draws); VDDH logic:"
 o "sky130hs flops and gates, our clock buffers on the clock, our inverters and buffers on the"
 o "outputs. Taps and fill: sky130hs."

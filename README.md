@@ -202,9 +202,12 @@ regenerated in CI, so it is up to whoever changes a cell to run `make corners`).
   fingers, shared or split gates, with or without its met1 straps, the
   building block of every topology; and the parameter table every topology
   declares), one generator per topology (`chain.tcl`, `lsdcvs.tcl`,
-  `lspass.tcl`, `lskeep.tcl`, each with `_params`, `_defaults`, `_check`,
-  `_draw`, after Magic's `toolkit.tcl`), `lsframe.tcl` (what the converters
-  share), `cells.tcl` (the cell list), `build.tcl` (batch builder),
+  `lsdiode.tcl`, `lsnres.tcl`, `lspass.tcl`, `lskeep.tcl`, `lsmirror.tcl`,
+  each with `_params`, `_defaults`, `_check`, `_draw`, after Magic's
+  `toolkit.tcl`), `lsframe.tcl` (what the converters share: the frame, the
+  VDDL strap and ports, the pass-gate family's tail, and the DCVS family's
+  input inverter, latch halves and output inverter, rows and stages),
+  `cells.tcl` (the cell list), `build.tcl` (batch builder),
   `magicrun.tcl` (runs Magic so that its extraction is the same on every
   machine, below). Each topology's `_params` is its ONE parameter table: name,
   kind (width, finger count, gate length, switch, device flavour), device, finger count of a
@@ -477,7 +480,7 @@ Neither beats its peer at every point, so no wider variant is offered.
 
 `block/` holds a two-domain block (`reports/block.md`): a 1.26 V island
 (`u_isl`, its own voltage area, rows on VDDL) with every row cell under its
-1.26 V name, nine chains leaving it through the eighteen converters (each chain feeds two), which stand in a
+1.26 V name, nine chains leaving it through the nineteen converters (each chain feeds two, one three), which stand in a
 column beside the well gap and take VDDL on their met2 straps, and VDDH logic with
 our clock buffers on the clock and sky130hs flops and gates. A plain OpenROAD Tcl
 script (`block/flow.tcl`) does it in seconds. **`block/README.md` is the example

@@ -12,7 +12,7 @@ make block                 # or: tclsh block/run.tcl  (build/block/)
 
 | file | what |
 |---|---|
-| `block.v` | the netlist, by hand: the island module `trimsizer_island` (instance `u_isl`), eighteen up-converters, the VDDH logic |
+| `block.v` | the netlist, by hand: the island module `trimsizer_island` (instance `u_isl`), nineteen up-converters, the VDDH logic |
 | `block.sdc` | constraints |
 | `plan.tcl` | floorplan numbers: die, core, island edge, well gap, converter column, taps, power grid pitches |
 | `flow.tcl` | OpenROAD: floorplan, domains, taps, power, grids, VDDL straps, placement, routing |
@@ -114,7 +114,7 @@ A converter takes VDDL on a met2 strap at x = 0.24 um of the cell, full
 height, never on the shared rails. Neither pdngen nor the router connects a
 met2 power pin, so the flow:
 
-- fixes the eighteen converters in a column at the first site after the well
+- fixes the nineteen converters in a column at the first site after the well
   gap, one per row (rows alternate R0/MX; the strap stays at x = 0.24, so the
   straps line up);
 - draws for each a met3 bar from the strap (via2) to the island's nearest

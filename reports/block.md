@@ -8,7 +8,7 @@ place and route (`block/flow.tcl`), OpenSTA at tt (`block/sta.tcl`), the merged 
 
 A 1.26 V island (`u_isl`, voltage area PD_ISL, rows on VDDL) holds one of each of our 16 row
 cells under its 1.26 V name (`<cell>_1v26`); nine chains leave it through the
-18 up-converters (each chain feeds two), which stand in a column right of the well gap and take VDDL on their met2
+19 up-converters (each chain feeds two, one three), which stand in a column right of the well gap and take VDDL on their met2
 straps (joined to the island's VDDL met4 stripe by met3 bars the flow draws); VDDH logic:
 sky130hs flops and gates, our clock buffers on the clock, our inverters and buffers on the
 outputs. Taps and fill: sky130hs.
@@ -17,26 +17,45 @@ outputs. Taps and fill: sky130hs.
 
 | quantity | value |
 |---|---|
-| die | 5098.9 um2 (69.60 x 73.26 um) |
-| core | 3596.4 um2 |
-| rows (island + VDDH) | 3481.32 um2 (island 748.05 um2) |
-| cell area (no taps, fill) | 1702.3 um2 (island 236.56 um2) |
-| utilisation of the rows | 48.9 % (island 31.6 %) |
-| taps / fill instances | 66 / 249 |
+| die | 5330.66 um2 (69.60 x 76.59 um) |
+| core | 3796.2 um2 |
+| rows (island + VDDH) | 3674.72 um2 (island 789.61 um2) |
+| cell area (no taps, fill) | 1777.42 um2 (island 236.56 um2) |
+| utilisation of the rows | 48.4 % (island 30.0 %) |
+| taps / fill instances | 69 / 253 |
 | well gap island - VDDH rows | 1.92 um between rows (nwell.2a 1.27 between wells) |
-| converter VDDL bars / island VGND joins | 18 / 10 |
+| converter VDDL bars / island VGND joins | 19 / 10 |
 | detailed-route violations | 0 |
-| clock period | missing ns |
-| worst setup slack (tt) | missing ns |
-| worst hold slack (tt) | missing ns |
-| worst path through the island | missing ns slack, missing -> missing, 1.26 V cells missing |
-| island cells bound to the 1.26 V Liberty | missing (binding errors missing) |
-| power, tt, 0.1 input activity, missing ns clock | missing uW (internal missing, switching missing, leakage missing); island missing uW |
+| clock period | 5.0 ns |
+| worst setup slack (tt) | 3.2544 ns |
+| worst hold slack (tt) | 0.2897 ns |
+| worst path through the island | 3.2544 ns slack, i[2] -> r11/D, 1.26 V cells trimsizer__inv_4_1v26, trimsizer__buf_4_1v26 |
+| island cells bound to the 1.26 V Liberty | 16 (binding errors 0) |
+| power, tt, 0.1 input activity, 5.0 ns clock | 951.22 uW (internal 704.92, switching 245.84, leakage 0.46); island 12.14 uW |
 
 ## The converters in place (tt, worst path through each)
 
 | instance | cell | A->X delay ps | path slack ns | island cells before it (1.26 V) |
 |---|---|---|---|---|
+| ls0 | trimsizer__lsdcvs_1 | 336 | 4.0348 | trimsizer__buf_1_1v26, trimsizer__inv_1_1v26 |
+| ls1 | trimsizer__lsdcvs_2 | 214 | 4.2828 | trimsizer__buf_2_1v26, trimsizer__inv_2_1v26 |
+| ls2 | trimsizer__lsdcvs_4 | 301 | 4.2260 | trimsizer__buf_4_1v26, trimsizer__inv_4_1v26 |
+| ls3 | trimsizer__lspass_1 | 1094 | 3.4968 | trimsizer__buf_8_1v26, trimsizer__inv_8_1v26 |
+| ls4 | trimsizer__lspass_2 | 1115 | 3.4926 | trimsizer__buf_16_1v26, trimsizer__inv_16_1v26 |
+| ls5 | trimsizer__lspass_4 | 1073 | 3.4494 | trimsizer__clkbuf_2_1v26, trimsizer__clkinv_4_1v26 |
+| ls6 | trimsizer__lskeep_1 | 1166 | 3.3059 | trimsizer__clkbuf_4_1v26, trimsizer__clkinv_8_1v26 |
+| ls7 | trimsizer__lskeep_2 | 1142 | 3.4553 | trimsizer__clkbuf_8_1v26 |
+| ls8 | trimsizer__lskeep_4 | 1118 | 3.5160 | trimsizer__clkbuf_16_1v26 |
+| ls9 | trimsizer__lsdcvslv_1 | 940 | 3.5658 | trimsizer__buf_1_1v26, trimsizer__inv_1_1v26 |
+| ls10 | trimsizer__lsdcvslv_2 | 1025 | 3.5242 | trimsizer__buf_2_1v26, trimsizer__inv_2_1v26 |
+| ls11 | trimsizer__lsdcvslv_4 | 1245 | 3.2544 | trimsizer__buf_4_1v26, trimsizer__inv_4_1v26 |
+| ls12 | trimsizer__lsdiode_1 | 548 | 3.9548 | trimsizer__buf_8_1v26, trimsizer__inv_8_1v26 |
+| ls13 | trimsizer__lsdiode_2 | 495 | 4.0552 | trimsizer__buf_16_1v26, trimsizer__inv_16_1v26 |
+| ls14 | trimsizer__lsdiode_4 | 619 | 3.7930 | trimsizer__clkbuf_2_1v26, trimsizer__clkinv_4_1v26 |
+| ls15 | trimsizer__lsnres_1 | 293 | 4.1759 | trimsizer__clkbuf_4_1v26, trimsizer__clkinv_8_1v26 |
+| ls16 | trimsizer__lsnres_2 | 209 | 4.3303 | trimsizer__clkbuf_8_1v26 |
+| ls17 | trimsizer__lsnres_4 | 305 | 4.3262 | trimsizer__clkbuf_16_1v26 |
+| ls18 | trimsizer__lsmirror_1 | 383 | 4.2148 | trimsizer__buf_16_1v26, trimsizer__inv_16_1v26 |
 
 ## Cells
 
@@ -78,20 +97,21 @@ Every cell of ours, counted in the routed netlist: in the island at 1.26 V, and 
 | `trimsizer__lsdiode_1` | - | 1 (VDDL on its strap) |
 | `trimsizer__lsdiode_2` | - | 1 (VDDL on its strap) |
 | `trimsizer__lsdiode_4` | - | 1 (VDDL on its strap) |
+| `trimsizer__lsmirror_1` | - | 1 (VDDL on its strap) |
 | `sky130_fd_sc_hs__nand2_1` | - | 1 |
-| `sky130_fd_sc_hs__dfxtp_1` | - | 18 |
-| `sky130_fd_sc_hs__xor2_1` | - | 18 |
+| `sky130_fd_sc_hs__dfxtp_1` | - | 19 |
+| `sky130_fd_sc_hs__xor2_1` | - | 19 |
 
-Every row cell is used at 1.26 V and at 1.8 V; all 18 converters are used.
+Every row cell is used at 1.26 V and at 1.8 V; all 19 converters are used.
 
 ## Sign-off
 
 | check | result |
 |---|---|
-| merged GDS layers | 0 layer/datatypes; shapes on met1..met5 (68..72/20): 0 / 0 / 0 / 0 / 0 |
-| Magic drc(full), flattened | missing errors |
-| KLayout sky130A_mr.drc (feol beol offgrid floating_met) | missing errors, missing rules checked |
-| netgen LVS vs routed netlist | missing (our missing cell types against the hand-written CDL; sky130hs cells against their own Magic extraction, connectivity only) |
+| merged GDS layers | 41 layer/datatypes; shapes on met1..met5 (68..72/20): 1791 / 480 / 195 / 11 / 9 |
+| Magic drc(full), flattened | 0 errors |
+| KLayout sky130A_mr.drc (feol beol offgrid floating_met) | 0 errors, 241 rules checked |
+| netgen LVS vs routed netlist | PASS (our 35 cell types against the hand-written CDL; sky130hs cells against their own Magic extraction, connectivity only) |
 
 ## Run
 
@@ -99,8 +119,17 @@ Every row cell is used at 1.26 V and at 1.8 V; all 18 converters are used.
 |---|---|
 | views | ok |
 | route | ok |
-| sta | FAIL |
+| sta | ok |
+| gds | ok |
+| layers | ok |
+| magic | ok |
+| gdslayers | ok |
+| magicdrc | ok |
+| klayout | ok |
+| kldrc | ok |
+| lvs | ok |
+| lvsok | ok |
 
-- views: lef written by char/lef.tcl to trimsizer.lef, DIFFERS from lib/trimsizer.lef (stale against the build)
+- views: lef written by char/lef.tcl to trimsizer.lef, equal to lib/trimsizer.lef
 - views: tt from lib/trimsizer__tt_025C_1v80.lib
 - views: tt_1v26 from lib/trimsizer__tt_025C_1v26.lib
