@@ -90,10 +90,14 @@ foreach d {1 2 4} {
 # The diode-limited DCVS converter (lsdiode, gen/lsdiode.tcl): the DCVS with
 # a diode-connected pfet between VPWR and each latch pfet's source, made for
 # VDDL down to 0.8 V as lsdcvslv (sized there by the loop with the sweep
-# corners in its guard, checked there in make sim); its own footprint.
+# corners in its guard, checked there in make sim); its own footprint.  Out
+# of the release: q rises only to a diode drop below VDDH at first and then
+# creeps up, so the output inverter leaks (68 nW at tt) and the rise delay
+# depends on how long ago the last edge was: at VDDL 0.8 V its Liberty is
+# 11 to 17 % off the re-simulation (char/libcheck.tcl, goal lib_accuracy).
 foreach d {1 2 4} {
     cells::add trimsizer__lsdiode_$d topology lsdiode func buf out X drive $d kind ls footprint lsdiode \
-        roles {A Y VDDL VPWR VGND VPB VNB} vddl_min 0.8 family dcvs \
+        roles {A Y VDDL VPWR VGND VPB VNB} vddl_min 0.8 family dcvs release 0 \
         peer sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_$d
 }
 
@@ -103,9 +107,13 @@ foreach d {1 2 4} {
 # why one drive); sized by the loop at VDDL 0.5 V with every sweep corner
 # in its guard; its own footprint.  At 0.5 V an edge takes up to tens of
 # nanoseconds at -40 C, so its checks there run the sweep's period below
-# 0.8 V (sim/vddl.tcl: 1 us), not the _vmin rows' 20 ns.
+# 0.8 V (sim/vddl.tcl: 1 us), not the _vmin rows' 20 ns.  Out of the
+# release: after an edge the mirror's diode node decays for tens of
+# nanoseconds at -40 C, so the rise delay depends on the time since the
+# last edge and its Liberty at ss -40 C is 12 to 26 % off the
+# re-simulation (char/libcheck.tcl); it draws 143 nW at tt.
 cells::add trimsizer__lsmirror_1 topology lsmirror func buf out X drive 1 kind ls footprint lsmirror \
-    roles {A Y VDDL VPWR VGND VPB VNB} vddl_min 0.5 period_vmin 1e-6 family mirror \
+    roles {A Y VDDL VPWR VGND VPB VNB} vddl_min 0.5 period_vmin 1e-6 family mirror release 0 \
     peer sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_1
 
 proc cells::names {{kind ""}} {

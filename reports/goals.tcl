@@ -151,6 +151,12 @@ proc goals::vddl_table {} {
         if {$sec eq "tt"}  { dict set tt  [lindex $cols 0] [lrange $cols 1 end] }
     }
     if {![dict size $low]} { error "$p: no table of the lowest VDDL" }
+    # a sweep that predates a converter measures nothing of it
+    set missing [lmap c [cells::names ls] {
+        set n [string map {trimsizer__ ""} $c]
+        expr {[dict exists $low $n] ? [continue] : $n}
+    }]
+    if {[llength $missing]} { error "reports/vddl.md holds no sweep of [join $missing {, }]" }
     return [list $low $tt]
 }
 # the best of our converters (of family fam, "" any) converting at every

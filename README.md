@@ -329,28 +329,49 @@ follows says why the main ones stand where they do.
   the R and C extraction the loop sized them on, but not on the C-only one
   (the output reaches 1.39 V), which is why their function checks at 0.8 V
   (`make sim`, the `*_vmin` corners) run on R and C.
-  `lsdiode_{1,2,4}` (`gen/lsdiode.tcl`) put a diode-connected pfet between
-  VPWR and each latch pfet's source, which limits the pull-up the input
-  nfet must overcome; with standard-Vt diodes and latch pfets the output did
-  not fall at ss and sf -40 C even at 1.26 V (the latch pfet's source sits a
-  diode drop below its body), so they are lvt (L 0.35). `lsnres_{1,2,4}`
-  (`gen/lsnres.tcl`) put an nfet resistor, gated by VDDH, between each latch
-  pfet and its nfet and take the pfet gates from the nfet side, so a
-  pull-down turns the other pfet on without first winning its fight; a weak
-  always-on pfet beside each resistor nfet lets the latch gates reach VDDH
-  (without it the cell drew 65 nW static at tt in a schematic survey, with it
-  0.3 nW). `lsmirror_1` (`gen/lsmirror.tcl`, family `mirror`) is a pfet
-  Wilson current mirror at VDDH fed by an nfet gated by A, its output pulled
-  down through a pass nfet gated by VDDL from A: its input nfets are long
-  (L 0.5: at 0.5 V an lvt nfet of L 0.5 gives 12 times the current of one of
-  L 0.15 at ss -40 C), and it has no VDDL inverter (in the VDDH well,
-  reverse-biased by 1.3 V, that inverter's lvt pfet gives 1.0 nA/um at ss
-  -40 C and 0.13 nA/um at sf -40 C at 0.5 V, too little to switch within
-  the sweep's 500 ns). The mirror quenches once its output is high: what it
-  draws from VDDH with A high is the diode's decaying tail (15.6 nW at tt
-  500 ns after the edge, at VDDL 0.5 and 1.26 V alike; 1.8 nW with A low).
-  Its checks at 0.5 V run the sweep's 1 us period (`period_vmin`,
-  `gen/cells.tcl`).
+  Three more converters are made for low VDDL (measured by `make sim` on
+  the R and C extraction, 10 fF, worst edge; the `*_vmin` checks at the
+  cell's own minimum, the low-VDDL Liberty corners at 1.0 and 0.8 V;
+  leakage from the Liberty, the mean of both input states):
+  - `lsdiode_{1,2,4}` (`gen/lsdiode.tcl`): a diode-connected pfet between
+    VPWR and each latch pfet's source limits the pull-up the input nfet
+    must overcome; lvt diodes and latch pfets (L 0.35), since with
+    standard-Vt ones the output did not fall at ss and sf -40 C (the latch
+    pfet's source sits a diode drop below its body). They convert at every
+    sweep corner at 0.8 V: worst edge 0.83 to 0.94 ns at tt (`lsdiode_2`
+    0.83), 2.6 to 3.6 ns at ss and sf -40 C; 0.52 to 0.61 ns at 1.26 V.
+    The price is static current: `q` rises only to a diode drop below
+    VDDH, so the output inverter's pfet is never quite off: 68 nW at tt,
+    1.26 V (`lsdcvs_1`: 0.34 nW).
+  - `lsnres_{1,2,4}` (`gen/lsnres.tcl`): an nfet resistor, gated by VDDH,
+    between each latch pfet and its nfet, the pfet gates taken from the
+    nfet side, so a pull-down turns the other pfet on without first
+    winning its fight; a weak always-on pfet beside each resistor nfet
+    lets the latch gates reach VDDH. They convert at every sweep corner at
+    0.8 V: 0.65 to 0.70 ns at tt (`lsnres_2` 0.65), 2.8 to 4.3 ns at ss and
+    fs -40 C; 0.26 to 0.31 ns at 1.26 V; 0.51 nW static at tt, 1.26 V.
+  - `lsmirror_1` (`gen/lsmirror.tcl`, family `mirror`): a pfet Wilson
+    current mirror at VDDH fed by a long (L 0.5) nfet gated by A, its
+    output pulled down through a pass nfet gated by VDDL from A (no VDDL
+    inverter: its pfet would sit in the VDDH well, reverse-biased by 1.3 V
+    at 0.5 V; the generator's header gives the measurements). It converts
+    at every sweep corner at 0.5 V: 5.7/10.5 ns at tt, 43/61 ns at ss
+    -40 C, 92/78 ns at fs -40 C (rise/fall; the sweep's limit is 500 ns);
+    0.62/0.36 ns at tt and 0.8 V, 0.36/0.18 ns at 1.26 V. Static: 143 nW
+    at tt, 1.26 V (74 nW at 0.8 V): the mirror quenches after an edge, but
+    its diode's tail has not died out within the characterisation's
+    window. One drive (the header says why). Its checks at 0.5 V run the
+    sweep's 1 us period (`period_vmin`, `gen/cells.tcl`).
+
+  The sizing loop of these seven stopped at an evaluation budget (goal
+  `loop_converged`): each searched for an hour to an hour and a half
+  beside six other loops, and its record was written by the same search
+  replayed from its cache with that budget (`loop/size.tcl -budget N`),
+  which a rerun reproduces. `make vddl` has not been run with them:
+  `reports/vddl.md` predates them, and the goals `vddl_dcvs_0v8` and
+  `vddl_any_0v5` say so ("not measured") until it is. Still missing from
+  the next release: the two-stage and hybrid converters, the DCVS with an
+  enable, and a Liberty at VDDL 0.6 V (only `lsmirror_1` converts there).
 
 Well plan: every converter pfet, the DCVS input inverter's VDDL pfet included,
 sits in the cell's one VDDH well (body VPB). Measured on the same extraction with

@@ -43,10 +43,17 @@ Peers: sky130_fd_sc_hd__tt_025C_1v80.lib; sky130_fd_sc_hs__tt_025C_1v80.lib.
 | trimsizer__lspass_4 \* | 1082 | 199.2 | hd__lpflow_lsbuf_lh_hl_isowell_tap_4 | 254 | 177.1 | 4.26 | 1.13 | - | - | - | - |
 | trimsizer__lskeep_1 \* | 1192 | 123.3 | hd__lpflow_lsbuf_lh_hl_isowell_tap_1 | 275 | 147.5 | 4.33 | 0.84 | - | - | - | - |
 | trimsizer__lskeep_2 \* | 1151 | 143.5 | hd__lpflow_lsbuf_lh_hl_isowell_tap_2 | 242 | 157.5 | 4.75 | 0.91 | - | - | - | - |
-| trimsizer__lskeep_4 \* | 1119 | 178.5 | hd__lpflow_lsbuf_lh_hl_isowell_tap_4 | 254 | 177.1 | 4.40 | 1.01 | - | - | - | - |
+| trimsizer__lskeep_4 \* | 1119 | 178.4 | hd__lpflow_lsbuf_lh_hl_isowell_tap_4 | 254 | 177.1 | 4.40 | 1.01 | - | - | - | - |
 | trimsizer__lsdcvslv_1 | 956 | 129.5 | hd__lpflow_lsbuf_lh_hl_isowell_tap_1 | 275 | 147.5 | 3.48 | 0.88 | - | - | - | - |
 | trimsizer__lsdcvslv_2 | 1058 | 140.6 | hd__lpflow_lsbuf_lh_hl_isowell_tap_2 | 242 | 157.5 | 4.37 | 0.89 | - | - | - | - |
 | trimsizer__lsdcvslv_4 | 1265 | 184.2 | hd__lpflow_lsbuf_lh_hl_isowell_tap_4 | 254 | 177.1 | 4.98 | 1.04 | - | - | - | - |
+| trimsizer__lsnres_1 | 314 | 131.3 | hd__lpflow_lsbuf_lh_hl_isowell_tap_1 | 275 | 147.5 | 1.14 | 0.89 | - | - | - | - |
+| trimsizer__lsnres_2 | 260 | 155.1 | hd__lpflow_lsbuf_lh_hl_isowell_tap_2 | 242 | 157.5 | 1.07 | 0.98 | - | - | - | - |
+| trimsizer__lsnres_4 | 306 | 177.2 | hd__lpflow_lsbuf_lh_hl_isowell_tap_4 | 254 | 177.1 | 1.20 | 1.00 | - | - | - | - |
+| trimsizer__lsdiode_1 | 582 | 115.3 | hd__lpflow_lsbuf_lh_hl_isowell_tap_1 | 275 | 147.5 | 2.12 | 0.78 | - | - | - | - |
+| trimsizer__lsdiode_2 | 522 | 142.1 | hd__lpflow_lsbuf_lh_hl_isowell_tap_2 | 242 | 157.5 | 2.16 | 0.90 | - | - | - | - |
+| trimsizer__lsdiode_4 | 609 | 208.2 | hd__lpflow_lsbuf_lh_hl_isowell_tap_4 | 254 | 177.1 | 2.40 | 1.18 | - | - | - | - |
+| trimsizer__lsmirror_1 | 391 | 122.3 | hd__lpflow_lsbuf_lh_hl_isowell_tap_1 | 275 | 147.5 | 1.42 | 0.83 | - | - | - | - |
 
 ## ss_100C_1v60 (ss, 100 C, VPWR 1.60 V, converters from VDDL 1.13 V)
 
@@ -71,11 +78,18 @@ Peers: sky130_fd_sc_hd__ss_100C_1v60.lib; no sky130hs Liberty at this corner.
 | trimsizer__clkinv_4 | 59 | 48.8 | hd__clkinv_4 | 74 | 43.9 | 0.80 | 1.11 | - | - | - | - |
 | trimsizer__clkinv_8 | 47 | 73.1 | hd__clkinv_8 | 62 | 59.4 | 0.76 | 1.23 | - | - | - | - |
 | trimsizer__lsdcvs_1 | 341 | 84.6 | hd__lpflow_lsbuf_lh_hl_isowell_tap_1 | 473 | 120.2 | 0.72 | 0.70 | - | - | - | - |
-| trimsizer__lsdcvs_2 | 343 | 97.5 | hd__lpflow_lsbuf_lh_hl_isowell_tap_2 | 422 | 128.5 | 0.81 | 0.76 | - | - | - | - |
+| trimsizer__lsdcvs_2 | 343 | 97.6 | hd__lpflow_lsbuf_lh_hl_isowell_tap_2 | 422 | 128.5 | 0.81 | 0.76 | - | - | - | - |
 | trimsizer__lsdcvs_4 | 446 | 101.3 | hd__lpflow_lsbuf_lh_hl_isowell_tap_4 | 449 | 144.9 | 0.99 | 0.70 | - | - | - | - |
 | trimsizer__lsdcvslv_1 | 1466 | 104.4 | hd__lpflow_lsbuf_lh_hl_isowell_tap_1 | 473 | 120.2 | 3.10 | 0.87 | - | - | - | - |
 | trimsizer__lsdcvslv_2 | 1630 | 111.7 | hd__lpflow_lsbuf_lh_hl_isowell_tap_2 | 422 | 128.5 | 3.87 | 0.87 | - | - | - | - |
 | trimsizer__lsdcvslv_4 | 1941 | 139.5 | hd__lpflow_lsbuf_lh_hl_isowell_tap_4 | 449 | 144.9 | 4.33 | 0.96 | - | - | - | - |
+| trimsizer__lsnres_1 | 521 | 108.0 | hd__lpflow_lsbuf_lh_hl_isowell_tap_1 | 473 | 120.2 | 1.10 | 0.90 | - | - | - | - |
+| trimsizer__lsnres_2 | 430 | 128.1 | hd__lpflow_lsbuf_lh_hl_isowell_tap_2 | 422 | 128.5 | 1.02 | 1.00 | - | - | - | - |
+| trimsizer__lsnres_4 | 484 | 143.7 | hd__lpflow_lsbuf_lh_hl_isowell_tap_4 | 449 | 144.9 | 1.08 | 0.99 | - | - | - | - |
+| trimsizer__lsdiode_1 | 1014 | 95.9 | hd__lpflow_lsbuf_lh_hl_isowell_tap_1 | 473 | 120.2 | 2.14 | 0.80 | - | - | - | - |
+| trimsizer__lsdiode_2 | 899 | 117.4 | hd__lpflow_lsbuf_lh_hl_isowell_tap_2 | 422 | 128.5 | 2.13 | 0.91 | - | - | - | - |
+| trimsizer__lsdiode_4 | 1031 | 170.0 | hd__lpflow_lsbuf_lh_hl_isowell_tap_4 | 449 | 144.9 | 2.30 | 1.17 | - | - | - | - |
+| trimsizer__lsmirror_1 | 741 | 103.0 | hd__lpflow_lsbuf_lh_hl_isowell_tap_1 | 473 | 120.2 | 1.57 | 0.86 | - | - | - | - |
 
 ## tt_025C_1v26 (tt, 25 C, VPWR 1.26 V)
 
@@ -134,6 +148,13 @@ Peers: sky130_fd_sc_hd__tt_100C_1v80.lib; sky130_fd_sc_hs__tt_100C_1v80.lib.
 | trimsizer__lsdcvslv_1 | 938 | 138.3 | hd__lpflow_lsbuf_lh_hl_isowell_tap_1 | 278 | 151.9 | 3.37 | 0.91 | - | - | - | - |
 | trimsizer__lsdcvslv_2 | 1046 | 155.0 | hd__lpflow_lsbuf_lh_hl_isowell_tap_2 | 246 | 162.4 | 4.26 | 0.95 | - | - | - | - |
 | trimsizer__lsdcvslv_4 | 1256 | 218.7 | hd__lpflow_lsbuf_lh_hl_isowell_tap_4 | 260 | 183.6 | 4.84 | 1.19 | - | - | - | - |
+| trimsizer__lsnres_1 | 356 | 140.4 | hd__lpflow_lsbuf_lh_hl_isowell_tap_1 | 278 | 151.9 | 1.28 | 0.92 | - | - | - | - |
+| trimsizer__lsnres_2 | 284 | 167.2 | hd__lpflow_lsbuf_lh_hl_isowell_tap_2 | 246 | 162.4 | 1.16 | 1.03 | - | - | - | - |
+| trimsizer__lsnres_4 | 343 | 195.8 | hd__lpflow_lsbuf_lh_hl_isowell_tap_4 | 260 | 183.6 | 1.32 | 1.07 | - | - | - | - |
+| trimsizer__lsdiode_1 | 553 | 136.9 | hd__lpflow_lsbuf_lh_hl_isowell_tap_1 | 278 | 151.9 | 1.99 | 0.90 | - | - | - | - |
+| trimsizer__lsdiode_2 | 494 | 173.6 | hd__lpflow_lsbuf_lh_hl_isowell_tap_2 | 246 | 162.4 | 2.01 | 1.07 | - | - | - | - |
+| trimsizer__lsdiode_4 | 570 | 264.8 | hd__lpflow_lsbuf_lh_hl_isowell_tap_4 | 260 | 183.6 | 2.20 | 1.44 | - | - | - | - |
+| trimsizer__lsmirror_1 | 363 | 138.5 | hd__lpflow_lsbuf_lh_hl_isowell_tap_1 | 278 | 151.9 | 1.31 | 0.91 | - | - | - | - |
 
 ## ss_n40C_1v60 (ss, -40 C, VPWR 1.60 V, converters from VDDL 1.13 V)
 
@@ -163,6 +184,13 @@ Peers: sky130_fd_sc_hd__ss_n40C_1v60.lib; no sky130hs Liberty at this corner.
 | trimsizer__lsdcvslv_1 | 1699 | 95.9 | hd__lpflow_lsbuf_lh_hl_isowell_tap_1 | 572 | 112.0 | 2.97 | 0.86 | - | - | - | - |
 | trimsizer__lsdcvslv_2 | 1888 | 100.4 | hd__lpflow_lsbuf_lh_hl_isowell_tap_2 | 480 | 119.5 | 3.93 | 0.84 | - | - | - | - |
 | trimsizer__lsdcvslv_4 | 2263 | 114.9 | hd__lpflow_lsbuf_lh_hl_isowell_tap_4 | 524 | 134.9 | 4.32 | 0.85 | - | - | - | - |
+| trimsizer__lsnres_1 | 428 | 96.1 | hd__lpflow_lsbuf_lh_hl_isowell_tap_1 | 572 | 112.0 | 0.75 | 0.86 | - | - | - | - |
+| trimsizer__lsnres_2 | 369 | 113.3 | hd__lpflow_lsbuf_lh_hl_isowell_tap_2 | 480 | 119.5 | 0.77 | 0.95 | - | - | - | - |
+| trimsizer__lsnres_4 | 410 | 127.9 | hd__lpflow_lsbuf_lh_hl_isowell_tap_4 | 524 | 134.9 | 0.78 | 0.95 | - | - | - | - |
+| trimsizer__lsdiode_1 | 1869 | 74.6 | hd__lpflow_lsbuf_lh_hl_isowell_tap_1 | 572 | 112.0 | 3.27 | 0.67 | - | - | - | - |
+| trimsizer__lsdiode_2 | 1700 | 87.1 | hd__lpflow_lsbuf_lh_hl_isowell_tap_2 | 480 | 119.5 | 3.54 | 0.73 | - | - | - | - |
+| trimsizer__lsdiode_4 | 2059 | 115.9 | hd__lpflow_lsbuf_lh_hl_isowell_tap_4 | 524 | 134.9 | 3.93 | 0.86 | - | - | - | - |
+| trimsizer__lsmirror_1 | 1487 | 78.0 | hd__lpflow_lsbuf_lh_hl_isowell_tap_1 | 572 | 112.0 | 2.60 | 0.70 | - | - | - | - |
 
 ## ff_n40C_1v95 (ff, -40 C, VPWR 1.95 V, converters from VDDL 1.39 V)
 
@@ -195,9 +223,16 @@ Peers: sky130_fd_sc_hd__ff_n40C_1v95.lib; no sky130hs Liberty at this corner.
 | trimsizer__lskeep_1 \* | 253 | 123.1 | hd__lpflow_lsbuf_lh_hl_isowell_tap_1 | 194 | 173.2 | 1.31 | 0.71 | - | - | - | - |
 | trimsizer__lskeep_2 \* | 235 | 145.5 | hd__lpflow_lsbuf_lh_hl_isowell_tap_2 | 169 | 184.0 | 1.39 | 0.79 | - | - | - | - |
 | trimsizer__lskeep_4 \* | 237 | 187.1 | hd__lpflow_lsbuf_lh_hl_isowell_tap_4 | 176 | 206.5 | 1.35 | 0.91 | - | - | - | - |
-| trimsizer__lsdcvslv_1 | 674 | 150.6 | hd__lpflow_lsbuf_lh_hl_isowell_tap_1 | 194 | 173.2 | 3.48 | 0.87 | - | - | - | - |
+| trimsizer__lsdcvslv_1 | 674 | 150.5 | hd__lpflow_lsbuf_lh_hl_isowell_tap_1 | 194 | 173.2 | 3.48 | 0.87 | - | - | - | - |
 | trimsizer__lsdcvslv_2 | 746 | 166.2 | hd__lpflow_lsbuf_lh_hl_isowell_tap_2 | 169 | 184.0 | 4.42 | 0.90 | - | - | - | - |
 | trimsizer__lsdcvslv_4 | 894 | 228.5 | hd__lpflow_lsbuf_lh_hl_isowell_tap_4 | 176 | 206.5 | 5.09 | 1.11 | - | - | - | - |
+| trimsizer__lsnres_1 | 226 | 150.9 | hd__lpflow_lsbuf_lh_hl_isowell_tap_1 | 194 | 173.2 | 1.17 | 0.87 | - | - | - | - |
+| trimsizer__lsnres_2 | 188 | 178.4 | hd__lpflow_lsbuf_lh_hl_isowell_tap_2 | 169 | 184.0 | 1.11 | 0.97 | - | - | - | - |
+| trimsizer__lsnres_4 | 219 | 206.9 | hd__lpflow_lsbuf_lh_hl_isowell_tap_4 | 176 | 206.5 | 1.25 | 1.00 | - | - | - | - |
+| trimsizer__lsdiode_1 | 368 | 134.0 | hd__lpflow_lsbuf_lh_hl_isowell_tap_1 | 194 | 173.2 | 1.90 | 0.77 | - | - | - | - |
+| trimsizer__lsdiode_2 | 333 | 166.0 | hd__lpflow_lsbuf_lh_hl_isowell_tap_2 | 169 | 184.0 | 1.97 | 0.90 | - | - | - | - |
+| trimsizer__lsdiode_4 | 388 | 247.8 | hd__lpflow_lsbuf_lh_hl_isowell_tap_4 | 176 | 206.5 | 2.21 | 1.20 | - | - | - | - |
+| trimsizer__lsmirror_1 | 242 | 141.0 | hd__lpflow_lsbuf_lh_hl_isowell_tap_1 | 194 | 173.2 | 1.25 | 0.81 | - | - | - | - |
 
 ## ff_100C_1v95 (ff, 100 C, VPWR 1.95 V, converters from VDDL 1.39 V)
 
@@ -233,6 +268,13 @@ Peers: sky130_fd_sc_hd__ff_100C_1v95.lib; no sky130hs Liberty at this corner.
 | trimsizer__lsdcvslv_1 | 687 | 172.5 | hd__lpflow_lsbuf_lh_hl_isowell_tap_1 | 195 | 186.2 | 3.52 | 0.93 | - | - | - | - |
 | trimsizer__lsdcvslv_2 | 775 | 202.9 | hd__lpflow_lsbuf_lh_hl_isowell_tap_2 | 174 | 199.0 | 4.46 | 1.02 | - | - | - | - |
 | trimsizer__lsdcvslv_4 | 938 | 316.0 | hd__lpflow_lsbuf_lh_hl_isowell_tap_4 | 183 | 228.8 | 5.12 | 1.38 | - | - | - | - |
+| trimsizer__lsnres_1 | 277 | 171.5 | hd__lpflow_lsbuf_lh_hl_isowell_tap_1 | 195 | 186.2 | 1.42 | 0.92 | - | - | - | - |
+| trimsizer__lsnres_2 | 218 | 206.6 | hd__lpflow_lsbuf_lh_hl_isowell_tap_2 | 174 | 199.0 | 1.25 | 1.04 | - | - | - | - |
+| trimsizer__lsnres_4 | 273 | 254.3 | hd__lpflow_lsbuf_lh_hl_isowell_tap_4 | 183 | 228.8 | 1.49 | 1.11 | - | - | - | - |
+| trimsizer__lsdiode_1 | 372 | 182.4 | hd__lpflow_lsbuf_lh_hl_isowell_tap_1 | 195 | 186.2 | 1.91 | 0.98 | - | - | - | - |
+| trimsizer__lsdiode_2 | 334 | 237.0 | hd__lpflow_lsbuf_lh_hl_isowell_tap_2 | 174 | 199.0 | 1.92 | 1.19 | - | - | - | - |
+| trimsizer__lsdiode_4 | 386 | 377.7 | hd__lpflow_lsbuf_lh_hl_isowell_tap_4 | 183 | 228.8 | 2.11 | 1.65 | - | - | - | - |
+| trimsizer__lsmirror_1 | 237 | 169.3 | hd__lpflow_lsbuf_lh_hl_isowell_tap_1 | 195 | 186.2 | 1.21 | 0.91 | - | - | - | - |
 
 ## ss_100C_1v13 (ss, 100 C, VPWR 1.13 V)
 
@@ -302,4 +344,72 @@ Peers: no sky130_fd_sc_hd Liberty at this corner; no sky130hs Liberty at this co
 | trimsizer__clkbuf_16_1v26 | 156 | 135.1 | - | - | - | - | - | - | - | - | - |
 | trimsizer__clkinv_4_1v26 | 60 | 35.2 | - | - | - | - | - | - | - | - | - |
 | trimsizer__clkinv_8_1v26 | 50 | 52.4 | - | - | - | - | - | - | - | - | - |
+
+## tt_025C_1v80_lv1v00 (tt, 25 C, VPWR 1.80 V, converters from VDDL 1.00 V)
+
+Peers: no sky130_fd_sc_hd Liberty at this corner; no sky130hs Liberty at this corner.
+
+| cell | delay ps | energy fJ | hd peer | hd delay ps | hd energy fJ | delay / hd | energy / hd | hs delay ps | hs energy fJ | delay / hs | energy / hs |
+|---|---:|---:|---|---:|---:|---:|---:|---:|---:|---:|---:|
+| trimsizer__lsdcvslv_1 | 1039 | 126.6 | - | - | - | - | - | - | - | - | - |
+| trimsizer__lsdcvslv_2 | 1140 | 137.6 | - | - | - | - | - | - | - | - | - |
+| trimsizer__lsdcvslv_4 | 1346 | 181.4 | - | - | - | - | - | - | - | - | - |
+| trimsizer__lsnres_1 | 364 | 128.4 | - | - | - | - | - | - | - | - | - |
+| trimsizer__lsnres_2 | 310 | 151.8 | - | - | - | - | - | - | - | - | - |
+| trimsizer__lsnres_4 | 351 | 174.4 | - | - | - | - | - | - | - | - | - |
+| trimsizer__lsdiode_1 | 652 | 114.7 | - | - | - | - | - | - | - | - | - |
+| trimsizer__lsdiode_2 | 594 | 143.1 | - | - | - | - | - | - | - | - | - |
+| trimsizer__lsdiode_4 | 687 | 209.7 | - | - | - | - | - | - | - | - | - |
+| trimsizer__lsmirror_1 | 496 | 124.6 | - | - | - | - | - | - | - | - | - |
+
+## ss_n40C_1v80_lv1v00 (ss, -40 C, VPWR 1.80 V, converters from VDDL 1.00 V)
+
+Peers: no sky130_fd_sc_hd Liberty at this corner; no sky130hs Liberty at this corner.
+
+| cell | delay ps | energy fJ | hd peer | hd delay ps | hd energy fJ | delay / hd | energy / hd | hs delay ps | hs energy fJ | delay / hs | energy / hs |
+|---|---:|---:|---|---:|---:|---:|---:|---:|---:|---:|---:|
+| trimsizer__lsdcvslv_1 | 1315 | 121.7 | - | - | - | - | - | - | - | - | - |
+| trimsizer__lsdcvslv_2 | 1433 | 127.9 | - | - | - | - | - | - | - | - | - |
+| trimsizer__lsdcvslv_4 | 1662 | 149.4 | - | - | - | - | - | - | - | - | - |
+| trimsizer__lsnres_1 | 498 | 124.7 | - | - | - | - | - | - | - | - | - |
+| trimsizer__lsnres_2 | 472 | 146.6 | - | - | - | - | - | - | - | - | - |
+| trimsizer__lsnres_4 | 499 | 165.2 | - | - | - | - | - | - | - | - | - |
+| trimsizer__lsdiode_1 | 1210 | 94.7 | - | - | - | - | - | - | - | - | - |
+| trimsizer__lsdiode_2 | 1116 | 113.0 | - | - | - | - | - | - | - | - | - |
+| trimsizer__lsdiode_4 | 1328 | 154.9 | - | - | - | - | - | - | - | - | - |
+| trimsizer__lsmirror_1 | 961 | 104.7 | - | - | - | - | - | - | - | - | - |
+
+## tt_025C_1v80_lv0v80 (tt, 25 C, VPWR 1.80 V, converters from VDDL 0.80 V)
+
+Peers: no sky130_fd_sc_hd Liberty at this corner; no sky130hs Liberty at this corner.
+
+| cell | delay ps | energy fJ | hd peer | hd delay ps | hd energy fJ | delay / hd | energy / hd | hs delay ps | hs energy fJ | delay / hs | energy / hs |
+|---|---:|---:|---|---:|---:|---:|---:|---:|---:|---:|---:|
+| trimsizer__lsdcvslv_1 | 1344 | 131.0 | - | - | - | - | - | - | - | - | - |
+| trimsizer__lsdcvslv_2 | 1442 | 143.1 | - | - | - | - | - | - | - | - | - |
+| trimsizer__lsdcvslv_4 | 1645 | 191.3 | - | - | - | - | - | - | - | - | - |
+| trimsizer__lsnres_1 | 703 | 133.5 | - | - | - | - | - | - | - | - | - |
+| trimsizer__lsnres_2 | 653 | 157.4 | - | - | - | - | - | - | - | - | - |
+| trimsizer__lsnres_4 | 693 | 188.6 | - | - | - | - | - | - | - | - | - |
+| trimsizer__lsdiode_1 | 881 | 116.5 | - | - | - | - | - | - | - | - | - |
+| trimsizer__lsdiode_2 | 831 | 149.2 | - | - | - | - | - | - | - | - | - |
+| trimsizer__lsdiode_4 | 939 | 220.1 | - | - | - | - | - | - | - | - | - |
+| trimsizer__lsmirror_1 | 630 | 122.2 | - | - | - | - | - | - | - | - | - |
+
+## ss_n40C_1v80_lv0v80 (ss, -40 C, VPWR 1.80 V, converters from VDDL 0.80 V)
+
+Peers: no sky130_fd_sc_hd Liberty at this corner; no sky130hs Liberty at this corner.
+
+| cell | delay ps | energy fJ | hd peer | hd delay ps | hd energy fJ | delay / hd | energy / hd | hs delay ps | hs energy fJ | delay / hs | energy / hs |
+|---|---:|---:|---|---:|---:|---:|---:|---:|---:|---:|---:|
+| trimsizer__lsdcvslv_1 | 3625 | 174.3 | - | - | - | - | - | - | - | - | - |
+| trimsizer__lsdcvslv_2 | 3700 | 185.8 | - | - | - | - | - | - | - | - | - |
+| trimsizer__lsdcvslv_4 | 3866 | 219.4 | - | - | - | - | - | - | - | - | - |
+| trimsizer__lsnres_1 | 3279 | 185.1 | - | - | - | - | - | - | - | - | - |
+| trimsizer__lsnres_2 | 2965 | 190.3 | - | - | - | - | - | - | - | - | - |
+| trimsizer__lsnres_4 | 3332 | 249.8 | - | - | - | - | - | - | - | - | - |
+| trimsizer__lsdiode_1 | 2648 | 106.2 | - | - | - | - | - | - | - | - | - |
+| trimsizer__lsdiode_2 | 2592 | 140.6 | - | - | - | - | - | - | - | - | - |
+| trimsizer__lsdiode_4 | 2990 | 185.5 | - | - | - | - | - | - | - | - | - |
+| trimsizer__lsmirror_1 | 1189 | 102.2 | - | - | - | - | - | - | - | - | - |
 

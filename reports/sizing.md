@@ -6,7 +6,7 @@ extraction with parasitic R and C, one ngspice session per step at tt 25 C, 1.80
 (docs/conventions.md). Delays in ps (rise/fall, by output edge), energy per cycle in fJ, area in sites of
 0.48 um x 3.33 um. The drive load (15 fF per unit of drive) is not in the cost;
 it guards the cell's drive (see the table below). A row cell's input capacitance is bounded by the larger
-of its sky130hs peer's (platform Liberty) and its seed's; the converters' is reported, not bounded. "(re-evaluated)": the committed widths measured again on the R and C extraction (`loop/size.tcl -reeval`); their search, steps and wall time ran on the C-only extraction. "(at VDDL 0.8 V)": a converter made for a lower VDDL, costed with its input and VDDL at that voltage and guarded at every sweep corner there (`loop/weights.tcl`).
+of its sky130hs peer's (platform Liberty) and its seed's; the converters' is reported, not bounded. "(re-evaluated)": the committed widths measured again on the R and C extraction (`loop/size.tcl -reeval`); their search, steps and wall time ran on the C-only extraction. "(at VDDL 0.8 V)": a converter made for a lower VDDL, costed with its input and VDDL at that voltage and guarded at every sweep corner there (`loop/weights.tcl`). "(stopped by a budget of N points)": the search stopped once it had evaluated N points (`loop/size.tcl -budget N`, goal loop_converged); its file was written by the same search replayed from the cache, so its steps and wall time are the replay's.
 
 | cell | sites seed / result / bound | 5 fF seed | 5 fF result | 10 fF seed | 10 fF result | worst 10 fF seed -> result | energy 5/10 fF seed | energy 5/10 fF result | drive load: tr rise/fall seed -> result | input cap fF seed -> result (bound) | cost | painted steps | wall s |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
@@ -38,8 +38,15 @@ of its sky130hs peer's (platform Liberty) and its seed's; the converters' is rep
 | trimsizer__lsdcvslv_1 (at VDDL 0.8 V) | 19 / 19 / 19 | 216.7/1449.5 | 224.4/1299.7 | 255.4/1498.2 | 264.5/1343.7 | 1498.2 -> 1343.7 (-10.3 %) | 111.214/125.855 | 114.681/129.664 | 15fF: 168.8/194.2 -> 173.4/170.8 | 10.448 -> 10.455 (none) | 0.927795 | 111 | 3062.2 |
 | trimsizer__lsdcvslv_2 (at VDDL 0.8 V) | 20 / 20 / 20 | 213.6/1582.8 | 210.4/1403.9 | 240.5/1619.6 | 238.8/1443.8 | 1619.6 -> 1443.8 (-10.9 %) | 137.061/149.748 | 127.720/141.437 | 30fF: 176.5/234.8 -> 181.1/229.3 | 10.448 -> 10.425 (none) | 0.908336 | 147 | 5589.6 |
 | trimsizer__lsdcvslv_4 (at VDDL 0.8 V) | 22 / 22 / 22 | 251.5/1899.8 | 234.5/1621.7 | 269.8/1924.3 | 254.2/1649.9 | 1924.3 -> 1649.9 (-14.3 %) | 218.583/228.885 | 177.012/188.282 | 60fF: 197.4/308.1 -> 199.9/285.9 | 10.447 -> 10.456 (none) | 0.865814 | 144 | 6338.5 |
+| trimsizer__lsnres_1 (at VDDL 0.8 V) (stopped by a budget of 120 points) | 19 / 19 / 19 | 634.9/907.5 | 657.7/672.0 | 678.9/934.1 | 703.4/699.0 | 934.1 -> 703.4 (-24.7 %) | 130.078/145.687 | 116.741/132.649 | 15fF: 185.6/97.7 -> 187.9/99.7 | 8.170 -> 8.165 (none) | 0.827639 | 0 | 0.4 |
+| trimsizer__lsnres_2 (at VDDL 0.8 V) (stopped by a budget of 85 points) | 22 / 22 / 22 | 517.7/834.6 | 625.3/626.4 | 546.1/853.6 | 654.7/643.9 | 853.6 -> 654.7 (-23.3 %) | 145.752/160.660 | 140.652/156.236 | 30fF: 186.0/105.6 -> 186.3/101.5 | 9.118 -> 9.107 (none) | 0.862113 | 0 | 0.4 |
+| trimsizer__lsnres_4 (at VDDL 0.8 V) (stopped by a budget of 75 points) | 24 / 24 / 24 | 525.1/869.5 | 677.6/674.6 | 543.3/882.2 | 696.6/686.0 | 882.2 -> 696.6 (-21.0 %) | 186.635/199.552 | 171.498/185.822 | 60fF: 204.1/120.2 -> 207.7/111.4 | 9.378 -> 9.372 (none) | 0.883476 | 0 | 0.3 |
+| trimsizer__lsdiode_1 (at VDDL 0.8 V) (stopped by a budget of 115 points) | 22 / 22 / 22 | 242.4/870.3 | 243.0/831.2 | 282.7/919.9 | 284.0/880.7 | 919.9 -> 880.7 (-4.3 %) | 100.997/115.864 | 102.581/117.468 | 15fF: 173.2/201.5 -> 175.7/200.7 | 10.586 -> 10.598 (none) | 0.970536 | 0 | 0.2 |
+| trimsizer__lsdiode_2 (at VDDL 0.8 V) (stopped by a budget of 68 points) | 26 / 25 / 26 | 228.6/868.0 | 228.2/800.3 | 257.2/900.0 | 257.7/832.1 | 900.0 -> 832.1 (-7.5 %) | 135.770/149.554 | 137.097/150.910 | 30fF: 184.0/204.9 -> 188.2/204.0 | 11.902 -> 11.818 (none) | 0.942543 | 0 | 0.2 |
+| trimsizer__lsdiode_4 (at VDDL 0.8 V) (stopped by a budget of 70 points) | 29 / 29 / 29 | 229.1/997.5 | 229.0/922.3 | 246.8/1018.0 | 247.0/942.7 | 1018.0 -> 942.7 (-7.4 %) | 198.766/210.765 | 210.276/222.333 | 60fF: 192.9/238.3 -> 198.6/237.5 | 13.083 -> 13.089 (none) | 0.952043 | 0 | 0.1 |
+| trimsizer__lsmirror_1 (at VDDL 0.5 V) (stopped by a budget of 100 points) | 22 / 22 / 22 | 5752.6/11140.8 | 5661.8/10497.4 | 5801.2/11182.6 | 5712.0/10538.1 | 11182.6 -> 10538.1 (-5.8 %) | 153.338/168.150 | 150.439/165.253 | 15fF: 203.8/159.5 -> 209.2/158.2 | 33.348 -> 29.635 (none) | 0.956709 | 0 | 0.3 |
 
-Sum of the per-cell wall times: 27875 s.
+Sum of the per-cell wall times: 27877 s.
 
 ## Parameters
 
@@ -73,6 +80,13 @@ Sum of the per-cell wall times: 27875 s.
 | trimsizer__lsdcvslv_1 | `nfi 2 wni 0.84 wpi 2.2 lpi 0.35 fpi pfet_01v8_lvt nf3 4 nfp3 1 wn3 2.6 wp3 0.42 lp3 1 fp3 pfet_01v8 fn3 nfet_01v8_lvt nf4 4 nfp4 1 wn4 2.6 wp4 0.42 lp4 1 fp4 pfet_01v8 fn4 nfet_01v8_lvt wno 0.73 wpo 1 nfo 1` | `nfi 2 wni 0.84 wpi 2.21 lpi 0.35 fpi pfet_01v8_lvt nf3 4 nfp3 1 wn3 2.56 wp3 0.42 lp3 1 fp3 pfet_01v8_hvt fn3 nfet_01v8_lvt nf4 4 nfp4 1 wn4 2.6 wp4 0.56 lp4 1 fp4 pfet_01v8 fn4 nfet_01v8_lvt wno 0.73 wpo 0.99 nfo 1` |
 | trimsizer__lsdcvslv_2 | `nfi 2 wni 0.84 wpi 2.2 lpi 0.35 fpi pfet_01v8_lvt nf3 4 nfp3 1 wn3 2.6 wp3 0.42 lp3 1 fp3 pfet_01v8 fn3 nfet_01v8_lvt nf4 4 nfp4 1 wn4 2.6 wp4 0.42 lp4 1 fp4 pfet_01v8 fn4 nfet_01v8_lvt wno 1.3 wpo 2 nfo 2` | `nfi 2 wni 0.84 wpi 2.21 lpi 0.35 fpi pfet_01v8_lvt nf3 4 nfp3 1 wn3 2.56 wp3 0.42 lp3 1 fp3 pfet_01v8_hvt fn3 nfet_01v8_lvt nf4 4 nfp4 1 wn4 2.58 wp4 0.56 lp4 1 fp4 pfet_01v8 fn4 nfet_01v8_lvt wno 0.89 wpo 1.94 nfo 2` |
 | trimsizer__lsdcvslv_4 | `nfi 2 wni 0.84 wpi 2.2 lpi 0.35 fpi pfet_01v8_lvt nf3 4 nfp3 1 wn3 2.6 wp3 0.42 lp3 1 fp3 pfet_01v8 fn3 nfet_01v8_lvt nf4 4 nfp4 1 wn4 2.6 wp4 0.42 lp4 1 fp4 pfet_01v8 fn4 nfet_01v8_lvt wno 2.6 wpo 4 nfo 4` | `nfi 2 wni 0.84 wpi 2.21 lpi 0.35 fpi pfet_01v8_lvt nf3 4 nfp3 1 wn3 2.6 wp3 0.42 lp3 1 fp3 pfet_01v8_hvt fn3 nfet_01v8_lvt nf4 4 nfp4 1 wn4 2.6 wp4 0.565 lp4 1 fp4 pfet_01v8 fn4 nfet_01v8_lvt wno 1.68 wpo 3.88 nfo 4` |
+| trimsizer__lsnres_1 | `nfi 2 wni 0.84 wpi 2.2 lpi 0.35 fpi pfet_01v8_lvt nf3 2 nfp3 1 wn3 1.3 wp3 0.42 lp3 0.15 fp3 pfet_01v8 fn3 nfet_01v8_lvt nf4 2 nfp4 1 wn4 1.3 wp4 0.42 lp4 0.15 fp4 pfet_01v8 fn4 nfet_01v8_lvt nfr3 1 wr3 0.42 lr3 0.15 fr3 nfet_01v8_lvt wb3 0.42 nfr4 1 wr4 0.42 lr4 0.15 fr4 nfet_01v8_lvt wb4 0.42 wno 0.73 wpo 1 nfo 1` | `nfi 2 wni 0.84 wpi 2.2 lpi 0.35 fpi pfet_01v8_lvt nf3 2 nfp3 1 wn3 1.3 wp3 0.42 lp3 0.15 fp3 pfet_01v8 fn3 nfet_01v8_lvt nf4 2 nfp4 2 wn4 1.3 wp4 1.01 lp4 0.15 fp4 pfet_01v8 fn4 nfet_01v8_lvt nfr3 1 wr3 0.42 lr3 0.18 fr3 nfet_01v8_lvt wb3 0.42 nfr4 1 wr4 0.42 lr4 0.5 fr4 nfet_01v8 wb4 0.42 wno 0.585 wpo 1 nfo 1` |
+| trimsizer__lsnres_2 | `nfi 2 wni 0.84 wpi 2.2 lpi 0.35 fpi pfet_01v8_lvt nf3 3 nfp3 1 wn3 1.8 wp3 0.5 lp3 0.15 fp3 pfet_01v8 fn3 nfet_01v8_lvt nf4 3 nfp4 1 wn4 1.8 wp4 0.5 lp4 0.15 fp4 pfet_01v8 fn4 nfet_01v8_lvt nfr3 1 wr3 0.42 lr3 0.15 fr3 nfet_01v8_lvt wb3 0.42 nfr4 1 wr4 0.42 lr4 0.15 fr4 nfet_01v8_lvt wb4 0.42 wno 1.3 wpo 2 nfo 2` | `nfi 2 wni 0.84 wpi 2.2 lpi 0.35 fpi pfet_01v8_lvt nf3 3 nfp3 1 wn3 1.8 wp3 0.5 lp3 0.15 fp3 pfet_01v8 fn3 nfet_01v8_lvt nf4 3 nfp4 3 wn4 1.8 wp4 1.515 lp4 0.15 fp4 pfet_01v8 fn4 nfet_01v8_lvt nfr3 1 wr3 0.42 lr3 0.15 fr3 nfet_01v8_lvt wb3 0.42 nfr4 1 wr4 0.42 lr4 0.18 fr4 nfet_01v8 wb4 0.42 wno 1.04 wpo 2 nfo 2` |
+| trimsizer__lsnres_4 | `nfi 2 wni 0.84 wpi 2.2 lpi 0.35 fpi pfet_01v8_lvt nf3 3 nfp3 1 wn3 1.95 wp3 0.56 lp3 0.15 fp3 pfet_01v8 fn3 nfet_01v8_lvt nf4 3 nfp4 1 wn4 1.95 wp4 0.56 lp4 0.15 fp4 pfet_01v8 fn4 nfet_01v8_lvt nfr3 1 wr3 0.42 lr3 0.15 fr3 nfet_01v8_lvt wb3 0.42 nfr4 1 wr4 0.42 lr4 0.15 fr4 nfet_01v8_lvt wb4 0.42 wno 2.56 wpo 4 nfo 4` | `nfi 2 wni 0.84 wpi 2.2 lpi 0.35 fpi pfet_01v8_lvt nf3 3 nfp3 1 wn3 1.95 wp3 0.45 lp3 0.18 fp3 pfet_01v8 fn3 nfet_01v8_lvt nf4 3 nfp4 3 wn4 1.95 wp4 1.26 lp4 0.15 fp4 pfet_01v8 fn4 nfet_01v8_lvt nfr3 1 wr3 0.42 lr3 0.15 fr3 nfet_01v8_lvt wb3 0.42 nfr4 1 wr4 0.42 lr4 0.35 fr4 nfet_01v8 wb4 0.42 wno 2.04 wpo 4 nfo 4` |
+| trimsizer__lsdiode_1 | `nfi 2 wni 0.84 wpi 2.2 lpi 0.35 fpi pfet_01v8_lvt nfd3 1 wd3 0.84 ld3 0.35 fd3 pfet_01v8_lvt nf3 4 nfp3 1 wn3 2.6 wp3 0.42 lp3 0.35 fp3 pfet_01v8_lvt fn3 nfet_01v8_lvt nfd4 1 wd4 1.1 ld4 0.35 fd4 pfet_01v8_lvt nf4 4 nfp4 2 wn4 2.6 wp4 0.84 lp4 0.35 fp4 pfet_01v8_lvt fn4 nfet_01v8_lvt nfo 1 wno 0.73 wpo 1` | `nfi 2 wni 0.84 wpi 2.2 lpi 0.35 fpi pfet_01v8_lvt nfd3 1 wd3 0.43 ld3 0.5 fd3 pfet_01v8_lvt nf3 4 nfp3 1 wn3 2.08 wp3 0.42 lp3 0.35 fp3 pfet_01v8_lvt fn3 nfet_01v8_lvt nfd4 1 wd4 1.1 ld4 0.35 fd4 pfet_01v8_lvt nf4 4 nfp4 2 wn4 2.6 wp4 0.84 lp4 0.35 fp4 pfet_01v8_lvt fn4 nfet_01v8_lvt nfo 1 wno 0.73 wpo 1` |
+| trimsizer__lsdiode_2 | `nfi 2 wni 0.84 wpi 2.2 lpi 0.35 fpi pfet_01v8_lvt nfd3 1 wd3 1 ld3 0.35 fd3 pfet_01v8_lvt nf3 5 nfp3 1 wn3 3.25 wp3 0.5 lp3 0.35 fp3 pfet_01v8_lvt fn3 nfet_01v8_lvt nfd4 2 wd4 2 ld4 0.35 fd4 pfet_01v8_lvt nf4 5 nfp4 2 wn4 3.25 wp4 1 lp4 0.35 fp4 pfet_01v8_lvt fn4 nfet_01v8_lvt nfo 2 wno 1.28 wpo 2` | `nfi 2 wni 0.84 wpi 2.2 lpi 0.35 fpi pfet_01v8_lvt nfd3 1 wd3 0.51 ld3 0.5 fd3 pfet_01v8_lvt nf3 4 nfp3 1 wn3 2.08 wp3 0.5 lp3 0.35 fp3 pfet_01v8_lvt fn3 nfet_01v8_lvt nfd4 2 wd4 2 ld4 0.35 fd4 pfet_01v8_lvt nf4 5 nfp4 2 wn4 3.25 wp4 1 lp4 0.35 fp4 pfet_01v8_lvt fn4 nfet_01v8_lvt nfo 2 wno 1.28 wpo 2` |
+| trimsizer__lsdiode_4 | `nfi 2 wni 0.84 wpi 2.2 lpi 0.35 fpi pfet_01v8_lvt nfd3 1 wd3 1.1 ld3 0.35 fd3 pfet_01v8_lvt nf3 6 nfp3 1 wn3 3.9 wp3 0.56 lp3 0.35 fp3 pfet_01v8_lvt fn3 nfet_01v8_lvt nfd4 2 wd4 2.2 ld4 0.35 fd4 pfet_01v8_lvt nf4 6 nfp4 2 wn4 3.9 wp4 1.12 lp4 0.35 fp4 pfet_01v8_lvt fn4 nfet_01v8_lvt nfo 4 wno 2.56 wpo 4` | `nfi 2 wni 0.84 wpi 2.2 lpi 0.35 fpi pfet_01v8_lvt nfd3 1 wd3 0.45 ld3 0.5 fd3 pfet_01v8_lvt nf3 6 nfp3 1 wn3 3.12 wp3 0.45 lp3 0.35 fp3 pfet_01v8_lvt fn3 nfet_01v8_lvt nfd4 2 wd4 2.2 ld4 0.35 fd4 pfet_01v8_lvt nf4 6 nfp4 2 wn4 3.9 wp4 1.12 lp4 0.35 fp4 pfet_01v8_lvt fn4 nfet_01v8_lvt nfo 4 wno 2.56 wpo 4` |
+| trimsizer__lsmirror_1 | `nfpass 4 wpass 2.6 lpass 0.5 fpass nfet_01v8_lvt nf3 1 w3 0.42 l3 0.35 f3 pfet_01v8_lvt nf2 1 w2 0.84 l2 0.35 f2 pfet_01v8_lvt nf1 4 wn1 2.6 ln1 0.5 fn1 nfet_01v8_lvt nfp1 1 wp1 0.42 lp1 0.35 fp1 pfet_01v8_lvt wnb 0.42 wpb 0.42 lpb 0.15 fpb pfet_01v8 nfo 1 wno 0.64 wpo 1` | `nfpass 4 wpass 2.6 lpass 0.5 fpass nfet_01v8_lvt nf3 1 w3 0.42 l3 0.35 f3 pfet_01v8_lvt nf2 1 w2 0.84 l2 0.35 f2 pfet_01v8_lvt nf1 4 wn1 1.7 ln1 0.5 fn1 nfet_01v8_lvt nfp1 1 wp1 0.42 lp1 0.35 fp1 pfet_01v8_lvt wnb 0.42 wpb 0.42 lpb 0.15 fpb pfet_01v8 nfo 1 wno 0.64 wpo 1` |
 
 ## The loop's table (`loop/weights.tcl`)
 
