@@ -31,8 +31,8 @@
 #            checks only the converters whose floor (corners::vddl_floor:
 #            their stated minimum VDDL) is at or below its VDDL, tt and the
 #            converters' slow corner (ss -40 C) at 1.0 and 0.8 V.  No row at
-#            0.6 V: no converter converts there at every sweep corner
-#            (reports/vddl.md)
+#            0.6 V: no released converter converts there at every sweep
+#            corner (lsmirror_1, out of the release, does)
 #   kinds    which cells of gen/cells.tcl the corner holds (row, ls)
 #   suffix   appended to the cell name ("" = the cell's own name)
 #   process  for the Liberty header

@@ -85,9 +85,9 @@ test corners_liberty_holds_a_cell_only_where_it_works {
         foreach c [corners::cells $k] {
             t::assert {[dict get $chk "$c [corners_t::short $k]"] eq "PASS"} "lib/trimsizer__$k.lib holds $c, which fails its function check there"
         }
-        # every released cell of the corner's kinds is there
+        # every released cell of the corner's kinds made for its VDDL is there
         foreach c [cells::names] {
-            if {[cells::released $c] && [cells::get $c kind] in [corners::get $k kinds]} {
+            if {[cells::released $c] && [cells::get $c kind] in [corners::get $k kinds] && [corners::vddl_ok $k $c]} {
                 t::assert {$c in [corners::cells $k]} "$k: released $c missing"
             }
         }
@@ -194,8 +194,10 @@ test corners_low_vddl_liberty_holds_only_converters_made_for_it {
     t::assert {[corners::vddl_floor trimsizer__lsdcvs_1] == 1.13} "lsdcvs_1's floor is [corners::vddl_floor trimsizer__lsdcvs_1] V, not the 1.13 V of VDDL's -10 %"
     t::assert {![corners::holds tt_025C_1v80_lv0v80 trimsizer__lsdcvs_1]} "lsdcvs_1 held at VDDL 0.8 V"
     t::assert {![corners::checks_cell tt_025C_1v80_lv0v80 trimsizer__lsdcvs_1]} "lsdcvs_1 checked at VDDL 0.8 V"
+    # a released converter's Liberty covers every corner down to its floor
     set h [libr::open $root/lib/trimsizer__tt_025C_1v80.lib]
     foreach c [cells::names ls] {
+        if {![cells::released $c]} continue
         set r [lindex [lsearch -inline -index 1 [lsearch -all -inline -index 0 [lindex [libr::cell $h $c] 2] cattr] input_voltage_range] 2]
         t::assert {[llength $r] == 2} "$c: input_voltage_range '$r'"
         lassign $r a b

@@ -99,7 +99,8 @@ proc t::line {name r} {
 if {$worker} {
     fconfigure stdout -buffering line
     while {[gets stdin name] >= 0} {
-        set r [t::run1 $name]
+        # one line a result: a message's own line breaks would split it
+        set r [lmap x [t::run1 $name] {string map {"\n" " / "} $x}]
         puts "\u0001[list $name {*}$r]"
     }
     exit 0

@@ -7,7 +7,7 @@ been released yet.
 ## Unreleased (0.1.0)
 
 Cells
-- 28 cells: inv 1/2/4/8/16, buf 1/2/4/8/16, clkbuf 2/4/8/16, clkinv 4/8, and
+- Cells: inv 1/2/4/8/16, buf 1/2/4/8/16, clkbuf 2/4/8/16, clkinv 4/8, and
   the up-converters lsdcvs, lsdcvslv, lspass, lskeep in drives 1/2/4, each row
   cell with a 1.26 V twin `<cell>_1v26`. The pass-gate converters (lspass,
   lskeep) are built and checked but out of the release (DONT_USE): they fail
@@ -20,9 +20,12 @@ Cells
   limited DCVS, with a weak always-on pfet beside each resistor nfet so the
   latch gates reach VDDH): made for VDDL down to 0.8 V, sized by the loop
   there (stopped by an evaluation budget: goal `loop_converged`), must-fail
-  copies `diode_cut` and `nres_cut` caught by LVS; 34 cells.
+  copies `diode_cut` and `nres_cut` caught by LVS. `lsmirror_1`, a Wilson
+  current-mirror converter made for VDDL 0.5 V (must-fail `mirror_diode`).
+  `lsdiode` and `lsmirror` are out of the release (history-dependent rise
+  delays, tens of nW static); 35 cells.
 - Liberty at VDDL 1.0 and 0.8 V (tt 25 C and ss -40 C, `..._lv1v00`,
-  `..._lv0v80`) for the converters made for those VDDLs; every converter's
+  `..._lv0v80`) for the released converters made for those VDDLs; every converter's
   `input_voltage_range` runs from its own floor.
 
 Layout and sizing

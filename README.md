@@ -72,7 +72,16 @@ listed in `lib/trimsizer.dont_use` (for ORFS `DONT_USE_CELLS`), carry
 `dont_use : true` in the Liberty, and are kept only in the Liberty files of the
 corners where they work (tt and ff: the block times them at tt). Every
 (cell, corner) they fail is a row of the goal `corner_function` in
-`SHORTFALLS.md`. The DCVS converters are the library's level shifters.
+`SHORTFALLS.md`. The diode-limited `lsdiode_*` and the current-mirror
+`lsmirror_1` are out of the release too, though they switch at every corner:
+an internal node of each settles for nanoseconds to tens of nanoseconds
+after an edge (`q` through the diode; the mirror's diode node), so a delay
+depends on how long ago the last edge was, and their Liberty is 11 to 17 %
+(`lsdiode`, VDDL 0.8 V) and 12 to 26 % (`lsmirror_1`, ss -40 C) off the
+Liberty check's re-simulation, over its 10 % (below, "Low VDDL"); they are
+held, `dont_use`, at the corners that hold the cells out of the release.
+The DCVS converters `lsdcvs`, `lsdcvslv` and `lsnres` are the library's
+level shifters.
 
 ### Corners
 
@@ -90,8 +99,8 @@ reads its corners from it. Liberty corners, named as the kit names them:
 | ff_n40C_1v95, ff_100C_1v95 | all (pass-gate converters dont_use) | 1.95 | 1.39 | `make corners` |
 | ss_100C_1v13, ss_n40C_1v13 | row cells as `<cell>_1v26` | 1.13 | - | `make corners` |
 | ff_n40C_1v39 | row cells as `<cell>_1v26` | 1.39 | - | `make corners` |
-| tt_025C_1v80_lv1v00, ss_n40C_1v80_lv1v00 | converters made for VDDL 1.0 V or lower (`lsdcvslv`, `lsdiode`, `lsnres`) | 1.80 | 1.00 | `make corners` |
-| tt_025C_1v80_lv0v80, ss_n40C_1v80_lv0v80 | converters made for VDDL 0.8 V or lower (the same) | 1.80 | 0.80 | `make corners` |
+| tt_025C_1v80_lv1v00, ss_n40C_1v80_lv1v00 | released converters made for VDDL 1.0 V or lower (`lsdcvslv`, `lsnres`) | 1.80 | 1.00 | `make corners` |
+| tt_025C_1v80_lv0v80, ss_n40C_1v80_lv0v80 | released converters made for VDDL 0.8 V or lower (the same) | 1.80 | 0.80 | `make corners` |
 
 `make` builds (and `make test` compares byte for byte with the committed file)
 the corner CI checks, tt_025C_1v80, the one the sky130hs platform reads. The
@@ -342,7 +351,9 @@ follows says why the main ones stand where they do.
     0.83), 2.6 to 3.6 ns at ss and sf -40 C; 0.52 to 0.61 ns at 1.26 V.
     The price is static current: `q` rises only to a diode drop below
     VDDH, so the output inverter's pfet is never quite off: 68 nW at tt,
-    1.26 V (`lsdcvs_1`: 0.34 nW).
+    1.26 V (`lsdcvs_1`: 0.34 nW); and `q`'s slow creep to VDDH makes the
+    rise delay depend on the time since the last edge (out of the release,
+    above).
   - `lsnres_{1,2,4}` (`gen/lsnres.tcl`): an nfet resistor, gated by VDDH,
     between each latch pfet and its nfet, the pfet gates taken from the
     nfet side, so a pull-down turns the other pfet on without first
@@ -360,7 +371,8 @@ follows says why the main ones stand where they do.
     0.62/0.36 ns at tt and 0.8 V, 0.36/0.18 ns at 1.26 V. Static: 143 nW
     at tt, 1.26 V (74 nW at 0.8 V): the mirror quenches after an edge, but
     its diode's tail has not died out within the characterisation's
-    window. One drive (the header says why). Its checks at 0.5 V run the
+    window, and at ss -40 C that tail moves the next rise by up to 26 %
+    (out of the release, above). One drive (the header says why). Its checks at 0.5 V run the
     sweep's 1 us period (`period_vmin`, `gen/cells.tcl`).
 
   The sizing loop of these seven stopped at an evaluation budget (goal
@@ -571,27 +583,28 @@ has been cut: the list is not empty.
 
 ## CI time
 
-`.ci/run` on a clean clone held to two cores of this machine (`taskset -c
-0,1`), 2026-12-17, 28 cells, with the extraction's resistance, ten Liberty
-corners and the ORFS proof: 2864 s (48 min), 93 passed; by stage: platform,
-cells, DRC, LVS 16 s, the simulations 571, XOR 5, the views 1808 (the tt
-characterisation and the Liberty check at ten corners), block 24, dist 4,
-ORFS 181, reports 22, the tests 216 (two workers). CI's own machine has
-measured about 11 % slower than this emulation (3221 s against 2906 s for an
-earlier state), so about 53 minutes: under the limit, with little to spare.
-The same clone before the three `lsdcvslv` cells and the per-finger pitch
-took 1463 s. Most of the difference is one cell: since the per-finger pitch
-moved `lsdcvs_4`'s latch fingers by 0.03 um, ngspice needs about 19 Newton
-iterations per time point on its extraction instead of 2.7, and its tt
-characterisation takes 1358 s instead of 34: the order of its extraction's
-elements (Known limits). `make test`
-prints the time of every stage at the end. What costs: with R and C every
-simulation is 3 to 5 times slower than with C only (`reports/extraction.md`),
-so CI characterises one Liberty corner (tt_025C_1v80; the nine others are
-`make corners`, about an hour on eight cores), and the function checks at the
-corners no report reads run on the C-only extraction; the Liberty check
-re-simulates every cell at all ten committed corners, ORFS's gcd takes about
-3 minutes, and the loop's rerun of `inv_1` from its seed about 5.
+Last measured on a clean clone held to two cores of this machine (`taskset
+-c 0,1`), 2026-12-17, before this change (28 cells, KLU, ten Liberty
+corners): 2864 s (48 min), 93 passed; by stage: platform, cells, DRC, LVS
+16 s, the simulations 571, XOR 5, the views 1808 (the tt characterisation,
+1358 s of it `lsdcvs_4`'s KLU pathology, and the Liberty check at ten
+corners), block 24, dist 4, ORFS 181, reports 22, the tests 216. CI's own
+machine has measured about 11 % slower than this emulation. This change
+moves it both ways and was not measured on two cores here: the
+pathological 1358 s are gone, but Sparse is up to 2.2 times slower than
+KLU on the large cells, and it adds seven converters (every function check,
+the tt characterisation, the block) and four Liberty corners (the Liberty
+check: 761 s for 14 corners on this machine's eight busy cores, two
+sessions at a time). `make test` prints the time of every stage, and CI's
+report gives the figure. What costs: with R and C every simulation is 3 to
+5 times slower than with C only (`reports/extraction.md`), so CI
+characterises one Liberty corner (tt_025C_1v80; the thirteen others are
+`make corners`: `make all corners` took 85 minutes on eight cores here,
+beside other runs), and the function checks
+at the corners no report reads run on the C-only extraction; the Liberty
+check re-simulates every cell at all fourteen committed corners, ORFS's gcd
+takes about 3 minutes, and the loop's rerun of `inv_1` from its seed about
+5.
 
 ## Known limits
 

@@ -4,28 +4,49 @@ Written by `reports/shortfalls.tcl` (`make shortfalls`) from the goals in `repor
 each evaluated on this checkout's measurements under `build/`. One row per goal and cell not met;
 `.ci/run` prints this list, and `make release` refuses while it holds a row.
 
-199 rows; 1740 goal checks met.
+243 rows; 2290 goal checks met.
 
 | goal | figure | cell | goal | measured | command |
 |---|---|---|---|---|---|
+| ls_rise | DCVS converter rise speed-up over the kit lsbuf_1 (extracted), tt, 10 fF | trimsizer__lsnres_1 | >= 2.00 | 1.01 | `make sim reports` |
+| ls_rise | DCVS converter rise speed-up over the kit lsbuf_1 (extracted), tt, 10 fF | trimsizer__lsnres_2 | >= 2.00 | 1.21 | `make sim reports` |
+| ls_rise | DCVS converter rise speed-up over the kit lsbuf_1 (extracted), tt, 10 fF | trimsizer__lsnres_4 | >= 2.00 | 1.02 | `make sim reports` |
 | ls_fall | DCVS converter fall speed-up over the kit lsbuf_1 (extracted), tt, 10 fF | trimsizer__lsdcvs_1 | >= 2.00 | 1.75 | `make sim reports` |
 | ls_fall | DCVS converter fall speed-up over the kit lsbuf_1 (extracted), tt, 10 fF | trimsizer__lsdcvs_2 | >= 2.00 | 1.73 | `make sim reports` |
 | ls_fall | DCVS converter fall speed-up over the kit lsbuf_1 (extracted), tt, 10 fF | trimsizer__lsdcvs_4 | >= 2.00 | 1.33 | `make sim reports` |
 | ls_fall | DCVS converter fall speed-up over the kit lsbuf_1 (extracted), tt, 10 fF | trimsizer__lsdcvslv_1 | >= 2.00 | 0.42 | `make sim reports` |
 | ls_fall | DCVS converter fall speed-up over the kit lsbuf_1 (extracted), tt, 10 fF | trimsizer__lsdcvslv_2 | >= 2.00 | 0.38 | `make sim reports` |
 | ls_fall | DCVS converter fall speed-up over the kit lsbuf_1 (extracted), tt, 10 fF | trimsizer__lsdcvslv_4 | >= 2.00 | 0.32 | `make sim reports` |
+| ls_fall | DCVS converter fall speed-up over the kit lsbuf_1 (extracted), tt, 10 fF | trimsizer__lsnres_1 | >= 2.00 | 1.72 | `make sim reports` |
+| ls_fall | DCVS converter fall speed-up over the kit lsbuf_1 (extracted), tt, 10 fF | trimsizer__lsnres_2 | >= 2.00 | 1.91 | `make sim reports` |
+| ls_fall | DCVS converter fall speed-up over the kit lsbuf_1 (extracted), tt, 10 fF | trimsizer__lsnres_4 | >= 2.00 | 1.74 | `make sim reports` |
+| ls_fall | DCVS converter fall speed-up over the kit lsbuf_1 (extracted), tt, 10 fF | trimsizer__lsdiode_1 | >= 2.00 | 0.69 | `make sim reports` |
+| ls_fall | DCVS converter fall speed-up over the kit lsbuf_1 (extracted), tt, 10 fF | trimsizer__lsdiode_2 | >= 2.00 | 0.77 | `make sim reports` |
+| ls_fall | DCVS converter fall speed-up over the kit lsbuf_1 (extracted), tt, 10 fF | trimsizer__lsdiode_4 | >= 2.00 | 0.66 | `make sim reports` |
 | ls_energy | DCVS converter energy per cycle / kit lsbuf_1 (extracted), tt, 10 fF | trimsizer__lsdcvs_1 | <= 0.50 | 0.75 | `make sim reports` |
 | ls_energy | DCVS converter energy per cycle / kit lsbuf_1 (extracted), tt, 10 fF | trimsizer__lsdcvs_2 | <= 0.50 | 0.85 | `make sim reports` |
 | ls_energy | DCVS converter energy per cycle / kit lsbuf_1 (extracted), tt, 10 fF | trimsizer__lsdcvs_4 | <= 0.50 | 0.92 | `make sim reports` |
 | ls_energy | DCVS converter energy per cycle / kit lsbuf_1 (extracted), tt, 10 fF | trimsizer__lsdcvslv_1 | <= 0.50 | 0.96 | `make sim reports` |
 | ls_energy | DCVS converter energy per cycle / kit lsbuf_1 (extracted), tt, 10 fF | trimsizer__lsdcvslv_2 | <= 0.50 | 1.04 | `make sim reports` |
 | ls_energy | DCVS converter energy per cycle / kit lsbuf_1 (extracted), tt, 10 fF | trimsizer__lsdcvslv_4 | <= 0.50 | 1.37 | `make sim reports` |
+| ls_energy | DCVS converter energy per cycle / kit lsbuf_1 (extracted), tt, 10 fF | trimsizer__lsnres_1 | <= 0.50 | 0.98 | `make sim reports` |
+| ls_energy | DCVS converter energy per cycle / kit lsbuf_1 (extracted), tt, 10 fF | trimsizer__lsnres_2 | <= 0.50 | 1.16 | `make sim reports` |
+| ls_energy | DCVS converter energy per cycle / kit lsbuf_1 (extracted), tt, 10 fF | trimsizer__lsnres_4 | <= 0.50 | 1.32 | `make sim reports` |
+| ls_energy | DCVS converter energy per cycle / kit lsbuf_1 (extracted), tt, 10 fF | trimsizer__lsdiode_1 | <= 0.50 | 0.86 | `make sim reports` |
+| ls_energy | DCVS converter energy per cycle / kit lsbuf_1 (extracted), tt, 10 fF | trimsizer__lsdiode_2 | <= 0.50 | 1.07 | `make sim reports` |
+| ls_energy | DCVS converter energy per cycle / kit lsbuf_1 (extracted), tt, 10 fF | trimsizer__lsdiode_4 | <= 0.50 | 1.57 | `make sim reports` |
 | ls_area | DCVS converter area / kit lsbuf_1 | trimsizer__lsdcvs_1 | <= 0.33 | 0.46 | `make sim reports` |
 | ls_area | DCVS converter area / kit lsbuf_1 | trimsizer__lsdcvs_2 | <= 0.33 | 0.50 | `make sim reports` |
 | ls_area | DCVS converter area / kit lsbuf_1 | trimsizer__lsdcvs_4 | <= 0.33 | 0.59 | `make sim reports` |
 | ls_area | DCVS converter area / kit lsbuf_1 | trimsizer__lsdcvslv_1 | <= 0.33 | 0.87 | `make sim reports` |
 | ls_area | DCVS converter area / kit lsbuf_1 | trimsizer__lsdcvslv_2 | <= 0.33 | 0.91 | `make sim reports` |
 | ls_area | DCVS converter area / kit lsbuf_1 | trimsizer__lsdcvslv_4 | <= 0.33 | 1.00 | `make sim reports` |
+| ls_area | DCVS converter area / kit lsbuf_1 | trimsizer__lsnres_1 | <= 0.33 | 0.87 | `make sim reports` |
+| ls_area | DCVS converter area / kit lsbuf_1 | trimsizer__lsnres_2 | <= 0.33 | 1.00 | `make sim reports` |
+| ls_area | DCVS converter area / kit lsbuf_1 | trimsizer__lsnres_4 | <= 0.33 | 1.09 | `make sim reports` |
+| ls_area | DCVS converter area / kit lsbuf_1 | trimsizer__lsdiode_1 | <= 0.33 | 1.00 | `make sim reports` |
+| ls_area | DCVS converter area / kit lsbuf_1 | trimsizer__lsdiode_2 | <= 0.33 | 1.14 | `make sim reports` |
+| ls_area | DCVS converter area / kit lsbuf_1 | trimsizer__lsdiode_4 | <= 0.33 | 1.32 | `make sim reports` |
 | corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__lspass_1 ss_100C_1v60 | PASS | swing -0.002..0.004 V of 1.60 V: FAIL (5fF: input 1 gives 0.000 V, model says 1) | `make sim` |
 | corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__lspass_2 ss_100C_1v60 | PASS | swing -0.003..0.004 V of 1.60 V: FAIL (5fF: input 1 gives 0.000 V, model says 1) | `make sim` |
 | corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__lspass_4 ss_100C_1v60 | PASS | swing -0.002..0.005 V of 1.60 V: FAIL (5fF: input 1 gives 0.001 V, model says 1) | `make sim` |
@@ -62,13 +83,36 @@ each evaluated on this checkout's measurements under `build/`. One row per goal 
 | corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__lskeep_1 fs_n40C_1v98_1v13 | PASS | swing -0.002..0.001 V of 1.98 V: FAIL (5fF: input 1 gives 0.000 V, model says 1) | `make sim` |
 | corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__lskeep_2 fs_n40C_1v98_1v13 | PASS | swing -0.002..0.001 V of 1.98 V: FAIL (5fF: input 1 gives -0.000 V, model says 1) | `make sim` |
 | corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__lskeep_4 fs_n40C_1v98_1v13 | PASS | swing -0.002..0.001 V of 1.98 V: FAIL (5fF: input 1 gives -0.000 V, model says 1) | `make sim` |
-| vddl_dcvs_0v8 | a DCVS-family converter converts from VDDL 0.8 V at every sweep corner, worst edge at tt, 10 fF | lsdcvslv_1 | 0.8 V, < 1 ns | lowest VDDL 0.8 V at every corner; 1.341 ns at tt | `make vddl` |
-| vddl_any_0v5 | a converter converts from VDDL 0.5 V at every sweep corner, worst edge at tt, 10 fF | lsdcvslv_1 | 0.5 V, < 10 ns | lowest VDDL 0.8 V at every corner; not at 0.5 V | `make vddl` |
+| vddl_dcvs_0v8 | a DCVS-family converter converts from VDDL 0.8 V at every sweep corner, worst edge at tt, 10 fF | - | 0.8 V, < 1 ns | not measured: reports/vddl.md holds no sweep of lsnres_1, lsnres_2, lsnres_4, lsdiode_1, lsdiode_2, lsdiode_4, lsmirror_1 | `make vddl` |
+| vddl_any_0v5 | a converter converts from VDDL 0.5 V at every sweep corner, worst edge at tt, 10 fF | - | 0.5 V, < 10 ns | not measured: reports/vddl.md holds no sweep of lsnres_1, lsnres_2, lsnres_4, lsdiode_1, lsdiode_2, lsdiode_4, lsmirror_1 | `make vddl` |
 | ls_half_kit | best converter's worst-edge delay / the kit lsbuf_1's (extracted), tt, 10 fF | trimsizer__lsdcvs_1 | <= 0.50 | 0.57 | `make sim reports` |
+| loop_converged | sizing loop ran to its end (no evaluation budget stopped it) | trimsizer__lsnres_1 | converged | stopped: budget of 120 evaluated points reached at level 0.10, pass 1, before wb4 | `make size CELL=<cell>` |
+| loop_converged | sizing loop ran to its end (no evaluation budget stopped it) | trimsizer__lsnres_2 | converged | stopped: budget of 85 evaluated points reached at level 0.20, pass 3, before fp4 | `make size CELL=<cell>` |
+| loop_converged | sizing loop ran to its end (no evaluation budget stopped it) | trimsizer__lsnres_4 | converged | stopped: budget of 75 evaluated points reached at level 0.20, pass 3, before nfi | `make size CELL=<cell>` |
+| loop_converged | sizing loop ran to its end (no evaluation budget stopped it) | trimsizer__lsdiode_1 | converged | stopped: budget of 115 evaluated points reached at level 0.05, pass 1, before ld3 | `make size CELL=<cell>` |
+| loop_converged | sizing loop ran to its end (no evaluation budget stopped it) | trimsizer__lsdiode_2 | converged | stopped: budget of 68 evaluated points reached at level 0.20, pass 2, before wp4 | `make size CELL=<cell>` |
+| loop_converged | sizing loop ran to its end (no evaluation budget stopped it) | trimsizer__lsdiode_4 | converged | stopped: budget of 70 evaluated points reached at level 0.10, pass 1, before wp3 | `make size CELL=<cell>` |
+| loop_converged | sizing loop ran to its end (no evaluation budget stopped it) | trimsizer__lsmirror_1 | converged | stopped: budget of 100 evaluated points reached at level 0.10, pass 2, before f3 | `make size CELL=<cell>` |
+| lib_accuracy | Liberty table against the bench's re-simulation off the index, worst point per cell, corner and arc | trimsizer__lsdiode_1 tt_025C_1v80 cell_rise | <= 3 % | 4.3 % at 0.045ns/7.0fF | `make libcheck` |
+| lib_accuracy | Liberty table against the bench's re-simulation off the index, worst point per cell, corner and arc | trimsizer__lsdiode_1 tt_025C_1v80 internal_energy | <= 3 % | 4.6 % at 0.045ns/7.0fF | `make libcheck` |
+| lib_accuracy | Liberty table against the bench's re-simulation off the index, worst point per cell, corner and arc | trimsizer__lsdiode_2 tt_025C_1v80 cell_rise | <= 3 % | 4.0 % at 0.045ns/14.0fF | `make libcheck` |
+| lib_accuracy | Liberty table against the bench's re-simulation off the index, worst point per cell, corner and arc | trimsizer__lsdiode_2 tt_025C_1v80 internal_energy | <= 3 % | 4.6 % at 0.045ns/14.0fF | `make libcheck` |
+| lib_accuracy | Liberty table against the bench's re-simulation off the index, worst point per cell, corner and arc | trimsizer__lsdiode_4 tt_025C_1v80 cell_rise | <= 3 % | 4.2 % at 0.045ns/28.0fF | `make libcheck` |
+| lib_accuracy | Liberty table against the bench's re-simulation off the index, worst point per cell, corner and arc | trimsizer__lsdiode_4 tt_025C_1v80 internal_energy | <= 3 % | 4.0 % at 0.045ns/28.0fF | `make libcheck` |
+| lib_accuracy | Liberty table against the bench's re-simulation off the index, worst point per cell, corner and arc | trimsizer__lsmirror_1 tt_025C_1v80 cell_rise | <= 3 % | 9.1 % at 0.045ns/7.0fF | `make libcheck` |
 | lib_accuracy | Liberty table against the bench's re-simulation off the index, worst point per cell, corner and arc | trimsizer__inv_2 tt_100C_1v80 internal_energy | <= 3 % | 3.2 % at 0.700ns/90.0fF | `make libcheck` |
 | lib_accuracy | Liberty table against the bench's re-simulation off the index, worst point per cell, corner and arc | trimsizer__inv_4 tt_100C_1v80 internal_energy | <= 3 % | 3.1 % at 0.700ns/180.0fF | `make libcheck` |
+| lib_accuracy | Liberty table against the bench's re-simulation off the index, worst point per cell, corner and arc | trimsizer__lsdiode_1 tt_100C_1v80 internal_energy | <= 3 % | 3.2 % at 0.045ns/7.0fF | `make libcheck` |
 | lib_accuracy | Liberty table against the bench's re-simulation off the index, worst point per cell, corner and arc | trimsizer__inv_2 ff_n40C_1v95 internal_energy | <= 3 % | 3.2 % at 0.700ns/90.0fF | `make libcheck` |
 | lib_accuracy | Liberty table against the bench's re-simulation off the index, worst point per cell, corner and arc | trimsizer__inv_4 ff_n40C_1v95 internal_energy | <= 3 % | 3.1 % at 0.700ns/180.0fF | `make libcheck` |
+| lib_accuracy | Liberty table against the bench's re-simulation off the index, worst point per cell, corner and arc | trimsizer__lsdiode_1 ff_n40C_1v95 cell_rise | <= 3 % | 3.9 % at 0.045ns/7.0fF | `make libcheck` |
+| lib_accuracy | Liberty table against the bench's re-simulation off the index, worst point per cell, corner and arc | trimsizer__lsdiode_1 ff_n40C_1v95 internal_energy | <= 3 % | 3.7 % at 0.045ns/7.0fF | `make libcheck` |
+| lib_accuracy | Liberty table against the bench's re-simulation off the index, worst point per cell, corner and arc | trimsizer__lsdiode_2 ff_n40C_1v95 cell_rise | <= 3 % | 3.4 % at 0.045ns/14.0fF | `make libcheck` |
+| lib_accuracy | Liberty table against the bench's re-simulation off the index, worst point per cell, corner and arc | trimsizer__lsdiode_2 ff_n40C_1v95 internal_energy | <= 3 % | 3.8 % at 0.045ns/14.0fF | `make libcheck` |
+| lib_accuracy | Liberty table against the bench's re-simulation off the index, worst point per cell, corner and arc | trimsizer__lsdiode_4 ff_n40C_1v95 cell_rise | <= 3 % | 3.5 % at 0.045ns/28.0fF | `make libcheck` |
+| lib_accuracy | Liberty table against the bench's re-simulation off the index, worst point per cell, corner and arc | trimsizer__lsdiode_4 ff_n40C_1v95 internal_energy | <= 3 % | 3.2 % at 0.045ns/28.0fF | `make libcheck` |
+| lib_accuracy | Liberty table against the bench's re-simulation off the index, worst point per cell, corner and arc | trimsizer__lsmirror_1 ff_n40C_1v95 cell_rise | <= 3 % | 6.1 % at 0.045ns/7.0fF | `make libcheck` |
+| lib_accuracy | Liberty table against the bench's re-simulation off the index, worst point per cell, corner and arc | trimsizer__lsmirror_1 ff_n40C_1v95 internal_energy | <= 3 % | 3.2 % at 0.700ns/45.0fF | `make libcheck` |
 | lib_accuracy | Liberty table against the bench's re-simulation off the index, worst point per cell, corner and arc | trimsizer__inv_2 ff_100C_1v95 internal_energy | <= 3 % | 3.2 % at 0.700ns/90.0fF | `make libcheck` |
 | lib_accuracy | Liberty table against the bench's re-simulation off the index, worst point per cell, corner and arc | trimsizer__inv_4 ff_100C_1v95 internal_energy | <= 3 % | 3.2 % at 0.700ns/180.0fF | `make libcheck` |
 | lib_accuracy | Liberty table against the bench's re-simulation off the index, worst point per cell, corner and arc | trimsizer__inv_8 ff_100C_1v95 internal_energy | <= 3 % | 3.1 % at 0.700ns/360.0fF | `make libcheck` |

@@ -50,10 +50,10 @@ Peers: sky130_fd_sc_hd__tt_025C_1v80.lib; sky130_fd_sc_hs__tt_025C_1v80.lib.
 | trimsizer__lsnres_1 | 314 | 131.3 | hd__lpflow_lsbuf_lh_hl_isowell_tap_1 | 275 | 147.5 | 1.14 | 0.89 | - | - | - | - |
 | trimsizer__lsnres_2 | 260 | 155.1 | hd__lpflow_lsbuf_lh_hl_isowell_tap_2 | 242 | 157.5 | 1.07 | 0.98 | - | - | - | - |
 | trimsizer__lsnres_4 | 306 | 177.2 | hd__lpflow_lsbuf_lh_hl_isowell_tap_4 | 254 | 177.1 | 1.20 | 1.00 | - | - | - | - |
-| trimsizer__lsdiode_1 | 582 | 115.3 | hd__lpflow_lsbuf_lh_hl_isowell_tap_1 | 275 | 147.5 | 2.12 | 0.78 | - | - | - | - |
-| trimsizer__lsdiode_2 | 522 | 142.1 | hd__lpflow_lsbuf_lh_hl_isowell_tap_2 | 242 | 157.5 | 2.16 | 0.90 | - | - | - | - |
-| trimsizer__lsdiode_4 | 609 | 208.2 | hd__lpflow_lsbuf_lh_hl_isowell_tap_4 | 254 | 177.1 | 2.40 | 1.18 | - | - | - | - |
-| trimsizer__lsmirror_1 | 391 | 122.3 | hd__lpflow_lsbuf_lh_hl_isowell_tap_1 | 275 | 147.5 | 1.42 | 0.83 | - | - | - | - |
+| trimsizer__lsdiode_1 \* | 582 | 115.3 | hd__lpflow_lsbuf_lh_hl_isowell_tap_1 | 275 | 147.5 | 2.12 | 0.78 | - | - | - | - |
+| trimsizer__lsdiode_2 \* | 522 | 142.1 | hd__lpflow_lsbuf_lh_hl_isowell_tap_2 | 242 | 157.5 | 2.16 | 0.90 | - | - | - | - |
+| trimsizer__lsdiode_4 \* | 609 | 208.2 | hd__lpflow_lsbuf_lh_hl_isowell_tap_4 | 254 | 177.1 | 2.40 | 1.18 | - | - | - | - |
+| trimsizer__lsmirror_1 \* | 391 | 122.3 | hd__lpflow_lsbuf_lh_hl_isowell_tap_1 | 275 | 147.5 | 1.42 | 0.83 | - | - | - | - |
 
 ## ss_100C_1v60 (ss, 100 C, VPWR 1.60 V, converters from VDDL 1.13 V)
 
@@ -86,10 +86,6 @@ Peers: sky130_fd_sc_hd__ss_100C_1v60.lib; no sky130hs Liberty at this corner.
 | trimsizer__lsnres_1 | 521 | 108.0 | hd__lpflow_lsbuf_lh_hl_isowell_tap_1 | 473 | 120.2 | 1.10 | 0.90 | - | - | - | - |
 | trimsizer__lsnres_2 | 430 | 128.1 | hd__lpflow_lsbuf_lh_hl_isowell_tap_2 | 422 | 128.5 | 1.02 | 1.00 | - | - | - | - |
 | trimsizer__lsnres_4 | 484 | 143.7 | hd__lpflow_lsbuf_lh_hl_isowell_tap_4 | 449 | 144.9 | 1.08 | 0.99 | - | - | - | - |
-| trimsizer__lsdiode_1 | 1014 | 95.9 | hd__lpflow_lsbuf_lh_hl_isowell_tap_1 | 473 | 120.2 | 2.14 | 0.80 | - | - | - | - |
-| trimsizer__lsdiode_2 | 899 | 117.4 | hd__lpflow_lsbuf_lh_hl_isowell_tap_2 | 422 | 128.5 | 2.13 | 0.91 | - | - | - | - |
-| trimsizer__lsdiode_4 | 1031 | 170.0 | hd__lpflow_lsbuf_lh_hl_isowell_tap_4 | 449 | 144.9 | 2.30 | 1.17 | - | - | - | - |
-| trimsizer__lsmirror_1 | 741 | 103.0 | hd__lpflow_lsbuf_lh_hl_isowell_tap_1 | 473 | 120.2 | 1.57 | 0.86 | - | - | - | - |
 
 ## tt_025C_1v26 (tt, 25 C, VPWR 1.26 V)
 
@@ -151,10 +147,10 @@ Peers: sky130_fd_sc_hd__tt_100C_1v80.lib; sky130_fd_sc_hs__tt_100C_1v80.lib.
 | trimsizer__lsnres_1 | 356 | 140.4 | hd__lpflow_lsbuf_lh_hl_isowell_tap_1 | 278 | 151.9 | 1.28 | 0.92 | - | - | - | - |
 | trimsizer__lsnres_2 | 284 | 167.2 | hd__lpflow_lsbuf_lh_hl_isowell_tap_2 | 246 | 162.4 | 1.16 | 1.03 | - | - | - | - |
 | trimsizer__lsnres_4 | 343 | 195.8 | hd__lpflow_lsbuf_lh_hl_isowell_tap_4 | 260 | 183.6 | 1.32 | 1.07 | - | - | - | - |
-| trimsizer__lsdiode_1 | 553 | 136.9 | hd__lpflow_lsbuf_lh_hl_isowell_tap_1 | 278 | 151.9 | 1.99 | 0.90 | - | - | - | - |
-| trimsizer__lsdiode_2 | 494 | 173.6 | hd__lpflow_lsbuf_lh_hl_isowell_tap_2 | 246 | 162.4 | 2.01 | 1.07 | - | - | - | - |
-| trimsizer__lsdiode_4 | 570 | 264.8 | hd__lpflow_lsbuf_lh_hl_isowell_tap_4 | 260 | 183.6 | 2.20 | 1.44 | - | - | - | - |
-| trimsizer__lsmirror_1 | 363 | 138.5 | hd__lpflow_lsbuf_lh_hl_isowell_tap_1 | 278 | 151.9 | 1.31 | 0.91 | - | - | - | - |
+| trimsizer__lsdiode_1 \* | 553 | 136.9 | hd__lpflow_lsbuf_lh_hl_isowell_tap_1 | 278 | 151.9 | 1.99 | 0.90 | - | - | - | - |
+| trimsizer__lsdiode_2 \* | 494 | 173.6 | hd__lpflow_lsbuf_lh_hl_isowell_tap_2 | 246 | 162.4 | 2.01 | 1.07 | - | - | - | - |
+| trimsizer__lsdiode_4 \* | 570 | 264.8 | hd__lpflow_lsbuf_lh_hl_isowell_tap_4 | 260 | 183.6 | 2.20 | 1.44 | - | - | - | - |
+| trimsizer__lsmirror_1 \* | 363 | 138.5 | hd__lpflow_lsbuf_lh_hl_isowell_tap_1 | 278 | 151.9 | 1.31 | 0.91 | - | - | - | - |
 
 ## ss_n40C_1v60 (ss, -40 C, VPWR 1.60 V, converters from VDDL 1.13 V)
 
@@ -187,10 +183,6 @@ Peers: sky130_fd_sc_hd__ss_n40C_1v60.lib; no sky130hs Liberty at this corner.
 | trimsizer__lsnres_1 | 428 | 96.1 | hd__lpflow_lsbuf_lh_hl_isowell_tap_1 | 572 | 112.0 | 0.75 | 0.86 | - | - | - | - |
 | trimsizer__lsnres_2 | 369 | 113.3 | hd__lpflow_lsbuf_lh_hl_isowell_tap_2 | 480 | 119.5 | 0.77 | 0.95 | - | - | - | - |
 | trimsizer__lsnres_4 | 410 | 127.9 | hd__lpflow_lsbuf_lh_hl_isowell_tap_4 | 524 | 134.9 | 0.78 | 0.95 | - | - | - | - |
-| trimsizer__lsdiode_1 | 1869 | 74.6 | hd__lpflow_lsbuf_lh_hl_isowell_tap_1 | 572 | 112.0 | 3.27 | 0.67 | - | - | - | - |
-| trimsizer__lsdiode_2 | 1700 | 87.1 | hd__lpflow_lsbuf_lh_hl_isowell_tap_2 | 480 | 119.5 | 3.54 | 0.73 | - | - | - | - |
-| trimsizer__lsdiode_4 | 2059 | 115.9 | hd__lpflow_lsbuf_lh_hl_isowell_tap_4 | 524 | 134.9 | 3.93 | 0.86 | - | - | - | - |
-| trimsizer__lsmirror_1 | 1487 | 78.0 | hd__lpflow_lsbuf_lh_hl_isowell_tap_1 | 572 | 112.0 | 2.60 | 0.70 | - | - | - | - |
 
 ## ff_n40C_1v95 (ff, -40 C, VPWR 1.95 V, converters from VDDL 1.39 V)
 
@@ -229,10 +221,10 @@ Peers: sky130_fd_sc_hd__ff_n40C_1v95.lib; no sky130hs Liberty at this corner.
 | trimsizer__lsnres_1 | 226 | 150.9 | hd__lpflow_lsbuf_lh_hl_isowell_tap_1 | 194 | 173.2 | 1.17 | 0.87 | - | - | - | - |
 | trimsizer__lsnres_2 | 188 | 178.4 | hd__lpflow_lsbuf_lh_hl_isowell_tap_2 | 169 | 184.0 | 1.11 | 0.97 | - | - | - | - |
 | trimsizer__lsnres_4 | 219 | 206.9 | hd__lpflow_lsbuf_lh_hl_isowell_tap_4 | 176 | 206.5 | 1.25 | 1.00 | - | - | - | - |
-| trimsizer__lsdiode_1 | 368 | 134.0 | hd__lpflow_lsbuf_lh_hl_isowell_tap_1 | 194 | 173.2 | 1.90 | 0.77 | - | - | - | - |
-| trimsizer__lsdiode_2 | 333 | 166.0 | hd__lpflow_lsbuf_lh_hl_isowell_tap_2 | 169 | 184.0 | 1.97 | 0.90 | - | - | - | - |
-| trimsizer__lsdiode_4 | 388 | 247.8 | hd__lpflow_lsbuf_lh_hl_isowell_tap_4 | 176 | 206.5 | 2.21 | 1.20 | - | - | - | - |
-| trimsizer__lsmirror_1 | 242 | 141.0 | hd__lpflow_lsbuf_lh_hl_isowell_tap_1 | 194 | 173.2 | 1.25 | 0.81 | - | - | - | - |
+| trimsizer__lsdiode_1 \* | 368 | 134.0 | hd__lpflow_lsbuf_lh_hl_isowell_tap_1 | 194 | 173.2 | 1.90 | 0.77 | - | - | - | - |
+| trimsizer__lsdiode_2 \* | 333 | 166.0 | hd__lpflow_lsbuf_lh_hl_isowell_tap_2 | 169 | 184.0 | 1.97 | 0.90 | - | - | - | - |
+| trimsizer__lsdiode_4 \* | 388 | 247.8 | hd__lpflow_lsbuf_lh_hl_isowell_tap_4 | 176 | 206.5 | 2.21 | 1.20 | - | - | - | - |
+| trimsizer__lsmirror_1 \* | 242 | 141.0 | hd__lpflow_lsbuf_lh_hl_isowell_tap_1 | 194 | 173.2 | 1.25 | 0.81 | - | - | - | - |
 
 ## ff_100C_1v95 (ff, 100 C, VPWR 1.95 V, converters from VDDL 1.39 V)
 
@@ -271,10 +263,10 @@ Peers: sky130_fd_sc_hd__ff_100C_1v95.lib; no sky130hs Liberty at this corner.
 | trimsizer__lsnres_1 | 277 | 171.5 | hd__lpflow_lsbuf_lh_hl_isowell_tap_1 | 195 | 186.2 | 1.42 | 0.92 | - | - | - | - |
 | trimsizer__lsnres_2 | 218 | 206.6 | hd__lpflow_lsbuf_lh_hl_isowell_tap_2 | 174 | 199.0 | 1.25 | 1.04 | - | - | - | - |
 | trimsizer__lsnres_4 | 273 | 254.3 | hd__lpflow_lsbuf_lh_hl_isowell_tap_4 | 183 | 228.8 | 1.49 | 1.11 | - | - | - | - |
-| trimsizer__lsdiode_1 | 372 | 182.4 | hd__lpflow_lsbuf_lh_hl_isowell_tap_1 | 195 | 186.2 | 1.91 | 0.98 | - | - | - | - |
-| trimsizer__lsdiode_2 | 334 | 237.0 | hd__lpflow_lsbuf_lh_hl_isowell_tap_2 | 174 | 199.0 | 1.92 | 1.19 | - | - | - | - |
-| trimsizer__lsdiode_4 | 386 | 377.7 | hd__lpflow_lsbuf_lh_hl_isowell_tap_4 | 183 | 228.8 | 2.11 | 1.65 | - | - | - | - |
-| trimsizer__lsmirror_1 | 237 | 169.3 | hd__lpflow_lsbuf_lh_hl_isowell_tap_1 | 195 | 186.2 | 1.21 | 0.91 | - | - | - | - |
+| trimsizer__lsdiode_1 \* | 372 | 182.4 | hd__lpflow_lsbuf_lh_hl_isowell_tap_1 | 195 | 186.2 | 1.91 | 0.98 | - | - | - | - |
+| trimsizer__lsdiode_2 \* | 334 | 237.0 | hd__lpflow_lsbuf_lh_hl_isowell_tap_2 | 174 | 199.0 | 1.92 | 1.19 | - | - | - | - |
+| trimsizer__lsdiode_4 \* | 386 | 377.7 | hd__lpflow_lsbuf_lh_hl_isowell_tap_4 | 183 | 228.8 | 2.11 | 1.65 | - | - | - | - |
+| trimsizer__lsmirror_1 \* | 237 | 169.3 | hd__lpflow_lsbuf_lh_hl_isowell_tap_1 | 195 | 186.2 | 1.21 | 0.91 | - | - | - | - |
 
 ## ss_100C_1v13 (ss, 100 C, VPWR 1.13 V)
 
@@ -357,10 +349,6 @@ Peers: no sky130_fd_sc_hd Liberty at this corner; no sky130hs Liberty at this co
 | trimsizer__lsnres_1 | 364 | 128.4 | - | - | - | - | - | - | - | - | - |
 | trimsizer__lsnres_2 | 310 | 151.8 | - | - | - | - | - | - | - | - | - |
 | trimsizer__lsnres_4 | 351 | 174.4 | - | - | - | - | - | - | - | - | - |
-| trimsizer__lsdiode_1 | 652 | 114.7 | - | - | - | - | - | - | - | - | - |
-| trimsizer__lsdiode_2 | 594 | 143.1 | - | - | - | - | - | - | - | - | - |
-| trimsizer__lsdiode_4 | 687 | 209.7 | - | - | - | - | - | - | - | - | - |
-| trimsizer__lsmirror_1 | 496 | 124.6 | - | - | - | - | - | - | - | - | - |
 
 ## ss_n40C_1v80_lv1v00 (ss, -40 C, VPWR 1.80 V, converters from VDDL 1.00 V)
 
@@ -374,10 +362,6 @@ Peers: no sky130_fd_sc_hd Liberty at this corner; no sky130hs Liberty at this co
 | trimsizer__lsnres_1 | 498 | 124.7 | - | - | - | - | - | - | - | - | - |
 | trimsizer__lsnres_2 | 472 | 146.6 | - | - | - | - | - | - | - | - | - |
 | trimsizer__lsnres_4 | 499 | 165.2 | - | - | - | - | - | - | - | - | - |
-| trimsizer__lsdiode_1 | 1210 | 94.7 | - | - | - | - | - | - | - | - | - |
-| trimsizer__lsdiode_2 | 1116 | 113.0 | - | - | - | - | - | - | - | - | - |
-| trimsizer__lsdiode_4 | 1328 | 154.9 | - | - | - | - | - | - | - | - | - |
-| trimsizer__lsmirror_1 | 961 | 104.7 | - | - | - | - | - | - | - | - | - |
 
 ## tt_025C_1v80_lv0v80 (tt, 25 C, VPWR 1.80 V, converters from VDDL 0.80 V)
 
@@ -391,10 +375,6 @@ Peers: no sky130_fd_sc_hd Liberty at this corner; no sky130hs Liberty at this co
 | trimsizer__lsnres_1 | 703 | 133.5 | - | - | - | - | - | - | - | - | - |
 | trimsizer__lsnres_2 | 653 | 157.4 | - | - | - | - | - | - | - | - | - |
 | trimsizer__lsnres_4 | 693 | 188.6 | - | - | - | - | - | - | - | - | - |
-| trimsizer__lsdiode_1 | 881 | 116.5 | - | - | - | - | - | - | - | - | - |
-| trimsizer__lsdiode_2 | 831 | 149.2 | - | - | - | - | - | - | - | - | - |
-| trimsizer__lsdiode_4 | 939 | 220.1 | - | - | - | - | - | - | - | - | - |
-| trimsizer__lsmirror_1 | 630 | 122.2 | - | - | - | - | - | - | - | - | - |
 
 ## ss_n40C_1v80_lv0v80 (ss, -40 C, VPWR 1.80 V, converters from VDDL 0.80 V)
 
@@ -408,8 +388,4 @@ Peers: no sky130_fd_sc_hd Liberty at this corner; no sky130hs Liberty at this co
 | trimsizer__lsnres_1 | 3279 | 185.1 | - | - | - | - | - | - | - | - | - |
 | trimsizer__lsnres_2 | 2965 | 190.3 | - | - | - | - | - | - | - | - | - |
 | trimsizer__lsnres_4 | 3332 | 249.8 | - | - | - | - | - | - | - | - | - |
-| trimsizer__lsdiode_1 | 2648 | 106.2 | - | - | - | - | - | - | - | - | - |
-| trimsizer__lsdiode_2 | 2592 | 140.6 | - | - | - | - | - | - | - | - | - |
-| trimsizer__lsdiode_4 | 2990 | 185.5 | - | - | - | - | - | - | - | - | - |
-| trimsizer__lsmirror_1 | 1189 | 102.2 | - | - | - | - | - | - | - | - | - |
 
