@@ -374,7 +374,8 @@ proc stage::flavour_of {t p k} {
 # the narrowest finger (um) of width k at point p: its flavour's
 proc stage::wmin_of {t p k} {
     set fl [flavour_of $t $p $k]
-    if {$fl eq ""} { set fl [lindex [tpl::flavours [dict get [param $t $k] dev]] 0] }
+    set kind [dict get [param $t $k] dev]
+    if {$fl ni [tpl::flavours $kind]} { set fl [lindex [tpl::flavours $kind] 0] }
     return [tpl::flavour $fl wmin]
 }
 # the defaults of a table (every row, optional ones included)
@@ -459,7 +460,9 @@ proc stage::check_w {who p k kind nfk wx {fl ""}} {
     set w [dict get $p $k]
     set nf [expr {$nfk eq "" ? 1 : [dict get $p $nfk]}]
     set over [expr {$nfk eq "" ? "in one finger" : "over $nfk = $nf fingers"}]
-    set model [expr {$fl eq "" ? [lindex [tpl::flavours $kind] 0] : $fl}]
+    # an unknown flavour is check_fl's to name; the width is held to the
+    # kind's default meanwhile
+    set model [expr {$fl in [tpl::flavours $kind] ? $fl : [lindex [tpl::flavours $kind] 0]}]
     set wmin [tpl::flavour $model wmin]
     if {![tpl::on_grid $w]} {
         error "$who: parameter '$k' = $w is off the [tpl::grid] um manufacturing grid"

@@ -13,6 +13,9 @@ test views_footprints_make_each_cell_equivalent_only_to_its_own_family {
     set hs $::env(FLOW_HOME)/platforms/sky130hs
     set ks {}
     foreach k [corners::names] {
+        # (not the low-VDDL corners: the same converter names as tt_025C_1v80,
+        # and STA binds one Liberty cell per name)
+        if {[dict exists [corners::get $k] lv]} continue
         if {[string match tt_025C_* $k] && [file exists $root/lib/trimsizer__$k.lib]} { lappend ks $k }
     }
     t::assert {[llength $ks] >= 2} "no committed tt Liberty pair in lib/"
