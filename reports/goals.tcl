@@ -196,6 +196,16 @@ goals::goal ls_half_kit "best converter's worst-edge delay / the kit lsbuf_1's (
     return [list [list $best [format %.2f $br] [expr {$br <= 0.5}]]]
 }
 
+# the whole record of a cell's sizing file (sizing/<cell>.tcl), read in a
+# safe interpreter as the loop writes it
+proc goals::sizing {c} {
+    set i [interp create -safe]
+    $i invokehidden source $::root/sizing/$c.tcl
+    set s [$i eval {set sizing}]
+    interp delete $i
+    return $s
+}
+
 # ---- every cell sized by a search that ran to its end --------------------
 # A search stopped by an evaluation budget (loop/size.tcl -budget: the
 # sizing file's 'stopped') is a best point so far, not the loop's result
@@ -205,11 +215,7 @@ goals::goal loop_converged "sizing loop ran to its end (no evaluation budget sto
     "make size CELL=<cell>" {
     set rows {}
     foreach c [cells::names] {
-        set f $::root/sizing/$c.tcl
-        set i [interp create -safe]
-        $i invokehidden source $f
-        set sz [$i eval {set sizing}]
-        interp delete $i
+        set sz [sizing $c]
         if {[dict exists $sz stopped] && ![string match "no:*" [dict get $sz stopped]]} {
             lappend rows [list $c "stopped: [dict get $sz stopped]" 0]
         } else {
@@ -313,12 +319,8 @@ proc goals::row_points {} {
 # what bounds a row cell's sizing, as its loop record shows it at the
 # result: the area bound reached, the input capacitance at its bound
 proc goals::binding {c} {
-    set f $::root/sizing/$c.tcl
-    if {![file exists $f]} { return "" }
-    set i [interp create -safe]
-    $i invokehidden source $f
-    set s [$i eval {set sizing}]
-    interp delete $i
+    if {![file exists $::root/sizing/$c.tcl]} { return "" }
+    set s [sizing $c]
     set b {}
     if {[dict get $s result_eval sites] >= [dict get $s bound_sites]} {
         lappend b "area bound [dict get $s bound_sites] sites reached"
