@@ -12,6 +12,18 @@ B        := build
 TS_ROOT  := $(CURDIR)
 export TS_ROOT
 
+# parallel jobs: the machine's core count (nproc) unless make -jN names
+# them; every ngspice session runs one thread (sim::spiceinit), so N jobs
+# keep N cores busy.  The results do not depend on N: every session holds
+# one cell at one corner, in a run folder of its own.
+NPROC := $(shell nproc)
+ifeq ($(filter -j%,$(MAKEFLAGS)),)
+MAKEFLAGS += -j$(NPROC)
+$(info make: $(NPROC) parallel jobs (nproc))
+endif
+TS_JOBS := $(or $(patsubst -j%,%,$(filter -j%,$(MAKEFLAGS))),$(NPROC))
+export TS_JOBS
+
 MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC    := magic -dnull -noconsole -rcfile $(MAGICRC)
 NETGEN   := netgen -batch
@@ -89,31 +101,35 @@ $(B)/lvs_out/lvs.ok: $(B)/cells.ok checks/lvs.tcl $(CDL)
 	@! grep -q FAIL $(B)/lvs_out/summary.txt || { grep FAIL $(B)/lvs_out/summary.txt; exit 1; }
 	@touch $@
 
-# 5. post-layout simulation against the Verilog model: every cell at every
-#    corner of char/corners.tcl that holds its kind (function, full swing),
-#    one ngspice session per kind and corner, parallel under make -j; a cell
-#    out of the release (gen/cells.tcl) that fails is a row of the goal
-#    corner_function, not a stop
-SIM_DEPS    := $(B)/cells.ok sim/bench.tcl sim/postlayout.tcl sim/function.tcl char/corners.tcl gen/cells.tcl lib/trimsizer.v
-ROW_CHECKS  := $(shell $(TCLSH) char/list.tcl -corners checks row)
-LS_CHECKS   := $(shell $(TCLSH) char/list.tcl -corners checks ls)
-sim: $(B)/sim/rowcells.ok $(B)/sim/lscells.ok $(B)/sim/wellplan.ok $(B)/kitls/kitls.ok $(B)/sim/lsdrive.ok \
+# 5. post-layout simulation against the Verilog model, after R and C
+#    extraction: every cell at the corners of char/corners.tcl that every
+#    landing checks (its `ci` kinds: tt and ss, and ss at -40 C for
+#    converters), one ngspice session per cell and corner (a job of its
+#    own under make -j); the other corners are `make signoff`'s.  A cell out
+#    of the release (gen/cells.tcl) that fails is a row of the goal
+#    corner_function, not a stop; a released cell that fails stops the
+#    collection.
+SIM_DEPS    := $(B)/cells.ok sim/bench.tcl sim/postlayout.tcl sim/function.tcl char/corners.tcl gen/cells.tcl $(B)/sim/models.txt
+# the function models the checks read from lib/trimsizer.v (its assign lines,
+# not its delays): rewritten only when they change
+$(B)/sim/models.txt: lib/trimsizer.v sim/function.tcl
+	$(TCLSH) sim/function.tcl -models $@
+CHECKS_CI   := $(shell $(TCLSH) char/list.tcl -checks ci)
+CHECKS_SO   := $(shell $(TCLSH) char/list.tcl -checks signoff)
+sim: $(B)/sim/rowcells.ok $(B)/sim/lscells.ok $(B)/sim/wellplan.ok $(B)/kitls/kitls.ok \
      $(B)/sim/pexc/pexc.ok $(B)/sim/points.ok $(B)/sim/hspeers.ok
-$(B)/sim/rowcells.%.check.txt: $(SIM_DEPS)
-	$(TCLSH) sim/postlayout.tcl row -part $*
-$(B)/sim/lscells.%.check.txt: $(SIM_DEPS)
-	$(TCLSH) sim/postlayout.tcl ls -part $*
-$(B)/sim/rowcells.ok: $(patsubst %,$(B)/sim/rowcells.%.check.txt,$(ROW_CHECKS))
-	$(TCLSH) sim/postlayout.tcl row -collect
-	@touch $@
-$(B)/sim/lscells.ok: $(patsubst %,$(B)/sim/lscells.%.check.txt,$(LS_CHECKS))
-	$(TCLSH) sim/postlayout.tcl ls -collect
+# one cell at one corner: build/sim/cell/<corner>/<cell>.tcl
+$(B)/sim/cell/%.tcl: $(SIM_DEPS)
+	@$(TCLSH) sim/postlayout.tcl -cell $(subst /, ,$*)
+$(B)/sim/rowcells.ok $(B)/sim/lscells.ok: $(B)/sim/%cells.ok: $(patsubst %,$(B)/sim/cell/%.tcl,$(CHECKS_CI))
+	$(TCLSH) sim/postlayout.tcl $* -collect ci
 	@touch $@
 # the same bench at tt on the extraction with parasitic C only, for
 # reports/extraction.md (what the resistance changes)
-$(B)/sim/pexc/pexc.ok: $(B)/cells.ok sim/bench.tcl sim/postlayout.tcl sim/function.tcl lib/trimsizer.v
-	TS_PEX=$(CURDIR)/$(B)/pexc TS_OUT=$(CURDIR)/$(B)/sim/pexc $(TCLSH) sim/postlayout.tcl row tt
-	TS_PEX=$(CURDIR)/$(B)/pexc TS_OUT=$(CURDIR)/$(B)/sim/pexc $(TCLSH) sim/postlayout.tcl ls tt
+$(B)/sim/pexc/pexc.ok: $(B)/sim/pexc/row.ok $(B)/sim/pexc/ls.ok
+	@touch $@
+$(B)/sim/pexc/row.ok $(B)/sim/pexc/ls.ok: $(B)/sim/pexc/%.ok: $(SIM_DEPS)
+	TS_PEX=$(CURDIR)/$(B)/pexc TS_OUT=$(CURDIR)/$(B)/sim/pexc/$* $(TCLSH) sim/postlayout.tcl $* tt
 	@touch $@
 # row cells at tt at more points for reports/rowcells.md and the goal
 # row_vs_hs: input slew 70 and 300 ps, 10 fF and 4 and 16 times the cell's
@@ -130,13 +146,8 @@ $(B)/sim/hspeers.ok: sim/hspeers.tcl sim/kitls_extract.tcl gen/magicrun.tcl sim/
 	$(TCLSH) sim/hspeers.tcl
 	@touch $@
 # the well plan's measurement (DCVS: VDDL pfet body at VPB vs at VDDL)
-$(B)/sim/wellplan.ok: $(B)/cells.ok sim/wellplan.tcl sim/bench.tcl sim/function.tcl lib/trimsizer.v
+$(B)/sim/wellplan.ok: $(B)/cells.ok sim/wellplan.tcl sim/bench.tcl sim/function.tcl $(B)/sim/models.txt
 	$(TCLSH) sim/wellplan.tcl
-	@touch $@
-# what drive a converter's input needs (series resistance, our inverters
-# at 1.26 V): the pass-gate converters' input fights their keeper
-$(B)/sim/lsdrive.ok: $(B)/cells.ok sim/lsdrive.tcl sim/bench.tcl
-	$(TCLSH) sim/lsdrive.tcl tt ss
 	@touch $@
 # the peer: the kit's level shifter from its netlist and its extracted GDS
 $(B)/kitls/kitls.ok: sim/kitls.tcl sim/kitls_extract.tcl gen/magicrun.tcl sim/bench.tcl gen/pexcheck.tcl
@@ -154,8 +165,7 @@ $(B)/xor/xor.ok: $(B)/cells.ok checks/xor.drc checks/xor.tcl
 #    tt Liberty's delays.  Built in build/views; `make update-views` copies
 #    them to lib/ (committed; the tests compare the two byte for byte).
 #    The corners are the table char/corners.tcl: `make` builds its "ci"
-#    corners, `make corners` every Liberty corner (the others are
-#    characterised outside CI and committed; `make update-corners` copies
+#    corners; `make signoff` the others (outside CI, committed: it copies
 #    them to lib/).
 CORNERS     := $(shell $(TCLSH) char/list.tcl -corners ci)
 ALL_CORNERS := $(shell $(TCLSH) char/list.tcl -corners all)
@@ -169,10 +179,8 @@ views: lib/trimsizer.v $(B)/views/trimsizer.lef $(B)/views/lefcheck.ok char libc
 
 char: $(VIEW_LIBS) reports/characterisation.md
 
-.PHONY: corners update-corners
-corners: $(ALL_LIBS)
 
-lib/trimsizer.v: char/verilog.tcl char/corners.tcl char/libread.tcl gen/cells.tcl $(wildcard lib/trimsizer__tt_*.lib)
+lib/trimsizer.v: char/verilog.tcl char/corners.tcl char/libread.tcl gen/cells.tcl lib/trimsizer__tt_025C_1v80.lib lib/trimsizer__tt_025C_1v26.lib
 	$(TCLSH) char/verilog.tcl $@
 
 $(B)/views/trimsizer.lef: $(B)/cells.ok char/lef.tcl char/corners.tcl gen/cells.tcl
@@ -194,21 +202,18 @@ reports/characterisation.md: $(VIEW_LIBS) char/report.tcl
 	$(TCLSH) char/report.tcl > $@
 
 # the committed Liberty against the bench's re-simulation at three points
-# off the index, every cell and committed corner (also run by make test):
-# build/libcheck/errors.txt, the goal lib_accuracy
+# off the index, every cell at the corners `make` characterises (the others:
+# make signoff): build/libcheck/errors.txt, the goal lib_accuracy
 libcheck: $(B)/libcheck/errors.tcl
 $(B)/libcheck/errors.tcl: $(B)/cells.ok char/libcheck.tcl char/char.tcl char/corners.tcl char/libread.tcl \
-		sim/bench.tcl sim/function.tcl $(wildcard lib/trimsizer__*.lib)
-	$(TCLSH) char/libcheck.tcl
+		sim/bench.tcl sim/function.tcl $(patsubst %,lib/trimsizer__%.lib,$(CORNERS))
+	$(TCLSH) char/libcheck.tcl ci
 
 # after a sizing change: copy the regenerated views into lib/ (committed)
 update-views: $(B)/views/trimsizer.lef $(VIEW_LIBS)
 	cp $^ lib/
 	$(TCLSH) gen/list.tcl -dont-use > lib/trimsizer.dont_use
 	$(TCLSH) char/verilog.tcl lib/trimsizer.v
-# the corners only `make corners` builds (characterised outside CI)
-update-corners: $(filter-out $(VIEW_LIBS),$(ALL_LIBS))
-	cp $^ lib/
 
 datasheets: $(B)/cells.ok lib/trimsizer.lef $(wildcard lib/trimsizer__*.lib) char/datasheet.tcl char/render.rb
 	$(TCLSH) char/datasheet.tcl docs/cells
@@ -277,7 +282,43 @@ reports/extraction.md: $(B)/sim/rowcells.ok $(B)/sim/lscells.ok $(B)/sim/pexc/pe
 reports/levelshifters.md: $(B)/sim/lscells.ok $(B)/sim/wellplan.ok $(B)/kitls/kitls.ok reports/levelshifters.tcl tests/fixtures/seed000_table1.txt
 	$(TCLSH) reports/levelshifters.tcl > $@
 
-# 10b. the VDDL sweep (not part of `make`: next release): every converter and
+# 10a. sign-off: everything proven outside CI, so that CI's time does not
+#      grow with the corners.  The function check at every other corner of
+#      char/corners.tcl (one job per cell and corner), the Liberty corners
+#      outside CI (copied to lib/, committed) and their re-simulation, the
+#      converters' input drive (tt, ss), the VDDL sweep; then
+#      reports/signoff.md, which records each cell's verdict per corner and
+#      a digest of every input its figures depend on (checks/signoff.tcl).
+#      Every landing recomputes the digests and fails on one that differs.
+SO_CORNERS := $(shell $(TCLSH) char/list.tcl -corners corners)
+SO_LIBS    := $(patsubst %,$(B)/views/trimsizer__%.lib,$(SO_CORNERS))
+LS_CELLS   := $(shell $(TCLSH) gen/list.tcl ls)
+DRIVE_RES  := $(foreach k,tt ss,$(foreach c,$(LS_CELLS),$(B)/sim/lsdrive/$(k)/$(c).tcl))
+.PHONY: signoff
+signoff: reports/signoff.md
+$(B)/signoff/checks.ok: $(patsubst %,$(B)/sim/cell/%.tcl,$(CHECKS_SO))
+	$(TCLSH) sim/postlayout.tcl row -collect signoff
+	$(TCLSH) sim/postlayout.tcl ls -collect signoff
+	@mkdir -p $(@D) && touch $@
+$(B)/signoff/libs.ok: $(SO_LIBS)
+	cp $^ lib/
+	$(TCLSH) char/verilog.tcl lib/trimsizer.v
+	@mkdir -p $(@D) && touch $@
+$(B)/signoff/libcheck.ok: $(B)/signoff/libs.ok $(B)/cells.ok char/libcheck.tcl char/char.tcl char/corners.tcl char/libread.tcl sim/bench.tcl sim/function.tcl
+	$(TCLSH) char/libcheck.tcl -out $(CURDIR)/$(B)/signoff/libcheck signoff
+	@touch $@
+# the drive a converter's input needs (series resistance, our inverters at
+# 1.26 V): one job per converter and corner
+$(B)/sim/lsdrive/%.tcl: $(B)/cells.ok sim/lsdrive.tcl sim/bench.tcl
+	@$(TCLSH) sim/lsdrive.tcl -cell $(subst /, ,$*)
+$(B)/sim/lsdrive.ok: $(DRIVE_RES)
+	$(TCLSH) sim/lsdrive.tcl -collect tt ss
+	@touch $@
+reports/signoff.md: $(B)/signoff/checks.ok $(B)/signoff/libcheck.ok $(B)/sim/lsdrive.ok reports/vddl.md reports/signoff.tcl checks/signoff.tcl
+	$(TCLSH) reports/signoff.tcl > $@.tmp && mv $@.tmp $@
+	$(TCLSH) checks/signoff.tcl check
+
+# 10b. the VDDL sweep (make signoff; not part of `make`): every converter and
 #      the kit's level shifter, extracted, at each VDDL point and corner of
 #      sim/vddl.tcl, one ngspice session per point (parallel under make -j);
 #      reports/vddl.md and its plot (gnuplot, installed here when missing)

@@ -108,12 +108,8 @@ proc char::segments {c slews corner {lmax1 0} {x 1.0}} {
     return $out
 }
 
-# the deck folder, with one OpenMP thread per session (ngspice defaults to
-# 2): make -j runs the sessions side by side
-proc char::_spiceinit {dir} {
-    file mkdir $dir
-    set f [open $dir/.spiceinit w]; puts $f "set num_threads=1"; close $f
-}
+# the deck folder, with one OpenMP thread per session (sim::spiceinit)
+proc char::_spiceinit {dir} { sim::spiceinit $dir }
 
 # one instance line with its own 0 V supply ammeters; pins by role
 proc char::_inst {f c roles tag vl} {
@@ -148,7 +144,7 @@ proc char::deck {c corner netlist dir {p 0}} {
     set path [expr {$p == 0 ? "$dir/$c.sp" : "$dir/$c.p$p.sp"}]
     set f [open $path w]
     puts $f "* trimsizer characterisation: $c at $corner, loads [join $loads {, }] fF (char/char.tcl)"
-    puts -nonewline $f [sim::models $corner]
+    puts -nonewline $f [sim::models $corner [sim::solver [list $c]]]
     puts $f ".option scale=1e-6"
     puts $f ".include $netlist"
     puts $f "Vvp vp 0 $vp"
@@ -232,7 +228,7 @@ proc char::leak_deck {c corner netlist dir} {
     set path $dir/$c.leak.sp
     set f [open $path w]
     puts $f "* trimsizer characterisation: $c at $corner, leakage (char/char.tcl)"
-    puts -nonewline $f [sim::models $corner]
+    puts -nonewline $f [sim::models $corner [sim::solver [list $c]]]
     puts $f ".option scale=1e-6"
     puts $f ".include $netlist"
     puts $f "Vvp vp 0 $vp"

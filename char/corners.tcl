@@ -2,14 +2,15 @@
 # project simulates, characterises or checks.  sim/bench.tcl reads its
 # models, temperature and supplies from here (sim::corner), the Liberty
 # writers their corners, the Makefile which Liberty files `make` and `make
-# corners` build, sim/postlayout.tcl the function checks.
+# signoff` build, sim/postlayout.tcl the function checks.
 #
 # A Liberty file per corner whose `lib` is set, lib/trimsizer__<corner>.lib,
 # named as the kit names its corners (sky130_fd_sc_hd__<corner>.lib):
 #   lib ci       built by `make` (and checked byte for byte in `make test`)
-#   lib corners  built by `make corners` only (characterised outside CI,
-#                committed in lib/; `make update-corners` copies them)
-#   lib ""       no Liberty: a function check only (`make sim`)
+#   lib corners  built by `make signoff` only (characterised outside CI,
+#                committed in lib/, which `make signoff` writes; its record
+#                reports/signoff.md holds their re-simulation)
+#   lib ""       no Liberty: a function check only
 # The VDDH corners hold every cell under its own name.  The 1.26 V corners
 # (VDDL islands, VDDL's own +-10 % tolerance) hold the row cells only, each
 # under the name <cell>_1v26 (trimsizer__inv_1 -> trimsizer__inv_1_1v26),
@@ -43,6 +44,12 @@
 #   settle   time (s) the characterisation allows the output to settle
 #            after each input ramp, per kind (the pass-gate converters pull
 #            up through a weak feedback pfet: nanoseconds)
+#   ci       the kinds whose function check every landing (CI, `make`)
+#            runs at this corner: the typical and the slow corner of the
+#            request (tt, ss), ss at -40 C for converters (the
+#            conventions), and tt at each converter's own minimum VDDL
+#            (where the loop sized it: tests/loop.test.tcl compares);
+#            absent: the check runs in `make signoff` only
 #   period   the function check's bench period (s) per kind, where it
 #            differs from corners::period's default (row 2 ns, ls 10 ns);
 #            at a _vmin row a converter may state its own (gen/cells.tcl
@@ -53,7 +60,7 @@
 
 namespace eval corners {
     variable C {
-        tt_025C_1v80 {fet tt temp 25  vdd 1.80 vddl 1.26 lib ci      unreleased 1 kinds {row ls} suffix ""    process 1.0 settle {row 3.0e-9 ls 5.0e-9}}
+        tt_025C_1v80 {fet tt temp 25  vdd 1.80 vddl 1.26 lib ci      unreleased 1 kinds {row ls} ci {row ls} suffix ""    process 1.0 settle {row 3.0e-9 ls 5.0e-9}}
         ss_100C_1v60 {fet ss temp 100 vdd 1.60 vddl 1.13 lib corners kinds {row ls} suffix ""    process 1.0 settle {row 4.0e-9 ls 10.0e-9}}
         tt_025C_1v26 {fet tt temp 25  vdd 1.26           lib corners kinds {row}    suffix _1v26 process 1.0 settle {row 4.0e-9}}
         tt_100C_1v80 {fet tt temp 100 vdd 1.80 vddl 1.26 lib corners unreleased 1 kinds {row ls} suffix ""    process 1.0 settle {row 3.0e-9 ls 6.0e-9}}
@@ -63,15 +70,15 @@ namespace eval corners {
         ss_100C_1v13 {fet ss temp 100 vdd 1.13           lib corners kinds {row}    suffix _1v26 process 1.0 period {row 4.0e-9} settle {row 5.0e-9}}
         ss_n40C_1v13 {fet ss temp -40 vdd 1.13           lib corners kinds {row}    suffix _1v26 process 1.0 period {row 4.0e-9} settle {row 12.0e-9}}
         ff_n40C_1v39 {fet ff temp -40 vdd 1.39           lib corners kinds {row}    suffix _1v26 process 1.0 settle {row 3.0e-9}}
-        ss_100C_1v80 {fet ss temp 100 vdd 1.80 vddl 1.26 lib ""      kinds {row ls}}
-        ss_n40C_1v80 {fet ss temp -40 vdd 1.80 vddl 1.26 lib ""      kinds {row ls}}
+        ss_100C_1v80 {fet ss temp 100 vdd 1.80 vddl 1.26 lib ""      kinds {row ls} ci {row ls}}
+        ss_n40C_1v80 {fet ss temp -40 vdd 1.80 vddl 1.26 lib ""      kinds {row ls} ci {ls}}
         sf_n40C_1v80 {fet sf temp -40 vdd 1.80 vddl 1.26 lib ""      kinds {row ls}}
         sf_100C_1v80 {fet sf temp 100 vdd 1.80 vddl 1.26 lib ""      kinds {row ls}}
         fs_n40C_1v80 {fet fs temp -40 vdd 1.80 vddl 1.26 lib ""      kinds {row ls}}
         fs_100C_1v80 {fet fs temp 100 vdd 1.80 vddl 1.26 lib ""      kinds {row ls}}
         ss_n40C_1v98_1v13 {fet ss temp -40 vdd 1.98 vddl 1.13 lib "" kinds {ls}}
         fs_n40C_1v98_1v13 {fet fs temp -40 vdd 1.98 vddl 1.13 lib "" kinds {ls}}
-        tt_025C_1v80_vmin {fet tt temp 25  vdd 1.80 vddl min lib "" kinds {ls} period {ls 20e-9}}
+        tt_025C_1v80_vmin {fet tt temp 25  vdd 1.80 vddl min lib "" kinds {ls} ci {ls} period {ls 20e-9}}
         ss_n40C_1v80_vmin {fet ss temp -40 vdd 1.80 vddl min lib "" kinds {ls} period {ls 20e-9}}
         ss_100C_1v80_vmin {fet ss temp 100 vdd 1.80 vddl min lib "" kinds {ls} period {ls 20e-9}}
         fs_n40C_1v80_vmin {fet fs temp -40 vdd 1.80 vddl min lib "" kinds {ls} period {ls 20e-9}}
@@ -116,7 +123,7 @@ proc corners::names {} {
     dict for {k v} $C { if {[dict get $v lib] ne ""} { lappend out $k } }
     return $out
 }
-# the Liberty corners `make` builds (lib ci) / only `make corners` builds
+# the Liberty corners `make` builds (lib ci) / only `make signoff` builds
 proc corners::ci {} {
     variable C
     set out {}
@@ -148,6 +155,34 @@ proc corners::period {corner kind {cell ""}} {
     }
     if {[dict exists $k period $kind]} { return [dict get $k period $kind] }
     return [dict get {row 2e-9 ls 10e-9} $kind]
+}
+
+# the function-check corners of one set: ci (every landing), signoff
+# (`make signoff`: the rest of the table), all; of one kind, or any
+proc corners::checks_in {set {kind ""}} {
+    variable C
+    if {$set ni {ci signoff all}} { error "corners: no check set '$set' (ci, signoff, all)" }
+    set out {}
+    foreach k [checks $kind] {
+        set ci [expr {[dict exists $C $k ci] ? [dict get $C $k ci] : {}}]
+        foreach kd [expr {$kind eq "" ? [dict get $C $k kinds] : [list $kind]}] {
+            if {$set eq "all" || ($set eq "ci") == ($kd in $ci)} { lappend out $k; break }
+        }
+    }
+    return $out
+}
+# 1 when every landing runs the function check of a kind at a corner
+proc corners::ci_check {corner kind} {
+    set k [get $corner]
+    return [expr {[dict exists $k ci] && $kind in [dict get $k ci]}]
+}
+# the short name of a corner (tt, ss, ss_m40) where it has one: the name
+# the function check's files use
+proc corners::short {corner} {
+    variable alias
+    set k [resolve $corner]
+    dict for {a r} $alias { if {$r eq $k} { return $a } }
+    return $k
 }
 
 # a corner's row name, an alias resolved

@@ -6,16 +6,19 @@
 # energy of a cycle (rise_power + fall_power, every supply), and the input
 # pin capacitance (at the low point, where the table measured it).
 #
-# One ngspice session per cell and corner holds all its points; the
-# sessions run two at a time.
+# One ngspice session per cell and corner holds all its points, in a run
+# folder of its own; the sessions run TS_JOBS (else the core count) at a
+# time.
 #
-#   tclsh char/libcheck.tcl [corner ...]
-#       re-simulates, writes build/libcheck/errors.tcl (set res {rows}),
-#       build/libcheck/errors.txt and build/libcheck/sims.tcl (the bench
-#       figures), prints the worst arcs and the wall time;
+#   tclsh char/libcheck.tcl [-out dir] [ci|signoff|all|corner ...]
+#       re-simulates the committed Liberty of the corners (default ci: the
+#       corners every landing characterises; signoff: those `make signoff`
+#       does), writes <dir>/errors.tcl (set res {rows}), <dir>/errors.txt
+#       and <dir>/sims.tcl (the bench figures), default dir
+#       build/libcheck; prints the worst arcs and the wall time;
 #       exits 1 when an arc is more than 10 % off its table
 # Procs (sourced by tests/views.test.tcl):
-#   libcheck::corners                      committed corners (char/corners.tcl order)
+#   libcheck::corners ?set?                committed corners of a set (char/corners.tcl order)
 #   libcheck::simulate corners             -> dict corner -> cell -> point -> bench figures
 #   libcheck::compare libpath corner sims  -> {rows failures}
 # rows: {corner cell arc point table sim err}; failures name cell, pin and table.
@@ -37,12 +40,32 @@ namespace eval libcheck {
     variable tmax 4e-12
     variable tol 0.10
     variable goal 0.03
-    variable jobs 2
 }
 
-proc libcheck::corners {} {
+# parallel ngspice sessions: TS_JOBS (the Makefile's job count), else the
+# machine's core count
+proc libcheck::jobs {} {
+    global env
+    if {[info exists env(TS_JOBS)] && $env(TS_JOBS) ne ""} {
+        if {![string is integer -strict $env(TS_JOBS)] || $env(TS_JOBS) < 1} {
+            error "libcheck: TS_JOBS '$env(TS_JOBS)' is not a whole number >= 1"
+        }
+        return $env(TS_JOBS)
+    }
+    return [string trim [exec nproc]]
+}
+
+# the committed Liberty corners of a set: ci (built and re-simulated on
+# every landing), signoff (`make signoff`), all
+proc libcheck::corners {{set ci}} {
+    switch -- $set {
+        ci      { set ks [corners::ci] }
+        signoff { set ks [corners::extra] }
+        all     { set ks [corners::names] }
+        default { error "libcheck: no corner set '$set' (ci, signoff, all)" }
+    }
     set out {}
-    foreach k [corners::names] {
+    foreach k $ks {
         if {[file exists $::root/lib/trimsizer__$k.lib]} { lappend out $k }
     }
     return $out
@@ -64,7 +87,7 @@ proc libcheck::period {kind corner} {
 # dict corner -> cell -> point index -> {load_pf slew_ns cell_rise ... (ns)
 # e_int (pJ per cycle, load's C V^2 taken off) cin (pF)}
 proc libcheck::simulate {klist dir} {
-    variable points; variable jobs
+    variable points
     set save [list $sim::vddh $sim::slew $sim::loads $sim::tmax]
     set sim::tmax $libcheck::tmax
     set jobsl {}
@@ -86,17 +109,18 @@ proc libcheck::simulate {klist dir} {
                 lappend insts $in
             }
             set T [period [cells::get $c kind] $k]
-            file mkdir $dir/$k
-            set deck [sim::deck [corners::get $k sim] $insts $dir/$k $c $T]
-            set f [open $dir/$k/.spiceinit w]; puts $f "set num_threads=1"; close $f
+            # each session in a run folder of its own
+            set deck [sim::deck [corners::get $k sim] $insts $dir/$k/$c $c $T]
+            sim::spiceinit $dir/$k/$c
             lappend jobsl [list $k $c $deck $insts $T $sim::vddh]
         }
     }
-    # two ngspice sessions at a time
+    # the sessions, [jobs] at a time
+    file mkdir $dir
     set lst [open $dir/decks.txt w]
     foreach j $jobsl { puts $lst [lindex $j 2] }
     close $lst
-    exec env OMP_WAIT_POLICY=passive xargs -P $jobs -n 1 sh -c {cd "$(dirname "$0")" && ngspice -b "$(basename "$0")" > "${0%.sp}.log" 2>&1; true} < $dir/decks.txt
+    exec env OMP_WAIT_POLICY=passive xargs -P [jobs] -n 1 sh -c {cd "$(dirname "$0")" && ngspice -b "$(basename "$0")" > "${0%.sp}.log" 2>&1; true} < $dir/decks.txt
     set out [dict create]
     set code [catch {
         foreach j $jobsl {
@@ -232,11 +256,19 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
         source $root/$f
     }
     set t0 [tpl::ms]
-    set ks [expr {[llength $argv] ? $argv : [libcheck::corners]}]
-    set sims [libcheck::simulate $ks $build/libcheck]
+    set out $build/libcheck
+    if {[lindex $argv 0] eq "-out"} { set out [lindex $argv 1]; set argv [lrange $argv 2 end] }
+    if {[lindex $argv 0] in {ci signoff all}} {
+        set ks [libcheck::corners [lindex $argv 0]]
+    } else {
+        set ks [expr {[llength $argv] ? $argv : [libcheck::corners]}]
+    }
+    foreach k $ks { corners::get $k }
+    if {![llength $ks]} { puts stderr "ERROR: char/libcheck.tcl: no committed Liberty corner to check ($argv)"; exit 1 }
+    set sims [libcheck::simulate $ks $out]
     # the bench figures, for the tests (tests/views.test.tcl compares the
     # committed and damaged Liberty files with them)
-    set f [open $build/libcheck/sims.tcl w]
+    set f [open $out/sims.tcl w]
     puts $f "set sims {$sims}"
     close $f
     set rows {}; set fails {}
@@ -246,10 +278,10 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
         lappend fails {*}$f
         puts "libcheck $k: [llength $r] arcs, [llength $f] outside [expr {round(100 * $libcheck::tol)}] %"
     }
-    libcheck::write $rows $build/libcheck/errors
+    libcheck::write $rows $out/errors
     set over 0
     foreach r $rows { if {[lindex $r 6] > $libcheck::goal} { incr over } }
-    puts "libcheck: [llength $rows] arcs over [join $ks {, }], $over outside the goal of [expr {round(100 * $libcheck::goal)}] % (build/libcheck/errors.txt), [format %.1f [expr {([tpl::ms] - $t0) / 1000.0}]] s"
+    puts "libcheck: [llength $rows] arcs over [join $ks {, }], $over outside the goal of [expr {round(100 * $libcheck::goal)}] % ($out/errors.txt), [format %.1f [expr {([tpl::ms] - $t0) / 1000.0}]] s"
     foreach f $fails { puts "FAIL $f" }
     exit [expr {[llength $fails] > 0}]
 }

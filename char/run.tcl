@@ -3,7 +3,8 @@
 #
 #   tclsh char/run.tcl <corner> <cell> ...
 # environment: TS_ROOT, TS_BUILD, TS_PEX (netlists, default <build>/pex)
-# Writes <build>/char/<corner>/<cell>.tcl (set res {...}, see char::run).
+# Writes <build>/char/<corner>/<cell>.tcl (set res {...}, see char::run);
+# the decks and logs in <build>/char/<corner>/run/<cell>/.
 
 set root  [expr {[info exists env(TS_ROOT)] ? $env(TS_ROOT) : [file normalize [file dirname [info script]]/..]}]
 set build [expr {[info exists env(TS_BUILD)] ? $env(TS_BUILD) : "$root/build"}]
@@ -26,7 +27,9 @@ foreach c [lrange $argv 1 end] {
     set nl $pex/$c.spice
     if {![file exists $nl]} { puts stderr "ERROR: $nl: no extracted netlist (run make cells)"; exit 1 }
     set dir $build/char/$corner
-    if {[catch {char::run $c $corner $nl $dir} res]} {
+    # the cell's decks in a run folder of its own (make -j runs the cells
+    # side by side)
+    if {[catch {char::run $c $corner $nl $dir/run/$c} res]} {
         puts stderr "ERROR: $res"
         exit 1
     }

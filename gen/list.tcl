@@ -1,5 +1,6 @@
 # make list-cells: every cell name, one per line
 #   tclsh gen/list.tcl              every cell
+#   tclsh gen/list.tcl row|ls       the cells of one kind
 #   tclsh gen/list.tcl -dont-use    the DONT_USE list: the cells out of the
 #                                   release (gen/cells.tcl release 0), as
 #                                   committed in lib/trimsizer.dont_use
@@ -12,4 +13,9 @@ if {[lindex $argv 0] eq "-dont-use"} {
     foreach c [cells::dont_use] { puts $c }
     exit 0
 }
+if {[lindex $argv 0] in {row ls}} {
+    foreach c [cells::names [lindex $argv 0]] { puts $c }
+    exit 0
+}
+if {[llength $argv]} { puts stderr "usage: tclsh gen/list.tcl \[row|ls|-dont-use\]"; exit 2 }
 foreach c [cells::names] { puts $c }

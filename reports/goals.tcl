@@ -27,6 +27,17 @@ proc goals::res {path {var res}} {
     source $path
     return [set $var]
 }
+# the sign-off record (reports/signoff.md, make signoff): the figures of
+# the corners every landing leaves out; TS_SIGNOFF names another copy
+proc goals::signoff {} {
+    global env
+    if {![namespace exists ::signoff]} {
+        source $::root/char/corners.tcl
+        source $::root/checks/signoff.tcl
+    }
+    set p [expr {[info exists env(TS_SIGNOFF)] ? $env(TS_SIGNOFF) : "$::root/reports/signoff.md"}]
+    return [signoff::parse $p]
+}
 proc goals::width {c} {
     set g $::build/geom/$c.tcl
     if {![file exists $g]} { error "$g missing" }
@@ -82,6 +93,27 @@ proc goals::corner_function {} {
     set short [dict create]
     dict for {a k} $corners::alias { dict set short $k $a }
     set rows {}
+    # the corners outside CI: the sign-off record's verdicts
+    set so [signoff]
+    set sf [dict get $so function]
+    foreach kind {row ls} {
+        foreach k [corners::checks_in signoff $kind] {
+            if {$k ni [dict get $sf corners]} { error "reports/signoff.md: no column $k in its function check" }
+            foreach c [cells::names $kind] {
+                if {![corners::checks_cell $k $c]} continue
+                set subj "$c $k"
+                if {![dict exists $sf verdicts $subj] || [dict get $sf verdicts $subj] eq "-"} {
+                    lappend rows [list $subj "not run (reports/signoff.md)" 0]
+                    continue
+                }
+                set v [dict get $sf verdicts $subj]
+                if {$v eq "PASS"} { lappend rows [list $subj PASS 1]; continue }
+                if {![dict exists $so failures $subj]} { error "reports/signoff.md: $subj FAIL with no row in its failures" }
+                lassign [dict get $so failures $subj] sw why
+                lappend rows [list $subj "swing $sw: FAIL[expr {$why ne "" ? " ($why)" : ""}] (make signoff)" 0]
+            }
+        }
+    }
     foreach kind {row ls} {
         set p $::build/sim/${kind}cells.check.txt
         if {![file exists $p]} { error "$p missing" }
@@ -92,7 +124,7 @@ proc goals::corner_function {} {
                 dict set verdict "$c $k" [list $v [string trim [lindex [split $why ";"] 0]]]
             }
         }
-        foreach k [corners::checks $kind] {
+        foreach k [corners::checks_in ci $kind] {
             set kn [expr {[dict exists $short $k] ? [dict get $short $k] : $k}]
             set rp $::build/sim/${kind}cells.$kn.tcl
             set res [expr {[file exists $rp] ? [res $rp] : {}}]
@@ -116,7 +148,7 @@ proc goals::corner_function {} {
 }
 
 goals::goal corner_function "function and full swing after extraction, at every corner of char/corners.tcl, 10 fF" "PASS" \
-    "make sim" { corner_function }
+    "make sim (CI corners), make signoff (the rest)" { corner_function }
 
 # ---- ORFS sees our gates: antenna gate area on every input pin --------------
 # (make orfs reads our LEF back from ORFS's final database; without
@@ -231,7 +263,7 @@ goals::goal loop_converged "sizing loop ran to its end (no evaluation budget sto
 # (char/libcheck.tcl; the test holds them within 10 %, the goal is 3 %): one
 # row per cell, corner and arc, its worst point
 goals::goal lib_accuracy "Liberty table against the bench's re-simulation off the index, worst point per cell, corner and arc" "<= 3 %" \
-    "make libcheck" {
+    "make libcheck (CI corners), make signoff (the rest)" {
     set rows {}
     set w [dict create]
     foreach r [res $::build/libcheck/errors.tcl] {
@@ -243,6 +275,25 @@ goals::goal lib_accuracy "Liberty table against the bench's re-simulation off th
         lassign $v pt err
         lappend rows [list $s [format "%.1f %% at %s" [expr {100 * $err}] $pt] [expr {$err <= 0.03}]]
     }
+    # the corners outside CI: the sign-off record, each arc of each cell
+    # its Liberty holds; the arcs outside the goal are listed there
+    set so [signoff]
+    set over [dict create]
+    foreach a [dict get $so arcs_over] {
+        lassign $a c k key e pt
+        dict set over "$c $k $key" "$e % at $pt (make signoff)"
+    }
+    set lw [dict get $so libcheck]
+    foreach k [corners::extra] {
+        if {$k ni [dict get $lw corners]} { error "reports/signoff.md: no column $k in its Liberty re-simulation" }
+        foreach c [corners::cells $k] {
+            if {![dict exists $lw worst "$c $k"] || [dict get $lw worst "$c $k"] eq "-"} { error "reports/signoff.md: no Liberty re-simulation of $c at $k" }
+            foreach key $signoff::arcs {
+                set s "$c $k $key"
+                if {[dict exists $over $s]} { lappend rows [list $s [dict get $over $s] 0] } else { lappend rows [list $s "<= 3 % (make signoff)" 1] }
+            }
+        }
+    }
     return $rows
 }
 
@@ -250,13 +301,15 @@ goals::goal lib_accuracy "Liberty table against the bench's re-simulation off th
 # (sim/lsdrive.tcl: trimsizer__inv_1 at VDDL driving A; the pass-gate
 # converters' input fights their keeper)
 goals::goal ls_drive "converter switches (full swing) with its input driven by trimsizer__inv_1 at 1.26 V, tt and ss" "PASS" \
-    "make sim" {
+    "make signoff" {
     set rows {}
+    set dr [dict get [signoff] drive]
     foreach k {tt ss} {
-        set r [res $::build/sim/lsdrive.$k.tcl]
         foreach c [cells::names ls] {
-            set ok [dict get $r $c trimsizer__inv_1 ok]
-            lappend rows [list "$c $k" [expr {$ok ? "PASS" : "FAIL: X [format %.2f [dict get $r $c trimsizer__inv_1 lo]] V with A low, [format %.2f [dict get $r $c trimsizer__inv_1 hi]] V with A high"}] $ok]
+            if {![dict exists $dr "$c $k"]} { error "reports/signoff.md: no input drive of $c at $k" }
+            lassign [dict get $dr "$c $k"] v lo hi
+            set ok [expr {$v eq "PASS"}]
+            lappend rows [list "$c $k" [expr {$ok ? "PASS" : "FAIL: X $lo V with A low, $hi V with A high"}] $ok]
         }
     }
     return $rows

@@ -67,18 +67,9 @@ proc sim::supply {corner v} {
 }
 
 # Model includes for a corner: only the FET parameters and models, read in
-# place from $PDK_ROOT (the whole sky130.lib.spice costs seconds).  The
-# matrix solver is ngspice's default, Sparse 1.3, not KLU: KLU was up to
-# 2.2 times faster (buf_16's tt characterisation deck: 60 s against 134 s,
-# the same 51 thousand iterations), but on some extractions it needs 30
-# Newton iterations per time point instead of 3 and rejects a fifth of its
-# time points, depending only on the order of the netlist's elements
-# (lskeep_4's tt deck, first 120 ns: 672 thousand iterations and 4638
-# rejected points in the canonical order, 18 thousand and none with the
-# same elements reversed; lsdcvs_4 before the canonical order).  KLU has no
-# absolute pivot tolerance.  Sparse took 18 thousand iterations in both
-# orders with equal results to the last printed digit.
-proc sim::models {name} {
+# place from $PDK_ROOT (the whole sky130.lib.spice costs seconds), and the
+# matrix solver of the deck's cells (sim::solver).
+proc sim::models {name {solver sparse}} {
     global env
     set c [corner $name]
     set d $env(PDK_ROOT)/sky130A/libs.tech/combined/continuous
@@ -88,7 +79,38 @@ proc sim::models {name} {
         append out ".include $d/$f\n"
     }
     append out ".temp [dict get $c temp]\n"
+    switch -- $solver {
+        sparse {}
+        klu { append out ".option klu\n" }
+        default { error "sim: no matrix solver '$solver' (sparse, klu)" }
+    }
     return $out
+}
+
+# The matrix solver of a deck that holds these cells: KLU when every one is
+# a row cell of ours, else ngspice's default, Sparse 1.3.  Measured on the
+# canonical netlist order (the tt characterisation of every cell, 2026-12-17,
+# `char::run` with each solver): the row cells took 842 CPU-s with KLU
+# against 1581 with Sparse (buf_16 195 against 406, inv_16 98 against 249;
+# no row cell slower), with the same Newton iterations and every Liberty
+# value within 0.05 % (leakage; delays and power within 0.02 %).  The
+# converters did not all gain: lsdcvslv_2 took 2.3 times the iterations
+# (490 thousand, leakage 2 % off), lsdiode_4 was no faster, and KLU's
+# convergence on a latch depends on the netlist's element order (lskeep_4
+# before the canonical order: 30 iterations per time point, a fifth of them
+# rejected; KLU has no absolute pivot tolerance), so they stay on Sparse.
+# The kit's cells (kit 1) stay on Sparse too (not measured).
+namespace eval sim { variable solvers {row klu ls sparse} }
+proc sim::solver {cells} {
+    variable solvers
+    set out ""
+    foreach c $cells {
+        if {[catch {cells::get $c kind} k] || ![dict exists $solvers $k]} { return sparse }
+        set s [dict get $solvers $k]
+        if {$out ne "" && $s ne $out} { return sparse }
+        set out $s
+    }
+    return [expr {$out eq "" ? "sparse" : $out}]
 }
 
 # Timeline of the stimulus for a period T (s).
@@ -134,7 +156,7 @@ proc sim::deck {corner insts dir tag T} {
     set p "$dir/$tag.$corner.sp"
     set f [open $p w]
     puts $f "* trimsizer bench: $tag, corner $corner (sim/bench.tcl)"
-    puts -nonewline $f [models $corner]
+    puts -nonewline $f [models $corner [solver [lmap in $insts {expr {[dict exists $in kit] && [dict get $in kit] ? "kit" : [dict get $in cell]}}]]]
     puts $f ".option scale=1e-6"
     set seen {}
     foreach in $insts {
@@ -210,10 +232,21 @@ proc sim::deck {corner insts dir tag T} {
     return $p
 }
 
+# The .spiceinit of a deck's folder: one thread per ngspice session
+# (ngspice's OpenMP default is two; make -j runs the sessions side by
+# side), and no ~/.spiceinit read (ngspice reads the home one only when the
+# folder has none)
+proc sim::spiceinit {dir} {
+    file mkdir $dir
+    set p $dir/.spiceinit
+    if {![file exists $p]} { set f [open $p w]; puts $f "set num_threads=1"; close $f }
+}
+
 # Run ngspice on a deck; returns a dict of measure name -> value ("" when a
 # measure failed).
 proc sim::ngspice {deck} {
     set log [file rootname $deck].log
+    spiceinit [file dirname $deck]
     # run from the deck's directory: ngspice leaves bsim4v5.out where it runs.
     # OMP_WAIT_POLICY=passive: ngspice is linked with OpenMP, whose threads
     # spin while they wait; two sessions sharing two cores (make -j2 on a

@@ -19,6 +19,17 @@ proc fn::_load {root} {
     }
 }
 
+# the models as text, one "<cell> <out> = <expr>" a line: what the function
+# checks read of lib/trimsizer.v (its specify delays they do not); the
+# make stamp build/sim/models.txt and the sign-off digest (checks/signoff.tcl)
+proc fn::models_text {root} {
+    variable models
+    _load $root
+    set out {}
+    dict for {c m} $models { lappend out "$c [lindex $m 0] = [lindex $m 1]" }
+    return [join [lsort $out] "\n"]
+}
+
 # value of the model's output for input value v (0|1)
 proc fn::eval {root cell v} {
     variable models
@@ -80,4 +91,19 @@ proc fn::inst {root cell netlist {corner ""}} {
         dict set d vin VDDH
     }
     return $d
+}
+
+# tclsh sim/function.tcl -models <out>: write the models' text to <out>,
+# leaving the file (and its time) alone when the text is the same
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[lindex $argv 0] ne "-models" || [llength $argv] != 2} { puts stderr "usage: tclsh sim/function.tcl -models <out>"; exit 2 }
+    set root [file normalize [file dirname [info script]]/..]
+    set text "[fn::models_text $root]\n"
+    set p [lindex $argv 1]
+    if {[file exists $p]} {
+        set f [open $p]; set old [read $f]; close $f
+        if {$old eq $text} { exit 0 }
+    }
+    file mkdir [file dirname $p]
+    set f [open $p w]; puts -nonewline $f $text; close $f
 }

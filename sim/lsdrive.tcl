@@ -8,7 +8,14 @@
 # full swing (within 5 % of the rails) and its delays.
 #
 #   tclsh sim/lsdrive.tcl <sim corner> ...     (sim/bench.tcl corners)
-# Writes build/sim/lsdrive.<corner>.tcl (set res {converter {driver
+#       every converter, one session each in turn
+#   tclsh sim/lsdrive.tcl -cell <corner> <converter>
+#       one converter (make signoff runs one job per converter and
+#       corner): build/sim/lsdrive/<corner>/<converter>.tcl
+#   tclsh sim/lsdrive.tcl -collect <corner> ...
+#       the corner's file from the per-converter ones
+# Each session holds one converter and its drivers, in a run folder of its
+# own.  Writes build/sim/lsdrive.<corner>.tcl (set res {converter {driver
 # {ok 0|1 tpd_rise s tpd_fall s}}}) and prints a table.
 
 set root  [expr {[info exists env(TS_ROOT)] ? $env(TS_ROOT) : [file normalize [file dirname [info script]]/..]}]
@@ -26,18 +33,19 @@ namespace eval lsdrive {
     variable half 10e-9   ;# s, each input level held this long
 }
 
-proc lsdrive::run {corner dir} {
+# the converters in clist (default every one) in one session, in dir
+proc lsdrive::run {corner dir {clist ""}} {
     variable rs; variable invs; variable load; variable half
+    if {$clist eq ""} { set clist [cells::names ls] }
     set vh $sim::vddh; set vl $sim::vddl
     set ramp [expr {$sim::slew / 0.6}]
-    file mkdir $dir
-    set f [open $dir/.spiceinit w]; puts $f "set num_threads=1"; close $f
+    sim::spiceinit $dir
     set deck $dir/lsdrive.$corner.sp
     set f [open $deck w]
     puts $f "* trimsizer: converter input drive (sim/lsdrive.tcl), corner $corner"
     puts -nonewline $f [sim::models $corner]
     puts $f ".option scale=1e-6"
-    foreach c [concat [cells::names ls] $invs] { puts $f ".include $::build/pex/$c.spice" }
+    foreach c [concat $clist $invs] { puts $f ".include $::build/pex/$c.spice" }
     puts $f "Vh vh 0 $vh"
     puts $f "Vl vl 0 $vl"
     set t1 1e-9
@@ -47,7 +55,7 @@ proc lsdrive::run {corner dir} {
     puts $f "Vinb inb 0 pwl(0 $vl [sim::_num $t1] $vl [sim::_num [expr {$t1 + $ramp}]] 0 [sim::_num $t2] 0 [sim::_num [expr {$t2 + $ramp}]] $vl)"
     set i 0
     set map {}
-    foreach c [cells::names ls] {
+    foreach c $clist {
         foreach d [concat $rs $invs] {
             if {[string is integer $d]} {
                 puts $f "R$i in a$i $d"
@@ -86,22 +94,55 @@ proc lsdrive::run {corner dir} {
     return $res
 }
 
-if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    if {![llength $argv]} { puts stderr "usage: tclsh sim/lsdrive.tcl <sim corner> ..."; exit 2 }
-    foreach k $argv {
-        set t0 [tpl::ms]
-        set res [lsdrive::run $k $build/sim/lsdrive]
-        set f [open $build/sim/lsdrive.$k.tcl w]
-        puts $f "set res {$res}"
-        close $f
-        puts "lsdrive $k ([format %.1f [expr {([tpl::ms] - $t0) / 1000.0}]] s): X follows A (full swing) when A is driven through / by:"
-        dict for {c v} $res {
-            set l {}
-            dict for {d m} $v {
-                set n [expr {[string is integer $d] ? "[expr {$d / 1000}]k" : [string map {trimsizer__ ""} $d]}]
-                lappend l "$n [expr {[dict get $m ok] ? "yes" : "NO"}]"
-            }
-            puts "  $c: [join $l {, }]"
+# the table of one corner's results
+proc lsdrive::print {k res secs} {
+    puts "lsdrive $k ([format %.1f $secs] s): X follows A (full swing) when A is driven through / by:"
+    dict for {c v} $res {
+        set l {}
+        dict for {d m} $v {
+            set n [expr {[string is integer $d] ? "[expr {$d / 1000}]k" : [string map {trimsizer__ ""} $d]}]
+            lappend l "$n [expr {[dict get $m ok] ? "yes" : "NO"}]"
         }
+        puts "  $c: [join $l {, }]"
+    }
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    set usage "usage: tclsh sim/lsdrive.tcl <sim corner> ... | -cell <corner> <converter> | -collect <corner> ..."
+    if {![llength $argv]} { puts stderr $usage; exit 2 }
+    set mode run
+    if {[lindex $argv 0] in {-cell -collect}} { set mode [string range [lindex $argv 0] 1 end]; set argv [lrange $argv 1 end] }
+    if {$mode eq "cell"} {
+        # one converter at one corner in a session and run folder of its own
+        lassign $argv k c
+        if {[llength $argv] != 2 || $c ni [cells::names ls]} { puts stderr "ERROR: sim/lsdrive.tcl: '$c' is not a converter of gen/cells.tcl\n$usage"; exit 2 }
+        sim::corner $k
+        set t0 [tpl::ms]
+        set res [lsdrive::run $k $build/sim/lsdrive/run/$k/$c [list $c]]
+        file mkdir $build/sim/lsdrive/$k
+        set f [open $build/sim/lsdrive/$k/$c.tcl w]; puts $f "set res {$res}"; close $f
+        puts "lsdrive $k $c: [format %.1f [expr {([tpl::ms] - $t0) / 1000.0}]] s"
+        exit 0
+    }
+    foreach k $argv {
+        sim::corner $k
+        set t0 [tpl::ms]
+        set all [dict create]
+        foreach c [cells::names ls] {
+            if {$mode eq "collect"} {
+                set p $build/sim/lsdrive/$k/$c.tcl
+                if {![file exists $p]} { puts stderr "ERROR: $c at $k: $p missing (tclsh sim/lsdrive.tcl -cell $k $c)"; exit 1 }
+                unset -nocomplain res
+                source $p
+                if {![info exists res] || ![dict exists $res $c]} { puts stderr "ERROR: $c at $k: $p holds no result of $c"; exit 1 }
+            } else {
+                set res [lsdrive::run $k $build/sim/lsdrive/run/$k/$c [list $c]]
+            }
+            dict set all $c [dict get $res $c]
+        }
+        set f [open $build/sim/lsdrive.$k.tcl w]
+        puts $f "set res {$all}"
+        close $f
+        lsdrive::print $k $all [expr {([tpl::ms] - $t0) / 1000.0}]
     }
 }

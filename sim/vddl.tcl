@@ -76,7 +76,8 @@ set tag vddl_[string map {. p} $v]
 # truncation-error control; at 1.26 V tt every delay agrees with the 1 ps
 # bench within 0.2 ps), and stays within the bench's 130 ps leakage windows
 set sim::tmax [expr {min([sweep::period $v] / 4000.0, 30e-12)}]
-set r [sim::run $corner $insts $out $tag [sweep::period $v]]
+# each session in a run folder of its own (make -j runs them side by side)
+set r [sim::run $corner $insts $out/run/${corner}_$v $tag [sweep::period $v]]
 set res [dict create]
 set i 0
 set nconv 0

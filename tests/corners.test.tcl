@@ -1,5 +1,6 @@
 # The corner set (char/corners.tcl): every cell is checked after extraction
-# at every corner of the table, the released cells pass everywhere, a
+# at every corner of the table (the corners outside CI by make signoff, its
+# record reports/signoff.md), the released cells pass everywhere, a
 # Liberty holds a cell only where it works, the committed Liberty files say
 # the corner they were made at (the non-CI corners are not regenerated in
 # CI: their headers are checked against the table), the DONT_USE list is the
@@ -10,8 +11,19 @@
 
 source $root/sim/bench.tcl
 source $root/char/libread.tcl
+source $root/checks/signoff.tcl
 
 namespace eval corners_t {}
+
+# the verdicts of every corner of a kind as check-file lines: the corners
+# every landing checks from this build (build/sim/<kind>cells.check.txt),
+# the others from the sign-off record (reports/signoff.md, whose digests
+# tests/signoff.test.tcl holds to this build)
+proc corners_t::merged {kind {report ""}} {
+    if {$report eq ""} { set report $::root/reports/signoff.md }
+    set ci [split [string trim [t::read $::build/sim/${kind}cells.check.txt]] "\n"]
+    return [join [concat $ci [signoff::check_lines $kind [signoff::parse $report]]] "\n"]
+}
 
 # short name (tt, ss, ss_m40) of a corner, as the check files name it
 proc corners_t::short {k} {
@@ -43,9 +55,9 @@ proc corners_t::verify {text kind} {
 test corners_every_cell_checked_at_every_corner_released_cells_pass {
     set n 0
     foreach kind {row ls} {
-        set text [t::read $build/sim/${kind}cells.check.txt]
+        set text [corners_t::merged $kind]
         set bad [corners_t::verify $text $kind]
-        t::assert {![llength $bad]} "${kind}cells.check.txt:\n[join $bad \n]"
+        t::assert {![llength $bad]} "${kind}cells.check.txt and reports/signoff.md:\n[join $bad \n]"
         incr n [llength [corners::checks $kind]]
     }
     # the table's corners: the kit's names, sf/fs, and the converters' cross cases
@@ -56,7 +68,7 @@ test corners_every_cell_checked_at_every_corner_released_cells_pass {
         t::assert {$k in [corners::checks]} "corner $k is not in char/corners.tcl"
     }
     # damaged: a line removed, a released cell failing
-    set text [t::read $build/sim/rowcells.check.txt]
+    set text [corners_t::merged row]
     set lines [split [string trim $text] "\n"]
     set gone [lindex $lines 3]
     set dam [lreplace $lines 3 3]
@@ -73,7 +85,7 @@ test corners_every_cell_checked_at_every_corner_released_cells_pass {
 test corners_liberty_holds_a_cell_only_where_it_works {
     set chk [dict create]
     foreach kind {row ls} {
-        foreach l [split [t::read $build/sim/${kind}cells.check.txt] "\n"] {
+        foreach l [split [corners_t::merged $kind] "\n"] {
             if {[regexp {^(\S+) (\S+) (\S+)} $l -> c k st]} { dict set chk "$c $k" $st }
         }
     }
@@ -156,7 +168,7 @@ test corners_unreleased_failure_is_written_and_does_not_stop_the_run {
 test corners_every_failure_is_a_row_of_the_goal {
     set fails {}
     foreach kind {row ls} {
-        foreach l [split [t::read $build/sim/${kind}cells.check.txt] "\n"] {
+        foreach l [split [corners_t::merged $kind] "\n"] {
             if {[regexp {^(\S+) (\S+) FAIL} $l -> c k]} { lappend fails "$c [corners::resolve $k]" }
         }
     }
@@ -164,17 +176,39 @@ test corners_every_failure_is_a_row_of_the_goal {
     set rows [regexp -all -inline -line {^not met: corner_function (\S+ \S+):} $out]
     set rows [lmap {- s} $rows {set s}]
     t::assert {[lsort $rows] eq [lsort $fails]} "goal rows {$rows}\nfailures {$fails}"
-    # damaged: a released cell failing at one corner appears as a row
+    # damaged: a released cell failing at one corner appears as a row, at a
+    # corner of this build (ss) and at one of the sign-off record
     set d [t::scratch corners_goal]
     file mkdir $d/sim
-    foreach f [glob $build/sim/*cells.*] { file copy $f $d/sim/ }
+    foreach f [glob $build/sim/*cells.*] { if {[file isfile $f]} { file copy $f $d/sim/ } }
     set p $d/sim/rowcells.check.txt
     set text [t::read $p]
-    set dam [regsub -line {^trimsizer__buf_4 fs_100C_1v80 PASS$} $text "trimsizer__buf_4 fs_100C_1v80 FAIL 10fF: swing"]
-    t::assert {$dam ne $text} "no buf_4 fs_100C_1v80 PASS line"
+    set dam [regsub -line {^trimsizer__buf_4 ss PASS$} $text "trimsizer__buf_4 ss FAIL 10fF: swing"]
+    t::assert {$dam ne $text} "no buf_4 ss PASS line"
     set f [open $p w]; puts -nonewline $f $dam; close $f
     set out [t::sh -status st env TS_BUILD=$d tclsh reports/shortfalls.tcl -check]
-    t::assert {[regexp -line {^not met: corner_function trimsizer__buf_4 fs_100C_1v80: .*FAIL} $out]} "a failure of buf_4 at fs_100C_1v80 is not a goal row:\n[string range $out 0 2000]"
+    t::assert {[regexp -line {^not met: corner_function trimsizer__buf_4 ss_100C_1v80: .*FAIL} $out]} "a failure of buf_4 at ss is not a goal row:\n[string range $out 0 2000]"
+    set rep [t::read $root/reports/signoff.md]
+    set k fs_100C_1v80
+    set i [lsearch [dict get [signoff::parse $root/reports/signoff.md] function corners] $k]
+    set dam {}
+    set sec ""
+    foreach l [split $rep "\n"] {
+        if {[string match "## *" $l]} { set sec $l }
+        if {$sec eq "## Function check" && [string match "| trimsizer__buf_4 |*" $l]} {
+            set cols [split $l |]
+            set l [join [lreplace $cols [expr {$i + 2}] [expr {$i + 2}] " FAIL "] |]
+        }
+        lappend dam $l
+        if {$sec eq "## Function check failures" && $l eq "|---|---|---|---|"} {
+            lappend dam "| trimsizer__buf_4 | $k | 0.000..1.700 V of 1.80 V | 10fF: swing |"
+        }
+    }
+    set dam [join $dam "\n"]
+    t::assert {$dam ne $rep} "the sign-off damage changed nothing"
+    set f [open $d/signoff.md w]; puts -nonewline $f $dam; close $f
+    set out [t::sh -status st env TS_SIGNOFF=$d/signoff.md tclsh reports/shortfalls.tcl -check]
+    t::assert {[regexp -line "^not met: corner_function trimsizer__buf_4 $k: swing 0.000..1.700 V of 1.80 V: FAIL \\(10fF: swing\\)" $out]} "a failure of buf_4 at $k in the sign-off record is not a goal row:\n[string range $out 0 2000]"
 }
 
 # The low-VDDL corners (lv 1): each holds the converters made for its VDDL

@@ -12,8 +12,15 @@ proc clean_head {} {
 }
 set head0 [clean_head]
 set stages [expr {[llength $argv] ? $argv : {platform cells drc lvs sim xor views block dist orfs reports}}]
-# the parallel jobs of each stage (make -j) and of the tests (CI's two cores)
-set jobs 2
+# the parallel jobs of each stage (make -j) and of the tests: the machine's
+# core count (nproc; under `taskset -c 0,1` two), TS_JOBS if set.  The
+# results do not depend on it (one cell and corner per ngspice session).
+set jobs [expr {[info exists env(TS_JOBS)] && $env(TS_JOBS) ne "" ? $env(TS_JOBS) : [string trim [exec nproc]]}]
+if {![string is integer -strict $jobs] || $jobs < 1} {
+    puts stderr "ERROR: tests/flow.tcl: TS_JOBS '$jobs' is not a whole number >= 1"
+    exit 2
+}
+puts "make test: $jobs parallel jobs (nproc [string trim [exec nproc]])"
 set times {}
 set failed {}
 foreach s $stages {

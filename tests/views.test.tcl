@@ -15,6 +15,7 @@ source $root/char/libread.tcl
 source $root/char/lefcheck.tcl
 source $root/char/char.tcl
 source $root/char/libcheck.tcl
+source $root/checks/signoff.tcl
 
 namespace eval views {
     variable sims ""      ;# bench figures of libcheck::simulate, computed once
@@ -110,7 +111,7 @@ proc views::sta_check {lib k d} {
 
 test views_sta_reads_every_liberty_and_times_a_path_through_each_cell {
     set d [t::scratch views_sta]
-    foreach k [libcheck::corners] {
+    foreach k [libcheck::corners all] {
         set fails [views::sta_check [views::lib_path $k] $k $d]
         t::assert {![llength $fails]} [join $fails \n]
     }
@@ -128,7 +129,7 @@ test views_sta_arc_deleted_is_caught {
 
 test views_liberty_read_by_sta_and_openroad_without_a_warning {
     set d [t::scratch views_lib_warn]
-    foreach k [libcheck::corners] {
+    foreach k [libcheck::corners all] {
         foreach tool {sta openroad} {
             set f [open $d/$tool.$k.tcl w]
             puts $f "puts TS_READ_BEGIN"
@@ -233,7 +234,7 @@ proc views::sims {} {
     if {$sims eq ""} {
         set t0 [tpl::ms]
         set sims [libcheck::simulate [libcheck::corners] $::build/libcheck]
-        puts "  re-simulation of [libcheck::corners]: [format %.1f [expr {([tpl::ms] - $t0) / 1000.0}]] s (2 ngspice sessions at a time)"
+        puts "  re-simulation of [libcheck::corners]: [format %.1f [expr {([tpl::ms] - $t0) / 1000.0}]] s ([libcheck::jobs] ngspice sessions at a time)"
     }
     return $sims
 }
@@ -252,6 +253,17 @@ test views_liberty_resimulated_at_every_corner_within_10pct_of_the_table {
     set over 0
     foreach r $rows { if {[lindex $r 6] > $libcheck::goal} { incr over } }
     puts "  [llength $rows] arcs within 10 %, $over outside 3 % (build/libcheck/errors.txt)"
+    # the corners outside CI: make signoff re-simulated them; its record
+    # (whose digests tests/signoff.test.tcl holds to this build) has every
+    # cell each Liberty holds, within 10 %
+    set lw [dict get [signoff::parse $root/reports/signoff.md] libcheck]
+    foreach k [libcheck::corners signoff] {
+        foreach c [corners::cells $k] {
+            t::assert {[dict exists $lw worst "$c $k"] && [dict get $lw worst "$c $k"] ne "-"} "$c at $k: no re-simulation in reports/signoff.md"
+            set e [dict get $lw worst "$c $k"]
+            t::assert {$e <= 100 * $libcheck::tol} "$c at $k: reports/signoff.md records the Liberty $e % off its re-simulation"
+        }
+    }
 }
 
 proc views::damaged_check {case cell} {
@@ -306,7 +318,7 @@ test views_liberty_missing_table_is_named {
 }
 
 test views_max_capacitance_is_where_the_transition_reaches_the_largest_slew {
-    foreach k [libcheck::corners] {
+    foreach k [libcheck::corners all] {
         set h [libr::open [views::lib_path $k]]
         foreach c [corners::cells $k] {
             set lname [corners::lib_name $c $k]
@@ -362,10 +374,11 @@ test views_converters_are_level_shifters_in_liberty_and_lef {
             set vm [cells::get $c vddl_min]
             if {$vm ne ""} {
                 t::assert {abs($a - $vm) < 1e-6} "$k $c: input_voltage_range starts at $a, the cell is made for $vm V"
-                set chk [t::read $::build/sim/lscells.check.txt]
+                # (make signoff's record: no landing runs these corners)
+                set fv [dict get [signoff::parse $::root/reports/signoff.md] function verdicts]
                 foreach kk [corners::checks ls] {
                     if {[corners::get $kk vddl] ne "min"} continue
-                    t::assert {[regexp "(?n)^$c $kk PASS$" $chk]} "$c at $kk (VDDL $vm V): not PASS in build/sim/lscells.check.txt"
+                    t::assert {[dict exists $fv "$c $kk"] && [dict get $fv "$c $kk"] eq "PASS"} "$c at $kk (VDDL $vm V): not PASS in reports/signoff.md"
                 }
             }
             lassign [libr::_nums $n output_voltage_range] a b
@@ -378,7 +391,7 @@ test views_converters_are_level_shifters_in_liberty_and_lef {
     }
     # the kit's defect skywater-pdk #183 not repeated: every related_bias_pin
     # of every cell names a pg_pin of that cell
-    foreach k [libcheck::corners] {
+    foreach k [libcheck::corners all] {
         set h [libr::open [views::lib_path $k]]
         foreach c [corners::cells $k] {
             set n [libr::cell $h [corners::lib_name $c $k]]
