@@ -43,6 +43,10 @@ GEN_SRC  := $(wildcard gen/*.tcl) $(TECH_SRC)
 SIZING   := $(wildcard sizing/*.tcl)
 CDL      := $(wildcard cdl/*.cdl)
 
+# a stage whose every target was made records the time it ended
+# (build/stages.txt, what `make test` reads: a stage missing there failed)
+stage_done = @mkdir -p $(B) && echo "$@ $$(date +%s)" >> $(B)/stages.txt
+
 .PHONY: all setup list-cells platform cells drc lvs sim xor views char libcheck update-views datasheets block dist orfs orfs-baseline reports shortfalls release test clean
 .DELETE_ON_ERROR:
 
@@ -57,6 +61,7 @@ list-cells:
 
 # 1. the template agrees with the sky130hs platform (LEF, tech LEF, GDS)
 platform: $(B)/tech/platform.ok
+	$(stage_done)
 $(B)/tech/platform.ok: $(TECH_SRC) tech/platform.tcl tech/platform_gds.drc
 	@mkdir -p $(B)/tech
 	$(TCLSH) tech/platform.tcl $(B)/tech
@@ -68,6 +73,7 @@ $(B)/tech/platform.ok: $(TECH_SRC) tech/platform.tcl tech/platform_gds.drc
 #    the extraction every bench reads (R and C, gen/build.tcl), pexc/ and
 #    pexrc/ both views for reports/extraction.md
 cells: $(B)/cells.ok
+	$(stage_done)
 $(B)/cells.ok: $(B)/tech/platform.ok $(GEN_SRC) $(SIZING)
 	$(TCLSH) gen/magicrun.tcl gen/build.tcl $(B) TS_BUILD=@OUT@ TS_PEX_BOTH=1 > $(B)/cells.log 2>&1 || { grep -A8 ERROR $(B)/cells.log; exit 1; }
 	@grep '^built' $(B)/cells.log
@@ -77,6 +83,7 @@ $(B)/cells.ok: $(B)/tech/platform.ok $(GEN_SRC) $(SIZING)
 #    hs taps and on the two-row abutment array; each gate's Vt implant in the
 #    GDS against its device's flavour in the extraction (checks/vt.tcl)
 drc: $(B)/drc/magic.ok $(B)/drc/klayout.ok $(B)/drc/vt.ok
+	$(stage_done)
 $(B)/drc/magic.ok: $(B)/cells.ok checks/arrange.tcl
 	@mkdir -p $(B)/drc
 	$(MAGIC) checks/arrange.tcl < /dev/null > $(B)/drc/arrange.log 2>&1 || { tail $(B)/drc/arrange.log; exit 1; }
@@ -94,6 +101,7 @@ $(B)/drc/vt.ok: $(B)/cells.ok checks/vt.tcl checks/vt.drc $(TECH_SRC)
 
 # 4. LVS against the hand-written schematics
 lvs: $(B)/lvs_out/lvs.ok
+	$(stage_done)
 $(B)/lvs_out/lvs.ok: $(B)/cells.ok checks/lvs.tcl $(CDL)
 	@mkdir -p $(B)/lvs_out
 	$(NETGEN) source checks/lvs.tcl > $(B)/lvs.log 2>&1 || { tail $(B)/lvs.log; exit 1; }
@@ -118,6 +126,7 @@ CHECKS_CI   := $(shell $(TCLSH) char/list.tcl -checks ci)
 CHECKS_SO   := $(shell $(TCLSH) char/list.tcl -checks signoff)
 sim: $(B)/sim/rowcells.ok $(B)/sim/lscells.ok $(B)/sim/wellplan.ok $(B)/kitls/kitls.ok \
      $(B)/sim/pexc/pexc.ok $(B)/sim/points.ok $(B)/sim/hspeers.ok
+	$(stage_done)
 # one cell at one corner: build/sim/cell/<corner>/<cell>.tcl
 $(B)/sim/cell/%.tcl: $(SIM_DEPS)
 	@$(TCLSH) sim/postlayout.tcl -cell $(subst /, ,$*)
@@ -156,6 +165,7 @@ $(B)/kitls/kitls.ok: sim/kitls.tcl sim/kitls_extract.tcl gen/magicrun.tcl sim/be
 
 # 6. no cell equals a kit cell (KLayout XOR of diff, poly, li1, met1)
 xor: $(B)/xor/xor.ok
+	$(stage_done)
 $(B)/xor/xor.ok: $(B)/cells.ok checks/xor.drc checks/xor.tcl
 	$(TCLSH) checks/xor.tcl
 	@touch $@
@@ -176,6 +186,7 @@ ALL_LIBS  := $(patsubst %,$(B)/views/trimsizer__%.lib,$(ALL_CORNERS))
 CHAR_SRC  := char/char.tcl char/run.tcl char/corners.tcl gen/cells.tcl sim/bench.tcl sim/function.tcl
 
 views: lib/trimsizer.v $(B)/views/trimsizer.lef $(B)/views/lefcheck.ok char libcheck
+	$(stage_done)
 
 char: $(VIEW_LIBS) reports/characterisation.md
 
@@ -223,6 +234,7 @@ datasheets: $(B)/cells.ok lib/trimsizer.lef $(wildcard lib/trimsizer__*.lib) cha
 #    (block/run.tcl; reports/block.md is written whether or not it passes)
 BLOCK_SRC := $(wildcard block/*.tcl block/*.v block/*.sdc block/*.drc)
 block: $(B)/block/block.ok
+	$(stage_done)
 $(B)/block/block.ok: $(B)/cells.ok $(BLOCK_SRC) $(SIZING) $(CDL) char/lef.tcl char/liberty.tcl \
 		checks/lyrdb.tcl $(wildcard lib/trimsizer__tt_025C_1v80.lib lib/trimsizer__tt_025C_1v26.lib)
 	$(TCLSH) block/run.tcl; s=$$?; $(TCLSH) block/report.tcl > reports/block.md; exit $$s
@@ -235,6 +247,7 @@ $(B)/block/block.ok: $(B)/cells.ok $(BLOCK_SRC) $(SIZING) $(CDL) char/lef.tcl ch
 VERSION_NO := $(shell cat VERSION)
 DIST_DIR   := $(B)/dist/trimsizer-$(VERSION_NO)
 dist: $(B)/dist/dist.ok
+	$(stage_done)
 $(B)/dist/dist.ok: $(B)/cells.ok lib/trimsizer.lef lib/trimsizer.v $(wildcard lib/trimsizer__*.lib) $(CDL) $(SIZING) \
 		$(wildcard docs/cells/*) VERSION LICENSE $(wildcard dist/*) checks/lvslib.tcl char/corners.tcl gen/cells.tcl
 	$(TCLSH) dist/dist.tcl $(DIST_DIR)
@@ -250,6 +263,7 @@ $(B)/dist/dist.ok: $(B)/cells.ok lib/trimsizer.lef lib/trimsizer.v $(wildcard li
 ORFS_SRC := $(wildcard orfs/*.tcl orfs/gcd/*) block/magic.tcl block/lvs.tcl block/netlist.tcl block/plan.tcl \
 		block/layers.drc checks/lvslib.tcl checks/drclib.tcl checks/lyrdb.tcl reports/orfs_baseline.tcl
 orfs: $(B)/orfs/orfs.ok
+	$(stage_done)
 $(B)/orfs/orfs.ok: $(B)/dist/dist.ok $(ORFS_SRC)
 	KLFLAGS="$(KLFLAGS)" $(TCLSH) orfs/run.tcl ours
 	@touch $@
@@ -273,6 +287,7 @@ size-all: $(addprefix size-cell-,$(SIZE_CELLS))
 
 # 9. reports
 reports: reports/rowcells.md reports/levelshifters.md reports/corners.md reports/extraction.md
+	$(stage_done)
 reports/corners.md: reports/corners.tcl char/corners.tcl gen/cells.tcl char/libread.tcl $(wildcard lib/trimsizer__*.lib)
 	$(TCLSH) reports/corners.tcl > $@.tmp && mv $@.tmp $@
 reports/rowcells.md: $(B)/sim/rowcells.ok $(B)/sim/points.ok $(B)/sim/hspeers.ok reports/rowcells.tcl reports/goals.tcl

@@ -12,16 +12,47 @@
 set root [file normalize [file dirname [info script]]/..]
 source $root/gen/cells.tcl
 source $root/char/corners.tcl
+# The jobs come longest first, so that make -j packs them onto the cores
+# with the least idle tail: a cell's cost grows with its width (its devices
+# and parasitics; lib/trimsizer.lef's SIZE, 0 when there is none), and a
+# converter's function check (a 10 ns period) outweighs a row cell's (2 ns).
+# The order changes no result.
+set width [dict create]
+if {[file exists $root/lib/trimsizer.lef]} {
+    set f [open $root/lib/trimsizer.lef]
+    set m ""
+    foreach l [split [read $f] "\n"] {
+        if {[regexp {^MACRO (\S+)} $l -> m]} continue
+        if {$m ne "" && [regexp {^\s+SIZE ([0-9.]+) BY} $l -> w]} { dict set width $m $w; set m "" }
+    }
+    close $f
+}
+proc cost {c} {
+    global width
+    set w [expr {[dict exists $width $c] ? [dict get $width $c] : 0.0}]
+    return [expr {$w + ([cells::get $c kind] eq "ls" ? 0.01 : 0.0)}]
+}
+# jobs "<corner>/<cell>" sorted by their cell's cost, highest first (lsort is stable)
+proc longest_first {jobs {kind_first 0}} {
+    set keyed [lmap j $jobs {
+        set c [lindex [split $j /] end]
+        list [expr {($kind_first && [cells::get $c kind] eq "ls" ? 1000.0 : 0.0) + [cost $c]}] $j
+    }]
+    return [lmap x [lsort -real -decreasing -index 0 $keyed] {lindex $x 1}]
+}
+
 if {[lindex $argv 0] eq "-checks"} {
     set set [lindex $argv 1]
     if {$set ni {ci signoff all}} { puts stderr "usage: tclsh char/list.tcl -checks ci|signoff|all"; exit 2 }
+    set jobs {}
     foreach kind {row ls} {
         foreach k [corners::checks_in $set $kind] {
             foreach c [cells::names $kind] {
-                if {[corners::checks_cell $k $c]} { puts [corners::short $k]/$c }
+                if {[corners::checks_cell $k $c]} { lappend jobs [corners::short $k]/$c }
             }
         }
     }
+    puts [join [longest_first $jobs 1] \n]
     exit 0
 }
 if {[lindex $argv 0] eq "-corners"} {
@@ -39,6 +70,8 @@ if {[lindex $argv 0] eq "-corners"} {
     }
     exit 0
 }
+set jobs {}
 foreach k [expr {[llength $argv] ? $argv : [corners::names]}] {
-    foreach c [corners::cells $k] { puts $k/$c }
+    foreach c [corners::cells $k] { lappend jobs $k/$c }
 }
+puts [join [longest_first $jobs] \n]

@@ -12,8 +12,9 @@
 # without its sign-off rerun.
 #
 #   tclsh checks/signoff.tcl check [report]    (default reports/signoff.md)
-#       exit 0 when every cell's digest equals the report's; else exit 1,
-#       one line per cell naming what changed.  A missing, empty, cut or
+#       exit 0 when every cell's digest equals the report's and every file
+#       the run committed (the Liberty outside CI, reports/vddl.md) is as it
+#       wrote it; else exit 1, one line per cell or file naming what changed.  A missing, empty, cut or
 #       garbled report, a cell missing from it, or a netlist missing from
 #       the build fails too.
 #   tclsh checks/signoff.tcl digests
@@ -49,7 +50,7 @@ namespace eval signoff {
     # the drivers of the converters' drive study (sim/lsdrive.tcl invs)
     variable drivers {trimsizer__inv_1 trimsizer__inv_2}
     # the sections of the report, in order
-    variable sections {Inputs Cells {Function check} {Function check failures}
+    variable sections {Inputs Cells Outputs {Function check} {Function check failures}
         {Liberty re-simulation} {Liberty arcs outside the goal} {Input drive}}
     # the arcs the Liberty re-simulation compares per cell and corner
     # (char/libcheck.tcl compare)
@@ -85,6 +86,23 @@ proc signoff::inputs {build} {
     set kit [lsort [glob -nocomplain $build/kitls/pex/*__pex.spice]]
     if {![llength $kit]} { error "$build/kitls/pex: no extraction of the kit's level shifters (run make sim)" }
     foreach p $kit { lappend out build/kitls/pex/[file tail $p] $p }
+    return $out
+}
+
+# the committed files make signoff writes: the Liberty of every corner
+# outside CI and the VDDL sweep's report; the record holds their digests, so
+# a file edited after the run fails the gate too
+proc signoff::outputs {} {
+    set out {}
+    foreach k [corners::extra] { lappend out lib/trimsizer__$k.lib $::root/lib/trimsizer__$k.lib }
+    lappend out reports/vddl.md $::root/reports/vddl.md
+    return $out
+}
+proc signoff::output_table {} {
+    set out "## Outputs\n\n"
+    append out "The committed files this run wrote (sha256, its first 16 hex digits).\n\n"
+    append out "| file | sha256 |\n|---|---|\n"
+    foreach {n p} [outputs] { append out "| $n | [sha $p] |\n" }
     return $out
 }
 
@@ -206,6 +224,14 @@ proc signoff::parse {path} {
         dict set cl $c [dict create components $comp digest $dg]
     }
     dict set r cells $cl
+    lassign [_rows $path $tab Outputs {file sha256}] - rows
+    set op [dict create]
+    foreach row $rows {
+        lassign $row n cols
+        if {[llength $cols] != 2 || ![regexp $hex [lindex $cols 1]]} { error "$path:$n: Outputs: unparsed row" }
+        dict set op [lindex $cols 0] [lindex $cols 1]
+    }
+    dict set r outputs $op
     # the verdict matrices: cell, then one column per corner
     foreach {s key vre} {{Function check} function {^(PASS|FAIL|-)$} {Liberty re-simulation} libcheck {^([0-9]+\.[0-9]+|-)$}} {
         lassign [_rows $path $tab $s ""] head rows
@@ -253,7 +279,8 @@ proc signoff::parse {path} {
 
 # Problems of a parsed report against this build's digests: one line per
 # cell whose digest differs (naming each file that changed), per cell
-# missing from the report or the build
+# missing from the report or the build, per committed output that differs
+# from what the run wrote
 proc signoff::compare {rep build} {
     set now [digests $build]
     set bad {}
@@ -267,15 +294,25 @@ proc signoff::compare {rep build} {
     dict for {c v} [dict get $now cells] {
         if {![dict exists $rc $c]} { lappend bad "$c: not in the report"; continue }
         set rv [dict get $rc $c]
-        if {[dict get $rv digest] eq [dict get $v digest] && ![llength $changed]} continue
+        # every file and the digest, each compared
         set what $changed
         dict for {n s} [dict get $v components] {
             if {![dict exists $rv components $n]} { lappend what "$n (not in the report)" } elseif {[dict get $rv components $n] ne $s} { lappend what "$n ([dict get $rv components $n] -> $s)" }
         }
-        if {![llength $what]} { lappend what "the digest ([dict get $rv digest], now [dict get $v digest]) does not follow from its files" }
+        dict for {n s} [dict get $rv components] { if {![dict exists $v components $n]} { lappend what "$n (no longer a file of the cell)" } }
+        if {[dict get $rv digest] ne [dict get $v digest] && ![llength $what]} { lappend what "the digest ([dict get $rv digest], now [dict get $v digest]) does not follow from its files" }
+        if {![llength $what]} continue
         lappend bad "$c: digest differs: [join $what {; }]"
     }
     dict for {c v} $rc { if {![dict exists [dict get $now cells] $c]} { lappend bad "$c: in the report, not a cell of gen/cells.tcl" } }
+    # the committed outputs as the run wrote them
+    set ro [dict get $rep outputs]
+    foreach {n p} [outputs] {
+        if {![dict exists $ro $n]} { lappend bad "$n: not in the report"; continue }
+        if {![file exists $p]} { lappend bad "$n: missing"; continue }
+        set s [sha $p]
+        if {$s ne [dict get $ro $n]} { lappend bad "$n: differs from the file make signoff wrote ([dict get $ro $n] -> $s)" }
+    }
     return $bad
 }
 

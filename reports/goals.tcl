@@ -32,8 +32,9 @@ proc goals::res {path {var res}} {
 proc goals::signoff {} {
     global env
     if {![namespace exists ::signoff]} {
-        source $::root/char/corners.tcl
-        source $::root/checks/signoff.tcl
+        # at the global level: the parser calls ::corners and ::signoff
+        uplevel #0 [list source $::root/char/corners.tcl]
+        uplevel #0 [list source $::root/checks/signoff.tcl]
     }
     set p [expr {[info exists env(TS_SIGNOFF)] ? $env(TS_SIGNOFF) : "$::root/reports/signoff.md"}]
     return [signoff::parse $p]

@@ -107,6 +107,8 @@ puts "Run: \`make signoff\`, [clock format [clock seconds] -format {%Y-%m-%d %H:
 puts ""
 puts -nonewline [signoff::digest_tables $dg]
 puts ""
+puts -nonewline [signoff::output_table]
+puts ""
 puts "## Function check"
 puts ""
 puts "Function and full swing after extraction (\`sim/postlayout.tcl\`, 5 and 10 fF) at each corner outside"

@@ -130,7 +130,7 @@ proc corners_t::header {text k} {
 test corners_committed_liberty_states_its_corner_and_dont_use {
     foreach k [corners::names] {
         set p $root/lib/trimsizer__$k.lib
-        t::assert {[file exists $p]} "$p is not committed (make corners update-corners)"
+        t::assert {[file exists $p]} "$p is not committed (make signoff)"
         set text [t::read $p]
         set bad [corners_t::header $text $k]
         t::assert {![llength $bad]} "$p:\n[join $bad \n]"
@@ -208,7 +208,7 @@ test corners_every_failure_is_a_row_of_the_goal {
     t::assert {$dam ne $rep} "the sign-off damage changed nothing"
     set f [open $d/signoff.md w]; puts -nonewline $f $dam; close $f
     set out [t::sh -status st env TS_SIGNOFF=$d/signoff.md tclsh reports/shortfalls.tcl -check]
-    t::assert {[regexp -line "^not met: corner_function trimsizer__buf_4 $k: swing 0.000..1.700 V of 1.80 V: FAIL \\(10fF: swing\\)" $out]} "a failure of buf_4 at $k in the sign-off record is not a goal row:\n[string range $out 0 2000]"
+    t::assert {[regexp -line "^not met: corner_function trimsizer__buf_4 $k: .*measured swing 0.000..1.700 V of 1.80 V: FAIL \\(10fF: swing\\)" $out]} "a failure of buf_4 at $k in the sign-off record is not a goal row:\n[string range $out 0 2000]"
 }
 
 # The low-VDDL corners (lv 1): each holds the converters made for its VDDL

@@ -1,6 +1,6 @@
-# make test: run the flow stage by stage (a failed stage does not stop the
-# others; its tests fail instead), then every test, then the time of each
-# stage, and last the runner's line "N passed, N failed".
+# make test: run the flow's stages in one make run (a failed stage does not
+# stop the others; its tests fail instead), then every test, then the time
+# each stage ended, and last the runner's line "N passed, N failed".
 #   tclsh tests/flow.tcl [stage ...]
 set root [file normalize [file dirname [info script]]/..]
 cd $root
@@ -21,26 +21,49 @@ if {![string is integer -strict $jobs] || $jobs < 1} {
     exit 2
 }
 puts "make test: $jobs parallel jobs (nproc [string trim [exec nproc]])"
+# The stages in one make run (-k: a failed target stops only what depends
+# on it), so that a stage's jobs fill the cores another stage leaves idle
+# (ORFS's single-threaded steps, the tail of the characterisation); each
+# stage records the time it ended in build/stages.txt (the Makefile's
+# stage_done), and a stage missing there failed.
 set times {}
 set failed {}
-foreach s $stages {
-    set t0 [tpl::ms]
-    puts "=== make $s"
-    flush stdout
-    if {[catch {exec make --no-print-directory -j$jobs $s >@stdout 2>@stderr}]} { lappend failed $s }
-    lappend times $s [expr {([tpl::ms] - $t0) / 1000.0}]
+file mkdir $root/build
+set sf0 $root/build/stages.txt
+file delete -force $sf0
+puts "=== make -k -j$jobs [join $stages]"
+flush stdout
+set t0 [tpl::ms]
+set s0 [clock seconds]
+catch {exec make --no-print-directory -k -j$jobs {*}$stages >@stdout 2>@stderr}
+set ended [dict create]
+if {[file exists $sf0]} {
+    set f [open $sf0]
+    foreach l [split [read $f] "\n"] {
+        if {[regexp {^(\S+) (\d+)$} $l -> st t] && ![dict exists $ended $st]} { dict set ended $st [expr {$t - $s0}] }
+    }
+    close $f
 }
+foreach s $stages {
+    if {[dict exists $ended $s]} {
+        lappend times $s [dict get $ended $s]
+    } else {
+        lappend failed $s
+        lappend times $s [expr {([tpl::ms] - $t0) / 1000.0}]
+    }
+}
+set flow_s [expr {([tpl::ms] - $t0) / 1000.0}]
 file delete -force $root/build/tests/summary.txt
 set t0 [tpl::ms]
 set code [catch {exec tclsh $root/tests/run.tcl -j $jobs >@stdout 2>@stderr} out opts]
-lappend times tests [expr {([tpl::ms] - $t0) / 1000.0}]
-puts "stage times (s):"
-set total 0
+set tests_s [expr {([tpl::ms] - $t0) / 1000.0}]
+puts "stage ended at (s from the start of the flow; the stages overlap):"
 foreach {s t} $times {
     puts [format "  %-10s %8.1f%s" $s $t [expr {$s in $failed ? "  (failed)" : ""}]]
-    set total [expr {$total + $t}]
 }
-puts [format "  %-10s %8.1f" total $total]
+puts [format "  %-10s %8.1f" flow $flow_s]
+puts [format "  %-10s %8.1f  (after the flow)" tests $tests_s]
+puts [format "  %-10s %8.1f" total [expr {$flow_s + $tests_s}]]
 # the last line CI reads: the runner's counts, a failed stage counted as a
 # failed test of its own
 set pass 0; set fail 1

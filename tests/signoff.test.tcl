@@ -52,10 +52,13 @@ test signoff_record_holds_every_cell_at_every_corner_outside_ci {
         foreach k {tt ss} { t::assert {[dict exists $rep drive "$c $k"]} "no input drive of $c at $k" }
     }
 }
-# a copy of the committed record with one change; the gate must fail
+# a copy of the committed record changed by the script map (it sees the
+# record as $text and returns the damaged copy); the gate's {status output}
 proc so_t::damaged {name map} {
     set d [t::scratch signoff_$name]
     set text [t::read $::root/reports/signoff.md]
+    # the damage runs in the caller, with the record's text as $text
+    uplevel 1 [list set text $text]
     set dam [uplevel 1 $map]
     t::assert {$dam ne $text} "$name: the damage changed nothing"
     so_t::write $d/signoff.md $dam
@@ -120,4 +123,11 @@ test signoff_gate_names_what_changed_in_the_build {
     set lines [regexp -all -inline -line {^FAIL signoff: .*$} $out]
     t::assert {$st != 0 && [llength $lines] == [llength [cells::names]]} "a changed bench did not fail every cell:\n$out"
     t::assert {[string match "*sim/bench.tcl (0000000000000000 -> *" [lindex $lines 0]]} "the changed bench was not named:\n[lindex $lines 0]"
+}
+
+# a committed file the run wrote, edited after it: the gate names it
+test signoff_gate_fails_on_an_output_edited_after_the_run {
+    set k [lindex [corners::extra] 0]
+    lassign [so_t::damaged output { regsub -line "^(\\| lib/trimsizer__$k.lib \\| )\[0-9a-f\]{16}" $text {\10123456789abcdef} }] st out
+    t::assert {$st != 0 && [regexp -line "^FAIL signoff: lib/trimsizer__$k.lib: differs from the file make signoff wrote" $out]} "an edited lib/trimsizer__$k.lib was not named:\n$out"
 }

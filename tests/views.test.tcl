@@ -161,7 +161,7 @@ proc views::damage {case cell in out} {
 test views_committed_lef_liberty_verilog_equal_regenerated {
     set d [t::scratch views_regen]
     set pairs [list $root/lib/trimsizer.lef $build/views/trimsizer.lef]
-    # the corners `make` builds; the others (make corners) are characterised
+    # the corners `make` builds; the others (make signoff) are characterised
     # outside CI: tests/corners.test.tcl checks their headers
     foreach k [corners::ci] {
         lappend pairs [views::lib_path $k] $build/views/trimsizer__$k.lib
@@ -374,11 +374,17 @@ test views_converters_are_level_shifters_in_liberty_and_lef {
             set vm [cells::get $c vddl_min]
             if {$vm ne ""} {
                 t::assert {abs($a - $vm) < 1e-6} "$k $c: input_voltage_range starts at $a, the cell is made for $vm V"
-                # (make signoff's record: no landing runs these corners)
+                # (this build's check at the corners every landing runs,
+                # make signoff's record at the others)
+                set chk [t::read $::build/sim/lscells.check.txt]
                 set fv [dict get [signoff::parse $::root/reports/signoff.md] function verdicts]
                 foreach kk [corners::checks ls] {
                     if {[corners::get $kk vddl] ne "min"} continue
-                    t::assert {[dict exists $fv "$c $kk"] && [dict get $fv "$c $kk"] eq "PASS"} "$c at $kk (VDDL $vm V): not PASS in reports/signoff.md"
+                    if {[corners::ci_check $kk ls]} {
+                        t::assert {[regexp "(?n)^$c [corners::short $kk] PASS$" $chk]} "$c at $kk (VDDL $vm V): not PASS in build/sim/lscells.check.txt"
+                    } else {
+                        t::assert {[dict exists $fv "$c $kk"] && [dict get $fv "$c $kk"] eq "PASS"} "$c at $kk (VDDL $vm V): not PASS in reports/signoff.md"
+                    }
                 }
             }
             lassign [libr::_nums $n output_voltage_range] a b

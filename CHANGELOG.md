@@ -29,10 +29,25 @@ Cells
   `input_voltage_range` runs from its own floor.
 
 Layout and sizing
-- Every ngspice deck on ngspice's Sparse solver instead of KLU, whose
-  convergence depended on the extraction's element order (30 Newton
+- The converters' ngspice decks on ngspice's Sparse solver instead of KLU,
+  whose convergence depended on the extraction's element order (30 Newton
   iterations per time point and a fifth of the points rejected on one
   order of `lskeep_4`); extractions written in a canonical element order.
+  The row cells' decks on KLU (measured on the canonical order: the same
+  iterations, every Liberty value within 0.05 %, 1.9 times faster).
+
+CI and sign-off
+- Every landing proves the request's checks at the typical and the slow
+  corner (tt and ss, ss -40 C and tt at their own minimum VDDL for the
+  converters), the tt Liberty and its re-simulation; `make signoff` the
+  rest: the function check at every other corner, the thirteen other
+  Liberty corners and their re-simulation, the converters' input drive, the
+  VDDL sweep. Its record `reports/signoff.md` gives each cell's verdict per
+  corner and a digest of every input its figures depend on; every landing
+  recomputes the digests (`checks/signoff.tcl`) and fails, naming the cell
+  and what changed, where one differs.
+- One ngspice session (one thread, its own run folder) per cell and corner,
+  one make job each; jobs default to the core count (`nproc`).
 - The loop takes an evaluation budget (`loop/size.tcl -budget N`),
   deterministic and stated in the record.
 - Chain stages may be strapped on met1 (switch `st<i>`): a poly contact over
@@ -51,8 +66,8 @@ Layout and sizing
 
 Views
 - LEF with antenna gate and diffusion areas from the generated geometry;
-  Verilog with specify paths; Liberty at ten kit-named corners (tt_025C_1v80
-  in CI, nine more by `make corners`), 10 x 9 tables to 1.5 ns and 250 fF per
+  Verilog with specify paths; Liberty at fourteen kit-named corners
+  (tt_025C_1v80 in CI, thirteen more by `make signoff`), 10 x 9 tables to 1.5 ns and 250 fF per
   drive, max_capacitance from the output transition, input-pin internal power,
   one footprint per family, complete level-shifter attributes, `revision`.
 - Every figure from Magic's extraction with parasitic R and C.
@@ -61,8 +76,8 @@ Views
 
 Checks
 - The same extraction and the same Liberty on every machine
-  (`gen/magicrun.tcl`; a lead-in cycle in the characterisation); the KLU
-  solver in every ngspice deck; the tests in two workers.
+  (`gen/magicrun.tcl`; a lead-in cycle in the characterisation); the tests
+  in as many workers as the machine has cores.
 - Function after extraction at every corner, sf/fs and the VDDL/VDDH cross
   cases; the Liberty re-simulated at three points per cell and corner;
   ORFS's gcd with our cells (route DRC, antennas, slew/cap, Magic and KLayout

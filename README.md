@@ -260,10 +260,13 @@ so the results do not depend on the job count.
   the layout; a brace that names no width, length or flavour of the
   topology's table is refused).
 - `sim/`: the bench (`bench.tcl`: one ngspice session, every vector and measure,
-  5 and 10 fF, only the FET model files of a corner loaded in place), the
-  post-layout checks, the kit level shifter, the well plan.
+  5 and 10 fF, only the FET model files of a corner loaded in place, the
+  matrix solver by kind of cell), the post-layout checks, the converters'
+  input drive, the VDDL sweep, the kit level shifter, the well plan.
 - `loop/`: the sizing loop (`weights.tcl` is its one table). `char/`: view
-  writers and the characterisation. `checks/`: DRC, LVS, XOR, damaged copies.
+  writers and the characterisation. `checks/`: DRC, LVS, XOR, damaged copies,
+  and the sign-off gate (`signoff.tcl`: each cell's digest of its inputs
+  against `reports/signoff.md`, which `reports/signoff.tcl` writes).
   `block/`: the routed block. `tests/`: the tests; `tests/cases/` inputs the
   project wrote.
 
