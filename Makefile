@@ -138,7 +138,7 @@ $(B)/sim/rowcells.ok $(B)/sim/lscells.ok: $(B)/sim/%cells.ok: $(patsubst %,$(B)/
 $(B)/sim/pexc/pexc.ok: $(B)/sim/pexc/row.ok $(B)/sim/pexc/ls.ok
 	@touch $@
 $(B)/sim/pexc/row.ok $(B)/sim/pexc/ls.ok: $(B)/sim/pexc/%.ok: $(SIM_DEPS)
-	TS_PEX=$(CURDIR)/$(B)/pexc TS_OUT=$(CURDIR)/$(B)/sim/pexc/$* $(TCLSH) sim/postlayout.tcl $* tt
+	TS_PEX=$(CURDIR)/$(B)/pexc TS_OUT=$(CURDIR)/$(B)/sim/pexc $(TCLSH) sim/postlayout.tcl $* tt
 	@touch $@
 # row cells at tt at more points for reports/rowcells.md and the goal
 # row_vs_hs: input slew 70 and 300 ps, 10 fF and 4 and 16 times the cell's

@@ -59,10 +59,17 @@ namespace eval signoff {
 
 # sha256 of a file, its first 16 hex digits
 proc signoff::sha {path} {
-    # a command that gives the text (an input read in part)
-    if {[llength $path] > 1} { return [sha_text [uplevel #0 $path]] }
+    # {cmd ...}: a command that gives the text (an input read in part)
+    if {[lindex $path 0] eq "cmd" && [llength $path] > 1} { return [sha_text [uplevel #0 [lrange $path 1 end]]] }
     if {![file exists $path]} { error "$path missing" }
     return [string range [lindex [exec sha256sum $path] 0] 0 15]
+}
+# ngspice's version line (ngspice -v: "** ngspice-45 : ...")
+proc signoff::ngspice_version {} {
+    if {[catch {exec ngspice -v 2>@1} out]} { error "ngspice -v failed: $out" }
+    set l [lsearch -inline -regexp [split $out "\n"] {ngspice-[0-9]}]
+    if {$l eq ""} { error "ngspice -v: no version line in its output" }
+    return [string trim $l]
 }
 proc signoff::sha_text {text} {
     set f [file tempfile tmp]
@@ -79,7 +86,9 @@ proc signoff::inputs {build} {
     global env
     set out {}
     foreach s $scripts { lappend out $s $::root/$s }
-    lappend out "lib/trimsizer.v (models)" [list fn::models_text $::root]
+    lappend out "lib/trimsizer.v (models)" [list cmd fn::models_text $::root]
+    # the simulator itself (a new ngspice may move a figure)
+    lappend out "ngspice -v" [list cmd signoff::ngspice_version]
     foreach m $models { lappend out "\$PDK_ROOT/$model_dir/$m" $env(PDK_ROOT)/$model_dir/$m }
     # the kit's level shifters as extracted here (sim/kitls.tcl, make sim):
     # the VDDL sweep's peers

@@ -406,3 +406,20 @@ goals::goal row_vs_hs "row cell worst-edge delay / sky130hs peer's (Liberty), tt
     }
     return $rows
 }
+
+# ---- the proof of a landing within the time the request allows -------------
+# reports/citime.md (reports/citime.tcl, from the output of .ci/run on a
+# clean clone held to two cores, empty HOME): its first column
+goals::goal ci_time "the proof of a landing (.ci/run on a clean clone, empty HOME) held to two cores" \
+    "<= 40 min (the request: 60; a third kept for the cells still to come)" \
+    "HOME=\$(mktemp -d) taskset -c 0,1 bash .ci/run > ci2.log; tclsh reports/citime.tcl '2 cores'=ci2.log" {
+    set p $::root/reports/citime.md
+    if {![file exists $p]} { error "$p missing" }
+    set f [open $p]; set t [read $f]; close $f
+    if {![regexp -line {^\| parallel jobs \(nproc\) \| (\d+) \((\d+)\) \|} $t -> j n] || $j != 2 || $n != 2} {
+        error "$p: its first run was not held to two cores"
+    }
+    if {![regexp -line {^\| \.ci/run wall time \| (\d+) s \(([0-9.]+) min\) \|} $t -> secs mins]} { error "$p: no .ci/run wall time" }
+    if {![regexp -line {^\| commit \| ([0-9a-f]+)[^|]*\|} $t -> c]} { error "$p: no commit" }
+    return [list [list - "$mins min ($secs s), commit $c" [expr {$secs <= 2400}]]]
+}

@@ -21,6 +21,7 @@ if {![string is integer -strict $jobs] || $jobs < 1} {
     exit 2
 }
 puts "make test: $jobs parallel jobs (nproc [string trim [exec nproc]])"
+puts "make test: commit [expr {$head0 ne "" ? $head0 : "[string trim [exec git -C $root rev-parse HEAD]] with uncommitted changes"}], started [clock format [clock seconds] -format {%Y-%m-%d %H:%M UTC} -gmt 1]"
 # The stages in one make run (-k: a failed target stops only what depends
 # on it), so that a stage's jobs fill the cores another stage leaves idle
 # (ORFS's single-threaded steps, the tail of the characterisation); each

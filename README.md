@@ -597,28 +597,49 @@ has been cut: the list is not empty.
 
 ## CI time
 
-Last measured on a clean clone held to two cores of this machine (`taskset
--c 0,1`), 2026-12-17, before this change (28 cells, KLU, ten Liberty
-corners): 2864 s (48 min), 93 passed; by stage: platform, cells, DRC, LVS
-16 s, the simulations 571, XOR 5, the views 1808 (the tt characterisation,
-1358 s of it `lsdcvs_4`'s KLU pathology, and the Liberty check at ten
-corners), block 24, dist 4, ORFS 181, reports 22, the tests 216. CI's own
-machine has measured about 11 % slower than this emulation. This change
-moves it both ways and was not measured on two cores here: the
-pathological 1358 s are gone, but Sparse is up to 2.2 times slower than
-KLU on the large cells, and it adds seven converters (every function check,
-the tt characterisation, the block) and four Liberty corners (the Liberty
-check: 761 s for 14 corners on this machine's eight busy cores, two
-sessions at a time). `make test` prints the time of every stage, and CI's
-report gives the figure. What costs: with R and C every simulation is 3 to
-5 times slower than with C only (`reports/extraction.md`), so CI
-characterises one Liberty corner (tt_025C_1v80; the thirteen others are
-`make corners`: `make all corners` took 85 minutes on eight cores here,
-beside other runs), and the function checks
-at the corners no report reads run on the C-only extraction; the Liberty
-check re-simulates every cell at all fourteen committed corners, ORFS's gcd
-takes about 3 minutes, and the loop's rerun of `inv_1` from its seed about
-5.
+Every landing runs `.ci/run` (`make test`): the flow's stages in one `make -k`
+run on all the machine's cores (`nproc`), then the tests. The table of the
+last measured runs, each on a clean clone with an empty HOME, stage by stage,
+naming its commit and date, is `reports/citime.md` (written by
+`reports/citime.tcl` from the captured output of `.ci/run`); its two-core
+column is the goal `ci_time` (the request's limit is 60 minutes, this
+project's 40, a third kept for the cells still to come).
+
+@CITIME@
+
+What costs, measured here (CPU seconds, one ngspice thread per session):
+the tt characterisation of every cell about 2700 (the 19 converters 1880 on
+Sparse, the 16 row cells 840 on KLU; `lsdiode_4` alone 270), the function
+checks every landing runs about 1000 (tt, ss, ss -40 C and tt at each
+converter's own minimum VDDL on the R and C extraction, 1 ps steps), the
+kit's level shifters 135 and the sky130hs peers 180 (each one session),
+the Liberty re-simulation at tt about 200, ORFS's gcd about 270, the tests
+about 480 (the loop's rerun of `inv_1` from its seed 190 of it). With two
+cores the flow cannot end much before half its CPU time.
+
+Measured to make the decks cheaper without moving a figure (the tt
+characterisation of every cell, 2026-12-17, on the canonical netlists):
+- KLU against Sparse: the row cells 842 CPU-s against 1581, with the same
+  Newton iterations and every Liberty value within 0.05 %: adopted for every
+  deck that holds only row cells of ours. On the converters KLU was not
+  safe: `lskeep_4`'s and `lsdcvslv_4`'s large-load decks ran more than ten
+  times Sparse's time, `lsdiode_1`'s leakage deck found no operating point,
+  `lsdcvslv_2` moved a leakage by 2.1 %: they stay on Sparse.
+- A reduced R network: Magic's `extresist tolerance` at 100, 1000 and 10^6
+  gives byte-identical netlists to 10 (with `extresist all` every net is
+  extracted; the tolerance removes no resistor). `extresist threshold 1`
+  (ohm) takes a quarter of the resistors out, but leaves `lsdcvs_2` and
+  `lsdcvs_4` with VPWR open (at 10 ohm, 13 cells), moves five row cells'
+  small delays by up to 4 % and saves only 15 % of the CPU (the transistors
+  stay): not adopted.
+- A 4 ps largest step in the function bench (instead of ngspice's 1 ps
+  default) would take a converter's check to a fifth to a third of its CPU,
+  but moves transitions by up to 2.7 % (`inv_16`) and 0.7 % on the
+  converters: not adopted (a figure would be less true).
+
+`make signoff` (everything else: 513 function checks, 243 characterisations
+at thirteen corners, their re-simulation, the drive study and the VDDL
+sweep) @SIGNOFF@
 
 ## Known limits
 
@@ -627,9 +648,17 @@ takes about 3 minutes, and the loop's rerun of `inv_1` from its seed about
   (0.045 ns / 7 fF, 0.18 ns / 30 fF, 0.7 ns / 45 fF per unit drive); a
   wrong entry far from those points would not be caught. Arcs off by more
   than 3 % are rows of the list of figures not yet met (goal `lib_accuracy`).
-- The nine Liberty corners outside CI are not regenerated there: whoever
-  changes a cell runs `make corners update-corners` (the Liberty check still
-  re-simulates them in CI, and a stale file fails it).
+- The thirteen Liberty corners outside CI, and the function checks at the
+  corners CI does not run, are `make signoff`'s: CI does not re-simulate them
+  itself. It recomputes the digests of everything they depend on (each cell's
+  extractions, the bench, characterisation and sign-off scripts, the corner
+  table, the function models, the kit's model files) and of the files the
+  run committed, and fails where one differs from `reports/signoff.md`; a
+  change the digests do not see (a tool of another version on the same
+  files) is not caught until the next `make signoff`.
+- The VDDL sweep (`sim/vddl.tcl`, in `make signoff`) holds every converter at
+  one corner and VDDL in one ngspice session (45 sessions): the one place a
+  session holds more than one cell of ours.
 - `yosys read_verilog` needs `-specify` for `lib/trimsizer.v`.
 - `lsdcvslv_*` convert at fs -40 C and 0.8 V on the R and C extraction but not
   on the C-only one (the output reaches 1.39 V): the loop sized them to the edge
