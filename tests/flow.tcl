@@ -11,7 +11,10 @@ proc clean_head {} {
     return [string trim [exec git -C $::root rev-parse HEAD]]
 }
 set head0 [clean_head]
-set stages [expr {[llength $argv] ? $argv : {platform cells drc lvs sim xor views block dist orfs reports}}]
+set stages [expr {[llength $argv] ? $argv : {platform cells drc lvs xor sim views block dist orfs reports}}]
+# the quick stages every other one needs, one make run each, in order; then
+# the rest in one make run
+set serial {platform cells drc lvs xor}
 # the parallel jobs of each stage (make -j) and of the tests: the machine's
 # core count (nproc; under `taskset -c 0,1` two), TS_JOBS if set.  The
 # results do not depend on it (one cell and corner per ngspice session).
@@ -22,21 +25,30 @@ if {![string is integer -strict $jobs] || $jobs < 1} {
 }
 puts "make test: $jobs parallel jobs (nproc [string trim [exec nproc]])"
 puts "make test: commit [expr {$head0 ne "" ? $head0 : "[string trim [exec git -C $root rev-parse HEAD]] with uncommitted changes"}], started [clock format [clock seconds] -format {%Y-%m-%d %H:%M UTC} -gmt 1]"
-# The stages in one make run (-k: a failed target stops only what depends
-# on it), so that a stage's jobs fill the cores another stage leaves idle
-# (ORFS's single-threaded steps, the tail of the characterisation); each
-# stage records the time it ended in build/stages.txt (the Makefile's
-# stage_done), and a stage missing there failed.
+# The quick stages one by one, then the long ones in one make run (-k: a
+# failed target stops only what depends on it), so that their jobs fill the
+# cores another leaves idle (ORFS's single-threaded steps, the tail of the
+# characterisation).  Each stage records the time it ended in
+# build/stages.txt (the Makefile's stage_done); a stage missing there failed.
 set times {}
 set failed {}
 file mkdir $root/build
 set sf0 $root/build/stages.txt
 file delete -force $sf0
-puts "=== make -k -j$jobs [join $stages]"
-flush stdout
 set t0 [tpl::ms]
 set s0 [clock seconds]
-catch {exec make --no-print-directory -k -j$jobs {*}$stages >@stdout 2>@stderr}
+set rest {}
+foreach s $stages {
+    if {$s ni $serial} { lappend rest $s; continue }
+    puts "=== make -j$jobs $s"
+    flush stdout
+    catch {exec make --no-print-directory -j$jobs $s >@stdout 2>@stderr}
+}
+if {[llength $rest]} {
+    puts "=== make -k -j$jobs [join $rest]"
+    flush stdout
+    catch {exec make --no-print-directory -k -j$jobs {*}$rest >@stdout 2>@stderr}
+}
 set ended [dict create]
 if {[file exists $sf0]} {
     set f [open $sf0]

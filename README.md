@@ -27,11 +27,16 @@ figures not yet met: `reports/goals.tcl`, `SHORTFALLS.md`. Releases:
 `VERSION`, `CHANGELOG.md`, `make release` (below). License: Apache-2.0
 (`LICENSE`).
 
-`make test` runs the flow stage by stage (platform, cells, drc, lvs, sim, xor,
-views, block, reports; a failed stage fails its tests, it does not stop the run),
-then every test in `tests/` (two worker processes, `tclsh tests/run.tcl -j 2`;
-`tclsh tests/run.tcl <pattern>` runs some), prints the time of each stage and ends with the line
-CI reads. A clean clone on this machine: see "CI time" below.
+`make test` runs the flow's stages (platform, cells, drc, lvs and xor one by
+one, then sim, views, block, dist, orfs and reports in one `make -k` run, so
+that they overlap on the cores; a failed stage fails its tests, it does not
+stop the others),
+then every test in `tests/` (as many worker processes as the machine has
+cores, `tclsh tests/run.tcl -j N`; `tclsh tests/run.tcl <pattern>` runs some),
+prints the time each stage ended and ends with the line CI reads. Every make
+target runs `nproc` jobs unless `make -jN` says otherwise. `make signoff`
+proves the rest outside CI (below). A clean clone on this machine: see "CI
+time" below.
 
 ## Cells
 
@@ -167,7 +172,7 @@ is no capacitor: on its falling edge the driver must sink the keeper's
 current through the pass device, so its `fall_capacitance` (the charge over
 that edge, 4 times the rising one for `lspass_1` at tt) stands for a fight
 that a weak driver loses, and no Liberty attribute says so. Measured
-(`sim/lsdrive.tcl`, `make sim`, 10 fF, tt and ss 100 C): driven through a
+(`sim/lsdrive.tcl`, `make signoff`, 10 fF, tt and ss 100 C): driven through a
 series resistance from an ideal 1.26 V source, `lspass_*` stop switching at
 5 kOhm (they switch at 2 kOhm), `lskeep_*` at 10 kOhm (switch at 5 kOhm);
 driven by our own inverters at 1.26 V, `lspass_2` does not switch from
@@ -351,8 +356,8 @@ follows says why the main ones stand where they do.
   for `lsdcvs_1`. Their margin at fs -40 C and 0.8 V is thin: they convert on
   the R and C extraction the loop sized them on, but not on the C-only one
   (the output reaches 1.39 V), which is why their function checks at 0.8 V
-  (`make sim`, the `*_vmin` corners) run on R and C.
-  Three more converters are made for low VDDL (measured by `make sim` on
+  (the `*_vmin` corners: tt in `make sim`, the others in `make signoff`) run on R and C.
+  Three more converters are made for low VDDL (measured by `make sim` and `make signoff` on
   the R and C extraction, 10 fF, worst edge; the `*_vmin` checks at the
   cell's own minimum, the low-VDDL Liberty corners at 1.0 and 0.8 V;
   leakage from the Liberty, the mean of both input states):
@@ -597,8 +602,9 @@ has been cut: the list is not empty.
 
 ## CI time
 
-Every landing runs `.ci/run` (`make test`): the flow's stages in one `make -k`
-run on all the machine's cores (`nproc`), then the tests. The table of the
+Every landing runs `.ci/run` (`make test`): the flow's stages on all the
+machine's cores (`nproc`; the long ones in one `make -k` run, overlapping),
+then the tests. The table of the
 last measured runs, each on a clean clone with an empty HOME, stage by stage,
 naming its commit and date, is `reports/citime.md` (written by
 `reports/citime.tcl` from the captured output of `.ci/run`); its two-core
