@@ -111,8 +111,9 @@ $(B)/lvs_out/lvs.ok: $(B)/cells.ok checks/lvs.tcl $(CDL)
 
 # 5. post-layout simulation against the Verilog model, after R and C
 #    extraction: every cell at the corners of char/corners.tcl that every
-#    landing checks (its `ci` kinds: tt and ss, and ss at -40 C for
-#    converters), one ngspice session per cell and corner (a job of its
+#    landing checks (its `ci` kinds: tt and ss, and for converters ss at
+#    -40 C and tt at their own minimum VDDL), one ngspice session per cell
+#    and corner (a job of its
 #    own under make -j); the other corners are `make signoff`'s.  A cell out
 #    of the release (gen/cells.tcl) that fails is a row of the goal
 #    corner_function, not a stop; a released cell that fails stops the

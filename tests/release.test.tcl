@@ -18,11 +18,15 @@ test release_refuses_while_the_list_holds_rows {
     t::assert {[string match "*release refused*" $out]} "make release gave no refusal:\n$out"
     t::assert {[string match "*not met: ls_rise*not measured*" $out]} "make release did not print the list:\n$out"
     t::assert {[t::sh git tag -l] eq $tags0} "make release created a tag while refusing"
-    # and the list itself, on the same empty build, names every goal
+    # and the list itself, on the same empty build, names every goal that
+    # reads this build (the others read committed records: the sizing
+    # files, reports/vddl.md, reports/signoff.md, reports/citime.md)
     set sf [t::sh -status st2 env TS_BUILD=$d tclsh reports/shortfalls.tcl -check]
     t::assert {$st2 == 1} "shortfalls -check passed with nothing measured"
     source reports/goals.tcl
+    set records {loop_converged vddl_dcvs_0v8 vddl_any_0v5 ls_drive ci_time}
     foreach {id f g c b} $goals::G {
+        if {$id in $records} continue
         t::assert {[string match "*not met: $id *" $sf]} "goal $id is not listed when it is not measured"
     }
 }

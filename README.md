@@ -645,7 +645,20 @@ characterisation of every cell, 2026-12-17, on the canonical netlists):
 
 `make signoff` (everything else: 513 function checks, 243 characterisations
 at thirteen corners, their re-simulation, the drive study and the VDDL
-sweep) @SIGNOFF@
+sweep) took 9042 s (2 h 31 min) on this machine on 2026-12-17 (the run
+`reports/signoff.md` names: commit af388b5 with the Makefile comment and
+test changes of the commit that holds its record), `make -j6`, on six
+cores for its first 80 minutes beside CI runs on the other two, then on
+all eight. Its jobs add up to about 54,000 single-thread seconds: the 243
+characterisations 27,300, the VDDL sweep 21,300 (the sessions at VDDL 0.4
+to 0.7 V, whose period is 1 us, 10 to 16 minutes each, hold every
+converter: the sweep's longest job sets the run's end), the 513 function
+checks 4,100, the thirteen corners' re-simulation about 1,200, the drive
+study 160. `make signoff` was not run on two cores: by those figures it
+would take at least 7.5 hours there. Of the Liberty it wrote, the four
+corners holding only converters (`*_lv1v00`, `*_lv0v80`: unchanged inputs)
+came out byte for byte as committed by the previous run; the nine holding
+row cells moved in their last digits (KLU, within 0.05 %).
 
 ## Known limits
 

@@ -4,7 +4,7 @@ Written by `reports/shortfalls.tcl` (`make shortfalls`) from the goals in `repor
 each evaluated on this checkout's measurements under `build/`. One row per goal and cell not met;
 `.ci/run` prints this list, and `make release` refuses while it holds a row.
 
-243 rows; 2290 goal checks met.
+244 rows; 2290 goal checks met.
 
 | goal | figure | cell | goal | measured | command |
 |---|---|---|---|---|---|
@@ -47,44 +47,44 @@ each evaluated on this checkout's measurements under `build/`. One row per goal 
 | ls_area | DCVS converter area / kit lsbuf_1 | trimsizer__lsdiode_1 | <= 0.33 | 1.00 | `make sim reports` |
 | ls_area | DCVS converter area / kit lsbuf_1 | trimsizer__lsdiode_2 | <= 0.33 | 1.14 | `make sim reports` |
 | ls_area | DCVS converter area / kit lsbuf_1 | trimsizer__lsdiode_4 | <= 0.33 | 1.32 | `make sim reports` |
-| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__lspass_1 ss_100C_1v60 | PASS | swing -0.002..0.004 V of 1.60 V: FAIL (5fF: input 1 gives 0.000 V, model says 1) | `make sim` |
-| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__lspass_2 ss_100C_1v60 | PASS | swing -0.003..0.004 V of 1.60 V: FAIL (5fF: input 1 gives 0.000 V, model says 1) | `make sim` |
-| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__lspass_4 ss_100C_1v60 | PASS | swing -0.002..0.005 V of 1.60 V: FAIL (5fF: input 1 gives 0.001 V, model says 1) | `make sim` |
-| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__lskeep_1 ss_100C_1v60 | PASS | swing -0.003..0.003 V of 1.60 V: FAIL (5fF: input 1 gives 0.000 V, model says 1) | `make sim` |
-| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__lskeep_2 ss_100C_1v60 | PASS | swing -0.003..0.004 V of 1.60 V: FAIL (5fF: input 1 gives 0.000 V, model says 1) | `make sim` |
-| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__lskeep_4 ss_100C_1v60 | PASS | swing -0.003..0.004 V of 1.60 V: FAIL (5fF: input 1 gives 0.000 V, model says 1) | `make sim` |
-| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__lspass_1 ss_n40C_1v60 | PASS | swing -0.002..0.001 V of 1.60 V: FAIL (5fF: input 1 gives -0.000 V, model says 1) | `make sim` |
-| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__lspass_2 ss_n40C_1v60 | PASS | swing -0.003..0.001 V of 1.60 V: FAIL (5fF: input 1 gives -0.000 V, model says 1) | `make sim` |
-| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__lspass_4 ss_n40C_1v60 | PASS | swing -0.002..0.001 V of 1.60 V: FAIL (5fF: input 1 gives -0.000 V, model says 1) | `make sim` |
-| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__lskeep_1 ss_n40C_1v60 | PASS | swing -0.003..0.001 V of 1.60 V: FAIL (5fF: input 1 gives -0.000 V, model says 1) | `make sim` |
-| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__lskeep_2 ss_n40C_1v60 | PASS | swing -0.003..0.001 V of 1.60 V: FAIL (5fF: input 1 gives -0.000 V, model says 1) | `make sim` |
-| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__lskeep_4 ss_n40C_1v60 | PASS | swing -0.002..0.001 V of 1.60 V: FAIL (5fF: input 1 gives -0.000 V, model says 1) | `make sim` |
-| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__lspass_1 ss_n40C_1v80 | PASS | swing -0.005..0.003 V of 1.80 V: FAIL (5fF: input 1 gives -0.000 V, model says 1) | `make sim` |
-| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__lspass_2 ss_n40C_1v80 | PASS | swing -0.004..0.002 V of 1.80 V: FAIL (5fF: input 1 gives -0.000 V, model says 1) | `make sim` |
-| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__lspass_4 ss_n40C_1v80 | PASS | swing -0.005..0.003 V of 1.80 V: FAIL (5fF: input 1 gives -0.000 V, model says 1) | `make sim` |
-| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__lskeep_1 ss_n40C_1v80 | PASS | swing -0.004..0.002 V of 1.80 V: FAIL (5fF: input 1 gives -0.000 V, model says 1) | `make sim` |
-| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__lskeep_2 ss_n40C_1v80 | PASS | swing -0.004..0.002 V of 1.80 V: FAIL (5fF: input 1 gives -0.000 V, model says 1) | `make sim` |
-| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__lskeep_4 ss_n40C_1v80 | PASS | swing -0.004..0.003 V of 1.80 V: FAIL (5fF: input 1 gives -0.000 V, model says 1) | `make sim` |
-| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__lspass_1 fs_n40C_1v80 | PASS | swing -0.003..0.001 V of 1.80 V: FAIL (5fF: input 1 gives -0.000 V, model says 1) | `make sim` |
-| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__lspass_2 fs_n40C_1v80 | PASS | swing -0.003..0.001 V of 1.80 V: FAIL (5fF: input 1 gives -0.000 V, model says 1) | `make sim` |
-| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__lspass_4 fs_n40C_1v80 | PASS | swing -0.002..0.001 V of 1.80 V: FAIL (5fF: input 1 gives -0.000 V, model says 1) | `make sim` |
-| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__lskeep_1 fs_n40C_1v80 | PASS | swing -0.003..0.001 V of 1.80 V: FAIL (5fF: input 1 gives -0.000 V, model says 1) | `make sim` |
-| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__lskeep_2 fs_n40C_1v80 | PASS | swing -0.003..0.001 V of 1.80 V: FAIL (5fF: input 1 gives -0.000 V, model says 1) | `make sim` |
-| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__lskeep_4 fs_n40C_1v80 | PASS | swing -0.002..0.001 V of 1.80 V: FAIL (5fF: input 1 gives -0.000 V, model says 1) | `make sim` |
-| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__lspass_1 ss_n40C_1v98_1v13 | PASS | swing -0.002..0.001 V of 1.98 V: FAIL (5fF: input 1 gives -0.000 V, model says 1) | `make sim` |
-| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__lspass_2 ss_n40C_1v98_1v13 | PASS | swing -0.002..0.001 V of 1.98 V: FAIL (5fF: input 1 gives -0.000 V, model says 1) | `make sim` |
-| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__lspass_4 ss_n40C_1v98_1v13 | PASS | swing -0.002..0.001 V of 1.98 V: FAIL (5fF: input 1 gives -0.000 V, model says 1) | `make sim` |
-| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__lskeep_1 ss_n40C_1v98_1v13 | PASS | swing -0.002..0.001 V of 1.98 V: FAIL (5fF: input 1 gives -0.000 V, model says 1) | `make sim` |
-| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__lskeep_2 ss_n40C_1v98_1v13 | PASS | swing -0.002..0.001 V of 1.98 V: FAIL (5fF: input 1 gives -0.000 V, model says 1) | `make sim` |
-| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__lskeep_4 ss_n40C_1v98_1v13 | PASS | swing -0.002..0.001 V of 1.98 V: FAIL (5fF: input 1 gives -0.000 V, model says 1) | `make sim` |
-| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__lspass_1 fs_n40C_1v98_1v13 | PASS | swing -0.002..0.001 V of 1.98 V: FAIL (5fF: input 1 gives 0.000 V, model says 1) | `make sim` |
-| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__lspass_2 fs_n40C_1v98_1v13 | PASS | swing -0.002..0.001 V of 1.98 V: FAIL (5fF: input 1 gives 0.000 V, model says 1) | `make sim` |
-| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__lspass_4 fs_n40C_1v98_1v13 | PASS | swing -0.002..0.001 V of 1.98 V: FAIL (5fF: input 1 gives -0.000 V, model says 1) | `make sim` |
-| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__lskeep_1 fs_n40C_1v98_1v13 | PASS | swing -0.002..0.001 V of 1.98 V: FAIL (5fF: input 1 gives 0.000 V, model says 1) | `make sim` |
-| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__lskeep_2 fs_n40C_1v98_1v13 | PASS | swing -0.002..0.001 V of 1.98 V: FAIL (5fF: input 1 gives -0.000 V, model says 1) | `make sim` |
-| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__lskeep_4 fs_n40C_1v98_1v13 | PASS | swing -0.002..0.001 V of 1.98 V: FAIL (5fF: input 1 gives -0.000 V, model says 1) | `make sim` |
-| vddl_dcvs_0v8 | a DCVS-family converter converts from VDDL 0.8 V at every sweep corner, worst edge at tt, 10 fF | - | 0.8 V, < 1 ns | not measured: reports/vddl.md holds no sweep of lsnres_1, lsnres_2, lsnres_4, lsdiode_1, lsdiode_2, lsdiode_4, lsmirror_1 | `make vddl` |
-| vddl_any_0v5 | a converter converts from VDDL 0.5 V at every sweep corner, worst edge at tt, 10 fF | - | 0.5 V, < 10 ns | not measured: reports/vddl.md holds no sweep of lsnres_1, lsnres_2, lsnres_4, lsdiode_1, lsdiode_2, lsdiode_4, lsmirror_1 | `make vddl` |
+| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__lspass_1 ss_100C_1v60 | PASS | swing -0.002..0.004 V of 1.60 V: FAIL (5fF: input 1 gives 0.000 V, model says 1) (make signoff) | `make sim (CI corners), make signoff (the rest)` |
+| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__lspass_2 ss_100C_1v60 | PASS | swing -0.003..0.004 V of 1.60 V: FAIL (5fF: input 1 gives 0.000 V, model says 1) (make signoff) | `make sim (CI corners), make signoff (the rest)` |
+| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__lspass_4 ss_100C_1v60 | PASS | swing -0.002..0.005 V of 1.60 V: FAIL (5fF: input 1 gives 0.001 V, model says 1) (make signoff) | `make sim (CI corners), make signoff (the rest)` |
+| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__lskeep_1 ss_100C_1v60 | PASS | swing -0.003..0.003 V of 1.60 V: FAIL (5fF: input 1 gives 0.000 V, model says 1) (make signoff) | `make sim (CI corners), make signoff (the rest)` |
+| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__lskeep_2 ss_100C_1v60 | PASS | swing -0.003..0.004 V of 1.60 V: FAIL (5fF: input 1 gives 0.000 V, model says 1) (make signoff) | `make sim (CI corners), make signoff (the rest)` |
+| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__lskeep_4 ss_100C_1v60 | PASS | swing -0.003..0.004 V of 1.60 V: FAIL (5fF: input 1 gives 0.000 V, model says 1) (make signoff) | `make sim (CI corners), make signoff (the rest)` |
+| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__lspass_1 ss_n40C_1v60 | PASS | swing -0.002..0.001 V of 1.60 V: FAIL (5fF: input 1 gives -0.000 V, model says 1) (make signoff) | `make sim (CI corners), make signoff (the rest)` |
+| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__lspass_2 ss_n40C_1v60 | PASS | swing -0.003..0.001 V of 1.60 V: FAIL (5fF: input 1 gives -0.000 V, model says 1) (make signoff) | `make sim (CI corners), make signoff (the rest)` |
+| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__lspass_4 ss_n40C_1v60 | PASS | swing -0.002..0.001 V of 1.60 V: FAIL (5fF: input 1 gives -0.000 V, model says 1) (make signoff) | `make sim (CI corners), make signoff (the rest)` |
+| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__lskeep_1 ss_n40C_1v60 | PASS | swing -0.003..0.001 V of 1.60 V: FAIL (5fF: input 1 gives -0.000 V, model says 1) (make signoff) | `make sim (CI corners), make signoff (the rest)` |
+| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__lskeep_2 ss_n40C_1v60 | PASS | swing -0.003..0.001 V of 1.60 V: FAIL (5fF: input 1 gives -0.000 V, model says 1) (make signoff) | `make sim (CI corners), make signoff (the rest)` |
+| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__lskeep_4 ss_n40C_1v60 | PASS | swing -0.002..0.001 V of 1.60 V: FAIL (5fF: input 1 gives -0.000 V, model says 1) (make signoff) | `make sim (CI corners), make signoff (the rest)` |
+| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__lspass_1 fs_n40C_1v80 | PASS | swing -0.003..0.001 V of 1.80 V: FAIL (5fF: input 1 gives -0.000 V, model says 1) (make signoff) | `make sim (CI corners), make signoff (the rest)` |
+| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__lspass_2 fs_n40C_1v80 | PASS | swing -0.003..0.001 V of 1.80 V: FAIL (5fF: input 1 gives -0.000 V, model says 1) (make signoff) | `make sim (CI corners), make signoff (the rest)` |
+| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__lspass_4 fs_n40C_1v80 | PASS | swing -0.002..0.001 V of 1.80 V: FAIL (5fF: input 1 gives -0.000 V, model says 1) (make signoff) | `make sim (CI corners), make signoff (the rest)` |
+| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__lskeep_1 fs_n40C_1v80 | PASS | swing -0.003..0.001 V of 1.80 V: FAIL (5fF: input 1 gives -0.000 V, model says 1) (make signoff) | `make sim (CI corners), make signoff (the rest)` |
+| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__lskeep_2 fs_n40C_1v80 | PASS | swing -0.003..0.001 V of 1.80 V: FAIL (5fF: input 1 gives -0.000 V, model says 1) (make signoff) | `make sim (CI corners), make signoff (the rest)` |
+| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__lskeep_4 fs_n40C_1v80 | PASS | swing -0.002..0.001 V of 1.80 V: FAIL (5fF: input 1 gives -0.000 V, model says 1) (make signoff) | `make sim (CI corners), make signoff (the rest)` |
+| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__lspass_1 ss_n40C_1v98_1v13 | PASS | swing -0.002..0.001 V of 1.98 V: FAIL (5fF: input 1 gives -0.000 V, model says 1) (make signoff) | `make sim (CI corners), make signoff (the rest)` |
+| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__lspass_2 ss_n40C_1v98_1v13 | PASS | swing -0.002..0.001 V of 1.98 V: FAIL (5fF: input 1 gives -0.000 V, model says 1) (make signoff) | `make sim (CI corners), make signoff (the rest)` |
+| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__lspass_4 ss_n40C_1v98_1v13 | PASS | swing -0.002..0.001 V of 1.98 V: FAIL (5fF: input 1 gives -0.000 V, model says 1) (make signoff) | `make sim (CI corners), make signoff (the rest)` |
+| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__lskeep_1 ss_n40C_1v98_1v13 | PASS | swing -0.002..0.001 V of 1.98 V: FAIL (5fF: input 1 gives -0.000 V, model says 1) (make signoff) | `make sim (CI corners), make signoff (the rest)` |
+| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__lskeep_2 ss_n40C_1v98_1v13 | PASS | swing -0.002..0.001 V of 1.98 V: FAIL (5fF: input 1 gives -0.000 V, model says 1) (make signoff) | `make sim (CI corners), make signoff (the rest)` |
+| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__lskeep_4 ss_n40C_1v98_1v13 | PASS | swing -0.002..0.001 V of 1.98 V: FAIL (5fF: input 1 gives -0.000 V, model says 1) (make signoff) | `make sim (CI corners), make signoff (the rest)` |
+| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__lspass_1 fs_n40C_1v98_1v13 | PASS | swing -0.002..0.001 V of 1.98 V: FAIL (5fF: input 1 gives 0.000 V, model says 1) (make signoff) | `make sim (CI corners), make signoff (the rest)` |
+| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__lspass_2 fs_n40C_1v98_1v13 | PASS | swing -0.002..0.001 V of 1.98 V: FAIL (5fF: input 1 gives 0.000 V, model says 1) (make signoff) | `make sim (CI corners), make signoff (the rest)` |
+| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__lspass_4 fs_n40C_1v98_1v13 | PASS | swing -0.002..0.001 V of 1.98 V: FAIL (5fF: input 1 gives -0.000 V, model says 1) (make signoff) | `make sim (CI corners), make signoff (the rest)` |
+| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__lskeep_1 fs_n40C_1v98_1v13 | PASS | swing -0.002..0.001 V of 1.98 V: FAIL (5fF: input 1 gives 0.000 V, model says 1) (make signoff) | `make sim (CI corners), make signoff (the rest)` |
+| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__lskeep_2 fs_n40C_1v98_1v13 | PASS | swing -0.002..0.001 V of 1.98 V: FAIL (5fF: input 1 gives -0.000 V, model says 1) (make signoff) | `make sim (CI corners), make signoff (the rest)` |
+| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__lskeep_4 fs_n40C_1v98_1v13 | PASS | swing -0.002..0.001 V of 1.98 V: FAIL (5fF: input 1 gives -0.000 V, model says 1) (make signoff) | `make sim (CI corners), make signoff (the rest)` |
+| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__lspass_1 ss_n40C_1v80 | PASS | swing -0.005..0.003 V of 1.80 V: FAIL (5fF: input 1 gives -0.000 V, model says 1) | `make sim (CI corners), make signoff (the rest)` |
+| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__lspass_2 ss_n40C_1v80 | PASS | swing -0.004..0.002 V of 1.80 V: FAIL (5fF: input 1 gives -0.000 V, model says 1) | `make sim (CI corners), make signoff (the rest)` |
+| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__lspass_4 ss_n40C_1v80 | PASS | swing -0.005..0.003 V of 1.80 V: FAIL (5fF: input 1 gives -0.000 V, model says 1) | `make sim (CI corners), make signoff (the rest)` |
+| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__lskeep_1 ss_n40C_1v80 | PASS | swing -0.004..0.002 V of 1.80 V: FAIL (5fF: input 1 gives -0.000 V, model says 1) | `make sim (CI corners), make signoff (the rest)` |
+| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__lskeep_2 ss_n40C_1v80 | PASS | swing -0.004..0.002 V of 1.80 V: FAIL (5fF: input 1 gives -0.000 V, model says 1) | `make sim (CI corners), make signoff (the rest)` |
+| corner_function | function and full swing after extraction, at every corner of char/corners.tcl, 10 fF | trimsizer__lskeep_4 ss_n40C_1v80 | PASS | swing -0.004..0.003 V of 1.80 V: FAIL (5fF: input 1 gives -0.000 V, model says 1) | `make sim (CI corners), make signoff (the rest)` |
+| vddl_dcvs_0v8 | a DCVS-family converter converts from VDDL 0.8 V at every sweep corner, worst edge at tt, 10 fF | lsdcvslv_1 | 0.8 V, < 1 ns | lowest VDDL 0.8 V at every corner; 1.341 ns at tt | `make vddl` |
+| vddl_any_0v5 | a converter converts from VDDL 0.5 V at every sweep corner, worst edge at tt, 10 fF | lsmirror_1 | 0.5 V, < 10 ns | lowest VDDL 0.5 V at every corner; 10.538 ns at tt | `make vddl` |
 | ls_half_kit | best converter's worst-edge delay / the kit lsbuf_1's (extracted), tt, 10 fF | trimsizer__lsdcvs_1 | <= 0.50 | 0.57 | `make sim reports` |
 | loop_converged | sizing loop ran to its end (no evaluation budget stopped it) | trimsizer__lsnres_1 | converged | stopped: budget of 120 evaluated points reached at level 0.10, pass 1, before wb4 | `make size CELL=<cell>` |
 | loop_converged | sizing loop ran to its end (no evaluation budget stopped it) | trimsizer__lsnres_2 | converged | stopped: budget of 85 evaluated points reached at level 0.20, pass 3, before fp4 | `make size CELL=<cell>` |
@@ -93,36 +93,36 @@ each evaluated on this checkout's measurements under `build/`. One row per goal 
 | loop_converged | sizing loop ran to its end (no evaluation budget stopped it) | trimsizer__lsdiode_2 | converged | stopped: budget of 68 evaluated points reached at level 0.20, pass 2, before wp4 | `make size CELL=<cell>` |
 | loop_converged | sizing loop ran to its end (no evaluation budget stopped it) | trimsizer__lsdiode_4 | converged | stopped: budget of 70 evaluated points reached at level 0.10, pass 1, before wp3 | `make size CELL=<cell>` |
 | loop_converged | sizing loop ran to its end (no evaluation budget stopped it) | trimsizer__lsmirror_1 | converged | stopped: budget of 100 evaluated points reached at level 0.10, pass 2, before f3 | `make size CELL=<cell>` |
-| lib_accuracy | Liberty table against the bench's re-simulation off the index, worst point per cell, corner and arc | trimsizer__lsdiode_1 tt_025C_1v80 cell_rise | <= 3 % | 4.3 % at 0.045ns/7.0fF | `make libcheck` |
-| lib_accuracy | Liberty table against the bench's re-simulation off the index, worst point per cell, corner and arc | trimsizer__lsdiode_1 tt_025C_1v80 internal_energy | <= 3 % | 4.6 % at 0.045ns/7.0fF | `make libcheck` |
-| lib_accuracy | Liberty table against the bench's re-simulation off the index, worst point per cell, corner and arc | trimsizer__lsdiode_2 tt_025C_1v80 cell_rise | <= 3 % | 4.0 % at 0.045ns/14.0fF | `make libcheck` |
-| lib_accuracy | Liberty table against the bench's re-simulation off the index, worst point per cell, corner and arc | trimsizer__lsdiode_2 tt_025C_1v80 internal_energy | <= 3 % | 4.6 % at 0.045ns/14.0fF | `make libcheck` |
-| lib_accuracy | Liberty table against the bench's re-simulation off the index, worst point per cell, corner and arc | trimsizer__lsdiode_4 tt_025C_1v80 cell_rise | <= 3 % | 4.2 % at 0.045ns/28.0fF | `make libcheck` |
-| lib_accuracy | Liberty table against the bench's re-simulation off the index, worst point per cell, corner and arc | trimsizer__lsdiode_4 tt_025C_1v80 internal_energy | <= 3 % | 4.0 % at 0.045ns/28.0fF | `make libcheck` |
-| lib_accuracy | Liberty table against the bench's re-simulation off the index, worst point per cell, corner and arc | trimsizer__lsmirror_1 tt_025C_1v80 cell_rise | <= 3 % | 9.1 % at 0.045ns/7.0fF | `make libcheck` |
-| lib_accuracy | Liberty table against the bench's re-simulation off the index, worst point per cell, corner and arc | trimsizer__inv_2 tt_100C_1v80 internal_energy | <= 3 % | 3.2 % at 0.700ns/90.0fF | `make libcheck` |
-| lib_accuracy | Liberty table against the bench's re-simulation off the index, worst point per cell, corner and arc | trimsizer__inv_4 tt_100C_1v80 internal_energy | <= 3 % | 3.1 % at 0.700ns/180.0fF | `make libcheck` |
-| lib_accuracy | Liberty table against the bench's re-simulation off the index, worst point per cell, corner and arc | trimsizer__lsdiode_1 tt_100C_1v80 internal_energy | <= 3 % | 3.2 % at 0.045ns/7.0fF | `make libcheck` |
-| lib_accuracy | Liberty table against the bench's re-simulation off the index, worst point per cell, corner and arc | trimsizer__inv_2 ff_n40C_1v95 internal_energy | <= 3 % | 3.2 % at 0.700ns/90.0fF | `make libcheck` |
-| lib_accuracy | Liberty table against the bench's re-simulation off the index, worst point per cell, corner and arc | trimsizer__inv_4 ff_n40C_1v95 internal_energy | <= 3 % | 3.1 % at 0.700ns/180.0fF | `make libcheck` |
-| lib_accuracy | Liberty table against the bench's re-simulation off the index, worst point per cell, corner and arc | trimsizer__lsdiode_1 ff_n40C_1v95 cell_rise | <= 3 % | 3.9 % at 0.045ns/7.0fF | `make libcheck` |
-| lib_accuracy | Liberty table against the bench's re-simulation off the index, worst point per cell, corner and arc | trimsizer__lsdiode_1 ff_n40C_1v95 internal_energy | <= 3 % | 3.7 % at 0.045ns/7.0fF | `make libcheck` |
-| lib_accuracy | Liberty table against the bench's re-simulation off the index, worst point per cell, corner and arc | trimsizer__lsdiode_2 ff_n40C_1v95 cell_rise | <= 3 % | 3.4 % at 0.045ns/14.0fF | `make libcheck` |
-| lib_accuracy | Liberty table against the bench's re-simulation off the index, worst point per cell, corner and arc | trimsizer__lsdiode_2 ff_n40C_1v95 internal_energy | <= 3 % | 3.8 % at 0.045ns/14.0fF | `make libcheck` |
-| lib_accuracy | Liberty table against the bench's re-simulation off the index, worst point per cell, corner and arc | trimsizer__lsdiode_4 ff_n40C_1v95 cell_rise | <= 3 % | 3.5 % at 0.045ns/28.0fF | `make libcheck` |
-| lib_accuracy | Liberty table against the bench's re-simulation off the index, worst point per cell, corner and arc | trimsizer__lsdiode_4 ff_n40C_1v95 internal_energy | <= 3 % | 3.2 % at 0.045ns/28.0fF | `make libcheck` |
-| lib_accuracy | Liberty table against the bench's re-simulation off the index, worst point per cell, corner and arc | trimsizer__lsmirror_1 ff_n40C_1v95 cell_rise | <= 3 % | 6.1 % at 0.045ns/7.0fF | `make libcheck` |
-| lib_accuracy | Liberty table against the bench's re-simulation off the index, worst point per cell, corner and arc | trimsizer__lsmirror_1 ff_n40C_1v95 internal_energy | <= 3 % | 3.2 % at 0.700ns/45.0fF | `make libcheck` |
-| lib_accuracy | Liberty table against the bench's re-simulation off the index, worst point per cell, corner and arc | trimsizer__inv_2 ff_100C_1v95 internal_energy | <= 3 % | 3.2 % at 0.700ns/90.0fF | `make libcheck` |
-| lib_accuracy | Liberty table against the bench's re-simulation off the index, worst point per cell, corner and arc | trimsizer__inv_4 ff_100C_1v95 internal_energy | <= 3 % | 3.2 % at 0.700ns/180.0fF | `make libcheck` |
-| lib_accuracy | Liberty table against the bench's re-simulation off the index, worst point per cell, corner and arc | trimsizer__inv_8 ff_100C_1v95 internal_energy | <= 3 % | 3.1 % at 0.700ns/360.0fF | `make libcheck` |
-| lib_accuracy | Liberty table against the bench's re-simulation off the index, worst point per cell, corner and arc | trimsizer__inv_16 ff_100C_1v95 internal_energy | <= 3 % | 3.0 % at 0.700ns/720.0fF | `make libcheck` |
-| lib_accuracy | Liberty table against the bench's re-simulation off the index, worst point per cell, corner and arc | trimsizer__clkinv_4 ff_100C_1v95 internal_energy | <= 3 % | 3.4 % at 0.700ns/180.0fF | `make libcheck` |
-| lib_accuracy | Liberty table against the bench's re-simulation off the index, worst point per cell, corner and arc | trimsizer__clkinv_8 ff_100C_1v95 internal_energy | <= 3 % | 3.4 % at 0.700ns/360.0fF | `make libcheck` |
-| ls_drive | converter switches (full swing) with its input driven by trimsizer__inv_1 at 1.26 V, tt and ss | trimsizer__lspass_2 tt | PASS | FAIL: X 1.80 V with A low, 1.80 V with A high | `make sim` |
-| ls_drive | converter switches (full swing) with its input driven by trimsizer__inv_1 at 1.26 V, tt and ss | trimsizer__lspass_1 ss | PASS | FAIL: X 1.80 V with A low, 1.80 V with A high | `make sim` |
-| ls_drive | converter switches (full swing) with its input driven by trimsizer__inv_1 at 1.26 V, tt and ss | trimsizer__lspass_2 ss | PASS | FAIL: X 1.80 V with A low, 1.80 V with A high | `make sim` |
-| ls_drive | converter switches (full swing) with its input driven by trimsizer__inv_1 at 1.26 V, tt and ss | trimsizer__lspass_4 ss | PASS | FAIL: X 1.80 V with A low, 1.80 V with A high | `make sim` |
+| lib_accuracy | Liberty table against the bench's re-simulation off the index, worst point per cell, corner and arc | trimsizer__lsdiode_1 tt_025C_1v80 cell_rise | <= 3 % | 4.3 % at 0.045ns/7.0fF | `make libcheck (CI corners), make signoff (the rest)` |
+| lib_accuracy | Liberty table against the bench's re-simulation off the index, worst point per cell, corner and arc | trimsizer__lsdiode_1 tt_025C_1v80 internal_energy | <= 3 % | 4.6 % at 0.045ns/7.0fF | `make libcheck (CI corners), make signoff (the rest)` |
+| lib_accuracy | Liberty table against the bench's re-simulation off the index, worst point per cell, corner and arc | trimsizer__lsdiode_2 tt_025C_1v80 cell_rise | <= 3 % | 4.0 % at 0.045ns/14.0fF | `make libcheck (CI corners), make signoff (the rest)` |
+| lib_accuracy | Liberty table against the bench's re-simulation off the index, worst point per cell, corner and arc | trimsizer__lsdiode_2 tt_025C_1v80 internal_energy | <= 3 % | 4.6 % at 0.045ns/14.0fF | `make libcheck (CI corners), make signoff (the rest)` |
+| lib_accuracy | Liberty table against the bench's re-simulation off the index, worst point per cell, corner and arc | trimsizer__lsdiode_4 tt_025C_1v80 cell_rise | <= 3 % | 4.2 % at 0.045ns/28.0fF | `make libcheck (CI corners), make signoff (the rest)` |
+| lib_accuracy | Liberty table against the bench's re-simulation off the index, worst point per cell, corner and arc | trimsizer__lsdiode_4 tt_025C_1v80 internal_energy | <= 3 % | 4.0 % at 0.045ns/28.0fF | `make libcheck (CI corners), make signoff (the rest)` |
+| lib_accuracy | Liberty table against the bench's re-simulation off the index, worst point per cell, corner and arc | trimsizer__lsmirror_1 tt_025C_1v80 cell_rise | <= 3 % | 9.1 % at 0.045ns/7.0fF | `make libcheck (CI corners), make signoff (the rest)` |
+| lib_accuracy | Liberty table against the bench's re-simulation off the index, worst point per cell, corner and arc | trimsizer__inv_2 tt_100C_1v80 internal_energy | <= 3 % | 3.2 % at 0.700ns/90.0fF (make signoff) | `make libcheck (CI corners), make signoff (the rest)` |
+| lib_accuracy | Liberty table against the bench's re-simulation off the index, worst point per cell, corner and arc | trimsizer__inv_4 tt_100C_1v80 internal_energy | <= 3 % | 3.1 % at 0.700ns/180.0fF (make signoff) | `make libcheck (CI corners), make signoff (the rest)` |
+| lib_accuracy | Liberty table against the bench's re-simulation off the index, worst point per cell, corner and arc | trimsizer__lsdiode_1 tt_100C_1v80 internal_energy | <= 3 % | 3.2 % at 0.045ns/7.0fF (make signoff) | `make libcheck (CI corners), make signoff (the rest)` |
+| lib_accuracy | Liberty table against the bench's re-simulation off the index, worst point per cell, corner and arc | trimsizer__inv_2 ff_n40C_1v95 internal_energy | <= 3 % | 3.2 % at 0.700ns/90.0fF (make signoff) | `make libcheck (CI corners), make signoff (the rest)` |
+| lib_accuracy | Liberty table against the bench's re-simulation off the index, worst point per cell, corner and arc | trimsizer__inv_4 ff_n40C_1v95 internal_energy | <= 3 % | 3.1 % at 0.700ns/180.0fF (make signoff) | `make libcheck (CI corners), make signoff (the rest)` |
+| lib_accuracy | Liberty table against the bench's re-simulation off the index, worst point per cell, corner and arc | trimsizer__lsdiode_1 ff_n40C_1v95 cell_rise | <= 3 % | 3.9 % at 0.045ns/7.0fF (make signoff) | `make libcheck (CI corners), make signoff (the rest)` |
+| lib_accuracy | Liberty table against the bench's re-simulation off the index, worst point per cell, corner and arc | trimsizer__lsdiode_1 ff_n40C_1v95 internal_energy | <= 3 % | 3.7 % at 0.045ns/7.0fF (make signoff) | `make libcheck (CI corners), make signoff (the rest)` |
+| lib_accuracy | Liberty table against the bench's re-simulation off the index, worst point per cell, corner and arc | trimsizer__lsdiode_2 ff_n40C_1v95 cell_rise | <= 3 % | 3.4 % at 0.045ns/14.0fF (make signoff) | `make libcheck (CI corners), make signoff (the rest)` |
+| lib_accuracy | Liberty table against the bench's re-simulation off the index, worst point per cell, corner and arc | trimsizer__lsdiode_2 ff_n40C_1v95 internal_energy | <= 3 % | 3.8 % at 0.045ns/14.0fF (make signoff) | `make libcheck (CI corners), make signoff (the rest)` |
+| lib_accuracy | Liberty table against the bench's re-simulation off the index, worst point per cell, corner and arc | trimsizer__lsdiode_4 ff_n40C_1v95 cell_rise | <= 3 % | 3.5 % at 0.045ns/28.0fF (make signoff) | `make libcheck (CI corners), make signoff (the rest)` |
+| lib_accuracy | Liberty table against the bench's re-simulation off the index, worst point per cell, corner and arc | trimsizer__lsdiode_4 ff_n40C_1v95 internal_energy | <= 3 % | 3.2 % at 0.045ns/28.0fF (make signoff) | `make libcheck (CI corners), make signoff (the rest)` |
+| lib_accuracy | Liberty table against the bench's re-simulation off the index, worst point per cell, corner and arc | trimsizer__lsmirror_1 ff_n40C_1v95 cell_rise | <= 3 % | 6.1 % at 0.045ns/7.0fF (make signoff) | `make libcheck (CI corners), make signoff (the rest)` |
+| lib_accuracy | Liberty table against the bench's re-simulation off the index, worst point per cell, corner and arc | trimsizer__lsmirror_1 ff_n40C_1v95 internal_energy | <= 3 % | 3.2 % at 0.700ns/45.0fF (make signoff) | `make libcheck (CI corners), make signoff (the rest)` |
+| lib_accuracy | Liberty table against the bench's re-simulation off the index, worst point per cell, corner and arc | trimsizer__inv_2 ff_100C_1v95 internal_energy | <= 3 % | 3.2 % at 0.700ns/90.0fF (make signoff) | `make libcheck (CI corners), make signoff (the rest)` |
+| lib_accuracy | Liberty table against the bench's re-simulation off the index, worst point per cell, corner and arc | trimsizer__inv_4 ff_100C_1v95 internal_energy | <= 3 % | 3.2 % at 0.700ns/180.0fF (make signoff) | `make libcheck (CI corners), make signoff (the rest)` |
+| lib_accuracy | Liberty table against the bench's re-simulation off the index, worst point per cell, corner and arc | trimsizer__inv_8 ff_100C_1v95 internal_energy | <= 3 % | 3.1 % at 0.700ns/360.0fF (make signoff) | `make libcheck (CI corners), make signoff (the rest)` |
+| lib_accuracy | Liberty table against the bench's re-simulation off the index, worst point per cell, corner and arc | trimsizer__inv_16 ff_100C_1v95 internal_energy | <= 3 % | 3.0 % at 0.700ns/720.0fF (make signoff) | `make libcheck (CI corners), make signoff (the rest)` |
+| lib_accuracy | Liberty table against the bench's re-simulation off the index, worst point per cell, corner and arc | trimsizer__clkinv_4 ff_100C_1v95 internal_energy | <= 3 % | 3.4 % at 0.700ns/180.0fF (make signoff) | `make libcheck (CI corners), make signoff (the rest)` |
+| lib_accuracy | Liberty table against the bench's re-simulation off the index, worst point per cell, corner and arc | trimsizer__clkinv_8 ff_100C_1v95 internal_energy | <= 3 % | 3.4 % at 0.700ns/360.0fF (make signoff) | `make libcheck (CI corners), make signoff (the rest)` |
+| ls_drive | converter switches (full swing) with its input driven by trimsizer__inv_1 at 1.26 V, tt and ss | trimsizer__lspass_2 tt | PASS | FAIL: X 1.8 V with A low, 1.8 V with A high | `make signoff` |
+| ls_drive | converter switches (full swing) with its input driven by trimsizer__inv_1 at 1.26 V, tt and ss | trimsizer__lspass_1 ss | PASS | FAIL: X 1.8 V with A low, 1.8 V with A high | `make signoff` |
+| ls_drive | converter switches (full swing) with its input driven by trimsizer__inv_1 at 1.26 V, tt and ss | trimsizer__lspass_2 ss | PASS | FAIL: X 1.8 V with A low, 1.8 V with A high | `make signoff` |
+| ls_drive | converter switches (full swing) with its input driven by trimsizer__inv_1 at 1.26 V, tt and ss | trimsizer__lspass_4 ss | PASS | FAIL: X 1.8 V with A low, 1.8 V with A high | `make signoff` |
 | row_vs_hs | row cell worst-edge delay / sky130hs peer's (Liberty), tt, at 5 and 10 fF (50 ps), and 10 fF, FO4, FO16 at 70 and 300 ps, at equal or smaller area | trimsizer__inv_1@5fF@50ps | <= 0.90, area <= 1.00 | 1.28; input capacitance 2.950 fF at its bound 2.950 fF | `make sim reports` |
 | row_vs_hs | row cell worst-edge delay / sky130hs peer's (Liberty), tt, at 5 and 10 fF (50 ps), and 10 fF, FO4, FO16 at 70 and 300 ps, at equal or smaller area | trimsizer__inv_2@5fF@50ps | <= 0.90, area <= 1.00 | 1.23; area bound 3 sites reached, input capacitance 5.408 fF at its bound 5.410 fF | `make sim reports` |
 | row_vs_hs | row cell worst-edge delay / sky130hs peer's (Liberty), tt, at 5 and 10 fF (50 ps), and 10 fF, FO4, FO16 at 70 and 300 ps, at equal or smaller area | trimsizer__inv_4@5fF@50ps | <= 0.90, area <= 1.00 | 1.16; area bound 5 sites reached | `make sim reports` |
@@ -251,3 +251,4 @@ each evaluated on this checkout's measurements under `build/`. One row per goal 
 | row_vs_hs | row cell worst-edge delay / sky130hs peer's (Liberty), tt, at 5 and 10 fF (50 ps), and 10 fF, FO4, FO16 at 70 and 300 ps, at equal or smaller area | trimsizer__clkbuf_16@FO16@300ps | <= 0.90, area <= 1.00 | 0.99 (area 1.05); area bound 21 sites reached, input capacitance 9.565 fF at its bound 9.639 fF | `make sim reports` |
 | row_vs_hs | row cell worst-edge delay / sky130hs peer's (Liberty), tt, at 5 and 10 fF (50 ps), and 10 fF, FO4, FO16 at 70 and 300 ps, at equal or smaller area | trimsizer__clkinv_4@FO16@300ps | <= 0.90, area <= 1.00 | 0.98; area bound 7 sites reached | `make sim reports` |
 | row_vs_hs | row cell worst-edge delay / sky130hs peer's (Liberty), tt, at 5 and 10 fF (50 ps), and 10 fF, FO4, FO16 at 70 and 300 ps, at equal or smaller area | trimsizer__clkinv_8@FO16@300ps | <= 0.90, area <= 1.00 | 1.05; input capacitance 24.383 fF at its bound 24.540 fF | `make sim reports` |
+| ci_time | the proof of a landing (.ci/run on a clean clone, empty HOME) held to two cores | - | <= 40 min (the request: 60; a third kept for the cells still to come) | not measured: /tmp/ci3/reports/citime.md missing | `HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run > ci2.log; tclsh reports/citime.tcl '2 cores'=ci2.log` |

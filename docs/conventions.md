@@ -8,7 +8,7 @@ statement of those conventions; each row names the code that applies it.
 | quantity | how we measure it | where |
 |---|---|---|
 | corners (reports, pass marks) | `tt`: tt models, 25 C; `ss`: ss models, 100 C; converters are also reported at ss, -40 C. VDDH = VPWR = VPB = 1.80 V, VDDL = 1.26 V (70 % of VDDH), VGND = VNB = 0 V, unless a table says otherwise | `sim/bench.tcl` (`sim::corners`, `sim::vddh`, `sim::vddl`) |
-| low VDDL | a converter "converts" at a VDDL when, at every sweep corner (tt 25 C, ss -40 C, ss 100 C, fs -40 C, sf -40 C; VDDH 1.80 V), its function and full swing hold at 5 and 10 fF with each edge settled within half the bench period; a converter that states a minimum VDDL (`gen/cells.tcl` `vddl_min`) is sized there and checked there in `make sim` (the `*_vmin` corners, 20 ns period, or the cell's own `period_vmin`: `lsmirror_1` at 0.5 V runs the sweep's 1 us), and its Liberty's `input_voltage_range` starts there | `char/corners.tcl` (`sweep`), `sim/vddl.tcl` |
+| low VDDL | a converter "converts" at a VDDL when, at every sweep corner (tt 25 C, ss -40 C, ss 100 C, fs -40 C, sf -40 C; VDDH 1.80 V), its function and full swing hold at 5 and 10 fF with each edge settled within half the bench period; a converter that states a minimum VDDL (`gen/cells.tcl` `vddl_min`) is sized there and checked there (the `*_vmin` corners: tt in `make sim`, the others in `make signoff`, 20 ns period, or the cell's own `period_vmin`: `lsmirror_1` at 0.5 V runs the sweep's 1 us), and its Liberty's `input_voltage_range` starts there | `char/corners.tcl` (`sweep`), `sim/vddl.tcl` |
 | corners (Liberty) | named as the kit names them, `<process>_<temperature>_<supply>`, a converter corner below VDDL's own tolerance with its second supply appended, `..._lv<VDDL>` (tt 25 C and ss -40 C at VDDL 1.0 and 0.8 V: each holds only the converters made for that VDDL, those whose floor, their stated minimum VDDL or else 1.13 V, is at or below it); the set is one table | `char/corners.tcl` (`corners::vddl_floor`) |
 | models | only the FET parameter and model files of a corner, read in place from `$PDK_ROOT/sky130A/libs.tech/combined/continuous` | `sim::models` |
 | input stimulus | an ideal ramp whose 20-80 % time is the stated slew (50 ps unless stated); it swings 0..VDDL for converters and 0..VDDH (the cell's own supply) otherwise | `sim::timeline`, `char::segments` |
