@@ -414,12 +414,12 @@ goals::goal ci_time "the proof of a landing (.ci/run on a clean clone, empty HOM
     "<= 40 min (the request: 60; a third kept for the cells still to come)" \
     "HOME=\$(mktemp -d) taskset -c 0,1 bash .ci/run > ci2.log; tclsh reports/citime.tcl '2 cores'=ci2.log" {
     set p $::root/reports/citime.md
-    if {![file exists $p]} { error "$p missing" }
+    if {![file exists $p]} { error "reports/citime.md missing" }
     set f [open $p]; set t [read $f]; close $f
     if {![regexp -line {^\| parallel jobs \(nproc\) \| (\d+) \((\d+)\) \|} $t -> j n] || $j != 2 || $n != 2} {
-        error "$p: its first run was not held to two cores"
+        error "reports/citime.md: its first run was not held to two cores"
     }
-    if {![regexp -line {^\| \.ci/run wall time \| (\d+) s \(([0-9.]+) min\) \|} $t -> secs mins]} { error "$p: no .ci/run wall time" }
-    if {![regexp -line {^\| commit \| ([0-9a-f]+)[^|]*\|} $t -> c]} { error "$p: no commit" }
+    if {![regexp -line {^\| \.ci/run wall time \| (\d+) s \(([0-9.]+) min\) \|} $t -> secs mins]} { error "reports/citime.md: no .ci/run wall time" }
+    if {![regexp -line {^\| commit \| ([0-9a-f]+)[^|]*\|} $t -> c]} { error "reports/citime.md: no commit" }
     return [list [list - "$mins min ($secs s), commit $c" [expr {$secs <= 2400}]]]
 }
