@@ -23,7 +23,11 @@ foreach a $argv {
         wall   {(?n)^ci wall time: (\d+) s$}
         counts {(?n)^(\d+) passed, (\d+) failed$}
     } {
-        if {![regexp $re $text m a b c]} { puts stderr "ERROR: reports/citime.tcl: $path: no line '$re'"; exit 1 }
+        # the last such line (.ci/run's own summary comes after the runner's)
+        set all [regexp -all -inline $re $text]
+        if {![llength $all]} { puts stderr "ERROR: reports/citime.tcl: $path: no line '$re'"; exit 1 }
+        set g [lindex [regexp -about $re] 0]
+        lassign [lrange $all end-$g end] m a b c
         dict set r $key [list $a $b $c]
     }
     if {![regexp {(?s)stage ended at [^\n]*\n(.*?)\n\S} "$text\nX" -> block]} { puts stderr "ERROR: reports/citime.tcl: $path: no stage table"; exit 1 }

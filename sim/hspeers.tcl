@@ -52,5 +52,6 @@ foreach p $peers {
     if {$why ne ""} { puts stderr "ERROR: peer $p on the bench: $why"; exit 1 }
     incr i
 }
+file mkdir $build/sim
 set f [open $build/sim/hspeers.tcl w]; puts $f "set res {$res}"; close $f
 puts "hspeers: [llength $peers] sky130hs cells extracted and simulated, [expr {[tpl::ms] - $t0}] ms"

@@ -2,8 +2,9 @@
 # (checks/signoff.tcl check): every landing recomputes each cell's digest
 # from its own build and fails where one differs from the record.  Damaged
 # copies of the record: one cell's digest changed, a cell missing, a
-# garbled table, a report cut short, an empty one, none at all; each must
-# fail.
+# garbled row or verdict, a report cut short, an empty one, none at all, an
+# output's digest changed; a changed netlist and a changed bench: each must
+# fail, naming what changed.
 
 source $root/char/corners.tcl
 source $root/char/libcheck.tcl

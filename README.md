@@ -611,7 +611,16 @@ naming its commit and date, is `reports/citime.md` (written by
 column is the goal `ci_time` (the request's limit is 60 minutes, this
 project's 40, a third kept for the cells still to come).
 
-@CITIME@
+Last measured, 2026-12-17 (`reports/citime.md`): on two cores (`taskset -c
+0,1`, empty HOME), commit c967688, 2140 s (35.7 min): the flow 1875 s (sim
+and the tt characterisation overlapping, ORFS ending at 1815 s), the tests
+247 s; 105 tests passed, and two stages failed in that run: `sim/hspeers.tcl`
+wrote its result before any job had made `build/sim` (the new job order ran
+it first; it makes the folder since, and `make sim reports` on that build
+then passed). On all eight cores, commit 1b55e56: 933 s (15.6 min), 104
+passed, one failed (the list of figures not yet met named a path of that
+checkout; fixed in c967688). Before this change (76c2667, two cores) CI took
+6517 s.
 
 What costs, measured here (CPU seconds, one ngspice thread per session):
 the tt characterisation of every cell about 2700 (the 19 converters 1880 on

@@ -4,7 +4,7 @@ Written by `reports/shortfalls.tcl` (`make shortfalls`) from the goals in `repor
 each evaluated on this checkout's measurements under `build/`. One row per goal and cell not met;
 `.ci/run` prints this list, and `make release` refuses while it holds a row.
 
-244 rows; 2290 goal checks met.
+243 rows; 2291 goal checks met.
 
 | goal | figure | cell | goal | measured | command |
 |---|---|---|---|---|---|
@@ -251,4 +251,3 @@ each evaluated on this checkout's measurements under `build/`. One row per goal 
 | row_vs_hs | row cell worst-edge delay / sky130hs peer's (Liberty), tt, at 5 and 10 fF (50 ps), and 10 fF, FO4, FO16 at 70 and 300 ps, at equal or smaller area | trimsizer__clkbuf_16@FO16@300ps | <= 0.90, area <= 1.00 | 0.99 (area 1.05); area bound 21 sites reached, input capacitance 9.565 fF at its bound 9.639 fF | `make sim reports` |
 | row_vs_hs | row cell worst-edge delay / sky130hs peer's (Liberty), tt, at 5 and 10 fF (50 ps), and 10 fF, FO4, FO16 at 70 and 300 ps, at equal or smaller area | trimsizer__clkinv_4@FO16@300ps | <= 0.90, area <= 1.00 | 0.98; area bound 7 sites reached | `make sim reports` |
 | row_vs_hs | row cell worst-edge delay / sky130hs peer's (Liberty), tt, at 5 and 10 fF (50 ps), and 10 fF, FO4, FO16 at 70 and 300 ps, at equal or smaller area | trimsizer__clkinv_8@FO16@300ps | <= 0.90, area <= 1.00 | 1.05; input capacitance 24.383 fF at its bound 24.540 fF | `make sim reports` |
-| ci_time | the proof of a landing (.ci/run on a clean clone, empty HOME) held to two cores | - | <= 40 min (the request: 60; a third kept for the cells still to come) | not measured: reports/citime.md missing | `HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run > ci2.log; tclsh reports/citime.tcl '2 cores'=ci2.log` |
