@@ -620,17 +620,18 @@ it first; it makes the folder since, and `make sim reports` on that build
 then passed). On all eight cores, commit 1b55e56: 933 s (15.6 min), 104
 passed, one failed (the list of figures not yet met named a path of that
 checkout; fixed in c967688). Before this change (76c2667, two cores) CI took
-6517 s.
+6517 s (the measurement the issue that asked for this change gives).
 
-What costs, measured here (CPU seconds, one ngspice thread per session):
-the tt characterisation of every cell about 2700 (the 19 converters 1880 on
-Sparse, the 16 row cells 840 on KLU; `lsdiode_4` alone 270), the function
-checks every landing runs about 1000 (tt, ss, ss -40 C and tt at each
-converter's own minimum VDDL on the R and C extraction, 1 ps steps), the
-kit's level shifters 135 and the sky130hs peers 180 (each one session),
-the Liberty re-simulation at tt about 200, ORFS's gcd about 270, the tests
-about 480 (the loop's rerun of `inv_1` from its seed 190 of it). With two
-cores the flow cannot end much before half its CPU time.
+What costs, in the two-core clean-clone runs of 4548259 and c967688 (CPU
+seconds, one ngspice thread per session): the tt characterisation of every
+cell about 2700 (the 19 converters about 1880 on Sparse, the 16 row cells
+about 840 on KLU; `lsdiode_4` alone 270), the function checks every landing
+runs about 1000 (tt, ss, ss -40 C and tt at each converter's own minimum
+VDDL on the R and C extraction, 1 ps steps), the kit's level shifters about
+50 and the sky130hs peers about 65 (each one session), the Liberty
+re-simulation at tt about 200, ORFS's gcd about 270, the tests about 480
+(the loop's rerun of `inv_1` from its seed 190 of it). With two cores the
+flow cannot end much before half its CPU time.
 
 Measured to make the decks cheaper without moving a figure (the tt
 characterisation of every cell, 2026-12-17, on the canonical netlists):
