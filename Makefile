@@ -99,7 +99,8 @@ $(B)/drc/vt.ok: $(B)/cells.ok checks/vt.tcl checks/vt.drc $(TECH_SRC)
 	$(TCLSH) checks/vt.tcl $(B)/drc $(B)/gds $(B)/pex $(shell $(TCLSH) gen/list.tcl)
 	@touch $@
 
-# 4. LVS against the hand-written schematics
+# 4. LVS against the schematics in cdl/ (written in this repository, not
+#    derived from the layout)
 lvs: $(B)/lvs_out/lvs.ok
 	$(stage_done)
 $(B)/lvs_out/lvs.ok: $(B)/cells.ok checks/lvs.tcl $(CDL)

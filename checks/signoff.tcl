@@ -209,14 +209,17 @@ proc signoff::parse {path} {
         return [list $head [lrange $rows 1 end]]
     }
     set hex {^[0-9a-f]{16}$}
-    lassign [_rows $path $tab Inputs {input sha256}] - rows
-    set inp [dict create]
-    foreach row $rows {
-        lassign $row n cols
-        if {[llength $cols] != 2 || ![regexp $hex [lindex $cols 1]]} { error "$path:$n: Inputs: unparsed row" }
-        dict set inp [lindex $cols 0] [lindex $cols 1]
+    # the two tables of files and their digests
+    foreach {sec col key} {Inputs input inputs Outputs file outputs} {
+        lassign [_rows $path $tab $sec [list $col sha256]] - rows
+        set d [dict create]
+        foreach row $rows {
+            lassign $row n cols
+            if {[llength $cols] != 2 || ![regexp $hex [lindex $cols 1]]} { error "$path:$n: $sec: unparsed row" }
+            dict set d [lindex $cols 0] [lindex $cols 1]
+        }
+        dict set r $key $d
     }
-    dict set r inputs $inp
     lassign [_rows $path $tab Cells {cell files digest}] - rows
     set cl [dict create]
     foreach row $rows {
@@ -233,14 +236,6 @@ proc signoff::parse {path} {
         dict set cl $c [dict create components $comp digest $dg]
     }
     dict set r cells $cl
-    lassign [_rows $path $tab Outputs {file sha256}] - rows
-    set op [dict create]
-    foreach row $rows {
-        lassign $row n cols
-        if {[llength $cols] != 2 || ![regexp $hex [lindex $cols 1]]} { error "$path:$n: Outputs: unparsed row" }
-        dict set op [lindex $cols 0] [lindex $cols 1]
-    }
-    dict set r outputs $op
     # the verdict matrices: cell, then one column per corner
     foreach {s key vre} {{Function check} function {^(PASS|FAIL|-)$} {Liberty re-simulation} libcheck {^([0-9]+\.[0-9]+|-)$}} {
         lassign [_rows $path $tab $s ""] head rows

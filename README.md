@@ -189,7 +189,7 @@ at every resistance tried). So drive a pass-gate converter from
 | `platform` | read the sky130hs tech LEF, LEF, tracks and GDS back into the template's `platform` section; a mismatch stops the build | `build/tech/` |
 | `cells` | paint, save, GDS and extract (parasitic R and C; C only beside it) every cell in one Magic session | `build/{mag,gds,geom,lvs,pex,pexc,pexrc}/` |
 | `drc` | Magic `drc(full)` on flattened copies and the kit's KLayout deck (`feol beol offgrid floating_met` on; a run that checked fewer than 50 rules fails) on every cell between two hs `tapvpwrvgnd_1` and on a two-row abutment array (second row flipped, hs peer cells in the row); the Vt implant over every gate of the GDS against its device's flavour in the extraction (`checks/vt.tcl`, `checks/vt.drc`) | `build/drc/` |
-| `lvs` | netgen against the hand-written `cdl/` (unique match and no property errors) | `build/lvs_out/` |
+| `lvs` | netgen against `cdl/` (schematics written in this repository, not derived from the layout) (unique match and no property errors) | `build/lvs_out/` |
 | `sim` | ngspice on the Magic extraction with parasitic R and C, against the Verilog model: every cell at the CI corners of `char/corners.tcl` (above), one session and job per cell and corner; row cells also at tt with input slews of 70 and 300 ps into 10 fF, FO4 and FO16, beside their sky130hs peers extracted the same way; the C-only view at tt (for `reports/extraction.md`); the kit level shifter from its netlist and from an extraction of its GDS; the well-plan measurement | `build/sim/`, `build/kitls/` |
 | `xor` | KLayout XOR of diff, poly, li1, met1 against every same-function kit cell (sky130hs; the kit's level shifters for the converters) | `build/xor/` |
 | `views` | LEF (with antenna areas), the tt Liberty (three ngspice sessions per cell, each cell a job of its own under `make -j`), Verilog; LEF pins checked against the layout; `make libcheck` (part of `views`) re-simulates the committed tt Liberty at three points off the index per cell, the tests compare | `build/views/`; `make update-views datasheets` copies them to `lib/`, `docs/cells/` |
@@ -260,7 +260,7 @@ so the results do not depend on the job count.
   the lvtn band left whole over a standard-Vt nfet).
 - `sizing/`: one file per cell: the parameters the generator paints from, the
   seed, and the loop's record.
-- `cdl/`: hand-written schematics; their widths, lengths and flavours are the
+- `cdl/`: schematics written in this repository (not derived from the layout); their widths, lengths and flavours are the
   sizing parameters in braces, filled in by `checks/lvslib.tcl` (never from
   the layout; a brace that names no width, length or flavour of the
   topology's table is refused).

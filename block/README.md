@@ -12,7 +12,7 @@ make block                 # or: tclsh block/run.tcl  (build/block/)
 
 | file | what |
 |---|---|
-| `block.v` | the netlist, by hand: the island module `trimsizer_island` (instance `u_isl`), nineteen up-converters, the VDDH logic |
+| `block.v` | the netlist, written in this repository (not synthesised): the island module `trimsizer_island` (instance `u_isl`), nineteen up-converters, the VDDH logic |
 | `block.sdc` | constraints |
 | `plan.tcl` | floorplan numbers: die, core, island edge, well gap, converter column, taps, power grid pitches |
 | `flow.tcl` | OpenROAD: floorplan, domains, taps, power, grids, VDDL straps, placement, routing |
