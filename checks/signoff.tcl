@@ -351,7 +351,7 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
             }
             foreach b $bad { puts "FAIL signoff: $b" }
             if {[llength $bad]} {
-                puts "signoff: [llength $bad] cells differ from $rp: rerun make signoff and commit what it writes"
+                puts "signoff: [llength $bad] cells or files differ from $rp: rerun make signoff and commit what it writes"
                 exit 1
             }
             puts "signoff: every cell's digest equals $rp"

@@ -8,7 +8,7 @@ recomputes the digests below from its own build (`tclsh checks/signoff.tcl check
 fails, naming the cell and what changed, where one differs from this record: rerun
 `make signoff` and commit what it writes.
 
-Run: `make signoff`, 2026-12-17 15:48 UTC, commit af388b56451a with uncommitted changes.
+Run: `make signoff`, 2026-12-17 19:44 UTC, commit 34a36af26b88.
 
 ## Inputs
 
