@@ -45,7 +45,11 @@ CI and sign-off
   VDDL sweep. Its record `reports/signoff.md` gives each cell's verdict per
   corner and a digest of every input its figures depend on; every landing
   recomputes the digests (`checks/signoff.tcl`) and fails, naming the cell
-  and what changed, where one differs.
+  and what changed, where one differs. A second `make signoff` (commit
+  34a36af) wrote the same Liberty files, `lib/trimsizer.v`,
+  `reports/vddl.md` and record, byte for byte, but for its Run line.
+- CI on a clean clone with an empty HOME: 1640 s on two cores (commit
+  34a36af; 6517 s before), `reports/citime.md`.
 - One ngspice session (one thread, its own run folder) per cell and corner,
   one make job each; jobs default to the core count (`nproc`).
 - The loop takes an evaluation budget (`loop/size.tcl -budget N`),

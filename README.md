@@ -612,15 +612,12 @@ column is the goal `ci_time` (the request's limit is 60 minutes, this
 project's 40, a third kept for the cells still to come).
 
 Last measured, 2026-12-17 (`reports/citime.md`): on two cores (`taskset -c
-0,1`, empty HOME), commit c967688, 2140 s (35.7 min): the flow 1875 s (sim
-and the tt characterisation overlapping, ORFS ending at 1815 s), the tests
-247 s; 105 tests passed, and two stages failed in that run: `sim/hspeers.tcl`
-wrote its result before any job had made `build/sim` (the new job order ran
-it first; it makes the folder since, and `make sim reports` on that build
-then passed). On all eight cores, commit 1b55e56: 933 s (15.6 min), 104
-passed, one failed (the list of figures not yet met named a path of that
-checkout; fixed in c967688). Before this change (76c2667, two cores) CI took
-6517 s (the measurement the issue that asked for this change gives).
+0,1`, empty HOME), commit 34a36af, 1640 s (27.3 min): the flow 1435 s (sim
+and the tt characterisation overlapping, ORFS ending at 1365 s), the tests
+183 s; 105 passed, 0 failed. On all eight cores, commit 7a1091b (34a36af
+with the sign-off rerun's record and one message of the gate reworded): 880
+s (14.7 min), 105 passed, 0 failed. Before this change (76c2667, two cores)
+CI took 6517 s (the measurement the issue that asked for this change gives).
 
 What costs, in the two-core clean-clone runs of 4548259 and c967688 (CPU
 seconds, one ngspice thread per session): the tt characterisation of every
@@ -655,20 +652,21 @@ characterisation of every cell, 2026-12-17, on the canonical netlists):
 
 `make signoff` (everything else: 513 function checks, 243 characterisations
 at thirteen corners, their re-simulation, the drive study and the VDDL
-sweep) took 9042 s (2 h 31 min) on this machine on 2026-12-17 (the run
-`reports/signoff.md` names: commit af388b5 with the Makefile comment and
-test changes of the commit that holds its record), `make -j6`, on six
-cores for its first 80 minutes beside CI runs on the other two, then on
-all eight. Its jobs add up to about 54,000 single-thread seconds: the 243
-characterisations 27,300, the VDDL sweep 21,300 (the sessions at VDDL 0.4
-to 0.7 V, whose period is 1 us, 10 to 16 minutes each, hold every
-converter: the sweep's longest job sets the run's end), the 513 function
-checks 4,100, the thirteen corners' re-simulation about 1,200, the drive
-study 160. `make signoff` was not run on two cores: by those figures it
-would take at least 7.5 hours there. Of the Liberty it wrote, the four
-corners holding only converters (`*_lv1v00`, `*_lv0v80`: unchanged inputs)
-came out byte for byte as committed by the previous run; the nine holding
-row cells moved in their last digits (KLU, within 0.05 %).
+sweep), run on a clean clone of commit 34a36af on 2026-12-17 (17:44 to
+19:44 UTC, `/usr/bin/time -v taskset -c 2-7 make signoff`: six jobs on six
+cores, a two-core CI run on the other two for its first 27 minutes), took
+7169 s (1 h 59 min) and 41,788 CPU seconds (user and system). The times
+its jobs print add up to 21,346 s for the VDDL sweep's 45 sessions (those
+at VDDL 0.4 to 0.7 V, whose period is 1 us, take 12 to 20 minutes each and
+hold every converter: the sweep's longest jobs set the run's end) and
+18,261 s for the 243 characterisations; the re-simulation of the thirteen
+corners took 341 s. It reproduced the record of the run before it
+(commit af388b5, 15:48 UTC) byte for byte: the thirteen Liberty files,
+`lib/trimsizer.v`, `reports/vddl.md`, every digest and verdict of
+`reports/signoff.md` (its Run line alone changed; the committed record is
+this run's). `make signoff` was not run on two cores: by its CPU time it
+would take at least 20,900 s (5.8 hours) there; on all eight cores, not
+measured apart from the run above.
 
 ## Known limits
 

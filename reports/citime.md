@@ -9,22 +9,22 @@ for the cells still to come).
 
 | | 2 cores (taskset -c 0,1) | 8 cores (all) |
 |---|---|---|
-| commit | c967688fd356 | 1b55e56accfd |
-| started | 2026-12-17 16:12 UTC | 2026-12-17 15:55 UTC |
+| commit | 34a36af26b88 | 7a1091bdec39 |
+| started | 2026-12-17 17:44 UTC | 2026-12-17 19:46 UTC |
 | parallel jobs (nproc) | 2 (2) | 8 (8) |
-| platform ended at | 4.0 s | 3.0 s |
-| cells ended at | 8.0 s | 6.0 s |
-| drc ended at | 28.0 s | 23.0 s |
-| lvs ended at | 29.0 s | 24.0 s |
-| xor ended at | 41.0 s | 36.0 s |
-| sim ended at | 1874.9 s (failed) | 564.0 s |
-| views ended at | 1864.0 s | 475.0 s |
-| block ended at | 1407.0 s | 410.0 s |
-| dist ended at | 1407.0 s | 472.0 s |
-| orfs ended at | 1815.0 s | 709.0 s |
-| reports ended at | 1874.9 s (failed) | 564.0 s |
-| flow | 1874.9 s (31.2 min) | 708.5 s (11.8 min) |
-| tests | 247.0 s (4.1 min) | 206.1 s (3.4 min) |
-| total | 2121.8 s (35.4 min) | 914.6 s (15.2 min) |
-| .ci/run wall time | 2140 s (35.7 min) | 933 s (15.6 min) |
-| test results | 105 passed, 2 failed | 104 passed, 1 failed |
+| platform ended at | 2.0 s | 4.0 s |
+| cells ended at | 5.0 s | 7.0 s |
+| drc ended at | 18.0 s | 24.0 s |
+| lvs ended at | 19.0 s | 25.0 s |
+| xor ended at | 27.0 s | 34.0 s |
+| sim ended at | 1409.0 s | 530.0 s |
+| views ended at | 1389.0 s | 424.0 s |
+| block ended at | 1066.0 s | 358.0 s |
+| dist ended at | 1066.0 s | 421.0 s |
+| orfs ended at | 1365.0 s | 664.0 s |
+| reports ended at | 1435.0 s | 530.0 s |
+| flow | 1435.1 s (23.9 min) | 664.1 s (11.1 min) |
+| tests | 183.2 s (3.1 min) | 195.5 s (3.3 min) |
+| total | 1618.3 s (27.0 min) | 859.6 s (14.3 min) |
+| .ci/run wall time | 1640 s (27.3 min) | 880 s (14.7 min) |
+| test results | 105 passed, 0 failed | 105 passed, 0 failed |
