@@ -558,8 +558,9 @@ include <folder>/orfs/config.mk
 
 It adds the LEF, the tt Liberty and the GDS (ADDITIONAL_LEFS/LIBS/GDS) and puts
 in DONT_USE_CELLS, each with its reason on the line, the kit's inverters and
-buffers (ours replace them), our `_1v26` twins and converters (bound by hand),
-and the pass-gate converters (not recommended). Two things a user must know:
+buffers (ours replace them), our `_1v26` twins and converters (a design
+instantiates them by name), and the pass-gate converters (not recommended).
+Two things a user must know:
 
 - **Two variables the platform overrides.** sky130hs's `config.mk` sets
   `MIN_BUF_CELL_AND_PORTS` and `ABC_DRIVER_CELL` with `=` after reading the
