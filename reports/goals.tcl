@@ -409,17 +409,40 @@ goals::goal row_vs_hs "row cell worst-edge delay / sky130hs peer's (Liberty), tt
 
 # ---- the proof of a landing within the time the request allows -------------
 # reports/citime.md (reports/citime.tcl, from the output of .ci/run on a
-# clean clone held to two cores, empty HOME): its first column
-goals::goal ci_time "the proof of a landing (.ci/run on a clean clone, empty HOME) held to two cores" \
+# clean clone held to two cores, empty HOME; TS_CITIME names another copy):
+# its first column.  A run counts only when every stage and test passed.
+namespace eval goals { variable citime_limit 2400 }
+proc goals::citime {p} {
+    variable citime_limit
+    if {![file exists $p]} { error "$p missing" }
+    set f [open $p]; set t [read $f]; close $f
+    if {[string trim $t] eq ""} { error "$p is empty" }
+    # the first column of a row
+    set col1 [dict create]
+    foreach l [split $t "\n"] {
+        if {[regexp {^\| ([^|]+) \| ([^|]*) \|} $l -> k v]} { dict set col1 [string trim $k] [string trim $v] }
+    }
+    foreach k {commit {parallel jobs (nproc)} {.ci/run wall time} {test results}} {
+        if {![dict exists $col1 $k]} { error "$p: no row '$k'" }
+    }
+    if {![regexp {^(\d+) \((\d+)\)$} [dict get $col1 {parallel jobs (nproc)}] -> j n] || $j != 2 || $n != 2} {
+        error "$p: its first run was not held to two cores ('[dict get $col1 {parallel jobs (nproc)}]')"
+    }
+    if {![regexp {^(\d+) s \(([0-9.]+) min\)$} [dict get $col1 {.ci/run wall time}] -> secs mins]} { error "$p: unparsed .ci/run wall time '[dict get $col1 {.ci/run wall time}]'" }
+    if {![regexp {^([0-9a-f]{7,})} [dict get $col1 commit] -> c]} { error "$p: unparsed commit '[dict get $col1 commit]'" }
+    if {![regexp {^(\d+) passed, (\d+) failed$} [dict get $col1 {test results}] -> np nf]} { error "$p: unparsed test results '[dict get $col1 {test results}]'" }
+    if {$np == 0} { error "$p: no test passed in its first run" }
+    set failed {}
+    dict for {k v} $col1 { if {[string match "*ended at" $k] && [string match "*(failed)*" $v]} { lappend failed [lindex $k 0] } }
+    set m "$mins min ($secs s), commit $c"
+    set ok [expr {$secs <= $citime_limit}]
+    if {$nf > 0} { append m ", $nf tests failed"; set ok 0 }
+    if {[llength $failed]} { append m ", stage [join $failed {, }] failed"; set ok 0 }
+    return [list [list - $m $ok]]
+}
+goals::goal ci_time "the proof of a landing (.ci/run on a clean clone, empty HOME) held to two cores, every stage and test passing" \
     "<= 40 min (the request: 60; a third kept for the cells still to come)" \
     "HOME=\$(mktemp -d) taskset -c 0,1 bash .ci/run > ci2.log; tclsh reports/citime.tcl '2 cores'=ci2.log" {
-    set p $::root/reports/citime.md
-    if {![file exists $p]} { error "reports/citime.md missing" }
-    set f [open $p]; set t [read $f]; close $f
-    if {![regexp -line {^\| parallel jobs \(nproc\) \| (\d+) \((\d+)\) \|} $t -> j n] || $j != 2 || $n != 2} {
-        error "reports/citime.md: its first run was not held to two cores"
-    }
-    if {![regexp -line {^\| \.ci/run wall time \| (\d+) s \(([0-9.]+) min\) \|} $t -> secs mins]} { error "reports/citime.md: no .ci/run wall time" }
-    if {![regexp -line {^\| commit \| ([0-9a-f]+)[^|]*\|} $t -> c]} { error "reports/citime.md: no commit" }
-    return [list [list - "$mins min ($secs s), commit $c" [expr {$secs <= 2400}]]]
+    global env
+    return [citime [expr {[info exists env(TS_CITIME)] ? $env(TS_CITIME) : "$::root/reports/citime.md"}]]
 }

@@ -49,7 +49,8 @@ CI and sign-off
   34a36af) wrote the same Liberty files, `lib/trimsizer.v`,
   `reports/vddl.md` and record, byte for byte, but for its Run line.
 - CI on a clean clone with an empty HOME: 1640 s on two cores (commit
-  34a36af; 6517 s before), `reports/citime.md`.
+  34a36af; 6517 s before), `reports/citime.md`; the goal `ci_time` counts a
+  run only when every stage and test passed.
 - One ngspice session (one thread, its own run folder) per cell and corner,
   one make job each; jobs default to the core count (`nproc`).
 - The loop takes an evaluation budget (`loop/size.tcl -budget N`),

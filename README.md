@@ -610,7 +610,8 @@ last measured runs, each on a clean clone with an empty HOME, stage by stage,
 naming its commit and date, is `reports/citime.md` (written by
 `reports/citime.tcl` from the captured output of `.ci/run`); its two-core
 column is the goal `ci_time` (the request's limit is 60 minutes, this
-project's 40, a third kept for the cells still to come).
+project's 40, a third kept for the cells still to come), met only by a run
+in which every stage and test passed (`tests/citime.test.tcl`).
 
 Last measured, 2026-12-17 (`reports/citime.md`): on two cores (`taskset -c
 0,1`, empty HOME), commit 34a36af, 1640 s (27.3 min): the flow 1435 s (sim
