@@ -48,8 +48,8 @@ CI and sign-off
   and what changed, where one differs. A second `make signoff` (commit
   34a36af) wrote the same Liberty files, `lib/trimsizer.v`,
   `reports/vddl.md` and record, byte for byte, but for its Run line.
-- CI on a clean clone with an empty HOME: 1640 s on two cores (commit
-  34a36af; 6517 s before), `reports/citime.md`; the goal `ci_time` counts a
+- CI on a clean clone with an empty HOME: 1921 s on two cores (commit
+  16a5b65; 6517 s before), `reports/citime.md`; the goal `ci_time` counts a
   run only when every stage and test passed.
 - One ngspice session (one thread, its own run folder) per cell and corner,
   one make job each; jobs default to the core count (`nproc`).

@@ -613,13 +613,17 @@ column is the goal `ci_time` (the request's limit is 60 minutes, this
 project's 40, a third kept for the cells still to come), met only by a run
 in which every stage and test passed (`tests/citime.test.tcl`).
 
-Last measured, 2026-12-17 (`reports/citime.md`): on two cores (`taskset -c
-0,1`, empty HOME), commit 34a36af, 1640 s (27.3 min): the flow 1435 s (sim
-and the tt characterisation overlapping, ORFS ending at 1365 s), the tests
-183 s; 105 passed, 0 failed. On all eight cores, commit 7a1091b (34a36af
-with the sign-off rerun's record and one message of the gate reworded): 880
-s (14.7 min), 105 passed, 0 failed. Before this change (76c2667, two cores)
-CI took 6517 s (the measurement the issue that asked for this change gives).
+Last measured, 2026-12-17 (`reports/citime.md`), on two cores (`taskset -c
+0,1`, empty HOME): commit 16a5b65, 1921 s (32.0 min): the flow 1643 s (sim
+and the tt characterisation overlapping, ORFS ending last), the tests 258 s;
+107 passed, 0 failed. Commit 34a36af, two hours earlier on the same machine
+(the other six cores running `make signoff`): 1640 s (27.3 min), 105
+passed, 0 failed (its dist stage ended at 1066 s, the later run's at 1386
+s; why the two differ was not measured). On all eight
+cores, commit 7a1091b (34a36af with the sign-off rerun's record and one
+message of the gate reworded): 880 s (14.7 min), 105 passed, 0 failed.
+Before this change (76c2667, two cores) CI took 6517 s (the measurement the
+issue that asked for this change gives).
 
 What costs, in the two-core clean-clone runs of 4548259 and c967688 (CPU
 seconds, one ngspice thread per session): the tt characterisation of every
