@@ -296,7 +296,7 @@ reports/rowcells.md: $(B)/sim/rowcells.ok $(B)/sim/points.ok $(B)/sim/hspeers.ok
 	$(TCLSH) reports/rowcells.tcl > $@
 reports/extraction.md: $(B)/sim/rowcells.ok $(B)/sim/lscells.ok $(B)/sim/pexc/pexc.ok reports/extraction.tcl
 	$(TCLSH) reports/extraction.tcl > $@
-reports/levelshifters.md: $(B)/sim/lscells.ok $(B)/sim/wellplan.ok $(B)/kitls/kitls.ok reports/levelshifters.tcl tests/fixtures/seed000_table1.txt
+reports/levelshifters.md: $(B)/sim/lscells.ok $(B)/sim/wellplan.ok $(B)/kitls/kitls.ok reports/levelshifters.tcl tests/fixtures/level_converters_load_table1.txt
 	$(TCLSH) reports/levelshifters.tcl > $@
 
 # 10a. sign-off: everything proven outside CI, so that CI's time does not

@@ -1,4 +1,5 @@
-// trimsizer two-domain block, written by hand (structural Verilog).
+// trimsizer two-domain block: structural Verilog written in this repository
+// (not synthesised).
 //
 // u_isl: the VDDL (1.26 V) island, every row cell of ours once, under its
 // 1.26 V name (<cell>_1v26: same layout, Liberty characterised at 1.26 V).

@@ -12,7 +12,7 @@
 #  - power of the island: add_global_connection -region matches only the
 #    instances assigned to the region, so island cells are connected by
 #    instance name, and taps and fill inside the island area by position;
-#  - the converters: placed by hand in a column at the first site after the
+#  - the converters: placed by this script in a column at the first site after the
 #    gap; their met2 VDDL straps are joined to the island grid by special
 #    wiring (met3 bar + via3 on the island's VDDL met4 stripe, via2 on the
 #    strap), which neither pdngen nor the router would make;

@@ -6,7 +6,8 @@
 #            (build/block/lvs/trimsizer_block.spice, block/magic.tcl)
 # schematic: the routed netlist with power pins (build/block/block_lvs.v,
 #            block/flow.tcl), with
-#            - our cells: the hand-written cdl/<cell>.cdl, widths filled
+#            - our cells: cdl/<cell>.cdl (written in this repository, not
+#              derived from the layout), widths filled
 #              from sizing/<cell>.tcl exactly as checks/lvs.tcl does (never
 #              from the layout), so each of our cells is checked device by
 #              device with its properties;

@@ -11,7 +11,8 @@
 #    them): each hs cell the block uses, extracted by Magic on its own from
 #    the hs GDS, build/block/lvs/hs_cells.spice.  These models are checked
 #    for connectivity only (a cell is compared with an extraction of
-#    itself); our cells are compared with the hand-written CDL.
+#    itself); our cells are compared with the CDL of cdl/ (written in this
+#    repository, not derived from the layout).
 
 set t0 [::tcl::clock::milliseconds]
 set root [expr {[info exists env(TS_ROOT)] ? $env(TS_ROOT) : [pwd]}]

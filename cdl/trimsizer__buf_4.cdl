@@ -1,5 +1,5 @@
 * trimsizer__buf_4 -- buffer, X = A: two inverters, the first drives node N1.
-* Hand-written from the circuit.  Widths are the cell's sizing parameters in braces,
+* Written in this repository from the circuit.  Widths are the cell's sizing parameters in braces,
 * filled in from sizing/trimsizer__buf_4.tcl by checks/lvs.tcl.
 .SUBCKT trimsizer__buf_4 A X VPWR VGND VPB VNB
 XMP1 N1 A VPWR VPB sky130_fd_pr__pfet_01v8 W={wp1} L=0.15

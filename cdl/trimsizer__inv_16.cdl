@@ -1,4 +1,4 @@
-* trimsizer__inv_16 -- inverter, Y = !A.  Hand-written from the circuit.
+* trimsizer__inv_16 -- inverter, Y = !A.  Written in this repository from the circuit.
 * Widths are the cell's sizing parameters (in braces), filled in from
 * sizing/trimsizer__inv_16.tcl by checks/lvs.tcl; the layout is painted from the same
 * parameters, so LVS compares the painted cell with what was asked for.

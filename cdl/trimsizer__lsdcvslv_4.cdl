@@ -1,5 +1,5 @@
 * trimsizer__lsdcvslv_4 -- DCVS up-converter made for VDDL down to 0.8 V, X = A, input swing VDDL, output VDDH.
-* Hand-written from the circuit: an inverter at VDDL makes inb; the half
+* Written in this repository from the circuit: an inverter at VDDL makes inb; the half
 * latch MN3/MP3 (node nq) and MN4/MP4 (node q) is cross-coupled through the
 * pfet gates; an inverter at VDDH drives X from q.  Every pfet sits in the
 * VDDH well (body VPB).  Widths, lengths and the flavours of MPI and the latch

@@ -1,5 +1,5 @@
 * trimsizer__lsdiode_4 -- diode-limited DCVS up-converter, X = A, input swing VDDL, output VDDH.
-* Hand-written from the circuit: an inverter at VDDL makes inb; the half
+* Written in this repository from the circuit: an inverter at VDDL makes inb; the half
 * latch MN3/MP3 (node nq) and MN4/MP4 (node q) is cross-coupled through the
 * pfet gates; each latch pfet's source (m3, m4) is fed from VPWR through a
 * diode-connected pfet (MD3, MD4: gate tied to drain), which limits its

@@ -1,5 +1,5 @@
 * trimsizer__lskeep_4 -- keeper pass-gate up-converter, X = A, input swing VDDL.
-* Hand-written from the circuit: as the standard pass-gate converter, with
+* Written in this repository from the circuit: as the standard pass-gate converter, with
 * its feedback pfet split in two: MP3 (gate y) from the intermediate node m
 * to xi, in series with MP4 (gate VGND, always on, the long device that makes
 * the keeper weak) from VDDH to m.  Widths and lengths are the sizing

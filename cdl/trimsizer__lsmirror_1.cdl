@@ -1,5 +1,5 @@
 * trimsizer__lsmirror_1 -- current-mirror up-converter made for VDDL down to 0.5 V, X = A, input swing VDDL, output VDDH.
-* Hand-written from the circuit (gen/lsmirror.tcl): MN1, gated by A, sinks
+* Written in this repository from the circuit (gen/lsmirror.tcl): MN1, gated by A, sinks
 * the input current of a pfet Wilson mirror (MP1 feedback into node ra, MP2
 * the diode at node rb, MP3 the output device from rb to m); MNP, gated by
 * VDDL, pulls m down into A while A is low; an inverter at VDDH (IB) and

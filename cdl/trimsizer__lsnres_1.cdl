@@ -1,5 +1,5 @@
 * trimsizer__lsnres_1 -- nfet-resistor-limited DCVS up-converter, X = A, input swing VDDL, output VDDH.
-* Hand-written from the circuit: an inverter at VDDL makes inb; each half of
+* Written in this repository from the circuit: an inverter at VDDL makes inb; each half of
 * the latch has a resistor between its pfet's drain (nqh, qh) and its nfet's
 * drain (nq, q): an nfet gated by VPWR (MR3, MR4) with a weak pfet gated by
 * VGND in parallel (MB3, MB4, L = 1.0); the cross-coupled pfet gates take

@@ -1,5 +1,5 @@
 * trimsizer__lspass_4 -- standard pass-gate up-converter, X = A, input swing VDDL.
-* Hand-written from the circuit: MN3 passes A to the internal node xi (gate
+* Written in this repository from the circuit: MN3 passes A to the internal node xi (gate
 * at VDDL); MP1/MN1 invert xi to y at VDDH; the weak feedback pfet MP3 pulls
 * xi to VDDH while y is low; MP2/MN2 drive X from y.  Widths and lengths are
 * the sizing parameters in braces, filled in from sizing/trimsizer__lspass_4.tcl by

@@ -1,6 +1,6 @@
 # LEF view of the library, written from the geometry records that the
-# generator saves beside each cell (build/geom/<cell>.tcl): no number here is
-# typed by hand.  One MACRO per cell, plus one per row cell for the 1.26 V
+# generator saves beside each cell (build/geom/<cell>.tcl): no figure of a
+# cell is a literal here.  One MACRO per cell, plus one per row cell for the 1.26 V
 # island under the name <cell>_1v26 (same geometry; see char/corners.tcl).
 #
 #   tclsh char/lef.tcl [out.lef]       (default build/views/trimsizer.lef)

@@ -4,7 +4,7 @@
 #   TS_LAYOUT   directory of the extracted netlists (default <build>/lvs)
 #   TS_OUT      result directory (default <build>/lvs_out)
 #
-# Schematic: the hand-written cdl/<cell>.cdl with its {parameter} widths
+# Schematic: cdl/<cell>.cdl (written in this repository) with its {parameter} widths
 # filled in from the sizing file (never from the layout).  A cell passes only
 # when netgen reports a unique match AND no property errors (a width
 # mismatch is printed after "Circuits match uniquely").

@@ -1,5 +1,5 @@
 # What every LVS in the project shares (netgen Tcl; also plain tclsh):
-# filling a hand-written CDL's {parameter} widths from the sizing, and
+# filling a CDL's {parameter} widths from the sizing, and
 # reading netgen's verdict.  Used by checks/lvs.tcl (cells) and
 # block/lvs.tcl (the routed block).
 
@@ -20,7 +20,7 @@ proc lvslib::table {cell} {
     return [stage::params_of $cell]
 }
 
-# Fill a hand-written CDL's {name} placeholders from a parameter dict
+# Fill a CDL's {name} placeholders from a parameter dict
 # (the sizing: never the layout).  A placeholder must name a width or a
 # length of the topology's parameter table.
 proc lvslib::fill_cdl {src dst params cell} {

@@ -6,7 +6,7 @@
 #     lef/trimsizer.lef     the LEF (lib/)
 #     lib/*.lib             every Liberty corner in lib/
 #     verilog/trimsizer.v   the functional models
-#     cdl/trimsizer.cdl     the hand-written schematics with numeric widths
+#     cdl/trimsizer.cdl     the schematics of cdl/ (written in this repository) with numeric widths
 #                           (filled from sizing/ by checks/lvslib.tcl's
 #                           filler), one .SUBCKT per LEF macro
 #     spice/<macro>.spice   Magic's extraction with parasitic C of every
@@ -93,7 +93,7 @@ proc rename_subckt {text from to} {
     return $text
 }
 set cdl "* trimsizer $version: schematics of every LEF macro, widths and lengths in um\n"
-append cdl "* (hand-written cdl/, filled from sizing/; a _1v26 twin is its drawn cell).\n"
+append cdl "* (the schematics of cdl/, filled from sizing/; a _1v26 twin is its drawn cell).\n"
 append cdl "* Devices are sky130A subcircuits (X... sky130_fd_pr__...), as Magic extracts them.\n"
 foreach m $macros {
     set c [drawn_as $m]

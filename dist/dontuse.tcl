@@ -27,7 +27,7 @@ namespace eval dontuse {
     variable converter "up-converter, X = A from a VDDL input: needs VDDL on its met2 strap; instantiate it at a domain crossing, never map logic to it"
     # ours, by pattern
     variable ours {
-        trimsizer__*_1v26   "1.26 V island twin (no 1.80 V timing): bind it by hand in a VDDL voltage area (block/README.md)"
+        trimsizer__*_1v26   "1.26 V island twin (no 1.80 V timing): instantiate it by name in a VDDL voltage area (block/README.md)"
         trimsizer__lspass_* "not recommended: does not switch at ss -40 C, rises 4x slower than the kit level shifter (reports/levelshifters.md)"
         trimsizer__lskeep_* "not recommended: does not switch at ss -40 C, rises 4x slower than the kit level shifter (reports/levelshifters.md)"
     }

@@ -3,8 +3,9 @@
 #   tclsh reports/levelshifters.tcl > reports/levelshifters.md
 # Reads build/sim/lscells.<corner>.tcl (sim/postlayout.tcl ls),
 # build/kitls/results.tcl (sim/kitls.tcl), build/sim/wellplan.tcl
-# (sim/wellplan.tcl), build/geom/<cell>.tcl, and the seed paper's Table 1
-# from tests/fixtures/seed000_table1.txt (copied from the paper unchanged;
+# (sim/wellplan.tcl), build/geom/<cell>.tcl, and Table 1 of "Study and Analysis
+# of Level Converters under Various Load Condition"
+# from tests/fixtures/level_converters_load_table1.txt (copied from the paper unchanged;
 # printed for comparison only).
 
 set root [file normalize [file dirname [info script]]/..]
@@ -115,7 +116,7 @@ dict for {c w} $wellplan {
 puts ""
 puts "## The seed paper's 0.18 um figures (comparison only, never a pass mark)"
 puts ""
-set seedf $root/tests/fixtures/seed000_table1.txt
+set seedf $root/tests/fixtures/level_converters_load_table1.txt
 set f [open $seedf]; fconfigure $f -encoding utf-8; set text [read $f]; close $f
 set rows {}
 foreach name {DCVS {Standard Pass Gate} {Keeper Pass Gate}} {
@@ -124,7 +125,7 @@ foreach name {DCVS {Standard Pass Gate} {Keeper Pass Gate}} {
     }
     lappend rows $name $r5 $f5 $p5 $r10 $f10 $p10
 }
-puts "Read from \`tests/fixtures/seed000_table1.txt\` (the paper's Table 1, copied unchanged), with ours at tt, drive 1, beside it."
+puts "Read from \`tests/fixtures/level_converters_load_table1.txt\` (the paper's Table 1, copied unchanged), with ours at tt, drive 1, beside it."
 puts ""
 puts "| topology | paper 5 fF rise/fall ps, uW | paper 10 fF rise/fall ps, uW | ours 10 fF rise/fall ps, uW (tt) |"
 puts "|---|---|---|---|"

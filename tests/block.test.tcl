@@ -104,7 +104,7 @@ test block_routes {
 }
 
 test block_uses_every_cell {
-    # counted in the routed netlist OpenROAD wrote, not in the hand-written one
+    # counted in the routed netlist OpenROAD wrote, not in block/block.v
     set v [t::read [blk::need $blk::B/block.v]]
     set missing {}
     foreach c [cells::names] {

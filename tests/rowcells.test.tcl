@@ -33,7 +33,7 @@ test drc_klayout_deck_zero_with_rule_groups_on {
     t::assert {[regexp {FEOL section} $log] && [regexp {BEOL section} $log]} "the KLayout log shows no FEOL/BEOL section"
 }
 
-test lvs_every_cell_matches_handwritten_cdl {
+test lvs_every_cell_matches_its_cdl {
     set s [t::read $build/lvs_out/summary.txt]
     foreach c [cells::names] {
         t::assert {[regexp "(?n)^$c PASS$" $s]} "LVS of $c did not pass:\n$s"

@@ -25,5 +25,5 @@ statement of those conventions; each row names the code that applies it.
 | netlist | the Magic extraction, with parasitic resistance and capacitance, of the generated layout; never the schematic, for any published figure | `gen/build.tcl` |
 | devices | the kit's models as Magic extracts them from each device's painted flavour (`tech/template.tcl`, section `flavour`); the Vt implant of every gate in the GDS is checked against that flavour | `checks/vt.tcl` |
 | peers | sky130hs cells: their platform Liberty at the same function and drive. The kit level shifter `sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_*`: its netlist in `$PDK_ROOT`, and a Magic extraction of its GDS built under `build/` | `reports/rowcells.tcl`, `sim/kitls.tcl` |
-| seed papers | their published figures are printed beside ours for comparison only, never used as a pass mark | `reports/levelshifters.tcl`, `tests/fixtures/seed000_table1.txt` |
+| seed papers | their published figures are printed beside ours for comparison only, never used as a pass mark | `reports/levelshifters.tcl`, `tests/fixtures/level_converters_load_table1.txt` |
 | goals | every figure we aim for has one row in `reports/goals.tcl` with the command that measures it; those not met are listed in `SHORTFALLS.md` | `reports/shortfalls.tcl` |

@@ -142,7 +142,7 @@ width, 6 sites, on a cell of 8 to 13 sites.
 
 ## The seed paper's 0.18 um figures (comparison only, never a pass mark)
 
-Read from `tests/fixtures/seed000_table1.txt` (the paper's Table 1, copied unchanged), with ours at tt, drive 1, beside it.
+Read from `tests/fixtures/level_converters_load_table1.txt` (the paper's Table 1, copied unchanged), with ours at tt, drive 1, beside it.
 
 | topology | paper 5 fF rise/fall ps, uW | paper 10 fF rise/fall ps, uW | ours 10 fF rise/fall ps, uW (tt) |
 |---|---|---|---|
