@@ -365,8 +365,14 @@ release:
 # the flow stage by stage (a failed stage fails its tests, it does not stop
 # the run), then every test, the time of each stage, and the line
 # "N passed, N failed"
-test:
+# the tests plant the faults of tests/faults/*.patch with patch (Debian's
+# package, installed here when missing)
+test: $(B)/tools/patch.ok
 	@$(TCLSH) tests/flow.tcl
+$(B)/tools/patch.ok:
+	@mkdir -p $(B)/tools
+	command -v patch >/dev/null || { apt-get update -qq && apt-get install -y -qq patch; }
+	@touch $@
 
 clean:
 	rm -rf $(B)

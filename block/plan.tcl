@@ -44,11 +44,9 @@ namespace eval plan {
 
 proc plan::get {k} { variable P; return $P($k) }
 
-# the block's directory: TS_BLOCK_DIR (the tests' damaged copies), else
-# <TS_BUILD>/block, else build/block
+# the block's directory: <TS_BUILD>/block, else build/block
 proc plan::build {} {
     variable root
-    if {[info exists ::env(TS_BLOCK_DIR)]} { return $::env(TS_BLOCK_DIR) }
     if {[info exists ::env(TS_BUILD)]} { return $::env(TS_BUILD)/block }
     return $root/build/block
 }

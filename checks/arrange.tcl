@@ -12,13 +12,13 @@
 #
 # environment: TS_ROOT, TS_BUILD, TS_CELLS (as gen/build.tcl), TS_MAGDIR
 # (directory of the .mag cells, default <build>/mag), TS_OUT (default
-# <build>/drc), TS_ARRAY (0 to skip the array)
+# <build>/drc).  The array holds the cells TS_CELLS names (every cell by
+# default) and the peers.
 
 set root  [expr {[info exists env(TS_ROOT)] ? $env(TS_ROOT) : [pwd]}]
 set build [expr {[info exists env(TS_BUILD)] ? $env(TS_BUILD) : "$root/build"}]
 set magdir [expr {[info exists env(TS_MAGDIR)] ? $env(TS_MAGDIR) : "$build/mag"}]
 set out   [expr {[info exists env(TS_OUT)] ? $env(TS_OUT) : "$build/drc"}]
-set do_array [expr {[info exists env(TS_ARRAY)] ? $env(TS_ARRAY) : 1}]
 source $root/tech/template.tcl
 source $root/gen/cells.tcl
 set cell_list [expr {[info exists env(TS_CELLS)] && $env(TS_CELLS) ne "" ? $env(TS_CELLS) : [cells::names]}]
@@ -89,39 +89,37 @@ foreach c $cell_list {
     lappend tops $tb
 }
 
-if {$do_array} {
-    catch {cellname delete array}
-    load array -silent
-    set row [concat $cell_list $extra_peers]
-    # row 0 normal, row 1 flipped and abutted above
-    foreach {r y flip} [list 0 0 0 1 [expr {2 * $H}] 1] {
-        set x 0
-        set since 0
-        place $tap $x $y $flip
-        set x [expr {$x + $tapw}]
-        foreach c $row {
-            set w [cell_w $c]
-            load array -silent
-            # a tap often enough for LU.2 (15 um) in every row
-            if {$since + $w > 12.0} {
-                place $tap $x $y $flip
-                set x [expr {$x + $tapw}]
-                set since 0
-            }
-            place $c $x $y $flip
-            set x [expr {$x + $w}]
-            set since [expr {$since + $w}]
+catch {cellname delete array}
+load array -silent
+set row [concat $cell_list $extra_peers]
+# row 0 normal, row 1 flipped and abutted above
+foreach {r y flip} [list 0 0 0 1 [expr {2 * $H}] 1] {
+    set x 0
+    set since 0
+    place $tap $x $y $flip
+    set x [expr {$x + $tapw}]
+    foreach c $row {
+        set w [cell_w $c]
+        load array -silent
+        # a tap often enough for LU.2 (15 um) in every row
+        if {$since + $w > 12.0} {
+            place $tap $x $y $flip
+            set x [expr {$x + $tapw}]
+            set since 0
         }
-        place $tap $x $y $flip
+        place $c $x $y $flip
+        set x [expr {$x + $w}]
+        set since [expr {$since + $w}]
     }
-    save array
-    lassign [drclib::count_flat array] n why
-    puts $report "array $n"
-    if {$n > 0} { puts $report "  [lrange $why 0 5]" }
-    puts "magic drc(full) array: $n"
-    incr total $n
-    lappend tops array
+    place $tap $x $y $flip
 }
+save array
+lassign [drclib::count_flat array] n why
+puts $report "array $n"
+if {$n > 0} { puts $report "  [lrange $why 0 5]" }
+puts "magic drc(full) array: $n"
+incr total $n
+lappend tops array
 puts $report "total $total"
 close $report
 

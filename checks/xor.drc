@@ -2,8 +2,6 @@
 #
 #   klayout -b -r checks/xor.drc -rd ours=<dir of our gds> -rd kit="<gds> ..." -rd out=<file>
 #     [-rd cells="c1 c2 ..."]          only these cells (<ours>/<cell>.gds); default every *.gds in ours
-#     [-rd ours_from_kit=K1,K2:MY,...] positive control: also treat kit cell K as one of ours
-#                                      (":MY" = fed in mirrored about its vertical centre line)
 #
 # For every cell of ours and every same-function kit cell (FUNCTIONS below) the
 # four layers diff 65/20, poly 66/20, li1 67/20, met1 68/20 are XORed, both
@@ -60,22 +58,17 @@ def xor_layers(src, my)
   ls.collect { |l| l.transformed(t) }
 end
 
-# ---- the cells of ours: [name, source, fed mirrored?]
+# ---- the cells of ours: [name, source]
 ours = []
 cells = $cells ? $cells.split : Dir.glob(File.join($ours, "*.gds")).sort.collect { |f| File.basename(f, ".gds") }
 missing = []
 cells.each do |c|
   f = File.join($ours, c + ".gds")
   if File.exist?(f)
-    ours << [c, layout(f), false]
+    ours << [c, layout(f)]
   else
     missing << c
   end
-end
-($ours_from_kit || "").split(/[,\s]+/).each do |k|
-  name, orient = k.split(":")
-  kit_names.include?(name) or raise "xor.drc: ours_from_kit: no cell #{name} in #{$kit}"
-  ours << [orient == "MY" ? "#{name}:MY" : name, kit_cell_src[name].cell(name), orient == "MY"]
 end
 
 # kit peers' layers in R0, read once each
@@ -85,8 +78,8 @@ peer_layers = lambda { |p| peer_cache[p] ||= xor_layers(kit_cell_src[p].cell(p),
 lines = []
 notes = []
 equal = 0
-ours.each do |name, src, fed_my|
-  fn = name.sub(/:MY$/, "").sub(/^.*?__/, "")
+ours.each do |name, src|
+  fn = name.sub(/^.*?__/, "")
   entry = FUNCTIONS.find { |re, _| fn =~ re }
   if !entry
     lines << "#{name} none - UNMAPPED"
@@ -99,9 +92,8 @@ ours.each do |name, src, fed_my|
     notes << "# #{name}: no kit cell matches #{entry[1].inspect} in #{File.basename($kit)}"
     next
   end
-  # ours as fed (R0) and mirrored about its vertical centre line (MY); a
-  # control fed mirrored is the mirrored kit cell, so its MY is the kit cell
-  orients = { "R0" => xor_layers(src, fed_my), "MY" => xor_layers(src, !fed_my) }
+  # ours as drawn (R0) and mirrored about its vertical centre line (MY)
+  orients = { "R0" => xor_layers(src, false), "MY" => xor_layers(src, true) }
   best = nil
   peers.each do |p|
     pl = peer_layers.call(p)

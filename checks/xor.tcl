@@ -1,9 +1,9 @@
 # Run checks/xor.drc (one KLayout process) and fail if any cell of ours is
 # equal to a same-function kit cell (sky130hs, and the kit's level shifters).
-#   tclsh checks/xor.tcl ?-ours DIR? ?-out FILE? ?-kit GDS? ?-from-kit K1,K2:MY?
+#   tclsh checks/xor.tcl ?-ours DIR? ?-out FILE? ?-kit GDS?
 # Default: every cell of `gen/list.tcl` from build/gds, result in build/xor/xor.txt.
-# With -ours DIR: every *.gds in DIR (a test input).  -from-kit feeds kit cells
-# in as ours (positive control, see xor.drc).
+# With -ours DIR: every *.gds in DIR (a folder of cells to check, named as
+# ours: trimsizer__<function>).
 # Exit 0: all DIFFERENT; 1: some EQUAL; 2: a cell missing or its function
 # not mapped in xor.drc, or KLayout failed.
 
@@ -14,10 +14,9 @@ set opt(-out) $root/build/xor/xor.txt
 set opt(-kit) [list \
     [file join [expr {[info exists env(FLOW_HOME)] ? $env(FLOW_HOME) : "/opt/orfs/flow"}] platforms sky130hs gds sky130_fd_sc_hs.gds] \
     [file join [expr {[info exists env(PDK_ROOT)] ? $env(PDK_ROOT) : "/opt/pdk"}] sky130A libs.ref sky130_fd_sc_hd gds sky130_fd_sc_hd.gds]]
-set opt(-from-kit) ""
 foreach {k v} $argv {
     if {![info exists opt($k)]} {
-        puts stderr "usage: tclsh checks/xor.tcl ?-ours DIR? ?-out FILE? ?-kit GDS? ?-from-kit CELLS?"
+        puts stderr "usage: tclsh checks/xor.tcl ?-ours DIR? ?-out FILE? ?-kit GDS?"
         exit 2
     }
     set opt($k) $v
@@ -30,7 +29,6 @@ if {$opt(-ours) eq ""} {
 } else {
     lappend cmd -rd ours=[file normalize $opt(-ours)]
 }
-if {$opt(-from-kit) ne ""} { lappend cmd -rd ours_from_kit=$opt(-from-kit) }
 
 file mkdir [file dirname $opt(-out)]
 file delete $opt(-out)

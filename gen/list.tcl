@@ -4,7 +4,7 @@
 #   tclsh gen/list.tcl -dont-use    the DONT_USE list: the cells out of the
 #                                   release (gen/cells.tcl release 0), as
 #                                   committed in lib/trimsizer.dont_use
-# (a command line only: checks/damage.tcl sources every gen/ file in Magic)
+# (a command line only: tests/faults/mag.tcl sources every gen/ file in Magic)
 if {![info exists argv0] || [file normalize $argv0] ne [file normalize [info script]]} { return }
 set root [file normalize [file dirname [info script]]/..]
 source $root/gen/cells.tcl

@@ -84,35 +84,3 @@ proc lsdcvs::_draw {cell p} {
     return $W
 }
 
-# Must-fail damage "dcvs_swap": the half latch's inputs swapped, A on MN3
-# and inb on MN4, made by re-wiring the two nfet gate contacts of a built
-# cell: the inb bar is cut before L's contact and the A met1 removed; A then
-# reaches L's contact on row_n, and inb reaches R's contact on met1 two
-# tracks lower, rising to row_n at R.
-proc lsdcvs::damage {cell p case} {
-    if {$case ne "dcvs_swap"} { error "lsdcvs: no damage case '$case'" }
-    lassign [_place $p] W specs
-    set xI [dict get $specs I x0]; set xL [dict get $specs L x0]; set xR [dict get $specs R x0]
-    set dI [stage::col_x [dict get $specs I] 1]
-    set yn [tpl::get plan row_n]
-    set liw2 [expr {[tpl::get rule li_w] / 2.0}]
-    set hl [expr {[tpl::get rule licon] / 2.0}]
-    set padhw [expr {$hl + [tpl::get rule li_enc2]}]
-    # cut the inb li1 bar between I's drain strap and L's contact pad
-    paint::box [expr {$dI + $hl}] [expr {$yn - $liw2}] [expr {$xL - $padhw}] [expr {$yn + $liw2}]
-    erase locali
-    # remove the A met1 with its two cuts
-    set h [expr {$hl + [tpl::get rule m1_enc2]}]
-    paint::box [expr {$xI - $h}] [expr {$yn - $h}] [expr {$xR + $h}] [expr {$yn + $h}]
-    erase metal1
-    erase mcon
-    # A on to L's contact
-    paint::m1bar A $yn [list $xI $xL]
-    # inb on to R's contact: two tracks lower, then up at R
-    set y2 [expr {$yn - 2 * [tpl::get platform m1_pitch]}]
-    paint::m1bar inb $y2 [list $dI]
-    set e [expr {$hl + [tpl::get rule m1_enc]}]
-    paint::net inb metal1 $dI [expr {$y2 - $e}] [expr {$xR + $e}] [expr {$y2 + $e}]
-    paint::net inb metal1 [expr {$xR - $e}] $y2 [expr {$xR + $e}] $yn
-    paint::m1bar inb $yn [list $xR]
-}

@@ -180,19 +180,3 @@ proc lsdiode::_draw {cell p} {
     return $W
 }
 
-# Must-fail damage "diode_cut": MD3's gate-to-drain tie cut, the li1 of the
-# tie removed between its gate contact's pad and the first drain column
-# (li_sp or more remains on both sides): MD3's gate is left floating on its
-# own contact and poly.
-proc lsdiode::damage {cell p case} {
-    if {$case ne "diode_cut"} { error "lsdiode: no damage case '$case'" }
-    lassign [_place $p] W specs
-    set d [dict get $specs D3]
-    set hl [expr {[tpl::get rule licon] / 2.0}]
-    set padhw [expr {$hl + [tpl::get rule li_enc2]}]
-    set y [tpl::get plan pad_y]
-    set x0 [dict get $d x0]
-    set x1 [stage::col_x $d 1]
-    paint::box [expr {$x0 + $padhw}] [expr {$y - $hl}] [expr {$x1 - $hl}] [expr {$y + $hl}]
-    erase locali
-}

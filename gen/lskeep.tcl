@@ -85,17 +85,3 @@ proc lskeep::_draw {cell p} {
     return $W
 }
 
-# Must-fail damage "keeper_contact": the contacts of the intermediate node m
-# on MP4's drain removed (the diffusion stays): MP4 no longer reaches MP3.
-proc lskeep::damage {cell p case} {
-    if {$case ne "keeper_contact"} { error "lskeep: no damage case '$case'" }
-    lassign [ls::place [_specs $p]] W specs
-    set sk2 [lindex $specs 1]
-    set xm [stage::col_x $sk2 1]
-    set hl [expr {[tpl::get rule licon] / 2.0}]
-    set ypb [expr {[tpl::get plan ypt] - [dict get $sk2 wp]}]
-    paint::box [expr {$xm - $hl}] $ypb [expr {$xm + $hl}] [tpl::get plan ypt]
-    erase pdc
-    paint::rect pdiff [expr {$xm - $hl}] $ypb [expr {$xm + $hl}] [tpl::get plan ypt]
-    paint::rect locali [expr {$xm - $hl}] [expr {$ypb + 0.06}] [expr {$xm + $hl}] [expr {[tpl::get plan ypt] - 0.06}]
-}

@@ -153,7 +153,7 @@ proc lsmirror::_place {p} {
 
 proc lsmirror::width {cell p} { return [lindex [_place $p] 0] }
 
-# met1 geometry shared by the drawing and the damage: the heights of the
+# met1 geometry of the drawing: the heights of the
 # routes (see the header)
 proc lsmirror::_tracks {} {
     set hm [expr {[tpl::get rule mcon] / 2.0 + [tpl::get rule m1_enc]}]
@@ -247,18 +247,3 @@ proc lsmirror::_draw {cell p} {
     return $W
 }
 
-# Must-fail damage "mirror_diode": the mirror's diode connection cut: the
-# li1 along pad_y between MP2's gate pad and its first drain removed, so
-# MP2's gate (and the poly that ties its fingers) is no longer rb.
-proc lsmirror::damage {cell p case} {
-    if {$case ne "mirror_diode"} { error "lsmirror: no damage case '$case'" }
-    lassign [_place $p] W specs
-    set sD [dict get $specs D]
-    set x0 [dict get $sD x0]
-    set x1 [stage::col_x $sD 1]
-    set hl [expr {[tpl::get rule licon] / 2.0}]
-    set padhw [expr {$hl + [tpl::get rule li_enc2]}]
-    set pady [tpl::get plan pad_y]
-    paint::box [expr {$x0 + $padhw}] [expr {$pady - $hl}] [expr {$x1 - $hl}] [expr {$pady + $hl}]
-    erase locali
-}

@@ -272,17 +272,3 @@ proc lsnres::_draw {cell p} {
     return $W
 }
 
-# Must-fail damage "nres_cut": the resistor MR3's gate cut from VPWR, by
-# removing the only cut of its poly contact (the poly and the li1 tie stay):
-# MR3's gate floats, nq reaches nqh through the bleeder alone.
-proc lsnres::damage {cell p case} {
-    if {$case ne "nres_cut"} { error "lsnres: no damage case '$case'" }
-    lassign [_place $p] W specs
-    lassign [_ties_x [dict get $specs X3 x0]] xa -
-    set hl [expr {[tpl::get rule licon] / 2.0}]
-    set rn [tpl::get plan row_n]
-    paint::box [expr {$xa - $hl}] [expr {$rn - $hl}] [expr {$xa + $hl}] [expr {$rn + $hl}]
-    erase pc
-    paint::rect poly [expr {$xa - $hl}] [expr {$rn - $hl}] [expr {$xa + $hl}] [expr {$rn + $hl}]
-    paint::rect locali [expr {$xa - $hl}] [expr {$rn - $hl}] [expr {$xa + $hl}] [expr {$rn + $hl}]
-}

@@ -19,8 +19,6 @@ foreach l $env(TS_ORFS_LIBS) { read_liberty $l }
 read_db $R/6_final.odb
 read_sdc $R/6_final.sdc
 if {[file exists $R/6_final.spef]} { read_spef $R/6_final.spef }
-# TS_ORFS_SDC_EXTRA: more constraints (the tests' damaged limits)
-if {[info exists env(TS_ORFS_SDC_EXTRA)]} { source $env(TS_ORFS_SDC_EXTRA) }
 set block [ord::get_db_block]
 set f [open $O/final.txt w]
 

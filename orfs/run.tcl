@@ -38,7 +38,9 @@ set dist $build/dist/trimsizer-$version
 set W $build/orfs/$which
 set R $W/results/sky130hs/gcd/base
 set L $W/logs/sky130hs/gcd/base
-set S $W/signoff
+# the checks of the final GDS run the block's scripts (block/magic.tcl,
+# block/lvs.tcl), which work in <TS_BUILD>/block: here $W/block
+set S $W/block
 set steps {}
 set failed {}
 proc step {name args} {
@@ -144,7 +146,7 @@ set env(TS_ORFS_LIBS) $libs
 step final openroad -exit -no_init $root/orfs/final.tcl
 set rc $pdk/sky130A/libs.tech/magic/sky130A.magicrc
 set env(TS_ROOT) $root
-set env(TS_BLOCK_DIR) $S
+set env(TS_BUILD) $W
 set env(TS_TOP) gcd
 set env(TS_GDS) $R/6_final.gds
 step layers klayout -b -r $root/block/layers.drc -rd input=$R/6_final.gds -rd top_cell=gcd -rd out=$S/layers.txt

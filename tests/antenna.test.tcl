@@ -110,13 +110,7 @@ test views_lef_antenna_areas_equal_the_extraction_on_every_pin {
 
 test views_lef_antenna_gatearea_removed_is_caught {
     set d [t::scratch views_lef_nogate]
-    set env(TS_IN) $root/lib/trimsizer.lef
-    set env(TS_OUT) $d/trimsizer.lef
-    set env(TS_CELL) trimsizer__buf_2
-    set env(TS_DAMAGE) lef_no_gatearea
-    set code [catch {t::sh tclsh $root/checks/damage.tcl} err]
-    foreach k {TS_IN TS_OUT TS_CELL TS_DAMAGE} { unset env($k) }
-    t::assert {!$code} $err
+    fault::plant lef_no_gatearea $d/trimsizer.lef -in $root/lib/trimsizer.lef
     set fails [ant::check $d/trimsizer.lef]
     t::assert {[llength $fails] == 1 && [regexp {^trimsizer__buf_2 A: ANTENNAGATEAREA missing in the LEF} [lindex $fails 0]]} \
         "the removed ANTENNAGATEAREA of trimsizer__buf_2/A was not caught as such:\n[join $fails \n]"

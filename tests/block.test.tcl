@@ -59,19 +59,19 @@ proc blk::sta_problem {dir} {
     return [join $why "; "]
 }
 
-# a scratch copy of the block's results for a damaged rerun of some steps
+# a scratch build folder holding a copy of some of the block's results
+# (<dir>/block) and the cells' GDS (<dir>/gds, linked), for a rerun of some
+# steps on a planted fault: the block's scripts work in <TS_BUILD>/block
 proc blk::copy {name files} {
     variable B
     set d [t::scratch $name]
-    foreach f $files { file copy [blk::need $B/$f] $d/$f }
+    file mkdir $d/block
+    foreach f $files { file copy [blk::need $B/$f] $d/block/$f }
+    file link -symbolic $d/gds [file normalize [file dirname $B]/gds]
     return $d
 }
 proc blk::run_in {dir args} {
-    set ::env(TS_BLOCK_DIR) $dir
-    set code [catch {t::sh {*}$args} out]
-    unset ::env(TS_BLOCK_DIR)
-    if {$code} { error $out }
-    return $out
+    return [t::sh env TS_BUILD=$dir {*}$args]
 }
 
 test block_routes {
@@ -150,54 +150,46 @@ test block_sta_island_at_1v26 {
 
 # --- the checks catch damage -------------------------------------------
 
-# the converters' straps left unjoined to the island grid (the via2s onto
-# the straps taken out of the routed DEF): LVS must fail
+# the converters' straps left unjoined to the island grid (the fault
+# block_straps_unjoined: the via2s onto the straps taken out of the routed
+# DEF): LVS must fail
 test block_lvs_catches_unjoined_vddl_straps {
-    set d [blk::copy block_unjoined {block_lvs.def block_lvs.v}]
-    set def [t::read $d/block_lvs.def]
-    set n [regsub -all {\n      NEW met2 0 \+ SHAPE STRIPE \( \d+ \d+ \) M2M3_PR} $def "" def2]
-    set nc [llength [plan::get converters]]
-    t::assert {$n == $nc} "expected $nc strap vias in the DEF, found $n"
-    set fh [open $d/block_lvs.def w]; puts -nonewline $fh $def2; close $fh
+    set d [blk::copy block_unjoined {block_lvs.v}]
+    fault::plant block_straps_unjoined $d/block/block_lvs.def -in [blk::need $blk::B/block_lvs.def]
     blk::run_in $d {*}$blk::magic $::root/block/gds.tcl < /dev/null
     blk::run_in $d {*}$blk::magic $::root/block/magic.tcl < /dev/null
     blk::run_in $d netgen -batch source $::root/block/lvs.tcl
-    set why [blk::lvs_problem $d]
+    set why [blk::lvs_problem $d/block]
     t::assert {$why ne ""} "LVS passed a block whose converter straps are not joined to VDDL"
 }
 
-# a converter moved into the well gap (its VDDH nwell 0.58 um from the
-# island's VDDL nwell): both DRC tools must count errors
+# a converter moved into the well gap (the fault block_well_gap: its VDDH
+# nwell 0.58 um from the island's VDDL nwell): both DRC tools must count
+# errors
 test block_drc_catches_well_gap {
-    set d [blk::copy block_gap {block_lvs.def}]
-    set def [t::read $d/block_lvs.def]
-    set cx [expr {round([plan::get col_x] * 1000)}]
-    set nx [expr {$cx - 960}]
-    set n [regsub {(\n    - ls0 \S+ \+ FIXED \( )(\d+)} $def "\\1$nx" def2]
-    t::assert {$n == 1} "no ls0 in the DEF"
-    set fh [open $d/block_lvs.def w]; puts -nonewline $fh $def2; close $fh
+    set d [blk::copy block_gap {}]
+    fault::plant block_well_gap $d/block/block_lvs.def -in [blk::need $blk::B/block_lvs.def]
     blk::run_in $d {*}$blk::magic $::root/block/gds.tcl < /dev/null
     blk::run_in $d {*}$blk::magic $::root/block/magic.tcl < /dev/null
-    set nm [blk::magic_count $d]
+    set b $d/block
+    set nm [blk::magic_count $b]
     t::assert {$nm > 0} "Magic drc(full) found nothing with a converter in the well gap"
-    t::assert {[regexp -nocase {well} [t::read $d/magic_drc.txt]]} "Magic: no well rule among [t::read $d/magic_drc.txt]"
-    t::sh sh -c "cd $d && klayout -b -r $::env(PDK_ROOT)/sky130A/libs.tech/klayout/drc/sky130A_mr.drc -rd input=$d/block.gds -rd top_cell=[plan::get top] -rd report=$d/klayout.lyrdb -rd feol=1 -rd beol=1 -rd offgrid=1 -rd floating_met=1 -rd thr=2 > $d/klayout.log 2>&1"
-    set nk [blk::klayout_count $d]
+    t::assert {[regexp -nocase {well} [t::read $b/magic_drc.txt]]} "Magic: no well rule among [t::read $b/magic_drc.txt]"
+    t::sh sh -c "cd $b && klayout -b -r $::env(PDK_ROOT)/sky130A/libs.tech/klayout/drc/sky130A_mr.drc -rd input=$b/block.gds -rd top_cell=[plan::get top] -rd report=$b/klayout.lyrdb -rd feol=1 -rd beol=1 -rd offgrid=1 -rd floating_met=1 -rd thr=2 > $b/klayout.log 2>&1"
+    set nk [blk::klayout_count $b]
     t::assert {$nk > 0} "KLayout found nothing with a converter in the well gap"
-    t::assert {[regexp {nwell\.2a} [t::read $d/klayout.chk]]} "KLayout: no nwell.2a among [t::read $d/klayout.chk]"
+    t::assert {[regexp {nwell\.2a} [t::read $b/klayout.chk]]} "KLayout: no nwell.2a among [t::read $b/klayout.chk]"
 }
 
-# the island cells under their 1.8 V names: the STA check must fail
+# the island cells under their 1.8 V names (the fault block_island_1v8):
+# the STA check must fail
 test block_sta_catches_island_at_1v8 {
-    set d [blk::copy block_1v8 {block.v block.spef}]
-    file mkdir $d/views
-    foreach f [glob -nocomplain $blk::B/views/*] { file copy $f $d/views/ }
-    set v [t::read $d/block.v]
-    set n [regsub -all {(trimsizer__\w+?)_1v26 } $v {\1 } v2]
-    t::assert {$n == 16} "expected 16 island cells in block.v, found $n"
-    set fh [open $d/block.v w]; puts -nonewline $fh $v2; close $fh
+    set d [blk::copy block_1v8 {block.spef}]
+    file mkdir $d/block/views
+    foreach f [glob -nocomplain $blk::B/views/*] { file copy $f $d/block/views/ }
+    fault::plant block_island_1v8 $d/block/block.v -in [blk::need $blk::B/block.v]
     blk::run_in $d sta -no_init -exit $::root/block/sta.tcl
-    set why [blk::sta_problem $d]
+    set why [blk::sta_problem $d/block]
     t::assert {$why ne ""} "the STA check passed a block whose island cells are at 1.8 V"
 }
 

@@ -44,20 +44,20 @@ proc ci_t::judge {cases} {
 
 test ci_time_judges_the_first_run_of_the_record {
     set rec [t::read $root/reports/citime.md]
+    # the controls: the record as committed and a run of exactly the limit
     set cases [list \
         committed $rec \
         at_limit  [ci_t::set_first $rec {.ci/run wall time} "2400 s (40.0 min)"] \
-        past      [ci_t::set_first $rec {.ci/run wall time} "2401 s (40.0 min)"] \
-        one_test_failed [ci_t::set_first $rec {test results} "104 passed, 1 failed"] \
-        stage_failed [ci_t::set_first $rec {views ended at} "1389.0 s (failed)"] \
-        eight_cores [ci_t::set_first $rec {parallel jobs (nproc)} "8 (8)"] \
-        two_of_eight [ci_t::set_first $rec {parallel jobs (nproc)} "2 (8)"] \
-        no_tests [ci_t::set_first $rec {test results} "0 passed, 0 failed"] \
-        garbled_time [ci_t::set_first $rec {.ci/run wall time} "n/a"] \
-        garbled_results [ci_t::set_first $rec {test results} "all passed"] \
-        cut [string range $rec 0 [string first "| .ci/run wall time" $rec]-1] \
         empty "" \
         none <none>]
+    # the planted faults (tests/faults/citime_record.tcl)
+    set d [t::scratch citime_faults]
+    foreach {n f} {past ci_past one_test_failed ci_test_failed stage_failed ci_stage_failed
+                   eight_cores ci_eight_cores two_of_eight ci_two_of_eight no_tests ci_no_tests
+                   garbled_time ci_garbled_time garbled_results ci_garbled_results cut ci_cut} {
+        fault::plant $f $d/$n.md -in $root/reports/citime.md
+        lappend cases $n [t::read $d/$n.md]
+    }
     set r [ci_t::judge $cases]
     # met: the committed record and a run of exactly the limit
     foreach n {committed at_limit} {
@@ -83,9 +83,7 @@ test ci_time_judges_the_first_run_of_the_record {
 # record just past the limit is a row
 test ci_time_past_the_limit_is_a_row_of_the_list {
     set d [t::scratch citime_list]
-    set f [open $d/citime.md w]
-    puts -nonewline $f [ci_t::set_first [t::read $root/reports/citime.md] {.ci/run wall time} "2401 s (40.0 min)"]
-    close $f
+    fault::plant ci_past $d/citime.md -in $root/reports/citime.md
     set out [t::sh -status st env TS_CITIME=$d/citime.md tclsh reports/shortfalls.tcl -check]
     t::assert {[regexp -line {^not met: ci_time -: .*measured 40\.0 min \(2401 s\)} $out]} "a run of 2401 s is not a row:\n[string range $out end-1500 end]"
 }

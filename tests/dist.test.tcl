@@ -6,24 +6,16 @@ proc dist::folder {} {
     set f [open $::root/VERSION]; set v [string trim [read $f]]; close $f
     return $::build/dist/trimsizer-$v
 }
-# a damaged copy of the folder: cmd is run with the copy's path appended;
-# the check must fail and say `expect`
-proc dist::must_fail {name expect script} {
+# a copy of the folder with the planted fault <name> in its file <file>
+# (tests/faults/list.tcl): the check must fail and say `expect`
+proc dist::must_fail {name file expect} {
     set d [t::scratch dist_$name]/trimsizer-damaged
     file copy [dist::folder] $d
-    uplevel 1 [list set d $d]
-    uplevel 1 $script
+    fault::plant $name $d/$file -in [dist::folder]/$file
     set out [t::sh -status st tclsh $::root/dist/check.tcl $d]
     t::assert {$st != 0} "$name: the check passed a damaged folder:\n$out"
     t::assert {[string match *$expect* $out]} "$name: the check failed without saying '$expect':\n$out"
     file delete -force [file dirname $d]
-}
-proc dist::edit {path from to} {
-    set f [open $path]; set t [read $f]; close $f
-    set n [string first $from $t]
-    if {$n < 0} { error "$path: no '$from' to damage" }
-    set t [string replace $t $n [expr {$n + [string length $from] - 1}] $to]
-    set f [open $path w]; puts -nonewline $f $t; close $f
 }
 
 test dist_folder_passes_its_check {
@@ -54,50 +46,23 @@ test dist_fragment_dont_use_has_the_kit_cells_and_reasons {
 }
 
 test dist_check_fails_on_gds_missing_a_macro {
-    dist::must_fail gds_missing "no cell trimsizer__buf_4_1v26" {
-        file rename $d/gds/trimsizer.gds $d/full.gds
-        set map {}
-        foreach line [split [string trim [t::sh klayout -b -r $root/dist/gds.rb -rd list=$d/full.gds]] \n] {
-            set c [lindex $line 0]
-            if {$c ne "trimsizer__buf_4_1v26"} { append map "$c $d/full.gds $c\n" }
-        }
-        set f [open $d/map w]; puts -nonewline $f $map; close $f
-        t::sh klayout -b -r $root/dist/gds.rb -rd map=$d/map -rd out=$d/gds/trimsizer.gds
-    }
+    dist::must_fail dist_gds_missing_macro gds/trimsizer.gds "no cell trimsizer__buf_4_1v26"
 }
 
 test dist_check_fails_on_lef_size_unlike_gds {
-    dist::must_fail size "cell trimsizer__inv_2 boundary" {
-        set lef [t::read $d/lef/trimsizer.lef]
-        set a [string first "MACRO trimsizer__inv_2\n" $lef]
-        set b [string first "SIZE 1.440000 BY 3.330000" $lef $a]
-        set lef [string replace $lef $b [expr {$b + 24}] "SIZE 1.920000 BY 3.330000"]
-        set f [open $d/lef/trimsizer.lef w]; puts -nonewline $f $lef; close $f
-    }
+    dist::must_fail dist_lef_size lef/trimsizer.lef "cell trimsizer__inv_2 boundary"
 }
 
 test dist_check_fails_on_liberty_missing_a_cell {
-    dist::must_fail liberty "no cell trimsizer__clkinv_8" {
-        dist::edit $d/lib/trimsizer__ss_100C_1v60.lib {cell ("trimsizer__clkinv_8")} {cell ("trimsizer__clkinv_8x")}
-    }
+    dist::must_fail dist_lib_missing_cell lib/trimsizer__ss_100C_1v60.lib "no cell trimsizer__clkinv_8"
 }
 
 test dist_check_fails_on_cdl_width_unlike_layout {
-    dist::must_fail cdl_width "trimsizer__lsdcvs_2 against" {
-        set t [t::read $d/cdl/trimsizer.cdl]
-        set a [string first ".SUBCKT trimsizer__lsdcvs_2 " $t]
-        regexp -start $a -indices {XMN4 \S+ \S+ \S+ \S+ \S+ W=([0-9.]+)} $t -> w
-        set t [string replace $t {*}$w 2.5]
-        set f [open $d/cdl/trimsizer.cdl w]; puts -nonewline $f $t; close $f
-    }
+    dist::must_fail dist_cdl_width cdl/trimsizer.cdl "trimsizer__lsdcvs_2 against"
 }
 
 test dist_check_fails_on_dont_use_without_reason {
-    dist::must_fail reason "DONT_USE sky130_fd_sc_hs__clkbuf_* without its reason" {
-        set t [t::read $d/orfs/config.mk]
-        regsub -line {^(export DONT_USE_CELLS \+= sky130_fd_sc_hs__clkbuf_\*)\s*#.*$} $t {\1} t
-        set f [open $d/orfs/config.mk w]; puts -nonewline $f $t; close $f
-    }
+    dist::must_fail dist_dontuse_no_reason orfs/config.mk "DONT_USE sky130_fd_sc_hs__clkbuf_* without its reason"
 }
 
 test dist_refuses_missing_input_and_writes_nothing {

@@ -17,27 +17,26 @@ test extraction_flow_view_is_rc_and_every_net_joined {
     }
 }
 
-# damaged copies: the port Y of inv_1 loses its resistors (what
-# `extresist threshold` did to VPWR of lsdcvs_2), and an internal net of
-# buf_1 is cut in two
+# planted faults: the port Y of inv_1 loses its resistors (pex_port_open,
+# what `extresist threshold` did to VPWR of lsdcvs_2), and an internal net
+# of buf_1 is cut in two (pex_net_cut)
 test extraction_open_net_is_refused {
-    set c trimsizer__inv_1
     set d [t::scratch ex_open]
-    set s [t::read $build/pexrc/$c.spice]
-    set s2 [regsub -all -line {^R\S* (Y \S+|\S+ Y) .*$} $s "*"]
-    t::assert {$s2 ne $s} "no resistor at port Y in $build/pexrc/$c.spice"
-    set f [open $d/$c.spice w]; puts -nonewline $f $s2; close $f
+    set c trimsizer__inv_1
+    fault::plant pex_port_open $d/$c.spice -in $build/pexrc/$c.spice
     set why [pexcheck::check $d/$c.spice $c]
     t::assert {[regexp "$d/$c.spice: cell $c: .*port Y is joined to none" $why]} "open port Y not refused: '$why'"
 
     set c trimsizer__buf_1
+    fault::plant pex_net_cut $d/$c.spice -in $build/pexrc/$c.spice
+    # the net the fault cut: the one resistor fewer
     set s [t::read $build/pexrc/$c.spice]
-    # the first resistor between two nodes of an internal net (a_*)
-    t::assert {[regexp -line {^R\S* (a_\d+_\d+)\.\S+ \1\.\S+ .*$} $s line net]} "no internal resistor in $c"
-    set s2 [string map [list "$line\n" ""] $s]
-    set f [open $d/$c.spice w]; puts -nonewline $f $s2; close $f
+    set s2 [t::read $d/$c.spice]
+    set gone {}
+    foreach l [split $s \n] { if {[string first "$l\n" "$s2\n"] < 0 && [regexp {^R\S* (a_\d+_\d+)\.} $l -> net]} { lappend gone $net } }
+    t::assert {[llength $gone] == 1} "the fault removed [llength $gone] resistors of internal nets: $gone"
     set why [pexcheck::check $d/$c.spice $c]
-    t::assert {[regexp "net $net is in 2 pieces" $why]} "cut net $net not refused: '$why'"
+    t::assert {[regexp "net [lindex $gone 0] is in 2 pieces" $why]} "cut net [lindex $gone 0] not refused: '$why'"
 }
 
 test postlayout_refuses_bad_slew_and_loads {

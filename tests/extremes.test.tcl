@@ -5,8 +5,8 @@
 # an odd finger count and a skewed stage, and every device flavour of the
 # template (standard and lvt nfets, standard, hvt and lvt pfets) side by side.
 # Each such cell must still be DRC clean (Magic full and the KLayout deck,
-# between taps) and LVS clean: the limits the generator enforces are the ones
-# its layout needs.
+# between taps and abutted in one array) and LVS clean: the limits the
+# generator enforces are the ones its layout needs.
 
 source $root/gen/stage.tcl
 namespace eval ex {}
@@ -78,9 +78,9 @@ test generator_extremes_drc_and_lvs_clean {
     }
     set env(TS_BUILD) $d/build; set env(TS_SIZING) $d/sizing; set env(TS_CELLS) $names
     t::sh {*}$t::magic $root/gen/build.tcl < /dev/null
-    set env(TS_MAGDIR) $d/build/mag; set env(TS_OUT) $d/drc; set env(TS_ARRAY) 0
+    set env(TS_MAGDIR) $d/build/mag; set env(TS_OUT) $d/drc
     t::sh {*}$t::magic $root/checks/arrange.tcl < /dev/null
-    unset env(TS_MAGDIR) env(TS_ARRAY)
+    unset env(TS_MAGDIR)
     set env(TS_LAYOUT) $d/build/lvs; set env(TS_OUT) $d/lvs
     t::sh netgen -batch source $root/checks/lvs.tcl
     unset env(TS_BUILD) env(TS_SIZING) env(TS_CELLS) env(TS_LAYOUT) env(TS_OUT)
@@ -111,17 +111,9 @@ test vt_implant_over_a_standard_nfet_is_caught {
     unset env(TS_BUILD) env(TS_SIZING) env(TS_CELLS)
     t::sh -status st tclsh $root/checks/vt.tcl $d/ok $d/build/gds $d/build/pex $c
     t::assert {$st == 0} "the cell as drawn differs: [t::read $d/ok/vt.txt]"
-    # the damage: lvtn over the whole nfet half, written as a new GDS
-    file mkdir $d/bad
-    set ins [tpl::get platform lvtn_inset]
-    set f [open $d/damage.tcl w]
-    puts $f "cd $d/build/mag; load $c; select top cell
-        set bb \[box values\]
-        property MASKHINTS_LVTN \"${ins}um [tpl::get platform lvtn_y1]um \[expr {\[lindex \$bb 2\] * [tpl::grid]}\]um [tpl::get plan lvtn_y2]um\"
-        gds write $d/bad/$c.gds; quit -noprompt"
-    close $f
-    t::sh {*}$t::magic $d/damage.tcl < /dev/null
-    t::sh -status st tclsh $root/checks/vt.tcl $d/out $d/bad $d/build/pex $c
+    # the fault lvtn_whole: lvtn over the whole nfet half, in a copy of the cell
+    set bad [fault::plant lvtn_whole $d/bad -in $d/build/mag -sizing $root/tests/cases/flavours]
+    t::sh -status st tclsh $root/checks/vt.tcl $d/out $bad $d/build/pex $c
     set r [t::read $d/out/vt.txt]
     t::assert {$st == 1 && [regexp {nfet channels under lvtn} $r]} "not caught (status $st): $r"
 }

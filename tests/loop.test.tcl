@@ -72,23 +72,18 @@ test loop_rerun_from_seed_without_cache_gives_committed_widths {
 }
 
 test loop_result_edited_below_minimum_is_refused {
+    # the fault sizing_below_min: wn1 0.4 um per finger, on the grid,
+    # below the 0.42 um device minimum
     set c trimsizer__inv_1
     set d [t::scratch loop_below_min]
-    file mkdir $d/sizing
-    set s [t::read $root/sizing/$c.tcl]
-    set p [cells::read_sizing $c $root/sizing/$c.tcl]
-    # 0.40 um per finger: on the grid, below the 0.42 um device minimum
-    set w [loop::fmt [expr {0.40 * [dict get $p nf1]}]]
-    set n 0
-    set s2 [regsub -all {(params\s+\{[^\}]*wn1 )[0-9.]+} $s "\\1$w"]
-    t::assert {$s2 ne $s} "could not edit wn1 in the result file"
-    set f [open $d/sizing/$c.tcl w]; puts -nonewline $f $s2; close $f
-    t::assert {[dict get [cells::read_sizing $c $d/sizing/$c.tcl] wn1] == $w} "edit did not land in params"
-    set ::env(TS_BUILD) $d/build; set ::env(TS_SIZING) $d/sizing; set ::env(TS_CELLS) $c
+    set tree [fault::plant sizing_below_min $d/tree]
+    set w 0.4
+    t::assert {[dict get [cells::read_sizing $c $tree/sizing/$c.tcl] wn1] == $w} "the fault did not land in params"
+    set ::env(TS_BUILD) $d/build; set ::env(TS_SIZING) $tree/sizing; set ::env(TS_CELLS) $c
     set out [t::sh -status st {*}$t::magic $root/gen/build.tcl < /dev/null]
     unset ::env(TS_BUILD) ::env(TS_SIZING) ::env(TS_CELLS)
     t::assert {$st != 0} "the generator accepted wn1 = $w"
-    t::assert {[regexp "$d/sizing/$c.tcl: cell $c: parameter 'wn1' = $w .*below .*minimum" $out]} \
+    t::assert {[regexp "$tree/sizing/$c.tcl: cell $c: parameter 'wn1' = $w .*below .*minimum" $out]} \
         "message does not name file, cell and value:\n[string range $out end-600 end]"
     t::assert {![llength [glob -nocomplain $d/build/gds/*]]} "a GDS was written for the refused file"
 }

@@ -27,56 +27,56 @@ test orfs_gcd_with_our_cells_passes_every_check {
     t::assert {![regexp {wall|[0-9]+ s\y} $md]} "reports/orfs.md holds a wall time"
 }
 
-# every rule of the judge fails when its figure is damaged
+# every rule of the judge fails when its figure is damaged (the fault
+# orfs_result_figures: one copy of the result per figure)
 test orfs_judge_fails_on_each_damaged_figure {
     source $root/orfs/judge.tcl
-    set res [judge::read [orfst::dir]/result.txt]
-    foreach {k bad} {route_drc 3 antenna 1 our_output_violations 2 our_instances 0 kit_inv_buf_instances 4
-                     magic_drc 1 klayout 1 klayout_rules 0 lvs FAIL lvs_our_cells 0 gds_layers_missing 69/20} {
-        set d [dict replace $res $k $bad]
+    set s [t::scratch orfs_judge]
+    fault::plant orfs_result_figures $s/damaged -in [orfst::dir]/result.txt
+    set n 0
+    foreach {k bad} [dict get [fault::row orfs_result_figures] args] {
+        set d [judge::read $s/damaged/$k.txt]
+        t::assert {[dict get $d $k] eq $bad} "$k: the copy holds '[dict get $d $k]', not '$bad'"
         set why [judge::verdict $d]
         t::assert {[llength $why] == 1 && [string match "$k = *" [lindex $why 0]]} "damaged $k=$bad: verdict '$why'"
+        incr n
     }
+    t::assert {$n == [llength $judge::rules] / 3} "$n figures damaged, the judge has [expr {[llength $judge::rules] / 3}] rules"
+    set res [judge::read [orfst::dir]/result.txt]
     set why [judge::verdict [dict remove $res lvs]]
     t::assert {[string match "lvs: not measured*" [lindex $why 0]]} "a missing check passed: $why"
 }
 
 # LVS of the final GDS fails when the netlist is wrong at one of our cells
-# (the input and output nets of one trimsizer__inv_1 exchanged)
+# (the fault orfs_lvs_inv_swap: the input and output nets of one
+# trimsizer__inv_1 exchanged); block/lvs.tcl works in <TS_BUILD>/block
 test orfs_lvs_fails_on_netlist_damaged_at_our_cell {
     set s [t::scratch orfs_lvs]
-    file copy [orfst::dir]/signoff/lvs $s/lvs
-    set v [t::read [orfst::dir]/signoff/block_lvs.v]
-    t::assert {[regexp -indices {trimsizer__inv_1 \S+ \(\.A\(([^)]+)\), \.Y\(([^)]+)\)} $v -> a y]} "no trimsizer__inv_1 instance with A, Y in block_lvs.v"
-    set na [string range $v {*}$a]; set ny [string range $v {*}$y]
-    set v [string replace $v {*}$y $na]
-    set v [string replace $v {*}$a $ny]
-    set f [open $s/block_lvs.v w]; puts -nonewline $f $v; close $f
-    t::sh env TS_BLOCK_DIR=$s TS_TOP=gcd netgen -batch source $root/block/lvs.tcl
-    set r [t::read $s/lvs.txt]
+    file mkdir $s/block
+    file copy [orfst::dir]/block/lvs $s/block/lvs
+    fault::plant orfs_lvs_inv_swap $s/block/block_lvs.v -in [orfst::dir]/block/block_lvs.v
+    t::sh env TS_BUILD=$s TS_TOP=gcd netgen -batch source $root/block/lvs.tcl
+    set r [t::read $s/block/lvs.txt]
     t::assert {[string match "result FAIL*" $r]} "LVS passed a netlist with A and Y swapped at an inv_1: $r"
     # and the same copy undamaged passes (the damage, not the copy, fails it)
-    file copy -force [orfst::dir]/signoff/block_lvs.v $s/block_lvs.v
-    t::sh env TS_BLOCK_DIR=$s TS_TOP=gcd netgen -batch source $root/block/lvs.tcl
-    t::assert {[string match "result PASS*" [t::read $s/lvs.txt]]} "the undamaged copy fails LVS"
+    file copy -force [orfst::dir]/block/block_lvs.v $s/block/block_lvs.v
+    t::sh env TS_BUILD=$s TS_TOP=gcd netgen -batch source $root/block/lvs.tcl
+    t::assert {[string match "result PASS*" [t::read $s/block/lvs.txt]]} "the undamaged copy fails LVS"
 }
 
-# the kit deck and Magic drc(full) see a damaged final GDS: a met1 square
-# of 0.10 um (met1 width 0.14) added on top of the routing
+# the kit deck and Magic drc(full) see a damaged final GDS (the fault
+# orfs_met1_square: a met1 square of 0.10 um, met1 width 0.14, on top of
+# the routing)
 test orfs_drc_fails_on_damaged_final_gds {
     set s [t::scratch orfs_drc]
-    set g [orfst::dir]/results/sky130hs/gcd/base/6_final.gds
-    set f [open $s/damage.rb w]
-    puts $f {ly = RBA::Layout.new; ly.read($in); top = ly.cell("gcd")
-li = ly.layer(68, 20); top.shapes(li).insert(RBA::Box.new(2000, 2000, 2100, 2100)); ly.write($out)}
-    close $f
-    t::sh klayout -b -r $s/damage.rb -rd in=$g -rd out=$s/gcd.gds
+    file mkdir $s/block
+    fault::plant orfs_met1_square $s/gcd.gds -in [orfst::dir]/results/sky130hs/gcd/base/6_final.gds
     set kl [exec sh -c "cd $s && klayout -b -r $env(PDK_ROOT)/sky130A/libs.tech/klayout/drc/sky130A_mr.drc -rd input=$s/gcd.gds -rd top_cell=gcd -rd report=$s/k.lyrdb -rd feol=1 -rd beol=1 -rd offgrid=1 -rd floating_met=1 -rd thr=2 > k.log 2>&1; echo done"]
     t::sh -status st tclsh $root/checks/lyrdb.tcl $s/k.lyrdb $s/k.txt
     t::assert {$st == 1} "the kit deck found nothing on a damaged GDS: [t::read $s/k.txt]"
     t::assert {[string match "*m1.1*" [t::read $s/k.txt]]} "kit deck: no met1 width error: [t::read $s/k.txt]"
-    t::sh env TS_BLOCK_DIR=$s TS_TOP=gcd TS_GDS=$s/gcd.gds {*}$t::magic $root/block/magic.tcl < /dev/null
-    regexp {total (\d+)} [t::read $s/magic_drc.txt] -> n
+    t::sh env TS_BUILD=$s TS_TOP=gcd TS_GDS=$s/gcd.gds {*}$t::magic $root/block/magic.tcl < /dev/null
+    regexp {total (\d+)} [t::read $s/block/magic_drc.txt] -> n
     t::assert {$n > 0} "Magic drc(full) found nothing on a damaged GDS"
 }
 
@@ -88,25 +88,28 @@ test orfs_fragment_override_beats_the_platform_setting {
         print-MIN_BUF_CELL_AND_PORTS print-ABC_DRIVER_CELL print-PRE_FLOORPLAN_TCL]
     t::assert {[string match "*MIN_BUF_CELL_AND_PORTS: trimsizer__buf_4 A X*" $out]} $out
     t::assert {[string match "*ABC_DRIVER_CELL: trimsizer__buf_1*" $out]} $out
+    # the fault orfs_no_override in a copy of the folder
     set s [t::scratch orfs_override]/trimsizer-damaged
     file copy [orfst::dist] $s
-    set mk [t::read $s/orfs/config.mk]
-    set f [open $s/orfs/config.mk w]; puts -nonewline $f [string map {"override export" "export"} $mk]; close $f
+    fault::plant orfs_no_override $s/orfs/config.mk -in [orfst::dist]/orfs/config.mk
     set out [t::sh make -s -C $env(FLOW_HOME) DESIGN_CONFIG=$root/orfs/gcd/config.mk TRIMSIZER_DIST=$s \
         print-MIN_BUF_CELL_AND_PORTS print-ABC_DRIVER_CELL]
     t::assert {[string match "*MIN_BUF_CELL_AND_PORTS: sky130_fd_sc_hs__buf_4 A X*" $out]} "without override: $out"
     file delete -force [file dirname $s]
 }
 
-# the slew/cap check sees our outputs: with a 1 ps max transition every
-# output violates, ours among them
+# the slew/cap check sees our outputs: with a 1 ps max transition (the
+# fault orfs_tight_slew, in a copy of the results' SDC) every output
+# violates, ours among them
 test orfs_slew_check_fails_on_damaged_limit {
     set s [t::scratch orfs_slew]
-    set f [open $s/tight.sdc w]; puts $f {set_max_transition 0.001 [current_design]}; close $f
+    set R [orfst::dir]/results/sky130hs/gcd/base
+    file mkdir $s/results
+    foreach f {6_final.odb 6_final.spef} { file link -symbolic $s/results/$f $R/$f }
+    fault::plant orfs_tight_slew $s/results/6_final.sdc -in $R/6_final.sdc
     set v [orfst::dist]/lib/trimsizer__tt_025C_1v80.lib
     set hs $env(FLOW_HOME)/platforms/sky130hs/lib/sky130_fd_sc_hs__tt_025C_1v80.lib
-    t::sh env TS_ORFS_RESULTS=[orfst::dir]/results/sky130hs/gcd/base TS_ORFS_OUT=$s TS_ORFS_LIBS=[list $hs $v] \
-        TS_ORFS_SDC_EXTRA=$s/tight.sdc openroad -exit -no_init $root/orfs/final.tcl
+    t::sh env TS_ORFS_RESULTS=$s/results TS_ORFS_OUT=$s TS_ORFS_LIBS=[list $hs $v] openroad -exit -no_init $root/orfs/final.tcl
     source $root/orfs/judge.tcl
     set res [judge::read $s/final.txt]
     t::assert {[dict get $res our_output_violations] > 0} "a 1 ps limit left our outputs clean: [dict get $res our_output_violations]"

@@ -14,12 +14,10 @@ test platform_template_matches {
 }
 
 test platform_mismatch_named {
+    # the fault template_nwell_y1: nwell_y1 1.66 -> 1.70 in a copy of the tree
     set d [t::scratch platform_bad]
-    set tpl [t::read tech/template.tcl]
-    set bad [regsub {(\n\s*nwell_y1\s+)1\.66} $tpl {\11.70}]
-    t::assert {$bad ne $tpl} "could not damage nwell_y1 in the template copy"
-    set f [open $d/template.tcl w]; puts -nonewline $f $bad; close $f
-    set out [t::sh -status st tclsh tech/platform.tcl $d $d/template.tcl]
+    set tree [fault::plant template_nwell_y1 $d/tree]
+    set out [t::sh -status st tclsh tech/platform.tcl $d $tree/tech/template.tcl]
     t::assert {$st == 1} "expected exit 1, got $st:\n$out"
     t::assert {[regexp {ERROR: .*platform key 'nwell_y1' = 1\.70, but \S+ says 1\.66} $out]} "no error naming nwell_y1:\n$out"
     t::assert {![regexp {key '(?!nwell_y1')} $out]} "other keys reported:\n$out"

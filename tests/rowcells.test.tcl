@@ -41,15 +41,12 @@ test lvs_every_cell_matches_its_cdl {
 }
 
 test lvs_catches_a_width_mismatch {
-    # same layout, schematic widths from a sizing with wn1 changed: property error
+    # same layout, schematic widths from a sizing whose wn1 is 0.2 um wider
+    # (the fault lvs_width, a patch to a copy of the tree): property error
     set d [t::scratch lvs_width]
     set c trimsizer__inv_2
-    set s [t::read $root/sizing/$c.tcl]
-    regexp {wn1 ([0-9.]+)} $s -> w
-    set f [open $d/$c.tcl w]
-    puts $f [regsub {wn1 [0-9.]+} $s "wn1 [expr {$w + 0.2}]"]
-    close $f
-    set env(TS_CELLS) $c; set env(TS_SIZING) $d; set env(TS_OUT) $d/out
+    set tree [fault::plant lvs_width $d/tree]
+    set env(TS_CELLS) $c; set env(TS_SIZING) $tree/sizing; set env(TS_OUT) $d/out
     t::sh netgen -batch source checks/lvs.tcl
     unset env(TS_CELLS) env(TS_SIZING) env(TS_OUT)
     set r [t::read $d/out/summary.txt]
@@ -58,19 +55,18 @@ test lvs_catches_a_width_mismatch {
 
 test cdl_placeholder_outside_the_parameter_table_is_refused {
     # a CDL asking for a width the topology does not declare (its table,
-    # gen/stage.tcl) is refused by the filler, naming file, cell and name
+    # gen/stage.tcl; the fault cdl_unknown_width) is refused by the filler,
+    # naming file, cell and name
     set d [t::scratch cdl_table]
     set c trimsizer__inv_1
-    set f [open $d/$c.cdl w]
-    puts $f [string map {W={wn1} W={wq1}} [t::read $root/cdl/$c.cdl]]
-    close $f
+    set tree [fault::plant cdl_unknown_width $d/tree]
     set f [open $d/fill.tcl w]
     puts $f "source $root/tech/template.tcl; source $root/gen/cells.tcl; source $root/checks/lvslib.tcl"
-    puts $f [list lvslib::fill_cdl $d/$c.cdl $d/out.cdl {wn1 0.64 wp1 1 nf1 1} $c]
+    puts $f [list lvslib::fill_cdl $tree/cdl/$c.cdl $d/out.cdl {wn1 0.64 wp1 1 nf1 1} $c]
     close $f
     set code [catch {exec tclsh $d/fill.tcl 2>@1} out]
     t::assert {$code} "the filler took {wq1}"
-    t::assert {[regexp "$d/$c.cdl: cell $c: the CDL asks for 'wq1', which is no width, length or flavour of topology chain" $out]} "message: $out"
+    t::assert {[regexp "$tree/cdl/$c.cdl: cell $c: the CDL asks for 'wq1', which is no width, length or flavour of topology chain" $out]} "message: $out"
     t::assert {![file exists $d/out.cdl]} "a filled CDL was written"
 }
 
@@ -132,13 +128,13 @@ test refuse_unknown_corner {
     t::assert {[regexp {no corner 'zz'} $out]} "message: $out"
 }
 
-# ---- damaged copies: each is caught by the check that should catch it
-proc rc::damage {cell case} {
-    set d [t::scratch damage_$case]
-    set ::env(TS_CELL) $cell; set ::env(TS_DAMAGE) $case; set ::env(TS_OUT) $d
-    t::sh {*}$t::magic $::root/checks/damage.tcl < /dev/null
-    unset ::env(TS_CELL) ::env(TS_DAMAGE) ::env(TS_OUT)
-    return $d
+# ---- planted faults (tests/faults/list.tcl): each is caught by the check
+# that should catch it
+# a fault planted into a copy of one built cell: the copy's folder
+proc rc::damage {cell name} {
+    set d [t::scratch damage_$name]
+    t::assert {[lindex [dict get [fault::row $name] args] 0] eq $cell} "tests/faults/list.tcl: $name is not planted into $cell"
+    return [fault::plant $name $d/copy]
 }
 proc rc::damage_lvs {cell d} {
     set ::env(TS_CELLS) $cell; set ::env(TS_LAYOUT) $d/lvs; set ::env(TS_OUT) $d/lvs_out
@@ -146,10 +142,12 @@ proc rc::damage_lvs {cell d} {
     unset ::env(TS_CELLS) ::env(TS_LAYOUT) ::env(TS_OUT)
     return [t::read $d/lvs_out/summary.txt]
 }
+# both DRC tools on the copy: the cell between taps and in the abutment
+# array (checks/arrange.tcl), {magic klayout} counts
 proc rc::damage_drc {cell d} {
-    set ::env(TS_CELLS) $cell; set ::env(TS_MAGDIR) $d; set ::env(TS_OUT) $d/drc; set ::env(TS_ARRAY) 0
+    set ::env(TS_CELLS) $cell; set ::env(TS_MAGDIR) $d; set ::env(TS_OUT) $d/drc
     t::sh {*}$t::magic $::root/checks/arrange.tcl < /dev/null
-    unset ::env(TS_CELLS) ::env(TS_MAGDIR) ::env(TS_OUT) ::env(TS_ARRAY)
+    unset ::env(TS_CELLS) ::env(TS_MAGDIR) ::env(TS_OUT)
     set m [dict get [rc::magic_counts $d/drc/magic.txt] total]
     set kl $::env(PDK_ROOT)/sky130A/libs.tech/klayout/drc/sky130A_mr.drc
     t::sh sh -c "cd $d/drc && klayout -b -r $kl -rd input=arrangements.gds -rd top_cell=arrangements -rd report=kl.lyrdb -rd feol=1 -rd beol=1 -rd offgrid=1 -rd floating_met=1 -rd thr=2 > kl.log 2>&1"

@@ -96,13 +96,18 @@ proc t::line {name r} {
 
 # a worker: test names on stdin, each result on stdout after the test's own
 # lines, marked by a leading \u0001
-if {$worker} {
+# (in procs: a test body runs at the global level, and its variables must
+# not change the name the result is printed under)
+proc t::worker {} {
     fconfigure stdout -buffering line
     while {[gets stdin name] >= 0} {
         # one line a result: a message's own line breaks would split it
         set r [lmap x [t::run1 $name] {string map {"\n" " / "} $x}]
         puts "\u0001[list $name {*}$r]"
     }
+}
+if {$worker} {
+    t::worker
     exit 0
 }
 
@@ -115,13 +120,16 @@ set t00 [tpl::ms]
 proc t::count {r} {
     if {[lindex $r 0] eq "PASS"} { incr ::pass } else { incr ::fail }
 }
-if {$jobs == 1} {
+proc t::serial {names} {
     foreach name $names {
         set r [t::run1 $name]
         t::count $r
         puts [t::line $name $r]
         flush stdout
     }
+}
+if {$jobs == 1} {
+    t::serial $names
 } else {
     # the workers, fed one test at a time
     namespace eval t { variable queue {}; variable busy 0; variable out }

@@ -53,26 +53,17 @@ test signoff_record_holds_every_cell_at_every_corner_outside_ci {
         foreach k {tt ss} { t::assert {[dict exists $rep drive "$c $k"]} "no input drive of $c at $k" }
     }
 }
-# a copy of the committed record changed by the script map (it sees the
-# record as $text and returns the damaged copy); the gate's {status output}
-proc so_t::damaged {name map} {
+# a copy of the committed record with a planted fault (tests/faults/
+# signoff_record.tcl); the gate's {status output}
+proc so_t::damaged {name} {
     set d [t::scratch signoff_$name]
-    set text [t::read $::root/reports/signoff.md]
-    # the damage runs in the caller, with the record's text as $text
-    uplevel 1 [list set text $text]
-    set dam [uplevel 1 $map]
-    t::assert {$dam ne $text} "$name: the damage changed nothing"
-    so_t::write $d/signoff.md $dam
+    fault::plant $name $d/signoff.md -in $::root/reports/signoff.md
     return [so_t::gate $d/signoff.md]
 }
 
 test signoff_gate_fails_on_one_changed_digest {
     set c trimsizer__buf_4
-    lassign [so_t::damaged digest {
-        regexp -line "^\\| $c \\| pex (\[0-9a-f\]{16})," $text -> s
-        set s2 [string map {0 1 1 2 2 3 3 4 4 5 5 6 6 7 7 8 8 9 9 a a b b c c d d e e f f 0} $s]
-        regsub -line "^(\\| $c \\| pex )$s," $text "\\1$s2," 
-    }] st out
+    lassign [so_t::damaged signoff_digest] st out
     t::assert {$st != 0} "a record with $c's netlist digest changed passed:\n$out"
     set lines [regexp -all -inline -line {^FAIL signoff: .*$} $out]
     t::assert {[llength $lines] == 1 && [string match "*$c: digest differs: pex (*" [lindex $lines 0]]} "not one failure naming $c and its pex netlist:\n$out"
@@ -80,20 +71,20 @@ test signoff_gate_fails_on_one_changed_digest {
 
 test signoff_gate_fails_on_a_cell_missing_from_the_record {
     set c trimsizer__lsdcvs_2
-    lassign [so_t::damaged missing { regsub -line "^\\| $c \\| pex .*\n" $text "" }] st out
+    lassign [so_t::damaged signoff_missing] st out
     t::assert {$st != 0} "a record without $c passed:\n$out"
     t::assert {[regexp -line "^FAIL signoff: $c: not in the report$" $out]} "the missing $c was not named:\n$out"
 }
 
 test signoff_gate_fails_on_a_garbled_or_cut_record {
     # a digest row with a column lost
-    lassign [so_t::damaged garbled { regsub -line {^(\| trimsizer__inv_1 \| [^|]*) \| [0-9a-f]{16} \|$} $text {\1 |} }] st out
+    lassign [so_t::damaged signoff_garbled] st out
     t::assert {$st != 0 && [string match "*Cells: unparsed row*" $out]} "a garbled digest row passed or was not named:\n$out"
     # cut after the digests: the verdicts are gone
-    lassign [so_t::damaged cut { string range $text 0 [string first "## Function check" $text]-1 }] st out
+    lassign [so_t::damaged signoff_cut] st out
     t::assert {$st != 0 && [string match "*no section '## Function check'*" $out]} "a record cut short passed:\n$out"
     # a verdict that is neither PASS, FAIL nor -
-    lassign [so_t::damaged verdict { regsub -line {^(\| trimsizer__inv_2 \| )PASS} $text {\1pass} }] st out
+    lassign [so_t::damaged signoff_verdict] st out
     t::assert {$st != 0 && [string match "*trimsizer__inv_2 at *unparsed 'pass'*" $out]} "a garbled verdict passed:\n$out"
 }
 
@@ -115,12 +106,12 @@ test signoff_gate_names_what_changed_in_the_build {
         foreach f [glob -nocomplain $::build/$sub/*.spice] { file copy $f $d/build/$sub/ }
     }
     set c trimsizer__clkinv_4
-    set f [open $d/build/pex/$c.spice a]; puts $f "* one more line"; close $f
+    fault::plant netlist_line_added $d/build/pex/$c.spice -in $::build/pex/$c.spice
     set out [t::sh -status st env TS_BUILD=$d/build tclsh $::root/checks/signoff.tcl check $::root/reports/signoff.md]
     set lines [regexp -all -inline -line {^FAIL signoff: .*$} $out]
     t::assert {$st != 0 && [llength $lines] == 1 && [string match "*$c: digest differs: pex (*" [lindex $lines 0]]} "a changed netlist of $c was not named alone:\n$out"
     # a bench script changed: a copy of the record whose input digest differs
-    lassign [so_t::damaged input { regsub -line {^(\| sim/bench.tcl \| )[0-9a-f]{16}} $text {\10000000000000000} }] st out
+    lassign [so_t::damaged signoff_input] st out
     set lines [regexp -all -inline -line {^FAIL signoff: .*$} $out]
     t::assert {$st != 0 && [llength $lines] == [llength [cells::names]]} "a changed bench did not fail every cell:\n$out"
     t::assert {[string match "*sim/bench.tcl (0000000000000000 -> *" [lindex $lines 0]]} "the changed bench was not named:\n[lindex $lines 0]"
@@ -128,7 +119,8 @@ test signoff_gate_names_what_changed_in_the_build {
 
 # a committed file the run wrote, edited after it: the gate names it
 test signoff_gate_fails_on_an_output_edited_after_the_run {
-    set k [lindex [corners::extra] 0]
-    lassign [so_t::damaged output { regsub -line "^(\\| lib/trimsizer__$k.lib \\| )\[0-9a-f\]{16}" $text {\10123456789abcdef} }] st out
+    set k ss_100C_1v60
+    t::assert {$k in [corners::extra]} "$k is no Liberty corner outside CI: tests/faults/list.tcl signoff_output names a file make signoff does not write"
+    lassign [so_t::damaged signoff_output] st out
     t::assert {$st != 0 && [regexp -line "^FAIL signoff: lib/trimsizer__$k.lib: differs from the file make signoff wrote" $out]} "an edited lib/trimsizer__$k.lib was not named:\n$out"
 }

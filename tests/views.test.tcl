@@ -122,7 +122,7 @@ test views_sta_arc_deleted_is_caught {
     # through the chain
     set d [t::scratch views_sta_noarc]
     set k tt_025C_1v80
-    views::damage lib_no_arc trimsizer__buf_2 [views::lib_path $k] $d/trimsizer__$k.lib
+    fault::plant lib_no_arc_sta $d/trimsizer__$k.lib -in [views::lib_path $k]
     set fails [views::sta_check $d/trimsizer__$k.lib $k $d]
     t::assert {[llength $fails] > 0} "a Liberty without the arc of trimsizer__buf_2 passed the OpenSTA check"
 }
@@ -145,15 +145,6 @@ test views_liberty_read_by_sta_and_openroad_without_a_warning {
             t::assert {$mid eq ""} "$tool prints while reading [views::lib_path $k]:\n$mid"
         }
     }
-}
-
-# a damaged copy of a view by checks/damage.tcl
-proc views::damage {case cell in out} {
-    global env
-    set env(TS_IN) $in; set env(TS_OUT) $out; set env(TS_CELL) $cell; set env(TS_DAMAGE) $case
-    set code [catch {t::sh tclsh $::root/checks/damage.tcl} err]
-    foreach k {TS_IN TS_OUT TS_CELL TS_DAMAGE} { unset env($k) }
-    if {$code} { error $err }
 }
 
 # ---- committed = regenerated --------------------------------------------------
@@ -201,18 +192,8 @@ test views_lef_pins_lie_on_their_layout_shapes {
 
 test views_lef_pin_moved_off_its_shape_is_caught {
     set d [t::scratch views_lef_moved]
-    set lef [t::read $root/lib/trimsizer.lef]
-    # move the first li1 rectangle of pin A of trimsizer__buf_2 1 um right
     set c trimsizer__buf_2
-    set a [string first "MACRO $c\n" $lef]
-    set p [string first "  PIN A\n" $lef $a]
-    t::assert {$a >= 0 && $p >= 0} "no $c/A in lib/trimsizer.lef"
-    t::assert {[regexp -start $p -indices {RECT ([-0-9.]+) ([-0-9.]+) ([-0-9.]+) ([-0-9.]+) ;} $lef m]} "no RECT"
-    regexp -start $p {RECT ([-0-9.]+) ([-0-9.]+) ([-0-9.]+) ([-0-9.]+) ;} $lef -> x1 y1 x2 y2
-    set moved [format "RECT %.6f %s %.6f %s ;" [expr {$x1 + 1.0}] $y1 [expr {$x2 + 1.0}] $y2]
-    set f [open $d/trimsizer.lef w]
-    puts -nonewline $f [string replace $lef [lindex $m 0] [lindex $m 1] $moved]
-    close $f
+    fault::plant lef_pin_moved $d/trimsizer.lef -in $root/lib/trimsizer.lef
     lassign [lefcheck::run $d/trimsizer.lef $d] rep fails
     t::assert {[llength $fails] > 0} "a pin rectangle moved 1 um off its shape was not caught"
     t::assert {[regexp "pin off its layout shape: $c A li1" [join $fails \n]]} "caught, but not as $c/A off its shape:\n[join $fails \n]"
@@ -266,10 +247,11 @@ test views_liberty_resimulated_at_every_corner_within_10pct_of_the_table {
     }
 }
 
-proc views::damaged_check {case cell} {
+# a planted fault of a Liberty at tt: the re-simulation's failures
+proc views::damaged_check {name} {
     set k tt_025C_1v80
-    set d [t::scratch views_lib_$case]
-    damage $case $cell [lib_path $k] $d/trimsizer__$k.lib
+    set d [t::scratch views_lib_$name]
+    fault::plant $name $d/trimsizer__$k.lib -in [lib_path $k]
     return [lindex [libcheck::compare $d/trimsizer__$k.lib $k [sims]] 1]
 }
 
@@ -277,42 +259,23 @@ test views_liberty_delay_halved_is_caught {
     # one number: the cell_rise entry of trimsizer__inv_2 at slew index 2,
     # load index 2 (a corner of the cell the low check point falls in),
     # halved
-    set k tt_025C_1v80
     set c trimsizer__inv_2
-    set d [t::scratch views_lib_halved]
-    set text [t::read [views::lib_path $k]]
-    set a [string first "cell (\"$c\")" $text]
-    set b [string first "cell_rise (" $text $a]
-    t::assert {$a >= 0 && $b >= 0} "no cell_rise of $c"
-    set v [string first "values(" $text $b]
-    set e [string first ");" $text $v]
-    set vals [string range $text $v $e]
-    set rows [regexp -all -inline {"[^"]*"} $vals]
-    set row [split [string trim [lindex $rows 2] {"}] ","]
-    set x [string trim [lindex $row 2]]
-    set row [lreplace $row 2 2 " [format %.6f [expr {$x / 2.0}]]"]
-    set row [string trimleft [join $row ","]]
-    set vals2 [string map [list [lindex $rows 2] "\"$row\""] $vals]
-    t::assert {$vals2 ne $vals} "the damage changed nothing"
-    set f [open $d/trimsizer__$k.lib w]
-    puts -nonewline $f [string replace $text $v $e $vals2]
-    close $f
-    set fails [lindex [libcheck::compare $d/trimsizer__$k.lib $k [views::sims]] 1]
+    set fails [views::damaged_check lib_delay_halved]
     t::assert {[llength $fails] > 0} "a halved cell_rise entry of $c was not caught"
     t::assert {[regexp "^$c cell_rise " [lindex $fails 0]] && [llength $fails] == 1} "caught something else: [join $fails \n]"
 }
 
 test views_liberty_input_capacitance_x10_is_caught_by_the_resimulation {
-    set fails [views::damaged_check lib_cap_x10 trimsizer__inv_2]
+    set fails [views::damaged_check lib_cap_x10]
     t::assert {[llength $fails] == 1 && [regexp {^trimsizer__inv_2 capacitance } [lindex $fails 0]]} \
         "an input capacitance x10 on trimsizer__inv_2 was not caught as such:\n[join $fails \n]"
 }
 
 test views_liberty_missing_table_is_named {
-    set fails [views::damaged_check lib_no_cell_fall trimsizer__inv_2]
+    set fails [views::damaged_check lib_no_cell_fall]
     t::assert {[llength $fails] > 0 && [regexp {^trimsizer__inv_2 pin Y: no cell_fall table} [lindex $fails 0]]} \
         "a missing cell_fall table was not named:\n[join $fails \n]"
-    set fails [views::damaged_check lib_no_arc trimsizer__inv_2]
+    set fails [views::damaged_check lib_no_arc]
     t::assert {[llength $fails] > 0 && [regexp {^trimsizer__inv_2 pin Y: no timing arc from A} [lindex $fails 0]]} \
         "a missing arc was not named:\n[join $fails \n]"
 }

@@ -51,6 +51,17 @@ CI and sign-off
 - CI on a clean clone with an empty HOME: 1921 s on two cores (commit
   16a5b65; 6517 s before), `reports/citime.md`; the goal `ci_time` counts a
   run only when every stage and test passed.
+- Every planted fault lives in `tests/faults/`: a patch applied to a copy of
+  the tree or a script that damages a copy of a built layout, view, netlist
+  or report, each opening with "Deliberate test bug", in one fixed list
+  (`tests/faults/list.tcl`, 55 faults, each with the check that must catch
+  it and the test that plants it; README's section "Planted faults" is
+  written from it). No product script plants a fault: `checks/damage.tcl`
+  and the converters' `damage` procs are gone; `orfs/final.tcl` reads no
+  extra SDC, the block's scripts work in `<TS_BUILD>/block` alone (ORFS's
+  checks in `build/orfs/<run>/block`), `checks/arrange.tcl` always builds
+  the abutment array of the cells it is given, `checks/xor.tcl` has no
+  `-from-kit`. `make test` installs Debian's `patch` when missing.
 - One ngspice session (one thread, its own run folder) per cell and corner,
   one make job each; jobs default to the core count (`nproc`).
 - The loop takes an evaluation budget (`loop/size.tcl -budget N`),

@@ -17,8 +17,9 @@ make test     # run the tests (CI runs it through .ci/run); last line "N passed,
 netgen, ngspice 45, klayout 0.30, openroad, sta, yosys, tclsh, `$PDK_ROOT`
 (sky130A) and `$FLOW_HOME` (ORFS with the sky130hs platform). The project
 is Tcl, Magic Tcl, KLayout decks, SPICE benches, OpenROAD/OpenSTA Tcl and
-Makefiles; the one package it installs is Debian's `gnuplot-nox`, for the plot
-of `make vddl` (installed by that target when missing). `make list-cells`
+Makefiles; the packages it installs are Debian's `gnuplot-nox`, for the plot
+of `make vddl`, and `patch`, with which `make test` plants the faults of
+`tests/faults/` (each installed by its target when missing). `make list-cells`
 prints every cell.
 
 How every figure is measured (corners, stimulus, delay, energy, swing, load,
@@ -269,11 +270,11 @@ so the results do not depend on the job count.
   matrix solver by kind of cell), the post-layout checks, the converters'
   input drive, the VDDL sweep, the kit level shifter, the well plan.
 - `loop/`: the sizing loop (`weights.tcl` is its one table). `char/`: view
-  writers and the characterisation. `checks/`: DRC, LVS, XOR, damaged copies,
-  and the sign-off gate (`signoff.tcl`: each cell's digest of its inputs
+  writers and the characterisation. `checks/`: DRC, LVS, XOR and the
+  sign-off gate (`signoff.tcl`: each cell's digest of its inputs
   against `reports/signoff.md`, which `reports/signoff.tcl` writes).
   `block/`: the routed block. `tests/`: the tests; `tests/cases/` inputs the
-  project wrote.
+  project wrote; `tests/faults/` every planted fault (see Planted faults).
 
 ## Where the request could not be met literally
 
@@ -600,6 +601,76 @@ test` passed on that very commit (it records the commit in
 `build/tests/result.txt`) and `SHORTFALLS.md` holds no row; otherwise it prints
 the list, says why and exits non-zero (`tests/release.test.tcl`). No release
 has been cut: the list is not empty.
+
+## Planted faults
+
+Every deliberate test bug of the project is a file in [tests/faults/](tests/faults/):
+a patch against the source tree, applied to a copy of the tree, or a script
+that damages a copy of a built layout, view, netlist or report.  No
+product script holds a fault or a switch that plants one.  Each file's
+first lines say that it is a deliberate test bug, what it damages and what
+must catch it; [tests/faults/list.tcl](tests/faults/list.tcl) is the fixed
+list, and `make test` runs every row on every landing (the test named
+plants it with `fault::plant` and asserts the catch).  This table is written
+by `tclsh tests/faults/readme.tcl -write` from that list.
+
+| fault | file | planted into (always a copy) | must be caught by | test |
+|---|---|---|---|---|
+| li_space | li_space.mag.tcl | the layout of trimsizer__buf_1 (li1 spacing li.3 minus 0.05 um) | Magic drc(full) and the kit's KLayout deck (checks/arrange.tcl) | damage_li_spacing_caught_by_both_drc_tools |
+| poly_space | poly_space.mag.tcl | the layout of trimsizer__buf_4 (poly spacing poly.2 minus 0.06 um) | Magic drc(full) and the kit's KLayout deck (checks/arrange.tcl) | damage_poly_spacing_caught_by_both_drc_tools |
+| contact | contact.mag.tcl | the layout of trimsizer__buf_1 (the last stage's only gate contact) | LVS (checks/lvs.tcl) | damage_only_contact_of_a_node_caught_by_lvs |
+| swap_pins | swap_pins.mag.tcl | the layout of trimsizer__inv_1 (A and Y labels exchanged) | LVS (checks/lvs.tcl) | damage_swapped_input_output_labels_caught_by_lvs |
+| cut_inner | cut_inner.mag.tcl | the layout of trimsizer__buf_2 (stage 1 to stage 2 cut) | LVS (checks/lvs.tcl) | damage_inner_node_cut_caught_by_lvs |
+| keeper_contact | keeper_contact.mag.tcl | the layout of trimsizer__lskeep_1 (node m's contact) | LVS (checks/lvs.tcl) | damage_keeper_intermediate_contact_caught |
+| nres_cut | nres_cut.mag.tcl | the layout of trimsizer__lsnres_1 (MR3's gate contact) | LVS (checks/lvs.tcl); the bench does not catch it | damage_nres_resistor_gate_cut_caught_by_lvs |
+| dcvs_swap | dcvs_swap.mag.tcl | the layout of trimsizer__lsdcvs_1 (in and inb exchanged) | LVS (checks/lvs.tcl) and the post-layout bench (sim/postlayout.tcl) | damage_dcvs_inputs_swapped_caught_by_lvs_and_simulation |
+| diode_cut | diode_cut.mag.tcl | the layout of trimsizer__lsdiode_1 (MD3's gate-to-drain tie) | LVS (checks/lvs.tcl); the bench does not catch it | damage_diode_tie_cut_caught_by_lvs |
+| mirror_diode | mirror_diode.mag.tcl | the layout of trimsizer__lsmirror_1 (MP2's diode connection) | LVS (checks/lvs.tcl) | damage_mirror_diode_cut_caught_by_lvs |
+| lvtn_whole | lvtn_whole.mag.tcl | the layout of trimsizer__lsdcvs_2 as tests/cases/flavours sizes it (lvtn band whole) | the Vt implant check (checks/vt.tcl) | vt_implant_over_a_standard_nfet_is_caught |
+| lvs_width | lvs_width.patch | sizing/trimsizer__inv_2.tcl (wn1 +0.2 um; layout as built) | LVS (checks/lvs.tcl: property errors) | lvs_catches_a_width_mismatch |
+| cdl_unknown_width | cdl_unknown_width.patch | cdl/trimsizer__inv_1.cdl (a width the topology lacks) | the CDL filler (checks/lvslib.tcl) | cdl_placeholder_outside_the_parameter_table_is_refused |
+| sizing_below_min | sizing_below_min.patch | sizing/trimsizer__inv_1.tcl (wn1 0.4, below 0.42 um) | the generator's check (gen/build.tcl) | loop_result_edited_below_minimum_is_refused |
+| template_nwell_y1 | template_nwell_y1.patch | tech/template.tcl (nwell_y1 1.66 to 1.70 um) | the platform check (tech/platform.tcl) | platform_mismatch_named |
+| pex_port_open | pex_port_open.tcl | the R+C extraction of trimsizer__inv_1 (port Y's resistors) | the extraction check (gen/pexcheck.tcl) | extraction_open_net_is_refused |
+| pex_net_cut | pex_net_cut.tcl | the R+C extraction of trimsizer__buf_1 (an internal net cut) | the extraction check (gen/pexcheck.tcl) | extraction_open_net_is_refused |
+| kit_copy | kit_copy.rb | sky130hs cells written to a scratch folder under names of ours | the copy check (checks/xor.tcl) | xor-positive-control |
+| lef_no_gatearea | lef_no_gatearea.tcl | lib/trimsizer.lef (an ANTENNAGATEAREA of trimsizer__buf_2) | the LEF antenna figures against the extraction (tests/antenna.test.tcl) | views_lef_antenna_gatearea_removed_is_caught |
+| lef_pin_moved | lef_pin_moved.tcl | lib/trimsizer.lef (a rectangle of trimsizer__buf_2 A moved 1 um) | the LEF pin check (char/lefcheck.tcl) | views_lef_pin_moved_off_its_shape_is_caught |
+| lib_no_arc_sta | lib_no_arc.tcl | lib/trimsizer__tt_025C_1v80.lib (trimsizer__buf_2's arc) | OpenSTA timing a chain through every cell (tests/views.test.tcl) | views_sta_arc_deleted_is_caught |
+| lib_delay_halved | lib_delay_halved.tcl | lib/trimsizer__tt_025C_1v80.lib (one cell_rise entry of trimsizer__inv_2) | the Liberty re-simulation (char/libcheck.tcl) | views_liberty_delay_halved_is_caught |
+| lib_cap_x10 | lib_cap_x10.tcl | lib/trimsizer__tt_025C_1v80.lib (trimsizer__inv_2's input capacitance) | the Liberty re-simulation (char/libcheck.tcl) | views_liberty_input_capacitance_x10_is_caught_by_the_resimulation |
+| lib_no_cell_fall | lib_no_cell_fall.tcl | lib/trimsizer__tt_025C_1v80.lib (trimsizer__inv_2's cell_fall) | the Liberty re-simulation (char/libcheck.tcl) | views_liberty_missing_table_is_named |
+| lib_no_arc | lib_no_arc.tcl | lib/trimsizer__tt_025C_1v80.lib (trimsizer__inv_2's arc) | the Liberty re-simulation (char/libcheck.tcl) | views_liberty_missing_table_is_named |
+| block_straps_unjoined | block_straps_unjoined.tcl | the routed block's DEF (the converters' VDDL strap vias) | the block's LVS (block/lvs.tcl) | block_lvs_catches_unjoined_vddl_straps |
+| block_well_gap | block_well_gap.tcl | the routed block's DEF (converter ls0 in the well gap) | both DRC tools on the block (block/magic.tcl, the KLayout deck) | block_drc_catches_well_gap |
+| block_island_1v8 | block_island_1v8.tcl | the routed block's netlist (island cells at 1.8 V) | the block's STA check (block/sta.tcl) | block_sta_catches_island_at_1v8 |
+| orfs_result_figures | orfs_result_figures.tcl | ORFS gcd's result (one figure at a time) | the ORFS judge (orfs/judge.tcl) | orfs_judge_fails_on_each_damaged_figure |
+| orfs_lvs_inv_swap | orfs_lvs_inv_swap.tcl | ORFS gcd's flat netlist (A and Y of one trimsizer__inv_1) | LVS of the final GDS (block/lvs.tcl) | orfs_lvs_fails_on_netlist_damaged_at_our_cell |
+| orfs_met1_square | orfs_met1_square.rb | ORFS gcd's final GDS (a 0.10 um met1 square) | the kit's KLayout deck (m1.1) and Magic drc(full) (block/magic.tcl) | orfs_drc_fails_on_damaged_final_gds |
+| orfs_no_override | orfs_no_override.tcl | the dist folder's orfs/config.mk (override removed) | ORFS's own make print- of the settings | orfs_fragment_override_beats_the_platform_setting |
+| orfs_tight_slew | orfs_tight_slew.tcl | ORFS gcd's final SDC (max transition 1 ps) | the slew check (orfs/final.tcl) | orfs_slew_check_fails_on_damaged_limit |
+| dist_gds_missing_macro | dist_gds_missing_macro.tcl | the dist folder's gds/trimsizer.gds (a macro's cell) | the dist check (dist/check.tcl) | dist_check_fails_on_gds_missing_a_macro |
+| dist_lef_size | dist_lef_size.tcl | the dist folder's lef/trimsizer.lef (trimsizer__inv_2's SIZE) | the dist check (dist/check.tcl) | dist_check_fails_on_lef_size_unlike_gds |
+| dist_lib_missing_cell | dist_lib_missing_cell.tcl | the dist folder's lib/trimsizer__ss_100C_1v60.lib (a cell renamed) | the dist check (dist/check.tcl) | dist_check_fails_on_liberty_missing_a_cell |
+| dist_cdl_width | dist_cdl_width.tcl | the dist folder's cdl/trimsizer.cdl (XMN4 of trimsizer__lsdcvs_2) | the dist check (dist/check.tcl) | dist_check_fails_on_cdl_width_unlike_layout |
+| dist_dontuse_no_reason | dist_dontuse_no_reason.tcl | the dist folder's orfs/config.mk (a DONT_USE's reason) | the dist check (dist/check.tcl) | dist_check_fails_on_dont_use_without_reason |
+| signoff_digest | signoff_record.tcl | reports/signoff.md (trimsizer__buf_4's pex digest) | the sign-off gate (checks/signoff.tcl) | signoff_gate_fails_on_one_changed_digest |
+| signoff_missing | signoff_record.tcl | reports/signoff.md (trimsizer__lsdcvs_2's row) | the sign-off gate (checks/signoff.tcl) | signoff_gate_fails_on_a_cell_missing_from_the_record |
+| signoff_garbled | signoff_record.tcl | reports/signoff.md (a column of trimsizer__inv_1's row) | the sign-off gate (checks/signoff.tcl) | signoff_gate_fails_on_a_garbled_or_cut_record |
+| signoff_cut | signoff_record.tcl | reports/signoff.md (cut before the verdicts) | the sign-off gate (checks/signoff.tcl) | signoff_gate_fails_on_a_garbled_or_cut_record |
+| signoff_verdict | signoff_record.tcl | reports/signoff.md (a verdict of trimsizer__inv_2) | the sign-off gate (checks/signoff.tcl) | signoff_gate_fails_on_a_garbled_or_cut_record |
+| signoff_input | signoff_record.tcl | reports/signoff.md (the digest of sim/bench.tcl) | the sign-off gate (checks/signoff.tcl) | signoff_gate_names_what_changed_in_the_build |
+| signoff_output | signoff_record.tcl | reports/signoff.md (the digest of a Liberty it wrote) | the sign-off gate (checks/signoff.tcl) | signoff_gate_fails_on_an_output_edited_after_the_run |
+| netlist_line_added | netlist_line_added.tcl | the extraction of trimsizer__clkinv_4 (build/pex) | the sign-off gate (checks/signoff.tcl) | signoff_gate_names_what_changed_in_the_build |
+| ci_past | citime_record.tcl | reports/citime.md (1 s past 40 minutes) | the goal ci_time (reports/goals.tcl) and the list (reports/shortfalls.tcl) | ci_time_judges_the_first_run_of_the_record |
+| ci_test_failed | citime_record.tcl | reports/citime.md (a failed test) | the goal ci_time (reports/goals.tcl) | ci_time_judges_the_first_run_of_the_record |
+| ci_stage_failed | citime_record.tcl | reports/citime.md (a failed stage) | the goal ci_time (reports/goals.tcl) | ci_time_judges_the_first_run_of_the_record |
+| ci_eight_cores | citime_record.tcl | reports/citime.md (a run on eight cores) | the goal ci_time (reports/goals.tcl) | ci_time_judges_the_first_run_of_the_record |
+| ci_two_of_eight | citime_record.tcl | reports/citime.md (two jobs on eight cores) | the goal ci_time (reports/goals.tcl) | ci_time_judges_the_first_run_of_the_record |
+| ci_no_tests | citime_record.tcl | reports/citime.md (no test ran) | the goal ci_time (reports/goals.tcl) | ci_time_judges_the_first_run_of_the_record |
+| ci_garbled_time | citime_record.tcl | reports/citime.md (an unparsed wall time) | the goal ci_time (reports/goals.tcl) | ci_time_judges_the_first_run_of_the_record |
+| ci_garbled_results | citime_record.tcl | reports/citime.md (unparsed test results) | the goal ci_time (reports/goals.tcl) | ci_time_judges_the_first_run_of_the_record |
+| ci_cut | citime_record.tcl | reports/citime.md (cut before the wall time) | the goal ci_time (reports/goals.tcl) | ci_time_judges_the_first_run_of_the_record |
 
 ## CI time
 

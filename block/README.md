@@ -125,7 +125,8 @@ met2 power pin, so the flow:
     odb::dbSBox_create $sw $v23 $xs $yc STRIPE
 ```
 
-LVS checks the connection: a damaged copy without those vias fails
+LVS checks the connection: a copy of the routed DEF without those vias (the
+planted fault `block_straps_unjoined`, `tests/faults/`) fails
 (`tests/block.test.tcl`).
 
 ## 6. What OpenROAD could not do, and what the flow does instead
