@@ -6,8 +6,9 @@
 # By the fault file's kind:
 #   NAME.patch    a unified diff against the source tree: the tree's files
 #                 (git ls-files, tracked and untracked but not ignored) are
-#                 copied to OUT and the patch applied there (patch -p1); a
-#                 patch that does not apply fails, naming the patch.
+#                 copied to OUT and the patch applied there (patch -p1,
+#                 no fuzz: every context line must match); a patch that
+#                 does not apply fails, naming the patch.
 #                 Returns OUT, the damaged tree.
 #   NAME.mag.tcl  Magic Tcl run on a copy of a built cell (tests/faults/
 #                 mag.tcl loads the row's cell from -in, default build/mag,
@@ -112,7 +113,7 @@ proc fault::plant {name out args} {
 # apply a patch to the tree copy out; one that does not apply fails,
 # naming the patch
 proc fault::apply {path out} {
-    if {[catch {exec patch -p1 --batch --forward --no-backup-if-mismatch -r - -d $out -i $path 2>@1} msg]} {
+    if {[catch {exec patch -p1 --batch --forward --fuzz=0 --no-backup-if-mismatch -r - -d $out -i $path 2>@1} msg]} {
         error "[short $path]: the patch no longer applies to the tree: $msg"
     }
 }

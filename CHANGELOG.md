@@ -47,7 +47,11 @@ CI and sign-off
   recomputes the digests (`checks/signoff.tcl`) and fails, naming the cell
   and what changed, where one differs. A second `make signoff` (commit
   34a36af) wrote the same Liberty files, `lib/trimsizer.v`,
-  `reports/vddl.md` and record, byte for byte, but for its Run line.
+  `reports/vddl.md` and record, byte for byte, but for its Run line; a
+  third (commit 2ef76af, after code left `gen/`) changed only the R+C
+  netlist digests of `lsdiode_4` and `lsmirror_1`, whose split nodes Magic
+  numbered anew, and the tt Liberty's leakage of `lsdiode_4` in its eighth
+  digit.
 - CI on a clean clone with an empty HOME: 1921 s on two cores (commit
   16a5b65; 6517 s before), `reports/citime.md`; the goal `ci_time` counts a
   run only when every stage and test passed.

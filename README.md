@@ -458,8 +458,14 @@ third moved the time a simulation takes:
   order), so two extractions of a layout differ only where `extresist`
   numbered the split nodes differently: that numbering still follows
   Magic's heap, and a new generator file moves it for every cell (seen when
-  `lsdiode` and `lsnres` came in). The numbers do not move with it: the
-  solver below gives the same results in any element order.
+  `lsdiode` and `lsnres` came in), as does code taken out of one: when the
+  converters' damage procedures left `gen/` for `tests/faults/` (commit
+  2ef76af), the R+C netlists of `lsdiode_4` and `lsmirror_1` came out
+  renumbered, and the tt Liberty's leakage of `lsdiode_4` moved in its
+  eighth digit (109.508401 to 109.508392 nW; `make update-views`,
+  2026-12-17). The timing and energy tables did not move. An edit to any
+  file under `gen/` can therefore change the digests of `reports/signoff.md`
+  and needs `make signoff` before it lands.
 
 Every ngspice deck uses ngspice's default matrix solver, Sparse 1.3, and no
 longer KLU (`sim::models`). KLU was faster where it behaved (`buf_16`'s tt
@@ -742,8 +748,18 @@ corners took 341 s. It reproduced the record of the run before it
 `lib/trimsizer.v`, `reports/vddl.md`, every digest and verdict of
 `reports/signoff.md` (its Run line alone changed; the committed record is
 this run's). `make signoff` was not run on two cores: by its CPU time it
-would take at least 20,900 s (5.8 hours) there; on all eight cores, not
-measured apart from the run above.
+would take at least 20,900 s (5.8 hours) there; on all eight cores, see
+the next run.
+
+Run again on a clean clone of commit 2ef76af (the converters' damage
+procedures moved out of `gen/`, which renumbered two R+C netlists; its tt
+Liberty first brought up to date by `make update-views`) on 2026-12-17
+(22:07 to 23:26 UTC, `taskset -c 0-7 make signoff`: eight jobs on the
+eight cores, nothing else running but a few seconds of tests), it took 4747 s
+(1 h 19 min; CPU time not measured). It changed the record's digests of
+`lsdiode_4` and `lsmirror_1` alone: the thirteen Liberty files,
+`lib/trimsizer.v`, `reports/vddl.md` and every verdict came out byte for
+byte as committed (the committed record is this run's).
 
 ## Known limits
 

@@ -8,7 +8,7 @@ recomputes the digests below from its own build (`tclsh checks/signoff.tcl check
 fails, naming the cell and what changed, where one differs from this record: rerun
 `make signoff` and commit what it writes.
 
-Run: `make signoff`, 2026-12-17 19:44 UTC, commit 34a36af26b88.
+Run: `make signoff`, 2026-12-17 23:25 UTC, commit 2ef76afc0856 with uncommitted changes.
 
 ## Inputs
 
@@ -87,8 +87,8 @@ the extractions of the drivers of its drive study.
 | trimsizer__lsnres_4 | pex 991a9d54e97c0ebd, pexc da142615202d1764, driver trimsizer__inv_1 4caeddd7d0ef4d44, driver trimsizer__inv_2 386cbd8d5277ad1f | 21b4e8259b989604 |
 | trimsizer__lsdiode_1 | pex 1b1eb771469ef69b, pexc 93f4fcbe5da18365, driver trimsizer__inv_1 4caeddd7d0ef4d44, driver trimsizer__inv_2 386cbd8d5277ad1f | 26101689daf6baa3 |
 | trimsizer__lsdiode_2 | pex fd8ea90dd7424ec0, pexc d67ff868552122cc, driver trimsizer__inv_1 4caeddd7d0ef4d44, driver trimsizer__inv_2 386cbd8d5277ad1f | 2d6cec708777ba25 |
-| trimsizer__lsdiode_4 | pex 94c93dc5ecd4042b, pexc 1e82d71ed17ebc08, driver trimsizer__inv_1 4caeddd7d0ef4d44, driver trimsizer__inv_2 386cbd8d5277ad1f | 1d6d18eb54de5f01 |
-| trimsizer__lsmirror_1 | pex 35cbf52c8f234999, pexc f7389e63c13e978f, driver trimsizer__inv_1 4caeddd7d0ef4d44, driver trimsizer__inv_2 386cbd8d5277ad1f | d85e36141a49f4aa |
+| trimsizer__lsdiode_4 | pex 2ef774eed587f560, pexc 1e82d71ed17ebc08, driver trimsizer__inv_1 4caeddd7d0ef4d44, driver trimsizer__inv_2 386cbd8d5277ad1f | e945939adb8128a4 |
+| trimsizer__lsmirror_1 | pex 64354df656796805, pexc f7389e63c13e978f, driver trimsizer__inv_1 4caeddd7d0ef4d44, driver trimsizer__inv_2 386cbd8d5277ad1f | e3761a30d5b51196 |
 
 ## Outputs
 
