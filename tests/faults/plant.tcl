@@ -28,7 +28,7 @@ namespace eval fault {
 }
 source $fault::dir/list.tcl
 
-# the row of a fault: dict file args check test
+# the row of a fault: dict file args into check test
 proc fault::row {name} {
     variable rows
     if {![dict exists $rows $name]} { error "tests/faults/list.tcl: no fault '$name'" }
@@ -110,10 +110,11 @@ proc fault::plant {name out args} {
     return $out
 }
 
-# apply a patch to the tree copy out; one that does not apply fails,
-# naming the patch
+# apply a patch to the tree copy out; one that does not apply, in whole,
+# fails naming the patch and leaves the copy as it was (a dry run first)
 proc fault::apply {path out} {
-    if {[catch {exec patch -p1 --batch --forward --fuzz=0 --no-backup-if-mismatch -r - -d $out -i $path 2>@1} msg]} {
+    set p [list patch -p1 --batch --forward --fuzz=0 --no-backup-if-mismatch -r - -d $out -i $path]
+    if {[catch {exec {*}$p --dry-run 2>@1} msg] || [catch {exec {*}$p 2>@1} msg]} {
         error "[short $path]: the patch no longer applies to the tree: $msg"
     }
 }
