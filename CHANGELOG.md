@@ -64,8 +64,9 @@ CI and sign-off
   and the converters' `damage` procs are gone; `orfs/final.tcl` reads no
   extra SDC, the block's scripts work in `<TS_BUILD>/block` alone (ORFS's
   checks in `build/orfs/<run>/block`), `checks/arrange.tcl` always builds
-  the abutment array of the cells it is given, `checks/xor.tcl` has no
-  `-from-kit`. `make test` installs Debian's `patch` when missing.
+  the abutment array of the cells it is given, and the copy check takes
+  kit cells only as the fault `kit_copy` writes them, under names of ours.
+  `make test` installs Debian's `patch` when missing.
 - One ngspice session (one thread, its own run folder) per cell and corner,
   one make job each; jobs default to the core count (`nproc`).
 - The loop takes an evaluation budget (`loop/size.tcl -budget N`),
