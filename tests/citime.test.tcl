@@ -7,22 +7,6 @@
 
 namespace eval ci_t {}
 
-# the record's text with the first column of row <row> set to <value>
-proc ci_t::set_first {text row value} {
-    set out {}
-    set done 0
-    foreach l [split $text "\n"] {
-        if {!$done && [string match "| $row | *" $l]} {
-            set cols [split $l |]
-            set l [join [lreplace $cols 2 2 " $value "] |]
-            set done 1
-        }
-        lappend out $l
-    }
-    if {!$done} { error "reports/citime.md: no row '$row'" }
-    return [join $out "\n"]
-}
-
 # judge each {name text} with goals::citime in one tclsh: dict name {code result}
 proc ci_t::judge {cases} {
     set d [t::scratch citime]
@@ -44,14 +28,13 @@ proc ci_t::judge {cases} {
 
 test ci_time_judges_the_first_run_of_the_record {
     set rec [t::read $root/reports/citime.md]
-    # the controls: the record as committed and a run of exactly the limit
-    set cases [list \
-        committed $rec \
-        at_limit  [ci_t::set_first $rec {.ci/run wall time} "2400 s (40.0 min)"] \
-        empty "" \
-        none <none>]
-    # the planted faults (tests/faults/citime_record.tcl)
     set d [t::scratch citime_faults]
+    # the controls: the record as committed and a run of exactly the limit
+    # (written by the faults' own script, tests/faults/citime_record.tcl,
+    # with the value at the limit: no fault)
+    t::sh tclsh $root/tests/faults/citime_record.tcl $root/reports/citime.md $d/at_limit.md {.ci/run wall time} "2400 s (40.0 min)"
+    set cases [list committed $rec at_limit [t::read $d/at_limit.md] empty "" none <none>]
+    # the planted faults
     foreach {n f} {past ci_past one_test_failed ci_test_failed stage_failed ci_stage_failed
                    eight_cores ci_eight_cores two_of_eight ci_two_of_eight no_tests ci_no_tests
                    garbled_time ci_garbled_time garbled_results ci_garbled_results cut ci_cut} {

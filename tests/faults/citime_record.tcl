@@ -5,7 +5,9 @@
 # 40-minute limit, give it a failed test or stage, more cores, no tests, or
 # a value no reader can parse.
 # Must be caught by the goal ci_time (reports/goals.tcl goals::citime):
-# judged not met, or refused as not measured.
+# judged not met, or refused as not measured.  (tests/citime.test.tcl also
+# writes its must-pass control with this script: the wall time at exactly
+# the limit, which is no fault.)
 source [file dirname [info script]]/text.tcl
 lassign [text::args 2 "ROW VALUE | cut ROW"] row value
 set t [text::read]

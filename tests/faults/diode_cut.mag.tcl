@@ -7,8 +7,4 @@
 # pfet and the cell still converts (measured at tt, and at tt and ss -40 C
 # with VDDL 0.8 V).
 lassign [lsdiode::_place $params] W specs
-set d [dict get $specs D3]
-set x0 [dict get $d x0]
-set x1 [stage::col_x $d 1]
-paint::box [expr {$x0 + $padhw}] [expr {$pady - $hl}] [expr {$x1 - $hl}] [expr {$pady + $hl}]
-erase locali
+fault_cut_gate_tie [dict get $specs D3]

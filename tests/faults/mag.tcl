@@ -12,7 +12,8 @@
 # bary, pady (the plan's bar and pad rows), padhw (half a contact pad),
 # and for a chain (inv, buf, clk cells) info, the placement of its stages
 # (chain::_place).  It calls `fault_fail MESSAGE` when the cell has no
-# place for the damage.
+# place for the damage, `fault_cut_gate_tie SPEC` to cut a stage's gate
+# pad from its first drain column.
 
 set root $fault_root
 source $root/tech/template.tcl
@@ -43,6 +44,15 @@ set padhw [expr {$hl + [tpl::get rule li_enc2]}]
 set topo  [cells::get $cell topology]
 if {$topo eq "chain"} {
     lassign [chain::_place [cells::get $cell stages] $params] W info
+}
+
+# erase the li1 along pad_y from stage spec's gate pad to its first drain
+# column: the tie of a diode-connected device's gate to its drain
+proc fault_cut_gate_tie {spec} {
+    set x0 [dict get $spec x0]
+    set x1 [stage::col_x $spec 1]
+    paint::box [expr {$x0 + $::padhw}] [expr {$::pady - $::hl}] [expr {$x1 - $::hl}] [expr {$::pady + $::hl}]
+    erase locali
 }
 
 if {[catch {source $fault_file} err]} {

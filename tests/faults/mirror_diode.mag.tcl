@@ -5,8 +5,4 @@
 # on its drain.
 # Must be caught by LVS (checks/lvs.tcl).
 lassign [lsmirror::_place $params] W specs
-set sD [dict get $specs D]
-set x0 [dict get $sD x0]
-set x1 [stage::col_x $sD 1]
-paint::box [expr {$x0 + $padhw}] [expr {$pady - $hl}] [expr {$x1 - $hl}] [expr {$pady + $hl}]
-erase locali
+fault_cut_gate_tie [dict get $specs D]
