@@ -100,14 +100,17 @@ $(B)/drc/vt.ok: $(B)/cells.ok checks/vt.tcl checks/vt.drc $(TECH_SRC)
 	@touch $@
 
 # 4. LVS against the schematics in cdl/ (written in this repository, not
-#    derived from the layout)
+#    derived from the layout): netgen compares each cell (checks/lvs.tcl),
+#    then checks/lvsjudge.tcl reads every report whole and holds each
+#    .subckt line to the port order the library states; one cell that
+#    fails fails the stage, named
 lvs: $(B)/lvs_out/lvs.ok
 	$(stage_done)
-$(B)/lvs_out/lvs.ok: $(B)/cells.ok checks/lvs.tcl $(CDL)
+$(B)/lvs_out/lvs.ok: $(B)/cells.ok checks/lvs.tcl checks/lvsjudge.tcl checks/lvslib.tcl $(CDL)
 	@mkdir -p $(B)/lvs_out
 	$(NETGEN) source checks/lvs.tcl > $(B)/lvs.log 2>&1 || { tail $(B)/lvs.log; exit 1; }
 	@grep '^lvs:' $(B)/lvs.log
-	@! grep -q FAIL $(B)/lvs_out/summary.txt || { grep FAIL $(B)/lvs_out/summary.txt; exit 1; }
+	$(TCLSH) checks/lvsjudge.tcl
 	@touch $@
 
 # 5. post-layout simulation against the Verilog model, after R and C

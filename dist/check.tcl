@@ -8,7 +8,11 @@
 #   - netgen reads cdl/trimsizer.cdl, it has a .SUBCKT for every macro, no
 #     placeholder is left, and each macro's schematic matches Magic's LVS
 #     extraction of the cell it is drawn as (build/lvs), uniquely, without
-#     property errors;
+#     property errors (netgen's report read whole, lvslib::report);
+#   - each macro's .SUBCKT line in cdl/trimsizer.cdl and in
+#     spice/<macro>.spice lists its ports in the order the library states
+#     for the cell it is drawn as (lvslib::port_order): a user instantiates
+#     them by position;
 #   - every macro has spice/<macro>.spice; LICENSE, verilog, orfs/config.mk
 #     (its ADDITIONAL_* files exist in the folder) are there.
 #   tclsh dist/check.tcl <dist folder>
@@ -110,8 +114,6 @@ puts $f "puts \"CELLS \[cells list \$s\]\""
 foreach {m sp drawn} $pairs {
     puts $f "set l \[readnet spice $sp\]"
     puts $f "lvs \[list \$l $drawn\] \[list \$s $m\] $::env(PDK_ROOT)/sky130A/libs.tech/netgen/sky130A_setup.tcl $tmp/$m.out"
-    puts $f "set o \[open $tmp/$m.out\]; set t \[read \$o\]; close \$o"
-    puts $f "puts \"LVS $m \[list \[lvslib::verdict \$t\]\]\""
 }
 close $f
 catch {exec netgen -batch source $tmp/lvs.tcl 2>@1} nout
@@ -122,11 +124,12 @@ foreach m $macros {
     if {$m ni $listed} { bad "cdl/trimsizer.cdl: netgen finds no subcircuit $m" }
 }
 foreach {m sp drawn} $pairs {
-    if {![regexp -line "^LVS $m \{(.*)\}$" $nout -> why] && ![regexp -line "^LVS $m (.*)$" $nout -> why]} {
-        bad "cdl/trimsizer.cdl: $m: netgen gave no LVS result"
-    } elseif {$why ne ""} {
-        bad "cdl/trimsizer.cdl: $m against [file tail $sp]: $why"
-    }
+    # netgen's report of the macro, read whole (a missing one fails too)
+    set why [lvslib::report $tmp/$m.out [list $drawn $m] [lvslib::ports $drawn]]
+    if {[llength $why]} { bad "cdl/trimsizer.cdl: $m against [file tail $sp]: [join $why {; }]" }
+    # the port order a user instantiates by
+    set p [lvslib::port_order $drawn [list cdl/trimsizer.cdl $d/cdl/trimsizer.cdl spice/$m.spice $d/spice/$m.spice] $m]
+    if {$p ne ""} { bad $p }
 }
 file delete -force $tmp
 

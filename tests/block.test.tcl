@@ -133,6 +133,8 @@ test block_drc_zero_both_tools {
 test block_lvs_unique_match {
     set why [blk::lvs_problem $blk::B]
     t::assert {$why eq ""} "block LVS: $why ($blk::B/lvs.out)"
+    # and the gate's own verdict (the report read whole, the port order)
+    t::assert {[t::read [blk::need $blk::B/lvs.txt]] ne "" && [string match "result PASS\n*" [t::read $blk::B/lvs.txt]]} "block LVS: [t::read $blk::B/lvs.txt]"
     # every cell of ours was compared with its CDL as a subcircuit
     set text [t::read $blk::B/lvs.out]
     foreach c [cells::names] {
@@ -161,6 +163,25 @@ test block_lvs_catches_unjoined_vddl_straps {
     blk::run_in $d netgen -batch source $::root/block/lvs.tcl
     set why [blk::lvs_problem $d/block]
     t::assert {$why ne ""} "LVS passed a block whose converter straps are not joined to VDDL"
+}
+
+# one of our cells' schematics with two ports swapped in its .SUBCKT line
+# (the fault block_ports_swap, in a copy of cdl/ the block's LVS reads):
+# netgen, pairing pins by name, still matches; the block's LVS fails on
+# the port order, naming the cell and both orders.  The control: the same
+# copy with cdl/ as committed passes.
+test block_lvs_catches_ports_swapped_in_a_schematic {
+    set d [blk::copy block_ports {block_lvs.v lvs}]
+    set c trimsizer__buf_4
+    blk::run_in $d netgen -batch source $::root/block/lvs.tcl
+    t::assert {[string match "result PASS\n*" [t::read $d/block/lvs.txt]]} "the undamaged copy fails: [t::read $d/block/lvs.txt]"
+    file mkdir $d/cdl
+    foreach f [glob $::root/cdl/*.cdl] { file copy $f $d/cdl/ }
+    fault::plant block_ports_swap $d/cdl/$c.cdl -in $::root/cdl/$c.cdl
+    blk::run_in $d env TS_CDL=$d/cdl netgen -batch source $::root/block/lvs.tcl
+    set r [t::read $d/block/lvs.txt]
+    t::assert {[regexp "(?n)^result FAIL port order of $c: the schematic \\S+ has \\(X A VPWR VGND VPB VNB\\), the library states \\(A X VPWR VGND VPB VNB\\)$" $r]} "the block's LVS did not fail on the port order of $c alone: $r"
+    t::assert {[blk::lvs_problem $d/block] eq ""} "netgen's report fails too: [blk::lvs_problem $d/block]"
 }
 
 # a converter moved into the well gap (the fault block_well_gap: its VDDH

@@ -61,6 +61,12 @@ test dist_check_fails_on_cdl_width_unlike_layout {
     dist::must_fail dist_cdl_width cdl/trimsizer.cdl "trimsizer__lsdcvs_2 against"
 }
 
+# two ports of a macro swapped in the folder's CDL: netgen still matches
+# by name; the check fails on the port order a user instantiates by
+test dist_check_fails_on_cdl_ports_swapped {
+    dist::must_fail dist_cdl_ports_swap cdl/trimsizer.cdl "port order of trimsizer__inv_2_1v26: cdl/trimsizer.cdl has (Y A VPWR VGND VPB VNB), the library states (A Y VPWR VGND VPB VNB)"
+}
+
 test dist_check_fails_on_dont_use_without_reason {
     dist::must_fail dist_dontuse_no_reason orfs/config.mk "DONT_USE sky130_fd_sc_hs__clkbuf_* without its reason"
 }

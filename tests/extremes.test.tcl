@@ -83,6 +83,7 @@ test generator_extremes_drc_and_lvs_clean {
     unset env(TS_MAGDIR)
     set env(TS_LAYOUT) $d/build/lvs; set env(TS_OUT) $d/lvs
     t::sh netgen -batch source $root/checks/lvs.tcl
+    t::sh -status st tclsh $root/checks/lvsjudge.tcl
     unset env(TS_BUILD) env(TS_SIZING) env(TS_CELLS) env(TS_LAYOUT) env(TS_OUT)
     set kl $::env(PDK_ROOT)/sky130A/libs.tech/klayout/drc/sky130A_mr.drc
     t::sh sh -c "cd $d/drc && klayout -b -r $kl -rd input=arrangements.gds -rd top_cell=arrangements -rd report=kl.lyrdb -rd feol=1 -rd beol=1 -rd offgrid=1 -rd floating_met=1 -rd thr=2 > kl.log 2>&1"

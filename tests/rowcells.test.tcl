@@ -46,9 +46,10 @@ test lvs_catches_a_width_mismatch {
     set d [t::scratch lvs_width]
     set c trimsizer__inv_2
     set tree [fault::plant lvs_width $d/tree]
-    set env(TS_CELLS) $c; set env(TS_SIZING) $tree/sizing; set env(TS_OUT) $d/out
-    t::sh netgen -batch source checks/lvs.tcl
-    unset env(TS_CELLS) env(TS_SIZING) env(TS_OUT)
+    set e [list TS_CELLS=$c TS_SIZING=$tree/sizing TS_OUT=$d/out]
+    t::sh env {*}$e netgen -batch source checks/lvs.tcl
+    t::sh -status st env {*}$e tclsh checks/lvsjudge.tcl
+    t::assert {$st == 1} "the LVS stage passed a 0.2 um width mismatch"
     set r [t::read $d/out/summary.txt]
     t::assert {[regexp "$c FAIL .*property errors" $r]} "a 0.2 um width mismatch was not caught: $r"
 }
@@ -136,16 +137,20 @@ proc rc::damage {cell name} {
     t::assert {[lindex [dict get [fault::row $name] args] 0] eq $cell} "tests/faults/list.tcl: $name is not planted into $cell"
     return [fault::plant $name $d/copy]
 }
+# LVS of the copy's extraction (checks/lvs.tcl, then the judge
+# checks/lvsjudge.tcl): its summary
 proc rc::damage_lvs {cell d} {
-    set ::env(TS_CELLS) $cell; set ::env(TS_LAYOUT) $d/lvs; set ::env(TS_OUT) $d/lvs_out
-    t::sh netgen -batch source $::root/checks/lvs.tcl
-    unset ::env(TS_CELLS) ::env(TS_LAYOUT) ::env(TS_OUT)
+    set e [list TS_CELLS=$cell TS_LAYOUT=$d/lvs TS_OUT=$d/lvs_out]
+    t::sh env {*}$e netgen -batch source $::root/checks/lvs.tcl
+    t::sh -status st env {*}$e tclsh $::root/checks/lvsjudge.tcl
     return [t::read $d/lvs_out/summary.txt]
 }
-# both DRC tools on the copy: the cell between taps and in the abutment
-# array (checks/arrange.tcl), {magic klayout} counts
-proc rc::damage_drc {cell d} {
-    set ::env(TS_CELLS) $cell; set ::env(TS_MAGDIR) $d; set ::env(TS_OUT) $d/drc
+# both DRC tools on the copy (its .mag cells in d, or in magdir): the cell
+# between taps and in the abutment array (checks/arrange.tcl), written to
+# d/drc; {magic klayout} counts
+proc rc::damage_drc {cell d {magdir ""}} {
+    if {$magdir eq ""} { set magdir $d }
+    set ::env(TS_CELLS) $cell; set ::env(TS_MAGDIR) $magdir; set ::env(TS_OUT) $d/drc
     t::sh {*}$t::magic $::root/checks/arrange.tcl < /dev/null
     unset ::env(TS_CELLS) ::env(TS_MAGDIR) ::env(TS_OUT)
     set m [dict get [rc::magic_counts $d/drc/magic.txt] total]

@@ -87,6 +87,72 @@ set fault::rows {
         check "LVS (checks/lvs.tcl: property errors)"
         test lvs_catches_a_width_mismatch
     }
+    lvs_ports_row_signal {
+        file cdl_ports_swap.tcl  args {trimsizer__inv_2 A Y}
+        into "a copy of cdl/trimsizer__inv_2.cdl (.SUBCKT line: Y before A)"
+        check "LVS alone (checks/lvsjudge.tcl: port order); netgen's report, DRC and the benches pass it"
+        test lvs_fails_ports_swapped_row_signal
+    }
+    lvs_ports_row_supply {
+        file cdl_ports_swap.tcl  args {trimsizer__inv_2 VPWR VPB}
+        into "a copy of cdl/trimsizer__inv_2.cdl (.SUBCKT line: VPB and VPWR exchanged)"
+        check "LVS alone (checks/lvsjudge.tcl: port order); netgen's report, DRC and the benches pass it"
+        test lvs_fails_ports_swapped_row_supply
+    }
+    lvs_ports_ls_signal {
+        file cdl_ports_swap.tcl  args {trimsizer__lsdcvs_1 A X}
+        into "a copy of cdl/trimsizer__lsdcvs_1.cdl (.SUBCKT line: X before A)"
+        check "LVS alone (checks/lvsjudge.tcl: port order); netgen's report, DRC and the benches pass it"
+        test lvs_fails_ports_swapped_ls_signal
+    }
+    lvs_ports_ls_supply {
+        file cdl_ports_swap.tcl  args {trimsizer__lsdcvs_1 VDDL VPWR}
+        into "a copy of cdl/trimsizer__lsdcvs_1.cdl (.SUBCKT line: VDDL and VPWR exchanged)"
+        check "LVS alone (checks/lvsjudge.tcl: port order); netgen's report, DRC and the benches pass it"
+        test lvs_fails_ports_swapped_ls_supply
+    }
+    lvs_w_wide {
+        file cdl_device.tcl  args {trimsizer__inv_2 XMN W 1.285}
+        into "a copy of cdl/trimsizer__inv_2.cdl (XMN W 1.285 um, built 1.27: +1.2 %, past the kit's 1 %)"
+        check "LVS alone (checks/lvsjudge.tcl: property errors); DRC and the benches pass it"
+        test lvs_fails_width_just_past_tolerance_wider
+    }
+    lvs_w_narrow {
+        file cdl_device.tcl  args {trimsizer__inv_2 XMN W 1.255}
+        into "a copy of cdl/trimsizer__inv_2.cdl (XMN W 1.255 um, built 1.27: -1.2 %)"
+        check "LVS alone (checks/lvsjudge.tcl: property errors); DRC and the benches pass it"
+        test lvs_fails_width_just_past_tolerance_narrower
+    }
+    lvs_l_long {
+        file cdl_device.tcl  args {trimsizer__lsdcvs_1 XMNI L 0.152}
+        into "a copy of cdl/trimsizer__lsdcvs_1.cdl (XMNI L 0.152 um, built 0.15: +1.3 %)"
+        check "LVS alone (checks/lvsjudge.tcl: property errors); DRC and the benches pass it"
+        test lvs_fails_length_just_past_tolerance_longer
+    }
+    lvs_l_short {
+        file cdl_device.tcl  args {trimsizer__lsdcvs_1 XMNI L 0.148}
+        into "a copy of cdl/trimsizer__lsdcvs_1.cdl (XMNI L 0.148 um, built 0.15: -1.3 %)"
+        check "LVS alone (checks/lvsjudge.tcl: property errors); DRC and the benches pass it"
+        test lvs_fails_length_just_past_tolerance_shorter
+    }
+    lvs_report_cut {
+        file lvs_report_cut.tcl  args {}
+        into "a copy of netgen's LVS report of trimsizer__inv_2 (its second half gone)"
+        check "the LVS verdict (checks/lvsjudge.tcl: cut short)"
+        test lvs_fails_on_a_report_cut_short
+    }
+    lvs_report_garbled {
+        file lvs_report_garbled.tcl  args {}
+        into "a copy of netgen's LVS report of trimsizer__inv_2 (its middle third XORed with 0x5a)"
+        check "the LVS verdict (checks/lvsjudge.tcl: unparsed lines)"
+        test lvs_fails_on_a_garbled_report
+    }
+    block_ports_swap {
+        file cdl_ports_swap.tcl  args {trimsizer__buf_4 A X}
+        into "a copy of cdl/trimsizer__buf_4.cdl that the block's LVS reads (.SUBCKT line: X before A)"
+        check "the block's LVS (block/lvs.tcl: port order); netgen's report passes it"
+        test block_lvs_catches_ports_swapped_in_a_schematic
+    }
     cdl_unknown_width {
         file cdl_unknown_width.patch  args {}
         into "cdl/trimsizer__inv_1.cdl (a width the topology lacks)"
@@ -238,6 +304,12 @@ set fault::rows {
         into "the dist folder's cdl/trimsizer.cdl (XMN4 of trimsizer__lsdcvs_2)"
         check "the dist check (dist/check.tcl)"
         test dist_check_fails_on_cdl_width_unlike_layout
+    }
+    dist_cdl_ports_swap {
+        file cdl_ports_swap.tcl  args {trimsizer__inv_2_1v26 A Y}
+        into "the dist folder's cdl/trimsizer.cdl (.SUBCKT trimsizer__inv_2_1v26: Y before A)"
+        check "the dist check (dist/check.tcl: port order)"
+        test dist_check_fails_on_cdl_ports_swapped
     }
     dist_dontuse_no_reason {
         file dist_dontuse_no_reason.tcl  args {}

@@ -67,6 +67,20 @@ CI and sign-off
   the abutment array of the cells it is given, and the copy check takes
   kit cells only as the fault `kit_copy` writes them, under names of ours.
   `make test` installs Debian's `patch` when missing.
+- LVS as a gate of its own: netgen (`checks/lvs.tcl`) writes each cell's
+  report, `checks/lvsjudge.tcl` judges it, and one failing cell fails the
+  stage, named. Every `.subckt` line of a cell (its schematic, its
+  extraction; each of ours in the block's and ORFS's LVS; every macro of the
+  dist folder's CDL and SPICE) must list the ports in the one order the
+  library states (the cell list's, its Verilog module's): netgen pairs pins
+  by name and passed a schematic with two ports swapped. A netgen report
+  that is missing, empty, cut short or garbled, or holds a line of a form
+  netgen does not write for a match, fails. Faults in the list: ports
+  swapped (a signal and a supply pair, in a row cell and in a converter),
+  one device's W 1.2 % wider and narrower and one L 1.3 % longer and
+  shorter than built (the kit's netgen setup allows 1 %), each caught by
+  LVS alone, beside controls changed by 0.8 % that pass; the report cut
+  and garbled; ports swapped at the block and in the dist CDL.
 - One ngspice session (one thread, its own run folder) per cell and corner,
   one make job each; jobs default to the core count (`nproc`).
 - The loop takes an evaluation budget (`loop/size.tcl -budget N`),

@@ -190,7 +190,7 @@ at every resistance tried). So drive a pass-gate converter from
 | `platform` | read the sky130hs tech LEF, LEF, tracks and GDS back into the template's `platform` section; a mismatch stops the build | `build/tech/` |
 | `cells` | paint, save, GDS and extract (parasitic R and C; C only beside it) every cell in one Magic session | `build/{mag,gds,geom,lvs,pex,pexc,pexrc}/` |
 | `drc` | Magic `drc(full)` on flattened copies and the kit's KLayout deck (`feol beol offgrid floating_met` on; a run that checked fewer than 50 rules fails) on every cell between two hs `tapvpwrvgnd_1` and on a two-row abutment array (second row flipped, hs peer cells in the row); the Vt implant over every gate of the GDS against its device's flavour in the extraction (`checks/vt.tcl`, `checks/vt.drc`) | `build/drc/` |
-| `lvs` | netgen against `cdl/` (schematics written in this repository, not derived from the layout) (unique match and no property errors) | `build/lvs_out/` |
+| `lvs` | netgen against `cdl/` (schematics written in this repository, not derived from the layout), then `checks/lvsjudge.tcl`: each report read whole (unique match, no property errors) and each `.subckt` line held to the library's port order (section LVS) | `build/lvs_out/` |
 | `sim` | ngspice on the Magic extraction with parasitic R and C, against the Verilog model: every cell at the CI corners of `char/corners.tcl` (above), one session and job per cell and corner; row cells also at tt with input slews of 70 and 300 ps into 10 fF, FO4 and FO16, beside their sky130hs peers extracted the same way; the C-only view at tt (for `reports/extraction.md`); the kit level shifter from its netlist and from an extraction of its GDS; the well-plan measurement | `build/sim/`, `build/kitls/` |
 | `xor` | KLayout XOR of diff, poly, li1, met1 against every same-function kit cell (sky130hs; the kit's level shifters for the converters) | `build/xor/` |
 | `views` | LEF (with antenna areas), the tt Liberty (three ngspice sessions per cell, each cell a job of its own under `make -j`), Verilog; LEF pins checked against the layout; `make libcheck` (part of `views`) re-simulates the committed tt Liberty at three points off the index per cell, the tests compare | `build/views/`; `make update-views datasheets` copies them to `lib/`, `docs/cells/` |
@@ -216,6 +216,42 @@ Every target runs the machine's core count of parallel jobs (`nproc`, printed
 first) unless `make -jN` names them; every ngspice session runs one thread
 (a `.spiceinit` in its own run folder), and each holds one cell at one corner,
 so the results do not depend on the job count.
+
+## LVS
+
+`make lvs` runs netgen (`checks/lvs.tcl`) on every cell: its extraction
+(`build/lvs/<cell>.spice`) against its schematic (`cdl/<cell>.cdl`, widths
+filled from `sizing/`, never from the layout), with the kit's netgen setup
+(`$PDK_ROOT/sky130A/libs.tech/netgen/sky130A_setup.tcl`). Then
+`checks/lvsjudge.tcl` gives each cell its verdict (`build/lvs_out/summary.txt`);
+one cell that fails fails the stage, and the stage names it.
+
+- **Tolerance.** The kit's setup lets W and L of every MOS device (nfet and
+  pfet, every flavour we use) differ by 1 % between layout and schematic
+  (`property ... tolerance {w 0.01} {l 0.01}`; netgen measures the
+  difference over the mean of the two values). We use it as set, loosened
+  nowhere. The tests plant one device just past it in each direction (W of
+  `trimsizer__inv_2`'s nfet +1.2 % and -1.2 %, L of `trimsizer__lsdcvs_1`'s
+  input nfet +1.3 % and -1.3 %): LVS fails each with a property error on that
+  device; the same device changed by 0.8 % passes (`tests/lvs.test.tcl`).
+- **Port order.** netgen pairs the pins of two subcircuits by name, so a
+  schematic whose `.subckt` line lists the ports in another order still
+  "matches". A netlist that instantiates the cell by position (a block's
+  netlist, the dist folder's CDL, a SPICE testbench) would then join the
+  wrong nets. So every `.subckt` line of a cell must list its ports in the
+  one order the library states: the cell list's (`gen/cells.tcl`, `roles`),
+  input, output, then `VDDL` (converters), `VPWR VGND VPB VNB`. That is the
+  port order of its Verilog module; its LEF macro and Liberty cell hold the
+  same pins (in the kit's own arrangement, which carries no position). The
+  judge compares the schematic's and the extraction's lines with it and
+  fails a cell whose lines differ, naming the cell and both orders. The
+  block's LVS (`block/lvs.tcl`, also ORFS's gcd) does the same for each of
+  our cells it holds, and `dist/check.tcl` for every macro of the dist
+  folder's CDL and SPICE.
+- **A report it cannot read is no pass.** A report that is missing, empty,
+  cut short (no final result, or not its closing line) or garbled (a line
+  of a form netgen does not write for a match) fails the cell; so does a
+  top-cell summary or pin table that is missing or unequal.
 
 ## Repository
 
@@ -264,13 +300,15 @@ so the results do not depend on the job count.
 - `cdl/`: schematics written in this repository (not derived from the layout); their widths, lengths and flavours are the
   sizing parameters in braces, filled in by `checks/lvslib.tcl` (never from
   the layout; a brace that names no width, length or flavour of the
-  topology's table is refused).
+  topology's table is refused). Each `.subckt` line lists the ports in the
+  library's one order (section LVS).
 - `sim/`: the bench (`bench.tcl`: one ngspice session, every vector and measure,
   5 and 10 fF, only the FET model files of a corner loaded in place, the
   matrix solver by kind of cell), the post-layout checks, the converters'
   input drive, the VDDL sweep, the kit level shifter, the well plan.
 - `loop/`: the sizing loop (`weights.tcl` is its one table). `char/`: view
-  writers and the characterisation. `checks/`: DRC, LVS, XOR and the
+  writers and the characterisation. `checks/`: DRC, LVS (`lvs.tcl` runs
+  netgen, `lvsjudge.tcl` judges, `lvslib.tcl` their shared reading), XOR and the
   sign-off gate (`signoff.tcl`: each cell's digest of its inputs
   against `reports/signoff.md`, which `reports/signoff.tcl` writes).
   `block/`: the routed block. `tests/`: the tests; `tests/cases/` inputs the
@@ -634,6 +672,17 @@ by `tclsh tests/faults/readme.tcl -write` from that list.
 | mirror_diode | mirror_diode.mag.tcl | the layout of trimsizer__lsmirror_1 (MP2's diode connection) | LVS (checks/lvs.tcl) | damage_mirror_diode_cut_caught_by_lvs |
 | lvtn_whole | lvtn_whole.mag.tcl | the layout of trimsizer__lsdcvs_2 as tests/cases/flavours sizes it (lvtn band whole) | the Vt implant check (checks/vt.tcl) | vt_implant_over_a_standard_nfet_is_caught |
 | lvs_width | lvs_width.patch | sizing/trimsizer__inv_2.tcl (wn1 +0.2 um; layout as built) | LVS (checks/lvs.tcl: property errors) | lvs_catches_a_width_mismatch |
+| lvs_ports_row_signal | cdl_ports_swap.tcl | a copy of cdl/trimsizer__inv_2.cdl (.SUBCKT line: Y before A) | LVS alone (checks/lvsjudge.tcl: port order); netgen's report, DRC and the benches pass it | lvs_fails_ports_swapped_row_signal |
+| lvs_ports_row_supply | cdl_ports_swap.tcl | a copy of cdl/trimsizer__inv_2.cdl (.SUBCKT line: VPB and VPWR exchanged) | LVS alone (checks/lvsjudge.tcl: port order); netgen's report, DRC and the benches pass it | lvs_fails_ports_swapped_row_supply |
+| lvs_ports_ls_signal | cdl_ports_swap.tcl | a copy of cdl/trimsizer__lsdcvs_1.cdl (.SUBCKT line: X before A) | LVS alone (checks/lvsjudge.tcl: port order); netgen's report, DRC and the benches pass it | lvs_fails_ports_swapped_ls_signal |
+| lvs_ports_ls_supply | cdl_ports_swap.tcl | a copy of cdl/trimsizer__lsdcvs_1.cdl (.SUBCKT line: VDDL and VPWR exchanged) | LVS alone (checks/lvsjudge.tcl: port order); netgen's report, DRC and the benches pass it | lvs_fails_ports_swapped_ls_supply |
+| lvs_w_wide | cdl_device.tcl | a copy of cdl/trimsizer__inv_2.cdl (XMN W 1.285 um, built 1.27: +1.2 %, past the kit's 1 %) | LVS alone (checks/lvsjudge.tcl: property errors); DRC and the benches pass it | lvs_fails_width_just_past_tolerance_wider |
+| lvs_w_narrow | cdl_device.tcl | a copy of cdl/trimsizer__inv_2.cdl (XMN W 1.255 um, built 1.27: -1.2 %) | LVS alone (checks/lvsjudge.tcl: property errors); DRC and the benches pass it | lvs_fails_width_just_past_tolerance_narrower |
+| lvs_l_long | cdl_device.tcl | a copy of cdl/trimsizer__lsdcvs_1.cdl (XMNI L 0.152 um, built 0.15: +1.3 %) | LVS alone (checks/lvsjudge.tcl: property errors); DRC and the benches pass it | lvs_fails_length_just_past_tolerance_longer |
+| lvs_l_short | cdl_device.tcl | a copy of cdl/trimsizer__lsdcvs_1.cdl (XMNI L 0.148 um, built 0.15: -1.3 %) | LVS alone (checks/lvsjudge.tcl: property errors); DRC and the benches pass it | lvs_fails_length_just_past_tolerance_shorter |
+| lvs_report_cut | lvs_report_cut.tcl | a copy of netgen's LVS report of trimsizer__inv_2 (its second half gone) | the LVS verdict (checks/lvsjudge.tcl: cut short) | lvs_fails_on_a_report_cut_short |
+| lvs_report_garbled | lvs_report_garbled.tcl | a copy of netgen's LVS report of trimsizer__inv_2 (its middle third XORed with 0x5a) | the LVS verdict (checks/lvsjudge.tcl: unparsed lines) | lvs_fails_on_a_garbled_report |
+| block_ports_swap | cdl_ports_swap.tcl | a copy of cdl/trimsizer__buf_4.cdl that the block's LVS reads (.SUBCKT line: X before A) | the block's LVS (block/lvs.tcl: port order); netgen's report passes it | block_lvs_catches_ports_swapped_in_a_schematic |
 | cdl_unknown_width | cdl_unknown_width.patch | cdl/trimsizer__inv_1.cdl (a width the topology lacks) | the CDL filler (checks/lvslib.tcl) | cdl_placeholder_outside_the_parameter_table_is_refused |
 | sizing_below_min | sizing_below_min.patch | sizing/trimsizer__inv_1.tcl (wn1 0.4, below 0.42 um) | the generator's check (gen/build.tcl) | loop_result_edited_below_minimum_is_refused |
 | template_nwell_y1 | template_nwell_y1.patch | tech/template.tcl (nwell_y1 1.66 to 1.70 um) | the platform check (tech/platform.tcl) | platform_mismatch_named |
@@ -659,6 +708,7 @@ by `tclsh tests/faults/readme.tcl -write` from that list.
 | dist_lef_size | dist_lef_size.tcl | the dist folder's lef/trimsizer.lef (trimsizer__inv_2's SIZE) | the dist check (dist/check.tcl) | dist_check_fails_on_lef_size_unlike_gds |
 | dist_lib_missing_cell | dist_lib_missing_cell.tcl | the dist folder's lib/trimsizer__ss_100C_1v60.lib (a cell renamed) | the dist check (dist/check.tcl) | dist_check_fails_on_liberty_missing_a_cell |
 | dist_cdl_width | dist_cdl_width.tcl | the dist folder's cdl/trimsizer.cdl (XMN4 of trimsizer__lsdcvs_2) | the dist check (dist/check.tcl) | dist_check_fails_on_cdl_width_unlike_layout |
+| dist_cdl_ports_swap | cdl_ports_swap.tcl | the dist folder's cdl/trimsizer.cdl (.SUBCKT trimsizer__inv_2_1v26: Y before A) | the dist check (dist/check.tcl: port order) | dist_check_fails_on_cdl_ports_swapped |
 | dist_dontuse_no_reason | dist_dontuse_no_reason.tcl | the dist folder's orfs/config.mk (a DONT_USE's reason) | the dist check (dist/check.tcl) | dist_check_fails_on_dont_use_without_reason |
 | signoff_digest | signoff_record.tcl | reports/signoff.md (trimsizer__buf_4's pex digest) | the sign-off gate (checks/signoff.tcl) | signoff_gate_fails_on_one_changed_digest |
 | signoff_missing | signoff_record.tcl | reports/signoff.md (trimsizer__lsdcvs_2's row) | the sign-off gate (checks/signoff.tcl) | signoff_gate_fails_on_a_cell_missing_from_the_record |
