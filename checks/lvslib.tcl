@@ -160,7 +160,8 @@ proc lvslib::report {path top {ports {}}} {
     if {$tail ne {{Final result: Circuits match uniquely.} .}} {
         lappend why "the netgen report $path is cut short (it does not end with the final result and its closing '.')"
     }
-    # every line, tables read whole: {kind header rows} per table
+    # every line, tables read whole: {kind c1 c2 rows next} per table (c1,
+    # c2 its header's two cells, next the line after it)
     set tables {}
     set bad {}
     set n [llength $lines]
