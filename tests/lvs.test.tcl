@@ -3,8 +3,8 @@
 # netgen tolerance and one just within it, a report that is missing, empty,
 # cut or garbled, and one cell failing among several.  The faults come from
 # tests/faults/ (list.tcl); each is caught by LVS alone: the tests that
-# plant a schematic fault also run DRC and the benches on the cell and show
-# that they pass it.
+# plant a schematic fault also read this build's DRC and bench verdicts on
+# the cell, which the fault cannot reach, and show that they pass it.
 
 source $root/tests/faults/plant.tcl
 source $root/char/corners.tcl
@@ -39,20 +39,26 @@ proc lvst::cdl_with {d name {ctl ""}} {
     return $d/cdl
 }
 
-# DRC (Magic drc(full) and the kit's KLayout deck on the cell between taps
-# and in the abutment array, checks/arrange.tcl) and the post-layout bench
-# at tt and ss (sim/postlayout.tcl) on the cell as built: both must pass
-# it, for they read the layout and its extraction, never the schematic
-proc lvst::drc_and_bench_pass {d cell} {
-    lassign [rc::damage_drc $cell $d $::build/mag] m k
-    t::assert {$m == 0 && $k == 0} "$cell: DRC fails the cell as built (Magic $m, KLayout $k): the fault is not LVS's alone"
-    set kind [cells::get $cell kind]
-    set out [t::sh -status st env TS_CELLS=$cell TS_OUT=$d/sim tclsh $::root/sim/postlayout.tcl $kind tt ss]
-    set chk [t::read $d/sim/${kind}cells.check.txt]
-    foreach corner {tt ss} {
-        t::assert {[regexp "(?n)^$cell $corner PASS$" $chk]} "$cell: the bench fails it at $corner: $chk"
+# DRC and the benches pass a schematic fault: they read the layout and its
+# extraction, never the schematic, and the fault leaves both as built (it
+# lives in a copy of cdl/, which only LVS reads).  So the verdicts this
+# build's DRC and benches gave the cell are theirs on the fault, and are
+# read here rather than run again: Magic drc(full) on the cell between taps
+# and in the abutment array, the kit's KLayout deck (every rule group on),
+# the post-layout bench at every corner CI runs for the cell (tt and ss
+# among them).
+proc lvst::drc_and_bench_pass {cell} {
+    set m [rc::magic_counts $::build/drc/magic.txt]
+    foreach a [list tb_$cell array] {
+        t::assert {[dict exists $m $a] && [dict get $m $a] == 0} "$cell: Magic drc(full) on $a is not clean: the fault is not LVS's alone"
     }
-    t::assert {$st == 0} "$cell: the bench exited $st: $out"
+    set k [t::read $::build/drc/klayout.txt]
+    t::assert {[regexp {(?n)^total 0$} $k] && [regexp {categories (\d+)} $k -> nk] && $nk >= 50} "$cell: the KLayout deck is not clean: $k"
+    set kind [cells::get $cell kind]
+    set lines [regexp -all -inline -line "^$cell \\S+ \\S+.*$" [t::read $::build/sim/${kind}cells.check.txt]]
+    set corners [lmap l $lines {lindex $l 1}]
+    t::assert {"tt" in $corners && "ss" in $corners} "$cell: the bench ran at ($corners), not tt and ss"
+    foreach l $lines { t::assert {[lindex $l 2] eq "PASS"} "$cell: the bench fails it: $l" }
 }
 
 # the tolerance of the kit's netgen setup on W and L of the MOS devices
@@ -165,7 +171,7 @@ proc lvst::ports_swapped {name} {
     t::assert {[regexp "(?n)^$c FAIL port order of $c: the schematic \\S+ has \\($got\\), the library states \\($want\\)$" $s]} "$name: the reason is not the port order alone: $s"
     # netgen alone misses it: its report is a whole, clean match
     t::assert {[lvslib::report $d/lvs_out/$c.out $c $want] eq ""} "$name: netgen's report fails too: [lvslib::report $d/lvs_out/$c.out $c $want]"
-    lvst::drc_and_bench_pass $d $c
+    lvst::drc_and_bench_pass $c
     # the control: the same path with cdl/ as committed
     lassign [lvst::run $d/control $c] st s out
     t::assert {$st == 0 && [regexp "(?n)^$c PASS$" $s]} "$name: the control (cdl/ as committed) fails: $s"
@@ -186,14 +192,11 @@ proc lvst::device_past {name ctl} {
     lassign [dict get [fault::row $name] args] c dev prop val
     set p [string tolower $prop]
     set tol [dict get [lvst::kit_tolerance] $p]
-    # the value as built: the schematic's placeholder filled from the sizing
+    # the value as built: the device in the schematic this build's LVS
+    # filled from the sizing and matched with the layout
     set d [t::scratch $name]
-    set f [open $d/fill.tcl w]
-    puts $f "source $::root/tech/template.tcl; source $::root/gen/cells.tcl; source $::root/checks/lvslib.tcl"
-    puts $f [list lvslib::fill_cdl $::root/cdl/$c.cdl $d/filled.cdl [cells::read_sizing $c $::root/sizing/$c.tcl] $c]
-    close $f
-    t::sh tclsh $d/fill.tcl
-    t::assert {[regexp -line "^$dev \[^\\n\]*\\m$prop=(\[0-9.\]+)" [t::read $d/filled.cdl] -> built]} "$c: no $dev $prop= in the filled schematic"
+    set filled $::build/lvs_out/cdl/$c.cdl
+    t::assert {[regexp -line "^$dev \[^\\n\]*\\m$prop=(\[0-9.\]+)" [t::read $filled] -> built]} "$filled: no $dev $prop="
     # just past: netgen's delta (the difference over the mean) between the
     # tolerance and 1.5 times it; the control within 0.9 times it
     foreach {v lo hi what} [list $val $tol [expr {1.5 * $tol}] "the fault" $ctl 0 [expr {0.9 * $tol}] "the control"] {
@@ -212,7 +215,7 @@ proc lvst::device_past {name ctl} {
     lassign $errs - q v1 v2 dpct cut
     t::assert {$q eq $p && $v1 == $built && $v2 == $val} "$name: the property error is on $q ($v1 against $v2), not $p ($built against $val)"
     t::assert {$dpct > $cut && abs($cut - 100 * $tol) < 1e-9} "$name: delta $dpct %, cutoff $cut % (the kit's [expr {100 * $tol}] %)"
-    lvst::drc_and_bench_pass $d $c
+    lvst::drc_and_bench_pass $c
     # the control, through the same script and the same LVS
     set cdl [lvst::cdl_with $d/control $name [list $c $dev $prop $ctl]]
     lassign [lvst::run $d/control $c $cdl] st s out

@@ -145,12 +145,10 @@ proc rc::damage_lvs {cell d} {
     t::sh -status st env {*}$e tclsh $::root/checks/lvsjudge.tcl
     return [t::read $d/lvs_out/summary.txt]
 }
-# both DRC tools on the copy (its .mag cells in d, or in magdir): the cell
-# between taps and in the abutment array (checks/arrange.tcl), written to
-# d/drc; {magic klayout} counts
-proc rc::damage_drc {cell d {magdir ""}} {
-    if {$magdir eq ""} { set magdir $d }
-    set ::env(TS_CELLS) $cell; set ::env(TS_MAGDIR) $magdir; set ::env(TS_OUT) $d/drc
+# both DRC tools on the copy: the cell between taps and in the abutment
+# array (checks/arrange.tcl), {magic klayout} counts
+proc rc::damage_drc {cell d} {
+    set ::env(TS_CELLS) $cell; set ::env(TS_MAGDIR) $d; set ::env(TS_OUT) $d/drc
     t::sh {*}$t::magic $::root/checks/arrange.tcl < /dev/null
     unset ::env(TS_CELLS) ::env(TS_MAGDIR) ::env(TS_OUT)
     set m [dict get [rc::magic_counts $d/drc/magic.txt] total]
