@@ -1,9 +1,10 @@
 # Characterisation of one cell at one corner in one ngspice session: every
 # point of the 7x7 NLDM grid, the input capacitance and the leakage.  Plain
 # Tcl; the measurement conventions of docs/conventions.md (delay 50%-50%,
-# transition 20-80% of the output swing, ideal ramp input whose 20-80% time is
-# the slew, ideal capacitor load, energy from each supply, leakage
-# subtracted).
+# transition 20-80% of the output swing, ideal capacitor load, energy from
+# each supply, leakage subtracted).  The input is a driven edge whose 20-80%
+# time is the slew (sim::edge, sim/bench.tcl: the shape of a gate's output,
+# not a linear ramp).
 #
 # The deck: one instance per load index, each on its own input source; the
 # input steps through the slew index in turn (a rise and a fall per slew, the
@@ -78,7 +79,7 @@ proc char::supplies {c corner} {
 
 proc char::_n {x} { return [format %.6g $x] }
 
-# Segments of the input: one per slew, {t_rise t_fall t_end ramp} (s),
+# Segments of the input: one per slew, {t_rise t_fall t_end span} (s),
 # after a lead-in cycle at the first slew (the first element), which is not
 # measured: the first measured edge starts from a state the transient
 # itself settled, not from the operating point (whose solution, within
@@ -98,7 +99,8 @@ proc char::segments {c slews corner {lmax1 0} {x 1.0}} {
     set t 0.1e-9
     set out {}
     foreach s [linsert $slews 0 [lindex $slews 0]] {
-        set r [expr {$s * 1e-9 / 0.6}]
+        # the driven edge's whole span (sim::edge_span), not its 20-80 % time
+        set r [sim::edge_span [expr {$s * 1e-9}]]
         set tr $t
         set tf [expr {$tr + $r + $S}]
         set te [expr {$tf + $r + $S}]
@@ -149,10 +151,13 @@ proc char::deck {c corner netlist dir {p 0}} {
     puts $f ".include $netlist"
     puts $f "Vvp vp 0 $vp"
     if {$vl ne ""} { puts $f "Vvl vl 0 $vl" }
+    # each segment a driven rising edge at tr and falling edge at tf, of
+    # its slew (sim::edge_points); the lead-in at the first slew
     set pwl "0 0"
-    foreach sg $all {
+    foreach sg $all s [linsert $slews 0 [lindex $slews 0]] {
         lassign $sg tr tf te r
-        append pwl " [_n $tr] 0 [_n [expr {$tr + $r}]] $vin [_n $tf] $vin [_n [expr {$tf + $r}]] 0"
+        foreach {t v} [sim::edge_points $tr [expr {$s * 1e-9}] 0 $vin rise] { append pwl " [_n $t] [_n $v]" }
+        foreach {t v} [sim::edge_points $tf [expr {$s * 1e-9}] $vin 0 fall] { append pwl " [_n $t] [_n $v]" }
     }
     foreach j $js L $loads {
         puts $f "Va$j a$j 0 pwl($pwl)"
@@ -173,7 +178,7 @@ proc char::deck {c corner netlist dir {p 0}} {
             set of [expr {$inv ? $tr : $tf}]
             set ir [expr {$inv ? "fall" : "rise"}]
             set fin [expr {$inv ? "rise" : "fall"}]
-            # each edge's window: from just before its input ramp to just
+            # each edge's window: from just before its input edge to just
             # before the next one
             set wr0 [expr {$or - 0.05e-9}]; set wr1 [expr {($inv ? $te : $tf) - 0.05e-9}]
             set wf0 [expr {$of - 0.05e-9}]; set wf1 [expr {($inv ? $tf : $te) - 0.05e-9}]
@@ -187,12 +192,6 @@ proc char::deck {c corner netlist dir {p 0}} {
                 if {$vl ne ""} { puts $f ".meas tran ${m}_q${e}_vl integ i(Vl$j) from=[_n $w0] to=[_n $w1]" }
                 # settled by the end of the window
                 puts $f ".meas tran ${m}_end${e} find v(y$j) at=[_n $w1]"
-            }
-            if {$j == [lindex $cap_point 1]} {
-                # energy the input source delivers over each input edge
-                # (input pin internal power, liberty.tcl)
-                puts $f ".meas tran m902_${k}_ein_rise integ par('v(a$j)*i(Va$j)') from=[_n [expr {$tr - 0.05e-9}]] to=[_n [expr {$tf - 0.05e-9}]]"
-                puts $f ".meas tran m902_${k}_ein_fall integ par('v(a$j)*i(Va$j)') from=[_n [expr {$tf - 0.05e-9}]] to=[_n [expr {$te - 0.05e-9}]]"
             }
             if {$k == [lindex $cap_point 0] && $j == [lindex $cap_point 1]} {
                 puts $f ".meas tran m900_0_qin_rise integ i(Va$j) from=[_n [expr {$tr - 0.05e-9}]] to=[_n [expr {$tf - 0.05e-9}]]"
@@ -262,8 +261,6 @@ proc char::_get {raw k c corner} {
 #       leakage taken off, and the load's C V^2 taken off the rising edge)
 #   rise_power_vddl fall_power_vddl (converters: energy from VDDL, pJ)
 #   cap_rise cap_fall cap (pF)
-#   ein_rise ein_fall (pJ per slew: energy the input source delivers over an
-#       input edge, at the load of cap_point)
 #   leak_lo leak_hi (nW, input low / high, all supplies)  leak_lo_vddl
 #   leak_hi_vddl (nW, VDDL alone)
 #   wall_s
@@ -304,15 +301,6 @@ proc char::run {c corner netlist dir} {
     dict set res cap_rise [expr {abs($qr) / $vin * 1e12}]
     dict set res cap_fall [expr {abs($qf) / $vin * 1e12}]
     dict set res cap [expr {(abs($qr) + abs($qf)) / 2.0 / $vin * 1e12}]
-    # energy from the input source per input edge (pJ, positive into the
-    # cell), per slew, at the load of cap_point
-    foreach e {rise fall} {
-        set l {}
-        for {set k 0} {$k < [llength [dict get $idx slew_ns]]} {incr k} {
-            lappend l [expr {-[_get $raw m902_${k}_ein_$e $c $corner] * 1e12}]
-        }
-        dict set res ein_$e $l
-    }
     # the output is high after its rising edge: that window's leakage state
     set st_r [expr {$inv ? "lo" : "hi"}]
     set st_f [expr {$inv ? "hi" : "lo"}]

@@ -31,9 +31,10 @@ namespace eval libcheck {
     # 35, between 0.6 and 1.0 / 35 and 60 (char/char.tcl)
     variable points {{0.045 7} {0.18 30} {0.7 45}}
     # the bench's half period: the corner's settle time (char/corners.tcl)
-    # times this, plus the slowest ramp and 0.5 ns; the bench's energy takes
-    # off a leakage measured just before each input edge, so the output must
-    # have settled far closer than the characterisation's 2 % check
+    # times this, plus the slowest driven edge and 0.5 ns; the bench's
+    # energy takes off a leakage measured just before each input edge, so
+    # the output must have settled far closer than the characterisation's
+    # 2 % check
     variable settle_x 2.0
     # largest time step of the bench (s), as the characterisation's small
     # loads (char::parts)
@@ -80,7 +81,7 @@ proc libcheck::period {kind corner} {
     foreach p $points { set lmax [expr {max($lmax, [lindex $p 1])}]; set smax [expr {max($smax, [lindex $p 0])}] }
     variable settle_x
     set S [expr {$settle_x * $S * max(1.0, $lmax / $char::settle_load1)}]
-    return [expr {2.0 * ($S + $smax * 1e-9 / 0.6 + 0.5e-9)}]
+    return [expr {2.0 * ($S + [sim::edge_span [expr {$smax * 1e-9}]] + 0.5e-9)}]
 }
 
 # Write every deck, run them (two at a time), return the bench figures:
@@ -104,6 +105,8 @@ proc libcheck::simulate {klist dir} {
                 dict set in vin $vin
                 if {$vl ne ""} { dict set in vddl $vl }
                 dict set in slew [expr {$s * 1e-9}]
+                # the characterisation's input: the driven edge (sim::edge)
+                dict set in edge driven
                 set lf [expr {round($l * $d)}]
                 dict set in loads [list $lf $lf]
                 lappend insts $in

@@ -10,6 +10,18 @@
 # Units as the sky130hs Liberty: ns, pF, V, mA, nW; internal power in pJ
 # (pF x V^2) per transition: the energy the supply gives over the output
 # edge, leakage taken off, and the load's C V^2 taken off the rising edge.
+#
+# What each power table holds, and how a flow adds them up (README,
+# "Power"): an output pin's internal_power, one group per supply
+# (related_pg_pin VPWR; a converter's second group VDDL), holds all the
+# energy the cell draws from that supply over an output edge beyond the
+# load's charge; the tool adds the net's switching energy C V^2 / 2 per
+# toggle, from the pin capacitance and the wire, and the leakage.  Input
+# pins carry no internal_power: every cell here has one input and its
+# output switches on every input edge, so the cell's own supplies' energy
+# over an input edge is in the output arcs already, and the energy the
+# driver delivers into the pin is the driver's, booked as the net's
+# switching energy (an input-pin table counted it twice).
 
 set root  [expr {[info exists env(TS_ROOT)] ? $env(TS_ROOT) : [file normalize [file dirname [info script]]/..]}]
 set build [expr {[info exists env(TS_BUILD)] ? $env(TS_BUILD) : "$root/build"}]
@@ -163,20 +175,6 @@ proc lib::cell {o c corner res area} {
         lappend out "$I        related_power_pin : \"VPWR\";"
     }
     lappend out "$I        related_ground_pin : \"VGND\";"
-    # input pin internal power: the energy the input source gives over an
-    # input edge beyond the pin capacitance's C V^2 / 2 (which a tool books
-    # as the net's switching energy), per input transition
-    lappend out "$I        internal_power () \{"
-    lappend out "$I            related_pg_pin : \"[expr {$ls ? "VDDL" : "VPWR"}]\";"
-    set vin [dict get $res vin]
-    foreach g {rise_power fall_power} e {rise fall} sg {-1 1} ck {cap_rise cap_fall} {
-        set h [expr {0.5 * [dict get $res $ck] * $vin * $vin}]
-        lappend out "$I            $g (\"power_inp_[llength [dict get $res slew_ns]]\") \{"
-        lappend out "$I                index_1(\"[list_ t [dict get $res slew_ns]]\");"
-        lappend out "$I                values(\"[list_ e [lmap x [dict get $res ein_$e] {expr {$x + $sg * $h}}]]\");"
-        lappend out "$I            \}"
-    }
-    lappend out "$I        \}"
     lappend out "$I    \}"
     # output
     lappend out "$I    pin (\"$opin\") \{"
@@ -279,10 +277,6 @@ proc lib::write {corner path} {
     lappend o "        variable_2 : total_output_net_capacitance;"
     lappend o "        index_1 (\"$i1\");"
     lappend o "        index_2 (\"$i2\");"
-    lappend o "    \}"
-    lappend o "    power_lut_template (\"power_inp_$ns\") \{"
-    lappend o "        variable_1 : input_transition_time;"
-    lappend o "        index_1 (\"$i1\");"
     lappend o "    \}"
     foreach c $cl {
         set p $::build/char/$corner/$c.tcl

@@ -16,6 +16,8 @@
 # VPWR = VPB is the corner's vdd (char/corners.tcl).
 #   kit      1 when the netlist is the kit's (needs the kit's model names)
 #   slew     (optional) this instance's input slew (s), instead of sim::slew
+#   edge     (optional) ramp (default: linear, the conventions' stimulus) or
+#            driven (sim::edge, the characterisation's stimulus)
 #   loads    (optional) its own loads, a dict tag -> fF (a tag is a number
 #            or lower-case name such as fo4); default every L of sim::loads
 #            under its own name.
@@ -113,6 +115,60 @@ proc sim::solver {cells} {
     return [expr {$out eq "" ? "sparse" : $out}]
 }
 
+# The driven edge: the shape of an input edge as a cell meets it in use, a
+# gate's output (sim/edgeshape.tcl measures it: trimsizer__inv_2 at tt
+# into 40 fF from a 10 ps ramp).  Per sense, {x f ...}: the edge has
+# covered the fraction f of its swing at x times its 20-80 % time after
+# its 50 % crossing.  The edge starts at the first point (f 0.001 taken as
+# 0) and ends at the last (0.999 taken as 1).  Its last fifth creeps: a
+# linear ramp of the same 20-80 % time ends at x 0.833, the rising driven
+# edge at about 2.8.  What the creep costs: a DCVS converter fights its
+# cross-coupled pull-ups until its input is well up, and with a linear
+# ramp the Liberty read lsdcvs_1's energy from VPWR 3.7 % under the same
+# converter driven by trimsizer__inv_2 at 1.26 V (the chain test,
+# sim/chain.tcl).  The characterisation (char/char.tcl) and the Liberty's
+# re-simulation (char/libcheck.tcl, instance key edge) drive with it; the
+# benches of the reports keep the linear ramp of docs/conventions.md.
+namespace eval sim {
+    variable edge_fractions {0.001 0.01 0.02 0.05 0.1 0.2 0.3 0.4 0.5 0.6 0.7 0.8 0.9 0.95 0.98 0.99 0.999}
+    variable edge {
+        rise {-0.653 0.001 -0.642 0.01 -0.631 0.02 -0.595 0.05 -0.535 0.1 -0.411 0.2 -0.281 0.3 -0.145 0.4 0.000 0.5
+            0.160 0.6 0.347 0.7 0.589 0.8 0.971 0.9 1.333 0.95 1.798 0.98 2.146 0.99 3.292 0.999}
+        fall {-0.737 0.001 -0.724 0.01 -0.710 0.02 -0.667 0.05 -0.596 0.1 -0.452 0.2 -0.305 0.3 -0.155 0.4 0.000 0.5
+            0.162 0.6 0.337 0.7 0.548 0.8 0.873 0.9 1.181 0.95 1.575 0.98 1.870 0.99 2.843 0.999}
+    }
+}
+
+# The points {t v ...} of one driven edge from v0 to v1 (sense rise or
+# fall), its 20-80 % time slew (s), starting at t0
+proc sim::edge_points {t0 slew v0 v1 sense} {
+    variable edge
+    if {![dict exists $edge $sense]} { error "sim: no driven edge '$sense' (rise, fall)" }
+    set sh [dict get $edge $sense]
+    set x0 [lindex $sh 0]
+    set n [expr {[llength $sh] / 2}]
+    set out {}
+    set i 0
+    foreach {x f} $sh {
+        if {$i == 0} { set f 0.0 } elseif {$i == $n - 1} { set f 1.0 }
+        lappend out [expr {$t0 + ($x - $x0) * $slew}] [expr {$v0 + $f * ($v1 - $v0)}]
+        incr i
+    }
+    return $out
+}
+
+# The time a driven edge of 20-80 % time slew (s) takes from its first
+# point to its last, the longer of the two senses
+proc sim::edge_span {slew} {
+    variable edge
+    set w 0.0
+    foreach s {rise fall} {
+        set sh [dict get $edge $s]
+        set w [expr {max($w, [lindex $sh end-1] - [lindex $sh 0])}]
+    }
+    return [expr {$w * $slew}]
+}
+
 # Timeline of the stimulus for a period T (s).
 proc sim::timeline {T} {
     variable slew
@@ -169,8 +225,22 @@ proc sim::deck {corner insts dir tag T} {
         set vin [supply $corner [dict get $in vin]]
         set a a$i
         set ramp [expr {[dict exists $in slew] ? [dict get $in slew] / 0.6 : $ramp0}]
-        # input: low, rises at tr, falls at tf
-        puts $f "Va$i $a 0 pwl(0 0 [_num $tr] 0 [_num [expr {$tr + $ramp}]] $vin [_num $tf] $vin [_num [expr {$tf + $ramp}]] 0)"
+        # input: low, rises at tr, falls at tf; a linear ramp, or (edge
+        # driven) the driven edge of the same 20-80 % time
+        set edge [expr {[dict exists $in edge] ? [dict get $in edge] : "ramp"}]
+        switch -- $edge {
+            ramp {
+                puts $f "Va$i $a 0 pwl(0 0 [_num $tr] 0 [_num [expr {$tr + $ramp}]] $vin [_num $tf] $vin [_num [expr {$tf + $ramp}]] 0)"
+            }
+            driven {
+                set pwl "0 0"
+                foreach {t v} [concat [edge_points $tr [expr {0.6 * $ramp}] 0 $vin rise] [edge_points $tf [expr {0.6 * $ramp}] $vin 0 fall]] {
+                    append pwl " [_num $t] [_num $v]"
+                }
+                puts $f "Va$i $a 0 pwl($pwl)"
+            }
+            default { error "sim: instance [dict get $in cell]: no input edge '$edge' (ramp, driven)" }
+        }
         # input charge over each edge (every load's copy shares the source):
         # the input capacitance, Miller effect included
         puts $f ".meas tran m${i}_0_qin_rise integ i(Va$i) from=[_num [expr {$tr - 0.05e-9}]] to=[_num [expr {$tf - 0.05e-9}]]"
