@@ -130,7 +130,7 @@ $(B)/sim/models.txt: lib/trimsizer.v sim/function.tcl
 CHECKS_CI   := $(shell $(TCLSH) char/list.tcl -checks ci)
 CHECKS_SO   := $(shell $(TCLSH) char/list.tcl -checks signoff)
 sim: $(B)/sim/rowcells.ok $(B)/sim/lscells.ok $(B)/sim/wellplan.ok $(B)/kitls/kitls.ok \
-     $(B)/sim/pexc/pexc.ok $(B)/sim/points.ok $(B)/sim/hspeers.ok
+     $(B)/sim/pexc/pexc.ok $(B)/sim/points.ok $(B)/sim/hspeers.ok $(B)/sim/chain/chain.ok
 	$(stage_done)
 # one cell at one corner: build/sim/cell/<corner>/<cell>.tcl
 $(B)/sim/cell/%.tcl: $(SIM_DEPS)
@@ -158,6 +158,17 @@ $(POINTS): $(B)/sim/s%/points.ok: $(B)/sim/rowcells.ok
 # and run on the same bench (tt, 50 ps, 5 and 10 fF)
 $(B)/sim/hspeers.ok: sim/hspeers.tcl sim/kitls_extract.tcl gen/magicrun.tcl sim/bench.tcl sim/function.tcl gen/pexcheck.tcl gen/cells.tcl
 	$(TCLSH) sim/hspeers.tcl
+	@touch $@
+# the chain test: the power OpenSTA reports from the committed Liberty
+# against ngspice on the extraction, one chain per cell family (driver ->
+# cell -> 7 fF), at tt and at the slow corner (sim/chain.tcl); a chain
+# outside its limits is a row of SHORTFALLS.md (goals chain_*), one that
+# cannot be measured stops here
+CHAIN_CORNERS := $(shell $(TCLSH) sim/chain.tcl -corners)
+CHAIN_LIBS    := $(shell $(TCLSH) sim/chain.tcl -libs)
+$(B)/sim/chain/chain.ok: $(B)/cells.ok sim/chain.tcl sim/bench.tcl sim/function.tcl char/corners.tcl gen/cells.tcl \
+		$(B)/sim/models.txt $(CHAIN_LIBS)
+	$(TCLSH) sim/chain.tcl $(CHAIN_CORNERS)
 	@touch $@
 # the well plan's measurement (DCVS: VDDL pfet body at VPB vs at VDDL)
 $(B)/sim/wellplan.ok: $(B)/cells.ok sim/wellplan.tcl sim/bench.tcl sim/function.tcl $(B)/sim/models.txt
@@ -291,10 +302,12 @@ size-all: $(addprefix size-cell-,$(SIZE_CELLS))
 	$(TCLSH) reports/sizing.tcl $(B)/loop/summary.txt > reports/sizing.md
 
 # 9. reports
-reports: reports/rowcells.md reports/levelshifters.md reports/corners.md reports/extraction.md
+reports: reports/rowcells.md reports/levelshifters.md reports/corners.md reports/extraction.md reports/power.md
 	$(stage_done)
 reports/corners.md: reports/corners.tcl char/corners.tcl gen/cells.tcl char/libread.tcl $(wildcard lib/trimsizer__*.lib)
 	$(TCLSH) reports/corners.tcl > $@.tmp && mv $@.tmp $@
+reports/power.md: $(B)/sim/chain/chain.ok reports/power.tcl sim/chain.tcl
+	$(TCLSH) reports/power.tcl > $@.tmp && mv $@.tmp $@
 reports/rowcells.md: $(B)/sim/rowcells.ok $(B)/sim/points.ok $(B)/sim/hspeers.ok reports/rowcells.tcl reports/goals.tcl
 	$(TCLSH) reports/rowcells.tcl > $@
 reports/extraction.md: $(B)/sim/rowcells.ok $(B)/sim/lscells.ok $(B)/sim/pexc/pexc.ok reports/extraction.tcl
@@ -315,7 +328,7 @@ SO_LIBS    := $(patsubst %,$(B)/views/trimsizer__%.lib,$(SO_CORNERS))
 LS_CELLS   := $(shell $(TCLSH) gen/list.tcl ls)
 DRIVE_RES  := $(foreach k,tt ss,$(foreach c,$(LS_CELLS),$(B)/sim/lsdrive/$(k)/$(c).tcl))
 .PHONY: signoff
-signoff: reports/signoff.md
+signoff: reports/signoff.md $(B)/sim/chain/chain.ok
 $(B)/signoff/checks.ok: $(patsubst %,$(B)/sim/cell/%.tcl,$(CHECKS_SO))
 	$(TCLSH) sim/postlayout.tcl row -collect signoff
 	$(TCLSH) sim/postlayout.tcl ls -collect signoff

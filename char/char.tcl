@@ -152,12 +152,14 @@ proc char::deck {c corner netlist dir {p 0}} {
     puts $f "Vvp vp 0 $vp"
     if {$vl ne ""} { puts $f "Vvl vl 0 $vl" }
     # each segment a driven rising edge at tr and falling edge at tf, of
-    # its slew (sim::edge_points); the lead-in at the first slew
+    # its slew (sim::edge_points); the lead-in at the first slew.  Times to
+    # 12 digits (sim::pwl_time): a 10 ps edge's first points lie 0.1 ps
+    # apart, and a deck runs past 100 ns
     set pwl "0 0"
     foreach sg $all s [linsert $slews 0 [lindex $slews 0]] {
         lassign $sg tr tf te r
-        foreach {t v} [sim::edge_points $tr [expr {$s * 1e-9}] 0 $vin rise] { append pwl " [_n $t] [_n $v]" }
-        foreach {t v} [sim::edge_points $tf [expr {$s * 1e-9}] $vin 0 fall] { append pwl " [_n $t] [_n $v]" }
+        foreach {t v} [sim::edge_points $tr [expr {$s * 1e-9}] 0 $vin rise] { append pwl " [sim::pwl_time $t] [_n $v]" }
+        foreach {t v} [sim::edge_points $tf [expr {$s * 1e-9}] $vin 0 fall] { append pwl " [sim::pwl_time $t] [_n $v]" }
     }
     foreach j $js L $loads {
         puts $f "Va$j a$j 0 pwl($pwl)"

@@ -298,6 +298,52 @@ goals::goal lib_accuracy "Liberty table against the bench's re-simulation off th
     return $rows
 }
 
+# ---- the power a flow reports against the simulated circuit -----------------
+# The chain test (sim/chain.tcl): one chain per cell family (driver -> cell
+# -> 7 fF, 0.07 ns, one cycle per 10 ns) at each of its corners, OpenSTA
+# report_power with the committed Liberty against ngspice on the
+# extraction.  One row per chain, corner and item.  A driver whose cell's
+# input pin holds unequal rise and fall capacitance gets both beside its
+# figure: OpenSTA books the net's switching energy from the larger one.
+proc goals::chain_rows {items} {
+    if {![namespace exists ::chain]} { uplevel #0 [list source $::root/sim/chain.tcl] }
+    if {![namespace exists ::libr]} { uplevel #0 [list source $::root/char/libread.tcl] }
+    set out {}
+    foreach k $chain::corners {
+        set p $::build/sim/chain/$k.tcl
+        if {![file exists $p]} { error "$p missing" }
+        set rows [res $p rows]
+        set chs [chain::of $k]
+        foreach {n ch} $chs {
+            set seen 0
+            foreach r $rows {
+                lassign $r rn item es et err lim ok
+                if {$rn ne $n || $item ni $items} continue
+                incr seen
+                set m [format "%+.2f %% (OpenSTA %.2f fJ, simulated %.2f fJ)" [expr {100 * $err}] $et $es]
+                if {$item eq "driver" && !$ok} {
+                    set c [dict get $ch cell]
+                    set h [libr::open $::root/lib/trimsizer__$k.lib]
+                    set pin [libr::pin [libr::cell $h [corners::lib_name $c $k]] [cells::get $c in]]
+                    set cr [libr::attr $pin rise_capacitance]; set cf [libr::attr $pin fall_capacitance]
+                    if {abs($cr - $cf) > 0.1 * min($cr, $cf)} {
+                        append m [format "; %s's input: rise_capacitance %.1f fF, fall_capacitance %.1f fF" $c [expr {$cr * 1e3}] [expr {$cf * 1e3}]]
+                    }
+                }
+                lappend out [list "$n $k $item" $m $ok]
+            }
+            if {!$seen && ([lsearch -exact $items total] >= 0 || [dict get $ch ls])} { error "$p: no verdict {$items} of chain $n" }
+        }
+    }
+    return $out
+}
+goals::goal chain_instance "energy per cycle of each instance of a chain (driver -> cell -> 7 fF): OpenSTA report_power with the committed Liberty against ngspice on the extraction" \
+    "within 3 %" "make sim reports" { chain_rows {driver cell} }
+goals::goal chain_total "energy per cycle of a chain (driver -> cell -> 7 fF), OpenSTA against ngspice" \
+    "within 2 %" "make sim reports" { chain_rows total }
+goals::goal chain_supply "a converter's energy per cycle from VPWR and from VDDL in a chain, OpenSTA against ngspice, over the converter's energy" \
+    "within 3 %" "make sim reports" { chain_rows {VPWR VDDL} }
+
 # ---- a converter switches when our weakest 1.26 V cell drives its input -------
 # (sim/lsdrive.tcl: trimsizer__inv_1 at VDDL driving A; the pass-gate
 # converters' input fights their keeper)

@@ -157,6 +157,11 @@ proc sim::edge_points {t0 slew v0 v1 sense} {
     return $out
 }
 
+# A time point of a driven edge in a deck: 12 digits, so that the edge's
+# points (0.011 slews apart at its start: 0.11 ps at a 10 ps slew) stay in
+# order at any time of a deck (6 digits leave 1 ps steps past 100 ns)
+proc sim::pwl_time {t} { return [format %.12g $t] }
+
 # The time a driven edge of 20-80 % time slew (s) takes from its first
 # point to its last, the longer of the two senses
 proc sim::edge_span {slew} {
@@ -235,7 +240,7 @@ proc sim::deck {corner insts dir tag T} {
             driven {
                 set pwl "0 0"
                 foreach {t v} [concat [edge_points $tr [expr {0.6 * $ramp}] 0 $vin rise] [edge_points $tf [expr {0.6 * $ramp}] $vin 0 fall]] {
-                    append pwl " [_num $t] [_num $v]"
+                    append pwl " [pwl_time $t] [_num $v]"
                 }
                 puts $f "Va$i $a 0 pwl($pwl)"
             }

@@ -9,7 +9,7 @@
 #
 # sim::edge (sim/bench.tcl) holds the committed table; the characterisation
 # (char/char.tcl) and the Liberty's re-simulation (char/libcheck.tcl) drive
-# every input with it, stretched to each slew.  tests/views.test.tcl runs
+# every input with it, stretched to each slew.  tests/chain.test.tcl runs
 # this bench again and compares.
 #
 #   tclsh sim/edgeshape.tcl [dir]     prints the table (sim::edge's form)

@@ -213,6 +213,24 @@ set fault::rows {
         check "the Liberty re-simulation (char/libcheck.tcl)"
         test views_liberty_delay_halved_is_caught
     }
+    lib_input_power {
+        file lib_input_power.tcl  args trimsizer__inv_16
+        into "lib/trimsizer__tt_025C_1v80.lib (trimsizer__inv_16's input pin given the internal_power char/liberty.tcl wrote before the chain test)"
+        check "the chain test (sim/chain.tcl): the inv chain's cell past 3 % high"
+        test power_chain_catches_input_pin_internal_power_as_written_before
+    }
+    lib_rise_power_halved {
+        file lib_rise_power_halved.tcl  args trimsizer__buf_16
+        into "lib/trimsizer__tt_025C_1v80.lib (trimsizer__buf_16's output rise_power table, VPWR, halved)"
+        check "the chain test (sim/chain.tcl): the buf chain's cell past 3 % low"
+        test power_chain_catches_one_rise_power_halved
+    }
+    lib_vddl_to_vpwr {
+        file lib_vddl_to_vpwr.tcl  args trimsizer__lsdcvs_1
+        into "lib/trimsizer__tt_025C_1v80.lib (trimsizer__lsdcvs_1's VDDL internal_power booked to VPWR)"
+        check "the chain test (sim/chain.tcl): the converter's VDDL energy past 3 % low"
+        test power_chain_catches_a_converters_vddl_energy_booked_to_vpwr
+    }
     lib_cap_x10 {
         file lib_cap_x10.tcl  args trimsizer__inv_2
         into "lib/trimsizer__tt_025C_1v80.lib (trimsizer__inv_2's input capacitance)"

@@ -103,8 +103,21 @@ Views
 - LEF with antenna gate and diffusion areas from the generated geometry;
   Verilog with specify paths; Liberty at fourteen kit-named corners
   (tt_025C_1v80 in CI, thirteen more by `make signoff`), 10 x 9 tables to 1.5 ns and 250 fF per
-  drive, max_capacitance from the output transition, input-pin internal power,
-  one footprint per family, complete level-shifter attributes, `revision`.
+  drive, max_capacitance from the output transition, one footprint per
+  family, complete level-shifter attributes, `revision`.
+- Liberty power as a flow adds it up: no input-pin `internal_power` (it held
+  the energy a driver delivers into the pin, which OpenSTA already books as
+  the net's switching energy: counted twice); each output pin one group per
+  supply (`VPWR`, a converter's `VDDL`). The characterisation and its
+  re-simulation drive every input with a driven edge (`sim::edge`, the
+  shape of our inverter's output, measured by `sim/edgeshape.tcl`) instead
+  of a linear ramp: with the ramp `lsdcvs_1` read 3.6 % under a chain driven
+  by an inverter. Every Liberty corner regenerated (`make signoff`).
+- The chain test (`sim/chain.tcl`, every landing, tt and ss 100 C): one chain
+  per cell family, OpenSTA `report_power` with the committed Liberty against
+  ngspice on the extraction, each instance within 3 %, the total within 2 %,
+  a converter's VDDL and VPWR apart; `reports/power.md`, goals `chain_*`;
+  faults `lib_input_power`, `lib_rise_power_halved`, `lib_vddl_to_vpwr`.
 - Every figure from Magic's extraction with parasitic R and C.
 - `make dist`: the library folder (merged GDS with every LEF macro, CDL with
   numeric widths, SPICE, datasheets, LICENSE, an ORFS platform fragment).
