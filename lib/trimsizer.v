@@ -16,7 +16,7 @@ module trimsizer__inv_1 (A, Y
 `endif
     assign Y = ~A;
     specify
-        (A -=> Y) = (0.0616, 0.0382);
+        (A -=> Y) = (0.0669, 0.0407);
     endspecify
 endmodule
 `endcelldefine
@@ -34,7 +34,7 @@ module trimsizer__inv_1_1v26 (A, Y
 `endif
     assign Y = ~A;
     specify
-        (A -=> Y) = (0.1130, 0.0574);
+        (A -=> Y) = (0.1243, 0.0655);
     endspecify
 endmodule
 `endcelldefine
@@ -52,7 +52,7 @@ module trimsizer__inv_2 (A, Y
 `endif
     assign Y = ~A;
     specify
-        (A -=> Y) = (0.0438, 0.0281);
+        (A -=> Y) = (0.0465, 0.0295);
     endspecify
 endmodule
 `endcelldefine
@@ -70,7 +70,7 @@ module trimsizer__inv_2_1v26 (A, Y
 `endif
     assign Y = ~A;
     specify
-        (A -=> Y) = (0.0775, 0.0452);
+        (A -=> Y) = (0.0864, 0.0507);
     endspecify
 endmodule
 `endcelldefine
@@ -88,7 +88,7 @@ module trimsizer__inv_4 (A, Y
 `endif
     assign Y = ~A;
     specify
-        (A -=> Y) = (0.0375, 0.0239);
+        (A -=> Y) = (0.0390, 0.0249);
     endspecify
 endmodule
 `endcelldefine
@@ -106,7 +106,7 @@ module trimsizer__inv_4_1v26 (A, Y
 `endif
     assign Y = ~A;
     specify
-        (A -=> Y) = (0.0648, 0.0402);
+        (A -=> Y) = (0.0719, 0.0440);
     endspecify
 endmodule
 `endcelldefine
@@ -124,7 +124,7 @@ module trimsizer__inv_8 (A, Y
 `endif
     assign Y = ~A;
     specify
-        (A -=> Y) = (0.0351, 0.0201);
+        (A -=> Y) = (0.0361, 0.0207);
     endspecify
 endmodule
 `endcelldefine
@@ -142,7 +142,7 @@ module trimsizer__inv_8_1v26 (A, Y
 `endif
     assign Y = ~A;
     specify
-        (A -=> Y) = (0.0605, 0.0365);
+        (A -=> Y) = (0.0676, 0.0395);
     endspecify
 endmodule
 `endcelldefine
@@ -160,7 +160,7 @@ module trimsizer__inv_16 (A, Y
 `endif
     assign Y = ~A;
     specify
-        (A -=> Y) = (0.0332, 0.0190);
+        (A -=> Y) = (0.0336, 0.0195);
     endspecify
 endmodule
 `endcelldefine
@@ -178,7 +178,7 @@ module trimsizer__inv_16_1v26 (A, Y
 `endif
     assign Y = ~A;
     specify
-        (A -=> Y) = (0.0559, 0.0351);
+        (A -=> Y) = (0.0623, 0.0375);
     endspecify
 endmodule
 `endcelldefine
@@ -196,7 +196,7 @@ module trimsizer__buf_1 (A, X
 `endif
     assign X = A;
     specify
-        (A +=> X) = (0.0803, 0.0835);
+        (A +=> X) = (0.0825, 0.0881);
     endspecify
 endmodule
 `endcelldefine
@@ -214,7 +214,7 @@ module trimsizer__buf_1_1v26 (A, X
 `endif
     assign X = A;
     specify
-        (A +=> X) = (0.1484, 0.1509);
+        (A +=> X) = (0.1566, 0.1620);
     endspecify
 endmodule
 `endcelldefine
@@ -232,7 +232,7 @@ module trimsizer__buf_2 (A, X
 `endif
     assign X = A;
     specify
-        (A +=> X) = (0.0752, 0.0813);
+        (A +=> X) = (0.0789, 0.0866);
     endspecify
 endmodule
 `endcelldefine
@@ -250,7 +250,7 @@ module trimsizer__buf_2_1v26 (A, X
 `endif
     assign X = A;
     specify
-        (A +=> X) = (0.1328, 0.1553);
+        (A +=> X) = (0.1425, 0.1667);
     endspecify
 endmodule
 `endcelldefine
@@ -268,7 +268,7 @@ module trimsizer__buf_4 (A, X
 `endif
     assign X = A;
     specify
-        (A +=> X) = (0.0775, 0.1026);
+        (A +=> X) = (0.0824, 0.1094);
     endspecify
 endmodule
 `endcelldefine
@@ -286,7 +286,7 @@ module trimsizer__buf_4_1v26 (A, X
 `endif
     assign X = A;
     specify
-        (A +=> X) = (0.1333, 0.2080);
+        (A +=> X) = (0.1440, 0.2195);
     endspecify
 endmodule
 `endcelldefine
@@ -304,7 +304,7 @@ module trimsizer__buf_8 (A, X
 `endif
     assign X = A;
     specify
-        (A +=> X) = (0.0733, 0.1002);
+        (A +=> X) = (0.0782, 0.1069);
     endspecify
 endmodule
 `endcelldefine
@@ -322,7 +322,7 @@ module trimsizer__buf_8_1v26 (A, X
 `endif
     assign X = A;
     specify
-        (A +=> X) = (0.1253, 0.2043);
+        (A +=> X) = (0.1361, 0.2158);
     endspecify
 endmodule
 `endcelldefine
@@ -340,7 +340,7 @@ module trimsizer__buf_16 (A, X
 `endif
     assign X = A;
     specify
-        (A +=> X) = (0.0633, 0.0827);
+        (A +=> X) = (0.0669, 0.0884);
     endspecify
 endmodule
 `endcelldefine
@@ -358,7 +358,7 @@ module trimsizer__buf_16_1v26 (A, X
 `endif
     assign X = A;
     specify
-        (A +=> X) = (0.1058, 0.1602);
+        (A +=> X) = (0.1158, 0.1716);
     endspecify
 endmodule
 `endcelldefine
@@ -376,7 +376,7 @@ module trimsizer__clkbuf_2 (A, X
 `endif
     assign X = A;
     specify
-        (A +=> X) = (0.0832, 0.0858);
+        (A +=> X) = (0.0884, 0.0911);
     endspecify
 endmodule
 `endcelldefine
@@ -394,7 +394,7 @@ module trimsizer__clkbuf_2_1v26 (A, X
 `endif
     assign X = A;
     specify
-        (A +=> X) = (0.1458, 0.1598);
+        (A +=> X) = (0.1568, 0.1711);
     endspecify
 endmodule
 `endcelldefine
@@ -412,7 +412,7 @@ module trimsizer__clkbuf_4 (A, X
 `endif
     assign X = A;
     specify
-        (A +=> X) = (0.1023, 0.1050);
+        (A +=> X) = (0.1095, 0.1118);
     endspecify
 endmodule
 `endcelldefine
@@ -430,7 +430,7 @@ module trimsizer__clkbuf_4_1v26 (A, X
 `endif
     assign X = A;
     specify
-        (A +=> X) = (0.1766, 0.2122);
+        (A +=> X) = (0.1886, 0.2237);
     endspecify
 endmodule
 `endcelldefine
@@ -448,7 +448,7 @@ module trimsizer__clkbuf_8 (A, X
 `endif
     assign X = A;
     specify
-        (A +=> X) = (0.1013, 0.1030);
+        (A +=> X) = (0.1087, 0.1098);
     endspecify
 endmodule
 `endcelldefine
@@ -466,7 +466,7 @@ module trimsizer__clkbuf_8_1v26 (A, X
 `endif
     assign X = A;
     specify
-        (A +=> X) = (0.1745, 0.2091);
+        (A +=> X) = (0.1866, 0.2206);
     endspecify
 endmodule
 `endcelldefine
@@ -484,7 +484,7 @@ module trimsizer__clkbuf_16 (A, X
 `endif
     assign X = A;
     specify
-        (A +=> X) = (0.0952, 0.1026);
+        (A +=> X) = (0.1024, 0.1094);
     endspecify
 endmodule
 `endcelldefine
@@ -502,7 +502,7 @@ module trimsizer__clkbuf_16_1v26 (A, X
 `endif
     assign X = A;
     specify
-        (A +=> X) = (0.1631, 0.2053);
+        (A +=> X) = (0.1753, 0.2167);
     endspecify
 endmodule
 `endcelldefine
@@ -520,7 +520,7 @@ module trimsizer__clkinv_4 (A, Y
 `endif
     assign Y = ~A;
     specify
-        (A -=> Y) = (0.0335, 0.0335);
+        (A -=> Y) = (0.0346, 0.0353);
     endspecify
 endmodule
 `endcelldefine
@@ -538,7 +538,7 @@ module trimsizer__clkinv_4_1v26 (A, Y
 `endif
     assign Y = ~A;
     specify
-        (A -=> Y) = (0.0579, 0.0516);
+        (A -=> Y) = (0.0639, 0.0577);
     endspecify
 endmodule
 `endcelldefine
@@ -556,7 +556,7 @@ module trimsizer__clkinv_8 (A, Y
 `endif
     assign Y = ~A;
     specify
-        (A -=> Y) = (0.0299, 0.0290);
+        (A -=> Y) = (0.0304, 0.0302);
     endspecify
 endmodule
 `endcelldefine
@@ -574,7 +574,7 @@ module trimsizer__clkinv_8_1v26 (A, Y
 `endif
     assign Y = ~A;
     specify
-        (A -=> Y) = (0.0529, 0.0467);
+        (A -=> Y) = (0.0587, 0.0520);
     endspecify
 endmodule
 `endcelldefine
@@ -592,7 +592,7 @@ module trimsizer__lsdcvs_1 (A, X
 `endif
     assign X = A;
     specify
-        (A +=> X) = (0.1172, 0.2138);
+        (A +=> X) = (0.1320, 0.2271);
     endspecify
 endmodule
 `endcelldefine
@@ -610,7 +610,7 @@ module trimsizer__lsdcvs_2 (A, X
 `endif
     assign X = A;
     specify
-        (A +=> X) = (0.1078, 0.2183);
+        (A +=> X) = (0.1237, 0.2316);
     endspecify
 endmodule
 `endcelldefine
@@ -628,7 +628,7 @@ module trimsizer__lsdcvs_4 (A, X
 `endif
     assign X = A;
     specify
-        (A +=> X) = (0.1047, 0.2885);
+        (A +=> X) = (0.1178, 0.3018);
     endspecify
 endmodule
 `endcelldefine
@@ -646,7 +646,7 @@ module trimsizer__lspass_1 (A, X
 `endif
     assign X = A;
     specify
-        (A +=> X) = (1.0802, 0.2209);
+        (A +=> X) = (1.0866, 0.2311);
     endspecify
 endmodule
 `endcelldefine
@@ -664,7 +664,7 @@ module trimsizer__lspass_2 (A, X
 `endif
     assign X = A;
     specify
-        (A +=> X) = (1.1025, 0.2414);
+        (A +=> X) = (1.1088, 0.2516);
     endspecify
 endmodule
 `endcelldefine
@@ -682,7 +682,7 @@ module trimsizer__lspass_4 (A, X
 `endif
     assign X = A;
     specify
-        (A +=> X) = (1.0696, 0.2869);
+        (A +=> X) = (1.0758, 0.2954);
     endspecify
 endmodule
 `endcelldefine
@@ -700,7 +700,7 @@ module trimsizer__lskeep_1 (A, X
 `endif
     assign X = A;
     specify
-        (A +=> X) = (1.1585, 0.2160);
+        (A +=> X) = (1.1650, 0.2248);
     endspecify
 endmodule
 `endcelldefine
@@ -718,7 +718,7 @@ module trimsizer__lskeep_2 (A, X
 `endif
     assign X = A;
     specify
-        (A +=> X) = (1.1275, 0.2355);
+        (A +=> X) = (1.1338, 0.2444);
     endspecify
 endmodule
 `endcelldefine
@@ -736,7 +736,7 @@ module trimsizer__lskeep_4 (A, X
 `endif
     assign X = A;
     specify
-        (A +=> X) = (1.1047, 0.2756);
+        (A +=> X) = (1.1109, 0.2832);
     endspecify
 endmodule
 `endcelldefine
@@ -754,7 +754,7 @@ module trimsizer__lsdcvslv_1 (A, X
 `endif
     assign X = A;
     specify
-        (A +=> X) = (0.0929, 0.9104);
+        (A +=> X) = (0.0987, 0.9186);
     endspecify
 endmodule
 `endcelldefine
@@ -772,7 +772,7 @@ module trimsizer__lsdcvslv_2 (A, X
 `endif
     assign X = A;
     specify
-        (A +=> X) = (0.0755, 1.0144);
+        (A +=> X) = (0.0818, 1.0227);
     endspecify
 endmodule
 `endcelldefine
@@ -790,7 +790,7 @@ module trimsizer__lsdcvslv_4 (A, X
 `endif
     assign X = A;
     specify
-        (A +=> X) = (0.0744, 1.2366);
+        (A +=> X) = (0.0818, 1.2451);
     endspecify
 endmodule
 `endcelldefine
@@ -808,7 +808,7 @@ module trimsizer__lsnres_1 (A, X
 `endif
     assign X = A;
     specify
-        (A +=> X) = (0.2768, 0.2108);
+        (A +=> X) = (0.2834, 0.2169);
     endspecify
 endmodule
 `endcelldefine
@@ -826,7 +826,7 @@ module trimsizer__lsnres_2 (A, X
 `endif
     assign X = A;
     specify
-        (A +=> X) = (0.2369, 0.1948);
+        (A +=> X) = (0.2428, 0.2013);
     endspecify
 endmodule
 `endcelldefine
@@ -844,7 +844,7 @@ module trimsizer__lsnres_4 (A, X
 `endif
     assign X = A;
     specify
-        (A +=> X) = (0.2897, 0.2194);
+        (A +=> X) = (0.2951, 0.2260);
     endspecify
 endmodule
 `endcelldefine
@@ -862,7 +862,7 @@ module trimsizer__lsdiode_1 (A, X
 `endif
     assign X = A;
     specify
-        (A +=> X) = (0.0878, 0.5313);
+        (A +=> X) = (0.0928, 0.5385);
     endspecify
 endmodule
 `endcelldefine
@@ -880,7 +880,7 @@ module trimsizer__lsdiode_2 (A, X
 `endif
     assign X = A;
     specify
-        (A +=> X) = (0.0717, 0.4883);
+        (A +=> X) = (0.0770, 0.4955);
     endspecify
 endmodule
 `endcelldefine
@@ -898,7 +898,7 @@ module trimsizer__lsdiode_4 (A, X
 `endif
     assign X = A;
     specify
-        (A +=> X) = (0.0685, 0.5885);
+        (A +=> X) = (0.0743, 0.5964);
     endspecify
 endmodule
 `endcelldefine
@@ -916,7 +916,7 @@ module trimsizer__lsmirror_1 (A, X
 `endif
     assign X = A;
     specify
-        (A +=> X) = (0.3583, 0.1639);
+        (A +=> X) = (0.3637, 0.1730);
     endspecify
 endmodule
 `endcelldefine

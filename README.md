@@ -167,8 +167,7 @@ every `related_bias_pin` names (not the kit's skywater-pdk #183). Tables are
 interpolation up to 5 % off the re-simulation);
 `max_capacitance` is the load where the output transition at 1.5 ns input
 slew reaches 1.5 ns, interpolated in the characterisation. Input pins carry
-`internal_power`: the energy the input source gives over an edge beyond the
-pin capacitance's C V^2/2. A pass-gate converter's input (`lspass`, `lskeep`)
+no `internal_power` (section Power). A pass-gate converter's input (`lspass`, `lskeep`)
 is no capacitor: on its falling edge the driver must sink the keeper's
 current through the pass device, so its `fall_capacitance` (the charge over
 that edge, 4 times the rising one for `lspass_1` at tt) stands for a fight
@@ -252,6 +251,103 @@ one cell that fails fails the stage, and the stage names it.
   cut short (no final result, or not its closing line) or garbled (a line
   of a form netgen does not write for a match) fails the cell; so does a
   top-cell summary or pin table that is missing or unequal.
+
+## Power
+
+What the Liberty's power tables hold, and how a flow adds them up
+(`char/liberty.tcl`; `docs/conventions.md`, row "Liberty power"):
+
+- **Output pins.** One `internal_power` group per supply of the cell, each
+  naming it in `related_pg_pin`: `VPWR`, and a converter's second group
+  `VDDL`. Each holds the energy that supply gives over an output edge, by
+  input slew and load, with the leakage over the edge taken off and, on the
+  rising edge, the load's C V^2 (what the flow books as switching energy).
+- **Input pins.** No `internal_power`. Every cell here has one input and
+  switches its output on every input edge, so the energy its own supplies
+  give over an input edge is in the output arcs already; the energy a
+  driver delivers into the pin comes from the driver's supply, and the flow
+  books it as the net's switching energy, C V^2 / 2 per toggle from the pin
+  capacitance (which the characterisation measures from the same charge).
+  Until this change the input pins carried "the energy the input source
+  gives over an edge beyond C V^2 / 2"; OpenSTA adds an input pin's
+  `internal_power` to every toggle, so that energy was counted twice (the
+  planted fault `lib_input_power` puts those values back for
+  `trimsizer__inv_16`, and the chain test fails its chain). The kit's
+  sky130hs Liberty has no input-pin `internal_power` on its inverters and
+  buffers either.
+- **Leakage.** `leakage_power` per input state and `cell_leakage_power`,
+  every supply together; OpenSTA books it to no supply.
+- **How a flow adds them.** Per toggle of an output: the output pin's table
+  at the input slew and the load, for each supply; plus the net's
+  C V^2 / 2 at its driver's supply (OpenSTA: pin capacitances and wire);
+  plus the leakage over time.
+- **The driven edge.** The tables are characterised (and re-simulated by
+  `char/libcheck.tcl`) with every input edge shaped as a gate's output
+  (`sim::edge`, measured by `sim/edgeshape.tcl`: `trimsizer__inv_2` at tt
+  into 40 fF from a 10 ps ramp), stretched to each slew of the index, not
+  a linear ramp: a real edge's last fifth creeps to the rail, and a DCVS
+  converter fights its cross-coupled pull-ups until its input is well up.
+  Measured for this change (2026-12-18, at commit fba851f, the tt Liberty
+  characterised with linear ramps, with decks written for the study and
+  not kept): with the input pins' groups taken out of a copy of that
+  Liberty, OpenSTA read `trimsizer__lsdcvs_1` in the chain at 89.3 fJ
+  against 92.6 fJ simulated (-3.6 %); the converter alone, behind an ideal
+  source that replays the input waveform recorded in the chain, drew
+  87.0 fJ from VPWR, as in the chain; behind linear ramps of the same
+  20-80 % times, 83.5 fJ, what the ramp-characterised table held.
+  What the driven edge moved in the tt Liberty against commit fba851f's
+  (over each table; the same study): internal energy (rise_power +
+  fall_power) of the inverters -6.6 % to +3.9 %, of the buffers -4.3 % to
+  +2.1 %, of `lsdcvs` up to +15.3 %, of the other converters -1.2 % to
+  +6.3 %; the worse of cell_rise and cell_fall of the inverters -2.2 % to
+  +10.6 % and the buffers -1.7 % to +8.2 % (the larger changes at the slow
+  slews), of `lsdcvs` up to +15.0 %, of the other converters -0.6 % to
+  +5.4 %. Behind a real driver the new tables are the closer: four
+  two-cell chains with a weak driver on a loaded net (`inv_1` or `inv_2`
+  with 40 to 150 fF more on its output, into `inv_4`, `inv_8` or
+  `clkinv_4`; input slews 0.19 to 0.92 ns at the cell), the cell's delay in
+  OpenSTA against ngspice: -11.5 % to -1.3 % with the old tables, -4.7 % to
+  +0.4 % with the new.
+- **Inputs that are no capacitor.** The pass-gate converters (`lspass`,
+  `lskeep`, out of the release) and `lsmirror_1` draw current through
+  their input: on its falling edge the driver sinks the keeper's current
+  (section Cells). Their pins hold the charge of each edge
+  (`fall_capacitance` 1.7 to 4 times `rise_capacitance` at tt), which times the
+  driver right; but OpenSTA books the net's switching energy from the
+  larger of the two, so it puts the driver's energy far over the
+  simulation. And the converter's own energy follows its input's whole
+  waveform, which the fight with the driver shapes and no input slew
+  tells: `lspass_1` alone, behind an ideal source replaying the input
+  waveform recorded in the chain, drew the chain's VPWR energy to 0.01 %
+  (measured as above). Those chains are rows of `SHORTFALLS.md` (goals
+  `chain_instance`, `chain_total`, `chain_supply`).
+
+**The chain test** (`sim/chain.tcl`, part of `make sim`, every landing;
+`reports/power.md`, `make reports`). One chain per cell family: an ideal
+input (0.07 ns, 20-80 %) into a driver, the driver into the cell, the cell
+into 7 fF, one cycle every 10 ns; a converter driven by
+`trimsizer__inv_2_1v26` at its VDDL. ngspice runs the chain on the Magic
+extraction with parasitic R and C and integrates each instance's supplies
+over the third cycle; OpenSTA runs `report_power -instances` on the same
+netlist with the committed Liberty (at the corner, and the twin corner for
+the driver at VDDL), and its trace of each `internal_power` group gives a
+converter's VDDL and VPWR apart. Limits: each instance within 3 %, the
+chain's total within 2 %, a converter's VPWR and VDDL each within 3 % of its
+energy; a figure outside is a row of `SHORTFALLS.md`, a chain that cannot be
+measured (a failed measure, an output that did not settle, an OpenSTA line
+not understood) stops `make sim`. It runs at tt (`tt_025C_1v80`, driver
+twins `tt_025C_1v26`) and at the slow corner (`ss_100C_1v60`, twins
+`ss_100C_1v13`, the released cells only: the others are not in that
+Liberty) on every landing; `make signoff` includes it. The planted faults
+`lib_input_power`, `lib_rise_power_halved` and `lib_vddl_to_vpwr` are each
+caught for their own reason (`tests/power.test.tcl`). Worst figures (`make
+sim reports`, 2026-12-18, on the Liberty files of this commit;
+`reports/power.md` has every chain):
+
+- tt_025C_1v80: every chain: instance +203.07 % (lspass driver); total +16.69 % (lskeep total); VPWR -7.94 % (lspass VPWR); VDDL -0.03 % (lsdcvs VDDL).
+- tt_025C_1v80: the released cells' chains (inv, buf, clkbuf, clkinv, lsdcvs, lsdcvslv, lsnres): instance +0.98 % (clkbuf cell); total +0.94 % (clkbuf total); VPWR +0.89 % (lsdcvs VPWR); VDDL -0.03 % (lsdcvs VDDL).
+- ss_100C_1v60: every chain: instance +0.98 % (buf driver); total +0.40 % (clkbuf total); VPWR -0.07 % (lsnres VPWR); VDDL -0.04 % (lsdcvs VDDL).
+- ss_100C_1v60: the released cells' chains (inv, buf, clkbuf, clkinv, lsdcvs, lsdcvslv, lsnres): instance +0.98 % (buf driver); total +0.40 % (clkbuf total); VPWR -0.07 % (lsnres VPWR); VDDL -0.04 % (lsdcvs VDDL).
 
 ## Repository
 
@@ -693,6 +789,9 @@ by `tclsh tests/faults/readme.tcl -write` from that list.
 | lef_pin_moved | lef_pin_moved.tcl | lib/trimsizer.lef (a rectangle of trimsizer__buf_2 A moved 1 um) | the LEF pin check (char/lefcheck.tcl) | views_lef_pin_moved_off_its_shape_is_caught |
 | lib_no_arc_sta | lib_no_arc.tcl | lib/trimsizer__tt_025C_1v80.lib (trimsizer__buf_2's arc) | OpenSTA timing a chain through every cell (tests/views.test.tcl) | views_sta_arc_deleted_is_caught |
 | lib_delay_halved | lib_delay_halved.tcl | lib/trimsizer__tt_025C_1v80.lib (one cell_rise entry of trimsizer__inv_2) | the Liberty re-simulation (char/libcheck.tcl) | views_liberty_delay_halved_is_caught |
+| lib_input_power | lib_input_power.tcl | lib/trimsizer__tt_025C_1v80.lib (trimsizer__inv_16's input pin given the internal_power char/liberty.tcl wrote before the chain test) | the chain test (sim/chain.tcl): the inv chain's cell past 3 % high | power_chain_catches_input_pin_internal_power_as_written_before |
+| lib_rise_power_halved | lib_rise_power_halved.tcl | lib/trimsizer__tt_025C_1v80.lib (trimsizer__buf_16's output rise_power table, VPWR, halved) | the chain test (sim/chain.tcl): the buf chain's cell past 3 % low | power_chain_catches_one_rise_power_halved |
+| lib_vddl_to_vpwr | lib_vddl_to_vpwr.tcl | lib/trimsizer__tt_025C_1v80.lib (trimsizer__lsdcvs_1's VDDL internal_power booked to VPWR) | the chain test (sim/chain.tcl): the converter's VDDL energy past 3 % low | power_chain_catches_a_converters_vddl_energy_booked_to_vpwr |
 | lib_cap_x10 | lib_cap_x10.tcl | lib/trimsizer__tt_025C_1v80.lib (trimsizer__inv_2's input capacitance) | the Liberty re-simulation (char/libcheck.tcl) | views_liberty_input_capacitance_x10_is_caught_by_the_resimulation |
 | lib_no_cell_fall | lib_no_cell_fall.tcl | lib/trimsizer__tt_025C_1v80.lib (trimsizer__inv_2's cell_fall) | the Liberty re-simulation (char/libcheck.tcl) | views_liberty_missing_table_is_named |
 | lib_no_arc | lib_no_arc.tcl | lib/trimsizer__tt_025C_1v80.lib (trimsizer__inv_2's arc) | the Liberty re-simulation (char/libcheck.tcl) | views_liberty_missing_table_is_named |

@@ -4,7 +4,7 @@ Written by `reports/shortfalls.tcl` (`make shortfalls`) from the goals in `repor
 each evaluated on this checkout's measurements under `build/`. One row per goal and cell not met;
 `.ci/run` prints this list, and `make release` refuses while it holds a row.
 
-243 rows; 2291 goal checks met.
+252 rows; 2356 goal checks met.
 
 | goal | figure | cell | goal | measured | command |
 |---|---|---|---|---|---|
@@ -93,32 +93,41 @@ each evaluated on this checkout's measurements under `build/`. One row per goal 
 | loop_converged | sizing loop ran to its end (no evaluation budget stopped it) | trimsizer__lsdiode_2 | converged | stopped: budget of 68 evaluated points reached at level 0.20, pass 2, before wp4 | `make size CELL=<cell>` |
 | loop_converged | sizing loop ran to its end (no evaluation budget stopped it) | trimsizer__lsdiode_4 | converged | stopped: budget of 70 evaluated points reached at level 0.10, pass 1, before wp3 | `make size CELL=<cell>` |
 | loop_converged | sizing loop ran to its end (no evaluation budget stopped it) | trimsizer__lsmirror_1 | converged | stopped: budget of 100 evaluated points reached at level 0.10, pass 2, before f3 | `make size CELL=<cell>` |
-| lib_accuracy | Liberty table against the bench's re-simulation off the index, worst point per cell, corner and arc | trimsizer__lsdiode_1 tt_025C_1v80 cell_rise | <= 3 % | 4.3 % at 0.045ns/7.0fF | `make libcheck (CI corners), make signoff (the rest)` |
-| lib_accuracy | Liberty table against the bench's re-simulation off the index, worst point per cell, corner and arc | trimsizer__lsdiode_1 tt_025C_1v80 internal_energy | <= 3 % | 4.6 % at 0.045ns/7.0fF | `make libcheck (CI corners), make signoff (the rest)` |
-| lib_accuracy | Liberty table against the bench's re-simulation off the index, worst point per cell, corner and arc | trimsizer__lsdiode_2 tt_025C_1v80 cell_rise | <= 3 % | 4.0 % at 0.045ns/14.0fF | `make libcheck (CI corners), make signoff (the rest)` |
-| lib_accuracy | Liberty table against the bench's re-simulation off the index, worst point per cell, corner and arc | trimsizer__lsdiode_2 tt_025C_1v80 internal_energy | <= 3 % | 4.6 % at 0.045ns/14.0fF | `make libcheck (CI corners), make signoff (the rest)` |
-| lib_accuracy | Liberty table against the bench's re-simulation off the index, worst point per cell, corner and arc | trimsizer__lsdiode_4 tt_025C_1v80 cell_rise | <= 3 % | 4.2 % at 0.045ns/28.0fF | `make libcheck (CI corners), make signoff (the rest)` |
+| lib_accuracy | Liberty table against the bench's re-simulation off the index, worst point per cell, corner and arc | trimsizer__lsdiode_1 tt_025C_1v80 cell_rise | <= 3 % | 5.2 % at 0.045ns/7.0fF | `make libcheck (CI corners), make signoff (the rest)` |
+| lib_accuracy | Liberty table against the bench's re-simulation off the index, worst point per cell, corner and arc | trimsizer__lsdiode_1 tt_025C_1v80 internal_energy | <= 3 % | 4.5 % at 0.045ns/7.0fF | `make libcheck (CI corners), make signoff (the rest)` |
+| lib_accuracy | Liberty table against the bench's re-simulation off the index, worst point per cell, corner and arc | trimsizer__lsdiode_2 tt_025C_1v80 cell_rise | <= 3 % | 4.8 % at 0.045ns/14.0fF | `make libcheck (CI corners), make signoff (the rest)` |
+| lib_accuracy | Liberty table against the bench's re-simulation off the index, worst point per cell, corner and arc | trimsizer__lsdiode_2 tt_025C_1v80 internal_energy | <= 3 % | 4.5 % at 0.045ns/14.0fF | `make libcheck (CI corners), make signoff (the rest)` |
+| lib_accuracy | Liberty table against the bench's re-simulation off the index, worst point per cell, corner and arc | trimsizer__lsdiode_4 tt_025C_1v80 cell_rise | <= 3 % | 5.0 % at 0.045ns/28.0fF | `make libcheck (CI corners), make signoff (the rest)` |
 | lib_accuracy | Liberty table against the bench's re-simulation off the index, worst point per cell, corner and arc | trimsizer__lsdiode_4 tt_025C_1v80 internal_energy | <= 3 % | 4.0 % at 0.045ns/28.0fF | `make libcheck (CI corners), make signoff (the rest)` |
-| lib_accuracy | Liberty table against the bench's re-simulation off the index, worst point per cell, corner and arc | trimsizer__lsmirror_1 tt_025C_1v80 cell_rise | <= 3 % | 9.1 % at 0.045ns/7.0fF | `make libcheck (CI corners), make signoff (the rest)` |
-| lib_accuracy | Liberty table against the bench's re-simulation off the index, worst point per cell, corner and arc | trimsizer__inv_2 tt_100C_1v80 internal_energy | <= 3 % | 3.2 % at 0.700ns/90.0fF (make signoff) | `make libcheck (CI corners), make signoff (the rest)` |
+| lib_accuracy | Liberty table against the bench's re-simulation off the index, worst point per cell, corner and arc | trimsizer__lsmirror_1 tt_025C_1v80 cell_rise | <= 3 % | 8.7 % at 0.045ns/7.0fF | `make libcheck (CI corners), make signoff (the rest)` |
+| lib_accuracy | Liberty table against the bench's re-simulation off the index, worst point per cell, corner and arc | trimsizer__inv_2 tt_100C_1v80 internal_energy | <= 3 % | 3.3 % at 0.700ns/90.0fF (make signoff) | `make libcheck (CI corners), make signoff (the rest)` |
 | lib_accuracy | Liberty table against the bench's re-simulation off the index, worst point per cell, corner and arc | trimsizer__inv_4 tt_100C_1v80 internal_energy | <= 3 % | 3.1 % at 0.700ns/180.0fF (make signoff) | `make libcheck (CI corners), make signoff (the rest)` |
-| lib_accuracy | Liberty table against the bench's re-simulation off the index, worst point per cell, corner and arc | trimsizer__lsdiode_1 tt_100C_1v80 internal_energy | <= 3 % | 3.2 % at 0.045ns/7.0fF (make signoff) | `make libcheck (CI corners), make signoff (the rest)` |
+| lib_accuracy | Liberty table against the bench's re-simulation off the index, worst point per cell, corner and arc | trimsizer__clkinv_4 tt_100C_1v80 internal_energy | <= 3 % | 3.0 % at 0.700ns/180.0fF (make signoff) | `make libcheck (CI corners), make signoff (the rest)` |
+| lib_accuracy | Liberty table against the bench's re-simulation off the index, worst point per cell, corner and arc | trimsizer__lsdiode_1 tt_100C_1v80 internal_energy | <= 3 % | 3.5 % at 0.045ns/7.0fF (make signoff) | `make libcheck (CI corners), make signoff (the rest)` |
+| lib_accuracy | Liberty table against the bench's re-simulation off the index, worst point per cell, corner and arc | trimsizer__lsdiode_2 tt_100C_1v80 internal_energy | <= 3 % | 3.2 % at 0.045ns/14.0fF (make signoff) | `make libcheck (CI corners), make signoff (the rest)` |
 | lib_accuracy | Liberty table against the bench's re-simulation off the index, worst point per cell, corner and arc | trimsizer__inv_2 ff_n40C_1v95 internal_energy | <= 3 % | 3.2 % at 0.700ns/90.0fF (make signoff) | `make libcheck (CI corners), make signoff (the rest)` |
 | lib_accuracy | Liberty table against the bench's re-simulation off the index, worst point per cell, corner and arc | trimsizer__inv_4 ff_n40C_1v95 internal_energy | <= 3 % | 3.1 % at 0.700ns/180.0fF (make signoff) | `make libcheck (CI corners), make signoff (the rest)` |
-| lib_accuracy | Liberty table against the bench's re-simulation off the index, worst point per cell, corner and arc | trimsizer__lsdiode_1 ff_n40C_1v95 cell_rise | <= 3 % | 3.9 % at 0.045ns/7.0fF (make signoff) | `make libcheck (CI corners), make signoff (the rest)` |
+| lib_accuracy | Liberty table against the bench's re-simulation off the index, worst point per cell, corner and arc | trimsizer__lsdiode_1 ff_n40C_1v95 cell_rise | <= 3 % | 4.4 % at 0.045ns/7.0fF (make signoff) | `make libcheck (CI corners), make signoff (the rest)` |
 | lib_accuracy | Liberty table against the bench's re-simulation off the index, worst point per cell, corner and arc | trimsizer__lsdiode_1 ff_n40C_1v95 internal_energy | <= 3 % | 3.7 % at 0.045ns/7.0fF (make signoff) | `make libcheck (CI corners), make signoff (the rest)` |
-| lib_accuracy | Liberty table against the bench's re-simulation off the index, worst point per cell, corner and arc | trimsizer__lsdiode_2 ff_n40C_1v95 cell_rise | <= 3 % | 3.4 % at 0.045ns/14.0fF (make signoff) | `make libcheck (CI corners), make signoff (the rest)` |
+| lib_accuracy | Liberty table against the bench's re-simulation off the index, worst point per cell, corner and arc | trimsizer__lsdiode_2 ff_n40C_1v95 cell_rise | <= 3 % | 4.1 % at 0.045ns/14.0fF (make signoff) | `make libcheck (CI corners), make signoff (the rest)` |
 | lib_accuracy | Liberty table against the bench's re-simulation off the index, worst point per cell, corner and arc | trimsizer__lsdiode_2 ff_n40C_1v95 internal_energy | <= 3 % | 3.8 % at 0.045ns/14.0fF (make signoff) | `make libcheck (CI corners), make signoff (the rest)` |
-| lib_accuracy | Liberty table against the bench's re-simulation off the index, worst point per cell, corner and arc | trimsizer__lsdiode_4 ff_n40C_1v95 cell_rise | <= 3 % | 3.5 % at 0.045ns/28.0fF (make signoff) | `make libcheck (CI corners), make signoff (the rest)` |
-| lib_accuracy | Liberty table against the bench's re-simulation off the index, worst point per cell, corner and arc | trimsizer__lsdiode_4 ff_n40C_1v95 internal_energy | <= 3 % | 3.2 % at 0.045ns/28.0fF (make signoff) | `make libcheck (CI corners), make signoff (the rest)` |
-| lib_accuracy | Liberty table against the bench's re-simulation off the index, worst point per cell, corner and arc | trimsizer__lsmirror_1 ff_n40C_1v95 cell_rise | <= 3 % | 6.1 % at 0.045ns/7.0fF (make signoff) | `make libcheck (CI corners), make signoff (the rest)` |
-| lib_accuracy | Liberty table against the bench's re-simulation off the index, worst point per cell, corner and arc | trimsizer__lsmirror_1 ff_n40C_1v95 internal_energy | <= 3 % | 3.2 % at 0.700ns/45.0fF (make signoff) | `make libcheck (CI corners), make signoff (the rest)` |
+| lib_accuracy | Liberty table against the bench's re-simulation off the index, worst point per cell, corner and arc | trimsizer__lsdiode_4 ff_n40C_1v95 cell_rise | <= 3 % | 4.2 % at 0.045ns/28.0fF (make signoff) | `make libcheck (CI corners), make signoff (the rest)` |
+| lib_accuracy | Liberty table against the bench's re-simulation off the index, worst point per cell, corner and arc | trimsizer__lsdiode_4 ff_n40C_1v95 internal_energy | <= 3 % | 3.1 % at 0.045ns/28.0fF (make signoff) | `make libcheck (CI corners), make signoff (the rest)` |
+| lib_accuracy | Liberty table against the bench's re-simulation off the index, worst point per cell, corner and arc | trimsizer__lsmirror_1 ff_n40C_1v95 cell_rise | <= 3 % | 5.6 % at 0.045ns/7.0fF (make signoff) | `make libcheck (CI corners), make signoff (the rest)` |
 | lib_accuracy | Liberty table against the bench's re-simulation off the index, worst point per cell, corner and arc | trimsizer__inv_2 ff_100C_1v95 internal_energy | <= 3 % | 3.2 % at 0.700ns/90.0fF (make signoff) | `make libcheck (CI corners), make signoff (the rest)` |
-| lib_accuracy | Liberty table against the bench's re-simulation off the index, worst point per cell, corner and arc | trimsizer__inv_4 ff_100C_1v95 internal_energy | <= 3 % | 3.2 % at 0.700ns/180.0fF (make signoff) | `make libcheck (CI corners), make signoff (the rest)` |
-| lib_accuracy | Liberty table against the bench's re-simulation off the index, worst point per cell, corner and arc | trimsizer__inv_8 ff_100C_1v95 internal_energy | <= 3 % | 3.1 % at 0.700ns/360.0fF (make signoff) | `make libcheck (CI corners), make signoff (the rest)` |
-| lib_accuracy | Liberty table against the bench's re-simulation off the index, worst point per cell, corner and arc | trimsizer__inv_16 ff_100C_1v95 internal_energy | <= 3 % | 3.0 % at 0.700ns/720.0fF (make signoff) | `make libcheck (CI corners), make signoff (the rest)` |
-| lib_accuracy | Liberty table against the bench's re-simulation off the index, worst point per cell, corner and arc | trimsizer__clkinv_4 ff_100C_1v95 internal_energy | <= 3 % | 3.4 % at 0.700ns/180.0fF (make signoff) | `make libcheck (CI corners), make signoff (the rest)` |
-| lib_accuracy | Liberty table against the bench's re-simulation off the index, worst point per cell, corner and arc | trimsizer__clkinv_8 ff_100C_1v95 internal_energy | <= 3 % | 3.4 % at 0.700ns/360.0fF (make signoff) | `make libcheck (CI corners), make signoff (the rest)` |
+| lib_accuracy | Liberty table against the bench's re-simulation off the index, worst point per cell, corner and arc | trimsizer__inv_4 ff_100C_1v95 internal_energy | <= 3 % | 3.1 % at 0.700ns/180.0fF (make signoff) | `make libcheck (CI corners), make signoff (the rest)` |
+| lib_accuracy | Liberty table against the bench's re-simulation off the index, worst point per cell, corner and arc | trimsizer__inv_8 ff_100C_1v95 internal_energy | <= 3 % | 3.0 % at 0.700ns/360.0fF (make signoff) | `make libcheck (CI corners), make signoff (the rest)` |
+| lib_accuracy | Liberty table against the bench's re-simulation off the index, worst point per cell, corner and arc | trimsizer__clkinv_4 ff_100C_1v95 internal_energy | <= 3 % | 3.8 % at 0.700ns/180.0fF (make signoff) | `make libcheck (CI corners), make signoff (the rest)` |
+| lib_accuracy | Liberty table against the bench's re-simulation off the index, worst point per cell, corner and arc | trimsizer__clkinv_8 ff_100C_1v95 internal_energy | <= 3 % | 3.7 % at 0.700ns/360.0fF (make signoff) | `make libcheck (CI corners), make signoff (the rest)` |
+| lib_accuracy | Liberty table against the bench's re-simulation off the index, worst point per cell, corner and arc | trimsizer__lsdiode_1 ff_100C_1v95 internal_energy | <= 3 % | 3.2 % at 0.045ns/7.0fF (make signoff) | `make libcheck (CI corners), make signoff (the rest)` |
+| chain_instance | energy per cycle of each instance of a chain (driver -> cell -> 7 fF): OpenSTA report_power with the committed Liberty against ngspice on the extraction | lspass tt_025C_1v80 driver | within 3 % | +203.07 % (OpenSTA 44.29 fJ, simulated 14.61 fJ); trimsizer__lspass_1's input: rise_capacitance 6.1 fF, fall_capacitance 24.3 fF | `make sim reports` |
+| chain_instance | energy per cycle of each instance of a chain (driver -> cell -> 7 fF): OpenSTA report_power with the committed Liberty against ngspice on the extraction | lspass tt_025C_1v80 cell | within 3 % | -7.95 % (OpenSTA 111.05 fJ, simulated 120.64 fJ) | `make sim reports` |
+| chain_instance | energy per cycle of each instance of a chain (driver -> cell -> 7 fF): OpenSTA report_power with the committed Liberty against ngspice on the extraction | lskeep tt_025C_1v80 driver | within 3 % | +153.26 % (OpenSTA 37.89 fJ, simulated 14.96 fJ); trimsizer__lskeep_1's input: rise_capacitance 6.3 fF, fall_capacitance 20.3 fF | `make sim reports` |
+| chain_instance | energy per cycle of each instance of a chain (driver -> cell -> 7 fF): OpenSTA report_power with the committed Liberty against ngspice on the extraction | lsmirror tt_025C_1v80 driver | within 3 % | +61.58 % (OpenSTA 54.23 fJ, simulated 33.56 fJ); trimsizer__lsmirror_1's input: rise_capacitance 17.6 fF, fall_capacitance 30.6 fF | `make sim reports` |
+| chain_total | energy per cycle of a chain (driver -> cell -> 7 fF), OpenSTA against ngspice | lspass tt_025C_1v80 total | within 2 % | +14.85 % (OpenSTA 155.34 fJ, simulated 135.25 fJ) | `make sim reports` |
+| chain_total | energy per cycle of a chain (driver -> cell -> 7 fF), OpenSTA against ngspice | lskeep tt_025C_1v80 total | within 2 % | +16.69 % (OpenSTA 139.80 fJ, simulated 119.80 fJ) | `make sim reports` |
+| chain_total | energy per cycle of a chain (driver -> cell -> 7 fF), OpenSTA against ngspice | lsmirror tt_025C_1v80 total | within 2 % | +16.16 % (OpenSTA 149.25 fJ, simulated 128.48 fJ) | `make sim reports` |
+| chain_supply | a converter's energy per cycle from VPWR and from VDDL in a chain, OpenSTA against ngspice, over the converter's energy | lspass tt_025C_1v80 VPWR | within 3 % | -7.94 % (OpenSTA 111.05 fJ, simulated 120.63 fJ) | `make sim reports` |
 | ls_drive | converter switches (full swing) with its input driven by trimsizer__inv_1 at 1.26 V, tt and ss | trimsizer__lspass_2 tt | PASS | FAIL: X 1.8 V with A low, 1.8 V with A high | `make signoff` |
 | ls_drive | converter switches (full swing) with its input driven by trimsizer__inv_1 at 1.26 V, tt and ss | trimsizer__lspass_1 ss | PASS | FAIL: X 1.8 V with A low, 1.8 V with A high | `make signoff` |
 | ls_drive | converter switches (full swing) with its input driven by trimsizer__inv_1 at 1.26 V, tt and ss | trimsizer__lspass_2 ss | PASS | FAIL: X 1.8 V with A low, 1.8 V with A high | `make signoff` |

@@ -27,35 +27,35 @@ outputs. Taps and fill: sky130hs.
 | converter VDDL bars / island VGND joins | 19 / 10 |
 | detailed-route violations | 0 |
 | clock period | 5.0 ns |
-| worst setup slack (tt) | 3.2544 ns |
-| worst hold slack (tt) | 0.2897 ns |
-| worst path through the island | 3.2544 ns slack, i[2] -> r11/D, 1.26 V cells trimsizer__inv_4_1v26, trimsizer__buf_4_1v26 |
+| worst setup slack (tt) | 3.2616 ns |
+| worst hold slack (tt) | 0.2898 ns |
+| worst path through the island | 3.2616 ns slack, i[2] -> r11/D, 1.26 V cells trimsizer__inv_4_1v26, trimsizer__buf_4_1v26 |
 | island cells bound to the 1.26 V Liberty | 16 (binding errors 0) |
-| power, tt, 0.1 input activity, 5.0 ns clock | 951.22 uW (internal 704.92, switching 245.84, leakage 0.46); island 12.14 uW |
+| power, tt, 0.1 input activity, 5.0 ns clock | 940.44 uW (internal 694.05, switching 245.93, leakage 0.46); island 11.83 uW |
 
 ## The converters in place (tt, worst path through each)
 
 | instance | cell | A->X delay ps | path slack ns | island cells before it (1.26 V) |
 |---|---|---|---|---|
-| ls0 | trimsizer__lsdcvs_1 | 336 | 4.0348 | trimsizer__buf_1_1v26, trimsizer__inv_1_1v26 |
-| ls1 | trimsizer__lsdcvs_2 | 214 | 4.2828 | trimsizer__buf_2_1v26, trimsizer__inv_2_1v26 |
-| ls2 | trimsizer__lsdcvs_4 | 301 | 4.2260 | trimsizer__buf_4_1v26, trimsizer__inv_4_1v26 |
-| ls3 | trimsizer__lspass_1 | 1094 | 3.4968 | trimsizer__buf_8_1v26, trimsizer__inv_8_1v26 |
-| ls4 | trimsizer__lspass_2 | 1115 | 3.4926 | trimsizer__buf_16_1v26, trimsizer__inv_16_1v26 |
-| ls5 | trimsizer__lspass_4 | 1073 | 3.4494 | trimsizer__clkbuf_2_1v26, trimsizer__clkinv_4_1v26 |
-| ls6 | trimsizer__lskeep_1 | 1166 | 3.3059 | trimsizer__clkbuf_4_1v26, trimsizer__clkinv_8_1v26 |
-| ls7 | trimsizer__lskeep_2 | 1142 | 3.4553 | trimsizer__clkbuf_8_1v26 |
-| ls8 | trimsizer__lskeep_4 | 1118 | 3.5160 | trimsizer__clkbuf_16_1v26 |
-| ls9 | trimsizer__lsdcvslv_1 | 940 | 3.5658 | trimsizer__buf_1_1v26, trimsizer__inv_1_1v26 |
-| ls10 | trimsizer__lsdcvslv_2 | 1025 | 3.5242 | trimsizer__buf_2_1v26, trimsizer__inv_2_1v26 |
-| ls11 | trimsizer__lsdcvslv_4 | 1245 | 3.2544 | trimsizer__buf_4_1v26, trimsizer__inv_4_1v26 |
-| ls12 | trimsizer__lsdiode_1 | 548 | 3.9548 | trimsizer__buf_8_1v26, trimsizer__inv_8_1v26 |
-| ls13 | trimsizer__lsdiode_2 | 495 | 4.0552 | trimsizer__buf_16_1v26, trimsizer__inv_16_1v26 |
-| ls14 | trimsizer__lsdiode_4 | 619 | 3.7930 | trimsizer__clkbuf_2_1v26, trimsizer__clkinv_4_1v26 |
-| ls15 | trimsizer__lsnres_1 | 293 | 4.1759 | trimsizer__clkbuf_4_1v26, trimsizer__clkinv_8_1v26 |
-| ls16 | trimsizer__lsnres_2 | 209 | 4.3303 | trimsizer__clkbuf_8_1v26 |
-| ls17 | trimsizer__lsnres_4 | 305 | 4.3262 | trimsizer__clkbuf_16_1v26 |
-| ls18 | trimsizer__lsmirror_1 | 383 | 4.2148 | trimsizer__buf_16_1v26, trimsizer__inv_16_1v26 |
+| ls0 | trimsizer__lsdcvs_1 | 390 | 3.9779 | trimsizer__buf_1_1v26, trimsizer__inv_1_1v26 |
+| ls1 | trimsizer__lsdcvs_2 | 261 | 4.2381 | trimsizer__buf_2_1v26, trimsizer__inv_2_1v26 |
+| ls2 | trimsizer__lsdcvs_4 | 319 | 4.2245 | trimsizer__buf_4_1v26, trimsizer__inv_4_1v26 |
+| ls3 | trimsizer__lspass_1 | 1105 | 3.4894 | trimsizer__buf_8_1v26, trimsizer__inv_8_1v26 |
+| ls4 | trimsizer__lspass_2 | 1125 | 3.4854 | trimsizer__buf_16_1v26, trimsizer__inv_16_1v26 |
+| ls5 | trimsizer__lspass_4 | 1086 | 3.4285 | trimsizer__clkbuf_2_1v26, trimsizer__clkinv_4_1v26 |
+| ls6 | trimsizer__lskeep_1 | 1174 | 3.2906 | trimsizer__clkbuf_4_1v26, trimsizer__clkinv_8_1v26 |
+| ls7 | trimsizer__lskeep_2 | 1153 | 3.4498 | trimsizer__clkbuf_8_1v26 |
+| ls8 | trimsizer__lskeep_4 | 1126 | 3.5132 | trimsizer__clkbuf_16_1v26 |
+| ls9 | trimsizer__lsdcvslv_1 | 946 | 3.5694 | trimsizer__buf_1_1v26, trimsizer__inv_1_1v26 |
+| ls10 | trimsizer__lsdcvslv_2 | 1033 | 3.5302 | trimsizer__buf_2_1v26, trimsizer__inv_2_1v26 |
+| ls11 | trimsizer__lsdcvslv_4 | 1254 | 3.2616 | trimsizer__buf_4_1v26, trimsizer__inv_4_1v26 |
+| ls12 | trimsizer__lsdiode_1 | 556 | 3.9623 | trimsizer__buf_8_1v26, trimsizer__inv_8_1v26 |
+| ls13 | trimsizer__lsdiode_2 | 502 | 4.0622 | trimsizer__buf_16_1v26, trimsizer__inv_16_1v26 |
+| ls14 | trimsizer__lsdiode_4 | 629 | 3.7681 | trimsizer__clkbuf_2_1v26, trimsizer__clkinv_4_1v26 |
+| ls15 | trimsizer__lsnres_1 | 304 | 4.1578 | trimsizer__clkbuf_4_1v26, trimsizer__clkinv_8_1v26 |
+| ls16 | trimsizer__lsnres_2 | 216 | 4.3269 | trimsizer__clkbuf_8_1v26 |
+| ls17 | trimsizer__lsnres_4 | 311 | 4.3252 | trimsizer__clkbuf_16_1v26 |
+| ls18 | trimsizer__lsmirror_1 | 390 | 4.2108 | trimsizer__buf_16_1v26, trimsizer__inv_16_1v26 |
 
 ## Cells
 

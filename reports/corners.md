@@ -19,41 +19,41 @@ Peers: sky130_fd_sc_hd__tt_025C_1v80.lib; sky130_fd_sc_hs__tt_025C_1v80.lib.
 
 | cell | delay ps | energy fJ | hd peer | hd delay ps | hd energy fJ | delay / hd | energy / hd | hs delay ps | hs energy fJ | delay / hs | energy / hs |
 |---|---:|---:|---|---:|---:|---:|---:|---:|---:|---:|---:|
-| trimsizer__inv_1 | 89 | 41.0 | hd__inv_1 | 92 | 38.2 | 0.97 | 1.07 | 71 | 45.6 | 1.26 | 0.90 |
-| trimsizer__inv_2 | 60 | 45.3 | hd__inv_2 | 66 | 40.8 | 0.91 | 1.11 | 51 | 52.0 | 1.16 | 0.87 |
-| trimsizer__inv_4 | 46 | 58.4 | hd__inv_4 | 55 | 49.2 | 0.84 | 1.19 | 43 | 71.3 | 1.07 | 0.82 |
-| trimsizer__inv_8 | 40 | 86.5 | hd__inv_8 | 49 | 65.0 | 0.82 | 1.33 | 40 | 108.6 | 0.99 | 0.80 |
-| trimsizer__inv_16 | 35 | 142.3 | hd__inv_16 | 48 | 92.3 | 0.74 | 1.54 | 34 | 187.3 | 1.05 | 0.76 |
-| trimsizer__buf_1 | 108 | 53.8 | hd__buf_1 | 140 | 48.6 | 0.77 | 1.11 | 99 | 54.3 | 1.10 | 0.99 |
-| trimsizer__buf_2 | 93 | 64.1 | hd__buf_2 | 136 | 59.7 | 0.68 | 1.07 | 100 | 66.3 | 0.92 | 0.97 |
-| trimsizer__buf_4 | 111 | 86.3 | hd__buf_4 | 140 | 81.3 | 0.79 | 1.06 | 93 | 93.9 | 1.19 | 0.92 |
-| trimsizer__buf_8 | 104 | 142.4 | hd__buf_8 | 118 | 136.1 | 0.88 | 1.05 | 92 | 155.9 | 1.13 | 0.91 |
-| trimsizer__buf_16 | 85 | 253.0 | hd__buf_16 | 124 | 243.2 | 0.68 | 1.04 | 89 | 279.0 | 0.95 | 0.91 |
-| trimsizer__clkbuf_2 | 100 | 61.3 | hd__clkbuf_2 | 123 | 59.2 | 0.81 | 1.03 | 103 | 61.3 | 0.97 | 1.00 |
-| trimsizer__clkbuf_4 | 113 | 88.8 | hd__clkbuf_4 | 144 | 77.5 | 0.78 | 1.15 | 111 | 82.4 | 1.02 | 1.08 |
-| trimsizer__clkbuf_8 | 107 | 148.5 | hd__clkbuf_8 | 135 | 117.7 | 0.79 | 1.26 | 105 | 131.9 | 1.02 | 1.13 |
-| trimsizer__clkbuf_16 | 105 | 249.7 | hd__clkbuf_16 | 141 | 201.1 | 0.74 | 1.24 | 104 | 225.6 | 1.01 | 1.11 |
-| trimsizer__clkinv_4 | 41 | 60.5 | hd__clkinv_4 | 48 | 52.4 | 0.85 | 1.15 | 40 | 85.4 | 1.03 | 0.71 |
-| trimsizer__clkinv_8 | 34 | 90.5 | hd__clkinv_8 | 43 | 69.1 | 0.78 | 1.31 | 34 | 138.9 | 1.00 | 0.65 |
-| trimsizer__lsdcvs_1 | 230 | 99.5 | hd__lpflow_lsbuf_lh_hl_isowell_tap_1 | 275 | 147.5 | 0.84 | 0.67 | - | - | - | - |
-| trimsizer__lsdcvs_2 | 232 | 112.7 | hd__lpflow_lsbuf_lh_hl_isowell_tap_2 | 242 | 157.5 | 0.96 | 0.72 | - | - | - | - |
-| trimsizer__lsdcvs_4 | 302 | 123.6 | hd__lpflow_lsbuf_lh_hl_isowell_tap_4 | 254 | 177.1 | 1.19 | 0.70 | - | - | - | - |
-| trimsizer__lspass_1 \* | 1112 | 132.9 | hd__lpflow_lsbuf_lh_hl_isowell_tap_1 | 275 | 147.5 | 4.04 | 0.90 | - | - | - | - |
-| trimsizer__lspass_2 \* | 1123 | 156.6 | hd__lpflow_lsbuf_lh_hl_isowell_tap_2 | 242 | 157.5 | 4.63 | 0.99 | - | - | - | - |
-| trimsizer__lspass_4 \* | 1082 | 199.2 | hd__lpflow_lsbuf_lh_hl_isowell_tap_4 | 254 | 177.1 | 4.26 | 1.13 | - | - | - | - |
-| trimsizer__lskeep_1 \* | 1192 | 123.3 | hd__lpflow_lsbuf_lh_hl_isowell_tap_1 | 275 | 147.5 | 4.33 | 0.84 | - | - | - | - |
-| trimsizer__lskeep_2 \* | 1151 | 143.5 | hd__lpflow_lsbuf_lh_hl_isowell_tap_2 | 242 | 157.5 | 4.75 | 0.91 | - | - | - | - |
-| trimsizer__lskeep_4 \* | 1119 | 178.4 | hd__lpflow_lsbuf_lh_hl_isowell_tap_4 | 254 | 177.1 | 4.40 | 1.01 | - | - | - | - |
-| trimsizer__lsdcvslv_1 | 956 | 129.5 | hd__lpflow_lsbuf_lh_hl_isowell_tap_1 | 275 | 147.5 | 3.48 | 0.88 | - | - | - | - |
-| trimsizer__lsdcvslv_2 | 1058 | 140.6 | hd__lpflow_lsbuf_lh_hl_isowell_tap_2 | 242 | 157.5 | 4.37 | 0.89 | - | - | - | - |
-| trimsizer__lsdcvslv_4 | 1265 | 184.2 | hd__lpflow_lsbuf_lh_hl_isowell_tap_4 | 254 | 177.1 | 4.98 | 1.04 | - | - | - | - |
-| trimsizer__lsnres_1 | 314 | 131.3 | hd__lpflow_lsbuf_lh_hl_isowell_tap_1 | 275 | 147.5 | 1.14 | 0.89 | - | - | - | - |
-| trimsizer__lsnres_2 | 260 | 155.1 | hd__lpflow_lsbuf_lh_hl_isowell_tap_2 | 242 | 157.5 | 1.07 | 0.98 | - | - | - | - |
-| trimsizer__lsnres_4 | 306 | 177.2 | hd__lpflow_lsbuf_lh_hl_isowell_tap_4 | 254 | 177.1 | 1.20 | 1.00 | - | - | - | - |
-| trimsizer__lsdiode_1 \* | 582 | 115.3 | hd__lpflow_lsbuf_lh_hl_isowell_tap_1 | 275 | 147.5 | 2.12 | 0.78 | - | - | - | - |
-| trimsizer__lsdiode_2 \* | 522 | 142.1 | hd__lpflow_lsbuf_lh_hl_isowell_tap_2 | 242 | 157.5 | 2.16 | 0.90 | - | - | - | - |
-| trimsizer__lsdiode_4 \* | 609 | 208.2 | hd__lpflow_lsbuf_lh_hl_isowell_tap_4 | 254 | 177.1 | 2.40 | 1.18 | - | - | - | - |
-| trimsizer__lsmirror_1 \* | 391 | 122.3 | hd__lpflow_lsbuf_lh_hl_isowell_tap_1 | 275 | 147.5 | 1.42 | 0.83 | - | - | - | - |
+| trimsizer__inv_1 | 96 | 39.9 | hd__inv_1 | 92 | 38.2 | 1.05 | 1.04 | 71 | 45.6 | 1.36 | 0.87 |
+| trimsizer__inv_2 | 64 | 43.0 | hd__inv_2 | 66 | 40.8 | 0.98 | 1.05 | 51 | 52.0 | 1.26 | 0.83 |
+| trimsizer__inv_4 | 49 | 52.7 | hd__inv_4 | 55 | 49.2 | 0.89 | 1.07 | 43 | 71.3 | 1.13 | 0.74 |
+| trimsizer__inv_8 | 41 | 74.7 | hd__inv_8 | 49 | 65.0 | 0.85 | 1.15 | 40 | 108.6 | 1.04 | 0.69 |
+| trimsizer__inv_16 | 36 | 116.0 | hd__inv_16 | 48 | 92.3 | 0.76 | 1.26 | 34 | 187.3 | 1.07 | 0.62 |
+| trimsizer__buf_1 | 110 | 53.0 | hd__buf_1 | 140 | 48.6 | 0.79 | 1.09 | 99 | 54.3 | 1.12 | 0.98 |
+| trimsizer__buf_2 | 98 | 63.2 | hd__buf_2 | 136 | 59.7 | 0.72 | 1.06 | 100 | 66.3 | 0.97 | 0.95 |
+| trimsizer__buf_4 | 118 | 85.3 | hd__buf_4 | 140 | 81.3 | 0.84 | 1.05 | 93 | 93.9 | 1.27 | 0.91 |
+| trimsizer__buf_8 | 111 | 140.6 | hd__buf_8 | 118 | 136.1 | 0.94 | 1.03 | 92 | 155.9 | 1.21 | 0.90 |
+| trimsizer__buf_16 | 90 | 247.5 | hd__buf_16 | 124 | 243.2 | 0.73 | 1.02 | 89 | 279.0 | 1.02 | 0.89 |
+| trimsizer__clkbuf_2 | 105 | 60.5 | hd__clkbuf_2 | 123 | 59.2 | 0.86 | 1.02 | 103 | 61.3 | 1.03 | 0.99 |
+| trimsizer__clkbuf_4 | 120 | 88.2 | hd__clkbuf_4 | 144 | 77.5 | 0.83 | 1.14 | 111 | 82.4 | 1.09 | 1.07 |
+| trimsizer__clkbuf_8 | 114 | 147.3 | hd__clkbuf_8 | 135 | 117.7 | 0.84 | 1.25 | 105 | 131.9 | 1.09 | 1.12 |
+| trimsizer__clkbuf_16 | 112 | 247.6 | hd__clkbuf_16 | 141 | 201.1 | 0.79 | 1.23 | 104 | 225.6 | 1.08 | 1.10 |
+| trimsizer__clkinv_4 | 44 | 54.2 | hd__clkinv_4 | 48 | 52.4 | 0.92 | 1.03 | 40 | 85.4 | 1.10 | 0.63 |
+| trimsizer__clkinv_8 | 35 | 78.0 | hd__clkinv_8 | 43 | 69.1 | 0.80 | 1.13 | 34 | 138.9 | 1.04 | 0.56 |
+| trimsizer__lsdcvs_1 | 244 | 101.0 | hd__lpflow_lsbuf_lh_hl_isowell_tap_1 | 275 | 147.5 | 0.89 | 0.68 | - | - | - | - |
+| trimsizer__lsdcvs_2 | 246 | 114.6 | hd__lpflow_lsbuf_lh_hl_isowell_tap_2 | 242 | 157.5 | 1.01 | 0.73 | - | - | - | - |
+| trimsizer__lsdcvs_4 | 315 | 124.0 | hd__lpflow_lsbuf_lh_hl_isowell_tap_4 | 254 | 177.1 | 1.24 | 0.70 | - | - | - | - |
+| trimsizer__lspass_1 \* | 1118 | 118.1 | hd__lpflow_lsbuf_lh_hl_isowell_tap_1 | 275 | 147.5 | 4.07 | 0.80 | - | - | - | - |
+| trimsizer__lspass_2 \* | 1129 | 139.3 | hd__lpflow_lsbuf_lh_hl_isowell_tap_2 | 242 | 157.5 | 4.66 | 0.88 | - | - | - | - |
+| trimsizer__lspass_4 \* | 1088 | 178.8 | hd__lpflow_lsbuf_lh_hl_isowell_tap_4 | 254 | 177.1 | 4.28 | 1.01 | - | - | - | - |
+| trimsizer__lskeep_1 \* | 1198 | 110.6 | hd__lpflow_lsbuf_lh_hl_isowell_tap_1 | 275 | 147.5 | 4.36 | 0.75 | - | - | - | - |
+| trimsizer__lskeep_2 \* | 1157 | 128.9 | hd__lpflow_lsbuf_lh_hl_isowell_tap_2 | 242 | 157.5 | 4.78 | 0.82 | - | - | - | - |
+| trimsizer__lskeep_4 \* | 1126 | 162.2 | hd__lpflow_lsbuf_lh_hl_isowell_tap_4 | 254 | 177.1 | 4.43 | 0.92 | - | - | - | - |
+| trimsizer__lsdcvslv_1 | 964 | 126.0 | hd__lpflow_lsbuf_lh_hl_isowell_tap_1 | 275 | 147.5 | 3.51 | 0.85 | - | - | - | - |
+| trimsizer__lsdcvslv_2 | 1066 | 137.1 | hd__lpflow_lsbuf_lh_hl_isowell_tap_2 | 242 | 157.5 | 4.40 | 0.87 | - | - | - | - |
+| trimsizer__lsdcvslv_4 | 1274 | 180.8 | hd__lpflow_lsbuf_lh_hl_isowell_tap_4 | 254 | 177.1 | 5.01 | 1.02 | - | - | - | - |
+| trimsizer__lsnres_1 | 321 | 129.0 | hd__lpflow_lsbuf_lh_hl_isowell_tap_1 | 275 | 147.5 | 1.17 | 0.87 | - | - | - | - |
+| trimsizer__lsnres_2 | 266 | 152.4 | hd__lpflow_lsbuf_lh_hl_isowell_tap_2 | 242 | 157.5 | 1.10 | 0.97 | - | - | - | - |
+| trimsizer__lsnres_4 | 311 | 174.5 | hd__lpflow_lsbuf_lh_hl_isowell_tap_4 | 254 | 177.1 | 1.22 | 0.99 | - | - | - | - |
+| trimsizer__lsdiode_1 \* | 589 | 111.7 | hd__lpflow_lsbuf_lh_hl_isowell_tap_1 | 275 | 147.5 | 2.14 | 0.76 | - | - | - | - |
+| trimsizer__lsdiode_2 \* | 530 | 137.7 | hd__lpflow_lsbuf_lh_hl_isowell_tap_2 | 242 | 157.5 | 2.19 | 0.87 | - | - | - | - |
+| trimsizer__lsdiode_4 \* | 617 | 203.4 | hd__lpflow_lsbuf_lh_hl_isowell_tap_4 | 254 | 177.1 | 2.43 | 1.15 | - | - | - | - |
+| trimsizer__lsmirror_1 \* | 396 | 105.4 | hd__lpflow_lsbuf_lh_hl_isowell_tap_1 | 275 | 147.5 | 1.44 | 0.71 | - | - | - | - |
 
 ## ss_100C_1v60 (ss, 100 C, VPWR 1.60 V, converters from VDDL 1.13 V)
 
@@ -61,31 +61,31 @@ Peers: sky130_fd_sc_hd__ss_100C_1v60.lib; no sky130hs Liberty at this corner.
 
 | cell | delay ps | energy fJ | hd peer | hd delay ps | hd energy fJ | delay / hd | energy / hd | hs delay ps | hs energy fJ | delay / hs | energy / hs |
 |---|---:|---:|---|---:|---:|---:|---:|---:|---:|---:|---:|
-| trimsizer__inv_1 | 109 | 32.9 | hd__inv_1 | 131 | 30.9 | 0.84 | 1.06 | - | - | - | - |
-| trimsizer__inv_2 | 71 | 36.5 | hd__inv_2 | 95 | 33.2 | 0.75 | 1.10 | - | - | - | - |
-| trimsizer__inv_4 | 55 | 47.0 | hd__inv_4 | 77 | 41.0 | 0.71 | 1.15 | - | - | - | - |
-| trimsizer__inv_8 | 47 | 69.7 | hd__inv_8 | 67 | 55.4 | 0.71 | 1.26 | - | - | - | - |
-| trimsizer__inv_16 | 42 | 114.2 | hd__inv_16 | 64 | 80.4 | 0.65 | 1.42 | - | - | - | - |
-| trimsizer__buf_1 | 143 | 43.2 | hd__buf_1 | 236 | 39.4 | 0.61 | 1.10 | - | - | - | - |
-| trimsizer__buf_2 | 125 | 51.4 | hd__buf_2 | 250 | 48.5 | 0.50 | 1.06 | - | - | - | - |
-| trimsizer__buf_4 | 149 | 68.6 | hd__buf_4 | 242 | 66.7 | 0.61 | 1.03 | - | - | - | - |
-| trimsizer__buf_8 | 139 | 112.5 | hd__buf_8 | 200 | 112.3 | 0.70 | 1.00 | - | - | - | - |
-| trimsizer__buf_16 | 111 | 200.9 | hd__buf_16 | 206 | 199.8 | 0.54 | 1.01 | - | - | - | - |
-| trimsizer__clkbuf_2 | 141 | 49.0 | hd__clkbuf_2 | 207 | 48.0 | 0.68 | 1.02 | - | - | - | - |
-| trimsizer__clkbuf_4 | 162 | 70.4 | hd__clkbuf_4 | 245 | 62.8 | 0.66 | 1.12 | - | - | - | - |
-| trimsizer__clkbuf_8 | 154 | 116.6 | hd__clkbuf_8 | 229 | 95.8 | 0.67 | 1.22 | - | - | - | - |
-| trimsizer__clkbuf_16 | 141 | 195.0 | hd__clkbuf_16 | 236 | 163.5 | 0.60 | 1.19 | - | - | - | - |
-| trimsizer__clkinv_4 | 59 | 48.8 | hd__clkinv_4 | 74 | 43.9 | 0.80 | 1.11 | - | - | - | - |
-| trimsizer__clkinv_8 | 47 | 73.1 | hd__clkinv_8 | 62 | 59.4 | 0.76 | 1.23 | - | - | - | - |
-| trimsizer__lsdcvs_1 | 341 | 84.6 | hd__lpflow_lsbuf_lh_hl_isowell_tap_1 | 473 | 120.2 | 0.72 | 0.70 | - | - | - | - |
-| trimsizer__lsdcvs_2 | 343 | 97.6 | hd__lpflow_lsbuf_lh_hl_isowell_tap_2 | 422 | 128.5 | 0.81 | 0.76 | - | - | - | - |
-| trimsizer__lsdcvs_4 | 446 | 101.3 | hd__lpflow_lsbuf_lh_hl_isowell_tap_4 | 449 | 144.9 | 0.99 | 0.70 | - | - | - | - |
-| trimsizer__lsdcvslv_1 | 1466 | 104.4 | hd__lpflow_lsbuf_lh_hl_isowell_tap_1 | 473 | 120.2 | 3.10 | 0.87 | - | - | - | - |
-| trimsizer__lsdcvslv_2 | 1630 | 111.7 | hd__lpflow_lsbuf_lh_hl_isowell_tap_2 | 422 | 128.5 | 3.87 | 0.87 | - | - | - | - |
-| trimsizer__lsdcvslv_4 | 1941 | 139.5 | hd__lpflow_lsbuf_lh_hl_isowell_tap_4 | 449 | 144.9 | 4.33 | 0.96 | - | - | - | - |
-| trimsizer__lsnres_1 | 521 | 108.0 | hd__lpflow_lsbuf_lh_hl_isowell_tap_1 | 473 | 120.2 | 1.10 | 0.90 | - | - | - | - |
-| trimsizer__lsnres_2 | 430 | 128.1 | hd__lpflow_lsbuf_lh_hl_isowell_tap_2 | 422 | 128.5 | 1.02 | 1.00 | - | - | - | - |
-| trimsizer__lsnres_4 | 484 | 143.7 | hd__lpflow_lsbuf_lh_hl_isowell_tap_4 | 449 | 144.9 | 1.08 | 0.99 | - | - | - | - |
+| trimsizer__inv_1 | 118 | 31.9 | hd__inv_1 | 131 | 30.9 | 0.90 | 1.03 | - | - | - | - |
+| trimsizer__inv_2 | 78 | 34.6 | hd__inv_2 | 95 | 33.2 | 0.82 | 1.04 | - | - | - | - |
+| trimsizer__inv_4 | 59 | 42.5 | hd__inv_4 | 77 | 41.0 | 0.76 | 1.03 | - | - | - | - |
+| trimsizer__inv_8 | 50 | 60.2 | hd__inv_8 | 67 | 55.4 | 0.75 | 1.09 | - | - | - | - |
+| trimsizer__inv_16 | 44 | 93.2 | hd__inv_16 | 64 | 80.4 | 0.68 | 1.16 | - | - | - | - |
+| trimsizer__buf_1 | 149 | 42.5 | hd__buf_1 | 236 | 39.4 | 0.63 | 1.08 | - | - | - | - |
+| trimsizer__buf_2 | 132 | 50.6 | hd__buf_2 | 250 | 48.5 | 0.53 | 1.04 | - | - | - | - |
+| trimsizer__buf_4 | 157 | 67.7 | hd__buf_4 | 242 | 66.7 | 0.65 | 1.01 | - | - | - | - |
+| trimsizer__buf_8 | 147 | 110.8 | hd__buf_8 | 200 | 112.3 | 0.74 | 0.99 | - | - | - | - |
+| trimsizer__buf_16 | 118 | 195.6 | hd__buf_16 | 206 | 199.8 | 0.57 | 0.98 | - | - | - | - |
+| trimsizer__clkbuf_2 | 149 | 48.4 | hd__clkbuf_2 | 207 | 48.0 | 0.72 | 1.01 | - | - | - | - |
+| trimsizer__clkbuf_4 | 171 | 69.7 | hd__clkbuf_4 | 245 | 62.8 | 0.70 | 1.11 | - | - | - | - |
+| trimsizer__clkbuf_8 | 163 | 115.3 | hd__clkbuf_8 | 229 | 95.8 | 0.71 | 1.20 | - | - | - | - |
+| trimsizer__clkbuf_16 | 151 | 192.6 | hd__clkbuf_16 | 236 | 163.5 | 0.64 | 1.18 | - | - | - | - |
+| trimsizer__clkinv_4 | 65 | 43.7 | hd__clkinv_4 | 74 | 43.9 | 0.88 | 1.00 | - | - | - | - |
+| trimsizer__clkinv_8 | 51 | 63.0 | hd__clkinv_8 | 62 | 59.4 | 0.83 | 1.06 | - | - | - | - |
+| trimsizer__lsdcvs_1 | 354 | 85.8 | hd__lpflow_lsbuf_lh_hl_isowell_tap_1 | 473 | 120.2 | 0.75 | 0.71 | - | - | - | - |
+| trimsizer__lsdcvs_2 | 357 | 98.6 | hd__lpflow_lsbuf_lh_hl_isowell_tap_2 | 422 | 128.5 | 0.85 | 0.77 | - | - | - | - |
+| trimsizer__lsdcvs_4 | 460 | 101.1 | hd__lpflow_lsbuf_lh_hl_isowell_tap_4 | 449 | 144.9 | 1.02 | 0.70 | - | - | - | - |
+| trimsizer__lsdcvslv_1 | 1476 | 101.6 | hd__lpflow_lsbuf_lh_hl_isowell_tap_1 | 473 | 120.2 | 3.12 | 0.85 | - | - | - | - |
+| trimsizer__lsdcvslv_2 | 1641 | 108.9 | hd__lpflow_lsbuf_lh_hl_isowell_tap_2 | 422 | 128.5 | 3.89 | 0.85 | - | - | - | - |
+| trimsizer__lsdcvslv_4 | 1952 | 136.7 | hd__lpflow_lsbuf_lh_hl_isowell_tap_4 | 449 | 144.9 | 4.35 | 0.94 | - | - | - | - |
+| trimsizer__lsnres_1 | 533 | 106.0 | hd__lpflow_lsbuf_lh_hl_isowell_tap_1 | 473 | 120.2 | 1.13 | 0.88 | - | - | - | - |
+| trimsizer__lsnres_2 | 441 | 125.8 | hd__lpflow_lsbuf_lh_hl_isowell_tap_2 | 422 | 128.5 | 1.05 | 0.98 | - | - | - | - |
+| trimsizer__lsnres_4 | 495 | 141.4 | hd__lpflow_lsbuf_lh_hl_isowell_tap_4 | 449 | 144.9 | 1.10 | 0.98 | - | - | - | - |
 
 ## tt_025C_1v26 (tt, 25 C, VPWR 1.26 V)
 
@@ -93,22 +93,22 @@ Peers: no sky130_fd_sc_hd Liberty at this corner; no sky130hs Liberty at this co
 
 | cell | delay ps | energy fJ | hd peer | hd delay ps | hd energy fJ | delay / hd | energy / hd | hs delay ps | hs energy fJ | delay / hs | energy / hs |
 |---|---:|---:|---|---:|---:|---:|---:|---:|---:|---:|---:|
-| trimsizer__inv_1_1v26 | 171 | 20.2 | - | - | - | - | - | - | - | - | - |
-| trimsizer__inv_2_1v26 | 107 | 22.4 | - | - | - | - | - | - | - | - | - |
-| trimsizer__inv_4_1v26 | 80 | 28.8 | - | - | - | - | - | - | - | - | - |
-| trimsizer__inv_8_1v26 | 69 | 42.8 | - | - | - | - | - | - | - | - | - |
-| trimsizer__inv_16_1v26 | 60 | 70.0 | - | - | - | - | - | - | - | - | - |
-| trimsizer__buf_1_1v26 | 206 | 26.3 | - | - | - | - | - | - | - | - | - |
-| trimsizer__buf_2_1v26 | 173 | 31.3 | - | - | - | - | - | - | - | - | - |
-| trimsizer__buf_4_1v26 | 222 | 41.2 | - | - | - | - | - | - | - | - | - |
-| trimsizer__buf_8_1v26 | 211 | 66.8 | - | - | - | - | - | - | - | - | - |
-| trimsizer__buf_16_1v26 | 163 | 119.2 | - | - | - | - | - | - | - | - | - |
-| trimsizer__clkbuf_2_1v26 | 181 | 29.8 | - | - | - | - | - | - | - | - | - |
-| trimsizer__clkbuf_4_1v26 | 225 | 42.0 | - | - | - | - | - | - | - | - | - |
-| trimsizer__clkbuf_8_1v26 | 216 | 68.4 | - | - | - | - | - | - | - | - | - |
-| trimsizer__clkbuf_16_1v26 | 209 | 112.8 | - | - | - | - | - | - | - | - | - |
-| trimsizer__clkinv_4_1v26 | 70 | 29.9 | - | - | - | - | - | - | - | - | - |
-| trimsizer__clkinv_8_1v26 | 59 | 44.9 | - | - | - | - | - | - | - | - | - |
+| trimsizer__inv_1_1v26 | 183 | 19.6 | - | - | - | - | - | - | - | - | - |
+| trimsizer__inv_2_1v26 | 118 | 21.4 | - | - | - | - | - | - | - | - | - |
+| trimsizer__inv_4_1v26 | 89 | 26.2 | - | - | - | - | - | - | - | - | - |
+| trimsizer__inv_8_1v26 | 77 | 37.2 | - | - | - | - | - | - | - | - | - |
+| trimsizer__inv_16_1v26 | 67 | 57.4 | - | - | - | - | - | - | - | - | - |
+| trimsizer__buf_1_1v26 | 215 | 25.9 | - | - | - | - | - | - | - | - | - |
+| trimsizer__buf_2_1v26 | 184 | 30.8 | - | - | - | - | - | - | - | - | - |
+| trimsizer__buf_4_1v26 | 233 | 40.7 | - | - | - | - | - | - | - | - | - |
+| trimsizer__buf_8_1v26 | 223 | 65.7 | - | - | - | - | - | - | - | - | - |
+| trimsizer__buf_16_1v26 | 175 | 115.8 | - | - | - | - | - | - | - | - | - |
+| trimsizer__clkbuf_2_1v26 | 193 | 29.4 | - | - | - | - | - | - | - | - | - |
+| trimsizer__clkbuf_4_1v26 | 237 | 41.6 | - | - | - | - | - | - | - | - | - |
+| trimsizer__clkbuf_8_1v26 | 227 | 67.6 | - | - | - | - | - | - | - | - | - |
+| trimsizer__clkbuf_16_1v26 | 220 | 111.3 | - | - | - | - | - | - | - | - | - |
+| trimsizer__clkinv_4_1v26 | 78 | 27.0 | - | - | - | - | - | - | - | - | - |
+| trimsizer__clkinv_8_1v26 | 66 | 39.1 | - | - | - | - | - | - | - | - | - |
 
 ## tt_100C_1v80 (tt, 100 C, VPWR 1.80 V, converters from VDDL 1.26 V)
 
@@ -116,41 +116,41 @@ Peers: sky130_fd_sc_hd__tt_100C_1v80.lib; sky130_fd_sc_hs__tt_100C_1v80.lib.
 
 | cell | delay ps | energy fJ | hd peer | hd delay ps | hd energy fJ | delay / hd | energy / hd | hs delay ps | hs energy fJ | delay / hs | energy / hs |
 |---|---:|---:|---|---:|---:|---:|---:|---:|---:|---:|---:|
-| trimsizer__inv_1 | 83 | 41.5 | hd__inv_1 | 86 | 38.4 | 0.96 | 1.08 | 66 | 46.5 | 1.25 | 0.89 |
-| trimsizer__inv_2 | 55 | 46.2 | hd__inv_2 | 61 | 41.0 | 0.90 | 1.13 | 47 | 53.7 | 1.16 | 0.86 |
-| trimsizer__inv_4 | 42 | 60.6 | hd__inv_4 | 51 | 49.8 | 0.83 | 1.22 | 39 | 75.3 | 1.07 | 0.81 |
-| trimsizer__inv_8 | 36 | 91.1 | hd__inv_8 | 45 | 66.4 | 0.81 | 1.37 | 34 | 117.1 | 1.05 | 0.78 |
-| trimsizer__inv_16 | 32 | 152.3 | hd__inv_16 | 44 | 95.1 | 0.72 | 1.60 | 30 | 204.7 | 1.06 | 0.74 |
-| trimsizer__buf_1 | 105 | 54.8 | hd__buf_1 | 140 | 49.1 | 0.75 | 1.12 | 98 | 56.1 | 1.08 | 0.98 |
-| trimsizer__buf_2 | 92 | 65.6 | hd__buf_2 | 136 | 60.6 | 0.68 | 1.08 | 98 | 68.4 | 0.94 | 0.96 |
-| trimsizer__buf_4 | 108 | 90.1 | hd__buf_4 | 135 | 83.6 | 0.80 | 1.08 | 93 | 99.5 | 1.16 | 0.91 |
-| trimsizer__buf_8 | 101 | 151.5 | hd__buf_8 | 113 | 139.9 | 0.90 | 1.08 | 89 | 166.6 | 1.14 | 0.91 |
-| trimsizer__buf_16 | 82 | 270.5 | hd__buf_16 | 119 | 250.7 | 0.70 | 1.08 | 86 | 302.3 | 0.96 | 0.89 |
-| trimsizer__clkbuf_2 | 101 | 62.6 | hd__clkbuf_2 | 122 | 59.9 | 0.82 | 1.05 | 102 | 63.0 | 0.99 | 0.99 |
-| trimsizer__clkbuf_4 | 116 | 93.8 | hd__clkbuf_4 | 139 | 79.1 | 0.83 | 1.19 | 111 | 86.4 | 1.05 | 1.09 |
-| trimsizer__clkbuf_8 | 110 | 160.8 | hd__clkbuf_8 | 130 | 121.2 | 0.84 | 1.33 | 102 | 140.8 | 1.08 | 1.14 |
-| trimsizer__clkbuf_16 | 102 | 275.4 | hd__clkbuf_16 | 135 | 208.4 | 0.76 | 1.32 | 101 | 247.7 | 1.01 | 1.11 |
-| trimsizer__clkinv_4 | 44 | 62.7 | hd__clkinv_4 | 48 | 53.0 | 0.91 | 1.18 | 43 | 91.6 | 1.03 | 0.68 |
-| trimsizer__clkinv_8 | 35 | 94.8 | hd__clkinv_8 | 41 | 70.4 | 0.86 | 1.35 | 36 | 150.8 | 0.99 | 0.63 |
-| trimsizer__lsdcvs_1 | 212 | 102.6 | hd__lpflow_lsbuf_lh_hl_isowell_tap_1 | 278 | 151.9 | 0.76 | 0.68 | - | - | - | - |
-| trimsizer__lsdcvs_2 | 212 | 117.0 | hd__lpflow_lsbuf_lh_hl_isowell_tap_2 | 246 | 162.4 | 0.86 | 0.72 | - | - | - | - |
-| trimsizer__lsdcvs_4 | 279 | 131.4 | hd__lpflow_lsbuf_lh_hl_isowell_tap_4 | 260 | 183.6 | 1.08 | 0.72 | - | - | - | - |
-| trimsizer__lspass_1 \* | 490 | 128.8 | hd__lpflow_lsbuf_lh_hl_isowell_tap_1 | 278 | 151.9 | 1.76 | 0.85 | - | - | - | - |
-| trimsizer__lspass_2 \* | 490 | 155.1 | hd__lpflow_lsbuf_lh_hl_isowell_tap_2 | 246 | 162.4 | 1.99 | 0.96 | - | - | - | - |
-| trimsizer__lspass_4 \* | 490 | 205.9 | hd__lpflow_lsbuf_lh_hl_isowell_tap_4 | 260 | 183.6 | 1.89 | 1.12 | - | - | - | - |
-| trimsizer__lskeep_1 \* | 526 | 118.1 | hd__lpflow_lsbuf_lh_hl_isowell_tap_1 | 278 | 151.9 | 1.89 | 0.78 | - | - | - | - |
-| trimsizer__lskeep_2 \* | 510 | 140.6 | hd__lpflow_lsbuf_lh_hl_isowell_tap_2 | 246 | 162.4 | 2.08 | 0.87 | - | - | - | - |
-| trimsizer__lskeep_4 \* | 510 | 182.4 | hd__lpflow_lsbuf_lh_hl_isowell_tap_4 | 260 | 183.6 | 1.96 | 0.99 | - | - | - | - |
-| trimsizer__lsdcvslv_1 | 938 | 138.3 | hd__lpflow_lsbuf_lh_hl_isowell_tap_1 | 278 | 151.9 | 3.37 | 0.91 | - | - | - | - |
-| trimsizer__lsdcvslv_2 | 1046 | 155.0 | hd__lpflow_lsbuf_lh_hl_isowell_tap_2 | 246 | 162.4 | 4.26 | 0.95 | - | - | - | - |
-| trimsizer__lsdcvslv_4 | 1256 | 218.7 | hd__lpflow_lsbuf_lh_hl_isowell_tap_4 | 260 | 183.6 | 4.84 | 1.19 | - | - | - | - |
-| trimsizer__lsnres_1 | 356 | 140.4 | hd__lpflow_lsbuf_lh_hl_isowell_tap_1 | 278 | 151.9 | 1.28 | 0.92 | - | - | - | - |
-| trimsizer__lsnres_2 | 284 | 167.2 | hd__lpflow_lsbuf_lh_hl_isowell_tap_2 | 246 | 162.4 | 1.16 | 1.03 | - | - | - | - |
-| trimsizer__lsnres_4 | 343 | 195.8 | hd__lpflow_lsbuf_lh_hl_isowell_tap_4 | 260 | 183.6 | 1.32 | 1.07 | - | - | - | - |
-| trimsizer__lsdiode_1 \* | 553 | 136.9 | hd__lpflow_lsbuf_lh_hl_isowell_tap_1 | 278 | 151.9 | 1.99 | 0.90 | - | - | - | - |
-| trimsizer__lsdiode_2 \* | 494 | 173.6 | hd__lpflow_lsbuf_lh_hl_isowell_tap_2 | 246 | 162.4 | 2.01 | 1.07 | - | - | - | - |
-| trimsizer__lsdiode_4 \* | 570 | 264.8 | hd__lpflow_lsbuf_lh_hl_isowell_tap_4 | 260 | 183.6 | 2.20 | 1.44 | - | - | - | - |
-| trimsizer__lsmirror_1 \* | 363 | 138.5 | hd__lpflow_lsbuf_lh_hl_isowell_tap_1 | 278 | 151.9 | 1.31 | 0.91 | - | - | - | - |
+| trimsizer__inv_1 | 89 | 40.2 | hd__inv_1 | 86 | 38.4 | 1.03 | 1.05 | 66 | 46.5 | 1.34 | 0.87 |
+| trimsizer__inv_2 | 59 | 43.8 | hd__inv_2 | 61 | 41.0 | 0.96 | 1.07 | 47 | 53.7 | 1.24 | 0.81 |
+| trimsizer__inv_4 | 44 | 54.6 | hd__inv_4 | 51 | 49.8 | 0.87 | 1.10 | 39 | 75.3 | 1.12 | 0.73 |
+| trimsizer__inv_8 | 37 | 78.8 | hd__inv_8 | 45 | 66.4 | 0.83 | 1.19 | 34 | 117.1 | 1.08 | 0.67 |
+| trimsizer__inv_16 | 32 | 125.2 | hd__inv_16 | 44 | 95.1 | 0.73 | 1.32 | 30 | 204.7 | 1.07 | 0.61 |
+| trimsizer__buf_1 | 108 | 54.0 | hd__buf_1 | 140 | 49.1 | 0.77 | 1.10 | 98 | 56.1 | 1.10 | 0.96 |
+| trimsizer__buf_2 | 96 | 64.7 | hd__buf_2 | 136 | 60.6 | 0.71 | 1.07 | 98 | 68.4 | 0.98 | 0.95 |
+| trimsizer__buf_4 | 114 | 89.3 | hd__buf_4 | 135 | 83.6 | 0.85 | 1.07 | 93 | 99.5 | 1.22 | 0.90 |
+| trimsizer__buf_8 | 107 | 150.1 | hd__buf_8 | 113 | 139.9 | 0.95 | 1.07 | 89 | 166.6 | 1.20 | 0.90 |
+| trimsizer__buf_16 | 87 | 265.8 | hd__buf_16 | 119 | 250.7 | 0.73 | 1.06 | 86 | 302.3 | 1.01 | 0.88 |
+| trimsizer__clkbuf_2 | 106 | 61.8 | hd__clkbuf_2 | 122 | 59.9 | 0.87 | 1.03 | 102 | 63.0 | 1.04 | 0.98 |
+| trimsizer__clkbuf_4 | 123 | 93.3 | hd__clkbuf_4 | 139 | 79.1 | 0.88 | 1.18 | 111 | 86.4 | 1.11 | 1.08 |
+| trimsizer__clkbuf_8 | 117 | 160.0 | hd__clkbuf_8 | 130 | 121.2 | 0.90 | 1.32 | 102 | 140.8 | 1.15 | 1.14 |
+| trimsizer__clkbuf_16 | 109 | 274.2 | hd__clkbuf_16 | 135 | 208.4 | 0.81 | 1.32 | 101 | 247.7 | 1.07 | 1.11 |
+| trimsizer__clkinv_4 | 47 | 56.0 | hd__clkinv_4 | 48 | 53.0 | 0.98 | 1.06 | 43 | 91.6 | 1.11 | 0.61 |
+| trimsizer__clkinv_8 | 37 | 81.9 | hd__clkinv_8 | 41 | 70.4 | 0.90 | 1.16 | 36 | 150.8 | 1.04 | 0.54 |
+| trimsizer__lsdcvs_1 | 221 | 104.1 | hd__lpflow_lsbuf_lh_hl_isowell_tap_1 | 278 | 151.9 | 0.80 | 0.69 | - | - | - | - |
+| trimsizer__lsdcvs_2 | 222 | 118.7 | hd__lpflow_lsbuf_lh_hl_isowell_tap_2 | 246 | 162.4 | 0.90 | 0.73 | - | - | - | - |
+| trimsizer__lsdcvs_4 | 289 | 132.0 | hd__lpflow_lsbuf_lh_hl_isowell_tap_4 | 260 | 183.6 | 1.11 | 0.72 | - | - | - | - |
+| trimsizer__lspass_1 \* | 495 | 113.1 | hd__lpflow_lsbuf_lh_hl_isowell_tap_1 | 278 | 151.9 | 1.78 | 0.74 | - | - | - | - |
+| trimsizer__lspass_2 \* | 495 | 136.6 | hd__lpflow_lsbuf_lh_hl_isowell_tap_2 | 246 | 162.4 | 2.02 | 0.84 | - | - | - | - |
+| trimsizer__lspass_4 \* | 495 | 183.7 | hd__lpflow_lsbuf_lh_hl_isowell_tap_4 | 260 | 183.6 | 1.90 | 1.00 | - | - | - | - |
+| trimsizer__lskeep_1 \* | 531 | 104.7 | hd__lpflow_lsbuf_lh_hl_isowell_tap_1 | 278 | 151.9 | 1.91 | 0.69 | - | - | - | - |
+| trimsizer__lskeep_2 \* | 515 | 125.2 | hd__lpflow_lsbuf_lh_hl_isowell_tap_2 | 246 | 162.4 | 2.10 | 0.77 | - | - | - | - |
+| trimsizer__lskeep_4 \* | 515 | 165.0 | hd__lpflow_lsbuf_lh_hl_isowell_tap_4 | 260 | 183.6 | 1.98 | 0.90 | - | - | - | - |
+| trimsizer__lsdcvslv_1 | 945 | 134.5 | hd__lpflow_lsbuf_lh_hl_isowell_tap_1 | 278 | 151.9 | 3.39 | 0.89 | - | - | - | - |
+| trimsizer__lsdcvslv_2 | 1053 | 151.2 | hd__lpflow_lsbuf_lh_hl_isowell_tap_2 | 246 | 162.4 | 4.29 | 0.93 | - | - | - | - |
+| trimsizer__lsdcvslv_4 | 1263 | 215.2 | hd__lpflow_lsbuf_lh_hl_isowell_tap_4 | 260 | 183.6 | 4.86 | 1.17 | - | - | - | - |
+| trimsizer__lsnres_1 | 362 | 137.8 | hd__lpflow_lsbuf_lh_hl_isowell_tap_1 | 278 | 151.9 | 1.30 | 0.91 | - | - | - | - |
+| trimsizer__lsnres_2 | 290 | 164.3 | hd__lpflow_lsbuf_lh_hl_isowell_tap_2 | 246 | 162.4 | 1.18 | 1.01 | - | - | - | - |
+| trimsizer__lsnres_4 | 348 | 192.9 | hd__lpflow_lsbuf_lh_hl_isowell_tap_4 | 260 | 183.6 | 1.34 | 1.05 | - | - | - | - |
+| trimsizer__lsdiode_1 \* | 559 | 133.0 | hd__lpflow_lsbuf_lh_hl_isowell_tap_1 | 278 | 151.9 | 2.01 | 0.88 | - | - | - | - |
+| trimsizer__lsdiode_2 \* | 500 | 169.0 | hd__lpflow_lsbuf_lh_hl_isowell_tap_2 | 246 | 162.4 | 2.04 | 1.04 | - | - | - | - |
+| trimsizer__lsdiode_4 \* | 577 | 259.9 | hd__lpflow_lsbuf_lh_hl_isowell_tap_4 | 260 | 183.6 | 2.22 | 1.42 | - | - | - | - |
+| trimsizer__lsmirror_1 \* | 369 | 118.5 | hd__lpflow_lsbuf_lh_hl_isowell_tap_1 | 278 | 151.9 | 1.33 | 0.78 | - | - | - | - |
 
 ## ss_n40C_1v60 (ss, -40 C, VPWR 1.60 V, converters from VDDL 1.13 V)
 
@@ -158,31 +158,31 @@ Peers: sky130_fd_sc_hd__ss_n40C_1v60.lib; no sky130hs Liberty at this corner.
 
 | cell | delay ps | energy fJ | hd peer | hd delay ps | hd energy fJ | delay / hd | energy / hd | hs delay ps | hs energy fJ | delay / hs | energy / hs |
 |---|---:|---:|---|---:|---:|---:|---:|---:|---:|---:|---:|
-| trimsizer__inv_1 | 139 | 32.5 | hd__inv_1 | 167 | 30.7 | 0.83 | 1.06 | - | - | - | - |
-| trimsizer__inv_2 | 89 | 35.8 | hd__inv_2 | 122 | 32.8 | 0.74 | 1.09 | - | - | - | - |
-| trimsizer__inv_4 | 69 | 45.7 | hd__inv_4 | 100 | 40.5 | 0.69 | 1.13 | - | - | - | - |
-| trimsizer__inv_8 | 60 | 67.7 | hd__inv_8 | 86 | 54.9 | 0.70 | 1.23 | - | - | - | - |
-| trimsizer__inv_16 | 53 | 110.2 | hd__inv_16 | 81 | 79.7 | 0.65 | 1.38 | - | - | - | - |
-| trimsizer__buf_1 | 164 | 42.1 | hd__buf_1 | 292 | 38.9 | 0.56 | 1.08 | - | - | - | - |
-| trimsizer__buf_2 | 135 | 49.9 | hd__buf_2 | 264 | 47.3 | 0.51 | 1.05 | - | - | - | - |
-| trimsizer__buf_4 | 170 | 65.7 | hd__buf_4 | 291 | 64.4 | 0.58 | 1.02 | - | - | - | - |
-| trimsizer__buf_8 | 161 | 106.2 | hd__buf_8 | 245 | 107.5 | 0.66 | 0.99 | - | - | - | - |
-| trimsizer__buf_16 | 127 | 188.7 | hd__buf_16 | 255 | 192.0 | 0.50 | 0.98 | - | - | - | - |
-| trimsizer__clkbuf_2 | 145 | 47.5 | hd__clkbuf_2 | 226 | 46.9 | 0.64 | 1.01 | - | - | - | - |
-| trimsizer__clkbuf_4 | 173 | 67.0 | hd__clkbuf_4 | 287 | 61.0 | 0.60 | 1.10 | - | - | - | - |
-| trimsizer__clkbuf_8 | 165 | 108.8 | hd__clkbuf_8 | 276 | 92.2 | 0.60 | 1.18 | - | - | - | - |
-| trimsizer__clkbuf_16 | 161 | 179.2 | hd__clkbuf_16 | 291 | 156.5 | 0.55 | 1.14 | - | - | - | - |
-| trimsizer__clkinv_4 | 61 | 47.4 | hd__clkinv_4 | 85 | 43.2 | 0.72 | 1.10 | - | - | - | - |
-| trimsizer__clkinv_8 | 52 | 70.9 | hd__clkinv_8 | 74 | 58.7 | 0.71 | 1.21 | - | - | - | - |
-| trimsizer__lsdcvs_1 | 701 | 83.3 | hd__lpflow_lsbuf_lh_hl_isowell_tap_1 | 572 | 112.0 | 1.23 | 0.74 | - | - | - | - |
-| trimsizer__lsdcvs_2 | 709 | 94.0 | hd__lpflow_lsbuf_lh_hl_isowell_tap_2 | 480 | 119.5 | 1.48 | 0.79 | - | - | - | - |
-| trimsizer__lsdcvs_4 | 843 | 96.9 | hd__lpflow_lsbuf_lh_hl_isowell_tap_4 | 524 | 134.9 | 1.61 | 0.72 | - | - | - | - |
-| trimsizer__lsdcvslv_1 | 1699 | 95.9 | hd__lpflow_lsbuf_lh_hl_isowell_tap_1 | 572 | 112.0 | 2.97 | 0.86 | - | - | - | - |
-| trimsizer__lsdcvslv_2 | 1888 | 100.4 | hd__lpflow_lsbuf_lh_hl_isowell_tap_2 | 480 | 119.5 | 3.93 | 0.84 | - | - | - | - |
-| trimsizer__lsdcvslv_4 | 2263 | 114.9 | hd__lpflow_lsbuf_lh_hl_isowell_tap_4 | 524 | 134.9 | 4.32 | 0.85 | - | - | - | - |
-| trimsizer__lsnres_1 | 428 | 96.1 | hd__lpflow_lsbuf_lh_hl_isowell_tap_1 | 572 | 112.0 | 0.75 | 0.86 | - | - | - | - |
-| trimsizer__lsnres_2 | 369 | 113.3 | hd__lpflow_lsbuf_lh_hl_isowell_tap_2 | 480 | 119.5 | 0.77 | 0.95 | - | - | - | - |
-| trimsizer__lsnres_4 | 410 | 127.9 | hd__lpflow_lsbuf_lh_hl_isowell_tap_4 | 524 | 134.9 | 0.78 | 0.95 | - | - | - | - |
+| trimsizer__inv_1 | 150 | 31.5 | hd__inv_1 | 167 | 30.7 | 0.90 | 1.03 | - | - | - | - |
+| trimsizer__inv_2 | 100 | 34.1 | hd__inv_2 | 122 | 32.8 | 0.82 | 1.04 | - | - | - | - |
+| trimsizer__inv_4 | 77 | 41.6 | hd__inv_4 | 100 | 40.5 | 0.77 | 1.03 | - | - | - | - |
+| trimsizer__inv_8 | 67 | 58.7 | hd__inv_8 | 86 | 54.9 | 0.78 | 1.07 | - | - | - | - |
+| trimsizer__inv_16 | 59 | 90.0 | hd__inv_16 | 81 | 79.7 | 0.72 | 1.13 | - | - | - | - |
+| trimsizer__buf_1 | 169 | 41.5 | hd__buf_1 | 292 | 38.9 | 0.58 | 1.07 | - | - | - | - |
+| trimsizer__buf_2 | 146 | 49.1 | hd__buf_2 | 264 | 47.3 | 0.55 | 1.04 | - | - | - | - |
+| trimsizer__buf_4 | 181 | 64.8 | hd__buf_4 | 291 | 64.4 | 0.62 | 1.01 | - | - | - | - |
+| trimsizer__buf_8 | 172 | 104.5 | hd__buf_8 | 245 | 107.5 | 0.70 | 0.97 | - | - | - | - |
+| trimsizer__buf_16 | 138 | 183.5 | hd__buf_16 | 255 | 192.0 | 0.54 | 0.96 | - | - | - | - |
+| trimsizer__clkbuf_2 | 155 | 46.9 | hd__clkbuf_2 | 226 | 46.9 | 0.68 | 1.00 | - | - | - | - |
+| trimsizer__clkbuf_4 | 184 | 66.3 | hd__clkbuf_4 | 287 | 61.0 | 0.64 | 1.09 | - | - | - | - |
+| trimsizer__clkbuf_8 | 176 | 107.6 | hd__clkbuf_8 | 276 | 92.2 | 0.64 | 1.17 | - | - | - | - |
+| trimsizer__clkbuf_16 | 172 | 176.7 | hd__clkbuf_16 | 291 | 156.5 | 0.59 | 1.13 | - | - | - | - |
+| trimsizer__clkinv_4 | 68 | 42.9 | hd__clkinv_4 | 85 | 43.2 | 0.80 | 0.99 | - | - | - | - |
+| trimsizer__clkinv_8 | 57 | 61.5 | hd__clkinv_8 | 74 | 58.7 | 0.78 | 1.05 | - | - | - | - |
+| trimsizer__lsdcvs_1 | 727 | 84.3 | hd__lpflow_lsbuf_lh_hl_isowell_tap_1 | 572 | 112.0 | 1.27 | 0.75 | - | - | - | - |
+| trimsizer__lsdcvs_2 | 734 | 94.8 | hd__lpflow_lsbuf_lh_hl_isowell_tap_2 | 480 | 119.5 | 1.53 | 0.79 | - | - | - | - |
+| trimsizer__lsdcvs_4 | 868 | 96.6 | hd__lpflow_lsbuf_lh_hl_isowell_tap_4 | 524 | 134.9 | 1.66 | 0.72 | - | - | - | - |
+| trimsizer__lsdcvslv_1 | 1714 | 93.4 | hd__lpflow_lsbuf_lh_hl_isowell_tap_1 | 572 | 112.0 | 3.00 | 0.83 | - | - | - | - |
+| trimsizer__lsdcvslv_2 | 1903 | 97.9 | hd__lpflow_lsbuf_lh_hl_isowell_tap_2 | 480 | 119.5 | 3.96 | 0.82 | - | - | - | - |
+| trimsizer__lsdcvslv_4 | 2278 | 112.5 | hd__lpflow_lsbuf_lh_hl_isowell_tap_4 | 524 | 134.9 | 4.35 | 0.83 | - | - | - | - |
+| trimsizer__lsnres_1 | 443 | 94.6 | hd__lpflow_lsbuf_lh_hl_isowell_tap_1 | 572 | 112.0 | 0.77 | 0.84 | - | - | - | - |
+| trimsizer__lsnres_2 | 383 | 111.5 | hd__lpflow_lsbuf_lh_hl_isowell_tap_2 | 480 | 119.5 | 0.80 | 0.93 | - | - | - | - |
+| trimsizer__lsnres_4 | 423 | 126.0 | hd__lpflow_lsbuf_lh_hl_isowell_tap_4 | 524 | 134.9 | 0.81 | 0.93 | - | - | - | - |
 
 ## ff_n40C_1v95 (ff, -40 C, VPWR 1.95 V, converters from VDDL 1.39 V)
 
@@ -190,41 +190,41 @@ Peers: sky130_fd_sc_hd__ff_n40C_1v95.lib; no sky130hs Liberty at this corner.
 
 | cell | delay ps | energy fJ | hd peer | hd delay ps | hd energy fJ | delay / hd | energy / hd | hs delay ps | hs energy fJ | delay / hs | energy / hs |
 |---|---:|---:|---|---:|---:|---:|---:|---:|---:|---:|---:|
-| trimsizer__inv_1 | 81 | 47.6 | hd__inv_1 | 72 | 44.3 | 1.11 | 1.08 | - | - | - | - |
-| trimsizer__inv_2 | 54 | 52.7 | hd__inv_2 | 53 | 47.0 | 1.03 | 1.12 | - | - | - | - |
-| trimsizer__inv_4 | 42 | 68.6 | hd__inv_4 | 45 | 56.7 | 0.94 | 1.21 | - | - | - | - |
-| trimsizer__inv_8 | 37 | 102.3 | hd__inv_8 | 39 | 74.3 | 0.94 | 1.38 | - | - | - | - |
-| trimsizer__inv_16 | 33 | 170.7 | hd__inv_16 | 39 | 105.1 | 0.84 | 1.62 | - | - | - | - |
-| trimsizer__buf_1 | 91 | 62.5 | hd__buf_1 | 98 | 55.9 | 0.93 | 1.12 | - | - | - | - |
-| trimsizer__buf_2 | 77 | 74.5 | hd__buf_2 | 93 | 68.2 | 0.83 | 1.09 | - | - | - | - |
-| trimsizer__buf_4 | 93 | 101.6 | hd__buf_4 | 97 | 92.7 | 0.96 | 1.10 | - | - | - | - |
-| trimsizer__buf_8 | 88 | 169.9 | hd__buf_8 | 84 | 154.9 | 1.05 | 1.10 | - | - | - | - |
-| trimsizer__buf_16 | 72 | 301.3 | hd__buf_16 | 89 | 277.9 | 0.81 | 1.08 | - | - | - | - |
-| trimsizer__clkbuf_2 | 82 | 71.2 | hd__clkbuf_2 | 89 | 67.8 | 0.93 | 1.05 | - | - | - | - |
-| trimsizer__clkbuf_4 | 95 | 105.2 | hd__clkbuf_4 | 102 | 88.8 | 0.93 | 1.18 | - | - | - | - |
-| trimsizer__clkbuf_8 | 90 | 178.5 | hd__clkbuf_8 | 97 | 135.2 | 0.94 | 1.32 | - | - | - | - |
-| trimsizer__clkbuf_16 | 89 | 303.1 | hd__clkbuf_16 | 101 | 231.4 | 0.88 | 1.31 | - | - | - | - |
-| trimsizer__clkinv_4 | 38 | 70.7 | hd__clkinv_4 | 39 | 60.0 | 0.96 | 1.18 | - | - | - | - |
-| trimsizer__clkinv_8 | 30 | 106.3 | hd__clkinv_8 | 35 | 78.7 | 0.86 | 1.35 | - | - | - | - |
-| trimsizer__lsdcvs_1 | 166 | 113.1 | hd__lpflow_lsbuf_lh_hl_isowell_tap_1 | 194 | 173.2 | 0.86 | 0.65 | - | - | - | - |
-| trimsizer__lsdcvs_2 | 168 | 127.3 | hd__lpflow_lsbuf_lh_hl_isowell_tap_2 | 169 | 184.0 | 0.99 | 0.69 | - | - | - | - |
-| trimsizer__lsdcvs_4 | 217 | 143.1 | hd__lpflow_lsbuf_lh_hl_isowell_tap_4 | 176 | 206.5 | 1.24 | 0.69 | - | - | - | - |
-| trimsizer__lspass_1 \* | 238 | 133.5 | hd__lpflow_lsbuf_lh_hl_isowell_tap_1 | 194 | 173.2 | 1.23 | 0.77 | - | - | - | - |
-| trimsizer__lspass_2 \* | 227 | 158.4 | hd__lpflow_lsbuf_lh_hl_isowell_tap_2 | 169 | 184.0 | 1.34 | 0.86 | - | - | - | - |
-| trimsizer__lspass_4 \* | 229 | 209.2 | hd__lpflow_lsbuf_lh_hl_isowell_tap_4 | 176 | 206.5 | 1.30 | 1.01 | - | - | - | - |
-| trimsizer__lskeep_1 \* | 253 | 123.1 | hd__lpflow_lsbuf_lh_hl_isowell_tap_1 | 194 | 173.2 | 1.31 | 0.71 | - | - | - | - |
-| trimsizer__lskeep_2 \* | 235 | 145.5 | hd__lpflow_lsbuf_lh_hl_isowell_tap_2 | 169 | 184.0 | 1.39 | 0.79 | - | - | - | - |
-| trimsizer__lskeep_4 \* | 237 | 187.1 | hd__lpflow_lsbuf_lh_hl_isowell_tap_4 | 176 | 206.5 | 1.35 | 0.91 | - | - | - | - |
-| trimsizer__lsdcvslv_1 | 674 | 150.5 | hd__lpflow_lsbuf_lh_hl_isowell_tap_1 | 194 | 173.2 | 3.48 | 0.87 | - | - | - | - |
-| trimsizer__lsdcvslv_2 | 746 | 166.2 | hd__lpflow_lsbuf_lh_hl_isowell_tap_2 | 169 | 184.0 | 4.42 | 0.90 | - | - | - | - |
-| trimsizer__lsdcvslv_4 | 894 | 228.5 | hd__lpflow_lsbuf_lh_hl_isowell_tap_4 | 176 | 206.5 | 5.09 | 1.11 | - | - | - | - |
-| trimsizer__lsnres_1 | 226 | 150.9 | hd__lpflow_lsbuf_lh_hl_isowell_tap_1 | 194 | 173.2 | 1.17 | 0.87 | - | - | - | - |
-| trimsizer__lsnres_2 | 188 | 178.4 | hd__lpflow_lsbuf_lh_hl_isowell_tap_2 | 169 | 184.0 | 1.11 | 0.97 | - | - | - | - |
-| trimsizer__lsnres_4 | 219 | 206.9 | hd__lpflow_lsbuf_lh_hl_isowell_tap_4 | 176 | 206.5 | 1.25 | 1.00 | - | - | - | - |
-| trimsizer__lsdiode_1 \* | 368 | 134.0 | hd__lpflow_lsbuf_lh_hl_isowell_tap_1 | 194 | 173.2 | 1.90 | 0.77 | - | - | - | - |
-| trimsizer__lsdiode_2 \* | 333 | 166.0 | hd__lpflow_lsbuf_lh_hl_isowell_tap_2 | 169 | 184.0 | 1.97 | 0.90 | - | - | - | - |
-| trimsizer__lsdiode_4 \* | 388 | 247.8 | hd__lpflow_lsbuf_lh_hl_isowell_tap_4 | 176 | 206.5 | 2.21 | 1.20 | - | - | - | - |
-| trimsizer__lsmirror_1 \* | 242 | 141.0 | hd__lpflow_lsbuf_lh_hl_isowell_tap_1 | 194 | 173.2 | 1.25 | 0.81 | - | - | - | - |
+| trimsizer__inv_1 | 87 | 46.3 | hd__inv_1 | 72 | 44.3 | 1.20 | 1.05 | - | - | - | - |
+| trimsizer__inv_2 | 58 | 50.1 | hd__inv_2 | 53 | 47.0 | 1.10 | 1.07 | - | - | - | - |
+| trimsizer__inv_4 | 44 | 62.0 | hd__inv_4 | 45 | 56.7 | 0.99 | 1.09 | - | - | - | - |
+| trimsizer__inv_8 | 38 | 88.6 | hd__inv_8 | 39 | 74.3 | 0.97 | 1.19 | - | - | - | - |
+| trimsizer__inv_16 | 33 | 139.9 | hd__inv_16 | 39 | 105.1 | 0.85 | 1.33 | - | - | - | - |
+| trimsizer__buf_1 | 92 | 61.7 | hd__buf_1 | 98 | 55.9 | 0.94 | 1.10 | - | - | - | - |
+| trimsizer__buf_2 | 81 | 73.6 | hd__buf_2 | 93 | 68.2 | 0.88 | 1.08 | - | - | - | - |
+| trimsizer__buf_4 | 99 | 100.8 | hd__buf_4 | 97 | 92.7 | 1.01 | 1.09 | - | - | - | - |
+| trimsizer__buf_8 | 94 | 168.5 | hd__buf_8 | 84 | 154.9 | 1.12 | 1.09 | - | - | - | - |
+| trimsizer__buf_16 | 77 | 296.4 | hd__buf_16 | 89 | 277.9 | 0.86 | 1.07 | - | - | - | - |
+| trimsizer__clkbuf_2 | 86 | 70.5 | hd__clkbuf_2 | 89 | 67.8 | 0.97 | 1.04 | - | - | - | - |
+| trimsizer__clkbuf_4 | 101 | 104.8 | hd__clkbuf_4 | 102 | 88.8 | 0.99 | 1.18 | - | - | - | - |
+| trimsizer__clkbuf_8 | 96 | 178.0 | hd__clkbuf_8 | 97 | 135.2 | 1.00 | 1.32 | - | - | - | - |
+| trimsizer__clkbuf_16 | 95 | 302.6 | hd__clkbuf_16 | 101 | 231.4 | 0.94 | 1.31 | - | - | - | - |
+| trimsizer__clkinv_4 | 39 | 63.4 | hd__clkinv_4 | 39 | 60.0 | 1.00 | 1.06 | - | - | - | - |
+| trimsizer__clkinv_8 | 31 | 92.0 | hd__clkinv_8 | 35 | 78.7 | 0.88 | 1.17 | - | - | - | - |
+| trimsizer__lsdcvs_1 | 177 | 114.2 | hd__lpflow_lsbuf_lh_hl_isowell_tap_1 | 194 | 173.2 | 0.91 | 0.66 | - | - | - | - |
+| trimsizer__lsdcvs_2 | 179 | 129.1 | hd__lpflow_lsbuf_lh_hl_isowell_tap_2 | 169 | 184.0 | 1.06 | 0.70 | - | - | - | - |
+| trimsizer__lsdcvs_4 | 228 | 144.0 | hd__lpflow_lsbuf_lh_hl_isowell_tap_4 | 176 | 206.5 | 1.30 | 0.70 | - | - | - | - |
+| trimsizer__lspass_1 \* | 242 | 118.4 | hd__lpflow_lsbuf_lh_hl_isowell_tap_1 | 194 | 173.2 | 1.25 | 0.68 | - | - | - | - |
+| trimsizer__lspass_2 \* | 231 | 140.7 | hd__lpflow_lsbuf_lh_hl_isowell_tap_2 | 169 | 184.0 | 1.37 | 0.76 | - | - | - | - |
+| trimsizer__lspass_4 \* | 233 | 188.2 | hd__lpflow_lsbuf_lh_hl_isowell_tap_4 | 176 | 206.5 | 1.33 | 0.91 | - | - | - | - |
+| trimsizer__lskeep_1 \* | 258 | 110.3 | hd__lpflow_lsbuf_lh_hl_isowell_tap_1 | 194 | 173.2 | 1.33 | 0.64 | - | - | - | - |
+| trimsizer__lskeep_2 \* | 240 | 130.6 | hd__lpflow_lsbuf_lh_hl_isowell_tap_2 | 169 | 184.0 | 1.42 | 0.71 | - | - | - | - |
+| trimsizer__lskeep_4 \* | 241 | 170.6 | hd__lpflow_lsbuf_lh_hl_isowell_tap_4 | 176 | 206.5 | 1.37 | 0.83 | - | - | - | - |
+| trimsizer__lsdcvslv_1 | 678 | 146.5 | hd__lpflow_lsbuf_lh_hl_isowell_tap_1 | 194 | 173.2 | 3.50 | 0.85 | - | - | - | - |
+| trimsizer__lsdcvslv_2 | 751 | 162.2 | hd__lpflow_lsbuf_lh_hl_isowell_tap_2 | 169 | 184.0 | 4.45 | 0.88 | - | - | - | - |
+| trimsizer__lsdcvslv_4 | 899 | 224.7 | hd__lpflow_lsbuf_lh_hl_isowell_tap_4 | 176 | 206.5 | 5.11 | 1.09 | - | - | - | - |
+| trimsizer__lsnres_1 | 229 | 148.3 | hd__lpflow_lsbuf_lh_hl_isowell_tap_1 | 194 | 173.2 | 1.18 | 0.86 | - | - | - | - |
+| trimsizer__lsnres_2 | 191 | 175.4 | hd__lpflow_lsbuf_lh_hl_isowell_tap_2 | 169 | 184.0 | 1.13 | 0.95 | - | - | - | - |
+| trimsizer__lsnres_4 | 221 | 203.9 | hd__lpflow_lsbuf_lh_hl_isowell_tap_4 | 176 | 206.5 | 1.26 | 0.99 | - | - | - | - |
+| trimsizer__lsdiode_1 \* | 371 | 130.2 | hd__lpflow_lsbuf_lh_hl_isowell_tap_1 | 194 | 173.2 | 1.92 | 0.75 | - | - | - | - |
+| trimsizer__lsdiode_2 \* | 336 | 161.4 | hd__lpflow_lsbuf_lh_hl_isowell_tap_2 | 169 | 184.0 | 1.99 | 0.88 | - | - | - | - |
+| trimsizer__lsdiode_4 \* | 393 | 242.5 | hd__lpflow_lsbuf_lh_hl_isowell_tap_4 | 176 | 206.5 | 2.23 | 1.17 | - | - | - | - |
+| trimsizer__lsmirror_1 \* | 245 | 123.0 | hd__lpflow_lsbuf_lh_hl_isowell_tap_1 | 194 | 173.2 | 1.27 | 0.71 | - | - | - | - |
 
 ## ff_100C_1v95 (ff, 100 C, VPWR 1.95 V, converters from VDDL 1.39 V)
 
@@ -232,41 +232,41 @@ Peers: sky130_fd_sc_hd__ff_100C_1v95.lib; no sky130hs Liberty at this corner.
 
 | cell | delay ps | energy fJ | hd peer | hd delay ps | hd energy fJ | delay / hd | energy / hd | hs delay ps | hs energy fJ | delay / hs | energy / hs |
 |---|---:|---:|---|---:|---:|---:|---:|---:|---:|---:|---:|
-| trimsizer__inv_1 | 71 | 48.9 | hd__inv_1 | 65 | 45.1 | 1.10 | 1.09 | - | - | - | - |
-| trimsizer__inv_2 | 48 | 55.7 | hd__inv_2 | 46 | 48.9 | 1.03 | 1.14 | - | - | - | - |
-| trimsizer__inv_4 | 37 | 76.2 | hd__inv_4 | 38 | 60.5 | 0.95 | 1.26 | - | - | - | - |
-| trimsizer__inv_8 | 31 | 118.0 | hd__inv_8 | 33 | 83.0 | 0.93 | 1.42 | - | - | - | - |
-| trimsizer__inv_16 | 28 | 204.6 | hd__inv_16 | 34 | 122.2 | 0.82 | 1.67 | - | - | - | - |
-| trimsizer__buf_1 | 87 | 65.2 | hd__buf_1 | 96 | 57.4 | 0.91 | 1.14 | - | - | - | - |
-| trimsizer__buf_2 | 76 | 78.9 | hd__buf_2 | 93 | 71.2 | 0.82 | 1.11 | - | - | - | - |
-| trimsizer__buf_4 | 90 | 113.1 | hd__buf_4 | 92 | 100.5 | 0.97 | 1.13 | - | - | - | - |
-| trimsizer__buf_8 | 85 | 196.4 | hd__buf_8 | 79 | 168.6 | 1.07 | 1.17 | - | - | - | - |
-| trimsizer__buf_16 | 69 | 351.7 | hd__buf_16 | 84 | 304.9 | 0.82 | 1.15 | - | - | - | - |
-| trimsizer__clkbuf_2 | 82 | 74.9 | hd__clkbuf_2 | 88 | 69.9 | 0.93 | 1.07 | - | - | - | - |
-| trimsizer__clkbuf_4 | 94 | 119.6 | hd__clkbuf_4 | 98 | 94.1 | 0.95 | 1.27 | - | - | - | - |
-| trimsizer__clkbuf_8 | 89 | 212.9 | hd__clkbuf_8 | 92 | 147.0 | 0.97 | 1.45 | - | - | - | - |
-| trimsizer__clkbuf_16 | 86 | 372.6 | hd__clkbuf_16 | 96 | 256.7 | 0.90 | 1.45 | - | - | - | - |
-| trimsizer__clkinv_4 | 36 | 77.7 | hd__clkinv_4 | 36 | 63.4 | 0.99 | 1.23 | - | - | - | - |
-| trimsizer__clkinv_8 | 28 | 121.4 | hd__clkinv_8 | 31 | 86.1 | 0.92 | 1.41 | - | - | - | - |
-| trimsizer__lsdcvs_1 | 152 | 119.4 | hd__lpflow_lsbuf_lh_hl_isowell_tap_1 | 195 | 186.2 | 0.78 | 0.64 | - | - | - | - |
-| trimsizer__lsdcvs_2 | 152 | 136.0 | hd__lpflow_lsbuf_lh_hl_isowell_tap_2 | 174 | 199.0 | 0.87 | 0.68 | - | - | - | - |
-| trimsizer__lsdcvs_4 | 202 | 163.1 | hd__lpflow_lsbuf_lh_hl_isowell_tap_4 | 183 | 228.8 | 1.10 | 0.71 | - | - | - | - |
-| trimsizer__lspass_1 \* | 181 | 142.8 | hd__lpflow_lsbuf_lh_hl_isowell_tap_1 | 195 | 186.2 | 0.93 | 0.77 | - | - | - | - |
-| trimsizer__lspass_2 \* | 188 | 175.0 | hd__lpflow_lsbuf_lh_hl_isowell_tap_2 | 174 | 199.0 | 1.08 | 0.88 | - | - | - | - |
-| trimsizer__lspass_4 \* | 216 | 244.3 | hd__lpflow_lsbuf_lh_hl_isowell_tap_4 | 183 | 228.8 | 1.18 | 1.07 | - | - | - | - |
-| trimsizer__lskeep_1 \* | 178 | 131.0 | hd__lpflow_lsbuf_lh_hl_isowell_tap_1 | 195 | 186.2 | 0.91 | 0.70 | - | - | - | - |
-| trimsizer__lskeep_2 \* | 184 | 159.2 | hd__lpflow_lsbuf_lh_hl_isowell_tap_2 | 174 | 199.0 | 1.06 | 0.80 | - | - | - | - |
-| trimsizer__lskeep_4 \* | 208 | 216.1 | hd__lpflow_lsbuf_lh_hl_isowell_tap_4 | 183 | 228.8 | 1.14 | 0.94 | - | - | - | - |
-| trimsizer__lsdcvslv_1 | 687 | 172.5 | hd__lpflow_lsbuf_lh_hl_isowell_tap_1 | 195 | 186.2 | 3.52 | 0.93 | - | - | - | - |
-| trimsizer__lsdcvslv_2 | 775 | 202.9 | hd__lpflow_lsbuf_lh_hl_isowell_tap_2 | 174 | 199.0 | 4.46 | 1.02 | - | - | - | - |
-| trimsizer__lsdcvslv_4 | 938 | 316.0 | hd__lpflow_lsbuf_lh_hl_isowell_tap_4 | 183 | 228.8 | 5.12 | 1.38 | - | - | - | - |
-| trimsizer__lsnres_1 | 277 | 171.5 | hd__lpflow_lsbuf_lh_hl_isowell_tap_1 | 195 | 186.2 | 1.42 | 0.92 | - | - | - | - |
-| trimsizer__lsnres_2 | 218 | 206.6 | hd__lpflow_lsbuf_lh_hl_isowell_tap_2 | 174 | 199.0 | 1.25 | 1.04 | - | - | - | - |
-| trimsizer__lsnres_4 | 273 | 254.3 | hd__lpflow_lsbuf_lh_hl_isowell_tap_4 | 183 | 228.8 | 1.49 | 1.11 | - | - | - | - |
-| trimsizer__lsdiode_1 \* | 372 | 182.4 | hd__lpflow_lsbuf_lh_hl_isowell_tap_1 | 195 | 186.2 | 1.91 | 0.98 | - | - | - | - |
-| trimsizer__lsdiode_2 \* | 334 | 237.0 | hd__lpflow_lsbuf_lh_hl_isowell_tap_2 | 174 | 199.0 | 1.92 | 1.19 | - | - | - | - |
-| trimsizer__lsdiode_4 \* | 386 | 377.7 | hd__lpflow_lsbuf_lh_hl_isowell_tap_4 | 183 | 228.8 | 2.11 | 1.65 | - | - | - | - |
-| trimsizer__lsmirror_1 \* | 237 | 169.3 | hd__lpflow_lsbuf_lh_hl_isowell_tap_1 | 195 | 186.2 | 1.21 | 0.91 | - | - | - | - |
+| trimsizer__inv_1 | 76 | 47.5 | hd__inv_1 | 65 | 45.1 | 1.18 | 1.05 | - | - | - | - |
+| trimsizer__inv_2 | 50 | 52.8 | hd__inv_2 | 46 | 48.9 | 1.08 | 1.08 | - | - | - | - |
+| trimsizer__inv_4 | 38 | 69.1 | hd__inv_4 | 38 | 60.5 | 0.98 | 1.14 | - | - | - | - |
+| trimsizer__inv_8 | 32 | 103.8 | hd__inv_8 | 33 | 83.0 | 0.95 | 1.25 | - | - | - | - |
+| trimsizer__inv_16 | 28 | 173.6 | hd__inv_16 | 34 | 122.2 | 0.83 | 1.42 | - | - | - | - |
+| trimsizer__buf_1 | 89 | 64.4 | hd__buf_1 | 96 | 57.4 | 0.93 | 1.12 | - | - | - | - |
+| trimsizer__buf_2 | 78 | 78.0 | hd__buf_2 | 93 | 71.2 | 0.85 | 1.10 | - | - | - | - |
+| trimsizer__buf_4 | 94 | 112.8 | hd__buf_4 | 92 | 100.5 | 1.02 | 1.12 | - | - | - | - |
+| trimsizer__buf_8 | 89 | 196.2 | hd__buf_8 | 79 | 168.6 | 1.13 | 1.16 | - | - | - | - |
+| trimsizer__buf_16 | 73 | 348.6 | hd__buf_16 | 84 | 304.9 | 0.86 | 1.14 | - | - | - | - |
+| trimsizer__clkbuf_2 | 85 | 74.3 | hd__clkbuf_2 | 88 | 69.9 | 0.97 | 1.06 | - | - | - | - |
+| trimsizer__clkbuf_4 | 99 | 120.0 | hd__clkbuf_4 | 98 | 94.1 | 1.01 | 1.27 | - | - | - | - |
+| trimsizer__clkbuf_8 | 95 | 214.0 | hd__clkbuf_8 | 92 | 147.0 | 1.04 | 1.46 | - | - | - | - |
+| trimsizer__clkbuf_16 | 90 | 374.9 | hd__clkbuf_16 | 96 | 256.7 | 0.94 | 1.46 | - | - | - | - |
+| trimsizer__clkinv_4 | 38 | 69.8 | hd__clkinv_4 | 36 | 63.4 | 1.04 | 1.10 | - | - | - | - |
+| trimsizer__clkinv_8 | 29 | 106.4 | hd__clkinv_8 | 31 | 86.1 | 0.96 | 1.24 | - | - | - | - |
+| trimsizer__lsdcvs_1 | 157 | 120.6 | hd__lpflow_lsbuf_lh_hl_isowell_tap_1 | 195 | 186.2 | 0.80 | 0.65 | - | - | - | - |
+| trimsizer__lsdcvs_2 | 157 | 138.0 | hd__lpflow_lsbuf_lh_hl_isowell_tap_2 | 174 | 199.0 | 0.90 | 0.69 | - | - | - | - |
+| trimsizer__lsdcvs_4 | 208 | 164.5 | hd__lpflow_lsbuf_lh_hl_isowell_tap_4 | 183 | 228.8 | 1.13 | 0.72 | - | - | - | - |
+| trimsizer__lspass_1 \* | 188 | 125.7 | hd__lpflow_lsbuf_lh_hl_isowell_tap_1 | 195 | 186.2 | 0.96 | 0.68 | - | - | - | - |
+| trimsizer__lspass_2 \* | 195 | 154.6 | hd__lpflow_lsbuf_lh_hl_isowell_tap_2 | 174 | 199.0 | 1.12 | 0.78 | - | - | - | - |
+| trimsizer__lspass_4 \* | 222 | 219.6 | hd__lpflow_lsbuf_lh_hl_isowell_tap_4 | 183 | 228.8 | 1.21 | 0.96 | - | - | - | - |
+| trimsizer__lskeep_1 \* | 184 | 116.5 | hd__lpflow_lsbuf_lh_hl_isowell_tap_1 | 195 | 186.2 | 0.94 | 0.63 | - | - | - | - |
+| trimsizer__lskeep_2 \* | 190 | 142.2 | hd__lpflow_lsbuf_lh_hl_isowell_tap_2 | 174 | 199.0 | 1.10 | 0.71 | - | - | - | - |
+| trimsizer__lskeep_4 \* | 214 | 196.8 | hd__lpflow_lsbuf_lh_hl_isowell_tap_4 | 183 | 228.8 | 1.17 | 0.86 | - | - | - | - |
+| trimsizer__lsdcvslv_1 | 690 | 167.9 | hd__lpflow_lsbuf_lh_hl_isowell_tap_1 | 195 | 186.2 | 3.53 | 0.90 | - | - | - | - |
+| trimsizer__lsdcvslv_2 | 778 | 198.4 | hd__lpflow_lsbuf_lh_hl_isowell_tap_2 | 174 | 199.0 | 4.48 | 1.00 | - | - | - | - |
+| trimsizer__lsdcvslv_4 | 941 | 311.7 | hd__lpflow_lsbuf_lh_hl_isowell_tap_4 | 183 | 228.8 | 5.14 | 1.36 | - | - | - | - |
+| trimsizer__lsnres_1 | 280 | 168.4 | hd__lpflow_lsbuf_lh_hl_isowell_tap_1 | 195 | 186.2 | 1.43 | 0.90 | - | - | - | - |
+| trimsizer__lsnres_2 | 221 | 203.3 | hd__lpflow_lsbuf_lh_hl_isowell_tap_2 | 174 | 199.0 | 1.27 | 1.02 | - | - | - | - |
+| trimsizer__lsnres_4 | 276 | 250.9 | hd__lpflow_lsbuf_lh_hl_isowell_tap_4 | 183 | 228.8 | 1.51 | 1.10 | - | - | - | - |
+| trimsizer__lsdiode_1 \* | 374 | 178.1 | hd__lpflow_lsbuf_lh_hl_isowell_tap_1 | 195 | 186.2 | 1.92 | 0.96 | - | - | - | - |
+| trimsizer__lsdiode_2 \* | 336 | 231.9 | hd__lpflow_lsbuf_lh_hl_isowell_tap_2 | 174 | 199.0 | 1.93 | 1.17 | - | - | - | - |
+| trimsizer__lsdiode_4 \* | 389 | 372.4 | hd__lpflow_lsbuf_lh_hl_isowell_tap_4 | 183 | 228.8 | 2.12 | 1.63 | - | - | - | - |
+| trimsizer__lsmirror_1 \* | 240 | 145.2 | hd__lpflow_lsbuf_lh_hl_isowell_tap_1 | 195 | 186.2 | 1.23 | 0.78 | - | - | - | - |
 
 ## ss_100C_1v13 (ss, 100 C, VPWR 1.13 V)
 
@@ -274,22 +274,22 @@ Peers: no sky130_fd_sc_hd Liberty at this corner; no sky130hs Liberty at this co
 
 | cell | delay ps | energy fJ | hd peer | hd delay ps | hd energy fJ | delay / hd | energy / hd | hs delay ps | hs energy fJ | delay / hs | energy / hs |
 |---|---:|---:|---|---:|---:|---:|---:|---:|---:|---:|---:|
-| trimsizer__inv_1_1v26 | 214 | 16.5 | - | - | - | - | - | - | - | - | - |
-| trimsizer__inv_2_1v26 | 132 | 18.4 | - | - | - | - | - | - | - | - | - |
-| trimsizer__inv_4_1v26 | 97 | 23.9 | - | - | - | - | - | - | - | - | - |
-| trimsizer__inv_8_1v26 | 83 | 35.9 | - | - | - | - | - | - | - | - | - |
-| trimsizer__inv_16_1v26 | 71 | 59.2 | - | - | - | - | - | - | - | - | - |
-| trimsizer__buf_1_1v26 | 280 | 21.5 | - | - | - | - | - | - | - | - | - |
-| trimsizer__buf_2_1v26 | 244 | 25.5 | - | - | - | - | - | - | - | - | - |
-| trimsizer__buf_4_1v26 | 313 | 33.6 | - | - | - | - | - | - | - | - | - |
-| trimsizer__buf_8_1v26 | 296 | 54.7 | - | - | - | - | - | - | - | - | - |
-| trimsizer__buf_16_1v26 | 227 | 98.0 | - | - | - | - | - | - | - | - | - |
-| trimsizer__clkbuf_2_1v26 | 268 | 24.3 | - | - | - | - | - | - | - | - | - |
-| trimsizer__clkbuf_4_1v26 | 317 | 34.2 | - | - | - | - | - | - | - | - | - |
-| trimsizer__clkbuf_8_1v26 | 302 | 55.9 | - | - | - | - | - | - | - | - | - |
-| trimsizer__clkbuf_16_1v26 | 293 | 92.4 | - | - | - | - | - | - | - | - | - |
-| trimsizer__clkinv_4_1v26 | 97 | 24.8 | - | - | - | - | - | - | - | - | - |
-| trimsizer__clkinv_8_1v26 | 77 | 37.7 | - | - | - | - | - | - | - | - | - |
+| trimsizer__inv_1_1v26 | 225 | 16.0 | - | - | - | - | - | - | - | - | - |
+| trimsizer__inv_2_1v26 | 143 | 17.5 | - | - | - | - | - | - | - | - | - |
+| trimsizer__inv_4_1v26 | 106 | 21.7 | - | - | - | - | - | - | - | - | - |
+| trimsizer__inv_8_1v26 | 92 | 31.3 | - | - | - | - | - | - | - | - | - |
+| trimsizer__inv_16_1v26 | 80 | 48.9 | - | - | - | - | - | - | - | - | - |
+| trimsizer__buf_1_1v26 | 294 | 21.2 | - | - | - | - | - | - | - | - | - |
+| trimsizer__buf_2_1v26 | 256 | 25.1 | - | - | - | - | - | - | - | - | - |
+| trimsizer__buf_4_1v26 | 324 | 33.2 | - | - | - | - | - | - | - | - | - |
+| trimsizer__buf_8_1v26 | 307 | 53.8 | - | - | - | - | - | - | - | - | - |
+| trimsizer__buf_16_1v26 | 239 | 95.3 | - | - | - | - | - | - | - | - | - |
+| trimsizer__clkbuf_2_1v26 | 284 | 23.9 | - | - | - | - | - | - | - | - | - |
+| trimsizer__clkbuf_4_1v26 | 329 | 33.9 | - | - | - | - | - | - | - | - | - |
+| trimsizer__clkbuf_8_1v26 | 313 | 55.2 | - | - | - | - | - | - | - | - | - |
+| trimsizer__clkbuf_16_1v26 | 304 | 91.2 | - | - | - | - | - | - | - | - | - |
+| trimsizer__clkinv_4_1v26 | 111 | 22.4 | - | - | - | - | - | - | - | - | - |
+| trimsizer__clkinv_8_1v26 | 89 | 32.8 | - | - | - | - | - | - | - | - | - |
 
 ## ss_n40C_1v13 (ss, -40 C, VPWR 1.13 V)
 
@@ -297,22 +297,22 @@ Peers: no sky130_fd_sc_hd Liberty at this corner; no sky130hs Liberty at this co
 
 | cell | delay ps | energy fJ | hd peer | hd delay ps | hd energy fJ | delay / hd | energy / hd | hs delay ps | hs energy fJ | delay / hs | energy / hs |
 |---|---:|---:|---|---:|---:|---:|---:|---:|---:|---:|---:|
-| trimsizer__inv_1_1v26 | 531 | 16.2 | - | - | - | - | - | - | - | - | - |
-| trimsizer__inv_2_1v26 | 308 | 17.9 | - | - | - | - | - | - | - | - | - |
-| trimsizer__inv_4_1v26 | 211 | 23.2 | - | - | - | - | - | - | - | - | - |
-| trimsizer__inv_8_1v26 | 177 | 35.3 | - | - | - | - | - | - | - | - | - |
-| trimsizer__inv_16_1v26 | 146 | 58.9 | - | - | - | - | - | - | - | - | - |
-| trimsizer__buf_1_1v26 | 588 | 20.8 | - | - | - | - | - | - | - | - | - |
-| trimsizer__buf_2_1v26 | 480 | 24.4 | - | - | - | - | - | - | - | - | - |
-| trimsizer__buf_4_1v26 | 669 | 32.0 | - | - | - | - | - | - | - | - | - |
-| trimsizer__buf_8_1v26 | 649 | 51.8 | - | - | - | - | - | - | - | - | - |
-| trimsizer__buf_16_1v26 | 494 | 92.4 | - | - | - | - | - | - | - | - | - |
-| trimsizer__clkbuf_2_1v26 | 484 | 23.1 | - | - | - | - | - | - | - | - | - |
-| trimsizer__clkbuf_4_1v26 | 677 | 32.6 | - | - | - | - | - | - | - | - | - |
-| trimsizer__clkbuf_8_1v26 | 659 | 52.9 | - | - | - | - | - | - | - | - | - |
-| trimsizer__clkbuf_16_1v26 | 647 | 87.0 | - | - | - | - | - | - | - | - | - |
-| trimsizer__clkinv_4_1v26 | 171 | 23.9 | - | - | - | - | - | - | - | - | - |
-| trimsizer__clkinv_8_1v26 | 143 | 37.0 | - | - | - | - | - | - | - | - | - |
+| trimsizer__inv_1_1v26 | 551 | 15.7 | - | - | - | - | - | - | - | - | - |
+| trimsizer__inv_2_1v26 | 329 | 17.1 | - | - | - | - | - | - | - | - | - |
+| trimsizer__inv_4_1v26 | 231 | 21.2 | - | - | - | - | - | - | - | - | - |
+| trimsizer__inv_8_1v26 | 197 | 30.9 | - | - | - | - | - | - | - | - | - |
+| trimsizer__inv_16_1v26 | 166 | 48.8 | - | - | - | - | - | - | - | - | - |
+| trimsizer__buf_1_1v26 | 604 | 20.4 | - | - | - | - | - | - | - | - | - |
+| trimsizer__buf_2_1v26 | 501 | 24.0 | - | - | - | - | - | - | - | - | - |
+| trimsizer__buf_4_1v26 | 689 | 31.6 | - | - | - | - | - | - | - | - | - |
+| trimsizer__buf_8_1v26 | 669 | 51.0 | - | - | - | - | - | - | - | - | - |
+| trimsizer__buf_16_1v26 | 514 | 89.9 | - | - | - | - | - | - | - | - | - |
+| trimsizer__clkbuf_2_1v26 | 504 | 22.9 | - | - | - | - | - | - | - | - | - |
+| trimsizer__clkbuf_4_1v26 | 697 | 32.3 | - | - | - | - | - | - | - | - | - |
+| trimsizer__clkbuf_8_1v26 | 679 | 52.3 | - | - | - | - | - | - | - | - | - |
+| trimsizer__clkbuf_16_1v26 | 667 | 85.8 | - | - | - | - | - | - | - | - | - |
+| trimsizer__clkinv_4_1v26 | 191 | 21.8 | - | - | - | - | - | - | - | - | - |
+| trimsizer__clkinv_8_1v26 | 163 | 32.3 | - | - | - | - | - | - | - | - | - |
 
 ## ff_n40C_1v39 (ff, -40 C, VPWR 1.39 V)
 
@@ -320,22 +320,22 @@ Peers: no sky130_fd_sc_hd Liberty at this corner; no sky130hs Liberty at this co
 
 | cell | delay ps | energy fJ | hd peer | hd delay ps | hd energy fJ | delay / hd | energy / hd | hs delay ps | hs energy fJ | delay / hs | energy / hs |
 |---|---:|---:|---|---:|---:|---:|---:|---:|---:|---:|---:|
-| trimsizer__inv_1_1v26 | 138 | 24.2 | - | - | - | - | - | - | - | - | - |
-| trimsizer__inv_2_1v26 | 88 | 26.7 | - | - | - | - | - | - | - | - | - |
-| trimsizer__inv_4_1v26 | 67 | 33.9 | - | - | - | - | - | - | - | - | - |
-| trimsizer__inv_8_1v26 | 59 | 50.0 | - | - | - | - | - | - | - | - | - |
-| trimsizer__inv_16_1v26 | 52 | 81.4 | - | - | - | - | - | - | - | - | - |
-| trimsizer__buf_1_1v26 | 158 | 31.5 | - | - | - | - | - | - | - | - | - |
-| trimsizer__buf_2_1v26 | 129 | 37.4 | - | - | - | - | - | - | - | - | - |
-| trimsizer__buf_4_1v26 | 164 | 49.4 | - | - | - | - | - | - | - | - | - |
-| trimsizer__buf_8_1v26 | 157 | 80.0 | - | - | - | - | - | - | - | - | - |
-| trimsizer__buf_16_1v26 | 123 | 141.8 | - | - | - | - | - | - | - | - | - |
-| trimsizer__clkbuf_2_1v26 | 134 | 35.7 | - | - | - | - | - | - | - | - | - |
-| trimsizer__clkbuf_4_1v26 | 167 | 50.4 | - | - | - | - | - | - | - | - | - |
-| trimsizer__clkbuf_8_1v26 | 161 | 82.0 | - | - | - | - | - | - | - | - | - |
-| trimsizer__clkbuf_16_1v26 | 156 | 135.1 | - | - | - | - | - | - | - | - | - |
-| trimsizer__clkinv_4_1v26 | 60 | 35.2 | - | - | - | - | - | - | - | - | - |
-| trimsizer__clkinv_8_1v26 | 50 | 52.4 | - | - | - | - | - | - | - | - | - |
+| trimsizer__inv_1_1v26 | 149 | 23.6 | - | - | - | - | - | - | - | - | - |
+| trimsizer__inv_2_1v26 | 98 | 25.5 | - | - | - | - | - | - | - | - | - |
+| trimsizer__inv_4_1v26 | 74 | 30.8 | - | - | - | - | - | - | - | - | - |
+| trimsizer__inv_8_1v26 | 65 | 43.3 | - | - | - | - | - | - | - | - | - |
+| trimsizer__inv_16_1v26 | 56 | 66.0 | - | - | - | - | - | - | - | - | - |
+| trimsizer__buf_1_1v26 | 162 | 31.0 | - | - | - | - | - | - | - | - | - |
+| trimsizer__buf_2_1v26 | 139 | 36.9 | - | - | - | - | - | - | - | - | - |
+| trimsizer__buf_4_1v26 | 174 | 48.7 | - | - | - | - | - | - | - | - | - |
+| trimsizer__buf_8_1v26 | 167 | 78.7 | - | - | - | - | - | - | - | - | - |
+| trimsizer__buf_16_1v26 | 133 | 138.0 | - | - | - | - | - | - | - | - | - |
+| trimsizer__clkbuf_2_1v26 | 144 | 35.3 | - | - | - | - | - | - | - | - | - |
+| trimsizer__clkbuf_4_1v26 | 178 | 49.9 | - | - | - | - | - | - | - | - | - |
+| trimsizer__clkbuf_8_1v26 | 171 | 81.1 | - | - | - | - | - | - | - | - | - |
+| trimsizer__clkbuf_16_1v26 | 166 | 133.3 | - | - | - | - | - | - | - | - | - |
+| trimsizer__clkinv_4_1v26 | 66 | 31.8 | - | - | - | - | - | - | - | - | - |
+| trimsizer__clkinv_8_1v26 | 55 | 45.4 | - | - | - | - | - | - | - | - | - |
 
 ## tt_025C_1v80_lv1v00 (tt, 25 C, VPWR 1.80 V, converters from VDDL 1.00 V)
 
@@ -343,12 +343,12 @@ Peers: no sky130_fd_sc_hd Liberty at this corner; no sky130hs Liberty at this co
 
 | cell | delay ps | energy fJ | hd peer | hd delay ps | hd energy fJ | delay / hd | energy / hd | hs delay ps | hs energy fJ | delay / hs | energy / hs |
 |---|---:|---:|---|---:|---:|---:|---:|---:|---:|---:|---:|
-| trimsizer__lsdcvslv_1 | 1039 | 126.6 | - | - | - | - | - | - | - | - | - |
-| trimsizer__lsdcvslv_2 | 1140 | 137.6 | - | - | - | - | - | - | - | - | - |
-| trimsizer__lsdcvslv_4 | 1346 | 181.4 | - | - | - | - | - | - | - | - | - |
-| trimsizer__lsnres_1 | 364 | 128.4 | - | - | - | - | - | - | - | - | - |
-| trimsizer__lsnres_2 | 310 | 151.8 | - | - | - | - | - | - | - | - | - |
-| trimsizer__lsnres_4 | 351 | 174.4 | - | - | - | - | - | - | - | - | - |
+| trimsizer__lsdcvslv_1 | 1051 | 124.1 | - | - | - | - | - | - | - | - | - |
+| trimsizer__lsdcvslv_2 | 1152 | 135.2 | - | - | - | - | - | - | - | - | - |
+| trimsizer__lsdcvslv_4 | 1358 | 179.1 | - | - | - | - | - | - | - | - | - |
+| trimsizer__lsnres_1 | 380 | 127.0 | - | - | - | - | - | - | - | - | - |
+| trimsizer__lsnres_2 | 325 | 150.1 | - | - | - | - | - | - | - | - | - |
+| trimsizer__lsnres_4 | 366 | 172.7 | - | - | - | - | - | - | - | - | - |
 
 ## ss_n40C_1v80_lv1v00 (ss, -40 C, VPWR 1.80 V, converters from VDDL 1.00 V)
 
@@ -356,12 +356,12 @@ Peers: no sky130_fd_sc_hd Liberty at this corner; no sky130hs Liberty at this co
 
 | cell | delay ps | energy fJ | hd peer | hd delay ps | hd energy fJ | delay / hd | energy / hd | hs delay ps | hs energy fJ | delay / hs | energy / hs |
 |---|---:|---:|---|---:|---:|---:|---:|---:|---:|---:|---:|
-| trimsizer__lsdcvslv_1 | 1315 | 121.7 | - | - | - | - | - | - | - | - | - |
-| trimsizer__lsdcvslv_2 | 1433 | 127.9 | - | - | - | - | - | - | - | - | - |
-| trimsizer__lsdcvslv_4 | 1662 | 149.4 | - | - | - | - | - | - | - | - | - |
-| trimsizer__lsnres_1 | 498 | 124.7 | - | - | - | - | - | - | - | - | - |
-| trimsizer__lsnres_2 | 472 | 146.6 | - | - | - | - | - | - | - | - | - |
-| trimsizer__lsnres_4 | 499 | 165.2 | - | - | - | - | - | - | - | - | - |
+| trimsizer__lsdcvslv_1 | 1333 | 119.6 | - | - | - | - | - | - | - | - | - |
+| trimsizer__lsdcvslv_2 | 1451 | 125.8 | - | - | - | - | - | - | - | - | - |
+| trimsizer__lsdcvslv_4 | 1679 | 147.3 | - | - | - | - | - | - | - | - | - |
+| trimsizer__lsnres_1 | 514 | 123.7 | - | - | - | - | - | - | - | - | - |
+| trimsizer__lsnres_2 | 489 | 145.2 | - | - | - | - | - | - | - | - | - |
+| trimsizer__lsnres_4 | 516 | 163.8 | - | - | - | - | - | - | - | - | - |
 
 ## tt_025C_1v80_lv0v80 (tt, 25 C, VPWR 1.80 V, converters from VDDL 0.80 V)
 
@@ -369,12 +369,12 @@ Peers: no sky130_fd_sc_hd Liberty at this corner; no sky130hs Liberty at this co
 
 | cell | delay ps | energy fJ | hd peer | hd delay ps | hd energy fJ | delay / hd | energy / hd | hs delay ps | hs energy fJ | delay / hs | energy / hs |
 |---|---:|---:|---|---:|---:|---:|---:|---:|---:|---:|---:|
-| trimsizer__lsdcvslv_1 | 1344 | 131.0 | - | - | - | - | - | - | - | - | - |
-| trimsizer__lsdcvslv_2 | 1442 | 143.1 | - | - | - | - | - | - | - | - | - |
-| trimsizer__lsdcvslv_4 | 1645 | 191.3 | - | - | - | - | - | - | - | - | - |
-| trimsizer__lsnres_1 | 703 | 133.5 | - | - | - | - | - | - | - | - | - |
-| trimsizer__lsnres_2 | 653 | 157.4 | - | - | - | - | - | - | - | - | - |
-| trimsizer__lsnres_4 | 693 | 188.6 | - | - | - | - | - | - | - | - | - |
+| trimsizer__lsdcvslv_1 | 1358 | 129.4 | - | - | - | - | - | - | - | - | - |
+| trimsizer__lsdcvslv_2 | 1457 | 141.5 | - | - | - | - | - | - | - | - | - |
+| trimsizer__lsdcvslv_4 | 1659 | 189.6 | - | - | - | - | - | - | - | - | - |
+| trimsizer__lsnres_1 | 729 | 132.7 | - | - | - | - | - | - | - | - | - |
+| trimsizer__lsnres_2 | 678 | 156.4 | - | - | - | - | - | - | - | - | - |
+| trimsizer__lsnres_4 | 719 | 187.5 | - | - | - | - | - | - | - | - | - |
 
 ## ss_n40C_1v80_lv0v80 (ss, -40 C, VPWR 1.80 V, converters from VDDL 0.80 V)
 
@@ -382,10 +382,10 @@ Peers: no sky130_fd_sc_hd Liberty at this corner; no sky130hs Liberty at this co
 
 | cell | delay ps | energy fJ | hd peer | hd delay ps | hd energy fJ | delay / hd | energy / hd | hs delay ps | hs energy fJ | delay / hs | energy / hs |
 |---|---:|---:|---|---:|---:|---:|---:|---:|---:|---:|---:|
-| trimsizer__lsdcvslv_1 | 3625 | 174.3 | - | - | - | - | - | - | - | - | - |
-| trimsizer__lsdcvslv_2 | 3700 | 185.8 | - | - | - | - | - | - | - | - | - |
-| trimsizer__lsdcvslv_4 | 3866 | 219.4 | - | - | - | - | - | - | - | - | - |
-| trimsizer__lsnres_1 | 3279 | 185.1 | - | - | - | - | - | - | - | - | - |
-| trimsizer__lsnres_2 | 2965 | 190.3 | - | - | - | - | - | - | - | - | - |
-| trimsizer__lsnres_4 | 3332 | 249.8 | - | - | - | - | - | - | - | - | - |
+| trimsizer__lsdcvslv_1 | 3651 | 172.3 | - | - | - | - | - | - | - | - | - |
+| trimsizer__lsdcvslv_2 | 3726 | 183.7 | - | - | - | - | - | - | - | - | - |
+| trimsizer__lsdcvslv_4 | 3892 | 217.0 | - | - | - | - | - | - | - | - | - |
+| trimsizer__lsnres_1 | 3304 | 184.4 | - | - | - | - | - | - | - | - | - |
+| trimsizer__lsnres_2 | 2990 | 189.4 | - | - | - | - | - | - | - | - | - |
+| trimsizer__lsnres_4 | 3357 | 248.8 | - | - | - | - | - | - | - | - | - |
 

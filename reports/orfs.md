@@ -10,11 +10,11 @@ Clock period 1.4 ns (ORFS's constraint.sdc).  Figures are ORFS's 6_report (tt, 2
 
 | figure | kit only | with trimsizer | ratio |
 |---|---:|---:|---:|
-| standard-cell area (um2) | 5351.4 | 5383.4 | 1.006 |
-| worst setup slack (ns) | -1.044 | -0.841 | 0.806 |
-| total negative slack (ns) | -36.54 | -30.46 | 0.834 |
-| total power (mW) | 6.424 | 5.907 | 0.919 |
-| standard-cell instances | 544 | 530 | 0.974 |
+| standard-cell area (um2) | 5351.4 | 5703.1 | 1.066 |
+| worst setup slack (ns) | -1.044 | -0.926 | 0.887 |
+| total negative slack (ns) | -36.54 | -33.98 | 0.930 |
+| total power (mW) | 6.424 | 6.523 | 1.015 |
+| standard-cell instances | 544 | 537 | 0.987 |
 
 ## Checks on the run with trimsizer
 
@@ -23,13 +23,13 @@ Clock period 1.4 ns (ORFS's constraint.sdc).  Figures are ORFS's 6_report (tt, 2
 | detailed-route DRC violations | 0 | `x == 0` |
 | antenna violations left after repair | 0 | `x == 0` |
 | max slew / max capacitance violations on our cells' outputs | 0 | `x == 0` |
-| our cells in the final netlist | 120 | `x > 0` |
+| our cells in the final netlist | 116 | `x > 0` |
 | kit inverters and buffers in the final netlist (DONT_USE) | 0 | `x == 0` |
 | Magic drc(full) errors on the final GDS | 0 | `x == 0` |
 | kit KLayout deck violations on the final GDS | 0 | `x == 0` |
 | KLayout rules that ran (fewer: the deck checked nothing) | 241 | `x >= 50` |
 | netgen LVS of the final GDS against the netlist | PASS | `x eq "PASS"` |
-| our cells checked against their CDL in LVS | 7 | `x > 0` |
+| our cells checked against their CDL in LVS | 8 | `x > 0` |
 | routing and device layers missing from the final GDS | none | `x eq "none"` |
 
 Magic `drc(full)` ran on a flattened copy of ORFS's own `6_final.gds` (its
@@ -47,13 +47,14 @@ own GDS (the platform ships no CDL: connectivity only).
 
 | cell | instances |
 |---|---:|
-| `trimsizer__buf_1` | 70 |
-| `trimsizer__buf_2` | 8 |
-| `trimsizer__clkbuf_2` | 2 |
+| `trimsizer__buf_1` | 66 |
+| `trimsizer__buf_2` | 5 |
+| `trimsizer__buf_8` | 3 |
 | `trimsizer__clkbuf_4` | 5 |
+| `trimsizer__clkbuf_16` | 1 |
 | `trimsizer__inv_1` | 33 |
 | `trimsizer__inv_2` | 1 |
-| `trimsizer__inv_4` | 1 |
+| `trimsizer__inv_4` | 2 |
 
 Antenna: our LEF gives 0 of our 51
 input pins no ANTENNAGATEAREA; the antenna checker and repair do not see

@@ -8,7 +8,7 @@ recomputes the digests below from its own build (`tclsh checks/signoff.tcl check
 fails, naming the cell and what changed, where one differs from this record: rerun
 `make signoff` and commit what it writes.
 
-Run: `make signoff`, 2026-12-17 23:25 UTC, commit 2ef76afc0856 with uncommitted changes.
+Run: `make signoff`, 2026-12-18 07:22 UTC, commit 42ef0ebd719d with uncommitted changes.
 
 ## Inputs
 
@@ -16,15 +16,15 @@ Every cell's figures depend on these files (sha256, its first 16 hex digits).
 
 | input | sha256 |
 |---|---|
-| sim/bench.tcl | ba7c301fbd59d0a2 |
+| sim/bench.tcl | 013d869bbc0cb635 |
 | sim/function.tcl | a4af8423b8be079a |
 | sim/postlayout.tcl | 0245e046c88ddf3f |
 | sim/lsdrive.tcl | f0d3e6564e877454 |
 | sim/vddl.tcl | c26624c483e60b34 |
-| char/char.tcl | 3e98632710f0229e |
+| char/char.tcl | 631e9a431465385a |
 | char/run.tcl | 7ba9b7242b7c2d9a |
-| char/liberty.tcl | 2d27bd42c2b35221 |
-| char/libcheck.tcl | dd53532e2702a023 |
+| char/liberty.tcl | 462b24ddd362af95 |
+| char/libcheck.tcl | b621f12da0ab4e77 |
 | char/libread.tcl | e08e04e89e627ec3 |
 | char/corners.tcl | d208308ce362a3d4 |
 | gen/cells.tcl | df47a40dbbe7ca2a |
@@ -54,41 +54,41 @@ the extractions of the drivers of its drive study.
 
 | cell | files | digest |
 |---|---|---|
-| trimsizer__inv_1 | pex 4caeddd7d0ef4d44, pexc b4ca7ef30682f98a | cc8a67a2b174233a |
-| trimsizer__inv_2 | pex 386cbd8d5277ad1f, pexc 036d04fdc333252c | 0ef6c39f46a48d12 |
-| trimsizer__inv_4 | pex c78ef54b3bb06b45, pexc 5eaa6ffb78106dff | 4d282f585956f28d |
-| trimsizer__inv_8 | pex 563fcc406a027f32, pexc c90bf446ce61145e | 0c3a6610f34fb44f |
-| trimsizer__inv_16 | pex 6ae6542e738f1424, pexc 7de13355b824d203 | 3dfc4720d09ed244 |
-| trimsizer__buf_1 | pex b00d6c46422f48b4, pexc cceee93e7e314e70 | 80bf026e32ff460d |
-| trimsizer__buf_2 | pex 389d4dbdafc02fac, pexc a4d170eb1e24d3e6 | e0a694907083fa6b |
-| trimsizer__buf_4 | pex 2a7d0b02112f8881, pexc 2251ff3676728381 | 79f5f71d332bea3a |
-| trimsizer__buf_8 | pex 84e88bc95de84aea, pexc f6d3668afe3b755c | d1cf742527385615 |
-| trimsizer__buf_16 | pex 532d11fe601165f1, pexc c2f65c0f323d52bf | c34811bc3893df16 |
-| trimsizer__clkbuf_2 | pex bee42b7fc622652e, pexc 35a84b009e23b213 | b98747407924c801 |
-| trimsizer__clkbuf_4 | pex 6799184fa749544e, pexc a809875417035a56 | 7b25cc5a2c27201e |
-| trimsizer__clkbuf_8 | pex 6bf2196e918ad2d2, pexc 4cb9bbcf3678cae7 | ba1efc1cd0a79e10 |
-| trimsizer__clkbuf_16 | pex 973ea0644efacbe2, pexc 2f38e9afce3e9fde | 591e3e39f45d8ec7 |
-| trimsizer__clkinv_4 | pex bb54cbac63d8926e, pexc 8d001cb97617d296 | 10d7ea195093399a |
-| trimsizer__clkinv_8 | pex cc83b640b924be20, pexc f20b321756fbc221 | ed3e9df038fa5e4f |
-| trimsizer__lsdcvs_1 | pex 41878f55b184016a, pexc f149781e3ad0de60, driver trimsizer__inv_1 4caeddd7d0ef4d44, driver trimsizer__inv_2 386cbd8d5277ad1f | 2ee09dfac5a886c9 |
-| trimsizer__lsdcvs_2 | pex 8476f8348a1ba87f, pexc 27ccb55d0596205d, driver trimsizer__inv_1 4caeddd7d0ef4d44, driver trimsizer__inv_2 386cbd8d5277ad1f | 4526637e51d58b2e |
-| trimsizer__lsdcvs_4 | pex 8d47152ab9c4523a, pexc 4131e91c69e5fa64, driver trimsizer__inv_1 4caeddd7d0ef4d44, driver trimsizer__inv_2 386cbd8d5277ad1f | 54fa7ea711b544c5 |
-| trimsizer__lspass_1 | pex 07078c1b02f0a3cd, pexc 393251b5541aa525, driver trimsizer__inv_1 4caeddd7d0ef4d44, driver trimsizer__inv_2 386cbd8d5277ad1f | 8ea774bc6fcddf12 |
-| trimsizer__lspass_2 | pex 5ffa04f124924ecd, pexc 889520396b5eaab9, driver trimsizer__inv_1 4caeddd7d0ef4d44, driver trimsizer__inv_2 386cbd8d5277ad1f | e772621ea7697e9f |
-| trimsizer__lspass_4 | pex c23cd557cad2e8bf, pexc fec19557d9892b2d, driver trimsizer__inv_1 4caeddd7d0ef4d44, driver trimsizer__inv_2 386cbd8d5277ad1f | d07ad409f36c6a57 |
-| trimsizer__lskeep_1 | pex 35db26d87dff0cf2, pexc 1e6777ca5f1125ef, driver trimsizer__inv_1 4caeddd7d0ef4d44, driver trimsizer__inv_2 386cbd8d5277ad1f | e9fe4a449801e5cd |
-| trimsizer__lskeep_2 | pex 1d893d4150db93b0, pexc 6db511ce8df9a4eb, driver trimsizer__inv_1 4caeddd7d0ef4d44, driver trimsizer__inv_2 386cbd8d5277ad1f | c3437ae38dfa3b53 |
-| trimsizer__lskeep_4 | pex 0cd4de9d9e3ba4f5, pexc 49c2b7d585350254, driver trimsizer__inv_1 4caeddd7d0ef4d44, driver trimsizer__inv_2 386cbd8d5277ad1f | 572e55f445d00152 |
-| trimsizer__lsdcvslv_1 | pex e97e92dc7db99150, pexc df0fdf63a6983ab7, driver trimsizer__inv_1 4caeddd7d0ef4d44, driver trimsizer__inv_2 386cbd8d5277ad1f | f16677a1bac91ea8 |
-| trimsizer__lsdcvslv_2 | pex f73a4cf036bf5118, pexc 12f85396fbb01b4f, driver trimsizer__inv_1 4caeddd7d0ef4d44, driver trimsizer__inv_2 386cbd8d5277ad1f | 6c1300c7b2ee710f |
-| trimsizer__lsdcvslv_4 | pex 672eff7d37e29921, pexc c61cdeadcdf6ad89, driver trimsizer__inv_1 4caeddd7d0ef4d44, driver trimsizer__inv_2 386cbd8d5277ad1f | 729a4e6f2e1e9195 |
-| trimsizer__lsnres_1 | pex 5133710f00fe2193, pexc 66ef24737d22e91b, driver trimsizer__inv_1 4caeddd7d0ef4d44, driver trimsizer__inv_2 386cbd8d5277ad1f | 84c8eb1ee1566d02 |
-| trimsizer__lsnres_2 | pex c701dbf9de204dbc, pexc 0de491495743e915, driver trimsizer__inv_1 4caeddd7d0ef4d44, driver trimsizer__inv_2 386cbd8d5277ad1f | 6e14c5c89bf39e49 |
-| trimsizer__lsnres_4 | pex 991a9d54e97c0ebd, pexc da142615202d1764, driver trimsizer__inv_1 4caeddd7d0ef4d44, driver trimsizer__inv_2 386cbd8d5277ad1f | 21b4e8259b989604 |
-| trimsizer__lsdiode_1 | pex 1b1eb771469ef69b, pexc 93f4fcbe5da18365, driver trimsizer__inv_1 4caeddd7d0ef4d44, driver trimsizer__inv_2 386cbd8d5277ad1f | 26101689daf6baa3 |
-| trimsizer__lsdiode_2 | pex fd8ea90dd7424ec0, pexc d67ff868552122cc, driver trimsizer__inv_1 4caeddd7d0ef4d44, driver trimsizer__inv_2 386cbd8d5277ad1f | 2d6cec708777ba25 |
-| trimsizer__lsdiode_4 | pex 2ef774eed587f560, pexc 1e82d71ed17ebc08, driver trimsizer__inv_1 4caeddd7d0ef4d44, driver trimsizer__inv_2 386cbd8d5277ad1f | e945939adb8128a4 |
-| trimsizer__lsmirror_1 | pex 64354df656796805, pexc f7389e63c13e978f, driver trimsizer__inv_1 4caeddd7d0ef4d44, driver trimsizer__inv_2 386cbd8d5277ad1f | e3761a30d5b51196 |
+| trimsizer__inv_1 | pex 4caeddd7d0ef4d44, pexc b4ca7ef30682f98a | 1f00e74e39fa9b8e |
+| trimsizer__inv_2 | pex 386cbd8d5277ad1f, pexc 036d04fdc333252c | f690336011f8d040 |
+| trimsizer__inv_4 | pex c78ef54b3bb06b45, pexc 5eaa6ffb78106dff | d3a8a3e1c0fc0518 |
+| trimsizer__inv_8 | pex 563fcc406a027f32, pexc c90bf446ce61145e | 665750872f7f61da |
+| trimsizer__inv_16 | pex 6ae6542e738f1424, pexc 7de13355b824d203 | f796882354e5a3c4 |
+| trimsizer__buf_1 | pex b00d6c46422f48b4, pexc cceee93e7e314e70 | 14f3c3b6b46f0723 |
+| trimsizer__buf_2 | pex 389d4dbdafc02fac, pexc a4d170eb1e24d3e6 | 865febd8f86310bb |
+| trimsizer__buf_4 | pex 2a7d0b02112f8881, pexc 2251ff3676728381 | 4fbecb773f3d8e03 |
+| trimsizer__buf_8 | pex 84e88bc95de84aea, pexc f6d3668afe3b755c | 4daa224c7b587233 |
+| trimsizer__buf_16 | pex 532d11fe601165f1, pexc c2f65c0f323d52bf | 388c8aedf8b06717 |
+| trimsizer__clkbuf_2 | pex bee42b7fc622652e, pexc 35a84b009e23b213 | 9aae6a449015a803 |
+| trimsizer__clkbuf_4 | pex 6799184fa749544e, pexc a809875417035a56 | 5f49a2d3da0b76e1 |
+| trimsizer__clkbuf_8 | pex 6bf2196e918ad2d2, pexc 4cb9bbcf3678cae7 | d0e7c69b5321ffa5 |
+| trimsizer__clkbuf_16 | pex 973ea0644efacbe2, pexc 2f38e9afce3e9fde | 52f8b057d40db908 |
+| trimsizer__clkinv_4 | pex bb54cbac63d8926e, pexc 8d001cb97617d296 | 2a05e72fb44dcd8c |
+| trimsizer__clkinv_8 | pex cc83b640b924be20, pexc f20b321756fbc221 | e8fa4f0a30661701 |
+| trimsizer__lsdcvs_1 | pex 41878f55b184016a, pexc f149781e3ad0de60, driver trimsizer__inv_1 4caeddd7d0ef4d44, driver trimsizer__inv_2 386cbd8d5277ad1f | 077e11d701c709c0 |
+| trimsizer__lsdcvs_2 | pex 8476f8348a1ba87f, pexc 27ccb55d0596205d, driver trimsizer__inv_1 4caeddd7d0ef4d44, driver trimsizer__inv_2 386cbd8d5277ad1f | c277393925e51c25 |
+| trimsizer__lsdcvs_4 | pex 8d47152ab9c4523a, pexc 4131e91c69e5fa64, driver trimsizer__inv_1 4caeddd7d0ef4d44, driver trimsizer__inv_2 386cbd8d5277ad1f | 3a770831e009c677 |
+| trimsizer__lspass_1 | pex 07078c1b02f0a3cd, pexc 393251b5541aa525, driver trimsizer__inv_1 4caeddd7d0ef4d44, driver trimsizer__inv_2 386cbd8d5277ad1f | 901db7c8c1d085a5 |
+| trimsizer__lspass_2 | pex 5ffa04f124924ecd, pexc 889520396b5eaab9, driver trimsizer__inv_1 4caeddd7d0ef4d44, driver trimsizer__inv_2 386cbd8d5277ad1f | aa02f4b77315c2bc |
+| trimsizer__lspass_4 | pex c23cd557cad2e8bf, pexc fec19557d9892b2d, driver trimsizer__inv_1 4caeddd7d0ef4d44, driver trimsizer__inv_2 386cbd8d5277ad1f | 96eb1cab1225b019 |
+| trimsizer__lskeep_1 | pex 35db26d87dff0cf2, pexc 1e6777ca5f1125ef, driver trimsizer__inv_1 4caeddd7d0ef4d44, driver trimsizer__inv_2 386cbd8d5277ad1f | dbdf149019f0cdc1 |
+| trimsizer__lskeep_2 | pex 1d893d4150db93b0, pexc 6db511ce8df9a4eb, driver trimsizer__inv_1 4caeddd7d0ef4d44, driver trimsizer__inv_2 386cbd8d5277ad1f | cb60c13890fadb99 |
+| trimsizer__lskeep_4 | pex 0cd4de9d9e3ba4f5, pexc 49c2b7d585350254, driver trimsizer__inv_1 4caeddd7d0ef4d44, driver trimsizer__inv_2 386cbd8d5277ad1f | 547f64a90a1acdcb |
+| trimsizer__lsdcvslv_1 | pex e97e92dc7db99150, pexc df0fdf63a6983ab7, driver trimsizer__inv_1 4caeddd7d0ef4d44, driver trimsizer__inv_2 386cbd8d5277ad1f | 33a0787b45439bba |
+| trimsizer__lsdcvslv_2 | pex f73a4cf036bf5118, pexc 12f85396fbb01b4f, driver trimsizer__inv_1 4caeddd7d0ef4d44, driver trimsizer__inv_2 386cbd8d5277ad1f | 485534ff586be849 |
+| trimsizer__lsdcvslv_4 | pex 672eff7d37e29921, pexc c61cdeadcdf6ad89, driver trimsizer__inv_1 4caeddd7d0ef4d44, driver trimsizer__inv_2 386cbd8d5277ad1f | d13d3ccd3628fe5a |
+| trimsizer__lsnres_1 | pex 5133710f00fe2193, pexc 66ef24737d22e91b, driver trimsizer__inv_1 4caeddd7d0ef4d44, driver trimsizer__inv_2 386cbd8d5277ad1f | e097a25d74f46d25 |
+| trimsizer__lsnres_2 | pex c701dbf9de204dbc, pexc 0de491495743e915, driver trimsizer__inv_1 4caeddd7d0ef4d44, driver trimsizer__inv_2 386cbd8d5277ad1f | 7d0a206a01eef2a9 |
+| trimsizer__lsnres_4 | pex 991a9d54e97c0ebd, pexc da142615202d1764, driver trimsizer__inv_1 4caeddd7d0ef4d44, driver trimsizer__inv_2 386cbd8d5277ad1f | 713df06a2e0a9ea7 |
+| trimsizer__lsdiode_1 | pex 1b1eb771469ef69b, pexc 93f4fcbe5da18365, driver trimsizer__inv_1 4caeddd7d0ef4d44, driver trimsizer__inv_2 386cbd8d5277ad1f | f28b99066581beed |
+| trimsizer__lsdiode_2 | pex fd8ea90dd7424ec0, pexc d67ff868552122cc, driver trimsizer__inv_1 4caeddd7d0ef4d44, driver trimsizer__inv_2 386cbd8d5277ad1f | 8ea740875a823720 |
+| trimsizer__lsdiode_4 | pex 2ef774eed587f560, pexc 1e82d71ed17ebc08, driver trimsizer__inv_1 4caeddd7d0ef4d44, driver trimsizer__inv_2 386cbd8d5277ad1f | df82b654712bec46 |
+| trimsizer__lsmirror_1 | pex 64354df656796805, pexc f7389e63c13e978f, driver trimsizer__inv_1 4caeddd7d0ef4d44, driver trimsizer__inv_2 386cbd8d5277ad1f | c652238079dc5c71 |
 
 ## Outputs
 
@@ -96,19 +96,19 @@ The committed files this run wrote (sha256, its first 16 hex digits).
 
 | file | sha256 |
 |---|---|
-| lib/trimsizer__ss_100C_1v60.lib | 35a67ca30f46b903 |
-| lib/trimsizer__tt_025C_1v26.lib | a4391865ae7c402b |
-| lib/trimsizer__tt_100C_1v80.lib | 10b9fdc074d2cef3 |
-| lib/trimsizer__ss_n40C_1v60.lib | c5a9172321b95a19 |
-| lib/trimsizer__ff_n40C_1v95.lib | 4d62aa97fd91cfb3 |
-| lib/trimsizer__ff_100C_1v95.lib | 928fddd8f7a71dab |
-| lib/trimsizer__ss_100C_1v13.lib | 84c26c959566b59c |
-| lib/trimsizer__ss_n40C_1v13.lib | b5efd69702003e20 |
-| lib/trimsizer__ff_n40C_1v39.lib | 5d38af6077479bfc |
-| lib/trimsizer__tt_025C_1v80_lv1v00.lib | 7969e1c04cf25810 |
-| lib/trimsizer__ss_n40C_1v80_lv1v00.lib | ab701d3f6cf99d45 |
-| lib/trimsizer__tt_025C_1v80_lv0v80.lib | 4fa85fdfa1aed16a |
-| lib/trimsizer__ss_n40C_1v80_lv0v80.lib | 22d6f6210923129b |
+| lib/trimsizer__ss_100C_1v60.lib | 7cc5d0f0b6693d26 |
+| lib/trimsizer__tt_025C_1v26.lib | c3d5605781c40e97 |
+| lib/trimsizer__tt_100C_1v80.lib | 7eabd34eaa9f2a4a |
+| lib/trimsizer__ss_n40C_1v60.lib | f163b8897f297f44 |
+| lib/trimsizer__ff_n40C_1v95.lib | d322c62d3031490e |
+| lib/trimsizer__ff_100C_1v95.lib | 11fad2200ca5fcfa |
+| lib/trimsizer__ss_100C_1v13.lib | bf5998782834e2e6 |
+| lib/trimsizer__ss_n40C_1v13.lib | 8c560533149fb947 |
+| lib/trimsizer__ff_n40C_1v39.lib | edff919c75a0e2ee |
+| lib/trimsizer__tt_025C_1v80_lv1v00.lib | 15cedf1a3c595536 |
+| lib/trimsizer__ss_n40C_1v80_lv1v00.lib | ea9a2ced998e0dd2 |
+| lib/trimsizer__tt_025C_1v80_lv0v80.lib | 4cfb1a9e0df5f43f |
+| lib/trimsizer__ss_n40C_1v80_lv0v80.lib | 96fcb751ae77e981 |
 | reports/vddl.md | 5dd65a329ab60807 |
 
 ## Function check
@@ -197,65 +197,66 @@ is 10 %, the goal 3 %); `-`: the corner's Liberty does not hold the cell.
 
 | cell | ss_100C_1v60 | tt_025C_1v26 | tt_100C_1v80 | ss_n40C_1v60 | ff_n40C_1v95 | ff_100C_1v95 | ss_100C_1v13 | ss_n40C_1v13 | ff_n40C_1v39 | tt_025C_1v80_lv1v00 | ss_n40C_1v80_lv1v00 | tt_025C_1v80_lv0v80 | ss_n40C_1v80_lv0v80 |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| trimsizer__inv_1 | 1.7 | 1.3 | 2.8 | 1.6 | 2.9 | 2.9 | 1.3 | 1.3 | 1.7 | - | - | - | - |
-| trimsizer__inv_2 | 1.7 | 1.4 | 3.2 | 1.6 | 3.2 | 3.2 | 1.2 | 1.1 | 1.7 | - | - | - | - |
-| trimsizer__inv_4 | 1.6 | 1.4 | 3.1 | 1.6 | 3.1 | 3.2 | 1.2 | 1.1 | 1.7 | - | - | - | - |
-| trimsizer__inv_8 | 1.6 | 1.4 | 2.9 | 1.6 | 2.9 | 3.1 | 1.2 | 1.0 | 1.7 | - | - | - | - |
-| trimsizer__inv_16 | 1.6 | 1.4 | 2.8 | 1.6 | 2.8 | 3.0 | 1.1 | 1.0 | 1.8 | - | - | - | - |
-| trimsizer__buf_1 | 0.4 | 0.5 | 0.5 | 0.4 | 0.7 | 0.6 | 0.4 | 0.3 | 0.5 | - | - | - | - |
-| trimsizer__buf_2 | 0.5 | 0.5 | 0.6 | 0.5 | 0.7 | 0.7 | 0.5 | 0.5 | 0.6 | - | - | - | - |
-| trimsizer__buf_4 | 0.6 | 0.5 | 0.6 | 0.5 | 0.7 | 0.6 | 0.5 | 0.6 | 0.6 | - | - | - | - |
-| trimsizer__buf_8 | 0.6 | 0.5 | 0.6 | 0.5 | 0.6 | 0.6 | 0.5 | 0.5 | 0.6 | - | - | - | - |
-| trimsizer__buf_16 | 0.5 | 0.5 | 0.6 | 0.4 | 0.6 | 0.6 | 0.4 | 0.4 | 0.5 | - | - | - | - |
-| trimsizer__clkbuf_2 | 0.4 | 0.4 | 0.5 | 0.4 | 0.5 | 0.6 | 0.4 | 0.4 | 0.5 | - | - | - | - |
-| trimsizer__clkbuf_4 | 0.6 | 0.5 | 0.6 | 0.5 | 0.7 | 0.8 | 0.5 | 0.6 | 0.6 | - | - | - | - |
-| trimsizer__clkbuf_8 | 0.6 | 0.5 | 0.6 | 0.5 | 0.7 | 0.8 | 0.5 | 0.5 | 0.6 | - | - | - | - |
-| trimsizer__clkbuf_16 | 0.6 | 0.5 | 0.6 | 0.5 | 0.7 | 0.8 | 0.5 | 0.4 | 0.5 | - | - | - | - |
-| trimsizer__clkinv_4 | 1.4 | 1.3 | 3.0 | 1.4 | 2.8 | 3.4 | 0.9 | 0.2 | 1.5 | - | - | - | - |
-| trimsizer__clkinv_8 | 1.3 | 1.3 | 2.9 | 1.4 | 2.7 | 3.4 | 0.7 | 0.2 | 1.4 | - | - | - | - |
-| trimsizer__lsdcvs_1 | 0.8 | - | 0.6 | 0.5 | 0.5 | 0.4 | - | - | - | - | - | - | - |
-| trimsizer__lsdcvs_2 | 1.1 | - | 0.7 | 0.9 | 0.4 | 0.5 | - | - | - | - | - | - | - |
-| trimsizer__lsdcvs_4 | 0.8 | - | 0.7 | 0.7 | 0.9 | 0.7 | - | - | - | - | - | - | - |
-| trimsizer__lspass_1 | - | - | 1.1 | - | 2.1 | 1.4 | - | - | - | - | - | - | - |
-| trimsizer__lspass_2 | - | - | 1.3 | - | 1.8 | 1.0 | - | - | - | - | - | - | - |
-| trimsizer__lspass_4 | - | - | 1.4 | - | 1.3 | 0.8 | - | - | - | - | - | - | - |
-| trimsizer__lskeep_1 | - | - | 1.2 | - | 1.3 | 0.7 | - | - | - | - | - | - | - |
-| trimsizer__lskeep_2 | - | - | 1.4 | - | 1.3 | 0.8 | - | - | - | - | - | - | - |
+| trimsizer__inv_1 | 1.2 | 1.2 | 2.8 | 1.2 | 2.9 | 2.8 | 0.8 | 0.8 | 1.4 | - | - | - | - |
+| trimsizer__inv_2 | 1.2 | 1.2 | 3.3 | 1.2 | 3.2 | 3.2 | 0.8 | 0.7 | 1.4 | - | - | - | - |
+| trimsizer__inv_4 | 1.2 | 1.2 | 3.1 | 1.2 | 3.1 | 3.1 | 0.8 | 0.7 | 1.3 | - | - | - | - |
+| trimsizer__inv_8 | 1.2 | 1.2 | 2.9 | 1.2 | 2.9 | 3.0 | 0.8 | 0.7 | 1.3 | - | - | - | - |
+| trimsizer__inv_16 | 1.2 | 1.2 | 2.8 | 1.2 | 2.8 | 2.9 | 0.8 | 0.7 | 1.3 | - | - | - | - |
+| trimsizer__buf_1 | 0.5 | 0.4 | 0.6 | 0.4 | 0.8 | 0.6 | 0.4 | 0.3 | 0.6 | - | - | - | - |
+| trimsizer__buf_2 | 0.6 | 0.5 | 0.7 | 0.5 | 0.8 | 0.7 | 0.4 | 0.5 | 0.6 | - | - | - | - |
+| trimsizer__buf_4 | 0.6 | 0.5 | 0.7 | 0.5 | 0.8 | 0.7 | 0.5 | 0.6 | 0.6 | - | - | - | - |
+| trimsizer__buf_8 | 0.6 | 0.5 | 0.7 | 0.5 | 0.7 | 0.6 | 0.5 | 0.5 | 0.5 | - | - | - | - |
+| trimsizer__buf_16 | 0.6 | 0.5 | 0.7 | 0.5 | 0.7 | 0.7 | 0.4 | 0.4 | 0.5 | - | - | - | - |
+| trimsizer__clkbuf_2 | 0.5 | 0.5 | 0.7 | 0.5 | 0.7 | 0.7 | 0.4 | 0.4 | 0.5 | - | - | - | - |
+| trimsizer__clkbuf_4 | 0.6 | 0.5 | 0.7 | 0.5 | 0.8 | 0.8 | 0.5 | 0.6 | 0.6 | - | - | - | - |
+| trimsizer__clkbuf_8 | 0.6 | 0.5 | 0.7 | 0.5 | 0.7 | 0.8 | 0.5 | 0.5 | 0.5 | - | - | - | - |
+| trimsizer__clkbuf_16 | 0.6 | 0.5 | 0.7 | 0.5 | 0.8 | 0.9 | 0.5 | 0.4 | 0.5 | - | - | - | - |
+| trimsizer__clkinv_4 | 1.3 | 0.9 | 3.0 | 1.1 | 2.8 | 3.8 | 0.7 | 0.6 | 1.2 | - | - | - | - |
+| trimsizer__clkinv_8 | 1.2 | 0.9 | 2.9 | 1.1 | 2.7 | 3.7 | 0.6 | 0.6 | 1.3 | - | - | - | - |
+| trimsizer__lsdcvs_1 | 0.9 | - | 0.6 | 0.6 | 0.3 | 0.5 | - | - | - | - | - | - | - |
+| trimsizer__lsdcvs_2 | 1.2 | - | 0.7 | 0.9 | 0.5 | 0.6 | - | - | - | - | - | - | - |
+| trimsizer__lsdcvs_4 | 0.8 | - | 0.7 | 0.7 | 0.9 | 0.6 | - | - | - | - | - | - | - |
+| trimsizer__lspass_1 | - | - | 2.1 | - | 2.5 | 1.7 | - | - | - | - | - | - | - |
+| trimsizer__lspass_2 | - | - | 1.9 | - | 2.4 | 1.5 | - | - | - | - | - | - | - |
+| trimsizer__lspass_4 | - | - | 1.3 | - | 1.9 | 0.9 | - | - | - | - | - | - | - |
+| trimsizer__lskeep_1 | - | - | 1.3 | - | 1.5 | 0.7 | - | - | - | - | - | - | - |
+| trimsizer__lskeep_2 | - | - | 1.4 | - | 1.3 | 0.9 | - | - | - | - | - | - | - |
 | trimsizer__lskeep_4 | - | - | 1.4 | - | 1.4 | 0.8 | - | - | - | - | - | - | - |
 | trimsizer__lsdcvslv_1 | 0.9 | - | 0.8 | 0.9 | 0.9 | 0.8 | - | - | - | 0.9 | 1.1 | 0.9 | 1.2 |
 | trimsizer__lsdcvslv_2 | 1.1 | - | 0.9 | 1.1 | 1.0 | 0.9 | - | - | - | 1.0 | 1.3 | 1.0 | 1.5 |
-| trimsizer__lsdcvslv_4 | 1.0 | - | 0.9 | 1.0 | 1.0 | 1.3 | - | - | - | 0.9 | 1.3 | 1.2 | 1.5 |
-| trimsizer__lsnres_1 | 0.4 | - | 0.6 | 0.4 | 0.5 | 0.5 | - | - | - | 0.4 | 0.4 | 1.1 | 1.5 |
-| trimsizer__lsnres_2 | 0.4 | - | 0.4 | 0.3 | 0.5 | 0.5 | - | - | - | 0.4 | 0.3 | 1.2 | 1.5 |
-| trimsizer__lsnres_4 | 0.6 | - | 0.9 | 0.4 | 0.6 | 0.5 | - | - | - | 0.5 | 0.4 | 1.2 | 1.5 |
-| trimsizer__lsdiode_1 | - | - | 3.2 | - | 3.9 | 2.6 | - | - | - | - | - | - | - |
-| trimsizer__lsdiode_2 | - | - | 2.9 | - | 3.8 | 2.0 | - | - | - | - | - | - | - |
-| trimsizer__lsdiode_4 | - | - | 2.7 | - | 3.5 | 2.2 | - | - | - | - | - | - | - |
-| trimsizer__lsmirror_1 | - | - | 2.5 | - | 6.1 | 2.4 | - | - | - | - | - | - | - |
+| trimsizer__lsdcvslv_4 | 1.0 | - | 0.9 | 1.0 | 1.0 | 1.1 | - | - | - | 0.9 | 1.3 | 1.2 | 1.5 |
+| trimsizer__lsnres_1 | 0.4 | - | 0.6 | 0.5 | 0.5 | 0.5 | - | - | - | 0.4 | 0.4 | 1.0 | 1.5 |
+| trimsizer__lsnres_2 | 0.5 | - | 0.5 | 0.4 | 0.5 | 0.5 | - | - | - | 0.4 | 0.3 | 1.2 | 1.5 |
+| trimsizer__lsnres_4 | 0.6 | - | 0.9 | 0.5 | 0.6 | 0.5 | - | - | - | 0.5 | 0.3 | 1.2 | 1.5 |
+| trimsizer__lsdiode_1 | - | - | 3.5 | - | 4.4 | 3.2 | - | - | - | - | - | - | - |
+| trimsizer__lsdiode_2 | - | - | 3.2 | - | 4.1 | 2.6 | - | - | - | - | - | - | - |
+| trimsizer__lsdiode_4 | - | - | 3.0 | - | 4.2 | 2.6 | - | - | - | - | - | - | - |
+| trimsizer__lsmirror_1 | - | - | 2.3 | - | 5.6 | 2.9 | - | - | - | - | - | - | - |
 
 ## Liberty arcs outside the goal
 
 | cell | corner | arc | error % | point |
 |---|---|---|---|---|
-| trimsizer__inv_2 | tt_100C_1v80 | internal_energy | 3.2 | 0.700ns/90.0fF |
+| trimsizer__inv_2 | tt_100C_1v80 | internal_energy | 3.3 | 0.700ns/90.0fF |
 | trimsizer__inv_2 | ff_n40C_1v95 | internal_energy | 3.2 | 0.700ns/90.0fF |
 | trimsizer__inv_2 | ff_100C_1v95 | internal_energy | 3.2 | 0.700ns/90.0fF |
 | trimsizer__inv_4 | tt_100C_1v80 | internal_energy | 3.1 | 0.700ns/180.0fF |
 | trimsizer__inv_4 | ff_n40C_1v95 | internal_energy | 3.1 | 0.700ns/180.0fF |
-| trimsizer__inv_4 | ff_100C_1v95 | internal_energy | 3.2 | 0.700ns/180.0fF |
-| trimsizer__inv_8 | ff_100C_1v95 | internal_energy | 3.1 | 0.700ns/360.0fF |
-| trimsizer__inv_16 | ff_100C_1v95 | internal_energy | 3.0 | 0.700ns/720.0fF |
-| trimsizer__clkinv_4 | ff_100C_1v95 | internal_energy | 3.4 | 0.700ns/180.0fF |
-| trimsizer__clkinv_8 | ff_100C_1v95 | internal_energy | 3.4 | 0.700ns/360.0fF |
-| trimsizer__lsdiode_1 | tt_100C_1v80 | internal_energy | 3.2 | 0.045ns/7.0fF |
-| trimsizer__lsdiode_1 | ff_n40C_1v95 | cell_rise | 3.9 | 0.045ns/7.0fF |
+| trimsizer__inv_4 | ff_100C_1v95 | internal_energy | 3.1 | 0.700ns/180.0fF |
+| trimsizer__inv_8 | ff_100C_1v95 | internal_energy | 3.0 | 0.700ns/360.0fF |
+| trimsizer__clkinv_4 | tt_100C_1v80 | internal_energy | 3.0 | 0.700ns/180.0fF |
+| trimsizer__clkinv_4 | ff_100C_1v95 | internal_energy | 3.8 | 0.700ns/180.0fF |
+| trimsizer__clkinv_8 | ff_100C_1v95 | internal_energy | 3.7 | 0.700ns/360.0fF |
+| trimsizer__lsdiode_1 | tt_100C_1v80 | internal_energy | 3.5 | 0.045ns/7.0fF |
+| trimsizer__lsdiode_1 | ff_n40C_1v95 | cell_rise | 4.4 | 0.045ns/7.0fF |
 | trimsizer__lsdiode_1 | ff_n40C_1v95 | internal_energy | 3.7 | 0.045ns/7.0fF |
-| trimsizer__lsdiode_2 | ff_n40C_1v95 | cell_rise | 3.4 | 0.045ns/14.0fF |
+| trimsizer__lsdiode_1 | ff_100C_1v95 | internal_energy | 3.2 | 0.045ns/7.0fF |
+| trimsizer__lsdiode_2 | tt_100C_1v80 | internal_energy | 3.2 | 0.045ns/14.0fF |
+| trimsizer__lsdiode_2 | ff_n40C_1v95 | cell_rise | 4.1 | 0.045ns/14.0fF |
 | trimsizer__lsdiode_2 | ff_n40C_1v95 | internal_energy | 3.8 | 0.045ns/14.0fF |
-| trimsizer__lsdiode_4 | ff_n40C_1v95 | cell_rise | 3.5 | 0.045ns/28.0fF |
-| trimsizer__lsdiode_4 | ff_n40C_1v95 | internal_energy | 3.2 | 0.045ns/28.0fF |
-| trimsizer__lsmirror_1 | ff_n40C_1v95 | cell_rise | 6.1 | 0.045ns/7.0fF |
-| trimsizer__lsmirror_1 | ff_n40C_1v95 | internal_energy | 3.2 | 0.700ns/45.0fF |
+| trimsizer__lsdiode_4 | ff_n40C_1v95 | cell_rise | 4.2 | 0.045ns/28.0fF |
+| trimsizer__lsdiode_4 | ff_n40C_1v95 | internal_energy | 3.1 | 0.045ns/28.0fF |
+| trimsizer__lsmirror_1 | ff_n40C_1v95 | cell_rise | 5.6 | 0.045ns/7.0fF |
 
 ## Input drive
 
