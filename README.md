@@ -309,13 +309,13 @@ What the Liberty's power tables hold, and how a flow adds them up
   OpenSTA against ngspice: -11.5 % to -1.3 % with the old tables, -4.7 % to
   +0.4 % with the new.
 - **Inputs that are no capacitor.** The pass-gate converters (`lspass`,
-  `lskeep`, out of the release) and `lsmirror_1` draw current through
-  their input: on its falling edge the driver sinks the keeper's current
-  (section Cells). Their pins hold the charge of each edge
-  (`fall_capacitance` 1.7 to 4 times `rise_capacitance` at tt), which times the
-  driver right; but OpenSTA books the net's switching energy from the
-  larger of the two, so it puts the driver's energy far over the
-  simulation. And the converter's own energy follows its input's whole
+  `lskeep`, out of the release) and `lsmirror_1` (out of the release) draw
+  current through their input (a pass-gate converter's driver sinks the
+  keeper's current on the falling edge, section Cells). Their pins hold
+  the charge of each edge (`fall_capacitance` 1.7 to 4 times
+  `rise_capacitance` at tt), what a driver's delay calculation reads; but
+  OpenSTA books the net's switching energy from the larger of the two, so
+  it puts the driver's energy far over the simulation. And the converter's own energy follows its input's whole
   waveform, which the fight with the driver shapes and no input slew
   tells: `lspass_1` alone, behind an ideal source replaying the input
   waveform recorded in the chain, drew the chain's VPWR energy to 0.01 %
