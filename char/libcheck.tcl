@@ -8,7 +8,7 @@
 #
 # One ngspice session per cell and corner holds all its points, in a run
 # folder of its own; the sessions run TS_JOBS (else the core count) at a
-# time.
+# time (sim::ngspice_each).
 #
 #   tclsh char/libcheck.tcl [-out dir] [ci|signoff|all|corner ...]
 #       re-simulates the committed Liberty of the corners (default ci: the
@@ -43,18 +43,6 @@ namespace eval libcheck {
     variable goal 0.03
 }
 
-# parallel ngspice sessions: TS_JOBS (the Makefile's job count), else the
-# machine's core count
-proc libcheck::jobs {} {
-    global env
-    if {[info exists env(TS_JOBS)] && $env(TS_JOBS) ne ""} {
-        if {![string is integer -strict $env(TS_JOBS)] || $env(TS_JOBS) < 1} {
-            error "libcheck: TS_JOBS '$env(TS_JOBS)' is not a whole number >= 1"
-        }
-        return $env(TS_JOBS)
-    }
-    return [string trim [exec nproc]]
-}
 
 # the committed Liberty corners of a set: ci (built and re-simulated on
 # every landing), signoff (`make signoff`), all
@@ -118,12 +106,8 @@ proc libcheck::simulate {klist dir} {
             lappend jobsl [list $k $c $deck $insts $T $sim::vddh]
         }
     }
-    # the sessions, [jobs] at a time
-    file mkdir $dir
-    set lst [open $dir/decks.txt w]
-    foreach j $jobsl { puts $lst [lindex $j 2] }
-    close $lst
-    exec env OMP_WAIT_POLICY=passive xargs -P [jobs] -n 1 sh -c {cd "$(dirname "$0")" && ngspice -b "$(basename "$0")" > "${0%.sp}.log" 2>&1; true} < $dir/decks.txt
+    # the sessions, sim::jobs at a time
+    sim::ngspice_each [lmap j $jobsl {lindex $j 2}] $dir
     set out [dict create]
     set code [catch {
         foreach j $jobsl {

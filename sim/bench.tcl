@@ -121,8 +121,9 @@ proc sim::solver {cells} {
 # covered the fraction f of its swing at x times its 20-80 % time after
 # its 50 % crossing.  The edge starts at the first point (f 0.001 taken as
 # 0) and ends at the last (0.999 taken as 1).  Its last fifth creeps: a
-# linear ramp of the same 20-80 % time ends at x 0.833, the rising driven
-# edge at about 2.8.  What the creep costs: a DCVS converter fights its
+# linear ramp of the same 20-80 % time ends at x 0.833, the driven edges
+# reach 99 % at 2.1 (rising) and 1.9 (falling) and end at 3.3 and 2.8.
+# What the creep costs: a DCVS converter fights its
 # cross-coupled pull-ups until its input is well up, and with a linear
 # ramp the Liberty read lsdcvs_1's energy from VPWR 3.7 % under the same
 # converter driven by trimsizer__inv_2 at 1.26 V (the chain test,
@@ -315,6 +316,30 @@ proc sim::spiceinit {dir} {
     file mkdir $dir
     set p $dir/.spiceinit
     if {![file exists $p]} { set f [open $p w]; puts $f "set num_threads=1"; close $f }
+}
+
+# parallel ngspice sessions: TS_JOBS (the Makefile's job count), else the
+# machine's core count
+proc sim::jobs {} {
+    global env
+    if {[info exists env(TS_JOBS)] && $env(TS_JOBS) ne ""} {
+        if {![string is integer -strict $env(TS_JOBS)] || $env(TS_JOBS) < 1} {
+            error "sim: TS_JOBS '$env(TS_JOBS)' is not a whole number >= 1"
+        }
+        return $env(TS_JOBS)
+    }
+    return [string trim [exec nproc]]
+}
+
+# Run decks side by side, sim::jobs at a time, each from its own folder with
+# its log beside it (<deck>.log; the caller reads each log); the list in
+# <dir>/decks.txt
+proc sim::ngspice_each {decks dir} {
+    file mkdir $dir
+    set lst [open $dir/decks.txt w]
+    puts $lst [join $decks "\n"]
+    close $lst
+    exec env OMP_WAIT_POLICY=passive xargs -P [jobs] -n 1 sh -c {cd "$(dirname "$0")" && ngspice -b "$(basename "$0")" > "${0%.sp}.log" 2>&1; true} < $dir/decks.txt
 }
 
 # Run ngspice on a deck; returns a dict of measure name -> value ("" when a

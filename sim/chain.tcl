@@ -165,13 +165,9 @@ proc chain::deck {corner name ch dir} {
 # cell {VPWR e [VDDL e]}}} (fJ per cycle)
 proc chain::simulate {corner chs dir} {
     variable settled
-    file mkdir $dir
     set decks {}
     foreach {n ch} $chs { lappend decks [deck $corner $n $ch $dir/$n] }
-    set lst [open $dir/decks.txt w]
-    puts $lst [join $decks "\n"]
-    close $lst
-    exec env OMP_WAIT_POLICY=passive xargs -P [jobs] -n 1 sh -c {cd "$(dirname "$0")" && ngspice -b "$(basename "$0")" > "${0%.sp}.log" 2>&1; true} < $dir/decks.txt
+    sim::ngspice_each $decks $dir
     set out [dict create]
     foreach {n ch} $chs deck $decks {
         set log [file rootname $deck].log
@@ -206,15 +202,6 @@ proc chain::fn_inverts {c} {
     return [fn::inverts $::root $c]
 }
 
-# parallel ngspice sessions: TS_JOBS, else the core count
-proc chain::jobs {} {
-    global env
-    if {[info exists env(TS_JOBS)] && $env(TS_JOBS) ne ""} {
-        if {![string is integer -strict $env(TS_JOBS)] || $env(TS_JOBS) < 1} { error "chain: TS_JOBS '$env(TS_JOBS)' is not a whole number >= 1" }
-        return $env(TS_JOBS)
-    }
-    return [string trim [exec nproc]]
-}
 
 # the Verilog of a corner's chains: one module, chain n's input A_<n>, its
 # output Y_<n>, its driver d_<n>, its cell c_<n>

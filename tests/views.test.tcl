@@ -215,7 +215,7 @@ proc views::sims {} {
     if {$sims eq ""} {
         set t0 [tpl::ms]
         set sims [libcheck::simulate [libcheck::corners] $::build/libcheck]
-        puts "  re-simulation of [libcheck::corners]: [format %.1f [expr {([tpl::ms] - $t0) / 1000.0}]] s ([libcheck::jobs] ngspice sessions at a time)"
+        puts "  re-simulation of [libcheck::corners]: [format %.1f [expr {([tpl::ms] - $t0) / 1000.0}]] s ([sim::jobs] ngspice sessions at a time)"
     }
     return $sims
 }
