@@ -57,8 +57,7 @@ namespace eval chain {
         lsmirror trimsizer__inv_2 trimsizer__lsmirror_1
     }
     # the corners: the typical and the slow corner of the request (tt,
-    # ss at 100 C), each Liberty against the committed one, on every
-    # landing (a few seconds of ngspice)
+    # ss at 100 C), each against its committed Liberty, on every landing
     variable corners {tt_025C_1v80 ss_100C_1v60}
     # the stimulus and the load (ns, fF), the period (ns) and the cycles
     # simulated (the last one measured)
@@ -104,6 +103,8 @@ proc chain::of {corner} {
         set ls [expr {[cells::get $c kind] eq "ls"}]
         set dk [expr {$ls ? [twin $corner] : $corner}]
         if {[lsearch -exact [corners::cells $dk] $d] < 0} { error "chain: $n: the driver $d is not in the Liberty of $dk" }
+        # the deck's settle checks expect the driver to invert
+        if {![fn_inverts $d]} { error "chain: $n: the driver $d does not invert (sim/chain.tcl chains)" }
         lappend out $n [dict create driver $d cell $c ls $ls dcorner $dk]
     }
     return $out
@@ -177,8 +178,8 @@ proc chain::simulate {corner chs dir} {
             if {![dict exists $raw $k] || [dict get $raw $k] eq ""} { error "chain $n at $corner: measure $k failed (see $log)" }
             return [dict get $raw $k]
         }} $raw $n $corner $log]
-        # the driver's output low after the input rose, high after it fell;
-        # the cell's output as its function says
+        # the driver (an inverter, chain::of) low after the input rose,
+        # high after it fell; the cell's output as its function says
         set vd [corners::get [dict get $ch dcorner] vdd]
         set vp [corners::get $corner vdd]
         set inv [fn_inverts [dict get $ch cell]]
@@ -288,6 +289,8 @@ proc chain::parse_sta {text corner chs log} {
         if {$line eq "chain: end of report"} { set ended 1 }
     }
     if {!$ended} { error "chain: $log: the OpenSTA run ended before its report" }
+    # a warning is no pass: OpenSTA warns on what it could not read or link
+    if {[regexp -line -nocase {^.*\m(warning|error)\M.*$} $text w]} { error "chain: $log: OpenSTA says '$w'" }
     set out [dict create]
     foreach {n ch} $chs {
         foreach {role i} [list driver d_$n cell c_$n] {

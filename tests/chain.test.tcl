@@ -351,6 +351,13 @@ test chain_parse_sta_fails_on_a_trace_line_without_its_supply {
     chaint::parse_fails $lines [lreplace $lines $g $g $cut] "unparsed OpenSTA trace line '$cut'"
 }
 
+test chain_parse_sta_fails_on_a_warning_of_opensta {
+    set lines [chaint::log_lines]
+    set i [chaint::find $lines {^power: find power }]
+    set w "Warning: chains.v line 3, module trimsizer__nokit not found."
+    chaint::parse_fails $lines [linsert $lines $i $w] "OpenSTA says '$w'"
+}
+
 test chain_parse_sta_fails_on_a_garbled_report_row {
     set lines [chaint::log_lines]
     set i [chaint::find $lines {^\s*\S+\s+\S+\s+\S+\s+\S+\s+c_buf$}]
