@@ -8,7 +8,7 @@ recomputes the digests below from its own build (`tclsh checks/signoff.tcl check
 fails, naming the cell and what changed, where one differs from this record: rerun
 `make signoff` and commit what it writes.
 
-Run: `make signoff`, 2026-12-18 07:22 UTC, commit 42ef0ebd719d with uncommitted changes.
+Run: `make signoff`, 2026-12-18 09:08 UTC, commit 738fe00a345d.
 
 ## Inputs
 
@@ -16,7 +16,7 @@ Every cell's figures depend on these files (sha256, its first 16 hex digits).
 
 | input | sha256 |
 |---|---|
-| sim/bench.tcl | 013d869bbc0cb635 |
+| sim/bench.tcl | 0d5e7af2c4c08e58 |
 | sim/function.tcl | a4af8423b8be079a |
 | sim/postlayout.tcl | 0245e046c88ddf3f |
 | sim/lsdrive.tcl | f0d3e6564e877454 |
@@ -24,7 +24,7 @@ Every cell's figures depend on these files (sha256, its first 16 hex digits).
 | char/char.tcl | 631e9a431465385a |
 | char/run.tcl | 7ba9b7242b7c2d9a |
 | char/liberty.tcl | 462b24ddd362af95 |
-| char/libcheck.tcl | b621f12da0ab4e77 |
+| char/libcheck.tcl | cdbb9d216338b7b5 |
 | char/libread.tcl | e08e04e89e627ec3 |
 | char/corners.tcl | d208308ce362a3d4 |
 | gen/cells.tcl | df47a40dbbe7ca2a |
@@ -54,41 +54,41 @@ the extractions of the drivers of its drive study.
 
 | cell | files | digest |
 |---|---|---|
-| trimsizer__inv_1 | pex 4caeddd7d0ef4d44, pexc b4ca7ef30682f98a | 1f00e74e39fa9b8e |
-| trimsizer__inv_2 | pex 386cbd8d5277ad1f, pexc 036d04fdc333252c | f690336011f8d040 |
-| trimsizer__inv_4 | pex c78ef54b3bb06b45, pexc 5eaa6ffb78106dff | d3a8a3e1c0fc0518 |
-| trimsizer__inv_8 | pex 563fcc406a027f32, pexc c90bf446ce61145e | 665750872f7f61da |
-| trimsizer__inv_16 | pex 6ae6542e738f1424, pexc 7de13355b824d203 | f796882354e5a3c4 |
-| trimsizer__buf_1 | pex b00d6c46422f48b4, pexc cceee93e7e314e70 | 14f3c3b6b46f0723 |
-| trimsizer__buf_2 | pex 389d4dbdafc02fac, pexc a4d170eb1e24d3e6 | 865febd8f86310bb |
-| trimsizer__buf_4 | pex 2a7d0b02112f8881, pexc 2251ff3676728381 | 4fbecb773f3d8e03 |
-| trimsizer__buf_8 | pex 84e88bc95de84aea, pexc f6d3668afe3b755c | 4daa224c7b587233 |
-| trimsizer__buf_16 | pex 532d11fe601165f1, pexc c2f65c0f323d52bf | 388c8aedf8b06717 |
-| trimsizer__clkbuf_2 | pex bee42b7fc622652e, pexc 35a84b009e23b213 | 9aae6a449015a803 |
-| trimsizer__clkbuf_4 | pex 6799184fa749544e, pexc a809875417035a56 | 5f49a2d3da0b76e1 |
-| trimsizer__clkbuf_8 | pex 6bf2196e918ad2d2, pexc 4cb9bbcf3678cae7 | d0e7c69b5321ffa5 |
-| trimsizer__clkbuf_16 | pex 973ea0644efacbe2, pexc 2f38e9afce3e9fde | 52f8b057d40db908 |
-| trimsizer__clkinv_4 | pex bb54cbac63d8926e, pexc 8d001cb97617d296 | 2a05e72fb44dcd8c |
-| trimsizer__clkinv_8 | pex cc83b640b924be20, pexc f20b321756fbc221 | e8fa4f0a30661701 |
-| trimsizer__lsdcvs_1 | pex 41878f55b184016a, pexc f149781e3ad0de60, driver trimsizer__inv_1 4caeddd7d0ef4d44, driver trimsizer__inv_2 386cbd8d5277ad1f | 077e11d701c709c0 |
-| trimsizer__lsdcvs_2 | pex 8476f8348a1ba87f, pexc 27ccb55d0596205d, driver trimsizer__inv_1 4caeddd7d0ef4d44, driver trimsizer__inv_2 386cbd8d5277ad1f | c277393925e51c25 |
-| trimsizer__lsdcvs_4 | pex 8d47152ab9c4523a, pexc 4131e91c69e5fa64, driver trimsizer__inv_1 4caeddd7d0ef4d44, driver trimsizer__inv_2 386cbd8d5277ad1f | 3a770831e009c677 |
-| trimsizer__lspass_1 | pex 07078c1b02f0a3cd, pexc 393251b5541aa525, driver trimsizer__inv_1 4caeddd7d0ef4d44, driver trimsizer__inv_2 386cbd8d5277ad1f | 901db7c8c1d085a5 |
-| trimsizer__lspass_2 | pex 5ffa04f124924ecd, pexc 889520396b5eaab9, driver trimsizer__inv_1 4caeddd7d0ef4d44, driver trimsizer__inv_2 386cbd8d5277ad1f | aa02f4b77315c2bc |
-| trimsizer__lspass_4 | pex c23cd557cad2e8bf, pexc fec19557d9892b2d, driver trimsizer__inv_1 4caeddd7d0ef4d44, driver trimsizer__inv_2 386cbd8d5277ad1f | 96eb1cab1225b019 |
-| trimsizer__lskeep_1 | pex 35db26d87dff0cf2, pexc 1e6777ca5f1125ef, driver trimsizer__inv_1 4caeddd7d0ef4d44, driver trimsizer__inv_2 386cbd8d5277ad1f | dbdf149019f0cdc1 |
-| trimsizer__lskeep_2 | pex 1d893d4150db93b0, pexc 6db511ce8df9a4eb, driver trimsizer__inv_1 4caeddd7d0ef4d44, driver trimsizer__inv_2 386cbd8d5277ad1f | cb60c13890fadb99 |
-| trimsizer__lskeep_4 | pex 0cd4de9d9e3ba4f5, pexc 49c2b7d585350254, driver trimsizer__inv_1 4caeddd7d0ef4d44, driver trimsizer__inv_2 386cbd8d5277ad1f | 547f64a90a1acdcb |
-| trimsizer__lsdcvslv_1 | pex e97e92dc7db99150, pexc df0fdf63a6983ab7, driver trimsizer__inv_1 4caeddd7d0ef4d44, driver trimsizer__inv_2 386cbd8d5277ad1f | 33a0787b45439bba |
-| trimsizer__lsdcvslv_2 | pex f73a4cf036bf5118, pexc 12f85396fbb01b4f, driver trimsizer__inv_1 4caeddd7d0ef4d44, driver trimsizer__inv_2 386cbd8d5277ad1f | 485534ff586be849 |
-| trimsizer__lsdcvslv_4 | pex 672eff7d37e29921, pexc c61cdeadcdf6ad89, driver trimsizer__inv_1 4caeddd7d0ef4d44, driver trimsizer__inv_2 386cbd8d5277ad1f | d13d3ccd3628fe5a |
-| trimsizer__lsnres_1 | pex 5133710f00fe2193, pexc 66ef24737d22e91b, driver trimsizer__inv_1 4caeddd7d0ef4d44, driver trimsizer__inv_2 386cbd8d5277ad1f | e097a25d74f46d25 |
-| trimsizer__lsnres_2 | pex c701dbf9de204dbc, pexc 0de491495743e915, driver trimsizer__inv_1 4caeddd7d0ef4d44, driver trimsizer__inv_2 386cbd8d5277ad1f | 7d0a206a01eef2a9 |
-| trimsizer__lsnres_4 | pex 991a9d54e97c0ebd, pexc da142615202d1764, driver trimsizer__inv_1 4caeddd7d0ef4d44, driver trimsizer__inv_2 386cbd8d5277ad1f | 713df06a2e0a9ea7 |
-| trimsizer__lsdiode_1 | pex 1b1eb771469ef69b, pexc 93f4fcbe5da18365, driver trimsizer__inv_1 4caeddd7d0ef4d44, driver trimsizer__inv_2 386cbd8d5277ad1f | f28b99066581beed |
-| trimsizer__lsdiode_2 | pex fd8ea90dd7424ec0, pexc d67ff868552122cc, driver trimsizer__inv_1 4caeddd7d0ef4d44, driver trimsizer__inv_2 386cbd8d5277ad1f | 8ea740875a823720 |
-| trimsizer__lsdiode_4 | pex 2ef774eed587f560, pexc 1e82d71ed17ebc08, driver trimsizer__inv_1 4caeddd7d0ef4d44, driver trimsizer__inv_2 386cbd8d5277ad1f | df82b654712bec46 |
-| trimsizer__lsmirror_1 | pex 64354df656796805, pexc f7389e63c13e978f, driver trimsizer__inv_1 4caeddd7d0ef4d44, driver trimsizer__inv_2 386cbd8d5277ad1f | c652238079dc5c71 |
+| trimsizer__inv_1 | pex 4caeddd7d0ef4d44, pexc b4ca7ef30682f98a | 7307322fd7b2cc10 |
+| trimsizer__inv_2 | pex 386cbd8d5277ad1f, pexc 036d04fdc333252c | f3f6875264f25233 |
+| trimsizer__inv_4 | pex c78ef54b3bb06b45, pexc 5eaa6ffb78106dff | c75e42814e825b6d |
+| trimsizer__inv_8 | pex 563fcc406a027f32, pexc c90bf446ce61145e | e73cb1bcb1e37ddb |
+| trimsizer__inv_16 | pex 6ae6542e738f1424, pexc 7de13355b824d203 | 2cd43ea58941e6a2 |
+| trimsizer__buf_1 | pex b00d6c46422f48b4, pexc cceee93e7e314e70 | 52886f17051fce38 |
+| trimsizer__buf_2 | pex 389d4dbdafc02fac, pexc a4d170eb1e24d3e6 | 20c06b6aafe94b8b |
+| trimsizer__buf_4 | pex 2a7d0b02112f8881, pexc 2251ff3676728381 | 19a8a2bfa05fa0a7 |
+| trimsizer__buf_8 | pex 84e88bc95de84aea, pexc f6d3668afe3b755c | b24e750ddc4bb9f4 |
+| trimsizer__buf_16 | pex 532d11fe601165f1, pexc c2f65c0f323d52bf | 9c96cbcbb2c53655 |
+| trimsizer__clkbuf_2 | pex bee42b7fc622652e, pexc 35a84b009e23b213 | 7b6253437942fbba |
+| trimsizer__clkbuf_4 | pex 6799184fa749544e, pexc a809875417035a56 | 03b76a88dc58e753 |
+| trimsizer__clkbuf_8 | pex 6bf2196e918ad2d2, pexc 4cb9bbcf3678cae7 | f3f2295a83166fd3 |
+| trimsizer__clkbuf_16 | pex 973ea0644efacbe2, pexc 2f38e9afce3e9fde | 4131d8f2bb8c3ebf |
+| trimsizer__clkinv_4 | pex bb54cbac63d8926e, pexc 8d001cb97617d296 | c623654f72543dab |
+| trimsizer__clkinv_8 | pex cc83b640b924be20, pexc f20b321756fbc221 | bc08750674ed0847 |
+| trimsizer__lsdcvs_1 | pex 41878f55b184016a, pexc f149781e3ad0de60, driver trimsizer__inv_1 4caeddd7d0ef4d44, driver trimsizer__inv_2 386cbd8d5277ad1f | 48a65b0319a2802a |
+| trimsizer__lsdcvs_2 | pex 8476f8348a1ba87f, pexc 27ccb55d0596205d, driver trimsizer__inv_1 4caeddd7d0ef4d44, driver trimsizer__inv_2 386cbd8d5277ad1f | 69c44b747b8a5765 |
+| trimsizer__lsdcvs_4 | pex 8d47152ab9c4523a, pexc 4131e91c69e5fa64, driver trimsizer__inv_1 4caeddd7d0ef4d44, driver trimsizer__inv_2 386cbd8d5277ad1f | c1a83c64287ceae9 |
+| trimsizer__lspass_1 | pex 07078c1b02f0a3cd, pexc 393251b5541aa525, driver trimsizer__inv_1 4caeddd7d0ef4d44, driver trimsizer__inv_2 386cbd8d5277ad1f | b5c0abf12447776f |
+| trimsizer__lspass_2 | pex 5ffa04f124924ecd, pexc 889520396b5eaab9, driver trimsizer__inv_1 4caeddd7d0ef4d44, driver trimsizer__inv_2 386cbd8d5277ad1f | 1bc02559a4d4c57e |
+| trimsizer__lspass_4 | pex c23cd557cad2e8bf, pexc fec19557d9892b2d, driver trimsizer__inv_1 4caeddd7d0ef4d44, driver trimsizer__inv_2 386cbd8d5277ad1f | 04aac482041cb42f |
+| trimsizer__lskeep_1 | pex 35db26d87dff0cf2, pexc 1e6777ca5f1125ef, driver trimsizer__inv_1 4caeddd7d0ef4d44, driver trimsizer__inv_2 386cbd8d5277ad1f | bb52683ea8158821 |
+| trimsizer__lskeep_2 | pex 1d893d4150db93b0, pexc 6db511ce8df9a4eb, driver trimsizer__inv_1 4caeddd7d0ef4d44, driver trimsizer__inv_2 386cbd8d5277ad1f | a85ce0ad7599ccc7 |
+| trimsizer__lskeep_4 | pex 0cd4de9d9e3ba4f5, pexc 49c2b7d585350254, driver trimsizer__inv_1 4caeddd7d0ef4d44, driver trimsizer__inv_2 386cbd8d5277ad1f | a858da20ba50a147 |
+| trimsizer__lsdcvslv_1 | pex e97e92dc7db99150, pexc df0fdf63a6983ab7, driver trimsizer__inv_1 4caeddd7d0ef4d44, driver trimsizer__inv_2 386cbd8d5277ad1f | f3c8c5acb78460a6 |
+| trimsizer__lsdcvslv_2 | pex f73a4cf036bf5118, pexc 12f85396fbb01b4f, driver trimsizer__inv_1 4caeddd7d0ef4d44, driver trimsizer__inv_2 386cbd8d5277ad1f | 4d8b6f095345cba9 |
+| trimsizer__lsdcvslv_4 | pex 672eff7d37e29921, pexc c61cdeadcdf6ad89, driver trimsizer__inv_1 4caeddd7d0ef4d44, driver trimsizer__inv_2 386cbd8d5277ad1f | d6681343d1f8b952 |
+| trimsizer__lsnres_1 | pex 5133710f00fe2193, pexc 66ef24737d22e91b, driver trimsizer__inv_1 4caeddd7d0ef4d44, driver trimsizer__inv_2 386cbd8d5277ad1f | 20f3214fe3a959f0 |
+| trimsizer__lsnres_2 | pex c701dbf9de204dbc, pexc 0de491495743e915, driver trimsizer__inv_1 4caeddd7d0ef4d44, driver trimsizer__inv_2 386cbd8d5277ad1f | 48952c291d97b4ed |
+| trimsizer__lsnres_4 | pex 991a9d54e97c0ebd, pexc da142615202d1764, driver trimsizer__inv_1 4caeddd7d0ef4d44, driver trimsizer__inv_2 386cbd8d5277ad1f | 0e2e3194de11bd9b |
+| trimsizer__lsdiode_1 | pex 1b1eb771469ef69b, pexc 93f4fcbe5da18365, driver trimsizer__inv_1 4caeddd7d0ef4d44, driver trimsizer__inv_2 386cbd8d5277ad1f | 7b46a84b2b8aaa60 |
+| trimsizer__lsdiode_2 | pex fd8ea90dd7424ec0, pexc d67ff868552122cc, driver trimsizer__inv_1 4caeddd7d0ef4d44, driver trimsizer__inv_2 386cbd8d5277ad1f | aa2d0fac973df7d8 |
+| trimsizer__lsdiode_4 | pex 2ef774eed587f560, pexc 1e82d71ed17ebc08, driver trimsizer__inv_1 4caeddd7d0ef4d44, driver trimsizer__inv_2 386cbd8d5277ad1f | c67737053a2311f0 |
+| trimsizer__lsmirror_1 | pex 64354df656796805, pexc f7389e63c13e978f, driver trimsizer__inv_1 4caeddd7d0ef4d44, driver trimsizer__inv_2 386cbd8d5277ad1f | 6ce8631d6297655b |
 
 ## Outputs
 
