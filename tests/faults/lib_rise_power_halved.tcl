@@ -16,7 +16,6 @@ set v [string first "values(" $t $r]
 set e [string first ");" $t $v]
 if {$r < 0 || $e > [text::group_end $t $ip]} { text::fail "cell $cell: no rise_power values in its VPWR group" }
 set vals [string range $t $v $e]
-set n 0
 set new [regsub -all -- {-?[0-9]+\.[0-9]+} $vals {[format %.7f [expr {\0 / 2.0}]]}]
 set new [subst -nobackslashes -novariables $new]
 if {$new eq $vals} { text::fail "cell $cell: halving changed nothing" }
